@@ -1,0 +1,116 @@
+"""Output gate pulse widths"""
+
+import os
+import sys
+
+import numpy
+
+BEFORE_PERIODS = 3
+AFTER_PERIODS = 7
+PARK_SETTLE_PERIODS = 4
+PARK_MARGIN_V = 0.1
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_wave(path):
+    if not os.path.isfile(path):
+        raise WaveError(f"no waveform file at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0][0] not in "+-.0123456789":
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveError(f"line {number} of {path} is not numeric")
+    if len(rows) < 10:
+        raise WaveError(f"{path} holds {len(rows)} samples, too few to measure")
+    if any(len(row) != 3 for row in rows):
+        raise WaveError(f"{path} must hold time, output and enable columns")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path} has a broken time axis or non-finite values")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def crossings(time, value, level):
+    """Interpolated times where value crosses level, and +1 or -1 for the direction."""
+    above = value > level
+    index = numpy.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    directions = numpy.where(above[index + 1], 1, -1)
+    return times, directions
+
+
+def analyse(time, output, enable):
+    # find the enable edges
+    enable_level = 0.5 * (enable.max() + enable.min())
+    if enable.max() - enable.min() < 0.5:
+        raise WaveError("the enable never toggles")
+    edges, edge_directions = crossings(time, enable, enable_level)
+    parks = edges[edge_directions < 0]
+    releases = edges[edge_directions > 0]
+    if len(parks) == 0 or len(releases) == 0:
+        raise WaveError("the run holds no park or no release")
+    print(f"found {len(parks)} parks and {len(releases)} releases")
+
+    # find the output period
+    output_times, output_directions = crossings(time, output, 0.0)
+    rising = output_times[output_directions > 0]
+    if len(rising) < 4:
+        raise WaveError("the output hardly toggles")
+    period = float(numpy.median(numpy.diff(rising)))
+    print(f"output period {period * 1e12:.2f} ps from {len(rising)} rising crossings")
+
+    # measure every whole pulse inside each window
+    narrowest = None
+    count = 0
+    for edge in edges:
+        start = edge - BEFORE_PERIODS * period
+        stop = edge + AFTER_PERIODS * period
+        inside = (output_times >= start) & (output_times <= stop)
+        window = output_times[inside]
+        widths = numpy.diff(window)
+        count += len(widths)
+        if len(widths) and (narrowest is None or widths.min() < narrowest):
+            narrowest = float(widths.min())
+    if narrowest is None:
+        raise WaveError("no whole pulse fell inside a window")
+    print(f"checked {count} pulses in {len(edges)} windows")
+
+    # check that the parked output sits low
+    park_ok = True
+    for park in parks:
+        later = releases[releases > park]
+        end = later[0] if len(later) else time[-1]
+        parked = (time >= park + PARK_SETTLE_PERIODS * period) & (time <= end)
+        if not numpy.any(parked) or output[parked].max() > -PARK_MARGIN_V:
+            park_ok = False
+
+    return {"min_pulse_pct": 100.0 * narrowest / period, "park_level_ok": int(park_ok)}
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "gate_wave.dat")
+    print(f"reading {path}")
+    try:
+        figures = analyse(*read_wave(path))
+    except WaveError as error:
+        print(f"gate_post: {error}", file=sys.stderr)
+        return 1
+    print(f"min_pulse_pct = {figures['min_pulse_pct']:.2f}")
+    print(f"park_level_ok = {figures['park_level_ok']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,46 @@
+* Tri-state phase detector with lock sampler
+
+.subckt pfd ref fb up upb dn dnb in_window vdd vss
+
+* tie-high for the data inputs
+xtie high vdd vss sg13g2_tiehi
+
+* phase flops
+xff_up q_up qb_up ref high reset_b vdd vss sg13g2_dfrbp_1
+xff_dn q_dn qb_dn fb high reset_b vdd vss sg13g2_dfrbp_1
+
+* reset with delay
+* One buffer after the gate stretches the shortest pulse to about 0.4 ns at typical, well past the
+* pump switch turn-on, so there is no dead zone.
+xg_both both_b q_up q_dn vdd vss sg13g2_nand2_1
+xd_rst reset_b both_b vdd vss sg13g2_buf_1
+
+* output drivers
+* Each complement is taken from the opposite flop output through one inverter, so upb and dnb trail up
+* and dn by one stage. The pump's dummy switch then opens after its main switch has closed.
+xb_up up qb_up vdd vss sg13g2_inv_2
+xb_upb upb q_up vdd vss sg13g2_inv_2
+xb_dn dn qb_dn vdd vss sg13g2_inv_2
+xb_dnb dnb q_dn vdd vss sg13g2_inv_2
+
+* sampling clocks
+* The delay is the flop's clock to output plus the reset pulse plus the window, built from the same
+* kit cells so that the window tracks over corners.
+xd_ref1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
+xd_ref2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
+xd_ref3 ref_late ref_d2 vdd vss sg13g2_dlygate4sd1_1
+xd_fb1 fb_d1 fb vdd vss sg13g2_dlygate4sd3_1
+xd_fb2 fb_d2 fb_d1 vdd vss sg13g2_dlygate4sd3_1
+xd_fb3 fb_late fb_d2 vdd vss sg13g2_dlygate4sd1_1
+
+* lock sampler
+xff_sup s_up s_up_b ref_late up high vdd vss sg13g2_dfrbp_1
+xff_sdn s_dn s_dn_b fb_late dn high vdd vss sg13g2_dfrbp_1
+xg_window in_window s_up s_dn vdd vss sg13g2_nor2_1
+
+* wire estimates
+cw_reset reset_b vss 3f        ; wire estimate
+cw_up q_up vss 2f              ; wire estimate
+cw_dn q_dn vss 2f              ; wire estimate
+
+.ends pfd

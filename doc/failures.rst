@@ -1,0 +1,109 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the
+deck and corner that showed them, and all come from schematic simulation.
+
+Loop gain 2 pi too high in the first filter sizing
+--------------------------------------------------
+
+The first filter (R1 1.35 kOhm, C1 186 pF, C2 4.8 pF, R3 12.8 kOhm, C3
+0.6 pF) was sized with the phase detector's gain taken as Icp per radian.
+The behavioural loop (``model/loop_model.sp``) and the linear analysis
+(``model/loop_linear.py``) both gave a crossover of 0.82 MHz, 47.8 degrees
+of margin and a closed-loop bandwidth of 1.23 MHz, against 4 to 10 MHz and
+55 degrees. The gain is Icp/(2 pi) per radian. The fix keeps Icp at
+110 uA and scales every resistor by 2 pi and every capacitor by 1/(2 pi):
+R1 8.48 kOhm, C1 29.6 pF, C2 0.764 pF, R3 80.4 kOhm, C3 95 fF. The linear
+analysis then gives 3.96 MHz crossover, 60.2 degrees and 6.72 MHz
+closed-loop bandwidth at nominal gain.
+
+Slow feedback edge at ss_hot
+----------------------------
+
+The TSPC divider's output buffer (3u/6u) gave a 77 ps fb rise time at
+ss_hot (``benches/divider.sp``), and the bench's 10 to 90 % levels were
+taken from a fixed 1.2 V. The buffer is now a 1.5u/3u pre-driver and a
+5u/10u driver, and the levels come from the measured supply: 56.8 ps at
+ss_hot, 41.7 ps at tt.
+
+Output gate released a short pulse at ss_hot
+--------------------------------------------
+
+With the enable translated by a 2 um hv switch into a 16 kOhm rppd divider,
+the enable ramp took about 150 ps, and the first released pulse was 37.8 %
+of a period at ss_hot (``benches/gate.sp``, limit 40 %). A 6 um switch and a
+500 uA last latch raised it, but a fine phase sweep still found 37.4 % when
+the enable edge landed near a clock edge, because two latches resolved too
+late. The gate now retimes through three latches at 500 uA each: 48.3 % at
+ss_hot, the worst of every phase tried. The added latch took gate and buffer
+to 4.23 mA per output, so the buffer was trimmed from 2 mA and 200 Ohm to
+1.5 mA and 250 Ohm.
+
+Gate duty cycle from an unequal stack
+-------------------------------------
+
+The gating AND had a deeper stack on the clock-high branch, which gave a
+48.5 % output duty cycle. An always-on device in the low-clock branch evens
+the stacks (49.2 % at tt).
+
+Pump mismatch from a collapsing dummy node
+------------------------------------------
+
+In the first pump the replica amplifier was referenced to the dummy node,
+and the dummy buffer (a one-unit tail) could not source the 110 uA that the
+steering diverts into it when a switch is off. The dummy node collapsed and
+the DC test showed 14 % mismatch (``benches/pump.sp``, tt). The replica is
+now referenced to vcp.
+
+Pump mismatch at the ends of the control window
+-----------------------------------------------
+
+At vcp 0.8 V and ss_hot the replica amplifier drove the NMOS mirror gate
+(about 0.45 V) directly and starved its own input pair, giving 3 %. At vcp
+0.3 V the NMOS cascode fell into triode, giving 1 to 1.5 %. The amplifier
+now drives a PMOS unit into an NMOS diode, so its output sits near 0.6 V,
+and the NMOS units are 8 um with a quarter-width cascode diode. Worst
+mismatch over 0.3 to 0.8 V is now 0.19 % at tt, 0.26 % at ss_hot and
+0.15 % at ff_cold.
+
+Static offset of -42 ps
+-----------------------
+
+The first PFD took each complement from the flop's own Q_N, which switched
+before the main output, so the pump's dummy switch opened before the main
+switch closed. With the bench's reference driver also shared by three PFDs,
+the static offset was -42 ps. Each complement is now taken from the
+opposite flop output through one inverter, so it trails, and every switch
+gate is driven by an inverter. The PMOS switch wells are tied to their
+sources because body effect kept them barely on. The static offset is now
+-2.9 ps at tt, +2.6 ps at ss_hot and -1.6 ps at ff_cold.
+
+Lock window never open
+----------------------
+
+The lock sampler's first delay of 0.5 ns was shorter than the flop's clock
+to output plus the reset pulse, so the sampled up or down was always high
+and in_window never rose. The sampling clocks now pass two 4sd3 and one
+4sd1 delay cells (about 0.8 ns at tt), and the reset path has one buffer
+instead of two (reset pulse 0.42 ns at tt, 0.59 ns at ss_hot). The window
+is 142 ps at tt, 188 ps at ss_hot and 113 ps at ff_cold.
+
+Tail current copy off by 13 %
+-----------------------------
+
+An open-loop 9x NMOS copy of the pump sink set the HBT tail reference, and
+the two sinks sat at different drain voltages, giving 282 uA against 250 uA.
+The tail reference now has its own error amplifier.
+
+Bias start-up of 30 ns
+----------------------
+
+From a supply ramp the bias took about 30 ns to bring vbt up (schematic,
+bias alone, tt). The start-up pull-up (0.5/10 um) needed 8 ns to turn the
+beta multiplier on through a 0.5/1 um kick device, and the two error
+amplifiers slewed their 0.34 pF compensation nodes from 15 uA tails. In the
+whole-loop run every nanosecond costs some 20 ms of CPU a time step, so the
+start-up was made faster: a 0.5/1 um pull-up, a 2/0.5 um kick device and
+60 uA amplifier tails. vbt now reaches 1.05 V about 17 ns after the supply
+ramp.
