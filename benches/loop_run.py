@@ -29,12 +29,12 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
 # Calibration holds vtune at two levels and reads the tank frequency at the end of each
 CALIBRATION_LEVELS = (0.45, 0.65)
-CALIBRATION_HOLD = 8e-9
+CALIBRATION_HOLD = 14e-9
 CALIBRATION_WINDOW = 3e-9
 
 # The main run starts the reference once the oscillator and dividers have settled
-QUIET = RELEASE + 10e-9
-CYCLES = int(os.environ.get("QPLL_LOOP_CYCLES", "40"))
+QUIET = RELEASE + CALIBRATION_HOLD
+CYCLES = int(os.environ.get("QPLL_LOOP_CYCLES", "36"))
 
 OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5"
 
@@ -53,7 +53,7 @@ def ramp(level):
     return f"pwl(0 0 {RAMP:.3e} {level})"
 
 
-def top_lines(band, ref_source, cp_en_source, vtune_force=None):
+def top_lines(band, ref_source, cp_en_source):
     """Supplies, reference, held logic levels, qpll_top and its loads.
 
     Every supply and level ramps up from zero, and the tail is enabled once the bias has settled,
@@ -98,9 +98,6 @@ def top_lines(band, ref_source, cp_en_source, vtune_force=None):
         "cload_q out_q 0 40f",
         "cload_qb out_qb 0 40f",
     ]
-    if vtune_force is not None:
-        lines += ["", "* calibration drive on the vtune test point",
-                  f"vforce vtune_force 0 {vtune_force}", "rforce vtune_force vtune 10"]
     return lines
 
 
@@ -130,26 +127,64 @@ def tank_frequency(t, v, start, stop):
 
 
 def calibrate(folder, band):
-    """Hold vtune at two levels and return the tank frequency at each."""
+    """Hold vtune at two levels and return the tank frequency at the end of each.
+
+    Only the bias and the blocks that load the tank are simulated here, which costs a third of
+    the whole loop a time step and gives the same tank.
+    """
     low, high = CALIBRATION_LEVELS
     hold = RELEASE + CALIBRATION_HOLD
-    force = f"pwl(0 {low} {hold:.4e} {low} {hold + 0.1e-9:.4e} {high})"
     stop = hold + CALIBRATION_HOLD
     name = f"calibrate_b{band}"
-    lines = [f"grove-quadra loop calibration, band {band}"]
-    lines += top_lines(band, "0", "0", force)
-    lines += [
+    lines = [
+        f"grove-quadra loop calibration, band {band}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'blocks' / 'qvco_osc.spice'}",
+        f".include {ROOT / 'blocks' / 'qpll_top.spice'}",
         "",
-        f".ic v(xtop.vcp)={low} v(vtune)={low} v(xtop.xlpf.zero)={low}",
+        "* supplies ramped from zero",
+        f"vvcc vcc 0 {ramp('{vcc}')}",
+        f"vvdd vdd 0 {ramp('{vdd}')}",
+        "",
+        "* levels held as in the loop run",
+    ]
+    levels = {"gate_en": 1}
+    for index in range(3):
+        levels[f"band{index}"] = (band >> index) & 1
+    for net, level in levels.items():
+        lines.append(f"v{net} {net}_drive 0 {ramp('{vdd}') if level else '0'}")
+        lines.append(f"r{net} {net}_drive {net} 1k")
+    lines += [
+        f"vtail_en tail_en_drive 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})",
+        "rtail_en tail_en_drive tail_en 1k",
+        "",
+        "* bias, with a diode standing in for the pump input",
+        "xbias iref vbt vdd vcc 0 bias",
+        "xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u",
+        "",
+        "* oscillator and its 10 GHz loads, second divider as the first one's load",
+        "xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n",
+        "+ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks",
+        "xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g",
+        "cload_i out_i 0 40f",
+        "cload_ib out_ib 0 40f",
+        "cload_q out_q 0 40f",
+        "cload_qb out_qb 0 40f",
+        "",
+        "* vtune held at two levels",
+        f"vforce vtune_force 0 pwl(0 {low} {hold:.4e} {low} {hold + 0.1e-9:.4e} {high})",
+        "rforce vtune_force vtune 10",
+        "",
         OPTIONS,
         f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
         "",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
-        "save v(xtop.xosc.ti_p) v(xtop.xosc.ti_n)",
+        "save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n)",
         "run",
-        "let tank = v(xtop.xosc.ti_p) - v(xtop.xosc.ti_n)",
+        "let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)",
         f"wrdata {name}.dat tank",
         "quit",
         ".endc",

@@ -1,5 +1,34 @@
 * Quadrature PLL top level
 
+* oscillator with everything it clocks at 10 GHz
+.subckt qpll_clocks vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
++ out_i out_ib out_q out_qb i_leads vbt vdd vcc vss
+
+* oscillator with banks and pre-buffers
+xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en vbt vdd vcc vss qvco_osc
+
+* first divider and its twin on Q
+xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc vss cml_div2
+xdum ckq_p ckq_n vbt vcc vss cml_div2_dummy
+
+* sequence check
+xseq cki_p cki_n ckq_p ckq_n i_leads vbt vdd vcc vss seq_flop
+
+* output gates and buffers
+xgi cki_p cki_n gate_en gi_p gi_n vbt vdd vcc vss out_gate
+xbi gi_p gi_n out_i out_ib vbt vcc vss cml_buf
+xgq ckq_p ckq_n gate_en gq_p gq_n vbt vdd vcc vss out_gate
+xbq gq_p gq_n out_q out_qb vbt vcc vss cml_buf
+
+* wire estimates
+cw_cki_p cki_p vss 15f
+cw_cki_n cki_n vss 15f
+cw_ckq_p ckq_p vss 15f
+cw_ckq_n ckq_n vss 15f
+cw_d1q_p d1q_p vss 8f
+cw_d1q_n d1q_n vss 8f
+.ends qpll_clocks
+
 .subckt qpll_top ref band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
 + out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads vtune vdd vcc vss
 
@@ -12,30 +41,16 @@ xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref vdd vss cp
 xlpf vcp vtune vss lpf
 xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
 
-* oscillator with banks and pre-buffers
-xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en vbt vdd vcc vss qvco_osc
+* oscillator, first divider, sequence flop, gates and buffers
+xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
++ out_i out_ib out_q out_qb i_leads vbt vdd vcc vss qpll_clocks
 
-* feedback divider
-xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc vss cml_div2
-xdum ckq_p ckq_n vbt vcc vss cml_div2_dummy
+* rest of the feedback divider
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc vss cml_div2_5g
 xc2c d2i_p d2i_n ck25 vbt vdd vcc vss cml2cmos
 xtspc ck25 fb vdd vss tspc_div8
 
-* sequence check
-xseq cki_p cki_n ckq_p ckq_n i_leads vbt vdd vcc vss seq_flop
-
-* output gates and buffers
-xgi cki_p cki_n gate_en gi_p gi_n vbt vdd vcc vss out_gate
-xbi gi_p gi_n out_i out_ib vbt vcc vss cml_buf
-xgq ckq_p ckq_n gate_en gq_p gq_n vbt vdd vcc vss out_gate
-xbq gq_p gq_n out_q out_qb vbt vcc vss cml_buf
-
 * wire estimates between blocks
-cw_cki_p cki_p vss 15f
-cw_cki_n cki_n vss 15f
-cw_ckq_p ckq_p vss 15f
-cw_ckq_n ckq_n vss 15f
 cw_d1_p d1i_p vss 8f
 cw_d1_n d1i_n vss 8f
 cw_d2_p d2i_p vss 8f
