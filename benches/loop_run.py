@@ -53,7 +53,7 @@ def ramp(level):
     return f"pwl(0 0 {RAMP:.3e} {level})"
 
 
-def top_lines(band, ref_source, cp_en_source):
+def top_lines(band, ref_source, cp_en_source, vtune_hold):
     """Supplies, reference, held logic levels, qpll_top and its loads.
 
     Every supply and level ramps up from zero, and the tail is enabled once the bias has settled,
@@ -97,8 +97,34 @@ def top_lines(band, ref_source, cp_en_source):
         "cload_ib out_ib 0 40f",
         "cload_q out_q 0 40f",
         "cload_qb out_qb 0 40f",
+        "",
+        "* preset drive on the vtune test point, opened before the loop closes",
+        f"vhold vtune_hold 0 {vtune_hold:.5f}",
+        "rhold vtune_hold vtune 10",
     ]
     return lines
+
+
+def preset_lines(vpre):
+    """.ic lines that charge the loop filter to vpre.
+
+    A kit MIM capacitor is a 55 mOhm resistor in front of the capacitance, so every capacitor's
+    inner node is preset along with the filter's own nodes.
+    """
+    nodes = ["xtop.vcp", "vtune", "xtop.xlpf.zero"]
+    inside = False
+    for raw in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+        words = raw.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "lpf"
+        elif inside and "cap_cmim" in (word.lower() for word in words):
+            nodes.append(f"xtop.xlpf.{words[0].lower()}.1")
+    if len(nodes) < 4:
+        raise SystemExit("loop_run: no filter capacitors found in the netlist")
+    settings = [f"v({node})={vpre:.5f}" for node in nodes]
+    return [".ic " + " ".join(settings[index:index + 6]) for index in range(0, len(settings), 6)]
 
 
 def simulate(folder, name, text):
@@ -224,12 +250,12 @@ def lock_run(folder, band, vpre, vdd):
     width = REF_PERIOD / 2 - REF_EDGE
     lines = ["grove-quadra transistor loop"]
     lines += top_lines(band, f"pulse(0 {{vdd}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e} {width:.4e} {REF_PERIOD:.4e})",
-                       f"pulse(0 {{vdd}} 1 100p 100p 1 2)")
+                       f"pulse(0 {{vdd}} 1 100p 100p 1 2)", vpre)
     vectors = "v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)"
     lines += [
         "",
         "* control voltage preset",
-        f".ic v(xtop.vcp)={vpre:.5f} v(vtune)={vpre:.5f} v(xtop.xlpf.zero)={vpre:.5f}",
+        *preset_lines(vpre),
         OPTIONS,
         f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
         "",
@@ -250,6 +276,7 @@ def lock_run(folder, band, vpre, vdd):
         "print fb_last fb_period ref_delay",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} {width:.4e} {REF_PERIOD:.4e} ]",
         f"alter @vcp_en[pulse] = [ 0 {vdd} $&enable_delay 100p 100p 1 2 ]",
+        "alter @rhold[resistance] = 1e15",
         "delete all",
         "resume",
         f"wrdata loop.dat {vectors}",

@@ -107,3 +107,61 @@ whole-loop run every nanosecond costs some 20 ms of CPU a time step, so the
 start-up was made faster: a 0.5/1 um pull-up, a 2/0.5 um kick device and
 60 uA amplifier tails. vbt now reaches 1.05 V about 17 ns after the supply
 ramp.
+
+Tail transistor running away
+----------------------------
+
+The first QVCO tail was one npn13G2 with Nx=24. In transient its
+self-heating node diverged (NaN temperature) and the tail collapsed. The
+tail is now six Nx=4 cells, each with its own emitter resistor.
+
+First oscillator far above the band
+-----------------------------------
+
+The first cut ran at 13.5 to 20 GHz and beat between modes. The fixed tank
+capacitor and the bank were resized, and the base coupling capacitor went
+from 160 fF to 60 fF and then back up to 100 fF to restore start-up gain at
+ss_hot.
+
+Q-leading mode stable
+---------------------
+
+With a 140 Ohm base stopper both quadrature modes were stable: a forced
+Q-leading start stayed Q-leading (``benches/qvco.sp``, tt). 330 Ohm was
+still bistable, 660 Ohm was not. The stopper is 1 kOhm, whose lag with the
+base capacitance leaves I leading Q as the only stable mode at tt. At
+ff_cold the oscillator still ends with a wrong phase relation after the band
+sweep (``i_leads_q = 0``), so the row ``startup_order`` stays open there.
+
+Shared tail switch drop
+-----------------------
+
+The tail enable switch (6 Ohm) carries the whole 6 mA, and its 36 mV drop
+comes out of every tail cell's 250 mV degeneration, so the tail runs at
+4.8 mA. It is kept for this cut, and the tail budget was read from the
+bench (``qvco_tail_ma``).
+
+Oscillator frequency drifts after the tail turns on
+---------------------------------------------------
+
+In the loop calibration run (tt) the tank frequency kept rising for some
+20 ns after the tail turned on, by 12 MHz in the first nanosecond and still
+3 MHz/ns ten nanoseconds later, with the amplitude creeping up alongside.
+The HBT thermal time constant of the kit model is about 5 ns, and the
+varactor gate feed (20 kOhm with about 200 fF) adds 4 ns. A loop closed
+straight after start-up would have to track that drift. The loop bench now
+holds the pump off for 14 ns after the tail turns on, calibrates at the same
+time after release, and starts the reference only then.
+
+Loop run over its time budget
+-----------------------------
+
+The whole transistor deck costs about 28 ms of CPU a 2 ps time step at tt
+(the 10 GHz blocks alone 10 ms, the oscillator and bias alone 5 ms), because
+the phase detector's kit cells, the pump and the TSPC divider add some 350
+PSP transistors that are evaluated at every step. The plan's target of
+5 ms a step, and so 30 minutes a corner, is missed. The bench keeps its
+runs short instead: the bias start-up was made faster, the band and preset
+voltage are calibrated on the 10 GHz blocks alone, and the run closes the
+loop for 36 reference cycles from a 120 ps start, which the linear model
+settles in about 20. The loop bench is allowed an hour a corner.
