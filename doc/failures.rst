@@ -165,3 +165,15 @@ runs short instead: the bias start-up was made faster, the band and preset
 voltage are calibrated on the 10 GHz blocks alone, and the run closes the
 loop for 36 reference cycles from a 120 ps start, which the linear model
 settles in about 20. The loop bench is allowed an hour a corner.
+
+Pump bench operating point at ss_hot
+------------------------------------
+
+After the bias start-up change (stronger start-up kick and 60 uA error
+amplifier tails), the pump bench's DC sweep no longer converges at ss_hot:
+ngspice stops at vcp 0.3 V on the bias cascode HBT (``benches/pump.sp``,
+sign-off run). At ff_cold the bench's transient operating point had not
+converged when its run ended. The pump rows are therefore printed at tt only
+(0.20 % mismatch, -6.6 ps static offset) and stay open at the corners. The
+whole-loop bench is not affected, because it starts from a supply ramp and
+not from an operating point.

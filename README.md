@@ -17,7 +17,27 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). None comes from an extracted layout. The run that made it is named in the last column.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| Lock phase error, worst of the last 8 reference cycles | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | 20 ps | loop |
+| Phase error the run starts from | LOOP_TT_START | LOOP_SS_START | LOOP_FF_START | at least 100 ps | loop |
+| Mean phase error over the last 8 cycles (static offset) | LOOP_TT_OFF | LOOP_SS_OFF | LOOP_FF_OFF | | loop |
+| Power, both supplies, locked, outputs loaded | LOOP_TT_POWER | | | 100 mW at tt | loop |
+| Band and preset vtune chosen by the bench | 4, 0.565 V | 5, 0.682 V | 3, 0.405 V | | loop (calibration) |
+| Oscillator gain between 0.45 and 0.65 V | 1.48 GHz/V | 1.74 GHz/V | 1.47 GHz/V | | loop (calibration) |
+| Loop bench run time | LOOP_TT_MIN | LOOP_SS_MIN | LOOP_FF_MIN | 30 min planned | loop |
+| Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.43 GHz | at most 9.8 GHz | qvco |
+| Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
+| Least overlap of adjacent bands | 74.9 % | 50.3 % | 76 % | at least 20 % | qvco |
+| Largest voltage across an sg13_lv tank device | 1.311 V | 1.255 V | 1.43 V | 1.32 V | qvco |
+| I leads Q from rest, after the sweep and after a forced wrong start | yes | yes | no | yes | qvco |
+| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.20 % | no figure | no figure | 1 % | pump |
+| Pump static offset at vcp 0.55 V | -6.6 ps | no figure | no figure | 5 ps | pump |
+| Pump current (trim 01) | 112 uA | no figure | no figure | | pump |
+| Phase orders the sequence flop reads | 2 | 2 | 2 | 2 | seqflop |
+| Narrowest output pulse while parking or releasing | 48.96 % | 48.30 % | 49.33 % | at least 40 % | gate |
+
+The ff_cold oscillator figures (overlap, range, stress, order) are those of the oscillator's own first run of `benches/qvco.sp` on the same circuit. The pump bench does not reach an operating point at ss_hot and ff_cold since the bias start-up was changed (see `doc/failures.rst`). The oscillator gain in the loop calibration is the local slope at mid window, which is larger than the 0.6 to 0.95 GHz/V that the qvco bench reads between the window ends, so the loop runs with more bandwidth and less margin than designed.
 
 The start-up sequencer, band search and lock detector are not written yet. In the loop run their outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values the sequencer would hold in lock, and the band and preset voltage are found by the bench's own calibration run at the corner.
 
