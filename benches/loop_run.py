@@ -34,7 +34,7 @@ CALIBRATION_WINDOW = 3e-9
 
 # The main run starts the reference once the oscillator and dividers have settled
 QUIET = RELEASE + CALIBRATION_HOLD
-CYCLES = int(os.environ.get("QPLL_LOOP_CYCLES", "36"))
+CYCLES = int(os.environ.get("QPLL_LOOP_CYCLES", "24"))
 
 OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5"
 
@@ -268,9 +268,19 @@ def lock_run(folder, band, vpre, vdd):
         "",
         "* place the first reference edge ahead of the next fb edge but one",
         f"meas tran fb_last when v(fb)={half:.4f} rise=last",
-        f"meas tran fb_before when v(fb)={half:.4f} rise=1 td={QUIET - 6.6e-9:.4e}",
-        f"let fb_cycles = floor((fb_last - fb_before) / {REF_PERIOD:.4e} + 0.5)",
-        "let fb_period = (fb_last - fb_before) / fb_cycles",
+        "let fb_end = fb_last - 1n",
+        "",
+        "* A failed measure keeps the value set before it, so a single fb edge falls back to the",
+        "* nominal period instead of stopping the run.",
+        f"let fb_prev = fb_last - {REF_PERIOD:.4e}",
+        f"meas tran fb_prev when v(fb)={half:.4f} rise=last to=$&fb_end",
+        "let fb_period = fb_last - fb_prev",
+        f"if fb_period < {0.9 * REF_PERIOD:.4e}",
+        f"  let fb_period = {REF_PERIOD:.4e}",
+        "end",
+        f"if fb_period > {1.1 * REF_PERIOD:.4e}",
+        f"  let fb_period = {REF_PERIOD:.4e}",
+        "end",
         f"let ref_delay = fb_last + 2 * fb_period - {START_ERROR + REF_EDGE / 2:.4e}",
         "let enable_delay = ref_delay + 1n",
         "print fb_last fb_period ref_delay",

@@ -163,8 +163,10 @@ PSP transistors that are evaluated at every step. The plan's target of
 5 ms a step, and so 30 minutes a corner, is missed. The bench keeps its
 runs short instead: the bias start-up was made faster, the band and preset
 voltage are calibrated on the 10 GHz blocks alone, and the run closes the
-loop for 36 reference cycles from a 120 ps start, which the linear model
-settles in about 20. The loop bench is allowed an hour a corner.
+loop for 24 reference cycles from a 120 ps start, which the linear model
+settles in 14 to 18 at the measured oscillator gain. The loop bench is
+allowed 110 minutes a corner. A sign-off run with 36 cycles and a 60 minute
+limit timed out at tt.
 
 Pump bench operating point at ss_hot
 ------------------------------------
@@ -177,3 +179,23 @@ converged when its run ended. The pump rows are therefore printed at tt only
 (0.20 % mismatch, -6.6 ps static offset) and stay open at the corners. The
 whole-loop bench is not affected, because it starts from a supply ramp and
 not from an operating point.
+
+Reference never started at ss_hot
+---------------------------------
+
+The loop bench placed the first reference edge from the last two fb edges
+before the pump was enabled. At ss_hot the dividers started late, only one
+fb edge fell in the window, the measured period was zero and the reference
+source was never altered, so the run ended with no reference edge
+(sign-off run, ss_hot). The bench now takes the fb edge before the last
+one, and falls back to the nominal 3.2 ns period when there is none.
+
+Filter preset lost at the start of the loop run
+-----------------------------------------------
+
+The first whole-loop run set .ic on the filter's own nodes only. A kit MIM
+capacitor is a 55 mOhm resistor in front of the capacitance, so with uic the
+capacitances started at zero and vtune fell from 0.59 V to 0.33 V, the
+oscillator ran 2.4 % slow and the loop slipped cycles (worst error 663 ps,
+tt). The bench now presets every MIM capacitor's inner node and holds vtune
+through 10 Ohm on its test point until the loop closes.

@@ -58,7 +58,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Pyth
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| loop | `benches/loop_run.py` | bias and pump settling, a two-level vtune calibration that picks the band and the preset voltage, then the whole transistor loop from the preset with the reference placed about 120 ps ahead of fb, for 48 reference cycles |
+| loop | `benches/loop_run.py` | a two-level vtune calibration on the 10 GHz blocks that picks the band and the preset voltage, then the whole transistor loop, started from a supply ramp with the tail released at 18 ns and vtune held at the preset until the loop closes, from the preset with the reference placed 120 ps ahead of fb, for 24 reference cycles |
 | qvco | `benches/qvco.sp` | QVCO with banks, pre-buffers and their real loads: 8 bands at vtune 0.3, 0.55 and 0.8 V, start-up order from rest and after a forced wrong-order start, device stress |
 | pump | `benches/pump.sp` | PFD, pump, filter, bias and window monitor: pump currents and mismatch over vcp, static offset, reset pulse, lock window, bias figures |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
