@@ -53,13 +53,9 @@ def ramp(level):
     return f"pwl(0 0 {RAMP:.3e} {level})"
 
 
-def top_lines(band, ref_source, cp_en_source, vtune_hold):
-    """Supplies, reference, held logic levels, qpll_top and its loads.
-
-    Every supply and level ramps up from zero, and the tail is enabled once the bias has settled,
-    so the oscillator's own directed start fires as it would after reset release.
-    """
-    lines = [
+def deck_head():
+    """Kit header, blocks and the supplies ramped from zero."""
+    return [
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'blocks' / 'qvco_osc.spice'}",
@@ -69,6 +65,16 @@ def top_lines(band, ref_source, cp_en_source, vtune_hold):
         f"vvcc vcc 0 {ramp('{vcc}')}",
         f"vvdd vdd 0 {ramp('{vdd}')}",
         "",
+    ]
+
+
+def top_lines(band, ref_source, cp_en_source, vtune_hold):
+    """Supplies, reference, held logic levels, qpll_top and its loads.
+
+    Every supply and level ramps up from zero, and the tail is enabled once the bias has settled,
+    so the oscillator's own directed start fires as it would after reset release.
+    """
+    lines = deck_head() + [
         "* reference generator, 50 Ohm source",
         f"vref ref_source 0 {ref_source}",
         "rref ref_source ref_pfd 50",
@@ -162,17 +168,7 @@ def calibrate(folder, band):
     hold = RELEASE + CALIBRATION_HOLD
     stop = hold + CALIBRATION_HOLD
     name = f"calibrate_b{band}"
-    lines = [
-        f"grove-quadra loop calibration, band {band}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'blocks' / 'qvco_osc.spice'}",
-        f".include {ROOT / 'blocks' / 'qpll_top.spice'}",
-        "",
-        "* supplies ramped from zero",
-        f"vvcc vcc 0 {ramp('{vcc}')}",
-        f"vvdd vdd 0 {ramp('{vdd}')}",
-        "",
+    lines = [f"grove-quadra loop calibration, band {band}"] + deck_head() + [
         "* levels held as in the loop run",
     ]
     levels = {"gate_en": 1}
