@@ -19,13 +19,13 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | 20 ps | loop |
-| Phase error the run starts from | LOOP_TT_START | LOOP_SS_START | LOOP_FF_START | at least 100 ps | loop |
-| Mean phase error over the last 8 cycles (static offset) | LOOP_TT_OFF | LOOP_SS_OFF | LOOP_FF_OFF | | loop |
-| Power, both supplies, locked, outputs loaded | LOOP_TT_POWER | | | 100 mW at tt | loop |
+| Lock phase error, worst of the last 8 reference cycles | not finished | 118 ps | not finished | 20 ps | loop |
+| Phase error the run starts from | not finished | 141 ps | not finished | at least 100 ps | loop |
+| Mean phase error over the last 8 cycles (static offset) | not finished | +90 ps | not finished | | loop |
+| Power, both supplies, locked, outputs loaded | not finished | | | 100 mW at tt | loop |
 | Band and preset vtune chosen by the bench | 4, 0.565 V | 5, 0.682 V | 3, 0.405 V | | loop (calibration) |
 | Oscillator gain between 0.45 and 0.65 V | 1.48 GHz/V | 1.74 GHz/V | 1.47 GHz/V | | loop (calibration) |
-| Loop bench run time | LOOP_TT_MIN | LOOP_SS_MIN | LOOP_FF_MIN | 30 min planned | loop |
+| Loop bench run time | not finished | 32 min (main run only) | over 38 min (main run only) | 30 min planned | loop |
 | Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.43 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
 | Least overlap of adjacent bands | 74.9 % | 50.3 % | 76 % | at least 20 % | qvco |
@@ -37,7 +37,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Phase orders the sequence flop reads | 2 | 2 | 2 | 2 | seqflop |
 | Narrowest output pulse while parking or releasing | 48.96 % | 48.30 % | 49.33 % | at least 40 % | gate |
 
-The ff_cold oscillator figures (overlap, range, stress, order) are those of the oscillator's own first run of `benches/qvco.sp` on the same circuit. The pump bench does not reach an operating point at ss_hot and ff_cold since the bias start-up was changed (see `doc/failures.rst`). The oscillator gain in the loop calibration is the local slope at mid window, which is larger than the 0.6 to 0.95 GHz/V that the qvco bench reads between the window ends, so the loop runs with more bandwidth and less margin than designed.
+The loop figures come from the loop bench's main run at the band and preset that the bench's own calibration chose in a sign-off run, repeated on its own because that sign-off run stopped the loop bench at its former 60 minute limit. At ss_hot the loop was still pulling vtune upward (0.86 V) after 24 cycles, so it is not locked there. The ff_cold oscillator figures (overlap, range, stress, order) are those of the oscillator's own first run of `benches/qvco.sp` on the same circuit. The pump bench does not reach an operating point at ss_hot and ff_cold since the bias start-up was changed (see `doc/failures.rst`). The oscillator gain in the loop calibration is the local slope at mid window, which is larger than the 0.6 to 0.95 GHz/V that the qvco bench reads between the window ends, so the loop runs with more bandwidth and less margin than designed.
 
 The start-up sequencer, band search and lock detector are not written yet. In the loop run their outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values the sequencer would hold in lock, and the band and preset voltage are found by the bench's own calibration run at the corner.
 
@@ -47,7 +47,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Pyth
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, then runs the transistor loop at the typical corner and prints its lock figures |
+| `make loop` | installs the Python packages, then runs the transistor loop at the typical corner and prints its lock figures (about 45 minutes of CPU) |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
 
 `make qvco` runs the oscillator bench at the typical corner, and `make plots` redraws the two plots in `doc/` from the last runs.
