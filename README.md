@@ -19,13 +19,13 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | not finished | 118 ps | not finished | 20 ps | loop |
-| Phase error the run starts from | not finished | 141 ps | not finished | at least 100 ps | loop |
-| Mean phase error over the last 8 cycles (static offset) | not finished | +90 ps | not finished | | loop |
-| Power, both supplies, locked, outputs loaded | not finished | | | 100 mW at tt | loop |
+| Lock phase error, worst of the last 8 reference cycles | 979 ps (not locked) | 118 ps | not finished | 20 ps | loop |
+| Phase error the run starts from | 110 ps | 141 ps | not finished | at least 100 ps | loop |
+| Mean phase error over the last 8 cycles (static offset) | -740 ps | +90 ps | not finished | | loop |
+| Power, both supplies, locked, outputs loaded | 81.6 mW (not locked) | | | 100 mW at tt | loop |
 | Band and preset vtune chosen by the bench | 4, 0.565 V | 5, 0.682 V | 3, 0.405 V | | loop (calibration) |
 | Oscillator gain between 0.45 and 0.65 V | 1.48 GHz/V | 1.74 GHz/V | 1.47 GHz/V | | loop (calibration) |
-| Loop bench run time | not finished | 32 min (main run only) | over 38 min (main run only) | 30 min planned | loop |
+| Loop bench run time | 45 min (main run only) | 32 min (main run only) | over 38 min (main run only) | 30 min planned | loop |
 | Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.43 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
 | Least overlap of adjacent bands | 74.9 % | 50.3 % | 76 % | at least 20 % | qvco |
