@@ -199,3 +199,15 @@ capacitances started at zero and vtune fell from 0.59 V to 0.33 V, the
 oscillator ran 2.4 % slow and the loop slipped cycles (worst error 663 ps,
 tt). The bench now presets every MIM capacitor's inner node and holds vtune
 through 10 Ohm on its test point until the loop closes.
+
+Loop not locked after 24 cycles
+-------------------------------
+
+From the calibrated preset (band 4, 0.565 V) the tt loop run starts at
+110 ps and ends at 979 ps worst with a -740 ps mean and vtune at 0.755 V
+(``benches/loop_run.py`` main run, schematic). At ss_hot it peaks at 173 ps
+and is still falling at 118 ps after 24 cycles. The cause is not found yet.
+The suspects are the preset's accuracy against the whole deck's oscillator
+(vbt loading and the post-release drift) and the oscillator gain of about
+1.5 GHz/V against the 0.9 GHz/V the filter was sized for. No fix yet; the
+lock rows stay open.
