@@ -1,15 +1,21 @@
 """Measurement function tests"""
 
 import os
+import re
+import shutil
+import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import measure  # noqa: E402
 
 PERIOD = 3.2e-9
+CASES = os.path.join(ROOT, "tests", "cases")
+LOOP_VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vcc)", "i(vvcc)", "v(vdd)", "i(vvdd)"]
 
 
 def write(path, text):
@@ -63,6 +69,48 @@ def test_read_wrdata_wrong_names(tmp_path):
         measure.read_wrdata(path, ["v(a)", "v(b)"])
 
 
+def test_read_wrdata_long_row(tmp_path):
+    path = write(tmp_path / "a.dat", " time v(a)\n0 1.5\n1e-9 2.5 3.5\n")
+    with pytest.raises(measure.MeasureError, match="row 2 has 3 columns"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_header_of_wrong_width(tmp_path):
+    path = write(tmp_path / "a.dat", " time v(a) time\n0 1.5\n1e-9 2.5\n")
+    with pytest.raises(measure.MeasureError, match="header has 3 columns"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_header_without_rows(tmp_path):
+    path = write(tmp_path / "a.dat", " time v(a) time i(vb)\n")
+    with pytest.raises(measure.MeasureError, match="header but no data"):
+        measure.read_wrdata(path, ["v(a)", "i(vb)"])
+
+
+@pytest.mark.parametrize("row", ["1e-9 nan 1e-9 -3e-3", "nan 2.5 1e-9 -3e-3", "1e-9 2.5 1e-9 inf", "1e-9 2.5 1e-9 -inf"])
+def test_read_wrdata_nan_or_inf(tmp_path, row):
+    path = write(tmp_path / "a.dat", f" time v(a) time i(vb)\n0 1.5 0 -2e-3\n{row}\n2e-9 2.5 2e-9 -3e-3\n")
+    with pytest.raises(measure.MeasureError, match="nan or inf"):
+        measure.read_wrdata(path, ["v(a)", "i(vb)"])
+
+
+@pytest.mark.parametrize("name, rows", [
+    ("v(a)", "0 1 0 2\n2e-9 1 1e-9 2\n1e-9 1 2e-9 2\n"),
+    ("i(vb)", "0 1 0 2\n1e-9 1 2e-9 2\n2e-9 1 1e-9 2\n"),
+])
+def test_read_wrdata_time_backwards(tmp_path, name, rows):
+    path = write(tmp_path / "a.dat", " time v(a) time i(vb)\n" + rows)
+    with pytest.raises(measure.MeasureError, match=re.escape(f"time of {name} goes backwards")):
+        measure.read_wrdata(path, ["v(a)", "i(vb)"])
+
+
+def test_read_wrdata_keeps_repeated_time(tmp_path):
+    path = write(tmp_path / "a.dat", " time v(a)\n0 0\n1e-9 0\n1e-9 1.2\n2e-9 1.2\n")
+    t, v = measure.read_wrdata(path, ["v(a)"])["v(a)"]
+    assert t.tolist() == [0, 1e-9, 1e-9, 2e-9]
+    assert v.tolist() == [0, 0, 1.2, 1.2]
+
+
 def test_read_wrdata_empty(tmp_path):
     path = write(tmp_path / "a.dat", "")
     with pytest.raises(measure.MeasureError, match="empty"):
@@ -88,9 +136,49 @@ def test_crossings_interpolates_between_samples():
     assert measure.crossings(t, 1 - v, 0.25, "fall").tolist() == [1.75]
 
 
+def test_crossings_uneven_steps_and_level():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 7.0]) * 1e-12
+    v = np.array([-0.3, -0.1, 0.5, 0.2, -0.4]) + 0.45
+    rise = measure.crossings(t, v, 0.45, "rise")
+    fall = measure.crossings(t, v, 0.45, "fall")
+    assert rise == pytest.approx([1e-12 + 2e-12 / 6], rel=1e-12)
+    assert fall == pytest.approx([5e-12], rel=1e-12)
+
+
 def test_crossings_bad_edge():
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_crossings_unequal_lengths():
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+# frequency
+
+def test_frequency_of_a_known_sine():
+    t = np.arange(0, 20e-9, 2e-12)
+    v = 0.6 + 0.3 * np.sin(2 * np.pi * 10.0123e9 * t + 0.7)
+    assert measure.frequency(t, v, 0.6, 2e-9, 18e-9) == pytest.approx(10.0123e9, rel=1e-4)
+
+
+def test_frequency_reads_only_its_window():
+    t = np.arange(0, 20e-9, 2e-12)
+    rate = np.where(t < 10e-9, 9.5e9, 10.5e9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(t))))
+    v = np.sin(phase)
+    assert measure.frequency(t, v, 0.0, 1e-9, 9e-9) == pytest.approx(9.5e9, rel=1e-4)
+    assert measure.frequency(t, v, 0.0, 11e-9, 19e-9) == pytest.approx(10.5e9, rel=1e-4)
+
+
+def test_frequency_too_few_cycles():
+    t = np.arange(0, 20e-9, 2e-12)
+    v = np.sin(2 * np.pi * 10e9 * t)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.frequency(t, v, 0.0, 2e-9, 2.95e-9)
+    with pytest.raises(measure.MeasureError, match="cycles"):
+        measure.frequency(t, np.zeros_like(t), 0.0, 0, 20e-9)
 
 
 # phase_errors
@@ -137,6 +225,42 @@ def test_worst_abs_both_orders():
     assert measure.worst_abs([-3.0, 5.0]) == (5.0, 5.0)
 
 
+def test_worst_abs_longer_runs():
+    assert measure.worst_abs([2.0, -9.0, 6.0, -1.0]) == (9.0, -9.0)
+    assert measure.worst_abs([-2.0, -9.0, -4.0]) == (9.0, -9.0)
+    assert measure.worst_abs([-6.0, 1.0, 9.0, -4.0]) == (9.0, 9.0)
+    assert measure.worst_abs([0.5]) == (0.5, 0.5)
+
+
+@pytest.mark.parametrize("case, start, worst", [
+    ("loop_worst_negative.dat", 120.0, -9.0),
+    ("loop_worst_positive.dat", -120.0, 9.0),
+])
+def test_worst_phase_error_keeps_its_sign(case, start, worst):
+    print(f"{case}: worst of the last 8 cycles is {worst} ps")
+    data = measure.read_wrdata(os.path.join(CASES, case), LOOP_VECTORS)
+    ref = measure.crossings(*data["v(ref_pfd)"], 0.6, "rise")
+    fb = measure.crossings(*data["v(fb)"], 0.6, "rise")
+    times, errors = measure.phase_errors(ref, fb)
+    assert len(errors) == 12
+    assert measure.worst_abs(errors[-8:] * 1e12) == pytest.approx((abs(worst), worst), abs=1e-6)
+    assert errors[0] * 1e12 == pytest.approx(start, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["loop_worst_negative.dat", "loop_worst_positive.dat"])
+def test_loop_figure_is_the_largest_magnitude(tmp_path, case):
+    print(f"loop_post on {case}")
+    shutil.copy(os.path.join(CASES, case), tmp_path / "loop.dat")
+    script = os.path.join(ROOT, "benches", "loop_post.py")
+    result = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["phase_error_ps"]) == pytest.approx(9.0, abs=1e-3)
+    assert float(figures["start_error_ps"]) == pytest.approx(120.0, abs=1e-3)
+
+
 def test_worst_abs_empty_and_nan():
     with pytest.raises(measure.MeasureError):
         measure.worst_abs([])
@@ -153,6 +277,15 @@ def test_settle_cycles():
     assert measure.settle_cycles(errors, 2.5) == -1
     assert measure.settle_cycles([-25] + [1] * 8, 20) == 1
     assert measure.settle_cycles([1] * 8 + [-25], 20) == -1
+
+
+def test_settle_cycles_on_a_decaying_ring():
+    errors = 100 * np.cos(np.pi * np.arange(20)) * 0.7 ** np.arange(20)
+    # |error| falls below 20 ps from cycle 5 (16.8 ps)
+    assert measure.settle_cycles(errors, 20) == 5
+    assert measure.settle_cycles(-errors, 20) == 5
+    assert measure.settle_cycles(errors, 20, window=15) == 5
+    assert measure.settle_cycles(errors, 20, window=16) == -1
 
 
 def test_settle_cycles_too_short():
@@ -176,6 +309,14 @@ def test_average_power_interpolates_window_ends():
     v = np.array([1.0, 1.0, 1.0])
     i = np.array([0.0, -2.0, -2.0])
     assert measure.average_power(t, i, v, 0.5, 1.5) == pytest.approx(1.75)
+
+
+def test_average_power_of_a_known_sine():
+    t = np.linspace(0, 10e-9, 5001)
+    wave = np.sin(2 * np.pi * 1e9 * t)
+    v = 2.5 + 0.1 * wave
+    i = -(0.040 + 0.010 * wave)
+    assert measure.average_power(t, i, v, 2e-9, 7e-9) == pytest.approx(0.1005, rel=1e-5)
 
 
 def test_average_power_bad_window():

@@ -76,6 +76,14 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def frequency(t, v, level, start, stop, min_cycles=10):
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < min_cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} cycles between {start} and {stop}, need {min_cycles}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def phase_errors(ref_edges, fb_edges):
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
