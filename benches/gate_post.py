@@ -18,23 +18,27 @@ class WaveError(Exception):
 def read_wave(path):
     if not os.path.isfile(path):
         raise WaveError(f"no waveform file at {path}")
-    rows = []
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0][0] not in "+-.0123456789":
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise WaveError(f"line {number} of {path} is not numeric")
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
+
+    # skip the vector names that wr_vecnames writes
+    if lines and lines[0][1][0] == "time":
+        lines = lines[1:]
+    rows = []
+    for number, fields in lines:
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveError(f"line {number} of {path} is not numeric")
     if len(rows) < 10:
         raise WaveError(f"{path} holds {len(rows)} samples, too few to measure")
     if any(len(row) != 3 for row in rows):
         raise WaveError(f"{path} must hold time, output and enable columns")
     data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise WaveError(f"{path} has a broken time axis or non-finite values")
+    if not numpy.all(numpy.isfinite(data)):
+        raise WaveError(f"{path} holds nan or inf")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path} has a time axis that stalls or runs backwards")
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -84,14 +88,21 @@ def analyse(time, output, enable):
         raise WaveError("no whole pulse fell inside a window")
     print(f"checked {count} pulses in {len(edges)} windows")
 
-    # check that the parked output sits low
+    # check that the parked output stops and sits low
+    # Fail the run when the output still toggles while parked, because a gate
+    # that never parks keeps full pulses in every window and would pass.
     park_ok = True
     for park in parks:
         later = releases[releases > park]
         end = later[0] if len(later) else time[-1]
-        parked = (time >= park + PARK_SETTLE_PERIODS * period) & (time <= end)
+        settled = park + PARK_SETTLE_PERIODS * period
+        toggles = numpy.count_nonzero((output_times > settled) & (output_times < end))
+        if toggles:
+            raise WaveError(f"the output crosses zero {toggles} times while parked after {park * 1e9:.3f} ns")
+        parked = (time >= settled) & (time <= end)
         if not numpy.any(parked) or output[parked].max() > -PARK_MARGIN_V:
             park_ok = False
+    print(f"outputs stay still in {len(parks)} parks")
 
     return {"min_pulse_pct": 100.0 * narrowest / period, "park_level_ok": int(park_ok)}
 

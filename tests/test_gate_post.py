@@ -108,6 +108,29 @@ def test_parked_high_is_flagged():
     assert figures["park_level_ok"] == 0
 
 
+def test_parked_output_that_keeps_toggling_fails(tmp_path):
+    print("output keeps toggling through the park")
+    write(tmp_path / "gate_wave.dat", *waveform(clock_edges(0.1e-9, 3e-9), [1.0e-9, 2.0e-9]))
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert figures == {}
+
+
+def test_late_glitch_while_parked_fails():
+    print("one 50 ps pulse six periods into the park")
+    edges = clock_edges(0.1e-9, 1.1e-9) + [1.6e-9, 1.65e-9] + clock_edges(2.2e-9, 3e-9)
+    with pytest.raises(gate_post.WaveError, match="while parked"):
+        gate_post.analyse(*waveform(edges, [1.0e-9, 2.0e-9]))
+
+
+def test_output_stopping_within_three_periods_passes():
+    print("output stops 2.5 periods after the park edge")
+    edges = clock_edges(0.1e-9, 1.3e-9) + clock_edges(2.2e-9, 3e-9)
+    figures = gate_post.analyse(*waveform(edges, [1.0e-9, 2.0e-9]))
+    assert figures["min_pulse_pct"] == pytest.approx(50.0, abs=0.3)
+    assert figures["park_level_ok"] == 1
+
+
 def test_missing_file_fails(tmp_path):
     print("missing waveform")
     status, figures = run_script(tmp_path)
@@ -139,3 +162,66 @@ def test_enable_that_never_toggles_fails():
     time, output, enable = waveform(clock_edges(0.1e-9, 3e-9), [])
     with pytest.raises(gate_post.WaveError):
         gate_post.analyse(time, output, enable)
+
+
+def garbled_case(tmp_path, change):
+    time, output, enable = park_then_release(30e-12, 50e-12)
+    table = numpy.column_stack([time, output, enable])
+    table = change(table)
+    with open(tmp_path / "gate_wave.dat", "w") as handle:
+        handle.write(" time v(out_p)-v(out_n) v(en)\n")
+        for row in table:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    status, figures = run_script(tmp_path)
+    return status, figures
+
+
+def with_nan(column):
+    def change(table):
+        table[700, column] = numpy.nan
+        return table
+    return change
+
+
+@pytest.mark.parametrize("column", [0, 1, 2])
+def test_nan_in_any_column_fails(tmp_path, column):
+    print(f"nan in column {column}")
+    status, figures = garbled_case(tmp_path, with_nan(column))
+    assert status != 0
+    assert figures == {}
+
+
+def test_time_running_backwards_fails(tmp_path):
+    print("two samples swapped in time")
+    def change(table):
+        table[[800, 801], 0] = table[[801, 800], 0]
+        return table
+    status, figures = garbled_case(tmp_path, change)
+    assert status != 0
+    assert figures == {}
+
+
+def test_extra_column_fails(tmp_path):
+    print("a fourth column")
+    status, figures = garbled_case(tmp_path, lambda table: numpy.column_stack([table, table[:, 1]]))
+    assert status != 0
+    assert figures == {}
+
+
+def test_short_row_fails(tmp_path):
+    print("one row cut short")
+    write(tmp_path / "gate_wave.dat", *park_then_release(30e-12, 50e-12))
+    lines = (tmp_path / "gate_wave.dat").read_text().splitlines()
+    lines[900] = " ".join(lines[900].split()[:2])
+    (tmp_path / "gate_wave.dat").write_text("\n".join(lines) + "\n")
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert figures == {}
+
+
+def test_header_without_rows_fails(tmp_path):
+    print("header only")
+    (tmp_path / "gate_wave.dat").write_text(" time v(out_p)-v(out_n) v(en)\n")
+    status, figures = run_script(tmp_path)
+    assert status != 0
+    assert figures == {}
