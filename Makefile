@@ -1,11 +1,35 @@
 # grove-quadra
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV ?= build/venv
+TESTS ?= tests
+PYTHON := $(abspath $(VENV))/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Put the venv first so that the benches' python3 commands run in it
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup loop qvco unit test plots clean
 
-setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+setup: $(VENV)/installed
+
+# Create the venv and install the pinned packages
+# Debian's python3 has no ensurepip until python3-venv is installed, and a
+# failed try leaves a venv without pip behind, so it is removed first.
+$(VENV)/installed: requirements.txt
+	@if ! $(VENV)/bin/python -m pip --version >/dev/null 2>&1; then \
+	  rm -rf $(VENV); \
+	  echo "== creating $(VENV) with $$(command -v $(BASE_PYTHON))"; \
+	  if ! $(BASE_PYTHON) -m venv $(VENV); then \
+	    rm -rf $(VENV); \
+	    echo "== installing python3-venv"; \
+	    apt-get update -qq && apt-get install -y -qq python3-venv && $(BASE_PYTHON) -m venv $(VENV); \
+	  fi; \
+	fi
+	@echo "== installing requirements.txt into $(VENV)"
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -c "import numpy, matplotlib, pytest; print('numpy', numpy.__version__, 'matplotlib', matplotlib.__version__, 'pytest', pytest.__version__)"
+	@touch $@
 
 # Run the transistor loop at the typical corner
 loop: setup
@@ -14,8 +38,12 @@ loop: setup
 qvco: setup
 	signoff sim signoff/qpll.toml qvco --corner tt
 
+# Run the unit tests
+# pytest exits with 5 when it collects nothing, which must fail too.
 unit: setup
-	$(PYTHON) -m pytest -v tests
+	@$(PYTHON) -m pytest -v $(TESTS); status=$$?; \
+	if [ $$status -eq 5 ]; then echo "unit: no tests were collected" >&2; fi; \
+	exit $$status
 
 # Run unit tests, then every sign-off configuration whole
 test: unit
@@ -28,9 +56,18 @@ test: unit
 	cat signoff/pending; \
 	exit $$status
 
+# Draw the plots from the last sign-off run
+# After signoff sim runs instead, point TUNING and LOOP_RUNS into their
+# build/signoff/qpll.sim.qvco and qpll.sim.loop folders, and give CORNERS=tt
+# when only the typical loop was run.
+RESULTS ?= build/signoff/qpll
+TUNING ?= $(RESULTS)/spec/qvco/tt/tuning.csv
+LOOP_RUNS ?= $(RESULTS)/spec/loop
+CORNERS ?= tt ss_hot ff_cold
+
 plots: setup
-	$(PYTHON) tools/plots.py --tuning build/signoff/qpll.sim.qvco/spec/qvco/tt/tuning.csv doc/tuning.png
-	$(PYTHON) tools/plots.py --settling build/signoff/qpll.sim.loop/spec/loop/tt/phase_errors.csv doc/lock.png
+	$(PYTHON) tools/plots.py --tuning $(TUNING) doc/tuning.png
+	$(PYTHON) tools/plots.py --lock doc/lock.png $(foreach corner,$(CORNERS),$(corner)=$(LOOP_RUNS)/$(corner)/phase_errors.csv)
 
 clean:
 	rm -rf build
