@@ -38,34 +38,46 @@ def plot_tuning(source, target):
     plt.close(figure)
 
 
-def plot_settling(source, target):
-    rows = read_csv(source, ["cycle", "error_ps"])
+def plot_lock(runs, target):
     figure, axes = plt.subplots(figsize=(5, 3.5))
-    axes.plot([row["cycle"] for row in rows], [row["error_ps"] for row in rows], linewidth=1)
+    for corner, source in runs:
+        rows = read_csv(source, ["cycle", "error_ps"])
+        axes.plot([row["cycle"] for row in rows], [row["error_ps"] for row in rows], linewidth=1, label=corner)
     for limit in (20, -20):
         axes.axhline(limit, color="0.6", linestyle="--", linewidth=0.8)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps)")
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=120)
     plt.close(figure)
 
 
+def corner_run(text):
+    corner, separator, source = text.partition("=")
+    if not separator or not corner or not source:
+        raise argparse.ArgumentTypeError(f"expected CORNER=CSV, got {text!r}")
+    return corner, source
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tuning", nargs=2, metavar=("CSV", "PNG"))
-    parser.add_argument("--settling", nargs=2, metavar=("CSV", "PNG"))
+    parser.add_argument("--lock", metavar="PNG", help="lock transient plot of the CORNER=CSV runs")
+    parser.add_argument("runs", nargs="*", type=corner_run, metavar="CORNER=CSV")
     args = parser.parse_args()
-    if not args.tuning and not args.settling:
-        parser.error("give --tuning or --settling")
+    if not args.tuning and not args.lock:
+        parser.error("give --tuning or --lock")
+    if bool(args.lock) != bool(args.runs):
+        parser.error("--lock needs one or more CORNER=CSV runs, and the runs need --lock")
 
     try:
         if args.tuning:
             print(f"plots: {args.tuning[0]} -> {args.tuning[1]}")
             plot_tuning(*args.tuning)
-        if args.settling:
-            print(f"plots: {args.settling[0]} -> {args.settling[1]}")
-            plot_settling(*args.settling)
+        if args.lock:
+            print(f"plots: {', '.join(source for _, source in args.runs)} -> {args.lock}")
+            plot_lock(args.runs, args.lock)
     except (OSError, ValueError) as error:
         print(f"plots: error: {error}", file=sys.stderr)
         return 1
