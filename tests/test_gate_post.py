@@ -131,6 +131,15 @@ def test_output_stopping_within_three_periods_passes():
     assert figures["park_level_ok"] == 1
 
 
+def test_parked_output_drifting_up_is_flagged():
+    print("parked output creeps from -0.3 V to -0.05 V before the release")
+    time, output, enable = park_then_release(30e-12, 50e-12)
+    creep = (time > 1.5e-9) & (time < 2.0e-9)
+    output[creep] += 0.25 * (time[creep] - 1.5e-9) / 0.5e-9
+    figures = gate_post.analyse(time, output, enable)
+    assert figures["park_level_ok"] == 0
+
+
 def test_missing_file_fails(tmp_path):
     print("missing waveform")
     status, figures = run_script(tmp_path)
@@ -173,7 +182,7 @@ def garbled_case(tmp_path, change):
         for row in table:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     status, figures = run_script(tmp_path)
-    return status, figures
+    return status, figures, tmp_path / "gate_wave.dat"
 
 
 def with_nan(column):
@@ -186,9 +195,11 @@ def with_nan(column):
 @pytest.mark.parametrize("column", [0, 1, 2])
 def test_nan_in_any_column_fails(tmp_path, column):
     print(f"nan in column {column}")
-    status, figures = garbled_case(tmp_path, with_nan(column))
+    status, figures, path = garbled_case(tmp_path, with_nan(column))
     assert status != 0
     assert figures == {}
+    with pytest.raises(gate_post.WaveError, match="nan"):
+        gate_post.read_wave(str(path))
 
 
 def test_time_running_backwards_fails(tmp_path):
@@ -196,14 +207,16 @@ def test_time_running_backwards_fails(tmp_path):
     def change(table):
         table[[800, 801], 0] = table[[801, 800], 0]
         return table
-    status, figures = garbled_case(tmp_path, change)
+    status, figures, path = garbled_case(tmp_path, change)
     assert status != 0
     assert figures == {}
+    with pytest.raises(gate_post.WaveError, match="backwards"):
+        gate_post.read_wave(str(path))
 
 
 def test_extra_column_fails(tmp_path):
     print("a fourth column")
-    status, figures = garbled_case(tmp_path, lambda table: numpy.column_stack([table, table[:, 1]]))
+    status, figures, _ = garbled_case(tmp_path, lambda table: numpy.column_stack([table, table[:, 1]]))
     assert status != 0
     assert figures == {}
 

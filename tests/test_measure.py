@@ -211,6 +211,23 @@ def test_phase_errors_takes_the_nearest_edge():
     assert np.allclose(times, ref[1:])
 
 
+def test_phase_errors_glitch_on_ref_is_dropped():
+    ref = np.sort(np.append(np.arange(8) * PERIOD, 4.3 * PERIOD))
+    fb = np.arange(8) * PERIOD + 0.1 * PERIOD
+    times, errors = measure.phase_errors(ref, fb)
+    assert np.allclose(times, np.arange(8) * PERIOD)
+    assert np.allclose(errors, 0.1 * PERIOD)
+
+
+def test_phase_errors_lone_late_edge_is_dropped():
+    ref = np.arange(6) * PERIOD
+    fb = ref + 50e-12
+    fb[-1] = ref[-1] + 0.7 * PERIOD
+    times, errors = measure.phase_errors(ref, fb)
+    assert np.allclose(times, ref[:-1])
+    assert np.allclose(errors, 50e-12)
+
+
 def test_phase_errors_too_few():
     with pytest.raises(measure.MeasureError, match="too few"):
         measure.phase_errors([0.0], [1e-12, 3.2e-9])
@@ -286,6 +303,12 @@ def test_settle_cycles_on_a_decaying_ring():
     assert measure.settle_cycles(-errors, 20) == 5
     assert measure.settle_cycles(errors, 20, window=15) == 5
     assert measure.settle_cycles(errors, 20, window=16) == -1
+
+
+def test_settle_cycles_at_the_limit():
+    assert measure.settle_cycles([25.0] + [20.0] * 8, 20) == 1
+    assert measure.settle_cycles([25.0] + [-20.0] * 8, 20) == 1
+    assert measure.settle_cycles([25.0] + [20.001] * 8, 20) == -1
 
 
 def test_settle_cycles_too_short():

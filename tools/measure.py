@@ -126,7 +126,7 @@ def settle_cycles(errors, limit, window=8):
         raise MeasureError(f"{errors.size} cycles, need at least {window}")
 
     # Start after the last cycle that breaks the limit
-    outside = np.nonzero(errors >= limit)[0]
+    outside = np.nonzero(errors > limit)[0]
     start = 0 if outside.size == 0 else int(outside[-1]) + 1
     if errors.size - start < window:
         return -1
