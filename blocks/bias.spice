@@ -32,7 +32,7 @@ xc_ea ea_out vss cap_cmim w=15u l=15u                    ; 0.34 pF dominant pole
 
 * pump reference current, sunk from the pump's iref pin
 xm_vi iref ea_out vx vss sg13_lv_nmos w=10u l=0.5u       ; 28 uA at 0.2 V overdrive
-xr_ref1 vx ref_1 vss rppd w=2u l=10.115u                 ; eight copies of the R1 strip, 10.8 kohm
+xr_ref1 vx ref_1 vss rppd w=2u l=10.115u                 ; eight copies of the R1 strip, 10.8 kohm, 28 uA a reference device
 xr_ref2 ref_1 ref_2 vss rppd w=2u l=10.115u              ; R1 strip
 xr_ref3 ref_2 ref_3 vss rppd w=2u l=10.115u              ; R1 strip
 xr_ref4 ref_3 ref_4 vss rppd w=2u l=10.115u              ; R1 strip

@@ -19,26 +19,26 @@ xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; unit cascode
 xm_tn_n vbn_ref vbn_ref vss vss sg13_lv_nmos w=4u l=1u       ; nmos unit diode
 
 * up sources, three fixed units and trim units of one and two
-xm_up_s up_a iref vdd vdd sg13_lv_pmos w=36u l=1u ng=6       ; three units
-xm_up_c up_b vbpc up_a vdd sg13_lv_pmos w=36u l=0.5u ng=6    ; three unit cascodes
-xm_up_t pu vss up_b vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; always on, matches the trim switches
-xm_up0_s up0_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; trim0 unit
-xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; unit cascode
-xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=2u l=0.13u      ; trim0 switch, 2 um a unit
-xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=24u l=1u ng=4     ; trim1, two units
-xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=24u l=0.5u ng=4 ; two unit cascodes
-xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; trim1 switch
+xm_up_s up_a iref vdd vdd sg13_lv_pmos w=144u l=1u ng=24     ; three units of four reference devices, 110 uA each
+xm_up_c up_b vbpc up_a vdd sg13_lv_pmos w=144u l=0.5u ng=24  ; three unit cascodes
+xm_up_t pu vss up_b vdd sg13_lv_pmos w=24u l=0.13u ng=12     ; always on, matches the trim switches
+xm_up0_s up0_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8     ; trim0 unit
+xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=48u l=0.5u ng=8 ; unit cascode
+xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trim0 switch, 2 um a reference device
+xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=96u l=1u ng=16    ; trim1, two units
+xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=96u l=0.5u ng=16 ; two unit cascodes
+xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; trim1 switch
 
 * down sinks, same grouping
-xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=24u l=1u ng=6        ; three nmos units, weak inversion at 8 um each
-xm_dn_c dn_b vbnc dn_a vss sg13_lv_nmos w=24u l=0.5u ng=6    ; three unit cascodes
-xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=3u l=0.13u ng=3       ; always on, matches the trim switches
-xm_dn0_s dn0_a vbn vss vss sg13_lv_nmos w=8u l=1u ng=2       ; trim0 unit
-xm_dn0_c dn0_b vbnc dn0_a vss sg13_lv_nmos w=8u l=0.5u ng=2  ; unit cascode
-xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=1u l=0.13u        ; trim0 switch, 1 um a unit
-xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=16u l=1u ng=4      ; trim1, two units
-xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=16u l=0.5u ng=4 ; two unit cascodes
-xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=2u l=0.13u ng=2   ; trim1 switch
+xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24       ; three nmos units, 8 um a reference device keeps the sink near weak inversion
+xm_dn_c dn_b vbnc dn_a vss sg13_lv_nmos w=96u l=0.5u ng=24   ; three unit cascodes
+xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=12u l=0.13u ng=12     ; always on, matches the trim switches
+xm_dn0_s dn0_a vbn vss vss sg13_lv_nmos w=32u l=1u ng=8      ; trim0 unit
+xm_dn0_c dn0_b vbnc dn0_a vss sg13_lv_nmos w=32u l=0.5u ng=8 ; unit cascode
+xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=4u l=0.13u ng=4   ; trim0 switch, 1 um a reference device
+xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=64u l=1u ng=16     ; trim1, two units
+xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=64u l=0.5u ng=16 ; two unit cascodes
+xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=8u l=0.13u ng=8   ; trim1 switch
 
 * trim and enable inverters
 xinv_t0 trim0_b trim0 vdd vss sg13g2_inv_1
@@ -53,22 +53,22 @@ xinv_pr preset_b preset vdd vss sg13g2_inv_1
 * side carries one more inverter for its polarity on both of its switches.
 xg_up_main up_main_b up en vdd vss sg13g2_nand2_1
 xi_up_main1 up_main up_main_b vdd vss sg13g2_inv_1
-xi_up_main2 sw_up_main up_main vdd vss sg13g2_inv_1
+xi_up_main2 sw_up_main up_main vdd vss sg13g2_inv_2
 xg_up_dummy up_dummy_b upb en_b vdd vss sg13g2_nor2_1
 xi_up_dummy1 up_dummy up_dummy_b vdd vss sg13g2_inv_1
-xi_up_dummy2 sw_up_dummy up_dummy vdd vss sg13g2_inv_1
+xi_up_dummy2 sw_up_dummy up_dummy vdd vss sg13g2_inv_2
 xg_dn_main dn_main_b dn en vdd vss sg13g2_nand2_1
-xi_dn_main sw_dn_main dn_main_b vdd vss sg13g2_inv_1
+xi_dn_main sw_dn_main dn_main_b vdd vss sg13g2_inv_2
 xg_dn_dummy dn_dummy_b dnb en_b vdd vss sg13g2_nor2_1
-xi_dn_dummy sw_dn_dummy dn_dummy_b vdd vss sg13g2_inv_1
+xi_dn_dummy sw_dn_dummy dn_dummy_b vdd vss sg13g2_inv_2
 
 * steering switches
 * The pmos switches sit in a well tied to pu. A well at vdd raises their threshold so far that pu
 * stands 0.2 to 0.4 V above vcp and swings with every pulse.
-xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=8u l=0.13u ng=2       ; own well on pu, 1.5x trim current at 60 mV drop
-xm_sw_upd pu sw_up_dummy dummy pu sg13_lv_pmos w=8u l=0.13u ng=2   ; matches the main switch
-xm_sw_dn pd sw_dn_main vcp vss sg13_lv_nmos w=4u l=0.13u ng=2      ; 1.5x trim current at 60 mV drop
-xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=4u l=0.13u ng=2  ; matches the main switch
+xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=32u l=0.13u ng=8      ; own well on pu, 1.5x trim current at 60 mV drop
+xm_sw_upd pu sw_up_dummy dummy pu sg13_lv_pmos w=32u l=0.13u ng=8  ; matches the main switch
+xm_sw_dn pd sw_dn_main vcp vss sg13_lv_nmos w=16u l=0.13u ng=8     ; 1.5x trim current at 60 mV drop
+xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches the main switch
 
 * replica branch at one unit
 xm_rep_ps rep_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; pmos unit
@@ -110,7 +110,7 @@ xm_ba_n1 ba_nm vcp ba_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair
 xm_ba_n2 dummy dummy ba_nt vss sg13_lv_nmos w=4u l=0.5u       ; nmos pair, unity feedback
 xm_ba_nm1 ba_nm ba_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
 xm_ba_nm2 dummy ba_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
-xc_dummy dummy vss cap_cmim w=26u l=26u                       ; 1 pF against the pulse kicks
+xc_dummy dummy vss cap_cmim w=52u l=52u                       ; 4 pF holds a 440 uA pulse kick near 40 mV
 
 * preset to mid supply
 xm_pre_p pre_a preset_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6   ; 30 ohm, small beside 300 ohm
