@@ -1,25 +1,31 @@
 * Third-order loop filter
 
-* Resistors are rppd strips sized from their target value at typical sheet (260 ohm/sq, 35 um*ohm
-* a contact). Capacitors are equal cap_cmim squares whose side follows the target value.
-.subckt lpf vcp vtune vss c1=31p c2=0.8p r3=80.4k c3=95f
+* Resistors are rppd strips, capacitors equal cap_cmim squares whose side follows the target value.
+* The varactors of both banks are the third pole's capacitor (0.25 to 1.2 pF on vtune), so the filter
+* has no C3 of its own.
+.subckt lpf vcp vtune vss c1=130p c2=3.75p r3=2k
 
 * size the units
-.param r3_len={1u*(r3/4-70)/260}
+.param r3_len={1u*(r3/2-70)/260}
 .param c1_side={1u*sqrt(c1/25/1.5e-15)}
 .param c2_side={1u*sqrt(c2/4/1.5e-15)}
-.param c3_side={1u*sqrt(c3/1.5e-15)}
 
-* zero resistor
-xr1_1 vcp r1_1 vss rppd w=2u l=10.115u                ; six pump reference strips make R1, 8.1 kohm
-xr1_2 r1_1 r1_2 vss rppd w=2u l=10.115u               ; R1 strip
-xr1_3 r1_2 r1_3 vss rppd w=2u l=10.115u               ; R1 strip
-xr1_4 r1_3 r1_4 vss rppd w=2u l=10.115u               ; R1 strip
-xr1_5 r1_4 r1_5 vss rppd w=2u l=10.115u               ; R1 strip
-xr1_6 r1_5 zero vss rppd w=2u l=10.115u               ; R1 strip
+* zero resistor, three strings of four pump reference strips
+xr1_a1 vcp r1_a1 vss rppd w=2u l=10.115u              ; same strip as the pump reference, so Icp*R1 follows only vdd
+xr1_a2 r1_a1 r1_a2 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_a3 r1_a2 r1_a3 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_a4 r1_a3 zero vss rppd w=2u l=10.115u             ; R1 strip
+xr1_b1 vcp r1_b1 vss rppd w=2u l=10.115u              ; three strings give 1.8 kohm, 4.9 MHz crossover at 1.4 GHz/V
+xr1_b2 r1_b1 r1_b2 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_b3 r1_b2 r1_b3 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_b4 r1_b3 zero vss rppd w=2u l=10.115u             ; R1 strip
+xr1_c1 vcp r1_c1 vss rppd w=2u l=10.115u              ; third string
+xr1_c2 r1_c1 r1_c2 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_c3 r1_c2 r1_c3 vss rppd w=2u l=10.115u            ; R1 strip
+xr1_c4 r1_c3 zero vss rppd w=2u l=10.115u             ; R1 strip
 
 * integrating capacitor
-xc1_01 zero vss cap_cmim w={c1_side} l={c1_side}   ; 25 squares near 29 um for 31 pF
+xc1_01 zero vss cap_cmim w={c1_side} l={c1_side}   ; 25 squares for 130 pF, zero at a seventh of crossover, fast settling tail
 xc1_02 zero vss cap_cmim w={c1_side} l={c1_side}   ; c1 square
 xc1_03 zero vss cap_cmim w={c1_side} l={c1_side}   ; c1 square
 xc1_04 zero vss cap_cmim w={c1_side} l={c1_side}   ; c1 square
@@ -46,16 +52,13 @@ xc1_24 zero vss cap_cmim w={c1_side} l={c1_side}   ; c1 square
 xc1_25 zero vss cap_cmim w={c1_side} l={c1_side}   ; c1 square
 
 * ripple capacitor
-xc2_1 vcp vss cap_cmim w={c2_side} l={c2_side}     ; four squares near 11.5 um for 0.8 pF
+xc2_1 vcp vss cap_cmim w={c2_side} l={c2_side}     ; four squares, three times the 1.22 pF varactor load at ff_cold
 xc2_2 vcp vss cap_cmim w={c2_side} l={c2_side}     ; c2 square
 xc2_3 vcp vss cap_cmim w={c2_side} l={c2_side}     ; c2 square
 xc2_4 vcp vss cap_cmim w={c2_side} l={c2_side}     ; c2 square
 
-* third pole
-xr3_1 vcp pole_1 vss rppd w=1u l={r3_len}          ; four 20 kohm segments for 80.4 kohm
-xr3_2 pole_1 pole_2 vss rppd w=1u l={r3_len}       ; r3 segment
-xr3_3 pole_2 pole_3 vss rppd w=1u l={r3_len}       ; r3 segment
-xr3_4 pole_3 vtune vss rppd w=1u l={r3_len}        ; r3 segment
-xc3 vtune vss cap_cmim w={c3_side} l={c3_side}     ; one 8 um square, the varactor bias network adds to it
+* third pole against the varactors
+xr3_1 vcp pole vss rppd w=1u l={r3_len}            ; two 1 kohm segments, pole at 10x crossover on 0.9 pF
+xr3_2 pole vtune vss rppd w=1u l={r3_len}          ; r3 segment
 
 .ends lpf

@@ -2,61 +2,146 @@
 """Linear loop figures"""
 
 import argparse
+import csv
+import os
 
 import numpy as np
 
+HERE = os.path.dirname(os.path.abspath(__file__))
 FREF = 312.5e6
 N = 32
-ICP = 110e-6
-KVCO = 900e6
-FILTER = {"r1": 1.35e3, "c1": 186e-12, "c2": 4.8e-12, "r3": 12.8e3, "c3": 0.6e-12}
-KVCO_SCALES = (0.7, 1.0, 1.4)
+ICP = 440e-6
 ICP_TRIMS = (0.75, 1.0, 1.25, 1.5)
+CORNERS = ("tt", "ss_hot", "ff_cold")
+TARGETS = (9.8e9, 10.0e9, 10.2e9)
+LOCK_WINDOW = (0.35, 0.75)
+LOW_END = 0.35
+
+# R1 strips are the pump reference's rppd w=2u l=10.115u, 1.35 kOhm at typical sheet
+STRIP = 1.35e3
+FILTER = {"r1": 4 / 3 * STRIP, "c1": 130e-12, "c2": 3.75e-12, "r3": 2.0e3, "c3": 0.0}
+
+# Fixed wire estimates of qpll_top on the pump and control nodes
+WIRE_VCP = 20e-15
+WIRE_VTUNE = 20e-15
 
 
-def open_loop(f, icp, kvco, r1, c1, c2, r3, c3, n=N):
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
-    impedance = 1 / (admittance * (1 + s * r3 * c3))
-
-    # The PFD gives icp/(2 pi) per radian and the VCO 2 pi kvco radians per volt-second
-    return icp * kvco * impedance / (n * s)
-
-
-def loop_figures(icp, kvco, r1, c1, c2, r3, c3, n=N):
-    f = np.logspace(4, 9, 100001)
-    gain = open_loop(f, icp, kvco, r1, c1, c2, r3, c3, n)
-    closed = np.abs(gain / (1 + gain))
-
-    # Find crossover and margin
-    cross = np.nonzero(np.abs(gain) < 1)[0][0]
-    margin = 180 + np.degrees(np.angle(gain[cross]))
-
-    # Find the -3 dB point beyond the peak
-    peak = int(np.argmax(closed))
-    corner = peak + np.nonzero(closed[peak:] < 2 ** -0.5)[0][0]
-    return {
-        "crossover_mhz": f[cross] / 1e6,
-        "phase_margin_deg": margin,
-        "bandwidth_mhz": f[corner] / 1e6,
-        "peaking_db": 20 * np.log10(closed[peak]),
-    }
+def read_table(path):
+    if not os.path.isfile(path):
+        raise SystemExit(f"loop_linear: {path} not found")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"loop_linear: {path} has no rows")
+    return rows
 
 
-def step_error(times, step, icp, kvco, r1, c1, c2, r3, c3, n=N):
-    # Error of a phase step as a sum of exponentials from the poles of
-    # s Q / (s^2 Q + A (1 + s r1 c1)), where the filter admittance times
-    # (1 + s r1 c1)(1 + s r3 c3) is s Q.
-    gain = icp * kvco / n
-    quotient = np.polyadd(np.polymul([c2], np.polymul([r1 * c1, 1], [r3 * c3, 1])),
-                          np.polyadd(np.polymul([c1], [r3 * c3, 1]), np.polymul([c3], [r1 * c1, 1])))
-    numerator = np.polymul(quotient, [1, 0])
-    denominator = np.polyadd(np.polymul(quotient, [1, 0, 0]), gain * np.array([r1 * c1, 1]))
-    poles = np.roots(denominator)
-    derivative = np.polyder(denominator)
-    residues = np.polyval(numerator, poles) / np.polyval(derivative, poles)
-    times = np.asarray(times, dtype=float)
-    return step * np.real(np.exp(np.outer(times, poles)) @ residues)
+def read_load(path):
+    """Varactor load on vtune by corner and vtune, as frequency, capacitance and conductance arrays."""
+    table = {}
+    for row in read_table(path):
+        key = (row["corner"], round(float(row["vtune_v"]), 3))
+        table.setdefault(key, []).append((float(row["freq_hz"]), float(row["c_f"]), float(row["g_s"])))
+    return {key: np.array(sorted(points)).T for key, points in table.items()}
+
+
+def fit_load(freq, cap, conductance):
+    """Fit a capacitor beside a series RC to a measured admittance.
+
+    The varactor gates are fed through 20 kOhm, so the load falls from its low-frequency value to the
+    gate capacitance seen through the feed resistors above a few MHz.
+    """
+    low = cap[0]
+    high = float(np.interp(np.log10(1e8), np.log10(freq), cap))
+    series = max(low - high, 1e-18)
+    omega = 2 * np.pi * 1e6
+    resistance = float(np.interp(np.log10(1e6), np.log10(freq), conductance)) / (omega * series) ** 2
+    return high, series, resistance
+
+
+def read_kvco(path):
+    rows = read_table(path)
+    points = sorted((float(row["vtune_v"]), float(row["freq_hz"])) for row in rows)
+    volts = np.array([point[0] for point in points])
+    freqs = np.array([point[1] for point in points])
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise SystemExit(f"loop_linear: {path} must rise in vtune and frequency")
+    return volts, freqs
+
+
+def kvco_at(volts, freqs, vtune):
+    slopes = np.diff(freqs) / np.diff(volts)
+    middles = (volts[:-1] + volts[1:]) / 2
+    return float(np.interp(vtune, middles, slopes))
+
+
+def polynomial_add(a, b):
+    return np.polyadd(np.atleast_1d(a), np.atleast_1d(b))
+
+
+class Loop:
+    """Open-loop gain of pump, filter, varactor load and VCO as a ratio of polynomials in s."""
+
+    def __init__(self, icp, kvco, r1, c1, c2, r3, c3, load, n=N):
+        c_high, c_series, r_series = load
+
+        # Load on vtune: C3, wire and gate capacitance, beside the series RC of the gate feeds
+        c_shunt = c3 + WIRE_VTUNE + c_high
+        load_num = polynomial_add(np.polymul([c_shunt, 0], [r_series * c_series, 1]), [c_series, 0])
+        load_den = np.array([r_series * c_series, 1.0])
+
+        # Branch through R3: admittance 1 / (r3 + 1/Y_load)
+        branch_num = load_num
+        branch_den = polynomial_add(r3 * load_num, load_den)
+
+        # Pump node admittance: C2, wire, the R1 C1 zero branch and the R3 branch
+        zero_num = np.array([c1, 0.0])
+        zero_den = np.array([r1 * c1, 1.0])
+        num = polynomial_add(np.polymul(np.polymul([c2 + WIRE_VCP, 0], zero_den), branch_den),
+                             polynomial_add(np.polymul(zero_num, branch_den), np.polymul(branch_num, zero_den)))
+        den = np.polymul(zero_den, branch_den)
+
+        # vtune over vcp is load_den / branch_den, so vtune over pump current is den / num times that
+        self.gain = icp * kvco / n
+        self.forward_num = np.polymul(den, load_den)
+        self.forward_den = np.polymul(np.polymul(num, branch_den), [1.0, 0.0])
+
+    def open_loop(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.gain * np.polyval(self.forward_num, s) / np.polyval(self.forward_den, s)
+
+    def figures(self):
+        f = np.logspace(4, 9.5, 40001)
+        gain = self.open_loop(f)
+        closed = np.abs(gain / (1 + gain))
+        below = np.nonzero(np.abs(gain) < 1)[0]
+        if below.size == 0:
+            raise SystemExit("loop_linear: no crossover below 3 GHz")
+        cross = below[0]
+        margin = 180 + np.degrees(np.angle(gain[cross]))
+        peak = int(np.argmax(closed))
+        corner = peak + np.nonzero(closed[peak:] < 2 ** -0.5)[0][0]
+        return {
+            "crossover_mhz": f[cross] / 1e6,
+            "phase_margin_deg": float(margin),
+            "bandwidth_mhz": f[corner] / 1e6,
+            "peaking_db": float(20 * np.log10(closed[peak])),
+        }
+
+    def step_error(self, times, step):
+        """Phase error after a phase step, from the poles of 1 / (1 + G)."""
+        numerator = self.forward_den
+        denominator = polynomial_add(self.forward_den, self.gain * self.forward_num)
+        numerator = np.polymul(numerator, [1.0])
+        poles = np.roots(denominator)
+        if np.any(poles.real > 0):
+            return np.full(len(times), np.inf)
+
+        # Step response of the error: residues of E(s)/s at every pole, with the s of the step cancelled
+        reduced = np.polydiv(numerator, [1.0, 0.0])[0]
+        derivative = np.polyder(denominator)
+        residues = np.polyval(reduced, poles) / np.polyval(derivative, poles)
+        return step * np.real(np.exp(np.outer(np.asarray(times, dtype=float), poles)) @ residues)
 
 
 def settle(errors, limit, window=8):
@@ -65,32 +150,100 @@ def settle(errors, limit, window=8):
     return start if len(errors) - start >= window else -1
 
 
+def lock_points(load_table, volts, freqs, corner):
+    """Every lock point of a corner: the window's ends and middle at each target frequency.
+
+    Kvco at the corner is the typical curve scaled by the slope of the corner's own varactor load
+    against the typical slope at the same vtune, and by the cube of the target over 10 GHz.
+    """
+    points = []
+    for target in TARGETS:
+        for vtune in (LOCK_WINDOW[0], 0.45, 0.55, 0.65, LOCK_WINDOW[1]):
+            kvco = kvco_at(volts, freqs, vtune) * (target / 10e9) ** 3
+            if corner != "tt":
+                kvco *= load_slope(load_table, corner, vtune) / load_slope(load_table, "tt", vtune)
+            points.append((target, vtune, kvco, load_at(load_table, corner, vtune)))
+    return points
+
+
+def load_voltages(load_table, corner):
+    return sorted(vtune for name, vtune in load_table if name == corner)
+
+
+def low_frequency_cap(load_table, corner, vtune):
+    return float(load_table[(corner, vtune)][1][0])
+
+
+def load_slope(load_table, corner, vtune):
+    grid = load_voltages(load_table, corner)
+    caps = [low_frequency_cap(load_table, corner, value) for value in grid]
+    slopes = -np.diff(caps) / np.diff(grid)
+    middles = (np.array(grid[:-1]) + np.array(grid[1:])) / 2
+    return float(np.interp(vtune, middles, slopes))
+
+
+def load_at(load_table, corner, vtune):
+    grid = load_voltages(load_table, corner)
+    fits = np.array([fit_load(*load_table[(corner, value)]) for value in grid])
+    return tuple(float(np.interp(vtune, grid, fits[:, column])) for column in range(3))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--icp", type=float, default=ICP, help="nominal pump current in A")
-    parser.add_argument("--kvco", type=float, default=KVCO, help="nominal VCO gain in Hz/V")
-    parser.add_argument("--step", type=float, default=150e-12, help="phase step in s")
-    parser.add_argument("--cycles", type=int, default=4000)
+    parser.add_argument("--load", default=os.path.join(HERE, "vtune_load.csv"))
+    parser.add_argument("--kvco", default=os.path.join(HERE, "kvco_tt.csv"))
+    parser.add_argument("--start", type=float, default=120e-12, help="phase step in s")
+    parser.add_argument("--limit", type=float, default=15e-12, help="settled error in s")
     for name, value in FILTER.items():
         parser.add_argument(f"--{name}", type=float, default=value)
     args = parser.parse_args()
     values = {name: getattr(args, name) for name in FILTER}
+    load_table = read_load(args.load)
+    volts, freqs = read_kvco(args.kvco)
     print("filter " + " ".join(f"{name}={value:.4g}" for name, value in values.items())
-          + f" icp={args.icp:.4g} kvco={args.kvco:.4g}")
+          + f" icp={args.icp:.4g}")
 
-    # Sweep gain and trim
-    times = np.arange(args.cycles) / FREF
-    print(f"{'kvco':>5} {'trim':>5} {'fc_mhz':>7} {'pm_deg':>7} {'bw_mhz':>7} {'peak_db':>7}"
-          f" {'n20':>5} {'n5':>5}")
-    for scale in KVCO_SCALES:
-        for trim in ICP_TRIMS:
-            icp = args.icp * trim
-            kvco = args.kvco * scale
-            result = loop_figures(icp, kvco, **values)
-            errors = step_error(times, args.step * 1e12, icp, kvco, **values)
-            print(f"{scale:5.2f} {trim:5.2f} {result['crossover_mhz']:7.3f}"
-                  f" {result['phase_margin_deg']:7.1f} {result['bandwidth_mhz']:7.3f}"
-                  f" {result['peaking_db']:7.2f} {settle(errors, 20):5d} {settle(errors, 5):5d}")
+    # Report the load the filter drives
+    largest = max(low_frequency_cap(load_table, *key) for key in load_table)
+    print(f"largest varactor load {largest * 1e12:.3f} pF, C2 over it {args.c2 / largest:.2f}")
+
+    # Sweep every corner and lock point at trim 01
+    times = np.arange(200) / FREF
+    worst = {"pm": 180.0, "bw_low": 1e9, "bw_high": 0.0, "cycles": 0, "pole_ratio": 1e9}
+    print(f"{'corner':>8} {'f_ghz':>6} {'vtune':>6} {'kvco':>6} {'fc_mhz':>7} {'pm_deg':>7} {'bw_mhz':>7}"
+          f" {'peak_db':>7} {'p3/fc':>6} {'cycles':>6}")
+    for corner in CORNERS:
+        for target, vtune, kvco, load in lock_points(load_table, volts, freqs, corner):
+            loop = Loop(args.icp, kvco, load=load, **values)
+            result = loop.figures()
+            errors = loop.step_error(times, args.start * 1e12)
+            cycles = settle(errors, args.limit * 1e12)
+            pole = 1 / (2 * np.pi * args.r3 * (load[0] + load[1] + args.c3 + WIRE_VTUNE)) / 1e6
+            ratio = pole / result["crossover_mhz"]
+            print(f"{corner:>8} {target / 1e9:6.2f} {vtune:6.2f} {kvco / 1e9:6.3f} {result['crossover_mhz']:7.3f}"
+                  f" {result['phase_margin_deg']:7.1f} {result['bandwidth_mhz']:7.3f} {result['peaking_db']:7.2f}"
+                  f" {ratio:6.1f} {cycles:6d}")
+            if vtune == LOW_END:
+                worst["pm"] = min(worst["pm"], result["phase_margin_deg"])
+                worst["pole_ratio"] = min(worst["pole_ratio"], ratio)
+            worst["bw_low"] = min(worst["bw_low"], result["bandwidth_mhz"])
+            worst["bw_high"] = max(worst["bw_high"], result["bandwidth_mhz"])
+            worst["cycles"] = max(worst["cycles"], cycles if cycles >= 0 else 10 ** 6)
+
+    # Check the trims at typical and mid-window
+    for trim in ICP_TRIMS:
+        kvco = kvco_at(volts, freqs, 0.55)
+        loop = Loop(args.icp * trim, kvco, load=load_at(load_table, "tt", 0.55), **values)
+        result = loop.figures()
+        print(f"trim {trim:4.2f}: fc {result['crossover_mhz']:.3f} MHz, pm {result['phase_margin_deg']:.1f} deg,"
+              f" bw {result['bandwidth_mhz']:.3f} MHz")
+
+    print(f"phase_margin_low_end_deg = {worst['pm']:.2f}")
+    print(f"r3_pole_over_crossover = {worst['pole_ratio']:.2f}")
+    print(f"bandwidth_min_mhz = {worst['bw_low']:.3f}")
+    print(f"bandwidth_max_mhz = {worst['bw_high']:.3f}")
+    print(f"settle_cycles_max = {worst['cycles']}")
 
 
 if __name__ == "__main__":
