@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Transistor loop run at one corner."""
 
+import argparse
 import os
+import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -15,300 +19,300 @@ import measure  # noqa: E402
 import loop_post  # noqa: E402
 
 REF_PERIOD = 3.2e-9
-REF_EDGE = 40e-12
 DIVIDE = 32
 TARGET_HZ = DIVIDE / REF_PERIOD
-START_ERROR = 120e-12
 STEP = 2e-12
-RAMP = 0.3e-9
-
-# Reset release: the tail turns on once the bias has settled from the supply ramp
-RELEASE = 18e-9
 BANDS = 8
+FIRST_BAND = 4
 VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
-# Calibration holds vtune at two levels and reads the tank frequency at the end of each
-CALIBRATION_LEVELS = (0.45, 0.65)
-CALIBRATION_HOLD = 14e-9
-CALIBRATION_WINDOW = 3e-9
+# Calibration holds vtune at two levels and reads the tank at the end of each hold
+CALIBRATION_LEVELS = (0.45, 0.6)
+CALIBRATION_HOLD = 22e-9
+CALIBRATION_WINDOW = 4e-9
 
-# The main run starts the reference once the oscillator and dividers have settled
-QUIET = RELEASE + CALIBRATION_HOLD
-CYCLES = int(os.environ.get("QPLL_LOOP_CYCLES", "24"))
+# Thermal presets for the first calibration run, read at the end of a settled typical run
+THERMAL_DEFAULT = {"t_core": 10.0, "t_tail": 2.15}
 
-OPTIONS = ".options method=trap abstol=1e-10 vntol=1e-5"
+# Main run
+QUIET = 12e-9
+CYCLES = 40
+START_ERROR = 120e-12
+
+
+class RunError(Exception):
+    pass
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"loop_run: missing environment {', '.join(missing)}")
+        raise RunError(f"missing environment {', '.join(missing)}")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    return folder, float(os.environ["SIGNOFF_VDD"])
+    return folder
 
 
-def ramp(level):
-    return f"pwl(0 0 {RAMP:.3e} {level})"
+def set_params(deck, values):
+    """Replace parameter values on the deck's .param lines; every name must be there exactly once."""
+    for name, value in values.items():
+        pattern = rf"(?im)^(\.param\b[^\n]*?\b{re.escape(name)}=)(\S+)"
+        deck, count = re.subn(pattern, lambda match: match[1] + format_value(value), deck)
+        if count != 1:
+            raise RunError(f"parameter {name} found {count} times in the deck")
+    return deck
 
 
-def deck_head():
-    """Kit header, blocks and the supplies ramped from zero."""
-    return [
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'blocks' / 'qvco_osc.spice'}",
-        f".include {ROOT / 'blocks' / 'qpll_top.spice'}",
-        "",
-        "* supplies ramped from zero",
-        f"vvcc vcc 0 {ramp('{vcc}')}",
-        f"vvdd vdd 0 {ramp('{vdd}')}",
-        "",
-    ]
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    return f"{value:.6g}"
 
 
-def top_lines(band, ref_source, cp_en_source, vtune_hold):
-    """Supplies, reference, held logic levels, qpll_top and its loads.
-
-    Every supply and level ramps up from zero, and the tail is enabled once the bias has settled,
-    so the oscillator's own directed start fires as it would after reset release.
-    """
-    lines = deck_head() + [
-        "* reference generator, 50 Ohm source",
-        f"vref ref_source 0 {ref_source}",
-        "rref ref_source ref_pfd 50",
-        "",
-        "* sequencer outputs held at their locked values, 1 kOhm drive",
-    ]
-    levels = {"preset": 0, "trim0": 1, "trim1": 0, "tail_en": 1, "gate_en": 1}
-    for index in range(3):
-        levels[f"band{index}"] = (band >> index) & 1
-    for net, level in levels.items():
-        source = ramp("{vdd}") if level else "0"
-        if net == "tail_en":
-            source = f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})"
-        lines.append(f"v{net} {net}_drive 0 {source}")
-        lines.append(f"r{net} {net}_drive {net} 1k")
-    lines += [
-        f"vcp_en cp_en_drive 0 {cp_en_source}",
-        "rcp_en cp_en_drive cp_en 1k",
-        "",
-        "* PLL",
-        "xtop ref_pfd band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en",
-        "+ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads vtune vdd vcc 0 qpll_top",
-        "",
-        "* serializer input, 40 fF a side",
-        "cload_i out_i 0 40f",
-        "cload_ib out_ib 0 40f",
-        "cload_q out_q 0 40f",
-        "cload_qb out_qb 0 40f",
-        "",
-        "* preset drive on the vtune test point, opened before the loop closes",
-        f"vhold vtune_hold 0 {vtune_hold:.5f}",
-        "rhold vtune_hold vtune 10",
-    ]
-    return lines
+def resolve_includes(deck, header, netlist, local=None):
+    """Point the deck's includes at the corner's header and netlist, the run's own files and the blocks."""
+    def replace(match):
+        target = match[1]
+        if target == "header.spice":
+            return f".include {header}"
+        if target == "netlist.spice":
+            return f".include {netlist}"
+        if local and target in local:
+            return f".include {local[target]}"
+        path = ROOT / target
+        if not path.is_file():
+            raise RunError(f"include {target} not found")
+        return f".include {path}"
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", replace, deck)
 
 
-def preset_lines(vpre):
-    """.ic lines that charge the loop filter to vpre.
+def simulate(folder, template, name, values, local=None):
+    deck = (ROOT / "benches" / template).read_text()
+    deck = set_params(deck, values)
+    run_folder = folder / name
+    run_folder.mkdir(exist_ok=True)
+    deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], local)
+    (run_folder / "run.sp").write_text(deck)
+    print(f"run {name}: " + " ".join(f"{key}={format_value(value)}" for key, value in values.items()), flush=True)
 
-    A kit MIM capacitor is a 55 mOhm resistor in front of the capacitance, so every capacitor's
-    inner node is preset along with the filter's own nodes.
-    """
-    nodes = ["xtop.vcp", "vtune", "xtop.xlpf.zero"]
-    inside = False
-    for raw in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
-        words = raw.split(";")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "lpf"
-        elif inside and "cap_cmim" in (word.lower() for word in words):
-            nodes.append(f"xtop.xlpf.{words[0].lower()}.1")
-    if len(nodes) < 4:
-        raise SystemExit("loop_run: no filter capacitors found in the netlist")
-    settings = [f"v({node})={vpre:.5f}" for node in nodes]
-    return [".ic " + " ".join(settings[index:index + 6]) for index in range(0, len(settings), 6)]
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     began = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    elapsed = time.time() - began
-    data_file = folder / f"{name}.dat"
-    failed = result.returncode != 0 or "simulation(s) aborted" in result.stdout
-    if failed or not data_file.exists():
-        tail = "\n".join(result.stdout.splitlines()[-20:])
-        raise SystemExit(f"loop_run: ngspice failed in run {name}\n{tail}")
-    print(f"run {name}: {elapsed:.0f} s", flush=True)
-    return elapsed
+    with open(run_folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    seconds = time.time() - began
+    text = (run_folder / "run.log").read_text(errors="replace")
+    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_main: error", text)
+    if failed:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise RunError(f"ngspice failed in run {name}\n{tail}")
+    print(f"run {name}: {seconds / 60:.1f} minutes", flush=True)
+    return run_folder, text, seconds
 
 
 def tank_frequency(t, v, start, stop):
+    """Mean frequency of the rising zero crossings between start and stop."""
     edges = measure.crossings(t, v, 0.0, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 10:
-        raise SystemExit(f"loop_run: {len(edges)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        raise RunError(f"{len(edges)} tank cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def calibrate(folder, band):
-    """Hold vtune at two levels and return the tank frequency at the end of each.
+def preset_voltage(f_low, f_high, low, high, target=TARGET_HZ):
+    """Control voltage for the target on the line through two settled points, and the gain there."""
+    gain = (f_high - f_low) / (high - low)
+    if not gain > 0:
+        raise RunError(f"the band tunes the wrong way or not at all ({gain / 1e6:.0f} MHz/V)")
+    return low + (target - f_low) / gain, gain
 
-    Only the bias and the blocks that load the tank are simulated here, which costs a third of
-    the whole loop a time step and gives the same tank.
-    """
+
+def band_bits(band):
+    if not 0 <= band < BANDS:
+        raise RunError(f"band {band} outside 0 to {BANDS - 1}")
+    return {f"band{index}": (band >> index) & 1 for index in range(3)}
+
+
+def thermal_presets(path, last=2e-9):
+    """Mean temperature rise of the core and tail HBTs over the last part of a calibration run."""
+    names = ["v(xclk.xosc.xcore.xqip.t)", "v(xclk.xosc.xcore.xqqp.t)", "v(xclk.xosc.xcore.xqt0.t)"]
+    data = measure.read_wrdata(path, names)
+    means = []
+    for name in names:
+        t, v = data[name]
+        window = t >= t[-1] - last
+        if np.count_nonzero(window) < 2:
+            raise RunError(f"{path}: too few samples at the end of {name}")
+        means.append(float(np.mean(v[window])))
+    core = (means[0] + means[1]) / 2
+    if not (0 < core < 100 and 0 < means[2] < 100):
+        raise RunError(f"{path}: thermal rise {core:.2f} K core, {means[2]:.2f} K tail is not plausible")
+    return {"t_core": round(core, 3), "t_tail": round(means[2], 3)}
+
+
+def calibrate(folder, band, thermal):
     low, high = CALIBRATION_LEVELS
-    hold = RELEASE + CALIBRATION_HOLD
-    stop = hold + CALIBRATION_HOLD
-    name = f"calibrate_b{band}"
-    lines = [f"grove-quadra loop calibration, band {band}"] + deck_head() + [
-        "* levels held as in the loop run",
-    ]
-    levels = {"gate_en": 1}
-    for index in range(3):
-        levels[f"band{index}"] = (band >> index) & 1
-    for net, level in levels.items():
-        lines.append(f"v{net} {net}_drive 0 {ramp('{vdd}') if level else '0'}")
-        lines.append(f"r{net} {net}_drive {net} 1k")
-    lines += [
-        f"vtail_en tail_en_drive 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})",
-        "rtail_en tail_en_drive tail_en 1k",
-        "",
-        "* bias, with a diode standing in for the pump input",
-        "xbias iref vbt vdd vcc 0 bias",
-        "xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u",
-        "",
-        "* oscillator and its 10 GHz loads, second divider as the first one's load",
-        "xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n",
-        "+ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks",
-        "xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g",
-        "cload_i out_i 0 40f",
-        "cload_ib out_ib 0 40f",
-        "cload_q out_q 0 40f",
-        "cload_qb out_qb 0 40f",
-        "",
-        "* vtune held at two levels",
-        f"vforce vtune_force 0 pwl(0 {low} {hold:.4e} {low} {hold + 0.1e-9:.4e} {high})",
-        "rforce vtune_force vtune 10",
-        "",
-        OPTIONS,
-        f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n)",
-        "run",
-        "let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)",
-        f"wrdata {name}.dat tank",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    simulate(folder, name, "\n".join(lines) + "\n")
-    data = measure.read_wrdata(folder / f"{name}.dat", ["tank"])
+    values = dict(band_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD, **thermal)
+    run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
+    data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)"])
     t, v = data["tank"]
-    f_low = tank_frequency(t, v, hold - CALIBRATION_WINDOW, hold)
-    f_high = tank_frequency(t, v, stop - CALIBRATION_WINDOW, stop)
-    print(f"band {band}: {f_low / 1e9:.4f} GHz at {low} V, {f_high / 1e9:.4f} GHz at {high} V", flush=True)
-    return f_low, f_high
+    ends = (CALIBRATION_HOLD, 2 * CALIBRATION_HOLD)
+    f_low = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
+    f_high = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
+
+    # Check that the first hold has settled: the window before the last must agree within 10 MHz
+    f_early = tank_frequency(t, v, ends[0] - 2 * CALIBRATION_WINDOW, ends[0] - CALIBRATION_WINDOW)
+    print(f"band {band}: {f_early / 1e9:.4f} then {f_low / 1e9:.4f} GHz at {low} V, "
+          f"{f_high / 1e9:.4f} GHz at {high} V", flush=True)
+    if abs(f_low - f_early) > 10e6:
+        raise RunError(f"band {band}: frequency still drifting at {low} V ({(f_low - f_early) / 1e6:.1f} MHz)")
+    return f_low, f_high, thermal_presets(run_folder / "thermal.dat"), seconds
 
 
-def find_preset(folder):
-    """Pick the band and the control voltage that put the oscillator on 10 GHz."""
-    band = BANDS // 2
+def find_preset(folder, band):
+    """Pick the band and the control voltage that put the settled oscillator on the target."""
     tried = set()
     low, high = CALIBRATION_LEVELS
+    thermal = dict(THERMAL_DEFAULT)
+    seconds = 0.0
     while True:
         tried.add(band)
-        f_low, f_high = calibrate(folder, band)
-        gain = (f_high - f_low) / (high - low)
-        if gain <= 0:
-            raise SystemExit(f"loop_run: band {band} tunes the wrong way ({gain / 1e6:.0f} MHz/V)")
-        vpre = low + (TARGET_HZ - f_low) / gain
+        f_low, f_high, thermal, spent = calibrate(folder, band, thermal)
+        seconds += spent
+        vpre, gain = preset_voltage(f_low, f_high, low, high)
         step = -1 if vpre < VTUNE_LOW else 1 if vpre > VTUNE_HIGH else 0
-        if step == 0 or band + step in tried or not 0 <= band + step < BANDS:
-            return band, vpre, gain
+        if step == 0:
+            return band, vpre, gain, thermal, seconds
+        if band + step in tried or not 0 <= band + step < BANDS:
+            raise RunError(f"no band reaches the target inside {VTUNE_LOW} to {VTUNE_HIGH} V "
+                           f"(band {band} needs {vpre:.3f} V)")
         band += step
 
 
-def lock_run(folder, band, vpre, vdd):
-    """Run quiet until fb has settled, place the reference ahead of fb, then close the loop."""
-    stop = QUIET + 2 * REF_PERIOD + CYCLES * REF_PERIOD
-    half = vdd / 2
-    width = REF_PERIOD / 2 - REF_EDGE
-    lines = ["grove-quadra transistor loop"]
-    lines += top_lines(band, f"pulse(0 {{vdd}} 1 {REF_EDGE:.3e} {REF_EDGE:.3e} {width:.4e} {REF_PERIOD:.4e})",
-                       f"pulse(0 {{vdd}} 1 100p 100p 1 2)", vpre)
-    vectors = "v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)"
-    lines += [
-        "",
-        "* control voltage preset",
-        *preset_lines(vpre),
-        OPTIONS,
-        f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"stop when time > {QUIET:.4e}",
-        "run",
-        "",
-        "* place the first reference edge ahead of the next fb edge but one",
-        f"meas tran fb_last when v(fb)={half:.4f} rise=last",
-        "let fb_end = fb_last - 1n",
-        "",
-        "* A failed measure keeps the value set before it, so a single fb edge falls back to the",
-        "* nominal period instead of stopping the run.",
-        f"let fb_prev = fb_last - {REF_PERIOD:.4e}",
-        f"meas tran fb_prev when v(fb)={half:.4f} rise=last to=$&fb_end",
-        "let fb_period = fb_last - fb_prev",
-        f"if fb_period < {0.9 * REF_PERIOD:.4e}",
-        f"  let fb_period = {REF_PERIOD:.4e}",
-        "end",
-        f"if fb_period > {1.1 * REF_PERIOD:.4e}",
-        f"  let fb_period = {REF_PERIOD:.4e}",
-        "end",
-        f"let ref_delay = fb_last + 2 * fb_period - {START_ERROR + REF_EDGE / 2:.4e}",
-        "let enable_delay = ref_delay + 1n",
-        "print fb_last fb_period ref_delay",
-        f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} {width:.4e} {REF_PERIOD:.4e} ]",
-        f"alter @vcp_en[pulse] = [ 0 {vdd} $&enable_delay 100p 100p 1 2 ]",
-        "alter @rhold[resistance] = 1e15",
-        "delete all",
-        "resume",
-        f"wrdata loop.dat {vectors}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    simulate(folder, "loop", "\n".join(lines) + "\n")
+def raw_first_point(path):
+    """Node voltages at the first time point of an ASCII raw file."""
+    if not Path(path).is_file():
+        raise RunError(f"{path} not found")
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise RunError(f"{path} is not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    words = " ".join(lines[values_at:values_at + count]).split()
+    if len(names) != count or len(words) != count + 1:
+        raise RunError(f"{path}: the first point has {len(words) - 1} values for {count} variables")
+    try:
+        numbers = [float(word) for word in words[1:]]
+    except ValueError as error:
+        raise RunError(f"{path}: {error}") from None
+    return dict(zip(names, numbers))
 
 
-def main():
-    folder, vdd = environment()
+def printed_values(path):
+    """Node voltages from the name = value lines that print writes after an operating point."""
+    if not Path(path).is_file():
+        raise RunError(f"{path} not found")
+    values = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2].rstrip(","))
+            except ValueError:
+                raise RunError(f"{path}: {match[1]} reads {match[2]}") from None
+    if not values:
+        raise RunError(f"{path} holds no values")
+    return values
+
+
+# Nets of the starting-point decks that the loop deck drives itself
+START_SKIP = ("time", "vdd", "vcc", "band0", "band1", "band2", "trim0", "trim1", "preset", "gate_en",
+              "tail_en", "cp_en", "ref_pfd", "fb_low")
+
+# The clock side's bias feeds a diode, so the pump side's bias is the one taken
+CLOCK_SKIP = ("xbias", "iref", "vbt", "xiref")
+
+# Nets that are the loop deck's own top-level nets
+START_TOP = ("in_window", "vctrl_low", "vctrl_high", "out_i", "out_ib", "out_q", "out_qb", "i_leads", "fb",
+             "vtune")
+
+
+def nodeset_lines(values, per_line=6):
+    """.nodeset lines for the loop deck from the node voltages of the starting-point deck."""
+    settings = []
+    for name, value in sorted(values.items()):
+        head = name.split(".")[0]
+        if "#" in name or "(" in name or head in START_SKIP or (head in ("l", "n", "q") and "." in name):
+            continue
+        node = name if name in START_TOP else f"xtop.{name}"
+        settings.append(f"v({node})={value:.6g}")
+    if len(settings) < 20:
+        raise RunError(f"only {len(settings)} nodes for the loop deck's nodesets")
+    return [".nodeset " + " ".join(settings[index:index + per_line])
+            for index in range(0, len(settings), per_line)]
+
+
+def read_printed(text, name):
+    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not values:
+        raise RunError(f"the run printed no {name}")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise RunError(f"the run printed {name} = {values[-1]}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("QPLL_LOOP_CYCLES", CYCLES)))
+    parser.add_argument("--start-error", type=float, default=START_ERROR, help="start error in s")
+    parser.add_argument("--band", type=int, help="band to start the calibration from")
+    parser.add_argument("--vtune", type=float, help="skip the calibration and preset this vtune (needs --band)")
+    args = parser.parse_args(argv)
+
     began = time.time()
+    try:
+        folder = environment()
+        band = FIRST_BAND if args.band is None else args.band
+        if args.vtune is None:
+            band, vpre, gain, thermal, _ = find_preset(folder, band)
+            print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
+        else:
+            vpre, gain, thermal = args.vtune, float("nan"), dict(THERMAL_DEFAULT)
 
-    band, vpre, gain = find_preset(folder)
-    print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
-    lock_run(folder, band, vpre, vdd)
+        # Solve the pump and clock sides apart, since the whole loop's operating point does not
+        # converge from scratch, and start the loop's Newton iteration from their voltages.
+        start = dict(band_bits(band), vpre=round(vpre, 5))
+        pump_folder, _, _ = simulate(folder, "loop_start_pump.sp", "start_pump", start)
+        clock_folder, _, _ = simulate(folder, "loop_start_clock.sp", "start_clock", start)
+        values = printed_values(pump_folder / "start.txt")
+        values.update({name: value for name, value in raw_first_point(clock_folder / "start.raw").items()
+                       if name.split(".")[0] not in CLOCK_SKIP})
+        nodeset = folder / "nodeset.spice"
+        nodeset.write_text("\n".join(nodeset_lines(values)) + "\n")
 
-    minutes = (time.time() - began) / 60
+        values = dict(band_bits(band), vpre=round(vpre, 5), quiet=QUIET, start_error=args.start_error,
+                      cycles=args.cycles, **thermal)
+        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values, {"nodeset.spice": nodeset})
+        fb_period = read_printed(text, "fb_period")
+        steps = (QUIET + (args.cycles + 2.5) * REF_PERIOD) / STEP
+    except (RunError, measure.MeasureError) as error:
+        print(f"loop_run: error: {error}", file=sys.stderr)
+        return 1
+
     print(f"band = {band}")
     print(f"vtune_preset_v = {vpre:.4f}")
-    print(f"kvco_mhz_v = {gain / 1e6:.1f}")
-    print(f"run_minutes = {minutes:.2f}")
+    if gain == gain:
+        print(f"kvco_mhz_v = {gain / 1e6:.1f}")
+    print(f"fb_period_ns = {fb_period * 1e9:.4f}")
+    print(f"run_minutes = {(time.time() - began) / 60:.2f}")
+    print(f"ms_per_step = {1e3 * seconds / steps:.2f}")
     sys.stdout.flush()
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    return loop_post.main()
+    return loop_post.main([str(run_folder), "--cycles", str(args.cycles),
+                           "--stop", f"{QUIET + (args.cycles + 2.5) * REF_PERIOD:.6e}"])
 
 
 if __name__ == "__main__":

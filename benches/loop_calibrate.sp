@@ -1,0 +1,70 @@
+grove-quadra loop calibration
+
+* band and vtune levels, thermal presets (set by loop_run.py)
+.param band0=0 band1=0 band2=1
+.param level_low=0.45 level_high=0.65 hold=20n
+.param t_core=12.75 t_tail=1.9 t_kick=0
+.param tstop={2*hold}
+
+.include header.spice
+.include netlist.spice
+.include blocks/qvco_osc.spice
+.include blocks/qpll_top.spice
+
+* supplies at the corner
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* Sequencer outputs at their locked values, driven through 1 kOhm. The tail is released at t=0 as
+* after reset, so the directed start fires from the operating point.
+vband0 band0_drive 0 {band0*vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1*vdd}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {band2*vdd}
+rband2 band2_drive band2 1k
+vgate_en gate_en_drive 0 {vdd}
+rgate_en gate_en_drive gate_en 1k
+vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
+rtail_en tail_en_drive tail_en 1k
+
+* bias, with a pmos diode in place of the pump reference input
+xbias iref vbt vdd vcc 0 bias
+xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+
+* oscillator and its 10 GHz loads, second divider as the first one's load
+xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
++ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
+xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
+cload_i out_i 0 40f
+cload_ib out_ib 0 40f
+cload_q out_q 0 40f
+cload_qb out_qb 0 40f
+
+* vtune held at two levels, each long enough for the gate feeds to settle
+vhold vtune_hold 0 pwl(0 {level_low} {hold} {level_low} {hold+0.5n} {level_high})
+rhold vtune_hold vtune 10
+
+* Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
+* point, so without this the core would drift for about 60 ns after it turns on.
+.ic v(xclk.xosc.xcore.xqip.t)={t_core} v(xclk.xosc.xcore.xqin.t)={t_core}
+.ic v(xclk.xosc.xcore.xqqp.t)={t_core} v(xclk.xosc.xcore.xqqn.t)={t_core}
+.ic v(xclk.xosc.xcore.xqt0.t)={t_tail} v(xclk.xosc.xcore.xqt1.t)={t_tail} v(xclk.xosc.xcore.xqt2.t)={t_tail}
+.ic v(xclk.xosc.xcore.xqt3.t)={t_tail} v(xclk.xosc.xcore.xqt4.t)={t_tail} v(xclk.xosc.xcore.xqt5.t)={t_tail}
+
+.options method=trap
+.tran 2p {tstop} 0 2p
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold)
++ v(xclk.xosc.xcore.xqip.t) v(xclk.xosc.xcore.xqqp.t) v(xclk.xosc.xcore.xqt0.t)
+run
+rusage trantime tranpoints
+let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
+wrdata calibrate.dat tank v(vtune) i(vhold)
+wrdata thermal.dat v(xclk.xosc.xcore.xqip.t) v(xclk.xosc.xcore.xqqp.t) v(xclk.xosc.xcore.xqt0.t)
+quit
+.endc
+.end

@@ -1,0 +1,139 @@
+grove-quadra transistor loop
+
+* preset, start error, run length and thermal presets (set by loop_run.py)
+.param band0=0 band1=0 band2=1 vpre=0.55
+.param quiet=12n start_error=120p cycles=40
+.param t_core=12.75 t_tail=1.9
+.param tstop={quiet+(cycles+2.5)*3.2n}
+
+.include header.spice
+.include netlist.spice
+.include blocks/qvco_osc.spice
+.include blocks/qpll_top.spice
+
+* supplies at the corner
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* Bench values that the control block reads back
+vquiet quiet_value 0 {quiet}
+rquiet quiet_value 0 1k
+vstart start_value 0 {start_error}
+rstart start_value 0 1k
+
+* reference generator, 50 Ohm source, parked low until the control block places it
+vref ref_source 0 pulse(0 {vdd} 1 40p 40p 1.56n 3.2n)
+rref ref_source ref_pfd 50
+
+* Sequencer outputs at the values it holds in lock (band, trim 01, gate enabled, no preset), driven
+* through 1 kOhm. The tail is released at t=0 as after reset, so the directed start fires from the
+* operating point. The pump stays disabled until the control block closes the loop.
+vband0 band0_drive 0 {band0*vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1*vdd}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {band2*vdd}
+rband2 band2_drive band2 1k
+vtrim0 trim0_drive 0 {vdd}
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vpreset preset_drive 0 0
+rpreset preset_drive preset 1k
+vgate_en gate_en_drive 0 {vdd}
+rgate_en gate_en_drive gate_en 1k
+vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
+rtail_en tail_en_drive tail_en 1k
+vcp_en cp_en_drive 0 pulse(0 {vdd} 1 100p 100p 1 2)
+rcp_en cp_en_drive cp_en 1k
+
+* PLL
+xtop ref_pfd band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
++ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads vtune vdd vcc 0 qpll_top
+
+* serializer input, 40 fF a side
+cload_i out_i 0 40f
+cload_ib out_ib 0 40f
+cload_q out_q 0 40f
+cload_qb out_qb 0 40f
+
+* Hold vtune at the preset until the loop closes. The operating point charges every filter node
+* to it through the hold.
+vhold vtune_hold 0 {vpre}
+rhold vtune_hold vtune 10
+
+* Preset the HBT temperatures to their oscillating steady state, since the tail is off in the
+* operating point.
+.ic v(xtop.xclk.xosc.xcore.xqip.t)={t_core} v(xtop.xclk.xosc.xcore.xqin.t)={t_core}
+.ic v(xtop.xclk.xosc.xcore.xqqp.t)={t_core} v(xtop.xclk.xosc.xcore.xqqn.t)={t_core}
+.ic v(xtop.xclk.xosc.xcore.xqt0.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt1.t)={t_tail}
+.ic v(xtop.xclk.xosc.xcore.xqt2.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt3.t)={t_tail}
+.ic v(xtop.xclk.xosc.xcore.xqt4.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt5.t)={t_tail}
+
+* Set the TSPC divider to one of its states. Its q nodes float while the clock stands still and
+* cml2cmos parks its output near mid-rail, so the operating point has no solution without this.
+.ic v(xtop.ck25)=0 v(xtop.xtspc.q1)=0 v(xtop.xtspc.q2)=0 v(xtop.xtspc.q3)=0 v(xtop.xtspc.pre)={vdd} v(fb)=0
+.ic v(xtop.xtspc.x1)={vdd} v(xtop.xtspc.x2)={vdd} v(xtop.xtspc.x3)={vdd}
+.ic v(xtop.xtspc.y1)={vdd} v(xtop.xtspc.y2)={vdd} v(xtop.xtspc.y3)={vdd}
+
+* Start Newton from the two halves' own operating points
+.include nodeset.spice
+
+.options method=trap
+.tran 2p {tstop} 0 2p
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
++ v(xtop.vcp) v(xtop.up) v(xtop.dn) v(xtop.xclk.cki_p) v(xtop.xclk.cki_n)
+let quiet = @vquiet[dc]
+let start_error = @vstart[dc]
+let level = @vvdd[dc]
+let half = level / 2
+let fb_last = -1
+let fb_prev = -1
+stop when time > $&quiet
+run
+
+* Measure the fb period on the running divider
+meas tran fb_last when v(fb)=$&half rise=last
+let fb_end = fb_last - 1n
+meas tran fb_prev when v(fb)=$&half rise=last to=$&fb_end
+let fb_period = fb_last - fb_prev
+print fb_last fb_prev fb_period
+if fb_prev < 0
+  echo "loop_main: error: fb period not measured"
+  quit
+end
+if fb_period < 2.88n
+  echo "loop_main: error: fb period out of range"
+  quit
+end
+if fb_period > 3.52n
+  echo "loop_main: error: fb period out of range"
+  quit
+end
+
+* Place the reference behind the fb edge after next by the start error. The PFD holds dn from the
+* fb edges that came without a reference, so the first reference edge resets it and every later
+* pair reads fb ahead by the start error. The hold opens and the pump starts together, 0.6 ns
+* after that first reset.
+let ref_delay = fb_last + 2 * fb_period + start_error - 20p
+let enable_delay = ref_delay + 0.6n
+print ref_delay enable_delay
+alter @vref[pulse] = [ 0 $&level $&ref_delay 40p 40p 1.56n 3.2n ]
+alter @vcp_en[pulse] = [ 0 $&level $&enable_delay 100p 100p 1 2 ]
+delete all
+stop when time > $&enable_delay
+resume
+alter @rhold[resistance] = 1e15
+delete all
+resume
+rusage trantime tranpoints
+wrdata loop.dat v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
+let tank = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+wrdata probe.dat tank v(xtop.vcp) v(xtop.up) v(xtop.dn)
+quit
+.endc
+.end

@@ -1,0 +1,209 @@
+"""Loop driver helper tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import loop_run  # noqa: E402
+import measure  # noqa: E402
+
+DECK = """title
+.param band0=0 band1=0 band2=1 vpre=0.55
+.param quiet=20n start_error=120p cycles=40
+.param tstop={quiet+(cycles+2.5)*3.2n}
+.include header.spice
+.include netlist.spice
+.include blocks/qpll_top.spice
+vhold vtune_hold 0 {vpre}
+"""
+
+
+# tank_frequency
+
+def test_tank_frequency_known_answer():
+    t = np.arange(0, 20e-9, 2e-12)
+    v = np.sin(2 * np.pi * 9.95e9 * t)
+    assert loop_run.tank_frequency(t, v, 5e-9, 15e-9) == pytest.approx(9.95e9, rel=1e-5)
+
+
+def test_tank_frequency_reads_only_its_window():
+    t = np.arange(0, 20e-9, 2e-12)
+    phase = np.where(t < 10e-9, 10e9 * t, 100 + 5e9 * (t - 10e-9))
+    v = np.sin(2 * np.pi * phase)
+    assert loop_run.tank_frequency(t, v, 1e-9, 9e-9) == pytest.approx(10e9, rel=1e-5)
+    assert loop_run.tank_frequency(t, v, 11e-9, 19e-9) == pytest.approx(5e9, rel=1e-5)
+
+
+def test_tank_frequency_stopped_oscillator():
+    t = np.arange(0, 20e-9, 2e-12)
+    with pytest.raises(loop_run.RunError, match="tank cycles"):
+        loop_run.tank_frequency(t, np.full_like(t, 0.3), 5e-9, 15e-9)
+
+
+# preset_voltage
+
+def test_preset_voltage_known_answer():
+    vpre, gain = loop_run.preset_voltage(9.9e9, 10.08e9, 0.45, 0.65, target=10e9)
+    assert gain == pytest.approx(0.9e9)
+    assert vpre == pytest.approx(0.45 + 0.1e9 / 0.9e9)
+
+
+def test_preset_voltage_target_below_both_points():
+    vpre, _ = loop_run.preset_voltage(10.05e9, 10.23e9, 0.45, 0.65, target=10e9)
+    assert vpre == pytest.approx(0.45 - 0.05e9 / 0.9e9)
+
+
+def test_preset_voltage_wrong_way():
+    with pytest.raises(loop_run.RunError, match="wrong way"):
+        loop_run.preset_voltage(10.08e9, 9.9e9, 0.45, 0.65)
+    with pytest.raises(loop_run.RunError, match="wrong way"):
+        loop_run.preset_voltage(10e9, 10e9, 0.45, 0.65)
+
+
+# thermal_presets
+
+def write_thermal(path, core_i, core_q, tail, rows=200):
+    t = np.linspace(0, 40e-9, rows)
+    with open(path, "w") as handle:
+        handle.write("time v(xclk.xosc.xcore.xqip.t) time v(xclk.xosc.xcore.xqqp.t) time v(xclk.xosc.xcore.xqt0.t)\n")
+        for index, time in enumerate(t):
+            late = index >= rows - 5
+            values = (core_i if late else 3.0, core_q if late else 3.0, tail if late else 0.5)
+            handle.write(" ".join(f"{time:.6e} {value:.6e}" for value in values) + "\n")
+
+
+def test_thermal_presets_known_answer(tmp_path):
+    write_thermal(tmp_path / "thermal.dat", 14.0, 13.0, 2.2)
+    assert loop_run.thermal_presets(tmp_path / "thermal.dat", last=0.5e-9) == {"t_core": 13.5, "t_tail": 2.2}
+
+
+def test_thermal_presets_implausible(tmp_path):
+    write_thermal(tmp_path / "thermal.dat", -1.0, -1.0, 2.2)
+    with pytest.raises(loop_run.RunError, match="not plausible"):
+        loop_run.thermal_presets(tmp_path / "thermal.dat", last=0.5e-9)
+
+
+def test_thermal_presets_missing(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        loop_run.thermal_presets(tmp_path / "thermal.dat")
+
+
+def test_thermal_presets_garbled(tmp_path):
+    write_thermal(tmp_path / "thermal.dat", 14.0, 13.0, 2.2)
+    text = (tmp_path / "thermal.dat").read_text().replace("e+01", "x+01", 1)
+    (tmp_path / "thermal.dat").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        loop_run.thermal_presets(tmp_path / "thermal.dat")
+
+
+# set_params and resolve_includes
+
+def test_set_params_known_answer():
+    deck = loop_run.set_params(DECK, {"band0": 1, "band2": 0, "vpre": 0.61234, "quiet": 2e-08, "cycles": 10})
+    assert ".param band0=1 band1=0 band2=0 vpre=0.61234\n" in deck
+    assert ".param quiet=2e-08 start_error=120p cycles=10\n" in deck
+    assert "{quiet+(cycles+2.5)*3.2n}" in deck
+    assert "vhold vtune_hold 0 {vpre}" in deck
+
+
+def test_set_params_unknown_name():
+    with pytest.raises(loop_run.RunError, match="found 0 times"):
+        loop_run.set_params(DECK, {"vpreset": 0.5})
+
+
+def test_resolve_includes(tmp_path):
+    deck = loop_run.resolve_includes(DECK, "/kit/header.sp", "/run/netlist.sp")
+    assert ".include /kit/header.sp\n" in deck
+    assert ".include /run/netlist.sp\n" in deck
+    assert f".include {loop_run.ROOT / 'blocks' / 'qpll_top.spice'}\n" in deck
+
+
+def test_resolve_includes_missing_block():
+    with pytest.raises(loop_run.RunError, match="not found"):
+        loop_run.resolve_includes(DECK.replace("qpll_top", "qpll_none"), "h", "n")
+
+
+# band_bits
+
+def test_band_bits():
+    assert loop_run.band_bits(4) == {"band0": 0, "band1": 0, "band2": 1}
+    assert loop_run.band_bits(3) == {"band0": 1, "band1": 1, "band2": 0}
+    with pytest.raises(loop_run.RunError):
+        loop_run.band_bits(8)
+
+
+# starting-point readers and nodesets
+
+RAW = """Title: clock side
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\txtspc.q1\tvoltage
+\t2\td1i_p\tvoltage
+\t3\tvvdd#branch\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.200000000000000e+00
+\t1.509570000000000e+00
+\t-3.000000000000000e-02
+
+ 1\t1.000000000000000e-12
+\t1.100000000000000e+00
+\t1.509000000000000e+00
+\t-3.100000000000000e-02
+"""
+
+
+def test_raw_first_point(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW)
+    values = loop_run.raw_first_point(tmp_path / "start.raw")
+    assert values == {"time": 0.0, "xtspc.q1": 1.2, "d1i_p": 1.50957, "vvdd#branch": -0.03}
+
+
+def test_raw_first_point_short(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.split("Values:")[0] + "Values:\n 0\t0.0\n\t1.2\n")
+    with pytest.raises(loop_run.RunError, match="values for 4 variables"):
+        loop_run.raw_first_point(tmp_path / "start.raw")
+
+
+def test_raw_first_point_garbled(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.replace("1.509570000000000e+00", "1.5095x"))
+    with pytest.raises(loop_run.RunError):
+        loop_run.raw_first_point(tmp_path / "start.raw")
+    with pytest.raises(loop_run.RunError, match="not found"):
+        loop_run.raw_first_point(tmp_path / "none.raw")
+
+
+def test_printed_values(tmp_path):
+    (tmp_path / "start.txt").write_text("vcp = 5.200000e-01\nxcp.vbn = 4.1e-01\nno value here\n")
+    assert loop_run.printed_values(tmp_path / "start.txt") == {"vcp": 0.52, "xcp.vbn": 0.41}
+    (tmp_path / "start.txt").write_text("vcp = nonsense\n")
+    with pytest.raises(loop_run.RunError, match="reads nonsense"):
+        loop_run.printed_values(tmp_path / "start.txt")
+
+
+def test_nodeset_lines_maps_and_skips():
+    values = {f"xcp.n{index}": 0.1 * index for index in range(20)}
+    values.update({"vcp": 0.52, "vtune": 0.52, "fb": 0.0, "vdd": 1.2, "band2": 1.2, "fb_low": 0.0,
+                   "vvdd#branch": -0.03, "n.xcp.xm.nsg13_lv_pmos": 0.3, "time": 0.0})
+    lines = loop_run.nodeset_lines(values, per_line=100)
+    assert len(lines) == 1
+    words = lines[0].split()[1:]
+    assert "v(xtop.vcp)=0.52" in words and "v(vtune)=0.52" in words and "v(fb)=0" in words
+    assert "v(xtop.xcp.n3)=0.3" in words
+    assert len(words) == 23
+    assert not any("vdd" in word or "band2" in word or "#" in word or "fb_low" in word for word in words)
+
+
+def test_nodeset_lines_too_few():
+    with pytest.raises(loop_run.RunError, match="only 1 nodes"):
+        loop_run.nodeset_lines({"vcp": 0.5})
