@@ -135,6 +135,8 @@ def main(argv=None):
     parser.add_argument("run_dir", nargs="?", default=os.environ.get("SIGNOFF_DIR") or os.getcwd())
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles the run must hold")
     parser.add_argument("--stop", type=float, required=True, help="end time of the run in s")
+    parser.add_argument("--short", action="store_true",
+                        help="a run started in lock, too short to settle: print only the count, sign and start error")
     args = parser.parse_args(argv)
     try:
         result, times, errors_ps = figures(args.run_dir, args.cycles, args.stop)
@@ -143,6 +145,9 @@ def main(argv=None):
         return 1
 
     write_csv(os.path.join(args.run_dir, "phase_errors.csv"), times, errors_ps)
+    if args.short:
+        print("loop_post: short run, so only the count, correction sign and start error are printed", flush=True)
+        result = {name: result[name] for name in ("start_error_ps", "divide_count", "correction_sign")}
     for name, value in result.items():
         if isinstance(value, int):
             print(f"{name} = {value}")

@@ -271,7 +271,15 @@ def main(argv=None):
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="start error in s")
     parser.add_argument("--band", type=int, help="band to start the calibration from")
     parser.add_argument("--vtune", type=float, help="skip the calibration and preset this vtune (needs --band)")
+    parser.add_argument("--t-core", type=float, default=THERMAL_DEFAULT["t_core"],
+                        help="core HBT temperature rise in K when the calibration is skipped")
+    parser.add_argument("--t-tail", type=float, default=THERMAL_DEFAULT["t_tail"],
+                        help="tail HBT temperature rise in K when the calibration is skipped")
+    parser.add_argument("--short", action="store_true",
+                        help="a transistor run started in lock: print only the count, sign and start error")
     args = parser.parse_args(argv)
+    if args.vtune is not None and args.band is None:
+        parser.error("--vtune needs --band")
 
     began = time.time()
     try:
@@ -281,7 +289,7 @@ def main(argv=None):
             band, vpre, gain, thermal, _ = find_preset(folder, band)
             print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
         else:
-            vpre, gain, thermal = args.vtune, float("nan"), dict(THERMAL_DEFAULT)
+            vpre, gain, thermal = args.vtune, float("nan"), {"t_core": args.t_core, "t_tail": args.t_tail}
 
         # Solve the pump and clock sides apart, since the whole loop's operating point does not
         # converge from scratch, and start the loop's Newton iteration from their voltages.
@@ -297,8 +305,7 @@ def main(argv=None):
         values = dict(band_bits(band), vpre=round(vpre, 5), quiet=QUIET, start_error=args.start_error,
                       cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values, {"nodeset.spice": nodeset})
-        fb_period = read_printed(text, "fb_period")
-        steps = (QUIET + (args.cycles + 2.5) * REF_PERIOD) / STEP
+        steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     except (RunError, measure.MeasureError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
         return 1
@@ -307,12 +314,14 @@ def main(argv=None):
     print(f"vtune_preset_v = {vpre:.4f}")
     if gain == gain:
         print(f"kvco_mhz_v = {gain / 1e6:.1f}")
-    print(f"fb_period_ns = {fb_period * 1e9:.4f}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
-    print(f"ms_per_step = {1e3 * seconds / steps:.2f}")
+    if steps:
+        print(f"ms_per_step = {1e3 * seconds / int(steps[-1]):.2f}")
+    else:
+        print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
     sys.stdout.flush()
-    return loop_post.main([str(run_folder), "--cycles", str(args.cycles),
-                           "--stop", f"{QUIET + (args.cycles + 2.5) * REF_PERIOD:.6e}"])
+    post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{QUIET + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
+    return loop_post.main(post + (["--short"] if args.short else []))
 
 
 if __name__ == "__main__":
