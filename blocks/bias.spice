@@ -17,33 +17,49 @@ xm_su_kick bm_p su vss vss sg13_lv_nmos w=2u l=0.5u      ; pulls the mirror on f
 * reference divider at vdd/4
 * The pump reference sits at vdd/4 rather than vdd/2, so the sink keeps 0.3 V across it under the
 * pump's cascoded input at the low supply. Icp*R1 still follows only the supply.
-xr_div1 vdd div_1 vss rppd w=1u l=40u                    ; 10.5 kohm units, 29 uA
-xr_div2 div_1 div_2 vss rppd w=1u l=40u                  ; divider unit
-xr_div3 div_2 vq vss rppd w=1u l=40u                     ; divider unit
-xr_div4 vq vss vss rppd w=1u l=40u                       ; divider unit
+xr_div1 vdd div_1 vss rppd w=1u l=10u                    ; 2.7 kohm units, 110 uA, 2 kohm behind the filter
+xr_div2 div_1 div_2 vss rppd w=1u l=10u                  ; divider unit
+xr_div3 div_2 vq vss rppd w=1u l=10u                     ; divider unit
+xr_div4 vq vss vss rppd w=1u l=10u                       ; divider unit
+
+* filter vq
+* The filter resistor is bypassed for the first 10 ns after power-up, so the filter capacitor charges
+* from the divider alone and every tail settles well inside the pump's 50 ns. A half-size dummy on
+* the filter side takes back the bypass switch's channel charge.
+xr_vqf vq vq_f vss rppd w=0.5u l=38u                     ; 20 kohm, 15 MHz pole with the 0.5 pF, 11 ns for the release kick to fade
+xc_vqf vq_f vss cap_cmim w=18.3u l=18.3u                 ; 0.5 pF, 1.5 ns through the divider at start-up
+xm_vqf_by vq por vq_f vss sg13_lv_nmos w=1u l=0.13u      ; bypass
+xm_vqf_dm vq_f por_b vq_f vss sg13_lv_nmos w=0.5u l=0.13u ; dummy, half the bypass
+
+* power-on timer
+xr_por vdd por_rc vss rppd w=0.5u l=70u                  ; 37 kohm
+xc_por por_rc vss cap_cmim w=16.3u l=16.3u               ; 0.4 pF, threshold after about 10 ns
+xi_por1 por por_rc vdd vss sg13g2_inv_1
+xi_por2 por_b por vdd vss sg13g2_inv_1
 
 * error amplifier for the pump reference
 xm_ea_tail ea_tail bm_p vdd vdd sg13_lv_pmos w=16u l=2u  ; 60 uA tail from the core
-xm_ea_ref ea_m vq ea_tail vdd sg13_lv_pmos w=4u l=1u     ; pmos pair, inputs near 0.3 V
+xm_ea_ref ea_m vq_f ea_tail vdd sg13_lv_pmos w=4u l=1u     ; pmos pair, inputs near 0.3 V
 xm_ea_fb ea_out vx ea_tail vdd sg13_lv_pmos w=4u l=1u    ; pmos pair
 xm_ea_md ea_m ea_m vss vss sg13_lv_nmos w=2u l=4u        ; long mirror load for gain
 xm_ea_mo ea_out ea_m vss vss sg13_lv_nmos w=2u l=4u      ; long mirror load for gain
 xc_ea ea_out vss cap_cmim w=15u l=15u                    ; 0.34 pF dominant pole
 
 * pump reference current, sunk from the pump's iref pin
-xm_vi iref ea_out vx vss sg13_lv_nmos w=10u l=0.5u       ; 28 uA at 0.2 V overdrive
-xr_ref1 vx ref_1 vss rppd w=2u l=10.115u                 ; eight copies of the R1 strip, 10.8 kohm, 28 uA a reference device
-xr_ref2 ref_1 ref_2 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref3 ref_2 ref_3 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref4 ref_3 ref_4 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref5 ref_4 ref_5 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref6 ref_5 ref_6 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref7 ref_6 ref_7 vss rppd w=2u l=10.115u              ; R1 strip
-xr_ref8 ref_7 vss vss rppd w=2u l=10.115u                ; R1 strip
+xm_vi iref ea_out vx vss sg13_lv_nmos w=40u l=0.5u ng=4  ; 110 uA at 0.2 V overdrive
+xr_ref1 vx ref_1 vss rppd w=2u l=10.115u                 ; two copies of the R1 strip, 2.7 kohm
+xr_ref2 ref_1 vss vss rppd w=2u l=10.115u                ; R1 strip
+
+* start-up pull on iref
+* The pump's mirror gates start at vdd, and the reference alone would need about 30 ns to pull them
+* down. Until the power-on timer ends, a 2 kohm path pulls iref below its working point, from where
+* the mirror diode recovers within a few ns.
+xm_ik iref por ik vss sg13_lv_nmos w=4u l=0.13u          ; switch, small beside 2 kohm
+xr_ik ik vss vss rppd w=1u l=7.4u                        ; 2 kohm, about 3 units at the working point
 
 * error amplifier for the tail reference
 xm_et_tail et_tail bm_p vdd vdd sg13_lv_pmos w=16u l=2u  ; 60 uA tail from the core
-xm_et_ref et_m vq et_tail vdd sg13_lv_pmos w=4u l=1u     ; pmos pair, inputs near 0.3 V
+xm_et_ref et_m vq_f et_tail vdd sg13_lv_pmos w=4u l=1u     ; pmos pair, inputs near 0.3 V
 xm_et_fb et_out tr_s et_tail vdd sg13_lv_pmos w=4u l=1u  ; pmos pair
 xm_et_md et_m et_m vss vss sg13_lv_nmos w=2u l=4u        ; long mirror load for gain
 xm_et_mo et_out et_m vss vss sg13_lv_nmos w=2u l=4u      ; long mirror load for gain
@@ -67,5 +83,9 @@ xq_help vcc c_ref vbt vss npn13G2 Nx=2                   ; follower for up to 20
 xr_help vbt vss vss rppd w=1u l=7.8u                     ; 2.1 kohm, 0.5 mA follower bias
 xc_comp c_ref vss cap_cmim w=26u l=26u                   ; 1 pF loop compensation
 xc_vbt vbt vss cap_cmim w=36u l=36u                      ; 2 pF on vbt
+
+* wire estimates
+cw_vqf vq_f vss 3f
+cw_iref iref vss 10f
 
 .ends bias
