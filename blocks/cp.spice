@@ -1,41 +1,41 @@
 * Cascoded charge pump
 
-.subckt cp up upb dn dnb vcp en preset trim0 trim1 iref vdd vss
+.subckt cp up upb dn dnb vcp en preset trim0 trim1 iref ready vdd vss
 
 * reference input
 * The pin is the gate of every pmos unit, so the bias sinks the unit current straight out of the mirror.
-xm_ref ref_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2       ; pmos unit, 27.5 uA near 0.15 V overdrive
-xm_ref_c iref vbpc ref_a vdd sg13_lv_pmos w=12u l=0.5u ng=2  ; unit cascode
+xm_ref ref_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8       ; pmos unit, 110 uA near 0.15 V overdrive
+xm_ref_c iref vbpc ref_a vdd sg13_lv_pmos w=48u l=0.5u ng=8  ; unit cascode
 
 * cascode gate bias
-xm_pc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=1u               ; narrow diode, leaves 0.2 V across the units
-xr_pc vbpc vss vss rppd w=0.5u l=140u                        ; 73 kohm, about 6 uA
-xr_nc vdd vbnc vss rppd w=0.5u l=50u                         ; 26 kohm, about 20 uA
-xm_nc vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u               ; quarter-width diode, leaves about 0.15 V across the units
+xm_pc vbpc vbpc vdd vdd sg13_lv_pmos w=8u l=1u               ; 2.6 times the unit density, leaves 0.2 V across the units
+xr_pc vbpc vss vss rppd w=1u l=33u                           ; 9 kohm, 48 uA settles the cascode gates in a few ns
+xr_nc vdd vbnc vss rppd w=0.5u l=25u                         ; 13 kohm, about 40 uA
+xm_nc vbnc vbnc vss vss sg13_lv_nmos w=4u l=1u               ; three times the unit density, leaves about 0.15 V across the units
 
-* nmos unit reference for the amplifier tails
-xm_tn_p tn_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2       ; pmos unit
-xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; unit cascode
-xm_tn_n vbn_ref vbn_ref vss vss sg13_lv_nmos w=4u l=1u       ; nmos unit diode
+* quarter-unit nmos reference for the amplifier tails
+xm_tn_p tn_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2       ; quarter of a pmos unit, 27.5 uA
+xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; its cascode
+xm_tn_n vbn_ref vbn_ref vss vss sg13_lv_nmos w=4u l=1u       ; tail diode, half the sink density for headroom
 
 * up sources, three fixed units and trim units of one and two
-xm_up_s up_a iref vdd vdd sg13_lv_pmos w=144u l=1u ng=24     ; three units of four reference devices, 110 uA each
+xm_up_s up_a iref vdd vdd sg13_lv_pmos w=144u l=1u ng=24     ; three units
 xm_up_c up_b vbpc up_a vdd sg13_lv_pmos w=144u l=0.5u ng=24  ; three unit cascodes
 xm_up_t pu vss up_b vdd sg13_lv_pmos w=24u l=0.13u ng=12     ; always on, matches the trim switches
 xm_up0_s up0_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8     ; trim0 unit
 xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=48u l=0.5u ng=8 ; unit cascode
-xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trim0 switch, 2 um a reference device
+xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trim0 switch, 8 um a unit
 xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=96u l=1u ng=16    ; trim1, two units
 xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=96u l=0.5u ng=16 ; two unit cascodes
 xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; trim1 switch
 
 * down sinks, same grouping
-xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24       ; three nmos units, 8 um a reference device keeps the sink near weak inversion
+xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24       ; three units, 32 um each keeps the sink near weak inversion
 xm_dn_c dn_b vbnc dn_a vss sg13_lv_nmos w=96u l=0.5u ng=24   ; three unit cascodes
 xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=12u l=0.13u ng=12     ; always on, matches the trim switches
 xm_dn0_s dn0_a vbn vss vss sg13_lv_nmos w=32u l=1u ng=8      ; trim0 unit
 xm_dn0_c dn0_b vbnc dn0_a vss sg13_lv_nmos w=32u l=0.5u ng=8 ; unit cascode
-xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=4u l=0.13u ng=4   ; trim0 switch, 1 um a reference device
+xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=4u l=0.13u ng=4   ; trim0 switch, 4 um a unit
 xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=64u l=1u ng=16     ; trim1, two units
 xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=64u l=0.5u ng=16 ; two unit cascodes
 xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=8u l=0.13u ng=8   ; trim1 switch
@@ -47,69 +47,107 @@ xinv_en en_b en vdd vss sg13g2_inv_1
 xinv_pr preset_b preset vdd vss sg13g2_inv_1
 
 * steering gates
-* Holdover steers both sources into the dummy node, so they stay on and keep their bias.
-* The dummy switches take the trailing complements (upb, dnb) through the same gate type as the main
-* switches, and every switch gate is driven by an inverter so that all four see the same edge. The up
-* side carries one more inverter for its polarity on both of its switches.
-xg_up_main up_main_b up en vdd vss sg13g2_nand2_1
-xi_up_main1 up_main up_main_b vdd vss sg13g2_inv_1
-xi_up_main2 sw_up_main up_main vdd vss sg13g2_inv_2
-xg_up_dummy up_dummy_b upb en_b vdd vss sg13g2_nor2_1
-xi_up_dummy1 up_dummy up_dummy_b vdd vss sg13g2_inv_1
-xi_up_dummy2 sw_up_dummy up_dummy vdd vss sg13g2_inv_2
-xg_dn_main dn_main_b dn en vdd vss sg13g2_nand2_1
-xi_dn_main sw_dn_main dn_main_b vdd vss sg13g2_inv_2
-xg_dn_dummy dn_dummy_b dnb en_b vdd vss sg13g2_nor2_1
-xi_dn_dummy sw_dn_dummy dn_dummy_b vdd vss sg13g2_inv_2
+* Every switch gate is driven by one two-input gate and two inverters from one of the four phase
+* detector outputs, which arrive together. The pmos main switch and the nmos dummy switch take the
+* true signals through a nand2, the nmos main switch and the pmos dummy switch take the complements
+* through a nor2, so up and down turn on and off through mirrored edges of the same depth. Holdover
+* (en low) turns both main switches off and both dummy switches on.
+xg_up_main up_main_1 up en vdd vss sg13g2_nand2_1
+xi_up_main1 up_main_2 up_main_1 vdd vss sg13g2_inv_1
+xi_up_main2 sw_up_main up_main_2 vdd vss sg13g2_inv_4
+xg_up_dummy up_dummy_1 upb en_b vdd vss sg13g2_nor2_1
+xi_up_dummy1 up_dummy_2 up_dummy_1 vdd vss sg13g2_inv_1
+xi_up_dummy2 sw_up_dummy up_dummy_2 vdd vss sg13g2_inv_4
+xg_dn_main dn_main_1 dnb en_b vdd vss sg13g2_nor2_1
+xi_dn_main1 dn_main_2 dn_main_1 vdd vss sg13g2_inv_1
+xi_dn_main2 sw_dn_main dn_main_2 vdd vss sg13g2_inv_4
+xg_dn_dummy dn_dummy_1 dn en vdd vss sg13g2_nand2_1
+xi_dn_dummy1 dn_dummy_2 dn_dummy_1 vdd vss sg13g2_inv_1
+xi_dn_dummy2 sw_dn_dummy dn_dummy_2 vdd vss sg13g2_inv_4
 
 * steering switches
 * The pmos switches sit in a well tied to pu. A well at vdd raises their threshold so far that pu
 * stands 0.2 to 0.4 V above vcp and swings with every pulse.
-xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=32u l=0.13u ng=8      ; own well on pu, 1.5x trim current at 60 mV drop
+xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=32u l=0.13u ng=8      ; own well on pu, keeps pu within 0.2 V of vcp at 1.5x trim
 xm_sw_upd pu sw_up_dummy dummy pu sg13_lv_pmos w=32u l=0.13u ng=8  ; matches the main switch
-xm_sw_dn pd sw_dn_main vcp vss sg13_lv_nmos w=16u l=0.13u ng=8     ; 1.5x trim current at 60 mV drop
-xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches the main switch
+xm_sw_dn pd sw_dn_main vcp vss sg13_lv_nmos w=32u l=0.13u ng=8     ; as wide as the pmos, so their gate overlap charges cancel at vcp
+xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches the main switch
 
-* replica branch at one unit
-xm_rep_ps rep_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; pmos unit
-xm_rep_pc rep_b vbpc rep_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; unit cascode
-xm_rep_pt rep_c vss rep_b vdd sg13_lv_pmos w=2u l=0.13u       ; trim switch copy
-xm_rep_pw rep_mid vss rep_c rep_c sg13_lv_pmos w=2u l=0.13u   ; unit share of the steering switch at 1x trim
-xm_rep_nw rep_mid vdd rep_d vss sg13_lv_nmos w=1u l=0.13u     ; unit share of the steering switch at 1x trim
-xm_rep_nt rep_d vdd rep_e vss sg13_lv_nmos w=1u l=0.13u       ; trim switch copy
-xm_rep_nc rep_e vbnc rep_f vss sg13_lv_nmos w=8u l=0.5u ng=2  ; unit cascode
-xm_rep_ns rep_f vbn vss vss sg13_lv_nmos w=8u l=1u ng=2       ; nmos unit
-xc_rep rep_mid vss cap_cmim w=36u l=36u                       ; 2 pF, dominant pole of the replica loop
+* replica branch at a quarter unit
+xm_rep_ps rep_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; quarter of a pmos unit
+xm_rep_pc rep_b vbpc rep_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; its cascode
+xm_rep_pt rep_c vss rep_b vdd sg13_lv_pmos w=2u l=0.13u       ; trim switch at the same density
+xm_rep_pw rep_mid vss rep_c rep_c sg13_lv_pmos w=2u l=0.13u   ; steering switch at the 1x trim density
+xm_rep_nw rep_mid vdd rep_d vss sg13_lv_nmos w=2u l=0.13u     ; steering switch at the 1x trim density
+xm_rep_nt rep_d vdd rep_e vss sg13_lv_nmos w=1u l=0.13u       ; trim switch at the same density
+xm_rep_nc rep_e vbnc rep_f vss sg13_lv_nmos w=8u l=0.5u ng=2  ; quarter-unit cascode
+xm_rep_ns rep_f vbn vss vss sg13_lv_nmos w=8u l=1u ng=2       ; quarter of an nmos unit
+xr_rep rep_mid vcp vss rppd w=0.5u l=38u                       ; 20 kohm turns a current error into a voltage, no second integrator
 
 * replica amplifier
-* The amplifier steers a pmos unit into the vbn diode instead of driving vbn itself, so its output
-* sits near 0.6 V, where both input pairs keep their headroom over the whole control window.
-xm_ra_pt ra_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; one unit tail
+* The amplifier trims the last quarter of the unit current into the vbn diode. Three quarters come
+* straight from iref, so vbn is close to its final value as soon as iref is, and the trim device's
+* lower gain lets the compensation node be four times smaller. The output sits near 0.6 V, where both
+* input pairs keep their headroom over the whole control window.
+xm_ra_pt ra_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; quarter-unit tail
 xm_ra_p1 ra_pm vcp ra_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair, covers the low half
 xm_ra_p2 ra_out rep_mid ra_pt vdd sg13_lv_pmos w=8u l=0.5u    ; pmos pair
 xm_ra_pm1 ra_pm ra_pm vss vss sg13_lv_nmos w=2u l=1u          ; nmos mirror
 xm_ra_pm2 ra_out ra_pm vss vss sg13_lv_nmos w=2u l=1u         ; nmos mirror
-xm_ra_nt ra_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; one unit tail
+xm_ra_nt ra_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; quarter-unit tail
 xm_ra_n1 ra_nm vcp ra_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair, covers the high half
 xm_ra_n2 ra_out rep_mid ra_nt vss sg13_lv_nmos w=4u l=0.5u    ; nmos pair
 xm_ra_nm1 ra_nm ra_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
 xm_ra_nm2 ra_out ra_nm vdd vdd sg13_lv_pmos w=6u l=1u         ; pmos mirror
-xr_ra_z ra_out ra_c vss rppd w=1u l=7.4u                      ; 2 kohm, zero of the replica loop
-xc_ra ra_c vdd cap_cmim w=73u l=73u                           ; 8 pF, dominant pole
-xm_vbn_p vbn ra_out vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; pmos unit into the diode
-xm_vbn_d vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2          ; nmos unit diode
+xr_ra_z ra_out ra_c vss rppd w=1u l=22.2u                     ; 6 kohm, zero of the replica loop, the damping that settles it best
+xc_ra ra_c vdd cap_cmim w=36u l=36u                           ; 2 pF, dominant pole
+xm_vbn_f vbn iref vdd vdd sg13_lv_pmos w=36u l=1u ng=6        ; three quarters of a unit, fixed
+xm_vbn_p vbn ra_out vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; last quarter, trimmed by the amplifier
+xm_vbn_d vbn vbn vss vss sg13_lv_nmos w=32u l=1u ng=8         ; a whole unit keeps the vbn pole above the loop's crossover
+
+* start-up timer
+* For the first 20 ns the compensation node is held at iref, which sets the trim device to its nominal
+* quarter unit, and the replica output is held at vcp. ready rises about 12 ns after the release, once
+* the amplifier has trimmed the rest.
+xr_st vdd st_rc vss rppd w=0.5u l=100u                        ; 53 kohm
+xc_st st_rc vss cap_cmim w=18.3u l=18.3u                      ; 0.5 pF, release after about 20 ns
+xi_st1 start st_rc vdd vss sg13g2_inv_1
+xi_st2 start_b start vdd vss sg13g2_inv_1
+xr_rd start_b rd_rc vss rppd w=0.5u l=60u                     ; 32 kohm
+xc_rd rd_rc vss cap_cmim w=18.3u l=18.3u                      ; 0.5 pF, ready about 12 ns after the release
+xi_rd1 rd_b rd_rc vdd vss sg13g2_inv_1
+xi_rd2 ready rd_b vdd vss sg13g2_inv_2
+
+* start-up holds
+xm_hc_n ra_c start iref vss sg13_lv_nmos w=4u l=0.13u         ; holds the 2 pF node against the tail current
+xm_hc_p ra_c start_b iref vdd sg13_lv_pmos w=8u l=0.13u       ; carries the hold near 0.6 V at the low supply
+xm_ho_n ra_out start iref vss sg13_lv_nmos w=4u l=0.13u       ; bypasses the zero resistor
+xm_ho_p ra_out start_b iref vdd sg13_lv_pmos w=8u l=0.13u     ; pmos half of the hold
+xm_hm_n rep_mid start vcp vss sg13_lv_nmos w=2u l=0.13u       ; replica output to vcp
+xm_hm_p rep_mid start_b vcp vdd sg13_lv_pmos w=4u l=0.13u     ; pmos half of the hold
 
 * dummy node buffer
-xm_ba_pt ba_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; one unit tail
-xm_ba_p1 ba_pm vcp ba_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair
-xm_ba_p2 dummy dummy ba_pt vdd sg13_lv_pmos w=8u l=0.5u       ; pmos pair, unity feedback
-xm_ba_pm1 ba_pm ba_pm vss vss sg13_lv_nmos w=2u l=1u          ; nmos mirror
-xm_ba_pm2 dummy ba_pm vss vss sg13_lv_nmos w=2u l=1u          ; nmos mirror
-xm_ba_nt ba_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; one unit tail
-xm_ba_n1 ba_nm vcp ba_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair
-xm_ba_n2 dummy dummy ba_nt vss sg13_lv_nmos w=4u l=0.5u       ; nmos pair, unity feedback
-xm_ba_nm1 ba_nm ba_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
-xm_ba_nm2 dummy ba_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
+* Away from lock one whole source runs into the dummy node for most of a cycle, so the buffer drives
+* it through 20x mirrors of all four pair halves. The output is the difference of the two halves of
+* each pair, so it rests at vcp whatever the two tails carry.
+xm_ba_pt ba_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; quarter-unit tail
+xm_ba_p1 ba_pa vcp ba_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair, covers the low half
+xm_ba_p2 ba_pb dummy ba_pt vdd sg13_lv_pmos w=8u l=0.5u       ; pmos pair
+xm_ba_pa ba_pa ba_pa vss vss sg13_lv_nmos w=2u l=1u           ; diode of the vcp half
+xm_ba_pao dummy ba_pa vss vss sg13_lv_nmos w=40u l=1u ng=4    ; 20x, sinks when vcp is below the dummy node
+xm_ba_pb ba_pb ba_pb vss vss sg13_lv_nmos w=2u l=1u           ; diode of the dummy half
+xm_ba_pbt ba_pf ba_pb vss vss sg13_lv_nmos w=2u l=1u          ; turns the dummy half around
+xm_ba_pf ba_pf ba_pf vdd vdd sg13_lv_pmos w=6u l=1u           ; pmos diode of the turned half
+xm_ba_pfo dummy ba_pf vdd vdd sg13_lv_pmos w=120u l=1u ng=12  ; 20x, sources
+xm_ba_nt ba_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; quarter-unit tail
+xm_ba_n1 ba_na vcp ba_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair, covers the high half
+xm_ba_n2 ba_nb dummy ba_nt vss sg13_lv_nmos w=4u l=0.5u       ; nmos pair
+xm_ba_na ba_na ba_na vdd vdd sg13_lv_pmos w=6u l=1u           ; diode of the vcp half
+xm_ba_nao dummy ba_na vdd vdd sg13_lv_pmos w=120u l=1u ng=12  ; 20x, sources when vcp is above the dummy node
+xm_ba_nb ba_nb ba_nb vdd vdd sg13_lv_pmos w=6u l=1u           ; diode of the dummy half
+xm_ba_nbt ba_nf ba_nb vdd vdd sg13_lv_pmos w=6u l=1u          ; turns the dummy half around
+xm_ba_nf ba_nf ba_nf vss vss sg13_lv_nmos w=2u l=1u           ; nmos diode of the turned half
+xm_ba_nfo dummy ba_nf vss vss sg13_lv_nmos w=40u l=1u ng=4    ; 20x, sinks
 xc_dummy dummy vss cap_cmim w=52u l=52u                       ; 4 pF holds a 440 uA pulse kick near 40 mV
 
 * preset to mid supply
@@ -119,8 +157,10 @@ xr_pre_n vcp pre_b vss rppd w=4u l=4.3u                           ; 300 ohm
 xm_pre_n pre_b preset vss vss sg13_lv_nmos w=12u l=0.13u ng=3     ; 30 ohm, matches the pmos
 
 * wire estimates
-cw_pu pu vss 3f                ; wire estimate
-cw_pd pd vss 3f                ; wire estimate
-cw_dummy dummy vss 5f          ; wire estimate
+cw_pu pu vss 6f
+cw_pd pd vss 6f
+cw_dummy dummy vss 5f
+cw_iref iref vss 20f
+cw_vbn vbn vss 20f
 
 .ends cp

@@ -30,14 +30,14 @@ cw_d1q_n d1q_n vss 8f
 .ends qpll_clocks
 
 .subckt qpll_top ref band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
-+ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads vtune vdd vcc vss
++ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads cp_ready vtune vdd vcc vss
 
 * bias and pump reference
 xbias iref vbt vdd vcc vss bias
 
 * phase detector, pump, filter, window monitor
 xpfd ref fb up upb dn dnb in_window vdd vss pfd
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref vdd vss cp
+xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd vss cp
 xlpf vcp vtune vss lpf
 xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
 
