@@ -16,12 +16,22 @@ xg_both both_b q_up q_dn vdd vss sg13g2_nand2_1
 xd_rst reset_b both_b vdd vss sg13g2_buf_1
 
 * output drivers
-* Each complement is taken from the opposite flop output through one inverter, so upb and dnb trail up
-* and dn by one stage. The pump's dummy switch then opens after its main switch has closed.
-xb_up up qb_up vdd vss sg13g2_inv_2
-xb_upb upb q_up vdd vss sg13g2_inv_2
-xb_dn dn qb_dn vdd vss sg13g2_inv_2
-xb_dnb dnb q_dn vdd vss sg13g2_inv_2
+* The flop's Q_N switches one inverter ahead of Q. Each complement is taken from Q_N through an
+* always-on transmission gate, which stands in for that inverter, so all four outputs switch together
+* after two more inverters and the pump's main and dummy switches change over at the same instant.
+xtie_lo low vdd vss sg13g2_tielo
+xb_up1 up_1 q_up vdd vss sg13g2_inv_1
+xb_up up up_1 vdd vss sg13g2_inv_2
+xt_upb_n qb_up high upb_0 vss sg13_lv_nmos w=0.74u l=0.13u   ; matches the flop's output nmos
+xt_upb_p qb_up low upb_0 vdd sg13_lv_pmos w=1.12u l=0.13u    ; matches the flop's output pmos
+xb_upb1 upb_1 upb_0 vdd vss sg13g2_inv_1
+xb_upb upb upb_1 vdd vss sg13g2_inv_2
+xb_dn1 dn_1 q_dn vdd vss sg13g2_inv_1
+xb_dn dn dn_1 vdd vss sg13g2_inv_2
+xt_dnb_n qb_dn high dnb_0 vss sg13_lv_nmos w=0.74u l=0.13u   ; matches the flop's output nmos
+xt_dnb_p qb_dn low dnb_0 vdd sg13_lv_pmos w=1.12u l=0.13u    ; matches the flop's output pmos
+xb_dnb1 dnb_1 dnb_0 vdd vss sg13g2_inv_1
+xb_dnb dnb dnb_1 vdd vss sg13g2_inv_2
 
 * sampling clocks
 * The delay is the flop's clock to output plus the reset pulse plus the window, built from the same
