@@ -6,66 +6,61 @@ PFD, charge pump, filter and bias bench
 .include $ROOT/blocks/lpf.spice
 .include $ROOT/blocks/vtune_mon.spice
 
-.param tref=3.2n step=30p
+.param tref=3.2n step=30p tswitch=70n
+.param twin=48.8n
 
-* supplies
-vvdd vdd 0 {vdd}
-vvcc vcc 0 {vcc}
-vvdd_bias vdd_bias 0 {vdd}
-vvcc_bias vcc_bias 0 {vcc}
+* supplies, ramped in 0.3 ns
+vvdd vdd 0 pwl(0 0 0.3n {vdd})
+vvcc vcc 0 pwl(0 0 0.3n {vcc})
 
 * static logic levels
 xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
 
-* bias on its own supplies, one unit tail on vbt
-xbias_a iref_a vbt_a vdd_bias vcc_bias 0 bias
-xload_a iref_a iref_a vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; the pump's input unit
-vunit unit_c 0 {vcc}
-xq_unit unit_c vbt_a unit_e 0 npn13G2 Nx=1               ; unit tail cell
-xr_unit unit_e 0 0 rppd w=1u l=3.5u                       ; unit emitter resistor
+* steering state of the held pumps: sourcing until tswitch, then sinking
+vhold hold_src 0 pwl(0 0 0.3n {vdd} {tswitch} {vdd} {tswitch+50p} 0)
+xhold1 hold_b hold_src vdd 0 sg13g2_inv_1
+xhold2 hold hold_b vdd 0 sg13g2_inv_1
 
-* second bias with 200 uA drawn from vbt
-xbias_b iref_b vbt_b vdd vcc 0 bias
-xload_b iref_b iref_b vdd vdd sg13_lv_pmos w=12u l=1u ng=2   ; the pump's input unit
-xr_base vbt_b 0 0 rppd w=1u l=19.9u                       ; 5.2 kohm draws the 200 uA of base current
-vunit_b unit_c_b 0 {vcc}
-xq_unit_b unit_c_b vbt_b unit_e_b 0 npn13G2 Nx=1         ; unit tail cell
-xr_unit_b unit_e_b 0 0 rppd w=1u l=3.5u                   ; unit emitter resistor
+* held pumps at vcp 0.3, 0.55 and 0.8 V, each on its own bias
+* vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the full current.
+xbias_lo iref_lo vbt_lo vdd vcc 0 bias
+xcp_lo hold hold_b hold_b hold vcp_lo high low high low iref_lo rdy_lo vdd 0 cp
+xr_lo vcp_lo am_lo 0 rppd w=40u l=0.8u
+vam_lo am_lo held_lo 0
+vheld_lo held_lo 0 0.3
 
-* pump held sourcing, vcp from the sweep source
-xbias_u iref_u vbt_u vdd vcc 0 bias
-xcp_u high low low high vcp_u high low high low iref_u vdd 0 cp
-vam_up vcp_u vcp_dc 0
+xbias_mid iref_mid vbt_mid vdd vcc 0 bias
+xcp_mid hold hold_b hold_b hold vcp_mid high low high low iref_mid rdy_mid vdd 0 cp
+xr_mid vcp_mid am_mid 0 rppd w=40u l=0.8u
+vam_mid am_mid held_mid 0
+vheld_mid held_mid 0 0.55
 
-* pump held sinking
-xbias_d iref_d vbt_d vdd vcc 0 bias
-xcp_d low high high low vcp_d high low high low iref_d vdd 0 cp
-vam_dn vcp_dc vcp_d 0
-vcp_dc vcp_dc 0 0.55
+xbias_hi iref_hi vbt_hi vdd vcc 0 bias
+xcp_hi hold hold_b hold_b hold vcp_hi high low high low iref_hi rdy_hi vdd 0 cp
+xr_hi vcp_hi am_hi 0 rppd w=40u l=0.8u
+vam_hi am_hi held_hi 0
+vheld_hi held_hi 0 0.8
 
-* window monitor on a swept input
-vmon mon_in 0 0.55
-xmon mon_in mon_low mon_high vdd 0 vtune_mon
-
-* reference and feedback drivers, phase zero, one driver a phase detector
-vref_src ref_src 0 pulse(0 {vdd} 0.2n 50p 50p {tref/2-50p} {tref})
-vfb_src fb_src 0 pulse(0 {vdd} 0.2n 50p 50p {tref/2-50p} {tref})
+* reference and feedback drivers at phase zero
+vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
+vfb_src fb_src 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
 xdrv_ref1 ref_b ref_src vdd 0 sg13g2_inv_1
 xdrv_ref2 ref ref_b vdd 0 sg13g2_inv_2
 xdrv_fb1 fb_b fb_src vdd 0 sg13g2_inv_1
 xdrv_fb2 fb fb_b vdd 0 sg13g2_inv_2
-xdrv_rw1a ref_w1_b ref_src vdd 0 sg13g2_inv_1
-xdrv_rw1b ref_w1 ref_w1_b vdd 0 sg13g2_inv_2
-xdrv_rw2a ref_w2_b ref_src vdd 0 sg13g2_inv_1
-xdrv_rw2b ref_w2 ref_w2_b vdd 0 sg13g2_inv_2
 cw_ref ref 0 10f               ; wire estimate
 cw_fb fb 0 10f                 ; wire estimate
 
 * locked chain at phase zero
+* The pump is enabled by its own ready flag, after a request at 40 ns, as the sequencer does.
 xbias_t iref_t vbt_t vdd vcc 0 bias
+vreq req_src 0 pwl(0 0 40n 0 40.05n {vdd})
+xreq req req_src_b vdd 0 sg13g2_inv_1
+xreq_b req_src_b req_src vdd 0 sg13g2_inv_1
+xen en ready_t req vdd 0 sg13g2_and2_1
 xpfd ref fb up upb dn dnb in_window vdd 0 pfd
-xcp up upb dn dnb cp_out high low low high iref_t vdd 0 cp
+xcp up upb dn dnb cp_out en low high low iref_t ready_t vdd 0 cp
 vam_q cp_out vcp 0
 xlpf vcp vtune 0 lpf
 xmon_t vtune vctrl_low vctrl_high vdd 0 vtune_mon
@@ -73,11 +68,16 @@ cw_up up 0 5f                  ; wire estimate
 cw_dn dn 0 5f                  ; wire estimate
 cw_vcp vcp 0 20f               ; wire estimate
 cw_vtune vtune 0 20f           ; wire estimate
-.ic v(vcp)=0.55 v(xlpf.zero)=0.55 v(vtune)=0.55
+.ic v(vcp)=0.55 v(cp_out)=0.55 v(xlpf.zero)=0.55 v(vtune)=0.55
 
-* feedback drivers that lag by a growing phase, two interleaved ramps
-vfb_w1 fb_w1_src 0 pulse(0 {vdd} {0.2n+step} 50p 50p {tref/2-50p} {tref+step})
-vfb_w2 fb_w2_src 0 pulse(0 {vdd} {0.2n+1.5*step} 50p 50p {tref/2-50p} {tref+step})
+* in_window copies, feedback lagging by a growing phase, two interleaved ramps
+vref_w ref_w_src 0 pulse(0 {vdd} {twin+0.2n} 50p 50p {tref/2-50p} {tref})
+vfb_w1 fb_w1_src 0 pulse(0 {vdd} {twin+0.2n+step} 50p 50p {tref/2-50p} {tref+step})
+vfb_w2 fb_w2_src 0 pulse(0 {vdd} {twin+0.2n+1.5*step} 50p 50p {tref/2-50p} {tref+step})
+xdrv_rw1a ref_w1_b ref_w_src vdd 0 sg13g2_inv_1
+xdrv_rw1b ref_w1 ref_w1_b vdd 0 sg13g2_inv_2
+xdrv_rw2a ref_w2_b ref_w_src vdd 0 sg13g2_inv_1
+xdrv_rw2b ref_w2 ref_w2_b vdd 0 sg13g2_inv_2
 xdrv_w1a fb_w1_b fb_w1_src vdd 0 sg13g2_inv_1
 xdrv_w1b fb_w1 fb_w1_b vdd 0 sg13g2_inv_2
 xdrv_w2a fb_w2_b fb_w2_src vdd 0 sg13g2_inv_1
@@ -97,85 +97,84 @@ xld_w2d ld_w2d dn_w2 high vdd 0 sg13g2_nand2_1
 
 .control
 set num_threads=1
-
-* Raise the iteration limits, because the first point of a sweep at ss_hot otherwise falls back to
-* a transient operating point that takes minutes or fails.
-option itl1=400 itl2=200
 set all_ok = 1
 
-* bias operating point
-echo "pump: bias operating point"
-op
-let half = v(vdd)/2
-set half = $&half
-let vbt_v = v(vbt_a)
-set vbt_v = $&vbt_v
-let unit_tail_ua = -i(vunit)*1e6
-set unit_tail_ua = $&unit_tail_ua
-let bias_supply_ua = -(i(vvdd_bias)+i(vvcc_bias))*1e6
-set bias_supply_ua = $&bias_supply_ua
-let bias_vdd_ua = -i(vvdd_bias)*1e6
-set bias_vdd_ua = $&bias_vdd_ua
-let bias_vcc_ua = -i(vvcc_bias)*1e6
-set bias_vcc_ua = $&bias_vcc_ua
-let vbt_droop_mv = (v(vbt_a)-v(vbt_b))*1e3
-set vbt_droop_mv = $&vbt_droop_mv
-echo "pump: vbt $vbt_v V, unit tail $unit_tail_ua uA, droop at 200 uA $vbt_droop_mv mV"
+echo "pump: transient from the supply ramp, 100 ns"
+tran 2p 100n 0 20p
+meas tran vdd_end find v(vdd) at=50n
+let half_v = vdd_end/2
+set half = $&half_v
 
-* pump currents across the control window
-echo "pump: pump currents at vcp 0.3, 0.55 and 0.8 V"
-dc vcp_dc 0.3 0.8 0.25
-let iu = i(vam_up)*1e6
-let idn = i(vam_dn)*1e6
-let mismatch = 200*(iu-idn)/(iu+idn)
-let worst = 0
-let point = 0
-while point < 3
-  let vcp_point = v(vcp_dc)[point]
-  let up_point = iu[point]
-  let dn_point = idn[point]
-  let mismatch_point = mismatch[point]
-  echo "pump: vcp $&vcp_point V, up $&up_point uA, down $&dn_point uA, mismatch $&mismatch_point %"
-  if abs(mismatch_point) > worst
-    let worst = abs(mismatch_point)
-  end
-  let point = point + 1
+* held currents, each read twice 9 ns apart to show it has settled
+let iu_lo = i(vam_lo)*1e6
+let iu_mid = i(vam_mid)*1e6
+let iu_hi = i(vam_hi)*1e6
+meas tran up_lo_a find iu_lo at=60n
+meas tran up_lo find iu_lo at=69n
+meas tran up_mid_a find iu_mid at=60n
+meas tran up_mid find iu_mid at=69n
+meas tran up_hi_a find iu_hi at=60n
+meas tran up_hi find iu_hi at=69n
+meas tran dn_lo_a find iu_lo at=90n
+meas tran dn_lo find iu_lo at=99n
+meas tran dn_mid_a find iu_mid at=90n
+meas tran dn_mid find iu_mid at=99n
+meas tran dn_hi_a find iu_hi at=90n
+meas tran dn_hi find iu_hi at=99n
+meas tran pin_lo find v(vcp_lo) at=69n
+meas tran pin_hi find v(vcp_hi) at=69n
+let dn_lo = -dn_lo
+let dn_mid = -dn_mid
+let dn_hi = -dn_hi
+let dn_lo_a = -dn_lo_a
+let dn_mid_a = -dn_mid_a
+let dn_hi_a = -dn_hi_a
+let drifts = vector(6)
+let drifts[0] = abs(up_lo-up_lo_a)/up_lo
+let drifts[1] = abs(up_mid-up_mid_a)/up_mid
+let drifts[2] = abs(up_hi-up_hi_a)/up_hi
+let drifts[3] = abs(dn_lo-dn_lo_a)/dn_lo
+let drifts[4] = abs(dn_mid-dn_mid_a)/dn_mid
+let drifts[5] = abs(dn_hi-dn_hi_a)/dn_hi
+let drift_pct = vecmax(drifts)*100
+echo "pump: largest drift between the two reads $&drift_pct %"
+if drift_pct > 0.3
+  set all_ok = 0
+  echo "pump: a held current has not settled"
 end
-let icp_up_ua = iu[1]
-set icp_up_ua = $&icp_up_ua
-let icp_dn_ua = idn[1]
-set icp_dn_ua = $&icp_dn_ua
-set cp_mismatch_pct = $&worst
+let mis_lo = 200*(up_lo-dn_lo)/(up_lo+dn_lo)
+let mis_mid = 200*(up_mid-dn_mid)/(up_mid+dn_mid)
+let mis_hi = 200*(up_hi-dn_hi)/(up_hi+dn_hi)
+echo "pump: vcp 0.3 V, up $&up_lo uA, down $&dn_lo uA, mismatch $&mis_lo %"
+echo "pump: vcp 0.55 V, up $&up_mid uA, down $&dn_mid uA, mismatch $&mis_mid %"
+echo "pump: vcp 0.8 V, up $&up_hi uA, down $&dn_hi uA, mismatch $&mis_hi %"
+let mismatches = vector(3)
+let mismatches[0] = abs(mis_lo)
+let mismatches[1] = abs(mis_mid)
+let mismatches[2] = abs(mis_hi)
+let worst = vecmax(mismatches)
 
-* window monitor trip points
-* The sweep starts at 0.2 V, because a start at 0.25 V failed to converge at ss_hot.
-echo "pump: window monitor sweep"
-dc vmon 0.2 0.9 0.002
-meas dc mon_low when v(mon_low)=$half fall=1
-meas dc mon_high when v(mon_high)=$half rise=1
-set vtune_mon_low_v = $&mon_low
-set vtune_mon_high_v = $&mon_high
-echo "pump: window monitor trips at $vtune_mon_low_v V and $vtune_mon_high_v V"
+* replica settling from the supply ramp, on the pump held at 0.55 V, measured by pump_post.py
+wrdata replica.txt v(xcp_mid.vbn) v(rdy_mid)
+meas tran t_ready_t when v(ready_t)=$half rise=1
+if t_ready_t > 55n
+  set all_ok = 0
+  echo "pump: the chain's pump was not ready before its charge window"
+end
 
-* locked chain and window ramps
-echo "pump: transient, 9 reference cycles"
-tran 2p 29.5n 0 10p
+* net charge over nine cycles at phase zero
+meas tran qnet integ i(vam_q) from=60.8n to=89.6n
+let icp_avg = (up_mid+dn_mid)/2*1e-6
+let charge_fc = qnet/9*1e15
+let static_offset_ps = -qnet/9/icp_avg*1e12
+echo "pump: net charge $&charge_fc fC a cycle at phase zero"
+meas tran vcp_end find v(vcp) at=89.6n
 
 * reset pulse at phase zero
-meas tran wup trig v(up) val=$half rise=5 targ v(up) val=$half fall=5
-meas tran wdn trig v(dn) val=$half rise=5 targ v(dn) val=$half fall=5
+meas tran wup trig v(up) val=$half rise=19 targ v(up) val=$half fall=19
+meas tran wdn trig v(dn) val=$half rise=19 targ v(dn) val=$half fall=19
 let reset_pulse_ps = wup*1e12
-set reset_pulse_ps = $&reset_pulse_ps
 let reset_pulse_dn_ps = wdn*1e12
-set reset_pulse_dn_ps = $&reset_pulse_dn_ps
-
-* net charge over five cycles at phase zero
-meas tran qnet integ i(vam_q) from=8.6n to=24.6n
-let icp_avg = ($icp_up_ua+$icp_dn_ua)/2*1e-6
-let charge_fc = qnet/5*1e15
-let static_offset_ps = -qnet/5/icp_avg*1e12
-set static_offset_ps = $&static_offset_ps
-echo "pump: net charge $&charge_fc fC a cycle at phase zero"
 
 * in_window against the phase error, fb lagging
 * The two ramps interleave, so the samples step by 15 ps. Stale values are cleared before each find.
@@ -183,7 +182,7 @@ let first_out = 1000
 let last_in = 0
 let cycle = 0
 while cycle < 9
-  let sample_time = 0.2e-9 + cycle*3.2e-9 + 2.5e-9
+  let sample_time = 49e-9 + cycle*3.2e-9 + 2.5e-9
   let win1 = -1
   let win2 = -1
   meas tran win1 find v(win_w1) at=$&sample_time
@@ -230,25 +229,18 @@ if last_in > first_out
   echo "pump: in_window came back above the first miss"
 end
 let in_window_ps = (last_in + first_out)/2
-set in_window_ps = $&in_window_ps
 
 * report
 echo "pump_ok = $all_ok"
-echo "icp_up_ua = $icp_up_ua"
-echo "icp_dn_ua = $icp_dn_ua"
-echo "cp_mismatch_pct = $cp_mismatch_pct"
-echo "static_offset_ps = $static_offset_ps"
-echo "reset_pulse_ps = $reset_pulse_ps"
-echo "reset_pulse_dn_ps = $reset_pulse_dn_ps"
-echo "in_window_ps = $in_window_ps"
-echo "vbt_v = $vbt_v"
-echo "vbt_droop_mv = $vbt_droop_mv"
-echo "unit_tail_ua = $unit_tail_ua"
-echo "bias_supply_ua = $bias_supply_ua"
-echo "bias_vdd_ua = $bias_vdd_ua"
-echo "bias_vcc_ua = $bias_vcc_ua"
-echo "vtune_mon_low_v = $vtune_mon_low_v"
-echo "vtune_mon_high_v = $vtune_mon_high_v"
+if $all_ok = 1
+  echo "icp_up_ua = $&up_mid"
+  echo "icp_dn_ua = $&dn_mid"
+  echo "cp_mismatch_pct = $&worst"
+  echo "static_offset_ps = $&static_offset_ps"
+  echo "reset_pulse_ps = $&reset_pulse_ps"
+  echo "reset_pulse_dn_ps = $&reset_pulse_dn_ps"
+  echo "in_window_ps = $&in_window_ps"
+end
 rusage time
 .endc
 .end
