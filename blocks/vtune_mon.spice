@@ -24,18 +24,21 @@ xq_bg_b6 vss vss bg_e pnpMPA                             ; sixth of eight
 xq_bg_b7 vss vss bg_e pnpMPA                             ; seventh of eight
 xq_bg_b8 vss vss bg_e pnpMPA                             ; eighth of eight
 xr_bg_r2 bg_b bg_e vss rppd w=0.5u l=51u                 ; 27 kohm, 2 uA of delta-Vbe current
-xr_bg_a bg_a vss vss rppd w=0.5u l=439u                  ; 231 kohm, r1 at 8.5 r2 for a flat current
-xr_bg_b bg_b vss vss rppd w=0.5u l=439u                  ; matches the a side
+xr_bg_a bg_a bg_at vss rppd w=0.5u l=110u                ; upper quarter of r1, which is 231 kohm, 8.5 times r2 for a flat current
+xr_bg_at bg_at vss vss rppd w=0.5u l=329u               ; lower three quarters of r1
+xr_bg_b bg_b bg_bt vss rppd w=0.5u l=110u                ; matches the a side
+xr_bg_bt bg_bt vss vss rppd w=0.5u l=329u               ; matches the a side
 
 * bandgap amplifier
-* The nmos pair takes the Vbe nodes directly. Its tail is a copy of the core current and its pmos load
+* The nmos pair compares taps at three quarters of each r1, which keeps it in saturation below the
+* mirror's gate at the slow corner and -40 C. Its tail is a copy of the core current and its pmos load
 * runs at the mirror's current density, so the output rests at the mirror's own gate voltage over
 * supply and temperature, and the modest gain leaves no systematic offset.
 xm_bg_t bg_t bg_g vdd vdd sg13_lv_pmos w=80u l=4u        ; mirror into the tail reference
 xm_bt_d bg_t bg_t vss vss sg13_lv_nmos w=2u l=4u         ; tail reference diode
 xm_ba_t ba_t bg_t vss vss sg13_lv_nmos w=2u l=4u         ; tail at the core current
-xm_ba_p ba_m bg_b ba_t vss sg13_lv_nmos w=4u l=4u        ; nmos pair, b side on the mirror diode
-xm_ba_n bg_g bg_a ba_t vss sg13_lv_nmos w=4u l=4u        ; nmos pair, long for gain
+xm_ba_p ba_m bg_bt ba_t vss sg13_lv_nmos w=8u l=4u       ; nmos pair, b side on the mirror diode
+xm_ba_n bg_g bg_at ba_t vss sg13_lv_nmos w=8u l=4u       ; nmos pair, long for gain
 xm_ba_md ba_m ba_m vdd vdd sg13_lv_pmos w=40u l=4u       ; half the core current at the mirror's density
 xm_ba_mo bg_g ba_m vdd vdd sg13_lv_pmos w=40u l=4u       ; matches the diode
 xc_bg bg_g vdd cap_cmim w=18.3u l=18.3u                  ; 0.5 pF, dominant pole
@@ -46,22 +49,22 @@ xm_su_sense su bg_a vss vss sg13_lv_nmos w=2u l=0.5u     ; clears su once the co
 xm_su_kick bg_g su vss vss sg13_lv_nmos w=0.5u l=1u      ; pulls the mirror on from the zero state
 
 * threshold string, 16 units
-xr_th01 bg_o th_01 vss rppd w=0.5u l=18.1u                ; 9.5 kohm units, 0.8 V at the top
-xr_th02 th_01 th_02 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th03 th_02 th_03 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th04 th_03 th_04 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th05 th_04 th_05 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th06 th_05 th_06 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th07 th_06 th_07 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th08 th_07 th_08 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th09 th_08 th_09 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th10 th_09 tap_low vss rppd w=0.5u l=18.1u             ; string unit, tap at 6/16 of the top
-xr_th11 tap_low th_11 vss rppd w=0.5u l=18.1u             ; string unit
-xr_th12 th_11 th_12 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th13 th_12 th_13 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th14 th_13 th_14 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th15 th_14 th_15 vss rppd w=0.5u l=18.1u               ; string unit
-xr_th16 th_15 vss vss rppd w=0.5u l=18.1u                 ; string unit
+xr_th01 bg_o th_01 vss rppd w=0.5u l=18.15u                ; 9.5 kohm units, 0.8 V at the top
+xr_th02 th_01 th_02 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th03 th_02 th_03 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th04 th_03 th_04 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th05 th_04 th_05 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th06 th_05 th_06 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th07 th_06 th_07 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th08 th_07 th_08 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th09 th_08 th_09 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th10 th_09 tap_low vss rppd w=0.5u l=18.15u             ; string unit, tap at 6/16 of the top
+xr_th11 tap_low th_11 vss rppd w=0.5u l=18.15u             ; string unit
+xr_th12 th_11 th_12 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th13 th_12 th_13 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th14 th_13 th_14 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th15 th_14 th_15 vss rppd w=0.5u l=18.15u               ; string unit
+xr_th16 th_15 vss vss rppd w=0.5u l=18.15u                 ; string unit
 
 * low comparator, pmos pair for inputs near 0.3 V
 xm_lo_tail lo_tail pbias vdd vdd sg13_lv_pmos w=4u l=2u  ; 3.5 uA
