@@ -49,7 +49,10 @@ rcp_en cp_en_drive cp_en 1k
 
 * PLL
 xtop ref_pfd band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
-+ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads vtune vdd vcc 0 qpll_top
++ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads cp_ready vtune vdd vcc 0 qpll_top
+
+* sequencer input on the pump's ready flag
+cready cp_ready 0 2f
 
 * serializer input, 40 fF a side
 cload_i out_i 0 40f
@@ -86,7 +89,7 @@ rhold vtune_hold vtune 10
 set num_threads=1
 set wr_vecnames
 save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
-+ v(xtop.vcp) v(xtop.up) v(xtop.dn) v(xtop.xclk.cki_p) v(xtop.xclk.cki_n)
++ v(xtop.vcp) v(xtop.up) v(xtop.dn) v(xtop.xclk.cki_p) v(xtop.xclk.cki_n) v(cp_ready)
 let quiet = @vquiet[dc]
 let start_error = @vstart[dc]
 let level = @vvdd[dc]
@@ -112,6 +115,14 @@ if fb_period < 2.88n
 end
 if fb_period > 3.52n
   echo "loop_main: error: fb period out of range"
+  quit
+end
+
+* Close the loop only on a ready pump, as the sequencer does
+let ready_level = 0
+meas tran ready_level find v(cp_ready) at=$&fb_last
+if ready_level < half
+  echo "loop_main: error: the pump is not ready"
   quit
 end
 

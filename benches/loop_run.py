@@ -237,7 +237,7 @@ CLOCK_SKIP = ("xbias", "iref", "vbt", "xiref")
 
 # Nets that are the loop deck's own top-level nets
 START_TOP = ("in_window", "vctrl_low", "vctrl_high", "out_i", "out_ib", "out_q", "out_qb", "i_leads", "fb",
-             "vtune")
+             "vtune", "cp_ready")
 
 
 def nodeset_lines(values, per_line=6):

@@ -25,7 +25,8 @@ vref ref_pfd 0 0
 * pump side, fb held low and vtune held at the preset
 xbias iref vbt vdd vcc 0 bias
 xpfd ref_pfd fb_low up upb dn dnb in_window vdd 0 pfd
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref vdd 0 cp
+xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd 0 cp
+cready cp_ready 0 2f
 xlpf vcp vtune 0 lpf
 xmon vtune vctrl_low vctrl_high vdd 0 vtune_mon
 vfb fb_low 0 0
