@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+"""Settling run of the two-run scheme"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+
+DECK = ROOT / "benches" / "loop_settle.sp"
+DIVIDE = 32
+REF_PERIOD = 3.2e-9
+TARGET_HZ = DIVIDE / REF_PERIOD
+WINDOW = 8
+LOCK_LIMIT_PS = 20.0
+VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
+
+# The step response of model/loop_linear.py with the measured gain falls below 5 ps by cycle 40
+CYCLES = 48
+
+# Varactor load is read near the loop's crossover, where it sets the third pole
+LOAD_FREQUENCY = 10e6
+
+# Calibration on the transistor oscillator
+BANDS = 8
+VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
+CALIBRATION_LEVELS = (0.45, 0.65)
+RAMP = 0.3e-9
+RELEASE = 18e-9
+STEP = 2e-12
+FIRST_HOLD = 42e-9
+SECOND_HOLD = 18e-9
+READ_WINDOW = 4e-9
+
+
+class SettleError(Exception):
+    pass
+
+
+def fit_points(points, vtune):
+    """Straight line through (vtune, Hz) points: frequency at vtune and gain in Hz/V."""
+    try:
+        table = np.array([(float(v), float(f)) for v, f in points], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SettleError(f"points must be (vtune, Hz) pairs: {error}") from None
+    if table.ndim != 2 or len(table) < 2:
+        raise SettleError(f"need at least 2 calibration points, got {len(table)}")
+    if not np.all(np.isfinite(table)) or not math.isfinite(vtune):
+        raise SettleError("calibration points or vtune not finite")
+    if np.any(table[:, 1] <= 0):
+        raise SettleError("calibration frequency not positive")
+    if len(np.unique(table[:, 0])) < 2:
+        raise SettleError("calibration points share one vtune")
+
+    # Fit a line in Hz against V
+    gain, offset = np.polyfit(table[:, 0], table[:, 1], 1)
+    if gain <= 0:
+        raise SettleError(f"oscillator tunes the wrong way ({gain / 1e6:.0f} MHz/V)")
+    return float(offset + gain * vtune), float(gain)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SettleError(f"missing environment {', '.join(missing)}")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def simulate(folder, name, text, data_name):
+    """Run one deck in folder and raise unless it ran to the end and wrote its data."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    data_file = folder / data_name
+    if data_file.exists():
+        data_file.unlink()
+    began = time.time()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    elapsed = time.time() - began
+    log = result.stdout.lower()
+    failed = result.returncode != 0 or "aborted" in log
+    if failed or not data_file.exists():
+        tail = "\n".join(result.stdout.splitlines()[-20:])
+        raise SettleError(f"ngspice failed in {folder / name}.sp\n{tail}")
+    print(f"loop_settle: run {name} took {elapsed:.0f} s", flush=True)
+    return elapsed
+
+
+def head_lines(title):
+    header, netlist = environment()
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def band_lines(band):
+    lines = []
+    for index in range(3):
+        level = "{vdd}" if (band >> index) & 1 else "0"
+        lines.append(f"vb{index} b{index} 0 {level}")
+    return lines
+
+
+def varactor_load(folder, band, vtune, frequency=LOAD_FREQUENCY):
+    """Small-signal capacitance and conductance that both banks present on vtune."""
+    if not 0 <= band < BANDS:
+        raise SettleError(f"band {band} out of range")
+    lines = head_lines(f"grove-quadra vtune load, band {band}") + [
+        "",
+        "* supplies and band code",
+        "vvdd vdd 0 {vdd}",
+        "vvcc vcc 0 {vcc}",
+        *band_lines(band),
+        "",
+        "* I and Q banks with their tanks at the coils' DC level",
+        "xbi vcc vcc vtune b0 b1 b2 vdd 0 qvco_bank",
+        "xbq vcc vcc vtune b0 b1 b2 vdd 0 qvco_bank",
+        "",
+        "* vtune at the lock point",
+        f"vtest vtune 0 dc {vtune:.5f} ac 1",
+        "",
+        ".ac dec 20 100k 10g",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "run",
+        "let yre = real(-i(vtest))",
+        "let yim = imag(-i(vtest))",
+        "wrdata varactor.dat yre yim",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    simulate(folder, "varactor", "\n".join(lines) + "\n", "varactor.dat")
+    data = measure.read_wrdata(Path(folder) / "varactor.dat", ["yre", "yim"])
+    freq, real = data["yre"]
+    imag = data["yim"][1]
+    return admittance_at(freq, real, imag, frequency)
+
+
+def admittance_at(freq, real, imag, frequency):
+    """Capacitance and conductance at one frequency, interpolated on a log scale."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= frequency <= freq[-1]:
+        raise SettleError(f"{frequency:.3g} Hz outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    x = np.log(freq)
+    conductance = float(np.interp(math.log(frequency), x, real))
+    capacitance = float(np.interp(math.log(frequency), x, np.asarray(imag) / (2 * np.pi * freq)))
+    if capacitance <= 0:
+        raise SettleError(f"vtune load reads {capacitance:.3g} F")
+    return capacitance, conductance
+
+
+def series_load(capacitance, conductance, frequency):
+    """Series capacitance and resistance with the admittance of a parallel pair at one frequency."""
+    if capacitance <= 0 or conductance < 0:
+        raise SettleError(f"vtune load {capacitance:.3g} F and {conductance:.3g} S is not passive")
+    omega = 2 * math.pi * frequency
+    magnitude = conductance ** 2 + (omega * capacitance) ** 2
+    return magnitude / (omega ** 2 * capacitance), conductance / magnitude
+
+
+def set_param(text, name, value):
+    pattern = rf"(^\.param\b[^\n]*\b{name}=)[^\s]+"
+    text, count = re.subn(pattern, rf"\g<1>{value}", text, count=1, flags=re.MULTILINE)
+    if count != 1:
+        raise SettleError(f"parameter {name} not found in {DECK.name}")
+    return text
+
+
+def preset_lines(vpre, netlist):
+    """.ic lines that charge the loop filter and the varactor load to vpre.
+
+    A kit MIM capacitor is a small resistor in front of the capacitance, so every capacitor's
+    inner node is preset along with the filter's own nodes.
+    """
+    nodes = ["xtop.vcp", "vtune", "xtop.xlpf.zero", "xtop.xvco.load"]
+    inside = False
+    for raw in Path(netlist).read_text().splitlines():
+        words = raw.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "lpf"
+        elif inside and "cap_cmim" in (word.lower() for word in words):
+            nodes.append(f"xtop.xlpf.{words[0].lower()}.1")
+    if len(nodes) < 5:
+        raise SettleError("no filter capacitors found in the netlist")
+    settings = [f"v({node})={vpre:.5f}" for node in nodes]
+    return "\n".join(".ic " + " ".join(settings[index:index + 6]) for index in range(0, len(settings), 6))
+
+
+def settle_deck(values, options=""):
+    header, netlist = environment()
+    text = DECK.read_text()
+    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
+    text = text.replace("$ROOT", str(ROOT))
+    for name, value in values.items():
+        text = set_param(text, name, value)
+    text = text.replace("* filter preset\n", "* filter preset\n" + preset_lines(float(values["vpre"]), netlist) + "\n")
+    if options:
+        text = text.replace(".options method=trap", f".options method=trap {options}")
+    return text
+
+
+def run_timing(f0, cycles, quiet=60e-9, lead=120e-12, edge=40e-12, phase0=0.75):
+    """Loop closing time and end of the settling run, as the deck computes them."""
+    period = DIVIDE / f0
+    first = (math.floor(quiet / period + phase0) + 2 - phase0) * period - lead - edge / 2
+    close = first + REF_PERIOD / 2
+    return close, close + cycles * REF_PERIOD
+
+
+def settle_figures(path, close, stop, cycles):
+    """Phase error figures of the closed cycles of a settling run, in ps, and the final vtune.
+
+    Every reference edge after the loop closes must pair with an fb edge, except the last, whose
+    fb edge may fall after the end of the run.
+    """
+    data = measure.read_wrdata(path, VECTORS)
+    end = data["v(vtune)"][0][-1]
+    if end < stop - 1e-12:
+        raise measure.MeasureError(f"run ended at {end * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    level = float(np.mean(data["v(vdd)"][1]))
+    if not 0.5 < level < 2.0:
+        raise measure.MeasureError(f"mean v(vdd) is {level} V, not a 1.2 V supply")
+    ref_edges = measure.crossings(*data["v(ref_pfd)"], level / 2, "rise")
+    fb_edges = measure.crossings(*data["v(fb)"], level / 2, "rise")
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+
+    # Keep the closed cycles
+    closed = times > close
+    if np.count_nonzero(closed) < cycles - 1:
+        raise measure.MeasureError(f"{np.count_nonzero(closed)} closed ref/fb pairs, expected {cycles - 1}")
+    times = times[closed]
+    errors_ps = errors[closed] * 1e12
+    last = errors_ps[-WINDOW:]
+    v_tune = data["v(vtune)"][1]
+    return {
+        "start_error_ps": float(errors_ps[0]),
+        "phase_error_ps": measure.worst_abs(last)[0],
+        "static_offset_ps": float(np.mean(last)),
+        "lock_cycles": measure.settle_cycles(errors_ps, LOCK_LIMIT_PS, WINDOW),
+        "vtune_final_v": float(v_tune[-1]),
+    }, times, errors_ps
+
+
+def settling_run(folder, band, points, vpre, cycles=CYCLES, options="", load_frequency=LOAD_FREQUENCY):
+    """Close the transistor PFD, pump and filter on the fitted oscillator and return the figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    f0, gain = fit_points(points, vpre)
+    capacitance, conductance = varactor_load(folder, band, vpre, load_frequency)
+    series_c, series_r = series_load(capacitance, conductance, load_frequency)
+    print(f"loop_settle: band {band}, {f0 / 1e9:.4f} GHz at {vpre:.4f} V, {gain / 1e6:.0f} MHz/V,"
+          f" vtune load {capacitance * 1e15:.1f} fF and {conductance * 1e6:.3f} uS"
+          f" at {load_frequency / 1e6:.1f} MHz", flush=True)
+
+    values = {
+        "vpre": f"{vpre:.6f}",
+        "f0": f"{f0:.6e}",
+        "kvco": f"{gain:.6e}",
+        "cvar": f"{series_c:.6e}",
+        "rvar": f"{series_r:.6e}",
+        "cycles": str(int(cycles)),
+    }
+    simulate(folder, "loop_settle", settle_deck(values, options), "loop.dat")
+    try:
+        result, times, errors_ps = settle_figures(folder / "loop.dat", *run_timing(f0, cycles), int(cycles))
+    except measure.MeasureError as error:
+        raise SettleError(str(error)) from None
+
+    with open(folder / "phase_errors.csv", "w") as handle:
+        handle.write("cycle,time_ns,error_ps\n")
+        for cycle, (when, error) in enumerate(zip(times, errors_ps)):
+            handle.write(f"{cycle},{when * 1e9:.6f},{error:.4f}\n")
+    result.update({
+        "f0_ghz": f0 / 1e9,
+        "kvco_mhz_v": gain / 1e6,
+        "vtune_load_ff": capacitance * 1e15,
+        "vtune_load_us": conductance * 1e6,
+    })
+    return result
+
+
+def tank_frequency(t, v, start, stop):
+    edges = measure.crossings(t, v, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 10:
+        raise SettleError(f"{len(edges)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def calibrate(folder, band, levels=CALIBRATION_LEVELS):
+    """Tank frequency of the transistor oscillator at two held vtune levels.
+
+    The first level is held 42 ns after the tail turns on, past three and a half thermal time
+    constants of the HBTs, and the second for 18 ns, past the varactor gate feeds' settling.
+    """
+    low, high = levels
+    switch = RELEASE + FIRST_HOLD
+    stop = switch + SECOND_HOLD
+    ramp = f"pwl(0 0 {RAMP:.3e} {{vdd}})"
+    lines = head_lines(f"grove-quadra oscillator calibration, band {band}") + [
+        f".include {ROOT / 'blocks' / 'qvco_osc.spice'}",
+        f".include {ROOT / 'blocks' / 'qpll_top.spice'}",
+        "",
+        "* supplies ramped from zero",
+        f"vvcc vcc 0 pwl(0 0 {RAMP:.3e} {{vcc}})",
+        f"vvdd vdd 0 {ramp}",
+        "",
+        "* band code and gate enable, 1 kOhm drive",
+    ]
+    levels_on = {"gate_en": 1}
+    for index in range(3):
+        levels_on[f"band{index}"] = (band >> index) & 1
+    for net, level in levels_on.items():
+        lines.append(f"v{net} {net}_drive 0 {ramp if level else '0'}")
+        lines.append(f"r{net} {net}_drive {net} 1k")
+    lines += [
+        f"vtail_en tail_en_drive 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {{vdd}})",
+        "rtail_en tail_en_drive tail_en 1k",
+        "",
+        "* bias with the pump's input unit",
+        "xbias iref vbt vdd vcc 0 bias",
+        "xiref iref iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2",
+        "",
+        "* oscillator and its 10 GHz loads, second divider as the first one's load",
+        "xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n",
+        "+ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks",
+        "xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g",
+        "cload_i out_i 0 40f",
+        "cload_ib out_ib 0 40f",
+        "cload_q out_q 0 40f",
+        "cload_qb out_qb 0 40f",
+        "",
+        "* vtune held at two levels through the filter's third-pole resistance",
+        f"vforce vtune_force 0 pwl(0 {low} {switch:.4e} {low} {switch + 0.1e-9:.4e} {high})",
+        "rforce vtune_force vtune 10",
+        "",
+        ".options method=trap abstol=1e-10 vntol=1e-5",
+        f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n)",
+        "run",
+        "let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)",
+        "wrdata calibrate.dat tank",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run_folder = Path(folder) / f"calibrate_b{band}"
+    simulate(run_folder, "calibrate", "\n".join(lines) + "\n", "calibrate.dat")
+    data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank"])
+    t, v = data["tank"]
+    if t[-1] < stop * 0.999:
+        raise SettleError(f"calibration stopped at {t[-1] * 1e9:.2f} ns")
+    f_low = tank_frequency(t, v, switch - READ_WINDOW, switch)
+    f_high = tank_frequency(t, v, stop - READ_WINDOW, stop)
+    print(f"loop_settle: band {band}, {f_low / 1e9:.4f} GHz at {low} V,"
+          f" {f_high / 1e9:.4f} GHz at {high} V", flush=True)
+    return [(low, f_low), (high, f_high)]
+
+
+def find_preset(folder, band):
+    """Calibrate from band and step toward the band that reaches the target inside the window."""
+    tried = {}
+    while True:
+        points = calibrate(folder, band)
+        tried[band] = points
+        f_target, gain = fit_points(points, 0.0)
+        vpre = (TARGET_HZ - f_target) / gain
+        step = -1 if vpre < VTUNE_LOW else 1 if vpre > VTUNE_HIGH else 0
+        if step == 0:
+            return band, vpre, points
+        if band + step in tried or not 0 <= band + step < BANDS:
+            raise SettleError(f"no band reaches {TARGET_HZ / 1e9:.3f} GHz inside {VTUNE_LOW} to"
+                              f" {VTUNE_HIGH} V (band {band} needs {vpre:.3f} V)")
+        band += step
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling run with the oscillator and dividers behavioural")
+    parser.add_argument("folder", help="run folder")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vpre", type=float, help="preset vtune in V")
+    parser.add_argument("--point", nargs=2, type=float, action="append", metavar=("VTUNE", "HZ"),
+                        help="calibration point, at least two")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="measure the points on the transistor oscillator and pick the band")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    args = parser.parse_args(argv)
+
+    began = time.time()
+    try:
+        if args.calibrate:
+            band, vpre, points = find_preset(args.folder, args.band)
+        else:
+            if args.vpre is None or not args.point:
+                parser.error("give --vpre and --point twice, or --calibrate")
+            band, vpre, points = args.band, args.vpre, args.point
+        result = settling_run(args.folder, band, points, vpre, args.cycles)
+    except (SettleError, measure.MeasureError) as error:
+        print(f"loop_settle: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band = {band}")
+    print(f"vtune_preset_v = {vpre:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
+    print(f"settle_minutes = {(time.time() - began) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
