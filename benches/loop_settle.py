@@ -28,8 +28,8 @@ VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
 # The step response of model/loop_linear.py with the measured gain falls below 5 ps by cycle 40
 CYCLES = 48
 
-# Varactor load is read near the loop's crossover, where it sets the third pole
-LOAD_FREQUENCY = 10e6
+# Varactor load is fitted from below the loop's crossover to past the reference frequency
+LOAD_SPAN = (1e6, 1e9)
 
 # Calibration on the transistor oscillator
 BANDS = 8
@@ -38,9 +38,9 @@ CALIBRATION_LEVELS = (0.45, 0.65)
 RAMP = 0.3e-9
 RELEASE = 18e-9
 STEP = 2e-12
-FIRST_HOLD = 42e-9
-SECOND_HOLD = 18e-9
-READ_WINDOW = 4e-9
+FIRST_HOLD = 34e-9
+SECOND_HOLD = 16e-9
+READ_WINDOW = 3e-9
 
 
 class SettleError(Exception):
@@ -112,8 +112,8 @@ def band_lines(band):
     return lines
 
 
-def varactor_load(folder, band, vtune, frequency=LOAD_FREQUENCY):
-    """Small-signal capacitance and conductance that both banks present on vtune."""
+def varactor_load(folder, band, vtune):
+    """Admittance that both banks present on vtune, as frequency, conductance and susceptance."""
     if not 0 <= band < BANDS:
         raise SettleError(f"band {band} out of range")
     lines = head_lines(f"grove-quadra vtune load, band {band}") + [
@@ -130,7 +130,7 @@ def varactor_load(folder, band, vtune, frequency=LOAD_FREQUENCY):
         "* vtune at the lock point",
         f"vtest vtune 0 dc {vtune:.5f} ac 1",
         "",
-        ".ac dec 20 100k 10g",
+        f".ac dec 20 {LOAD_SPAN[0]:.3e} {LOAD_SPAN[1]:.3e}",
         "",
         ".control",
         "set num_threads=1",
@@ -147,8 +147,41 @@ def varactor_load(folder, band, vtune, frequency=LOAD_FREQUENCY):
     simulate(folder, "varactor", "\n".join(lines) + "\n", "varactor.dat")
     data = measure.read_wrdata(Path(folder) / "varactor.dat", ["yre", "yim"])
     freq, real = data["yre"]
-    imag = data["yim"][1]
-    return admittance_at(freq, real, imag, frequency)
+    if freq[0] > LOAD_SPAN[0] * 1.01 or freq[-1] < LOAD_SPAN[1] * 0.99:
+        raise SettleError(f"vtune load sweep covers {freq[0]:.3g} to {freq[-1]:.3g} Hz only")
+    return freq, real, data["yim"][1]
+
+
+def fit_load(freq, real, imag):
+    """Fixed capacitance and a slow RC branch with the measured admittance.
+
+    The varactor channel reaches ground through the gate feed resistors at low frequency and
+    through the coupling capacitors at high frequency, so the load falls by a quarter or more
+    between the loop's crossover and the reference frequency. For each branch time constant the
+    two capacitances follow from linear least squares on the relative error, and the best time
+    constant is kept.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if freq.ndim != 1 or freq.shape != admittance.shape or freq.size < 8:
+        raise SettleError("vtune load needs at least 8 frequency points")
+    if not np.all(np.isfinite(admittance)) or np.any(freq <= 0) or np.any(admittance == 0):
+        raise SettleError("vtune load contains bad values")
+    omega = 2 * np.pi * freq
+    scale = np.abs(admittance)
+    target = np.concatenate([(admittance / scale).real, (admittance / scale).imag])
+    best = None
+    for tau in np.logspace(-11, -6, 501):
+        columns = np.column_stack([1j * omega, 1j * omega / (1 + 1j * omega * tau)]) / scale[:, None]
+        system = np.vstack([columns.real, columns.imag])
+        values = np.linalg.lstsq(system, target, rcond=None)[0]
+        error = float(np.sqrt(np.mean(np.abs(columns @ values - admittance / scale) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, values[0], values[1], tau)
+    error, fixed, slow, tau = best
+    if fixed <= 0 or slow <= 0:
+        raise SettleError(f"vtune load fit is not passive ({fixed:.3g} F, {slow:.3g} F)")
+    return {"cvar": float(fixed), "cslow": float(slow), "rslow": float(tau / slow), "error": error}
 
 
 def admittance_at(freq, real, imag, frequency):
@@ -162,15 +195,6 @@ def admittance_at(freq, real, imag, frequency):
     if capacitance <= 0:
         raise SettleError(f"vtune load reads {capacitance:.3g} F")
     return capacitance, conductance
-
-
-def series_load(capacitance, conductance, frequency):
-    """Series capacitance and resistance with the admittance of a parallel pair at one frequency."""
-    if capacitance <= 0 or conductance < 0:
-        raise SettleError(f"vtune load {capacitance:.3g} F and {conductance:.3g} S is not passive")
-    omega = 2 * math.pi * frequency
-    magnitude = conductance ** 2 + (omega * capacitance) ** 2
-    return magnitude / (omega ** 2 * capacitance), conductance / magnitude
 
 
 def set_param(text, name, value):
@@ -258,23 +282,26 @@ def settle_figures(path, close, stop, cycles):
     }, times, errors_ps
 
 
-def settling_run(folder, band, points, vpre, cycles=CYCLES, options="", load_frequency=LOAD_FREQUENCY):
+def settling_run(folder, band, points, vpre, cycles=CYCLES, options=""):
     """Close the transistor PFD, pump and filter on the fitted oscillator and return the figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     f0, gain = fit_points(points, vpre)
-    capacitance, conductance = varactor_load(folder, band, vpre, load_frequency)
-    series_c, series_r = series_load(capacitance, conductance, load_frequency)
+    freq, real, imag = varactor_load(folder, band, vpre)
+    load = fit_load(freq, real, imag)
+    capacitance, conductance = admittance_at(freq, real, imag, 10e6)
     print(f"loop_settle: band {band}, {f0 / 1e9:.4f} GHz at {vpre:.4f} V, {gain / 1e6:.0f} MHz/V,"
-          f" vtune load {capacitance * 1e15:.1f} fF and {conductance * 1e6:.3f} uS"
-          f" at {load_frequency / 1e6:.1f} MHz", flush=True)
+          f" vtune load {capacitance * 1e15:.1f} fF and {conductance * 1e6:.3f} uS at 10 MHz,"
+          f" fitted as {load['cvar'] * 1e15:.1f} fF beside {load['cslow'] * 1e15:.1f} fF"
+          f" through {load['rslow'] / 1e3:.1f} kOhm ({100 * load['error']:.1f} % rms)", flush=True)
 
     values = {
         "vpre": f"{vpre:.6f}",
         "f0": f"{f0:.6e}",
         "kvco": f"{gain:.6e}",
-        "cvar": f"{series_c:.6e}",
-        "rvar": f"{series_r:.6e}",
+        "cvar": f"{load['cvar']:.6e}",
+        "cslow": f"{load['cslow']:.6e}",
+        "rslow": f"{load['rslow']:.6e}",
         "cycles": str(int(cycles)),
     }
     simulate(folder, "loop_settle", settle_deck(values, options), "loop.dat")
@@ -292,6 +319,7 @@ def settling_run(folder, band, points, vpre, cycles=CYCLES, options="", load_fre
         "kvco_mhz_v": gain / 1e6,
         "vtune_load_ff": capacitance * 1e15,
         "vtune_load_us": conductance * 1e6,
+        "vtune_load_fit_pct": 100 * load["error"],
     })
     return result
 
@@ -307,8 +335,8 @@ def tank_frequency(t, v, start, stop):
 def calibrate(folder, band, levels=CALIBRATION_LEVELS):
     """Tank frequency of the transistor oscillator at two held vtune levels.
 
-    The first level is held 42 ns after the tail turns on, past three and a half thermal time
-    constants of the HBTs, and the second for 18 ns, past the varactor gate feeds' settling.
+    The first level is held 34 ns after the tail turns on, past nearly three thermal time
+    constants of the HBTs, and the second for 16 ns, past the varactor gate feeds' settling.
     """
     low, high = levels
     switch = RELEASE + FIRST_HOLD

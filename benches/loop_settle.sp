@@ -5,7 +5,7 @@ grove-quadra settling run, behavioural oscillator and dividers
 .include $ROOT/model/loop_blocks.spice
 
 * oscillator fit and vtune load at the lock point
-.param vpre=0.55 f0=10g kvco=900meg cvar=0.5p rvar=1k
+.param vpre=0.55 f0=10g kvco=900meg cvar=0.35p cslow=0.1p rslow=50k
 .param fref=312.5meg n=32 tedge=40p lead=120p phase0=0.75
 .param cycles=48 tquiet=60n ramp=0.3n tstep=2p tmax=5p
 
@@ -20,7 +20,7 @@ grove-quadra settling run, behavioural oscillator and dividers
 
 * loop blocks as wired in qpll_top, feedback divider behavioural
 .subckt qpll_settle ref cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high vtune vdd vcc vss
-+ params: f0=10g kvco=900meg v0=0.55 phase0=0 cvar=0 rvar=1
++ params: f0=10g kvco=900meg v0=0.55 phase0=0 cvar=0 cslow=0 rslow=1
 
 * bias and pump reference
 xbias iref vbt vdd vcc vss bias
@@ -33,7 +33,7 @@ xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
 
 * oscillator and divider by 32 with the banks' load on vtune
 xvco vtune fb vss vco_div_model params: f0={f0} kvco={kvco} v0={v0} n={n} phase0={phase0} vdd={vdd}
-+ cvar={cvar} rvar={rvar}
++ cvar={cvar} cslow={cslow} rslow={rslow}
 
 * base current of the tail cells, dividers and pre-buffers on vbt
 xr_base vbt vss vss rppd w=1u l=19.9u
@@ -67,7 +67,7 @@ rcp_en cp_en_drive cp_en 1k
 
 * loop
 xtop ref_pfd cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high vtune vdd vcc 0 qpll_settle
-+ params: f0={f0} kvco={kvco} v0={vpre} phase0={phase0} cvar={cvar} rvar={rvar}
++ params: f0={f0} kvco={kvco} v0={vpre} phase0={phase0} cvar={cvar} cslow={cslow} rslow={rslow}
 
 * vtune held at the preset through 10 Ohm, opened as the pump is enabled
 vhold vtune_hold 0 {vpre}

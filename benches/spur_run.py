@@ -35,8 +35,7 @@ def main():
         band, vpre, points = loop_settle.find_preset(folder, START_BAND[corner])
         f0, gain = loop_settle.fit_points(points, vpre)
         print(f"spur_run: band {band}, preset {vpre:.4f} V, {gain / 1e6:.0f} MHz/V", flush=True)
-        settled = loop_settle.settling_run(folder / "settle", band, points, vpre, CYCLES,
-                                           load_frequency=spur_post.FREF)
+        settled = loop_settle.settling_run(folder / "settle", band, points, vpre, CYCLES)
         if settled["phase_error_ps"] > LOCK_LIMIT_PS:
             raise loop_settle.SettleError(f"loop not locked: worst error {settled['phase_error_ps']:.1f} ps"
                                           f" over the last {loop_settle.WINDOW} cycles")

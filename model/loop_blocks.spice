@@ -40,16 +40,17 @@ c3 vtune vss {c3} ic={vinit}  ; third pole
 * Keep the carrier phase in the time term and integrate only the deviation on
 * node dev, in fb cycles (1 V a cycle). A node that grew to thousands of
 * cycles would lose phase resolution to the relative tolerance.
-* The varactor load on vtune is the banks' admittance at the lock point, taken
-* as a series resistance and capacitance so that it draws no DC current when
-* vtune moves off v0. A sharpness of 28 gives fb a 40 ps 10-90 % edge, which
+* The varactor load on vtune is the banks' admittance at the lock point: the
+* varactor channel seen through the gate feeds (rslow, cslow) beside what
+* stays at high frequency (cvar). A sharpness of 28 gives fb a 40 ps 10-90 % edge, which
 * then passes through the divider's output resistance.
 .subckt vco_div_model vtune fb vss params: f0=10g kvco=900meg v0=0.55 n=32 phase0=0 vdd=1.2 sharpness=28
-+ cvar=0 rvar=1 rout=200
++ cvar=0 cslow=0 rslow=1 rout=200
 bdev vss dev i={kvco/n}*(v(vtune)-{v0})
 cdev dev vss 1 ic=0  ; 1 F makes dev read in cycles
 bfb fb_drive vss v={vdd/2}*(1+tanh({sharpness}*sin(2*pi*({f0/n}*time+v(dev)+{phase0}))))
 rfb fb_drive fb {rout}
-rvar vtune load {rvar}
-cvar load vss {cvar}
+cvar vtune vss {cvar}
+rslow vtune load {rslow}
+cslow load vss {cslow}
 .ends vco_div_model

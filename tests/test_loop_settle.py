@@ -56,17 +56,29 @@ def test_bad_points_fail(points):
         loop_settle.fit_points(points, 0.55)
 
 
-def test_series_load_keeps_the_admittance():
-    frequency = 10e6
-    capacitance, conductance = 650e-15, 7.6e-6
-    series_c, series_r = loop_settle.series_load(capacitance, conductance, frequency)
-    omega = 2 * math.pi * frequency
-    admittance = 1 / (series_r + 1 / (1j * omega * series_c))
-    print(f"series {series_c * 1e15:.1f} fF and {series_r:.0f} Ohm")
-    assert admittance.real == pytest.approx(conductance, rel=1e-9)
-    assert admittance.imag / omega == pytest.approx(capacitance, rel=1e-9)
+def test_load_fit_recovers_a_known_network():
+    freq = np.logspace(6, 9, 61)
+    omega = 2 * np.pi * freq
+    admittance = 1j * omega * 350e-15 + 1 / (50e3 + 1 / (1j * omega * 130e-15))
+    load = loop_settle.fit_load(freq, admittance.real, admittance.imag)
+    print(load)
+    assert load["cvar"] == pytest.approx(350e-15, rel=0.01)
+    assert load["cslow"] == pytest.approx(130e-15, rel=0.02)
+    assert load["rslow"] == pytest.approx(50e3, rel=0.03)
+    assert load["error"] < 0.01
+
+
+def test_load_fit_fails_on_bad_sweeps():
+    freq = np.logspace(6, 9, 61)
+    admittance = 1j * 2 * np.pi * freq * 300e-15
     with pytest.raises(loop_settle.SettleError):
-        loop_settle.series_load(-1e-15, 0, frequency)
+        loop_settle.fit_load(freq[:5], admittance.real[:5], admittance.imag[:5])
+    broken = admittance.imag.copy()
+    broken[7] = np.nan
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.fit_load(freq, admittance.real, broken)
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.fit_load(freq, admittance.real, -admittance.imag)
 
 
 def test_admittance_interpolates_on_log_frequency():
