@@ -7,7 +7,7 @@ grove-quadra settling run, behavioural oscillator and dividers
 * oscillator fit and vtune load at the lock point
 .param vpre=0.55 f0=10g kvco=900meg cvar=0.35p cslow=0.1p rslow=50k
 .param fref=312.5meg n=32 tedge=40p lead=120p phase0=0.75
-.param cycles=48 tquiet=60n ramp=0.3n tstep=2p tmax=10p
+.param cycles=60 tquiet=60n ramp=0.3n tstep=2p tmax=10p
 
 * timing
 * fb rises at (k - phase0) fb periods while vtune is held. The first reference edge comes once the bias
