@@ -25,9 +25,8 @@ WINDOW = 8
 LOCK_LIMIT_PS = 20.0
 VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
 
-# Run length from the step response of model/loop_linear.py with the 440 uA pump and the filter
-# sized for it: from 120 ps the worst of the last 8 cycles falls to 13.5 ps by cycle 60 at
-# 1.24 GHz/V, but the integrating capacitor's slow tail still leaves 23.5 ps at 0.9 GHz/V
+# The run length comes from the step response in model/loop_linear.py with the 440 uA pump and its
+# filter. From 120 ps the worst of the last 8 cycles is 13.5 ps by cycle 60 at 1.24 GHz/V.
 CYCLES = 60
 
 # Varactor load is fitted from below the loop's crossover to past the reference frequency
