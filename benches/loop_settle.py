@@ -26,7 +26,7 @@ LOCK_LIMIT_PS = 20.0
 VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
 
 # The run length comes from the step response in model/loop_linear.py with the 440 uA pump and its
-# filter. From 120 ps the worst of the last 8 cycles is 13.5 ps by cycle 60 at 1.24 GHz/V.
+# filter. From 120 ps the worst of the last 8 cycles is 12 ps by cycle 60 at 1.24 GHz/V.
 CYCLES = 60
 
 # Varactor load is fitted from below the loop's crossover to past the reference frequency
