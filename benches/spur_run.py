@@ -14,7 +14,7 @@ import measure  # noqa: E402
 import loop_settle  # noqa: E402
 import spur_post  # noqa: E402
 
-# First band to calibrate, from the band sweep at each corner
+# First band to calibrate at each corner, where 10 GHz falls between 0.35 and 0.75 V
 START_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
 
 # Settle to well inside the lock window before the ripple is read
