@@ -23,7 +23,7 @@ REF_PERIOD = 3.2e-9
 TARGET_HZ = DIVIDE / REF_PERIOD
 WINDOW = 8
 LOCK_LIMIT_PS = 20.0
-VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
+VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)", "v(cp_ready)"]
 
 # The run length comes from the step response in model/loop_linear.py with the 440 uA pump and its
 # filter. From 120 ps the worst of the last 8 cycles is 12 ps by cycle 60 at 1.24 GHz/V.
@@ -262,6 +262,11 @@ def settle_figures(path, close, stop, cycles):
     level = float(np.mean(data["v(vdd)"][1]))
     if not 0.5 < level < 2.0:
         raise measure.MeasureError(f"mean v(vdd) is {level} V, not a 1.2 V supply")
+
+    # The sequencer closes the loop only on a ready pump
+    ready = float(np.interp(close, *data["v(cp_ready)"]))
+    if ready < level / 2:
+        raise measure.MeasureError(f"pump not ready when the loop closed ({ready:.3f} V)")
     ref_edges = measure.crossings(*data["v(ref_pfd)"], level / 2, "rise")
     fb_edges = measure.crossings(*data["v(fb)"], level / 2, "rise")
     times, errors = measure.phase_errors(ref_edges, fb_edges)

@@ -19,7 +19,7 @@ grove-quadra settling run, behavioural oscillator and dividers
 .param tstop={tclose+cycles*tref}
 
 * loop blocks as wired in qpll_top, feedback divider behavioural
-.subckt qpll_settle ref cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high vtune vdd vcc vss
+.subckt qpll_settle ref cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc vss
 + params: f0=10g kvco=900meg v0=0.55 phase0=0 cvar=0 cslow=0 rslow=1
 
 * bias and pump reference
@@ -27,7 +27,7 @@ xbias iref vbt vdd vcc vss bias
 
 * phase detector, pump, filter, window monitor
 xpfd ref fb up upb dn dnb in_window vdd vss pfd
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref vdd vss cp
+xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd vss cp
 xlpf vcp vtune vss lpf
 xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
 
@@ -65,8 +65,11 @@ rtrim1 trim1_drive trim1 1k
 vcp_en cp_en_drive 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd})
 rcp_en cp_en_drive cp_en 1k
 
+* sequencer input on the pump's ready flag
+cready cp_ready 0 2f
+
 * loop
-xtop ref_pfd cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high vtune vdd vcc 0 qpll_settle
+xtop ref_pfd cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc 0 qpll_settle
 + params: f0={f0} kvco={kvco} v0={vpre} phase0={phase0} cvar={cvar} cslow={cslow} rslow={rslow}
 
 * vtune held at the preset through 10 Ohm, opened as the pump is enabled
@@ -83,9 +86,9 @@ vhold_on hold_on 0 pwl(0 1 {tclose} 1 {tclose+100p} 0)
 set num_threads=1
 set wr_vecnames
 option numdgt=12
-save v(ref_pfd) v(fb) v(vtune) v(vdd)
+save v(ref_pfd) v(fb) v(vtune) v(vdd) v(cp_ready)
 run
-wrdata loop.dat v(ref_pfd) v(fb) v(vtune) v(vdd)
+wrdata loop.dat v(ref_pfd) v(fb) v(vtune) v(vdd) v(cp_ready)
 quit
 .endc
 .end

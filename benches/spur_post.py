@@ -14,6 +14,7 @@ import measure  # noqa: E402
 FREF = 312.5e6
 PERIODS = 8
 HARMONICS = 4
+VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)", "v(cp_ready)"]
 SAMPLES_PER_PERIOD = 1600
 FLOOR = 1e-9
 
@@ -79,11 +80,11 @@ def spur_figures(t, v, kvco, fref=FREF, periods=PERIODS, harmonics=HARMONICS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Reference spur from a settled run's vtune")
-    parser.add_argument("data", help="wrdata file with v(ref_pfd) v(fb) v(vtune) v(vdd)")
+    parser.add_argument("data", help="settling run data, as loop_settle.py writes it")
     parser.add_argument("--kvco", type=float, required=True, help="oscillator gain in Hz/V")
     args = parser.parse_args(argv)
     try:
-        data = measure.read_wrdata(args.data, ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"])
+        data = measure.read_wrdata(args.data, VECTORS)
         result = spur_figures(*data["v(vtune)"], args.kvco)
     except measure.MeasureError as error:
         print(f"spur_post: error: {error}", file=sys.stderr)

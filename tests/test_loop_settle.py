@@ -93,7 +93,7 @@ def test_admittance_interpolates_on_log_frequency():
         loop_settle.admittance_at(freq, real, imag, 1e9)
 
 
-def write_run(path, errors_ps, close, stop):
+def write_run(path, errors_ps, close, stop, ready_at=5e-9):
     """Reference and fb with 40 ps edges, fb lagging the reference by each error in turn."""
     period = loop_settle.REF_PERIOD
     t = np.arange(0, stop + 1e-12, 2e-12)
@@ -106,10 +106,11 @@ def write_run(path, errors_ps, close, stop):
             wave += np.clip((t - when) / 40e-12 + 0.5, 0, 1) - np.clip((t - when - period / 2) / 40e-12 + 0.5, 0, 1)
     tune = 0.55 + 1e-3 * t / stop
     vdd = np.full_like(t, 1.2)
+    ready = np.where(t > ready_at, 1.2, 0.0)
     names = loop_settle.VECTORS
     with open(path, "w") as handle:
         handle.write(" ".join(f"time {name}" for name in names) + "\n")
-        for row in zip(t, ref * 1.2, fb * 1.2, tune, vdd):
+        for row in zip(t, ref * 1.2, fb * 1.2, tune, vdd, ready):
             handle.write(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) + "\n")
 
 
@@ -148,6 +149,11 @@ def test_settle_figures_fail_on_short_or_missing_run(tmp_path):
         loop_settle.settle_figures(tmp_path / "loop.dat", close, stop, cycles + 3)
     with pytest.raises(measure.MeasureError):
         loop_settle.settle_figures(tmp_path / "none.dat", close, stop, cycles)
+
+    # Pump not ready when the loop closed
+    write_run(tmp_path / "late.dat", errors, close, stop, ready_at=close + 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_settle.settle_figures(tmp_path / "late.dat", close, stop, cycles)
 
 
 def test_command_line_needs_points(tmp_path):

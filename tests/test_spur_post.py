@@ -95,7 +95,7 @@ def test_flat_or_short_or_bad_input_fails():
 
 
 def write_wrdata(path, t, columns):
-    names = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)"]
+    names = spur_post.VECTORS
     with open(path, "w") as handle:
         handle.write(" ".join(f"time {name}" for name in names) + "\n")
         for index, when in enumerate(t):
@@ -113,7 +113,7 @@ def run_post(path):
 def test_command_line_reads_a_run(tmp_path):
     t = uneven_time()
     flat = np.full_like(t, 1.2)
-    write_wrdata(tmp_path / "loop.dat", t, [flat, flat, 0.55 + 100e-6 * np.sin(2 * np.pi * FREF * t), flat])
+    write_wrdata(tmp_path / "loop.dat", t, [flat, flat, 0.55 + 100e-6 * np.sin(2 * np.pi * FREF * t), flat, flat])
     result = run_post(tmp_path / "loop.dat")
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -123,7 +123,8 @@ def test_command_line_reads_a_run(tmp_path):
 def test_command_line_fails_on_missing_or_garbled_file(tmp_path):
     assert run_post(tmp_path / "missing.dat").returncode != 0
     garbled = tmp_path / "garbled.dat"
-    garbled.write_text("time v(ref_pfd) time v(fb) time v(vtune) time v(vdd)\n1e-9 0 1e-9 0 1e-9 zero 1e-9 1.2\n")
+    garbled.write_text("time v(ref_pfd) time v(fb) time v(vtune) time v(vdd) time v(cp_ready)\n"
+                       "1e-9 0 1e-9 0 1e-9 zero 1e-9 1.2 1e-9 1.2\n")
     assert run_post(garbled).returncode != 0
     short = tmp_path / "short.dat"
     short.write_text("time v(ref_pfd) time v(fb) time v(vtune)\n1e-9 0 1e-9 0 1e-9 0.5\n")
