@@ -266,16 +266,17 @@ def test_worst_phase_error_keeps_its_sign(case, start, worst):
 
 @pytest.mark.parametrize("case", ["loop_worst_negative.dat", "loop_worst_positive.dat"])
 def test_loop_figure_is_the_largest_magnitude(tmp_path, case):
-    print(f"loop_post on {case}")
-    shutil.copy(os.path.join(CASES, case), tmp_path / "loop.dat")
-    script = os.path.join(ROOT, "benches", "loop_post.py")
-    result = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert float(figures["phase_error_ps"]) == pytest.approx(9.0, abs=1e-3)
-    assert float(figures["start_error_ps"]) == pytest.approx(120.0, abs=1e-3)
+    print(f"loop_post on the errors of {case}")
+    sys.path.insert(0, CASES)
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import make_loop_cases
+    import test_loop_post
+    errors = make_loop_cases.CASES[case]
+    stop = test_loop_post.build(tmp_path, errors)
+    status, figures, _ = test_loop_post.run(tmp_path, len(errors), stop)
+    assert status == 0
+    assert figures["phase_error_ps"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["start_error_ps"] == pytest.approx(120.0, abs=1e-3)
 
 
 def test_worst_abs_empty_and_nan():
