@@ -6,7 +6,7 @@ PFD, charge pump, filter and bias bench
 .include $ROOT/blocks/lpf.spice
 .include $ROOT/blocks/vtune_mon.spice
 
-.param tref=3.2n step=30p tswitch=70n
+.param tref=3.2n step=30p
 .param twin=48.8n
 
 * supplies, ramped in 0.3 ns
@@ -17,29 +17,36 @@ vvcc vcc 0 pwl(0 0 0.3n {vcc})
 xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
 
-* steering state of the held pumps: sourcing until tswitch, then sinking
-vhold hold_src 0 pwl(0 0 0.3n {vdd} {tswitch} {vdd} {tswitch+50p} 0)
-xhold1 hold_b hold_src vdd 0 sg13g2_inv_1
-xhold2 hold hold_b vdd 0 sg13g2_inv_1
-
-* held pumps at vcp 0.3, 0.55 and 0.8 V, each on its own bias
+* held pumps at vcp 0.3, 0.55 and 0.8 V, one sourcing and one sinking at each, each on its own bias
 * vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the full current.
-xbias_lo iref_lo vbt_lo vdd vcc 0 bias
-xcp_lo hold hold_b hold_b hold vcp_lo high low high low iref_lo rdy_lo vdd 0 cp
-xr_lo vcp_lo am_lo 0 rppd w=40u l=0.8u
-vam_lo am_lo held_lo 0
+xbias_ulo iref_ulo vbt_ulo vdd vcc 0 bias
+xcp_ulo high low low high vcp_ulo high low high low iref_ulo rdy_ulo vdd 0 cp
+xr_ulo vcp_ulo am_ulo 0 rppd w=40u l=0.8u
+vam_ulo am_ulo held_lo 0
+xbias_dlo iref_dlo vbt_dlo vdd vcc 0 bias
+xcp_dlo low high high low vcp_dlo high low high low iref_dlo rdy_dlo vdd 0 cp
+xr_dlo vcp_dlo am_dlo 0 rppd w=40u l=0.8u
+vam_dlo held_lo am_dlo 0
 vheld_lo held_lo 0 0.3
 
-xbias_mid iref_mid vbt_mid vdd vcc 0 bias
-xcp_mid hold hold_b hold_b hold vcp_mid high low high low iref_mid rdy_mid vdd 0 cp
-xr_mid vcp_mid am_mid 0 rppd w=40u l=0.8u
-vam_mid am_mid held_mid 0
+xbias_umid iref_umid vbt_umid vdd vcc 0 bias
+xcp_umid high low low high vcp_umid high low high low iref_umid rdy_umid vdd 0 cp
+xr_umid vcp_umid am_umid 0 rppd w=40u l=0.8u
+vam_umid am_umid held_mid 0
+xbias_dmid iref_dmid vbt_dmid vdd vcc 0 bias
+xcp_dmid low high high low vcp_dmid high low high low iref_dmid rdy_dmid vdd 0 cp
+xr_dmid vcp_dmid am_dmid 0 rppd w=40u l=0.8u
+vam_dmid held_mid am_dmid 0
 vheld_mid held_mid 0 0.55
 
-xbias_hi iref_hi vbt_hi vdd vcc 0 bias
-xcp_hi hold hold_b hold_b hold vcp_hi high low high low iref_hi rdy_hi vdd 0 cp
-xr_hi vcp_hi am_hi 0 rppd w=40u l=0.8u
-vam_hi am_hi held_hi 0
+xbias_uhi iref_uhi vbt_uhi vdd vcc 0 bias
+xcp_uhi high low low high vcp_uhi high low high low iref_uhi rdy_uhi vdd 0 cp
+xr_uhi vcp_uhi am_uhi 0 rppd w=40u l=0.8u
+vam_uhi am_uhi held_hi 0
+xbias_dhi iref_dhi vbt_dhi vdd vcc 0 bias
+xcp_dhi low high high low vcp_dhi high low high low iref_dhi rdy_dhi vdd 0 cp
+xr_dhi vcp_dhi am_dhi 0 rppd w=40u l=0.8u
+vam_dhi held_hi am_dhi 0
 vheld_hi held_hi 0 0.8
 
 * reference and feedback drivers at phase zero
@@ -99,36 +106,35 @@ xld_w2d ld_w2d dn_w2 high vdd 0 sg13g2_nand2_1
 set num_threads=1
 set all_ok = 1
 
-echo "pump: transient from the supply ramp, 100 ns"
-tran 2p 100n 0 20p
+echo "pump: transient from the supply ramp, 92 ns"
+tran 2p 92n 0 20p
 meas tran vdd_end find v(vdd) at=50n
 let half_v = vdd_end/2
 set half = $&half_v
 
-* held currents, each read twice 9 ns apart to show it has settled
-let iu_lo = i(vam_lo)*1e6
-let iu_mid = i(vam_mid)*1e6
-let iu_hi = i(vam_hi)*1e6
-meas tran up_lo_a find iu_lo at=60n
-meas tran up_lo find iu_lo at=69n
-meas tran up_mid_a find iu_mid at=60n
-meas tran up_mid find iu_mid at=69n
-meas tran up_hi_a find iu_hi at=60n
-meas tran up_hi find iu_hi at=69n
-meas tran dn_lo_a find iu_lo at=90n
-meas tran dn_lo find iu_lo at=99n
-meas tran dn_mid_a find iu_mid at=90n
-meas tran dn_mid find iu_mid at=99n
-meas tran dn_hi_a find iu_hi at=90n
-meas tran dn_hi find iu_hi at=99n
-meas tran pin_lo find v(vcp_lo) at=69n
-meas tran pin_hi find v(vcp_hi) at=69n
-let dn_lo = -dn_lo
-let dn_mid = -dn_mid
-let dn_hi = -dn_hi
-let dn_lo_a = -dn_lo_a
-let dn_mid_a = -dn_mid_a
-let dn_hi_a = -dn_hi_a
+* held currents, each read twice 9 ns apart to show it has settled, both directions at the same time
+let up_lo_i = i(vam_ulo)*1e6
+let up_mid_i = i(vam_umid)*1e6
+let up_hi_i = i(vam_uhi)*1e6
+let dn_lo_i = i(vam_dlo)*1e6
+let dn_mid_i = i(vam_dmid)*1e6
+let dn_hi_i = i(vam_dhi)*1e6
+meas tran up_lo_a find up_lo_i at=81n
+meas tran up_lo find up_lo_i at=90n
+meas tran up_mid_a find up_mid_i at=81n
+meas tran up_mid find up_mid_i at=90n
+meas tran up_hi_a find up_hi_i at=81n
+meas tran up_hi find up_hi_i at=90n
+meas tran dn_lo_a find dn_lo_i at=81n
+meas tran dn_lo find dn_lo_i at=90n
+meas tran dn_mid_a find dn_mid_i at=81n
+meas tran dn_mid find dn_mid_i at=90n
+meas tran dn_hi_a find dn_hi_i at=81n
+meas tran dn_hi find dn_hi_i at=90n
+meas tran pin_ulo find v(vcp_ulo) at=90n
+meas tran pin_dlo find v(vcp_dlo) at=90n
+meas tran pin_uhi find v(vcp_uhi) at=90n
+meas tran pin_dhi find v(vcp_dhi) at=90n
 let drifts = vector(6)
 let drifts[0] = abs(up_lo-up_lo_a)/up_lo
 let drifts[1] = abs(up_mid-up_mid_a)/up_mid
@@ -154,8 +160,8 @@ let mismatches[1] = abs(mis_mid)
 let mismatches[2] = abs(mis_hi)
 let worst = vecmax(mismatches)
 
-* replica settling from the supply ramp, on the pump held at 0.55 V, measured by pump_post.py
-wrdata replica.txt v(xcp_mid.vbn) v(rdy_mid)
+* replica settling from the supply ramp, on the pump sinking at 0.55 V, measured by pump_post.py
+wrdata replica.txt v(xcp_dmid.vbn) v(rdy_dmid)
 meas tran t_ready_t when v(ready_t)=$half rise=1
 if t_ready_t > 55n
   set all_ok = 0
