@@ -82,13 +82,15 @@ xm_rep_nw rep_mid vdd rep_d vss sg13_lv_nmos w=2u l=0.13u     ; steering switch 
 xm_rep_nt rep_d vdd rep_e vss sg13_lv_nmos w=1u l=0.13u       ; trim switch at the same density
 xm_rep_nc rep_e vbnc rep_f vss sg13_lv_nmos w=8u l=0.5u ng=2  ; quarter-unit cascode
 xm_rep_ns rep_f vbn vss vss sg13_lv_nmos w=8u l=1u ng=2       ; quarter of an nmos unit
-xr_rep rep_mid vcp vss rppd w=0.5u l=38u                       ; 20 kohm turns a current error into a voltage, no second integrator
+xr_rep rep_mid vcp vss rppd w=0.5u l=76u                       ; 40 kohm turns a current error into a voltage, no second integrator
 
 * replica amplifier
 * The amplifier trims the last quarter of the unit current into the vbn diode. Three quarters come
 * straight from iref, so vbn is close to its final value as soon as iref is, and the trim device's
 * lower gain lets the compensation node be four times smaller. The output sits near 0.6 V, where both
-* input pairs keep their headroom over the whole control window.
+* input pairs keep their headroom over the whole control window. The amplifier's offset appears
+* across the 40 kohm replica resistor as a current error of 0.1 % for each mV, so the resistor is as
+* large as the loop's damping allows.
 xm_ra_pt ra_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; quarter-unit tail
 xm_ra_p1 ra_pm vcp ra_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair, covers the low half
 xm_ra_p2 ra_out rep_mid ra_pt vdd sg13_lv_pmos w=8u l=0.5u    ; pmos pair
@@ -99,7 +101,7 @@ xm_ra_n1 ra_nm vcp ra_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair, cover
 xm_ra_n2 ra_out rep_mid ra_nt vss sg13_lv_nmos w=4u l=0.5u    ; nmos pair
 xm_ra_nm1 ra_nm ra_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
 xm_ra_nm2 ra_out ra_nm vdd vdd sg13_lv_pmos w=6u l=1u         ; pmos mirror
-xr_ra_z ra_out ra_c vss rppd w=1u l=22.2u                     ; 6 kohm, zero of the replica loop, the damping that settles it best
+xr_ra_z ra_out ra_c vss rppd w=1u l=11.1u                     ; 3 kohm, zero of the replica loop, damps it with the 40 kohm replica node
 xc_ra ra_c vdd cap_cmim w=36u l=36u                           ; 2 pF, dominant pole
 xm_vbn_f vbn iref vdd vdd sg13_lv_pmos w=36u l=1u ng=6        ; three quarters of a unit, fixed
 xm_vbn_p vbn ra_out vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; last quarter, trimmed by the amplifier
