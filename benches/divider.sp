@@ -1,30 +1,37 @@
-Feedback divider chain from 10 GHz to fb
+Feedback divider chain from the oscillator to fb
 
-.param fin=10g amp=0.125
+.param amp=0.125 ton=1n f1=10g f2=9g f3=11g twopi=6.283185307179586
+.param seg1=41n seg2=8n seg3=7n
+.param t1={ton+seg1} t2={t1+seg2} toff={t2+seg3}
+.param p1={twopi*f1*seg1} p2={p1+twopi*f2*seg2} p3={p2+twopi*f3*seg3}
+.param pend={p3+twopi*f3*0.5n}
+.include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/cml_div2.spice
 .include $ROOT/blocks/cml_div2_5g.spice
 .include $ROOT/blocks/cml_div2_dummy.spice
 .include $ROOT/blocks/cml2cmos.spice
 .include $ROOT/blocks/tspc_div8.spice
 
-* supplies, measured apart from the bench reference
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-vvref vccref 0 {vcc}
+* supplies from a ramp
+* cml2cmos has its own 1.2 V source so that its current can be read alone.
+vvcc vcc 0 pwl(0 0 1n {vcc})
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vc2c vdd_c2c 0 pwl(0 0 1n {vdd})
 
-* bench tail bias: 250 uA into a diode-connected unit cell, with a follower to carry the base currents
-iref vccref ref_c 250u
-xq_ref ref_c vbt ref_e 0 npn13G2 Nx=1
-xr_ref ref_e 0 0 rppd w=1u l=3.5u
-xq_helper vccref ref_c vbt 0 npn13G2 Nx=1
-xr_helper vbt 0 0 rppd w=0.5u l=20u
-cw_vbt vbt 0 50f
+* bias block, with a diode in place of the pump's reference input
+xbias iref vbt vdd vcc 0 bias
+xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
-* I and Q pre-buffer stand-ins at their smallest swing, 50 ohm a side at 1.6 V common mode
-vsrc_ip src_ip 0 sin(1.6 {amp} {fin} 0 0 0)
-vsrc_in src_in 0 sin(1.6 {amp} {fin} 0 0 180)
-vsrc_qp src_qp 0 sin(1.6 {amp} {fin} 0 0 -90)
-vsrc_qn src_qn 0 sin(1.6 {amp} {fin} 0 0 90)
+* pre-buffer stand-ins at their smallest swing, 50 ohm a side at 1.6 V common mode
+* The input runs at 10 GHz from the end of the supply ramp, while the bias settles (up to 40 ns at
+* ss_hot), then at 9 and 11 GHz, and stops. The phase is one continuous ramp, so a frequency step
+* leaves no runt edge, and the envelope takes the swing to zero.
+vphase phase 0 pwl(0 0 {ton} 0 {t1} {p1} {t2} {p2} {toff} {p3} {toff+0.5n} {pend})
+venv env 0 pwl(0 0 {ton} 0 {ton+0.2n} 1 {toff} 1 {toff+0.2n} 0)
+bsrc_ip src_ip 0 v = 1.6 + amp*v(env)*sin(v(phase))
+bsrc_in src_in 0 v = 1.6 - amp*v(env)*sin(v(phase))
+bsrc_qp src_qp 0 v = 1.6 - amp*v(env)*cos(v(phase))
+bsrc_qn src_qn 0 v = 1.6 + amp*v(env)*cos(v(phase))
 rsrc_ip src_ip cki_p 50
 rsrc_in src_in cki_n 50
 rsrc_qp src_qp ckq_p 50
@@ -34,115 +41,74 @@ rsrc_qn src_qn ckq_n 50
 xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc 0 cml_div2
 xdummy ckq_p ckq_n vbt vcc 0 cml_div2_dummy
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
-xc2c d2i_p d2i_n ck25 vbt vdd vcc 0 cml2cmos
-xtspc ck25 fb vdd 0 tspc_div8
+xc2c d2i_p d2i_n ck25 vbt vdd_c2c vcc 0 cml2cmos
+xtspc ck25 fb j0 j1 j2 j3 vdd 0 tspc_div8
 
 * PFD inputs on fb: two flop clocks and the lock-sampler delay cell
 xpfd_ref pfd_q1 pfd_qn1 fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xpfd_fb pfd_q2 pfd_qn2 fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xlock_delay fb_delayed fb vdd 0 sg13g2_dlygate4sd3_1
 
+* band counter inputs on the Johnson state
+* Each is the D input pair of sg13g2_dfrbp_1 alone, because four whole flops would add a third to
+* the cost of every time step and their clock is held here anyway.
+xm_band0_n band_d0 j0 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xm_band0_p band_d0 j0 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xm_band1_n band_d1 j1 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xm_band1_p band_d1 j1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xm_band2_n band_d2 j2 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xm_band2_p band_d2 j2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xm_band3_n band_d3 j3 0 0 sg13_lv_nmos w=0.42u l=0.13u
+xm_band3_p band_d3 j3 vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+
 * wire estimates between blocks
 cw_cki_p cki_p 0 15f
 cw_cki_n cki_n 0 15f
 cw_ckq_p ckq_p 0 15f
 cw_ckq_n ckq_n 0 15f
+cw_d1q_p d1q_p 0 8f
+cw_d1q_n d1q_n 0 8f
 cw_d1_p d1i_p 0 8f
 cw_d1_n d1i_n 0 8f
 cw_d2_p d2i_p 0 8f
 cw_d2_n d2i_n 0 8f
 cw_ck25 ck25 0 5f
 cw_fb fb 0 10f
+cw_j0 j0 0 15f
+cw_j1 j1 0 15f
+cw_j2 j2 0 15f
+cw_j3 j3 0 15f
+cw_vbt vbt 0 50f
+
+* second counter started from its worst illegal state
+* Power-up leaves the flops in any state, so this one starts from the operating point with its
+* clock held low and the state Q0..Q3 = 0010 preset, one of the two starts that take three clocks
+* to reach the legal cycle. It has a steady supply and a kit buffer for its clock.
+vdd_ill vdd_ill 0 {vdd}
+vck_ill ck_ill_src 0 pulse(0 {vdd} 3n 40p 40p 160p 400p)
+rck_ill ck_ill_src ck_ill_in 100
+xck_ill ck_ill ck_ill_in vdd_ill 0 sg13g2_buf_4
+xtspc_ill ck_ill fb_ill ij0 ij1 ij2 ij3 vdd_ill 0 tspc_div8
+cw_ck_ill ck_ill 0 5f
+cw_fb_ill fb_ill 0 30f
+cw_ij0 ij0 0 15f
+cw_ij1 ij1 0 15f
+cw_ij2 ij2 0 15f
+cw_ij3 ij3 0 15f
+.ic v(xtspc_ill.s0)={vdd} v(xtspc_ill.s1)={vdd} v(xtspc_ill.s2)=0 v(xtspc_ill.s3)={vdd}
 
 .options method=trap
+.save v(cki_p) v(cki_n) v(d2i_p) v(d2i_n) v(ck25) v(fb) v(j0) v(j1) v(j2) v(j3) v(ck_ill)
++ v(ij0) v(ij1) v(ij2) v(ij3) v(vdd) v(env) i(vc2c) v(vbt)
 .control
 set num_threads=1
-set all_ok = 1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 
-* run the chain at the centre and both band edges
-foreach freq 10e9 8.5e9 11.5e9
-  alterparam fin = $freq
-  reset
-  let fin = $freq
-  let tstep = 1/(50*fin)
-  let tstop = 2e-9 + 4.6*32/fin
-  echo "divider: $freq Hz input, stop at $&tstop s"
-  tran $&tstep $&tstop 0 $&tstep
-
-  * zero the edge times first, so that a missed edge fails the count
-  let tfb2 = 0
-  let tfb4 = 0
-  let td1a = 0
-  let td1b = 0
-  let td2a = 0
-  let td2b = 0
-
-  * count input periods between fb edges two and four
-  meas tran tfb2 when v(fb)=0.6 rise=2
-  meas tran tfb4 when v(fb)=0.6 rise=4
-  let fb_count = (tfb4-tfb2)*fin/2
-  let fb_ok = abs(fb_count-32) < 0.1
-
-  * check each CML stage on its own
-  meas tran td1a when v(d1i_p)=v(d1i_n) rise=10
-  meas tran td1b when v(d1i_p)=v(d1i_n) rise=20
-  meas tran td2a when v(d2i_p)=v(d2i_n) rise=5
-  meas tran td2b when v(d2i_p)=v(d2i_n) rise=10
-  let stage1_ratio = (td1b-td1a)*fin/10
-  let stage2_ratio = (td2b-td2a)*fin/5
-  echo "divider: fb/32 count $&fb_count, stage 1 ratio $&stage1_ratio, stage 2 ratio $&stage2_ratio"
-  if fb_ok = 0
-    set all_ok = 0
-  end
-  if abs(stage1_ratio-2) > 0.05
-    set all_ok = 0
-  end
-  if abs(stage2_ratio-4) > 0.1
-    set all_ok = 0
-  end
-
-  * keep the centre run's figures
-  if fin = 10e9
-    meas tran tfb_first when v(fb)=0.6 rise=1
-    meas tran vdd_level avg v(vdd) from=tfb2 to=tfb4
-    let fb_low = 0.1*vdd_level
-    let fb_high = 0.9*vdd_level
-    meas tran fb_rise trig v(fb) val=$&fb_low rise=2 targ v(fb) val=$&fb_high rise=2
-    meas tran ivcc avg i(vvcc) from=tfb2 to=tfb4
-    meas tran ivdd avg i(vvdd) from=tfb2 to=tfb4
-    meas tran d1_min min v(d1i_p) from=tfb2 to=tfb4
-    meas tran d1_max max v(d1i_p) from=tfb2 to=tfb4
-    meas tran d2_min min v(d2i_p) from=tfb2 to=tfb4
-    meas tran d2_max max v(d2i_p) from=tfb2 to=tfb4
-    let div_supply_ma_vcc = -ivcc*1e3
-    set div_supply_ma_vcc = $&div_supply_ma_vcc
-    let div_supply_ma_vdd = -ivdd*1e3
-    set div_supply_ma_vdd = $&div_supply_ma_vdd
-    let fb_rise_ps = fb_rise*1e12
-    set fb_rise_ps = $&fb_rise_ps
-    let first_fb_edge_ns = tfb_first*1e9
-    set first_fb_edge_ns = $&first_fb_edge_ns
-    let d1_swing_mv = (d1_max-d1_min)*1e3
-    set d1_swing_mv = $&d1_swing_mv
-    let d1_cm_v = (d1_max+d1_min)/2
-    set d1_cm_v = $&d1_cm_v
-    let d2_swing_mv = (d2_max-d2_min)*1e3
-    set d2_swing_mv = $&d2_swing_mv
-    let d2_cm_v = (d2_max+d2_min)/2
-    set d2_cm_v = $&d2_cm_v
-  end
-end
-
-* report
-echo "div_ok = $all_ok"
-echo "div_supply_ma_vcc = $div_supply_ma_vcc"
-echo "div_supply_ma_vdd = $div_supply_ma_vdd"
-echo "fb_rise_ps = $fb_rise_ps"
-echo "first_fb_edge_ns = $first_fb_edge_ns"
-echo "d1_swing_mv = $d1_swing_mv"
-echo "d1_cm_v = $d1_cm_v"
-echo "d2_swing_mv = $d2_swing_mv"
-echo "d2_cm_v = $d2_cm_v"
+* run the whole schedule at 50 steps a cycle of 11 GHz
+tran 1.8p 62n 0 1.8p
+wrdata divider_wave.dat v(cki_p)-v(cki_n) v(d2i_p)-v(d2i_n) v(ck25) v(fb) v(j0) v(j1) v(j2) v(j3) v(ck_ill) v(ij0) v(ij1) v(ij2) v(ij3) v(vdd) v(env) i(vc2c) v(vbt)
 rusage time
 .endc
 .end
