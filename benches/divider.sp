@@ -83,9 +83,10 @@ cw_vbt vbt 0 50f
 * second counter started from its worst illegal state
 * Power-up leaves the flops in any state, so this one starts from the operating point with its
 * clock held low and the state Q0..Q3 = 0010 preset, one of the two starts that take three clocks
-* to reach the legal cycle. It has a steady supply and a kit buffer for its clock.
+* to reach the legal cycle. It has a steady supply and a kit buffer for its clock, at 1.25 GHz so
+* that its state has settled well before each edge at every corner.
 vdd_ill vdd_ill 0 {vdd}
-vck_ill ck_ill_src 0 pulse(0 {vdd} 3n 40p 40p 160p 400p)
+vck_ill ck_ill_src 0 pulse(0 {vdd} 3n 40p 40p 360p 800p)
 rck_ill ck_ill_src ck_ill_in 100
 xck_ill ck_ill ck_ill_in vdd_ill 0 sg13g2_buf_4
 xtspc_ill ck_ill fb_ill ij0 ij1 ij2 ij3 vdd_ill 0 tspc_div8

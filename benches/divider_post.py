@@ -156,6 +156,47 @@ def sample_states(time, clock, bits, vdd, start, stop):
     return states, moves
 
 
+def state_walk(time, clock, bits, vdd, start, stop):
+    """The states that the bits pass through, one bit crossing at a time, and the clock count.
+
+    The state bits lag the clock by up to most of a period at the slow corner, so the walk is read
+    from the bits' own crossings rather than at a fixed point of the clock.
+    """
+    half = 0.5 * vdd
+    inside = (time >= start) & (time <= stop)
+    levels = [numpy.interp(start, time, bit) for bit in bits]
+    for level in levels:
+        if half * 0.2 < level < half * 1.8:
+            raise WaveError(f"a state bit sits at {level:.3f} V at {start * 1e9:.3f} ns")
+    state = ["1" if level > half else "0" for level in levels]
+    events = []
+    for index, bit in enumerate(bits):
+        times, directions = crossings(time[inside], bit[inside], half)
+        events += [(moment, index, direction) for moment, direction in zip(times, directions)]
+    events.sort()
+    states = ["".join(state)]
+    consistent = True
+    for moment, index, direction in events:
+        following = "1" if direction > 0 else "0"
+        if state[index] == following:
+            consistent = False
+        state[index] = following
+        states.append("".join(state))
+    edges = rising(time, clock, half)
+    clocks = int(numpy.count_nonzero((edges > start) & (edges < stop)))
+    return states, clocks, consistent
+
+
+def walks_legal_by_crossings(states, clocks, consistent):
+    """True when the crossings step through the legal cycle in order, one state a clock."""
+    if not consistent or any(state not in LEGAL_CYCLE for state in states):
+        return False
+    for first, second in zip(states[:-1], states[1:]):
+        if second != LEGAL_CYCLE[(LEGAL_CYCLE.index(first) + 1) % len(LEGAL_CYCLE)]:
+            return False
+    return abs((len(states) - 1) - clocks) <= 1
+
+
 def walks_legal(states, moves):
     """True when every state is legal and each clock steps to the next one with one clean bit change."""
     if any(state not in LEGAL_CYCLE for state in states):
@@ -245,11 +286,12 @@ def analyse(wave):
 
     # walk the Johnson state of the chain
     bits = [wave[name] for name in ("j0", "j1", "j2", "j3")]
-    chain_states, moves = sample_states(wave["time"], wave["ck25"], bits, vdd, fb_edges[0], stop)
-    if len(chain_states) < MIN_STATE_CLOCKS:
-        raise WaveError(f"only {len(chain_states)} counter clocks read")
-    johnson_ok = walks_legal(chain_states, moves)
-    print(f"read {len(chain_states)} Johnson states: {' '.join(chain_states[:9])} ...")
+    chain_states, clocks, consistent = state_walk(
+        wave["time"], wave["ck25"], bits, vdd, fb_edges[0], stop - STEP_GUARD)
+    if clocks < MIN_STATE_CLOCKS:
+        raise WaveError(f"only {clocks} counter clocks read")
+    johnson_ok = walks_legal_by_crossings(chain_states, clocks, consistent)
+    print(f"read {len(chain_states)} Johnson states in {clocks} clocks: {' '.join(chain_states[:9])} ...")
 
     # recover from the illegal start
     bits = [wave[name] for name in ("ij0", "ij1", "ij2", "ij3")]

@@ -100,10 +100,10 @@ def make_wave(clock_divide=4, step=johnson_step, stop_level=0.0, duty=0.5, glitc
     fb = digital(time, [(moment + 50e-12, level) for moment, level in events[3]], 0)
 
     # preset counter from its illegal start
-    ill_rising = numpy.arange(3e-9, END - 0.5e-9, 400e-12)
+    ill_rising = numpy.arange(3e-9, END - 0.9e-9, 800e-12)
     ill_events = []
     for edge in ill_rising:
-        ill_events += [(edge, 1), (edge + 200e-12, 0)]
+        ill_events += [(edge, 1), (edge + 400e-12, 0)]
     ck_ill = digital(time, ill_events, 0)
     events, _ = state_events(ill_rising, illegal_start, step)
     ill_bits = [digital(time, events[bit], int(illegal_start[bit])) for bit in range(4)]
@@ -174,6 +174,24 @@ def test_wrong_order_fails():
         return f"{q1}{q2}{q3}{1 - q0}"
 
     figures = divider_post.analyse(make_wave(step=backward))
+    assert figures["johnson_ok"] == 0
+
+
+def test_late_state_bits_still_walk():
+    wave = make_wave()
+    shift = int(round(330e-12 / STEP))
+    for name in ("j0", "j1", "j2", "j3"):
+        wave[name] = numpy.concatenate([numpy.full(shift, wave[name][0]), wave[name][:-shift]])
+    figures = divider_post.analyse(wave)
+    assert figures["johnson_ok"] == 1
+
+
+def test_two_bits_at_once_fail():
+    def jump(state):
+        q0, q1, q2, q3 = (int(bit) for bit in state)
+        return f"{1 - q3}{q0}{q0}{q2}" if state == "1000" else johnson_step(state)
+
+    figures = divider_post.analyse(make_wave(step=jump))
     assert figures["johnson_ok"] == 0
 
 
