@@ -2,6 +2,7 @@
 
 .param fclk=10e9 tank_amp=0.5
 
+.include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/prebuf.spice
 .include $ROOT/blocks/out_gate.spice
 .include $ROOT/blocks/cml_buf.spice
@@ -9,15 +10,16 @@
 * supplies
 * Every source ramps up from zero because the operating point with the supplies on does not
 * converge at every corner.
-vvcc vcc 0 pwl(0 0 0.2n {vcc})
-vvdd vdd 0 pwl(0 0 0.2n {vdd})
-vgate vccg 0 pwl(0 0 0.2n {vcc})
-vgate_dd vddg 0 pwl(0 0 0.2n {vdd})
+vvcc vcc 0 pwl(0 0 1n {vcc})
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vgate vccg 0 pwl(0 0 1n {vcc})
+vgate_dd vddg 0 pwl(0 0 1n {vdd})
 
-* bias line from one reference unit
-iref vcc vbt pwl(0 0 0.2n 250u)
-xqref vbt vbt vref_e 0 npn13G2 Nx=1
-xrref vref_e 0 0 rppd w=1u l=3.5u
+* bias block, with a diode in place of the pump's reference input
+* It settles within 40 ns of the ramp at every corner (ss_hot is the slowest), so nothing is read before.
+xbias iref vbt vdd vcc 0 bias
+xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+cw_vbt vbt 0 50f
 
 * tank stand-in through 100 ohm
 vt_p st_p vcc sin(0 {tank_amp} {fclk} 0 0 0)
@@ -30,26 +32,26 @@ xpre t_p t_n ck_p ck_n vbt vcc 0 prebuf
 cload_ck_p ck_p 0 40f
 cload_ck_n ck_n 0 40f
 
-* hold parked through power-up and release at 1.2 ns
+* hold parked through power-up and the bias settling, and release at 41.2 ns
 * Then park at t_k and release 1 ns later, stepping the edge by an eighth of a period each time.
 ven_src en_src 0 pwl(
-+ 0 0 1200p 0 1230p {vdd}
-+ 2500.0p {vdd} 2530.0p 0
-+ 3500.0p 0 3530.0p {vdd}
-+ 4512.5p {vdd} 4542.5p 0
-+ 5512.5p 0 5542.5p {vdd}
-+ 6525.0p {vdd} 6555.0p 0
-+ 7525.0p 0 7555.0p {vdd}
-+ 8537.5p {vdd} 8567.5p 0
-+ 9537.5p 0 9567.5p {vdd}
-+ 10550.0p {vdd} 10580.0p 0
-+ 11550.0p 0 11580.0p {vdd}
-+ 12562.5p {vdd} 12592.5p 0
-+ 13562.5p 0 13592.5p {vdd}
-+ 14575.0p {vdd} 14605.0p 0
-+ 15575.0p 0 15605.0p {vdd}
-+ 16587.5p {vdd} 16617.5p 0
-+ 17587.5p 0 17617.5p {vdd}
++ 0 0 41200.0p 0 41230.0p {vdd}
++ 42500.0p {vdd} 42530.0p 0
++ 43500.0p 0 43530.0p {vdd}
++ 44512.5p {vdd} 44542.5p 0
++ 45512.5p 0 45542.5p {vdd}
++ 46525.0p {vdd} 46555.0p 0
++ 47525.0p 0 47555.0p {vdd}
++ 48537.5p {vdd} 48567.5p 0
++ 49537.5p 0 49567.5p {vdd}
++ 50550.0p {vdd} 50580.0p 0
++ 51550.0p 0 51580.0p {vdd}
++ 52562.5p {vdd} 52592.5p 0
++ 53562.5p 0 53592.5p {vdd}
++ 54575.0p {vdd} 54605.0p 0
++ 55575.0p 0 55605.0p {vdd}
++ 56587.5p {vdd} 56617.5p 0
++ 57587.5p 0 57617.5p {vdd}
 + )
 xen en en_src vdd 0 sg13g2_buf_1
 
@@ -67,15 +69,25 @@ cser_n out_n 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 18.6n 0 2p
+tran 2p 58.6n 0 2p
 wrdata gate_wave.dat v(out_p)-v(out_n) v(en)
 
 * measure a running stretch before the first park
-meas tran out_max max v(out_p) from=1.8n to=2.4n
-meas tran out_min min v(out_p) from=1.8n to=2.4n
-meas tran cc_avg avg i(vgate) from=1.8n to=2.4n
-meas tran dd_avg avg i(vgate_dd) from=1.8n to=2.4n
+meas tran out_max max v(out_p) from=41.8n to=42.4n
+meas tran out_min min v(out_p) from=41.8n to=42.4n
+meas tran cc_avg avg i(vgate) from=41.8n to=42.4n
+meas tran dd_avg avg i(vgate_dd) from=41.8n to=42.4n
 let swing_mv = 1000 * (out_max - out_min)
+
+* time the buffer's 10 to 90 % edge into the serializer load
+let edge_low = out_min + 0.1 * (out_max - out_min)
+let edge_high = out_min + 0.9 * (out_max - out_min)
+meas tran buf_rise trig v(out_p) val=$&edge_low td=41.8n rise=1 targ v(out_p) val=$&edge_high td=41.8n rise=1
+meas tran buf_fall trig v(out_p) val=$&edge_high td=41.8n fall=1 targ v(out_p) val=$&edge_low td=41.8n fall=1
+let rise_ps = 1e12 * buf_rise
+let fall_ps = 1e12 * buf_fall
+echo "buf_rise_ps = $&rise_ps"
+echo "buf_fall_ps = $&fall_ps"
 let supply_ma = -1000 * (cc_avg + dd_avg)
 echo "buf_swing_mv = $&swing_mv"
 echo "gate_supply_ma = $&supply_ma"

@@ -2,20 +2,22 @@
 
 .param fclk=10e9 tank_amp=0.5 tank_min=0.145
 
+.include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/prebuf.spice
 .include $ROOT/blocks/seq_flop.spice
 
 * supplies
 * Every source ramps up from zero because the operating point with the supplies on does not
 * converge at every corner.
-vvcc vcc 0 pwl(0 0 0.2n {vcc})
-vvdd vdd 0 pwl(0 0 0.2n {vdd})
-vflop vccf 0 pwl(0 0 0.2n {vcc})
+vvcc vcc 0 pwl(0 0 1n {vcc})
+vvdd vdd 0 pwl(0 0 1n {vdd})
+vflop vccf 0 pwl(0 0 1n {vcc})
 
-* bias line from one reference unit
-iref vcc vbt pwl(0 0 0.2n 250u)
-xqref vbt vbt vref_e 0 npn13G2 Nx=1
-xrref vref_e 0 0 rppd w=1u l=3.5u
+* bias block, with a diode in place of the pump's reference input
+* It settles within 40 ns of the ramp at every corner (ss_hot is the slowest), so nothing is read before.
+xbias iref vbt vdd vcc 0 bias
+xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+cw_vbt vbt 0 50f
 
 * I leading Q, nominal tank swing
 vti_p1 si_p1 vcc sin(0 {tank_amp} {fclk} 0 0 0)
@@ -93,17 +95,17 @@ cload_ckq_n4 ckq_n4 0 40f
 
 .control
 set num_threads=1
-tran 2p 8n 0 2p
+tran 2p 48n 0 2p
 
 * read each flop over the last nanosecond
-meas tran lead1_avg avg v(lead1) from=7n to=8n
-meas tran lead2_avg avg v(lead2) from=7n to=8n
-meas tran lead3_avg avg v(lead3) from=7n to=8n
-meas tran lead4_avg avg v(lead4) from=7n to=8n
-meas tran nominal_pp pp v(cki_p1) from=7n to=8n
-meas tran smallest_pp pp v(cki_p3) from=7n to=8n
-meas tran flop_cc avg i(vflop) from=7n to=8n
-meas tran vdd_level avg v(vdd) from=7n to=8n
+meas tran lead1_avg avg v(lead1) from=47n to=48n
+meas tran lead2_avg avg v(lead2) from=47n to=48n
+meas tran lead3_avg avg v(lead3) from=47n to=48n
+meas tran lead4_avg avg v(lead4) from=47n to=48n
+meas tran nominal_pp pp v(cki_p1) from=47n to=48n
+meas tran smallest_pp pp v(cki_p3) from=47n to=48n
+meas tran flop_cc avg i(vflop) from=47n to=48n
+meas tran vdd_level avg v(vdd) from=47n to=48n
 
 * count an order only when it reads within 10 % of the rail at both swings
 let high_level = 0.9 * vdd_level
