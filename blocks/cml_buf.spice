@@ -7,8 +7,8 @@ xq_p on ip tail vss npn13G2 Nx=2                          ; 1.5 mA, two fingers 
 xq_n op in tail vss npn13G2 Nx=2                          ; matches its partner
 
 * loads
-xr_p vcc op vss rppd w=4u l=3.58u                         ; 250 ohm, 375 mV swing and 14 ps with 40 fF
-xr_n vcc on vss rppd w=4u l=3.58u                         ; 250 ohm, 375 mV swing and 14 ps with 40 fF
+xr_p vcc op vss rppd w=4u l=3.58u                         ; 250 ohm, 350 mV swing, 10-90 % edges of 22 to 27 ps into 40 fF at tt
+xr_n vcc on vss rppd w=4u l=3.58u
 
 * tail
 xq_tail tail vbt tail_e vss npn13G2 Nx=6                  ; 1.5 mA tail, six units
