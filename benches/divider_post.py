@@ -163,6 +163,14 @@ def state_walk(time, clock, bits, vdd, start, stop):
     from the bits' own crossings rather than at a fixed point of the clock.
     """
     half = 0.5 * vdd
+
+    # start midway between the first two crossings, where every bit is settled
+    moments = numpy.sort(numpy.concatenate(
+        [crossings(time[(time >= start) & (time <= stop)], bit[(time >= start) & (time <= stop)],
+                   half)[0] for bit in bits]))
+    if len(moments) < 2:
+        raise WaveError("the state bits hardly move")
+    start = 0.5 * (moments[0] + moments[1])
     inside = (time >= start) & (time <= stop)
     levels = [numpy.interp(start, time, bit) for bit in bits]
     for level in levels:
