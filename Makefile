@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop qvco unit test plots clean
+.PHONY: setup loop qvco unit test plots crossings clean
 
 setup: $(VENV)/installed
 
@@ -68,6 +68,18 @@ CORNERS ?= tt ss_hot ff_cold
 plots: setup
 	$(PYTHON) tools/plots.py --tuning $(TUNING) doc/tuning.png
 	$(PYTHON) tools/plots.py --lock doc/lock.png $(foreach corner,$(CORNERS),$(corner)=$(LOOP_RUNS)/$(corner)/phase_errors.csv)
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,tt_rwcs_cbcs
+CROSSING_BENCHES := pump vtune_mon divider gate seqflop
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $(CROSSINGS)"; \
+	  signoff sim crossings/qpll_crossings.toml $$bench --corner $(CROSSINGS) \
+	    --out build/crossings/$$bench 2>&1 | tee build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

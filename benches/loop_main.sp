@@ -49,7 +49,8 @@ rcp_en cp_en_drive cp_en 1k
 
 * PLL
 xtop ref_pfd band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
-+ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads cp_ready vtune vdd vcc 0 qpll_top
++ out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
++ vtune vdd vcc 0 qpll_top
 
 * sequencer input on the pump's ready flag
 cready cp_ready 0 2f
@@ -73,11 +74,10 @@ rhold vtune_hold vtune 10
 .ic v(xtop.xclk.xosc.xcore.xqt2.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt3.t)={t_tail}
 .ic v(xtop.xclk.xosc.xcore.xqt4.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt5.t)={t_tail}
 
-* Set the TSPC divider to one of its states. Its q nodes float while the clock stands still and
-* cml2cmos parks its output near mid-rail, so the operating point has no solution without this.
-.ic v(xtop.ck25)=0 v(xtop.xtspc.q1)=0 v(xtop.xtspc.q2)=0 v(xtop.xtspc.q3)=0 v(xtop.xtspc.pre)={vdd} v(fb)=0
-.ic v(xtop.xtspc.x1)={vdd} v(xtop.xtspc.x2)={vdd} v(xtop.xtspc.x3)={vdd}
-.ic v(xtop.xtspc.y1)={vdd} v(xtop.xtspc.y2)={vdd} v(xtop.xtspc.y3)={vdd}
+* Set the Johnson divider to its all-zero state. Its flop outputs are dynamic nodes that float
+* while the clock stands still, so the operating point has no solution without this.
+.ic v(xtop.ck25)=0 v(fb)=0 v(xtop.xtspc.s0)={vdd} v(xtop.xtspc.s1)={vdd} v(xtop.xtspc.s2)={vdd}
+.ic v(xtop.xtspc.s3)={vdd}
 
 * Start Newton from the two halves' own operating points
 .include nodeset.spice

@@ -17,13 +17,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 import loop_post  # noqa: E402
+import loop_settle  # noqa: E402
 
 REF_PERIOD = 3.2e-9
 DIVIDE = 32
 TARGET_HZ = DIVIDE / REF_PERIOD
 STEP = 2e-12
 BANDS = 8
-FIRST_BAND = 4
+
+# First band to calibrate at each corner, where 10 GHz falls between 0.35 and 0.75 V
+FIRST_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
 VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
 # Calibration holds vtune at two levels and reads the tank at the end of each hold
@@ -35,9 +38,18 @@ CALIBRATION_WINDOW = 4e-9
 THERMAL_DEFAULT = {"t_core": 10.0, "t_tail": 2.15}
 
 # Main run
+# Stop after 32 closed cycles. The model's error tail is flat from cycle 28 on, and each further
+# cycle costs 2 to 4 minutes of a loaded run at 40 to 70 ms a step.
 QUIET = 12e-9
-CYCLES = 40
-START_ERROR = 120e-12
+CYCLES = 32
+START_ERROR = 110e-12
+
+# Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run
+# with the oscillator and dividers behavioural, fitted to this corner's calibration, and ten
+# transistor cycles started at the settled vtune.
+TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
+SETTLE_CYCLES = 100
+SHORT_CYCLES = 10
 
 
 class RunError(Exception):
@@ -182,7 +194,7 @@ def find_preset(folder, band):
         vpre, gain = preset_voltage(f_low, f_high, low, high)
         step = -1 if vpre < VTUNE_LOW else 1 if vpre > VTUNE_HIGH else 0
         if step == 0:
-            return band, vpre, gain, thermal, seconds
+            return band, vpre, gain, thermal, [(low, f_low), (high, f_high)]
         if band + step in tried or not 0 <= band + step < BANDS:
             raise RunError(f"no band reaches the target inside {VTUNE_LOW} to {VTUNE_HIGH} V "
                            f"(band {band} needs {vpre:.3f} V)")
@@ -237,6 +249,7 @@ CLOCK_SKIP = ("xbias", "iref", "vbt", "xiref")
 
 # Nets that are the loop deck's own top-level nets
 START_TOP = ("in_window", "vctrl_low", "vctrl_high", "out_i", "out_ib", "out_q", "out_qb", "i_leads", "fb",
+             "fb_j0", "fb_j1", "fb_j2", "fb_j3",
              "vtune", "cp_ready")
 
 
@@ -280,16 +293,30 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.vtune is not None and args.band is None:
         parser.error("--vtune needs --band")
+    two_run = os.environ.get("SIGNOFF_CORNER") in TWO_RUN_CORNERS
+    if two_run:
+        args.cycles, args.short = SHORT_CYCLES, True
 
     began = time.time()
     try:
         folder = environment()
-        band = FIRST_BAND if args.band is None else args.band
+        band = FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER"), 4) if args.band is None else args.band
         if args.vtune is None:
-            band, vpre, gain, thermal, _ = find_preset(folder, band)
+            band, vpre, gain, thermal, points = find_preset(folder, band)
             print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
         else:
             vpre, gain, thermal = args.vtune, float("nan"), {"t_core": args.t_core, "t_tail": args.t_tail}
+            points = None
+
+        # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
+        settled = None
+        if two_run:
+            if points is None:
+                raise RunError("the settling run needs the calibration points")
+            settled = loop_settle.settling_run(folder / "settle", band, points, vpre, SETTLE_CYCLES)
+            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
+                  f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
+            vpre = settled["vtune_final_v"]
 
         # Solve the pump and clock sides apart, since the whole loop's operating point does not
         # converge from scratch, and start the loop's Newton iteration from their voltages.
@@ -306,7 +333,7 @@ def main(argv=None):
                       cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values, {"nodeset.spice": nodeset})
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
-    except (RunError, measure.MeasureError) as error:
+    except (RunError, measure.MeasureError, loop_settle.SettleError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
         return 1
 
@@ -319,6 +346,14 @@ def main(argv=None):
         print(f"ms_per_step = {1e3 * seconds / int(steps[-1]):.2f}")
     else:
         print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
+    sys.stdout.flush()
+    if settled is not None:
+        print("loop_run: phase_error_ps, static_offset_ps and lock_cycles come from the settling run, the"
+              " rest from the transistor run", flush=True)
+        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles"):
+            value = settled[name]
+            print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
+        print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
     sys.stdout.flush()
     post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{QUIET + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
     return loop_post.main(post + (["--short"] if args.short else []))

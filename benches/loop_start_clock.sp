@@ -30,18 +30,16 @@ xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
 xc2c d2i_p d2i_n ck25 vbt vdd vcc 0 cml2cmos
-xtspc ck25 fb vdd 0 tspc_div8
+xtspc ck25 fb fb_j0 fb_j1 fb_j2 fb_j3 vdd 0 tspc_div8
 vhold vtune 0 {vpre}
 cload_i out_i 0 40f
 cload_ib out_ib 0 40f
 cload_q out_q 0 40f
 cload_qb out_qb 0 40f
 
-* Set the TSPC divider to one of its states. Its q nodes float while the clock stands still and
-* cml2cmos parks its output near mid-rail, so there is no operating point without this.
-.ic v(ck25)=0 v(xtspc.q1)=0 v(xtspc.q2)=0 v(xtspc.q3)=0 v(xtspc.pre)={vdd} v(fb)=0
-.ic v(xtspc.x1)={vdd} v(xtspc.x2)={vdd} v(xtspc.x3)={vdd}
-.ic v(xtspc.y1)={vdd} v(xtspc.y2)={vdd} v(xtspc.y3)={vdd}
+* Set the Johnson divider to its all-zero state. Its flop outputs are dynamic nodes that float
+* while the clock stands still, so there is no operating point without this.
+.ic v(ck25)=0 v(fb)=0 v(xtspc.s0)={vdd} v(xtspc.s1)={vdd} v(xtspc.s2)={vdd} v(xtspc.s3)={vdd}
 
 .options method=trap
 .tran 1p 1p

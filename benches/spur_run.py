@@ -18,7 +18,7 @@ import spur_post  # noqa: E402
 START_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
 
 # Settle to well inside the lock window before the ripple is read
-CYCLES = 64
+CYCLES = 100
 LOCK_LIMIT_PS = 20.0
 
 

@@ -30,7 +30,8 @@ cw_d1q_n d1q_n vss 8f
 .ends qpll_clocks
 
 .subckt qpll_top ref band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
-+ out_i out_ib out_q out_qb fb in_window vctrl_low vctrl_high i_leads cp_ready vtune vdd vcc vss
++ out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
++ vtune vdd vcc vss
 
 * bias and pump reference
 xbias iref vbt vdd vcc vss bias
@@ -48,7 +49,7 @@ xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
 * rest of the feedback divider
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc vss cml_div2_5g
 xc2c d2i_p d2i_n ck25 vbt vdd vcc vss cml2cmos
-xtspc ck25 fb vdd vss tspc_div8
+xtspc ck25 fb fb_j0 fb_j1 fb_j2 fb_j3 vdd vss tspc_div8
 
 * wire estimates between blocks
 cw_d1_p d1i_p vss 8f
@@ -57,6 +58,10 @@ cw_d2_p d2i_p vss 8f
 cw_d2_n d2i_n vss 8f
 cw_ck25 ck25 vss 5f
 cw_fb fb vss 10f
+cw_fb_j0 fb_j0 vss 15f
+cw_fb_j1 fb_j1 vss 15f
+cw_fb_j2 fb_j2 vss 15f
+cw_fb_j3 fb_j3 vss 15f
 cw_up up vss 5f
 cw_dn dn vss 5f
 cw_vcp vcp vss 20f
