@@ -5,6 +5,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import measure  # noqa: E402
+
 COLUMNS = [
     "time", "input", "c2c_input", "ck25", "fb", "j0", "j1", "j2", "j3",
     "ck_ill", "ij0", "ij1", "ij2", "ij3", "vdd", "env", "c2c_current", "vbt",
@@ -23,41 +26,16 @@ STEP_GUARD = 1e-9
 FIRST_FREQUENCY = 10e9
 
 
-class WaveError(Exception):
-    pass
+WaveError = measure.MeasureError
 
 
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise WaveError(f"no waveform file at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0][0] not in "+-.0123456789":
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise WaveError(f"line {number} of {path} is not numeric")
-    if len(rows) < 100:
-        raise WaveError(f"{path} holds {len(rows)} samples, too few to measure")
-    if any(len(row) != len(COLUMNS) for row in rows):
-        raise WaveError(f"{path} must hold {len(COLUMNS)} columns on every line")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise WaveError(f"{path} has a broken time axis or non-finite values")
+    data = measure.read_table(path, len(COLUMNS), 100)
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def crossings(time, value, level):
-    """Interpolated times where value crosses level, and +1 or -1 for the direction."""
-    above = value > level
-    index = numpy.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    directions = numpy.where(above[index + 1], 1, -1)
-    return times, directions
+    return measure.signed_crossings(time, value, level)
 
 
 def rising(time, value, level):

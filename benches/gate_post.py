@@ -5,51 +5,25 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import measure  # noqa: E402
+
 BEFORE_PERIODS = 3
 AFTER_PERIODS = 7
 PARK_SETTLE_PERIODS = 4
 PARK_MARGIN_V = 0.1
 
 
-class WaveError(Exception):
-    pass
+WaveError = measure.MeasureError
 
 
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise WaveError(f"no waveform file at {path}")
-    with open(path) as handle:
-        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
-
-    # skip the vector names that wr_vecnames writes
-    if lines and lines[0][1][0] == "time":
-        lines = lines[1:]
-    rows = []
-    for number, fields in lines:
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveError(f"line {number} of {path} is not numeric")
-    if len(rows) < 10:
-        raise WaveError(f"{path} holds {len(rows)} samples, too few to measure")
-    if any(len(row) != 3 for row in rows):
-        raise WaveError(f"{path} must hold time, output and enable columns")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise WaveError(f"{path} holds nan or inf")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise WaveError(f"{path} has a time axis that stalls or runs backwards")
+    data = measure.read_table(path, 3, 10)
     return data[:, 0], data[:, 1], data[:, 2]
 
 
 def crossings(time, value, level):
-    """Interpolated times where value crosses level, and +1 or -1 for the direction."""
-    above = value > level
-    index = numpy.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    directions = numpy.where(above[index + 1], 1, -1)
-    return times, directions
+    return measure.signed_crossings(time, value, level)
 
 
 def analyse(time, output, enable):

@@ -5,36 +5,20 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import measure  # noqa: E402
+
 FINAL_TIME = 69e-9
 TOLERANCE = 0.01
 DRIFT_WINDOW = 5e-9
 
 
-class WaveError(Exception):
-    pass
+WaveError = measure.MeasureError
 
 
 def read_wave(path):
-    if not os.path.isfile(path):
-        raise WaveError(f"no waveform file at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise WaveError(f"line {number} of {path} is not numeric")
-    if len(rows) < 10:
-        raise WaveError(f"{path} holds {len(rows)} samples, too few to measure")
-    if any(len(row) != 4 for row in rows):
-        raise WaveError(f"{path} must hold time and vbn, time and ready")
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise WaveError(f"{path} holds non-finite values")
-    if numpy.any(data[:, 0] != data[:, 2]) or numpy.any(numpy.diff(data[:, 0]) <= 0):
+    data = measure.read_table(path, 4, 10)
+    if numpy.any(data[:, 0] != data[:, 2]):
         raise WaveError(f"{path} has a broken time axis")
     return data[:, 0], data[:, 1], data[:, 3]
 

@@ -59,6 +59,44 @@ def read_wrdata(path, names):
     return result
 
 
+def read_table(path, width, min_rows):
+    """Rows of numbers, width to a row, after the one header line that wr_vecnames writes."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file at {path}")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
+
+    # Skip the vector names
+    if lines and lines[0][1][0][0] not in "+-.0123456789":
+        lines = lines[1:]
+    rows = []
+    for number, fields in lines:
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"line {number} of {path} is not numeric") from None
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path} holds {len(rows)} samples, too few to measure")
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path} must hold {width} columns on every line")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has a time axis that stalls or runs backwards")
+    return data
+
+
+def signed_crossings(t, v, level):
+    """Interpolated times where v crosses level, with +1 for a rising and -1 for a falling crossing."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    times = t[index] + fraction * (t[index + 1] - t[index])
+    directions = np.where(above[index + 1], 1, -1)
+    return times, directions
+
+
 def crossings(t, v, level, edge="rise"):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float) - level
