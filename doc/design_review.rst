@@ -130,3 +130,155 @@ case stands on the pending list of the sign-off configuration.
      - Synchronise lor into the reference domain, where it clears locked and
        restarts acquisition.
      - Logic (not built yet, pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop did not lock at tt. It was reviewed by reading
+every netlist and bench, rerunning the loop at tt with more probes, and
+running the block benches at three corners beyond the configuration's own.
+The plan was revised and read once more against the specification (P1 to
+P5). All figures below are from schematic simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The replica amplifier slewed its 8 pF node from a one-unit tail, so
+       the pump sank nothing for 150 ns after the supply ramp and vtune ran
+       away whatever the phase.
+     - fatal
+     - Start-up holds and a resistive replica node; a ``ready`` output; the
+       loop closes only on a ready pump.
+     - Own row ``replica_settle`` (pump bench): 32.2, 41.3 and 25.7 ns at
+       tt, ss_hot and ff_cold against 50 ns. Loop bench lock rows.
+   * - L2
+     - The varactors put 0.25 to 0.9 pF on vtune beside a 95 fF C3, so the
+       R3 pole fell on crossover (31 degrees).
+     - fatal
+     - R3 sized against the measured varactor load, no C3 of its own.
+     - ``model/loop_linear.py`` on the measured load: 58.6 degrees or more
+       at the window's low end. Loop bench lock rows.
+   * - L3
+     - The preset was read on an oscillator still heating up, and the hold
+       opened 6 ns before the pump.
+     - serious
+     - Calibration and loop runs start with the HBT thermal nodes preset;
+       the hold opens with the pump enable.
+     - Loop bench ``start_error_ps``, ``fb_period_ns`` and lock rows.
+   * - L4
+     - The qvco bench read points 0.3 to 2.8 ns after a step, before the
+       bank and gate feeds settle.
+     - serious
+     - A bench that reads every point 15 ns after its step was written, but
+       takes 100 to 240 minutes a corner.
+     - Open (``qvco_settled_points`` on the pending list).
+   * - L5
+     - The pump bench's DC operating point failed at ss_hot and timed out at
+       ff_cold.
+     - serious
+     - Supply ramp and transient holds at each vcp.
+     - Pump bench at every corner, 8 to 9 minutes each.
+   * - L6
+     - Static offset of -6.6 ps at tt and -10.9 ps at ff, 1.14 V, 105 C,
+       from unequal gate paths.
+     - serious
+     - Equal gate paths, aligned PFD complements, NMOS switches as wide as
+       the PMOS.
+     - Own row ``static_offset``: -1.0 and -3.6 ps at tt and ss_hot,
+       +5.74 ps at ff_cold (open).
+   * - L7
+     - Tank amplitude from 0.17 V a side at ss_hot to 0.68 V at ff_cold:
+       1.43 V on sg13_lv devices, 2.14 V collector to emitter, I not
+       leading at ff_cold.
+     - fatal at ff_cold
+     - Graded base-switched tail cells and a peak detector were drawn up;
+       they need 9.6 to 12.1 mA and lose quadrature at ff_cold, so they are
+       not in the landed design.
+     - Open (``tank_stress``, ``startup_order``, ``amplitude_control``).
+   * - L8
+     - The 6 Ohm emitter-path tail switch takes 29 to 33 mV of the 250 mV
+       degeneration.
+     - moderate
+     - Tail switched at its bases (with the amplitude control).
+     - Open with the amplitude control.
+   * - L9
+     - Window monitor thresholds followed vdd (0.285/0.760 V at ss_hot).
+     - serious
+     - Thresholds from a bandgap current.
+     - Own rows ``trip_low`` and ``trip_high``: within 5 mV of 0.3 V and
+       within 8 mV of 0.8 V at every corner and at the three crossings.
+   * - L10
+     - No port or interwinding capacitance in the transformer, no wire loads
+       on the tanks.
+     - serious
+     - Pi model and wire loads drawn up with the amplitude control.
+     - Open with the amplitude control.
+   * - L11
+     - vq = vdd/4 unfiltered, setting every tail and Icp.
+     - moderate
+     - 20 kOhm and 0.5 pF filter, bypassed for the first 10 ns.
+     - Pump bench, bias start-up inside the replica's settling time.
+   * - L12
+     - cml2cmos parked at mid-rail with 0.3 mA when its input stopped.
+     - moderate
+     - Offset self-bias that holds a rail.
+     - Own row ``c2c_park``: 10 to 13 mV from the rail at every corner
+       (divider bench).
+   * - L13
+     - The loop bench replaced a missing fb period silently, accepted a short
+       run and printed power from an unlocked loop.
+     - serious (sign-off)
+     - The fb period is printed and checked; the run must reach its end and
+       pairs; power only from a locked run.
+     - ``tests/test_loop_post.py``, ``tests/test_loop_run.py``.
+   * - L14
+     - 29 of 38 mutations of the measurement code passed every test.
+     - serious
+     - Known-answer, signed-worst and garbled-input tests.
+     - ``tests/test_measure.py``, ``tests/test_gate_post.py``: 60 mutations
+       applied by hand, each failed a test.
+   * - L15
+     - pip refused on a fresh machine, NumPy 2 not pinned.
+     - serious (set-up)
+     - A virtual environment under ``build/`` with pinned versions.
+     - ``.ci/run`` with an empty HOME.
+   * - P1
+     - With the varactors as the third pole's capacitor, 0.9 pF at the low
+       end exceeded C2, leaving 44 degrees.
+     - serious
+     - Pump at 440 uA and the filter scaled down: C2 3.75 pF, three times
+       the largest measured load of 1.22 pF.
+     - ``model/loop_linear.py`` at every corner and lock point.
+   * - P2
+     - A 160-count window resolves 0.625 %, coarser than the band overlap
+       between the reach points.
+     - serious
+     - Johnson divide-by-8 whose state the band counter can sample.
+     - Own rows ``johnson_order`` and ``johnson_recovery`` (divider bench).
+       The counting logic is not written yet.
+   * - P3
+     - A calibration that only steps down overstresses every device at
+       ff_cold at each start.
+     - serious
+     - Step up from a code safe at ff_cold until amp_low.
+     - Open with the amplitude control and the logic.
+   * - P4
+     - After a short reference loss the phase can stay in the window, so the
+       park latch never clears.
+     - serious
+     - lor synchronised into clk_ref4, held until acknowledged.
+     - Logic (not written yet, pending).
+   * - P5
+     - 40 cycles from a slow mode leave about 11 ps, and a corner's whole run
+       takes 44 to 78 minutes.
+     - serious (CI time)
+     - Whole transistor run at tt, two-run scheme at ss_hot and ff_cold, runs
+       started from an operating point with the HBT thermal nodes preset.
+     - Loop bench ``run_minutes`` and ``ms_per_step`` at every corner.

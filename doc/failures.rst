@@ -209,5 +209,181 @@ From the calibrated preset (band 4, 0.565 V) the tt loop run starts at
 and is still falling at 118 ps after 24 cycles. The cause is not found yet.
 The suspects are the preset's accuracy against the whole deck's oscillator
 (vbt loading and the post-release drift) and the oscillator gain of about
-1.5 GHz/V against the 0.9 GHz/V the filter was sized for. No fix yet; the
-lock rows stay open.
+1.5 GHz/V against the 0.9 GHz/V the filter was sized for.
+
+Rerunning the loop with more probes found three causes. The pump sank
+nothing for the first 150 ns after the supply ramp, because the replica
+amplifier slewed its 8 pF compensation node from a one-unit tail, so every
+reset overlap sourced about 85 fC and vtune ran away whatever the phase. The
+varactors put 0.25 to 0.9 pF on vtune beside C3's 95 fF, which put the R3
+pole on crossover (31 degrees of margin). The preset was read on an
+oscillator whose HBTs were still heating. Each has its own entry below.
+
+Pump bias not ready after a supply ramp
+---------------------------------------
+
+The replica amplifier of the first pump took about 130 ns to bring vbn up
+from a supply ramp. The pump now holds its steering off and its replica node
+precharged until the bias has settled, the replica node is resistive
+(40 kOhm), and a ``ready`` output tells the sequencer when the pump may be
+enabled. The pump bench reads the later of vbn within 1 % and ready high:
+32.2 ns at tt, 41.3 ns at ss_hot and 25.7 ns at ff_cold (schematic), against
+50 ns. The loop bench closes the loop only once ``cp_ready`` is high.
+
+Pump bench needed an operating point
+------------------------------------
+
+The pump bench's DC sweep did not converge at ss_hot and timed out at
+ff_cold. The bench now starts from a supply ramp and holds vcp at 0.3, 0.55
+and 0.8 V through a small resistance, with a sourcing and a sinking pump read
+at the same time. It runs at every corner in 8 to 9 minutes.
+
+Replica resistor against amplifier offset
+-----------------------------------------
+
+With a 20 kOhm replica node the replica amplifier's 6 mV offset gave 1.35 %
+mismatch at ff_cold and vcp 0.3 V (``benches/pump.sp``). 80 kOhm rang at tt.
+40 kOhm is the compromise.
+
+Pump mismatch at ss_hot and the top of the window
+-------------------------------------------------
+
+At 1.14 V the up source has 0.34 V of headroom at vcp 0.8 V and compresses
+from 386 uA to 356 uA, and the replica amplifier's offset then shows as a
+current error. The mismatch is 1.38 % there against 1 % (schematic, ss_hot),
+and 0.29 % and 0.74 % at tt and ff_cold. The fix, a lower-offset replica
+amplifier and a cascode bias closer to vdd for the up sources, is not done,
+so ``pump_mismatch`` stays open.
+
+Static offset from unequal gate paths
+-------------------------------------
+
+The up switch was driven through three gates and a nand2, the dummy switch
+through a nor2, so the two sides switched one gate apart, and the static
+offset was -6.6 ps at tt, -10.9 ps at ff with 1.14 V and 105 C, and -8.9 ps
+with res wcs. Every switch now has an equal gate path, the PFD's complement
+outputs switch with the true outputs, and the NMOS switches are as wide as
+the PMOS ones. The offset is -1.0 ps at tt, -3.6 ps at ss_hot and +5.74 ps at
+ff_cold (pump bench, schematic), where the pump sinks 0.3 % more than it
+sources. Trimming the switch width ratio is still to do, so
+``static_offset`` stays open at ff_cold.
+
+Window monitor following the supply
+-----------------------------------
+
+The first monitor took its thresholds from vdd and tripped at 0.285/0.760 V
+at ss_hot and 0.315/0.840 V at ff_cold. The thresholds now come from a
+bandgap current, compared at three-quarter taps so the amplifier keeps its
+headroom at slow and cold. The trip points are 0.2986/0.8014 V at tt,
+0.2957/0.7940 V at ss_hot and 0.3010/0.8071 V at ff_cold (``benches/vtune_mon.sp``,
+schematic). The reference takes about 1 us to settle after power-up.
+
+Third pole on crossover
+-----------------------
+
+The varactors of both banks load vtune with 0.25 to 1.22 pF over the window
+(an .ac of the two banks with their tanks at vcc, ``model/vtune_load.sp``;
+0.52 pF measured on a running oscillator at 0.55 V against 0.46 pF
+small-signal). Beside them the first filter's 95 fF C3 moved the R3 pole onto
+crossover. The filter was scaled down in impedance for a 440 uA pump: R1
+1.8 kOhm (twelve pump reference strips), C1 130 pF, C2 3.75 pF (three times
+the largest load) and R3 2 kOhm, with the varactors as the third pole's
+capacitor. The linear model gives 58.6 degrees or more at the window's low
+end at every corner.
+
+Oscillator gain spread over the window
+--------------------------------------
+
+The settled oscillator gain at tt in band 4 is about 1.4 GHz/V at mid-window
+and falls to 0.76 GHz/V at 0.65 to 0.75 V and 0.48 GHz/V at 0.8 V. The two
+varactor halves do not flatten the curve enough, so the bandwidth runs from
+2.4 to 13.1 MHz over every lock point (linear model), outside 4 to 10 MHz.
+No filter can absorb a threefold gain spread. A flatter combined varactor
+curve is needed, and the row stays open.
+
+Whole-loop operating point
+--------------------------
+
+The whole loop's operating point did not converge. The TSPC divider's
+dynamic nodes float while its clock stands still, and cml2cmos parked its
+output at mid-rail. The loop bench now solves the pump side and the clock
+side apart, starts Newton from their voltages, and sets the Johnson
+divider's dynamic nodes to its all-zero state by .ic. With the new pump,
+bias and window monitor the whole operating point failed again until the
+Johnson divider's nodes were set and cml2cmos held a rail. KLU failed with
+the nodesets (out of memory), so the default solver is kept.
+
+Slow settling tail
+------------------
+
+The closed loop's slow pole sits near the integrating zero (R1 C1 = 234 ns,
+about 73 reference cycles). After pull-in the error swings past zero to
+about -0.2 of the start error and recovers slowly. The settling run (the
+corners' two-run scheme) ended at 16.2 ps at tt, 19.99 ps at ss_hot and
+7.5 ps at ff_cold after 60 cycles from 122 ps. The settling run now lasts
+100 cycles, and the transistor run at tt starts from 110 ps. A faster tail
+needs the integrating zero closer to crossover, which costs margin.
+
+First settling run unlocked
+---------------------------
+
+The first settling run at tt ended at 1539 ps with vtune at 0.79 V and a
+cycle slipped, because it closed the loop before the pump bias was ready.
+The settling run now refuses to measure unless ``cp_ready`` is high when the
+loop closes.
+
+Settling run operating point
+----------------------------
+
+The settling run's DC operating point failed at tt (time step too small on
+the bias cascode HBT), with or without .ic lines. The run starts from a
+supply ramp instead, with the filter's MIM inner nodes preset and vtune held,
+which is a state that a ramp reaches.
+
+cml2cmos parked at mid-rail
+---------------------------
+
+With its input stopped, cml2cmos held its output at 0.62 V and drew 0.3 mA,
+so the TSPC divider and the clk_fb4 domain could chatter. A 100 kOhm
+pull-down on the first inverter's gate puts it about 60 mV off its trip
+point when the input stops, and the next stages turn that into a rail: 12 mV
+from the rail at tt and 10 mV at ss_hot (``benches/divider.sp``, schematic).
+Two keepers and a Schmitt stage held a rail but failed to toggle, or
+restarted 10 to 15 ns late, at ss_hot. The fixed offset moves the duty cycle
+to 54 % at tt and 59 % at ss_hot.
+
+Johnson divider bits settle late at ss_hot
+------------------------------------------
+
+The majority gate that clears illegal states loads the flop outputs, so the
+state bits settle up to about 360 ps after the clock edge at ss_hot. Doubling
+the flop output stage made it worse (a count of 36 at 11 GHz) and was
+reverted. The divider bench reads the walk from the bits' own crossings.
+
+Bias start-up time in every bench
+---------------------------------
+
+vbt stays near zero for 10 to 17 ns after a supply ramp and settles in 25 ns
+at tt, 35 to 40 ns at ss_hot and 15 ns at ff_cold (``benches/divider.sp``).
+Every bench that takes its bias from the block pays that time at its
+smallest step before it can read anything.
+
+Amplitude control costs tail current and quadrature
+---------------------------------------------------
+
+An oscillator with the tail switched at its bases in graded groups (14 to 58
+units of 250 uA, at most 1.24 times a step), a peak detector and a pi-model
+transformer with port and interwinding capacitance was drawn up and run in a
+shortened qvco bench (schematic). It needed tail code 5 (9.56 mA) at tt and 7
+(12.06 mA) at ss_hot for 0.5 V a side, 24 to 29 mW against the 15 mW budget,
+because the tank's gain per milliampere was about half of what Q = 10
+predicts. At ff_cold the I to Q lag wandered and the frequency moved 60 to
+280 MHz between windows. The whole-run maxima at ss_hot were 1.84 V on an
+sg13_lv device and 2.58 V collector to emitter, not yet traced to a phase of
+the run. The peak detector's comparators first sat in triode, so amp_low set
+at 0.57 V instead of 0.45 V. The bench with every point read after 15 ns
+needed 100 to 240 minutes a corner, and its operating point failed with the
+sequence flop and gate loads present. This oscillator is not in the landed
+design; its tank loss, the interwinding capacitance and the bench time are
+the next steps, and the rows stay open.
+
