@@ -124,11 +124,10 @@ def simulate(folder, template, name, values, local=None):
 
 def tank_frequency(t, v, start, stop):
     """Mean frequency of the rising zero crossings between start and stop."""
-    edges = measure.crossings(t, v, 0.0, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 10:
-        raise RunError(f"{len(edges)} tank cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    try:
+        return measure.frequency(t, v, 0.0, start, stop, min_cycles=9)
+    except measure.MeasureError as error:
+        raise RunError(f"too few tank cycles: {error}") from None
 
 
 def preset_voltage(f_low, f_high, low, high, target=TARGET_HZ):

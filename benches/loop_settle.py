@@ -330,14 +330,6 @@ def settling_run(folder, band, points, vpre, cycles=CYCLES, options=""):
     return result
 
 
-def tank_frequency(t, v, start, stop):
-    edges = measure.crossings(t, v, 0.0, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 10:
-        raise SettleError(f"{len(edges)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
 def calibrate(folder, band, levels=CALIBRATION_LEVELS):
     """Tank frequency of the transistor oscillator at two held vtune levels.
 
@@ -405,8 +397,8 @@ def calibrate(folder, band, levels=CALIBRATION_LEVELS):
     t, v = data["tank"]
     if t[-1] < stop * 0.999:
         raise SettleError(f"calibration stopped at {t[-1] * 1e9:.2f} ns")
-    f_low = tank_frequency(t, v, switch - READ_WINDOW, switch)
-    f_high = tank_frequency(t, v, stop - READ_WINDOW, stop)
+    f_low = measure.frequency(t, v, 0.0, switch - READ_WINDOW, switch, min_cycles=9)
+    f_high = measure.frequency(t, v, 0.0, stop - READ_WINDOW, stop, min_cycles=9)
     print(f"loop_settle: band {band}, {f_low / 1e9:.4f} GHz at {low} V,"
           f" {f_high / 1e9:.4f} GHz at {high} V", flush=True)
     return [(low, f_low), (high, f_high)]
