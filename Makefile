@@ -57,17 +57,18 @@ test: unit
 	exit $$status
 
 # Draw the plots from the last sign-off run
-# After signoff sim runs instead, point TUNING and LOOP_RUNS into their
-# build/signoff/qpll.sim.qvco and qpll.sim.loop folders, and give CORNERS=tt
-# when only the typical loop was run.
+# The lock plot shows the transistor run at tt and the settling runs of the two-run scheme at
+# ss_hot and ff_cold. After signoff sim runs instead, point RESULTS at build/signoff/qpll.sim.loop
+# for the lock plot, or give TUNING.
 RESULTS ?= build/signoff/qpll
 TUNING ?= $(RESULTS)/spec/qvco/tt/tuning.csv
 LOOP_RUNS ?= $(RESULTS)/spec/loop
-CORNERS ?= tt ss_hot ff_cold
 
 plots: setup
 	$(PYTHON) tools/plots.py --tuning $(TUNING) doc/tuning.png
-	$(PYTHON) tools/plots.py --lock doc/lock.png $(foreach corner,$(CORNERS),$(corner)=$(LOOP_RUNS)/$(corner)/phase_errors.csv)
+	$(PYTHON) tools/plots.py --lock doc/lock.png "tt transistor run=$(LOOP_RUNS)/tt/loop/phase_errors.csv" \
+	  "ss_hot settling run=$(LOOP_RUNS)/ss_hot/settle/phase_errors.csv" \
+	  "ff_cold settling run=$(LOOP_RUNS)/ff_cold/settle/phase_errors.csv"
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,tt_rwcs_cbcs

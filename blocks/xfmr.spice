@@ -8,7 +8,7 @@ lpb pc pb 300p ; other half
 rpb pb p2 2.83 ; Q = 10 at 10 GHz
 
 * secondary halves, 2:1 turns
-lsa s1 sa 75p ; a quarter of the primary for 2:1 turns
+lsa s1 sa 75p ; 225 pH differential, so the emitters see k*sqrt(Ls/Lp) = 0.3 of the primary swing
 rsa sa sc 0.707 ; Q = 10 at 10 GHz
 lsb sc sb 75p ; other half
 rsb sb s2 0.707 ; Q = 10 at 10 GHz
