@@ -2,7 +2,7 @@ grove-quadra transistor loop
 
 * preset, start error, run length and thermal presets (set by loop_run.py)
 .param band0=0 band1=0 band2=1 vpre=0.55
-.param quiet=12n start_error=120p cycles=40
+.param tail_on=28n quiet=40n start_error=120p cycles=40
 .param t_core=12.75 t_tail=1.9
 .param tstop={quiet+(cycles+2.5)*3.2n}
 
@@ -11,11 +11,13 @@ grove-quadra transistor loop
 .include blocks/qvco_osc.spice
 .include blocks/qpll_top.spice
 
-* supplies at the corner
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
+* supplies ramped from zero
+vvcc vcc 0 pwl(0 0 0.3n {vcc})
+vvdd vdd 0 pwl(0 0 0.3n {vdd})
 
 * Bench values that the control block reads back
+vlevel level_value 0 {vdd}
+rlevel level_value 0 1k
 vquiet quiet_value 0 {quiet}
 rquiet quiet_value 0 1k
 vstart start_value 0 {start_error}
@@ -42,7 +44,7 @@ vpreset preset_drive 0 0
 rpreset preset_drive preset 1k
 vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
-vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
+vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+100p} {vdd})
 rtail_en tail_en_drive tail_en 1k
 vcp_en cp_en_drive 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rcp_en cp_en_drive cp_en 1k
@@ -66,21 +68,20 @@ cload_qb out_qb 0 40f
 vhold vtune_hold 0 {vpre}
 rhold vtune_hold vtune 10
 
-* Preset the HBT temperatures to their oscillating steady state, since the tail is off in the
-* operating point.
-.ic v(xtop.xclk.xosc.xcore.xqip.t)={t_core} v(xtop.xclk.xosc.xcore.xqin.t)={t_core}
-.ic v(xtop.xclk.xosc.xcore.xqqp.t)={t_core} v(xtop.xclk.xosc.xcore.xqqn.t)={t_core}
-.ic v(xtop.xclk.xosc.xcore.xqt0.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt1.t)={t_tail}
-.ic v(xtop.xclk.xosc.xcore.xqt2.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt3.t)={t_tail}
-.ic v(xtop.xclk.xosc.xcore.xqt4.t)={t_tail} v(xtop.xclk.xosc.xcore.xqt5.t)={t_tail}
-
-* Set the Johnson divider to its all-zero state. Its flop outputs are dynamic nodes that float
-* while the clock stands still, so the operating point has no solution without this.
-.ic v(xtop.ck25)=0 v(fb)=0 v(xtop.xtspc.s0)={vdd} v(xtop.xtspc.s1)={vdd} v(xtop.xtspc.s2)={vdd}
-.ic v(xtop.xtspc.s3)={vdd}
-
-* Start Newton from the two halves' own operating points
-.include nodeset.spice
+* Hold the core and tail HBTs at their oscillating temperature rise until the tail turns on. Each
+* heater feeds the steady-state power into its device's thermal node (rth 3.26 kK/W at Nx=4, times
+* (4/Nx)^0.9). The tail turns on once the bias has settled from the supply ramp.
+.param p_core={t_core/(3.26e3*2**0.9)} p_tail={t_tail/3.26e3}
+iheat_ip 0 xtop.xclk.xosc.xcore.xqip.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_in 0 xtop.xclk.xosc.xcore.xqin.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qp 0 xtop.xclk.xosc.xcore.xqqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qn 0 xtop.xclk.xosc.xcore.xqqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_t0 0 xtop.xclk.xosc.xcore.xqt0.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+iheat_t1 0 xtop.xclk.xosc.xcore.xqt1.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+iheat_t2 0 xtop.xclk.xosc.xcore.xqt2.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+iheat_t3 0 xtop.xclk.xosc.xcore.xqt3.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+iheat_t4 0 xtop.xclk.xosc.xcore.xqt4.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+iheat_t5 0 xtop.xclk.xosc.xcore.xqt5.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
 
 .options method=trap
 .tran 2p {tstop} 0 2p
@@ -92,7 +93,7 @@ save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
 + v(xtop.vcp) v(xtop.up) v(xtop.dn) v(xtop.xclk.cki_p) v(xtop.xclk.cki_n) v(cp_ready)
 let quiet = @vquiet[dc]
 let start_error = @vstart[dc]
-let level = @vvdd[dc]
+let level = @vlevel[dc]
 let half = level / 2
 let fb_last = -1
 let fb_prev = -1

@@ -38,9 +38,15 @@ CALIBRATION_WINDOW = 4e-9
 THERMAL_DEFAULT = {"t_core": 10.0, "t_tail": 2.15}
 
 # Main run
+# The run starts from a supply ramp with the HBTs held at their temperature by heaters, turns the
+# tail on once the bias has settled (25, 35 to 40 and 15 ns after the ramp at tt, ss_hot and
+# ff_cold), and closes the loop 12 ns later, after the pump is ready (32, 41 and 26 ns).
+TAIL_ON = {"tt": 28e-9, "ss_hot": 40e-9, "ff_cold": 20e-9}
+TAIL_ON_OTHER = 40e-9
+OSCILLATOR_START = 12e-9
+
 # Stop after 32 closed cycles. The model's error tail is flat from cycle 28 on, and each further
 # cycle costs 2 to 4 minutes of a loaded run at 40 to 70 ms a step.
-QUIET = 12e-9
 CYCLES = 32
 START_ERROR = 110e-12
 
@@ -317,20 +323,11 @@ def main(argv=None):
                   f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
             vpre = settled["vtune_final_v"]
 
-        # Solve the pump and clock sides apart, since the whole loop's operating point does not
-        # converge from scratch, and start the loop's Newton iteration from their voltages.
-        start = dict(band_bits(band), vpre=round(vpre, 5))
-        pump_folder, _, _ = simulate(folder, "loop_start_pump.sp", "start_pump", start)
-        clock_folder, _, _ = simulate(folder, "loop_start_clock.sp", "start_clock", start)
-        values = printed_values(pump_folder / "start.txt")
-        values.update({name: value for name, value in raw_first_point(clock_folder / "start.raw").items()
-                       if name.split(".")[0] not in CLOCK_SKIP})
-        nodeset = folder / "nodeset.spice"
-        nodeset.write_text("\n".join(nodeset_lines(values)) + "\n")
-
-        values = dict(band_bits(band), vpre=round(vpre, 5), quiet=QUIET, start_error=args.start_error,
-                      cycles=args.cycles, **thermal)
-        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values, {"nodeset.spice": nodeset})
+        tail_on = TAIL_ON.get(os.environ.get("SIGNOFF_CORNER"), TAIL_ON_OTHER)
+        quiet = tail_on + OSCILLATOR_START
+        values = dict(band_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
+                      start_error=args.start_error, cycles=args.cycles, **thermal)
+        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     except (RunError, measure.MeasureError, loop_settle.SettleError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
@@ -354,7 +351,7 @@ def main(argv=None):
             print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
         print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
     sys.stdout.flush()
-    post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{QUIET + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
+    post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{quiet + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
     return loop_post.main(post + (["--short"] if args.short else []))
 
 
