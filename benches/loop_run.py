@@ -88,7 +88,7 @@ def format_value(value):
     return f"{value:.6g}"
 
 
-def resolve_includes(deck, header, netlist, local=None):
+def resolve_includes(deck, header, netlist):
     """Point the deck's includes at the corner's header and netlist, the run's own files and the blocks."""
     def replace(match):
         target = match[1]
@@ -96,8 +96,6 @@ def resolve_includes(deck, header, netlist, local=None):
             return f".include {header}"
         if target == "netlist.spice":
             return f".include {netlist}"
-        if local and target in local:
-            return f".include {local[target]}"
         path = ROOT / target
         if not path.is_file():
             raise RunError(f"include {target} not found")
@@ -105,12 +103,12 @@ def resolve_includes(deck, header, netlist, local=None):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", replace, deck)
 
 
-def simulate(folder, template, name, values, local=None):
+def simulate(folder, template, name, values):
     deck = (ROOT / "benches" / template).read_text()
     deck = set_params(deck, values)
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
-    deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], local)
+    deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     (run_folder / "run.sp").write_text(deck)
     print(f"run {name}: " + " ".join(f"{key}={format_value(value)}" for key, value in values.items()), flush=True)
 
@@ -204,83 +202,6 @@ def find_preset(folder, band):
             raise RunError(f"no band reaches the target inside {VTUNE_LOW} to {VTUNE_HIGH} V "
                            f"(band {band} needs {vpre:.3f} V)")
         band += step
-
-
-def raw_first_point(path):
-    """Node voltages at the first time point of an ASCII raw file."""
-    if not Path(path).is_file():
-        raise RunError(f"{path} not found")
-    lines = Path(path).read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise RunError(f"{path} is not an ASCII raw file") from None
-    names = [line.split()[1] for line in lines[names_at:names_at + count]]
-    words = " ".join(lines[values_at:values_at + count]).split()
-    if len(names) != count or len(words) != count + 1:
-        raise RunError(f"{path}: the first point has {len(words) - 1} values for {count} variables")
-    try:
-        numbers = [float(word) for word in words[1:]]
-    except ValueError as error:
-        raise RunError(f"{path}: {error}") from None
-    return dict(zip(names, numbers))
-
-
-def printed_values(path):
-    """Node voltages from the name = value lines that print writes after an operating point."""
-    if not Path(path).is_file():
-        raise RunError(f"{path} not found")
-    values = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
-        if match:
-            try:
-                values[match[1]] = float(match[2].rstrip(","))
-            except ValueError:
-                raise RunError(f"{path}: {match[1]} reads {match[2]}") from None
-    if not values:
-        raise RunError(f"{path} holds no values")
-    return values
-
-
-# Nets of the starting-point decks that the loop deck drives itself
-START_SKIP = ("time", "vdd", "vcc", "band0", "band1", "band2", "trim0", "trim1", "preset", "gate_en",
-              "tail_en", "cp_en", "ref_pfd", "fb_low")
-
-# The clock side's bias feeds a diode, so the pump side's bias is the one taken
-CLOCK_SKIP = ("xbias", "iref", "vbt", "xiref")
-
-# Nets that are the loop deck's own top-level nets
-START_TOP = ("in_window", "vctrl_low", "vctrl_high", "out_i", "out_ib", "out_q", "out_qb", "i_leads", "fb",
-             "fb_j0", "fb_j1", "fb_j2", "fb_j3",
-             "vtune", "cp_ready")
-
-
-def nodeset_lines(values, per_line=6):
-    """.nodeset lines for the loop deck from the node voltages of the starting-point deck."""
-    settings = []
-    for name, value in sorted(values.items()):
-        head = name.split(".")[0]
-        if "#" in name or "(" in name or head in START_SKIP or (head in ("l", "n", "q") and "." in name):
-            continue
-        node = name if name in START_TOP else f"xtop.{name}"
-        settings.append(f"v({node})={value:.6g}")
-    if len(settings) < 20:
-        raise RunError(f"only {len(settings)} nodes for the loop deck's nodesets")
-    return [".nodeset " + " ".join(settings[index:index + per_line])
-            for index in range(0, len(settings), per_line)]
-
-
-def read_printed(text, name):
-    values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not values:
-        raise RunError(f"the run printed no {name}")
-    try:
-        return float(values[-1])
-    except ValueError:
-        raise RunError(f"the run printed {name} = {values[-1]}") from None
 
 
 def main(argv=None):
