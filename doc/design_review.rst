@@ -191,8 +191,8 @@ P5). All figures below are from schematic simulation.
      - serious
      - Equal gate paths, aligned PFD complements, NMOS switches as wide as
        the PMOS.
-     - Own row ``static_offset``: -1.0 and -3.6 ps at tt and ss_hot,
-       +5.74 ps at ff_cold (open).
+     - Own row ``static_offset``: -0.27 and -2.53 ps at tt and ss_hot,
+       +6.25 ps at ff_cold (open).
    * - L7
      - Tank amplitude from 0.17 V a side at ss_hot to 0.68 V at ff_cold:
        1.43 V on sg13_lv devices, 2.14 V collector to emitter, I not

@@ -263,9 +263,9 @@ through a nor2, so the two sides switched one gate apart, and the static
 offset was -6.6 ps at tt, -10.9 ps at ff with 1.14 V and 105 C, and -8.9 ps
 with res wcs. Every switch now has an equal gate path, the PFD's complement
 outputs switch with the true outputs, and the NMOS switches are as wide as
-the PMOS ones. The offset is -1.0 ps at tt, -3.6 ps at ss_hot and +5.74 ps at
-ff_cold (pump bench, schematic), where the pump sinks 0.3 % more than it
-sources. Trimming the switch width ratio is still to do, so
+the PMOS ones. The offset is -0.27 ps at tt, -2.53 ps at ss_hot and
++6.25 ps at ff_cold (pump bench in a sign-off run, schematic), where the pump
+sinks 0.3 % more than it sources. Trimming the switch width ratio is still to do, so
 ``static_offset`` stays open at ff_cold.
 
 Window monitor following the supply
@@ -306,12 +306,19 @@ Whole-loop operating point
 
 The whole loop's operating point did not converge. The TSPC divider's
 dynamic nodes float while its clock stands still, and cml2cmos parked its
-output at mid-rail. The loop bench now solves the pump side and the clock
-side apart, starts Newton from their voltages, and sets the Johnson
-divider's dynamic nodes to its all-zero state by .ic. With the new pump,
-bias and window monitor the whole operating point failed again until the
-Johnson divider's nodes were set and cml2cmos held a rail. KLU failed with
-the nodesets (out of memory), so the default solver is kept.
+output at mid-rail. The loop bench then solved the pump side and the clock
+side apart, started Newton from their voltages, and set the divider's
+dynamic nodes by .ic. With the new pump, bias and window monitor this still
+failed in a sign-off run at tt: gmin and source stepping failed and the
+first time point stopped on the bias cascode HBT. The operating point
+converged without the .ic that preset the core and tail HBT temperatures,
+but not with it, nor with the tail on, nor with heater currents in place of
+the .ic. KLU failed with the nodesets (out of memory). The loop run now
+starts from a supply ramp, whose operating point at zero supply always
+converges, with heater currents holding the core and tail HBTs at their
+oscillating temperature rise until the tail turns on after the bias has
+settled. This costs some 28 ns more at tt than a start from an operating
+point.
 
 Slow settling tail
 ------------------
