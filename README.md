@@ -15,11 +15,20 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated) in the sign-off run of this version (`make test`, the three corners side by side). None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated) in the sign-off run of this version (`make test` on a clean clone, the three corners side by side, 81 minutes). None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-@@LOOP@@
+| Lock phase error, worst of the last 8 reference cycles | 401.7 ps (transistor run) | 14.4 ps (settling run) | 2.4 ps (settling run) | at most 20 ps | loop |
+| Mean error over the last 8 cycles | 382.9 ps | -14.1 ps | -2.0 ps | | loop |
+| Start error of the transistor run | 116 ps | 109 ps | 118 ps | at least 100 ps | loop |
+| Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | 32 | 32 | 32 | loop |
+| Correction moves the error toward zero (transistors) | yes | yes | yes | yes | loop |
+| Power, both supplies, locked, outputs loaded | not printed (not locked) | | | at most 100 mW at tt | loop |
+| Band and preset vtune from the bench's calibration | 4, 0.523 V | 6, 0.461 V | 3, 0.369 V | | loop |
+| Oscillator gain, 0.45 to 0.6 V, settled | 1276 MHz/V | 1307 MHz/V | 1383 MHz/V | | loop |
+| Loop bench minutes, loaded | 80 | 57 | 74 | | loop |
+| Transistor run, ms a time step | 41 | 42 | 45 | | loop |
 | Reference spur | -70.6 dBc | -67.7 dBc | -69.9 dBc | at most -45 dBc | spur |
 | Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.44 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
@@ -37,7 +46,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Narrowest output pulse while parking or releasing | 48.95 % | 47.97 % | 49.44 % | at least 40 % | gate |
 | Outputs low while parked | yes | yes | yes | yes | gate |
 
-The transistor loop at tt runs the whole deck: every block as transistors, 32 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt.
+The transistor loop at tt runs the whole deck: every block as transistors, 32 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. The tt transistor run does not lock yet: with the pump disabled, about 29 uA leaves vcp before the loop closes, so the filter's integrator sits 57 mV below the held vtune, the oscillator runs slow when the hold opens, and the error swings to +375 ps (see `doc/failures.rst`). `doc/lock.png` shows it beside the corners' settling runs.
 
 The landed oscillator is the first cut. Its amplitude is not regulated, so the tank stress and the start-up order miss at ff_cold, and its bench still reads each tuning point before the bank has settled. An oscillator with base-switched graded tail cells and a peak detector was drawn up, but it needs too much tail current and loses quadrature at ff_cold, so it is not in this version (see `doc/failures.rst`).
 
