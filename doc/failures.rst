@@ -398,8 +398,10 @@ the next steps, and the rows stay open.
 Filter integrator not at the preset when the loop closes
 ---------------------------------------------------------
 
-In the ten transistor cycles at ss_hot (loop bench, sign-off run) vcp sat
-40 mV below the held vtune when the loop closed, so about 20 uA left vcp
+In the transistor run at tt (loop bench, sign-off run) vcp sat 57 mV below
+the held vtune when the loop closed, and the run ended at 401.7 ps after 32
+cycles, still coming back from +375 ps. In the ten transistor cycles at
+ss_hot vcp sat 40 mV below the held vtune, so about 20 uA left vcp
 through R3 while the pump was disabled, and C1 was charged to vcp rather than
 to the preset. When the hold opened, vtune fell to C1's voltage, the
 oscillator ran about 0.9 % slow, and the error went from -109 ps through zero
@@ -407,4 +409,4 @@ to +222 ps in eleven cycles, while the settling run with the same pump and
 filter settled to 14.4 ps. The bench holds vtune, not the integrator, and the
 disabled pump leaks at 105 C. The fix is to hold the filter at vcp, or use
 the pump's own preset, and to find and stop the leak, which would also drain
-the filter in holdover.
+the filter in holdover. The typical lock row stays open until then.
