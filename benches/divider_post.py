@@ -335,11 +335,7 @@ def main(argv):
     except WaveError as error:
         print(f"divider_post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -148,11 +148,7 @@ def main(argv=None):
     if args.short:
         print("loop_post: short run, so only the count, correction sign and start error are printed", flush=True)
         result = {name: result[name] for name in ("start_error_ps", "divide_count", "correction_sign")}
-    for name, value in result.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    measure.print_figures(result)
     return 0
 
 

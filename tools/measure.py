@@ -230,3 +230,12 @@ def overlap(table):
             raise MeasureError(f"bands {lower['band']} and {upper['band']} have the same mid frequency")
         shares.append(100 * (lower["fhigh"] - upper["flow"]) / step)
     return fmin, fmax, min(shares)
+
+
+def print_figures(figures):
+    """Print each figure as a name = number line, whole numbers without decimals."""
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
