@@ -1,7 +1,7 @@
 Feedback divider chain from the oscillator to fb
 
 .param amp=0.125 ton=1n f1=10g f2=9g f3=11g twopi=6.283185307179586
-.param seg1=41n seg2=8n seg3=7n
+.param seg1=45n seg2=8n seg3=7n
 .param t1={ton+seg1} t2={t1+seg2} toff={t2+seg3}
 .param p1={twopi*f1*seg1} p2={p1+twopi*f2*seg2} p3={p2+twopi*f3*seg3}
 .param pend={p3+twopi*f3*0.5n}
@@ -108,7 +108,7 @@ set wr_vecnames
 option numdgt=7
 
 * run the whole schedule at 50 steps a cycle of 11 GHz
-tran 1.8p 62n 0 1.8p
+tran 1.8p 66n 0 1.8p
 wrdata divider_wave.dat v(cki_p)-v(cki_n) v(d2i_p)-v(d2i_n) v(ck25) v(fb) v(j0) v(j1) v(j2) v(j3) v(ck_ill) v(ij0) v(ij1) v(ij2) v(ij3) v(vdd) v(env) i(vc2c) v(vbt)
 rusage time
 .endc

@@ -3,6 +3,7 @@ grove-quadra transistor loop
 * preset, start error, run length and thermal presets (set by loop_run.py)
 .param band0=0 band1=0 band2=1 vpre=0.55
 .param tail_on=28n quiet=40n start_error=120p cycles=40
+.param refine=0 trefine=56n kvco=1.2e9
 .param t_core=12.75 t_tail=1.9
 .param tstop={quiet+(cycles+2.5)*3.2n}
 
@@ -22,6 +23,12 @@ vquiet quiet_value 0 {quiet}
 rquiet quiet_value 0 1k
 vstart start_value 0 {start_error}
 rstart start_value 0 1k
+vrefine refine_value 0 {refine}
+rrefine refine_value 0 1k
+vtrefine trefine_value 0 {trefine}
+rtrefine trefine_value 0 1k
+vkvco kvco_value 0 {kvco}
+rkvco kvco_value 0 1k
 
 * reference generator, 50 Ohm source, parked low until the control block places it
 vref ref_source 0 pulse(0 {vdd} 1 40p 40p 1.56n 3.2n)
@@ -63,10 +70,14 @@ cload_ib out_ib 0 40f
 cload_q out_q 0 40f
 cload_qb out_qb 0 40f
 
-* Hold vtune at the preset until the loop closes. The operating point charges every filter node
-* to it through the hold.
+* Hold vtune and the filter's integrator at the preset until the loop closes. At t = 0 the supplies
+* are at zero, and the pump's junctions to them would pull vcp about 120 mV below vtune in the
+* operating point. C1 would keep that through its 360 ns time constant and take vtune down with it
+* when the hold opens, so C1 is held too and every filter node starts at the preset.
 vhold vtune_hold 0 {vpre}
 rhold vtune_hold vtune 10
+rhold_c1 vtune_hold xtop.xlpf.zero 10
+.ic v(xtop.vcp)={vpre} v(xtop.xlpf.zero)={vpre} v(vtune)={vpre}
 
 * Hold the core and tail HBTs at their oscillating temperature rise until the tail turns on. Each
 * heater feeds the steady-state power into its device's thermal node (rth 3.26 kK/W at Nx=4, times
@@ -94,11 +105,46 @@ save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
 let quiet = @vquiet[dc]
 let start_error = @vstart[dc]
 let level = @vlevel[dc]
+let refine = @vrefine[dc]
+let trefine = @vtrefine[dc]
+let kvco = @vkvco[dc]
+let vpre = @vhold[dc]
 let half = level / 2
 let fb_last = -1
 let fb_prev = -1
-stop when time > $&quiet
-run
+
+* Correct the preset on the running oscillator
+* The oscillator keeps drifting by some MHz for about 30 ns after the tail turns on, and the
+* calibration reads it on a line between two points, so the held frequency can be 10 MHz off. Each
+* MHz left at the close holds the error about 3 ps off zero until the integrator has moved.
+if refine > 0
+  stop when time > $&trefine
+  run
+  let tank_check = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+  let tfrom = trefine - 3.5n
+  let tk_first = -1
+  let tk_last = -1
+  meas tran tk_first when tank_check=0 rise=1 from=$&tfrom
+  meas tran tk_last when tank_check=0 rise=33 from=$&tfrom
+  if tk_first < 0
+    echo "loop_main: error: oscillator not running at the preset check"
+    quit
+  end
+  let f_held = 32 / (tk_last - tk_first)
+  let vpre_refined = vpre + (10e9 - f_held) / kvco
+  print f_held vpre vpre_refined
+  if abs(vpre_refined - vpre) > 0.05
+    echo "loop_main: error: preset correction over 50 mV"
+    quit
+  end
+  alter @vhold[dc] = $&vpre_refined
+  delete all
+  stop when time > $&quiet
+  resume
+else
+  stop when time > $&quiet
+  run
+end
 
 * Measure the fb period on the running divider
 meas tran fb_last when v(fb)=$&half rise=last
@@ -140,6 +186,7 @@ delete all
 stop when time > $&enable_delay
 resume
 alter @rhold[resistance] = 1e15
+alter @rhold_c1[resistance] = 1e15
 delete all
 resume
 rusage trantime tranpoints

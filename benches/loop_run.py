@@ -45,6 +45,11 @@ TAIL_ON = {"tt": 28e-9, "ss_hot": 40e-9, "ff_cold": 20e-9}
 TAIL_ON_OTHER = 40e-9
 OSCILLATOR_START = 12e-9
 
+# The whole transistor run reads the held oscillator 28 ns after the tail turns on, once its drift
+# has settled, moves the preset onto the target and closes 8 ns later. Runs started in lock don't.
+REFINE_AFTER = 28e-9
+REFINE_SETTLE = 8e-9
+
 # Stop after 32 closed cycles. The model's error tail is flat from cycle 28 on, and each further
 # cycle costs 2 to 4 minutes of a loaded run at 40 to 70 ms a step.
 CYCLES = 32
@@ -214,6 +219,7 @@ def main(argv=None):
                         help="core HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--t-tail", type=float, default=THERMAL_DEFAULT["t_tail"],
                         help="tail HBT temperature rise in K when the calibration is skipped")
+    parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V when the calibration is skipped")
     parser.add_argument("--short", action="store_true",
                         help="a transistor run started in lock: print only the count, sign and start error")
     args = parser.parse_args(argv)
@@ -245,8 +251,14 @@ def main(argv=None):
             vpre = settled["vtune_final_v"]
 
         tail_on = TAIL_ON.get(os.environ.get("SIGNOFF_CORNER"), TAIL_ON_OTHER)
-        quiet = tail_on + OSCILLATOR_START
+        refine = not args.short
+        kvco = gain if gain == gain else args.kvco
+        if refine and not (kvco and kvco > 0):
+            raise RunError("the preset correction needs the oscillator gain (--kvco)")
+        trefine = tail_on + REFINE_AFTER
+        quiet = trefine + REFINE_SETTLE if refine else tail_on + OSCILLATOR_START
         values = dict(band_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
+                      refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
                       start_error=args.start_error, cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
@@ -256,6 +268,14 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"vtune_preset_v = {vpre:.4f}")
+    if refine:
+        held = re.findall(r"(?m)^(?:\w+\.)?f_held\s*=\s*(\S+)", text)
+        refined = re.findall(r"(?m)^(?:\w+\.)?vpre_refined\s*=\s*(\S+)", text)
+        if not held or not refined:
+            print("loop_run: error: the run printed no preset correction", file=sys.stderr)
+            return 1
+        print(f"held_frequency_ghz = {float(held[-1]) / 1e9:.5f}")
+        print(f"vtune_refined_v = {float(refined[-1]):.5f}")
     if gain == gain:
         print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")

@@ -400,13 +400,35 @@ Filter integrator not at the preset when the loop closes
 
 In the transistor run at tt (loop bench, sign-off run) vcp sat 57 mV below
 the held vtune when the loop closed, and the run ended at 401.7 ps after 32
-cycles, still coming back from +375 ps. In the ten transistor cycles at
-ss_hot vcp sat 40 mV below the held vtune, so about 20 uA left vcp
-through R3 while the pump was disabled, and C1 was charged to vcp rather than
-to the preset. When the hold opened, vtune fell to C1's voltage, the
-oscillator ran about 0.9 % slow, and the error went from -109 ps through zero
-to +222 ps in eleven cycles, while the settling run with the same pump and
-filter settled to 14.4 ps. The bench holds vtune, not the integrator, and the
-disabled pump leaks at 105 C. The fix is to hold the filter at vcp, or use
-the pump's own preset, and to find and stop the leak, which would also drain
-the filter in holdover. The typical lock row stays open until then.
+cycles, still coming back from +375 ps. The pump was not leaking. A disabled
+pump held at 0.523 V sinks 0.4 uA at tt. The run's operating point is taken
+at t = 0 with both supplies at zero, where the pump's junctions to vdd pull
+vcp to 0.40 V while vtune is held at 0.523 V, and C1 (R1 C1 = 234 ns) kept
+that charge after the ramp. When the hold opened, vtune fell towards C1. The
+bench now holds C1 with vtune through its own 10 Ohm and starts every filter
+node at the preset. The next run at tt ended at 21.3 ps, with vcp at the
+preset when the loop closed.
+
+Oscillator drift after the tail turns on
+----------------------------------------
+
+In that run the held oscillator was still rising by about 1 MHz/ns when the
+loop closed, 17 ns after the tail turned on, and at the same vtune it ended
+some 9 MHz faster than at the close. The calibration reads each level 18 to
+22 ns after a step, before the same drift has settled, on a line through two
+points. A frequency error left at the close holds the phase error about 3 ps
+a MHz off zero until the integrator has moved, so the error crept at -18 ps
+instead of settling. The transistor run now reads the held oscillator 28 ns
+after the tail turns on, moves the hold onto 10 GHz with the calibration's
+gain, and closes 8 ns later.
+
+Integrator tail after a phase step
+----------------------------------
+
+With the exact preset the settling run at tt (transistor PFD, pump and
+filter) went from +122 ps through zero at cycle 17 to -18.6 ps at cycle 35
+and came back at about 1 % a cycle, so 32 cycles left only a few picoseconds
+of margin. The linear analysis gives 12.5 ps over cycles 25 to 32 from
+115 ps. C1 was raised from 130 pF to 200 pF, which puts the integrating zero
+at about a tenth of crossover and gives 8.7 ps in the same analysis, at the
+cost of 54 % more capacitor area.

@@ -1,0 +1,128 @@
+* Oscillator start-up order
+
+.include $ROOT/blocks/qvco_osc.spice
+.include $ROOT/blocks/qpll_top.spice
+
+* The tail turns on once vbt has settled from the ramp (40 ns at ss_hot), and the order is read
+* 10 ns later.
+.param tail_on=45n tread=10n tedge=50p
+.param tstop={tail_on+tread+1n}
+
+* supplies, ramped from zero
+vvcc vcc 0 pwl(0 0 0.3n {vcc})
+vvdd vdd 0 pwl(0 0 0.3n {vdd})
+
+* bias block, with a diode in place of the pump's reference input
+xbias iref vbt vdd vcc 0 bias
+xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+cw_vbt vbt 0 50f
+
+* band 4 at mid-window, tail enable at reset release, gates enabled, through 1 kOhm
+vband0 band0_drive 0 0
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 0
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 pwl(0 0 0.3n {vdd})
+rband2 band2_drive band2 1k
+vgate_en gate_en_drive 0 pwl(0 0 0.3n {vdd})
+rgate_en gate_en_drive gate_en 1k
+vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+tedge} {vdd})
+rtail_en tail_en_drive tail_en 1k
+vtune_drive vtune_src 0 0.55
+rtune vtune_src vtune 2k
+
+* oscillator with its 10 GHz loads, the 5 GHz divider on the first divider's output
+xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
++ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
+xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
+cload_i out_i 0 40f
+cload_ib out_ib 0 40f
+cload_q out_q 0 40f
+cload_qb out_qb 0 40f
+cw_d1_p d1i_p 0 8f
+cw_d1_n d1i_n 0 8f
+cw_d2_p d2i_p 0 8f
+cw_d2_n d2i_n 0 8f
+
+* Wrong-order injection, Q ahead of I by a quarter period and decaying in 1 ns from the tail enable.
+* The capacitors are altered up to 40 fF only for the second run, so the first start is free.
+vinj_ip inj_ip 0 sin(0 1.2 9g {tail_on} 1g 0)
+vinj_in inj_in 0 sin(0 1.2 9g {tail_on} 1g 180)
+vinj_qp inj_qp 0 sin(0 1.2 9g {tail_on} 1g 90)
+vinj_qn inj_qn 0 sin(0 1.2 9g {tail_on} 1g 270)
+cinj_ip inj_ip xclk.xosc.ti_p 1e-21
+cinj_in inj_in xclk.xosc.ti_n 1e-21
+cinj_qp inj_qp xclk.xosc.tq_p 1e-21
+cinj_qn inj_qn xclk.xosc.tq_n 1e-21
+
+.options method=trap
+
+* Steps of 4 ps give 25 points a cycle, enough to read the order.
+.control
+set num_threads=1
+let tail_on = 45e-9
+let tread = 10e-9
+let tstop = tail_on + tread + 1e-9
+let tfrom = tail_on + tread - 0.5e-9
+let tend = tail_on + tread + 0.9e-9
+
+* start from rest
+echo startup: free start from the supply ramp
+tran 4p $&tstop 0 4p
+let vi = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
+let vq = v(xclk.xosc.tq_p) - v(xclk.xosc.tq_n)
+meas tran ta when vi=0 rise=1 from=$&tfrom
+meas tran tb when vi=0 rise=2 from=$&tfrom
+meas tran tq when vq=0 rise=1 from=$&ta
+meas tran flop_free find v(i_leads) at=$&tend
+meas tran vdd_end find v(vdd) at=$&tend
+let lag_free = (tq - ta) / (tb - ta)
+let freq_free = 1 / (tb - ta)
+let free_ok = 0
+if lag_free > 0.15 & lag_free < 0.35 & flop_free > vdd_end / 2
+  let free_ok = 1
+end
+echo startup: free start, Q lags I by $&lag_free of a period, i_leads at $&flop_free V
+set finj = "$&freq_free"
+set free_ok = "$&free_ok"
+set lag_free = "$&lag_free"
+
+* start with Q forced ahead
+echo startup: start with a Q-leading injection
+reset
+alter @vinj_ip[sin] = [ 0 1.2 $finj 45n 1g 0 ]
+alter @vinj_in[sin] = [ 0 1.2 $finj 45n 1g 180 ]
+alter @vinj_qp[sin] = [ 0 1.2 $finj 45n 1g 90 ]
+alter @vinj_qn[sin] = [ 0 1.2 $finj 45n 1g 270 ]
+alter cinj_ip = 40f
+alter cinj_in = 40f
+alter cinj_qp = 40f
+alter cinj_qn = 40f
+tran 4p $&tstop 0 4p
+let vi = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
+let vq = v(xclk.xosc.tq_p) - v(xclk.xosc.tq_n)
+let tinj = tail_on + 1e-9
+meas tran tw when vi=0 rise=1 from=$&tinj
+meas tran tww when vi=0 rise=2 from=$&tinj
+meas tran tqw when vq=0 rise=1 from=$&tw
+let lag_injected = (tqw - tw) / (tww - tw)
+meas tran ta when vi=0 rise=1 from=$&tfrom
+meas tran tb when vi=0 rise=2 from=$&tfrom
+meas tran tq when vq=0 rise=1 from=$&ta
+meas tran flop_forced find v(i_leads) at=$&tend
+meas tran vdd_end find v(vdd) at=$&tend
+let lag_forced = (tq - ta) / (tb - ta)
+let forced_ok = 0
+if lag_forced > 0.15 & lag_forced < 0.35 & flop_forced > vdd_end / 2
+  let forced_ok = 1
+end
+echo startup: during the injection Q lags I by $&lag_injected of a period, after it by $&lag_forced, i_leads at $&flop_forced V
+
+* report
+let i_leads_q = $free_ok * forced_ok
+echo i_leads_q = $&i_leads_q
+echo lag_free = $lag_free
+echo lag_forced = $&lag_forced
+rusage time
+.endc
+.end
