@@ -5,40 +5,43 @@
 * reference input
 * The pin is the gate of every pmos unit, so the bias sinks the unit current straight out of the mirror.
 xm_ref ref_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8       ; pmos unit, 110 uA near 0.15 V overdrive
-xm_ref_c iref vbpc ref_a vdd sg13_lv_pmos w=48u l=0.5u ng=8  ; unit cascode
+xm_ref_c iref vbpc ref_a vdd sg13_lv_pmos w=96u l=0.3u ng=16 ; unit cascode, twice the source width at l=0.3u for a low saturation voltage
 
 * cascode gate bias
-xm_pc vbpc vbpc vdd vdd sg13_lv_pmos w=8u l=1u               ; 2.6 times the unit density, leaves 0.2 V across the units
+xm_pc vbpc vbpc vdd vdd sg13_lv_pmos w=16u l=1u              ; 1.6 times the unit density, leaves 0.18 V across the units
 xr_pc vbpc vss vss rppd w=1u l=33u                           ; 9 kohm, 48 uA settles the cascode gates in a few ns
 xr_nc vdd vbnc vss rppd w=0.5u l=25u                         ; 13 kohm, about 40 uA
 xm_nc vbnc vbnc vss vss sg13_lv_nmos w=4u l=1u               ; three times the unit density, leaves about 0.15 V across the units
 
 * quarter-unit nmos reference for the amplifier tails
 xm_tn_p tn_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2       ; quarter of a pmos unit, 27.5 uA
-xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; its cascode
+xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=24u l=0.3u ng=4 ; its cascode, unit cascode density
 xm_tn_n vbn_ref vbn_ref vss vss sg13_lv_nmos w=4u l=1u       ; tail diode, half the sink density for headroom
 
 * up sources, three fixed units and trim units of one and two
+* At vcp 0.8 V and vdd 1.14 V the source, cascode and two switches share 0.34 V. The cascodes are
+* wide and short and the series switches three times the steering density, so every source stays
+* saturated there and the current is flat to vcp within about 1 %.
 xm_up_s up_a iref vdd vdd sg13_lv_pmos w=144u l=1u ng=24     ; three units
-xm_up_c up_b vbpc up_a vdd sg13_lv_pmos w=144u l=0.5u ng=24  ; three unit cascodes
-xm_up_t pu vss up_b vdd sg13_lv_pmos w=24u l=0.13u ng=12     ; always on, matches the trim switches
+xm_up_c up_b vbpc up_a vdd sg13_lv_pmos w=288u l=0.3u ng=48 ; three unit cascodes
+xm_up_t pu vss up_b vdd sg13_lv_pmos w=72u l=0.13u ng=18    ; always on, matches the trim switches, under 20 mV drop
 xm_up0_s up0_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8     ; trim0 unit
-xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=48u l=0.5u ng=8 ; unit cascode
-xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; trim0 switch, 8 um a unit
+xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=96u l=0.3u ng=16 ; unit cascode
+xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; trim0 switch, 24 um a unit
 xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=96u l=1u ng=16    ; trim1, two units
-xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=96u l=0.5u ng=16 ; two unit cascodes
-xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; trim1 switch
+xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=192u l=0.3u ng=32 ; two unit cascodes
+xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; trim1 switch
 
 * down sinks, same grouping
 xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24       ; three units, 32 um each keeps the sink near weak inversion
 xm_dn_c dn_b vbnc dn_a vss sg13_lv_nmos w=96u l=0.5u ng=24   ; three unit cascodes
-xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=12u l=0.13u ng=12     ; always on, matches the trim switches
+xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=36u l=0.13u ng=18    ; always on, matches the trim switches, keeps the sinks saturated at 0.3 V
 xm_dn0_s dn0_a vbn vss vss sg13_lv_nmos w=32u l=1u ng=8      ; trim0 unit
 xm_dn0_c dn0_b vbnc dn0_a vss sg13_lv_nmos w=32u l=0.5u ng=8 ; unit cascode
-xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=4u l=0.13u ng=4   ; trim0 switch, 4 um a unit
+xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=12u l=0.13u ng=6  ; trim0 switch, 12 um a unit
 xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=64u l=1u ng=16     ; trim1, two units
 xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=64u l=0.5u ng=16 ; two unit cascodes
-xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=8u l=0.13u ng=8   ; trim1 switch
+xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=24u l=0.13u ng=12 ; trim1 switch
 
 * trim and enable inverters
 xinv_t0 trim0_b trim0 vdd vss sg13g2_inv_1
@@ -52,18 +55,26 @@ xinv_pr preset_b preset vdd vss sg13g2_inv_1
 * true signals through a nand2, the nmos main switch and the pmos dummy switch take the complements
 * through a nor2, so up and down turn on and off through mirrored edges of the same depth. Holdover
 * (en low) turns both main switches off and both dummy switches on.
+* The last stage drives each switch on hard and off through one weak device, so the switch that
+* turns on conducts before its partner turns off. With a gap between them pu and pd float, the
+* sources swing them by 0.1 to 0.2 V, and the charge they return through the main switches gave 9 to
+* 18 ps of static offset.
 xg_up_main up_main_1 up en vdd vss sg13g2_nand2_1
 xi_up_main1 up_main_2 up_main_1 vdd vss sg13g2_inv_1
-xi_up_main2 sw_up_main up_main_2 vdd vss sg13g2_inv_4
+xm_up_main_p sw_up_main up_main_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; weak, slow turn-off
+xm_up_main_n sw_up_main up_main_2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ; inv_4 strength, fast turn-on
 xg_up_dummy up_dummy_1 upb en_b vdd vss sg13g2_nor2_1
 xi_up_dummy1 up_dummy_2 up_dummy_1 vdd vss sg13g2_inv_1
-xi_up_dummy2 sw_up_dummy up_dummy_2 vdd vss sg13g2_inv_4
+xm_up_dummy_p sw_up_dummy up_dummy_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; as the main driver
+xm_up_dummy_n sw_up_dummy up_dummy_2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ; as the main driver
 xg_dn_main dn_main_1 dnb en_b vdd vss sg13g2_nor2_1
 xi_dn_main1 dn_main_2 dn_main_1 vdd vss sg13g2_inv_1
-xi_dn_main2 sw_dn_main dn_main_2 vdd vss sg13g2_inv_4
+xm_dn_main_p sw_dn_main dn_main_2 vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ; inv_4 strength, fast turn-on
+xm_dn_main_n sw_dn_main dn_main_2 vss vss sg13_lv_nmos w=0.35u l=0.26u      ; weak, slow turn-off, balances the up side over corners
 xg_dn_dummy dn_dummy_1 dn en vdd vss sg13g2_nand2_1
 xi_dn_dummy1 dn_dummy_2 dn_dummy_1 vdd vss sg13g2_inv_1
-xi_dn_dummy2 sw_dn_dummy dn_dummy_2 vdd vss sg13g2_inv_4
+xm_dn_dummy_p sw_dn_dummy dn_dummy_2 vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ; as the main driver
+xm_dn_dummy_n sw_dn_dummy dn_dummy_2 vss vss sg13_lv_nmos w=0.35u l=0.26u      ; as the main driver
 
 * steering switches
 * The pmos switches sit in a well tied to pu. A well at vdd raises their threshold so far that pu
@@ -75,11 +86,11 @@ xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches the
 
 * replica branch at a quarter unit
 xm_rep_ps rep_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; quarter of a pmos unit
-xm_rep_pc rep_b vbpc rep_a vdd sg13_lv_pmos w=12u l=0.5u ng=2 ; its cascode
-xm_rep_pt rep_c vss rep_b vdd sg13_lv_pmos w=2u l=0.13u       ; trim switch at the same density
+xm_rep_pc rep_b vbpc rep_a vdd sg13_lv_pmos w=24u l=0.3u ng=4 ; its cascode, unit cascode density
+xm_rep_pt rep_c vss rep_b vdd sg13_lv_pmos w=6u l=0.13u ng=2  ; trim switch at the same density
 xm_rep_pw rep_mid vss rep_c rep_c sg13_lv_pmos w=2u l=0.13u   ; steering switch at the 1x trim density
 xm_rep_nw rep_mid vdd rep_d vss sg13_lv_nmos w=2u l=0.13u     ; steering switch at the 1x trim density
-xm_rep_nt rep_d vdd rep_e vss sg13_lv_nmos w=1u l=0.13u       ; trim switch at the same density
+xm_rep_nt rep_d vdd rep_e vss sg13_lv_nmos w=3u l=0.13u ng=2  ; trim switch at the same density
 xm_rep_nc rep_e vbnc rep_f vss sg13_lv_nmos w=8u l=0.5u ng=2  ; quarter-unit cascode
 xm_rep_ns rep_f vbn vss vss sg13_lv_nmos w=8u l=1u ng=2       ; quarter of an nmos unit
 xr_rep rep_mid vcp vss rppd w=0.5u l=76u                       ; 40 kohm turns a current error into a voltage, no second integrator
@@ -87,15 +98,26 @@ xr_rep rep_mid vcp vss rppd w=0.5u l=76u                       ; 40 kohm turns a
 * replica amplifier
 * The amplifier trims the last quarter of the unit current into the vbn diode. Three quarters come
 * straight from iref, so vbn is close to its final value as soon as iref is, and the trim device's
-* lower gain lets the compensation node be four times smaller. The output sits near 0.6 V, where both
-* input pairs keep their headroom over the whole control window. The amplifier's offset appears
-* across the 40 kohm replica resistor as a current error of 0.1 % for each mV, so the resistor is as
-* large as the loop's damping allows.
+* lower gain lets the compensation node be four times smaller. The amplifier's offset appears across
+* the 40 kohm replica resistor as a current error of 0.1 % for each mV, so the resistor is as large
+* as the loop's damping allows.
+* The output rests at the level of a pmos unit diode, as does the nmos pair's mirror. A plain nmos
+* mirror for the pmos pair would sit 0.3 V lower and give 4 to 8 mV of offset at the low end of the
+* window, so both pmos pair halves run into matched cascoded nmos loads and the replica half is
+* turned around into a pmos diode at the unit density.
 xm_ra_pt ra_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; quarter-unit tail
-xm_ra_p1 ra_pm vcp ra_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair, covers the low half
-xm_ra_p2 ra_out rep_mid ra_pt vdd sg13_lv_pmos w=8u l=0.5u    ; pmos pair
-xm_ra_pm1 ra_pm ra_pm vss vss sg13_lv_nmos w=2u l=1u          ; nmos mirror
-xm_ra_pm2 ra_out ra_pm vss vss sg13_lv_nmos w=2u l=1u         ; nmos mirror
+xm_ra_p1 ra_pa vcp ra_pt vdd sg13_lv_pmos w=8u l=0.5u        ; pmos pair, covers the low half
+xm_ra_p2 ra_pb rep_mid ra_pt vdd sg13_lv_pmos w=8u l=0.5u     ; pmos pair
+xm_ra_pa ra_pax ra_pa vss vss sg13_lv_nmos w=4u l=1u          ; vcp half load at the sink density
+xm_ra_pac ra_pa vbnc ra_pax vss sg13_lv_nmos w=4u l=0.5u      ; cascode on vbnc, holds the load at the sinks' drain voltage
+xm_ra_pb ra_pbx ra_pb vss vss sg13_lv_nmos w=4u l=1u          ; replica half load, same as the vcp half
+xm_ra_pbc ra_pb vbnc ra_pbx vss sg13_lv_nmos w=4u l=0.5u      ; cascode, as the vcp half
+xm_ra_pf ra_pfx ra_pa vss vss sg13_lv_nmos w=4u l=1u          ; sinks the vcp half from the output
+xm_ra_pfc ra_out vbnc ra_pfx vss sg13_lv_nmos w=4u l=0.5u     ; cascode, the output swing stays off the mirror
+xm_ra_pt1 ra_ptx ra_pb vss vss sg13_lv_nmos w=4u l=1u        ; turns the replica half around
+xm_ra_pt1c ra_pd vbnc ra_ptx vss sg13_lv_nmos w=4u l=0.5u    ; cascode of the turning device
+xm_ra_pd ra_pd ra_pd vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos diode at the unit density
+xm_ra_pe ra_out ra_pd vdd vdd sg13_lv_pmos w=6u l=1u         ; sources the replica half into the output
 xm_ra_nt ra_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; quarter-unit tail
 xm_ra_n1 ra_nm vcp ra_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair, covers the high half
 xm_ra_n2 ra_out rep_mid ra_nt vss sg13_lv_nmos w=4u l=0.5u    ; nmos pair
@@ -103,9 +125,14 @@ xm_ra_nm1 ra_nm ra_nm vdd vdd sg13_lv_pmos w=6u l=1u          ; pmos mirror
 xm_ra_nm2 ra_out ra_nm vdd vdd sg13_lv_pmos w=6u l=1u         ; pmos mirror
 xr_ra_z ra_out ra_c vss rppd w=1u l=11.1u                     ; 3 kohm, zero of the replica loop, damps it with the 40 kohm replica node
 xc_ra ra_c vdd cap_cmim w=36u l=36u                           ; 2 pF, dominant pole
-xm_vbn_f vbn iref vdd vdd sg13_lv_pmos w=36u l=1u ng=6        ; three quarters of a unit, fixed
-xm_vbn_p vbn ra_out vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; last quarter, trimmed by the amplifier
-xm_vbn_d vbn vbn vss vss sg13_lv_nmos w=32u l=1u ng=8         ; a whole unit keeps the vbn pole above the loop's crossover
+* vbn diode
+* The feeds and the diode are cascoded like the units, so vbn copies the sinks at their own drain
+* voltage and the amplifier trims only a few percent, within 25 mV of its nominal output.
+xm_vbn_f vbn_y iref vdd vdd sg13_lv_pmos w=36u l=1u ng=6       ; three quarters of a unit, fixed
+xm_vbn_p vbn_y ra_out vdd vdd sg13_lv_pmos w=12u l=1u ng=2     ; last quarter, trimmed by the amplifier
+xm_vbn_pc vbn vbpc vbn_y vdd sg13_lv_pmos w=96u l=0.3u ng=16   ; unit cascode for both feeds
+xm_vbn_d vbn_x vbn vss vss sg13_lv_nmos w=32u l=1u ng=8        ; a whole unit keeps the vbn pole above the loop's crossover
+xm_vbn_c vbn vbnc vbn_x vss sg13_lv_nmos w=32u l=0.5u ng=8     ; unit cascode, the diode sees the sinks' drain voltage
 
 * start-up timer
 * For the first 20 ns the compensation node is held at iref, which sets the trim device to its nominal
@@ -131,25 +158,27 @@ xm_hm_p rep_mid start_b vcp vdd sg13_lv_pmos w=4u l=0.13u     ; pmos half of the
 * dummy node buffer
 * Away from lock one whole source runs into the dummy node for most of a cycle, so the buffer drives
 * it through 20x mirrors of all four pair halves. The output is the difference of the two halves of
-* each pair, so it rests at vcp whatever the two tails carry.
+* each pair, so it rests at vcp whatever the two tails carry. Each 20x output has the finger width of
+* its diode: 10 um fingers beside a 2 um diode set the dummy node 25 mV below vcp, and pu and pd then
+* shared charge with vcp at every pulse.
 xm_ba_pt ba_pt iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2      ; quarter-unit tail
 xm_ba_p1 ba_pa vcp ba_pt vdd sg13_lv_pmos w=8u l=0.5u         ; pmos pair, covers the low half
 xm_ba_p2 ba_pb dummy ba_pt vdd sg13_lv_pmos w=8u l=0.5u       ; pmos pair
 xm_ba_pa ba_pa ba_pa vss vss sg13_lv_nmos w=2u l=1u           ; diode of the vcp half
-xm_ba_pao dummy ba_pa vss vss sg13_lv_nmos w=40u l=1u ng=4    ; 20x, sinks when vcp is below the dummy node
+xm_ba_pao dummy ba_pa vss vss sg13_lv_nmos w=40u l=1u ng=20   ; 20x, sinks when vcp is below the dummy node
 xm_ba_pb ba_pb ba_pb vss vss sg13_lv_nmos w=2u l=1u           ; diode of the dummy half
 xm_ba_pbt ba_pf ba_pb vss vss sg13_lv_nmos w=2u l=1u          ; turns the dummy half around
 xm_ba_pf ba_pf ba_pf vdd vdd sg13_lv_pmos w=6u l=1u           ; pmos diode of the turned half
-xm_ba_pfo dummy ba_pf vdd vdd sg13_lv_pmos w=120u l=1u ng=12  ; 20x, sources
+xm_ba_pfo dummy ba_pf vdd vdd sg13_lv_pmos w=120u l=1u ng=20  ; 20x, sources, 6 um fingers as its diode
 xm_ba_nt ba_nt vbn_ref vss vss sg13_lv_nmos w=4u l=1u         ; quarter-unit tail
 xm_ba_n1 ba_na vcp ba_nt vss sg13_lv_nmos w=4u l=0.5u         ; nmos pair, covers the high half
 xm_ba_n2 ba_nb dummy ba_nt vss sg13_lv_nmos w=4u l=0.5u       ; nmos pair
 xm_ba_na ba_na ba_na vdd vdd sg13_lv_pmos w=6u l=1u           ; diode of the vcp half
-xm_ba_nao dummy ba_na vdd vdd sg13_lv_pmos w=120u l=1u ng=12  ; 20x, sources when vcp is above the dummy node
+xm_ba_nao dummy ba_na vdd vdd sg13_lv_pmos w=120u l=1u ng=20  ; 20x, sources when vcp is above the dummy node
 xm_ba_nb ba_nb ba_nb vdd vdd sg13_lv_pmos w=6u l=1u           ; diode of the dummy half
 xm_ba_nbt ba_nf ba_nb vdd vdd sg13_lv_pmos w=6u l=1u          ; turns the dummy half around
 xm_ba_nf ba_nf ba_nf vss vss sg13_lv_nmos w=2u l=1u           ; nmos diode of the turned half
-xm_ba_nfo dummy ba_nf vss vss sg13_lv_nmos w=40u l=1u ng=4    ; 20x, sinks
+xm_ba_nfo dummy ba_nf vss vss sg13_lv_nmos w=40u l=1u ng=20   ; 20x, sinks, 2 um fingers as its diode
 xc_dummy dummy vss cap_cmim w=52u l=52u                       ; 4 pF holds a 440 uA pulse kick near 40 mV
 
 * preset to mid supply
