@@ -169,6 +169,9 @@ if t_ready_t > 55n
 end
 
 * net charge over nine cycles at phase zero
+* A positive offset means the pump sinks net charge, so in lock fb trails ref by that time. At the
+* default tolerances the integral carries about 2 ps of numerical error (reltol=1e-4 agrees with a
+* 5 ps step to 0.3 ps), but it takes 1.7 times as long and would exceed the 20 minute limit.
 meas tran qnet integ i(vam_q) from=60.8n to=89.6n
 let icp_avg = (up_mid+dn_mid)/2*1e-6
 let charge_fc = qnet/9*1e15
