@@ -9,7 +9,7 @@ xm_ref_c iref vbpc ref_a vdd sg13_lv_pmos w=96u l=0.3u ng=16 ; unit cascode, twi
 
 * cascode gate bias
 xm_pc vbpc vbpc vdd vdd sg13_lv_pmos w=16u l=1u              ; 1.6 times the unit density, leaves 0.18 V across the units
-xr_pc vbpc vss vss rppd w=1u l=33u                           ; 9 kohm, 48 uA settles the cascode gates in a few ns
+xr_pc vbpc vss vss rppd w=1u l=33u                           ; 9 kohm, 50 to 60 uA settles the cascode gates in a few ns
 xr_nc vdd vbnc vss rppd w=0.5u l=25u                         ; 13 kohm, about 40 uA
 xm_nc vbnc vbnc vss vss sg13_lv_nmos w=4u l=1u               ; three times the unit density, leaves about 0.15 V across the units
 
