@@ -72,7 +72,7 @@ cload_qb out_qb 0 40f
 
 * Hold vtune and the filter's integrator at the preset until the loop closes. At t = 0 the supplies
 * are at zero, and the pump's junctions to them would pull vcp about 120 mV below vtune in the
-* operating point. C1 would keep that through its 360 ns time constant and take vtune down with it
+* operating point. C1 would keep that through its 234 ns time constant and take vtune down with it
 * when the hold opens, so C1 is held too and every filter node starts at the preset.
 vhold vtune_hold 0 {vpre}
 rhold vtune_hold vtune 10

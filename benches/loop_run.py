@@ -31,7 +31,7 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
 # Calibration holds vtune at two levels and reads the tank at the end of each hold
 CALIBRATION_LEVELS = (0.45, 0.6)
-CALIBRATION_HOLD = 22e-9
+CALIBRATION_HOLD = 18e-9
 CALIBRATION_WINDOW = 4e-9
 
 # Thermal presets for the first calibration run, read at the end of a settled typical run
@@ -46,13 +46,13 @@ TAIL_ON_OTHER = 40e-9
 OSCILLATOR_START = 12e-9
 
 # The whole transistor run reads the held oscillator 28 ns after the tail turns on, once its drift
-# has settled, moves the preset onto the target and closes 8 ns later. Runs started in lock don't.
+# has settled, moves the preset onto the target and closes 6 ns later. Runs started in lock don't.
 REFINE_AFTER = 28e-9
-REFINE_SETTLE = 8e-9
+REFINE_SETTLE = 6e-9
 
-# Stop after 32 closed cycles. The model's error tail is flat from cycle 28 on, and each further
-# cycle costs 2 to 4 minutes of a loaded run at 40 to 70 ms a step.
-CYCLES = 32
+# Stop after 30 closed cycles. With the preset corrected on the running oscillator the tt run was
+# inside 20 ps from cycle 17, and each further cycle costs 2 to 4 minutes of a loaded run.
+CYCLES = 30
 START_ERROR = 110e-12
 
 # Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run

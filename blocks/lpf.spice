@@ -3,7 +3,7 @@
 * Resistors are rppd strips, capacitors equal cap_cmim squares whose side follows the target value.
 * The varactors of both banks are the third pole's capacitor (0.25 to 1.2 pF on vtune), so the filter
 * has no C3 of its own.
-.subckt lpf vcp vtune vss c1=200p c2=3.75p r3=2k
+.subckt lpf vcp vtune vss c1=130p c2=3.75p r3=2k
 
 * size the units
 .param r3_len={1u*(r3/2-70)/260}
@@ -25,7 +25,7 @@ xr1_c3 r1_c2 r1_c3 vss rppd w=2u l=10.115u
 xr1_c4 r1_c3 zero vss rppd w=2u l=10.115u
 
 * integrating capacitor
-xc1_01 zero vss cap_cmim w={c1_side} l={c1_side}   ; 25 squares for 200 pF, zero at a tenth of crossover, so the slow 360 ns tail after a phase step stays small
+xc1_01 zero vss cap_cmim w={c1_side} l={c1_side}   ; 25 squares for 130 pF, zero at a seventh of crossover for margin, at the cost of a slow 234 ns tail
 xc1_02 zero vss cap_cmim w={c1_side} l={c1_side}
 xc1_03 zero vss cap_cmim w={c1_side} l={c1_side}
 xc1_04 zero vss cap_cmim w={c1_side} l={c1_side}

@@ -435,3 +435,14 @@ ff_cold and the three crossings, in at most 13 minutes a run. The parked
 cml2cmos draws more (315 uA at ff_hot_low against 174 uA), and c2c_stop_v
 stays at or below 23 mV. The other crossing runs above were made before the
 change.
+
+Pump at the crossings
+---------------------
+
+The pump bench was run after the pump's changes. At ff_hot_low the worst
+mismatch is 0.60 % and the static offset -0.48 ps, at tt_rwcs_cbcs 0.17 %
+and +2.97 ps. At ss_cold the lock sampler's in_window never rises at any
+phase from 30 to 285 ps, so the bench prints neither figure and fails there.
+The cause is the PFD's sampling delay at ss, 1.14 V and -40 C. A slower
+delay cell widened the window past 285 ps at tt and gave irregular results
+at ss_cold, so the PFD is unchanged and the case is open.

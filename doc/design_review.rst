@@ -117,7 +117,9 @@ case stands on the pending list of the sign-off configuration.
      - The coupling phase of the transformer selects the I-leading mode.
      - qvco bench: a decaying Q-leading injection is applied and released,
        and ``i_leads_q`` reads the order after it. Met at tt and ss_hot, open
-       at ff_cold. No mismatch run yet.
+       at ff_cold. Own row ``startup_order_mismatch`` (startup bench): the
+       same check from a supply ramp, tanks and sequence flop, in ten
+       mismatch samples at tt.
    * - R2
      - The reach check accepts a band that locks at or past the loss-of-lock
        threshold.
@@ -170,14 +172,19 @@ P5). All figures below are from schematic simulation.
        opened 6 ns before the pump.
      - serious
      - Calibration and loop runs start with the HBT thermal nodes preset;
-       the hold opens with the pump enable.
-     - Loop bench ``start_error_ps``, ``fb_period_ns`` and lock rows.
+       the hold opens with the pump enable. The whole transistor run also
+       reads the held oscillator 28 ns after the tail turns on and moves the
+       preset onto 10 GHz, and holds C1 with vtune until the close.
+     - Loop bench ``start_error_ps``, ``fb_period_ns``,
+       ``held_frequency_ghz`` and lock rows.
    * - L4
      - The qvco bench read points 0.3 to 2.8 ns after a step, before the
        bank and gate feeds settle.
      - serious
-     - A bench that reads every point 15 ns after its step was written, but
-       takes 100 to 240 minutes a corner.
+     - A bench that reads each band at both ends of the range 15 ns or more
+       after its step, with bias from the bias block, took 54 and 41
+       minutes at tt and ss_hot and did not finish at ff_cold in 37, so it
+       is not in CI yet.
      - Open (``qvco_settled_points`` on the pending list).
    * - L5
      - The pump bench's DC operating point failed at ss_hot and timed out at
@@ -191,8 +198,9 @@ P5). All figures below are from schematic simulation.
      - serious
      - Equal gate paths, aligned PFD complements, NMOS switches as wide as
        the PMOS.
-     - Own row ``static_offset``: -0.27 and -2.53 ps at tt and ss_hot,
-       +6.25 ps at ff_cold (open).
+     - Own rows ``static_offset`` and ``pump_mismatch`` (pump bench). The
+       switch drivers now turn on hard and off weakly, and the up source
+       keeps its headroom at 0.8 V and 1.14 V.
    * - L7
      - Tank amplitude from 0.17 V a side at ss_hot to 0.68 V at ff_cold:
        1.43 V on sg13_lv devices, 2.14 V collector to emitter, I not

@@ -420,15 +420,57 @@ points. A frequency error left at the close holds the phase error about 3 ps
 a MHz off zero until the integrator has moved, so the error crept at -18 ps
 instead of settling. The transistor run now reads the held oscillator 28 ns
 after the tail turns on, moves the hold onto 10 GHz with the calibration's
-gain, and closes 8 ns later.
+gain, and closes a few nanoseconds later. In the loop bench at tt (run by
+hand with the calibration's band 4, preset 0.523 V and gain of the sign-off
+run, schematic, the pump before its offset repairs) the held oscillator read
+10.0059 GHz, the preset moved to 0.5183 V, and the loop settled from
+110.5 ps to 1.7 ps worst over cycles 25 to 32, inside 20 ps from cycle 17.
 
 Integrator tail after a phase step
 ----------------------------------
 
-With the exact preset the settling run at tt (transistor PFD, pump and
-filter) went from +122 ps through zero at cycle 17 to -18.6 ps at cycle 35
-and came back at about 1 % a cycle, so 32 cycles left only a few picoseconds
-of margin. The linear analysis gives 12.5 ps over cycles 25 to 32 from
-115 ps. C1 was raised from 130 pF to 200 pF, which puts the integrating zero
-at about a tenth of crossover and gives 8.7 ps in the same analysis, at the
-cost of 54 % more capacitor area.
+With an exact preset the settling run at tt (transistor PFD, pump and
+filter, the pump before its offset repairs) went from +122 ps through zero
+at cycle 17 to -18.6 ps at cycle 35 and came back at about 1 % a cycle, so
+32 cycles leave little margin for a start in that direction. The linear
+analysis gives 12.5 ps over cycles 25 to 32 from 115 ps. The same settling
+run with C1 at 200 pF peaked at -14.0 ps, and the linear analysis gives
+8.7 ps, at the cost of 54 % more capacitor area. The transistor run at tt,
+which starts with fb ahead, settled without that overshoot (1.7 ps over
+cycles 25 to 32 with C1 at 130 pF), so C1 stays at 130 pF until a transistor
+run with the larger capacitor has been made.
+
+Pump up source compressed at 0.8 V
+----------------------------------
+
+At ss_hot with vdd at 1.14 V the up source's 0.5 um cascodes had 86 mV
+across them and the series switch dropped 51 mV, so the up current fell 7 %
+from vcp 0.55 V to 0.8 V and the mismatch reached 1.38 %. The pmos cascodes
+are now twice as wide at l = 0.3 um with a stronger bias diode, and the
+series switches three times as wide. The up current now falls about 1.5 %,
+and the worst mismatch at ss_hot is 0.42 % (pump bench, schematic).
+
+Replica amplifier and dummy buffer offsets
+------------------------------------------
+
+The replica amplifier's pmos pair had a gain of 10 to 20 and an offset of 4
+to 8 mV, which the 40 kOhm replica resistor turns into 0.4 to 0.8 % of
+current. Its pmos half is now folded into cascoded loads, and the vbn feeds
+and diode are cascoded, so the amplifier only trims near its nominal
+output (1 to 4 mV). The dummy buffer's 20x output mirrors had 10 um fingers
+beside 2 and 6 um diodes and sat 25 mV below vcp, so pu and pd shared charge
+with vcp at every pulse. The output fingers now match their diodes, and the
+buffer sits within 1 mV.
+
+Steering switches broke before making
+-------------------------------------
+
+Complementary full-swing gate edges cross where both the main and the dummy
+switch are off, so pu and pd floated by 0.1 to 0.2 V in each pulse and gave
+back -9 to -18 ps of charge. Each switch's last driver now turns it on hard
+and off through one weak device, so the switch turning on conducts before
+its partner turns off. The static offset is +1.45, -2.35 and +4.07 ps at tt,
+ss_hot and ff_cold. It is sensitive to the weak devices' sizes, and at
+ngspice's default tolerances the pump bench's integral carries about 2 ps of
+numerical error (with reltol = 1e-4 the same corners give +2.0, -2.4 and
++3.9 ps).

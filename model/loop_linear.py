@@ -19,7 +19,7 @@ LOW_END = 0.35
 
 # R1 strips are the pump reference's rppd w=2u l=10.115u, 1.35 kOhm at typical sheet
 STRIP = 1.35e3
-FILTER = {"r1": 4 / 3 * STRIP, "c1": 200e-12, "c2": 3.75e-12, "r3": 2.0e3, "c3": 0.0}
+FILTER = {"r1": 4 / 3 * STRIP, "c1": 130e-12, "c2": 3.75e-12, "r3": 2.0e3, "c3": 0.0}
 
 # Fixed wire estimates of qpll_top on the pump and control nodes
 WIRE_VCP = 20e-15

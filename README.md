@@ -69,9 +69,10 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_start_pump.sp`, `loop_start_clock.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from an operating point with the HBT temperatures preset, closed on a ready pump with the reference 110 ps behind fb; at tt 32 closed reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune |
+| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune |
 | spur | `benches/spur_run.py` | the oscillator's gain measured at the corner, the transistor PFD, pump and filter locked on it with the banks' varactor load, and the vtune ripple at the reference and its harmonics as FM sidebands |
 | qvco | `benches/qvco.sp` | QVCO with banks, pre-buffers and their real loads: 8 bands at vtune 0.3, 0.55 and 0.8 V, start-up order from rest and after a forced wrong-order start, device stress |
+| startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
 | pump | `benches/pump.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, static offset in lock |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
