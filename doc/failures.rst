@@ -474,3 +474,18 @@ ss_hot and ff_cold. It is sensitive to the weak devices' sizes, and at
 ngspice's default tolerances the pump bench's integral carries about 2 ps of
 numerical error (with reltol = 1e-4 the same corners give +2.0, -2.4 and
 +3.9 ps).
+
+Slower pull-in after the pump repairs
+-------------------------------------
+
+In the sign-off run after the pump's mismatch and offset repairs, the
+settling runs (transistor PFD, pump, filter and bias, oscillator and divider
+behavioural) pulled in more slowly than with the earlier pump: at ff_cold
+57.6 ps were left after 10 cycles from 122 ps against 37.5 ps before, the
+integrator's overshoot reached -33.7 ps against -14.4 ps, and cycle 100 still
+read -21.3 ps, so the worst of the last 8 cycles rose from 2.4 ps to 22.7 ps.
+At ss_hot it rose from 14.4 ps to 18.6 ps. The pump bench reads its currents
+held at each vcp and its charge at phase zero, so it does not show how the
+pump behaves through long one-sided pulses. The cause is not traced yet; the
+replica amplifier and the dummy buffer, both changed, are the first places
+to look, with a pump bench case that runs one side for most of a cycle.

@@ -15,7 +15,7 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated) in the sign-off run of this version (`make test` on a clean clone, the three corners side by side, 81 minutes). None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run before the pump's repairs and the loop bench's preset correction (`make test` on a clean clone, the three corners side by side, 81 minutes); the newer figures of the pump, the start-up order in mismatch and the transistor run at tt stand in `doc/failures.rst` and `signoff/pending` until the next sign-off run fills the table. None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
@@ -46,9 +46,9 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Narrowest output pulse while parking or releasing | 48.95 % | 47.97 % | 49.44 % | at least 40 % | gate |
 | Outputs low while parked | yes | yes | yes | yes | gate |
 
-The transistor loop at tt runs the whole deck: every block as transistors, 32 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. The tt transistor run does not lock yet: with the pump disabled, about 29 uA leaves vcp before the loop closes, so the filter's integrator sits 57 mV below the held vtune, the oscillator runs slow when the hold opens, and the error swings to +375 ps (see `doc/failures.rst`). `doc/lock.png` shows it beside the corners' settling runs.
+The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
 
-The landed oscillator is the first cut. Its amplitude is not regulated, so the tank stress and the start-up order miss at ff_cold, and its bench still reads each tuning point before the bank has settled. An oscillator with base-switched graded tail cells and a peak detector was drawn up, but it needs too much tail current and loses quadrature at ff_cold, so it is not in this version (see `doc/failures.rst`).
+The landed oscillator is the first cut. Its amplitude is not regulated, so the tank stress and the start-up order miss at ff_cold. Its bench in CI still reads each tuning point before the bank has settled; a bench that reads every point after it settles needs 41 to 54 minutes a corner and more at ff_cold, so it is not in CI yet. An oscillator with base-switched graded tail cells and a peak detector was drawn up, but it needs too much tail current and loses quadrature at ff_cold, so it is not in this version (see `doc/failures.rst`). The start-up order holds at tt in ten mismatch samples (startup bench).
 
 The sequencer, band search, amplitude calibration and lock detector are not written yet. In the loop runs their outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer would hold in lock, and the band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The pump is enabled only once its `cp_ready` flag is high, as the sequencer must do.
 
@@ -85,4 +85,5 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 - `doc/design_review.rst`: the review's failing cases and what covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the short block benches at the crossings of the specification's ranges.
 - `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients, drawn by `tools/plots.py` from a sign-off run.
