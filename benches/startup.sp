@@ -14,7 +14,7 @@ vvdd vdd 0 pwl(0 0 0.3n {vdd})
 
 * bias block, with a diode in place of the pump's reference input
 xbias iref vbt vdd vcc 0 bias
-xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u      ; the pump reference unit's size, so iref sits where the pump holds it
 cw_vbt vbt 0 50f
 
 * band 4 at mid-window, tail enable at reset release, gates enabled, through 1 kOhm
@@ -45,7 +45,8 @@ cw_d2_p d2i_p 0 8f
 cw_d2_n d2i_n 0 8f
 
 * Wrong-order injection, Q ahead of I by a quarter period and decaying in 1 ns from the tail enable.
-* The capacitors are altered up to 40 fF only for the second run, so the first start is free.
+* The capacitors are altered up to 40 fF only for the second run, so the first start is free. The
+* second run's alter lines repeat the 45 ns tail enable, so change them with tail_on.
 vinj_ip inj_ip 0 sin(0 1.2 9g {tail_on} 1g 0)
 vinj_in inj_in 0 sin(0 1.2 9g {tail_on} 1g 180)
 vinj_qp inj_qp 0 sin(0 1.2 9g {tail_on} 1g 90)
