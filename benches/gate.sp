@@ -65,6 +65,8 @@ cw_g_n g_n 0 10f
 cser_p out_p 0 40f
 cser_n out_n 0 40f
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

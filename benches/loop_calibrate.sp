@@ -52,7 +52,10 @@ rhold vtune_hold vtune 10
 .ic v(xclk.xosc.xcore.xqt0.t)={t_tail} v(xclk.xosc.xcore.xqt1.t)={t_tail} v(xclk.xosc.xcore.xqt2.t)={t_tail}
 .ic v(xclk.xosc.xcore.xqt3.t)={t_tail} v(xclk.xosc.xcore.xqt4.t)={t_tail} v(xclk.xosc.xcore.xqt5.t)={t_tail}
 
-.options method=trap
+* Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
+* truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
+* time at ff_cold and moves the calibration frequencies by 2 to 5 MHz.
+.options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p
 
 .control

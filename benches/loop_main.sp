@@ -94,7 +94,10 @@ iheat_t3 0 xtop.xclk.xosc.xcore.xqt3.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_o
 iheat_t4 0 xtop.xclk.xosc.xcore.xqt4.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
 iheat_t5 0 xtop.xclk.xosc.xcore.xqt5.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
 
-.options method=trap
+* Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
+* truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
+* time at ff_cold and moves the calibration frequencies by 2 to 5 MHz.
+.options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p
 
 .control

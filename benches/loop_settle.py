@@ -377,7 +377,7 @@ def calibrate(folder, band, levels=CALIBRATION_LEVELS):
         f"vforce vtune_force 0 pwl(0 {low} {switch:.4e} {low} {switch + 0.1e-9:.4e} {high})",
         "rforce vtune_force vtune 10",
         "",
-        ".options method=trap abstol=1e-10 vntol=1e-5",
+        ".options method=trap klu abstol=1e-10 vntol=1e-5",
         f".tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e} uic",
         "",
         ".control",

@@ -79,7 +79,7 @@ vhold_on hold_on 0 pwl(0 1 {tclose} 1 {tclose+100p} 0)
 .model hold sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 
 * filter preset
-.options method=trap
+.options method=trap klu
 .tran {tstep} {tstop} 0 {tmax} uic
 
 .control

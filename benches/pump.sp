@@ -102,6 +102,8 @@ xld_w2b ld_w2b upb_w2 low vdd 0 sg13g2_nor2_1
 xld_w2c ld_w2c dnb_w2 low vdd 0 sg13g2_nor2_1
 xld_w2d ld_w2d dn_w2 high vdd 0 sg13g2_nand2_1
 
+.options klu
+
 .control
 set num_threads=1
 set all_ok = 1

@@ -77,7 +77,7 @@ cinj_qn inj_qn xosc.tq_n 1e-21
 .save all @q.xosc.xcore.xqt0.qnpn13g2[ic] @q.xosc.xcore.xqt1.qnpn13g2[ic] @q.xosc.xcore.xqt2.qnpn13g2[ic]
 + @q.xosc.xcore.xqt3.qnpn13g2[ic] @q.xosc.xcore.xqt4.qnpn13g2[ic] @q.xosc.xcore.xqt5.qnpn13g2[ic]
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 let t0 = 4e-9

@@ -93,6 +93,8 @@ cload_cki_n4 cki_n4 0 40f
 cload_ckq_p4 ckq_p4 0 40f
 cload_ckq_n4 ckq_n4 0 40f
 
+.options klu
+
 .control
 set num_threads=1
 tran 2p 48n 0 2p

@@ -56,7 +56,7 @@ cinj_in inj_in xclk.xosc.ti_n 1e-21
 cinj_qp inj_qp xclk.xosc.tq_p 1e-21
 cinj_qn inj_qn xclk.xosc.tq_n 1e-21
 
-.options method=trap
+.options method=trap klu
 
 * Steps of 4 ps give 25 points a cycle, enough to read the order.
 .control

@@ -23,6 +23,8 @@ xld_lf ld_lf low_f vdd 0 sg13g2_inv_1
 xld_hr ld_hr high_r vdd 0 sg13g2_inv_1
 xld_hf ld_hf high_f vdd 0 sg13g2_inv_1
 
+.options klu
+
 .control
 set num_threads=1
 echo "vtune_mon: transient from the supply ramp, 2.5 us"

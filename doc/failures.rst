@@ -489,3 +489,24 @@ held at each vcp and its charge at phase zero, so it does not show how the
 pump behaves through long one-sided pulses. The cause is not traced yet; the
 replica amplifier and the dummy buffer, both changed, are the first places
 to look, with a pump bench case that runs one side for most of a cycle.
+
+Sign-off run stopped by the loop bench's limit
+----------------------------------------------
+
+The CI run of the commit that added the start-up bench took 107 minutes and
+failed, because the transistor loop at tt had not finished its 30 cycles when
+the loop bench reached its 110 minute limit. The ff_cold loop bench alone took
+97 minutes (calibration 18.7, settling run 16, ten transistor cycles 62), and
+with eight benches side by side every run was 1.5 to 1.7 times slower than
+alone. Two settings cut the time. Every deck now selects ngspice's KLU solver
+in place of the default sparse one, which ran the tt calibration deck in 2.7
+minutes instead of 6.8 with the same time points and frequencies. The loop
+decks also set trtol to 25, so the step grows to its 2 ps limit. At the
+default the truncation estimate held the step near 1.4 ps at tt and 1 ps at
+ff_cold (25117 and 37250 time points for the calibration, 18412 and 21198
+with trtol 25, which moved its frequencies by 2 to 5 MHz).
+
+A start from the last state of a fast supply-ramp pre-roll was tried as well
+and dropped. With KLU, ngspice cannot place an .ic on a node between two kit
+resistors, and with the sparse solver the first time point after the forced
+operating point failed in the bias cascode.
