@@ -77,6 +77,73 @@ cw_vcp vcp 0 20f               ; wire estimate
 cw_vtune vtune 0 20f           ; wire estimate
 .ic v(vcp)=0.55 v(cp_out)=0.55 v(xlpf.zero)=0.55 v(vtune)=0.55
 
+* phase sweeps into the loop filter at vcp 0.37, 0.55 and 0.75 V, each chain on its own bias
+* The feedback period is 30 ps short of the reference, so the phase error falls by 30 ps a cycle as
+* it does during pull-in, from +165 ps at the reference edge at 49 ns through zero near 67 ns. The
+* filter carries the pump's real ripple, which a held vcp would hide: a slow switch driver let that
+* ripple steer a quarter of the charge into the dummy branch while the held currents stayed exact.
+vfb_s fb_s_src 0 pulse(0 {vdd} 1.615n 50p 50p {tref/2-50p} {tref-30p})
+
+xbias_s037 iref_s037 vbt_s037 vdd vcc 0 bias
+xdrv_rs037a ref_s037_b ref_src vdd 0 sg13g2_inv_1
+xdrv_rs037b ref_s037 ref_s037_b vdd 0 sg13g2_inv_2
+xdrv_fs037a fb_s037_b fb_s_src vdd 0 sg13g2_inv_1
+xdrv_fs037b fb_s037 fb_s037_b vdd 0 sg13g2_inv_2
+xen_s037 en_s037 rdy_s037 req vdd 0 sg13g2_and2_1
+xpfd_s037 ref_s037 fb_s037 up_s037 upb_s037 dn_s037 dnb_s037 win_s037 vdd 0 pfd
+xcp_s037 up_s037 upb_s037 dn_s037 dnb_s037 out_s037 en_s037 low high low iref_s037 rdy_s037 vdd 0 cp
+vam_s037 out_s037 vcp_s037 0
+xlpf_s037 vcp_s037 vtune_s037 0 lpf
+xvar_s037 vtune_s037 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
+* wire estimates
+cw_ref_s037 ref_s037 0 10f
+cw_fb_s037 fb_s037 0 10f
+cw_up_s037 up_s037 0 5f
+cw_dn_s037 dn_s037 0 5f
+cw_vcp_s037 vcp_s037 0 20f
+cw_vtune_s037 vtune_s037 0 20f
+.ic v(vcp_s037)=0.37 v(out_s037)=0.37 v(xlpf_s037.zero)=0.37 v(vtune_s037)=0.37
+
+xbias_s055 iref_s055 vbt_s055 vdd vcc 0 bias
+xdrv_rs055a ref_s055_b ref_src vdd 0 sg13g2_inv_1
+xdrv_rs055b ref_s055 ref_s055_b vdd 0 sg13g2_inv_2
+xdrv_fs055a fb_s055_b fb_s_src vdd 0 sg13g2_inv_1
+xdrv_fs055b fb_s055 fb_s055_b vdd 0 sg13g2_inv_2
+xen_s055 en_s055 rdy_s055 req vdd 0 sg13g2_and2_1
+xpfd_s055 ref_s055 fb_s055 up_s055 upb_s055 dn_s055 dnb_s055 win_s055 vdd 0 pfd
+xcp_s055 up_s055 upb_s055 dn_s055 dnb_s055 out_s055 en_s055 low high low iref_s055 rdy_s055 vdd 0 cp
+vam_s055 out_s055 vcp_s055 0
+xlpf_s055 vcp_s055 vtune_s055 0 lpf
+xvar_s055 vtune_s055 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
+* wire estimates
+cw_ref_s055 ref_s055 0 10f
+cw_fb_s055 fb_s055 0 10f
+cw_up_s055 up_s055 0 5f
+cw_dn_s055 dn_s055 0 5f
+cw_vcp_s055 vcp_s055 0 20f
+cw_vtune_s055 vtune_s055 0 20f
+.ic v(vcp_s055)=0.55 v(out_s055)=0.55 v(xlpf_s055.zero)=0.55 v(vtune_s055)=0.55
+
+xbias_s075 iref_s075 vbt_s075 vdd vcc 0 bias
+xdrv_rs075a ref_s075_b ref_src vdd 0 sg13g2_inv_1
+xdrv_rs075b ref_s075 ref_s075_b vdd 0 sg13g2_inv_2
+xdrv_fs075a fb_s075_b fb_s_src vdd 0 sg13g2_inv_1
+xdrv_fs075b fb_s075 fb_s075_b vdd 0 sg13g2_inv_2
+xen_s075 en_s075 rdy_s075 req vdd 0 sg13g2_and2_1
+xpfd_s075 ref_s075 fb_s075 up_s075 upb_s075 dn_s075 dnb_s075 win_s075 vdd 0 pfd
+xcp_s075 up_s075 upb_s075 dn_s075 dnb_s075 out_s075 en_s075 low high low iref_s075 rdy_s075 vdd 0 cp
+vam_s075 out_s075 vcp_s075 0
+xlpf_s075 vcp_s075 vtune_s075 0 lpf
+xvar_s075 vtune_s075 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
+* wire estimates
+cw_ref_s075 ref_s075 0 10f
+cw_fb_s075 fb_s075 0 10f
+cw_up_s075 up_s075 0 5f
+cw_dn_s075 dn_s075 0 5f
+cw_vcp_s075 vcp_s075 0 20f
+cw_vtune_s075 vtune_s075 0 20f
+.ic v(vcp_s075)=0.75 v(out_s075)=0.75 v(xlpf_s075.zero)=0.75 v(vtune_s075)=0.75
+
 * in_window copies, feedback lagging by a growing phase, two interleaved ramps
 vref_w ref_w_src 0 pulse(0 {vdd} {twin+0.2n} 50p 50p {tref/2-50p} {tref})
 vfb_w1 fb_w1_src 0 pulse(0 {vdd} {twin+0.2n+step} 50p 50p {tref/2-50p} {tref+step})
@@ -159,6 +226,14 @@ let mismatches[0] = abs(mis_lo)
 let mismatches[1] = abs(mis_mid)
 let mismatches[2] = abs(mis_hi)
 let worst = vecmax(mismatches)
+
+* held currents for pump_post.py, which scales the sweeps' charge by them
+echo "0.3 $&up_lo $&dn_lo" > held.txt
+echo "0.55 $&up_mid $&dn_mid" >> held.txt
+echo "0.8 $&up_hi $&dn_hi" >> held.txt
+
+* phase sweeps, reduced by pump_post.py
+wrdata sweep.txt i(vam_s037) v(ref_s037) v(fb_s037) v(vcp_s037) i(vam_s055) v(ref_s055) v(fb_s055) v(vcp_s055) i(vam_s075) v(ref_s075) v(fb_s075) v(vcp_s075)
 
 * replica settling from the supply ramp, on the pump sinking at 0.55 V, measured by pump_post.py
 wrdata replica.txt v(xcp_dmid.vbn) v(rdy_dmid)

@@ -1,4 +1,4 @@
-"""Pump bias settling from the supply ramp"""
+"""Pump bias settling and charge gain"""
 
 import os
 import sys
@@ -11,6 +11,14 @@ import measure  # noqa: E402
 FINAL_TIME = 69e-9
 TOLERANCE = 0.01
 DRIFT_WINDOW = 5e-9
+
+SWEEP_HOLDS = (("037", 0.37), ("055", 0.55), ("075", 0.75))
+SWEEP_VECTORS = ("i(vam_s{})", "v(ref_s{})", "v(fb_s{})", "v(vcp_s{})")
+SWEEP_START = 50e-9
+CYCLE_BEFORE = 0.8e-9
+CYCLE_AFTER = 2.4e-9
+SHORT_PS = 50.0
+LONG_PS = 150.0
 
 
 WaveError = measure.MeasureError
@@ -56,6 +64,99 @@ def rise_time(time, value, level):
     return time[first] + fraction * (time[first + 1] - time[first])
 
 
+def read_held(path):
+    """Held up and down currents in uA against their vcp."""
+    data = measure.read_table(path, 3, 3)
+    if numpy.any(data[:, 1:] <= 0):
+        raise WaveError(f"{path} holds a pump current that is not positive")
+    return data
+
+
+def held_icp(held, vcp):
+    """Mean of the held up and down currents at vcp, in A."""
+    if not held[0, 0] <= vcp <= held[-1, 0]:
+        raise WaveError(f"vcp {vcp} V is outside the held points")
+    return numpy.interp(vcp, held[:, 0], (held[:, 1] + held[:, 2]) / 2) * 1e-6
+
+
+def read_sweep(path):
+    """Time and, for each held vcp, its pump current, reference, feedback and vcp."""
+    width = 2 * len(SWEEP_VECTORS) * len(SWEEP_HOLDS)
+    data = measure.read_table(path, width, 100)
+    if numpy.any(data[:, 0::2] != data[:, :1]):
+        raise WaveError(f"{path} has a broken time axis")
+    chains = {}
+    for index, (name, _) in enumerate(SWEEP_HOLDS):
+        first = 2 * len(SWEEP_VECTORS) * index
+        chains[name] = tuple(data[:, first + 2 * column + 1] for column in range(len(SWEEP_VECTORS)))
+    return data[:, 0], chains
+
+
+def cycle_charges(time, current, ref, fb, vdd, start=SWEEP_START):
+    """Phase (fb after ref, ps) and net pump charge (fC) of each reference cycle from start on."""
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(time, fb, vdd / 2, "rise")
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges + CYCLE_AFTER <= time[-1])]
+    if len(ref_edges) < 2:
+        raise WaveError(f"{len(ref_edges)} whole reference cycles after {start * 1e9:.1f} ns")
+    period = numpy.median(numpy.diff(ref_edges))
+    total = numpy.concatenate(([0.0], numpy.cumsum((current[1:] + current[:-1]) / 2 * numpy.diff(time))))
+    phases = []
+    charges = []
+    for edge in ref_edges:
+        nearest = fb_edges[numpy.argmin(numpy.abs(fb_edges - edge))] if len(fb_edges) else numpy.inf
+        if abs(nearest - edge) > period / 4:
+            raise WaveError(f"no feedback edge near the reference edge at {edge * 1e9:.2f} ns")
+        window = numpy.interp([edge - CYCLE_BEFORE, edge + CYCLE_AFTER], time, total)
+        phases.append((nearest - edge) * 1e12)
+        charges.append((window[1] - window[0]) * 1e15)
+    return numpy.array(phases), numpy.array(charges)
+
+
+def charge_gain(phases, charges, icp):
+    """Short-pulse gain and zero crossing, and the gain between the outermost cycles.
+
+    A gain is charge per ps of phase over Icp times 1 ps, so an ideal pump reads 1. The short gain
+    and the offset come from a straight line through the cycles within SHORT_PS of zero, the long
+    gain from the outermost cycle of each sign within LONG_PS.
+    """
+    short = numpy.abs(phases) <= SHORT_PS
+    if numpy.count_nonzero(short & (phases > 0)) < 2 or numpy.count_nonzero(short & (phases < 0)) < 2:
+        raise WaveError(f"too few cycles within {SHORT_PS:.0f} ps of zero on each side")
+    slope, intercept = numpy.polyfit(phases[short], charges[short], 1)
+    unit = icp * 1e-12 * 1e15
+    if slope <= 0:
+        raise WaveError("the pump charge falls as the feedback lags, so it corrects the wrong way")
+    inside = numpy.abs(phases) <= LONG_PS
+    late = numpy.nonzero(inside & (phases > SHORT_PS))[0]
+    early = numpy.nonzero(inside & (phases < -SHORT_PS))[0]
+    if len(late) == 0 or len(early) == 0:
+        raise WaveError(f"no cycle between {SHORT_PS:.0f} and {LONG_PS:.0f} ps on each side")
+    high = late[numpy.argmax(phases[late])]
+    low = early[numpy.argmin(phases[early])]
+    long_gain = (charges[high] - charges[low]) / (phases[high] - phases[low]) / unit
+    return slope / unit, -intercept / slope, long_gain
+
+
+def sweep_figures(time, chains, held, vdd):
+    """Gains and offset at each held vcp, with the cycles read."""
+    figures = {}
+    for name, vcp in SWEEP_HOLDS:
+        current, ref, fb, node = chains[name]
+        phases, charges = cycle_charges(time, current, ref, fb, vdd)
+        icp = held_icp(held, vcp)
+        for phase, charge in zip(phases, charges):
+            print(f"pump_post: vcp {vcp:.2f} V, phase {phase:+7.1f} ps, charge {charge:+8.2f} fC")
+        short_gain, offset, long_gain = charge_gain(phases, charges, icp)
+        swept = node[time >= SWEEP_START]
+        print(f"pump_post: vcp {vcp:.2f} V, Icp {icp * 1e6:.1f} uA, vcp {swept.min():.3f} to {swept.max():.3f} V")
+        figures[f"gain_short_{name}"] = short_gain
+        figures[f"gain_long_{name}"] = long_gain
+        figures[f"offset_{name}_ps"] = offset
+    figures["gain_short_min"] = min(figures[f"gain_short_{name}"] for name, _ in SWEEP_HOLDS)
+    return figures
+
+
 def analyse(time, vbn, ready, vdd):
     vbn_time = settle_time(time, vbn)
     ready_time = rise_time(time, ready, vdd / 2)
@@ -68,6 +169,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         time, vbn, ready = read_wave(os.path.join(folder, "replica.txt"))
         vbn_time, ready_time, settle = analyse(time, vbn, ready, vdd)
+        held = read_held(os.path.join(folder, "held.txt"))
+        sweep_time, chains = read_sweep(os.path.join(folder, "sweep.txt"))
+        figures = sweep_figures(sweep_time, chains, held, vdd)
     except (KeyError, ValueError) as error:
         print(f"pump_post: no usable supply voltage ({error})")
         return 1
@@ -76,6 +180,8 @@ def main():
         return 1
     print(f"pump_post: vbn within 1 % at {vbn_time * 1e9:.2f} ns, ready at {ready_time * 1e9:.2f} ns")
     print(f"replica_settle_ns = {settle * 1e9:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

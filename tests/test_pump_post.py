@@ -86,6 +86,7 @@ def test_ready_never_rising_fails():
 def test_script_prints_figure(tmp_path):
     print("pump_post: whole script on a good file")
     write(tmp_path, *waveform(ready_at=32e-9))
+    write_sweep(tmp_path, [chain_gains(1.0, 0.0, 1.0, vcp) for vcp in (0.37, 0.55, 0.75)])
     result = run(tmp_path)
     assert result.returncode == 0, result.stdout
     assert "replica_settle_ns = 32.0" in result.stdout
@@ -108,3 +109,146 @@ def test_script_fails_on_garbled_file(tmp_path):
     assert run(tmp_path).returncode != 0
     numpy.savetxt(path, numpy.zeros((50, 3)))
     assert run(tmp_path).returncode != 0
+
+
+# Phase sweeps
+
+PERIOD = 3.2e-9
+SWEEP_STEP = 2e-12
+HELD = [(0.3, 500.0, 498.0), (0.55, 520.0, 520.0), (0.8, 510.0, 514.0)]
+
+
+def held_icp_at(vcp):
+    volts, ups, downs = zip(*HELD)
+    return numpy.interp(vcp, volts, (numpy.array(ups) + numpy.array(downs)) / 2) * 1e-6
+
+
+def ideal_charge(phases_ps, icp, short_gain, offset_ps, long_gain):
+    """Charge in fC with one slope within 50 ps of zero and another beyond."""
+    phases_ps = numpy.asarray(phases_ps, dtype=float)
+    inner = numpy.clip(phases_ps, -50, 50)
+    outer = phases_ps - inner
+    return icp * 1e3 * (short_gain * (inner - offset_ps) + long_gain * outer)
+
+
+def clock(time, rising):
+    """A 1.2 V clock with 40 ps edges, high for half a period."""
+    points = [(0.0, 0.0)]
+    for start in rising:
+        points += [(start - 20e-12, 0.0), (start + 20e-12, VDD), (start + PERIOD / 2 - 20e-12, VDD),
+                   (start + PERIOD / 2 + 20e-12, 0.0)]
+    times, values = zip(*points)
+    return numpy.interp(time, times, values)
+
+
+def sweep_chain(time, gains, swap=False):
+    """Current, reference, feedback and vcp of one chain whose phase falls 30 ps a cycle."""
+    short_gain, offset_ps, long_gain, icp = gains
+    edges = 1e-9 + PERIOD * numpy.arange(27)
+    phases = 615e-12 - 30e-12 * numpy.arange(27)
+    charges = ideal_charge(phases * 1e12, icp, short_gain, offset_ps, long_gain) * 1e-15
+    points = [(0.0, 0.0)]
+    for edge, charge in zip(edges, charges):
+        points += [(edge + 290e-12, 0.0), (edge + 310e-12, charge / 200e-12), (edge + 490e-12, charge / 200e-12),
+                   (edge + 510e-12, 0.0)]
+    current = numpy.interp(time, *zip(*points))
+    ref, fb = clock(time, edges), clock(time, edges + phases)
+    if swap:
+        ref, fb = fb, ref
+    return [current, ref, fb, numpy.full_like(time, 0.5)]
+
+
+def write_sweep(folder, chains, stop=90e-9):
+    time = numpy.arange(0.0, stop, SWEEP_STEP)
+    columns = []
+    for chain in chains:
+        for wave in sweep_chain(time, chain):
+            columns += [time, wave]
+    numpy.savetxt(os.path.join(folder, "sweep.txt"), numpy.column_stack(columns))
+    numpy.savetxt(os.path.join(folder, "held.txt"), numpy.array(HELD))
+
+
+def chain_gains(short_gain, offset_ps, long_gain, vcp):
+    return (short_gain, offset_ps, long_gain, held_icp_at(vcp))
+
+
+def sweep_of(short_gain, offset_ps, long_gain, vcp=0.37, swap=False):
+    time = numpy.arange(0.0, 90e-9, SWEEP_STEP)
+    current, ref, fb, _ = sweep_chain(time, chain_gains(short_gain, offset_ps, long_gain, vcp), swap)
+    return pump_post.cycle_charges(time, current, ref, fb, VDD)
+
+
+def test_sweep_reads_known_gain_and_offset():
+    print("pump_post: sweep with gain 0.8, offset +3 ps and long gain 0.95")
+    phases, charges = sweep_of(0.8, 3.0, 0.95)
+    assert phases[0] == pytest.approx(135.0, abs=0.5)
+    assert numpy.all(numpy.diff(phases) == pytest.approx(-30.0, abs=0.5))
+    short_gain, offset, long_gain = pump_post.charge_gain(phases, charges, held_icp_at(0.37))
+    assert short_gain == pytest.approx(0.8, abs=0.005)
+    assert offset == pytest.approx(3.0, abs=0.2)
+    assert long_gain == pytest.approx((0.8 * 100 + 0.95 * 170) / 270, abs=0.005)
+
+
+def test_sweep_offset_keeps_its_sign():
+    print("pump_post: offset of -4 ps and a gain above one")
+    phases, charges = sweep_of(1.1, -4.0, 1.1)
+    short_gain, offset, long_gain = pump_post.charge_gain(phases, charges, held_icp_at(0.37))
+    assert short_gain == pytest.approx(1.1, abs=0.005)
+    assert offset == pytest.approx(-4.0, abs=0.2)
+    assert long_gain == pytest.approx(1.1, abs=0.005)
+
+
+def test_held_current_sets_the_unit():
+    print("pump_post: held currents interpolated at 0.37 and 0.75 V")
+    held = numpy.array(HELD)
+    assert pump_post.held_icp(held, 0.37) == pytest.approx(held_icp_at(0.37), rel=1e-9)
+    assert pump_post.held_icp(held, 0.75) == pytest.approx(513.6e-6, rel=1e-6)
+    with pytest.raises(pump_post.WaveError):
+        pump_post.held_icp(held, 0.9)
+
+
+def test_swapped_clocks_fail():
+    print("pump_post: reference and feedback swapped")
+    phases, charges = sweep_of(0.8, 3.0, 0.95, swap=True)
+    with pytest.raises(pump_post.WaveError):
+        pump_post.charge_gain(phases, charges, held_icp_at(0.37))
+
+
+def test_short_sweep_fails():
+    print("pump_post: sweep that stops before the negative side")
+    phases, charges = sweep_of(0.8, 3.0, 0.95)
+    keep = phases > 0
+    with pytest.raises(pump_post.WaveError):
+        pump_post.charge_gain(phases[keep], charges[keep], held_icp_at(0.37))
+
+
+def test_script_prints_gains_and_worst(tmp_path):
+    print("pump_post: whole script, lowest short gain at each end of the list")
+    for gains, worst in (((0.7, 0.9, 0.8), 0.7), ((0.9, 0.8, 0.7), 0.7), ((0.85, 0.6, 0.9), 0.6)):
+        write(tmp_path, *waveform(ready_at=32e-9))
+        chains = [chain_gains(gain, 2.0, 1.0, vcp) for gain, vcp in zip(gains, (0.37, 0.55, 0.75))]
+        write_sweep(tmp_path, chains)
+        result = run(tmp_path)
+        assert result.returncode == 0, result.stdout
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        assert float(figures["gain_short_min"]) == pytest.approx(worst, abs=0.005)
+        assert float(figures["gain_short_055"]) == pytest.approx(gains[1], abs=0.005)
+        assert float(figures["offset_075_ps"]) == pytest.approx(2.0, abs=0.2)
+        assert "replica_settle_ns = 32.0" in result.stdout
+
+
+def test_script_fails_on_bad_sweep(tmp_path):
+    print("pump_post: missing, garbled and truncated sweep files")
+    write(tmp_path, *waveform(ready_at=32e-9))
+    chains = [chain_gains(0.9, 1.0, 1.0, vcp) for vcp in (0.37, 0.55, 0.75)]
+    write_sweep(tmp_path, chains)
+    os.remove(tmp_path / "held.txt")
+    result = run(tmp_path)
+    assert result.returncode != 0 and "gain_short_min" not in result.stdout
+    write_sweep(tmp_path, chains)
+    with open(tmp_path / "sweep.txt", "a") as handle:
+        handle.write("9.1e-08 0.0 oops\n")
+    assert run(tmp_path).returncode != 0
+    write_sweep(tmp_path, chains, stop=60e-9)
+    result = run(tmp_path)
+    assert result.returncode != 0 and "gain_short_min" not in result.stdout
