@@ -55,26 +55,29 @@ xinv_pr preset_b preset vdd vss sg13g2_inv_1
 * true signals through a nand2, the nmos main switch and the pmos dummy switch take the complements
 * through a nor2, so up and down turn on and off through mirrored edges of the same depth. Holdover
 * (en low) turns both main switches off and both dummy switches on.
-* The last stage drives each switch on hard and off through one weak device, so the switch that
-* turns on conducts before its partner turns off. With a gap between them pu and pd float, the
-* sources swing them by 0.1 to 0.2 V, and the charge they return through the main switches gave 9 to
-* 18 ps of static offset.
+* The middle stage turns each switch off through one weak device, so the off edge trails the on
+* edge by 20 to 60 ps and the switch that turns on conducts before its partner turns off. With a
+* gap between them pu and pd float, the sources swing them by 0.1 to 0.2 V, and the charge they
+* return through the main switches gave 9 to 18 ps of static offset. The last stage is fast both
+* ways. A slow last stage kept both switches on for 150 to 250 ps of every pulse, and the vcp ripple
+* then steered a quarter of the charge into the dummy branch, so at ff_cold the pump delivered 0.74
+* of Icp for each ps of phase error.
 xg_up_main up_main_1 up en vdd vss sg13g2_nand2_1
-xi_up_main1 up_main_2 up_main_1 vdd vss sg13g2_inv_1
-xm_up_main_p sw_up_main up_main_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; weak, slow turn-off
-xm_up_main_n sw_up_main up_main_2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ; inv_4 strength, fast turn-on
+xm_up_main1_p up_main_2 up_main_1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; inv_1 pull-up, turns the switch on
+xm_up_main1_n up_main_2 up_main_1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; 0.4 of inv_1, delays the turn-off
+xi_up_main2 sw_up_main up_main_2 vdd vss sg13g2_inv_4
 xg_up_dummy up_dummy_1 upb en_b vdd vss sg13g2_nor2_1
-xi_up_dummy1 up_dummy_2 up_dummy_1 vdd vss sg13g2_inv_1
-xm_up_dummy_p sw_up_dummy up_dummy_2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u      ; as the main driver
-xm_up_dummy_n sw_up_dummy up_dummy_2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ; as the main driver
+xm_up_dummy1_p up_dummy_2 up_dummy_1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; as the main driver
+xm_up_dummy1_n up_dummy_2 up_dummy_1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as the main driver
+xi_up_dummy2 sw_up_dummy up_dummy_2 vdd vss sg13g2_inv_4
 xg_dn_main dn_main_1 dnb en_b vdd vss sg13g2_nor2_1
-xi_dn_main1 dn_main_2 dn_main_1 vdd vss sg13g2_inv_1
-xm_dn_main_p sw_dn_main dn_main_2 vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ; inv_4 strength, fast turn-on
-xm_dn_main_n sw_dn_main dn_main_2 vss vss sg13_lv_nmos w=0.35u l=0.26u      ; weak, slow turn-off, balances the up side over corners
+xm_dn_main1_p dn_main_2 dn_main_1 vdd vdd sg13_lv_pmos w=0.53u l=0.13u ; delays the turn-off, sized for zero static offset
+xm_dn_main1_n dn_main_2 dn_main_1 vss vss sg13_lv_nmos w=0.74u l=0.13u ; inv_1 pull-down, turns the switch on
+xi_dn_main2 sw_dn_main dn_main_2 vdd vss sg13g2_inv_4
 xg_dn_dummy dn_dummy_1 dn en vdd vss sg13g2_nand2_1
-xi_dn_dummy1 dn_dummy_2 dn_dummy_1 vdd vss sg13g2_inv_1
-xm_dn_dummy_p sw_dn_dummy dn_dummy_2 vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ; as the main driver
-xm_dn_dummy_n sw_dn_dummy dn_dummy_2 vss vss sg13_lv_nmos w=0.35u l=0.26u      ; as the main driver
+xm_dn_dummy1_p dn_dummy_2 dn_dummy_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; half the inv_1 pull-up, delays the turn-off
+xm_dn_dummy1_n dn_dummy_2 dn_dummy_1 vss vss sg13_lv_nmos w=0.74u l=0.13u ; as the main driver
+xi_dn_dummy2 sw_dn_dummy dn_dummy_2 vdd vss sg13g2_inv_4
 
 * steering switches
 * The pmos switches sit in a well tied to pu. A well at vdd raises their threshold so far that pu
