@@ -198,9 +198,11 @@ P5). All figures below are from schematic simulation.
      - serious
      - Equal gate paths, aligned PFD complements, NMOS switches as wide as
        the PMOS.
-     - Own rows ``static_offset`` and ``pump_mismatch`` (pump bench). The
-       switch drivers now turn on hard and off weakly, and the up source
-       keeps its headroom at 0.8 V and 1.14 V.
+     - Own rows ``static_offset``, ``pump_mismatch`` and ``pump_gain``
+       (pump bench). The switch drivers turn on before their partners turn
+       off, with the delay in the middle stage, and the up source keeps its
+       headroom at 0.8 V and 1.14 V. The gain row was added after a slow
+       turn-off cut the charge into the filter by a quarter on short pulses.
    * - L7
      - Tank amplitude from 0.17 V a side at ss_hot to 0.68 V at ff_cold:
        1.43 V on sg13_lv devices, 2.14 V collector to emitter, I not

@@ -484,11 +484,19 @@ behavioural) pulled in more slowly than with the earlier pump: at ff_cold
 57.6 ps were left after 10 cycles from 122 ps against 37.5 ps before, the
 integrator's overshoot reached -33.7 ps against -14.4 ps, and cycle 100 still
 read -21.3 ps, so the worst of the last 8 cycles rose from 2.4 ps to 22.7 ps.
-At ss_hot it rose from 14.4 ps to 18.6 ps. The pump bench reads its currents
-held at each vcp and its charge at phase zero, so it does not show how the
-pump behaves through long one-sided pulses. The cause is not traced yet; the
-replica amplifier and the dummy buffer, both changed, are the first places
-to look, with a pump bench case that runs one side for most of a cycle.
+At ss_hot it rose from 14.4 ps to 18.6 ps. The pump bench read its currents
+held at each vcp and its charge at phase zero at 0.55 V, so neither showed
+the cause. The weak turn-off devices of the new switch drivers kept each main
+switch and its dummy on together for 150 to 250 ps of every pulse, and the
+ripple on vcp steered part of the current into the dummy branch. At ff_cold
+and 0.37 V the pump gave 0.68 to 0.74 of Icp per ps of phase error, with an
+offset near -18 ps. The last driver stage is now a kit inverter that is fast
+both ways, and the make-before-break delay sits in the middle stage as one
+weak device, so each off edge trails its on edge by 20 to 60 ps. The pump
+bench now sweeps the phase error through zero into the real loop filter at
+vcp 0.37, 0.55 and 0.75 V and prints the charge gain on short pulses (own row
+``pump_gain``). It reads 0.98 to 1.03 at every corner and vcp, and the ff_cold
+settling run ends at 7.2 ps.
 
 Sign-off run stopped by the loop bench's limit
 ----------------------------------------------
