@@ -98,7 +98,8 @@ cw_ij2 ij2 0 15f
 cw_ij3 ij3 0 15f
 .ic v(xtspc_ill.s0)={vdd} v(xtspc_ill.s1)={vdd} v(xtspc_ill.s2)=0 v(xtspc_ill.s3)={vdd}
 
-.options method=trap klu
+* The default sparse solver: with KLU this deck's operating point failed at tt and ff_cold
+.options method=trap
 .save v(cki_p) v(cki_n) v(d2i_p) v(d2i_n) v(ck25) v(fb) v(j0) v(j1) v(j2) v(j3) v(ck_ill)
 + v(ij0) v(ij1) v(ij2) v(ij3) v(vdd) v(env) i(vc2c) v(vbt)
 .control

@@ -446,3 +446,8 @@ phase from 30 to 285 ps, so the bench prints neither figure and fails there.
 The cause is the PFD's sampling delay at ss, 1.14 V and -40 C. A slower
 delay cell widened the window past 285 ps at tt and gave irregular results
 at ss_cold, so the PFD is unchanged and the case is open.
+
+These pump figures come from the pump before its switch drivers were
+changed to turn on fast and off after a middle-stage delay, which restored
+the charge gain on short pulses (see the failures). The pump bench has not
+been run at the crossings since then.

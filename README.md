@@ -65,7 +65,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 
 ## Sign-off
 
-`signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side.
+`signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side. Every deck selects ngspice's KLU solver, and the loop decks let the time step grow to its 2 ps limit, because the default sparse solver and truncation control took the sign-off run past CI's time limit (see `doc/failures.rst`).
 
 | Bench | Deck | What it runs |
 |---|---|---|
@@ -73,7 +73,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 | spur | `benches/spur_run.py` | the oscillator's gain measured at the corner, the transistor PFD, pump and filter locked on it with the banks' varactor load, and the vtune ripple at the reference and its harmonics as FM sidebands |
 | qvco | `benches/qvco.sp` | QVCO with banks, pre-buffers and their real loads: 8 bands at vtune 0.3, 0.55 and 0.8 V, start-up order from rest and after a forced wrong-order start, device stress |
 | startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
-| pump | `benches/pump.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, static offset in lock |
+| pump | `benches/pump.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, static offset in lock, and a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
