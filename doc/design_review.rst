@@ -107,9 +107,11 @@ case stands on the pending list of the sign-off configuration.
      - Settling needs about 100 reference cycles, 25 to 75 minutes a corner.
      - serious (CI time)
      - Loop run sized from the behavioural loop; target 30 minutes a corner.
-     - Loop bench ``run_minutes``. The whole deck costs about 28 ms a time
-       step, so the 30 minute target is missed (see the failures); the bench
-       is allowed an hour a corner.
+     - Loop bench ``run_minutes``. The whole deck costs 34 to 45 ms a time
+       step with the benches side by side, so the 30 minute target is
+       missed (see the failures). In the sign-off run of commit 1d30ff6 the
+       loop bench took 56.8, 44.1 and 49.0 minutes at tt, ss_hot and
+       ff_cold, with the KLU solver and the step at its 2 ps limit.
    * - R1
      - A kick on the I tank alone excites both modes equally, so the mode
        with the higher growth rate wins and retries repeat it.
@@ -291,4 +293,6 @@ P5). All figures below are from schematic simulation.
      - serious (CI time)
      - Whole transistor run at tt, two-run scheme at ss_hot and ff_cold, runs
        started from an operating point with the HBT thermal nodes preset.
-     - Loop bench ``run_minutes`` and ``ms_per_step`` at every corner.
+     - Loop bench ``run_minutes`` and ``ms_per_step`` at every corner. The
+       whole sign-off run of commit 1d30ff6 took 59 minutes on a clean
+       clone, its tt transistor run 51.1 minutes for 30 closed cycles.

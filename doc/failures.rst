@@ -506,9 +506,11 @@ failed, because the transistor loop at tt had not finished its 30 cycles when
 the loop bench reached its 110 minute limit. The ff_cold loop bench alone took
 97 minutes (calibration 18.7, settling run 16, ten transistor cycles 62), and
 with eight benches side by side every run was 1.5 to 1.7 times slower than
-alone. Two settings cut the time. Every deck now selects ngspice's KLU solver
-in place of the default sparse one, which ran the tt calibration deck in 2.7
-minutes instead of 6.8 with the same time points and frequencies. The loop
+alone. Two settings cut the time. Every deck except the divider's now
+selects ngspice's KLU solver in place of the default sparse one, which ran
+the tt calibration deck in 2.7 minutes instead of 6.8 with the same time
+points and frequencies. The divider deck's operating point failed with KLU
+at tt and ff_cold, so it keeps the sparse solver. The loop
 decks also set trtol to 25, so the step grows to its 2 ps limit. At the
 default the truncation estimate held the step near 1.4 ps at tt and 1 ps at
 ff_cold (25117 and 37250 time points for the calibration, 18412 and 21198

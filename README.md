@@ -15,33 +15,36 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run before the pump's repairs and the loop bench's preset correction (`make test` on a clean clone, the three corners side by side, 81 minutes); the newer figures of the pump, the start-up order in mismatch and the transistor run at tt stand in `doc/failures.rst` and `signoff/pending` until the next sign-off run fills the table. None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run of commit 1d30ff6 (`make test` on a clean clone, the three corners side by side, 59 minutes). None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | 401.7 ps (transistor run) | 14.4 ps (settling run) | 2.4 ps (settling run) | at most 20 ps | loop |
-| Mean error over the last 8 cycles | 382.9 ps | -14.1 ps | -2.0 ps | | loop |
-| Start error of the transistor run | 116 ps | 109 ps | 118 ps | at least 100 ps | loop |
+| Lock phase error, worst of the last 8 reference cycles | 2.7 ps (transistor run) | 12.9 ps (settling run) | 7.1 ps (settling run) | at most 20 ps | loop |
+| Mean error over the last 8 cycles | 0.3 ps | -12.6 ps | -6.8 ps |  | loop |
+| Start error of the transistor run | 111 ps | 113 ps | 118 ps | at least 100 ps | loop |
 | Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | 32 | 32 | 32 | loop |
 | Correction moves the error toward zero (transistors) | yes | yes | yes | yes | loop |
-| Power, both supplies, locked, outputs loaded | not printed (not locked) | | | at most 100 mW at tt | loop |
-| Band and preset vtune from the bench's calibration | 4, 0.523 V | 6, 0.461 V | 3, 0.369 V | | loop |
-| Oscillator gain, 0.45 to 0.6 V, settled | 1276 MHz/V | 1307 MHz/V | 1383 MHz/V | | loop |
-| Loop bench minutes, loaded | 80 | 57 | 74 | | loop |
-| Transistor run, ms a time step | 41 | 42 | 45 | | loop |
-| Reference spur | -70.6 dBc | -67.7 dBc | -69.9 dBc | at most -45 dBc | spur |
+| Power, both supplies, locked, outputs loaded | 83.7 mW |  |  | at most 100 mW at tt | loop |
+| Band and preset vtune from the bench's calibration | 4, 0.525 V | 6, 0.460 V | 3, 0.369 V |  | loop |
+| Held oscillator before the close, and the corrected preset | 10.0064 GHz, 0.5202 V |  |  |  | loop |
+| Oscillator gain, 0.45 to 0.6 V, settled | 1243 MHz/V | 1280 MHz/V | 1348 MHz/V |  | loop |
+| Loop bench minutes, loaded | 57 | 44 | 49 |  | loop |
+| Transistor run, ms a time step | 37 | 34 | 45 |  | loop |
+| Reference spur | -67.2 dBc | -63.3 dBc | -72.6 dBc | at most -45 dBc | spur |
 | Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.44 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
 | Least overlap of adjacent bands | 74.9 % | 50.3 % | 76.2 % | at least 20 % | qvco |
-| Largest voltage across an sg13_lv tank device | 1.311 V | 1.255 V | 1.431 V (missed) | at most 1.32 V | qvco |
+| Largest voltage across an sg13_lv tank device | 1.311 V | 1.255 V | 1.430 V (missed) | at most 1.32 V | qvco |
 | I leads Q from rest and after a forced wrong-order start | yes | yes | no (missed) | yes | qvco |
-| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.29 % | 1.38 % (missed) | 0.74 % | at most 1 % | pump |
-| Static offset of PFD and pump at vcp 0.55 V | -0.27 ps | -2.53 ps | +6.25 ps (missed) | within 5 ps | pump |
-| Pump bias ready after the supply ramp | 32.2 ns | 41.3 ns | 25.7 ns | at most 50 ns | pump |
+| The same from a supply ramp, ten mismatch samples | 10 of 10 |  |  | every sample | startup |
+| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.18 % | 0.42 % | 0.14 % | at most 1 % | pump |
+| Static offset of PFD and pump at vcp 0.55 V | +2.18 ps | +0.28 ps | +3.85 ps | within 5 ps | pump |
+| Pump charge gain on short pulses over Icp, worst of vcp 0.37, 0.55 and 0.75 V | 0.978 | 0.984 | 0.979 | at least 0.9 | pump |
+| Pump bias ready after the supply ramp | 32.2 ns | 40.7 ns | 26.5 ns | at most 50 ns | pump |
 | Window monitor trip points | 0.299 / 0.801 V | 0.296 / 0.794 V | 0.301 / 0.807 V | within 10 mV of 0.3 / 0.8 V | vtune_mon |
 | Input cycles a feedback cycle, 10, 9 and 11 GHz | 32 | 32 | 32 | 32 | divider |
-| Johnson state order, and recovery from its worst illegal state | yes, 3 clocks | yes, 3 clocks | yes, 3 clocks | legal, within 3 clocks | divider |
-| cml2cmos output with its input stopped, from the nearest rail | 12 mV | 10 mV | 13 mV | at most 50 mV | divider |
+| Johnson state order, and recovery from its worst illegal state | yes, yes | yes, yes | yes, yes | legal, recovered | divider |
+| cml2cmos output with its input stopped, from the nearest rail | 18 mV | 16 mV | 18 mV | at most 50 mV | divider |
 | Phase orders the sequence flop reads | 2 | 2 | 2 | 2 | seqflop |
 | Narrowest output pulse while parking or releasing | 48.95 % | 47.97 % | 49.44 % | at least 40 % | gate |
 | Outputs low while parked | yes | yes | yes | yes | gate |
@@ -65,7 +68,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 
 ## Sign-off
 
-`signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side. Every deck selects ngspice's KLU solver, and the loop decks let the time step grow to its 2 ps limit, because the default sparse solver and truncation control took the sign-off run past CI's time limit (see `doc/failures.rst`).
+`signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side. Every deck except the divider's selects ngspice's KLU solver, and the loop decks let the time step grow to its 2 ps limit, because the default sparse solver and truncation control took the sign-off run past CI's time limit (see `doc/failures.rst`). The divider deck keeps the sparse solver, because its operating point failed with KLU at tt and ff_cold.
 
 | Bench | Deck | What it runs |
 |---|---|---|
@@ -86,4 +89,4 @@ Rows that are not met yet, and parts of the specification that are not built yet
 - `doc/design_review.rst`: the review's failing cases and what covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the short block benches at the crossings of the specification's ranges.
-- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients, drawn by `tools/plots.py` from a sign-off run.
+- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic), drawn by `tools/plots.py` from the sign-off run of commit 1d30ff6.
