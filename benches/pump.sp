@@ -114,7 +114,7 @@ xpfd_s055 ref_s055 fb_s055 up_s055 upb_s055 dn_s055 dnb_s055 win_s055 vdd 0 pfd
 xcp_s055 up_s055 upb_s055 dn_s055 dnb_s055 out_s055 en_s055 low high low iref_s055 rdy_s055 vdd 0 cp
 vam_s055 out_s055 vcp_s055 0
 xlpf_s055 vcp_s055 vtune_s055 0 lpf
-xvar_s055 vtune_s055 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
+xvar_s055 vtune_s055 0 cap_cmim w=24.5u l=24.5u  ; same heaviest load at mid-window, where the varactors give 0.42 pF
 * wire estimates
 cw_ref_s055 ref_s055 0 10f
 cw_fb_s055 fb_s055 0 10f
@@ -134,7 +134,7 @@ xpfd_s075 ref_s075 fb_s075 up_s075 upb_s075 dn_s075 dnb_s075 win_s075 vdd 0 pfd
 xcp_s075 up_s075 upb_s075 dn_s075 dnb_s075 out_s075 en_s075 low high low iref_s075 rdy_s075 vdd 0 cp
 vam_s075 out_s075 vcp_s075 0
 xlpf_s075 vcp_s075 vtune_s075 0 lpf
-xvar_s075 vtune_s075 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
+xvar_s075 vtune_s075 0 cap_cmim w=24.5u l=24.5u  ; same heaviest load at the high end, where the varactors give 0.25 pF
 * wire estimates
 cw_ref_s075 ref_s075 0 10f
 cw_fb_s075 fb_s075 0 10f

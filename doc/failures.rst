@@ -488,23 +488,25 @@ At ss_hot it rose from 14.4 ps to 18.6 ps. The pump bench read its currents
 held at each vcp and its charge at phase zero at 0.55 V, so neither showed
 the cause. The weak turn-off devices of the new switch drivers kept each main
 switch and its dummy on together for 150 to 250 ps of every pulse, and the
-ripple on vcp steered part of the current into the dummy branch. At ff_cold
-and 0.37 V the pump gave 0.68 to 0.74 of Icp per ps of phase error, with an
-offset near -18 ps. The last driver stage is now a kit inverter that is fast
+ripple on vcp steered part of the current into the dummy branch. The phase
+sweep below, run outside CI on that pump at ff_cold and 0.37 V (schematic),
+gave 0.68 to 0.74 of Icp per ps of phase error, with an offset near -18 ps. The last driver stage is now a kit inverter that is fast
 both ways, and the make-before-break delay sits in the middle stage as one
 weak device, so each off edge trails its on edge by 20 to 60 ps. The pump
 bench now sweeps the phase error through zero into the real loop filter at
 vcp 0.37, 0.55 and 0.75 V and prints the charge gain on short pulses (own row
-``pump_gain``). It reads 0.98 to 1.03 at every corner and vcp, and the ff_cold
-settling run ends at 7.2 ps.
+``pump_gain``). In the sign-off run of commit 1d30ff6 (schematic) its worst
+vcp reads 0.978, 0.984 and 0.979 at tt, ss_hot and ff_cold, and the settling
+runs end at 12.9 ps at ss_hot and 7.1 ps at ff_cold.
 
 Sign-off run stopped by the loop bench's limit
 ----------------------------------------------
 
-The CI run of the commit that added the start-up bench took 107 minutes and
-failed, because the transistor loop at tt had not finished its 30 cycles when
-the loop bench reached its 110 minute limit. The ff_cold loop bench alone took
-97 minutes (calibration 18.7, settling run 16, ten transistor cycles 62), and
+The CI run of commit 0e5f3b3 took 107 minutes and failed, because the
+transistor loop at tt had not finished its 30 cycles when the loop bench
+reached its 110 minute limit. In a clean-clone sign-off run of commit 7ae5f45
+the ff_cold loop bench alone took 97 minutes (calibration 18.7, settling run
+16, ten transistor cycles 62), and
 with eight benches side by side every run was 1.5 to 1.7 times slower than
 alone. Two settings cut the time. Every deck except the divider's now
 selects ngspice's KLU solver in place of the default sparse one, which ran
@@ -514,7 +516,8 @@ at tt and ff_cold, so it keeps the sparse solver. The loop
 decks also set trtol to 25, so the step grows to its 2 ps limit. At the
 default the truncation estimate held the step near 1.4 ps at tt and 1 ps at
 ff_cold (25117 and 37250 time points for the calibration, 18412 and 21198
-with trtol 25, which moved its frequencies by 2 to 5 MHz).
+with trtol 25, which moved its frequencies by 2 to 5 MHz, in single runs
+outside CI). The sign-off run of commit 1d30ff6 then took 59 minutes.
 
 A start from the last state of a fast supply-ramp pre-roll was tried as well
 and dropped. With KLU, ngspice cannot place an .ic on a node between two kit
