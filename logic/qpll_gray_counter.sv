@@ -1,0 +1,27 @@
+// Gray-coded counter
+
+module qpll_gray_counter #(
+  parameter int WIDTH = 3
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  output logic [WIDTH-1:0] gray
+);
+
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] binary_next;
+
+  assign binary_next = binary + 1'b1;
+
+  // register the Gray value itself, so that each edge changes exactly one output bit
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= binary_next;
+      gray   <= binary_next ^ (binary_next >> 1);
+    end
+  end
+
+endmodule
