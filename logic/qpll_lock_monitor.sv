@@ -27,6 +27,9 @@ module qpll_lock_monitor #(
   logic [MISS_BITS-1:0] misses;
   logic [RAIL_BITS-1:0] low_run;
   logic [RAIL_BITS-1:0] high_run;
+  logic                 miss;
+
+  assign miss = ~in_window;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -47,8 +50,8 @@ module qpll_lock_monitor #(
       else if (run != RUN_BITS'(LOCK_CYCLES))  run <= run + 1'b1;
 
       // misses over the last MISS_SPAN cycles
-      history <= {history[MISS_SPAN-2:0], ~in_window};
-      misses  <= misses + MISS_BITS'(~in_window) - MISS_BITS'(history[MISS_SPAN-1]);
+      history <= {history[MISS_SPAN-2:0], miss};
+      misses  <= misses + MISS_BITS'(miss) - MISS_BITS'(history[MISS_SPAN-1]);
 
       // rail runs
       if (!vctrl_low)                  low_run <= '0;
