@@ -12,6 +12,7 @@ module qpll_sequencer #(
   parameter int WINDOW_CYCLES    = 40,
   parameter int REACH_MARGIN     = 3,
   parameter int SLOPE_NOMINAL    = 30,
+  parameter int RAIL_BLANK       = 24,
   parameter int ACQUIRE_TIMEOUT  = 400
 ) (
   input  logic        clk,
@@ -137,6 +138,12 @@ module qpll_sequencer #(
     else if (nominal_8 >= 17'(slope) * 17'd7)  trim_pick = 2'd1;
     else                                       trim_pick = 2'd0;
   end
+
+  // rails during acquisition
+  // The pump's first long pulses carry vtune past a trip point for several cycles when the
+  // lock point is near the window's end, so a rail counts only after RAIL_BLANK cycles.
+  logic        rail_armed;
+  assign rail_armed = timer >= 9'(RAIL_BLANK);
 
   // loss-of-reference requests
   assign request_event = lor_request & ~lor_ack;
@@ -408,15 +415,15 @@ module qpll_sequencer #(
             end else if (lock_seen) begin
               locked <= 1'b1;
               state  <= S_LOCK;
-            end else if ((rail_high && band != 3'd7 && !manual_band_en) ||
-                         (rail_low && band != 3'd0 && !manual_band_en)) begin
+            end else if (rail_armed && ((rail_high && band != 3'd7 && !manual_band_en) ||
+                                        (rail_low && band != 3'd0 && !manual_band_en))) begin
               // a rail during acquisition steps the band toward it
               band      <= rail_high ? band + 1'b1 : band - 1'b1;
               pump_on   <= 1'b0;
               preset_en <= 1'b1;
               timer     <= '0;
               state     <= S_PRESET;
-            end else if (rail_high || rail_low || timer == 9'(ACQUIRE_TIMEOUT - 1)) begin
+            end else if ((rail_armed && (rail_high || rail_low)) || timer == 9'(ACQUIRE_TIMEOUT - 1)) begin
               pump_on   <= 1'b0;
               preset_en <= 1'b1;
               state     <= S_SEARCH;
