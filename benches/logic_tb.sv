@@ -1,0 +1,660 @@
+// Logic testbench around the real-number models
+`timescale 1s / 1fs
+
+module logic_tb;
+
+  localparam int    SETTLE_CYCLES = 2;
+  localparam int    WINDOW_CYCLES = 40;
+  localparam int    REACH_MARGIN  = 3;
+  localparam int    TARGET        = WINDOW_CYCLES * 32;
+  localparam real   LOCK_LIMIT_S  = 5e-6;
+  localparam real   LOR_LIMIT     = 16.0;
+
+  // sequencer state codes
+  localparam [3:0] S_KICK   = 4'd3;
+  localparam [3:0] S_SEARCH = 4'd5;
+  localparam [3:0] S_COUNT  = 4'd6;
+  localparam [3:0] S_DECIDE = 4'd7;
+  localparam [3:0] S_ACQ    = 4'd12;
+  localparam [1:0] P_REACH  = 2'd2;
+
+  // pins
+  reg        rst_n = 1'b1;
+  reg        ref_clk = 1'b0;
+  wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, model_i_leads, cp_ready;
+  wire [3:0] fb_j;
+  wire       out_i, out_q;
+  real       vtune, freq_hz;
+  wire       tail_en, preset_en, logic_cp_en, gate_en, locked, lor, cal_fail, seq_fault;
+  wire [2:0] tail_code, band;
+  wire [1:0] preset_sel, trim;
+  reg  [3:0] reg_addr = 4'd0;
+  reg  [7:0] reg_wdata = 8'd0;
+  reg        reg_write = 1'b0;
+  wire [7:0] reg_rdata;
+
+  // faults the bench can place between logic and model
+  // wrong_starts directed starts come up with Q leading, which the model itself only does on its
+  // power-on start, and pump_allowed = 0 holds the pump off whatever the logic asks.
+  reg        pump_allowed = 1'b1;
+  integer    wrong_starts = 0;
+  integer    tail_starts = 0;
+  wire       i_leads = (tail_starts >= 1 && tail_starts <= wrong_starts) ? ~model_i_leads : model_i_leads;
+  wire       cp_en = logic_cp_en & pump_allowed;
+
+  qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .REACH_MARGIN(REACH_MARGIN))
+  logic_top (
+    .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
+    .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
+    .i_leads(i_leads), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
+    .tail_en(tail_en), .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel),
+    .cp_en(logic_cp_en), .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
+    .seq_fault(seq_fault), .reg_rdata(reg_rdata)
+  );
+
+  qpll_model model (
+    .ref_clk(ref_clk), .tail_en(tail_en), .tail_code(tail_code), .band(band), .preset_en(preset_en),
+    .preset_sel(preset_sel), .cp_en(cp_en), .trim(trim), .gate_en(gate_en), .fb(fb), .fb_j(fb_j),
+    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low),
+    .amp_high(amp_high), .i_leads(model_i_leads), .cp_ready(cp_ready), .out_i(out_i), .out_q(out_q),
+    .vtune(vtune), .freq_hz(freq_hz)
+  );
+
+  // reference source
+  // The source ticks on its own grid while stopped, so a restart lands on the old grid unless
+  // ref_shift_s moves it.
+  real    ref_hz = 312.5e6;
+  reg     ref_run = 1'b1;
+  real    ref_shift_s = 0.0;
+  real    last_ref_edge = 0.0;
+
+  initial begin : reference
+    real shift;
+    forever begin
+      shift = ref_shift_s;
+      ref_shift_s = 0.0;
+      #(0.5 / ref_hz + shift);
+      if (ref_run) begin
+        ref_clk = ~ref_clk;
+        if (ref_clk) last_ref_edge = $realtime;
+      end
+    end
+  end
+
+  task automatic stop_reference(input reg level);
+    begin
+      if (level) @(posedge ref_clk);
+      else @(negedge ref_clk);
+      ref_run = 1'b0;
+    end
+  endtask
+
+  task automatic start_reference(input real shift_s);
+    begin
+      ref_shift_s = shift_s;
+      ref_run = 1'b1;
+    end
+  endtask
+
+  // case bookkeeping
+  string  case_name;
+  string  failure;
+  real    t_release;
+  integer checks;
+
+  task automatic require(input reg condition, input string reason);
+    begin
+      checks = checks + 1;
+      if (!condition && failure == "") failure = reason;
+    end
+  endtask
+
+  function automatic real since_release_us();
+    since_release_us = ($realtime - t_release) * 1e6;
+  endfunction
+
+  // eighths of an fb period, counted straight from the Johnson state
+  integer johnson_steps = 0;
+  real    johnson_last = 0.0;
+  real    johnson_period = 0.4e-9;
+
+  always @(fb_j) begin
+    if (johnson_last > 0.0) johnson_period = $realtime - johnson_last;
+    johnson_last = $realtime;
+    johnson_steps = johnson_steps + 1;
+  end
+
+  function automatic real johnson_position();
+    real fraction;
+    fraction = ($realtime - johnson_last) / johnson_period;
+    if (fraction > 1.0) fraction = 1.0;
+    johnson_position = johnson_steps + fraction;
+  endfunction
+
+  // the logic's counts against the bench's own
+  integer count_start_steps, count_expected;
+  real    count_start_position, count_true;
+  integer count_errors = 0;
+  integer counts = 0;
+  integer reach_counts = 0;
+  integer first_reach_expected = -1;
+  real    first_reach_true = 0.0;
+  integer first_reach_band = -1;
+  integer second_reach_preset = -1;
+  event   first_reach_done;
+
+  always @(posedge logic_top.clk_ref4) begin
+    if (logic_top.u_sequencer.state == S_COUNT) begin
+      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1) begin
+        count_start_steps = johnson_steps;
+        count_start_position = johnson_position();
+      end
+      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1 + WINDOW_CYCLES) begin
+        count_expected = johnson_steps - count_start_steps;
+        count_true = johnson_position() - count_start_position;
+      end
+    end
+    if (logic_top.u_sequencer.state == S_DECIDE) begin
+      counts = counts + 1;
+      if (logic_top.u_sequencer.count != count_expected[11:0]) begin
+        count_errors = count_errors + 1;
+        $display("  count %0d read %0d, Johnson state gives %0d", counts,
+                 logic_top.u_sequencer.count, count_expected);
+      end
+      if (logic_top.u_sequencer.purpose == P_REACH) begin
+        reach_counts = reach_counts + 1;
+        $display("  reach check %0d: band %0d preset %0d count %0d (%.2f) at %.3f us", reach_counts, band,
+                 preset_sel, count_expected, count_true, since_release_us());
+        if (reach_counts == 1) begin
+          first_reach_expected = count_expected;
+          first_reach_true = count_true;
+          first_reach_band = band;
+          -> first_reach_done;
+        end
+        if (reach_counts == 2) second_reach_preset = preset_sel;
+      end
+    end
+  end
+
+  // sequence history
+  integer searches = 0;
+  integer kicks_seen = 0;
+  integer lock_count = 0;
+  integer unlocks = 0;
+  real    t_first_lock = -1.0;
+  real    t_last_lock = -1.0;
+  real    t_last_unlock = -1.0;
+  reg     cp_en_seen = 1'b0;
+  reg     gate_seen = 1'b0;
+  integer gate_opened_unlocked = 0;
+  integer parked_edges = 0;
+  real    t_gate_closed = 0.0;
+  real    t_lor_rise = -1.0;
+  integer tail_code_steps = 0;
+  real    t_tail_code = 0.0;
+  integer tail_step_errors = 0;
+
+  always @(logic_top.u_sequencer.state) begin
+    if (logic_top.u_sequencer.state == S_SEARCH && rst_n) searches = searches + 1;
+  end
+
+  always @(negedge tail_en) if (rst_n) kicks_seen = kicks_seen + 1;
+  always @(posedge tail_en) if (rst_n) tail_starts = tail_starts + 1;
+
+  always @(posedge locked) begin
+    lock_count = lock_count + 1;
+    t_last_lock = $realtime;
+    if (t_first_lock < 0.0) t_first_lock = $realtime;
+  end
+
+  always @(negedge locked) if (rst_n) begin
+    unlocks = unlocks + 1;
+    t_last_unlock = $realtime;
+  end
+
+  always @(posedge cp_en) cp_en_seen = 1'b1;
+
+  // gate opens only while locked reads high
+  always @(posedge gate_en) begin
+    gate_seen = 1'b1;
+    if (!locked) gate_opened_unlocked = gate_opened_unlocked + 1;
+  end
+
+  // The model's gate retimes on the output clock, so allow one output period after closing.
+  always @(negedge gate_en) t_gate_closed = $realtime;
+  always @(posedge out_i or posedge out_q) begin
+    if (!gate_en && $realtime - t_gate_closed > 4e-9) parked_edges = parked_edges + 1;
+  end
+
+  always @(posedge lor) t_lor_rise = $realtime;
+
+  // amplitude calibration steps once every 4 clk_ref4 cycles
+  always @(tail_code) if (rst_n && logic_top.u_sequencer.state == 4'd2) begin
+    if (tail_code_steps > 0 && ($realtime - t_tail_code) * ref_hz / 4.0 < 3.5) tail_step_errors = tail_step_errors + 1;
+    tail_code_steps = tail_code_steps + 1;
+    t_tail_code = $realtime;
+  end
+
+  // register port on clk_ref4
+  task automatic write_register(input [3:0] addr, input [7:0] data);
+    begin
+      @(negedge logic_top.clk_ref4);
+      reg_addr = addr;
+      reg_wdata = data;
+      reg_write = 1'b1;
+      @(negedge logic_top.clk_ref4);
+      reg_write = 1'b0;
+    end
+  endtask
+
+  task automatic read_register(input [3:0] addr, output [7:0] data);
+    begin
+      @(negedge logic_top.clk_ref4);
+      reg_addr = addr;
+      #1e-9;
+      data = reg_rdata;
+    end
+  endtask
+
+  // start from reset with the reference at hz
+  task automatic reset_and_release(input real hz);
+    begin
+      ref_hz = hz;
+      #1e-12;
+      rst_n = 1'b0;
+      #100e-9;
+      count_errors = 0;
+      counts = 0;
+      reach_counts = 0;
+      searches = 0;
+      kicks_seen = 0;
+      tail_starts = 0;
+      lock_count = 0;
+      unlocks = 0;
+      t_first_lock = -1.0;
+      cp_en_seen = 1'b0;
+      gate_seen = 1'b0;
+      gate_opened_unlocked = 0;
+      parked_edges = 0;
+      tail_code_steps = 0;
+      tail_step_errors = 0;
+      rst_n = 1'b1;
+      t_release = $realtime;
+    end
+  endtask
+
+  task automatic wait_lock(input real limit_s);
+    real t_end;
+    begin
+      t_end = $realtime + limit_s;
+      while (!locked && $realtime < t_end) #10e-9;
+    end
+  endtask
+
+  task automatic wait_time(input real span_s);
+    #(span_s);
+  endtask
+
+  // checks shared by the locking cases
+  task automatic check_locked(input real hz, input string label);
+    real error;
+    begin
+      require(locked === 1'b1, $sformatf("%s: not locked at %.2f us", label, since_release_us()));
+      error = freq_hz / (32.0 * hz) - 1.0;
+      require(error < 1e-3 && error > -1e-3,
+              $sformatf("%s: oscillator %.4f GHz against %.4f GHz", label, freq_hz * 1e-9, 32.0 * hz * 1e-9));
+      require(vtune > 0.3 && vtune < 0.8, $sformatf("%s: vtune %.3f V outside the window", label, vtune));
+    end
+  endtask
+
+  task automatic check_common(input string label);
+    begin
+      require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
+      require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
+      require(parked_edges == 0, $sformatf("%s: %0d output edges while parked", label, parked_edges));
+    end
+  endtask
+
+  // pump trim by the nearest-ratio rule, from the registers' counts
+  function automatic [1:0] expected_trim(input integer mid, input integer end_count);
+    real ratio;
+    integer slope;
+    begin
+      slope = end_count > mid ? end_count - mid : mid - end_count;
+      ratio = slope == 0 ? 10.0 : 30.0 / slope;
+      if (ratio >= 1.375) expected_trim = 2'd3;
+      else if (ratio >= 1.125) expected_trim = 2'd2;
+      else if (ratio >= 0.875) expected_trim = 2'd1;
+      else expected_trim = 2'd0;
+    end
+  endfunction
+
+  // cases
+  task automatic case_lock(input real hz);
+    integer mid, end_count;
+    begin
+      reset_and_release(hz);
+      wait_lock(LOCK_LIMIT_S);
+      require(locked === 1'b1, $sformatf("no lock within %.1f us", LOCK_LIMIT_S * 1e6));
+      if (locked) $display("  locked at %.3f us in band %0d, trim %0d, tail code %0d", since_release_us(), band, trim,
+                           tail_code);
+      wait_time(1e-6);
+      check_locked(hz, "1 us after lock");
+      require(unlocks == 0, "lock dropped");
+      require(gate_en === 1'b1, "outputs still parked while locked");
+      require(kicks_seen == 1, $sformatf("%0d kicks, expected 1", kicks_seen));
+      mid = logic_top.u_sequencer.count_mid;
+      end_count = logic_top.u_sequencer.count_end;
+      require(trim == expected_trim(mid, end_count),
+              $sformatf("trim %0d from counts %0d and %0d, expected %0d", trim, mid, end_count,
+                        expected_trim(mid, end_count)));
+      check_common("lock");
+    end
+  endtask
+
+  task automatic case_cal_fail(input real hz);
+    begin
+      reset_and_release(hz);
+      wait_time(8e-6);
+      require(cal_fail === 1'b1, "cal_fail not set");
+      require(lock_count == 0, "locked");
+      require(!gate_seen, "outputs opened");
+      require(!cp_en_seen, "pump enabled");
+      check_common("cal_fail");
+    end
+  endtask
+
+  task automatic case_sequence(input integer wrong, input reg expect_fault);
+    begin
+      wrong_starts = wrong;
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S + 1e-6);
+      wait_time(1e-6);
+      if (expect_fault) begin
+        require(seq_fault === 1'b1, "seq_fault not set");
+        require(kicks_seen == 3, $sformatf("%0d kicks before seq_fault, expected 3", kicks_seen));
+        require(lock_count == 0, "locked");
+        require(!gate_seen, "outputs opened");
+        require(!cp_en_seen, "pump enabled");
+      end else begin
+        require(seq_fault === 1'b0, "seq_fault set");
+        require(kicks_seen == wrong + 1, $sformatf("%0d kicks, expected %0d", kicks_seen, wrong + 1));
+        require(t_first_lock > 0.0 && t_first_lock - t_release <= LOCK_LIMIT_S,
+                "no lock within 5 us on the retry path");
+        require(model_i_leads === 1'b1, "I does not lead Q at the end");
+        check_locked(312.5e6, "after the retry");
+      end
+      check_common("sequence");
+    end
+  endtask
+
+  // reach check at an exact count, by trimming the reference between tries
+  task automatic case_reach(input integer want);
+    real hz, aim;
+    integer attempt;
+    reg hit;
+    begin
+      hz = 312.5e6;
+      hit = 1'b0;
+      for (attempt = 0; attempt < 6 && !hit; attempt = attempt + 1) begin
+        reset_and_release(hz);
+        fork : first_reach
+          @(first_reach_done);
+          #6e-6;
+        join_any
+        disable first_reach;
+        if (first_reach_expected == want && reach_counts >= 1) hit = 1'b1;
+        else if (reach_counts >= 1) begin
+          aim = want + 0.02 + 0.03 * attempt;
+          hz = hz * first_reach_true / aim;
+          $display("  try %0d: count %0d, reference moved to %.6f MHz", attempt, first_reach_expected, hz * 1e-6);
+        end
+      end
+      require(hit, $sformatf("reference trim did not reach count %0d", want));
+      if (hit) begin
+        wait_lock(LOCK_LIMIT_S);
+        wait_time(0.5e-6);
+        if (want >= TARGET + REACH_MARGIN) begin
+          require(reach_counts == 1, $sformatf("%0d reach checks, expected 1", reach_counts));
+          require(band == first_reach_band, $sformatf("band %0d, expected %0d", band, first_reach_band));
+        end else begin
+          require(reach_counts == 2, $sformatf("%0d reach checks, expected 2", reach_counts));
+          require(band == first_reach_band + 1, $sformatf("band %0d, expected %0d", band, first_reach_band + 1));
+          require(second_reach_preset == 1, "second reach check not at the low end");
+        end
+        check_locked(hz, "after the reach check");
+      end
+      check_common("reach");
+    end
+  endtask
+
+  // reference step at the preset release, so the loop rails during acquisition
+  task automatic case_rail_acquire();
+    integer first_band;
+    begin
+      reset_and_release(312.5e6);
+      @(posedge logic_cp_en);
+      first_band = band;
+      ref_hz = 312.5e6 * 1.02;
+      $display("  reference stepped 2%% at %.3f us in band %0d", since_release_us(), first_band);
+      wait_lock(6e-6);
+      wait_time(0.5e-6);
+      require(band > first_band, $sformatf("band %0d did not step up from %0d", band, first_band));
+      require(searches == 1, $sformatf("%0d searches, expected 1", searches));
+      check_locked(312.5e6 * 1.02, "after the rail");
+      check_common("rail");
+    end
+  endtask
+
+  // slow reference ramp in lock until vctrl rails
+  task automatic case_rail_lock();
+    integer first_band, step;
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      first_band = band;
+      for (step = 1; step <= 200; step = step + 1) begin
+        #10e-9;
+        ref_hz = 312.5e6 * (1.0 + 0.01 * step / 200.0);
+      end
+      wait_time(1e-6);
+      require(unlocks >= 1, "lock never dropped");
+      require(searches >= 2, "search not restarted");
+      wait_lock(8e-6);
+      wait_time(0.5e-6);
+      require(band > first_band, $sformatf("band %0d, expected above %0d", band, first_band));
+      check_locked(312.5e6 * 1.01, "after the ramp");
+      check_common("rail in lock");
+    end
+  endtask
+
+  task automatic case_amplitude(input integer expect_code);
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(tail_code == expect_code, $sformatf("tail code %0d, expected %0d", tail_code, expect_code));
+      require(tail_step_errors == 0, "tail code stepped faster than every 4 cycles");
+      require(!logic_top.amp_short && !logic_top.amp_alarm, "amplitude flag set");
+      check_locked(312.5e6, "after calibration");
+      check_common("amplitude");
+    end
+  endtask
+
+  // reference loss in lock
+  task automatic case_lor(input real gap_s, input real shift_s, input reg level);
+    real t_stop, vtune_hold, periods;
+    integer unlocks_before;
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(locked === 1'b1, "no lock before the loss");
+      unlocks_before = unlocks;
+      stop_reference(level);
+      t_stop = last_ref_edge;
+      t_lor_rise = -1.0;
+      wait_time(0.1e-6);
+      vtune_hold = vtune;
+      wait_time(gap_s - 0.1e-6);
+      periods = t_lor_rise < 0.0 ? 1e9 : (t_lor_rise - t_stop) * ref_hz;
+      $display("  lor after %.2f reference periods", periods);
+      require(periods <= LOR_LIMIT, $sformatf("lor after %.2f reference periods", periods));
+      require(gate_en === 1'b0, "outputs not parked during the loss");
+      require(cp_en === 1'b0, "pump not held during the loss");
+      require(vtune - vtune_hold < 0.005 && vtune_hold - vtune < 0.005, "vtune drifted in holdover");
+      start_reference(shift_s);
+      wait_time(0.2e-6);
+      require(unlocks > unlocks_before, "locked did not fall after the return");
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(t_last_lock > t_stop + gap_s, "no new lock after the return");
+      require(gate_en === 1'b1, "outputs still parked after relock");
+      check_locked(312.5e6, "after the return");
+      check_common("loss of reference");
+    end
+  endtask
+
+  task automatic case_lor_reset();
+    begin
+      ref_run = 1'b0;
+      reset_and_release(312.5e6);
+      #5e-9;
+      require(lor === 1'b1, "lor low with no reference at reset");
+      wait_time(2e-6);
+      require(lor === 1'b1, "lor cleared with no reference");
+      require(tail_en === 1'b1, "tail off with no reference");
+      require(gate_en === 1'b0, "outputs open with no reference");
+      start_reference(0.0);
+      t_release = $realtime;
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(lor === 1'b0, "lor still set after the reference came");
+      check_locked(312.5e6, "after the reference came");
+      check_common("no reference at reset");
+    end
+  endtask
+
+  task automatic case_lor_kick();
+    begin
+      reset_and_release(312.5e6);
+      @(negedge tail_en);
+      ref_run = 1'b0;
+      #2e-9;
+      require(lor === 1'b1, "lor low during the kick");
+      wait_time(2e-6);
+      require(lor === 1'b1, "lor cleared with no reference");
+      require(gate_en === 1'b0, "outputs open with no reference");
+      start_reference(0.3e-9);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      check_locked(312.5e6, "after the reference came back");
+      check_common("reference lost in a kick");
+    end
+  endtask
+
+  task automatic case_pump_off();
+    begin
+      pump_allowed = 1'b0;
+      reset_and_release(312.5e6);
+      wait_time(12e-6);
+      require(lock_count == 0, "locked with the pump off");
+      require(!gate_seen, "outputs opened with the pump off");
+      check_common("pump off");
+    end
+  endtask
+
+  task automatic case_registers();
+    reg [7:0] value;
+    begin
+      reset_and_release(312.5e6);
+      wait_time(0.1e-6);
+      read_register(4'h0, value);
+      require(value == 8'h01, $sformatf("control reads %h after reset", value));
+      read_register(4'h1, value);
+      require(value == 8'h04, $sformatf("manual reads %h after reset", value));
+      read_register(4'h2, value);
+      require(value == 8'h01, $sformatf("trim reads %h after reset", value));
+      read_register(4'hF, value);
+      require(value == 8'h00, $sformatf("unused address reads %h", value));
+      wait_lock(LOCK_LIMIT_S);
+      read_register(4'h3, value);
+      require(value[0] == locked && value[1] == 1'b0 && value[5:2] == 4'b0,
+              $sformatf("status reads %h in lock", value));
+      read_register(4'h4, value);
+      require(value == {trim, tail_code, band}, $sformatf("codes read %h against pins %h", value,
+                                                           {trim, tail_code, band}));
+      read_register(4'h5, value);
+      require(value == logic_top.u_sequencer.last_count[7:0], "count low byte");
+      read_register(4'h6, value);
+      require(value == {4'b0, logic_top.u_sequencer.last_count[11:8]}, "count high byte");
+
+      // manual codes
+      write_register(4'h1, 8'h35);
+      write_register(4'h2, 8'hFE);
+      write_register(4'h0, 8'hFF);
+      read_register(4'h0, value);
+      require(value == 8'h0F, $sformatf("control reads %h after writing ff", value));
+      read_register(4'h1, value);
+      require(value == 8'h35, $sformatf("manual reads %h after writing 35", value));
+      read_register(4'h2, value);
+      require(value == 8'h02, $sformatf("trim reads %h after writing fe", value));
+      require(band == 3'd5 && tail_code == 3'd3 && trim == 2'd2,
+              $sformatf("pins band %0d tail %0d trim %0d under manual control", band, tail_code, trim));
+
+      // disable, then run on a manual band
+      write_register(4'h0, 8'h00);
+      wait_time(0.1e-6);
+      require(locked === 1'b0 && cp_en === 1'b0, "still running with enable cleared");
+      read_register(4'hB, value);
+      require(value[3:0] == 4'd0, $sformatf("sequencer state %0d with enable cleared", value[3:0]));
+      write_register(4'h1, 8'h03);
+      write_register(4'h0, 8'h03);
+      t_release = $realtime;
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(band == 3'd3, $sformatf("band %0d on manual band 3", band));
+      check_locked(312.5e6, "manual band");
+      read_register(4'h3, value);
+      require(value[0] == 1'b1, $sformatf("status reads %h in manual lock", value));
+      check_common("registers");
+    end
+  endtask
+
+  // run the case named on the command line
+  initial begin : run
+    checks = 0;
+    failure = "";
+    if (!$value$plusargs("case=%s", case_name)) case_name = "lock_10g0";
+    $display("logic_tb: case %s", case_name);
+    if (case_name == "lock_9g8") case_lock(306.25e6);
+    else if (case_name == "lock_10g0") case_lock(312.5e6);
+    else if (case_name == "lock_10g2") case_lock(318.75e6);
+    else if (case_name == "cal_fail_high") case_cal_fail(350e6);
+    else if (case_name == "cal_fail_low") case_cal_fail(270e6);
+    else if (case_name == "sequence_retry") case_sequence(1, 1'b0);
+    else if (case_name == "sequence_fault") case_sequence(3, 1'b1);
+    else if (case_name == "sequence_power_on") case_sequence(0, 1'b0);
+    else if (case_name == "reach_short") case_reach(TARGET + REACH_MARGIN - 1);
+    else if (case_name == "reach_at") case_reach(TARGET + REACH_MARGIN);
+    else if (case_name == "reach_past") case_reach(TARGET + REACH_MARGIN + 1);
+    else if (case_name == "rail_acquire") case_rail_acquire();
+    else if (case_name == "rail_lock") case_rail_lock();
+    else if (case_name == "amplitude_slow") case_amplitude(7);
+    else if (case_name == "amplitude_fast") case_amplitude(0);
+    else if (case_name == "lor_short_on_grid") case_lor(1e-6, 0.0, 1'b0);
+    else if (case_name == "lor_short_off_grid") case_lor(1e-6, 1.37e-9, 1'b1);
+    else if (case_name == "lor_long") case_lor(20e-6, 0.71e-9, 1'b0);
+    else if (case_name == "lor_reset") case_lor_reset();
+    else if (case_name == "lor_kick") case_lor_kick();
+    else if (case_name == "pump_off") case_pump_off();
+    else if (case_name == "registers") case_registers();
+    else failure = "unknown case";
+    if (failure == "") $display("CASE %s PASS", case_name);
+    else $display("CASE %s FAIL %s", case_name, failure);
+    $display("logic_tb: end after %0d checks at %.3f us", checks, $realtime * 1e6);
+    $finish;
+  end
+
+endmodule
