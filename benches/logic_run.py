@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Logic testbench run around the real-number models"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "rnm"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+TOP = "logic_tb"
+END_MARKER = "logic_tb: end after"
+RUN_SECONDS = 600
+
+# Case name, model build and extra plusargs
+CASES = [
+    ("lock_9g8", "typical", []),
+    ("lock_10g0", "typical", []),
+    ("lock_10g2", "typical", []),
+    ("cal_fail_high", "typical", []),
+    ("cal_fail_low", "typical", []),
+    ("sequence_retry", "typical", []),
+    ("sequence_fault", "typical", []),
+    ("sequence_power_on", "typical", ["+rnm_wrong_first_start"]),
+    ("reach_short", "typical", []),
+    ("reach_at", "typical", []),
+    ("reach_past", "typical", []),
+    ("rail_acquire", "typical", []),
+    ("rail_lock", "typical", []),
+    ("amplitude_slow", "amplitude_slow", []),
+    ("amplitude_fast", "amplitude_fast", []),
+    ("lor_short_on_grid", "typical", []),
+    ("lor_short_off_grid", "typical", []),
+    ("lor_long", "typical", []),
+    ("lor_reset", "typical", []),
+    ("lor_kick", "typical", []),
+    ("pump_off", "typical", []),
+    ("registers", "typical", []),
+]
+
+CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
+
+# Defaults of the optional oscillator keys, as the model takes them
+AMPLITUDE_DEFAULTS = {"tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}
+TAIL_START = 0
+TAIL_TOP = 7
+
+
+class LogicRunError(Exception):
+    pass
+
+
+def parse_case(text, name):
+    """Result of one case run: (passed, reason). The run must name its case once and reach its end."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("CASE"):
+            continue
+        match = CASE_LINE.match(line.rstrip())
+        if not match:
+            raise LogicRunError(f"garbled case line: {line!r}")
+        case, verdict, reason = match.groups()
+        if verdict == "PASS" and reason:
+            raise LogicRunError(f"garbled case line: {line!r}")
+        if verdict == "FAIL" and not reason:
+            raise LogicRunError(f"case line without a reason: {line!r}")
+        found.append((case, verdict == "PASS", reason or ""))
+    if not found:
+        raise LogicRunError(f"case {name}: no CASE line")
+    if len(found) > 1:
+        raise LogicRunError(f"case {name}: {len(found)} CASE lines")
+    case, passed, reason = found[0]
+    if case != name:
+        raise LogicRunError(f"case {name}: the bench reported {case}")
+    if not any(line.startswith(END_MARKER) for line in text.splitlines()):
+        raise LogicRunError(f"case {name}: the bench did not reach its end")
+    return passed, reason
+
+
+def summarize(results):
+    """failures and cases over the results, a list of (name, passed, reason)."""
+    if not results:
+        raise LogicRunError("no case ran")
+    names = [name for name, _, _ in results]
+    if len(set(names)) != len(names):
+        raise LogicRunError("a case ran twice")
+    failures = sum(1 for _, passed, _ in results if not passed)
+    return failures, len(results)
+
+
+def amplitude_variant(params, first_code):
+    """Parameters whose amplitude first reaches amp_low at first_code, 5% above the threshold."""
+    vco = params["vco"]
+    step = float(vco.get("tail_step", AMPLITUDE_DEFAULTS["tail_step"]))
+    nominal = float(vco.get("tail_code_nominal", AMPLITUDE_DEFAULTS["tail_code_nominal"]))
+    low = float(vco.get("amp_low_v", AMPLITUDE_DEFAULTS["amp_low_v"]))
+    if step <= 1.05:
+        raise LogicRunError(f"vco.tail_step {step} is too small for the amplitude cases")
+    variant = json.loads(json.dumps(params))
+    variant["vco"]["amplitude_v"] = 1.05 * low * step ** (nominal - first_code)
+    variant["note"] = f"Amplitude case of benches/logic_run.py: amp_low first at tail code {first_code}."
+    return variant
+
+
+def run(command, log, cwd):
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise LogicRunError(f"{command[0]} did not finish in {RUN_SECONDS} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise LogicRunError(f"{' '.join(command[:2])} failed with exit {result.returncode}: " + " | ".join(tail))
+    return result.stdout, time.monotonic() - started
+
+
+def build(name, params, out, sources):
+    """Compile the bench against one set of model parameters."""
+    folder = out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    run([sys.executable, str(MODEL / "params_svh.py"), str(params_path), "--out", str(folder / "model_params.svh")],
+        folder / "params_svh.log", ROOT)
+    image = folder / f"{TOP}.vvp"
+    run(["iverilog", "-g2012", "-s", TOP, "-I", str(folder), "-o", str(image)] + [str(path) for path in sources],
+        folder / "compile.log", ROOT)
+    return image
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", default=str(DEFAULT_PARAMS), help="model parameters (params.json)")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args()
+
+    out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        # sources, bench first so its timescale covers the logic
+        logic = sorted((ROOT / "logic").glob("*.sv"))
+        models = sorted(MODEL.glob("*.sv"))
+        if not logic:
+            raise LogicRunError("no logic/*.sv")
+        if not models:
+            raise LogicRunError("no model/rnm/*.sv")
+        sources = [ROOT / "benches" / f"{TOP}.sv"] + logic + models
+
+        try:
+            params = json.loads(Path(args.params).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise LogicRunError(f"cannot read {args.params}: {error}") from None
+
+        cases = CASES
+        if args.case:
+            unknown = set(args.case) - {name for name, _, _ in CASES}
+            if unknown:
+                raise LogicRunError(f"unknown case {sorted(unknown)}")
+            cases = [entry for entry in CASES if entry[0] in args.case]
+
+        # compile each model build the cases need
+        builds = {"typical": params,
+                  "amplitude_slow": amplitude_variant(params, TAIL_TOP),
+                  "amplitude_fast": amplitude_variant(params, TAIL_START)}
+        images = {}
+        for name in sorted({variant for _, variant, _ in cases}):
+            print(f"logic: compiling the bench with the {name} model", flush=True)
+            images[name] = build(name, builds[name], out, sources)
+
+        # run the cases one simulation each
+        results = []
+        for name, variant, plusargs in cases:
+            stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs,
+                                  out / f"{name}.log", out)
+            passed, reason = parse_case(stdout, name)
+            results.append((name, passed, reason))
+            verdict = "PASS" if passed else f"FAIL {reason}"
+            print(f"logic: {name:20s} {verdict} ({seconds:.1f} s)", flush=True)
+
+        failures, count = summarize(results)
+    except LogicRunError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"cases = {count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

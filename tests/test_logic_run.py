@@ -1,0 +1,159 @@
+"""Logic bench and reset test reductions"""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import logic_reset_run  # noqa: E402
+import logic_run  # noqa: E402
+
+END = "logic_tb: end after 11 checks at 4.490 us\n"
+
+
+# parse_case
+
+def test_pass_line_with_end():
+    text = "logic_tb: case lock_10g0\n  locked at 3.390 us\nCASE lock_10g0 PASS\n" + END
+    assert logic_run.parse_case(text, "lock_10g0") == (True, "")
+
+
+def test_fail_line_keeps_its_reason():
+    text = "CASE reach_at FAIL band 4, expected 3\n" + END
+    assert logic_run.parse_case(text, "reach_at") == (False, "band 4, expected 3")
+
+
+def test_missing_case_line_fails():
+    with pytest.raises(logic_run.LogicRunError, match="no CASE line"):
+        logic_run.parse_case("logic_tb: case lock_10g0\n" + END, "lock_10g0")
+
+
+@pytest.mark.parametrize("line", [
+    "CASE lock_10g0 PAS",
+    "CASE lock_10g0 PASS but late",
+    "CASE lock_10g0 FAIL",
+    "CASE  PASS",
+    "CASElock_10g0 PASS",
+])
+def test_garbled_case_line_fails(line):
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.parse_case(line + "\n" + END, "lock_10g0")
+
+
+def test_missing_end_marker_fails():
+    with pytest.raises(logic_run.LogicRunError, match="did not reach its end"):
+        logic_run.parse_case("CASE lock_10g0 PASS\n", "lock_10g0")
+
+
+def test_two_case_lines_fail():
+    text = "CASE lock_10g0 PASS\nCASE lock_10g0 FAIL late\n" + END
+    with pytest.raises(logic_run.LogicRunError, match="2 CASE lines"):
+        logic_run.parse_case(text, "lock_10g0")
+
+
+def test_other_case_name_fails():
+    with pytest.raises(logic_run.LogicRunError, match="reported lock_9g8"):
+        logic_run.parse_case("CASE lock_9g8 PASS\n" + END, "lock_10g0")
+
+
+# summarize
+
+def test_summary_counts_failures_and_cases():
+    results = [("a", True, ""), ("b", False, "x"), ("c", False, "y"), ("d", True, "")]
+    assert logic_run.summarize(results) == (2, 4)
+
+
+@pytest.mark.parametrize("results", [
+    [("a", False, "x"), ("b", True, "")],
+    [("a", True, ""), ("b", False, "x")],
+])
+def test_summary_in_both_orders(results):
+    assert logic_run.summarize(results) == (1, 2)
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.summarize([])
+
+
+def test_summary_with_a_repeated_case_fails():
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.summarize([("a", True, ""), ("a", True, "")])
+
+
+# amplitude_variant
+
+def model_amplitude(params, code):
+    vco = params["vco"]
+    return vco["amplitude_v"] * vco["tail_step"] ** (code - vco["tail_code_nominal"])
+
+
+@pytest.mark.parametrize("first", [0, 7])
+def test_amplitude_variant_reaches_amp_low_first_at_its_code(first):
+    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
+    variant = logic_run.amplitude_variant(params, first)
+    assert model_amplitude(variant, first) == pytest.approx(0.4725)
+    if first > 0:
+        assert model_amplitude(variant, first - 1) < 0.45
+    assert params["vco"]["amplitude_v"] == 0.5
+
+
+def test_amplitude_variant_known_answer():
+    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
+    assert logic_run.amplitude_variant(params, 7)["vco"]["amplitude_v"] == pytest.approx(0.2734375)
+
+
+def test_amplitude_variant_needs_a_step():
+    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.0}}
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.amplitude_variant(params, 7)
+
+
+# unknown_outputs
+
+RESET_TEXT = """\
+logic_reset_tb: reset with reference, 0 unknown
+  1 us after release with reference: gate_en is x
+logic_reset_tb: 1 us after release with reference, 1 unknown
+  reset without reference: band is xxx
+  reset without reference: lor is z
+logic_reset_tb: reset without reference, 2 unknown
+logic_reset_tb: 1 us after release without reference, 0 unknown
+logic_reset_tb: unknown outputs 3 over 4 samples
+logic_reset_tb: end
+"""
+
+
+def test_unknown_outputs_known_answer():
+    assert logic_reset_run.unknown_outputs(RESET_TEXT) == 3
+
+
+def test_unknown_outputs_without_end_fails():
+    with pytest.raises(logic_reset_run.ResetRunError, match="end"):
+        logic_reset_run.unknown_outputs(RESET_TEXT.replace("logic_reset_tb: end\n", ""))
+
+
+def test_unknown_outputs_with_a_garbled_line_fails():
+    text = RESET_TEXT.replace("2 unknown", "two unknown")
+    with pytest.raises(logic_reset_run.ResetRunError, match="garbled"):
+        logic_reset_run.unknown_outputs(text)
+
+
+def test_unknown_outputs_that_do_not_add_up_fail():
+    text = RESET_TEXT.replace("unknown outputs 3", "unknown outputs 0")
+    with pytest.raises(logic_reset_run.ResetRunError, match="add up"):
+        logic_reset_run.unknown_outputs(text)
+
+
+def test_unknown_outputs_with_a_missing_sample_fail():
+    text = RESET_TEXT.replace("logic_reset_tb: reset with reference, 0 unknown\n", "")
+    with pytest.raises(logic_reset_run.ResetRunError, match="samples"):
+        logic_reset_run.unknown_outputs(text)
+
+
+def test_unknown_outputs_without_total_fail():
+    text = RESET_TEXT.replace("logic_reset_tb: unknown outputs 3 over 4 samples\n", "")
+    with pytest.raises(logic_reset_run.ResetRunError, match="total"):
+        logic_reset_run.unknown_outputs(text)
