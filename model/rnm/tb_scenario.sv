@@ -1,0 +1,208 @@
+// Closed-loop scenario testbench
+`timescale 1s / 1fs
+
+module tb_scenario;
+
+  reg        rst_n = 1'b0;
+  reg        ref_clk = 1'b0;
+  wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, i_leads, cp_ready;
+  wire [3:0] fb_j;
+  wire       out_i, out_q;
+  real       vtune, freq_hz;
+
+  wire       tail_en, preset_en, cp_en, gate_en;
+  wire [2:0] tail_code, band;
+  wire [1:0] preset_sel, trim;
+  wire       locked, lor, cal_fail, seq_fault;
+
+  real  ref_hz, ref_phase, release_s, max_s, settle_s, t_release, t_last_rise;
+  reg   [255:0] mode;
+  integer stop_after_fb, stuck_level;
+  reg   stop_request = 1'b0;
+  reg   stopped = 1'b0;
+  event never;
+
+  qpll_model dut (
+    .ref_clk(ref_clk), .tail_en(tail_en), .tail_code(tail_code), .band(band), .preset_en(preset_en),
+    .preset_sel(preset_sel), .cp_en(cp_en), .trim(trim), .gate_en(gate_en), .fb(fb), .fb_j(fb_j),
+    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low),
+    .amp_high(amp_high), .i_leads(i_leads), .cp_ready(cp_ready), .out_i(out_i), .out_q(out_q),
+    .vtune(vtune), .freq_hz(freq_hz)
+  );
+
+`ifdef WITH_LOGIC
+  wire [7:0] reg_rdata;
+
+  qpll_logic logic_top (
+    .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
+    .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
+    .i_leads(i_leads), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
+    .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(cp_en),
+    .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
+    .seq_fault(seq_fault), .reg_rdata(reg_rdata)
+  );
+`else
+  // Manual driver: fixed band and tail code, preset released together with the pump enable
+  reg       drive_tail = 1'b0;
+  reg       drive_preset = 1'b1;
+  reg       drive_cp = 1'b0;
+  reg [2:0] drive_band = 3'd4;
+  real      preset_release_s;
+
+  assign tail_en = drive_tail;
+  assign tail_code = 3'd4;
+  assign band = drive_band;
+  assign preset_en = drive_preset;
+  assign preset_sel = 2'd0;
+  assign cp_en = drive_cp;
+  assign trim = 2'd1;
+  assign gate_en = 1'b0;
+  assign locked = 1'b0;
+  assign lor = 1'b0;
+  assign cal_fail = 1'b0;
+  assign seq_fault = 1'b0;
+
+  initial begin : manual
+    integer value;
+    if ($value$plusargs("band=%d", value)) drive_band = value;
+    if (!$value$plusargs("preset_release_ns=%f", preset_release_s)) preset_release_s = 400.0;
+    preset_release_s = preset_release_s * 1e-9;
+    wait (rst_n === 1'b1);
+    drive_tail = 1'b1;
+    #(preset_release_s);
+    wait (cp_ready === 1'b1);
+    drive_preset = 1'b0;
+    drive_cp = 1'b1;
+    $display("manual: preset released and pump enabled at %.3f ns", $realtime * 1e9);
+  end
+`endif
+
+  // reference source, stopped on request after an edge of the asked level
+  initial begin : reference
+    real half;
+    if (!$value$plusargs("ref_hz=%f", ref_hz)) ref_hz = 312.5e6;
+    if (!$value$plusargs("ref_phase=%f", ref_phase)) ref_phase = 0.0;
+    half = 0.5 / ref_hz;
+    #(ref_phase / ref_hz);
+    forever begin
+      ref_clk = 1'b1;
+      t_last_rise = $realtime;
+      if (stop_request && stuck_level == 1) begin
+        stopped = 1'b1;
+        @(never);
+      end
+      #(half);
+      ref_clk = 1'b0;
+      if (stop_request && stuck_level == 0) begin
+        stopped = 1'b1;
+        @(never);
+      end
+      #(half);
+    end
+  end
+
+  // reset release and the end of the run
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) mode = "lock";
+    if (!$value$plusargs("release_ns=%f", release_s)) release_s = 100.0;
+    if (!$value$plusargs("max_us=%f", max_s)) max_s = 12.0;
+    if (!$value$plusargs("settle_us=%f", settle_s)) settle_s = 0.0;
+    if (!$value$plusargs("stop_after_fb=%d", stop_after_fb)) stop_after_fb = 0;
+    if (!$value$plusargs("stuck=%d", stuck_level)) stuck_level = 1;
+    release_s = release_s * 1e-9;
+    max_s = max_s * 1e-6;
+    settle_s = settle_s * 1e-6;
+    #(release_s);
+    rst_n = 1'b1;
+    t_release = $realtime;
+    $display("tb: reset released at %.3f ns, reference %.6g Hz, mode %0s", t_release * 1e9, ref_hz, mode);
+    #(max_s);
+    $display("tb: timeout at %.3f us after reset release", max_s * 1e6);
+    $finish;
+  end
+
+  // measurements
+  initial begin : measure
+    real v_mean, f_mean, t_fb0, t_fb1, t_stop;
+    integer run, k, edges;
+    wait (rst_n === 1'b1);
+
+    if (mode == "manual") begin
+      #(max_s - 0.3e-6);
+      @(posedge fb);
+      t_fb0 = $realtime;
+      edges = 0;
+      v_mean = 0.0;
+      run = 0;
+      for (k = 0; k < 64; k = k + 1) begin
+        @(posedge fb);
+        edges = edges + 1;
+        v_mean = v_mean + vtune;
+        run = in_window ? run + 1 : 0;
+      end
+      t_fb1 = $realtime;
+      $display("result freq_hz=%.6f vtune_v=%.6f window_run=%0d", 32.0 * edges / (t_fb1 - t_fb0), v_mean / 64.0, run);
+      $display("tb: end reached");
+      $finish;
+    end
+
+    if (mode == "lock" || mode == "lock_point") begin
+      wait (locked === 1'b1);
+      $display("result lock_time_us=%.6f", ($realtime - t_release) * 1e6);
+      if (mode == "lock_point") begin
+        #(settle_s);
+        @(posedge fb);
+        t_fb0 = $realtime;
+        v_mean = 0.0;
+        run = 0;
+        for (k = 0; k < 64; k = k + 1) begin
+          @(posedge fb);
+          v_mean = v_mean + vtune;
+          run = in_window ? run + 1 : 0;
+        end
+        t_fb1 = $realtime;
+        $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b", band, trim,
+                 v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked);
+      end
+      $display("tb: end reached");
+      $finish;
+    end
+
+    if (mode == "lor") begin
+      wait (locked === 1'b1);
+      #(settle_s);
+      if (lor !== 1'b0) begin
+        $display("tb: lor is %b while locked, case void", lor);
+        $finish;
+      end
+      @(posedge fb);
+      for (k = 0; k < stop_after_fb; k = k + 1) @(posedge fb);
+      stop_request = 1'b1;
+      wait (stopped === 1'b1);
+      t_stop = t_last_rise;
+      fork : watch
+        begin
+          wait (lor === 1'b1);
+          $display("result lor_periods=%.6f", ($realtime - t_stop) * ref_hz);
+          $display("tb: end reached");
+          $finish;
+        end
+        begin
+          #(100.0 / ref_hz);
+          $display("tb: lor still low 100 periods after the last reference edge");
+          $finish;
+        end
+      join
+    end
+
+    if (mode == "startup") begin
+      wait (cp_en === 1'b1 || locked === 1'b1 || seq_fault === 1'b1 || cal_fail === 1'b1);
+      #(1e-9);
+      $display("result i_leads=%b seq_fault=%b cal_fail=%b at_us=%.6f", i_leads, seq_fault, cal_fail,
+               ($realtime - t_release) * 1e6);
+      $display("tb: end reached");
+      $finish;
+    end
+  end
+
+endmodule
