@@ -228,6 +228,18 @@ module logic_tb;
 
   always @(posedge lor) t_lor_rise = $realtime;
 
+  // Once locked has fallen, the park latch must close the gate within a few clk_fb4 cycles.
+  real    open_unlocked_s = 0.0;
+  integer open_unlocked = 0;
+
+  always begin
+    #10e-9;
+    if (rst_n && gate_en === 1'b1 && locked === 1'b0) begin
+      open_unlocked_s = open_unlocked_s + 10e-9;
+      if (open_unlocked_s > 60e-9 && open_unlocked_s < 75e-9) open_unlocked = open_unlocked + 1;
+    end else open_unlocked_s = 0.0;
+  end
+
   // amplitude calibration steps once every 4 clk_ref4 cycles
   always @(tail_code) if (rst_n && logic_top.u_sequencer.state == 4'd2) begin
     if (tail_code_steps > 0 && ($realtime - t_tail_code) * ref_hz / 4.0 < 3.5) tail_step_errors = tail_step_errors + 1;
@@ -276,6 +288,7 @@ module logic_tb;
       gate_seen = 1'b0;
       gate_opened_unlocked = 0;
       parked_edges = 0;
+      open_unlocked = 0;
       tail_code_steps = 0;
       tail_step_errors = 0;
       rst_n = 1'b1;
@@ -312,6 +325,7 @@ module logic_tb;
       require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
       require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
       require(parked_edges == 0, $sformatf("%s: %0d output edges while parked", label, parked_edges));
+      require(open_unlocked == 0, $sformatf("%s: outputs open while unlocked %0d times", label, open_unlocked));
     end
   endtask
 
