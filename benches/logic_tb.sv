@@ -496,8 +496,8 @@ module logic_tb;
     end
   endtask
 
-  // reference loss in lock
-  task automatic case_lor(input real gap_s, input real shift_s, input reg level);
+  // reference loss in lock after lead more periods, back on the old grid shifted by shift_s
+  task automatic case_lor(input real gap_s, input real shift_s, input reg level, input integer lead);
     real t_stop, vtune_hold, periods;
     integer unlocks_before;
     begin
@@ -506,6 +506,7 @@ module logic_tb;
       wait_time(0.5e-6);
       require(locked === 1'b1, "no lock before the loss");
       unlocks_before = unlocks;
+      repeat (lead) @(posedge ref_clk);
       stop_reference(level);
       t_stop = last_ref_edge;
       t_lor_rise = -1.0;
@@ -657,9 +658,11 @@ module logic_tb;
     else if (case_name == "rail_lock") case_rail_lock();
     else if (case_name == "amplitude_slow") case_amplitude(7);
     else if (case_name == "amplitude_fast") case_amplitude(0);
-    else if (case_name == "lor_short_on_grid") case_lor(1e-6, 0.0, 1'b0);
-    else if (case_name == "lor_short_off_grid") case_lor(1e-6, 1.37e-9, 1'b1);
-    else if (case_name == "lor_long") case_lor(20e-6, 0.71e-9, 1'b0);
+    else if (case_name == "lor_short_0") case_lor(1e-6, 0.0, 1'b0, 0);
+    else if (case_name == "lor_short_90") case_lor(1e-6, 0.8e-9, 1'b1, 1);
+    else if (case_name == "lor_short_180") case_lor(1e-6, 1.6e-9, 1'b0, 2);
+    else if (case_name == "lor_short_270") case_lor(1e-6, 2.4e-9, 1'b1, 3);
+    else if (case_name == "lor_long") case_lor(20e-6, 0.71e-9, 1'b0, 1);
     else if (case_name == "lor_reset") case_lor_reset();
     else if (case_name == "lor_kick") case_lor_kick();
     else if (case_name == "pump_off") case_pump_off();
