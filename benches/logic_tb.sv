@@ -141,7 +141,11 @@ module logic_tb;
   real    first_reach_true = 0.0;
   integer first_reach_band = -1;
   integer second_reach_preset = -1;
+  integer count_band [0:31];
+  integer count_value [0:31];
+  real    count_real [0:31];
   event   first_reach_done;
+  event   count_done;
 
   always @(posedge logic_top.clk_ref4) begin
     if (logic_top.u_sequencer.state == S_COUNT) begin
@@ -155,7 +159,13 @@ module logic_tb;
       end
     end
     if (logic_top.u_sequencer.state == S_DECIDE) begin
+      if (counts < 32) begin
+        count_band[counts] = band;
+        count_value[counts] = count_expected;
+        count_real[counts] = count_true;
+      end
       counts = counts + 1;
+      -> count_done;
       if (logic_top.u_sequencer.count != count_expected[11:0]) begin
         count_errors = count_errors + 1;
         $display("  count %0d read %0d, Johnson state gives %0d", counts,
@@ -531,6 +541,78 @@ module logic_tb;
     end
   endtask
 
+  // A burst of 5 reference edges gives at most one moving sample, so lor must hold through it.
+  task automatic case_lor_burst();
+    integer falls;
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      stop_reference(1'b0);
+      wait_time(0.5e-6);
+      require(lor === 1'b1, "no lor before the burst");
+      falls = 0;
+      fork : burst
+        forever @(negedge lor) falls = falls + 1;
+        begin
+          ref_run = 1'b1;
+          repeat (5) @(posedge ref_clk);
+          @(negedge ref_clk);
+          ref_run = 1'b0;
+          wait_time(0.3e-6);
+        end
+      join_any
+      disable burst;
+      require(falls == 0, "lor cleared on a burst of 5 reference edges");
+      require(gate_en === 1'b0, "outputs opened on the burst");
+      start_reference(0.0);
+      wait_time(0.2e-6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      check_locked(312.5e6, "after the burst");
+      check_common("reference burst");
+    end
+  endtask
+
+  // first SAR count exactly on the target, which keeps band 4's bit
+  task automatic case_sar_at_target();
+    real hz;
+    integer attempt;
+    reg hit;
+    begin
+      hz = 312.5e6;
+      hit = 1'b0;
+      for (attempt = 0; attempt < 6 && !hit; attempt = attempt + 1) begin
+        reset_and_release(hz);
+        fork : first_count
+          @(count_done);
+          #6e-6;
+        join_any
+        disable first_count;
+        if (counts >= 1 && count_value[0] == TARGET) hit = 1'b1;
+        else if (counts >= 1) begin
+          hz = hz * count_real[0] / (TARGET + 0.02 + 0.03 * attempt);
+          $display("  try %0d: count %0d, reference moved to %.6f MHz", attempt, count_value[0], hz * 1e-6);
+        end
+      end
+      require(hit, "reference trim did not reach the target count");
+      if (hit) begin
+        require(count_band[0] == 4, $sformatf("first trial in band %0d", count_band[0]));
+        fork : second_count
+          @(count_done);
+          #2e-6;
+        join_any
+        disable second_count;
+        require(counts >= 2 && count_band[1] == 6,
+                $sformatf("second trial in band %0d, expected 6 with the top bit kept", count_band[1]));
+        wait_lock(LOCK_LIMIT_S);
+        wait_time(0.5e-6);
+        check_locked(hz, "after the search");
+      end
+      check_common("count on the target");
+    end
+  endtask
+
   task automatic case_lor_reset();
     begin
       ref_run = 1'b0;
@@ -663,6 +745,8 @@ module logic_tb;
     else if (case_name == "lor_short_180") case_lor(1e-6, 1.6e-9, 1'b0, 2);
     else if (case_name == "lor_short_270") case_lor(1e-6, 2.4e-9, 1'b1, 3);
     else if (case_name == "lor_long") case_lor(20e-6, 0.71e-9, 1'b0, 1);
+    else if (case_name == "lor_burst") case_lor_burst();
+    else if (case_name == "sar_at_target") case_sar_at_target();
     else if (case_name == "lor_reset") case_lor_reset();
     else if (case_name == "lor_kick") case_lor_kick();
     else if (case_name == "pump_off") case_pump_off();
