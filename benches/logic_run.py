@@ -15,7 +15,7 @@ MODEL = ROOT / "model" / "rnm"
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
-RUN_SECONDS = 600
+RUN_SECONDS = 120
 
 # Case name, model build and extra plusargs
 CASES = [
@@ -33,6 +33,7 @@ CASES = [
     ("reach_past", "typical", []),
     ("rail_acquire", "typical", []),
     ("rail_lock", "typical", []),
+    ("phase_step", "typical", []),
     ("amplitude_slow", "amplitude_slow", []),
     ("amplitude_fast", "amplitude_fast", []),
     ("lor_short_0", "typical", []),
@@ -41,6 +42,7 @@ CASES = [
     ("lor_short_270", "typical", []),
     ("lor_long", "typical", []),
     ("lor_burst", "typical", []),
+    ("lor_glitch", "typical", []),
     ("lor_reset", "typical", []),
     ("lor_kick", "typical", []),
     ("pump_off", "typical", []),

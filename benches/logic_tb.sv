@@ -574,6 +574,49 @@ module logic_tb;
     end
   endtask
 
+  // Three missing reference edges set lor while the phase stays near the window, so only
+  // lor itself can clear locked and let the park latch see it low.
+  task automatic case_lor_glitch();
+    integer unlocks_before;
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      unlocks_before = unlocks;
+      t_lor_rise = -1.0;
+      stop_reference(1'b0);
+      #(3.0 / ref_hz);
+      start_reference(0.0);
+      wait_time(0.3e-6);
+      require(t_lor_rise > 0.0, "no lor on three missing edges");
+      require(unlocks > unlocks_before, "locked did not fall after lor");
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(gate_en === 1'b1, "outputs still parked after relock");
+      check_locked(312.5e6, "after the glitch");
+      check_common("reference glitch");
+    end
+  endtask
+
+  // Half a period of reference phase step in lock, a loss of lock through in_window alone
+  task automatic case_phase_step();
+    begin
+      reset_and_release(312.5e6);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      t_lor_rise = -1.0;
+      ref_shift_s = 0.5 / ref_hz;
+      wait_time(0.3e-6);
+      require(unlocks >= 1, "lock held through a half-period phase step");
+      require(t_lor_rise < 0.0, "lor on a phase step");
+      require(searches >= 2, "search not restarted");
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      check_locked(312.5e6, "after the phase step");
+      check_common("phase step");
+    end
+  endtask
+
   // first SAR count exactly on the target, which keeps band 4's bit
   task automatic case_sar_at_target();
     real hz;
@@ -746,6 +789,8 @@ module logic_tb;
     else if (case_name == "lor_short_270") case_lor(1e-6, 2.4e-9, 1'b1, 3);
     else if (case_name == "lor_long") case_lor(20e-6, 0.71e-9, 1'b0, 1);
     else if (case_name == "lor_burst") case_lor_burst();
+    else if (case_name == "lor_glitch") case_lor_glitch();
+    else if (case_name == "phase_step") case_phase_step();
     else if (case_name == "sar_at_target") case_sar_at_target();
     else if (case_name == "lor_reset") case_lor_reset();
     else if (case_name == "lor_kick") case_lor_kick();
