@@ -457,7 +457,12 @@ module logic_tb;
     integer first_band;
     begin
       reset_and_release(312.5e6);
-      @(posedge logic_cp_en);
+      fork : pump_enable
+        @(posedge logic_cp_en);
+        #6e-6;
+      join_any
+      disable pump_enable;
+      require(logic_cp_en === 1'b1, "pump never enabled");
       first_band = band;
       ref_hz = 312.5e6 * 1.02;
       $display("  reference stepped 2%% at %.3f us in band %0d", since_release_us(), first_band);
@@ -679,7 +684,12 @@ module logic_tb;
   task automatic case_lor_kick();
     begin
       reset_and_release(312.5e6);
-      @(negedge tail_en);
+      fork : first_kick
+        @(negedge tail_en);
+        #2e-6;
+      join_any
+      disable first_kick;
+      require(tail_en === 1'b0, "no kick within 2 us");
       ref_run = 1'b0;
       #2e-9;
       require(lor === 1'b1, "lor low during the kick");
@@ -761,6 +771,16 @@ module logic_tb;
       check_common("registers");
     end
   endtask
+
+  // Stop a case that hangs, with its one CASE line.
+  localparam real WATCHDOG_S = 50e-6;
+
+  initial begin : watchdog
+    #(WATCHDOG_S);
+    $display("CASE %s FAIL no end after %.0f us", case_name, WATCHDOG_S * 1e6);
+    $display("logic_tb: end after %0d checks at %.3f us", checks, $realtime * 1e6);
+    $finish;
+  end
 
   // run the case named on the command line
   initial begin : run
