@@ -18,6 +18,8 @@ TRIMS = 4
 OPTIONAL = {
     ("pump", "preset_v"): [0.55, 0.35, 0.75],
     ("pump", "preset_ohm"): 165.0,
+    ("pump", "vcp_max_v"): 1.15,
+    ("pump", "vcp_min_v"): 0.05,
     ("filter", "cw_vcp_f"): 20e-15,
     ("filter", "cw_vtune_f"): 20e-15,
     ("vco", "tail_step"): 1.2,
@@ -33,7 +35,7 @@ OPTIONAL = {
 
 SCALARS = [
     ("pump", "icp_up_a"), ("pump", "icp_dn_a"), ("pump", "static_offset_s"), ("pump", "ready_s"),
-    ("pump", "preset_ohm"),
+    ("pump", "preset_ohm"), ("pump", "vcp_max_v"), ("pump", "vcp_min_v"),
     ("pfd", "reset_pulse_s"), ("pfd", "window_s"),
     ("filter", "r1"), ("filter", "c1"), ("filter", "c2"), ("filter", "r3"), ("filter", "c3"),
     ("filter", "cw_vcp_f"), ("filter", "cw_vtune_f"),
@@ -220,7 +222,8 @@ def default_params():
         "source": "schematic",
         "pump": {"icp_up_a": loop_linear.ICP, "icp_dn_a": loop_linear.ICP,
                  "trim_ratio": list(loop_linear.ICP_TRIMS), "static_offset_s": 2.18e-12, "ready_s": 32.2e-9,
-                 "preset_v": [0.55, 0.35, 0.75], "preset_ohm": 165.0},
+                 "preset_v": [0.55, 0.35, 0.75], "preset_ohm": 165.0,
+                 "vcp_max_v": 1.15, "vcp_min_v": 0.05},
         "pfd": {"reset_pulse_s": 0.42e-9, "window_s": 142e-12},
         "filter": {"r1": filt["r1"], "c1": filt["c1"], "c2": filt["c2"], "r3": filt["r3"], "c3": filt["c3"],
                    "cw_vcp_f": loop_linear.WIRE_VCP, "cw_vtune_f": loop_linear.WIRE_VTUNE},

@@ -209,27 +209,37 @@ module rnm_lpf (
 
   // Publish vtune with its first two derivatives and set the next update
   task step;
-    real r0, r1, r2, r3, third, dt;
+    real r0, r1, r2, r3, third, dt, i_drive, vcp_slope, room;
     begin
       advance();
       if (preset_on !== preset_linear || vtune - v_linear > relinearise_v || v_linear - vtune > relinearise_v)
         linearise();
-      u_drive = i_pump + (preset_on ? v_preset / `RNM_PUMP_PRESET_OHM : 0.0);
+      vcp = p0 * z0 + p1 * z1 + p2 * z2 + p3 * z3;
+
+      // The pump's sources run out of headroom at the supply rails, so its current stops there
+      i_drive = i_pump;
+      if ((i_drive > 0.0 && vcp >= `RNM_PUMP_VCP_MAX_V) || (i_drive < 0.0 && vcp <= `RNM_PUMP_VCP_MIN_V))
+        i_drive = 0.0;
+      u_drive = i_drive + (preset_on ? v_preset / `RNM_PUMP_PRESET_OHM : 0.0);
       r0 = m0 * (w0 * u_drive - l0 * z0);
       r1 = m1 * (w1 * u_drive - l1 * z1);
       r2 = m2 * (w2 * u_drive - l2 * z2);
       r3 = m3 * (w3 * u_drive - l3 * z3);
       vtune = m0 * z0 + m1 * z1 + m2 * z2 + m3 * z3;
-      vcp = p0 * z0 + p1 * z1 + p2 * z2 + p3 * z3;
       vtune_slope = r0 + r1 + r2 + r3;
       vtune_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
       third = l0 * l0 * r0 + l1 * l1 * r1 + l2 * l2 * r2 + l3 * l3 * r3;
+      vcp_slope = (p0 * (w0 * u_drive - l0 * z0) + p1 * (w1 * u_drive - l1 * z1) + p2 * (w2 * u_drive - l2 * z2)
+                   + p3 * (w3 * u_drive - l3 * z3));
 
       // The oscillator holds vtune as a quadratic until the next update, so the update interval keeps
-      // the cubic term within hold_error_v.
+      // the cubic term within hold_error_v. It also stops short of a rail that the pump drives toward.
       if (third < 0.0) third = -third;
       dt = step_max;
       if (third * dt * dt * dt > 6.0 * hold_error_v) dt = $pow(6.0 * hold_error_v / third, 1.0 / 3.0);
+      room = vcp_slope > 0.0 ? (`RNM_PUMP_VCP_MAX_V - vcp) / vcp_slope
+           : vcp_slope < 0.0 ? (`RNM_PUMP_VCP_MIN_V - vcp) / vcp_slope : step_max;
+      if (i_drive != 0.0 && room < dt) dt = room;
       if (dt < step_min) dt = step_min;
       serial = serial + 1;
       fired <= #(dt) serial;

@@ -35,10 +35,10 @@ module rnm_qvco (
   real bank_offset, bank_tau, heat, start_tau, amplitude_target;
   real t_on, q_shift;
   integer n_ck, n_q;
-  integer band_now, start_band, seed, starts;
+  integer band_now, start_band, seed, starts, wrong_start;
   integer ck_serial, q_serial, wake_serial;
   integer ck_fired, q_fired, wake_fired;
-  reg running, i_first, wrong_first, ready;
+  reg running, i_first, ready;
 
   function integer segment(input real v);
     integer k;
@@ -147,7 +147,7 @@ module rnm_qvco (
   task begin_oscillation;
     begin
       starts = starts + 1;
-      if (starts == 1 && wrong_first)
+      if (starts == wrong_start)
         i_first = 1'b0;
       else if (uniform(0) < `RNM_VCO_DIRECTED_SHARE)
         i_first = 1'b1;
@@ -248,7 +248,9 @@ module rnm_qvco (
     amp_high = 1'b0;
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;
     if (!$value$plusargs("rnm_start_band=%d", start_band)) start_band = -1;
-    wrong_first = $test$plusargs("rnm_wrong_first_start");
+
+    // The bench can force one start, counted from the first, into the wrong order
+    if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
     band_now = start_band;
     ready = 1'b1;
   end

@@ -3,7 +3,7 @@
 
 module tb_scenario;
 
-  reg        rst_n = 1'b0;
+  reg        rst_n;
   reg        ref_clk = 1'b0;
   wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, i_leads, cp_ready;
   wire [3:0] fb_j;
@@ -18,6 +18,7 @@ module tb_scenario;
   real  ref_hz, ref_phase, release_s, max_s, settle_s, t_release, t_last_rise;
   reg   [255:0] mode;
   integer stop_after_fb, stuck_level;
+  integer tail_starts = 0;
   reg   stop_request = 1'b0;
   reg   stopped = 1'b0;
   event never;
@@ -32,11 +33,12 @@ module tb_scenario;
 
 `ifdef WITH_LOGIC
   wire [7:0] reg_rdata;
+  reg  [3:0] reg_addr = 4'h3;
 
   qpll_logic logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
     .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
-    .i_leads(i_leads), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
+    .i_leads(i_leads), .reg_addr(reg_addr), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
     .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(cp_en),
     .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
     .seq_fault(seq_fault), .reg_rdata(reg_rdata)
@@ -112,6 +114,10 @@ module tb_scenario;
     release_s = release_s * 1e-9;
     max_s = max_s * 1e-6;
     settle_s = settle_s * 1e-6;
+
+    // Assert reset after time zero, so that every flop sees the falling edge
+    #(1e-12);
+    rst_n = 1'b0;
     #(release_s);
     rst_n = 1'b1;
     t_release = $realtime;
@@ -120,6 +126,8 @@ module tb_scenario;
     $display("tb: timeout at %.3f us after reset release", max_s * 1e6);
     $finish;
   end
+
+  always @(posedge tail_en) tail_starts = tail_starts + 1;
 
   // measurements
   initial begin : measure
@@ -198,8 +206,8 @@ module tb_scenario;
     if (mode == "startup") begin
       wait (cp_en === 1'b1 || locked === 1'b1 || seq_fault === 1'b1 || cal_fail === 1'b1);
       #(1e-9);
-      $display("result i_leads=%b seq_fault=%b cal_fail=%b at_us=%.6f", i_leads, seq_fault, cal_fail,
-               ($realtime - t_release) * 1e6);
+      $display("result i_leads=%b seq_fault=%b cal_fail=%b tail_starts=%0d at_us=%.6f", i_leads, seq_fault,
+               cal_fail, tail_starts, ($realtime - t_release) * 1e6);
       $display("tb: end reached");
       $finish;
     end

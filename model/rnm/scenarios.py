@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Closed-loop scenario runs of the logic around the real-number models"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import params_svh  # noqa: E402
+
+MODELS = ["rnm_pfd.sv", "rnm_cp.sv", "rnm_lpf.sv", "rnm_vtune_mon.sv", "rnm_qvco.sv", "rnm_divider.sv",
+          "rnm_seq_flop.sv", "rnm_out_gate.sv", "qpll_model.sv", "tb_scenario.sv"]
+
+# Reference for 9.8, 10.0 and 10.2 GHz
+TARGETS = {9.8: 306.25e6, 10.0: 312.5e6, 10.2: 318.75e6}
+REF_PHASES = (0.0, 0.25, 0.5, 0.75)
+
+# Oscillator before the search: the bank at the logic's reset band with the filter discharged, as a
+# supply ramp leaves it, and the bank settled at either end with the filter at either rail.
+STARTS = {
+    "preset": [],
+    "band0": ["+rnm_start_band=0", "+rnm_start_vtune=0.0"],
+    "band7": ["+rnm_start_band=7", "+rnm_start_vtune=1.2"],
+}
+
+STARTUP_SEEDS = 64
+LOR_STOPS = 4
+MAX_US = 12.0
+LOCK_SETTLE_US = 0.5
+LOR_SETTLE_US = 0.2
+
+# A hung simulator is stopped here; every case ends long before in simulated time.
+WALL_LIMIT_S = 300
+
+RESULT = re.compile(r"^result((?:\s+\w+=\S+)+)\s*$")
+END = "tb: end reached"
+
+
+class ScenarioError(Exception):
+    pass
+
+
+def parse_case(text):
+    """The result fields of one run's log; a run that stopped early or printed a garbled result fails."""
+    fields = {}
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == END:
+            ended = True
+        if not line.startswith("result"):
+            continue
+        match = RESULT.match(line)
+        if not match:
+            raise ScenarioError(f"garbled result line: {line!r}")
+        for pair in match.group(1).split():
+            name, value = pair.split("=", 1)
+            if name in fields:
+                raise ScenarioError(f"result {name} printed twice")
+            try:
+                number = float(value) if name not in ("i_leads", "seq_fault", "cal_fail", "locked") else int(value, 2)
+            except ValueError:
+                raise ScenarioError(f"result {name}={value} is not a number") from None
+            if not math.isfinite(number):
+                raise ScenarioError(f"result {name}={value} is not finite")
+            fields[name] = number
+    if not ended:
+        raise ScenarioError("the run never reached its end")
+    return fields
+
+
+def worst(cases, key):
+    """Largest value of key over named cases, with the case it came from."""
+    if not cases:
+        raise ScenarioError(f"no cases for {key}")
+    name, fields = max(cases.items(), key=lambda item: item[1][key])
+    return fields[key], name
+
+
+def share_passed(outcomes):
+    """Share of start-ups that ended with I leading and no sequence fault, in percent."""
+    if not outcomes:
+        raise ScenarioError("no start-ups")
+    passed = sum(1 for fields in outcomes.values() if fields["i_leads"] == 1 and fields["seq_fault"] == 0)
+    return 100.0 * passed / len(outcomes)
+
+
+def compile_bench(params, logic, out, with_logic=True):
+    """Write the parameter macros and compile the models with the logic, or with the manual driver."""
+    out.mkdir(parents=True, exist_ok=True)
+    params_svh.write_svh(str(params), str(out / "model_params.svh"))
+    sources = [str(HERE / name) for name in MODELS]
+    defines = []
+    if with_logic:
+        if not (logic / "qpll_logic.sv").is_file():
+            raise ScenarioError(f"{logic}/qpll_logic.sv not found")
+        sources += sorted(str(path) for path in logic.glob("*.sv"))
+        defines = ["-DWITH_LOGIC"]
+    image = out / ("scenario.vvp" if with_logic else "manual.vvp")
+    command = ["iverilog", "-g2012", *defines, "-I", str(out), "-o", str(image), *sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise ScenarioError("iverilog failed:\n" + result.stdout + result.stderr)
+    return image
+
+
+def run_case(image, name, plusargs, out):
+    """One vvp run, its log kept beside the image."""
+    log = out / "cases" / f"{name}.log"
+    log.parent.mkdir(exist_ok=True)
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                                timeout=WALL_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise ScenarioError(f"{name}: vvp hung past {WALL_LIMIT_S} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ScenarioError(f"{name}: vvp exited with {result.returncode}, see {log}")
+    try:
+        fields = parse_case(result.stdout)
+    except ScenarioError as error:
+        raise ScenarioError(f"{name}: {error}, see {log}") from None
+    return fields, time.monotonic() - start
+
+
+def lock_cases():
+    cases = []
+    for target, ref_hz in TARGETS.items():
+        for phase in REF_PHASES:
+            for start, extra in STARTS.items():
+                name = f"lock_{target:.1f}ghz_phase{phase:.2f}_{start}"
+                point = phase == 0.0 and start == "preset"
+                mode = ["+mode=lock_point", f"+settle_us={LOCK_SETTLE_US}"] if point else ["+mode=lock"]
+                cases.append((name, target, [f"+ref_hz={ref_hz}", f"+ref_phase={phase}", f"+max_us={MAX_US}",
+                                             *mode, *extra]))
+    return cases
+
+
+def lor_cases():
+    cases = []
+    for stuck in (1, 0):
+        for stop in range(LOR_STOPS):
+            name = f"lor_stuck{'high' if stuck else 'low'}_fb{stop}"
+            cases.append((name, ["+mode=lor", f"+ref_hz={TARGETS[10.0]}", f"+max_us={MAX_US}",
+                                 f"+settle_us={LOR_SETTLE_US}", f"+stop_after_fb={stop}", f"+stuck={stuck}"]))
+    return cases
+
+
+def startup_cases():
+    cases = []
+    refs = list(TARGETS.values())
+    for seed in range(1, STARTUP_SEEDS + 1):
+        name = f"startup_seed{seed:02d}"
+        phase = (seed * 0.6180339887) % 1.0
+        plusargs = ["+mode=startup", f"+rnm_seed={seed}", f"+ref_hz={refs[seed % 3]}", f"+ref_phase={phase:.6f}",
+                    f"+max_us={MAX_US}"]
+        # The first start comes at reset release and the second after the amplitude calibration, which
+        # is the first that the sequence check reads.
+        if seed <= 2:
+            plusargs.append(f"+rnm_wrong_start={3 - seed}")
+        cases.append((name, plusargs))
+    return cases
+
+
+def run_all(image, out):
+    figures = {}
+    elapsed = {"lock": 0.0, "lor": 0.0, "startup": 0.0}
+
+    # lock time over targets, reference phases and oscillator starts
+    locks = {}
+    points = {}
+    for name, target, plusargs in lock_cases():
+        fields, seconds = run_case(image, name, plusargs, out)
+        elapsed["lock"] += seconds
+        if "lock_time_us" not in fields:
+            raise ScenarioError(f"{name}: no lock time")
+        locks[name] = fields
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us ({seconds:.1f} s)", flush=True)
+        if "vtune_v" in fields:
+            if fields.get("locked") != 1:
+                raise ScenarioError(f"{name}: lost lock before the lock point was read")
+            points[target] = fields
+    figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
+    print(f"slowest lock: {slowest}")
+
+    # loss of reference at four phases of clk_fb4, stuck high and stuck low
+    flags = {}
+    for name, plusargs in lor_cases():
+        fields, seconds = run_case(image, name, plusargs, out)
+        elapsed["lor"] += seconds
+        if "lor_periods" not in fields:
+            raise ScenarioError(f"{name}: no lor figure")
+        flags[name] = fields
+        print(f"{name}: lor after {fields['lor_periods']:.2f} reference periods ({seconds:.1f} s)", flush=True)
+    figures["lor_flag_periods"], slowest = worst(flags, "lor_periods")
+    print(f"latest flag: {slowest}")
+
+    # start-up order over seeded starts
+    outcomes = {}
+    for name, plusargs in startup_cases():
+        fields, seconds = run_case(image, name, plusargs, out)
+        elapsed["startup"] += seconds
+        for key in ("i_leads", "seq_fault"):
+            if key not in fields:
+                raise ScenarioError(f"{name}: no {key}")
+        outcomes[name] = fields
+        verdict = "I leads" if fields["i_leads"] == 1 and fields["seq_fault"] == 0 else "FAILED"
+        print(f"{name}: {verdict} ({seconds:.1f} s)", flush=True)
+    figures["i_leads_q_pct"] = share_passed(outcomes)
+
+    print(f"run times: lock {elapsed['lock']:.1f} s, lor {elapsed['lor']:.1f} s, startup {elapsed['startup']:.1f} s")
+    return figures, points
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", required=True, type=Path)
+    parser.add_argument("--logic", required=True, type=Path)
+    parser.add_argument("--out", required=True, type=Path)
+    args = parser.parse_args()
+    try:
+        start = time.monotonic()
+        image = compile_bench(args.params, args.logic, args.out)
+        print(f"compiled {image}", flush=True)
+        figures, points = run_all(image, args.out)
+        for target in TARGETS:
+            if target not in points:
+                raise ScenarioError(f"no lock point at {target} GHz")
+            point = points[target]
+            print(f"lock_point target_ghz={target:.1f} band={int(point['band'])} trim={int(point['trim'])}"
+                  f" vtune_v={point['vtune_v']:.4f}")
+        print(f"scenarios took {time.monotonic() - start:.0f} s")
+        print(f"lock_time_us = {figures['lock_time_us']:.4f}")
+        print(f"lor_flag_periods = {figures['lor_flag_periods']:.4f}")
+        print(f"i_leads_q_pct = {figures['i_leads_q_pct']:.4f}")
+        return 0
+    except (ScenarioError, params_svh.ParamsError) as error:
+        print(f"scenarios: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+"""Scenario parsing, worst-case reduction and a short run of the real-number models"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model" / "rnm"))
+
+import params_svh  # noqa: E402
+import scenarios  # noqa: E402
+
+PARAMS = CASES / "model_params_tt.json"
+HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is not None
+
+
+def test_parse_lock_point():
+    fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
+    assert fields["lock_time_us"] == pytest.approx(3.570399)
+    assert fields["band"] == 3
+    assert fields["trim"] == 2
+    assert fields["vtune_v"] == pytest.approx(0.684683)
+    assert fields["locked"] == 1
+
+
+def test_parse_rejects_run_without_end():
+    with pytest.raises(scenarios.ScenarioError, match="never reached"):
+        scenarios.parse_case((CASES / "rnm_timeout.log").read_text())
+
+
+def test_parse_rejects_garbled_line():
+    with pytest.raises(scenarios.ScenarioError, match="garbled"):
+        scenarios.parse_case((CASES / "rnm_garbled.log").read_text())
+
+
+@pytest.mark.parametrize("line", ["result lor_periods=abc", "result lor_periods=nan", "result x=1 x=2"])
+def test_parse_rejects_bad_values(line):
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.parse_case(f"{line}\ntb: end reached\n")
+
+
+def test_parse_empty_input_fails():
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.parse_case("")
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_worst_takes_largest_in_either_order(order):
+    values = {"fast": 3.2, "slow": 4.55}
+    cases = {name: {"lock_time_us": values[name]} for name in order}
+    value, name = scenarios.worst(cases, "lock_time_us")
+    assert value == 4.55
+    assert name == "slow"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.worst({}, "lor_periods")
+
+
+def test_share_counts_wrong_order_and_fault_as_failures():
+    outcomes = {
+        "a": {"i_leads": 1, "seq_fault": 0},
+        "b": {"i_leads": 0, "seq_fault": 0},
+        "c": {"i_leads": 1, "seq_fault": 1},
+        "d": {"i_leads": 1, "seq_fault": 0},
+    }
+    assert scenarios.share_passed(outcomes) == 50.0
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.share_passed({})
+
+
+def test_case_lists_cover_the_brief():
+    locks = scenarios.lock_cases()
+    assert len(locks) == 3 * 4 * 3
+    assert sum("+mode=lock_point" in case[2] for case in locks) == 3
+    lors = scenarios.lor_cases()
+    assert len(lors) == 8
+    startups = scenarios.startup_cases()
+    assert len(startups) >= 64
+    assert sum(any(arg.startswith("+rnm_wrong_start=") for arg in case[1]) for case in startups) >= 1
+
+
+def test_params_missing_key_fails(tmp_path):
+    params = json.loads(PARAMS.read_text())
+    del params["pfd"]["window_s"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(params_svh.ParamsError, match="window_s"):
+        params_svh.write_svh(str(path), str(tmp_path / "model_params.svh"))
+
+
+def test_params_short_band_table_fails(tmp_path):
+    params = json.loads(PARAMS.read_text())
+    params["vco"]["freq_hz"] = params["vco"]["freq_hz"][:7]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(params_svh.ParamsError, match="8 bands"):
+        params_svh.write_svh(str(path), str(tmp_path / "model_params.svh"))
+
+
+def test_params_garbled_json_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"pump": ')
+    with pytest.raises(params_svh.ParamsError, match="not JSON"):
+        params_svh.write_svh(str(path), str(tmp_path / "model_params.svh"))
+
+
+def test_params_macros_carry_the_values(tmp_path):
+    text_path = tmp_path / "model_params.svh"
+    params_svh.write_svh(str(PARAMS), str(text_path))
+    text = text_path.read_text()
+    assert "`define RNM_PUMP_ICP_UP_A 4.400000000000e-04" in text
+    assert "`define RNM_FILTER_C1 1.300000000000e-10" in text
+    assert "f[28] = 9.685000000000e+09;" in text  # band 4 at 0.30 V, the typical curve
+
+
+def manual_run(tmp_path, band, ref_hz, max_us):
+    image = scenarios.compile_bench(PARAMS, ROOT / "logic", tmp_path, with_logic=False)
+    result = subprocess.run(["vvp", "-n", str(image), "+mode=manual", f"+band={band}", f"+ref_hz={ref_hz}",
+                             f"+max_us={max_us}"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return scenarios.parse_case(result.stdout)
+
+
+def crossing(band, target):
+    params = json.loads(PARAMS.read_text())
+    volts = params["vco"]["vtune_v"]
+    freqs = params["vco"]["freq_hz"][band]
+    for k in range(len(volts) - 1):
+        if freqs[k] <= target <= freqs[k + 1]:
+            return volts[k] + (target - freqs[k]) / (freqs[k + 1] - freqs[k]) * (volts[k + 1] - volts[k])
+    raise AssertionError("target outside the band")
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+@pytest.mark.parametrize("ref_hz, target", [(312.5e6, 10.0e9), (318.75e6, 10.2e9)])
+def test_models_lock_on_a_manual_band(tmp_path, ref_hz, target):
+    fields = manual_run(tmp_path, 4, ref_hz, 2.5)
+    print(f"band 4 at {target / 1e9} GHz: {fields}")
+    assert fields["freq_hz"] == pytest.approx(target, rel=5e-6)
+    assert fields["vtune_v"] == pytest.approx(crossing(4, target), abs=3e-3)
+    assert fields["window_run"] == 64
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_models_do_not_lock_on_a_band_out_of_reach(tmp_path):
+    # Band 0 ends at 9.55 GHz, so the loop rails vtune high and the window never holds
+    fields = manual_run(tmp_path, 0, 312.5e6, 2.5)
+    assert fields["freq_hz"] < 9.9e9
+    assert fields["vtune_v"] > 0.8
+    assert fields["window_run"] < 64
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(scenarios.ScenarioError, match="qpll_logic.sv not found"):
+        scenarios.compile_bench(PARAMS, tmp_path / "nologic", tmp_path / "out")
+
+
+def test_runner_exits_nonzero_without_logic(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "rnm" / "scenarios.py"), "--params", str(PARAMS),
+                             "--logic", str(tmp_path), "--out", str(tmp_path / "out")],
+                            capture_output=True, text=True, env={**os.environ})
+    assert result.returncode != 0
+    assert "lock_time_us" not in result.stdout
