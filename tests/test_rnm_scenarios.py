@@ -169,3 +169,56 @@ def test_runner_exits_nonzero_without_logic(tmp_path):
                             capture_output=True, text=True, env={**os.environ})
     assert result.returncode != 0
     assert "lock_time_us" not in result.stdout
+
+
+def preset_reference(params, v_start, times):
+    """vtune of the filter held at the mid preset, solved in closed form for a constant load."""
+    import numpy as np
+
+    pump, filt, load = params["pump"], params["filter"], params["vtune_load"][0]
+    cap = np.array([filt["c1"], filt["c2"] + filt["cw_vcp_f"], filt["c3"] + filt["cw_vtune_f"] + load["c_high_f"],
+                    load["c_series_f"]])
+    g1, g3, gs, gp = 1 / filt["r1"], 1 / filt["r3"], 1 / load["r_series_ohm"], 1 / pump["preset_ohm"]
+    conductance = np.array([[g1, -g1, 0, 0], [-g1, g1 + g3 + gp, -g3, 0], [0, -g3, g3 + gs, -gs], [0, 0, -gs, gs]])
+    scale = 1 / np.sqrt(cap)
+    rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    final = np.full(4, pump["preset_v"][0])
+    start = modes.T @ ((np.full(4, v_start) - final) / scale)
+    return final[2] + (scale[2] * modes[2]) @ (start[:, None] * np.exp(-np.outer(rates, times)))
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_feedback_edges_follow_the_integrated_phase(tmp_path):
+    import numpy as np
+
+    # One load point keeps the network linear, so vtune has a closed form to integrate against
+    params = json.loads(PARAMS.read_text())
+    params["vtune_load"] = [params["vtune_load"][3]]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    image = scenarios.compile_bench(path, ROOT / "logic", tmp_path, with_logic=False)
+    result = subprocess.run(["vvp", "-n", str(image), "+mode=trace", "+band=4", "+rnm_start_vtune=0.30", "+release_ns=2",
+                             "+preset_release_ns=5000", "+max_us=3"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    scenarios.parse_case(result.stdout)
+    traced = [line.split() for line in result.stdout.splitlines() if line.startswith("edge t=")]
+    edges = np.array([float(fields[1].split("=")[1]) for fields in traced])
+    traced_vtune = np.array([float(fields[2].split("=")[1]) for fields in traced])
+    traced_at = np.array([float(fields[3].split("=")[1]) for fields in traced])
+    assert len(edges) == 128
+
+    # Integrate the oscillator's phase at 0.1 ps from the first edge and find where it passes each 32 cycles
+    delay = params["divider"]["delay_s"]
+    times = np.arange(edges[0] - delay, edges[-1] - delay + 1e-9, 0.1e-12)
+    vtune = preset_reference(params, 0.30, times)
+    freq = np.interp(vtune, params["vco"]["vtune_v"], params["vco"]["freq_hz"][4])
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(times))))
+    expected = np.interp(32.0 * np.arange(len(edges)), phase, times) + delay
+    error = edges - expected
+    print(f"vtune from {vtune[0]:.4f} to {vtune[-1]:.4f} V, fb period {np.diff(edges)[0] * 1e12:.3f} to"
+          f" {np.diff(edges)[-1] * 1e12:.3f} ps, worst edge error {np.max(np.abs(error)) * 1e15:.1f} fs")
+    assert vtune[-1] - vtune[0] > 0.02
+    assert np.max(np.abs(error)) < 20e-15
+
+    # the filter's published vtune matches the closed form at its own update times
+    assert np.max(np.abs(traced_vtune - preset_reference(params, 0.30, traced_at))) < 1e-6

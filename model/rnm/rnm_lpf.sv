@@ -15,6 +15,7 @@ module rnm_lpf (
   output real vtune,
   output real vtune_slope,
   output real vtune_curve,
+  output real vtune_time,
   output real vcp,
   output reg  update
 );
@@ -22,7 +23,7 @@ module rnm_lpf (
   localparam int NODES = 4;
   localparam int LOAD_POINTS = `RNM_LOAD_POINTS;
 
-  real step_min, step_max, hold_error_v, relinearise_v;
+  real step_min, step_max, hold_error_vs, relinearise_v;
   real load_v [0:LOAD_POINTS-1];
   real load_high [0:LOAD_POINTS-1];
   real load_series [0:LOAD_POINTS-1];
@@ -228,15 +229,17 @@ module rnm_lpf (
       vtune = m0 * z0 + m1 * z1 + m2 * z2 + m3 * z3;
       vtune_slope = r0 + r1 + r2 + r3;
       vtune_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
+      vtune_time = $realtime;
       third = l0 * l0 * r0 + l1 * l1 * r1 + l2 * l2 * r2 + l3 * l3 * r3;
       vcp_slope = (p0 * (w0 * u_drive - l0 * z0) + p1 * (w1 * u_drive - l1 * z1) + p2 * (w2 * u_drive - l2 * z2)
                    + p3 * (w3 * u_drive - l3 * z3));
 
       // The oscillator holds vtune as a quadratic until the next update, so the update interval keeps
-      // the cubic term within hold_error_v. It also stops short of a rail that the pump drives toward.
+      // the integral of the cubic term within hold_error_vs. It also stops short of a rail that the
+      // pump drives toward.
       if (third < 0.0) third = -third;
       dt = step_max;
-      if (third * dt * dt * dt > 6.0 * hold_error_v) dt = $pow(6.0 * hold_error_v / third, 1.0 / 3.0);
+      if (third * dt * dt * dt * dt > 24.0 * hold_error_vs) dt = $pow(24.0 * hold_error_vs / third, 0.25);
       room = vcp_slope > 0.0 ? (`RNM_PUMP_VCP_MAX_V - vcp) / vcp_slope
            : vcp_slope < 0.0 ? (`RNM_PUMP_VCP_MIN_V - vcp) / vcp_slope : step_max;
       if (i_drive != 0.0 && room < dt) dt = room;
@@ -251,7 +254,8 @@ module rnm_lpf (
     `RNM_LOAD_TABLE(load_v, load_high, load_series, load_r)
     step_min = 10e-12;
     step_max = 2e-9;
-    hold_error_v = 0.2e-3;
+    // 5e-15 V s is 1e-5 of a cycle at 2 GHz/V
+    hold_error_vs = 5e-15;
     relinearise_v = 5e-3;
     u_drive = 0.0;
     serial = 0;
@@ -259,6 +263,7 @@ module rnm_lpf (
     update = 1'b0;
     vtune_slope = 0.0;
     vtune_curve = 0.0;
+    vtune_time = 0.0;
     vcp = 0.0;
 
     // A supply ramp leaves the filter discharged unless the bench starts it elsewhere

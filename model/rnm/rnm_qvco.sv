@@ -15,6 +15,7 @@ module rnm_qvco (
   input  real       vtune,
   input  real       vtune_slope,
   input  real       vtune_curve,
+  input  real       vtune_time,
   input  wire       update,
   output reg        div4_edge,
   output reg        clk_i,
@@ -177,8 +178,13 @@ module rnm_qvco (
   // New segment from the present vtune, bank, temperature and amplitude
   task resegment;
     integer b;
-    real wake;
+    real wake, age, v_now, slope_now;
     begin
+      // vtune carried from the filter's last update to now
+      age = $realtime - vtune_time;
+      v_now = vtune + age * (vtune_slope + 0.5 * age * vtune_curve);
+      slope_now = vtune_slope + age * vtune_curve;
+
       amplitude_target = tail_en ? target_amplitude(tail_code) : 0.0;
       if (!running && tail_en && amplitude_target > 0.0 && amplitude >= 0.5 * amplitude_target)
         begin_oscillation();
@@ -189,10 +195,10 @@ module rnm_qvco (
       end
       if (band_now < 0 && ^band !== 1'bx) band_now = band;
       b = band_now < 0 ? 0 : band_now;
-      f_seg = base(b, vtune) + bank_offset + `RNM_VCO_THERMAL_SHIFT_HZ * (1.0 - heat);
-      fdot_seg = gain_at(b, vtune) * vtune_slope - bank_offset / bank_tau
+      f_seg = base(b, v_now) + bank_offset + `RNM_VCO_THERMAL_SHIFT_HZ * (1.0 - heat);
+      fdot_seg = gain_at(b, v_now) * slope_now - bank_offset / bank_tau
                  - `RNM_VCO_THERMAL_SHIFT_HZ * ((tail_en ? 1.0 : 0.0) - heat) / `RNM_VCO_THERMAL_TAU_S;
-      fddot_seg = gain_at(b, vtune) * vtune_curve + bank_offset / (bank_tau * bank_tau)
+      fddot_seg = gain_at(b, v_now) * vtune_curve + bank_offset / (bank_tau * bank_tau)
                   + `RNM_VCO_THERMAL_SHIFT_HZ * ((tail_en ? 1.0 : 0.0) - heat)
                     / (`RNM_VCO_THERMAL_TAU_S * `RNM_VCO_THERMAL_TAU_S);
       if (f_seg < 1e9) f_seg = 1e9;
@@ -283,11 +289,13 @@ module rnm_qvco (
 
   // The bank moves to the new band's curve over its settling time, so the frequency stays continuous
   always @(band) if (ready && ^band !== 1'bx) begin : rebank
-    real previous;
+    real previous, age, v_now;
     sync();
+    age = $realtime - vtune_time;
+    v_now = vtune + age * (vtune_slope + 0.5 * age * vtune_curve);
     if (band_now >= 0) begin
-      previous = base(band_now, vtune) + bank_offset;
-      bank_offset = previous - base(band, vtune);
+      previous = base(band_now, v_now) + bank_offset;
+      bank_offset = previous - base(band, v_now);
     end
     band_now = band;
     resegment();

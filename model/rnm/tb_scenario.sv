@@ -154,6 +154,15 @@ module tb_scenario;
       $finish;
     end
 
+    if (mode == "trace") begin
+      for (k = 0; k < 128; k = k + 1) begin
+        @(posedge fb);
+        $display("edge t=%.15e vtune=%.9f at=%.15e", $realtime, vtune, dut.lpf.t_last);
+      end
+      $display("tb: end reached");
+      $finish;
+    end
+
     if (mode == "lock" || mode == "lock_point") begin
       wait (locked === 1'b1);
       $display("result lock_time_us=%.6f", ($realtime - t_release) * 1e6);
