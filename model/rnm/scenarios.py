@@ -94,6 +94,8 @@ def share_passed(outcomes):
 
 def compile_bench(params, logic, out, with_logic=True):
     """Write the parameter macros and compile the models with the logic, or with the manual driver."""
+    out = out.resolve()
+    logic = logic.resolve()
     out.mkdir(parents=True, exist_ok=True)
     params_svh.write_svh(str(params), str(out / "model_params.svh"))
     sources = [str(HERE / name) for name in MODELS]
@@ -105,7 +107,9 @@ def compile_bench(params, logic, out, with_logic=True):
         defines = ["-DWITH_LOGIC"]
     image = out / ("scenario.vvp" if with_logic else "manual.vvp")
     command = ["iverilog", "-g2012", *defines, "-I", str(out), "-o", str(image), *sources]
-    result = subprocess.run(command, capture_output=True, text=True)
+
+    # Compile in the output folder, since Icarus looks for an include in the working folder first
+    result = subprocess.run(command, capture_output=True, text=True, cwd=out)
     if result.returncode != 0 or not image.is_file():
         raise ScenarioError("iverilog failed:\n" + result.stdout + result.stderr)
     return image
@@ -183,10 +187,13 @@ def run_all(image, out):
         if "lock_time_us" not in fields:
             raise ScenarioError(f"{name}: no lock time")
         locks[name] = fields
-        print(f"{name}: locked after {fields['lock_time_us']:.3f} us ({seconds:.1f} s)", flush=True)
+        parked = "outputs parked until lock" if fields.get("early_edges") == 0 else "OUTPUTS RAN BEFORE LOCK"
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us, {parked} ({seconds:.1f} s)", flush=True)
         if "vtune_v" in fields:
             if fields.get("locked") != 1:
                 raise ScenarioError(f"{name}: lost lock before the lock point was read")
+            print(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
+                  f" {fields['freq_hz'] / 1e9:.6f} GHz, in window {fields['window_run']:.0f} cycles")
             points[target] = fields
     figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
     print(f"slowest lock: {slowest}")

@@ -16,6 +16,7 @@ module tb_scenario;
   wire       locked, lor, cal_fail, seq_fault;
 
   real  ref_hz, ref_phase, release_s, max_s, settle_s, t_release, t_last_rise;
+  real  t_first_lock = 0.0;
   reg   [255:0] mode;
   integer stop_after_fb, stuck_level;
   integer tail_starts = 0;
@@ -129,6 +130,14 @@ module tb_scenario;
 
   always @(posedge tail_en) tail_starts = tail_starts + 1;
 
+  // output edges before the first lock, and in all
+  integer early_edges = 0;
+  integer output_edges = 0;
+  always @(posedge out_i or posedge out_q) begin
+    output_edges = output_edges + 1;
+    if (locked !== 1'b1 && rst_n === 1'b1 && t_first_lock == 0.0) early_edges = early_edges + 1;
+  end
+
   // measurements
   initial begin : measure
     real v_mean, f_mean, t_fb0, t_fb1, t_stop;
@@ -165,21 +174,23 @@ module tb_scenario;
 
     if (mode == "lock" || mode == "lock_point") begin
       wait (locked === 1'b1);
-      $display("result lock_time_us=%.6f", ($realtime - t_release) * 1e6);
+      t_first_lock = $realtime;
+      $display("result lock_time_us=%.6f early_edges=%0d", ($realtime - t_release) * 1e6, early_edges);
       if (mode == "lock_point") begin
         #(settle_s);
         @(posedge fb);
         t_fb0 = $realtime;
         v_mean = 0.0;
         run = 0;
+        edges = output_edges;
         for (k = 0; k < 64; k = k + 1) begin
           @(posedge fb);
           v_mean = v_mean + vtune;
           run = in_window ? run + 1 : 0;
         end
         t_fb1 = $realtime;
-        $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b", band, trim,
-                 v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked);
+        $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b open_edges=%0d",
+                 band, trim, v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked, output_edges - edges);
       end
       $display("tb: end reached");
       $finish;
