@@ -198,9 +198,10 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     path.write_text(json.dumps(params))
     image = scenarios.compile_bench(path, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=trace", "+band=4", "+rnm_start_vtune=0.30", "+release_ns=2",
-                             "+preset_release_ns=5000", "+max_us=3"], capture_output=True, text=True, timeout=120)
+                             "+preset_release_ns=5000", "+max_us=3", "+gate_open_ns=100.123", "+gate_close_ns=300.456"],
+                            capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    scenarios.parse_case(result.stdout)
+    checks = scenarios.parse_case(result.stdout)
     traced = [line.split() for line in result.stdout.splitlines() if line.startswith("edge t=")]
     edges = np.array([float(fields[1].split("=")[1]) for fields in traced])
     traced_vtune = np.array([float(fields[2].split("=")[1]) for fields in traced])
@@ -222,3 +223,12 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
 
     # the filter's published vtune matches the closed form at its own update times
     assert np.max(np.abs(traced_vtune - preset_reference(params, 0.30, traced_at))) < 1e-6
+
+    # the Johnson state walks legally, 8 steps a feedback cycle
+    assert checks["johnson_errors"] == 0
+    assert abs(checks["johnson_steps"] - 8 * len(edges)) <= 8
+
+    # the gates open and close only between whole output pulses, I and Q each one edge a feedback cycle
+    period = np.mean(np.diff(edges))
+    assert checks["narrowest_ps"] * 1e-12 > 0.45 * period
+    assert abs(checks["output_edges"] - 2 * (300.456e-9 - 100.123e-9) / period) <= 2

@@ -17,9 +17,9 @@ module rnm_qvco (
   input  real       vtune_curve,
   input  real       vtune_time,
   input  wire       update,
-  output reg        div4_edge,
-  output reg        clk_i,
-  output reg        clk_q,
+  output reg        div4_edge = 1'b0,
+  output reg        clk_i = 1'b0,
+  output reg        clk_q = 1'b0,
   output reg        amp_low,
   output reg        amp_high,
   output real       freq_hz,
@@ -247,9 +247,6 @@ module rnm_qvco (
     wake_fired = 0;
     running = 1'b0;
     i_first = 1'b1;
-    div4_edge = 1'b0;
-    clk_i = 1'b0;
-    clk_q = 1'b0;
     amp_low = 1'b0;
     amp_high = 1'b0;
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;

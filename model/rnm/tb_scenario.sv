@@ -50,7 +50,8 @@ module tb_scenario;
   reg       drive_preset = 1'b1;
   reg       drive_cp = 1'b0;
   reg [2:0] drive_band = 3'd4;
-  real      preset_release_s;
+  reg       drive_gate = 1'b0;
+  real      preset_release_s, gate_open_s, gate_close_s;
 
   assign tail_en = drive_tail;
   assign tail_code = 3'd4;
@@ -59,7 +60,7 @@ module tb_scenario;
   assign preset_sel = 2'd0;
   assign cp_en = drive_cp;
   assign trim = 2'd1;
-  assign gate_en = 1'b0;
+  assign gate_en = drive_gate;
   assign locked = 1'b0;
   assign lor = 1'b0;
   assign cal_fail = 1'b0;
@@ -77,6 +78,16 @@ module tb_scenario;
     drive_preset = 1'b0;
     drive_cp = 1'b1;
     $display("manual: preset released and pump enabled at %.3f ns", $realtime * 1e9);
+  end
+
+  // open and close the output gates at asked times, off the clock's grid
+  initial begin : manual_gate
+    if (!$value$plusargs("gate_open_ns=%f", gate_open_s)) gate_open_s = -1.0;
+    if (!$value$plusargs("gate_close_ns=%f", gate_close_s)) gate_close_s = -1.0;
+    if (gate_open_s > 0.0) begin
+      #(gate_open_s * 1e-9) drive_gate = 1'b1;
+      if (gate_close_s > gate_open_s) #((gate_close_s - gate_open_s) * 1e-9) drive_gate = 1'b0;
+    end
   end
 `endif
 
@@ -130,6 +141,29 @@ module tb_scenario;
 
   always @(posedge tail_en) tail_starts = tail_starts + 1;
 
+  // Johnson state: one bit a step, on the legal walk
+  integer johnson_steps = 0;
+  integer johnson_errors = 0;
+  reg [3:0] johnson_last = 4'b0000;
+  always @(fb_j) begin
+    if (rst_n === 1'b1) begin
+      johnson_steps = johnson_steps + 1;
+      if (fb_j !== {johnson_last[2:0], ~johnson_last[3]}) johnson_errors = johnson_errors + 1;
+    end
+    johnson_last = fb_j;
+  end
+
+  // narrowest output pulse, high or low, while the outputs run
+  real t_out_i = 0.0, t_out_q = 0.0, narrowest = 1.0;
+  always @(out_i) begin
+    if (t_out_i > 0.0 && $realtime - t_out_i < narrowest) narrowest = $realtime - t_out_i;
+    t_out_i = $realtime;
+  end
+  always @(out_q) begin
+    if (t_out_q > 0.0 && $realtime - t_out_q < narrowest) narrowest = $realtime - t_out_q;
+    t_out_q = $realtime;
+  end
+
   // output edges before the first lock, and in all
   integer early_edges = 0;
   integer output_edges = 0;
@@ -168,6 +202,8 @@ module tb_scenario;
         @(posedge fb);
         $display("edge t=%.15e vtune=%.9f at=%.15e", $realtime, vtune, dut.lpf.t_last);
       end
+      $display("result johnson_steps=%0d johnson_errors=%0d output_edges=%0d narrowest_ps=%.3f", johnson_steps,
+               johnson_errors, output_edges, narrowest * 1e12);
       $display("tb: end reached");
       $finish;
     end
