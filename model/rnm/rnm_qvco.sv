@@ -254,6 +254,7 @@ module rnm_qvco (
 
     // The bench can force one start, counted from the first, into the wrong order
     if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
+    if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
     band_now = start_band;
     ready = 1'b1;
   end
