@@ -276,7 +276,6 @@ module rnm_lpf (
   task start(input real volts);
     integer k;
     begin
-      for (k = 0; k < NODES; k = k + 1) x[k] = volts;
       for (k = 0; k < NODES; k = k + 1) begin
         scale[k] = 1.0;
         modes[k][0] = 0.0; modes[k][1] = 0.0; modes[k][2] = 0.0; modes[k][3] = 0.0;
