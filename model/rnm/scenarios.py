@@ -2,6 +2,7 @@
 """Closed-loop scenario runs of the logic around the real-number models"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -244,7 +245,12 @@ def main():
             point = points[target]
             print(f"lock_point target_ghz={target:.1f} band={int(point['band'])} trim={int(point['trim'])}"
                   f" vtune_v={point['vtune_v']:.4f}")
-        print(f"scenarios took {time.monotonic() - start:.0f} s")
+        summary = {"figures": figures,
+                   "lock_points": [{"target_ghz": target, "band": int(points[target]["band"]),
+                                    "trim": int(points[target]["trim"]), "vtune_v": points[target]["vtune_v"]}
+                                   for target in TARGETS]}
+        (args.out / "scenarios.json").write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"scenarios took {time.monotonic() - start:.0f} s, figures in {args.out / 'scenarios.json'}")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
         print(f"lor_flag_periods = {figures['lor_flag_periods']:.4f}")
         print(f"i_leads_q_pct = {figures['i_leads_q_pct']:.4f}")
