@@ -22,10 +22,11 @@ HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is no
 
 def test_parse_lock_point():
     fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
-    assert fields["lock_time_us"] == pytest.approx(3.570399)
+    assert fields["lock_time_us"] == pytest.approx(3.403999)
+    assert fields["early_edges"] == 0
     assert fields["band"] == 3
     assert fields["trim"] == 2
-    assert fields["vtune_v"] == pytest.approx(0.684683)
+    assert fields["vtune_v"] == pytest.approx(0.684699)
     assert fields["locked"] == 1
 
 
@@ -232,3 +233,11 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     period = np.mean(np.diff(edges))
     assert checks["narrowest_ps"] * 1e-12 > 0.45 * period
     assert abs(checks["output_edges"] - 2 * (300.456e-9 - 100.123e-9) / period) <= 2
+
+
+def test_case_without_its_result_fails():
+    fields = scenarios.parse_case("tb: reset released\ntb: end reached\n")
+    with pytest.raises(scenarios.ScenarioError, match="no lor_periods"):
+        scenarios.require(fields, ["lor_periods"], "lor_stuckhigh_fb0")
+    fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
+    assert scenarios.require(fields, ["lock_time_us", "vtune_v"], "lock")["vtune_v"] == pytest.approx(0.684699)

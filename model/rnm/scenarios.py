@@ -77,6 +77,14 @@ def parse_case(text):
     return fields
 
 
+def require(fields, keys, name):
+    """Fail a case whose log lacks a result it must print."""
+    for key in keys:
+        if key not in fields:
+            raise ScenarioError(f"{name}: no {key}")
+    return fields
+
+
 def worst(cases, key):
     """Largest value of key over named cases, with the case it came from."""
     if not cases:
@@ -185,13 +193,12 @@ def run_all(image, out):
     for name, target, plusargs in lock_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["lock"] += seconds
-        if "lock_time_us" not in fields:
-            raise ScenarioError(f"{name}: no lock time")
-        locks[name] = fields
-        parked = "outputs parked until lock" if fields.get("early_edges") == 0 else "OUTPUTS RAN BEFORE LOCK"
+        locks[name] = require(fields, ["lock_time_us", "early_edges"], name)
+        parked = "outputs parked until lock" if fields["early_edges"] == 0 else "OUTPUTS RAN BEFORE LOCK"
         print(f"{name}: locked after {fields['lock_time_us']:.3f} us, {parked} ({seconds:.1f} s)", flush=True)
-        if "vtune_v" in fields:
-            if fields.get("locked") != 1:
+        if "+mode=lock_point" in plusargs:
+            require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges"], name)
+            if fields["locked"] != 1:
                 raise ScenarioError(f"{name}: lost lock before the lock point was read")
             print(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
                   f" {fields['freq_hz'] / 1e9:.6f} GHz, in window {fields['window_run']:.0f} cycles")
@@ -204,9 +211,7 @@ def run_all(image, out):
     for name, plusargs in lor_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["lor"] += seconds
-        if "lor_periods" not in fields:
-            raise ScenarioError(f"{name}: no lor figure")
-        flags[name] = fields
+        flags[name] = require(fields, ["lor_periods"], name)
         print(f"{name}: lor after {fields['lor_periods']:.2f} reference periods ({seconds:.1f} s)", flush=True)
     figures["lor_flag_periods"], slowest = worst(flags, "lor_periods")
     print(f"latest flag: {slowest}")
@@ -216,10 +221,7 @@ def run_all(image, out):
     for name, plusargs in startup_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["startup"] += seconds
-        for key in ("i_leads", "seq_fault"):
-            if key not in fields:
-                raise ScenarioError(f"{name}: no {key}")
-        outcomes[name] = fields
+        outcomes[name] = require(fields, ["i_leads", "seq_fault"], name)
         verdict = "I leads" if fields["i_leads"] == 1 and fields["seq_fault"] == 0 else "FAILED"
         print(f"{name}: {verdict} ({seconds:.1f} s)", flush=True)
     figures["i_leads_q_pct"] = share_passed(outcomes)
