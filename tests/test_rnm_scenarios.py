@@ -122,8 +122,8 @@ def test_params_macros_carry_the_values(tmp_path):
     assert "f[28] = 9.685000000000e+09;" in text  # band 4 at 0.30 V, the typical curve
 
 
-def manual_run(tmp_path, band, ref_hz, max_us):
-    image = scenarios.compile_bench(PARAMS, ROOT / "logic", tmp_path, with_logic=False)
+def manual_run(tmp_path, band, ref_hz, max_us, params=PARAMS):
+    image = scenarios.compile_bench(params, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=manual", f"+band={band}", f"+ref_hz={ref_hz}",
                              f"+max_us={max_us}"], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
@@ -148,6 +148,20 @@ def test_models_lock_on_a_manual_band(tmp_path, ref_hz, target):
     assert fields["freq_hz"] == pytest.approx(target, rel=5e-6)
     assert fields["vtune_v"] == pytest.approx(crossing(4, target), abs=3e-3)
     assert fields["window_run"] == 64
+    assert fields["phase_error_ps"] == pytest.approx(2.18, abs=0.3)
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_static_offset_keeps_its_sign(tmp_path):
+    # An fb edge early by 5 ps, with 2 % more down current than up
+    params = json.loads(PARAMS.read_text())
+    params["pump"]["static_offset_s"] = -5e-12
+    params["pump"]["icp_dn_a"] = 1.02 * params["pump"]["icp_up_a"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    fields = manual_run(tmp_path, 4, 312.5e6, 2.5, path)
+    assert fields["phase_error_ps"] == pytest.approx(-5.0, abs=0.3)
+    assert fields["freq_hz"] == pytest.approx(10e9, rel=5e-6)
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")

@@ -197,11 +197,13 @@ def run_all(image, out):
         parked = "outputs parked until lock" if fields["early_edges"] == 0 else "OUTPUTS RAN BEFORE LOCK"
         print(f"{name}: locked after {fields['lock_time_us']:.3f} us, {parked} ({seconds:.1f} s)", flush=True)
         if "+mode=lock_point" in plusargs:
-            require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges"], name)
+            require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges",
+                             "phase_error_ps"], name)
             if fields["locked"] != 1:
                 raise ScenarioError(f"{name}: lost lock before the lock point was read")
             print(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
-                  f" {fields['freq_hz'] / 1e9:.6f} GHz, in window {fields['window_run']:.0f} cycles")
+                  f" {fields['freq_hz'] / 1e9:.6f} GHz, fb late by {fields['phase_error_ps']:.2f} ps,"
+                  f" in window {fields['window_run']:.0f} cycles")
             points[target] = fields
     figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
     print(f"slowest lock: {slowest}")

@@ -174,7 +174,7 @@ module tb_scenario;
 
   // measurements
   initial begin : measure
-    real v_mean, f_mean, t_fb0, t_fb1, t_stop;
+    real v_mean, f_mean, t_fb0, t_fb1, t_stop, error, error_sum;
     integer run, k, edges;
     wait (rst_n === 1'b1);
 
@@ -185,14 +185,21 @@ module tb_scenario;
       edges = 0;
       v_mean = 0.0;
       run = 0;
+      error_sum = 0.0;
       for (k = 0; k < 64; k = k + 1) begin
         @(posedge fb);
         edges = edges + 1;
         v_mean = v_mean + vtune;
         run = in_window ? run + 1 : 0;
+
+        // fb lateness against the nearest reference edge
+        error = $realtime - t_last_rise;
+        if (error > 0.5 / ref_hz) error = error - 1.0 / ref_hz;
+        error_sum = error_sum + error;
       end
       t_fb1 = $realtime;
-      $display("result freq_hz=%.6f vtune_v=%.6f window_run=%0d", 32.0 * edges / (t_fb1 - t_fb0), v_mean / 64.0, run);
+      $display("result freq_hz=%.6f vtune_v=%.6f window_run=%0d phase_error_ps=%.4f", 32.0 * edges / (t_fb1 - t_fb0),
+               v_mean / 64.0, run, error_sum / 64.0 * 1e12);
       $display("tb: end reached");
       $finish;
     end
@@ -219,14 +226,19 @@ module tb_scenario;
         v_mean = 0.0;
         run = 0;
         edges = output_edges;
+        error_sum = 0.0;
         for (k = 0; k < 64; k = k + 1) begin
           @(posedge fb);
           v_mean = v_mean + vtune;
           run = in_window ? run + 1 : 0;
+          error = $realtime - t_last_rise;
+          if (error > 0.5 / ref_hz) error = error - 1.0 / ref_hz;
+          error_sum = error_sum + error;
         end
         t_fb1 = $realtime;
         $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b open_edges=%0d",
                  band, trim, v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked, output_edges - edges);
+        $display("result phase_error_ps=%.4f", error_sum / 64.0 * 1e12);
       end
       $display("tb: end reached");
       $finish;
