@@ -255,3 +255,16 @@ def test_case_without_its_result_fails():
         scenarios.require(fields, ["lor_periods"], "lor_stuckhigh_fb0")
     fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
     assert scenarios.require(fields, ["lock_time_us", "vtune_v"], "lock")["vtune_v"] == pytest.approx(0.684699)
+
+
+def test_params_with_interface_keys_only_take_the_defaults(tmp_path):
+    params = json.loads(PARAMS.read_text())
+    for section, key in params_svh.OPTIONAL:
+        params[section].pop(key, None)
+    params["vco"]["lc_fit"] = {"residual_hz": 1e6}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    flat = params_svh.write_svh(str(path), str(tmp_path / "model_params.svh"))
+    assert flat[("vco", "startup_s")] == 3e-9
+    assert flat[("pump", "preset_ohm")] == 165.0
+    assert flat["preset_v"] == [0.55, 0.35, 0.75]

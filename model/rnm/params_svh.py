@@ -27,7 +27,7 @@ OPTIONAL = {
     ("vco", "amp_low_v"): 0.45,
     ("vco", "amp_high_v"): 0.60,
     ("vco", "start_min_a"): 0.0,
-    ("vco", "band_settle_s"): 15e-9,
+    ("vco", "startup_s"): 3e-9,
     ("vco", "directed_share"): 1.0,
     ("vco", "thermal_shift_hz"): 0.0,
     ("vco", "thermal_tau_s"): 12e-9,
@@ -41,7 +41,7 @@ SCALARS = [
     ("filter", "cw_vcp_f"), ("filter", "cw_vtune_f"),
     ("vco", "amplitude_v"), ("vco", "tail_a"), ("vco", "i_leads_after_wrong_start"), ("vco", "settle_s"),
     ("vco", "tail_step"), ("vco", "tail_code_nominal"), ("vco", "amp_low_v"), ("vco", "amp_high_v"),
-    ("vco", "start_min_a"), ("vco", "band_settle_s"), ("vco", "directed_share"),
+    ("vco", "start_min_a"), ("vco", "startup_s"), ("vco", "directed_share"),
     ("vco", "thermal_shift_hz"), ("vco", "thermal_tau_s"),
     ("divider", "delay_s"),
     ("monitor", "trip_low_v"), ("monitor", "trip_high_v"),
@@ -51,7 +51,7 @@ SCALARS = [
 POSITIVE = {("pump", "icp_up_a"), ("pump", "icp_dn_a"), ("pump", "preset_ohm"), ("pfd", "reset_pulse_s"),
             ("pfd", "window_s"), ("filter", "r1"), ("filter", "c1"), ("filter", "c2"), ("filter", "r3"),
             ("vco", "amplitude_v"), ("vco", "tail_a"), ("vco", "settle_s"), ("vco", "tail_step"),
-            ("vco", "band_settle_s"), ("vco", "thermal_tau_s"), ("reference", "freq_hz")}
+            ("vco", "startup_s"), ("vco", "thermal_tau_s"), ("reference", "freq_hz")}
 
 
 class ParamsError(Exception):
@@ -230,9 +230,9 @@ def default_params():
         "vtune_load": load,
         "vco": {"vtune_v": VCO_VOLTS, "freq_hz": table,
                 "measured": [[4, float(v), float(f)] for v, f in zip(volts, freqs)],
-                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 0, "settle_s": 3e-9,
+                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 0, "settle_s": 15e-9,
                 "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45, "amp_high_v": 0.60,
-                "start_min_a": 0.0, "band_settle_s": 15e-9, "directed_share": 1.0,
+                "start_min_a": 0.0, "startup_s": 3e-9, "directed_share": 1.0,
                 "thermal_shift_hz": 0.0, "thermal_tau_s": 12e-9},
         "divider": {"delay_s": 250e-12},
         "monitor": {"trip_low_v": 0.299, "trip_high_v": 0.801},

@@ -189,7 +189,7 @@ module rnm_qvco (
       if (!running && tail_en && amplitude_target > 0.0 && amplitude >= 0.5 * amplitude_target)
         begin_oscillation();
       if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5
-          && $realtime - t_on >= `RNM_VCO_SETTLE_S) begin
+          && $realtime - t_on >= `RNM_VCO_STARTUP_S) begin
         i_first = 1'b1;
         q_shift = 0.25;
       end
@@ -212,7 +212,7 @@ module rnm_qvco (
       if (amplitude_target - amplitude > 1e-4 || amplitude - amplitude_target > 1e-4) wake = start_tau / 4.0;
       else if (bank_offset != 0.0) wake = bank_tau / 4.0;
       else if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5)
-        wake = `RNM_VCO_SETTLE_S / 4.0;
+        wake = `RNM_VCO_STARTUP_S / 4.0;
       else if (`RNM_VCO_THERMAL_SHIFT_HZ != 0.0 && (heat < 0.999 && tail_en))
         wake = `RNM_VCO_THERMAL_TAU_S / 8.0;
       wake_serial = wake_serial + 1;
@@ -222,8 +222,9 @@ module rnm_qvco (
 
   initial begin
     `RNM_VCO_TABLE(table_v, table_f)
-    bank_tau = `RNM_VCO_BAND_SETTLE_S / 5.0;
-    start_tau = `RNM_VCO_SETTLE_S / 3.0;
+    // settle_s is the time a band or vtune step takes to settle, startup_s the tail's start-up
+    bank_tau = `RNM_VCO_SETTLE_S / 5.0;
+    start_tau = `RNM_VCO_STARTUP_S / 3.0;
     phase = 0.0;
     t_seg = 0.0;
     f_seg = 1e9;
