@@ -33,16 +33,13 @@ module tb_scenario;
   );
 
 `ifdef WITH_LOGIC
-  wire [7:0] reg_rdata;
-  reg  [3:0] reg_addr = 4'h3;
-
   qpll_logic logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
     .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
-    .i_leads(i_leads), .reg_addr(reg_addr), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
+    .i_leads(i_leads), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
     .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(cp_en),
     .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
-    .seq_fault(seq_fault), .reg_rdata(reg_rdata)
+    .seq_fault(seq_fault), .reg_rdata()
   );
 `else
   // Manual driver: fixed band and tail code, preset released together with the pump enable
