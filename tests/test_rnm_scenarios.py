@@ -186,8 +186,8 @@ def test_runner_exits_nonzero_without_logic(tmp_path):
     assert "lock_time_us" not in result.stdout
 
 
-def preset_reference(params, v_start, times):
-    """vtune of the filter held at the mid preset, solved in closed form for a constant load."""
+def preset_reference(params, v_start, times, node="vtune"):
+    """vtune, or the varactors' own voltage, of the filter held at the mid preset, in closed form for a constant load."""
     import numpy as np
 
     pump, filt, load = params["pump"], params["filter"], params["vtune_load"][0]
@@ -199,7 +199,11 @@ def preset_reference(params, v_start, times):
     rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
     final = np.full(4, pump["preset_v"][0])
     start = modes.T @ ((np.full(4, v_start) - final) / scale)
-    return final[2] + (scale[2] * modes[2]) @ (start[:, None] * np.exp(-np.outer(rates, times)))
+    row = scale[2] * modes[2]
+    if node == "v_var":
+        share = load["c_high_f"] / (load["c_high_f"] + load["c_series_f"])
+        row = share * row + (1 - share) * scale[3] * modes[3]
+    return final[2] + row @ (start[:, None] * np.exp(-np.outer(rates, times)))
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
@@ -226,7 +230,7 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     # Integrate the oscillator's phase at 0.1 ps from the first edge and find where it passes each 32 cycles
     delay = params["divider"]["delay_s"]
     times = np.arange(edges[0] - delay, edges[-1] - delay + 1e-9, 0.1e-12)
-    vtune = preset_reference(params, 0.30, times)
+    vtune = preset_reference(params, 0.30, times, node="v_var")
     freq = np.interp(vtune, params["vco"]["vtune_v"], params["vco"]["freq_hz"][4])
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(times))))
     expected = np.interp(32.0 * np.arange(len(edges)), phase, times) + delay

@@ -8,13 +8,18 @@
 // and its eigenvectors give modes z that decay on their own:
 //   dz/dt = -lambda z + beta,  x = D Q z,  beta = Q' D u.
 // The varactor load is linearised again whenever vtune has moved by relinearise_v.
+// The varactors' channels sit on vtune and their gates on fixed biases behind the 20 kOhm feeds, so
+// at high frequency part of a vtune step appears on the gates and the varactors see only the
+// c_high share of it until the feeds recharge. Their own control voltage, v_var, is the capacitance-weighted
+// mean of vtune and the series node, and the oscillator follows v_var.
 module rnm_lpf (
   input  real i_pump,
   input  wire preset_on,
   input  real v_preset,
   output real vtune,
-  output real vtune_slope,
-  output real vtune_curve,
+  output real v_var,
+  output real v_var_slope,
+  output real v_var_curve,
   output real vtune_time,
   output real vcp,
   output reg  update
@@ -41,6 +46,7 @@ module rnm_lpf (
 
   // modes, rates, input weights and output rows as scalars for the update path
   real z0, z1, z2, z3, l0, l1, l2, l3, w0, w1, w2, w3, m0, m1, m2, m3, p0, p1, p2, p3;
+  real e0, e1, e2, e3, share;
   reg  preset_linear;
   reg  running = 1'b0;
   real v_start;
@@ -174,6 +180,11 @@ module rnm_lpf (
       w0 = input_gain[0]; w1 = input_gain[1]; w2 = input_gain[2]; w3 = input_gain[3];
       m0 = scale[2] * modes[2][0]; m1 = scale[2] * modes[2][1];
       m2 = scale[2] * modes[2][2]; m3 = scale[2] * modes[2][3];
+      share = c_high / (c_high + c_series);
+      e0 = share * m0 + (1.0 - share) * scale[3] * modes[3][0];
+      e1 = share * m1 + (1.0 - share) * scale[3] * modes[3][1];
+      e2 = share * m2 + (1.0 - share) * scale[3] * modes[3][2];
+      e3 = share * m3 + (1.0 - share) * scale[3] * modes[3][3];
       p0 = scale[1] * modes[1][0]; p1 = scale[1] * modes[1][1];
       p2 = scale[1] * modes[1][2]; p3 = scale[1] * modes[1][3];
     end
@@ -208,7 +219,7 @@ module rnm_lpf (
     end
   endtask
 
-  // Publish vtune with its first two derivatives and set the next update
+  // Publish vtune, and v_var with its first two derivatives, and set the next update
   task step;
     real r0, r1, r2, r3, third, dt, i_drive, vcp_slope, room;
     begin
@@ -222,19 +233,20 @@ module rnm_lpf (
       if ((i_drive > 0.0 && vcp >= `RNM_PUMP_VCP_MAX_V) || (i_drive < 0.0 && vcp <= `RNM_PUMP_VCP_MIN_V))
         i_drive = 0.0;
       u_drive = i_drive + (preset_on ? v_preset / `RNM_PUMP_PRESET_OHM : 0.0);
-      r0 = m0 * (w0 * u_drive - l0 * z0);
-      r1 = m1 * (w1 * u_drive - l1 * z1);
-      r2 = m2 * (w2 * u_drive - l2 * z2);
-      r3 = m3 * (w3 * u_drive - l3 * z3);
+      r0 = e0 * (w0 * u_drive - l0 * z0);
+      r1 = e1 * (w1 * u_drive - l1 * z1);
+      r2 = e2 * (w2 * u_drive - l2 * z2);
+      r3 = e3 * (w3 * u_drive - l3 * z3);
       vtune = m0 * z0 + m1 * z1 + m2 * z2 + m3 * z3;
-      vtune_slope = r0 + r1 + r2 + r3;
-      vtune_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
+      v_var = e0 * z0 + e1 * z1 + e2 * z2 + e3 * z3;
+      v_var_slope = r0 + r1 + r2 + r3;
+      v_var_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
       vtune_time = $realtime;
       third = l0 * l0 * r0 + l1 * l1 * r1 + l2 * l2 * r2 + l3 * l3 * r3;
       vcp_slope = (p0 * (w0 * u_drive - l0 * z0) + p1 * (w1 * u_drive - l1 * z1) + p2 * (w2 * u_drive - l2 * z2)
                    + p3 * (w3 * u_drive - l3 * z3));
 
-      // The oscillator holds vtune as a quadratic until the next update, so the update interval keeps
+      // The oscillator holds v_var as a quadratic until the next update, so the update interval keeps
       // the integral of the cubic term within hold_error_vs. It also stops short of a rail that the
       // pump drives toward.
       if (third < 0.0) third = -third;
@@ -261,8 +273,8 @@ module rnm_lpf (
     serial = 0;
     fired = 0;
     update = 1'b0;
-    vtune_slope = 0.0;
-    vtune_curve = 0.0;
+    v_var_slope = 0.0;
+    v_var_curve = 0.0;
     vtune_time = 0.0;
     vcp = 0.0;
 
@@ -285,6 +297,7 @@ module rnm_lpf (
       z0 = volts; z1 = volts; z2 = volts; z3 = volts;
       linearise();
       vtune = volts;
+      v_var = volts;
       t_last = $realtime;
       step();
     end
