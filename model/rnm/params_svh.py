@@ -18,6 +18,8 @@ TRIMS = 4
 OPTIONAL = {
     ("pump", "preset_v"): [0.55, 0.35, 0.75],
     ("pump", "preset_ohm"): 165.0,
+    ("pump", "vcp_max_v"): 1.15,
+    ("pump", "vcp_min_v"): 0.05,
     ("filter", "cw_vcp_f"): 20e-15,
     ("filter", "cw_vtune_f"): 20e-15,
     ("vco", "tail_step"): 1.2,
@@ -25,7 +27,7 @@ OPTIONAL = {
     ("vco", "amp_low_v"): 0.45,
     ("vco", "amp_high_v"): 0.60,
     ("vco", "start_min_a"): 0.0,
-    ("vco", "band_settle_s"): 15e-9,
+    ("vco", "startup_s"): 3e-9,
     ("vco", "directed_share"): 1.0,
     ("vco", "thermal_shift_hz"): 0.0,
     ("vco", "thermal_tau_s"): 12e-9,
@@ -33,13 +35,13 @@ OPTIONAL = {
 
 SCALARS = [
     ("pump", "icp_up_a"), ("pump", "icp_dn_a"), ("pump", "static_offset_s"), ("pump", "ready_s"),
-    ("pump", "preset_ohm"),
+    ("pump", "preset_ohm"), ("pump", "vcp_max_v"), ("pump", "vcp_min_v"),
     ("pfd", "reset_pulse_s"), ("pfd", "window_s"),
     ("filter", "r1"), ("filter", "c1"), ("filter", "c2"), ("filter", "r3"), ("filter", "c3"),
     ("filter", "cw_vcp_f"), ("filter", "cw_vtune_f"),
     ("vco", "amplitude_v"), ("vco", "tail_a"), ("vco", "i_leads_after_wrong_start"), ("vco", "settle_s"),
     ("vco", "tail_step"), ("vco", "tail_code_nominal"), ("vco", "amp_low_v"), ("vco", "amp_high_v"),
-    ("vco", "start_min_a"), ("vco", "band_settle_s"), ("vco", "directed_share"),
+    ("vco", "start_min_a"), ("vco", "startup_s"), ("vco", "directed_share"),
     ("vco", "thermal_shift_hz"), ("vco", "thermal_tau_s"),
     ("divider", "delay_s"),
     ("monitor", "trip_low_v"), ("monitor", "trip_high_v"),
@@ -49,7 +51,7 @@ SCALARS = [
 POSITIVE = {("pump", "icp_up_a"), ("pump", "icp_dn_a"), ("pump", "preset_ohm"), ("pfd", "reset_pulse_s"),
             ("pfd", "window_s"), ("filter", "r1"), ("filter", "c1"), ("filter", "c2"), ("filter", "r3"),
             ("vco", "amplitude_v"), ("vco", "tail_a"), ("vco", "settle_s"), ("vco", "tail_step"),
-            ("vco", "band_settle_s"), ("vco", "thermal_tau_s"), ("reference", "freq_hz")}
+            ("vco", "startup_s"), ("vco", "thermal_tau_s"), ("reference", "freq_hz")}
 
 
 class ParamsError(Exception):
@@ -220,16 +222,17 @@ def default_params():
         "source": "schematic",
         "pump": {"icp_up_a": loop_linear.ICP, "icp_dn_a": loop_linear.ICP,
                  "trim_ratio": list(loop_linear.ICP_TRIMS), "static_offset_s": 2.18e-12, "ready_s": 32.2e-9,
-                 "preset_v": [0.55, 0.35, 0.75], "preset_ohm": 165.0},
+                 "preset_v": [0.55, 0.35, 0.75], "preset_ohm": 165.0,
+                 "vcp_max_v": 1.15, "vcp_min_v": 0.05},
         "pfd": {"reset_pulse_s": 0.42e-9, "window_s": 142e-12},
         "filter": {"r1": filt["r1"], "c1": filt["c1"], "c2": filt["c2"], "r3": filt["r3"], "c3": filt["c3"],
                    "cw_vcp_f": loop_linear.WIRE_VCP, "cw_vtune_f": loop_linear.WIRE_VTUNE},
         "vtune_load": load,
         "vco": {"vtune_v": VCO_VOLTS, "freq_hz": table,
                 "measured": [[4, float(v), float(f)] for v, f in zip(volts, freqs)],
-                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 0, "settle_s": 3e-9,
+                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 0, "settle_s": 15e-9,
                 "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45, "amp_high_v": 0.60,
-                "start_min_a": 0.0, "band_settle_s": 15e-9, "directed_share": 1.0,
+                "start_min_a": 0.0, "startup_s": 3e-9, "directed_share": 1.0,
                 "thermal_shift_hz": 0.0, "thermal_tau_s": 12e-9},
         "divider": {"delay_s": 250e-12},
         "monitor": {"trip_low_v": 0.299, "trip_high_v": 0.801},

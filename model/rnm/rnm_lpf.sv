@@ -8,13 +8,19 @@
 // and its eigenvectors give modes z that decay on their own:
 //   dz/dt = -lambda z + beta,  x = D Q z,  beta = Q' D u.
 // The varactor load is linearised again whenever vtune has moved by relinearise_v.
+// The varactors' channels sit on vtune and their gates on fixed biases behind the 20 kOhm feeds, so
+// at high frequency part of a vtune step appears on the gates and the varactors see only the
+// c_high share of it until the feeds recharge. Their own control voltage, v_var, is the capacitance-weighted
+// mean of vtune and the series node, and the oscillator follows v_var.
 module rnm_lpf (
   input  real i_pump,
   input  wire preset_on,
   input  real v_preset,
   output real vtune,
-  output real vtune_slope,
-  output real vtune_curve,
+  output real v_var,
+  output real v_var_slope,
+  output real v_var_curve,
+  output real vtune_time,
   output real vcp,
   output reg  update
 );
@@ -22,7 +28,7 @@ module rnm_lpf (
   localparam int NODES = 4;
   localparam int LOAD_POINTS = `RNM_LOAD_POINTS;
 
-  real step_min, step_max, hold_error_v, relinearise_v;
+  real step_min, step_max, hold_error_vs, relinearise_v;
   real load_v [0:LOAD_POINTS-1];
   real load_high [0:LOAD_POINTS-1];
   real load_series [0:LOAD_POINTS-1];
@@ -40,6 +46,7 @@ module rnm_lpf (
 
   // modes, rates, input weights and output rows as scalars for the update path
   real z0, z1, z2, z3, l0, l1, l2, l3, w0, w1, w2, w3, m0, m1, m2, m3, p0, p1, p2, p3;
+  real e0, e1, e2, e3, share;
   reg  preset_linear;
   reg  running = 1'b0;
   real v_start;
@@ -173,6 +180,11 @@ module rnm_lpf (
       w0 = input_gain[0]; w1 = input_gain[1]; w2 = input_gain[2]; w3 = input_gain[3];
       m0 = scale[2] * modes[2][0]; m1 = scale[2] * modes[2][1];
       m2 = scale[2] * modes[2][2]; m3 = scale[2] * modes[2][3];
+      share = c_high / (c_high + c_series);
+      e0 = share * m0 + (1.0 - share) * scale[3] * modes[3][0];
+      e1 = share * m1 + (1.0 - share) * scale[3] * modes[3][1];
+      e2 = share * m2 + (1.0 - share) * scale[3] * modes[3][2];
+      e3 = share * m3 + (1.0 - share) * scale[3] * modes[3][3];
       p0 = scale[1] * modes[1][0]; p1 = scale[1] * modes[1][1];
       p2 = scale[1] * modes[1][2]; p3 = scale[1] * modes[1][3];
     end
@@ -207,29 +219,42 @@ module rnm_lpf (
     end
   endtask
 
-  // Publish vtune with its first two derivatives and set the next update
+  // Publish vtune, and v_var with its first two derivatives, and set the next update
   task step;
-    real r0, r1, r2, r3, third, dt;
+    real r0, r1, r2, r3, third, dt, i_drive, vcp_slope, room;
     begin
       advance();
       if (preset_on !== preset_linear || vtune - v_linear > relinearise_v || v_linear - vtune > relinearise_v)
         linearise();
-      u_drive = i_pump + (preset_on ? v_preset / `RNM_PUMP_PRESET_OHM : 0.0);
-      r0 = m0 * (w0 * u_drive - l0 * z0);
-      r1 = m1 * (w1 * u_drive - l1 * z1);
-      r2 = m2 * (w2 * u_drive - l2 * z2);
-      r3 = m3 * (w3 * u_drive - l3 * z3);
-      vtune = m0 * z0 + m1 * z1 + m2 * z2 + m3 * z3;
       vcp = p0 * z0 + p1 * z1 + p2 * z2 + p3 * z3;
-      vtune_slope = r0 + r1 + r2 + r3;
-      vtune_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
-      third = l0 * l0 * r0 + l1 * l1 * r1 + l2 * l2 * r2 + l3 * l3 * r3;
 
-      // The oscillator holds vtune as a quadratic until the next update, so the update interval keeps
-      // the cubic term within hold_error_v.
+      // The pump's sources run out of headroom at the supply rails, so its current stops there
+      i_drive = i_pump;
+      if ((i_drive > 0.0 && vcp >= `RNM_PUMP_VCP_MAX_V) || (i_drive < 0.0 && vcp <= `RNM_PUMP_VCP_MIN_V))
+        i_drive = 0.0;
+      u_drive = i_drive + (preset_on ? v_preset / `RNM_PUMP_PRESET_OHM : 0.0);
+      r0 = e0 * (w0 * u_drive - l0 * z0);
+      r1 = e1 * (w1 * u_drive - l1 * z1);
+      r2 = e2 * (w2 * u_drive - l2 * z2);
+      r3 = e3 * (w3 * u_drive - l3 * z3);
+      vtune = m0 * z0 + m1 * z1 + m2 * z2 + m3 * z3;
+      v_var = e0 * z0 + e1 * z1 + e2 * z2 + e3 * z3;
+      v_var_slope = r0 + r1 + r2 + r3;
+      v_var_curve = -(l0 * r0 + l1 * r1 + l2 * r2 + l3 * r3);
+      vtune_time = $realtime;
+      third = l0 * l0 * r0 + l1 * l1 * r1 + l2 * l2 * r2 + l3 * l3 * r3;
+      vcp_slope = (p0 * (w0 * u_drive - l0 * z0) + p1 * (w1 * u_drive - l1 * z1) + p2 * (w2 * u_drive - l2 * z2)
+                   + p3 * (w3 * u_drive - l3 * z3));
+
+      // The oscillator holds v_var as a quadratic until the next update, so the update interval keeps
+      // the integral of the cubic term within hold_error_vs. It also stops short of a rail that the
+      // pump drives toward.
       if (third < 0.0) third = -third;
       dt = step_max;
-      if (third * dt * dt * dt > 6.0 * hold_error_v) dt = $pow(6.0 * hold_error_v / third, 1.0 / 3.0);
+      if (third * dt * dt * dt * dt > 24.0 * hold_error_vs) dt = $pow(24.0 * hold_error_vs / third, 0.25);
+      room = vcp_slope > 0.0 ? (`RNM_PUMP_VCP_MAX_V - vcp) / vcp_slope
+           : vcp_slope < 0.0 ? (`RNM_PUMP_VCP_MIN_V - vcp) / vcp_slope : step_max;
+      if (i_drive != 0.0 && room < dt) dt = room;
       if (dt < step_min) dt = step_min;
       serial = serial + 1;
       fired <= #(dt) serial;
@@ -241,14 +266,16 @@ module rnm_lpf (
     `RNM_LOAD_TABLE(load_v, load_high, load_series, load_r)
     step_min = 10e-12;
     step_max = 2e-9;
-    hold_error_v = 0.2e-3;
+    // 5e-15 V s is 1e-5 of a cycle at 2 GHz/V
+    hold_error_vs = 5e-15;
     relinearise_v = 5e-3;
     u_drive = 0.0;
     serial = 0;
     fired = 0;
     update = 1'b0;
-    vtune_slope = 0.0;
-    vtune_curve = 0.0;
+    v_var_slope = 0.0;
+    v_var_curve = 0.0;
+    vtune_time = 0.0;
     vcp = 0.0;
 
     // A supply ramp leaves the filter discharged unless the bench starts it elsewhere
@@ -261,7 +288,6 @@ module rnm_lpf (
   task start(input real volts);
     integer k;
     begin
-      for (k = 0; k < NODES; k = k + 1) x[k] = volts;
       for (k = 0; k < NODES; k = k + 1) begin
         scale[k] = 1.0;
         modes[k][0] = 0.0; modes[k][1] = 0.0; modes[k][2] = 0.0; modes[k][3] = 0.0;
@@ -271,6 +297,7 @@ module rnm_lpf (
       z0 = volts; z1 = volts; z2 = volts; z3 = volts;
       linearise();
       vtune = volts;
+      v_var = volts;
       t_last = $realtime;
       step();
     end

@@ -15,10 +15,11 @@ module rnm_qvco (
   input  real       vtune,
   input  real       vtune_slope,
   input  real       vtune_curve,
+  input  real       vtune_time,
   input  wire       update,
-  output reg        div4_edge,
-  output reg        clk_i,
-  output reg        clk_q,
+  output reg        div4_edge = 1'b0,
+  output reg        clk_i = 1'b0,
+  output reg        clk_q = 1'b0,
   output reg        amp_low,
   output reg        amp_high,
   output real       freq_hz,
@@ -35,10 +36,10 @@ module rnm_qvco (
   real bank_offset, bank_tau, heat, start_tau, amplitude_target;
   real t_on, q_shift;
   integer n_ck, n_q;
-  integer band_now, start_band, seed, starts;
+  integer band_now, start_band, seed, starts, wrong_start;
   integer ck_serial, q_serial, wake_serial;
   integer ck_fired, q_fired, wake_fired;
-  reg running, i_first, wrong_first, ready;
+  reg running, i_first, ready;
 
   function integer segment(input real v);
     integer k;
@@ -147,7 +148,7 @@ module rnm_qvco (
   task begin_oscillation;
     begin
       starts = starts + 1;
-      if (starts == 1 && wrong_first)
+      if (starts == wrong_start)
         i_first = 1'b0;
       else if (uniform(0) < `RNM_VCO_DIRECTED_SHARE)
         i_first = 1'b1;
@@ -177,22 +178,27 @@ module rnm_qvco (
   // New segment from the present vtune, bank, temperature and amplitude
   task resegment;
     integer b;
-    real wake;
+    real wake, age, v_now, slope_now;
     begin
+      // vtune carried from the filter's last update to now
+      age = $realtime - vtune_time;
+      v_now = vtune + age * (vtune_slope + 0.5 * age * vtune_curve);
+      slope_now = vtune_slope + age * vtune_curve;
+
       amplitude_target = tail_en ? target_amplitude(tail_code) : 0.0;
       if (!running && tail_en && amplitude_target > 0.0 && amplitude >= 0.5 * amplitude_target)
         begin_oscillation();
       if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5
-          && $realtime - t_on >= `RNM_VCO_SETTLE_S) begin
+          && $realtime - t_on >= `RNM_VCO_STARTUP_S) begin
         i_first = 1'b1;
         q_shift = 0.25;
       end
       if (band_now < 0 && ^band !== 1'bx) band_now = band;
       b = band_now < 0 ? 0 : band_now;
-      f_seg = base(b, vtune) + bank_offset + `RNM_VCO_THERMAL_SHIFT_HZ * (1.0 - heat);
-      fdot_seg = gain_at(b, vtune) * vtune_slope - bank_offset / bank_tau
+      f_seg = base(b, v_now) + bank_offset + `RNM_VCO_THERMAL_SHIFT_HZ * (1.0 - heat);
+      fdot_seg = gain_at(b, v_now) * slope_now - bank_offset / bank_tau
                  - `RNM_VCO_THERMAL_SHIFT_HZ * ((tail_en ? 1.0 : 0.0) - heat) / `RNM_VCO_THERMAL_TAU_S;
-      fddot_seg = gain_at(b, vtune) * vtune_curve + bank_offset / (bank_tau * bank_tau)
+      fddot_seg = gain_at(b, v_now) * vtune_curve + bank_offset / (bank_tau * bank_tau)
                   + `RNM_VCO_THERMAL_SHIFT_HZ * ((tail_en ? 1.0 : 0.0) - heat)
                     / (`RNM_VCO_THERMAL_TAU_S * `RNM_VCO_THERMAL_TAU_S);
       if (f_seg < 1e9) f_seg = 1e9;
@@ -206,7 +212,7 @@ module rnm_qvco (
       if (amplitude_target - amplitude > 1e-4 || amplitude - amplitude_target > 1e-4) wake = start_tau / 4.0;
       else if (bank_offset != 0.0) wake = bank_tau / 4.0;
       else if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5)
-        wake = `RNM_VCO_SETTLE_S / 4.0;
+        wake = `RNM_VCO_STARTUP_S / 4.0;
       else if (`RNM_VCO_THERMAL_SHIFT_HZ != 0.0 && (heat < 0.999 && tail_en))
         wake = `RNM_VCO_THERMAL_TAU_S / 8.0;
       wake_serial = wake_serial + 1;
@@ -216,8 +222,9 @@ module rnm_qvco (
 
   initial begin
     `RNM_VCO_TABLE(table_v, table_f)
-    bank_tau = `RNM_VCO_BAND_SETTLE_S / 5.0;
-    start_tau = `RNM_VCO_SETTLE_S / 3.0;
+    // settle_s is the time a band or vtune step takes to settle, startup_s the tail's start-up
+    bank_tau = `RNM_VCO_SETTLE_S / 5.0;
+    start_tau = `RNM_VCO_STARTUP_S / 3.0;
     phase = 0.0;
     t_seg = 0.0;
     f_seg = 1e9;
@@ -241,14 +248,14 @@ module rnm_qvco (
     wake_fired = 0;
     running = 1'b0;
     i_first = 1'b1;
-    div4_edge = 1'b0;
-    clk_i = 1'b0;
-    clk_q = 1'b0;
     amp_low = 1'b0;
     amp_high = 1'b0;
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;
     if (!$value$plusargs("rnm_start_band=%d", start_band)) start_band = -1;
-    wrong_first = $test$plusargs("rnm_wrong_first_start");
+
+    // The bench can force one start, counted from the first, into the wrong order
+    if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
+    if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
     band_now = start_band;
     ready = 1'b1;
   end
@@ -281,11 +288,13 @@ module rnm_qvco (
 
   // The bank moves to the new band's curve over its settling time, so the frequency stays continuous
   always @(band) if (ready && ^band !== 1'bx) begin : rebank
-    real previous;
+    real previous, age, v_now;
     sync();
+    age = $realtime - vtune_time;
+    v_now = vtune + age * (vtune_slope + 0.5 * age * vtune_curve);
     if (band_now >= 0) begin
-      previous = base(band_now, vtune) + bank_offset;
-      bank_offset = previous - base(band, vtune);
+      previous = base(band_now, v_now) + bank_offset;
+      bank_offset = previous - base(band, v_now);
     end
     band_now = band;
     resegment();

@@ -3,7 +3,7 @@
 
 module tb_scenario;
 
-  reg        rst_n = 1'b0;
+  reg        rst_n;
   reg        ref_clk = 1'b0;
   wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, i_leads, cp_ready;
   wire [3:0] fb_j;
@@ -16,8 +16,10 @@ module tb_scenario;
   wire       locked, lor, cal_fail, seq_fault;
 
   real  ref_hz, ref_phase, release_s, max_s, settle_s, t_release, t_last_rise;
+  real  t_first_lock = 0.0;
   reg   [255:0] mode;
   integer stop_after_fb, stuck_level;
+  integer tail_starts = 0;
   reg   stop_request = 1'b0;
   reg   stopped = 1'b0;
   event never;
@@ -31,15 +33,13 @@ module tb_scenario;
   );
 
 `ifdef WITH_LOGIC
-  wire [7:0] reg_rdata;
-
   qpll_logic logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
     .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
     .i_leads(i_leads), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
     .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(cp_en),
     .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
-    .seq_fault(seq_fault), .reg_rdata(reg_rdata)
+    .seq_fault(seq_fault), .reg_rdata()
   );
 `else
   // Manual driver: fixed band and tail code, preset released together with the pump enable
@@ -47,7 +47,8 @@ module tb_scenario;
   reg       drive_preset = 1'b1;
   reg       drive_cp = 1'b0;
   reg [2:0] drive_band = 3'd4;
-  real      preset_release_s;
+  reg       drive_gate = 1'b0;
+  real      preset_release_s, gate_open_s, gate_close_s;
 
   assign tail_en = drive_tail;
   assign tail_code = 3'd4;
@@ -56,7 +57,7 @@ module tb_scenario;
   assign preset_sel = 2'd0;
   assign cp_en = drive_cp;
   assign trim = 2'd1;
-  assign gate_en = 1'b0;
+  assign gate_en = drive_gate;
   assign locked = 1'b0;
   assign lor = 1'b0;
   assign cal_fail = 1'b0;
@@ -74,6 +75,16 @@ module tb_scenario;
     drive_preset = 1'b0;
     drive_cp = 1'b1;
     $display("manual: preset released and pump enabled at %.3f ns", $realtime * 1e9);
+  end
+
+  // open and close the output gates at asked times, off the clock's grid
+  initial begin : manual_gate
+    if (!$value$plusargs("gate_open_ns=%f", gate_open_s)) gate_open_s = -1.0;
+    if (!$value$plusargs("gate_close_ns=%f", gate_close_s)) gate_close_s = -1.0;
+    if (gate_open_s > 0.0) begin
+      #(gate_open_s * 1e-9) drive_gate = 1'b1;
+      if (gate_close_s > gate_open_s) #((gate_close_s - gate_open_s) * 1e-9) drive_gate = 1'b0;
+    end
   end
 `endif
 
@@ -112,6 +123,10 @@ module tb_scenario;
     release_s = release_s * 1e-9;
     max_s = max_s * 1e-6;
     settle_s = settle_s * 1e-6;
+
+    // Assert reset after time zero, so that every flop sees the falling edge
+    #(1e-12);
+    rst_n = 1'b0;
     #(release_s);
     rst_n = 1'b1;
     t_release = $realtime;
@@ -121,9 +136,42 @@ module tb_scenario;
     $finish;
   end
 
+  always @(posedge tail_en) tail_starts = tail_starts + 1;
+
+  // Johnson state: one bit a step, on the legal walk
+  integer johnson_steps = 0;
+  integer johnson_errors = 0;
+  reg [3:0] johnson_last = 4'b0000;
+  always @(fb_j) begin
+    if (rst_n === 1'b1) begin
+      johnson_steps = johnson_steps + 1;
+      if (fb_j !== {johnson_last[2:0], ~johnson_last[3]}) johnson_errors = johnson_errors + 1;
+    end
+    johnson_last = fb_j;
+  end
+
+  // narrowest output pulse, high or low, while the outputs run
+  real t_out_i = 0.0, t_out_q = 0.0, narrowest = 1.0;
+  always @(out_i) begin
+    if (t_out_i > 0.0 && $realtime - t_out_i < narrowest) narrowest = $realtime - t_out_i;
+    t_out_i = $realtime;
+  end
+  always @(out_q) begin
+    if (t_out_q > 0.0 && $realtime - t_out_q < narrowest) narrowest = $realtime - t_out_q;
+    t_out_q = $realtime;
+  end
+
+  // output edges before the first lock, and in all
+  integer early_edges = 0;
+  integer output_edges = 0;
+  always @(posedge out_i or posedge out_q) begin
+    output_edges = output_edges + 1;
+    if (locked !== 1'b1 && rst_n === 1'b1 && t_first_lock == 0.0) early_edges = early_edges + 1;
+  end
+
   // measurements
   initial begin : measure
-    real v_mean, f_mean, t_fb0, t_fb1, t_stop;
+    real v_mean, f_mean, t_fb0, t_fb1, t_stop, error, error_sum;
     integer run, k, edges;
     wait (rst_n === 1'b1);
 
@@ -134,35 +182,60 @@ module tb_scenario;
       edges = 0;
       v_mean = 0.0;
       run = 0;
+      error_sum = 0.0;
       for (k = 0; k < 64; k = k + 1) begin
         @(posedge fb);
         edges = edges + 1;
         v_mean = v_mean + vtune;
         run = in_window ? run + 1 : 0;
+
+        // fb lateness against the nearest reference edge
+        error = $realtime - t_last_rise;
+        if (error > 0.5 / ref_hz) error = error - 1.0 / ref_hz;
+        error_sum = error_sum + error;
       end
       t_fb1 = $realtime;
-      $display("result freq_hz=%.6f vtune_v=%.6f window_run=%0d", 32.0 * edges / (t_fb1 - t_fb0), v_mean / 64.0, run);
+      $display("result freq_hz=%.6f vtune_v=%.6f window_run=%0d phase_error_ps=%.4f", 32.0 * edges / (t_fb1 - t_fb0),
+               v_mean / 64.0, run, error_sum / 64.0 * 1e12);
+      $display("tb: end reached");
+      $finish;
+    end
+
+    if (mode == "trace") begin
+      for (k = 0; k < 128; k = k + 1) begin
+        @(posedge fb);
+        $display("edge t=%.15e vtune=%.9f at=%.15e", $realtime, vtune, dut.lpf.t_last);
+      end
+      $display("result johnson_steps=%0d johnson_errors=%0d output_edges=%0d narrowest_ps=%.3f", johnson_steps,
+               johnson_errors, output_edges, narrowest * 1e12);
       $display("tb: end reached");
       $finish;
     end
 
     if (mode == "lock" || mode == "lock_point") begin
       wait (locked === 1'b1);
-      $display("result lock_time_us=%.6f", ($realtime - t_release) * 1e6);
+      t_first_lock = $realtime;
+      $display("result lock_time_us=%.6f early_edges=%0d", ($realtime - t_release) * 1e6, early_edges);
       if (mode == "lock_point") begin
         #(settle_s);
         @(posedge fb);
         t_fb0 = $realtime;
         v_mean = 0.0;
         run = 0;
+        edges = output_edges;
+        error_sum = 0.0;
         for (k = 0; k < 64; k = k + 1) begin
           @(posedge fb);
           v_mean = v_mean + vtune;
           run = in_window ? run + 1 : 0;
+          error = $realtime - t_last_rise;
+          if (error > 0.5 / ref_hz) error = error - 1.0 / ref_hz;
+          error_sum = error_sum + error;
         end
         t_fb1 = $realtime;
-        $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b", band, trim,
-                 v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked);
+        $display("result band=%0d trim=%0d vtune_v=%.6f freq_hz=%.6f window_run=%0d locked=%b open_edges=%0d",
+                 band, trim, v_mean / 64.0, 32.0 * 64 / (t_fb1 - t_fb0), run, locked, output_edges - edges);
+        $display("result phase_error_ps=%.4f", error_sum / 64.0 * 1e12);
       end
       $display("tb: end reached");
       $finish;
@@ -198,8 +271,8 @@ module tb_scenario;
     if (mode == "startup") begin
       wait (cp_en === 1'b1 || locked === 1'b1 || seq_fault === 1'b1 || cal_fail === 1'b1);
       #(1e-9);
-      $display("result i_leads=%b seq_fault=%b cal_fail=%b at_us=%.6f", i_leads, seq_fault, cal_fail,
-               ($realtime - t_release) * 1e6);
+      $display("result i_leads=%b seq_fault=%b cal_fail=%b tail_starts=%0d at_us=%.6f", i_leads, seq_fault,
+               cal_fail, tail_starts, ($realtime - t_release) * 1e6);
       $display("tb: end reached");
       $finish;
     end
