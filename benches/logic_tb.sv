@@ -322,6 +322,9 @@ module logic_tb;
   task automatic check_locked(input real hz, input string label);
     real error;
     begin
+      if (locked === 1'b1)
+        $display("  %s: locked since %.3f us in band %0d, trim %0d, tail code %0d, vtune %.3f V", label,
+                 (t_last_lock - t_release) * 1e6, band, trim, tail_code, vtune);
       require(locked === 1'b1, $sformatf("%s: not locked at %.2f us", label, since_release_us()));
       error = freq_hz / (32.0 * hz) - 1.0;
       require(error < 1e-3 && error > -1e-3,
