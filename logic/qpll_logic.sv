@@ -1,14 +1,15 @@
 // Quadrature PLL control logic
 
 module qpll_logic #(
-  parameter int START_CYCLES    = 8,
-  parameter int TAIL_START      = 0,
-  parameter int AMP_STEP_CYCLES = 4,
-  parameter int SETTLE_CYCLES   = 2,
-  parameter int WINDOW_CYCLES   = 40,
-  parameter int REACH_MARGIN    = 3,
-  parameter int SLOPE_NOMINAL   = 30,
-  parameter int ACQUIRE_TIMEOUT = 400
+  parameter int START_CYCLES      = 8,
+  parameter int TAIL_START        = 0,
+  parameter int AMP_STEP_CYCLES   = 4,
+  parameter int SETTLE_CYCLES     = 2,
+  parameter int WINDOW_CYCLES     = 40,
+  parameter int SAR_WINDOW_CYCLES = 20,
+  parameter int REACH_MARGIN      = 3,
+  parameter int SLOPE_NOMINAL     = 30,
+  parameter int ACQUIRE_TIMEOUT   = 400
 ) (
   input  logic       rst_n,
   input  logic       ref_clk,
@@ -145,6 +146,7 @@ module qpll_logic #(
     .AMP_STEP_CYCLES(AMP_STEP_CYCLES),
     .SETTLE_CYCLES(SETTLE_CYCLES),
     .WINDOW_CYCLES(WINDOW_CYCLES),
+    .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
     .REACH_MARGIN(REACH_MARGIN),
     .SLOPE_NOMINAL(SLOPE_NOMINAL),
     .ACQUIRE_TIMEOUT(ACQUIRE_TIMEOUT)

@@ -1,19 +1,20 @@
 // Start-up sequencer and band search
 
 module qpll_sequencer #(
-  parameter int START_CYCLES     = 8,
-  parameter int TAIL_START       = 0,
-  parameter int AMP_STEP_CYCLES  = 4,
-  parameter int KICK_CYCLES      = 2,
-  parameter int SEQ_CYCLES       = 4,
-  parameter int SEQ_TIMEOUT      = 48,
-  parameter int MAX_KICKS        = 3,
-  parameter int SETTLE_CYCLES    = 2,
-  parameter int WINDOW_CYCLES    = 40,
-  parameter int REACH_MARGIN     = 3,
-  parameter int SLOPE_NOMINAL    = 30,
-  parameter int RAIL_BLANK       = 24,
-  parameter int ACQUIRE_TIMEOUT  = 400
+  parameter int START_CYCLES      = 8,
+  parameter int TAIL_START        = 0,
+  parameter int AMP_STEP_CYCLES   = 4,
+  parameter int KICK_CYCLES       = 2,
+  parameter int SEQ_CYCLES        = 4,
+  parameter int SEQ_TIMEOUT       = 48,
+  parameter int MAX_KICKS         = 3,
+  parameter int SETTLE_CYCLES     = 2,
+  parameter int WINDOW_CYCLES     = 40,
+  parameter int SAR_WINDOW_CYCLES = 20,
+  parameter int REACH_MARGIN      = 3,
+  parameter int SLOPE_NOMINAL     = 30,
+  parameter int RAIL_BLANK        = 24,
+  parameter int ACQUIRE_TIMEOUT   = 400
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -62,12 +63,16 @@ module qpll_sequencer #(
 
   // Each count covers WINDOW_CYCLES clk_ref4 cycles of 4 reference periods and
   // reads 8 eighths for each of the 32 oscillator periods in a reference period.
+  // Mid counts only have to tell bands 3% apart, so they run over the shorter
+  // SAR_WINDOW_CYCLES and are scaled up to the reach check's units as they are read.
   localparam logic [11:0] TARGET       = 12'(WINDOW_CYCLES * 32);
   localparam logic [11:0] REACH_HIGH   = 12'(WINDOW_CYCLES * 32 + REACH_MARGIN);
   localparam logic [11:0] REACH_LOW    = 12'(WINDOW_CYCLES * 32 - REACH_MARGIN);
+  localparam int          SAR_SCALE    = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
   localparam int          LATENCY      = 3;
   localparam int          START_SAMPLE = SETTLE_CYCLES + LATENCY - 1;
   localparam int          END_SAMPLE   = START_SAMPLE + WINDOW_CYCLES;
+  localparam int          SAR_END      = START_SAMPLE + SAR_WINDOW_CYCLES;
 
   localparam logic [1:0] PRESET_MID  = 2'd0;
   localparam logic [1:0] PRESET_LOW  = 2'd1;
@@ -88,13 +93,15 @@ module qpll_sequencer #(
     S_PRESET = 4'd11,
     S_ACQ    = 4'd12,
     S_LOCK   = 4'd13,
-    S_FAIL   = 4'd14
+    S_FAIL   = 4'd14,
+    S_NEAR   = 4'd15
   } state_t;
 
   typedef enum logic [1:0] {
     P_SAR   = 2'd0,
     P_MID   = 2'd1,
-    P_REACH = 2'd2
+    P_REACH = 2'd2,
+    P_NEAR  = 2'd3
   } purpose_t;
 
   state_t      state;
@@ -118,6 +125,20 @@ module qpll_sequencer #(
   logic [2:0]  sar_keep;
   assign sar_pass = count <= TARGET;
   assign sar_keep = sar_pass ? band : sar_result;
+
+  // nearest of the two bands around the target, the lower one on a tie
+  logic [11:0] below_distance;
+  logic [11:0] above_distance;
+  logic        above_nearer;
+  assign below_distance = (mid_below >= TARGET) ? mid_below - TARGET : TARGET - mid_below;
+  assign above_distance = (mid_above >= TARGET) ? mid_above - TARGET : TARGET - mid_above;
+  assign above_nearer   = have_above && above_distance < below_distance;
+
+  // count window and scale by purpose
+  logic        fine_count;
+  logic [11:0] window_count;
+  assign fine_count   = purpose == P_REACH;
+  assign window_count = fine_count ? position - window_start : 12'(SAR_SCALE) * (position - window_start);
 
   // reach check
   logic        reach_up;
@@ -148,7 +169,7 @@ module qpll_sequencer #(
   // loss-of-reference requests
   assign request_event = lor_request & ~lor_ack;
 
-  assign searching = state == S_SEARCH || state == S_COUNT || state == S_DECIDE ||
+  assign searching = state == S_SEARCH || state == S_COUNT || state == S_DECIDE || state == S_NEAR ||
                      state == S_MID || state == S_REACH || state == S_TRIM;
 
   assign park_request = state != S_ACQ && state != S_LOCK;
@@ -303,9 +324,9 @@ module qpll_sequencer #(
           // settle, then count over the window
           S_COUNT: begin
             if (timer == 9'(START_SAMPLE)) window_start <= position;
-            if (timer == 9'(END_SAMPLE)) begin
-              count      <= position - window_start;
-              last_count <= position - window_start;
+            if (timer == 9'(fine_count ? END_SAMPLE : SAR_END)) begin
+              count      <= window_count;
+              last_count <= window_count;
               state      <= S_DECIDE;
             end
           end
@@ -328,19 +349,21 @@ module qpll_sequencer #(
                   band    <= sar_keep | (3'd1 << (sar_bit - 1'b1));
                   state   <= S_COUNT;
                 end else begin
-                  band <= sar_keep;
-                  if (sar_pass || have_below) begin
-                    count_mid <= sar_pass ? count : mid_below;
-                    state     <= S_REACH;
-                  end else begin
-                    state <= S_MID;
-                  end
+                  band  <= sar_keep;
+                  state <= S_NEAR;
                 end
               end
 
               P_MID: begin
                 count_mid <= count;
                 state     <= S_REACH;
+              end
+
+              // band 0, which no trial counts, for the nearest-band choice
+              P_NEAR: begin
+                mid_below  <= count;
+                have_below <= 1'b1;
+                state      <= S_NEAR;
               end
 
               // step one band toward the target once, else fail
@@ -369,6 +392,25 @@ module qpll_sequencer #(
 
               default: state <= S_FAIL;
             endcase
+          end
+
+          // take the band whose mid count is nearest the target
+          // The trial one band above the SAR's result always failed, so its count is at hand and
+          // the reach check always runs down from that band. Band 0 is never a trial, so it is
+          // counted here when every trial failed.
+          S_NEAR: begin
+            timer <= '0;
+            if (!have_below) begin
+              purpose <= P_NEAR;
+              state   <= S_COUNT;
+            end else if (above_nearer) begin
+              band      <= band + 1'b1;
+              count_mid <= mid_above;
+              state     <= S_REACH;
+            end else begin
+              count_mid <= mid_below;
+              state     <= S_REACH;
+            end
           end
 
           S_MID: begin
