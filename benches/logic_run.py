@@ -15,7 +15,6 @@ MODEL = ROOT / "model" / "rnm"
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
-RUN_SECONDS = 120
 
 # Case name, model build and extra plusargs
 CASES = [
@@ -28,9 +27,13 @@ CASES = [
     ("sequence_fault", "typical", []),
     ("sequence_power_on", "typical", ["+rnm_wrong_first_start"]),
     ("sar_at_target", "typical", []),
-    ("reach_short", "typical", []),
-    ("reach_at", "typical", []),
-    ("reach_past", "typical", []),
+    ("nearest_upper", "typical", []),
+    ("nearest_lower", "typical", []),
+    ("nearest_tie", "typical", []),
+    ("band0_count", "typical", []),
+    ("reach_short", "short_reach", ["reach"]),
+    ("reach_at", "short_reach", ["reach"]),
+    ("reach_past", "short_reach", ["reach"]),
     ("rail_acquire", "typical", []),
     ("rail_lock", "typical", []),
     ("phase_step", "typical", []),
@@ -55,6 +58,15 @@ CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 AMPLITUDE_DEFAULTS = {"tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}
 TAIL_START = 0
 TAIL_TOP = 7
+
+# Short-reach bank: tuning above mid window cut to this share, so band 4 at the high end stays
+# below the midpoint to band 5 and its reach check can fall short.
+REACH_BAND = 4
+REACH_SHARE = 0.4
+REACH_MID_V = 0.55
+REACH_HIGH_V = 0.75
+REACH_COUNT = 1283
+TARGET_COUNT = 1280
 
 
 class LogicRunError(Exception):
@@ -113,12 +125,38 @@ def amplitude_variant(params, first_code):
     return variant
 
 
+def interpolate(volts, freqs, vtune):
+    for k in range(len(volts) - 1):
+        if volts[k] <= vtune <= volts[k + 1]:
+            return freqs[k] + (vtune - volts[k]) / (volts[k + 1] - volts[k]) * (freqs[k + 1] - freqs[k])
+    raise LogicRunError(f"vtune {vtune} V outside the table")
+
+
+def reach_variant(params, share=REACH_SHARE):
+    """Parameters whose every band tunes above mid window by share of its own swing."""
+    if not 0.0 < share < 1.0:
+        raise LogicRunError(f"reach share {share} must lie between 0 and 1")
+    variant = json.loads(json.dumps(params))
+    volts = variant["vco"]["vtune_v"]
+    for band, freqs in enumerate(variant["vco"]["freq_hz"]):
+        mid = interpolate(volts, freqs, REACH_MID_V)
+        variant["vco"]["freq_hz"][band] = [mid + share * (freq - mid) if volt > REACH_MID_V else freq
+                                           for volt, freq in zip(volts, freqs)]
+    variant["note"] = f"Reach cases of benches/logic_run.py: tuning above {REACH_MID_V} V cut to {share}."
+    return variant
+
+
+def reach_start_hz(params):
+    """Reference at which the short-reach bank's band 4 counts the reach margin at the high end."""
+    vco = params["vco"]
+    band_hz = interpolate(vco["vtune_v"], vco["freq_hz"][REACH_BAND], REACH_HIGH_V)
+    return band_hz / 32.0 * TARGET_COUNT / REACH_COUNT
+
+
 def run(command, log, cwd):
+    """One program run, bounded by its own end in simulated time rather than by the clock."""
     started = time.monotonic()
-    try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LogicRunError(f"{command[0]} did not finish in {RUN_SECONDS} s") from None
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
@@ -173,7 +211,9 @@ def main():
         # compile each model build the cases need
         builds = {"typical": params,
                   "amplitude_slow": amplitude_variant(params, TAIL_TOP),
-                  "amplitude_fast": amplitude_variant(params, TAIL_START)}
+                  "amplitude_fast": amplitude_variant(params, TAIL_START),
+                  "short_reach": reach_variant(params)}
+        extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}"}
         images = {}
         for name in sorted({variant for _, variant, _ in cases}):
             print(f"logic: compiling the bench with the {name} model", flush=True)
@@ -182,6 +222,7 @@ def main():
         # run the cases one simulation each
         results = []
         for name, variant, plusargs in cases:
+            plusargs = [extras.get(arg, arg) for arg in plusargs]
             stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs,
                                   out / f"{name}.log", out)
             passed, reason = parse_case(stdout, name)

@@ -5,6 +5,8 @@ module logic_tb;
 
   localparam int    SETTLE_CYCLES = 2;
   localparam int    WINDOW_CYCLES = 40;
+  localparam int    SAR_WINDOW_CYCLES = 20;
+  localparam int    SAR_SCALE     = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
   localparam int    REACH_MARGIN  = 3;
   localparam int    TARGET        = WINDOW_CYCLES * 32;
   localparam real   LOCK_LIMIT_S  = 5e-6;
@@ -16,7 +18,9 @@ module logic_tb;
   localparam [3:0] S_COUNT  = 4'd6;
   localparam [3:0] S_DECIDE = 4'd7;
   localparam [3:0] S_ACQ    = 4'd12;
+  localparam [1:0] P_SAR    = 2'd0;
   localparam [1:0] P_REACH  = 2'd2;
+  localparam [1:0] P_NEAR   = 2'd3;
 
   // pins
   reg        rst_n = 1'b1;
@@ -42,7 +46,8 @@ module logic_tb;
   wire       i_leads = (tail_starts >= 1 && tail_starts <= wrong_starts) ? ~model_i_leads : model_i_leads;
   wire       cp_en = logic_cp_en & pump_allowed;
 
-  qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .REACH_MARGIN(REACH_MARGIN))
+  qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
+               .REACH_MARGIN(REACH_MARGIN))
   logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
     .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
@@ -132,7 +137,8 @@ module logic_tb;
   endfunction
 
   // the logic's counts against the bench's own
-  integer count_start_steps, count_expected;
+  // Mid counts run over the shorter window and are kept here, as in the logic, in reach-check units.
+  integer count_start_steps, count_expected, count_window, count_scale;
   real    count_start_position, count_true;
   integer count_errors = 0;
   integer counts = 0;
@@ -144,18 +150,21 @@ module logic_tb;
   integer count_band [0:31];
   integer count_value [0:31];
   real    count_real [0:31];
+  integer count_purpose [0:31];
   event   first_reach_done;
   event   count_done;
 
   always @(posedge logic_top.clk_ref4) begin
     if (logic_top.u_sequencer.state == S_COUNT) begin
+      count_scale = logic_top.u_sequencer.purpose == P_REACH ? 1 : SAR_SCALE;
+      count_window = logic_top.u_sequencer.purpose == P_REACH ? WINDOW_CYCLES : SAR_WINDOW_CYCLES;
       if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1) begin
         count_start_steps = johnson_steps;
         count_start_position = johnson_position();
       end
-      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1 + WINDOW_CYCLES) begin
-        count_expected = johnson_steps - count_start_steps;
-        count_true = johnson_position() - count_start_position;
+      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1 + count_window) begin
+        count_expected = count_scale * (johnson_steps - count_start_steps);
+        count_true = count_scale * (johnson_position() - count_start_position);
       end
     end
     if (logic_top.u_sequencer.state == S_DECIDE) begin
@@ -163,6 +172,7 @@ module logic_tb;
         count_band[counts] = band;
         count_value[counts] = count_expected;
         count_real[counts] = count_true;
+        count_purpose[counts] = logic_top.u_sequencer.purpose;
       end
       counts = counts + 1;
       -> count_done;
@@ -171,6 +181,9 @@ module logic_tb;
         $display("  count %0d read %0d, Johnson state gives %0d", counts,
                  logic_top.u_sequencer.count, count_expected);
       end
+      if (logic_top.u_sequencer.purpose != P_REACH)
+        $display("  mid count %0d: band %0d count %0d (%.2f) at %.3f us", counts, band, count_expected, count_true,
+                 since_release_us());
       if (logic_top.u_sequencer.purpose == P_REACH) begin
         reach_counts = reach_counts + 1;
         $display("  reach check %0d: band %0d preset %0d count %0d (%.2f) at %.3f us", reach_counts, band,
@@ -416,12 +429,14 @@ module logic_tb;
   endtask
 
   // reach check at an exact count, by trimming the reference between tries
+  // The runner gives a bank whose reach above mid window is short of half a band step, and a
+  // reference near the count, because the nearest band of the typical bank always reaches.
   task automatic case_reach(input integer want);
     real hz, aim;
     integer attempt;
     reg hit;
     begin
-      hz = 312.5e6;
+      if (!$value$plusargs("reach_start_hz=%f", hz)) hz = 312.5e6;
       hit = 1'b0;
       for (attempt = 0; attempt < 6 && !hit; attempt = attempt + 1) begin
         reset_and_release(hz);
@@ -456,7 +471,8 @@ module logic_tb;
   endtask
 
   // reference step at the preset release, so the loop rails during acquisition
-  task automatic case_rail_acquire();
+  // The step must carry the target past the top of the chosen band from its mid-window lock point.
+  task automatic case_rail_acquire(input real step);
     integer first_band;
     begin
       reset_and_release(312.5e6);
@@ -467,19 +483,19 @@ module logic_tb;
       disable pump_enable;
       require(logic_cp_en === 1'b1, "pump never enabled");
       first_band = band;
-      ref_hz = 312.5e6 * 1.02;
-      $display("  reference stepped 2%% at %.3f us in band %0d", since_release_us(), first_band);
+      ref_hz = 312.5e6 * (1.0 + step);
+      $display("  reference stepped %.1f%% at %.3f us in band %0d", 100.0 * step, since_release_us(), first_band);
       wait_lock(6e-6);
       wait_time(0.5e-6);
       require(band > first_band, $sformatf("band %0d did not step up from %0d", band, first_band));
       require(searches == 1, $sformatf("%0d searches, expected 1", searches));
-      check_locked(312.5e6 * 1.02, "after the rail");
+      check_locked(312.5e6 * (1.0 + step), "after the rail");
       check_common("rail");
     end
   endtask
 
   // slow reference ramp in lock until vctrl rails
-  task automatic case_rail_lock();
+  task automatic case_rail_lock(input real span);
     integer first_band, step;
     begin
       reset_and_release(312.5e6);
@@ -488,7 +504,7 @@ module logic_tb;
       first_band = band;
       for (step = 1; step <= 200; step = step + 1) begin
         #10e-9;
-        ref_hz = 312.5e6 * (1.0 + 0.01 * step / 200.0);
+        ref_hz = 312.5e6 * (1.0 + span * step / 200.0);
       end
       wait_time(1e-6);
       require(unlocks >= 1, "lock never dropped");
@@ -496,7 +512,7 @@ module logic_tb;
       wait_lock(8e-6);
       wait_time(0.5e-6);
       require(band > first_band, $sformatf("band %0d, expected above %0d", band, first_band));
-      check_locked(312.5e6 * 1.01, "after the ramp");
+      check_locked(312.5e6 * (1.0 + span), "after the ramp");
       check_common("rail in lock");
     end
   endtask
@@ -664,6 +680,101 @@ module logic_tb;
     end
   endtask
 
+  // mid counts of a band pair summing to want, by trimming the reference between tries
+  // A sum below twice the target puts the target above the pair's midpoint, so the upper band
+  // is nearer, and a tie keeps the lower band.
+  task automatic case_nearest(input real start_hz, input integer lower, input integer want);
+    real hz, sum_true;
+    integer attempt, k, sum, lower_count, upper_count, chosen, expected;
+    reg hit;
+    begin
+      hz = start_hz;
+      hit = 1'b0;
+      for (attempt = 0; attempt < 8 && !hit; attempt = attempt + 1) begin
+        reset_and_release(hz);
+        fork : first_reach
+          @(first_reach_done);
+          #6e-6;
+        join_any
+        disable first_reach;
+        lower_count = -1;
+        upper_count = -1;
+        sum_true = 0.0;
+        for (k = 0; k < counts && k < 32; k = k + 1) begin
+          if (count_purpose[k] != P_REACH && count_band[k] == lower) begin
+            lower_count = count_value[k];
+            sum_true = sum_true + count_real[k];
+          end
+          if (count_purpose[k] != P_REACH && count_band[k] == lower + 1) begin
+            upper_count = count_value[k];
+            sum_true = sum_true + count_real[k];
+          end
+        end
+        if (lower_count < 0 || upper_count < 0) begin
+          $display("  try %0d: bands %0d and %0d not both counted", attempt, lower, lower + 1);
+          hz = hz * (lower_count < 0 ? 0.99 : 1.01);
+        end else begin
+          sum = lower_count + upper_count;
+          if (sum == want && reach_counts >= 1) hit = 1'b1;
+          else begin
+            hz = hz * sum_true / (want + SAR_SCALE * (0.5 - 0.1 * attempt));
+            $display("  try %0d: counts %0d and %0d, reference moved to %.6f MHz", attempt, lower_count,
+                     upper_count, hz * 1e-6);
+          end
+        end
+      end
+      require(hit, $sformatf("reference trim did not reach a mid count sum of %0d", want));
+      if (hit) begin
+        chosen = first_reach_band;
+        expected = want < 2 * TARGET ? lower + 1 : lower;
+        $display("  counts %0d and %0d around %0d, band %0d chosen", lower_count, upper_count, TARGET, chosen);
+        require(chosen == expected, $sformatf("band %0d chosen, expected %0d", chosen, expected));
+        wait_lock(LOCK_LIMIT_S);
+        wait_time(0.5e-6);
+        require(band == expected, $sformatf("locked in band %0d, expected %0d", band, expected));
+        check_locked(hz, "after the nearest band");
+      end
+      check_common("nearest band");
+    end
+  endtask
+
+  function automatic integer distance(input integer count);
+    distance = count > TARGET ? count - TARGET : TARGET - count;
+  endfunction
+
+  // Every trial fails below band 1, so band 0 must be counted before the nearer band is taken.
+  task automatic case_band0_count(input real hz, input integer expected);
+    integer k, made;
+    begin
+      reset_and_release(hz);
+      fork : first_reach
+        @(first_reach_done);
+        #6e-6;
+      join_any
+      disable first_reach;
+      require(reach_counts >= 1, "no reach check");
+      made = -1;
+      for (k = 0; k < counts && k < 32; k = k + 1)
+        if (count_purpose[k] == P_NEAR) made = k;
+      require(counts >= 4 && made == 3, $sformatf("band 0 counted as count %0d, expected 4", made + 1));
+      if (made == 3) begin
+        require(count_band[0] == 4 && count_band[1] == 2 && count_band[2] == 1 && count_band[3] == 0,
+                $sformatf("counts in bands %0d %0d %0d %0d", count_band[0], count_band[1], count_band[2],
+                          count_band[3]));
+        require(first_reach_band == expected, $sformatf("band %0d chosen, expected %0d", first_reach_band,
+                                                        expected));
+        require((distance(count_value[2]) < distance(count_value[3])) == (expected == 1),
+                $sformatf("band %0d chosen from counts %0d and %0d", first_reach_band, count_value[3],
+                          count_value[2]));
+      end
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(band == expected, $sformatf("locked in band %0d, expected %0d", band, expected));
+      check_locked(hz, "after the band 0 count");
+      check_common("band 0 count");
+    end
+  endtask
+
   task automatic case_lor_reset();
     begin
       ref_run = 1'b0;
@@ -802,8 +913,12 @@ module logic_tb;
     else if (case_name == "reach_short") case_reach(TARGET + REACH_MARGIN - 1);
     else if (case_name == "reach_at") case_reach(TARGET + REACH_MARGIN);
     else if (case_name == "reach_past") case_reach(TARGET + REACH_MARGIN + 1);
-    else if (case_name == "rail_acquire") case_rail_acquire();
-    else if (case_name == "rail_lock") case_rail_lock();
+    else if (case_name == "rail_acquire") case_rail_acquire(0.035);
+    else if (case_name == "rail_lock") case_rail_lock(0.035);
+    else if (case_name == "nearest_upper") case_nearest(311.14e6, 3, 2 * TARGET - SAR_SCALE);
+    else if (case_name == "nearest_lower") case_nearest(311.14e6, 3, 2 * TARGET + SAR_SCALE);
+    else if (case_name == "nearest_tie") case_nearest(311.14e6, 3, 2 * TARGET);
+    else if (case_name == "band0_count") case_band0_count(295.9375e6, 1);
     else if (case_name == "amplitude_slow") case_amplitude(7);
     else if (case_name == "amplitude_fast") case_amplitude(0);
     else if (case_name == "lor_short_0") case_lor(1e-6, 0.0, 1'b0, 0);

@@ -111,6 +111,52 @@ def test_amplitude_variant_needs_a_step():
         logic_run.amplitude_variant(params, 7)
 
 
+# reach_variant and reach_start_hz
+
+def reach_params():
+    volts = [0.3, 0.35, 0.45, 0.55, 0.65, 0.75, 0.8]
+    bands = [[10.0e9 + 0.3e9 * band + 1.0e9 * (volt - 0.55) for volt in volts] for band in range(8)]
+    return {"vco": {"vtune_v": volts, "freq_hz": bands}}
+
+
+def test_reach_variant_cuts_only_the_upper_half():
+    params = reach_params()
+    variant = logic_run.reach_variant(params, 0.4)
+    band = variant["vco"]["freq_hz"][4]
+    assert band[:4] == params["vco"]["freq_hz"][4][:4]
+    assert band[5] == pytest.approx(11.2e9 + 0.4 * 0.2e9)
+    assert band[6] == pytest.approx(11.2e9 + 0.4 * 0.25e9)
+    assert params["vco"]["freq_hz"][4][5] == pytest.approx(11.4e9)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.4])
+def test_reach_variant_needs_a_share_inside_one(share):
+    with pytest.raises(logic_run.LogicRunError):
+        logic_run.reach_variant(reach_params(), share)
+
+
+def test_reach_start_counts_the_margin_at_the_high_end():
+    variant = logic_run.reach_variant(reach_params(), 0.4)
+    hz = logic_run.reach_start_hz(variant)
+    assert hz == pytest.approx(11.28e9 / 32 * 1280 / 1283)
+    assert 32 * hz * 1283 / 1280 == pytest.approx(11.28e9)
+
+
+def test_reach_start_outside_the_table_fails():
+    params = reach_params()
+    params["vco"]["vtune_v"] = [0.3, 0.35, 0.45, 0.55, 0.6, 0.65, 0.7]
+    with pytest.raises(logic_run.LogicRunError, match="outside"):
+        logic_run.reach_start_hz(params)
+
+
+# run
+
+def test_run_of_a_failing_program_fails(tmp_path):
+    with pytest.raises(logic_run.LogicRunError, match="exit 3"):
+        logic_run.run([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path / "fail.log", tmp_path)
+    assert (tmp_path / "fail.log").exists()
+
+
 # unknown_outputs
 
 RESET_TEXT = """\
