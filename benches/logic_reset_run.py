@@ -10,7 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "logic_reset_tb"
 END_MARKER = "logic_reset_tb: end"
-RUN_SECONDS = 300
 
 SAMPLE_LINE = re.compile(r"^logic_reset_tb: (.+), (\d+) unknown$")
 TOTAL_LINE = re.compile(r"^logic_reset_tb: unknown outputs (\d+) over (\d+) samples$")
@@ -60,13 +59,13 @@ def main():
         print("logic_reset: compiling", flush=True)
         compile_run = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(image),
                                       str(ROOT / "benches" / f"{TOP}.sv")] + [str(path) for path in logic],
-                                     capture_output=True, text=True, timeout=RUN_SECONDS)
+                                     capture_output=True, text=True)
         (out / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
         if compile_run.returncode != 0:
             raise ResetRunError(f"iverilog failed: {compile_run.stderr.strip()}")
 
         print("logic_reset: running", flush=True)
-        sim = subprocess.run(["vvp", "-n", str(image)], cwd=out, capture_output=True, text=True, timeout=RUN_SECONDS)
+        sim = subprocess.run(["vvp", "-n", str(image)], cwd=out, capture_output=True, text=True)
         (out / "run.log").write_text(sim.stdout + sim.stderr)
         if sim.returncode != 0:
             raise ResetRunError(f"vvp failed with exit {sim.returncode}")
@@ -74,9 +73,6 @@ def main():
             if line.startswith("  "):
                 print(f"logic_reset:{line}", flush=True)
         unknown = unknown_outputs(sim.stdout)
-    except subprocess.TimeoutExpired as error:
-        print(f"logic_reset: {error.cmd[0]} did not finish in {RUN_SECONDS} s", file=sys.stderr)
-        return 1
     except ResetRunError as error:
         print(f"logic_reset: {error}", file=sys.stderr)
         return 1

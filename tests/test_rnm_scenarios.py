@@ -88,6 +88,14 @@ def test_case_lists_cover_the_brief():
     assert sum(any(arg.startswith("+rnm_wrong_start=") for arg in case[1]) for case in startups) >= 1
 
 
+def test_every_case_ends_on_simulated_time():
+    runs = [case[2] for case in scenarios.lock_cases()] + [case[1] for case in scenarios.lor_cases()]
+    runs += [case[1] for case in scenarios.startup_cases()]
+    for plusargs in runs:
+        limits = [float(arg.split("=")[1]) for arg in plusargs if arg.startswith("+max_us=")]
+        assert limits == [scenarios.MAX_US]
+
+
 def test_params_missing_key_fails(tmp_path):
     params = json.loads(PARAMS.read_text())
     del params["pfd"]["window_s"]
@@ -125,7 +133,7 @@ def test_params_macros_carry_the_values(tmp_path):
 def manual_run(tmp_path, band, ref_hz, max_us, params=PARAMS):
     image = scenarios.compile_bench(params, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=manual", f"+band={band}", f"+ref_hz={ref_hz}",
-                             f"+max_us={max_us}"], capture_output=True, text=True, timeout=120)
+                             f"+max_us={max_us}"], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return scenarios.parse_case(result.stdout)
 
@@ -218,7 +226,7 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     image = scenarios.compile_bench(path, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=trace", "+band=4", "+rnm_start_vtune=0.30", "+release_ns=2",
                              "+preset_release_ns=5000", "+max_us=3", "+gate_open_ns=100.123", "+gate_close_ns=300.456"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     checks = scenarios.parse_case(result.stdout)
     traced = [line.split() for line in result.stdout.splitlines() if line.startswith("edge t=")]

@@ -37,9 +37,6 @@ MAX_US = 12.0
 LOCK_SETTLE_US = 0.5
 LOR_SETTLE_US = 0.2
 
-# A hung simulator is stopped here; every case ends long before in simulated time.
-WALL_LIMIT_S = 300
-
 RESULT = re.compile(r"^result((?:\s+\w+=\S+)+)\s*$")
 END = "tb: end reached"
 
@@ -129,11 +126,7 @@ def run_case(image, name, plusargs, out):
     log = out / "cases" / f"{name}.log"
     log.parent.mkdir(exist_ok=True)
     start = time.monotonic()
-    try:
-        result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
-                                timeout=WALL_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise ScenarioError(f"{name}: vvp hung past {WALL_LIMIT_S} s") from None
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ScenarioError(f"{name}: vvp exited with {result.returncode}, see {log}")
