@@ -16,7 +16,7 @@ DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
 
-# Case name, model build and extra plusargs
+# Case name, model build and extra plusargs, where "reach" stands for the reach cases' start reference
 CASES = [
     ("lock_9g8", "typical", []),
     ("lock_10g0", "typical", []),
