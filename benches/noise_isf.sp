@@ -1,0 +1,85 @@
+grove-quadra oscillator impulse sensitivity
+
+* band, control voltage, thermal presets and run length (set by noise_budget.py)
+.param band0=0 band1=0 band2=1 vtune_level=0.55
+.param t_core=10 t_tail=2.15
+.param tstop=60n
+
+.include header.spice
+.include netlist.spice
+.include blocks/qvco_osc.spice
+.include kicks.spice
+
+* supplies at the corner
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* band code and tail enable through 1 kOhm, the tail released at t=0 as after reset
+vband0 band0_drive 0 {band0*vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1*vdd}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {band2*vdd}
+rband2 band2_drive band2 1k
+vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
+rtail_en tail_en_drive tail_en 1k
+
+* Hold vtune from the operating point on, so the varactor gate feeds start settled.
+vhold vtune_hold 0 {vtune_level}
+rhold vtune_hold vtune 10
+
+* bias, with a pmos diode in place of the pump reference input
+xbias iref vbt vdd vcc 0 bias
+xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+
+* oscillator
+xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en vbt vdd vcc 0 qvco_osc
+
+* first divider on I and its twin on Q, the divider loaded by the 5 GHz stage
+xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc 0 cml_div2
+xdum ckq_p ckq_n vbt vcc 0 cml_div2_dummy
+xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
+
+* input capacitance of the sequence flop, the gates and the second stage's loads
+cw_cki_p cki_p 0 30f
+cw_cki_n cki_n 0 30f
+cw_ckq_p ckq_p 0 30f
+cw_ckq_n ckq_n 0 30f
+cw_d1i_p d1i_p 0 8f
+cw_d1i_n d1i_n 0 8f
+cw_d1q_p d1q_p 0 8f
+cw_d1q_n d1q_n 0 8f
+cw_d2i_p d2i_p 0 20f
+cw_d2i_n d2i_n 0 20f
+cw_d2q_p d2q_p 0 8f
+cw_d2q_n d2q_n 0 8f
+
+* Preset the HBT temperatures to their oscillating steady state, so the frequency does not drift
+* for 60 ns after the tail turns on.
+.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
+.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
+.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
+.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+
+* Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' phase shifts of a few tenths of a
+* picosecond are read well above the integration error.
+.options method=trap klu trtol=25
+.tran 0.5p {tstop} 0 0.5p
+
+.control
+set num_threads=1
+set wr_vecnames
+save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p)
++ v(xosc.ei_p) v(xosc.tail) v(d1i_p) v(d1i_n) v(d2i_p) v(d2i_n)
++ v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
+run
+rusage trantime tranpoints
+let tank = v(xosc.ti_p) - v(xosc.ti_n)
+let quad = v(xosc.tq_p) - v(xosc.tq_n)
+let div1 = v(d1i_p) - v(d1i_n)
+let div2 = v(d2i_p) - v(d2i_n)
+wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p) v(xosc.ei_p) v(xosc.tail)
++ div1 div2 v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
+quit
+.endc
+.end

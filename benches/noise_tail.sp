@@ -1,0 +1,40 @@
+grove-quadra tail current noise
+
+* tail node voltage, mean over the cycle (set by noise_budget.py)
+.param v_tail=1.0
+
+.include header.spice
+.include netlist.spice
+
+* supplies at the corner
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* bias, with a pmos diode in place of the pump reference input
+xbias iref vbt vdd vcc 0 bias
+xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+
+* Core with its collectors on vcc and its emitters held at vcc, so only the tail cells and their
+* bias from vbt draw current. The tail current is read at the mean tail voltage.
+xcore vcc vcc vcc vcc vcc vcc vcc vcc tail tail_en vbt vdd vcc 0 qvco
+vtail_en tail_en_drive 0 {vdd}
+rtail_en tail_en_drive tail_en 1k
+vhold hold 0 {v_tail} ac 1
+vmeas hold tail 0
+hout out 0 vmeas 1
+
+.control
+set num_threads=1
+op
+let itail = i(vmeas)
+echo tail_bias itail=$&itail
+noise v(out) vhold dec 1 1e6 1e10
+setplot previous
+let f_low = frequency[0]
+let s_low = onoise_spectrum[0]
+let f_high = frequency[4]
+let s_high = onoise_spectrum[4]
+echo tail_noise f_low=$&f_low s_low=$&s_low f_high=$&f_high s_high=$&s_high
+quit
+.endc
+.end
