@@ -28,13 +28,16 @@ set num_threads=1
 op
 let itail = i(vmeas)
 echo tail_bias itail=$&itail
-noise v(out) vhold dec 1 1e6 1e10
+noise v(out) vhold dec 4 1e4 1e10
 setplot previous
-let f_low = frequency[0]
-let s_low = onoise_spectrum[0]
-let f_high = frequency[4]
-let s_high = onoise_spectrum[4]
-echo tail_noise f_low=$&f_low s_low=$&s_low f_high=$&f_high s_high=$&s_high
+let points = length(frequency)
+let k = 0
+while k < points
+  let f = frequency[k]
+  let s = onoise_spectrum[k]
+  echo tail_noise f=$&f s=$&s
+  let k = k + 1
+end
 quit
 .endc
 .end

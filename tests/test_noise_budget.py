@@ -96,15 +96,21 @@ def test_cyclostationary_noise_follows_the_bias():
     assert flicker == pytest.approx(1e24 * 1e-15 / 1e6 / (2 * (2 * np.pi * 1e6) ** 2))
 
 
-def synthetic_kicks(shift_of_phase, frequency=10e9, step=0.5e-12, charge=3e-15, count=12):
-    """Sinusoid whose phase steps by shift_of_phase(phase) at each kick."""
+def synthetic_kicks(shift_of_phase, frequency=10e9, step=0.5e-12, large_gain=1.0):
+    """Sinusoid whose phase steps at each kick of the real schedule by shift_of_phase(phase) per
+    small-kick charge, scaled with the kick's charge (and by large_gain on the large kicks)."""
     period = 1 / frequency
-    kicks = [(noise_budget.ISF_SETTLE + (k + 1) * noise_budget.KICK_SPACING * period, charge) for k in range(count)]
-    t = np.arange(0, kicks[-1][0] + 3 * noise_budget.KICK_SPACING * period, step)
+    kicks = noise_budget.kick_schedule(period)
+    t = np.arange(0, kicks[-1][0] + 5 * period, step)
     phase = 2 * np.pi * frequency * t
-    for centre, _ in kicks:
-        at = (centre * frequency) % 1.0
-        phase = phase + np.where(t > centre, shift_of_phase(at), 0.0)
+    advanced = 0.0
+    for centre, charge in kicks:
+        at = (centre * frequency + advanced / (2 * np.pi)) % 1.0
+        size = charge / noise_budget.KICK_CHARGE
+        gain = large_gain if size > 1.01 else 1.0
+        shift = shift_of_phase(at) * size * gain
+        phase = phase + np.where(t > centre, shift, 0.0)
+        advanced += shift
     return t, np.sin(phase), kicks
 
 
@@ -112,33 +118,48 @@ def test_isf_sign_and_size_of_a_known_kick():
     # A phase advance of 0.02 rad on every kick reads +0.02 rad over the charge
     t, v, kicks = synthetic_kicks(lambda at: 0.02)
     table = noise_budget.isf_from_kicks(t, v, kicks)
-    print("read shifts in rad:", np.round(table[:, 1] * 3e-15, 5))
-    assert np.allclose(table[:, 1] * 3e-15, 0.02, rtol=0.02)
+    print("read shifts in rad for a small kick:", np.round(table[:, 1] * noise_budget.KICK_CHARGE, 5))
+    assert np.allclose(table[:, 1] * noise_budget.KICK_CHARGE, 0.02, rtol=0.02)
     assert np.allclose(table[:, 2], 1e-10, rtol=1e-3)
 
     # A retarding kick reads negative
     t, v, kicks = synthetic_kicks(lambda at: -0.01)
     table = noise_budget.isf_from_kicks(t, v, kicks)
-    assert np.allclose(table[:, 1] * 3e-15, -0.01, rtol=0.02)
+    assert np.allclose(table[:, 1] * noise_budget.KICK_CHARGE, -0.01, rtol=0.02)
 
 
 def test_isf_phase_dependence_is_recovered():
     # A shift following sin(2 pi phase) is fitted back with its size and sign, phase 0 being
     # the rising zero crossing of the waveform
-    t, v, kicks = synthetic_kicks(lambda at: 0.01 * math.cos(2 * math.pi * at), count=24)
+    t, v, kicks = synthetic_kicks(lambda at: 0.01 * math.cos(2 * math.pi * at))
     table = noise_budget.isf_from_kicks(t, v, kicks)
     phases = table[:, 0]
-    expected = 0.01 * np.cos(2 * np.pi * phases) / 3e-15
-    assert np.allclose(table[:, 1], expected, atol=0.02 * 0.01 / 3e-15)
+    expected = 0.01 * np.cos(2 * np.pi * phases) / noise_budget.KICK_CHARGE
+    assert np.allclose(table[:, 1], expected, atol=0.02 * 0.01 / noise_budget.KICK_CHARGE)
     coefficients = noise_budget.fourier_fit(phases, table[:, 1], harmonics=2)
-    assert coefficients[1] == pytest.approx(0.01 / 3e-15, rel=0.03)
-    assert abs(coefficients[2]) < 0.05 * 0.01 / 3e-15
+    assert coefficients[1] == pytest.approx(0.01 / noise_budget.KICK_CHARGE, rel=0.03)
+    assert abs(coefficients[2]) < 0.05 * 0.01 / noise_budget.KICK_CHARGE
+
+
+def synthetic_data(t, v):
+    return {"tank": (t, v), "v(xosc.ti_p)": (t, v / 2)}
+
+
+def test_linearity_check_reads_the_size_ratio():
+    # Linear kicks read one; large kicks that shift twice as much per charge read two
+    shape = lambda at: 0.01 * math.cos(2 * math.pi * at)  # noqa: E731
+    t, v, kicks = synthetic_kicks(shape)
+    result = noise_budget.analyse_isf(kicks, synthetic_data(t, v))
+    assert result["linearity"] == pytest.approx(1.0, abs=0.03)
+    t, v, kicks = synthetic_kicks(shape, large_gain=2.0)
+    result = noise_budget.analyse_isf(kicks, synthetic_data(t, v))
+    assert result["linearity"] == pytest.approx(2.0, abs=0.06)
 
 
 def test_isf_needs_crossings():
     t = np.linspace(0, 5e-9, 1000)
     with pytest.raises(noise_budget.BudgetError):
-        noise_budget.isf_from_kicks(t, np.ones(t.size), [(4e-9, 3e-15)])
+        noise_budget.isf_from_kicks(t, np.ones(t.size), [(4e-9, noise_budget.KICK_CHARGE)])
 
 
 def test_kick_source_carries_its_charge():
@@ -256,3 +277,25 @@ def test_set_params_needs_each_name_once():
     assert ".param a=3 b=2" in noise_budget.set_params(deck, {"a": 3})
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.set_params(deck, {"c": 1})
+
+
+def test_pushing_from_the_tail_step():
+    # The frequency rises by 5 MHz when the step takes 0.25 mA from the core: -20 MHz/mA
+    frequency = 10e9
+    kicks = noise_budget.kick_schedule(1 / frequency)
+    push_start = kicks[-1][0] + 1e-9
+    stop = push_start + noise_budget.PUSH_SETTLE + noise_budget.PUSH_WINDOW + 0.1e-9
+    t = np.arange(0, stop, 0.5e-12)
+    rise = 5e6
+    phase = 2 * np.pi * (frequency * t + rise * np.clip(t - push_start, 0, None))
+    table = np.column_stack([np.zeros(len(kicks)), np.zeros(len(kicks)), np.full(len(kicks), 1 / frequency)])
+    data = {"tank": (t, np.sin(phase))}
+    result = noise_budget.pushing(table, kicks, data, push_start)
+    expected = -rise / noise_budget.PUSH_CURRENT
+    print(f"pushing {result / 1e9:.3f} MHz/mA against {expected / 1e9:.3f}")
+    assert result == pytest.approx(expected, rel=0.02)
+
+    # A run that ends before the window fails
+    short = t < push_start + noise_budget.PUSH_SETTLE
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.pushing(table, kicks, {"tank": (t[short], np.sin(phase[short]))}, push_start)
