@@ -32,22 +32,26 @@ OFFSET_REPORT = 1e6
 # small and a large kick four cycles apart, so both sizes land at the same phase. The pairs are
 # 7.618 cycles apart, so their phases step by the golden ratio and spread over the cycle.
 KICK_CHARGE = 4e-15
-KICK_PAIRS = 11
+KICK_PAIRS = 10
 KICK_RATIO = 2.0
 KICK_EDGE = 0.5e-12
 KICK_TOP = 2e-12
 PAIR_GAP = 4.0
 KICK_SPACING = 3.618034
-ISF_SETTLE = 5e-9
+ISF_SETTLE = 4.5e-9
 ISF_HARMONICS = 4
 
 # After the kicks, the tail current is stepped down by a small current into the tail node, and the
 # frequency is read once the amplitude has settled again. The step gives the oscillator's pushing
 # by the tail current, which carries the tail's low-frequency noise into phase noise.
 PUSH_CURRENT = 0.25e-3
-PUSH_DELAY = 0.5e-9
+PUSH_DELAY = 0.2e-9
 PUSH_SETTLE = 1.0e-9
-PUSH_WINDOW = 1.5e-9
+PUSH_WINDOW = 1.0e-9
+
+# Largest rms wander of the kick-free periods about their trend, as a share of the period, for the
+# oscillator to count as settled
+WANDER_LIMIT = 1e-3
 
 # Crossings used around each kick: skip the first cycle after it, while the amplitude recovers
 SKIP_AFTER = 1.0
@@ -181,7 +185,7 @@ def make_loop(params, point):
 # Transfer functions
 
 def filter_transfers(f, filt, load):
-    """Output phase per unit of each filter resistor's noise voltage, open loop.
+    """Transfers of the filter resistors' noise voltages, open loop.
 
     R1's noise in its branch acts as a pump current of e1 / Z1. R3's noise drives vtune through the
     divider of the vcp node, R3 and the varactor load.
@@ -326,14 +330,13 @@ def stationary_phase_noise(isf, densities, offset):
     return total / (2 * (2 * np.pi * np.asarray(offset, dtype=float)) ** 2)
 
 
-def cyclostationary_phase_noise(isf, white, flicker_1hz, offset):
-    """L(offset) of a source whose white density white(phi) and flicker density flicker_1hz(phi) / f
-    follow the cycle: the white part through the rms of the effective ISF, the flicker part through
-    its mean, which converts noise near DC to the 1/f^3 region."""
+def cyclostationary_phase_noise(isf, white, offset):
+    """L(offset) of a white source whose density white(phi) follows the cycle, through the rms of
+    the effective ISF, as in the cyclostationary treatment of "A General Theory of Phase Noise in
+    Electrical Oscillators" (Hajimiri and Lee) that Section 3 of "Analytical phase noise study of a
+    back-gate coupled colpitts quadrature VCO" applies to a quadrature oscillator."""
     offset = np.asarray(offset, dtype=float)
-    white_part = np.mean(isf ** 2 * white)
-    flicker_part = np.mean(isf * np.sqrt(flicker_1hz)) ** 2 / offset
-    return (white_part + flicker_part) / (2 * (2 * np.pi * offset) ** 2)
+    return np.mean(isf ** 2 * white) / (2 * (2 * np.pi * offset) ** 2)
 
 
 # Simulation
@@ -498,8 +501,29 @@ def pushing(table, kicks, data, push_start):
     return (1 / period_after - 1 / period_before) / -PUSH_CURRENT
 
 
+def period_wander(t, v, kicks):
+    """rms deviation from a quadratic trend of the periods that hold no kick, over the kick run, and
+    the median period."""
+    rise = crossings(t, v, True)
+    period = float(np.median(np.diff(rise[rise >= ISF_SETTLE])))
+    rise = rise[(rise >= ISF_SETTLE - PAIR_GAP * period) & (rise <= kicks[-1][0] + PAIR_GAP * period)]
+    starts, periods = rise[:-1], np.diff(rise)
+    clean = np.ones(periods.size, dtype=bool)
+    for centre, _ in kicks:
+        clean &= ~((starts < centre + period) & (rise[1:] > centre))
+    if np.count_nonzero(clean) < 8:
+        raise BudgetError("too few kick-free cycles to judge whether the oscillator has settled")
+    trend = np.polyval(np.polyfit(starts[clean], periods[clean], 2), starts[clean])
+    return float(np.sqrt(np.mean((periods[clean] - trend) ** 2))), period
+
+
 def analyse_isf(kicks, data):
     t, tank = data["tank"]
+    wander, period = period_wander(t, tank, kicks)
+    progress(f"kick-free periods wander by {wander * 1e15:.1f} fs rms about their trend")
+    if wander > WANDER_LIMIT * period:
+        raise BudgetError(f"the oscillator has no steady period to kick: its kick-free periods wander by "
+                          f"{wander * 1e12:.3f} ps rms, over {WANDER_LIMIT * period * 1e12:.3f} ps")
     table = isf_from_kicks(t, tank, kicks)
     phase, sensitivity, periods, charges = table.T
     period = float(np.median(periods))
@@ -656,8 +680,11 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
     share = current / (4 * np.mean(current))
 
-    # Four core devices, equal by the symmetry of the two tanks
-    core_l = 4 * cyclostationary_phase_noise(h, white_core, flicker_core, f)
+    # Four core devices, equal by the symmetry of the two tanks. Their white noise goes through the
+    # ISF of the collector node. At low frequency the coil and the secondary short a device's noise
+    # current from vcc to the tail node, where it acts as tail current, so it goes through the pushing.
+    core_white_l = 4 * cyclostationary_phase_noise(h, white_core, f) * scale
+    core_low_l = push ** 2 * 4 * np.mean(flicker_core) / f / f ** 2 / 2
 
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
@@ -678,8 +705,9 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     gate_l = point["kvco"] ** 2 * gate_v2 / f ** 2 / 2
 
     # Scale each to the carrier: the kick run's period may differ from the target's
-    oscillator_l = (core_l + tank_l) * scale + tail_white_l + tail_low_l + gate_l
-    parts = {"core": core_l * scale, "tail": tail_white_l + tail_low_l, "tank": tank_l * scale, "gate": gate_l}
+    oscillator_l = core_white_l + core_low_l + tail_white_l + tail_low_l + tank_l * scale + gate_l
+    parts = {"core": core_white_l + core_low_l, "tail": tail_white_l + tail_low_l, "tank": tank_l * scale,
+             "gate": gate_l}
     progress(f"tail current pushes the frequency by {push / 1e9:.1f} MHz/mA at the step "
              f"({split / 1e9:.1f} MHz/mA from the current split at the bias points)")
     oscillator = 2 * oscillator_l * error
@@ -750,6 +778,8 @@ def main():
         out.mkdir(parents=True, exist_ok=True)
         temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
         corner = os.environ.get("SIGNOFF_CORNER") or params["corner"] or "unknown"
+        if params["corner"] and params["corner"] != corner:
+            raise BudgetError(f"{args.params} holds corner {params['corner']}, the run is at {corner}")
         point = lock_point(params)
         progress(f"jitter_ps is an estimate: ngspice devices are silent in transient, so the oscillator's "
                  f"phase noise comes from its impulse sensitivity and the devices' .noise, and the other "
@@ -789,8 +819,9 @@ def main():
         at = int(np.argmin(np.abs(f - OFFSET_REPORT)))
         for name, values in parts.items():
             progress(f"oscillator {name}: {10 * math.log10(values[at]):.1f} dBc/Hz at 1 MHz")
-        progress("flicker enters through the mean of each effective ISF (1/f^3 region), from the "
-                 "devices' .noise at 1 MHz; the 1/f^2 region comes from the white densities")
+        progress("white densities near the carrier's harmonics give the 1/f^2 region through the ISF; "
+                 "flicker (scaled as 1/f from the core devices' .noise at 1 MHz) and the tail's low-frequency "
+                 "noise give the 1/f^3 region through the measured pushing")
         jitters, total = report(f, spectra, point["target"])
 
         l_1mhz = 10 * math.log10(oscillator_l[at])

@@ -83,17 +83,13 @@ def test_cyclostationary_noise_follows_the_bias():
     isf = 2e12 * np.sin(2 * np.pi * phase)
     on_at_peak = np.where(np.abs(np.sin(2 * np.pi * phase)) > 0.7, 1e-21, 0.0)
     on_at_zero = np.where(np.abs(np.sin(2 * np.pi * phase)) < 0.7, 1e-21, 0.0)
-    zero = np.zeros(phase.size)
-    large = noise_budget.cyclostationary_phase_noise(isf, on_at_peak, zero, 1e6)
-    small = noise_budget.cyclostationary_phase_noise(isf, on_at_zero, zero, 1e6)
+    large = noise_budget.cyclostationary_phase_noise(isf, on_at_peak, 1e6)
+    small = noise_budget.cyclostationary_phase_noise(isf, on_at_zero, 1e6)
     assert large > 4 * small
 
-    # A constant density gives the stationary answer, and flicker adds a 1/f^3 part
-    flat = noise_budget.cyclostationary_phase_noise(isf, np.full(256, 1e-21), zero, 1e6)
+    # A constant density gives the stationary answer
+    flat = noise_budget.cyclostationary_phase_noise(isf, np.full(256, 1e-21), 1e6)
     assert flat == pytest.approx(np.mean(isf ** 2) * 1e-21 / (2 * (2 * np.pi * 1e6) ** 2))
-    biased = isf + 1e12
-    flicker = noise_budget.cyclostationary_phase_noise(biased, zero, np.full(256, 1e-15), 1e6)
-    assert flicker == pytest.approx(1e24 * 1e-15 / 1e6 / (2 * (2 * np.pi * 1e6) ** 2))
 
 
 def synthetic_kicks(shift_of_phase, frequency=10e9, step=0.5e-12, large_gain=1.0):
@@ -299,3 +295,16 @@ def test_pushing_from_the_tail_step():
     short = t < push_start + noise_budget.PUSH_SETTLE
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.pushing(table, kicks, {"tank": (t[short], np.sin(phase[short]))}, push_start)
+
+
+def test_wandering_oscillator_is_refused():
+    # A period that wanders by 0.5 ps from cycle to cycle leaves nothing to read the kicks against
+    t, v, kicks = synthetic_kicks(lambda at: 0.01)
+    steady, _ = noise_budget.period_wander(t, v, kicks)
+    assert steady < 1e-15
+    wander = 0.05 * np.sin(2 * np.pi * 1e9 * t)
+    wandering = np.sin(2 * np.pi * 10e9 * t + wander)
+    level, _ = noise_budget.period_wander(t, wandering, kicks)
+    assert level > 1e-13
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.analyse_isf(kicks, synthetic_data(t, wandering))
