@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -391,17 +390,19 @@ def simulate(out, name, deck, extra=None):
     for file_name, text in (extra or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(resolve_includes(deck, folder))
-    began = time.time()
+    # Count the CPU time of the run, not the wall time, which follows the machine's load
+    began = os.times()
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    seconds = time.time() - began
+    ended = os.times()
+    seconds = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
     text = (folder / "run.log").read_text(errors="replace")
     failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text, re.M)
     if status != 0 or failed:
         tail = "\n".join(text.splitlines()[-12:])
         raise BudgetError(f"ngspice failed in {name}\n{tail}")
-    progress(f"{name} took {seconds / 60:.2f} minutes")
+    progress(f"{name} took {seconds / 60:.2f} minutes of CPU")
     return folder, text, seconds
 
 
@@ -539,7 +540,7 @@ def analyse_isf(kicks, data):
     # Fit the whole set and normalise by the node's charge swing
     coefficients = fourier_fit(phase, sensitivity)
     residual = sensitivity - fourier_eval(coefficients, phase)
-    window = t > t[-1] - 20 * period
+    window = (t > kicks[0][0] - 20 * period) & (t < kicks[0][0] - period)
     amplitude = float(np.max(data["v(xosc.ti_p)"][1][window]) - np.min(data["v(xosc.ti_p)"][1][window])) / 2
     node_capacitance = 2 / ((2 * np.pi / period) ** 2 * PRIMARY_INDUCTANCE)
     q_max = node_capacitance * amplitude
@@ -549,7 +550,7 @@ def analyse_isf(kicks, data):
     }
 
 
-def bias_cycle(data, kicks, period):
+def bias_cycle(data, kicks):
     """Collector, base and emitter voltages of the I positive core device at PHASES points of the
     last whole cycle before the first kick, phase 0 at the tank's rising zero crossing."""
     t, tank = data["tank"]
@@ -793,11 +794,12 @@ def main():
         f_osc = 1 / isf["period"]
         gamma_rms = isf["q_max"] * float(np.sqrt(np.mean(fourier_eval(isf["coefficients"], np.arange(256) / 256) ** 2)))
         progress(f"oscillator at {f_osc / 1e9:.4f} GHz, {isf['amplitude']:.3f} V a side, ISF rms {gamma_rms:.3f} "
-                 f"(q_max {isf['q_max'] * 1e15:.1f} fC), large over small kicks {isf['linearity']:.3f}")
+                 f"(q_max {isf['q_max'] * 1e15:.1f} fC), fit residual {isf['residual_rms'] * isf['q_max']:.3f}, "
+                 f"large over small kicks {isf['linearity']:.3f}")
         if not 0.8 <= isf["linearity"] <= 1.25:
             raise BudgetError(f"kicks are not in the linear range: large over small kicks {isf['linearity']:.3f}")
 
-        bias = bias_cycle(data, kicks, isf["period"])
+        bias = bias_cycle(data, kicks)
         core, seconds_core = run_core(out, bias)
         tail, seconds_tail = run_tail(out, bias["tail"])
         tank, seconds_tank = run_tank(out, point, f_osc)
