@@ -28,25 +28,30 @@ LOCK_WINDOW = (0.35, 0.75)
 OFFSET_REPORT = 1e6
 
 # Kicks into the I tank's positive node: trapezoids of 0.5 ps edges and a 2 ps top, in pairs of a
-# small and a large kick four cycles apart, so both sizes land at the same phase. The pairs are
-# 7.618 cycles apart, so their phases step by the golden ratio and spread over the cycle.
-KICK_CHARGE = 4e-15
+# small and a large kick three cycles apart, so both sizes land near the same phase. The pairs are
+# 6.618 cycles apart, so their phases step by the golden ratio and spread over the cycle.
+KICK_CHARGE = 3e-15
 KICK_PAIRS = 10
 KICK_RATIO = 2.0
 KICK_EDGE = 0.5e-12
 KICK_TOP = 2e-12
-PAIR_GAP = 4.0
+PAIR_GAP = 3.0
 KICK_SPACING = 3.618034
-ISF_SETTLE = 4.5e-9
+ISF_SETTLE = 4.0e-9
 ISF_HARMONICS = 4
+
+# The large kicks may read a smaller shift per charge than the small ones (0.86 at ss_hot with 3 and
+# 6 fC). Each reading is extrapolated to zero charge on the line through the two sizes, and a ratio
+# outside these bounds means the kicks are not small signals.
+LINEARITY_BOUNDS = (0.7, 1.3)
 
 # After the kicks, the tail current is stepped down by a small current into the tail node, and the
 # frequency is read once the amplitude has settled again. The step gives the oscillator's pushing
 # by the tail current, which carries the tail's low-frequency noise into phase noise.
 PUSH_CURRENT = 0.25e-3
 PUSH_DELAY = 0.2e-9
-PUSH_SETTLE = 1.0e-9
-PUSH_WINDOW = 1.0e-9
+PUSH_SETTLE = 0.8e-9
+PUSH_WINDOW = 0.8e-9
 
 # Largest rms wander of the kick-free periods about their trend, as a share of the period, for the
 # oscillator to count as settled
@@ -529,17 +534,25 @@ def analyse_isf(kicks, data):
     phase, sensitivity, periods, charges = table.T
     period = float(np.median(periods))
 
-    # Check linearity: each pair's large kick against its small kick at the same phase
+    # Compare the sizes: each set's fitted ISF, whose rms holds under a small phase offset
     small = charges <= KICK_CHARGE * 1.01
     if np.count_nonzero(small) != np.count_nonzero(~small):
         raise BudgetError("kicks do not come in pairs")
-    rms_small = float(np.sqrt(np.mean(sensitivity[small] ** 2)))
-    rms_large = float(np.sqrt(np.mean(sensitivity[~small] ** 2)))
+    grid = np.arange(256) / 256
+    rms_small = float(np.sqrt(np.mean(fourier_eval(fourier_fit(phase[small], sensitivity[small], 2), grid) ** 2)))
+    rms_large = float(np.sqrt(np.mean(fourier_eval(fourier_fit(phase[~small], sensitivity[~small], 2), grid) ** 2)))
     linearity = rms_large / rms_small if rms_small > 0 else float("inf")
+    if not LINEARITY_BOUNDS[0] <= linearity <= LINEARITY_BOUNDS[1]:
+        raise BudgetError(f"kicks are not small signals: large over small kicks {linearity:.3f}")
+
+    # Extrapolate each reading to zero charge: with h(q) = h0 (1 - x q / q_small), the ratio of the
+    # sizes is (1 - 2x) / (1 - x)
+    compression = (1 - linearity) / (2 - linearity)
+    zero_charge = sensitivity / (1 - compression * charges / KICK_CHARGE)
 
     # Fit the whole set and normalise by the node's charge swing
-    coefficients = fourier_fit(phase, sensitivity)
-    residual = sensitivity - fourier_eval(coefficients, phase)
+    coefficients = fourier_fit(phase, zero_charge)
+    residual = zero_charge - fourier_eval(coefficients, phase)
     window = (t > kicks[0][0] - 20 * period) & (t < kicks[0][0] - period)
     amplitude = float(np.max(data["v(xosc.ti_p)"][1][window]) - np.min(data["v(xosc.ti_p)"][1][window])) / 2
     node_capacitance = 2 / ((2 * np.pi / period) ** 2 * PRIMARY_INDUCTANCE)
@@ -796,8 +809,6 @@ def main():
         progress(f"oscillator at {f_osc / 1e9:.4f} GHz, {isf['amplitude']:.3f} V a side, ISF rms {gamma_rms:.3f} "
                  f"(q_max {isf['q_max'] * 1e15:.1f} fC), fit residual {isf['residual_rms'] * isf['q_max']:.3f}, "
                  f"large over small kicks {isf['linearity']:.3f}")
-        if not 0.8 <= isf["linearity"] <= 1.25:
-            raise BudgetError(f"kicks are not in the linear range: large over small kicks {isf['linearity']:.3f}")
 
         bias = bias_cycle(data, kicks)
         core, seconds_core = run_core(out, bias)

@@ -142,14 +142,24 @@ def synthetic_data(t, v):
 
 
 def test_linearity_check_reads_the_size_ratio():
-    # Linear kicks read one; large kicks that shift twice as much per charge read two
+    # Linear kicks read one and keep their size
     shape = lambda at: 0.01 * math.cos(2 * math.pi * at)  # noqa: E731
     t, v, kicks = synthetic_kicks(shape)
     result = noise_budget.analyse_isf(kicks, synthetic_data(t, v))
     assert result["linearity"] == pytest.approx(1.0, abs=0.03)
-    t, v, kicks = synthetic_kicks(shape, large_gain=2.0)
+    assert result["coefficients"][1] == pytest.approx(0.01 / noise_budget.KICK_CHARGE, rel=0.03)
+
+    # Large kicks that read 0.85 of the small ones per charge put the zero-charge ISF at 1.15 times
+    # the small kicks' reading
+    t, v, kicks = synthetic_kicks(shape, large_gain=0.85)
     result = noise_budget.analyse_isf(kicks, synthetic_data(t, v))
-    assert result["linearity"] == pytest.approx(2.0, abs=0.06)
+    assert result["linearity"] == pytest.approx(0.85, abs=0.03)
+    assert result["coefficients"][1] == pytest.approx(1.15 * 0.01 / noise_budget.KICK_CHARGE, rel=0.04)
+
+    # Large kicks that read twice the small ones are refused
+    t, v, kicks = synthetic_kicks(shape, large_gain=2.0)
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.analyse_isf(kicks, synthetic_data(t, v))
 
 
 def test_isf_needs_crossings():
@@ -185,6 +195,14 @@ def test_params_case_reads():
     point = noise_budget.lock_point(params)
     assert point["band"] == 4
     assert point["kvco"] > 0
+
+
+def test_model_params_case_reads():
+    # The typical params file that the real-number models read serves the budget too
+    params = noise_budget.load_params(os.path.join(CASES, "model_params_tt.json"))
+    point = noise_budget.lock_point(params)
+    assert 0.35 <= point["vtune"] <= 0.75
+    assert 0.3e9 < point["kvco"] < 3e9
 
 
 def lock_params(first, second):
