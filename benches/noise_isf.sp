@@ -61,8 +61,8 @@ cw_d2q_n d2q_n 0 8f
 .ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
 .ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
 
-* Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' phase shifts of a few tenths of a
-* picosecond are read well above the integration error.
+* Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' shifts of 20 to 200 fs in the zero
+* crossings are read well above the integration error.
 .options method=trap klu trtol=25
 .tran 0.5p {tstop} 0 0.5p
 

@@ -42,7 +42,7 @@ set num_threads=1
 op
 let icp_net = i(vmeas)
 echo pump_bias icp_net=$&icp_net
-noise v(out) vhold dec 4 1e4 1e9
+noise v(out) vhold dec 10 1e4 1e9
 setplot previous
 let points = length(frequency)
 let k = 0

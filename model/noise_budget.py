@@ -758,7 +758,10 @@ def report(f, spectra, carrier):
 
 
 def plot(path, f, spectra, oscillator_l, corner):
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise BudgetError("matplotlib is not installed, so --plot cannot run (make setup installs it)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
