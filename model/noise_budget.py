@@ -688,7 +688,10 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     grid = np.arange(256) / 256
     scale = (carrier * isf["period"]) ** 2
     h = fourier_eval(isf["coefficients"], grid)
-    shifted = lambda cycles: np.roll(h, -int(round(cycles * grid.size)))  # noqa: E731
+
+    def shifted(cycles):
+        return np.roll(h, -int(round(cycles * grid.size)))
+
     white_core = np.interp(grid, np.arange(PHASES) / PHASES, core["white"], period=1)
     flicker_core = np.interp(grid, np.arange(PHASES) / PHASES, core["flicker_1hz"], period=1)
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
