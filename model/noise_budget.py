@@ -706,8 +706,8 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
     # The tail's white noise near the carrier's harmonics goes through the ISF. Its low-frequency
-    # noise goes through the measured pushing: the current split at the DC bias points gives three
-    # to five times the step's pushing, because it ignores how the amplitude recovers.
+    # noise goes through the measured pushing, because the current split at the DC bias points
+    # leaves out how the amplitude settles and gets the pushing wrong in sign and size.
     tail_low = np.interp(np.log(f), np.log(tail["f"]), tail["low"])
     tail_white_l = np.mean(h_tail ** 2) * tail["white"] / (2 * (2 * np.pi * f) ** 2) * scale
     tail_low_l = push ** 2 * tail_low / f ** 2 / 2
@@ -854,6 +854,7 @@ def main():
             "vco_phase_noise_1mhz_dbc_hz": l_1mhz, "jitter_ps": total * 1e12,
             "jitter_by_source_ps": {name: value * 1e12 for name, value in jitters.items()},
             "isf_linearity": isf["linearity"], "isf_gamma_rms": gamma_rms, "minutes": minutes,
+            "tail_pushing_hz_per_a": push,
             "divider_edge_jitter_fs": {stage["name"]: stage["jitter_s"] * 1e15 for stage in dividers},
         }
         (out / "noise_budget.json").write_text(json.dumps(summary, indent=1) + "\n")
