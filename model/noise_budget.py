@@ -705,6 +705,7 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
 
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
+
     # The tail's white noise near the carrier's harmonics goes through the ISF. Its low-frequency
     # noise goes through the measured pushing, because the current split at the DC bias points
     # leaves out how the amplitude settles and gets the pushing wrong in sign and size.
