@@ -592,14 +592,26 @@ def run_core(out, bias):
     _, text, seconds = simulate(out, "core", deck)
     biases = echo_records(text, "core_bias")
     noises = echo_records(text, "core_noise")
-    if len(biases) != PHASES or len(noises) != PHASES:
-        raise BudgetError(f"core run gave {len(noises)} of {PHASES} phases")
+    if len(biases) != PHASES:
+        raise BudgetError(f"core run gave {len(biases)} of {PHASES} phases")
     current = np.array([row["ic"] for row in biases])
-    white = np.array([row["s_high"] for row in noises]) ** 2
-    low = np.array([row["s_low"] for row in noises]) ** 2
-    f_low = noises[0]["f_low"]
-    flicker_1hz = np.clip(low - white, 0, None) * f_low
-    return {"current": current, "white": white, "flicker_1hz": flicker_1hz}, seconds
+
+    # Split each phase's spectrum into its white level at the carrier and its low-frequency excess
+    f = np.array([row["f"] for row in noises if row["phase"] == 0])
+    if f.size < 5 or np.any(np.diff(f) <= 0) or f[0] > BAND[0] or f[-1] < 1e10:
+        raise BudgetError("core run must cover the offsets and 10 GHz")
+    spectra = np.zeros((PHASES, f.size))
+    for row in noises:
+        phase = int(round(row["phase"]))
+        matches = np.nonzero(np.isclose(f, row["f"], rtol=1e-6))[0]
+        if not 0 <= phase < PHASES or matches.size != 1:
+            raise BudgetError(f"core run gave an unexpected point at phase {row['phase']}, {row['f']} Hz")
+        spectra[phase, matches[0]] = row["s"] ** 2
+    if np.count_nonzero(spectra) != spectra.size:
+        raise BudgetError("core run left points out")
+    white = spectra[:, -1]
+    low = np.clip(spectra - white[:, None], 0, None)
+    return {"current": current, "white": white, "f": f, "low": low}, seconds
 
 
 def run_tail(out, v_tail):
@@ -693,7 +705,6 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
         return np.roll(h, -int(round(cycles * grid.size)))
 
     white_core = np.interp(grid, np.arange(PHASES) / PHASES, core["white"], period=1)
-    flicker_core = np.interp(grid, np.arange(PHASES) / PHASES, core["flicker_1hz"], period=1)
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
     share = current / (4 * np.mean(current))
 
@@ -701,7 +712,9 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     # ISF of the collector node. At low frequency the coil and the secondary short a device's noise
     # current from vcc to the tail node, where it acts as tail current, so it goes through the pushing.
     core_white_l = 4 * cyclostationary_phase_noise(h, white_core, f) * scale
-    core_low_l = push ** 2 * 4 * np.mean(flicker_core) / f / f ** 2 / 2
+    core_low = np.mean(core["low"], axis=0)
+    core_low = np.exp(np.interp(np.log(f), np.log(core["f"]), np.log(np.maximum(core_low, 1e-40))))
+    core_low_l = push ** 2 * 4 * core_low / f ** 2 / 2
 
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
@@ -724,8 +737,8 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
 
     # Scale each to the carrier: the kick run's period may differ from the target's
     oscillator_l = core_white_l + core_low_l + tail_white_l + tail_low_l + tank_l * scale + gate_l
-    parts = {"core": core_white_l + core_low_l, "tail": tail_white_l + tail_low_l, "tank": tank_l * scale,
-             "gate": gate_l}
+    parts = {"core white": core_white_l, "core low-frequency": core_low_l, "tail white": tail_white_l,
+             "tail low-frequency": tail_low_l, "tank": tank_l * scale, "varactor gates": gate_l}
     progress(f"tail current pushes the frequency by {push / 1e9:.1f} MHz/mA at the step "
              f"({split / 1e9:.1f} MHz/mA from the current split at the bias points)")
     oscillator = 2 * oscillator_l * error
@@ -840,8 +853,9 @@ def main():
         for name, values in parts.items():
             progress(f"oscillator {name}: {10 * math.log10(values[at]):.1f} dBc/Hz at 1 MHz")
         progress("white densities near the carrier's harmonics give the 1/f^2 region through the ISF; "
-                 "flicker (scaled as 1/f from the core devices' .noise at 1 MHz) and the tail's low-frequency "
-                 "noise give the 1/f^3 region through the measured pushing")
+                 "the low-frequency noise of the core and tail devices and their bias (flicker and the base "
+                 "and bias networks' thermal noise, from .noise at the offsets) goes through the measured "
+                 "pushing, and its flicker gives the 1/f^3 region")
         jitters, total = report(f, spectra, point["target"])
 
         l_1mhz = 10 * math.log10(oscillator_l[at])
