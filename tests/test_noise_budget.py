@@ -326,3 +326,35 @@ def test_wandering_oscillator_is_refused():
     assert level > 1e-13
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.analyse_isf(kicks, synthetic_data(t, wandering))
+
+
+def canned_core_run(monkeypatch, drop=None):
+    lines = []
+    frequencies = [1e4 * 10 ** (k / 2) for k in range(13)]
+    for phase in range(noise_budget.PHASES):
+        lines.append(f"core_bias phase={phase} ic={1e-3 * (phase + 1)}")
+        for f in frequencies:
+            if (phase, f) == drop:
+                continue
+            # white 1e-11 A/rtHz with an excess of 1e-10 A/rtHz below 1 MHz
+            level = 1e-11 if f > 1e6 else math.sqrt(1e-22 + 1e-20)
+            lines.append(f"core_noise phase={phase} f={f:.6g} s={level:.6g}")
+    text = "\n".join(lines) + "\n"
+    monkeypatch.setattr(noise_budget, "simulate", lambda out, name, deck, extra=None: (None, text, 1.0))
+
+
+def test_core_spectra_are_split_into_white_and_low(monkeypatch):
+    canned_core_run(monkeypatch)
+    bias = {"t_core": 10.0, "collector": np.full(16, 2.5), "base": np.full(16, 1.8), "emitter": np.full(16, 1.0)}
+    core, _ = noise_budget.run_core(None, bias)
+    assert np.allclose(core["white"], 1e-22)
+    assert core["low"][3, 0] == pytest.approx(1e-20)
+    assert core["low"][3, -1] == 0
+    assert core["current"][15] == pytest.approx(16e-3)
+
+
+def test_core_run_missing_a_point_fails(monkeypatch):
+    canned_core_run(monkeypatch, drop=(5, 1e6))
+    bias = {"t_core": 10.0, "collector": np.full(16, 2.5), "base": np.full(16, 1.8), "emitter": np.full(16, 1.0)}
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.run_core(None, bias)
