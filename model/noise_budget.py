@@ -395,17 +395,18 @@ def simulate(out, name, deck, extra=None):
     for file_name, text in (extra or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(resolve_includes(deck, folder))
-    # Count the CPU time of the run, not the wall time, which follows the machine's load
+    # Count the CPU time of the run, not the wall time, which follows the machine's load. Keep the
+    # messages apart from the echoed results, since a note on stderr can land inside an echoed line.
     began = os.times()
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as messages:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=messages).returncode
     ended = os.times()
     seconds = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
     text = (folder / "run.log").read_text(errors="replace")
-    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text, re.M)
+    errors = (folder / "run.err").read_text(errors="replace")
+    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text + "\n" + errors, re.M)
     if status != 0 or failed:
-        tail = "\n".join(text.splitlines()[-12:])
+        tail = "\n".join((text + "\n" + errors).splitlines()[-12:])
         raise BudgetError(f"ngspice failed in {name}\n{tail}")
     progress(f"{name} took {seconds / 60:.2f} minutes of CPU")
     return folder, text, seconds
