@@ -55,7 +55,7 @@ cw_d2q_n d2q_n 0 8f
 * Norton current of everything on the tank but the switching core, which is off here.
 itest xosc.ti_p xosc.ti_n dc 0 ac 1
 
-* mean of the eight varactor gate voltages
+* mean of the eight varactor gate voltages, each gate taken to carry an eighth of the gain
 bgate gate_mean 0 v=(v(xosc.xbi.vap)+v(xosc.xbi.van)+v(xosc.xbi.vbp)+v(xosc.xbi.vbn)
 + +v(xosc.xbq.vap)+v(xosc.xbq.van)+v(xosc.xbq.vbp)+v(xosc.xbq.vbn))/8
 
