@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Loop model on the transistor run's phase step"""
+
+import argparse
+import copy
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model" / "rnm"))
+
+import measure  # noqa: E402
+import params_svh  # noqa: E402
+import step_compare  # noqa: E402
+
+VCO_VOLTS = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
+EDGE = re.compile(r"^EDGE (ref|fb) ([-+0-9.eE]+)$")
+
+
+class StepError(Exception):
+    pass
+
+
+def step_params(base, band, vtune, frequency, kvco):
+    """The corner's block parameters with the oscillator line that the loop bench measured.
+
+    Every band gets the measured line, since the run stays in one band. The preset is the loop
+    bench's own, so the model holds the same frequency before the loop closes.
+    """
+    if not (kvco > 0 and frequency > 0):
+        raise StepError(f"the oscillator line needs a positive gain and frequency, not {kvco} and {frequency}")
+    params = copy.deepcopy(base)
+    line = [frequency + kvco * (volts - vtune) for volts in VCO_VOLTS]
+    params["vco"]["vtune_v"] = list(VCO_VOLTS)
+    params["vco"]["freq_hz"] = [line for _ in range(8)]
+    params["vco"]["thermal_shift_hz"] = 0.0
+    presets = list(params["pump"].get("preset_v", [vtune, 0.35, 0.75]))
+    presets[0] = vtune
+    params["pump"]["preset_v"] = presets
+    params["note"] = f"step run: band {band} line {frequency:.6e} Hz at {vtune:.5f} V, {kvco:.4e} Hz/V"
+    return params
+
+
+def read_edges(text):
+    """Rising ref and fb edges in s from the testbench's EDGE lines."""
+    edges = {"ref": [], "fb": []}
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("EDGE"):
+            match = EDGE.match(line)
+            if not match:
+                raise StepError(f"garbled edge line: {line!r}")
+            edges[match.group(1)].append(float(match.group(2)) * 1e-12)
+        elif line == "STEP end":
+            ended = True
+    if not ended:
+        raise StepError("the model run did not reach its end")
+    return np.array(edges["ref"]), np.array(edges["fb"])
+
+
+def reference_offset(fb_edges, first, start_error, period):
+    """Offset of a free-running reference whose edge nearest `first` sits start_error before its fb edge.
+
+    The phase error is fb minus ref, as the loop bench reads it.
+    """
+    if len(fb_edges) < 2:
+        raise StepError("the open run gave fewer than two fb edges")
+    candidates = fb_edges - start_error
+    pick = candidates[np.argmin(np.abs(candidates - first))]
+    if abs(pick - first) > period:
+        raise StepError(f"no fb edge near {first * 1e9:.3f} ns")
+    return pick, pick % period
+
+
+def compile_model(folder, params):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "params.json", "w") as handle:
+        json.dump(params, handle, indent=1)
+    params_svh.write_svh(str(folder / "params.json"), str(folder / "model_params.svh"))
+    sources = sorted(str(path) for path in (ROOT / "model" / "rnm").glob("rnm_*.sv"))
+    sources += [str(ROOT / "model" / "rnm" / "qpll_model.sv"), str(ROOT / "benches" / "loop_step_tb.sv")]
+    image = folder / "step.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), *sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StepError("iverilog failed:\n" + result.stdout + result.stderr)
+    return image
+
+
+def run_model(folder, image, name, plusargs):
+    print(f"loop_step: {name} run", flush=True)
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StepError(f"vvp exited with {result.returncode} in the {name} run")
+    return result.stdout
+
+
+def model_errors(folder, params, band, tail_on, quiet, first, start_error, cycles):
+    """Phase errors of the model from the step at `first`, one a reference cycle."""
+    image = compile_model(folder, params)
+    period = 1.0 / params["reference"]["freq_hz"]
+    stop = first + (cycles + 2.5) * period
+    # Start every filter node at the preset, as the transistor bench holds them
+    common = [f"+rnm_start_vtune={params['pump']['preset_v'][0]:.6f}", f"+band={band}", f"+tail_on_ns={tail_on * 1e9:.6f}", f"+quiet_ns={quiet * 1e9:.6f}",
+              f"+stop_ns={stop * 1e9:.6f}"]
+
+    # Find the offset from the open loop, whose fb edges the closed run shares until it closes
+    text = run_model(folder, image, "open", common + ["+closed=0", f"+ref_offset_ns={period * 1e9 / 2:.6f}"])
+    _, fb_edges = read_edges(text)
+    fb_edges = fb_edges[fb_edges > quiet]
+    start, offset = reference_offset(fb_edges, first, start_error, period)
+
+    text = run_model(folder, image, "closed", common + ["+closed=1", f"+ref_offset_ns={offset * 1e9:.6f}"])
+    ref_edges, fb_edges = read_edges(text)
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    keep = times > start - period / 2
+    times, errors = times[keep], errors[keep]
+    if len(errors) < cycles + 1 or abs(times[0] - start) > 1e-12:
+        raise StepError(f"the closed run gave {len(errors)} cycles from {times[0] * 1e9:.3f} ns,"
+                        f" expected {cycles + 1} from {start * 1e9:.3f} ns")
+    with open(folder / "phase_errors.csv", "w") as handle:
+        handle.write("cycle,time_ns,error_ps\n")
+        for cycle, (time, error) in enumerate(zip(times, errors)):
+            handle.write(f"{cycle},{time * 1e9:.6f},{error * 1e12:.4f}\n")
+    return errors * 1e12
+
+
+def compare(folder, base, transistor_csv, band, vtune, frequency, kvco, tail_on, quiet, cycles):
+    """step_error_pct of the model on the transistor run's step, printed with its run."""
+    _, transistor = step_compare.read_errors(transistor_csv)
+    times = np.loadtxt(transistor_csv, delimiter=",", skiprows=1, usecols=1, ndmin=1) * 1e-9
+    params = step_params(base, band, vtune, frequency, kvco)
+    model = model_errors(Path(folder), params, band, tail_on, quiet, times[0], transistor[0] * 1e-12, cycles)
+    for cycle in range(cycles + 1):
+        print(f"loop_step: cycle {cycle:2d} transistors {transistor[cycle]:9.3f} ps, model {model[cycle]:9.3f} ps",
+              flush=True)
+    percent, worst = step_compare.step_error_pct(transistor, model, cycles)
+    print(f"loop_step: largest gap at cycle {worst}, {percent:.2f} % of the {abs(transistor[0]):.1f} ps step",
+          flush=True)
+    return percent
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", required=True, help="the corner's params.json")
+    parser.add_argument("--transistor", required=True, help="phase_errors.csv of the transistor run")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vtune", type=float, required=True, help="preset in V")
+    parser.add_argument("--frequency", type=float, required=True, help="held frequency at the preset in Hz")
+    parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
+    parser.add_argument("--tail-on", type=float, required=True, help="s")
+    parser.add_argument("--quiet", type=float, required=True, help="loop closes at this time in s")
+    parser.add_argument("--cycles", type=int, required=True)
+    args = parser.parse_args(argv)
+    try:
+        with open(args.params) as handle:
+            base = json.load(handle)
+        percent = compare(args.out, base, args.transistor, args.band, args.vtune, args.frequency, args.kvco,
+                          args.tail_on, args.quiet, args.cycles)
+    except (OSError, ValueError, KeyError, StepError, step_compare.CompareError, measure.MeasureError,
+            params_svh.ParamsError) as error:
+        print(f"loop_step: error: {error}", file=sys.stderr)
+        return 1
+    print(f"step_error_pct = {percent:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_step  # noqa: E402
+
+PERIOD = 3.2e-9
+
+
+def test_edges_in_seconds():
+    text = "EDGE fb 1000.5\nEDGE ref 1100.25\nnoise line\nEDGE fb 4200.5\nSTEP end\n"
+    ref, fb = loop_step.read_edges(text)
+    assert np.allclose(ref, [1.10025e-9])
+    assert np.allclose(fb, [1.0005e-9, 4.2005e-9])
+
+
+def test_garbled_edge_fails():
+    with pytest.raises(loop_step.StepError):
+        loop_step.read_edges("EDGE fb 1000.5\nEDGE fb twelve\nSTEP end\n")
+
+
+def test_unfinished_run_fails():
+    with pytest.raises(loop_step.StepError):
+        loop_step.read_edges("EDGE fb 1000.5\nEDGE ref 1100.0\n")
+
+
+def test_reference_sits_after_fb_for_a_negative_error():
+    fb = 10e-9 + np.arange(20) * 3.19e-9
+    start, offset = loop_step.reference_offset(fb, 30e-9, -110e-12, PERIOD)
+    paired = fb[np.argmin(np.abs(fb - start))]
+    assert paired - start == pytest.approx(-110e-12, abs=1e-15)
+    assert abs(start - 30e-9) < PERIOD
+    assert offset == pytest.approx(start % PERIOD)
+
+
+def test_reference_sits_before_fb_for_a_positive_error():
+    fb = 10e-9 + np.arange(20) * 3.21e-9
+    start, _ = loop_step.reference_offset(fb, 40e-9, 80e-12, PERIOD)
+    paired = fb[np.argmin(np.abs(fb - start))]
+    assert paired - start == pytest.approx(80e-12, abs=1e-15)
+
+
+def test_no_fb_edge_near_the_step_fails():
+    with pytest.raises(loop_step.StepError):
+        loop_step.reference_offset(np.array([1e-9, 4.2e-9]), 60e-9, -100e-12, PERIOD)
+
+
+def test_line_through_the_preset():
+    base = {"vco": {}, "pump": {"preset_v": [0.55, 0.35, 0.75]}}
+    params = loop_step.step_params(base, 4, 0.52, 10.0e9, 1.2e9)
+    line = params["vco"]["freq_hz"][4]
+    volts = params["vco"]["vtune_v"]
+    assert np.interp(0.52, volts, line) == pytest.approx(10.0e9)
+    assert (line[-1] - line[0]) / (volts[-1] - volts[0]) == pytest.approx(1.2e9)
+    assert params["pump"]["preset_v"] == [0.52, 0.35, 0.75]
+    assert base["pump"]["preset_v"][0] == 0.55
+
+
+def test_line_needs_a_positive_gain():
+    with pytest.raises(loop_step.StepError):
+        loop_step.step_params({"vco": {}, "pump": {}}, 4, 0.52, 10.0e9, -1.2e9)
