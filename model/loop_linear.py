@@ -3,7 +3,10 @@
 
 import argparse
 import csv
+import json
+import math
 import os
+import sys
 
 import numpy as np
 
@@ -20,6 +23,15 @@ LOW_END = 0.35
 # R1 strips are the pump reference's rppd w=2u l=10.115u, 1.35 kOhm at typical sheet
 STRIP = 1.35e3
 FILTER = {"r1": 4 / 3 * STRIP, "c1": 130e-12, "c2": 3.75e-12, "r3": 2.0e3, "c3": 0.0}
+
+# Band search counts: eighths of an fb period over 40 clk_ref4 cycles, 1280 on target
+COUNT_TARGET = 1280
+PRESET_MID = 0.55
+BANDWIDTH_LIMITS = (4.0, 10.0)
+
+# Slope at which the sequencer keeps the nominal trim, in counts per 0.2 V. It is the logic's
+# SLOPE_NOMINAL, chosen with --search-slope over the three corners.
+SLOPE_NOMINAL = 30.0
 
 # Fixed wire estimates of qpll_top on the pump and control nodes
 WIRE_VCP = 20e-15
@@ -188,8 +200,184 @@ def load_at(load_table, corner, vtune):
     return tuple(float(np.interp(vtune, grid, fits[:, column])) for column in range(3))
 
 
-def main():
+class ParamsError(Exception):
+    pass
+
+
+def read_params(path):
+    if not os.path.isfile(path):
+        raise ParamsError(f"{path} not found")
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path}: {error}") from None
+    try:
+        for key in ("icp_up_a", "icp_dn_a", "trim_ratio"):
+            params["pump"][key]
+        for key in ("r1", "c1", "c2", "r3", "c3"):
+            float(params["filter"][key])
+        params["vco"]["vtune_v"], params["vco"]["freq_hz"], params["vtune_load"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParamsError(f"{path}: missing or unreadable {error}") from None
+    if len(params["pump"]["trim_ratio"]) != len(ICP_TRIMS):
+        raise ParamsError(f"{path}: trim_ratio needs {len(ICP_TRIMS)} values")
+    return params
+
+
+class Tuning:
+    """Each band's frequency against vtune, from a cubic in vtune of 1/f^2 through its table row."""
+
+    def __init__(self, volts, table):
+        self.volts = np.asarray(volts, dtype=float)
+        table = np.asarray(table, dtype=float)
+        if table.ndim != 2 or table.shape[1] != self.volts.size or self.volts.size < 4:
+            raise ParamsError("the frequency table must hold one row a band and a column a vtune level")
+        if np.any(np.diff(self.volts) <= 0) or np.any(np.diff(table, axis=1) <= 0):
+            raise ParamsError("the frequency table must rise with vtune")
+        self.curves = [np.polyfit(self.volts - PRESET_MID, 1 / row ** 2, 3) for row in table]
+
+    def bands(self):
+        return len(self.curves)
+
+    def frequency(self, band, vtune):
+        return float(np.polyval(self.curves[band], vtune - PRESET_MID)) ** -0.5
+
+    def gain(self, band, vtune):
+        slope = float(np.polyval(np.polyder(self.curves[band]), vtune - PRESET_MID))
+        return -0.5 * self.frequency(band, vtune) ** 3 * slope
+
+    def reach(self, band, target):
+        """vtune where the band gives the target, or None outside the table's range."""
+        low, high = float(self.volts[0]), float(self.volts[-1])
+        if not self.frequency(band, low) <= target <= self.frequency(band, high):
+            return None
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+def load_from_params(entries, vtune):
+    """Varactor load at vtune, linear between the measured levels."""
+    entries = sorted(entries, key=lambda entry: entry["vtune_v"])
+    grid = [entry["vtune_v"] for entry in entries]
+    if not grid[0] <= vtune <= grid[-1]:
+        raise ParamsError(f"no vtune load measured around {vtune:.3f} V")
+    return tuple(float(np.interp(vtune, grid, [entry[key] for entry in entries]))
+                 for key in ("c_high_f", "c_series_f", "r_series_ohm"))
+
+
+def choose_trim(tuning, band, target, slope_nominal):
+    """The trim code that the sequencer picks from its mid and reach counts."""
+    mid = tuning.frequency(band, PRESET_MID)
+    end = LOCK_WINDOW[0] if mid > target else LOCK_WINDOW[1]
+    count_mid = COUNT_TARGET * mid / target
+    count_end = COUNT_TARGET * tuning.frequency(band, end) / target
+    slope = abs(count_end - count_mid)
+    if not slope > 0:
+        raise ParamsError(f"band {band} does not tune between {PRESET_MID} and {end} V")
+    wanted = slope_nominal / slope
+    code = min(range(len(ICP_TRIMS)), key=lambda index: abs(ICP_TRIMS[index] - wanted))
+    return code, slope
+
+
+def lock_points_from_params(params, slope_nominal):
+    """Every band that can lock at each target inside the window, with its loop figures."""
+    tuning = Tuning(params["vco"]["vtune_v"], params["vco"]["freq_hz"])
+    pump = params["pump"]
+    icp_nominal = (pump["icp_up_a"] + pump["icp_dn_a"]) / 2
+    values = {name: float(params["filter"][name]) for name in FILTER}
+    points = []
+    for target in TARGETS:
+        found = 0
+        for band in range(tuning.bands()):
+            vtune = tuning.reach(band, target)
+            if vtune is None or not LOCK_WINDOW[0] <= vtune <= LOCK_WINDOW[1]:
+                continue
+            found += 1
+            code, slope = choose_trim(tuning, band, target, slope_nominal)
+            icp = icp_nominal * pump["trim_ratio"][code]
+            kvco = tuning.gain(band, vtune)
+            load = load_from_params(params["vtune_load"], vtune)
+            loop = Loop(icp, kvco, load=load, **values)
+            result = loop.figures()
+            pole = 1 / (2 * np.pi * values["r3"] * (load[0] + load[1] + values["c3"] + WIRE_VTUNE)) / 1e6
+            points.append(dict(result, target=target, band=band, vtune=vtune, kvco=kvco, slope=slope,
+                               code=code, icp=icp, pole_ratio=pole / result["crossover_mhz"]))
+        if not found:
+            raise ParamsError(f"no band reaches {target / 1e9:.2f} GHz inside {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
+    return points
+
+
+def outside(bandwidth):
+    """How far a bandwidth lies outside the limits, negative inside."""
+    return max(BANDWIDTH_LIMITS[0] - bandwidth, bandwidth - BANDWIDTH_LIMITS[1])
+
+
+def worst_bandwidth(values):
+    return max(values, key=outside)
+
+
+def print_points(corner, points):
+    print(f"{'corner':>8} {'f_ghz':>6} {'band':>4} {'vtune':>6} {'kvco':>6} {'slope':>6} {'trim':>4} {'icp_ua':>7}"
+          f" {'fc_mhz':>7} {'pm_deg':>6} {'bw_mhz':>7} {'peak_db':>7} {'p3/fc':>6}")
+    for point in points:
+        print(f"{corner:>8} {point['target'] / 1e9:6.2f} {point['band']:4d} {point['vtune']:6.3f}"
+              f" {point['kvco'] / 1e9:6.3f} {point['slope']:6.1f} {point['code']:4d} {point['icp'] * 1e6:7.1f}"
+              f" {point['crossover_mhz']:7.3f} {point['phase_margin_deg']:6.1f} {point['bandwidth_mhz']:7.3f}"
+              f" {point['peaking_db']:7.2f} {point['pole_ratio']:6.1f}")
+
+
+def search_slope(corners, grid):
+    """SLOPE_NOMINAL that centres every lock point's bandwidth on the limits' geometric middle."""
+    centre = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
+    best = None
+    for slope in grid:
+        spread = []
+        for params in corners:
+            spread += [abs(math.log(point["bandwidth_mhz"] / centre))
+                       for point in lock_points_from_params(params, slope)]
+        score = max(spread)
+        if best is None or score < best[1]:
+            best = (slope, score)
+    return best
+
+
+def main_params(args):
+    corners = [read_params(path) for path in args.params]
+    if args.search_slope:
+        grid = np.arange(10.0, 80.01, 0.5)
+        slope, score = search_slope(corners, grid)
+        print(f"slope search over {len(corners)} corners: SLOPE_NOMINAL {slope:.1f} counts per 0.2 V,"
+              f" widest bandwidth {math.exp(score):.3f} times off {math.sqrt(40):.3f} MHz")
+        print(f"slope_nominal = {slope:.1f}")
+        args.slope_nominal = slope
+
+    bandwidths, margins = [], []
+    for params in corners:
+        corner = params.get("corner", "?")
+        points = lock_points_from_params(params, args.slope_nominal)
+        print(f"{corner}: {len(points)} lock points, SLOPE_NOMINAL {args.slope_nominal:.1f}")
+        print_points(corner, points)
+        bandwidths += [point["bandwidth_mhz"] for point in points]
+        margins += [point["phase_margin_deg"] for point in points]
+    print(f"bandwidth_min_mhz = {min(bandwidths):.3f}")
+    print(f"bandwidth_max_mhz = {max(bandwidths):.3f}")
+    print(f"bandwidth_mhz = {worst_bandwidth(bandwidths):.3f}")
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    return 0
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("--params", nargs="+", help="params.json of one corner or more; replaces the tables")
+    parser.add_argument("--slope-nominal", type=float, default=SLOPE_NOMINAL,
+                        help="sequencer slope for the nominal trim, counts per 0.2 V")
+    parser.add_argument("--search-slope", action="store_true", help="pick SLOPE_NOMINAL over the given corners")
     parser.add_argument("--icp", type=float, default=ICP, help="nominal pump current in A")
     parser.add_argument("--load", default=os.path.join(HERE, "vtune_load.csv"))
     parser.add_argument("--kvco", default=os.path.join(HERE, "kvco_tt.csv"))
@@ -197,7 +385,19 @@ def main():
     parser.add_argument("--limit", type=float, default=15e-12, help="settled error in s")
     for name, value in FILTER.items():
         parser.add_argument(f"--{name}", type=float, default=value)
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
+    if args.params:
+        try:
+            return main_params(args)
+        except ParamsError as error:
+            print(f"loop_linear: error: {error}", file=sys.stderr)
+            return 1
+    if args.search_slope:
+        parser.error("--search-slope needs --params")
+    return main_tables(args)
+
+
+def main_tables(args):
     values = {name: getattr(args, name) for name in FILTER}
     load_table = read_load(args.load)
     volts, freqs = read_kvco(args.kvco)
@@ -244,7 +444,8 @@ def main():
     print(f"bandwidth_min_mhz = {worst['bw_low']:.3f}")
     print(f"bandwidth_max_mhz = {worst['bw_high']:.3f}")
     print(f"settle_cycles_max = {worst['cycles']}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,91 @@
+Oscillator tuning points for the loop model
+
+* segment length and thermal presets (set by model_run.py)
+.param tseg=16.2n t_core=9.63 t_tail=2.18 finj=9g
+.param tstop={7*tseg}
+
+.include header.spice
+.include netlist.spice
+.include blocks/qvco_osc.spice
+
+* supplies at the corner
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+
+* bias, with a pmos diode in place of the pump reference input
+xbias iref vbt vdd vcc 0 bias
+xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
+
+* Band code through 1 kOhm: band 4 for five segments, then band 7, then band 0
+vband0 b0_src 0 pwl(0 0 {5*tseg} 0 {5*tseg+50p} {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
+vband1 b1_src 0 pwl(0 0 {5*tseg} 0 {5*tseg+50p} {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
+vband2 b2_src 0 pwl(0 {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
+rband0 b0_src b0 1k
+rband1 b1_src b1 1k
+rband2 b2_src b2 1k
+
+* Tail released at t=0 as after reset, so the directed start fires from the operating point
+vtail tail_src 0 pwl(0 0 100p {vdd})
+rtail tail_src tail_en 1k
+
+* vtune steps, one a segment, held through 10 ohm
+vhold vt_src 0 pwl(0 0.30 {tseg} 0.30 {tseg+50p} 0.45 {2*tseg} 0.45 {2*tseg+50p} 0.55
++ {3*tseg} 0.55 {3*tseg+50p} 0.65 {4*tseg} 0.65 {4*tseg+50p} 0.80 {5*tseg} 0.80 {5*tseg+50p} 0.55)
+rhold vt_src vtune 10
+
+* Oscillator with the first divider on I and its twin on Q. The sequence flop and the output gates
+* are left off: with them a 2 ps step costs twice as much, and the deck would overrun its budget.
+xosc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en vbt vdd vcc 0 qvco_osc
+xdiv cki_p cki_n div_ip div_in div_qp div_qn vbt vcc 0 cml_div2
+xdummy ckq_p ckq_n vbt vcc 0 cml_div2_dummy
+
+* wire estimates
+cw_cki_p cki_p 0 15f
+cw_cki_n cki_n 0 15f
+cw_ckq_p ckq_p 0 15f
+cw_ckq_n ckq_n 0 15f
+cw_div_ip div_ip 0 15f
+cw_div_in div_in 0 15f
+cw_div_qp div_qp 0 15f
+cw_div_qn div_qn 0 15f
+cw_vtune vtune 0 20f
+
+* Wrong-order injection into the tanks, Q a quarter period ahead of I, the current that 40 fF from
+* 1.2 V gives, from 0.3 ns and gone within a few ns. Current sources load nothing once it has gone.
+* The run starts in the wrong order and must end with I leading Q.
+iinj_ip 0 xosc.ti_p sin(0 2.7m {finj} 0.3n 1g 0)
+iinj_in 0 xosc.ti_n sin(0 2.7m {finj} 0.3n 1g 180)
+iinj_qp 0 xosc.tq_p sin(0 2.7m {finj} 0.3n 1g 90)
+iinj_qn 0 xosc.tq_n sin(0 2.7m {finj} 0.3n 1g 270)
+
+* Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
+* point, so without this the core would drift for about 60 ns after it turns on.
+.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
+.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
+.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
+.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+
+* Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle
+.options method=trap klu trtol=25
+.tran 2p {tstop} 0 2p
+.save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(vtune)
++ v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
++ @q.xosc.xcore.xqt0.qnpn13g2[ic] @q.xosc.xcore.xqt1.qnpn13g2[ic] @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ @q.xosc.xcore.xqt3.qnpn13g2[ic] @q.xosc.xcore.xqt4.qnpn13g2[ic] @q.xosc.xcore.xqt5.qnpn13g2[ic]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+echo "model_osc: forced start, then seven settled points"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata tuning.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+quit
+.endc
+.end

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Loop model run at one corner"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Block decks, run in series in this order
+DECKS = ("ac", "mon", "div", "osc", "pump")
+
+# HBT temperature rise in K of the core and tail, read at the end of settled loop calibrations.
+# The oscillator deck checks its own end temperatures against these.
+THERMAL = {
+    "tt": {"t_core": 9.63, "t_tail": 2.18},
+    "ss_hot": {"t_core": 9.31, "t_tail": 1.42},
+    "ff_cold": {"t_core": 9.92, "t_tail": 3.04},
+}
+
+# Figures of the run and how the worst of several cases is taken
+FIGURES = {
+    "lock_time_us": max,
+    "bandwidth_mhz": None,
+    "phase_margin_deg": min,
+    "lor_flag_periods": max,
+    "i_leads_q_pct": min,
+    "jitter_ps": max,
+}
+SOURCES = {
+    "lock_time_us": "scenarios",
+    "lor_flag_periods": "scenarios",
+    "i_leads_q_pct": "scenarios",
+    "bandwidth_mhz": "linear",
+    "phase_margin_deg": "linear",
+    "jitter_ps": "noise",
+}
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"missing environment {', '.join(missing)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def set_params(deck, values):
+    """Replace parameter values on the deck's .param lines; every name must be there exactly once."""
+    for name, value in values.items():
+        pattern = rf"(?im)^(\.param\b[^\n]*?\b{re.escape(name)}=)(\S+)"
+        deck, count = re.subn(pattern, lambda match: match[1] + f"{value:.6g}", deck)
+        if count != 1:
+            raise RunError(f"parameter {name} found {count} times in the deck")
+    return deck
+
+
+def resolve_includes(deck, header, netlist):
+    """Point the deck's includes at the corner's header and netlist and at the blocks."""
+    def replace(match):
+        target = match[1]
+        if target == "header.spice":
+            return f".include {header}"
+        if target == "netlist.spice":
+            return f".include {netlist}"
+        path = ROOT / target
+        if not path.is_file():
+            raise RunError(f"include {target} not found")
+        return f".include {path}"
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", replace, deck)
+
+
+def deck_values(name, corner):
+    if name == "osc":
+        return dict(THERMAL.get(corner, THERMAL["tt"]))
+    return {}
+
+
+def simulate(folder, name, values):
+    deck = (ROOT / "benches" / f"model_{name}.sp").read_text()
+    deck = set_params(deck, values)
+    deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    run_folder = folder / name
+    run_folder.mkdir(exist_ok=True)
+    (run_folder / "run.sp").write_text(deck)
+    print(f"model_run: deck {name} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()),
+          flush=True)
+
+    began = time.time()
+    with open(run_folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    seconds = time.time() - began
+    text = (run_folder / "run.log").read_text(errors="replace")
+    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|"
+                                      r"doAnalyses: .*(?:error|failed)|^Error:", text, re.MULTILINE)
+    if failed:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise RunError(f"ngspice failed in deck {name}\n{tail}")
+    print(f"model_run: deck {name} took {seconds / 60:.2f} minutes", flush=True)
+    return seconds
+
+
+def figures_in(text):
+    """Every name = number line of a script's output, as lists of values by name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                found.setdefault(match[1], []).append(float(match[2]))
+            except ValueError:
+                raise RunError(f"unreadable figure line: {line.strip()}") from None
+    return found
+
+
+def step(name, command):
+    """Run one script of the chain, echo its output and return its figures."""
+    script = ROOT / command[1]
+    if not script.is_file():
+        raise RunError(f"step {name}: {command[1]} does not exist yet")
+    print(f"model_run: step {name}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        print(f"  {name}: {line}")
+    for line in result.stderr.splitlines():
+        print(f"  {name}: {line}", file=sys.stderr)
+    sys.stdout.flush()
+    if result.returncode != 0:
+        raise RunError(f"step {name} exited with {result.returncode}")
+    return figures_in(result.stdout)
+
+
+def worst(name, values):
+    if not values:
+        raise RunError(f"no {name} in the output of step {SOURCES[name]}")
+    if any(value != value for value in values):
+        raise RunError(f"{name} is not a number")
+    pick = FIGURES[name]
+    if pick is None:
+        if len(values) != 1:
+            raise RunError(f"{name} printed {len(values)} times by step {SOURCES[name]}")
+        return values[0]
+    return pick(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--decks", default=",".join(DECKS), help="comma-separated decks to run")
+    args = parser.parse_args(argv)
+    decks = [name for name in args.decks.split(",") if name]
+    unknown = [name for name in decks if name not in DECKS]
+    if unknown:
+        parser.error(f"unknown decks {', '.join(unknown)}")
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    failures = []
+    figures = {}
+    try:
+        folder = environment()
+        seconds = 0.0
+        for name in decks:
+            seconds += simulate(folder, name, deck_values(name, corner))
+        print(f"model_run: block decks took {seconds / 60:.2f} minutes of one core at {corner}", flush=True)
+    except RunError as error:
+        print(f"model_run: error: {error}", file=sys.stderr)
+        return 1
+
+    # Fit the block results, which every later step reads
+    params = folder / "params.json"
+    try:
+        step("fit", ["python3", "model/fit.py", "--runs", str(folder), "--corner", corner,
+                     "--out", str(params)])
+        if not params.is_file():
+            raise RunError("the fit wrote no params.json")
+        residual = json.loads(params.read_text())["vco"]["lc_fit"]["residual_hz"]
+        print(f"lc_fit_residual_mhz = {residual / 1e6:.3f}", flush=True)
+    except (RunError, OSError, ValueError, KeyError) as error:
+        print(f"model_run: error: {error}", file=sys.stderr)
+        return 1
+
+    # Run the model chain; a step that fails or is missing fails the run, the others still print
+    chain = {
+        "scenarios": ["python3", "model/rnm/scenarios.py", "--params", str(params), "--logic", "logic",
+                      "--out", str(folder / "scenarios")],
+        "linear": ["python3", "model/loop_linear.py", "--params", str(params)],
+        "noise": ["python3", "model/noise_budget.py", "--params", str(params), "--out", str(folder / "noise")],
+    }
+    outputs = {}
+    for name, command in chain.items():
+        try:
+            outputs[name] = step(name, command)
+        except RunError as error:
+            print(f"model_run: error: {error}", file=sys.stderr)
+            failures.append(name)
+
+    # Print each figure once, as the worst over its cases
+    for name, source in SOURCES.items():
+        if source not in outputs:
+            continue
+        try:
+            figures[name] = worst(name, outputs[source].get(name, []))
+        except RunError as error:
+            print(f"model_run: error: {error}", file=sys.stderr)
+            failures.append(name)
+    for name in FIGURES:
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
+    sys.stdout.flush()
+    if failures:
+        print(f"model_run: failed: {', '.join(failures)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+"""Block results to model parameters"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import loop_linear  # noqa: E402
+import measure  # noqa: E402
+
+REFERENCE_HZ = 312.5e6
+VOLTAGES = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
+BANDS = 8
+TRIM_RATIOS = (0.75, 1.0, 1.25, 1.5)
+
+# Oscillator deck schedule: (band, vtune) a segment, read from 15 ns after the segment starts
+OSC_POINTS = ((4, 0.30), (4, 0.45), (4, 0.55), (4, 0.65), (4, 0.80), (7, 0.55), (0, 0.55))
+OSC_READ_AFTER = 15e-9
+OSC_DRIFT_LIMIT = 5e6
+OSC_SETTLE_BAND = 2e6
+OSC_AMPLITUDE_POINT = 2
+
+# Order during the wrong-order injection and after it
+FORCED_AT = 1.0e-9
+FORCED_LAG = (0.6, 0.9)
+LEADING_LAG = (0.15, 0.35)
+
+# Pump deck schedule: trim code, then the start of its 4 ns sourcing and sinking slots
+PUMP_SLOTS = ((1, 52e-9, 56e-9), (0, 60e-9, 64e-9), (2, 68e-9, 72e-9), (3, 76e-9, 80e-9))
+PUMP_READS = (2e-9, 3.8e-9)
+PUMP_DRIFT_LIMIT = 0.003
+PUMP_READY_SEARCH = (1e-9, 52e-9)
+OFFSET_WINDOW = (60.8e-9, 89.6e-9)
+OFFSET_CYCLES = 9
+PULSE_WINDOW = (60e-9, 90e-9)
+
+# Window copy: first sample 2.5 ns after the reference edge at 35 ns, one a reference period, the
+# feedback 15 ps later each cycle
+WINDOW_FIRST = 35e-9 + 2.5e-9
+WINDOW_PERIOD = 3.2e-9
+WINDOW_STEP = 15e-12
+WINDOW_SAMPLES = 17
+
+# Divider deck window, once the Johnson counter is on its legal cycle
+DIVIDER_WINDOW = (3e-9, 10e-9)
+
+# Monitor ramps: low trip on the first ramp, high trip on the second
+MONITOR_LOW = (1.2e-6, 1.49e-6)
+MONITOR_HIGH = (1.49e-6, 1.77e-6)
+
+# Filter fit band: the R1 C1 zero and the C2 pole, below the rppd distributed effects
+FILTER_BAND = (1e5, 3e8)
+
+
+class FitError(Exception):
+    pass
+
+
+def read_columns(path, names, scale="time"):
+    """The scale and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: file not found")
+    with open(path) as handle:
+        header = handle.readline().split()
+    wanted = [scale] + [name.lower() for name in names]
+    if [word.lower() for word in header] != wanted:
+        raise FitError(f"{path}: columns {header}, expected {wanted}")
+    try:
+        data = measure.read_table(path, len(wanted), 10)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def value_at(t, v, time):
+    if not t[0] <= time <= t[-1]:
+        raise FitError(f"no sample at {time:.4g} s")
+    return float(np.interp(time, t, v))
+
+
+def rising_edges(t, v, level):
+    return measure.crossings(t, v, level, "rise")
+
+
+# Pump and phase detector
+
+def reduce_pump(folder):
+    names = ["v(vdd)", "i(vam_h)", "i(vam_q)", "v(rdy_h)", "v(ready_t)", "v(xcp_h.vbn)", "v(up)", "v(dn)",
+             "v(win_w)", "v(vcp)"]
+    t, data = read_columns(os.path.join(folder, "pump.dat"), names)
+    half = value_at(t, data["v(vdd)"], 50e-9) / 2
+
+    # Held currents at each trim code, sourcing then sinking, each read twice
+    currents = {}
+    for code, *starts in PUMP_SLOTS:
+        pair = []
+        for start, sign in zip(starts, (1, -1)):
+            a, b = (sign * value_at(t, data["i(vam_h)"], start + read) for read in PUMP_READS)
+            if not b > 0:
+                raise FitError(f"trim {code}: the held pump gives {b:.3g} A, it does not conduct")
+            if abs(b - a) / b > PUMP_DRIFT_LIMIT:
+                raise FitError(f"trim {code}: the held current moved {100 * abs(b - a) / b:.2f} % between its reads")
+            pair.append(b)
+        currents[code] = tuple(pair)
+    up, down = currents[1]
+    nominal = (up + down) / 2
+    ratios = [(sum(currents[code]) / 2) / nominal for code in range(4)]
+    mismatch = max(200 * abs(a - b) / (a + b) for a, b in currents.values())
+
+    # Ready time after the supply ramp: the later of ready rising and vbn within 1 % of its value
+    rises = rising_edges(t, data["v(rdy_h)"], half)
+    rises = rises[(rises > PUMP_READY_SEARCH[0]) & (rises < PUMP_READY_SEARCH[1])]
+    if rises.size == 0:
+        raise FitError("the pump's ready flag never rose")
+    vbn = data["v(xcp_h.vbn)"]
+    final = value_at(t, vbn, PUMP_READY_SEARCH[1])
+    window = t <= PUMP_READY_SEARCH[1]
+    outside = np.nonzero(np.abs(vbn[window] - final) > 0.01 * abs(final))[0]
+    vbn_settled = float(t[window][outside[-1] + 1]) if outside.size else float(t[0])
+    ready = max(float(rises[0]), vbn_settled)
+
+    # Static offset from the net charge of the locked chain over nine cycles
+    span = (t >= OFFSET_WINDOW[0]) & (t <= OFFSET_WINDOW[1])
+    if np.count_nonzero(span) < 100:
+        raise FitError("too few samples in the static offset window")
+    charge = float(np.trapezoid(data["i(vam_q)"][span], t[span]))
+    offset = -charge / OFFSET_CYCLES / nominal
+
+    # Shortest pulse at phase zero, the median of each output's pulses
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = rising_edges(t, data[name], half)
+        fall = measure.crossings(t, data[name], half, "fall")
+        rise = rise[(rise > PULSE_WINDOW[0]) & (rise < PULSE_WINDOW[1])]
+        pulses = [float(fall[fall > edge][0] - edge) for edge in rise if np.any(fall > edge)]
+        if len(pulses) < 5:
+            raise FitError(f"{name}: {len(pulses)} pulses at phase zero, expected nine")
+        widths.append(float(np.median(pulses)))
+
+    samples = [(WINDOW_STEP * (cycle + 1), value_at(t, data["v(win_w)"], WINDOW_FIRST + cycle * WINDOW_PERIOD) > half)
+               for cycle in range(WINDOW_SAMPLES)]
+    return {
+        "icp_up_a": up, "icp_dn_a": down, "trim_ratio": ratios, "mismatch_pct": mismatch,
+        "static_offset_s": offset, "ready_s": ready, "reset_pulse_s": min(widths),
+        "window_s": window_from_samples(samples),
+    }
+
+
+def window_from_samples(samples):
+    inside = [phase for phase, flag in samples if flag]
+    outside = [phase for phase, flag in samples if not flag]
+    if not inside:
+        raise FitError("in_window never read high")
+    if not outside:
+        raise FitError("in_window never fell")
+    if max(inside) > min(outside):
+        raise FitError("in_window came back above the first miss")
+    return (max(inside) + min(outside)) / 2
+
+
+# Loop filter and vtune load
+
+def read_ac(folder, index):
+    names = ["y_re", "y_im", "ya_re", "ya_im", "yt_re", "yt_im", "yb_re", "yb_im"]
+    path = os.path.join(folder, f"load_{index}.dat")
+    freq, data = read_columns(path, names, "frequency")
+    if np.any(freq <= 0):
+        raise FitError(f"{path}: frequency column is not positive")
+    return freq, {key: data[f"{key}_re"] + 1j * data[f"{key}_im"] for key in ("y", "ya", "yt", "yb")}
+
+
+def reduce_ac(folder):
+    loads = []
+    for index, vtune in enumerate(VOLTAGES):
+        freq, data = read_ac(folder, index)
+        omega = 2 * np.pi * freq
+        high, series, resistance = loop_linear.fit_load(freq, data["y"].imag / omega, data["y"].real)
+        loads.append({"vtune_v": vtune, "c_high_f": high, "c_series_f": series, "r_series_ohm": resistance,
+                      "c_low_f": float(data["y"].imag[0] / omega[0])})
+    freq, data = read_ac(folder, VOLTAGES.index(0.55))
+    return loads, fit_filter(freq, data["ya"], data["yt"], data["yb"])
+
+
+def fit_filter(freq, y_drive, y_short, y_tune):
+    """R1, C1, C2, R3 and C3 of the filter from its admittances.
+
+    With the vcp side driven and vtune shorted, the current into the short is the R3 branch, and
+    what is left of the drive admittance is sC2 + sC1 / (1 + sR1C1). Multiplied out, that is linear
+    in R1C1, C1 + C2 and R1C1C2.
+    """
+    omega = 2 * np.pi * freq
+    band = (freq >= FILTER_BAND[0]) & (freq <= FILTER_BAND[1])
+    if np.count_nonzero(band) < 10:
+        raise FitError("too few filter points in the fit band")
+    low = freq <= 1e6
+    r3 = 1 / float(np.median(y_short.real[low]))
+    rest = (y_drive - y_short)[band]
+    s = 1j * omega[band]
+    columns = np.array([-s * rest, s, s * s]).T
+    matrix = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([rest.real, rest.imag])
+    scale = np.abs(matrix).max(axis=0)
+    solution = np.linalg.lstsq(matrix / scale, target, rcond=None)[0] / scale
+    time_constant, total, product = solution
+    if not (time_constant > 0 and total > 0 and product > 0):
+        raise FitError(f"filter fit gave R1C1 {time_constant:.3g}, C1+C2 {total:.3g}, R1C1C2 {product:.3g}")
+    c2 = product / time_constant
+    c1 = total - c2
+    if not c1 > 0:
+        raise FitError("filter fit gave no C1")
+    c3 = float(np.median(y_tune.imag[low] / omega[low]))
+    model = s * c2 + s * c1 / (1 + s * time_constant)
+    residual = float(np.max(np.abs(model - rest) / np.abs(rest)))
+    return {"r1": time_constant / c1, "c1": c1, "c2": c2, "r3": r3, "c3": max(c3, 0.0),
+            "fit_residual": residual}
+
+
+# Window monitor
+
+def reduce_monitor(folder):
+    names = ["v(vdd)", "v(mon_r)", "v(mon_f)", "v(low_r)", "v(low_f)", "v(high_r)", "v(high_f)", "v(xmon_r.bg_o)"]
+    t, data = read_columns(os.path.join(folder, "monitor.dat"), names)
+    half = value_at(t, data["v(vdd)"], 1.1e-6) / 2
+    drift = abs(value_at(t, data["v(xmon_r.bg_o)"], 1.2e-6) - value_at(t, data["v(xmon_r.bg_o)"], 1.0e-6))
+    if drift > 1e-3:
+        raise FitError(f"monitor reference moved {drift * 1e3:.2f} mV before the ramps")
+
+    def trip(flag, edge, ramp, span):
+        times = measure.crossings(t, data[flag], half, edge)
+        times = times[(times > span[0]) & (times < span[1])]
+        if times.size != 1:
+            raise FitError(f"{flag} crossed {times.size} times on its ramp, expected once")
+        return value_at(t, data[ramp], float(times[0]))
+
+    low = (trip("v(low_r)", "fall", "v(mon_r)", MONITOR_LOW) + trip("v(low_f)", "rise", "v(mon_f)", MONITOR_LOW)) / 2
+    high = (trip("v(high_r)", "rise", "v(mon_r)", MONITOR_HIGH)
+            + trip("v(high_f)", "fall", "v(mon_f)", MONITOR_HIGH)) / 2
+    return {"trip_low_v": low, "trip_high_v": high}
+
+
+# Divider
+
+def stage_delay(t, source, output, source_level, output_level):
+    """Median time from each output rising edge back to the source rising edge before it."""
+    inputs = rising_edges(t, source, source_level)
+    outputs = rising_edges(t, output, output_level)
+    outputs = outputs[(outputs > DIVIDER_WINDOW[0]) & (outputs < DIVIDER_WINDOW[1])]
+    if outputs.size < 2 or inputs.size < 2:
+        raise FitError("too few divider edges in the window")
+    delays = []
+    for edge in outputs:
+        before = inputs[inputs < edge]
+        if before.size == 0:
+            raise FitError("a divider output edge has no input edge before it")
+        delays.append(edge - before[-1])
+    period = float(np.median(np.diff(inputs[inputs > DIVIDER_WINDOW[0]])))
+    delay = float(np.median(delays))
+    if float(np.max(delays)) - float(np.min(delays)) > 0.2 * period:
+        raise FitError("divider stage delay varies by more than a fifth of its input period")
+    return delay
+
+
+def reduce_divider(folder):
+    names = ["v(cki_p)-v(cki_n)", "v(d1i_p)-v(d1i_n)", "v(d2i_p)-v(d2i_n)", "v(ck25)", "v(fb)", "v(vdd)"]
+    t, data = read_columns(os.path.join(folder, "divider.dat"), names)
+    half = value_at(t, data["v(vdd)"], DIVIDER_WINDOW[0]) / 2
+    stages = [(names[0], names[1], 0.0, 0.0), (names[1], names[2], 0.0, 0.0), (names[2], names[3], 0.0, half),
+              (names[3], names[4], half, half)]
+    delays = [stage_delay(t, data[a], data[b], la, lb) for a, b, la, lb in stages]
+    return {"delay_s": sum(delays), "stage_delays_s": delays}
+
+
+# Oscillator
+
+def segment_length(folder):
+    text = open(os.path.join(folder, "run.sp")).read()
+    match = re.search(r"(?im)^\.param\b[^\n]*\btseg=(\S+)", text)
+    if not match:
+        raise FitError("the oscillator deck has no tseg")
+    return spice_number(match[1])
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
+    if not match:
+        raise FitError(f"unreadable number {word}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+    suffix = match[2].lower()
+    if suffix not in scale:
+        raise FitError(f"unreadable unit in {word}")
+    return float(match[1]) * scale[suffix]
+
+
+def quadrature_lag(t, vi, vq, start):
+    """Delay of Q's rising crossing after I's, as a fraction of the period, from start on."""
+    edges_i = rising_edges(t, vi, 0.0)
+    edges_i = edges_i[edges_i >= start]
+    edges_q = rising_edges(t, vq, 0.0)
+    if edges_i.size < 2:
+        raise FitError("too few I crossings to read the order")
+    later = edges_q[edges_q > edges_i[0]]
+    if later.size == 0:
+        raise FitError("no Q crossing to read the order")
+    return float((later[0] - edges_i[0]) / (edges_i[1] - edges_i[0]))
+
+
+def reduce_oscillator(folder):
+    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
+             "v(xosc.xcore.xqqp.t)", "v(xosc.xcore.xqt0.t)"]
+    t, data = read_columns(os.path.join(folder, "tuning.dat"), names)
+    tseg = segment_length(folder)
+    if tseg < OSC_READ_AFTER + 1e-9:
+        raise FitError(f"segments of {tseg:.3g} s leave no reading window after {OSC_READ_AFTER:.3g} s")
+
+    # Frequency of each segment, with the window before it as the settling check
+    measured, drifts = [], []
+    window = tseg - OSC_READ_AFTER
+    for index, (band, vtune) in enumerate(OSC_POINTS):
+        start = index * tseg + OSC_READ_AFTER
+        stop = (index + 1) * tseg
+        try:
+            freq = measure.frequency(t, data["tank_i"], 0.0, start, stop, min_cycles=8)
+            early = measure.frequency(t, data["tank_i"], 0.0, start - window, start, min_cycles=8)
+        except measure.MeasureError as error:
+            raise FitError(f"band {band} at {vtune} V: {error}") from None
+        span = (t >= start) & (t <= stop)
+        held = float(np.mean(data["v(vtune)"][span]))
+        if abs(held - vtune) > 2e-3:
+            raise FitError(f"band {band}: vtune reads {held:.4f} V, expected {vtune} V")
+        drift = freq - early
+        if abs(drift) > OSC_DRIFT_LIMIT:
+            raise FitError(f"band {band} at {vtune} V still drifting ({drift / 1e6:.1f} MHz)")
+        measured.append([band, vtune, freq])
+        drifts.append(drift)
+
+    # Settling after each step: the end of the last 1 ns window off the settled value by 2 MHz
+    settle = 0.0
+    for index in range(1, len(OSC_POINTS)):
+        begin = index * tseg
+        final = measured[index][2]
+        late = begin
+        for offset in np.arange(1e-9, OSC_READ_AFTER + 0.5e-12, 0.25e-9):
+            try:
+                freq = measure.frequency(t, data["tank_i"], 0.0, begin + offset - 1e-9, begin + offset, min_cycles=6)
+            except measure.MeasureError:
+                late = begin + offset
+                continue
+            if abs(freq - final) > OSC_SETTLE_BAND:
+                late = begin + offset
+        settle = max(settle, late - begin)
+
+    # Amplitude and tail at mid-window of the middle band
+    start = OSC_AMPLITUDE_POINT * tseg + OSC_READ_AFTER
+    span = (t >= start) & (t <= (OSC_AMPLITUDE_POINT + 1) * tseg)
+    side = data["v(xosc.ti_p)"][span]
+    amplitude = float(side.max() - side.min()) / 2
+    tail = float(np.mean(data["tail"][span]))
+    end = t >= t[-1] - 1e-9
+    thermal = {"t_core_k": float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
+               "t_tail_k": float(np.mean(data["v(xosc.xcore.xqt0.t)"][end]))}
+
+    # Start-up order: Q ahead during the injection, I ahead at the end of the first segment and of the run
+    lag_forced = quadrature_lag(t, data["tank_i"], data["tank_q"], FORCED_AT)
+    if not FORCED_LAG[0] < lag_forced < FORCED_LAG[1]:
+        raise FitError(f"the injection did not force the wrong order (Q lags I by {lag_forced:.2f} of a period)")
+    lags = [quadrature_lag(t, data["tank_i"], data["tank_q"], when - 0.5e-9) for when in (tseg, t[-1])]
+    leads = int(all(LEADING_LAG[0] < lag < LEADING_LAG[1] for lag in lags))
+    lag_end = lags[-1]
+    return {"measured": measured, "drift_hz": drifts, "settle_s": settle, "amplitude_v": amplitude,
+            "tail_a": tail, "thermal_end": thermal, "lag_forced": lag_forced, "lag_end": lag_end,
+            "i_leads_after_wrong_start": leads}
+
+
+def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
+    """LC fit of the measured points and the full band and vtune table.
+
+    1/f^2 = (2 pi)^2 L (C_fixed + band C_unit + C_var(vtune)) is linear in a common term, a term a
+    band and the varactor term, taken as a cubic in vtune - 0.55 V.
+    """
+    rows, target = [], []
+    for band, vtune, freq in measured:
+        offset = vtune - 0.55
+        rows.append([1.0, float(band), offset, offset ** 2, offset ** 3])
+        target.append(1 / freq ** 2)
+    rows = np.array(rows)
+    if rows.shape[0] < rows.shape[1] + 1 or np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise FitError("the measured points do not determine every term of the LC fit")
+    scale = 1e-20
+    solution = np.linalg.lstsq(rows, np.array(target) / scale, rcond=None)[0] * scale
+    common, per_band, varactor = solution[0], solution[1], solution[2:]
+    if not per_band < 0:
+        raise FitError("the LC fit has the bands running the wrong way")
+
+    def inverse_square(band, vtune):
+        offset = vtune - 0.55
+        return common + per_band * band + sum(value * offset ** (power + 1) for power, value in enumerate(varactor))
+
+    table = []
+    for band in range(bands):
+        row = []
+        for vtune in voltages:
+            value = inverse_square(band, vtune)
+            if not value > 0:
+                raise FitError(f"the LC fit has no frequency at band {band}, {vtune} V")
+            row.append(float(1 / math.sqrt(value)))
+        if np.any(np.diff(row) <= 0):
+            raise FitError(f"the fitted band {band} does not rise with vtune")
+        table.append(row)
+    residual = max(abs(1 / math.sqrt(inverse_square(band, vtune)) - freq) for band, vtune, freq in measured)
+
+    # Terms in s^2: L (C_fixed + C_var(0.55 V)), L C_unit, and L C_var's cubic in vtune - 0.55 V
+    return table, {"common_s2": float(common), "band_s2": float(per_band), "vtune_s2_per_v": varactor.tolist(),
+                   "residual_hz": float(residual)}
+
+
+def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator):
+    """params.json of the shared interface; every value comes from a measurement."""
+    table, lc = fit_tuning(oscillator["measured"])
+    return {
+        "corner": corner,
+        "source": "schematic",
+        "pump": {key: pump[key] for key in ("icp_up_a", "icp_dn_a", "trim_ratio", "static_offset_s", "ready_s",
+                                            "mismatch_pct")},
+        "pfd": {"reset_pulse_s": pump["reset_pulse_s"], "window_s": pump["window_s"]},
+        "filter": {key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
+        "filter_source": "AC run of the lpf block at the corner, fitted; fit residual "
+                         f"{filter_values['fit_residual']:.3g}",
+        "vtune_load": loads,
+        "vco": {
+            "vtune_v": list(VOLTAGES),
+            "freq_hz": table,
+            "measured": oscillator["measured"],
+            "lc_fit": lc,
+            "amplitude_v": oscillator["amplitude_v"],
+            "tail_a": oscillator["tail_a"],
+            "i_leads_after_wrong_start": oscillator["i_leads_after_wrong_start"],
+            "settle_s": oscillator["settle_s"],
+            "thermal_end": oscillator["thermal_end"],
+        },
+        "divider": {"delay_s": divider["delay_s"], "stage_delays_s": divider["stage_delays_s"]},
+        "monitor": {"trip_low_v": monitor["trip_low_v"], "trip_high_v": monitor["trip_high_v"]},
+        "reference": {"freq_hz": REFERENCE_HZ},
+    }
+
+
+def check_params(params):
+    """Every value is a finite number where one is expected."""
+    def walk(value, path):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{path}.{key}")
+        elif isinstance(value, list):
+            if not value:
+                raise FitError(f"{path} is empty")
+            for index, item in enumerate(value):
+                walk(item, f"{path}[{index}]")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            if not math.isfinite(value):
+                raise FitError(f"{path} is not finite")
+        elif not isinstance(value, str):
+            raise FitError(f"{path} has an unexpected type")
+    walk(params, "params")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", required=True, help="folder holding the block decks' run folders")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        print("fit: pump and phase detector", flush=True)
+        pump = reduce_pump(os.path.join(args.runs, "pump"))
+        print("fit: loop filter and vtune load", flush=True)
+        loads, filter_values = reduce_ac(os.path.join(args.runs, "ac"))
+        print("fit: window monitor", flush=True)
+        monitor = reduce_monitor(os.path.join(args.runs, "mon"))
+        print("fit: divider", flush=True)
+        divider = reduce_divider(os.path.join(args.runs, "div"))
+        print("fit: oscillator", flush=True)
+        oscillator = reduce_oscillator(os.path.join(args.runs, "osc"))
+        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator)
+        check_params(params)
+    except FitError as error:
+        print(f"fit: error: {error}", file=sys.stderr)
+        return 1
+
+    lc = params["vco"]["lc_fit"]
+    print(f"fit: icp up {pump['icp_up_a'] * 1e6:.2f} uA, down {pump['icp_dn_a'] * 1e6:.2f} uA, trim ratios "
+          + " ".join(f"{ratio:.4f}" for ratio in pump["trim_ratio"]))
+    print(f"fit: filter " + " ".join(f"{key}={params['filter'][key]:.4g}" for key in params["filter"]))
+    for band, vtune, freq in params["vco"]["measured"]:
+        print(f"fit: band {band} at {vtune:.2f} V: {freq / 1e9:.5f} GHz measured")
+    for band, row in enumerate(params["vco"]["freq_hz"]):
+        print(f"fit: band {band} table " + " ".join(f"{freq / 1e9:.4f}" for freq in row))
+    print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, settling {params['vco']['settle_s'] * 1e9:.1f} ns,"
+          f" I leads Q after the forced start: {params['vco']['i_leads_after_wrong_start']}")
+    with open(args.out, "w") as handle:
+        json.dump(params, handle, indent=1)
+    print(f"fit: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

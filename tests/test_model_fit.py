@@ -1,0 +1,243 @@
+"""Model fit and lock point tests"""
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import fit  # noqa: E402
+import loop_linear  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def lc_points(common=1 / 10e9 ** 2, per_band=-0.023 * 2 / 10e9 ** 2, cubic=(-2.0e-21, 1.0e-21, 3.0e-21)):
+    def freq(band, vtune):
+        offset = vtune - 0.55
+        value = common + per_band * band + sum(c * offset ** (k + 1) for k, c in enumerate(cubic))
+        return 1 / math.sqrt(value)
+    return freq
+
+
+def test_fit_tuning_recovers_the_lc_table():
+    freq = lc_points()
+    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
+    table, lc = fit.fit_tuning(measured)
+    assert len(table) == 8 and all(len(row) == 7 for row in table)
+    for band in (0, 3, 7):
+        for index, vtune in enumerate(fit.VOLTAGES):
+            assert table[band][index] == pytest.approx(freq(band, vtune), rel=1e-9)
+    assert lc["residual_hz"] < 1.0
+
+
+def test_fit_tuning_residual_shows_a_bad_point():
+    freq = lc_points()
+    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
+    measured[-1][2] += 20e6
+    _, lc = fit.fit_tuning(measured)
+    assert 2e6 < lc["residual_hz"] < 20e6
+
+
+def test_fit_tuning_needs_enough_points():
+    freq = lc_points()
+    measured = [[4, vtune, freq(4, vtune)] for vtune in (0.30, 0.45, 0.55, 0.65, 0.80)]
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(measured)
+
+
+def test_fit_tuning_rejects_bands_running_backwards():
+    freq = lc_points()
+    measured = [[7 - band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
+    with pytest.raises(fit.FitError):
+        fit.fit_tuning(measured)
+
+
+def filter_admittances(r1, c1, c2, r3, c3):
+    freq = np.logspace(5, 9, 81)
+    s = 2j * np.pi * freq
+    short = np.full(freq.shape, 1 / r3, dtype=complex)
+    drive = s * c2 + s * c1 / (1 + s * r1 * c1) + short
+    tune = 1 / r3 + s * c3
+    return freq, drive, short, tune
+
+
+def test_fit_filter_known_answer():
+    values = dict(r1=1.8e3, c1=130e-12, c2=3.75e-12, r3=2.0e3, c3=5e-15)
+    result = fit.fit_filter(*filter_admittances(**values))
+    for name, value in values.items():
+        assert result[name] == pytest.approx(value, rel=0.01), name
+    assert result["fit_residual"] < 1e-6
+
+
+def test_fit_filter_tells_half_r1():
+    result = fit.fit_filter(*filter_admittances(0.9e3, 130e-12, 3.75e-12, 2.0e3, 0.0))
+    assert result["r1"] == pytest.approx(0.9e3, rel=0.01)
+
+
+def test_fit_filter_rejects_noise():
+    freq = np.logspace(5, 9, 81)
+    noise = np.random.default_rng(1).normal(size=freq.size) * 1e-9 + 0j
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(freq, noise, noise + 1e-3, noise)
+
+
+def test_lock_window_between_last_in_and_first_out():
+    samples = [(30e-12 * k, k < 5) for k in range(1, 10)]
+    assert fit.window_from_samples(samples) == pytest.approx(135e-12)
+    assert fit.window_from_samples(samples[::-1]) == pytest.approx(135e-12)
+
+
+@pytest.mark.parametrize("samples", [
+    [(30e-12, True), (60e-12, True)],
+    [(30e-12, False), (60e-12, False)],
+    [(30e-12, True), (60e-12, False), (90e-12, True)],
+])
+def test_lock_window_fails_without_a_clean_edge(samples):
+    with pytest.raises(fit.FitError):
+        fit.window_from_samples(samples)
+
+
+def square(t, period, delay, high=1.0):
+    return np.where(((t - delay) % period) < period / 2, high, 0.0)
+
+
+def test_stage_delay_known_answer():
+    t = np.arange(0, 50e-9, 1e-12)
+    source = square(t, 100e-12, 0.0) - 0.5
+    output = square(t, 200e-12, 30e-12) - 0.5
+    assert fit.stage_delay(t, source, output, 0.0, 0.0) == pytest.approx(30e-12, abs=2e-12)
+    output = square(t, 200e-12, 60e-12) - 0.5
+    assert fit.stage_delay(t, source, output, 0.0, 0.0) == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_stage_delay_needs_edges():
+    t = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(fit.FitError):
+        fit.stage_delay(t, square(t, 100e-12, 0.0) - 0.5, np.zeros_like(t) - 0.5, 0.0, 0.0)
+
+
+def test_quadrature_lag_reads_the_order():
+    t = np.arange(0, 3e-9, 1e-12)
+    i = np.sin(2 * np.pi * 10e9 * t)
+    q_lagging = np.sin(2 * np.pi * 10e9 * t - np.pi / 2)
+    q_leading = np.sin(2 * np.pi * 10e9 * t + np.pi / 2)
+    assert fit.quadrature_lag(t, i, q_lagging, 1e-9) == pytest.approx(0.25, abs=0.01)
+    assert fit.quadrature_lag(t, i, q_leading, 1e-9) == pytest.approx(0.75, abs=0.01)
+
+
+def test_read_columns_checks_the_file(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time a b\n" + "".join(f" {k}e-9 {k} {2 * k}\n" for k in range(20)))
+    t, data = fit.read_columns(str(good), ["a", "b"])
+    assert data["b"][3] == pytest.approx(6)
+    with pytest.raises(fit.FitError):
+        fit.read_columns(str(good), ["b", "a"])
+    with pytest.raises(fit.FitError):
+        fit.read_columns(str(tmp_path / "missing.dat"), ["a", "b"])
+    with pytest.raises(fit.FitError):
+        fit.read_columns(os.path.join(CASES, "model_garbled.dat"), ["a", "b"])
+
+
+def test_check_params_refuses_a_missing_number():
+    params = json.load(open(os.path.join(CASES, "model_params_tt.json")))
+    fit.check_params(params)
+    params["pump"]["static_offset_s"] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.check_params(params)
+    params["pump"]["static_offset_s"] = None
+    with pytest.raises(fit.FitError):
+        fit.check_params(params)
+
+
+def test_spice_numbers():
+    assert fit.spice_number("16.2n") == pytest.approx(16.2e-9)
+    assert fit.spice_number("3") == 3
+    with pytest.raises(fit.FitError):
+        fit.spice_number("16.2x")
+
+
+# Lock points from params.json
+
+def lc_table(gain_scale=1.0):
+    freq = lc_points(cubic=(-2.0e-21 * gain_scale, 0.0, 0.0))
+    return [[freq(band, vtune) for vtune in fit.VOLTAGES] for band in range(8)], freq
+
+
+def test_tuning_reach_and_gain():
+    table, freq = lc_table()
+    tuning = loop_linear.Tuning(fit.VOLTAGES, table)
+    target = freq(4, 0.62)
+    assert tuning.reach(4, target) == pytest.approx(0.62, abs=1e-6)
+    step = 1e-4
+    slope = (freq(4, 0.62 + step) - freq(4, 0.62 - step)) / (2 * step)
+    assert tuning.gain(4, 0.62) == pytest.approx(slope, rel=1e-4)
+    assert tuning.reach(4, 20e9) is None
+
+
+def test_choose_trim_follows_the_slope():
+    table, _ = lc_table()
+    tuning = loop_linear.Tuning(fit.VOLTAGES, table)
+    target = tuning.frequency(4, 0.62)
+    _, slope = loop_linear.choose_trim(tuning, 4, target, 30.0)
+    # The slope is counted from the mid preset to the window end toward the target
+    expected = 1280 * abs(tuning.frequency(4, 0.75) - tuning.frequency(4, 0.55)) / target
+    assert slope == pytest.approx(expected, rel=1e-9)
+    assert loop_linear.choose_trim(tuning, 4, target, slope)[0] == 1
+    assert loop_linear.choose_trim(tuning, 4, target, 1.5 * slope)[0] == 3
+    assert loop_linear.choose_trim(tuning, 4, target, 0.75 * slope)[0] == 0
+    assert loop_linear.choose_trim(tuning, 4, target, 1.25 * slope)[0] == 2
+    # Below the middle the end is the low one
+    low_target = tuning.frequency(4, 0.40)
+    _, low_slope = loop_linear.choose_trim(tuning, 4, low_target, 30.0)
+    expected = 1280 * abs(tuning.frequency(4, 0.55) - tuning.frequency(4, 0.35)) / low_target
+    assert low_slope == pytest.approx(expected, rel=1e-9)
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert loop_linear.worst_bandwidth([5.0, 3.0, 9.0]) == 3.0
+    assert loop_linear.worst_bandwidth([9.0, 3.0, 5.0]) == 3.0
+    assert loop_linear.worst_bandwidth([3.5, 10.8]) == 10.8
+    assert loop_linear.worst_bandwidth([10.8, 3.5]) == 10.8
+    assert loop_linear.worst_bandwidth([5.0, 9.5, 4.2]) == 4.2
+
+
+def test_lock_points_from_the_committed_params():
+    params = loop_linear.read_params(os.path.join(CASES, "model_params_tt.json"))
+    points = loop_linear.lock_points_from_params(params, 30.0)
+    assert {point["target"] for point in points} == set(loop_linear.TARGETS)
+    for point in points:
+        assert loop_linear.LOCK_WINDOW[0] <= point["vtune"] <= loop_linear.LOCK_WINDOW[1]
+        assert point["kvco"] > 0
+
+
+def test_twice_the_pump_moves_the_bandwidth():
+    params = loop_linear.read_params(os.path.join(CASES, "model_params_tt.json"))
+    base = loop_linear.lock_points_from_params(params, 30.0)
+    params["pump"]["icp_up_a"] *= 2
+    params["pump"]["icp_dn_a"] *= 2
+    doubled = loop_linear.lock_points_from_params(params, 30.0)
+    for before, after in zip(base, doubled):
+        assert after["crossover_mhz"] > 1.5 * before["crossover_mhz"]
+
+
+def test_read_params_refuses_a_missing_key(tmp_path):
+    params = json.load(open(os.path.join(CASES, "model_params_tt.json")))
+    del params["filter"]["r3"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(loop_linear.ParamsError):
+        loop_linear.read_params(str(path))
+    with pytest.raises(loop_linear.ParamsError):
+        loop_linear.read_params(str(tmp_path / "missing.json"))
+
+
+def test_no_lock_point_fails():
+    params = loop_linear.read_params(os.path.join(CASES, "model_params_tt.json"))
+    params["vco"]["freq_hz"] = [[f * 1.5 for f in row] for row in params["vco"]["freq_hz"]]
+    with pytest.raises(loop_linear.ParamsError):
+        loop_linear.lock_points_from_params(params, 30.0)

@@ -1,0 +1,100 @@
+"""Model bench driver tests"""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import model_run  # noqa: E402
+
+
+def test_figures_in_reads_every_case():
+    text = "progress line\nlock_time_us = 3.9\nlock_time_us = 4.4\njitter_ps = 0.7\n  bandwidth_mhz=6.2\n"
+    found = model_run.figures_in(text)
+    assert found["lock_time_us"] == [3.9, 4.4]
+    assert found["jitter_ps"] == [0.7]
+    assert found["bandwidth_mhz"] == [6.2]
+
+
+def test_figures_in_skips_prefixed_lines():
+    assert model_run.figures_in("fit: lc_fit_residual_mhz = 1.0\n") == {}
+
+
+def test_figures_in_refuses_an_unreadable_number():
+    with pytest.raises(model_run.RunError):
+        model_run.figures_in("jitter_ps = 1.2.3\n")
+
+
+@pytest.mark.parametrize("name, values, expected", [
+    ("lock_time_us", [3.9, 4.4], 4.4),
+    ("lock_time_us", [4.4, 3.9], 4.4),
+    ("i_leads_q_pct", [100.0, 90.0], 90.0),
+    ("i_leads_q_pct", [90.0, 100.0], 90.0),
+    ("phase_margin_deg", [61.0, 54.0], 54.0),
+    ("phase_margin_deg", [54.0, 61.0], 54.0),
+    ("jitter_ps", [0.6, 0.9], 0.9),
+    ("lor_flag_periods", [14.0, 9.0], 14.0),
+])
+def test_worst_over_cases(name, values, expected):
+    assert model_run.worst(name, values) == expected
+
+
+def test_worst_fails_on_a_missing_or_bad_figure():
+    with pytest.raises(model_run.RunError):
+        model_run.worst("jitter_ps", [])
+    with pytest.raises(model_run.RunError):
+        model_run.worst("jitter_ps", [float("nan")])
+    with pytest.raises(model_run.RunError):
+        model_run.worst("bandwidth_mhz", [5.0, 6.0])
+
+
+def test_a_missing_step_fails():
+    with pytest.raises(model_run.RunError):
+        model_run.step("noise", ["python3", "model/no_such_script.py"])
+
+
+def test_a_failing_step_fails(tmp_path, monkeypatch):
+    script = tmp_path / "fails.py"
+    script.write_text("import sys\nprint('jitter_ps = 0.5')\nsys.exit(3)\n")
+    monkeypatch.setattr(model_run, "ROOT", tmp_path)
+    with pytest.raises(model_run.RunError):
+        model_run.step("noise", ["python3", "fails.py"])
+
+
+def test_a_step_returns_its_figures(tmp_path, monkeypatch):
+    script = tmp_path / "works.py"
+    script.write_text("print('case a')\nprint('jitter_ps = 0.5')\nprint('jitter_ps = 0.8')\n")
+    monkeypatch.setattr(model_run, "ROOT", tmp_path)
+    assert model_run.step("noise", ["python3", "works.py"]) == {"jitter_ps": [0.5, 0.8]}
+
+
+def test_set_params_needs_each_name_once():
+    deck = "title\n.param tseg=16n t_core=9 t_tail=2\n"
+    assert ".param tseg=16n t_core=9.5 t_tail=2\n" in model_run.set_params(deck, {"t_core": 9.5})
+    with pytest.raises(model_run.RunError):
+        model_run.set_params(deck, {"t_hot": 1.0})
+    with pytest.raises(model_run.RunError):
+        model_run.set_params(deck + ".param t_core=3\n", {"t_core": 1.0})
+
+
+def test_includes_point_at_the_corner_and_the_blocks():
+    deck = ".include header.spice\n.include netlist.spice\n.include blocks/qvco_osc.spice\n"
+    text = model_run.resolve_includes(deck, "/run/header.spice", "/run/cells.spice")
+    assert ".include /run/header.spice" in text
+    assert ".include /run/cells.spice" in text
+    assert str(model_run.ROOT / "blocks" / "qvco_osc.spice") in text
+    with pytest.raises(model_run.RunError):
+        model_run.resolve_includes(".include blocks/nothing.spice\n", "h", "n")
+
+
+def test_every_deck_exists():
+    for name in model_run.DECKS:
+        assert (model_run.ROOT / "benches" / f"model_{name}.sp").is_file()
+
+
+def test_the_run_fails_without_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert model_run.main(["--decks", "ac"]) == 1
