@@ -14,23 +14,23 @@ vvcc vcc 0 pwl(0 0 0.3n {vcc})
 xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
 
-* One held pump at vcp 0.55 V on its own bias, sourcing and sinking in turn for 4 ns each once it is
-* ready, at trim codes 1, 0, 2 and 3. Inputs and trim bits come through 1 kOhm. vcp is held through
-* 7 ohm of rppd, so the pin moves by about 3 mV at the full current.
-vup_h up_h_src 0 pulse({vdd} 0 56n 50p 50p {4n-50p} 8n)
-vdn_h dn_h_src 0 pulse(0 {vdd} 56n 50p 50p {4n-50p} 8n)
-vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 60n {vdd} 60.05n 0 76n 0 76.05n {vdd})
-vtrim1 trim1_src 0 pwl(0 0 68n 0 68.05n {vdd})
-rup_h up_h_src up_h 1k
-rdn_h dn_h_src dn_h 1k
+* Held pumps at vcp 0.55 V, one sourcing and one sinking, each on its own bias. The trim code comes
+* through 1 kOhm and steps once the pumps are ready: 1, then 0 for 20 ns, 2 and 3 for 16 ns each.
+* After a step the current settles with a tail of several ns through the bias, so each code is read
+* at the end of its slot. vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the
+* full current.
+vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 52n {vdd} 52.05n 0 88n 0 88.05n {vdd})
+vtrim1 trim1_src 0 pwl(0 0 72n 0 72.05n {vdd})
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
-xinv_uh upb_h up_h vdd 0 sg13g2_inv_1
-xinv_dh dnb_h dn_h vdd 0 sg13g2_inv_1
-xbias_h iref_h vbt_h vdd vcc 0 bias
-xcp_h up_h upb_h dn_h dnb_h vcp_h high low trim0 trim1 iref_h rdy_h vdd 0 cp
-xr_h vcp_h am_h 0 rppd w=40u l=0.8u
-vam_h am_h held 0
+xbias_u iref_u vbt_u vdd vcc 0 bias
+xcp_u high low low high vcp_u high low trim0 trim1 iref_u rdy_u vdd 0 cp
+xr_u vcp_u am_u 0 rppd w=40u l=0.8u
+vam_u am_u held 0
+xbias_d iref_d vbt_d vdd vcc 0 bias
+xcp_d low high high low vcp_d high low trim0 trim1 iref_d rdy_d vdd 0 cp
+xr_d vcp_d am_d 0 rppd w=40u l=0.8u
+vam_d held am_d 0
 vheld held 0 0.55
 
 * reference and feedback drivers at phase zero
@@ -78,16 +78,16 @@ xld_wc ld_wc dnb_w low vdd 0 sg13g2_nor2_1
 xld_wd ld_wd dn_w high vdd 0 sg13g2_nand2_1
 
 .options klu
-.save v(vdd) i(vam_h) i(vam_q) v(rdy_h) v(ready_t) v(xcp_h.vbn) v(up) v(dn) v(win_w) v(vcp)
+.save v(vdd) i(vam_u) i(vam_d) i(vam_q) v(rdy_d) v(ready_t) v(xcp_d.vbn) v(up) v(dn) v(win_w) v(vcp)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-echo "model_pump: transient from the supply ramp, 92 ns"
-tran 2p 92n 0 20p
-wrdata pump.dat v(vdd) i(vam_h) i(vam_q) v(rdy_h) v(ready_t) v(xcp_h.vbn) v(up) v(dn) v(win_w) v(vcp)
+echo "model_pump: transient from the supply ramp, 104 ns"
+tran 2p 104n 0 20p
+wrdata pump.dat v(vdd) i(vam_u) i(vam_d) i(vam_q) v(rdy_d) v(ready_t) v(xcp_d.vbn) v(up) v(dn) v(win_w) v(vcp)
 rusage trantime tranpoints
 quit
 .endc

@@ -34,10 +34,10 @@ FORCED_AT = 1.0e-9
 FORCED_LAG = (0.6, 0.9)
 LEADING_LAG = (0.15, 0.35)
 
-# Pump deck schedule: trim code, then the start of its 4 ns sourcing and sinking slots
-PUMP_SLOTS = ((1, 52e-9, 56e-9), (0, 60e-9, 64e-9), (2, 68e-9, 72e-9), (3, 76e-9, 80e-9))
-PUMP_READS = (2e-9, 3.8e-9)
-PUMP_DRIFT_LIMIT = 0.003
+# Pump deck schedule: trim code and the end of its slot, and the two reads before each end
+PUMP_SLOTS = ((1, 52e-9), (0, 72e-9), (2, 88e-9), (3, 104e-9))
+PUMP_READS = (-4e-9, -0.2e-9)
+PUMP_DRIFT_LIMIT = 0.005
 PUMP_READY_SEARCH = (1e-9, 52e-9)
 OFFSET_WINDOW = (60.8e-9, 89.6e-9)
 OFFSET_CYCLES = 9
@@ -94,21 +94,21 @@ def rising_edges(t, v, level):
 # Pump and phase detector
 
 def reduce_pump(folder):
-    names = ["v(vdd)", "i(vam_h)", "i(vam_q)", "v(rdy_h)", "v(ready_t)", "v(xcp_h.vbn)", "v(up)", "v(dn)",
-             "v(win_w)", "v(vcp)"]
+    names = ["v(vdd)", "i(vam_u)", "i(vam_d)", "i(vam_q)", "v(rdy_d)", "v(ready_t)", "v(xcp_d.vbn)", "v(up)",
+             "v(dn)", "v(win_w)", "v(vcp)"]
     t, data = read_columns(os.path.join(folder, "pump.dat"), names)
     half = value_at(t, data["v(vdd)"], 50e-9) / 2
 
-    # Held currents at each trim code, sourcing then sinking, each read twice
+    # Held currents at each trim code, each read twice
     currents = {}
-    for code, *starts in PUMP_SLOTS:
+    for code, end in PUMP_SLOTS:
         pair = []
-        for start, sign in zip(starts, (1, -1)):
-            a, b = (sign * value_at(t, data["i(vam_h)"], start + read) for read in PUMP_READS)
+        for name in ("i(vam_u)", "i(vam_d)"):
+            a, b = (value_at(t, data[name], end + read) for read in PUMP_READS)
             if not b > 0:
-                raise FitError(f"trim {code}: the held pump gives {b:.3g} A, it does not conduct")
+                raise FitError(f"trim {code}: {name} reads {b:.3g} A, the pump does not conduct")
             if abs(b - a) / b > PUMP_DRIFT_LIMIT:
-                raise FitError(f"trim {code}: the held current moved {100 * abs(b - a) / b:.2f} % between its reads")
+                raise FitError(f"trim {code}: {name} moved {100 * abs(b - a) / b:.2f} % between its reads")
             pair.append(b)
         currents[code] = tuple(pair)
     up, down = currents[1]
@@ -117,11 +117,11 @@ def reduce_pump(folder):
     mismatch = max(200 * abs(a - b) / (a + b) for a, b in currents.values())
 
     # Ready time after the supply ramp: the later of ready rising and vbn within 1 % of its value
-    rises = rising_edges(t, data["v(rdy_h)"], half)
+    rises = rising_edges(t, data["v(rdy_d)"], half)
     rises = rises[(rises > PUMP_READY_SEARCH[0]) & (rises < PUMP_READY_SEARCH[1])]
     if rises.size == 0:
         raise FitError("the pump's ready flag never rose")
-    vbn = data["v(xcp_h.vbn)"]
+    vbn = data["v(xcp_d.vbn)"]
     final = value_at(t, vbn, PUMP_READY_SEARCH[1])
     window = t <= PUMP_READY_SEARCH[1]
     outside = np.nonzero(np.abs(vbn[window] - final) > 0.01 * abs(final))[0]
@@ -384,42 +384,46 @@ def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
     """LC fit of the measured points and the full band and vtune table.
 
     1/f^2 = (2 pi)^2 L (C_fixed + band C_unit + C_var(vtune)) is linear in a common term, a term a
-    band and the varactor term, taken as a cubic in vtune - 0.55 V.
+    band and one varactor term for each measured vtune but 0.55 V, whose term the common one takes.
+    Between the measured levels the varactor term follows a shape-preserving cubic, so every band
+    rises with vtune wherever the measured band does.
     """
+    levels = sorted({round(vtune, 6) for _, vtune, _ in measured})
+    if 0.55 not in levels:
+        raise FitError("the fit needs a point at 0.55 V")
+    others = [level for level in levels if level != 0.55]
     rows, target = [], []
     for band, vtune, freq in measured:
-        offset = vtune - 0.55
-        rows.append([1.0, float(band), offset, offset ** 2, offset ** 3])
+        row = [1.0, float(band)] + [0.0] * len(others)
+        if round(vtune, 6) != 0.55:
+            row[2 + others.index(round(vtune, 6))] = 1.0
+        rows.append(row)
         target.append(1 / freq ** 2)
     rows = np.array(rows)
     if rows.shape[0] < rows.shape[1] + 1 or np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise FitError("the measured points do not determine every term of the LC fit")
     scale = 1e-20
     solution = np.linalg.lstsq(rows, np.array(target) / scale, rcond=None)[0] * scale
-    common, per_band, varactor = solution[0], solution[1], solution[2:]
+    common, per_band = solution[0], solution[1]
     if not per_band < 0:
         raise FitError("the LC fit has the bands running the wrong way")
+    terms = dict(zip(others, solution[2:]))
+    terms[0.55] = 0.0
+    varactor = [terms[level] for level in levels]
+    if np.any(np.diff(varactor) >= 0):
+        raise FitError("the fitted varactor term does not fall with vtune")
+    if not levels[0] <= voltages[0] and voltages[-1] <= levels[-1]:
+        raise FitError(f"the measured levels {levels[0]} to {levels[-1]} V do not span the table")
 
     def inverse_square(band, vtune):
-        offset = vtune - 0.55
-        return common + per_band * band + sum(value * offset ** (power + 1) for power, value in enumerate(varactor))
+        return common + per_band * band + loop_linear.pchip(levels, varactor, vtune)
 
-    table = []
-    for band in range(bands):
-        row = []
-        for vtune in voltages:
-            value = inverse_square(band, vtune)
-            if not value > 0:
-                raise FitError(f"the LC fit has no frequency at band {band}, {vtune} V")
-            row.append(float(1 / math.sqrt(value)))
-        if np.any(np.diff(row) <= 0):
-            raise FitError(f"the fitted band {band} does not rise with vtune")
-        table.append(row)
+    table = [[float(1 / math.sqrt(inverse_square(band, vtune))) for vtune in voltages] for band in range(bands)]
     residual = max(abs(1 / math.sqrt(inverse_square(band, vtune)) - freq) for band, vtune, freq in measured)
 
-    # Terms in s^2: L (C_fixed + C_var(0.55 V)), L C_unit, and L C_var's cubic in vtune - 0.55 V
-    return table, {"common_s2": float(common), "band_s2": float(per_band), "vtune_s2_per_v": varactor.tolist(),
-                   "residual_hz": float(residual)}
+    # Terms in s^2: L (C_fixed + C_var(0.55 V)), L C_unit, and L C_var less its value at 0.55 V
+    return table, {"common_s2": float(common), "band_s2": float(per_band), "vtune_v": levels,
+                   "vtune_s2": [float(value) for value in varactor], "residual_hz": float(residual)}
 
 
 def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator):

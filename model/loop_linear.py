@@ -225,26 +225,65 @@ def read_params(path):
     return params
 
 
+def pchip_slopes(x, y):
+    """Node slopes of the shape-preserving piecewise cubic (Fritsch and Carlson)."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    step = np.diff(x)
+    secant = np.diff(y) / step
+    slopes = np.zeros_like(y)
+    for index in range(1, len(x) - 1):
+        left, right = secant[index - 1], secant[index]
+        if left * right > 0:
+            first, second = 2 * step[index] + step[index - 1], step[index] + 2 * step[index - 1]
+            slopes[index] = (first + second) / (first / left + second / right)
+    for end in (0, -1):
+        near, far = (0, 1) if end == 0 else (-1, -2)
+        value = ((2 * step[near] + step[far]) * secant[near] - step[near] * secant[far]) / (step[near] + step[far])
+        if value * secant[near] <= 0:
+            value = 0.0
+        elif secant[near] * secant[far] <= 0 and abs(value) > abs(3 * secant[near]):
+            value = 3 * secant[near]
+        slopes[end] = value
+    return slopes
+
+
+def pchip(x, y, at, derivative=False):
+    """Shape-preserving piecewise cubic through (x, y), or its slope, at one point inside x."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if not x[0] - 1e-12 <= at <= x[-1] + 1e-12:
+        raise ValueError(f"{at} lies outside {x[0]} to {x[-1]}")
+    slopes = pchip_slopes(x, y)
+    index = int(np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2))
+    width = x[index + 1] - x[index]
+    u = (at - x[index]) / width
+    y0, y1, m0, m1 = y[index], y[index + 1], slopes[index] * width, slopes[index + 1] * width
+    if derivative:
+        return float(((6 * u * u - 6 * u) * y0 + (3 * u * u - 4 * u + 1) * m0 + (-6 * u * u + 6 * u) * y1
+                      + (3 * u * u - 2 * u) * m1) / width)
+    return float((2 * u ** 3 - 3 * u ** 2 + 1) * y0 + (u ** 3 - 2 * u ** 2 + u) * m0 + (-2 * u ** 3 + 3 * u ** 2) * y1
+                 + (u ** 3 - u ** 2) * m1)
+
+
 class Tuning:
-    """Each band's frequency against vtune, from a cubic in vtune of 1/f^2 through its table row."""
+    """Each band's frequency against vtune, through its table row on a shape-preserving cubic of 1/f^2."""
 
     def __init__(self, volts, table):
         self.volts = np.asarray(volts, dtype=float)
         table = np.asarray(table, dtype=float)
-        if table.ndim != 2 or table.shape[1] != self.volts.size or self.volts.size < 4:
+        if table.ndim != 2 or table.shape[1] != self.volts.size or self.volts.size < 3:
             raise ParamsError("the frequency table must hold one row a band and a column a vtune level")
         if np.any(np.diff(self.volts) <= 0) or np.any(np.diff(table, axis=1) <= 0):
             raise ParamsError("the frequency table must rise with vtune")
-        self.curves = [np.polyfit(self.volts - PRESET_MID, 1 / row ** 2, 3) for row in table]
+        self.rows = [1 / row ** 2 for row in table]
 
     def bands(self):
-        return len(self.curves)
+        return len(self.rows)
 
     def frequency(self, band, vtune):
-        return float(np.polyval(self.curves[band], vtune - PRESET_MID)) ** -0.5
+        return pchip(self.volts, self.rows[band], vtune) ** -0.5
 
     def gain(self, band, vtune):
-        slope = float(np.polyval(np.polyder(self.curves[band]), vtune - PRESET_MID))
+        slope = pchip(self.volts, self.rows[band], vtune, derivative=True)
         return -0.5 * self.frequency(band, vtune) ** 3 * slope
 
     def reach(self, band, target):
@@ -333,7 +372,7 @@ def print_points(corner, points):
 
 
 def search_slope(corners, grid):
-    """SLOPE_NOMINAL that centres every lock point's bandwidth on the limits' geometric middle."""
+    """Whole-count SLOPE_NOMINAL that centres every lock point's bandwidth on the limits' geometric middle."""
     centre = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
     best = None
     for slope in grid:
@@ -350,7 +389,7 @@ def search_slope(corners, grid):
 def main_params(args):
     corners = [read_params(path) for path in args.params]
     if args.search_slope:
-        grid = np.arange(10.0, 80.01, 0.5)
+        grid = np.arange(10.0, 81.0, 1.0)
         slope, score = search_slope(corners, grid)
         print(f"slope search over {len(corners)} corners: SLOPE_NOMINAL {slope:.1f} counts per 0.2 V,"
               f" widest bandwidth {math.exp(score):.3f} times off {math.sqrt(40):.3f} MHz")

@@ -31,7 +31,10 @@ def test_fit_tuning_recovers_the_lc_table():
     assert len(table) == 8 and all(len(row) == 7 for row in table)
     for band in (0, 3, 7):
         for index, vtune in enumerate(fit.VOLTAGES):
-            assert table[band][index] == pytest.approx(freq(band, vtune), rel=1e-9)
+            # exact on the measured levels, within 3 MHz between them
+            tolerance = 1e-9 if vtune in (0.30, 0.45, 0.55, 0.65, 0.80) else 3e6 / 10e9
+            assert table[band][index] == pytest.approx(freq(band, vtune), rel=tolerance)
+        assert all(b > a for a, b in zip(table[band], table[band][1:]))
     assert lc["residual_hz"] < 1.0
 
 
@@ -166,6 +169,19 @@ def test_spice_numbers():
 def lc_table(gain_scale=1.0):
     freq = lc_points(cubic=(-2.0e-21 * gain_scale, 0.0, 0.0))
     return [[freq(band, vtune) for vtune in fit.VOLTAGES] for band in range(8)], freq
+
+
+def test_pchip_keeps_a_line_and_a_step_shape():
+    x = [0.3, 0.45, 0.55, 0.65, 0.8]
+    line = [2 * value + 1 for value in x]
+    assert loop_linear.pchip(x, line, 0.5) == pytest.approx(2.0)
+    assert loop_linear.pchip(x, line, 0.7, derivative=True) == pytest.approx(2.0)
+    step = [0.0, 0.0, 1.0, 1.0, 1.0]
+    values = [loop_linear.pchip(x, step, at) for at in np.linspace(0.3, 0.8, 101)]
+    assert min(values) >= -1e-12 and max(values) <= 1 + 1e-12
+    assert all(b >= a - 1e-12 for a, b in zip(values, values[1:]))
+    with pytest.raises(ValueError):
+        loop_linear.pchip(x, line, 0.9)
 
 
 def test_tuning_reach_and_gain():
