@@ -1,8 +1,8 @@
 Oscillator tuning points for the loop model
 
-* segment length and thermal presets (set by model_run.py)
-.param tseg=16.2n t_core=9.63 t_tail=2.18 finj=9g
-.param tstop={7*tseg}
+* thermal presets (set by model_run.py), run length, point under test (set in the loop below)
+.param t_core=10.1 t_tail=2.12 finj=9g tstop=8.5n
+.param band0=0 band1=0 band2=1 vt=0.30
 
 .include header.spice
 .include netlist.spice
@@ -16,22 +16,20 @@ vvdd vdd 0 {vdd}
 xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
-* Band code through 1 kOhm: band 4 for five segments, then band 7, then band 0
-vband0 b0_src 0 pwl(0 0 {5*tseg} 0 {5*tseg+50p} {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
-vband1 b1_src 0 pwl(0 0 {5*tseg} 0 {5*tseg+50p} {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
-vband2 b2_src 0 pwl(0 {vdd} {6*tseg} {vdd} {6*tseg+50p} 0)
+* Band code and vtune at the point's levels in the operating point, so the bank and the varactor
+* gate feeds start settled. A step in either takes 15 ns and more to settle, with a slow tail.
+vband0 b0_src 0 {band0*vdd}
+vband1 b1_src 0 {band1*vdd}
+vband2 b2_src 0 {band2*vdd}
 rband0 b0_src b0 1k
 rband1 b1_src b1 1k
 rband2 b2_src b2 1k
+vhold vt_src 0 {vt}
+rhold vt_src vtune 10
 
 * Tail released at t=0 as after reset, so the directed start fires from the operating point
 vtail tail_src 0 pwl(0 0 100p {vdd})
 rtail tail_src tail_en 1k
-
-* vtune steps, one a segment, held through 10 ohm
-vhold vt_src 0 pwl(0 0.30 {tseg} 0.30 {tseg+50p} 0.45 {2*tseg} 0.45 {2*tseg+50p} 0.55
-+ {3*tseg} 0.55 {3*tseg+50p} 0.65 {4*tseg} 0.65 {4*tseg+50p} 0.80 {5*tseg} 0.80 {5*tseg+50p} 0.55)
-rhold vt_src vtune 10
 
 * Oscillator with the first divider on I and its twin on Q. The sequence flop and the output gates
 * are left off: with them a 2 ps step costs twice as much, and the deck would overrun its budget.
@@ -52,7 +50,7 @@ cw_vtune vtune 0 20f
 
 * Wrong-order injection into the tanks, Q a quarter period ahead of I, the current that 40 fF from
 * 1.2 V gives, from 0.3 ns and gone within a few ns. Current sources load nothing once it has gone.
-* The run starts in the wrong order and must end with I leading Q.
+* Every run starts in the wrong order and must end with I leading Q.
 iinj_ip 0 xosc.ti_p sin(0 2.7m {finj} 0.3n 1g 0)
 iinj_in 0 xosc.ti_n sin(0 2.7m {finj} 0.3n 1g 180)
 iinj_qp 0 xosc.tq_p sin(0 2.7m {finj} 0.3n 1g 90)
@@ -78,14 +76,119 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-echo "model_osc: forced start, then seven settled points"
+
+* point 0: band 4 at 0.30 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=1
+alterparam vt=0.30
+reset
+echo "model_osc: band 4 at 0.30 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
 let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
 + + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata tuning.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+wrdata point_0.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
 rusage trantime tranpoints
+destroy all
+
+* point 1: band 4 at 0.45 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=1
+alterparam vt=0.45
+reset
+echo "model_osc: band 4 at 0.45 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_1.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
+* point 2: band 4 at 0.55 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=1
+alterparam vt=0.55
+reset
+echo "model_osc: band 4 at 0.55 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_2.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
+* point 3: band 4 at 0.65 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=1
+alterparam vt=0.65
+reset
+echo "model_osc: band 4 at 0.65 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_3.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
+* point 4: band 4 at 0.80 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=1
+alterparam vt=0.80
+reset
+echo "model_osc: band 4 at 0.80 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_4.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
+* point 5: band 7 at 0.55 V
+alterparam band0=1
+alterparam band1=1
+alterparam band2=1
+alterparam vt=0.55
+reset
+echo "model_osc: band 7 at 0.55 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_5.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
+* point 6: band 0 at 0.55 V
+alterparam band0=0
+alterparam band1=0
+alterparam band2=0
+alterparam vt=0.55
+reset
+echo "model_osc: band 0 at 0.55 V from its operating point"
+run
+let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
+let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
+let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
++ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
+wrdata point_6.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+rusage trantime tranpoints
+destroy all
+
 quit
 .endc
 .end

@@ -15,11 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Block decks, run in series in this order
 DECKS = ("ac", "mon", "div", "osc", "pump")
 
-# HBT temperature rise in K of the core and tail, read at the end of settled loop calibrations.
-# The oscillator deck checks its own end temperatures against these.
+# HBT temperature rise in K of the core and tail at the end of 113 ns runs of the oscillator deck.
+# The fit checks that every point has stopped drifting.
 THERMAL = {
-    "tt": {"t_core": 9.63, "t_tail": 2.18},
-    "ss_hot": {"t_core": 9.31, "t_tail": 1.42},
+    "tt": {"t_core": 10.12, "t_tail": 2.12},
+    "ss_hot": {"t_core": 9.87, "t_tail": 1.38},
     "ff_cold": {"t_core": 9.92, "t_tail": 3.04},
 }
 

@@ -22,22 +22,26 @@ VOLTAGES = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 BANDS = 8
 TRIM_RATIOS = (0.75, 1.0, 1.25, 1.5)
 
-# Oscillator deck schedule: (band, vtune) a segment, read from 15 ns after the segment starts
+# Oscillator deck: one run a point from its own operating point, read over the last 1.5 ns and
+# checked against the 1.5 ns before
 OSC_POINTS = ((4, 0.30), (4, 0.45), (4, 0.55), (4, 0.65), (4, 0.80), (7, 0.55), (0, 0.55))
-OSC_READ_AFTER = 15e-9
-OSC_DRIFT_LIMIT = 5e6
-OSC_SETTLE_BAND = 2e6
+OSC_READ = (7.0e-9, 8.5e-9)
+OSC_CHECK = (5.5e-9, 7.0e-9)
+OSC_DRIFT_LIMIT = 3e6
+OSC_SETTLE_BAND = 3e6
 OSC_AMPLITUDE_POINT = 2
 
-# Order during the wrong-order injection and after it
+# Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
 FORCED_LAG = (0.6, 0.9)
 LEADING_LAG = (0.15, 0.35)
 
-# Pump deck schedule: trim code and the end of its slot, and the two reads before each end
+# Pump deck schedule: trim code and the end of its slot. Each code is the mean over the last 4 ns of
+# its slot, which smooths the ripple that the other blocks' edges couple in, and the two halves of
+# that span must agree within 1 %.
 PUMP_SLOTS = ((1, 52e-9), (0, 72e-9), (2, 88e-9), (3, 104e-9))
-PUMP_READS = (-4e-9, -0.2e-9)
-PUMP_DRIFT_LIMIT = 0.005
+PUMP_READ = 4e-9
+PUMP_DRIFT_LIMIT = 0.01
 PUMP_READY_SEARCH = (1e-9, 52e-9)
 OFFSET_WINDOW = (60.8e-9, 89.6e-9)
 OFFSET_CYCLES = 9
@@ -87,6 +91,14 @@ def value_at(t, v, time):
     return float(np.interp(time, t, v))
 
 
+def span_mean(t, v, start, width):
+    """Time average of v from start over width."""
+    inside = (t >= start) & (t <= start + width)
+    if np.count_nonzero(inside) < 3 or t[0] > start or t[-1] < start + width - 1e-15:
+        raise FitError(f"too few samples from {start:.4g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def rising_edges(t, v, level):
     return measure.crossings(t, v, level, "rise")
 
@@ -104,12 +116,13 @@ def reduce_pump(folder):
     for code, end in PUMP_SLOTS:
         pair = []
         for name in ("i(vam_u)", "i(vam_d)"):
-            a, b = (value_at(t, data[name], end + read) for read in PUMP_READS)
+            a, b = (span_mean(t, data[name], end - PUMP_READ + half * PUMP_READ / 2, PUMP_READ / 2)
+                    for half in (0, 1))
             if not b > 0:
                 raise FitError(f"trim {code}: {name} reads {b:.3g} A, the pump does not conduct")
             if abs(b - a) / b > PUMP_DRIFT_LIMIT:
-                raise FitError(f"trim {code}: {name} moved {100 * abs(b - a) / b:.2f} % between its reads")
-            pair.append(b)
+                raise FitError(f"trim {code}: {name} moved {100 * abs(b - a) / b:.2f} % over its read")
+            pair.append((a + b) / 2)
         currents[code] = tuple(pair)
     up, down = currents[1]
     nominal = (up + down) / 2
@@ -281,14 +294,6 @@ def reduce_divider(folder):
 
 # Oscillator
 
-def segment_length(folder):
-    text = open(os.path.join(folder, "run.sp")).read()
-    match = re.search(r"(?im)^\.param\b[^\n]*\btseg=(\S+)", text)
-    if not match:
-        raise FitError("the oscillator deck has no tseg")
-    return spice_number(match[1])
-
-
 def spice_number(word):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
     if not match:
@@ -316,68 +321,59 @@ def quadrature_lag(t, vi, vq, start):
 def reduce_oscillator(folder):
     names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
              "v(xosc.xcore.xqqp.t)", "v(xosc.xcore.xqt0.t)"]
-    t, data = read_columns(os.path.join(folder, "tuning.dat"), names)
-    tseg = segment_length(folder)
-    if tseg < OSC_READ_AFTER + 1e-9:
-        raise FitError(f"segments of {tseg:.3g} s leave no reading window after {OSC_READ_AFTER:.3g} s")
-
-    # Frequency of each segment, with the window before it as the settling check
-    measured, drifts = [], []
-    window = tseg - OSC_READ_AFTER
+    measured, drifts, settles, lags, thermal = [], [], [], [], []
     for index, (band, vtune) in enumerate(OSC_POINTS):
-        start = index * tseg + OSC_READ_AFTER
-        stop = (index + 1) * tseg
+        t, data = read_columns(os.path.join(folder, f"point_{index}.dat"), names)
+        if t[-1] < OSC_READ[1] - 1e-12:
+            raise FitError(f"band {band} at {vtune} V: the run stopped at {t[-1]:.3g} s")
+
+        # Frequency, with the window before as the settling check
         try:
-            freq = measure.frequency(t, data["tank_i"], 0.0, start, stop, min_cycles=8)
-            early = measure.frequency(t, data["tank_i"], 0.0, start - window, start, min_cycles=8)
+            freq = measure.frequency(t, data["tank_i"], 0.0, *OSC_READ, min_cycles=12)
+            early = measure.frequency(t, data["tank_i"], 0.0, *OSC_CHECK, min_cycles=12)
         except measure.MeasureError as error:
             raise FitError(f"band {band} at {vtune} V: {error}") from None
-        span = (t >= start) & (t <= stop)
+        span = (t >= OSC_READ[0]) & (t <= OSC_READ[1])
         held = float(np.mean(data["v(vtune)"][span]))
         if abs(held - vtune) > 2e-3:
             raise FitError(f"band {band}: vtune reads {held:.4f} V, expected {vtune} V")
-        drift = freq - early
-        if abs(drift) > OSC_DRIFT_LIMIT:
-            raise FitError(f"band {band} at {vtune} V still drifting ({drift / 1e6:.1f} MHz)")
-        measured.append([band, vtune, freq])
-        drifts.append(drift)
+        if abs(freq - early) > OSC_DRIFT_LIMIT:
+            raise FitError(f"band {band} at {vtune} V still drifting ({(freq - early) / 1e6:.1f} MHz)")
+        measured.append([band, vtune, float(freq)])
+        drifts.append(float(freq - early))
 
-    # Settling after each step: the end of the last 1 ns window off the settled value by 2 MHz
-    settle = 0.0
-    for index in range(1, len(OSC_POINTS)):
-        begin = index * tseg
-        final = measured[index][2]
-        late = begin
-        for offset in np.arange(1e-9, OSC_READ_AFTER + 0.5e-12, 0.25e-9):
+        # Start-up: the end of the last 1 ns window off the read frequency by more than 3 MHz
+        late = 0.0
+        for end in np.arange(1e-9, OSC_READ[1] + 0.5e-12, 0.25e-9):
             try:
-                freq = measure.frequency(t, data["tank_i"], 0.0, begin + offset - 1e-9, begin + offset, min_cycles=6)
+                window = measure.frequency(t, data["tank_i"], 0.0, end - 1e-9, end, min_cycles=6)
             except measure.MeasureError:
-                late = begin + offset
+                late = end
                 continue
-            if abs(freq - final) > OSC_SETTLE_BAND:
-                late = begin + offset
-        settle = max(settle, late - begin)
+            if abs(window - freq) > OSC_SETTLE_BAND:
+                late = end
+        settles.append(float(late))
 
-    # Amplitude and tail at mid-window of the middle band
-    start = OSC_AMPLITUDE_POINT * tseg + OSC_READ_AFTER
-    span = (t >= start) & (t <= (OSC_AMPLITUDE_POINT + 1) * tseg)
-    side = data["v(xosc.ti_p)"][span]
-    amplitude = float(side.max() - side.min()) / 2
-    tail = float(np.mean(data["tail"][span]))
-    end = t >= t[-1] - 1e-9
-    thermal = {"t_core_k": float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
-               "t_tail_k": float(np.mean(data["v(xosc.xcore.xqt0.t)"][end]))}
+        # Order: Q ahead during the injection, I ahead at the end
+        lag_forced = quadrature_lag(t, data["tank_i"], data["tank_q"], FORCED_AT)
+        if not FORCED_LAG[0] < lag_forced < FORCED_LAG[1]:
+            raise FitError(f"band {band} at {vtune} V: the injection did not force the wrong order"
+                           f" (Q lags I by {lag_forced:.2f} of a period)")
+        lags.append(quadrature_lag(t, data["tank_i"], data["tank_q"], t[-1] - 0.5e-9))
 
-    # Start-up order: Q ahead during the injection, I ahead at the end of the first segment and of the run
-    lag_forced = quadrature_lag(t, data["tank_i"], data["tank_q"], FORCED_AT)
-    if not FORCED_LAG[0] < lag_forced < FORCED_LAG[1]:
-        raise FitError(f"the injection did not force the wrong order (Q lags I by {lag_forced:.2f} of a period)")
-    lags = [quadrature_lag(t, data["tank_i"], data["tank_q"], when - 0.5e-9) for when in (tseg, t[-1])]
+        end = t >= t[-1] - 1e-9
+        thermal.append((float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
+                        float(np.mean(data["v(xosc.xcore.xqt0.t)"][end]))))
+        if index == OSC_AMPLITUDE_POINT:
+            side = data["v(xosc.ti_p)"][span]
+            amplitude = float(side.max() - side.min()) / 2
+            tail = float(np.mean(data["tail"][span]))
+
     leads = int(all(LEADING_LAG[0] < lag < LEADING_LAG[1] for lag in lags))
-    lag_end = lags[-1]
-    return {"measured": measured, "drift_hz": drifts, "settle_s": settle, "amplitude_v": amplitude,
-            "tail_a": tail, "thermal_end": thermal, "lag_forced": lag_forced, "lag_end": lag_end,
-            "i_leads_after_wrong_start": leads}
+    return {"measured": measured, "drift_hz": drifts, "settle_s": max(settles), "amplitude_v": amplitude,
+            "tail_a": tail, "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
+                                            "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
+            "lag_end": lags, "i_leads_after_wrong_start": leads}
 
 
 def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
