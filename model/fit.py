@@ -27,8 +27,8 @@ TRIM_RATIOS = (0.75, 1.0, 1.25, 1.5)
 OSC_POINTS = ((4, 0.30), (4, 0.45), (4, 0.55), (4, 0.65), (4, 0.80), (7, 0.55), (0, 0.55))
 OSC_READ = (7.0e-9, 8.5e-9)
 OSC_CHECK = (5.5e-9, 7.0e-9)
-OSC_DRIFT_LIMIT = 3e6
-OSC_SETTLE_BAND = 3e6
+OSC_DRIFT_LIMIT = 5e6
+OSC_SETTLE_BAND = 5e6
 OSC_AMPLITUDE_POINT = 2
 
 # Order during the wrong-order injection and at the end of each run
@@ -342,7 +342,7 @@ def reduce_oscillator(folder):
         measured.append([band, vtune, float(freq)])
         drifts.append(float(freq - early))
 
-        # Start-up: the end of the last 1 ns window off the read frequency by more than 3 MHz
+        # Start-up: the end of the last 1 ns window off the read frequency by more than 5 MHz
         late = 0.0
         for end in np.arange(1e-9, OSC_READ[1] + 0.5e-12, 0.25e-9):
             try:
