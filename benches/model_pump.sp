@@ -1,4 +1,4 @@
-Pump and phase detector figures for the loop model
+Phase detector and pump at phase zero for the loop model
 
 .param tref=3.2n step=15p
 .param twin=35n
@@ -13,25 +13,6 @@ vvcc vcc 0 pwl(0 0 0.3n {vcc})
 * static logic levels
 xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
-
-* Held pumps at vcp 0.55 V, one sourcing and one sinking, each on its own bias. The trim code comes
-* through 1 kOhm and steps once the pumps are ready: 1, then 0 for 20 ns, 2 and 3 for 16 ns each.
-* After a step the current settles with a tail of several ns through the bias, so each code is read
-* at the end of its slot. vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the
-* full current.
-vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 52n {vdd} 52.05n 0 88n 0 88.05n {vdd})
-vtrim1 trim1_src 0 pwl(0 0 72n 0 72.05n {vdd})
-rtrim0 trim0_src trim0 1k
-rtrim1 trim1_src trim1 1k
-xbias_u iref_u vbt_u vdd vcc 0 bias
-xcp_u high low low high vcp_u high low trim0 trim1 iref_u rdy_u vdd 0 cp
-xr_u vcp_u am_u 0 rppd w=40u l=0.8u
-vam_u am_u held 0
-xbias_d iref_d vbt_d vdd vcc 0 bias
-xcp_d low high high low vcp_d high low trim0 trim1 iref_d rdy_d vdd 0 cp
-xr_d vcp_d am_d 0 rppd w=40u l=0.8u
-vam_d held am_d 0
-vheld held 0 0.55
 
 * reference and feedback drivers at phase zero
 vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
@@ -78,16 +59,16 @@ xld_wc ld_wc dnb_w low vdd 0 sg13g2_nor2_1
 xld_wd ld_wd dn_w high vdd 0 sg13g2_nand2_1
 
 .options klu
-.save v(vdd) i(vam_u) i(vam_d) i(vam_q) v(rdy_d) v(ready_t) v(xcp_d.vbn) v(up) v(dn) v(win_w) v(vcp)
+.save v(vdd) i(vam_q) v(ready_t) v(up) v(dn) v(win_w) v(vcp)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-echo "model_pump: transient from the supply ramp, 104 ns"
-tran 2p 104n 0 20p
-wrdata pump.dat v(vdd) i(vam_u) i(vam_d) i(vam_q) v(rdy_d) v(ready_t) v(xcp_d.vbn) v(up) v(dn) v(win_w) v(vcp)
+echo "model_pump: transient from the supply ramp, 92 ns"
+tran 2p 92n 0 20p
+wrdata pump.dat v(vdd) i(vam_q) v(ready_t) v(up) v(dn) v(win_w) v(vcp)
 rusage trantime tranpoints
 quit
 .endc

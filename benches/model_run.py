@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Block decks, run in series in this order
-DECKS = ("ac", "mon", "div", "osc", "pump")
+DECKS = ("ac", "mon", "div", "trim", "pump", "osc")
 
 # HBT temperature rise in K of the core and tail at the end of 113 ns runs of the oscillator deck.
 # The fit checks that every point has stopped drifting.

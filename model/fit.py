@@ -105,10 +105,9 @@ def rising_edges(t, v, level):
 
 # Pump and phase detector
 
-def reduce_pump(folder):
-    names = ["v(vdd)", "i(vam_u)", "i(vam_d)", "i(vam_q)", "v(rdy_d)", "v(ready_t)", "v(xcp_d.vbn)", "v(up)",
-             "v(dn)", "v(win_w)", "v(vcp)"]
-    t, data = read_columns(os.path.join(folder, "pump.dat"), names)
+def reduce_pump(folder, trim_folder):
+    names = ["v(vdd)", "i(vam_u)", "i(vam_d)", "v(rdy_d)", "v(xcp_d.vbn)"]
+    t, data = read_columns(os.path.join(trim_folder, "trim.dat"), names)
     half = value_at(t, data["v(vdd)"], 50e-9) / 2
 
     # Held currents at each trim code, each read twice
@@ -140,6 +139,10 @@ def reduce_pump(folder):
     outside = np.nonzero(np.abs(vbn[window] - final) > 0.01 * abs(final))[0]
     vbn_settled = float(t[window][outside[-1] + 1]) if outside.size else float(t[0])
     ready = max(float(rises[0]), vbn_settled)
+
+    names = ["v(vdd)", "i(vam_q)", "v(ready_t)", "v(up)", "v(dn)", "v(win_w)", "v(vcp)"]
+    t, data = read_columns(os.path.join(folder, "pump.dat"), names)
+    half = value_at(t, data["v(vdd)"], 50e-9) / 2
 
     # Static offset from the net charge of the locked chain over nine cycles
     span = (t >= OFFSET_WINDOW[0]) & (t <= OFFSET_WINDOW[1])
@@ -479,7 +482,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print("fit: pump and phase detector", flush=True)
-        pump = reduce_pump(os.path.join(args.runs, "pump"))
+        pump = reduce_pump(os.path.join(args.runs, "pump"), os.path.join(args.runs, "trim"))
         print("fit: loop filter and vtune load", flush=True)
         loads, filter_values = reduce_ac(os.path.join(args.runs, "ac"))
         print("fit: window monitor", flush=True)
