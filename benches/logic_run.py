@@ -15,7 +15,7 @@ MODEL = ROOT / "model" / "rnm"
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
-RUN_SECONDS = 600
+RUN_SECONDS = 120
 
 # Case name, model build and extra plusargs
 CASES = [
@@ -27,16 +27,22 @@ CASES = [
     ("sequence_retry", "typical", []),
     ("sequence_fault", "typical", []),
     ("sequence_power_on", "typical", ["+rnm_wrong_first_start"]),
+    ("sar_at_target", "typical", []),
     ("reach_short", "typical", []),
     ("reach_at", "typical", []),
     ("reach_past", "typical", []),
     ("rail_acquire", "typical", []),
     ("rail_lock", "typical", []),
+    ("phase_step", "typical", []),
     ("amplitude_slow", "amplitude_slow", []),
     ("amplitude_fast", "amplitude_fast", []),
-    ("lor_short_on_grid", "typical", []),
-    ("lor_short_off_grid", "typical", []),
+    ("lor_short_0", "typical", []),
+    ("lor_short_90", "typical", []),
+    ("lor_short_180", "typical", []),
+    ("lor_short_270", "typical", []),
     ("lor_long", "typical", []),
+    ("lor_burst", "typical", []),
+    ("lor_glitch", "typical", []),
     ("lor_reset", "typical", []),
     ("lor_kick", "typical", []),
     ("pump_off", "typical", []),

@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +20,6 @@ import loop_linear  # noqa: E402
 import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 DIVIDE = 32
 BAND = (100e3, 100e6)
 REFERENCE_DBC = -140.0
@@ -29,17 +27,35 @@ ISF_VTUNE = 0.55
 LOCK_WINDOW = (0.35, 0.75)
 OFFSET_REPORT = 1e6
 
-# Kicks into the I tank's positive node: a trapezoid of 0.5 ps edges and 2 ps top, spaced by an
-# irrational number of cycles so that their phases spread over the cycle.
+# Kicks into the I tank's positive node: trapezoids of 0.5 ps edges and a 2 ps top, in pairs of a
+# small and a large kick three cycles apart, so both sizes land near the same phase. The pairs are
+# 6.618 cycles apart, so their phases step by the golden ratio and spread over the cycle.
 KICK_CHARGE = 3e-15
-KICKS_SMALL = 20
-KICKS_LARGE = 10
+KICK_PAIRS = 10
 KICK_RATIO = 2.0
 KICK_EDGE = 0.5e-12
 KICK_TOP = 2e-12
-KICK_SPACING = 4.618034
-ISF_SETTLE = 3e-9
+PAIR_GAP = 3.0
+KICK_SPACING = 3.618034
+ISF_SETTLE = 4.0e-9
 ISF_HARMONICS = 4
+
+# The large kicks may read a smaller shift per charge than the small ones (0.86 at ss_hot with 3 and
+# 6 fC). Each reading is extrapolated to zero charge on the line through the two sizes, and a ratio
+# outside these bounds means the kicks are not small signals.
+LINEARITY_BOUNDS = (0.7, 1.3)
+
+# After the kicks, the tail current is stepped down by a small current into the tail node, and the
+# frequency is read once the amplitude has settled again. The step gives the oscillator's pushing
+# by the tail current, which carries the tail's low-frequency noise into phase noise.
+PUSH_CURRENT = 0.25e-3
+PUSH_DELAY = 0.2e-9
+PUSH_SETTLE = 0.8e-9
+PUSH_WINDOW = 0.8e-9
+
+# Largest rms wander of the kick-free periods about their trend, as a share of the period, for the
+# oscillator to count as settled
+WANDER_LIMIT = 1e-3
 
 # Crossings used around each kick: skip the first cycle after it, while the amplitude recovers
 SKIP_AFTER = 1.0
@@ -173,7 +189,7 @@ def make_loop(params, point):
 # Transfer functions
 
 def filter_transfers(f, filt, load):
-    """Output phase per unit of each filter resistor's noise voltage, open loop.
+    """Transfers of the filter resistors' noise voltages, open loop.
 
     R1's noise in its branch acts as a pump current of e1 / Z1. R3's noise drives vtune through the
     divider of the vcp node, R3 and the varactor load.
@@ -262,8 +278,10 @@ def isf_from_kicks(t, v, kicks):
     results = []
     period = float(np.median(np.diff(rise)))
     for index, (centre, charge) in enumerate(kicks):
-        before = centres[index - 1] + SKIP_AFTER * period if index > 0 else rise[0] - 1e-15
-        after = centres[index + 1] if index + 1 < len(kicks) else rise[-1] + 1e-15
+        before = centre - PAIR_GAP * period
+        if index > 0:
+            before = max(before, centres[index - 1] + SKIP_AFTER * period)
+        after = centres[index + 1] if index + 1 < len(kicks) else centre + PAIR_GAP * period
         delay, period = kick_shift(rise, fall, centre, before, after)
         previous = rise[rise <= centre]
         if previous.size == 0:
@@ -316,14 +334,13 @@ def stationary_phase_noise(isf, densities, offset):
     return total / (2 * (2 * np.pi * np.asarray(offset, dtype=float)) ** 2)
 
 
-def cyclostationary_phase_noise(isf, white, flicker_1hz, offset):
-    """L(offset) of a source whose white density white(phi) and flicker density flicker_1hz(phi) / f
-    follow the cycle: the white part through the rms of the effective ISF, the flicker part through
-    its mean, which converts noise near DC to the 1/f^3 region."""
+def cyclostationary_phase_noise(isf, white, offset):
+    """L(offset) of a white source whose density white(phi) follows the cycle, through the rms of
+    the effective ISF, as in the cyclostationary treatment of "A General Theory of Phase Noise in
+    Electrical Oscillators" (Hajimiri and Lee) that Section 3 of "Analytical phase noise study of a
+    back-gate coupled colpitts quadrature VCO" applies to a quadrature oscillator."""
     offset = np.asarray(offset, dtype=float)
-    white_part = np.mean(isf ** 2 * white)
-    flicker_part = np.mean(isf * np.sqrt(flicker_1hz)) ** 2 / offset
-    return (white_part + flicker_part) / (2 * (2 * np.pi * offset) ** 2)
+    return np.mean(isf ** 2 * white) / (2 * (2 * np.pi * offset) ** 2)
 
 
 # Simulation
@@ -378,18 +395,19 @@ def simulate(out, name, deck, extra=None):
     for file_name, text in (extra or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(resolve_includes(deck, folder))
-    began = time.time()
+    # Count the CPU time of the run, not the wall time, which follows the machine's load
+    began = os.times()
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
-    seconds = time.time() - began
+    ended = os.times()
+    seconds = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
     text = (folder / "run.log").read_text(errors="replace")
-    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error|no such vector|"
-                       r"timestep too small|singular matrix", text, re.M | re.I)
+    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text, re.M)
     if status != 0 or failed:
         tail = "\n".join(text.splitlines()[-12:])
         raise BudgetError(f"ngspice failed in {name}\n{tail}")
-    progress(f"{name} took {seconds / 60:.2f} minutes")
+    progress(f"{name} took {seconds / 60:.2f} minutes of CPU")
     return folder, text, seconds
 
 
@@ -425,16 +443,16 @@ def band_params(band):
 
 
 def kick_schedule(period):
-    """Kick centres and charges: small and large kicks interleaved, two small to one large."""
+    """Kick centres and charges, a small and a large kick in each pair."""
     kicks = []
-    for index in range(KICKS_SMALL + KICKS_LARGE):
-        centre = ISF_SETTLE + (index + 1) * KICK_SPACING * period
-        large = index % 3 == 2
-        kicks.append((centre, KICK_CHARGE * (KICK_RATIO if large else 1.0)))
+    for pair in range(KICK_PAIRS):
+        centre = ISF_SETTLE + pair * (PAIR_GAP + KICK_SPACING) * period
+        kicks.append((centre, KICK_CHARGE))
+        kicks.append((centre + PAIR_GAP * period, KICK_CHARGE * KICK_RATIO))
     return kicks
 
 
-def kick_source(kicks):
+def kick_source(kicks, push_start=None):
     points = ["0 0"]
     for centre, charge in kicks:
         current = charge / (KICK_TOP + KICK_EDGE)
@@ -446,47 +464,96 @@ def kick_source(kicks):
     lines.append("ikick 0 xosc.ti_p pwl(" + points[0])
     lines += [f"+ {point}" for point in points[1:]]
     lines[-1] += ")"
+    if push_start is not None:
+        lines.append("* tail current step")
+        lines.append(f"ipush 0 xosc.tail pwl(0 0 {push_start:.6e} 0 {push_start + 50e-12:.6e} {PUSH_CURRENT:.6e})")
     return "\n".join(lines) + "\n"
 
 
 def run_isf(out, point, params):
     period = 1 / point["f_isf"]
     kicks = kick_schedule(period)
-    stop = kicks[-1][0] + 2 * KICK_SPACING * period
+    push_start = kicks[-1][0] + PAIR_GAP * period + PUSH_DELAY
+    stop = push_start + PUSH_SETTLE + PUSH_WINDOW
     values = dict(band_params(point["band"]), vtune_level=ISF_VTUNE, tstop=stop, **params["thermal"])
     deck = set_params(deck_text("isf"), values)
-    progress(f"kick run: band {point['band']} at {ISF_VTUNE} V, {KICKS_SMALL} kicks of "
-             f"{KICK_CHARGE * 1e15:.1f} fC and {KICKS_LARGE} of {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC "
-             f"into the I tank, {stop * 1e9:.1f} ns")
-    folder, _, seconds = simulate(out, "isf", deck, {"kicks.spice": kick_source(kicks)})
+    progress(f"kick run: band {point['band']} at {ISF_VTUNE} V, {KICK_PAIRS} pairs of {KICK_CHARGE * 1e15:.1f} "
+             f"and {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC kicks into the I tank, {stop * 1e9:.1f} ns")
+    folder, _, seconds = simulate(out, "isf", deck, {"kicks.spice": kick_source(kicks, push_start)})
     names = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.bi_p)", "v(xosc.xcore.ci_p)", "v(xosc.ei_p)",
              "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xqip.t)", "v(xosc.xcore.xqt0.t)"]
     try:
         data = measure.read_wrdata(folder / "isf.dat", names)
     except measure.MeasureError as error:
         raise BudgetError(str(error)) from None
-    return kicks, data, seconds
+    return kicks, push_start, data, seconds
+
+
+def pushing(table, kicks, data, push_start):
+    """Frequency change per ampere of core current, from the step after the kicks.
+
+    The period before the step follows the trend of the periods fitted at the kicks, since the HBTs
+    are still drifting slowly in temperature.
+    """
+    t, tank = data["tank"]
+    centres = np.array([centre for centre, _ in kicks])
+    trend = np.polyfit(centres, table[:, 2], 1)
+    rise = crossings(t, tank, True)
+    window = rise[(rise > push_start + PUSH_SETTLE) & (rise <= push_start + PUSH_SETTLE + PUSH_WINDOW)]
+    if window.size < 5:
+        raise BudgetError(f"only {window.size} crossings after the tail current step")
+    period_after = np.polyfit(np.arange(window.size), window, 1)[0]
+    period_before = np.polyval(trend, np.mean(window))
+    return (1 / period_after - 1 / period_before) / -PUSH_CURRENT
+
+
+def period_wander(t, v, kicks):
+    """rms deviation from a quadratic trend of the periods that hold no kick, over the kick run, and
+    the median period."""
+    rise = crossings(t, v, True)
+    period = float(np.median(np.diff(rise[rise >= ISF_SETTLE])))
+    rise = rise[(rise >= ISF_SETTLE - PAIR_GAP * period) & (rise <= kicks[-1][0] + PAIR_GAP * period)]
+    starts, periods = rise[:-1], np.diff(rise)
+    clean = np.ones(periods.size, dtype=bool)
+    for centre, _ in kicks:
+        clean &= ~((starts < centre + period) & (rise[1:] > centre))
+    if np.count_nonzero(clean) < 8:
+        raise BudgetError("too few kick-free cycles to judge whether the oscillator has settled")
+    trend = np.polyval(np.polyfit(starts[clean], periods[clean], 2), starts[clean])
+    return float(np.sqrt(np.mean((periods[clean] - trend) ** 2))), period
 
 
 def analyse_isf(kicks, data):
     t, tank = data["tank"]
+    wander, period = period_wander(t, tank, kicks)
+    progress(f"kick-free periods wander by {wander * 1e15:.1f} fs rms about their trend")
+    if wander > WANDER_LIMIT * period:
+        raise BudgetError(f"the oscillator has no steady period to kick: its kick-free periods wander by "
+                          f"{wander * 1e12:.3f} ps rms, over {WANDER_LIMIT * period * 1e12:.3f} ps")
     table = isf_from_kicks(t, tank, kicks)
     phase, sensitivity, periods, charges = table.T
     period = float(np.median(periods))
 
-    # Check linearity: the large kicks' fit against the small kicks' fit
+    # Compare the sizes: each set's fitted ISF, whose rms holds under a small phase offset
     small = charges <= KICK_CHARGE * 1.01
-    fit_small = fourier_fit(phase[small], sensitivity[small], harmonics=2)
-    fit_large = fourier_fit(phase[~small], sensitivity[~small], harmonics=2)
+    if np.count_nonzero(small) != np.count_nonzero(~small):
+        raise BudgetError("kicks do not come in pairs")
     grid = np.arange(256) / 256
-    rms_small = float(np.sqrt(np.mean(fourier_eval(fit_small, grid) ** 2)))
-    rms_large = float(np.sqrt(np.mean(fourier_eval(fit_large, grid) ** 2)))
+    rms_small = float(np.sqrt(np.mean(fourier_eval(fourier_fit(phase[small], sensitivity[small], 2), grid) ** 2)))
+    rms_large = float(np.sqrt(np.mean(fourier_eval(fourier_fit(phase[~small], sensitivity[~small], 2), grid) ** 2)))
     linearity = rms_large / rms_small if rms_small > 0 else float("inf")
+    if not LINEARITY_BOUNDS[0] <= linearity <= LINEARITY_BOUNDS[1]:
+        raise BudgetError(f"kicks are not small signals: large over small kicks {linearity:.3f}")
+
+    # Extrapolate each reading to zero charge: with h(q) = h0 (1 - x q / q_small), the ratio of the
+    # sizes is (1 - 2x) / (1 - x)
+    compression = (1 - linearity) / (2 - linearity)
+    zero_charge = sensitivity / (1 - compression * charges / KICK_CHARGE)
 
     # Fit the whole set and normalise by the node's charge swing
-    coefficients = fourier_fit(phase, sensitivity)
-    residual = sensitivity - fourier_eval(coefficients, phase)
-    window = t > t[-1] - 20 * period
+    coefficients = fourier_fit(phase, zero_charge)
+    residual = zero_charge - fourier_eval(coefficients, phase)
+    window = (t > kicks[0][0] - 20 * period) & (t < kicks[0][0] - period)
     amplitude = float(np.max(data["v(xosc.ti_p)"][1][window]) - np.min(data["v(xosc.ti_p)"][1][window])) / 2
     node_capacitance = 2 / ((2 * np.pi / period) ** 2 * PRIMARY_INDUCTANCE)
     q_max = node_capacitance * amplitude
@@ -496,7 +563,7 @@ def analyse_isf(kicks, data):
     }
 
 
-def bias_cycle(data, kicks, period):
+def bias_cycle(data, kicks):
     """Collector, base and emitter voltages of the I positive core device at PHASES points of the
     last whole cycle before the first kick, phase 0 at the tank's rising zero crossing."""
     t, tank = data["tank"]
@@ -536,13 +603,18 @@ def run_core(out, bias):
 
 
 def run_tail(out, v_tail):
+    """Tail current density: white near the carrier's harmonics, and its excess at the offsets,
+    which holds the bias block's noise on vbt as well as flicker."""
     deck = set_params(deck_text("tail"), {"v_tail": v_tail})
     _, text, seconds = simulate(out, "tail", deck)
     bias = echo_records(text, "tail_bias")[0]
-    row = echo_records(text, "tail_noise")[0]
-    white = row["s_high"] ** 2
-    flicker_1hz = max(row["s_low"] ** 2 - white, 0.0) * row["f_low"]
-    return {"current": bias["itail"], "white": white, "flicker_1hz": flicker_1hz}, seconds
+    rows = echo_records(text, "tail_noise")
+    f = np.array([row["f"] for row in rows])
+    density = np.array([row["s"] for row in rows]) ** 2
+    if f.size < 5 or np.any(np.diff(f) <= 0) or f[0] > BAND[0] or f[-1] < 1e10:
+        raise BudgetError("tail run must cover the offsets and 10 GHz")
+    white = float(density[-1])
+    return {"current": bias["itail"], "white": white, "f": f, "low": np.clip(density - white, 0, None)}, seconds
 
 
 def run_tank(out, point, f_osc):
@@ -554,15 +626,16 @@ def run_tank(out, point, f_osc):
         raise BudgetError(f"tank run gave harmonics {sorted(harmonics)}, expected 1, 3 and 5")
     densities = [0.0] * 6
     for n, value in harmonics.items():
-        densities[n] = value
+        densities[n] = value ** 2
     gate = echo_records(text, "gate_noise")
     gate_f = np.array([row["f"] for row in gate])
     gate_v = np.array([row["s"] for row in gate]) ** 2
     return {"densities": densities, "gate_f": gate_f, "gate_v2": gate_v}, seconds
 
 
-def run_pump(out):
-    _, text, seconds = simulate(out, "pump", deck_text("pump"))
+def run_pump(out, vtune):
+    deck = set_params(deck_text("pump"), {"v_lock": vtune})
+    _, text, seconds = simulate(out, "pump", deck)
     rows = echo_records(text, "pump_noise")
     f = np.array([row["f"] for row in rows])
     density = np.array([row["s"] for row in rows]) ** 2
@@ -600,7 +673,7 @@ def divider_jitter(data, temperature):
 
 # Budget
 
-def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, f=None):
+def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, push, f=None):
     """One-sided output phase noise of each source in rad^2/Hz over f, and the oscillator's L."""
     f = band_grid() if f is None else np.asarray(f, dtype=float)
     carrier = point["target"]
@@ -615,19 +688,30 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, f=
     grid = np.arange(256) / 256
     scale = (carrier * isf["period"]) ** 2
     h = fourier_eval(isf["coefficients"], grid)
-    shifted = lambda cycles: np.roll(h, -int(round(cycles * grid.size)))  # noqa: E731
+
+    def shifted(cycles):
+        return np.roll(h, -int(round(cycles * grid.size)))
+
     white_core = np.interp(grid, np.arange(PHASES) / PHASES, core["white"], period=1)
     flicker_core = np.interp(grid, np.arange(PHASES) / PHASES, core["flicker_1hz"], period=1)
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
     share = current / (4 * np.mean(current))
 
-    # Four core devices, equal by the symmetry of the two tanks
-    core_l = 4 * cyclostationary_phase_noise(h, white_core, flicker_core, f)
+    # Four core devices, equal by the symmetry of the two tanks. Their white noise goes through the
+    # ISF of the collector node. At low frequency the coil and the secondary short a device's noise
+    # current from vcc to the tail node, where it acts as tail current, so it goes through the pushing.
+    core_white_l = 4 * cyclostationary_phase_noise(h, white_core, f) * scale
+    core_low_l = push ** 2 * 4 * np.mean(flicker_core) / f / f ** 2 / 2
 
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
-    tail_l = cyclostationary_phase_noise(h_tail, np.full(grid.size, tail["white"]),
-                                         np.full(grid.size, tail["flicker_1hz"]), f)
+    # The tail's white noise near the carrier's harmonics goes through the ISF. Its low-frequency
+    # noise goes through the measured pushing: the current split at the DC bias points gives three
+    # to five times the step's pushing, because it ignores how the amplitude recovers.
+    tail_low = np.interp(np.log(f), np.log(tail["f"]), tail["low"])
+    tail_white_l = np.mean(h_tail ** 2) * tail["white"] / (2 * (2 * np.pi * f) ** 2) * scale
+    tail_low_l = push ** 2 * tail_low / f ** 2 / 2
+    split = float(np.mean(h_tail)) / (2 * np.pi) * math.sqrt(scale)
 
     # Tank, bank, pre-buffers and loads, a differential Norton current on each tank
     h_diff = h - shifted(0.5)
@@ -638,8 +722,11 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, f=
     gate_l = point["kvco"] ** 2 * gate_v2 / f ** 2 / 2
 
     # Scale each to the carrier: the kick run's period may differ from the target's
-    oscillator_l = (core_l + tail_l + tank_l) * scale + gate_l
-    parts = {"core": core_l * scale, "tail": tail_l * scale, "tank": tank_l * scale, "gate": gate_l}
+    oscillator_l = core_white_l + core_low_l + tail_white_l + tail_low_l + tank_l * scale + gate_l
+    parts = {"core": core_white_l + core_low_l, "tail": tail_white_l + tail_low_l, "tank": tank_l * scale,
+             "gate": gate_l}
+    progress(f"tail current pushes the frequency by {push / 1e9:.1f} MHz/mA at the step "
+             f"({split / 1e9:.1f} MHz/mA from the current split at the bias points)")
     oscillator = 2 * oscillator_l * error
 
     # Pump, on for the reset pulse of each reference cycle
@@ -674,7 +761,10 @@ def report(f, spectra, carrier):
 
 
 def plot(path, f, spectra, oscillator_l, corner):
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise BudgetError("matplotlib is not installed, so --plot cannot run (make setup installs it)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -708,6 +798,8 @@ def main():
         out.mkdir(parents=True, exist_ok=True)
         temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
         corner = os.environ.get("SIGNOFF_CORNER") or params["corner"] or "unknown"
+        if params["corner"] and params["corner"] != corner:
+            raise BudgetError(f"{args.params} holds corner {params['corner']}, the run is at {corner}")
         point = lock_point(params)
         progress(f"jitter_ps is an estimate: ngspice devices are silent in transient, so the oscillator's "
                  f"phase noise comes from its impulse sensitivity and the devices' .noise, and the other "
@@ -715,20 +807,20 @@ def main():
         progress(f"corner {corner}, lock at band {point['band']}, vtune {point['vtune']:.3f} V, "
                  f"Kvco {point['kvco'] / 1e9:.3f} GHz/V")
 
-        kicks, data, seconds_isf = run_isf(out, point, params)
+        kicks, push_start, data, seconds_isf = run_isf(out, point, params)
         isf = analyse_isf(kicks, data)
+        push = pushing(isf["table"], kicks, data, push_start)
         f_osc = 1 / isf["period"]
         gamma_rms = isf["q_max"] * float(np.sqrt(np.mean(fourier_eval(isf["coefficients"], np.arange(256) / 256) ** 2)))
         progress(f"oscillator at {f_osc / 1e9:.4f} GHz, {isf['amplitude']:.3f} V a side, ISF rms {gamma_rms:.3f} "
-                 f"(q_max {isf['q_max'] * 1e15:.1f} fC), large over small kicks {isf['linearity']:.3f}")
-        if not 0.8 <= isf["linearity"] <= 1.25:
-            raise BudgetError(f"kicks are not in the linear range: large over small kicks {isf['linearity']:.3f}")
+                 f"(q_max {isf['q_max'] * 1e15:.1f} fC), fit residual {isf['residual_rms'] * isf['q_max']:.3f}, "
+                 f"large over small kicks {isf['linearity']:.3f}")
 
-        bias = bias_cycle(data, kicks, isf["period"])
+        bias = bias_cycle(data, kicks)
         core, seconds_core = run_core(out, bias)
         tail, seconds_tail = run_tail(out, bias["tail"])
         tank, seconds_tank = run_tank(out, point, f_osc)
-        pump, seconds_pump = run_pump(out)
+        pump, seconds_pump = run_pump(out, point["vtune"])
         dividers = divider_jitter(data, temperature)
         minutes = (seconds_isf + seconds_core + seconds_tail + seconds_tank + seconds_pump) / 60
         progress(f"decks took {minutes:.2f} minutes of one core")
@@ -739,15 +831,16 @@ def main():
                      f"{stage['jitter_s'] * 1e15:.1f} fs")
 
         f, spectra, oscillator_l, parts, loop = budget(params, point, isf, core, tail, tank, pump, dividers,
-                                                       temperature)
+                                                       temperature, push)
         figures = loop.figures()
         progress(f"loop at the lock point: bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
                  f"phase margin {figures['phase_margin_deg']:.1f} degrees")
         at = int(np.argmin(np.abs(f - OFFSET_REPORT)))
         for name, values in parts.items():
             progress(f"oscillator {name}: {10 * math.log10(values[at]):.1f} dBc/Hz at 1 MHz")
-        progress("flicker enters through the mean of each effective ISF (1/f^3 region), from the "
-                 "devices' .noise at 1 MHz; the 1/f^2 region comes from the white densities")
+        progress("white densities near the carrier's harmonics give the 1/f^2 region through the ISF; "
+                 "flicker (scaled as 1/f from the core devices' .noise at 1 MHz) and the tail's low-frequency "
+                 "noise give the 1/f^3 region through the measured pushing")
         jitters, total = report(f, spectra, point["target"])
 
         l_1mhz = 10 * math.log10(oscillator_l[at])

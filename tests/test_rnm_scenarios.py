@@ -22,10 +22,11 @@ HAVE_ICARUS = shutil.which("iverilog") is not None and shutil.which("vvp") is no
 
 def test_parse_lock_point():
     fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
-    assert fields["lock_time_us"] == pytest.approx(3.570399)
+    assert fields["lock_time_us"] == pytest.approx(3.403999)
+    assert fields["early_edges"] == 0
     assert fields["band"] == 3
     assert fields["trim"] == 2
-    assert fields["vtune_v"] == pytest.approx(0.684683)
+    assert fields["vtune_v"] == pytest.approx(0.684699)
     assert fields["locked"] == 1
 
 
@@ -121,8 +122,8 @@ def test_params_macros_carry_the_values(tmp_path):
     assert "f[28] = 9.685000000000e+09;" in text  # band 4 at 0.30 V, the typical curve
 
 
-def manual_run(tmp_path, band, ref_hz, max_us):
-    image = scenarios.compile_bench(PARAMS, ROOT / "logic", tmp_path, with_logic=False)
+def manual_run(tmp_path, band, ref_hz, max_us, params=PARAMS):
+    image = scenarios.compile_bench(params, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=manual", f"+band={band}", f"+ref_hz={ref_hz}",
                              f"+max_us={max_us}"], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
@@ -147,6 +148,20 @@ def test_models_lock_on_a_manual_band(tmp_path, ref_hz, target):
     assert fields["freq_hz"] == pytest.approx(target, rel=5e-6)
     assert fields["vtune_v"] == pytest.approx(crossing(4, target), abs=3e-3)
     assert fields["window_run"] == 64
+    assert fields["phase_error_ps"] == pytest.approx(2.18, abs=0.3)
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_static_offset_keeps_its_sign(tmp_path):
+    # An fb edge early by 5 ps, with 2 % more down current than up
+    params = json.loads(PARAMS.read_text())
+    params["pump"]["static_offset_s"] = -5e-12
+    params["pump"]["icp_dn_a"] = 1.02 * params["pump"]["icp_up_a"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    fields = manual_run(tmp_path, 4, 312.5e6, 2.5, path)
+    assert fields["phase_error_ps"] == pytest.approx(-5.0, abs=0.3)
+    assert fields["freq_hz"] == pytest.approx(10e9, rel=5e-6)
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
@@ -171,8 +186,8 @@ def test_runner_exits_nonzero_without_logic(tmp_path):
     assert "lock_time_us" not in result.stdout
 
 
-def preset_reference(params, v_start, times):
-    """vtune of the filter held at the mid preset, solved in closed form for a constant load."""
+def preset_reference(params, v_start, times, node="vtune"):
+    """vtune, or the varactors' own voltage, of the filter held at the mid preset, in closed form for a constant load."""
     import numpy as np
 
     pump, filt, load = params["pump"], params["filter"], params["vtune_load"][0]
@@ -184,7 +199,11 @@ def preset_reference(params, v_start, times):
     rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
     final = np.full(4, pump["preset_v"][0])
     start = modes.T @ ((np.full(4, v_start) - final) / scale)
-    return final[2] + (scale[2] * modes[2]) @ (start[:, None] * np.exp(-np.outer(rates, times)))
+    row = scale[2] * modes[2]
+    if node == "v_var":
+        share = load["c_high_f"] / (load["c_high_f"] + load["c_series_f"])
+        row = share * row + (1 - share) * scale[3] * modes[3]
+    return final[2] + row @ (start[:, None] * np.exp(-np.outer(rates, times)))
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
@@ -198,9 +217,10 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     path.write_text(json.dumps(params))
     image = scenarios.compile_bench(path, ROOT / "logic", tmp_path, with_logic=False)
     result = subprocess.run(["vvp", "-n", str(image), "+mode=trace", "+band=4", "+rnm_start_vtune=0.30", "+release_ns=2",
-                             "+preset_release_ns=5000", "+max_us=3"], capture_output=True, text=True, timeout=120)
+                             "+preset_release_ns=5000", "+max_us=3", "+gate_open_ns=100.123", "+gate_close_ns=300.456"],
+                            capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    scenarios.parse_case(result.stdout)
+    checks = scenarios.parse_case(result.stdout)
     traced = [line.split() for line in result.stdout.splitlines() if line.startswith("edge t=")]
     edges = np.array([float(fields[1].split("=")[1]) for fields in traced])
     traced_vtune = np.array([float(fields[2].split("=")[1]) for fields in traced])
@@ -210,7 +230,7 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
     # Integrate the oscillator's phase at 0.1 ps from the first edge and find where it passes each 32 cycles
     delay = params["divider"]["delay_s"]
     times = np.arange(edges[0] - delay, edges[-1] - delay + 1e-9, 0.1e-12)
-    vtune = preset_reference(params, 0.30, times)
+    vtune = preset_reference(params, 0.30, times, node="v_var")
     freq = np.interp(vtune, params["vco"]["vtune_v"], params["vco"]["freq_hz"][4])
     phase = np.concatenate(([0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(times))))
     expected = np.interp(32.0 * np.arange(len(edges)), phase, times) + delay
@@ -222,3 +242,33 @@ def test_feedback_edges_follow_the_integrated_phase(tmp_path):
 
     # the filter's published vtune matches the closed form at its own update times
     assert np.max(np.abs(traced_vtune - preset_reference(params, 0.30, traced_at))) < 1e-6
+
+    # the Johnson state walks legally, 8 steps a feedback cycle
+    assert checks["johnson_errors"] == 0
+    assert abs(checks["johnson_steps"] - 8 * len(edges)) <= 8
+
+    # the gates open and close only between whole output pulses, I and Q each one edge a feedback cycle
+    period = np.mean(np.diff(edges))
+    assert checks["narrowest_ps"] * 1e-12 > 0.45 * period
+    assert abs(checks["output_edges"] - 2 * (300.456e-9 - 100.123e-9) / period) <= 2
+
+
+def test_case_without_its_result_fails():
+    fields = scenarios.parse_case("tb: reset released\ntb: end reached\n")
+    with pytest.raises(scenarios.ScenarioError, match="no lor_periods"):
+        scenarios.require(fields, ["lor_periods"], "lor_stuckhigh_fb0")
+    fields = scenarios.parse_case((CASES / "rnm_lock_point.log").read_text())
+    assert scenarios.require(fields, ["lock_time_us", "vtune_v"], "lock")["vtune_v"] == pytest.approx(0.684699)
+
+
+def test_params_with_interface_keys_only_take_the_defaults(tmp_path):
+    params = json.loads(PARAMS.read_text())
+    for section, key in params_svh.OPTIONAL:
+        params[section].pop(key, None)
+    params["vco"]["lc_fit"] = {"residual_hz": 1e6}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    flat = params_svh.write_svh(str(path), str(tmp_path / "model_params.svh"))
+    assert flat[("vco", "startup_s")] == 3e-9
+    assert flat[("pump", "preset_ohm")] == 165.0
+    assert flat["preset_v"] == [0.55, 0.35, 0.75]

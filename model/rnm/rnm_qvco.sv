@@ -17,9 +17,9 @@ module rnm_qvco (
   input  real       vtune_curve,
   input  real       vtune_time,
   input  wire       update,
-  output reg        div4_edge,
-  output reg        clk_i,
-  output reg        clk_q,
+  output reg        div4_edge = 1'b0,
+  output reg        clk_i = 1'b0,
+  output reg        clk_q = 1'b0,
   output reg        amp_low,
   output reg        amp_high,
   output real       freq_hz,
@@ -189,7 +189,7 @@ module rnm_qvco (
       if (!running && tail_en && amplitude_target > 0.0 && amplitude >= 0.5 * amplitude_target)
         begin_oscillation();
       if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5
-          && $realtime - t_on >= `RNM_VCO_SETTLE_S) begin
+          && $realtime - t_on >= `RNM_VCO_STARTUP_S) begin
         i_first = 1'b1;
         q_shift = 0.25;
       end
@@ -212,7 +212,7 @@ module rnm_qvco (
       if (amplitude_target - amplitude > 1e-4 || amplitude - amplitude_target > 1e-4) wake = start_tau / 4.0;
       else if (bank_offset != 0.0) wake = bank_tau / 4.0;
       else if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5)
-        wake = `RNM_VCO_SETTLE_S / 4.0;
+        wake = `RNM_VCO_STARTUP_S / 4.0;
       else if (`RNM_VCO_THERMAL_SHIFT_HZ != 0.0 && (heat < 0.999 && tail_en))
         wake = `RNM_VCO_THERMAL_TAU_S / 8.0;
       wake_serial = wake_serial + 1;
@@ -222,8 +222,9 @@ module rnm_qvco (
 
   initial begin
     `RNM_VCO_TABLE(table_v, table_f)
-    bank_tau = `RNM_VCO_BAND_SETTLE_S / 5.0;
-    start_tau = `RNM_VCO_SETTLE_S / 3.0;
+    // settle_s is the time a band or vtune step takes to settle, startup_s the tail's start-up
+    bank_tau = `RNM_VCO_SETTLE_S / 5.0;
+    start_tau = `RNM_VCO_STARTUP_S / 3.0;
     phase = 0.0;
     t_seg = 0.0;
     f_seg = 1e9;
@@ -247,9 +248,6 @@ module rnm_qvco (
     wake_fired = 0;
     running = 1'b0;
     i_first = 1'b1;
-    div4_edge = 1'b0;
-    clk_i = 1'b0;
-    clk_q = 1'b0;
     amp_low = 1'b0;
     amp_high = 1'b0;
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;
@@ -257,6 +255,7 @@ module rnm_qvco (
 
     // The bench can force one start, counted from the first, into the wrong order
     if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
+    if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
     band_now = start_band;
     ready = 1'b1;
   end

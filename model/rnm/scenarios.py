@@ -2,6 +2,7 @@
 """Closed-loop scenario runs of the logic around the real-number models"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -76,6 +77,14 @@ def parse_case(text):
     return fields
 
 
+def require(fields, keys, name):
+    """Fail a case whose log lacks a result it must print."""
+    for key in keys:
+        if key not in fields:
+            raise ScenarioError(f"{name}: no {key}")
+    return fields
+
+
 def worst(cases, key):
     """Largest value of key over named cases, with the case it came from."""
     if not cases:
@@ -94,6 +103,8 @@ def share_passed(outcomes):
 
 def compile_bench(params, logic, out, with_logic=True):
     """Write the parameter macros and compile the models with the logic, or with the manual driver."""
+    out = out.resolve()
+    logic = logic.resolve()
     out.mkdir(parents=True, exist_ok=True)
     params_svh.write_svh(str(params), str(out / "model_params.svh"))
     sources = [str(HERE / name) for name in MODELS]
@@ -105,7 +116,9 @@ def compile_bench(params, logic, out, with_logic=True):
         defines = ["-DWITH_LOGIC"]
     image = out / ("scenario.vvp" if with_logic else "manual.vvp")
     command = ["iverilog", "-g2012", *defines, "-I", str(out), "-o", str(image), *sources]
-    result = subprocess.run(command, capture_output=True, text=True)
+
+    # Compile in the output folder, since Icarus looks for an include in the working folder first
+    result = subprocess.run(command, capture_output=True, text=True, cwd=out)
     if result.returncode != 0 or not image.is_file():
         raise ScenarioError("iverilog failed:\n" + result.stdout + result.stderr)
     return image
@@ -180,13 +193,17 @@ def run_all(image, out):
     for name, target, plusargs in lock_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["lock"] += seconds
-        if "lock_time_us" not in fields:
-            raise ScenarioError(f"{name}: no lock time")
-        locks[name] = fields
-        print(f"{name}: locked after {fields['lock_time_us']:.3f} us ({seconds:.1f} s)", flush=True)
-        if "vtune_v" in fields:
-            if fields.get("locked") != 1:
+        locks[name] = require(fields, ["lock_time_us", "early_edges"], name)
+        parked = "outputs parked until lock" if fields["early_edges"] == 0 else "OUTPUTS RAN BEFORE LOCK"
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us, {parked} ({seconds:.1f} s)", flush=True)
+        if "+mode=lock_point" in plusargs:
+            require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges",
+                             "phase_error_ps"], name)
+            if fields["locked"] != 1:
                 raise ScenarioError(f"{name}: lost lock before the lock point was read")
+            print(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
+                  f" {fields['freq_hz'] / 1e9:.6f} GHz, fb late by {fields['phase_error_ps']:.2f} ps,"
+                  f" in window {fields['window_run']:.0f} cycles")
             points[target] = fields
     figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
     print(f"slowest lock: {slowest}")
@@ -196,9 +213,7 @@ def run_all(image, out):
     for name, plusargs in lor_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["lor"] += seconds
-        if "lor_periods" not in fields:
-            raise ScenarioError(f"{name}: no lor figure")
-        flags[name] = fields
+        flags[name] = require(fields, ["lor_periods"], name)
         print(f"{name}: lor after {fields['lor_periods']:.2f} reference periods ({seconds:.1f} s)", flush=True)
     figures["lor_flag_periods"], slowest = worst(flags, "lor_periods")
     print(f"latest flag: {slowest}")
@@ -208,10 +223,7 @@ def run_all(image, out):
     for name, plusargs in startup_cases():
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["startup"] += seconds
-        for key in ("i_leads", "seq_fault"):
-            if key not in fields:
-                raise ScenarioError(f"{name}: no {key}")
-        outcomes[name] = fields
+        outcomes[name] = require(fields, ["i_leads", "seq_fault"], name)
         verdict = "I leads" if fields["i_leads"] == 1 and fields["seq_fault"] == 0 else "FAILED"
         print(f"{name}: {verdict} ({seconds:.1f} s)", flush=True)
     figures["i_leads_q_pct"] = share_passed(outcomes)
@@ -237,7 +249,12 @@ def main():
             point = points[target]
             print(f"lock_point target_ghz={target:.1f} band={int(point['band'])} trim={int(point['trim'])}"
                   f" vtune_v={point['vtune_v']:.4f}")
-        print(f"scenarios took {time.monotonic() - start:.0f} s")
+        summary = {"figures": figures,
+                   "lock_points": [{"target_ghz": target, "band": int(points[target]["band"]),
+                                    "trim": int(points[target]["trim"]), "vtune_v": points[target]["vtune_v"]}
+                                   for target in TARGETS]}
+        (args.out / "scenarios.json").write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"scenarios took {time.monotonic() - start:.0f} s, figures in {args.out / 'scenarios.json'}")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
         print(f"lor_flag_periods = {figures['lor_flag_periods']:.4f}")
         print(f"i_leads_q_pct = {figures['i_leads_q_pct']:.4f}")
