@@ -372,7 +372,11 @@ def print_points(corner, points):
 
 
 def search_slope(corners, grid):
-    """Whole-count SLOPE_NOMINAL that centres every lock point's bandwidth on the limits' geometric middle."""
+    """Whole-count SLOPE_NOMINAL that centres the lock points' bandwidths on the limits' geometric middle.
+
+    The widest miss decides; where points held at the end of the trim range tie it, the rms of all
+    the misses does.
+    """
     centre = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
     best = None
     for slope in grid:
@@ -380,10 +384,10 @@ def search_slope(corners, grid):
         for params in corners:
             spread += [abs(math.log(point["bandwidth_mhz"] / centre))
                        for point in lock_points_from_params(params, slope)]
-        score = max(spread)
+        score = (round(max(spread), 9), math.sqrt(sum(value * value for value in spread) / len(spread)))
         if best is None or score < best[1]:
             best = (slope, score)
-    return best
+    return best[0], best[1][0]
 
 
 def main_params(args):

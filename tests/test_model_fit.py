@@ -257,3 +257,15 @@ def test_no_lock_point_fails():
     params["vco"]["freq_hz"] = [[f * 1.5 for f in row] for row in params["vco"]["freq_hz"]]
     with pytest.raises(loop_linear.ParamsError):
         loop_linear.lock_points_from_params(params, 30.0)
+
+
+def test_slope_search_centres_the_bandwidth():
+    params = loop_linear.read_params(os.path.join(CASES, "model_params_tt.json"))
+    slope, score = loop_linear.search_slope([params], np.arange(10.0, 81.0, 1.0))
+    assert slope == int(slope)
+    centre = math.sqrt(40.0)
+    chosen = [point["bandwidth_mhz"] for point in loop_linear.lock_points_from_params(params, slope)]
+    assert max(abs(math.log(value / centre)) for value in chosen) == pytest.approx(score, abs=1e-6)
+    for other in (slope - 5, slope + 5):
+        bandwidths = [point["bandwidth_mhz"] for point in loop_linear.lock_points_from_params(params, other)]
+        assert max(abs(math.log(value / centre)) for value in bandwidths) >= score - 1e-9
