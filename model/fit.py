@@ -36,11 +36,11 @@ FORCED_AT = 1.0e-9
 FORCED_LAG = (0.6, 0.9)
 LEADING_LAG = (0.15, 0.35)
 
-# Pump deck schedule: trim code and the end of its slot. Each code is the mean over the last 4 ns of
-# its slot, which smooths the ripple that the other blocks' edges couple in, and the two halves of
-# that span must agree within 1 %.
+# Pump deck schedule: trim code and the end of its slot. Each code is the mean over the last 8 ns of
+# its slot, and the two halves of that span must agree within 1 %. At ff_cold the sink's replica loop
+# rings by 1.5 % with an 8 ns period after a trim step, which the mean takes out.
 PUMP_SLOTS = ((1, 52e-9), (0, 72e-9), (2, 88e-9), (3, 104e-9))
-PUMP_READ = 4e-9
+PUMP_READ = 8e-9
 PUMP_DRIFT_LIMIT = 0.01
 PUMP_READY_SEARCH = (1e-9, 52e-9)
 OFFSET_WINDOW = (60.8e-9, 89.6e-9)
