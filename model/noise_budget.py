@@ -395,17 +395,18 @@ def simulate(out, name, deck, extra=None):
     for file_name, text in (extra or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(resolve_includes(deck, folder))
-    # Count the CPU time of the run, not the wall time, which follows the machine's load
+    # Count the CPU time of the run, not the wall time, which follows the machine's load. Keep the
+    # messages apart from the echoed results, since a note on stderr can land inside an echoed line.
     began = os.times()
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as messages:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=messages).returncode
     ended = os.times()
     seconds = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
     text = (folder / "run.log").read_text(errors="replace")
-    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text, re.M)
+    errors = (folder / "run.err").read_text(errors="replace")
+    failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text + "\n" + errors, re.M)
     if status != 0 or failed:
-        tail = "\n".join(text.splitlines()[-12:])
+        tail = "\n".join((text + "\n" + errors).splitlines()[-12:])
         raise BudgetError(f"ngspice failed in {name}\n{tail}")
     progress(f"{name} took {seconds / 60:.2f} minutes of CPU")
     return folder, text, seconds
@@ -592,14 +593,26 @@ def run_core(out, bias):
     _, text, seconds = simulate(out, "core", deck)
     biases = echo_records(text, "core_bias")
     noises = echo_records(text, "core_noise")
-    if len(biases) != PHASES or len(noises) != PHASES:
-        raise BudgetError(f"core run gave {len(noises)} of {PHASES} phases")
+    if len(biases) != PHASES:
+        raise BudgetError(f"core run gave {len(biases)} of {PHASES} phases")
     current = np.array([row["ic"] for row in biases])
-    white = np.array([row["s_high"] for row in noises]) ** 2
-    low = np.array([row["s_low"] for row in noises]) ** 2
-    f_low = noises[0]["f_low"]
-    flicker_1hz = np.clip(low - white, 0, None) * f_low
-    return {"current": current, "white": white, "flicker_1hz": flicker_1hz}, seconds
+
+    # Split each phase's spectrum into its white level at the carrier and its low-frequency excess
+    f = np.array([row["f"] for row in noises if row["phase"] == 0])
+    if f.size < 5 or np.any(np.diff(f) <= 0) or f[0] > BAND[0] or f[-1] < 1e10:
+        raise BudgetError("core run must cover the offsets and 10 GHz")
+    spectra = np.zeros((PHASES, f.size))
+    for row in noises:
+        phase = int(round(row["phase"]))
+        matches = np.nonzero(np.isclose(f, row["f"], rtol=1e-6))[0]
+        if not 0 <= phase < PHASES or matches.size != 1:
+            raise BudgetError(f"core run gave an unexpected point at phase {row['phase']}, {row['f']} Hz")
+        spectra[phase, matches[0]] = row["s"] ** 2
+    if np.count_nonzero(spectra) != spectra.size:
+        raise BudgetError("core run left points out")
+    white = spectra[:, -1]
+    low = np.clip(spectra - white[:, None], 0, None)
+    return {"current": current, "white": white, "f": f, "low": low}, seconds
 
 
 def run_tail(out, v_tail):
@@ -693,7 +706,6 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
         return np.roll(h, -int(round(cycles * grid.size)))
 
     white_core = np.interp(grid, np.arange(PHASES) / PHASES, core["white"], period=1)
-    flicker_core = np.interp(grid, np.arange(PHASES) / PHASES, core["flicker_1hz"], period=1)
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
     share = current / (4 * np.mean(current))
 
@@ -701,13 +713,16 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     # ISF of the collector node. At low frequency the coil and the secondary short a device's noise
     # current from vcc to the tail node, where it acts as tail current, so it goes through the pushing.
     core_white_l = 4 * cyclostationary_phase_noise(h, white_core, f) * scale
-    core_low_l = push ** 2 * 4 * np.mean(flicker_core) / f / f ** 2 / 2
+    core_low = np.mean(core["low"], axis=0)
+    core_low = np.exp(np.interp(np.log(f), np.log(core["f"]), np.log(np.maximum(core_low, 1e-40))))
+    core_low_l = push ** 2 * 4 * core_low / f ** 2 / 2
 
     # Tail noise splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
+
     # The tail's white noise near the carrier's harmonics goes through the ISF. Its low-frequency
-    # noise goes through the measured pushing: the current split at the DC bias points gives three
-    # to five times the step's pushing, because it ignores how the amplitude recovers.
+    # noise goes through the measured pushing, because the current split at the DC bias points
+    # leaves out how the amplitude settles and gets the pushing wrong in sign and size.
     tail_low = np.interp(np.log(f), np.log(tail["f"]), tail["low"])
     tail_white_l = np.mean(h_tail ** 2) * tail["white"] / (2 * (2 * np.pi * f) ** 2) * scale
     tail_low_l = push ** 2 * tail_low / f ** 2 / 2
@@ -723,8 +738,8 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
 
     # Scale each to the carrier: the kick run's period may differ from the target's
     oscillator_l = core_white_l + core_low_l + tail_white_l + tail_low_l + tank_l * scale + gate_l
-    parts = {"core": core_white_l + core_low_l, "tail": tail_white_l + tail_low_l, "tank": tank_l * scale,
-             "gate": gate_l}
+    parts = {"core white": core_white_l, "core low-frequency": core_low_l, "tail white": tail_white_l,
+             "tail low-frequency": tail_low_l, "tank": tank_l * scale, "varactor gates": gate_l}
     progress(f"tail current pushes the frequency by {push / 1e9:.1f} MHz/mA at the step "
              f"({split / 1e9:.1f} MHz/mA from the current split at the bias points)")
     oscillator = 2 * oscillator_l * error
@@ -839,8 +854,9 @@ def main():
         for name, values in parts.items():
             progress(f"oscillator {name}: {10 * math.log10(values[at]):.1f} dBc/Hz at 1 MHz")
         progress("white densities near the carrier's harmonics give the 1/f^2 region through the ISF; "
-                 "flicker (scaled as 1/f from the core devices' .noise at 1 MHz) and the tail's low-frequency "
-                 "noise give the 1/f^3 region through the measured pushing")
+                 "the low-frequency noise of the core and tail devices and their bias (flicker and the base "
+                 "and bias networks' thermal noise, from .noise at the offsets) goes through the measured "
+                 "pushing, and its flicker gives the 1/f^3 region")
         jitters, total = report(f, spectra, point["target"])
 
         l_1mhz = 10 * math.log10(oscillator_l[at])
@@ -854,6 +870,7 @@ def main():
             "vco_phase_noise_1mhz_dbc_hz": l_1mhz, "jitter_ps": total * 1e12,
             "jitter_by_source_ps": {name: value * 1e12 for name, value in jitters.items()},
             "isf_linearity": isf["linearity"], "isf_gamma_rms": gamma_rms, "minutes": minutes,
+            "tail_pushing_hz_per_a": push,
             "divider_edge_jitter_fs": {stage["name"]: stage["jitter_s"] * 1e15 for stage in dividers},
         }
         (out / "noise_budget.json").write_text(json.dumps(summary, indent=1) + "\n")
