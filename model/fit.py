@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 
 import numpy as np
@@ -20,7 +19,6 @@ import measure  # noqa: E402
 REFERENCE_HZ = 312.5e6
 VOLTAGES = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 BANDS = 8
-TRIM_RATIOS = (0.75, 1.0, 1.25, 1.5)
 
 # Oscillator deck: one run a point from its own operating point, read over the last 1.5 ns and
 # checked against the 1.5 ns before
@@ -296,17 +294,6 @@ def reduce_divider(folder):
 
 
 # Oscillator
-
-def spice_number(word):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
-    if not match:
-        raise FitError(f"unreadable number {word}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
-    suffix = match[2].lower()
-    if suffix not in scale:
-        raise FitError(f"unreadable unit in {word}")
-    return float(match[1]) * scale[suffix]
-
 
 def quadrature_lag(t, vi, vq, start):
     """Delay of Q's rising crossing after I's, as a fraction of the period, from start on."""

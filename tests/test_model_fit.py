@@ -157,13 +157,6 @@ def test_check_params_refuses_a_missing_number():
         fit.check_params(params)
 
 
-def test_spice_numbers():
-    assert fit.spice_number("16.2n") == pytest.approx(16.2e-9)
-    assert fit.spice_number("3") == 3
-    with pytest.raises(fit.FitError):
-        fit.spice_number("16.2x")
-
-
 # Lock points from params.json
 
 def lc_table(gain_scale=1.0):
