@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Block decks, run in series in this order
 DECKS = ("ac", "mon", "div", "trim", "pump", "osc")
 
-# HBT temperature rise in K of the core and tail at the end of 113 ns runs of the oscillator deck.
-# The fit checks that every point has stopped drifting.
+# HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
+# fit checks that every point has stopped drifting.
 THERMAL = {
     "tt": {"t_core": 10.12, "t_tail": 2.12},
     "ss_hot": {"t_core": 9.87, "t_tail": 1.38},
