@@ -361,9 +361,9 @@ module logic_tb;
     integer slope;
     begin
       slope = end_count > mid ? end_count - mid : mid - end_count;
-      ratio = slope == 0 ? 10.0 : 30.0 / slope;
-      if (ratio >= 1.375) expected_trim = 2'd3;
-      else if (ratio >= 1.125) expected_trim = 2'd2;
+      ratio = slope == 0 ? 10.0 : 32.0 / slope;
+      if (ratio >= 1.625) expected_trim = 2'd3;
+      else if (ratio >= 1.25) expected_trim = 2'd2;
       else if (ratio >= 0.875) expected_trim = 2'd1;
       else expected_trim = 2'd0;
     end

@@ -2,6 +2,7 @@
 """Transistor loop run at one corner."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import loop_post  # noqa: E402
 import loop_settle  # noqa: E402
+import loop_step  # noqa: E402
 
 REF_PERIOD = 3.2e-9
 DIVIDE = 32
@@ -250,6 +252,10 @@ def main(argv=None):
                   f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
             vpre = settled["vtune_final_v"]
 
+        # Measure the blocks for the model's step run beside the transistor run, on a core of its own
+        background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
+
         tail_on = TAIL_ON.get(os.environ.get("SIGNOFF_CORNER"), TAIL_ON_OTHER)
         refine = not args.short
         kvco = gain if gain == gain else args.kvco
@@ -293,7 +299,30 @@ def main(argv=None):
         print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
     sys.stdout.flush()
     post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{quiet + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
-    return loop_post.main(post + (["--short"] if args.short else []))
+    status = loop_post.main(post + (["--short"] if args.short else []))
+    if status != 0:
+        return status
+
+    # Run the model on the same step, with the oscillator line that this bench measured
+    try:
+        base = blocks.result()
+        if refine:
+            vtune, frequency = float(refined[-1]), float(held[-1])
+        elif points is not None:
+            vtune = vpre
+            frequency = float(np.interp(vpre, [point[0] for point in points], [point[1] for point in points]))
+        else:
+            raise RunError("the model's step run needs the calibration or the preset correction")
+        print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"
+              f" {kvco / 1e6:.0f} MHz/V", flush=True)
+        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, vtune, frequency,
+                                    kvco, tail_on, quiet, args.cycles)
+    except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
+            loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:
+        print(f"loop_run: error: {error}", file=sys.stderr)
+        return 1
+    print(f"step_error_pct = {percent:.2f}")
+    return 0
 
 
 if __name__ == "__main__":

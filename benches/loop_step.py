@@ -4,6 +4,7 @@
 import argparse
 import copy
 import json
+import os
 import re
 import subprocess
 import sys
@@ -15,10 +16,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model" / "rnm"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 import measure  # noqa: E402
+import model_run  # noqa: E402
 import params_svh  # noqa: E402
 import step_compare  # noqa: E402
+
+# Block decks of the model bench that the step run needs; the oscillator comes from the loop's own calibration
+BLOCK_DECKS = ("ac", "mon", "div", "trim", "pump")
 
 VCO_VOLTS = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 EDGE = re.compile(r"^EDGE (ref|fb) ([-+0-9.eE]+)$")
@@ -26,6 +33,33 @@ EDGE = re.compile(r"^EDGE (ref|fb) ([-+0-9.eE]+)$")
 
 class StepError(Exception):
     pass
+
+
+def measure_blocks(folder):
+    """Pump, phase detector, filter, vtune load, monitor and divider at the corner, as the model bench fits them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in BLOCK_DECKS:
+        model_run.simulate(folder, name, {})
+    pump = fit.reduce_pump(str(folder / "pump"), str(folder / "trim"))
+    loads, filter_values = fit.reduce_ac(str(folder / "ac"))
+    monitor = fit.reduce_monitor(str(folder / "mon"))
+    divider = fit.reduce_divider(str(folder / "div"))
+
+    # The amplitude, tail, start-up order and band settling are inert here, because the step run never
+    # changes the band or the tail code, so they are written as plain placeholders and never read back.
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "source": "schematic",
+        "pump": {key: pump[key] for key in ("icp_up_a", "icp_dn_a", "trim_ratio", "static_offset_s", "ready_s")},
+        "pfd": {"reset_pulse_s": pump["reset_pulse_s"], "window_s": pump["window_s"]},
+        "filter": {key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
+        "vtune_load": loads,
+        "vco": {"amplitude_v": 1.0, "tail_a": 1.0, "i_leads_after_wrong_start": 1, "settle_s": 1e-9},
+        "divider": {"delay_s": divider["delay_s"]},
+        "monitor": {"trip_low_v": monitor["trip_low_v"], "trip_high_v": monitor["trip_high_v"]},
+        "reference": {"freq_hz": fit.REFERENCE_HZ},
+    }
 
 
 def step_params(base, band, vtune, frequency, kvco):

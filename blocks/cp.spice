@@ -18,7 +18,7 @@ xm_tn_p tn_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2       ; quarter of a pmos
 xm_tn_pc vbn_ref vbpc tn_a vdd sg13_lv_pmos w=24u l=0.3u ng=4 ; its cascode, unit cascode density
 xm_tn_n vbn_ref vbn_ref vss vss sg13_lv_nmos w=4u l=1u       ; tail diode, half the sink density for headroom
 
-* up sources, three fixed units and trim units of one and two
+* up sources, three fixed units and trim units of one and three
 * At vcp 0.8 V and vdd 1.14 V the source, cascode and two switches share 0.34 V. The cascodes are
 * wide and short and the series switches three times the steering density, so every source stays
 * saturated there and the current is flat to vcp within about 1 %.
@@ -28,9 +28,9 @@ xm_up_t pu vss up_b vdd sg13_lv_pmos w=72u l=0.13u ng=18    ; always on, matches
 xm_up0_s up0_a iref vdd vdd sg13_lv_pmos w=48u l=1u ng=8     ; trim0 unit
 xm_up0_c up0_b vbpc up0_a vdd sg13_lv_pmos w=96u l=0.3u ng=16 ; unit cascode
 xm_up0_t pu trim0_b up0_b vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; trim0 switch, 24 um a unit
-xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=96u l=1u ng=16    ; trim1, two units
-xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=192u l=0.3u ng=32 ; two unit cascodes
-xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; trim1 switch
+xm_up1_s up1_a iref vdd vdd sg13_lv_pmos w=144u l=1u ng=24   ; trim1, three units, so the top code reaches 1.75x where Kvco is lowest
+xm_up1_c up1_b vbpc up1_a vdd sg13_lv_pmos w=288u l=0.3u ng=48 ; three unit cascodes
+xm_up1_t pu trim1_b up1_b vdd sg13_lv_pmos w=72u l=0.13u ng=18 ; trim1 switch
 
 * down sinks, same grouping
 xm_dn_s dn_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24       ; three units, 32 um each keeps the sink near weak inversion
@@ -39,9 +39,9 @@ xm_dn_t pd vdd dn_b vss sg13_lv_nmos w=36u l=0.13u ng=18    ; always on, matches
 xm_dn0_s dn0_a vbn vss vss sg13_lv_nmos w=32u l=1u ng=8      ; trim0 unit
 xm_dn0_c dn0_b vbnc dn0_a vss sg13_lv_nmos w=32u l=0.5u ng=8 ; unit cascode
 xm_dn0_t pd trim0 dn0_b vss sg13_lv_nmos w=12u l=0.13u ng=6  ; trim0 switch, 12 um a unit
-xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=64u l=1u ng=16     ; trim1, two units
-xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=64u l=0.5u ng=16 ; two unit cascodes
-xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=24u l=0.13u ng=12 ; trim1 switch
+xm_dn1_s dn1_a vbn vss vss sg13_lv_nmos w=96u l=1u ng=24     ; trim1, three units
+xm_dn1_c dn1_b vbnc dn1_a vss sg13_lv_nmos w=96u l=0.5u ng=24 ; three unit cascodes
+xm_dn1_t pd trim1 dn1_b vss sg13_lv_nmos w=36u l=0.13u ng=18 ; trim1 switch
 
 * trim and enable inverters
 xinv_t0 trim0_b trim0 vdd vss sg13g2_inv_1
@@ -82,7 +82,7 @@ xi_dn_dummy2 sw_dn_dummy dn_dummy_2 vdd vss sg13g2_inv_4
 * steering switches
 * The pmos switches sit in a well tied to pu. A well at vdd raises their threshold so far that pu
 * stands 0.2 to 0.4 V above vcp and swings with every pulse.
-xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=32u l=0.13u ng=8      ; own well on pu, keeps pu within 0.2 V of vcp at 1.5x trim
+xm_sw_up pu sw_up_main vcp pu sg13_lv_pmos w=32u l=0.13u ng=8      ; own well on pu, keeps pu within about 0.2 V of vcp at the 1.75x trim
 xm_sw_upd pu sw_up_dummy dummy pu sg13_lv_pmos w=32u l=0.13u ng=8  ; matches the main switch
 xm_sw_dn pd sw_dn_main vcp vss sg13_lv_nmos w=32u l=0.13u ng=8     ; as wide as the pmos, so their gate overlap charges cancel at vcp
 xm_sw_dnd pd sw_dn_dummy dummy vss sg13_lv_nmos w=32u l=0.13u ng=8 ; matches the main switch

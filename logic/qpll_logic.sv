@@ -8,7 +8,7 @@ module qpll_logic #(
   parameter int WINDOW_CYCLES     = 40,
   parameter int SAR_WINDOW_CYCLES = 20,
   parameter int REACH_MARGIN      = 3,
-  parameter int SLOPE_NOMINAL     = 30,
+  parameter int SLOPE_NOMINAL     = 32,
   parameter int ACQUIRE_TIMEOUT   = 400
 ) (
   input  logic       rst_n,

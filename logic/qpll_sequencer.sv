@@ -12,7 +12,7 @@ module qpll_sequencer #(
   parameter int WINDOW_CYCLES     = 40,
   parameter int SAR_WINDOW_CYCLES = 20,
   parameter int REACH_MARGIN      = 3,
-  parameter int SLOPE_NOMINAL     = 30,
+  parameter int SLOPE_NOMINAL     = 32,
   parameter int RAIL_BLANK        = 24,
   parameter int ACQUIRE_TIMEOUT   = 400
 ) (
@@ -147,15 +147,16 @@ module qpll_sequencer #(
   assign reach_ok = reach_up ? (count >= REACH_HIGH) : (count <= REACH_LOW);
 
   // pump trim nearest to SLOPE_NOMINAL / slope
-  // The ratio is compared in eighths against the midpoints 0.875, 1.125 and 1.375.
+  // The codes give 0.75, 1.0, 1.5 and 1.75 times the nominal current, so the ratio is compared in
+  // eighths against the midpoints 0.875, 1.25 and 1.625.
   logic [11:0] slope;
   logic [16:0] nominal_8;
   logic [1:0]  trim_pick;
   assign slope     = (count_end >= count_mid) ? count_end - count_mid : count_mid - count_end;
   assign nominal_8 = 17'(8 * SLOPE_NOMINAL);
   always_comb begin
-    if      (nominal_8 >= 17'(slope) * 17'd11) trim_pick = 2'd3;
-    else if (nominal_8 >= 17'(slope) * 17'd9)  trim_pick = 2'd2;
+    if      (nominal_8 >= 17'(slope) * 17'd13) trim_pick = 2'd3;
+    else if (nominal_8 >= 17'(slope) * 17'd10) trim_pick = 2'd2;
     else if (nominal_8 >= 17'(slope) * 17'd7)  trim_pick = 2'd1;
     else                                       trim_pick = 2'd0;
   end

@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 FREF = 312.5e6
 N = 32
 ICP = 440e-6
-ICP_TRIMS = (0.75, 1.0, 1.25, 1.5)
+ICP_TRIMS = (0.75, 1.0, 1.5, 1.75)
 CORNERS = ("tt", "ss_hot", "ff_cold")
 TARGETS = (9.8e9, 10.0e9, 10.2e9)
 LOCK_WINDOW = (0.35, 0.75)
@@ -113,9 +113,13 @@ class Loop:
                              polynomial_add(np.polymul(zero_num, branch_den), np.polymul(branch_num, zero_den)))
         den = np.polymul(zero_den, branch_den)
 
-        # vtune over vcp is load_den / branch_den, so vtune over pump current is den / num times that
+        # vtune over vcp is load_den / branch_den, so vtune over pump current is den / num times that.
+        # The varactors sit between vtune and gates held behind the feeds, so they see the c_high share
+        # of a fast step at once and the rest through the feeds: (1 + s share tau) / (1 + s tau) of vtune,
+        # whose denominator cancels load_den.
+        share = c_high / (c_high + c_series)
         self.gain = icp * kvco / n
-        self.forward_num = np.polymul(den, load_den)
+        self.forward_num = np.polymul(den, [share * r_series * c_series, 1.0])
         self.forward_den = np.polymul(np.polymul(num, branch_den), [1.0, 0.0])
 
     def open_loop(self, f):

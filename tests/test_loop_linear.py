@@ -54,7 +54,8 @@ def test_step_error_starts_at_the_step_and_settles():
     errors = loop.step_error(np.arange(400) / loop_linear.FREF, -120.0)
     assert errors[0] == pytest.approx(-120.0, abs=0.5)
     assert abs(errors[-1]) < 0.5
-    assert loop_linear.settle(errors, 15) < 40
+    # the varactors' lag behind their gate feeds slows the tail of the step by a few cycles
+    assert 30 < loop_linear.settle(errors, 15) < 50
 
 
 def test_settle_counts_from_the_last_miss():

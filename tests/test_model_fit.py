@@ -197,9 +197,12 @@ def test_choose_trim_follows_the_slope():
     expected = 1280 * abs(tuning.frequency(4, 0.75) - tuning.frequency(4, 0.55)) / target
     assert slope == pytest.approx(expected, rel=1e-9)
     assert loop_linear.choose_trim(tuning, 4, target, slope)[0] == 1
-    assert loop_linear.choose_trim(tuning, 4, target, 1.5 * slope)[0] == 3
+    assert loop_linear.choose_trim(tuning, 4, target, 1.75 * slope)[0] == 3
     assert loop_linear.choose_trim(tuning, 4, target, 0.75 * slope)[0] == 0
-    assert loop_linear.choose_trim(tuning, 4, target, 1.25 * slope)[0] == 2
+    assert loop_linear.choose_trim(tuning, 4, target, 1.5 * slope)[0] == 2
+    # the codes step 0.75, 1.0, 1.5 and 1.75, so 1.3 is nearer 1.5 and 1.2 nearer 1.0
+    assert loop_linear.choose_trim(tuning, 4, target, 1.3 * slope)[0] == 2
+    assert loop_linear.choose_trim(tuning, 4, target, 1.2 * slope)[0] == 1
     # Below the middle the end is the low one
     low_target = tuning.frequency(4, 0.40)
     _, low_slope = loop_linear.choose_trim(tuning, 4, low_target, 30.0)
