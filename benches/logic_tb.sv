@@ -263,6 +263,13 @@ module logic_tb;
     end else open_unlocked_s = 0.0;
   end
 
+  // The sequencer must never move the band or the preset while the outputs run. A manual band from the
+  // registers is applied at once by design, so the registers case turns the watch off.
+  integer moved_open = 0;
+  reg     watch_moves = 1'b1;
+
+  always @(band or preset_en) if (rst_n && watch_moves && gate_en === 1'b1) moved_open = moved_open + 1;
+
   // amplitude calibration steps once every 4 clk_ref4 cycles
   always @(tail_code) if (rst_n && logic_top.u_sequencer.state == 4'd2) begin
     if (tail_code_steps > 0 && ($realtime - t_tail_code) * ref_hz / 4.0 < 3.5) tail_step_errors = tail_step_errors + 1;
@@ -312,6 +319,8 @@ module logic_tb;
       gate_opened_unlocked = 0;
       parked_edges = 0;
       open_unlocked = 0;
+      moved_open = 0;
+      watch_moves = 1'b1;
       tail_code_steps = 0;
       tail_step_errors = 0;
       rst_n = 1'b1;
@@ -352,6 +361,7 @@ module logic_tb;
       require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
       require(parked_edges == 0, $sformatf("%s: %0d output edges while parked", label, parked_edges));
       require(open_unlocked == 0, $sformatf("%s: outputs open while unlocked %0d times", label, open_unlocked));
+      require(moved_open == 0, $sformatf("%s: band or preset moved %0d times with the outputs open", label, moved_open));
     end
   endtask
 
@@ -833,6 +843,7 @@ module logic_tb;
     reg [7:0] value;
     begin
       reset_and_release(312.5e6);
+      watch_moves = 1'b0;
       wait_time(0.1e-6);
       read_register(4'h0, value);
       require(value == 8'h01, $sformatf("control reads %h after reset", value));

@@ -70,6 +70,9 @@ module qpll_sequencer #(
   localparam logic [11:0] REACH_LOW    = 12'(WINDOW_CYCLES * 32 - REACH_MARGIN);
   localparam int          SAR_SCALE    = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
   localparam int          LATENCY      = 3;
+
+  // The park request takes two clk_fb4 flops and the park latch to close the gates, about 40 ns
+  localparam int          PARK_WAIT    = 4;
   localparam int          START_SAMPLE = SETTLE_CYCLES + LATENCY - 1;
   localparam int          END_SAMPLE   = START_SAMPLE + WINDOW_CYCLES;
   localparam int          SAR_END      = START_SAMPLE + SAR_WINDOW_CYCLES;
@@ -116,6 +119,7 @@ module qpll_sequencer #(
   logic        have_below;
   logic        have_above;
   logic        stepped;
+  logic        dropping;
   logic        seq_seen;
   logic        request_event;
   logic        searching;
@@ -207,6 +211,7 @@ module qpll_sequencer #(
       have_below   <= 1'b0;
       have_above   <= 1'b0;
       stepped      <= 1'b0;
+      dropping     <= 1'b0;
       seq_seen     <= 1'b0;
       kicks        <= 2'd0;
     end else begin
@@ -301,7 +306,8 @@ module qpll_sequencer #(
           end
 
           // band search from the top bit, or straight to the manual band
-          S_SEARCH: begin
+          S_SEARCH: if (!dropping || timer >= 9'(PARK_WAIT - 1)) begin
+            dropping   <= 1'b0;
             preset_en  <= 1'b1;
             preset_sel <= PRESET_MID;
             pump_on    <= 1'b0;
@@ -480,10 +486,11 @@ module qpll_sequencer #(
               timer         <= '0;
               state         <= S_ACQ;
             end else if (miss_loss || rail_low || rail_high) begin
-              locked    <= 1'b0;
-              pump_on   <= 1'b0;
-              preset_en <= 1'b1;
-              state     <= S_SEARCH;
+              // Hold the band, pump and preset until the park request has closed the gates
+              locked   <= 1'b0;
+              dropping <= 1'b1;
+              timer    <= '0;
+              state    <= S_SEARCH;
             end
           end
 

@@ -31,7 +31,10 @@ BANDWIDTH_LIMITS = (4.0, 10.0)
 
 # Slope at which the sequencer keeps the nominal trim, in counts per 0.2 V. It is the logic's
 # SLOPE_NOMINAL, chosen with --search-slope over the three corners.
-SLOPE_NOMINAL = 30.0
+SLOPE_NOMINAL = 32.0
+
+# Counts either way that the sequencer's slope can read from the computed one
+SLOPE_SPREAD = 2.0
 
 # Fixed wire estimates of qpll_top on the pump and control nodes
 WIRE_VCP = 20e-15
@@ -323,9 +326,21 @@ def choose_trim(tuning, band, target, slope_nominal):
     slope = abs(count_end - count_mid)
     if not slope > 0:
         raise ParamsError(f"band {band} does not tune between {PRESET_MID} and {end} V")
+    return trim_code(slope, slope_nominal), slope
+
+
+def trim_code(slope, slope_nominal):
     wanted = slope_nominal / slope
-    code = min(range(len(ICP_TRIMS)), key=lambda index: abs(ICP_TRIMS[index] - wanted))
-    return code, slope
+    return min(range(len(ICP_TRIMS)), key=lambda index: abs(ICP_TRIMS[index] - wanted))
+
+
+def trim_codes(slope, slope_nominal, spread=SLOPE_SPREAD):
+    """Every code the sequencer can pick for a slope read within spread counts either way.
+
+    The mid count is a coarse count doubled, and both counts move by a count with the reference
+    phase, so a slope near a threshold can give either neighbouring code.
+    """
+    return sorted({trim_code(max(slope + delta, 1e-9), slope_nominal) for delta in (-spread, 0.0, spread)})
 
 
 def lock_points_from_params(params, slope_nominal):
@@ -342,15 +357,16 @@ def lock_points_from_params(params, slope_nominal):
             if vtune is None or not LOCK_WINDOW[0] <= vtune <= LOCK_WINDOW[1]:
                 continue
             found += 1
-            code, slope = choose_trim(tuning, band, target, slope_nominal)
-            icp = icp_nominal * pump["trim_ratio"][code]
+            _, slope = choose_trim(tuning, band, target, slope_nominal)
             kvco = tuning.gain(band, vtune)
             load = load_from_params(params["vtune_load"], vtune)
-            loop = Loop(icp, kvco, load=load, **values)
-            result = loop.figures()
-            pole = 1 / (2 * np.pi * values["r3"] * (load[0] + load[1] + values["c3"] + WIRE_VTUNE)) / 1e6
-            points.append(dict(result, target=target, band=band, vtune=vtune, kvco=kvco, slope=slope,
-                               code=code, icp=icp, pole_ratio=pole / result["crossover_mhz"]))
+            for code in trim_codes(slope, slope_nominal):
+                icp = icp_nominal * pump["trim_ratio"][code]
+                loop = Loop(icp, kvco, load=load, **values)
+                result = loop.figures()
+                pole = 1 / (2 * np.pi * values["r3"] * (load[0] + load[1] + values["c3"] + WIRE_VTUNE)) / 1e6
+                points.append(dict(result, target=target, band=band, vtune=vtune, kvco=kvco, slope=slope,
+                                   code=code, icp=icp, pole_ratio=pole / result["crossover_mhz"]))
         if not found:
             raise ParamsError(f"no band reaches {target / 1e9:.2f} GHz inside {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
     return points

@@ -41,6 +41,10 @@ RESULT = re.compile(r"^result((?:\s+\w+=\S+)+)\s*$")
 END = "tb: end reached"
 
 
+# I and Q each give one edge a feedback cycle at the divided rate, over the 64 locked cycles read
+LOCKED_EDGES = 128
+
+
 class ScenarioError(Exception):
     pass
 
@@ -187,13 +191,18 @@ def run_all(image, out):
         fields, seconds = run_case(image, name, plusargs, out)
         elapsed["lock"] += seconds
         locks[name] = require(fields, ["lock_time_us", "early_edges"], name)
-        parked = "outputs parked until lock" if fields["early_edges"] == 0 else "OUTPUTS RAN BEFORE LOCK"
-        print(f"{name}: locked after {fields['lock_time_us']:.3f} us, {parked} ({seconds:.1f} s)", flush=True)
+        if fields["early_edges"] != 0:
+            raise ScenarioError(f"{name}: {fields['early_edges']:.0f} output edges before lock")
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us, outputs parked until lock ({seconds:.1f} s)",
+              flush=True)
         if "+mode=lock_point" in plusargs:
             require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges",
                              "phase_error_ps"], name)
             if fields["locked"] != 1:
                 raise ScenarioError(f"{name}: lost lock before the lock point was read")
+            if fields["open_edges"] != LOCKED_EDGES:
+                raise ScenarioError(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
+                                    f" expected {LOCKED_EDGES}")
             print(f"{name}: {fields['open_edges']:.0f} I and Q output edges in 64 locked fb cycles,"
                   f" {fields['freq_hz'] / 1e9:.6f} GHz, fb late by {fields['phase_error_ps']:.2f} ps,"
                   f" in window {fields['window_run']:.0f} cycles")

@@ -53,7 +53,75 @@ The transistor loop at tt runs the whole deck: every block as transistors, 30 cl
 
 The landed oscillator is the first cut. Its amplitude is not regulated, so the tank stress and the start-up order miss at ff_cold. Its bench in CI still reads each tuning point before the bank has settled; a bench that reads every point after it settles needs 41 to 54 minutes a corner and more at ff_cold, so it is not in CI yet. An oscillator with base-switched graded tail cells and a peak detector was drawn up, but it needs too much tail current and loses quadrature at ff_cold, so it is not in this version (see `doc/failures.rst`). The start-up order holds at tt in ten mismatch samples (startup bench).
 
-The sequencer, band search, amplitude calibration and lock detector are not written yet. In the loop runs their outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer would hold in lock, and the band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The pump is enabled only once its `cp_ready` flag is high, as the sequencer must do.
+In the transistor loop runs the sequencer's outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock, and the band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
+
+## Logic
+
+The control logic is synthesisable SystemVerilog in `logic/`, one module a file, with `qpll_logic` as its top. It runs on clk_ref4, the reference divided by 4 (78.125 MHz), except the band counter, which counts fb, and the loss-of-reference detector, the park latch and the pump's holdover, which run on clk_fb4, fb divided by 4, so that they keep running when the reference stops. Every crossing between the domains passes a two-flop synchroniser (`qpll_sync`, `qpll_reset_sync`), and the band count crosses into clk_ref4 as Gray code.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| `rst_n` | in | async | reset, active low; release starts the sequence |
+| `ref_clk` | in | | 312.5 MHz reference |
+| `fb`, `fb_j[3:0]` | in | | feedback from the Johnson divide-by-8 and its state, for counts in eighths of a period |
+| `cp_ready` | in | analog | pump bias settled; the pump is never enabled before it |
+| `in_window` | in | analog | lock sampler of the PFD |
+| `vctrl_low`, `vctrl_high` | in | analog | window monitor, 0.3 V and 0.8 V |
+| `amp_low`, `amp_high` | in | analog | oscillator peak detector (model only in this release) |
+| `i_leads` | in | analog | sequence flop, high when I leads Q |
+| `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_write` | in | clk_ref4 | register port |
+| `tail_en`, `tail_code[2:0]` | out | clk_ref4 | oscillator tail and its amplitude code; a kick holds `tail_en` low for 2 cycles |
+| `band[2:0]` | out | clk_ref4 | switched-bank code, 0 lowest |
+| `preset_en`, `preset_sel[1:0]` | out | clk_ref4 | vctrl preset and its level: 0.55 V, 0.35 V or 0.75 V |
+| `cp_en` | out | both | pump enable, cleared by holdover from clk_fb4 |
+| `trim[1:0]` | out | clk_ref4 | pump current 0.75, 1.0, 1.5 or 1.75 times nominal |
+| `gate_en` | out | clk_fb4 | output gates open; low parks the outputs |
+| `locked` | out | clk_ref4 | lock pin |
+| `lor` | out | clk_fb4 | loss-of-reference pin |
+| `cal_fail`, `seq_fault` | out | clk_ref4 | calibration and start-up faults |
+| `reg_rdata[7:0]` | out | clk_ref4 | read data for `reg_addr` |
+
+### Start-up and loss of reference
+
+After reset release the sequencer works through these steps. The times are the model's at tt (the logic bench and the model bench's scenario runs).
+
+| Step | What happens | clk_ref4 cycles |
+|---|---|---|
+| Start | reset synchronised, tail on, wait for `cp_ready` | 3 + 8 |
+| Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`; `amp_high` sets an alarm | 4 a code |
+| Kick | `tail_en` low for 2 cycles, so the directed start runs at that code | 2 |
+| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared; up to three kicks, then `seq_fault` | 9, and 11 a retry |
+| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled); the band whose count is nearest the target is kept, with one more count for band 0 | 3 × 26 |
+| Reach check | the kept band counted over 40 cycles (1280 at the target) with vctrl preset at 0.35 V or 0.75 V toward the target; it must pass the target by 3 counts, or one band is stepped and checked again; `cal_fail` parks the outputs when no band reaches | 46, or 92 |
+| Trim | pump trim from the slope between the two counts: the code nearest 32 counts per 0.2 V over the slope | 1 |
+| Acquire | preset released and pump enabled on the same edge | |
+| Lock | `in_window` on 32 cycles in a row sets `locked`; the park latch then opens the gates | 32 |
+
+Lock is lost when `in_window` misses on 4 of 32 cycles, or when `vctrl_low` or `vctrl_high` stays set for 8 cycles. A rail held during acquisition steps the band toward it and acquires again, and any other loss of lock restarts the search.
+
+The loss-of-reference detector samples a 3-bit Gray counter on the reference in clk_fb4. Locked, the counter moves 3 to 5 between samples, so a sample that moves by 2 or less sets `lor`, at most 14 reference periods after the last edge; reset and every kick set it too. `lor` turns the pump off (holdover) and sets the park latch, both in clk_fb4. It is synchronised into clk_ref4, where it clears `locked` and restarts acquisition from the held control voltage, and it is held there until the sequencer acknowledges it. The park latch clears only after the synchronised `locked` has fallen and risen again, so after a loss of any length the outputs reopen only on a locked clock.
+
+### Registers
+
+| Address | Bits | Name | Access | Reset |
+|---|---|---|---|---|
+| 0x0 | 0, 1, 2, 3 | enable, manual band, manual tail code, manual trim | RW | 1, 0, 0, 0 |
+| 0x1 | 2:0, 6:4 | manual band value, manual tail code value | RW | 4, 0 |
+| 0x2 | 1:0 | manual trim value | RW | 1 |
+| 0x3 | 0 to 5 | locked, lor, cal_fail, seq_fault, amplitude alarm, amplitude short | RO | 0x02 |
+| 0x4 | 2:0, 5:3, 7:6 | band, tail code, trim | RO | 0x44 |
+| 0x5, 0x6 | 7:0, 3:0 | last count, in 40-cycle units | RO | 0 |
+| 0x7, 0x8 | 7:0, 3:0 | mid count of the kept band | RO | 0 |
+| 0x9, 0xA | 7:0, 3:0 | reach count | RO | 0 |
+| 0xB | 3:0, 7:6 | sequencer state, kicks | RO | 0 |
+
+Addresses 0xC to 0xF and unused bits read 0. The lock window is set by the PFD's delay cells, so it has no register. Amplitude short means that the tail code reached 7 without `amp_low`.
+
+## Model
+
+`model/rnm/` holds a real-number SystemVerilog model of each block (`rnm_pfd`, `rnm_cp`, `rnm_lpf`, `rnm_qvco`, `rnm_divider`, `rnm_vtune_mon`, `rnm_seq_flop`, `rnm_out_gate`) and the closed-loop top `qpll_model`, with the same pins as the logic's analog side. The filter and its varactor load are solved in closed form between updates. The varactors sit between vtune and gates held behind 20 kOhm feeds, so the oscillator follows the varactors' own voltage, which takes the c_high share of a fast vtune step at once and the rest through the feeds. The model's parameters come from `params.json`, which the model bench fits at each corner from short block decks on the transistor blocks (`benches/model_*.sp`, `model/fit.py`): pump currents at each trim code, reset pulse and lock window, the filter from an AC run of `lpf`, the vtune admittance, the divider delay, the window monitor's trip points and the oscillator on seven settled points, which an LC fit spreads over the eight bands. `model/loop_linear.py` gives the bandwidth and phase margin at every lock point, that is every band that reaches each target between 0.35 and 0.75 V, with the trim that the sequencer picks there, and `model/noise_budget.py` estimates the jitter.
+
+The jitter is an estimate, because ngspice's devices are silent in transient. The oscillator's impulse sensitivity comes from pairs of small charge kicks in one transient of the settled oscillator, extrapolated to zero charge, and the device noise from `.noise` at 16 bias points of the cycle. The tail's low-frequency noise goes through the measured frequency pushing. The pump's output noise is taken at the lock point times its on-time, the dividers' edge jitter from kT/C over the slew, and the reference at -140 dBc/Hz. Each is shaped by the loop and integrated from 100 kHz to 100 MHz. The cyclostationary treatment follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
 
 ## Using it
 
@@ -72,7 +140,10 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune |
+| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune; beside the transistor run it measures the blocks for the model, and then runs the real-number model on the same phase step from the same preset and compares the two, cycle by cycle |
+| model | `benches/model_run.py` with `benches/model_*.sp` | the block decks at the corner, the fit to `params.json`, the logic around the real-number models in Icarus (lock time over three targets, four reference phases and three oscillator starts, loss-of-reference flag over eight stop cases, 64 seeded start-ups), the linear analysis at every lock point and the jitter budget |
+| logic | `benches/logic_run.py` with `benches/logic_tb.sv` | the self-checking logic bench around the models at tt, 32 cases |
+| logic_reset | `benches/logic_reset_run.py` with `benches/logic_reset_tb.sv` | outputs of the logic that are unknown after reset in Icarus, with and without a reference |
 | spur | `benches/spur_run.py` | the oscillator's gain measured at the corner, the transistor PFD, pump and filter locked on it with the banks' varactor load, and the vtune ripple at the reference and its harmonics as FM sidebands |
 | qvco | `benches/qvco.sp` | QVCO with banks, pre-buffers and their real loads: 8 bands at vtune 0.3, 0.55 and 0.8 V, start-up order from rest and after a forced wrong-order start, device stress |
 | startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
