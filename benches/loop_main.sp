@@ -49,6 +49,9 @@ vtrim1 trim1_drive 0 0
 rtrim1 trim1_drive trim1 1k
 vpreset preset_drive 0 0
 rpreset preset_drive preset 1k
+vpreset_sel preset_sel_drive 0 0
+rpreset_sel0 preset_sel_drive preset_sel0 1k
+rpreset_sel1 preset_sel_drive preset_sel1 1k
 vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+100p} {vdd})
@@ -57,7 +60,7 @@ vcp_en cp_en_drive 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rcp_en cp_en_drive cp_en 1k
 
 * PLL
-xtop ref_pfd band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
+xtop ref_pfd band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en gate_en
 + out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
 + vtune vdd vcc 0 qpll_top
 

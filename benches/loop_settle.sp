@@ -19,7 +19,7 @@ grove-quadra settling run, behavioural oscillator and dividers
 .param tstop={tclose+cycles*tref}
 
 * loop blocks as wired in qpll_top, feedback divider behavioural
-.subckt qpll_settle ref cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc vss
+.subckt qpll_settle ref cp_en preset preset_sel0 preset_sel1 trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc vss
 + params: f0=10g kvco=900meg v0=0.55 phase0=0 cvar=0 cslow=0 rslow=1
 
 * bias and pump reference
@@ -27,9 +27,10 @@ xbias iref vbt vdd vcc vss bias
 
 * phase detector, pump, filter, window monitor
 xpfd ref fb up upb dn dnb in_window vdd vss pfd
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd vss cp
+xcp up upb dn dnb vcp cp_en preset preset_sel0 preset_sel1 trim0 trim1
++ preset_low preset_mid preset_high iref cp_ready vdd vss cp
 xlpf vcp vtune vss lpf
-xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
+xmon vtune vctrl_low vctrl_high preset_low preset_mid preset_high vdd vss vtune_mon
 
 * oscillator and divider by 32 with the banks' load on vtune
 xvco vtune fb vss vco_div_model params: f0={f0} kvco={kvco} v0={v0} n={n} phase0={phase0} vdd={vdd}
@@ -44,6 +45,9 @@ cw_up up vss 5f
 cw_dn dn vss 5f
 cw_vcp vcp vss 20f
 cw_vtune vtune vss 20f
+cw_preset_low preset_low vss 20f
+cw_preset_mid preset_mid vss 20f
+cw_preset_high preset_high vss 20f
 cw_vbt vbt vss 50f
 .ends qpll_settle
 
@@ -58,6 +62,9 @@ rref ref_source ref_pfd 50
 * sequencer outputs, 1 kOhm drive
 vpreset preset_drive 0 0
 rpreset preset_drive preset 1k
+vpreset_sel preset_sel_drive 0 0
+rpreset_sel0 preset_sel_drive preset_sel0 1k
+rpreset_sel1 preset_sel_drive preset_sel1 1k
 vtrim0 trim0_drive 0 pwl(0 0 {ramp} {vdd})
 rtrim0 trim0_drive trim0 1k
 vtrim1 trim1_drive 0 0
@@ -69,7 +76,7 @@ rcp_en cp_en_drive cp_en 1k
 cready cp_ready 0 2f
 
 * loop
-xtop ref_pfd cp_en preset trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc 0 qpll_settle
+xtop ref_pfd cp_en preset preset_sel0 preset_sel1 trim0 trim1 fb in_window vctrl_low vctrl_high cp_ready vtune vdd vcc 0 qpll_settle
 + params: f0={f0} kvco={kvco} v0={vpre} phase0={phase0} cvar={cvar} cslow={cslow} rslow={rslow}
 
 * vtune held at the preset through 10 Ohm, opened as the pump is enabled

@@ -20,31 +20,31 @@ xtie_lo low vdd 0 sg13g2_tielo
 * held pumps at vcp 0.3, 0.55 and 0.8 V, one sourcing and one sinking at each, each on its own bias
 * vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the full current.
 xbias_ulo iref_ulo vbt_ulo vdd vcc 0 bias
-xcp_ulo high low low high vcp_ulo high low high low iref_ulo rdy_ulo vdd 0 cp
+xcp_ulo high low low high vcp_ulo high low low low high low low low low iref_ulo rdy_ulo vdd 0 cp
 xr_ulo vcp_ulo am_ulo 0 rppd w=40u l=0.8u
 vam_ulo am_ulo held_lo 0
 xbias_dlo iref_dlo vbt_dlo vdd vcc 0 bias
-xcp_dlo low high high low vcp_dlo high low high low iref_dlo rdy_dlo vdd 0 cp
+xcp_dlo low high high low vcp_dlo high low low low high low low low low iref_dlo rdy_dlo vdd 0 cp
 xr_dlo vcp_dlo am_dlo 0 rppd w=40u l=0.8u
 vam_dlo held_lo am_dlo 0
 vheld_lo held_lo 0 0.3
 
 xbias_umid iref_umid vbt_umid vdd vcc 0 bias
-xcp_umid high low low high vcp_umid high low high low iref_umid rdy_umid vdd 0 cp
+xcp_umid high low low high vcp_umid high low low low high low low low low iref_umid rdy_umid vdd 0 cp
 xr_umid vcp_umid am_umid 0 rppd w=40u l=0.8u
 vam_umid am_umid held_mid 0
 xbias_dmid iref_dmid vbt_dmid vdd vcc 0 bias
-xcp_dmid low high high low vcp_dmid high low high low iref_dmid rdy_dmid vdd 0 cp
+xcp_dmid low high high low vcp_dmid high low low low high low low low low iref_dmid rdy_dmid vdd 0 cp
 xr_dmid vcp_dmid am_dmid 0 rppd w=40u l=0.8u
 vam_dmid held_mid am_dmid 0
 vheld_mid held_mid 0 0.55
 
 xbias_uhi iref_uhi vbt_uhi vdd vcc 0 bias
-xcp_uhi high low low high vcp_uhi high low high low iref_uhi rdy_uhi vdd 0 cp
+xcp_uhi high low low high vcp_uhi high low low low high low low low low iref_uhi rdy_uhi vdd 0 cp
 xr_uhi vcp_uhi am_uhi 0 rppd w=40u l=0.8u
 vam_uhi am_uhi held_hi 0
 xbias_dhi iref_dhi vbt_dhi vdd vcc 0 bias
-xcp_dhi low high high low vcp_dhi high low high low iref_dhi rdy_dhi vdd 0 cp
+xcp_dhi low high high low vcp_dhi high low low low high low low low low iref_dhi rdy_dhi vdd 0 cp
 xr_dhi vcp_dhi am_dhi 0 rppd w=40u l=0.8u
 vam_dhi held_hi am_dhi 0
 vheld_hi held_hi 0 0.8
@@ -67,14 +67,17 @@ xreq req req_src_b vdd 0 sg13g2_inv_1
 xreq_b req_src_b req_src vdd 0 sg13g2_inv_1
 xen en ready_t req vdd 0 sg13g2_and2_1
 xpfd ref fb up upb dn dnb in_window vdd 0 pfd
-xcp up upb dn dnb cp_out en low high low iref_t ready_t vdd 0 cp
+xcp up upb dn dnb cp_out en low low low high low level_low level_mid level_high iref_t ready_t vdd 0 cp
 vam_q cp_out vcp 0
 xlpf vcp vtune 0 lpf
-xmon_t vtune vctrl_low vctrl_high vdd 0 vtune_mon
+xmon_t vtune vctrl_low vctrl_high level_low level_mid level_high vdd 0 vtune_mon
 cw_up up 0 5f                  ; wire estimate
 cw_dn dn 0 5f                  ; wire estimate
 cw_vcp vcp 0 20f               ; wire estimate
 cw_vtune vtune 0 20f           ; wire estimate
+cw_level_low level_low 0 20f   ; wire estimate
+cw_level_mid level_mid 0 20f   ; wire estimate
+cw_level_high level_high 0 20f ; wire estimate
 .ic v(vcp)=0.55 v(cp_out)=0.55 v(xlpf.zero)=0.55 v(vtune)=0.55
 
 * phase sweeps into the loop filter at vcp 0.37, 0.55 and 0.75 V, each chain on its own bias
@@ -91,7 +94,7 @@ xdrv_fs037a fb_s037_b fb_s_src vdd 0 sg13g2_inv_1
 xdrv_fs037b fb_s037 fb_s037_b vdd 0 sg13g2_inv_2
 xen_s037 en_s037 rdy_s037 req vdd 0 sg13g2_and2_1
 xpfd_s037 ref_s037 fb_s037 up_s037 upb_s037 dn_s037 dnb_s037 win_s037 vdd 0 pfd
-xcp_s037 up_s037 upb_s037 dn_s037 dnb_s037 out_s037 en_s037 low high low iref_s037 rdy_s037 vdd 0 cp
+xcp_s037 up_s037 upb_s037 dn_s037 dnb_s037 out_s037 en_s037 low low low high low low low low iref_s037 rdy_s037 vdd 0 cp
 vam_s037 out_s037 vcp_s037 0
 xlpf_s037 vcp_s037 vtune_s037 0 lpf
 xvar_s037 vtune_s037 0 cap_cmim w=24.5u l=24.5u  ; 0.9 pF, the banks' varactors near the window's low end
@@ -111,7 +114,7 @@ xdrv_fs055a fb_s055_b fb_s_src vdd 0 sg13g2_inv_1
 xdrv_fs055b fb_s055 fb_s055_b vdd 0 sg13g2_inv_2
 xen_s055 en_s055 rdy_s055 req vdd 0 sg13g2_and2_1
 xpfd_s055 ref_s055 fb_s055 up_s055 upb_s055 dn_s055 dnb_s055 win_s055 vdd 0 pfd
-xcp_s055 up_s055 upb_s055 dn_s055 dnb_s055 out_s055 en_s055 low high low iref_s055 rdy_s055 vdd 0 cp
+xcp_s055 up_s055 upb_s055 dn_s055 dnb_s055 out_s055 en_s055 low low low high low low low low iref_s055 rdy_s055 vdd 0 cp
 vam_s055 out_s055 vcp_s055 0
 xlpf_s055 vcp_s055 vtune_s055 0 lpf
 xvar_s055 vtune_s055 0 cap_cmim w=24.5u l=24.5u  ; same heaviest load at mid-window, where the varactors give 0.42 pF
@@ -131,7 +134,7 @@ xdrv_fs075a fb_s075_b fb_s_src vdd 0 sg13g2_inv_1
 xdrv_fs075b fb_s075 fb_s075_b vdd 0 sg13g2_inv_2
 xen_s075 en_s075 rdy_s075 req vdd 0 sg13g2_and2_1
 xpfd_s075 ref_s075 fb_s075 up_s075 upb_s075 dn_s075 dnb_s075 win_s075 vdd 0 pfd
-xcp_s075 up_s075 upb_s075 dn_s075 dnb_s075 out_s075 en_s075 low high low iref_s075 rdy_s075 vdd 0 cp
+xcp_s075 up_s075 upb_s075 dn_s075 dnb_s075 out_s075 en_s075 low low low high low low low low iref_s075 rdy_s075 vdd 0 cp
 vam_s075 out_s075 vcp_s075 0
 xlpf_s075 vcp_s075 vtune_s075 0 lpf
 xvar_s075 vtune_s075 0 cap_cmim w=24.5u l=24.5u  ; same heaviest load at the high end, where the varactors give 0.25 pF

@@ -12,8 +12,8 @@ vmon_r mon_r_src 0 pwl(0 0.27 1.2u 0.27 1.8u 0.33 1.85u 0.77 1.9u 0.77 2.5u 0.83
 vmon_f mon_f_src 0 pwl(0 0.33 1.2u 0.33 1.8u 0.27 1.85u 0.83 1.9u 0.83 2.5u 0.77)
 xr_mon_r mon_r_src mon_r 0 rppd w=1u l=3.7u
 xr_mon_f mon_f_src mon_f 0 rppd w=1u l=3.7u
-xmon_r mon_r low_r high_r vdd 0 vtune_mon
-xmon_f mon_f low_f high_f vdd 0 vtune_mon
+xmon_r mon_r low_r high_r lvl_low_r lvl_mid_r lvl_high_r vdd 0 vtune_mon
+xmon_f mon_f low_f high_f lvl_low_f lvl_mid_f lvl_high_f vdd 0 vtune_mon
 cw_mon_r mon_r 0 20f           ; wire estimate
 cw_mon_f mon_f 0 20f           ; wire estimate
 

@@ -1,6 +1,7 @@
 * Cascoded charge pump
 
-.subckt cp up upb dn dnb vcp en preset trim0 trim1 iref ready vdd vss
+.subckt cp up upb dn dnb vcp en preset preset_sel0 preset_sel1 trim0 trim1
++ level_low level_mid level_high iref ready vdd vss
 
 * reference input
 * The pin is the gate of every pmos unit, so the bias sinks the unit current straight out of the mirror.
@@ -184,11 +185,79 @@ xm_ba_nf ba_nf ba_nf vss vss sg13_lv_nmos w=2u l=1u           ; nmos diode of th
 xm_ba_nfo dummy ba_nf vss vss sg13_lv_nmos w=40u l=1u ng=20   ; 20x, sinks, 2 um fingers as its diode
 xc_dummy dummy vss cap_cmim w=52u l=52u                       ; 4 pF holds a 440 uA pulse kick near 40 mV
 
-* preset to mid supply
-xm_pre_p pre_a preset_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6   ; 30 ohm, small beside 300 ohm
-xr_pre_p pre_a vcp vss rppd w=4u l=4.3u                           ; 300 ohm
-xr_pre_n vcp pre_b vss rppd w=4u l=4.3u                           ; 300 ohm
-xm_pre_n pre_b preset vss vss sg13_lv_nmos w=12u l=0.13u ng=3     ; 30 ohm, matches the pmos
+* preset level select
+* Code 3 is not used by the sequencer and selects mid, where the search starts. Each level has its
+* own input device, which stays on its string tap. A shared input switched between the taps gave
+* its gate charge to the new tap, whose 66 to 143 kohm took up to 200 ns to recover to 2 mV.
+xinv_s0 sel0_b preset_sel0 vdd vss sg13g2_inv_1
+xinv_s1 sel1_b preset_sel1 vdd vss sg13g2_inv_1
+xg_pick_low pick_low sel0_b preset_sel1 vdd vss sg13g2_nor2_1
+xg_pick_high pick_high sel1_b preset_sel0 vdd vss sg13g2_nor2_1
+xg_pick_mid pick_mid pick_low pick_high vdd vss sg13g2_nor2_1
+xinv_pl pick_low_b pick_low vdd vss sg13g2_inv_1
+xinv_ph pick_high_b pick_high vdd vss sg13g2_inv_1
+xinv_pm pick_mid_b pick_mid vdd vss sg13g2_inv_1
+
+* preset buffer bias, on only while preset is asserted
+xm_pb_s pb_a iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2         ; quarter of a pmos unit, 27.5 uA
+xm_pb_sw pb_n preset_b pb_a vdd sg13_lv_pmos w=2u l=0.13u      ; enable switch
+xm_pb_d pb_n pb_n vss vss sg13_lv_nmos w=4u l=1u               ; diode at the tail density
+xm_pb_off pb_n preset_b vss vss sg13_lv_nmos w=1u l=0.13u      ; holds the diode off
+
+* preset amplifier, pmos pair for the low and mid levels
+* Each pair is switched off at the level where its tail runs out of headroom. A starved pair kept a
+* few uA, and its mirrors, away from their diodes' drain voltage, set 2 to 4 mV of offset. The load
+* diodes run at a high density and the pmos diodes at the output device's density, so every mirror
+* into amp sees close to its own diode's voltage.
+xg_pt_en pt_en_b preset pick_high_b vdd vss sg13g2_nand2_1
+xm_pt_s pt_a iref vdd vdd sg13_lv_pmos w=24u l=1u ng=4         ; half a unit, 55 uA
+xm_pt_sw pt pt_en_b pt_a vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; off at the high level, a few mV drop leaves the tail saturated at 0.55 V
+xm_pp_fs pp_fs vss pt vdd sg13_lv_pmos w=16u l=0.13u ng=4      ; always on, matches the level switches
+xm_pp_f pp_f vcp pp_fs vdd sg13_lv_pmos w=16u l=0.5u ng=2      ; feedback side, wide to leave the tail headroom at 0.55 V
+xm_pp_ls pp_ls pick_low_b pt vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; selects the low level
+xm_pp_l pp_t level_low pp_ls vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; level side, low
+xm_pp_ms pp_ms pick_mid_b pt vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; selects the mid level
+xm_pp_m pp_t level_mid pp_ms vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; level side, mid
+xm_pp_fd pp_f pp_f vss vss sg13_lv_nmos w=2u l=2u              ; load diode, narrow to sit near amp
+xm_pp_fm amp pp_f vss vss sg13_lv_nmos w=2u l=2u               ; sinks the feedback half from amp
+xm_pp_td pp_t pp_t vss vss sg13_lv_nmos w=2u l=2u              ; load diode, level half
+xm_pp_tm pp_u pp_t vss vss sg13_lv_nmos w=2u l=2u              ; turns the level half around
+xm_pp_ud pp_u pp_u vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode at the output device's density
+xm_pp_um amp pp_u vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2       ; sources the level half into amp
+
+* preset amplifier, nmos pair for the mid and high levels
+xm_nt nt_a pb_n vss vss sg13_lv_nmos w=8u l=1u ng=2            ; twice the diode, 55 uA
+xm_nt_sw nt pick_low_b nt_a vss sg13_lv_nmos w=8u l=0.13u ng=2 ; off at the low level, where the tail has no headroom
+xm_np_fs np_fs vdd nt vss sg13_lv_nmos w=8u l=0.13u ng=2       ; always on, matches the level switches
+xm_np_f np_f vcp np_fs vss sg13_lv_nmos w=8u l=0.5u ng=2       ; feedback side, wide for weak inversion at 0.55 V
+xm_np_ms np_ms pick_mid nt vss sg13_lv_nmos w=8u l=0.13u ng=2  ; selects the mid level
+xm_np_m np_t level_mid np_ms vss sg13_lv_nmos w=8u l=0.5u ng=2 ; level side, mid
+xm_np_hs np_hs pick_high nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; selects the high level
+xm_np_h np_t level_high np_hs vss sg13_lv_nmos w=8u l=0.5u ng=2 ; level side, high
+xm_np_fd np_f np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode at the output device's density
+xm_np_fm amp np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2       ; sources the feedback half into amp
+xm_np_td np_t np_t vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode, level half
+xm_np_tm np_u np_t vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; turns the level half around
+xm_np_ud np_u np_u vss vss sg13_lv_nmos w=2u l=2u              ; as the pmos pair's load diodes
+xm_np_um amp np_u vss vss sg13_lv_nmos w=2u l=2u               ; sinks the level half from amp
+
+* preset output stage
+* The sink gate charges through 20 kohm, so at turn-on the sink comes up after the amplifier and
+* does not pull vcp down. It is cleared directly, so at release it stops with the source.
+xm_amp_off amp preset vdd vdd sg13_lv_pmos w=2u l=0.13u        ; holds the output device off
+xm_out_p vcp amp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20      ; 16 pmos diodes, sources 440 uA and C1's 110 uA with 0.39 V across it
+xm_out_n vcp sink_g vss vss sg13_lv_nmos w=64u l=1u ng=16      ; 16 bias diodes, 440 uA, sinks C1's 110 uA and slews C2
+xr_sink pb_n sink_g vss rppd w=0.5u l=38u                      ; 20 kohm, 10 ns with the sink gate
+xm_sink_off sink_g preset_b vss vss sg13_lv_nmos w=4u l=0.13u  ; clears the sink within 1 ns of release
+
+* Miller capacitor
+* Its free plate is tied to vcp while preset is low, so it holds no charge and puts no load on the
+* filter. The switch to the output stage's gate also serves as the zero resistor.
+xc_cc cc_t vcp cap_cmim w=25.8u l=25.8u                        ; 1 pF, crossover near 100 MHz with one pair
+xm_cc_n amp preset cc_t vss sg13_lv_nmos w=2u l=0.13u          ; about 400 ohm, zero beyond the output pole
+xm_cc_p amp preset_b cc_t vdd sg13_lv_pmos w=4u l=0.13u
+xm_cr_n vcp preset_b cc_t vss sg13_lv_nmos w=1u l=0.13u        ; ties the plate to vcp when off
+xm_cr_p vcp preset cc_t vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire estimates
 cw_pu pu vss 6f
@@ -196,5 +265,6 @@ cw_pd pd vss 6f
 cw_dummy dummy vss 5f
 cw_iref iref vss 20f
 cw_vbn vbn vss 20f
+cw_amp amp vss 5f
 
 .ends cp

@@ -29,7 +29,7 @@ cw_d1q_p d1q_p vss 8f
 cw_d1q_n d1q_n vss 8f
 .ends qpll_clocks
 
-.subckt qpll_top ref band0 band1 band2 cp_en preset trim0 trim1 tail_en gate_en
+.subckt qpll_top ref band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en gate_en
 + out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
 + vtune vdd vcc vss
 
@@ -38,9 +38,10 @@ xbias iref vbt vdd vcc vss bias
 
 * phase detector, pump, filter, window monitor
 xpfd ref fb up upb dn dnb in_window vdd vss pfd
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd vss cp
+xcp up upb dn dnb vcp cp_en preset preset_sel0 preset_sel1 trim0 trim1
++ preset_low preset_mid preset_high iref cp_ready vdd vss cp
 xlpf vcp vtune vss lpf
-xmon vtune vctrl_low vctrl_high vdd vss vtune_mon
+xmon vtune vctrl_low vctrl_high preset_low preset_mid preset_high vdd vss vtune_mon
 
 * oscillator, first divider, sequence flop, gates and buffers
 xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
@@ -66,5 +67,8 @@ cw_up up vss 5f
 cw_dn dn vss 5f
 cw_vcp vcp vss 20f
 cw_vtune vtune vss 20f
+cw_preset_low preset_low vss 20f
+cw_preset_mid preset_mid vss 20f
+cw_preset_high preset_high vss 20f
 cw_vbt vbt vss 50f
 .ends qpll_top

@@ -1,6 +1,6 @@
 * Control voltage window monitor
 
-.subckt vtune_mon vtune vctrl_low vctrl_high vdd vss
+.subckt vtune_mon vtune vctrl_low vctrl_high th_09 th_05 th_01 vdd vss
 
 * bias current
 xr_bias vdd nbias vss rppd w=0.5u l=190u                 ; 100 kohm, about 7 uA
