@@ -208,7 +208,9 @@ xm_pb_off pb_n preset_b vss vss sg13_lv_nmos w=1u l=0.13u      ; holds the diode
 * Each pair is switched off at the level where its tail runs out of headroom. A starved pair kept a
 * few uA, and its mirrors, away from their diodes' drain voltage, set 2 to 4 mV of offset. The load
 * diodes run at a high density and the pmos diodes at the output device's density, so every mirror
-* into amp sees close to its own diode's voltage.
+* into amp sees close to its own diode's voltage. The nmos pair's turning mirror is cascoded because
+* its output sits 0.15 V from its diode at ss_hot and ff_cold. Its nmos mirror is not, because a
+* cascode there left both halves in triode and gave 4.4 mV of offset at ss_hot.
 xg_pt_en pt_en_b preset pick_high_b vdd vss sg13g2_nand2_1
 xm_pt_s pt_a iref vdd vdd sg13_lv_pmos w=24u l=1u ng=4         ; half a unit, 55 uA
 xm_pt_sw pt pt_en_b pt_a vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; off at the high level, a few mV drop leaves the tail saturated at 0.55 V
@@ -236,10 +238,12 @@ xm_np_hs np_hs pick_high nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; selects the hig
 xm_np_h np_t level_high np_hs vss sg13_lv_nmos w=8u l=0.5u ng=2 ; level side, high
 xm_np_fd np_f np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode at the output device's density
 xm_np_fm amp np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2       ; sources the feedback half into amp
-xm_np_td np_t np_t vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode, level half
-xm_np_tm np_u np_t vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; turns the level half around
-xm_np_ud np_u np_u vss vss sg13_lv_nmos w=2u l=2u              ; as the pmos pair's load diodes
-xm_np_um amp np_u vss vss sg13_lv_nmos w=2u l=2u               ; sinks the level half from amp
+xm_np_td np_tx np_t vdd vdd sg13_lv_pmos w=20u l=1u ng=4      ; pmos diode, level half
+xm_np_tdc np_t vbpc np_tx vdd sg13_lv_pmos w=20u l=0.3u ng=4   ; its cascode on the pump's vbpc
+xm_np_tm np_ty np_t vdd vdd sg13_lv_pmos w=20u l=1u ng=4      ; turns the level half around
+xm_np_tmc np_u vbpc np_ty vdd sg13_lv_pmos w=20u l=0.3u ng=4   ; cascode, holds the mirror at the diode's drain voltage
+xm_np_ud np_u np_u vss vss sg13_lv_nmos w=4u l=4u              ; nmos diode, long for a low output conductance in its mirror
+xm_np_um amp np_u vss vss sg13_lv_nmos w=4u l=4u               ; sinks the level half from amp
 
 * preset output stage
 * The sink gate charges through 20 kohm, so at turn-on the sink comes up after the amplifier and
