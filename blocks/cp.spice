@@ -215,11 +215,11 @@ xg_pt_en pt_en_b preset pick_high_b vdd vss sg13g2_nand2_1
 xm_pt_s pt_a iref vdd vdd sg13_lv_pmos w=24u l=1u ng=4         ; half a unit, 55 uA
 xm_pt_sw pt pt_en_b pt_a vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; off at the high level, a few mV drop leaves the tail saturated at 0.55 V
 xm_pp_fs pp_fs vss pt vdd sg13_lv_pmos w=16u l=0.13u ng=4      ; always on, matches the level switches
-xm_pp_f pp_f vcp pp_fs vdd sg13_lv_pmos w=16u l=0.5u ng=2      ; feedback side, wide to leave the tail headroom at 0.55 V
+xm_pp_f pp_f vcp pp_fs vdd sg13_lv_pmos w=16u l=0.25u ng=2      ; feedback side, wide to leave the tail headroom at 0.55 V
 xm_pp_ls pp_ls pick_low_b pt vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; selects the low level
-xm_pp_l pp_t level_low pp_ls vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; level side, low
+xm_pp_l pp_t level_low pp_ls vdd sg13_lv_pmos w=16u l=0.25u ng=2 ; level side, low
 xm_pp_ms pp_ms pick_mid_b pt vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; selects the mid level
-xm_pp_m pp_t level_mid pp_ms vdd sg13_lv_pmos w=16u l=0.5u ng=2 ; level side, mid
+xm_pp_m pp_t level_mid pp_ms vdd sg13_lv_pmos w=16u l=0.25u ng=2 ; level side, mid
 xm_pp_fd pp_f pp_f vss vss sg13_lv_nmos w=2u l=2u              ; load diode, narrow to sit near amp
 xm_pp_fm amp pp_f vss vss sg13_lv_nmos w=2u l=2u               ; sinks the feedback half from amp
 xm_pp_td pp_t pp_t vss vss sg13_lv_nmos w=2u l=2u              ; load diode, level half
@@ -231,11 +231,11 @@ xm_pp_um amp pp_u vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2       ; sources the lev
 xm_nt nt_a pb_n vss vss sg13_lv_nmos w=8u l=1u ng=2            ; twice the diode, 55 uA
 xm_nt_sw nt pick_low_b nt_a vss sg13_lv_nmos w=8u l=0.13u ng=2 ; off at the low level, where the tail has no headroom
 xm_np_fs np_fs vdd nt vss sg13_lv_nmos w=8u l=0.13u ng=2       ; always on, matches the level switches
-xm_np_f np_f vcp np_fs vss sg13_lv_nmos w=8u l=0.5u ng=2       ; feedback side, wide for weak inversion at 0.55 V
+xm_np_f np_f vcp np_fs vss sg13_lv_nmos w=8u l=0.25u ng=2       ; feedback side, wide for weak inversion at 0.55 V
 xm_np_ms np_ms pick_mid nt vss sg13_lv_nmos w=8u l=0.13u ng=2  ; selects the mid level
-xm_np_m np_t level_mid np_ms vss sg13_lv_nmos w=8u l=0.5u ng=2 ; level side, mid
+xm_np_m np_t level_mid np_ms vss sg13_lv_nmos w=8u l=0.25u ng=2 ; level side, mid
 xm_np_hs np_hs pick_high nt vss sg13_lv_nmos w=8u l=0.13u ng=2 ; selects the high level
-xm_np_h np_t level_high np_hs vss sg13_lv_nmos w=8u l=0.5u ng=2 ; level side, high
+xm_np_h np_t level_high np_hs vss sg13_lv_nmos w=8u l=0.25u ng=2 ; level side, high
 xm_np_fd np_f np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; pmos diode at the output device's density
 xm_np_fm amp np_f vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2       ; sources the feedback half into amp
 xm_np_td np_tx np_t vdd vdd sg13_lv_pmos w=20u l=1u ng=4      ; pmos diode, level half
