@@ -6,7 +6,7 @@ Pump preset levels for the band search
 .include $ROOT/blocks/vtune_mon.spice
 
 * step times
-.param t_low=1.5u t_mid=2.1u t_high=2.7u t_off=3.3u t_end=3.4u
+.param t_low=1.5u t_mid=2.1u t_high=2.7u t_off=3.3u
 
 * supplies, ramped in 0.3 ns
 vvdd vdd 0 pwl(0 0 0.3n {vdd})
@@ -52,7 +52,7 @@ cw_level_low level_low 0 20f
 cw_level_mid level_mid 0 20f
 cw_level_high level_high 0 20f
 
-.options klu
+.options method=trap klu
 
 .control
 set num_threads=1
