@@ -250,7 +250,8 @@ xm_np_um amp np_u vss vss sg13_lv_nmos w=4u l=4u               ; sinks the level
 * does not pull vcp down. It is cleared directly, so at release it stops with the source.
 xm_amp_off amp preset vdd vdd sg13_lv_pmos w=2u l=0.13u        ; holds the output device off
 xm_out_p vcp amp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=20      ; 16 pmos diodes, sources 440 uA and C1's 110 uA with 0.39 V across it
-xm_out_n vcp sink_g vss vss sg13_lv_nmos w=64u l=1u ng=16      ; 16 bias diodes, 440 uA, sinks C1's 110 uA and slews C2
+xm_out_n vcp sink_g sink_s vss sg13_lv_nmos w=64u l=1u ng=16   ; 16 bias diodes, 440 uA, sinks C1's 110 uA and slews C2
+xm_out_ns sink_s preset vss vss sg13_lv_nmos w=24u l=0.13u ng=6 ; stacked off, cuts the sink's 130 nA leakage at ss_hot
 xr_sink pb_n sink_g vss rppd w=0.5u l=38u                      ; 20 kohm, 10 ns with the sink gate
 xm_sink_off sink_g preset_b vss vss sg13_lv_nmos w=4u l=0.13u  ; clears the sink within 1 ns of release
 
