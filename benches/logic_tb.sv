@@ -4,6 +4,7 @@
 module logic_tb;
 
   localparam int    SETTLE_CYCLES = 2;
+  localparam int    PRESET_SETTLE_CYCLES = 8;
   localparam int    WINDOW_CYCLES = 40;
   localparam int    SAR_WINDOW_CYCLES = 20;
   localparam int    SAR_SCALE     = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
@@ -19,6 +20,7 @@ module logic_tb;
   localparam [3:0] S_DECIDE = 4'd7;
   localparam [3:0] S_ACQ    = 4'd12;
   localparam [1:0] P_SAR    = 2'd0;
+  localparam [1:0] P_MID    = 2'd1;
   localparam [1:0] P_REACH  = 2'd2;
   localparam [1:0] P_NEAR   = 2'd3;
 
@@ -46,7 +48,7 @@ module logic_tb;
   wire       i_leads = (tail_starts >= 1 && tail_starts <= wrong_starts) ? ~model_i_leads : model_i_leads;
   wire       cp_en = logic_cp_en & pump_allowed;
 
-  qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
+  qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .PRESET_SETTLE_CYCLES(PRESET_SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
                .REACH_MARGIN(REACH_MARGIN))
   logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
@@ -138,7 +140,7 @@ module logic_tb;
 
   // the logic's counts against the bench's own
   // Mid counts run over the shorter window and are kept here, as in the logic, in reach-check units.
-  integer count_start_steps, count_expected, count_window, count_scale;
+  integer count_start_steps, count_expected, count_window, count_scale, count_settle;
   real    count_start_position, count_true;
   integer count_errors = 0;
   integer counts = 0;
@@ -158,11 +160,13 @@ module logic_tb;
     if (logic_top.u_sequencer.state == S_COUNT) begin
       count_scale = logic_top.u_sequencer.purpose == P_REACH ? 1 : SAR_SCALE;
       count_window = logic_top.u_sequencer.purpose == P_REACH ? WINDOW_CYCLES : SAR_WINDOW_CYCLES;
-      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1) begin
+      count_settle = (logic_top.u_sequencer.purpose == P_REACH || logic_top.u_sequencer.purpose == P_MID)
+                     ? PRESET_SETTLE_CYCLES : SETTLE_CYCLES;
+      if (logic_top.u_sequencer.timer == count_settle - 1) begin
         count_start_steps = johnson_steps;
         count_start_position = johnson_position();
       end
-      if (logic_top.u_sequencer.timer == SETTLE_CYCLES - 1 + count_window) begin
+      if (logic_top.u_sequencer.timer == count_settle - 1 + count_window) begin
         count_expected = count_scale * (johnson_steps - count_start_steps);
         count_true = count_scale * (johnson_position() - count_start_position);
       end

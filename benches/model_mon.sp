@@ -12,8 +12,8 @@ vmon_r mon_r_src 0 pwl(0 0.27 1.2u 0.27 1.44u 0.33 1.49u 0.77 1.53u 0.77 1.77u 0
 vmon_f mon_f_src 0 pwl(0 0.33 1.2u 0.33 1.44u 0.27 1.49u 0.83 1.53u 0.83 1.77u 0.77)
 xr_mon_r mon_r_src mon_r 0 rppd w=1u l=3.7u
 xr_mon_f mon_f_src mon_f 0 rppd w=1u l=3.7u
-xmon_r mon_r low_r high_r vdd 0 vtune_mon
-xmon_f mon_f low_f high_f vdd 0 vtune_mon
+xmon_r mon_r low_r high_r tap_low_r tap_mid_r tap_high_r vdd 0 vtune_mon
+xmon_f mon_f low_f high_f tap_low_f tap_mid_f tap_high_f vdd 0 vtune_mon
 cw_mon_r mon_r 0 20f
 cw_mon_f mon_f 0 20f
 

@@ -33,7 +33,7 @@ xreq_b req_src_b req_src vdd 0 sg13g2_inv_1
 xen_b en_b ready_t req vdd 0 sg13g2_nand2_1
 xen en en_b vdd 0 sg13g2_inv_1
 xpfd ref fb up upb dn dnb in_window vdd 0 pfd
-xcp up upb dn dnb cp_out en low high low iref_t ready_t vdd 0 cp
+xcp up upb dn dnb cp_out en low low low high low low low low iref_t ready_t vdd 0 cp
 vam_q cp_out vcp 0
 xlpf vcp vtune 0 lpf
 xvar vtune 0 cap_cmim w=18u l=18u  ; 0.5 pF, the banks' varactors near mid-window

@@ -12,20 +12,20 @@ xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
 
 * Held pumps at vcp 0.55 V, one sourcing and one sinking, each on its own bias. The trim code comes
-* through 1 kOhm and steps once the pumps are ready: 1, then 0 for 20 ns, 2 and 3 for 24 ns each.
+* through 1 kOhm and steps once the pumps are ready: 1 until 72 ns, then 0, 2 and 3 for 24 ns each.
 * After a step the current settles with a tail of several ns through the bias, so each code is read
 * at the end of its slot. vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the
 * full current.
-vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 52n {vdd} 52.05n 0 96n 0 96.05n {vdd})
-vtrim1 trim1_src 0 pwl(0 0 72n 0 72.05n {vdd})
+vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 72n {vdd} 72.05n 0 120n 0 120.05n {vdd})
+vtrim1 trim1_src 0 pwl(0 0 96n 0 96.05n {vdd})
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
 xbias_u iref_u vbt_u vdd vcc 0 bias
-xcp_u high low low high vcp_u high low trim0 trim1 iref_u rdy_u vdd 0 cp
+xcp_u high low low high vcp_u high low low low trim0 trim1 low low low iref_u rdy_u vdd 0 cp
 xr_u vcp_u am_u 0 rppd w=40u l=0.8u
 vam_u am_u held 0
 xbias_d iref_d vbt_d vdd vcc 0 bias
-xcp_d low high high low vcp_d high low trim0 trim1 iref_d rdy_d vdd 0 cp
+xcp_d low high high low vcp_d high low low low trim0 trim1 low low low iref_d rdy_d vdd 0 cp
 xr_d vcp_d am_d 0 rppd w=40u l=0.8u
 vam_d held am_d 0
 vheld held 0 0.55
@@ -40,8 +40,8 @@ set wr_vecnames
 option numdgt=7
 
 * Nothing switches between the trim steps, so the step may grow to 100 ps
-echo "model_trim: transient from the supply ramp, 120 ns"
-tran 2p 120n 0 100p
+echo "model_trim: transient from the supply ramp, 144 ns"
+tran 2p 144n 0 100p
 wrdata trim.dat v(vdd) i(vam_u) i(vam_d) v(rdy_d) v(xcp_d.vbn)
 rusage trantime tranpoints
 quit

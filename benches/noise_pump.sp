@@ -32,7 +32,7 @@ vtrim1 trim1_drive 0 {trim1_level*vdd}
 rtrim1 trim1_drive trim1 1k
 
 * pump output held at the lock voltage, its short-circuit current read
-xcp up upb dn dnb vcp cp_en preset trim0 trim1 iref cp_ready vdd 0 cp
+xcp up upb dn dnb vcp cp_en preset 0 0 trim0 trim1 0 0 0 iref cp_ready vdd 0 cp
 vhold hold 0 {v_lock} ac 1
 vmeas hold vcp 0
 hout out 0 vmeas 1

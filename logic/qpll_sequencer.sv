@@ -9,6 +9,7 @@ module qpll_sequencer #(
   parameter int SEQ_TIMEOUT       = 48,
   parameter int MAX_KICKS         = 3,
   parameter int SETTLE_CYCLES     = 2,
+  parameter int PRESET_SETTLE_CYCLES = 8,
   parameter int WINDOW_CYCLES     = 40,
   parameter int SAR_WINDOW_CYCLES = 20,
   parameter int REACH_MARGIN      = 3,
@@ -74,8 +75,13 @@ module qpll_sequencer #(
   // The park request takes two clk_fb4 flops and the park latch to close the gates, about 40 ns
   localparam int          PARK_WAIT    = 4;
   localparam int          START_SAMPLE = SETTLE_CYCLES + LATENCY - 1;
-  localparam int          END_SAMPLE   = START_SAMPLE + WINDOW_CYCLES;
   localparam int          SAR_END      = START_SAMPLE + SAR_WINDOW_CYCLES;
+
+  // A count after a preset step waits for the preset buffer, which settles vtune to 2 mV in up to
+  // 76 ns; a band step alone settles within the short wait.
+  localparam int          PRESET_START = PRESET_SETTLE_CYCLES + LATENCY - 1;
+  localparam int          PRESET_MID_END = PRESET_START + SAR_WINDOW_CYCLES;
+  localparam int          END_SAMPLE   = PRESET_START + WINDOW_CYCLES;
 
   localparam logic [1:0] PRESET_MID  = 2'd0;
   localparam logic [1:0] PRESET_LOW  = 2'd1;
@@ -140,8 +146,10 @@ module qpll_sequencer #(
 
   // count window and scale by purpose
   logic        fine_count;
+  logic        preset_moved;
   logic [11:0] window_count;
   assign fine_count   = purpose == P_REACH;
+  assign preset_moved = purpose == P_REACH || purpose == P_MID;
   assign window_count = fine_count ? position - window_start : 12'(SAR_SCALE) * (position - window_start);
 
   // reach check
@@ -330,8 +338,8 @@ module qpll_sequencer #(
 
           // settle, then count over the window
           S_COUNT: begin
-            if (timer == 9'(START_SAMPLE)) window_start <= position;
-            if (timer == 9'(fine_count ? END_SAMPLE : SAR_END)) begin
+            if (timer == 9'(preset_moved ? PRESET_START : START_SAMPLE)) window_start <= position;
+            if (timer == 9'(fine_count ? END_SAMPLE : preset_moved ? PRESET_MID_END : SAR_END)) begin
               count      <= window_count;
               last_count <= window_count;
               state      <= S_DECIDE;
