@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop qvco unit test plots crossings clean
+.PHONY: setup loop qvco logic unit test plots crossings clean
 
 setup: $(VENV)/installed
 
@@ -37,6 +37,11 @@ loop: setup
 
 qvco: setup
 	signoff sim signoff/qpll.toml qvco --corner tt
+
+# Run the logic bench and the reset test
+logic: setup
+	python3 benches/logic_run.py
+	python3 benches/logic_reset_run.py
 
 # Run the unit tests
 # pytest exits with 5 when it collects nothing, which must fail too.
@@ -69,6 +74,7 @@ plots: setup
 	$(PYTHON) tools/plots.py --lock doc/lock.png "tt transistor run=$(LOOP_RUNS)/tt/loop/phase_errors.csv" \
 	  "ss_hot settling run=$(LOOP_RUNS)/ss_hot/settle/phase_errors.csv" \
 	  "ff_cold settling run=$(LOOP_RUNS)/ff_cold/settle/phase_errors.csv"
+	cp $(RESULTS)/spec/model/ss_hot/noise/phase_noise.png doc/phase_noise.png
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,tt_rwcs_cbcs

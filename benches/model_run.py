@@ -196,7 +196,8 @@ def main(argv=None):
         "scenarios": ["python3", "model/rnm/scenarios.py", "--params", str(params), "--logic", "logic",
                       "--out", str(folder / "scenarios")],
         "linear": ["python3", "model/loop_linear.py", "--params", str(params)],
-        "noise": ["python3", "model/noise_budget.py", "--params", str(params), "--out", str(folder / "noise")],
+        "noise": ["python3", "model/noise_budget.py", "--params", str(params), "--out", str(folder / "noise"),
+                  "--plot", str(folder / "noise" / "phase_noise.png")],
     }
     outputs = {}
     for name, command in chain.items():

@@ -12,12 +12,12 @@ xtie_hi high vdd 0 sg13g2_tiehi
 xtie_lo low vdd 0 sg13g2_tielo
 
 * Held pumps at vcp 0.55 V, one sourcing and one sinking, each on its own bias. The trim code comes
-* through 1 kOhm and steps once the pumps are ready: 1 until 72 ns, then 0, 2 and 3 for 24 ns each.
-* After a step the current settles with a tail of several ns through the bias, so each code is read
-* at the end of its slot. vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the
+* through 1 kOhm and steps once the pumps are ready: 1 until 80 ns, then 0, 2 and 3 for 40 ns each.
+* After a step the sink's replica loop rings with an 8 ns period for about 30 ns at ss_hot, so each
+* code is read at the end of its slot. vcp is held through 7 ohm of rppd, so the pin moves by about 3 mV at the
 * full current.
-vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 72n {vdd} 72.05n 0 120n 0 120.05n {vdd})
-vtrim1 trim1_src 0 pwl(0 0 96n 0 96.05n {vdd})
+vtrim0 trim0_src 0 pwl(0 0 0.3n {vdd} 80n {vdd} 80.05n 0 160n 0 160.05n {vdd})
+vtrim1 trim1_src 0 pwl(0 0 120n 0 120.05n {vdd})
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
 xbias_u iref_u vbt_u vdd vcc 0 bias
@@ -40,8 +40,8 @@ set wr_vecnames
 option numdgt=7
 
 * Nothing switches between the trim steps, so the step may grow to 100 ps
-echo "model_trim: transient from the supply ramp, 144 ns"
-tran 2p 144n 0 100p
+echo "model_trim: transient from the supply ramp, 200 ns"
+tran 2p 200n 0 100p
 wrdata trim.dat v(vdd) i(vam_u) i(vam_d) v(rdy_d) v(xcp_d.vbn)
 rusage trantime tranpoints
 quit

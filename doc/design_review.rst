@@ -55,7 +55,9 @@ case stands on the pending list of the sign-off configuration.
        reach misses the target, so the loop rails and never locks.
      - serious
      - Reach check after the successive approximation.
-     - Logic bench (not built yet, pending). See also R2.
+     - Logic bench cases ``reach_short``, ``reach_at`` and ``reach_past``
+       (counts of 1282, 1283 and 1284 against a margin of 3), and the model
+       bench's lock time at 9.8, 10.0 and 10.2 GHz. See also R2.
    * - 5
      - A beta-multiplier pump current moves Icp R1 by 1.58 and 0.61 times
        at the corners, so bandwidth and margin leave their window.
@@ -70,7 +72,9 @@ case stands on the pending list of the sign-off configuration.
      - serious
      - Flag on a sample that advances by 2 or less. Pump holdover from the
        feedback domain.
-     - Logic and model (not built yet, pending).
+     - Model bench ``lor_flag_periods`` over four stop phases of clk_fb4,
+       stuck high and stuck low: 13.6 periods at tt and ss_hot. Logic bench
+       cases ``lor_short_*``, ``lor_long``, ``lor_burst`` and ``lor_glitch``.
    * - 7
      - Tail kick and restart repeat the same start in a noiseless run, so a
        wrong first sequence ends in a fault.
@@ -83,20 +87,24 @@ case stands on the pending list of the sign-off configuration.
        misses a railed control voltage.
      - serious
      - Lock from the PFD's lock sampler, window comparators on vtune.
-     - ``in_window`` in the PFD and ``vtune_mon`` are built. The logic
-       cases are pending.
+     - ``in_window`` in the PFD and ``vtune_mon`` are built. Logic bench
+       cases ``pump_off`` (never locks), ``rail_acquire`` and ``rail_lock``
+       (a 3.5 % reference step and ramp rail vctrl and restart).
    * - 9
      - With no reference at reset release the tail stays off and lor never
        rises.
      - serious
      - Tail on at reset release, lor set by reset and every kick.
-     - Logic (not built yet, pending).
+     - Logic bench cases ``lor_reset`` (no reference at reset) and
+       ``lor_kick`` (reference removed during a kick).
    * - 10
      - Logic frozen with the gate enabled reopens the outputs on a slow clock
        when the reference returns.
      - serious
      - Park latch in the feedback domain.
-     - Logic and model (not built yet, pending). See R3.
+     - Logic bench cases ``lor_short_0`` to ``lor_short_270`` (1 us off and
+       back at four phases) and ``lor_long``, which check that the outputs
+       stay parked until ``locked`` has fallen and risen again. See R3.
    * - 11
      - Off bank switches with their nodes at vdd see 1.58 to 1.65 V.
      - serious (reliability)
@@ -126,14 +134,18 @@ case stands on the pending list of the sign-off configuration.
      - The reach check accepts a band that locks at or past the loss-of-lock
        threshold.
      - serious
-     - Reach check at 0.35 V and 0.75 V, one count beyond the target.
-     - Logic (not built yet, pending).
+     - Reach check at 0.35 V and 0.75 V, 3 counts of 1280 beyond the
+       target. The pump's preset buffer drives vcp to the window monitor's
+       string taps at 0.35, 0.55 and 0.75 V, 50 mV inside its trip points.
+     - Logic bench reach cases. Own rows ``preset_error`` and
+       ``preset_settle`` (preset bench).
    * - R3
      - After a short reference loss the outputs stay parked with locked high.
      - serious
      - Synchronise lor into the reference domain, where it clears locked and
        restarts acquisition.
-     - Logic (not built yet, pending).
+     - Logic bench short-loss cases, with the phase kept inside the window.
+       The model bench's lock cases fail on any output edge before lock.
 
 Review of the first transistor loop
 -----------------------------------
@@ -274,19 +286,21 @@ P5). All figures below are from schematic simulation.
      - serious
      - Johnson divide-by-8 whose state the band counter can sample.
      - Own rows ``johnson_order`` and ``johnson_recovery`` (divider bench).
-       The counting logic is not written yet.
+       The logic bench checks every count against one made directly from
+       the Johnson state.
    * - P3
      - A calibration that only steps down overstresses every device at
        ff_cold at each start.
      - serious
      - Step up from a code safe at ff_cold until amp_low.
-     - Open with the amplitude control and the logic.
+     - Logic bench cases ``amplitude_slow`` and ``amplitude_fast`` on the
+       model. The graded tail cells are open with the amplitude control.
    * - P4
      - After a short reference loss the phase can stay in the window, so the
        park latch never clears.
      - serious
      - lor synchronised into clk_ref4, held until acknowledged.
-     - Logic (not written yet, pending).
+     - Logic bench short-loss and burst cases.
    * - P5
      - 40 cycles from a slow mode leave about 11 ps, and a corner's whole run
        takes 44 to 78 minutes.
@@ -296,3 +310,86 @@ P5). All figures below are from schematic simulation.
      - Loop bench ``run_minutes`` and ``ms_per_step`` at every corner. The
        whole sign-off run of commit 1d30ff6 took 59 minutes on a clean
        clone, its tt transistor run 51.1 minutes for 30 closed cycles.
+
+Review of the logic and the model
+---------------------------------
+
+The logic, the real-number models, the model bench and the loop bench's step
+comparison were read against the specification and the plan by a reviewer who
+had no part in them, with small runs of the logic bench, the scenario runs and
+probes in a scratch copy (no ngspice). The oscillator part of the fit, the
+tests and the loop bench's internals were not read. Four cases held and are
+fixed. The rows after them record the changes to the plan that came with the
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The linear analysis picked the pump trim with a nominal slope of 30
+       counts while the logic used 32, so a lock point with a slope of 35
+       counts was analysed at 0.75 times the current that the loop runs at.
+     - serious
+     - One nominal slope of 32. Where the slope lies within 2 counts of a
+       threshold, both codes are analysed and the worse one counts.
+     - Model bench ``bandwidth_mhz`` and ``phase_margin_deg``.
+   * - M2
+     - The reach check and the trim slope used presets at 0.35 V and 0.75 V
+       that the pump could not make; its preset went only to vdd/2.
+     - serious
+     - Preset buffer in the pump, driven from the window monitor's string.
+       The fit still takes the levels at their string values (pending).
+     - Own rows ``preset_error`` and ``preset_settle``.
+   * - M3
+     - After a loss of lock the band and preset moved about 19 ns before the
+       park latch closed the gates, so the outputs ran on a clock being
+       retuned.
+     - moderate
+     - The sequencer holds band, pump and preset for 4 cycles after a loss
+       of lock, while the park request closes the gates.
+     - Logic bench: every case fails if the band or preset moves while the
+       gates are open (the registers case, which sets a manual band on
+       purpose, excepted).
+   * - M4
+     - The scenario runs printed outputs open before lock without failing.
+     - moderate
+     - Any output edge before lock, or a locked read without 128 edges,
+       fails the run.
+     - Model bench lock cases.
+   * - C1
+     - The successive approximation kept the highest band below the target,
+       so the loop locked between 0.55 V and 0.75 V (0.65 to 0.71 V at tt),
+       with little room for drift toward the 0.8 V trip.
+     - moderate
+     - The band whose mid count is nearest the target is kept. The coarse
+       counts use 20 cycles, doubled, so the search is 0.75 us shorter.
+     - Logic bench cases ``nearest_upper``, ``nearest_lower``,
+       ``nearest_tie`` and ``band0_count``. Lock points at 0.50 to 0.52 V in
+       the scenario runs at tt.
+   * - C2
+     - The oscillator gain varies from 0.45 to 1.7 GHz/V over the lock
+       points, so one pump current cannot keep the bandwidth within 4 to
+       10 MHz (3.52 MHz at ss_hot with a top trim of 1.5).
+     - serious
+     - The sequencer picks the trim from the slope between its mid and
+       reach counts, and the pump's trim1 group has three units, so the
+       codes give 0.75, 1.0, 1.5 and 1.75 times the nominal current.
+     - Model bench ``bandwidth_mhz`` at every lock point and corner.
+   * - C3
+     - A count taken 2 cycles after a preset step reads vtune before the
+       preset buffer has settled (up to 76 ns to 2 mV at ss_hot).
+     - serious
+     - Counts after a preset step wait 8 cycles (102 ns).
+     - Logic bench count checks. Preset bench ``preset_settle``.
+   * - C4
+     - The preset levels and the window monitor follow its bandgap, which
+       settles 0.70 to 0.85 us after the supply ramp.
+     - moderate
+     - Reset must be released at least 1 us after the supplies are up.
+     - Preset bench, stated as an operating condition in the README.

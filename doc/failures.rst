@@ -87,7 +87,10 @@ to output plus the reset pulse, so the sampled up or down was always high
 and in_window never rose. The sampling clocks now pass two 4sd3 and one
 4sd1 delay cells (about 0.8 ns at tt), and the reset path has one buffer
 instead of two (reset pulse 0.42 ns at tt, 0.59 ns at ss_hot). The window
-is 142 ps at tt, 188 ps at ss_hot and 113 ps at ff_cold.
+is 142 ps at tt, 188 ps at ss_hot and 113 ps at ff_cold. The model bench's
+PFD deck now reads 82.5, 112.5 and 67.5 ps (signoff sim runs outside CI);
+the earlier figures came from a deck that has since changed, and the
+difference is not explained yet. The model uses the measured window.
 
 Tail current copy off by 13 %
 -----------------------------
@@ -523,3 +526,98 @@ A start from the last state of a fast supply-ramp pre-roll was tried as well
 and dropped. With KLU, ngspice cannot place an .ic on a node between two kit
 resistors, and with the sparse solver the first time point after the forced
 operating point failed in the bias cascode.
+
+Lock dropped one cycle after it was flagged
+-------------------------------------------
+
+The lock monitor counted misses in a 6-bit field and cast the inverted
+in_window into it, which widened the bit before inverting it, so every cycle
+in the window counted as 62 misses and lock fell at once (logic bench, first
+run). It now counts a one-bit miss flag.
+
+False band steps near the window's end
+--------------------------------------
+
+With the lock point near 0.75 V, the pump's first long pulses carried vtune
+over the 0.8 V trip for about 10 cycles, and the 8-cycle rail rule stepped the
+band (logic bench, ``reach_at``). A rail now counts only after the first 24
+cycles of acquisition, and the band search keeps the band nearest the target,
+so lock points sit near 0.5 V.
+
+Oscillator model on vtune instead of the varactors' voltage
+-----------------------------------------------------------
+
+The varactors sit between vtune and gates held at fixed biases behind 20 kOhm
+feeds, so they see only the c_high share of a fast vtune step until the feeds
+recharge. With the oscillator model following vtune, the model answered the
+transistor loop's 110 ps phase step too fast in its first cycles and missed
+it by 16.7 % (tt, default parameters, outside CI). The model now follows the
+capacitance-weighted mean of vtune and the feeds' node, and the linear
+analysis carries the same lead-lag. The gap fell to 10.6 % at tt with the
+blocks measured at the corner, and the worst phase margin over the lock points
+fell from 65.9 to 57.5 degrees.
+
+Oscillator points read before they settled
+------------------------------------------
+
+The model bench's first oscillator deck stepped vtune and the band in one run.
+After a 0.15 V step the frequency still rose 1.9 MHz/ns at 15 ns and read
+32 MHz low (a settling time constant of about 17 ns), and the LC fit's
+residual was 12.5 MHz. Each point now has its own run from its operating
+point, and the residual is 0.7 MHz at tt and 1.9 MHz at ss_hot. The band
+search's 2 settling cycles still leave part of a band step in the first
+cycles of a count, which shifts a 20-cycle coarse count by about half a count
+and does not change the band choice.
+
+Pump trim steps settle slowly
+-----------------------------
+
+After a trim step the pump current settles with a tail of several ns through
+its bias, and at ff_cold the sink's replica loop rings by 1.5 % with an 8 ns
+period, so reads 2 to 4 ns after a step drifted 1 to 2 %. With the trim1 group
+at three units, the nominal code still moved 1.1 % over its read at ss_hot 52
+ns after the supply ramp. Each code now has 24 ns, the first one 72 ns from
+the ramp, and is read as the mean of its last 8 ns.
+
+Bandwidth under 4 MHz where the oscillator gain is lowest
+---------------------------------------------------------
+
+With trim codes of 0.75 to 1.5 times the nominal current, band 5 at 0.68 V
+at ss_hot (0.45 GHz/V) gave 3.52 MHz at 10 GHz (model bench, outside CI).
+The trim1 group now has three units, so the top code gives 1.75 times, which
+the trim deck measures as 1.74 at tt and 1.77 at ss_hot at vcp 0.55 V and 1.75
+at 0.75 V. The pump bench's rows at tt did not move (0.185 % mismatch, 2.08 ps
+offset, 0.978 charge gain).
+
+Preset buffer: input switched between taps
+-------------------------------------------
+
+The first preset buffer switched one input device between the string taps,
+and its gate charge was dumped onto the new tap behind 66 to 143 kOhm of
+string, so vtune took 196 ns to settle at tt. Each level now has its own input
+device that stays on its tap. A pair starved of headroom still carried a few
+uA and gave 2 to 4 mV of offset, so the pair that cannot work at a level is
+switched off and the turning mirror is cascoded. The sink's leakage into vcp
+reached 130 nA at ss_hot until a stacked off switch was added.
+
+ff_cold oscillator too unsteady to fit
+--------------------------------------
+
+At ff_cold the landed oscillator's large amplitude leaves band 4 at 0.8 V
+and band 7 wandering by about 50 MHz, with the lag between I and Q moving
+between 0.13 and 0.35 of a period, and band 4 at 0.45 V still drifting 5.3 MHz
+between two reading windows. The fit refuses these points, so the model bench
+gives no figure at ff_cold, and the noise budget finds no steady cycle to kick
+there. Both wait for the amplitude control.
+
+Oscillator phase noise above the plan
+-------------------------------------
+
+The noise budget puts the oscillator at -92 dBc/Hz at 1 MHz at tt and -90 at
+ss_hot, against the plan's -108. The 1 kOhm base stoppers add noise while the
+devices conduct, where the quadrature coupling places the largest impulse
+sensitivity, and the tail's low-frequency noise and the varactor gate feeds
+add through the pushing and the gain. The loop suppresses it enough that the
+jitter estimate stays under 1.0 ps at ss_hot. Smaller stoppers, more filtering
+on vbt and more decoupling on the varactor gate bias are the routes, and none
+is taken yet.

@@ -37,10 +37,10 @@ LEADING_LAG = (0.15, 0.35)
 # Pump deck schedule: trim code and the end of its slot. Each code is the mean over the last 8 ns of
 # its slot, and the two halves of that span must agree within 1 %. At ff_cold the sink's replica loop
 # rings by 1.5 % with an 8 ns period after a trim step, which the mean takes out.
-PUMP_SLOTS = ((1, 72e-9), (0, 96e-9), (2, 120e-9), (3, 144e-9))
+PUMP_SLOTS = ((1, 80e-9), (0, 120e-9), (2, 160e-9), (3, 200e-9))
 PUMP_READ = 8e-9
 PUMP_DRIFT_LIMIT = 0.01
-PUMP_READY_SEARCH = (1e-9, 72e-9)
+PUMP_READY_SEARCH = (1e-9, 80e-9)
 OFFSET_WINDOW = (60.8e-9, 89.6e-9)
 OFFSET_CYCLES = 9
 PULSE_WINDOW = (60e-9, 90e-9)
