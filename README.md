@@ -61,21 +61,21 @@ The control logic is synthesisable SystemVerilog in `logic/`, one module a file,
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| `rst_n` | in | async | reset, active low; release starts the sequence |
+| `rst_n` | in | async | reset, active low, whose release starts the sequence |
 | `ref_clk` | in | | 312.5 MHz reference |
 | `fb`, `fb_j[3:0]` | in | | feedback from the Johnson divide-by-8 and its state, for counts in eighths of a period |
-| `cp_ready` | in | analog | pump bias settled; the pump is never enabled before it |
+| `cp_ready` | in | analog | pump bias settled, and the pump is never enabled before it |
 | `in_window` | in | analog | lock sampler of the PFD |
 | `vctrl_low`, `vctrl_high` | in | analog | window monitor, 0.3 V and 0.8 V |
 | `amp_low`, `amp_high` | in | analog | oscillator peak detector (model only in this release) |
 | `i_leads` | in | analog | sequence flop, high when I leads Q |
 | `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_write` | in | clk_ref4 | register port |
-| `tail_en`, `tail_code[2:0]` | out | clk_ref4 | oscillator tail and its amplitude code; a kick holds `tail_en` low for 2 cycles |
+| `tail_en`, `tail_code[2:0]` | out | clk_ref4 | oscillator tail and its amplitude code (a kick holds `tail_en` low for 2 cycles) |
 | `band[2:0]` | out | clk_ref4 | switched-bank code, 0 lowest |
 | `preset_en`, `preset_sel[1:0]` | out | clk_ref4 | vctrl preset and its level: 0.55 V, 0.35 V or 0.75 V |
 | `cp_en` | out | both | pump enable, cleared by holdover from clk_fb4 |
 | `trim[1:0]` | out | clk_ref4 | pump current 0.75, 1.0, 1.5 or 1.75 times nominal |
-| `gate_en` | out | clk_fb4 | output gates open; low parks the outputs |
+| `gate_en` | out | clk_fb4 | output gates open, low parks the outputs |
 | `locked` | out | clk_ref4 | lock pin |
 | `lor` | out | clk_fb4 | loss-of-reference pin |
 | `cal_fail`, `seq_fault` | out | clk_ref4 | calibration and start-up faults |
@@ -83,23 +83,23 @@ The control logic is synthesisable SystemVerilog in `logic/`, one module a file,
 
 ### Start-up and loss of reference
 
-After reset release the sequencer works through these steps. The times are the model's at tt (the logic bench and the model bench's scenario runs).
+Release reset 1 us or more after the supplies are up, because the preset levels and the window monitor's trip points come from a bandgap that settles 0.70 to 0.85 us after the supply ramp. After reset release the sequencer works through these steps.
 
 | Step | What happens | clk_ref4 cycles |
 |---|---|---|
-| Start | reset synchronised, tail on, wait for `cp_ready` | 3 + 8 |
-| Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`; `amp_high` sets an alarm | 4 a code |
+| Start | reset synchronised, tail on, `cp_ready` awaited | 3 + 8 |
+| Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`, with `amp_high` as an alarm | 4 a code |
 | Kick | `tail_en` low for 2 cycles, so the directed start runs at that code | 2 |
-| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared; up to three kicks, then `seq_fault` | 9, and 11 a retry |
-| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled); the band whose count is nearest the target is kept, with one more count for band 0 | 3 × 26 |
-| Reach check | the kept band counted over 40 cycles (1280 at the target) with vctrl preset at 0.35 V or 0.75 V toward the target; it must pass the target by 3 counts, or one band is stepped and checked again; `cal_fail` parks the outputs when no band reaches | 46, or 92 |
+| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared, with up to three kicks before `seq_fault` | 9, and 11 a retry |
+| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled). The band whose count is nearest the target is kept, with one more count for band 0 | 3 × 26 |
+| Reach check | the kept band counted over 40 cycles (1280 at the target), 8 cycles after vctrl is preset at 0.35 V or 0.75 V toward the target. It must pass the target by 3 counts, or one band is stepped and checked again, and `cal_fail` parks the outputs when no band reaches | 52, or 104 |
 | Trim | pump trim from the slope between the two counts: the code nearest 32 counts per 0.2 V over the slope | 1 |
 | Acquire | preset released and pump enabled on the same edge | |
-| Lock | `in_window` on 32 cycles in a row sets `locked`; the park latch then opens the gates | 32 |
+| Lock | `in_window` on 32 cycles in a row sets `locked`, and the park latch then opens the gates | 32 |
 
 Lock is lost when `in_window` misses on 4 of 32 cycles, or when `vctrl_low` or `vctrl_high` stays set for 8 cycles. A rail held during acquisition steps the band toward it and acquires again, and any other loss of lock restarts the search.
 
-The loss-of-reference detector samples a 3-bit Gray counter on the reference in clk_fb4. Locked, the counter moves 3 to 5 between samples, so a sample that moves by 2 or less sets `lor`, at most 14 reference periods after the last edge; reset and every kick set it too. `lor` turns the pump off (holdover) and sets the park latch, both in clk_fb4. It is synchronised into clk_ref4, where it clears `locked` and restarts acquisition from the held control voltage, and it is held there until the sequencer acknowledges it. The park latch clears only after the synchronised `locked` has fallen and risen again, so after a loss of any length the outputs reopen only on a locked clock.
+The loss-of-reference detector samples a 3-bit Gray counter on the reference in clk_fb4. Locked, the counter moves 3 to 5 between samples, so a sample that moves by 2 or less sets `lor`, at most 14 reference periods after the last edge. Reset and every kick set it too. `lor` turns the pump off (holdover) and sets the park latch, both in clk_fb4. It is synchronised into clk_ref4, where it clears `locked` and restarts acquisition from the held control voltage, and it is held there until the sequencer acknowledges it. The park latch clears only after the synchronised `locked` has fallen and risen again, so after a loss of any length the outputs reopen only on a locked clock.
 
 ### Registers
 
@@ -125,14 +125,14 @@ The jitter is an estimate, because ngspice's devices are silent in transient. Th
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `python3`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. The first `make` creates a virtual environment in `build/venv` with the python3 on PATH and installs the pinned packages of `requirements.txt` into it (it installs Debian's python3-venv first where `python3 -m venv` fails). While make runs, `build/venv/bin` comes first on PATH, so the benches' `python3` commands run in it.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icarus Verilog (`iverilog`, version 12 or later), `python3`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. The first `make` creates a virtual environment in `build/venv` with the python3 on PATH and installs the pinned packages of `requirements.txt` into it (it installs Debian's python3-venv first where `python3 -m venv` fails). While make runs, `build/venv/bin` comes first on PATH, so the benches' `python3` commands run in it.
 
 | Command | What it does |
 |---|---|
 | `make loop` | runs the transistor loop at the typical corner and prints its lock figures (about an hour of CPU) |
 | `make test` | runs the unit tests, then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`bash .ci/run` does the same as `make test` on a fresh machine, and `bash .ci/run unit` stops after the unit tests. `make qvco` runs the oscillator bench at the typical corner, `make plots` redraws the plots in `doc/` from the last `make test`, and `make crossings` runs the short block benches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, resistors against capacitors), outside CI.
+`bash .ci/run` does the same as `make test` on a fresh machine, and `bash .ci/run unit` stops after the unit tests. It installs Icarus Verilog from Debian's packages where `iverilog` is missing. `make logic` runs the logic bench and the reset test, `make qvco` runs the oscillator bench at the typical corner, `make plots` redraws the plots in `doc/` from the last `make test`, and `make crossings` runs the short block benches at the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, resistors against capacitors), outside CI.
 
 ## Sign-off
 
@@ -140,7 +140,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), `pyt
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune; beside the transistor run it measures the blocks for the model, and then runs the real-number model on the same phase step from the same preset and compares the two, cycle by cycle |
+| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune. Beside the transistor run it measures the blocks for the model, and then it runs the real-number model on the same phase step from the same preset and compares the two, cycle by cycle |
 | model | `benches/model_run.py` with `benches/model_*.sp` | the block decks at the corner, the fit to `params.json`, the logic around the real-number models in Icarus (lock time over three targets, four reference phases and three oscillator starts, loss-of-reference flag over eight stop cases, 64 seeded start-ups), the linear analysis at every lock point and the jitter budget |
 | logic | `benches/logic_run.py` with `benches/logic_tb.sv` | the self-checking logic bench around the models at tt, 32 cases |
 | logic_reset | `benches/logic_reset_run.py` with `benches/logic_reset_tb.sv` | outputs of the logic that are unknown after reset in Icarus, with and without a reference |
@@ -161,3 +161,4 @@ Rows that are not met yet, and parts of the specification that are not built yet
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the short block benches at the crossings of the specification's ranges.
 - `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic), drawn by `tools/plots.py` from the sign-off run of commit 1d30ff6.
+- `doc/phase_noise.png`: phase noise by source at ss_hot, an estimate drawn by `model/noise_budget.py` in the model bench and copied by `make plots`.
