@@ -309,8 +309,9 @@ def main(argv=None):
         if refine:
             vtune, frequency = float(refined[-1]), float(held[-1])
         elif points is not None:
+            # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
             vtune = vpre
-            frequency = float(np.interp(vpre, [point[0] for point in points], [point[1] for point in points]))
+            frequency = loop_step.line_frequency(points, vpre)
         else:
             raise RunError("the model's step run needs the calibration or the preset correction")
         print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"

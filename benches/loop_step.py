@@ -62,6 +62,14 @@ def measure_blocks(folder):
     }
 
 
+def line_frequency(points, vtune):
+    """Frequency at vtune on the line through two calibration points, extended beyond them."""
+    (v_low, f_low), (v_high, f_high) = sorted(points)
+    if not v_high > v_low:
+        raise StepError(f"the calibration points {points} do not span any vtune")
+    return f_low + (vtune - v_low) * (f_high - f_low) / (v_high - v_low)
+
+
 def step_params(base, band, vtune, frequency, kvco):
     """The corner's block parameters with the oscillator line that the loop bench measured.
 

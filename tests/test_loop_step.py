@@ -64,3 +64,15 @@ def test_line_through_the_preset():
 def test_line_needs_a_positive_gain():
     with pytest.raises(loop_step.StepError):
         loop_step.step_params({"vco": {}, "pump": {}}, 4, 0.52, 10.0e9, -1.2e9)
+
+
+def test_line_frequency_extends_beyond_the_points():
+    points = [(0.45, 10.1088e9), (0.6, 10.3109e9)]
+    assert loop_step.line_frequency(points, 0.36892) == pytest.approx(9.999558e9, rel=1e-6)
+    assert loop_step.line_frequency(points, 0.52) == pytest.approx(10.20311e9, rel=1e-6)
+    assert loop_step.line_frequency(list(reversed(points)), 0.7) == pytest.approx(10.44563e9, rel=1e-6)
+
+
+def test_line_frequency_needs_two_levels():
+    with pytest.raises(loop_step.StepError):
+        loop_step.line_frequency([(0.45, 10.0e9), (0.45, 10.1e9)], 0.5)
