@@ -15,12 +15,12 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run of commit 1d30ff6 (`make test` on a clean clone, the three corners side by side, 59 minutes). None comes from an extracted layout or from the model, except where a row says the settling run, whose oscillator and dividers are behavioural.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run of commit 23cdaa7 (`make test` on a clean clone, the three corners side by side, 65 minutes). None comes from an extracted layout. Rows marked (model) come from the real-number model, fitted to block decks on the transistor blocks at that corner, and the jitter and phase noise are estimates from the noise budget, never from a noiseless run. The settling runs' oscillator and dividers are behavioural. At ff_cold the model bench's fit refuses the oscillator, which is too unsteady there without amplitude control, so the model rows have no figure at that corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | 2.7 ps (transistor run) | 12.9 ps (settling run) | 7.1 ps (settling run) | at most 20 ps | loop |
-| Mean error over the last 8 cycles | 0.3 ps | -12.6 ps | -6.8 ps |  | loop |
+| Lock phase error, worst of the last 8 reference cycles | 2.8 ps (transistor run) | 13.9 ps (settling run) | 7.7 ps (settling run) | at most 20 ps | loop |
+| Mean error over the last 8 cycles | 0.3 ps | -13.6 ps | -7.3 ps |  | loop |
 | Start error of the transistor run | 111 ps | 113 ps | 118 ps | at least 100 ps | loop |
 | Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | 32 | 32 | 32 | loop |
 | Correction moves the error toward zero (transistors) | yes | yes | yes | yes | loop |
@@ -28,19 +28,30 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Band and preset vtune from the bench's calibration | 4, 0.525 V | 6, 0.460 V | 3, 0.369 V |  | loop |
 | Held oscillator before the close, and the corrected preset | 10.0064 GHz, 0.5202 V |  |  |  | loop |
 | Oscillator gain, 0.45 to 0.6 V, settled | 1243 MHz/V | 1280 MHz/V | 1348 MHz/V |  | loop |
-| Loop bench minutes, loaded | 57 | 44 | 49 |  | loop |
-| Transistor run, ms a time step | 37 | 34 | 45 |  | loop |
-| Reference spur | -67.2 dBc | -63.3 dBc | -72.6 dBc | at most -45 dBc | spur |
+| Loop bench minutes, loaded | 59 | 45 | 50 |  | loop |
+| Transistor run, ms a time step | 39 | 35 | 48 |  | loop |
+| Model against transistors on the same phase step, largest gap over the run in % of the step | 10.9 % (30 cycles) | 9.3 % (ten cycles) | 11.7 % (ten cycles) | at most 20 % | loop |
+| Lock from reset release, band search included, worst of 36 starts (model) | 3.28 us | 3.90 us | no figure | at most 5 us | model |
+| Closed-loop bandwidth over every lock point (model) | 4.23 to 8.86 MHz | 4.16 to 8.45 MHz | no figure | 4 to 10 MHz | model |
+| Phase margin, least over every lock point (model) | 57.5 deg | 60.5 deg | no figure | at least 55 deg | model |
+| Loss of reference flagged, worst of eight stops (model) | 13.6 periods | 13.8 periods | no figure | at most 16 periods | model |
+| Start-ups that end with I leading Q, 64 seeded (model) | 100 % | 100 % | no figure | 100 % | model |
+| Integrated jitter, 100 kHz to 100 MHz (estimate, model and budget) | 0.62 ps | 0.78 ps | no figure | at most 1.5 ps at ss_hot (1.0 ps stretch) | model |
+| Oscillator phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -90.0 dBc/Hz | no figure |  | model |
+| Preset level error and settling to 2 mV after a select step | 0.59 mV, 64 ns | 0.91 mV, 76 ns | 1.86 mV, 55 ns | at most 5 mV, at most 100 ns | preset |
+| Logic bench failures over its cases (RTL around the model) | 0 of 32 |  |  | 0, at least 7 cases | logic |
+| Logic outputs unknown after reset (Icarus) | 0 |  |  | 0 | logic_reset |
+| Reference spur | -66.9 dBc | -63.2 dBc | -72.4 dBc | at most -45 dBc | spur |
 | Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.44 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
 | Least overlap of adjacent bands | 74.9 % | 50.3 % | 76.2 % | at least 20 % | qvco |
 | Largest voltage across an sg13_lv tank device | 1.311 V | 1.255 V | 1.430 V (missed) | at most 1.32 V | qvco |
 | I leads Q from rest and after a forced wrong-order start | yes | yes | no (missed) | yes | qvco |
 | The same from a supply ramp, ten mismatch samples | 10 of 10 |  |  | every sample | startup |
-| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.18 % | 0.42 % | 0.14 % | at most 1 % | pump |
-| Static offset of PFD and pump at vcp 0.55 V | +2.18 ps | +0.28 ps | +3.85 ps | within 5 ps | pump |
-| Pump charge gain on short pulses over Icp, worst of vcp 0.37, 0.55 and 0.75 V | 0.978 | 0.984 | 0.979 | at least 0.9 | pump |
-| Pump bias ready after the supply ramp | 32.2 ns | 40.7 ns | 26.5 ns | at most 50 ns | pump |
+| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.17 % | 0.41 % | 0.13 % | at most 1 % | pump |
+| Static offset of PFD and pump at vcp 0.55 V | +2.27 ps | +0.40 ps | +3.77 ps | within 5 ps | pump |
+| Pump charge gain on short pulses over Icp, worst of vcp 0.37, 0.55 and 0.75 V | 0.975 | 0.999 | 0.969 | at least 0.9 | pump |
+| Pump bias ready after the supply ramp | 32.2 ns | 44.5 ns | 25.7 ns | at most 50 ns | pump |
 | Window monitor trip points | 0.299 / 0.801 V | 0.296 / 0.794 V | 0.301 / 0.807 V | within 10 mV of 0.3 / 0.8 V | vtune_mon |
 | Input cycles a feedback cycle, 10, 9 and 11 GHz | 32 | 32 | 32 | 32 | divider |
 | Johnson state order, and recovery from its worst illegal state | yes, yes | yes, yes | yes, yes | legal, recovered | divider |
@@ -160,5 +171,5 @@ Rows that are not met yet, and parts of the specification that are not built yet
 - `doc/design_review.rst`: the review's failing cases and what covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the short block benches at the crossings of the specification's ranges.
-- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic), drawn by `tools/plots.py` from the sign-off run of commit 1d30ff6.
-- `doc/phase_noise.png`: phase noise by source at ss_hot, an estimate drawn by `model/noise_budget.py` in the model bench and copied by `make plots`.
+- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic), drawn by `tools/plots.py` from the sign-off run of commit 23cdaa7.
+- `doc/phase_noise.png`: phase noise by source at ss_hot, an estimate drawn by `model/noise_budget.py` in the model bench of the sign-off run of commit 23cdaa7 and copied by `make plots`.
