@@ -260,9 +260,9 @@ xm_sink_off sink_g preset_b vss vss sg13_lv_nmos w=4u l=0.13u  ; clears the sink
 * filter. The switch to the output stage's gate also serves as the zero resistor.
 xc_cc cc_t vcp cap_cmim w=25.8u l=25.8u                        ; 1 pF, crossover near 100 MHz with one pair
 xm_cc_n amp preset cc_t vss sg13_lv_nmos w=2u l=0.13u          ; about 400 ohm, zero beyond the output pole
-xm_cc_p amp preset_b cc_t vdd sg13_lv_pmos w=4u l=0.13u
+xm_cc_p amp preset_b cc_t vdd sg13_lv_pmos w=4u l=0.13u          ; twice the nmos width, so the gate conducts alike at both ends of the window
 xm_cr_n vcp preset_b cc_t vss sg13_lv_nmos w=1u l=0.13u        ; ties the plate to vcp when off
-xm_cr_p vcp preset cc_t vdd sg13_lv_pmos w=2u l=0.13u
+xm_cr_p vcp preset cc_t vdd sg13_lv_pmos w=2u l=0.13u           ; pmos half of the tie, twice its nmos for equal strength
 
 * wire estimates
 cw_pu pu vss 6f
