@@ -1,6 +1,8 @@
 grove-quadra loop calibration
 
 * band and vtune levels, thermal presets (set by loop_run.py)
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1
 .param level_low=0.45 level_high=0.65 hold=20n
 .param t_core=12.75 t_tail=1.9 t_kick=0
@@ -27,13 +29,22 @@ vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
 rtail_en tail_en_drive tail_en 1k
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 
 * bias, with a pmos diode in place of the pump reference input
 xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
 * oscillator and its 10 GHz loads, second divider as the first one's load
-xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
+xclk vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
 cload_i out_i 0 40f

@@ -1,6 +1,8 @@
 grove-quadra transistor loop
 
 * preset, start error, run length and thermal presets (set by loop_run.py)
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 vpre=0.55
 .param tail_on=28n quiet=40n start_error=120p cycles=40
 .param refine=0 trefine=56n kvco=1.2e9
@@ -56,11 +58,21 @@ vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+100p} {vdd})
 rtail_en tail_en_drive tail_en 1k
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 vcp_en cp_en_drive 0 pulse(0 {vdd} 1 100p 100p 1 2)
 rcp_en cp_en_drive cp_en 1k
 
 * PLL
-xtop ref_pfd band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en gate_en
+xtop ref_pfd band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en
++ tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en
 + out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
 + vtune vdd vcc 0 qpll_top
 

@@ -38,6 +38,7 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 CALIBRATION_LEVELS = (0.45, 0.65)
 RAMP = 0.3e-9
 RELEASE = 18e-9
+TAIL_CODE = 4
 STEP = 2e-12
 FIRST_HOLD = 34e-9
 SECOND_HOLD = 16e-9
@@ -353,6 +354,7 @@ def calibrate(folder, band, levels=CALIBRATION_LEVELS):
     levels_on = {"gate_en": 1}
     for index in range(3):
         levels_on[f"band{index}"] = (band >> index) & 1
+        levels_on[f"tail_code{index}"] = (TAIL_CODE >> index) & 1
     for net, level in levels_on.items():
         lines.append(f"v{net} {net}_drive 0 {ramp if level else '0'}")
         lines.append(f"r{net} {net}_drive {net} 1k")
@@ -365,9 +367,12 @@ def calibrate(folder, band, levels=CALIBRATION_LEVELS):
         "xiref iref iref vdd vdd sg13_lv_pmos w=12u l=1u ng=2",
         "",
         "* oscillator and its 10 GHz loads, second divider as the first one's load",
-        "xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n",
+        "xclk vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high",
+        "+ gate_en d1i_p d1i_n",
         "+ out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks",
         "xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g",
+        "camp_low amp_low 0 5f",
+        "camp_high amp_high 0 5f",
         "cload_i out_i 0 40f",
         "cload_ib out_ib 0 40f",
         "cload_q out_q 0 40f",

@@ -1,6 +1,8 @@
 Oscillator tuning points for the loop model
 
 * thermal presets (set by model_run.py), run length, point under test (set in the loop below)
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param t_core=10.1 t_tail=2.12 finj=9g tstop=8.5n
 .param band0=0 band1=0 band2=1 vt=0.30
 
@@ -30,10 +32,20 @@ rhold vt_src vtune 10
 * Tail released at t=0 as after reset, so the directed start fires from the operating point
 vtail tail_src 0 pwl(0 0 100p {vdd})
 rtail tail_src tail_en 1k
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 
 * Oscillator with the first divider on I and its twin on Q. The sequence flop and the output gates
 * are left off: with them a 2 ps step costs twice as much, and the deck would overrun its budget.
-xosc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en vbt vdd vcc 0 qvco_osc
+xosc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en tail_code0 tail_code1 tail_code2
++ amp_low amp_high vbt vdd vcc 0 qvco_osc
 xdiv cki_p cki_n div_ip div_in div_qp div_qn vbt vcc 0 cml_div2
 xdummy ckq_p ckq_n vbt vcc 0 cml_div2_dummy
 

@@ -1,6 +1,8 @@
 grove-quadra oscillator tank noise
 
 * band, control voltage and oscillation frequency (set by noise_budget.py)
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 vtune_level=0.55
 
 .include header.spice
@@ -20,6 +22,15 @@ vband2 band2_drive 0 {band2*vdd}
 rband2 band2_drive band2 1k
 vtail_en tail_en_drive 0 0
 rtail_en tail_en_drive tail_en 1k
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 
 * vtune held through 10 Ohm
 vhold vtune_hold 0 {vtune_level}
@@ -30,7 +41,8 @@ xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
 * oscillator
-xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en vbt vdd vcc 0 qvco_osc
+xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2
++ amp_low amp_high vbt vdd vcc 0 qvco_osc
 
 * first divider on I and its twin on Q, the divider loaded by the 5 GHz stage
 xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc 0 cml_div2

@@ -7,6 +7,8 @@ QVCO bench: band sweep, start-up order and tank stress
 .include $ROOT/blocks/out_gate.spice
 
 * sweep timing: start-up, then 24 segments of band and vtune
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param tstart=4n tseg=2.8n tedge=50p
 .param tstop={tstart+24*tseg}
 
@@ -23,6 +25,15 @@ xcref vbt 0 cap_cmim w=30u l=30u
 * tail enable, band code and vtune through real source impedance
 vtail tail_src 0 pulse(0 {vdd} 0.2n {tedge} {tedge} 1 2)
 xrtail tail_src tail_en 0 rppd w=1u l=3.5u
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 vband0 b0_src 0 pulse(0 {vdd} {tstart+3*tseg} {tedge} {tedge} {3*tseg-tedge} {6*tseg})
 vband1 b1_src 0 pulse(0 {vdd} {tstart+6*tseg} {tedge} {tedge} {6*tseg-tedge} {12*tseg})
 vband2 b2_src 0 pulse(0 {vdd} {tstart+12*tseg} {tedge} {tedge} {12*tseg-tedge} {24*tseg})
@@ -34,7 +45,8 @@ vtune_src vt_src 0 pwl(0 0.3 {tstart} 0.3 {tstart+tseg-tedge} 0.3 {tstart+tseg} 
 xrvt vt_src vtune 0 rppd w=1u l=3.5u
 
 * oscillator
-xosc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en vbt vdd vcc 0 qvco_osc
+xosc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en tail_code0 tail_code1 tail_code2
++ amp_low amp_high vbt vdd vcc 0 qvco_osc
 
 * loads on I: first divider, flop clock and dummy data, I gate
 xdiv cki_p cki_n div_ip div_in div_qp div_qn vbt vcc 0 cml_div2

@@ -5,6 +5,8 @@
 
 * The tail turns on once vbt has settled from the ramp (40 ns at ss_hot), and the order is read
 * 10 ns later.
+* tail code 4 until the amplitude calibration sets it
+.param tail_code0=0 tail_code1=0 tail_code2=1
 .param tail_on=45n tread=10n tedge=50p
 .param tstop={tail_on+tread+1n}
 
@@ -28,11 +30,20 @@ vgate_en gate_en_drive 0 pwl(0 0 0.3n {vdd})
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+tedge} {vdd})
 rtail_en tail_en_drive tail_en 1k
+* tail code and the peak detector's flags
+vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+rtail_code0 tail_code0_drive tail_code0 1k
+vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+rtail_code1 tail_code1_drive tail_code1 1k
+vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+rtail_code2 tail_code2_drive tail_code2 1k
+camp_low amp_low 0 5f
+camp_high amp_high 0 5f
 vtune_drive vtune_src 0 0.55
 rtune vtune_src vtune 2k
 
 * oscillator with its 10 GHz loads, the 5 GHz divider on the first divider's output
-xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
+xclk vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
 cload_i out_i 0 40f

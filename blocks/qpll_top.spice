@@ -1,11 +1,13 @@
 * Quadrature PLL top level
 
 * oscillator with everything it clocks at 10 GHz
-.subckt qpll_clocks vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
+.subckt qpll_clocks vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high
++ gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc vss
 
 * oscillator with banks and pre-buffers
-xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en vbt vdd vcc vss qvco_osc
+xosc cki_p cki_n ckq_p ckq_n vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2
++ amp_low amp_high vbt vdd vcc vss qvco_osc
 
 * first divider and its twin on Q
 xdiv1 cki_p cki_n d1i_p d1i_n d1q_p d1q_n vbt vcc vss cml_div2
@@ -29,7 +31,8 @@ cw_d1q_p d1q_p vss 8f
 cw_d1q_n d1q_n vss 8f
 .ends qpll_clocks
 
-.subckt qpll_top ref band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en gate_en
+.subckt qpll_top ref band0 band1 band2 cp_en preset preset_sel0 preset_sel1 trim0 trim1 tail_en
++ tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en
 + out_i out_ib out_q out_qb fb fb_j0 fb_j1 fb_j2 fb_j3 in_window vctrl_low vctrl_high i_leads cp_ready
 + vtune vdd vcc vss
 
@@ -44,7 +47,7 @@ xlpf vcp vtune vss lpf
 xmon vtune vctrl_low vctrl_high preset_low preset_mid preset_high vdd vss vtune_mon
 
 * oscillator, first divider, sequence flop, gates and buffers
-xclk vtune band0 band1 band2 tail_en gate_en d1i_p d1i_n
+xclk vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc vss qpll_clocks
 
 * rest of the feedback divider
