@@ -70,8 +70,7 @@ cw_d2q_n d2q_n 0 8f
 * for 60 ns after the tail turns on.
 .ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
 .ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
-.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
-.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+.ic TAIL_TEMPERATURES
 
 * Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' shifts of 20 to 200 fs in the zero
 * crossings are read well above the integration error.
@@ -83,15 +82,16 @@ set num_threads=1
 set wr_vecnames
 save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p)
 + v(xosc.ei_p) v(xosc.tail) v(d1i_p) v(d1i_n) v(d2i_p) v(d2i_n)
-+ v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
++ v(xosc.xcore.xqip.t) v(TAIL_PROBE)
 run
 rusage trantime tranpoints
 let tank = v(xosc.ti_p) - v(xosc.ti_n)
 let quad = v(xosc.tq_p) - v(xosc.tq_n)
 let div1 = v(d1i_p) - v(d1i_n)
 let div2 = v(d2i_p) - v(d2i_n)
+let tail_t = v(TAIL_PROBE)
 wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p) v(xosc.ei_p) v(xosc.tail)
-+ div1 div2 v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
++ div1 div2 v(xosc.xcore.xqip.t) tail_t
 quit
 .endc
 .end

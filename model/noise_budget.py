@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import loop_linear  # noqa: E402
 import measure  # noqa: E402
+import tail_cells  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 DIVIDE = 32
@@ -436,7 +437,7 @@ def deck_text(name):
     path = ROOT / "benches" / f"noise_{name}.sp"
     if not path.is_file():
         raise BudgetError(f"{path} not found")
-    return path.read_text()
+    return tail_cells.substitute(path.read_text())
 
 
 def band_params(band):
@@ -482,7 +483,7 @@ def run_isf(out, point, params):
              f"and {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC kicks into the I tank, {stop * 1e9:.1f} ns")
     folder, _, seconds = simulate(out, "isf", deck, {"kicks.spice": kick_source(kicks, push_start)})
     names = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.bi_p)", "v(xosc.xcore.ci_p)", "v(xosc.ei_p)",
-             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xqip.t)", "v(xosc.xcore.xqt0.t)"]
+             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xqip.t)", "tail_t"]
     try:
         data = measure.read_wrdata(folder / "isf.dat", names)
     except measure.MeasureError as error:
