@@ -13,6 +13,7 @@ MODEL = os.path.dirname(HERE)
 BANDS = 8
 VCO_VOLTS = [0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80]
 TRIMS = 4
+CODES = 8
 
 # Keys the fit may leave out, with the value the models take
 OPTIONAL = {
@@ -31,6 +32,7 @@ OPTIONAL = {
     ("vco", "directed_share"): 1.0,
     ("vco", "thermal_shift_hz"): 0.0,
     ("vco", "thermal_tau_s"): 12e-9,
+    ("vco", "detector_delay_s"): 0.0,
 }
 
 SCALARS = [
@@ -42,7 +44,7 @@ SCALARS = [
     ("vco", "amplitude_v"), ("vco", "tail_a"), ("vco", "i_leads_after_wrong_start"), ("vco", "settle_s"),
     ("vco", "tail_step"), ("vco", "tail_code_nominal"), ("vco", "amp_low_v"), ("vco", "amp_high_v"),
     ("vco", "start_min_a"), ("vco", "startup_s"), ("vco", "directed_share"),
-    ("vco", "thermal_shift_hz"), ("vco", "thermal_tau_s"),
+    ("vco", "thermal_shift_hz"), ("vco", "thermal_tau_s"), ("vco", "detector_delay_s"),
     ("divider", "delay_s"),
     ("monitor", "trip_low_v"), ("monitor", "trip_high_v"),
     ("reference", "freq_hz"),
@@ -118,6 +120,23 @@ def check(params):
     flat["vco_volts"] = volts
     flat["vco_table"] = table
 
+    # Amplitude and tail current by code: measured tables where the fit gives them, otherwise a
+    # geometric step about the nominal code, as the logic bench's synthetic cases set it
+    vco_section = params.get("vco", {})
+    if "amplitude_by_code_v" in vco_section or "tail_by_code_a" in vco_section:
+        for key in ("amplitude_by_code_v", "tail_by_code_a"):
+            values = vco_section.get(key)
+            if not isinstance(values, list) or len(values) != CODES:
+                raise ParamsError(f"vco.{key} must hold {CODES} values, one a tail code")
+            flat[key] = [number(value, f"vco.{key}") for value in values]
+            if min(flat[key]) <= 0:
+                raise ParamsError(f"vco.{key} must be positive")
+    else:
+        step = flat[("vco", "tail_step")]
+        nominal = flat[("vco", "tail_code_nominal")]
+        flat["amplitude_by_code_v"] = [flat[("vco", "amplitude_v")] * step ** (code - nominal) for code in range(CODES)]
+        flat["tail_by_code_a"] = [flat[("vco", "tail_a")] * step ** (code - nominal) for code in range(CODES)]
+
     # varactor load on vtune
     load = params.get("vtune_load")
     if not isinstance(load, list) or not load:
@@ -159,6 +178,9 @@ def render(flat, source):
     lines.append(f"`define RNM_TRIM_TABLE(r) {trims}")
     presets = " ".join(f"v[{index}] = {real(value)};" for index, value in enumerate(flat["preset_v"]))
     lines.append(f"`define RNM_PRESET_TABLE(v) {presets}")
+    amplitudes = " ".join(f"a[{code}] = {real(value)};" for code, value in enumerate(flat["amplitude_by_code_v"]))
+    currents = " ".join(f"i[{code}] = {real(value)};" for code, value in enumerate(flat["tail_by_code_a"]))
+    lines.append(f"`define RNM_VCO_AMPLITUDE_TABLE(a, i) {amplitudes} {currents}")
     lines.append(f"`define RNM_VCO_POINTS {len(flat['vco_volts'])}")
     lines.append(f"`define RNM_VCO_BANDS {BANDS}")
     volts = " ".join(f"v[{index}] = {real(value)};" for index, value in enumerate(flat["vco_volts"]))

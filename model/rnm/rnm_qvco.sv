@@ -31,6 +31,8 @@ module rnm_qvco (
 
   real table_v [0:POINTS-1];
   real table_f [0:BANDS*POINTS-1];
+  real code_amplitude [0:7];
+  real code_tail [0:7];
 
   real phase, t_seg, f_seg, fdot_seg, fddot_seg;
   real bank_offset, bank_tau, heat, start_tau, amplitude_target;
@@ -39,7 +41,8 @@ module rnm_qvco (
   integer band_now, start_band, seed, starts, wrong_start;
   integer ck_serial, q_serial, wake_serial;
   integer ck_fired, q_fired, wake_fired;
-  reg running, i_first, ready;
+  reg running, i_first, ready, low_next, high_next, forced, hold_wrong;
+  integer wrong_count;
 
   function integer segment(input real v);
     integer k;
@@ -67,13 +70,9 @@ module rnm_qvco (
     end
   endfunction
 
-  // Amplitude follows the tail current, which rises by tail_step a code
+  // amplitude and tail current of each code, as measured
   function real target_amplitude(input integer code);
-    real tail;
-    begin
-      tail = `RNM_VCO_TAIL_A * `RNM_VCO_TAIL_STEP ** (code - `RNM_VCO_TAIL_CODE_NOMINAL);
-      target_amplitude = tail < `RNM_VCO_START_MIN_A ? 0.0 : `RNM_VCO_AMPLITUDE_V * tail / `RNM_VCO_TAIL_A;
-    end
+    target_amplitude = code_tail[code] < `RNM_VCO_START_MIN_A ? 0.0 : code_amplitude[code];
   endfunction
 
   function real uniform(input integer unused);
@@ -148,7 +147,8 @@ module rnm_qvco (
   task begin_oscillation;
     begin
       starts = starts + 1;
-      if (starts == wrong_start)
+      forced = wrong_start > 0 && starts >= wrong_start && starts < wrong_start + wrong_count;
+      if (forced)
         i_first = 1'b0;
       else if (uniform(0) < `RNM_VCO_DIRECTED_SHARE)
         i_first = 1'b1;
@@ -188,7 +188,7 @@ module rnm_qvco (
       amplitude_target = tail_en ? target_amplitude(tail_code) : 0.0;
       if (!running && tail_en && amplitude_target > 0.0 && amplitude >= 0.5 * amplitude_target)
         begin_oscillation();
-      if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5
+      if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5 && !(forced && hold_wrong)
           && $realtime - t_on >= `RNM_VCO_STARTUP_S) begin
         i_first = 1'b1;
         q_shift = 0.25;
@@ -203,15 +203,23 @@ module rnm_qvco (
                     / (`RNM_VCO_THERMAL_TAU_S * `RNM_VCO_THERMAL_TAU_S);
       if (f_seg < 1e9) f_seg = 1e9;
       freq_hz = running ? f_seg : 0.0;
-      amp_low = amplitude >= `RNM_VCO_AMP_LOW_V;
-      amp_high = amplitude >= `RNM_VCO_AMP_HIGH_V;
+
+      // the detector's flags follow the amplitude after its delay
+      if ((amplitude >= `RNM_VCO_AMP_LOW_V) != low_next) begin
+        low_next = amplitude >= `RNM_VCO_AMP_LOW_V;
+        amp_low <= #(`RNM_VCO_DETECTOR_DELAY_S) low_next;
+      end
+      if ((amplitude >= `RNM_VCO_AMP_HIGH_V) != high_next) begin
+        high_next = amplitude >= `RNM_VCO_AMP_HIGH_V;
+        amp_high <= #(`RNM_VCO_DETECTOR_DELAY_S) high_next;
+      end
       place_edges();
 
       // Wake on its own while the amplitude, the bank or the temperature still moves
       wake = 0.0;
       if (amplitude_target - amplitude > 1e-4 || amplitude - amplitude_target > 1e-4) wake = start_tau / 4.0;
       else if (bank_offset != 0.0) wake = bank_tau / 4.0;
-      else if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5)
+      else if (running && !i_first && `RNM_VCO_I_LEADS_AFTER_WRONG_START > 0.5 && !(forced && hold_wrong))
         wake = `RNM_VCO_STARTUP_S / 4.0;
       else if (`RNM_VCO_THERMAL_SHIFT_HZ != 0.0 && (heat < 0.999 && tail_en))
         wake = `RNM_VCO_THERMAL_TAU_S / 8.0;
@@ -222,6 +230,7 @@ module rnm_qvco (
 
   initial begin
     `RNM_VCO_TABLE(table_v, table_f)
+    `RNM_VCO_AMPLITUDE_TABLE(code_amplitude, code_tail)
     // settle_s is the time a band or vtune step takes to settle, startup_s the tail's start-up
     bank_tau = `RNM_VCO_SETTLE_S / 5.0;
     start_tau = `RNM_VCO_STARTUP_S / 3.0;
@@ -250,12 +259,18 @@ module rnm_qvco (
     i_first = 1'b1;
     amp_low = 1'b0;
     amp_high = 1'b0;
+    low_next = 1'b0;
+    high_next = 1'b0;
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;
     if (!$value$plusargs("rnm_start_band=%d", start_band)) start_band = -1;
 
     // The bench can force one start, counted from the first, into the wrong order
     if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
     if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
+    // and a run of them, held in the wrong order to the sequence check
+    if (!$value$plusargs("rnm_wrong_count=%d", wrong_count)) wrong_count = 1;
+    hold_wrong = $test$plusargs("rnm_hold_wrong");
+    forced = 1'b0;
     band_now = start_band;
     ready = 1'b1;
   end
