@@ -1,7 +1,7 @@
 Oscillator tuning points for the loop model
 
-* thermal presets (set by model_run.py), run length, point under test (set in the loop below)
-* tail code 4 until the amplitude calibration sets it
+* thermal presets (set by model_run.py), run length, point under test (set in each point block)
+* tail code 4, the tuning points' code
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param t_core=10.1 t_tail=2.12 finj=9g tstop=8.5n
 .param band0=0 band1=0 band2=1 vt=0.30
@@ -72,16 +72,13 @@ iinj_qn 0 xosc.tq_n sin(0 2.7m {finj} 0.3n 1g 270)
 * point, so without this the core would drift for about 60 ns after it turns on.
 .ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
 .ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
-.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
-.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+.ic TAIL_TEMPERATURES
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle
 .options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p
 .save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(vtune)
-+ v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-+ @q.xosc.xcore.xqt0.qnpn13g2[ic] @q.xosc.xcore.xqt1.qnpn13g2[ic] @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ @q.xosc.xcore.xqt3.qnpn13g2[ic] @q.xosc.xcore.xqt4.qnpn13g2[ic] @q.xosc.xcore.xqt5.qnpn13g2[ic]
++ v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(TAIL_PROBE) TAIL_COLLECTORS
 
 .control
 set num_threads=1
@@ -89,117 +86,24 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* point 0: band 4 at 0.30 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=1
-alterparam vt=0.30
+* The block between the point markers is one tuning point: model_run.py repeats it for each
+* point of the corner's list, with INDEX, BAND, BIT0 to BIT2 and VT filled in.
+* point begin
+alterparam band0=BIT0
+alterparam band1=BIT1
+alterparam band2=BIT2
+alterparam vt=VT
 reset
-echo "model_osc: band 4 at 0.30 V from its operating point"
+echo "model_osc: point INDEX, band BAND at VT V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_0.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = TAIL_CURRENT
+let tail_t = v(TAIL_PROBE)
+wrdata point_INDEX.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) tail_t
 rusage trantime tranpoints
 destroy all
-
-* point 1: band 4 at 0.45 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=1
-alterparam vt=0.45
-reset
-echo "model_osc: band 4 at 0.45 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_1.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
-
-* point 2: band 4 at 0.55 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=1
-alterparam vt=0.55
-reset
-echo "model_osc: band 4 at 0.55 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_2.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
-
-* point 3: band 4 at 0.65 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=1
-alterparam vt=0.65
-reset
-echo "model_osc: band 4 at 0.65 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_3.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
-
-* point 4: band 4 at 0.80 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=1
-alterparam vt=0.80
-reset
-echo "model_osc: band 4 at 0.80 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_4.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
-
-* point 5: band 7 at 0.55 V
-alterparam band0=1
-alterparam band1=1
-alterparam band2=1
-alterparam vt=0.55
-reset
-echo "model_osc: band 7 at 0.55 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_5.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
-
-* point 6: band 0 at 0.55 V
-alterparam band0=0
-alterparam band1=0
-alterparam band2=0
-alterparam vt=0.55
-reset
-echo "model_osc: band 0 at 0.55 V from its operating point"
-run
-let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
-let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_6.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-rusage trantime tranpoints
-destroy all
+* point end
 
 quit
 .endc

@@ -11,9 +11,17 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
 
-# Block decks, run in series in this order
-DECKS = ("ac", "mon", "div", "trim", "pump", "osc")
+import fit  # noqa: E402
+import tail_cells  # noqa: E402
+
+# Block decks, run in series in this order. osc and kvco are both the tuning deck: osc surveys every
+# band, kvco adds the levels for the gain in each band that can lock.
+DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "osc", "kvco")
+TUNING_DECKS = ("osc", "kvco")
+TUNING_CODE = 4
 
 # HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
 # fit checks that every point has stopped drifting.
@@ -82,19 +90,45 @@ def resolve_includes(deck, header, netlist):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", replace, deck)
 
 
-def deck_values(name, corner):
-    if name == "osc":
-        return dict(THERMAL.get(corner, THERMAL["tt"]))
-    return {}
+def deck_values(name, corner, code=TUNING_CODE):
+    values = {}
+    if name in ("amp",) + TUNING_DECKS:
+        values.update(THERMAL.get(corner, THERMAL["tt"]))
+    if name in TUNING_DECKS:
+        values.update({f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)})
+    return values
 
 
-def simulate(folder, name, values):
-    deck = (ROOT / "benches" / f"model_{name}.sp").read_text()
+def expand_points(deck, points):
+    """Repeat the deck's point block once for each (band, vtune)."""
+    begin, end = "* point begin\n", "* point end\n"
+    if deck.count(begin) != 1 or deck.count(end) != 1:
+        raise RunError("the tuning deck needs one point block")
+    head, rest = deck.split(begin)
+    template, tail = rest.split(end)
+    blocks = []
+    for index, (band, vtune) in enumerate(points):
+        block = template.replace("INDEX", str(index)).replace("BAND", str(band)).replace("VT", f"{vtune:.2f}")
+        for bit in range(3):
+            block = block.replace(f"BIT{bit}", str((band >> bit) & 1))
+        blocks.append(f"* point {index}: band {band} at {vtune:.2f} V\n" + block)
+    return head + "\n".join(blocks) + tail
+
+
+def simulate(folder, name, values, points=None):
+    deck_name = "osc" if name in TUNING_DECKS else name
+    deck = (ROOT / "benches" / f"model_{deck_name}.sp").read_text()
     deck = set_params(deck, values)
+    if points is not None:
+        deck = expand_points(deck, points)
+    deck = tail_cells.substitute(deck)
     deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
     (run_folder / "run.sp").write_text(deck)
+    if points is not None:
+        (run_folder / "points.json").write_text(json.dumps([list(point) for point in points]) + "\n")
+        print(f"model_run: deck {name}: {len(points)} oscillator runs", flush=True)
     print(f"model_run: deck {name} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()),
           flush=True)
 
@@ -113,6 +147,18 @@ def simulate(folder, name, values):
     return seconds
 
 
+def tuning_code(folder):
+    """The tail code at which the sequencer stops, for the tuning decks."""
+    try:
+        table = fit.reduce_amplitude(str(folder))
+    except fit.AmplitudeError as error:
+        print(f"model_run: amplitude: {error}; the tuning decks run at code {TUNING_CODE}", flush=True)
+        return TUNING_CODE
+    code = fit.calibrated_code(table)
+    print(f"model_run: amplitude: amp_low first at tail code {code}, where the tuning decks run", flush=True)
+    return code
+
+
 def figures_in(text):
     """Every name = number line of a script's output, as lists of values by name."""
     found = {}
@@ -126,8 +172,11 @@ def figures_in(text):
     return found
 
 
-def step(name, command):
-    """Run one script of the chain, echo its output and return its figures."""
+def step(name, command, passing=(0,)):
+    """Run one script of the chain, echo its output and return its figures and exit status.
+
+    A status outside passing fails the step; the others are returned for the caller to judge.
+    """
     script = ROOT / command[1]
     if not script.is_file():
         raise RunError(f"step {name}: {command[1]} does not exist yet")
@@ -138,9 +187,9 @@ def step(name, command):
     for line in result.stderr.splitlines():
         print(f"  {name}: {line}", file=sys.stderr)
     sys.stdout.flush()
-    if result.returncode != 0:
+    if result.returncode not in passing:
         raise RunError(f"step {name} exited with {result.returncode}")
-    return figures_in(result.stdout)
+    return figures_in(result.stdout), result.returncode
 
 
 def worst(name, values):
@@ -168,21 +217,36 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     failures = []
     figures = {}
+    code = TUNING_CODE
     try:
         folder = environment()
         seconds = 0.0
         for name in decks:
-            seconds += simulate(folder, name, deck_values(name, corner))
+            points = None
+            if name == "osc":
+                points = list(fit.OSC_SURVEY)
+            elif name == "kvco":
+                points = fit.gain_points(fit.read_points(folder / "osc"))
+                if not points:
+                    print("model_run: deck kvco: no band but band 4 can lock, so no further runs", flush=True)
+                    continue
+            seconds += simulate(folder, name, deck_values(name, corner, code), points)
+            if name == "amp":
+                code = tuning_code(folder / "amp")
         print(f"model_run: block decks took {seconds / 60:.2f} minutes of one core at {corner}", flush=True)
-    except RunError as error:
+    except (RunError, fit.FitError) as error:
         print(f"model_run: error: {error}", file=sys.stderr)
         return 1
 
     # Fit the block results, which every later step reads
     params = folder / "params.json"
     try:
-        step("fit", ["python3", "model/fit.py", "--runs", str(folder), "--corner", corner,
-                     "--out", str(params)])
+        _, status = step("fit", ["python3", "model/fit.py", "--runs", str(folder), "--corner", corner,
+                                 "--out", str(params)], passing=(0, fit.AMPLITUDE_FAILED))
+        if status == fit.AMPLITUDE_FAILED:
+            print("model_run: error: the amplitude fit failed; the model runs on the measured table to show"
+                  " its figures", file=sys.stderr, flush=True)
+            failures.append("amplitude")
         if not params.is_file():
             raise RunError("the fit wrote no params.json")
         residual = json.loads(params.read_text())["vco"]["lc_fit"]["residual_hz"]
@@ -199,13 +263,23 @@ def main(argv=None):
         "noise": ["python3", "model/noise_budget.py", "--params", str(params), "--out", str(folder / "noise"),
                   "--plot", str(folder / "noise" / "phase_noise.png")],
     }
+    # A scenario run whose only faults are failing cases (status 1 after its figures) keeps them
     outputs = {}
     for name, command in chain.items():
         try:
-            outputs[name] = step(name, command)
+            found, status = step(name, command, passing=(0, 1) if name == "scenarios" else (0,))
         except RunError as error:
             print(f"model_run: error: {error}", file=sys.stderr)
             failures.append(name)
+            continue
+        if status != 0:
+            if not all(key in found for key, source in SOURCES.items() if source == name):
+                print(f"model_run: error: step {name} exited with {status}", file=sys.stderr)
+                failures.append(name)
+                continue
+            print(f"model_run: error: step {name} printed its figures and failed cases", file=sys.stderr)
+            failures.append(name)
+        outputs[name] = found
 
     # Print each figure once, as the worst over its cases
     for name, source in SOURCES.items():

@@ -20,14 +20,41 @@ REFERENCE_HZ = 312.5e6
 VOLTAGES = (0.30, 0.35, 0.45, 0.55, 0.65, 0.75, 0.80)
 BANDS = 8
 
-# Oscillator deck: one run a point from its own operating point, read over the last 1.5 ns and
-# checked against the 1.5 ns before
-OSC_POINTS = ((4, 0.30), (4, 0.45), (4, 0.55), (4, 0.65), (4, 0.80), (7, 0.55), (0, 0.55))
+# Tuning deck: one run a point from its own operating point, read over the last 1.5 ns and checked
+# against the 1.5 ns before. The survey takes every band at the reach levels and band 4 across the
+# window, which decides the bands that can lock; each of those is then run at the gain levels too.
+REACH_LEVELS = (0.35, 0.75)
+GAIN_LEVELS = (0.35, 0.45, 0.55, 0.65, 0.75)
+OSC_SURVEY = tuple((band, vtune) for band in range(8) for vtune in REACH_LEVELS) + tuple(
+    (4, vtune) for vtune in (0.30, 0.45, 0.55, 0.65, 0.80))
 OSC_READ = (7.0e-9, 8.5e-9)
 OSC_CHECK = (5.5e-9, 7.0e-9)
 OSC_DRIFT_LIMIT = 5e6
 OSC_SETTLE_BAND = 5e6
-OSC_AMPLITUDE_POINT = 2
+OSC_AMPLITUDE_POINT = (4, 0.55)
+TARGETS_HZ = (9.8e9, 10.0e9, 10.2e9)
+
+# Amplitude deck: code 0 from the tail's release to AMP_FIRST, then one code every AMP_DWELL. Each
+# code is read over the last AMP_READ of its slot and checked against the AMP_READ before.
+CODES = 8
+AMP_FIRST = 6e-9
+AMP_DWELL = 4e-9
+AMP_READ = 1e-9
+AMP_DRIFT_LIMIT = 0.02
+AMP_STEP_MIN = 1.02
+AMP_STARTED = 0.95
+AMP_ENVELOPE = 0.1e-9
+
+# Detector thresholds used only where the code does not move the amplitude, so that the rest of the
+# model still runs; such a fit fails.
+AMP_DESIGN_LOW = 0.45
+AMP_DESIGN_HIGH = 0.60
+
+# Margin above the top code's amplitude for a flag that never set
+AMP_UNSEEN = 1.05
+
+# Exit status of a fit whose only fault is the amplitude table
+AMPLITUDE_FAILED = 3
 
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
@@ -308,21 +335,102 @@ def quadrature_lag(t, vi, vq, start):
     return float((later[0] - edges_i[0]) / (edges_i[1] - edges_i[0]))
 
 
+def read_points(folder):
+    """The (band, vtune) list that a tuning deck ran, in its order."""
+    path = os.path.join(folder, "points.json")
+    try:
+        with open(path) as handle:
+            points = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if not isinstance(points, list) or not points or not all(
+            isinstance(point, list) and len(point) == 2 for point in points):
+        raise FitError(f"{path}: expected a list of [band, vtune] pairs")
+    return [(int(band), round(float(vtune), 6)) for band, vtune in points]
+
+
+def point_frequency(t, data, band, vtune):
+    try:
+        freq = measure.frequency(t, data["tank_i"], 0.0, *OSC_READ, min_cycles=12)
+        early = measure.frequency(t, data["tank_i"], 0.0, *OSC_CHECK, min_cycles=12)
+    except measure.MeasureError as error:
+        raise FitError(f"band {band} at {vtune} V: {error}") from None
+    return float(freq), float(early)
+
+
+def reach_table(measured):
+    """Frequency at each reach level by band, every band measured."""
+    found = {(band, round(vtune, 6)): freq for band, vtune, freq in measured}
+    table = {}
+    for band in range(BANDS):
+        missing = [level for level in REACH_LEVELS if (band, level) not in found]
+        if missing:
+            raise FitError(f"band {band} has no run at {', '.join(str(level) for level in missing)} V, so whether"
+                           " it can lock is not known")
+        table[band] = [found[(band, level)] for level in REACH_LEVELS]
+    for band in range(1, BANDS):
+        if not all(table[band][k] > table[band - 1][k] for k in range(len(REACH_LEVELS))):
+            raise FitError(f"band {band} is not above band {band - 1} at the reach levels")
+    return table
+
+
+def lockable_bands(measured, targets=TARGETS_HZ):
+    """Bands that reach a target between the reach levels, from measured points only."""
+    table = reach_table(measured)
+    return [band for band in range(BANDS) if any(table[band][0] <= target <= table[band][-1] for target in targets)]
+
+
+def gain_points(survey):
+    """Runs that the gain levels still need in each band that can lock, from the survey's points."""
+    done = {(band, round(vtune, 6)) for band, vtune, _ in survey}
+    return [(band, level) for band in lockable_bands(survey) for level in GAIN_LEVELS if (band, level) not in done]
+
+
+def band_gains(measured, targets=TARGETS_HZ):
+    """Oscillator gain at the reach and mid levels of each band that can lock, by finite differences
+    on its own settled points 0.1 V apart."""
+    found = {(band, round(vtune, 6)): freq for band, vtune, freq in measured}
+    step = GAIN_LEVELS[1] - GAIN_LEVELS[0]
+    gains = []
+    for band in lockable_bands(measured, targets):
+        missing = [level for level in GAIN_LEVELS if (band, level) not in found]
+        if missing:
+            raise FitError(f"band {band} can lock but has no run at {', '.join(str(level) for level in missing)} V")
+        f = [found[(band, level)] for level in GAIN_LEVELS]
+        if any(b <= a for a, b in zip(f, f[1:])):
+            raise FitError(f"band {band} does not rise with vtune over its gain levels")
+        kvco = [(-3 * f[0] + 4 * f[1] - f[2]) / (2 * step), (f[3] - f[1]) / (2 * step),
+                (3 * f[4] - 4 * f[3] + f[2]) / (2 * step)]
+        if min(kvco) <= 0:
+            raise FitError(f"band {band} has a gain that is not positive")
+        gains.append({"band": band, "vtune_v": list(GAIN_LEVELS), "freq_hz": f,
+                      "kvco_vtune_v": [GAIN_LEVELS[0], GAIN_LEVELS[2], GAIN_LEVELS[4]], "kvco_hz_v": kvco})
+    if not gains:
+        raise FitError("no band can lock")
+    return gains
+
+
+def calibrated_code(table):
+    """The code at which the sequencer stops stepping: the first at or above amp_low, else the top."""
+    for code, amplitude in enumerate(table["amplitude_v"]):
+        if amplitude >= table["amp_low_v"]:
+            return code
+    return CODES - 1
+
+
 def reduce_oscillator(folder):
     names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
-             "v(xosc.xcore.xqqp.t)", "v(xosc.xcore.xqt0.t)"]
+             "v(xosc.xcore.xqqp.t)", "tail_t"]
+    points = read_points(folder)
     measured, drifts, settles, lags, thermal = [], [], [], [], []
-    for index, (band, vtune) in enumerate(OSC_POINTS):
+    amplitude = tail = None
+    for index, (band, vtune) in enumerate(points):
         t, data = read_columns(os.path.join(folder, f"point_{index}.dat"), names)
         if t[-1] < OSC_READ[1] - 1e-12:
             raise FitError(f"band {band} at {vtune} V: the run stopped at {t[-1]:.3g} s")
 
         # Frequency, with the window before as the settling check
-        try:
-            freq = measure.frequency(t, data["tank_i"], 0.0, *OSC_READ, min_cycles=12)
-            early = measure.frequency(t, data["tank_i"], 0.0, *OSC_CHECK, min_cycles=12)
-        except measure.MeasureError as error:
-            raise FitError(f"band {band} at {vtune} V: {error}") from None
+        freq, early = point_frequency(t, data, band, vtune)
         span = (t >= OSC_READ[0]) & (t <= OSC_READ[1])
         held = float(np.mean(data["v(vtune)"][span]))
         if abs(held - vtune) > 2e-3:
@@ -353,8 +461,8 @@ def reduce_oscillator(folder):
 
         end = t >= t[-1] - 1e-9
         thermal.append((float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
-                        float(np.mean(data["v(xosc.xcore.xqt0.t)"][end]))))
-        if index == OSC_AMPLITUDE_POINT:
+                        float(np.mean(data["tail_t"][end]))))
+        if (band, vtune) == OSC_AMPLITUDE_POINT:
             side = data["v(xosc.ti_p)"][span]
             amplitude = float(side.max() - side.min()) / 2
             tail = float(np.mean(data["tail"][span]))
@@ -364,6 +472,151 @@ def reduce_oscillator(folder):
             "tail_a": tail, "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
                                             "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
             "lag_end": lags, "i_leads_after_wrong_start": leads}
+
+
+class AmplitudeError(FitError):
+    """A tail code that does not raise the amplitude, with the table as measured."""
+
+    def __init__(self, message, table):
+        super().__init__(message)
+        self.table = table
+
+
+def amplitude_slots(t):
+    """Read window, check window and start of each code's slot."""
+    slots = []
+    for code in range(CODES):
+        end = AMP_FIRST + code * AMP_DWELL
+        start = 0.0 if code == 0 else end - AMP_DWELL
+        slots.append(((end - AMP_READ, end), (end - 2 * AMP_READ, end - AMP_READ), start))
+    if t[-1] < slots[-1][0][1] - 1e-12:
+        raise FitError(f"the amplitude run stopped at {t[-1]:.3g} s, before the top code was read")
+    return slots
+
+
+def side_amplitude(t, sides, span):
+    """Mean half peak-to-peak swing of the tank sides over span."""
+    inside = (t >= span[0]) & (t <= span[1])
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"too few samples from {span[0]:.4g} s")
+    return float(np.mean([(side[inside].max() - side[inside].min()) / 2 for side in sides]))
+
+
+def flag_rise(t, flag, level):
+    """First rising crossing of a flag, or None; a flag that falls again fails."""
+    rises = rising_edges(t, flag, level)
+    falls = measure.crossings(t, flag, level, "fall")
+    if rises.size == 0:
+        return None
+    if rises.size > 1 or np.any(falls > rises[0]):
+        raise FitError("a detector flag fell again while the code rose")
+    return float(rises[0])
+
+
+def reduce_amplitude(folder):
+    names = ["v(xosc.ti_p)", "v(xosc.ti_n)", "v(xosc.tq_p)", "v(xosc.tq_n)", "tail", "v(amp_low)", "v(amp_high)",
+             "v(vdd)", "v(tail_code0)", "v(tail_code1)", "v(tail_code2)"]
+    t, data = read_columns(os.path.join(folder, "amp.dat"), names)
+    half = value_at(t, data["v(vdd)"], 1e-9) / 2
+    sides = [data[name] for name in names[:4]]
+    slots = amplitude_slots(t)
+
+    # Each code as the deck drove it, its swing and its current
+    rows = []
+    for code, (read, check, start) in enumerate(slots):
+        driven = sum((value_at(t, data[f"v(tail_code{bit})"], sum(read) / 2) > half) << bit for bit in range(3))
+        if driven != code:
+            raise FitError(f"slot {code} drove tail code {driven}")
+        amplitude = side_amplitude(t, sides, read)
+        before = side_amplitude(t, sides, check)
+        if abs(amplitude - before) > AMP_DRIFT_LIMIT * amplitude:
+            raise FitError(f"tail code {code}: the amplitude still moves "
+                           f"({100 * (amplitude - before) / amplitude:+.1f} % over {AMP_READ * 1e9:.0f} ns)")
+        rows.append({"code": code, "amplitude_v": amplitude, "tail_a": span_mean(t, data["tail"], read[0], AMP_READ),
+                     "start_s": start})
+
+    # Start-up: the tank's differential envelope at 95 % of code 0's
+    tank = np.abs(data["v(xosc.ti_p)"] - data["v(xosc.ti_n)"]) / 2
+    settled = float(np.max(tank[(t >= slots[0][0][0]) & (t <= slots[0][0][1])]))
+    started = None
+    for end in np.arange(AMP_ENVELOPE, AMP_FIRST + 1e-15, AMP_ENVELOPE / 2):
+        window = (t >= end - AMP_ENVELOPE) & (t <= end)
+        if np.any(window) and float(np.max(tank[window])) >= AMP_STARTED * settled:
+            started = float(end)
+            break
+    if started is None:
+        raise FitError("the tank never reached its code 0 swing")
+
+    flags = {name: flag_rise(t, data[f"v({name})"], half) for name in ("amp_low", "amp_high")}
+    return fit_amplitude(rows, flags, started)
+
+
+def threshold_from(rows, rise, name, started):
+    """Threshold between the last code below a flag and the first above, and the flag's delay."""
+    if rise is None:
+        top = rows[-1]["amplitude_v"]
+        return {f"{name}_v": AMP_UNSEEN * top, f"{name}_seen": 0}
+    code = max(row["code"] for row in rows if row["start_s"] <= rise)
+    below = rows[code - 1]["amplitude_v"] if code > 0 else 0.0
+    above = rows[code]["amplitude_v"]
+    delay = rise - (rows[code]["start_s"] if code > 0 else started)
+    return {f"{name}_v": (below + above) / 2, f"{name}_seen": 1, f"{name}_bracket_v": [below, above],
+            f"{name}_delay_s": max(delay, 0.0)}
+
+
+def fit_amplitude(rows, flags, started):
+    """Amplitude and tail current by code, and the detector's thresholds and delay.
+
+    rows hold code, amplitude_v, tail_a and start_s for codes 0 to 7; flags the first rise of amp_low
+    and amp_high or None. A code missing or a step that does not raise the amplitude fails.
+    """
+    codes = sorted(row["code"] for row in rows)
+    missing = sorted(set(range(CODES)) - set(codes))
+    if missing:
+        raise FitError(f"no amplitude at tail code {', '.join(str(code) for code in missing)}")
+    if len(codes) != CODES:
+        raise FitError("a tail code was read twice")
+    rows = sorted(rows, key=lambda row: row["code"])
+    amplitudes = [row["amplitude_v"] for row in rows]
+    currents = [row["tail_a"] for row in rows]
+    if min(amplitudes) <= 0 or min(currents) <= 0:
+        raise FitError("an amplitude or tail current is not positive")
+    result = {"codes": codes, "amplitude_v": amplitudes, "tail_a": currents, "startup_s": started}
+    for code in range(1, CODES):
+        ratio = amplitudes[code] / amplitudes[code - 1]
+        if ratio < AMP_STEP_MIN:
+            raise AmplitudeError(f"tail code {code - 1} to {code} moves the amplitude by {100 * (ratio - 1):+.1f} %"
+                                 f" ({amplitudes[code - 1]:.3f} to {amplitudes[code]:.3f} V), so the code does"
+                                 " not set the amplitude", result)
+    result.update(threshold_from(rows, flags.get("amp_low"), "amp_low", started))
+    result.update(threshold_from(rows, flags.get("amp_high"), "amp_high", started))
+    delays = [result[key] for key in ("amp_low_delay_s", "amp_high_delay_s") if key in result]
+    result["detector_delay_s"] = max(delays) if delays else 0.0
+    return result
+
+
+def amplitude_fallback(error):
+    """The measured table of a code that does not move the amplitude, with the design thresholds."""
+    result = dict(error.table)
+    result.update({"amp_low_v": AMP_DESIGN_LOW, "amp_high_v": AMP_DESIGN_HIGH, "amp_low_seen": 0,
+                   "amp_high_seen": 0, "detector_delay_s": 0.0,
+                   "fault": f"{error}; thresholds are the design values, not measured"})
+    return result
+
+
+def merge_oscillator(survey, extra):
+    """The survey's results with a further tuning deck's points."""
+    if survey["amplitude_v"] is None:
+        raise FitError(f"no tuning point at band {OSC_AMPLITUDE_POINT[0]} and {OSC_AMPLITUDE_POINT[1]} V")
+    if extra is None:
+        return survey
+    merged = dict(survey)
+    merged["measured"] = survey["measured"] + extra["measured"]
+    merged["drift_hz"] = survey["drift_hz"] + extra["drift_hz"]
+    merged["lag_end"] = survey["lag_end"] + extra["lag_end"]
+    merged["settle_s"] = max(survey["settle_s"], extra["settle_s"])
+    merged["i_leads_after_wrong_start"] = min(survey["i_leads_after_wrong_start"], extra["i_leads_after_wrong_start"])
+    return merged
 
 
 def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
@@ -407,14 +660,24 @@ def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
     table = [[float(1 / math.sqrt(inverse_square(band, vtune))) for vtune in voltages] for band in range(bands)]
     residual = max(abs(1 / math.sqrt(inverse_square(band, vtune)) - freq) for band, vtune, freq in measured)
 
+    # measured points replace the fit where they fall on the table
+    for band, vtune, freq in measured:
+        for index, level in enumerate(voltages):
+            if abs(level - vtune) < 1e-6:
+                table[band][index] = float(freq)
+    for band, row in enumerate(table):
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise FitError(f"band {band} does not rise with vtune once its measured points replace the LC fit")
+
     # Terms in s^2: L (C_fixed + C_var(0.55 V)), L C_unit, and L C_var less its value at 0.55 V
     return table, {"common_s2": float(common), "band_s2": float(per_band), "vtune_v": levels,
                    "vtune_s2": [float(value) for value in varactor], "residual_hz": float(residual)}
 
 
-def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator):
+def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude):
     """params.json of the shared interface; every value comes from a measurement."""
     table, lc = fit_tuning(oscillator["measured"])
+    gains = band_gains(oscillator["measured"])
     return {
         "corner": corner,
         "source": "schematic",
@@ -430,11 +693,20 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
             "freq_hz": table,
             "measured": oscillator["measured"],
             "lc_fit": lc,
+            "band_gains": gains,
             "amplitude_v": oscillator["amplitude_v"],
             "tail_a": oscillator["tail_a"],
             "i_leads_after_wrong_start": oscillator["i_leads_after_wrong_start"],
             "settle_s": oscillator["settle_s"],
             "thermal_end": oscillator["thermal_end"],
+            "amplitude_by_code_v": amplitude["amplitude_v"],
+            "tail_by_code_a": amplitude["tail_a"],
+            "amp_low_v": amplitude["amp_low_v"],
+            "amp_high_v": amplitude["amp_high_v"],
+            "detector_delay_s": amplitude["detector_delay_s"],
+            "startup_s": amplitude["startup_s"],
+            "amplitude_fit": {key: value for key, value in amplitude.items()
+                              if key not in ("amplitude_v", "tail_a", "codes")},
         },
         "divider": {"delay_s": divider["delay_s"], "stage_delays_s": divider["stage_delays_s"]},
         "monitor": {"trip_low_v": monitor["trip_low_v"], "trip_high_v": monitor["trip_high_v"]},
@@ -476,9 +748,19 @@ def main(argv=None):
         monitor = reduce_monitor(os.path.join(args.runs, "mon"))
         print("fit: divider", flush=True)
         divider = reduce_divider(os.path.join(args.runs, "div"))
-        print("fit: oscillator", flush=True)
+        print("fit: oscillator amplitude by tail code", flush=True)
+        fault = None
+        try:
+            amplitude = reduce_amplitude(os.path.join(args.runs, "amp"))
+        except AmplitudeError as error:
+            amplitude = amplitude_fallback(error)
+            fault = amplitude["fault"]
+            print(f"fit: error: amplitude: {fault}", file=sys.stderr, flush=True)
+        print("fit: oscillator tuning", flush=True)
         oscillator = reduce_oscillator(os.path.join(args.runs, "osc"))
-        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator)
+        extra = os.path.join(args.runs, "kvco")
+        oscillator = merge_oscillator(oscillator, reduce_oscillator(extra) if os.path.isdir(extra) else None)
+        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude)
         check_params(params)
     except FitError as error:
         print(f"fit: error: {error}", file=sys.stderr)
@@ -494,9 +776,21 @@ def main(argv=None):
         print(f"fit: band {band} table " + " ".join(f"{freq / 1e9:.4f}" for freq in row))
     print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, settling {params['vco']['settle_s'] * 1e9:.1f} ns,"
           f" I leads Q after the forced start: {params['vco']['i_leads_after_wrong_start']}")
+    for entry in params["vco"]["band_gains"]:
+        print(f"fit: band {entry['band']} can lock, gain " + ", ".join(
+            f"{kvco / 1e6:.0f} MHz/V at {vtune:.2f} V" for vtune, kvco in zip(entry["kvco_vtune_v"], entry["kvco_hz_v"])))
+    for code, (volts, amps) in enumerate(zip(amplitude["amplitude_v"], amplitude["tail_a"])):
+        print(f"fit: tail code {code}: {amps * 1e3:.3f} mA, {volts:.4f} V a side")
+    print(f"fit: amp_low {amplitude['amp_low_v']:.4f} V (seen {amplitude['amp_low_seen']}), amp_high"
+          f" {amplitude['amp_high_v']:.4f} V (seen {amplitude['amp_high_seen']}), detector delay"
+          f" {amplitude['detector_delay_s'] * 1e9:.2f} ns, start-up {amplitude['startup_s'] * 1e9:.2f} ns")
     with open(args.out, "w") as handle:
         json.dump(params, handle, indent=1)
     print(f"fit: wrote {args.out}")
+    if fault:
+        print("fit: the amplitude fit failed; params.json carries the measured table and the design thresholds",
+              file=sys.stderr)
+        return AMPLITUDE_FAILED
     return 0
 
 

@@ -343,16 +343,62 @@ def trim_codes(slope, slope_nominal, spread=SLOPE_SPREAD):
     return sorted({trim_code(max(slope + delta, 1e-9), slope_nominal) for delta in (-spread, 0.0, spread)})
 
 
+class MeasuredBand:
+    """One band's settled points across the lock window and its gain measured at three levels."""
+
+    def __init__(self, entry):
+        try:
+            self.tuning = Tuning(entry["vtune_v"], [entry["freq_hz"]])
+            self.gain_volts = np.asarray(entry["kvco_vtune_v"], dtype=float)
+            self.gains = np.asarray(entry["kvco_hz_v"], dtype=float)
+        except (KeyError, TypeError, ValueError) as error:
+            raise ParamsError(f"band_gains entry unreadable: {error}") from None
+        if self.tuning.volts[0] > LOCK_WINDOW[0] or self.tuning.volts[-1] < LOCK_WINDOW[1]:
+            raise ParamsError("a measured band does not span the lock window")
+        if self.gains.size != self.gain_volts.size or self.gains.size < 2 or np.any(self.gains <= 0):
+            raise ParamsError("a measured band needs a positive gain at two levels or more")
+
+    def frequency(self, band, vtune):
+        return self.tuning.frequency(0, vtune)
+
+    def reach(self, band, target):
+        return self.tuning.reach(0, target)
+
+    def gain(self, band, vtune):
+        if not self.gain_volts[0] <= vtune <= self.gain_volts[-1]:
+            raise ParamsError(f"no measured gain around {vtune:.3f} V")
+        return float(np.interp(vtune, self.gain_volts, self.gains))
+
+
+def band_curves(params):
+    """Each band's curve for the lock points: its measured points where the fit gives them.
+
+    A band that the table lets lock but whose gain was not measured fails, rather than take its gain
+    from the table.
+    """
+    tuning = Tuning(params["vco"]["vtune_v"], params["vco"]["freq_hz"])
+    entries = params["vco"].get("band_gains")
+    if entries is None:
+        return {band: tuning for band in range(tuning.bands())}, "table"
+    curves = {int(entry["band"]): MeasuredBand(entry) for entry in entries}
+    for target in TARGETS:
+        for band in range(tuning.bands()):
+            vtune = tuning.reach(band, target)
+            if band not in curves and vtune is not None and LOCK_WINDOW[0] <= vtune <= LOCK_WINDOW[1]:
+                raise ParamsError(f"band {band} can lock at {target / 1e9:.2f} GHz but its gain was not measured")
+    return curves, "measured"
+
+
 def lock_points_from_params(params, slope_nominal):
     """Every band that can lock at each target inside the window, with its loop figures."""
-    tuning = Tuning(params["vco"]["vtune_v"], params["vco"]["freq_hz"])
+    curves, _ = band_curves(params)
     pump = params["pump"]
     icp_nominal = (pump["icp_up_a"] + pump["icp_dn_a"]) / 2
     values = {name: float(params["filter"][name]) for name in FILTER}
     points = []
     for target in TARGETS:
         found = 0
-        for band in range(tuning.bands()):
+        for band, tuning in sorted(curves.items()):
             vtune = tuning.reach(band, target)
             if vtune is None or not LOCK_WINDOW[0] <= vtune <= LOCK_WINDOW[1]:
                 continue
@@ -424,7 +470,9 @@ def main_params(args):
     for params in corners:
         corner = params.get("corner", "?")
         points = lock_points_from_params(params, args.slope_nominal)
-        print(f"{corner}: {len(points)} lock points, SLOPE_NOMINAL {args.slope_nominal:.1f}")
+        _, source = band_curves(params)
+        print(f"{corner}: {len(points)} lock points, SLOPE_NOMINAL {args.slope_nominal:.1f}, gain from the"
+              f" {'measured points of each band' if source == 'measured' else 'frequency table'}")
         print_points(corner, points)
         bandwidths += [point["bandwidth_mhz"] for point in points]
         margins += [point["phase_margin_deg"] for point in points]

@@ -26,13 +26,13 @@ def lc_points(common=1 / 10e9 ** 2, per_band=-0.023 * 2 / 10e9 ** 2, cubic=(-2.0
 
 def test_fit_tuning_recovers_the_lc_table():
     freq = lc_points()
-    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
+    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_SURVEY]
     table, lc = fit.fit_tuning(measured)
     assert len(table) == 8 and all(len(row) == 7 for row in table)
-    for band in (0, 3, 7):
+    for band in (0, 3, 4, 7):
         for index, vtune in enumerate(fit.VOLTAGES):
-            # exact on the measured levels, within 3 MHz between them
-            tolerance = 1e-9 if vtune in (0.30, 0.45, 0.55, 0.65, 0.80) else 3e6 / 10e9
+            # exact on the measured points, within 3 MHz between them
+            tolerance = 1e-9 if (band, vtune) in fit.OSC_SURVEY else 3e6 / 10e9
             assert table[band][index] == pytest.approx(freq(band, vtune), rel=tolerance)
         assert all(b > a for a, b in zip(table[band], table[band][1:]))
     assert lc["residual_hz"] < 1.0
@@ -40,8 +40,8 @@ def test_fit_tuning_recovers_the_lc_table():
 
 def test_fit_tuning_residual_shows_a_bad_point():
     freq = lc_points()
-    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
-    measured[-1][2] += 20e6
+    measured = [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_SURVEY]
+    measured[fit.OSC_SURVEY.index((7, 0.35))][2] += 20e6
     _, lc = fit.fit_tuning(measured)
     assert 2e6 < lc["residual_hz"] < 20e6
 
@@ -55,7 +55,7 @@ def test_fit_tuning_needs_enough_points():
 
 def test_fit_tuning_rejects_bands_running_backwards():
     freq = lc_points()
-    measured = [[7 - band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_POINTS]
+    measured = [[7 - band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_SURVEY]
     with pytest.raises(fit.FitError):
         fit.fit_tuning(measured)
 
@@ -265,3 +265,72 @@ def test_slope_search_centres_the_bandwidth():
     for other in (slope - 5, slope + 5):
         bandwidths = [point["bandwidth_mhz"] for point in loop_linear.lock_points_from_params(params, other)]
         assert max(abs(math.log(value / centre)) for value in bandwidths) >= score - 1e-9
+
+
+def quadratic_band(band, vtune):
+    """A band 200 MHz above the one below, 0.9 GHz/V at mid window, bending by 0.8 GHz/V^2."""
+    offset = vtune - 0.55
+    return 9.2e9 + 0.2e9 * band + 0.9e9 * offset + 0.8e9 * offset ** 2
+
+
+def survey(freq=quadratic_band):
+    return [[band, vtune, freq(band, vtune)] for band, vtune in fit.OSC_SURVEY]
+
+
+def test_lockable_bands_from_the_reach_levels():
+    # band b spans 9.2 + 0.2 b - 0.152 to + 0.212 GHz between 0.35 and 0.75 V
+    assert fit.lockable_bands(survey()) == [2, 3, 4, 5]
+    needed = fit.gain_points(survey())
+    assert needed == [(band, level) for band in (2, 3, 5) for level in (0.45, 0.55, 0.65)]
+
+
+def test_a_band_missing_from_the_survey_fails():
+    points = [point for point in survey() if not (point[0] == 6 and point[1] == 0.35)]
+    with pytest.raises(fit.FitError, match="band 6 has no run at 0.35"):
+        fit.lockable_bands(points)
+
+
+def test_bands_out_of_order_fail():
+    points = survey(lambda band, vtune: quadratic_band(7 - band, vtune))
+    with pytest.raises(fit.FitError, match="not above"):
+        fit.lockable_bands(points)
+
+
+def test_band_gains_are_exact_on_a_quadratic():
+    measured = survey() + [[band, level, quadratic_band(band, level)] for band, level in fit.gain_points(survey())]
+    gains = fit.band_gains(measured)
+    assert [entry["band"] for entry in gains] == [2, 3, 4, 5]
+    for entry in gains:
+        for vtune, kvco in zip(entry["kvco_vtune_v"], entry["kvco_hz_v"]):
+            assert kvco == pytest.approx(0.9e9 + 1.6e9 * (vtune - 0.55), rel=1e-6)
+
+
+def test_band_gains_need_every_level_of_a_band_that_can_lock():
+    measured = survey() + [[band, level, quadratic_band(band, level)] for band, level in fit.gain_points(survey())
+                           if (band, level) != (3, 0.65)]
+    with pytest.raises(fit.FitError, match="band 3 can lock but has no run at 0.65"):
+        fit.band_gains(measured)
+
+
+def measured_params():
+    """The committed parameters with the quadratic bands measured and fitted."""
+    params = json.load(open(os.path.join(CASES, "model_params_tt.json")))
+    measured = survey() + [[band, level, quadratic_band(band, level)] for band, level in fit.gain_points(survey())]
+    params["vco"]["freq_hz"] = [[quadratic_band(band, vtune) for vtune in fit.VOLTAGES] for band in range(8)]
+    params["vco"]["band_gains"] = fit.band_gains(measured)
+    return params
+
+
+def test_lock_points_take_the_measured_gain():
+    params = measured_params()
+    points = loop_linear.lock_points_from_params(params, 30.0)
+    assert {point["band"] for point in points} == {2, 3, 4, 5}
+    for point in points:
+        assert point["kvco"] == pytest.approx(0.9e9 + 1.6e9 * (point["vtune"] - 0.55), abs=0.02e9)
+
+
+def test_a_band_that_can_lock_without_a_measured_gain_fails():
+    params = measured_params()
+    params["vco"]["band_gains"] = [entry for entry in params["vco"]["band_gains"] if entry["band"] != 3]
+    with pytest.raises(loop_linear.ParamsError, match="band 3 can lock"):
+        loop_linear.lock_points_from_params(params, 30.0)

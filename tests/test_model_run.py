@@ -67,7 +67,16 @@ def test_a_step_returns_its_figures(tmp_path, monkeypatch):
     script = tmp_path / "works.py"
     script.write_text("print('case a')\nprint('jitter_ps = 0.5')\nprint('jitter_ps = 0.8')\n")
     monkeypatch.setattr(model_run, "ROOT", tmp_path)
-    assert model_run.step("noise", ["python3", "works.py"]) == {"jitter_ps": [0.5, 0.8]}
+    assert model_run.step("noise", ["python3", "works.py"]) == ({"jitter_ps": [0.5, 0.8]}, 0)
+
+
+def test_a_step_may_pass_a_named_status(tmp_path, monkeypatch):
+    script = tmp_path / "faults.py"
+    script.write_text("import sys\nprint('lock_time_us = 4.2')\nsys.exit(1)\n")
+    monkeypatch.setattr(model_run, "ROOT", tmp_path)
+    assert model_run.step("scenarios", ["python3", "faults.py"], passing=(0, 1)) == ({"lock_time_us": [4.2]}, 1)
+    with pytest.raises(model_run.RunError):
+        model_run.step("scenarios", ["python3", "faults.py"])
 
 
 def test_set_params_needs_each_name_once():
@@ -91,7 +100,33 @@ def test_includes_point_at_the_corner_and_the_blocks():
 
 def test_every_deck_exists():
     for name in model_run.DECKS:
-        assert (model_run.ROOT / "benches" / f"model_{name}.sp").is_file()
+        deck = "osc" if name in model_run.TUNING_DECKS else name
+        assert (model_run.ROOT / "benches" / f"model_{deck}.sp").is_file()
+
+
+def test_points_fill_the_tuning_deck():
+    deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
+    text = model_run.expand_points(deck, [(5, 0.35), (2, 0.75)])
+    assert text.count("\nrun\n") == 2
+    assert "alterparam band0=1\nalterparam band1=0\nalterparam band2=1\nalterparam vt=0.35" in text
+    assert "alterparam band0=0\nalterparam band1=1\nalterparam band2=0\nalterparam vt=0.75" in text
+    assert "wrdata point_1.dat" in text and "point_2" not in text
+    with pytest.raises(model_run.RunError):
+        model_run.expand_points("no block\n", [(4, 0.55)])
+
+
+def test_tail_cells_fill_every_placeholder():
+    for name in ("amp", "osc"):
+        deck = model_run.tail_cells.substitute((model_run.ROOT / "benches" / f"model_{name}.sp").read_text())
+        assert "TAIL_" not in deck
+        assert "@q.xosc.xcore.xqt5.qnpn13g2[ic]" in deck
+        assert "v(xosc.xcore.xqt0.t)={t_tail}" in deck
+
+
+def test_tuning_decks_run_at_the_calibrated_code():
+    values = model_run.deck_values("kvco", "tt", code=6)
+    assert (values["tail_code0"], values["tail_code1"], values["tail_code2"]) == (0, 1, 1)
+    assert "tail_code0" not in model_run.deck_values("amp", "tt")
 
 
 def test_the_run_fails_without_its_environment(monkeypatch):
