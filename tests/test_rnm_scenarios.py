@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -280,3 +281,85 @@ def test_params_with_interface_keys_only_take_the_defaults(tmp_path):
     assert flat[("vco", "startup_s")] == 3e-9
     assert flat[("pump", "preset_ohm")] == 165.0
     assert flat["preset_v"] == [0.55, 0.35, 0.75]
+
+
+def test_worst_path_parameters_take_the_longest_path():
+    params = json.loads(PARAMS.read_text())
+    variant, ref_hz = scenarios.worst_path_params(params)
+    flat = params_svh.check(variant)
+    low = flat[("vco", "amp_low_v")]
+    amplitudes = flat["amplitude_by_code_v"]
+    assert amplitudes[6] < low <= amplitudes[7] < flat[("vco", "amp_high_v")]
+    assert ref_hz * 32 == pytest.approx(9.8e9)
+
+    # every trial band above the target at mid, band 1 nearest, short at the low preset, band 0 reaching
+    volts = variant["vco"]["vtune_v"]
+    table = variant["vco"]["freq_hz"]
+
+    def at(band, vtune):
+        return float(np.interp(vtune, volts, table[band]))
+
+    target = 9.8e9
+    assert at(0, 0.55) < target < at(1, 0.55) < at(2, 0.55) < at(4, 0.55)
+    assert at(1, 0.55) - target < target - at(0, 0.55)
+    assert at(1, 0.35) > target * (1 + 3 / 1280)
+    assert at(0, 0.75) > target * (1 + 3 / 1280)
+
+
+def test_worst_path_fails_where_band_0_cannot_reach():
+    params = json.loads(PARAMS.read_text())
+    params["vco"]["freq_hz"][0] = [freq * 0.97 for freq in params["vco"]["freq_hz"][0]]
+    with pytest.raises(scenarios.ScenarioError, match="cal_fail"):
+        scenarios.worst_path_params(params)
+
+
+@pytest.mark.parametrize("short, alarm, count", [(0, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 2)])
+def test_amplitude_flags_fail_a_lock_case(short, alarm, count):
+    fields = {"lock_time_us": 3.0, "amp_short": short, "amp_alarm": alarm, "tail_code": 7.0}
+    assert len(scenarios.amplitude_faults("lock_case", fields)) == count
+
+
+def test_amplitude_flags_must_be_printed():
+    with pytest.raises(scenarios.ScenarioError, match="no amp_short"):
+        scenarios.amplitude_faults("lock_case", {"lock_time_us": 3.0})
+
+
+def test_state_steps_read_the_trace():
+    text = ("tb: reset released\nstate code=2 cycles=29 band=4 tail_code=7 kicks=1\n"
+            "state code=9 cycles=1 band=1 tail_code=7 kicks=3\nresult lock_time_us=4.9\n")
+    assert scenarios.state_steps(text) == [("amplitude", 29, 4, 7, 1), ("reach", 1, 1, 7, 3)]
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.state_steps("state code=17 cycles=1 band=1 tail_code=7 kicks=3\n")
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_worst_path_runs_through_every_step(tmp_path):
+    variant, ref_hz = scenarios.worst_path_params(json.loads(PARAMS.read_text()))
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(variant))
+    image = scenarios.compile_bench(path, ROOT / "logic", tmp_path)
+    name, plusargs = scenarios.worst_path_cases(ref_hz)[0]
+    fields, _ = scenarios.run_case(image, name, plusargs, tmp_path)
+    assert fields["kicks"] == 3 and fields["tail_code"] == 7
+    assert fields["amp_short"] == 0 and fields["amp_alarm"] == 0
+    steps = scenarios.state_steps((tmp_path / "cases" / f"{name}.log").read_text())
+    states = [step[0] for step in steps]
+    assert states.count("kick") == 3 and states.count("reach") == 2 and "near" in states and "mid" in states
+    assert steps[-1][0] == "acquire" and steps[-1][2] == 0
+    assert 4.0 < fields["lock_time_us"] < 6.0
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_a_short_amplitude_fails_the_lock_case(tmp_path):
+    # every code below amp_low, so the sequencer stops at code 7 with amp_short
+    params = json.loads(PARAMS.read_text())
+    params["vco"]["amplitude_by_code_v"] = [0.30 + 0.01 * code for code in range(8)]
+    params["vco"]["tail_by_code_a"] = [4e-3 + 0.5e-3 * code for code in range(8)]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    image = scenarios.compile_bench(path, ROOT / "logic", tmp_path)
+    name, _, plusargs = scenarios.lock_cases()[0]
+    fields, _ = scenarios.run_case(image, name, plusargs, tmp_path)
+    assert fields["amp_short"] == 1 and fields["tail_code"] == 7
+    faults = scenarios.amplitude_faults(name, fields)
+    assert len(faults) == 1 and "amp_short" in faults[0]

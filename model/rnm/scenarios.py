@@ -4,12 +4,13 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -44,6 +45,20 @@ END = "tb: end reached"
 # I and Q each give one edge a feedback cycle at the divided rate, over the 64 locked cycles read
 LOCKED_EDGES = 128
 
+# Worst path: the two directed starts that the sequence check reads first held in the wrong order,
+# amp_low first at the top code, every trial band above the target so that band 0 is counted, and
+# band 1 nearest but short of the target at the low preset, so that the reach check steps to band 0.
+WORST_TARGET_HZ = 9.8e9
+WORST_WRONG = ["+rnm_wrong_start=2", "+rnm_wrong_count=2", "+rnm_hold_wrong"]
+WORST_NEAREST = 0.55
+WORST_TOP_CODE = 7
+REACH_COUNT = 1280
+REACH_MARGIN = 3
+
+# Sequencer states by code, for the step trace
+STATES = ("idle", "start", "amplitude", "kick", "sequence", "search", "count", "decide", "mid", "reach", "trim",
+          "preset", "acquire", "lock", "fail", "near")
+
 
 class ScenarioError(Exception):
     pass
@@ -67,7 +82,8 @@ def parse_case(text):
             if name in fields:
                 raise ScenarioError(f"result {name} printed twice")
             try:
-                number = float(value) if name not in ("i_leads", "seq_fault", "cal_fail", "locked") else int(value, 2)
+                binary = name in ("i_leads", "seq_fault", "cal_fail", "locked", "amp_short", "amp_alarm")
+                number = int(value, 2) if binary else float(value)
             except ValueError:
                 raise ScenarioError(f"result {name}={value} is not a number") from None
             if not math.isfinite(number):
@@ -180,9 +196,98 @@ def startup_cases():
     return cases
 
 
-def run_all(image, out):
+def worst_path_params(params):
+    """Parameters that send the logic down its longest start-up path, and the reference for it.
+
+    The amplitude table is scaled so that amp_low sits between the top two codes. The tuning table
+    is cut below mid window by one share for every band, so that band 1 falls short of a target
+    between the mid frequencies of bands 0 and 1, and then scaled so that the target is 9.8 GHz.
+    """
+    flat = params_svh.check(params)
+    variant = json.loads(json.dumps(params))
+    vco = variant["vco"]
+
+    # amp_low between codes 6 and 7
+    amplitudes = flat["amplitude_by_code_v"]
+    low = flat[("vco", "amp_low_v")]
+    scale = low / math.sqrt(amplitudes[WORST_TOP_CODE - 1] * amplitudes[WORST_TOP_CODE])
+    vco["amplitude_by_code_v"] = [value * scale for value in amplitudes]
+    vco["tail_by_code_a"] = flat["tail_by_code_a"]
+    if vco["amplitude_by_code_v"][WORST_TOP_CODE] >= flat[("vco", "amp_high_v")]:
+        raise ScenarioError("the worst path's top code would set amp_high")
+
+    # target between band 0 and band 1 at the mid preset, nearer band 1
+    volts = flat["vco_volts"]
+    table = flat["vco_table"]
+    mid_v, low_v, high_v = flat["preset_v"]
+
+    def at(row, vtune):
+        return float(np.interp(vtune, volts, row))
+
+    mid0, mid1 = at(table[0], mid_v), at(table[1], mid_v)
+    if not mid1 > mid0:
+        raise ScenarioError("band 1 is not above band 0 at mid window")
+    target = mid0 + WORST_NEAREST * (mid1 - mid0)
+    margin = target * REACH_MARGIN / REACH_COUNT
+
+    # band 1 at the low preset halfway between the target and its mid frequency
+    swing = mid1 - at(table[1], low_v)
+    share = (mid1 - target) / 2 / swing
+    rows = []
+    for row in table:
+        middle = at(row, mid_v)
+        rows.append([middle + share * (freq - middle) if volt < mid_v else freq for volt, freq in zip(volts, row)])
+    if not at(rows[1], low_v) > target + margin:
+        raise ScenarioError("band 1 reaches the worst path's target at the low preset")
+    if not at(rows[0], high_v) > target + 2 * margin:
+        raise ScenarioError(f"band 0 does not reach {target / 1e9:.4f} GHz at the high preset, so the worst"
+                            " path would end in cal_fail")
+    factor = WORST_TARGET_HZ / target
+    vco["freq_hz"] = [[freq * factor for freq in row] for row in rows]
+    vco["vtune_v"] = list(volts)
+    variant["note"] = (f"Worst path of model/rnm/scenarios.py: amplitude table scaled by {scale:.4f}, tuning below"
+                       f" {mid_v} V cut to {share:.3f} and scaled by {factor:.4f}.")
+    return variant, WORST_TARGET_HZ / 32.0
+
+
+def worst_path_cases(ref_hz):
+    cases = []
+    for phase in REF_PHASES:
+        name = f"worst_path_phase{phase:.2f}"
+        trace = ["+trace_states"] if phase == REF_PHASES[0] else []
+        cases.append((name, [f"+ref_hz={ref_hz}", f"+ref_phase={phase}", f"+max_us={MAX_US}", "+mode=lock",
+                             *WORST_WRONG, *trace]))
+    return cases
+
+
+def state_steps(text):
+    """The sequencer's states in order with their clk_ref4 cycles, from a traced run."""
+    steps = []
+    for line in text.splitlines():
+        match = re.match(r"^state code=(\d+) cycles=(\d+) band=(\d+) tail_code=(\d+) kicks=(\d+)\s*$", line.strip())
+        if match:
+            code, cycles, band, tail, kicks = (int(value) for value in match.groups())
+            if code >= len(STATES):
+                raise ScenarioError(f"unknown sequencer state {code}")
+            steps.append((STATES[code], cycles, band, tail, kicks))
+    return steps
+
+
+def amplitude_faults(name, fields):
+    """A lock case that set amp_short or amp_high fails."""
+    require(fields, ["amp_short", "amp_alarm", "tail_code"], name)
+    faults = []
+    if fields["amp_short"]:
+        faults.append(f"{name}: amp_short, amp_low never set up to tail code {fields['tail_code']:.0f}")
+    if fields["amp_alarm"]:
+        faults.append(f"{name}: amp_high set at tail code {fields['tail_code']:.0f}")
+    return faults
+
+
+def run_all(image, worst_image, worst_ref_hz, out):
     figures = {}
-    elapsed = {"lock": 0.0, "lor": 0.0, "startup": 0.0}
+    faults = []
+    elapsed = {"lock": 0.0, "worst path": 0.0, "lor": 0.0, "startup": 0.0}
 
     # lock time over targets, reference phases and oscillator starts
     locks = {}
@@ -193,8 +298,9 @@ def run_all(image, out):
         locks[name] = require(fields, ["lock_time_us", "early_edges"], name)
         if fields["early_edges"] != 0:
             raise ScenarioError(f"{name}: {fields['early_edges']:.0f} output edges before lock")
-        print(f"{name}: locked after {fields['lock_time_us']:.3f} us, outputs parked until lock ({seconds:.1f} s)",
-              flush=True)
+        faults += amplitude_faults(name, fields)
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us at tail code {fields['tail_code']:.0f},"
+              f" outputs parked until lock ({seconds:.1f} s)", flush=True)
         if "+mode=lock_point" in plusargs:
             require(fields, ["band", "trim", "vtune_v", "locked", "freq_hz", "window_run", "open_edges",
                              "phase_error_ps"], name)
@@ -207,6 +313,24 @@ def run_all(image, out):
                   f" {fields['freq_hz'] / 1e9:.6f} GHz, fb late by {fields['phase_error_ps']:.2f} ps,"
                   f" in window {fields['window_run']:.0f} cycles")
             points[target] = fields
+
+    # the longest path the logic can take
+    for name, plusargs in worst_path_cases(worst_ref_hz):
+        fields, seconds = run_case(worst_image, name, plusargs, out)
+        elapsed["worst path"] += seconds
+        locks[name] = require(fields, ["lock_time_us", "early_edges", "kicks"], name)
+        if fields["early_edges"] != 0:
+            raise ScenarioError(f"{name}: {fields['early_edges']:.0f} output edges before lock")
+        faults += amplitude_faults(name, fields)
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us at tail code {fields['tail_code']:.0f}"
+              f" after {fields['kicks']:.0f} kicks ({seconds:.1f} s)", flush=True)
+        if "+trace_states" in plusargs:
+            steps = state_steps((out / "cases" / f"{name}.log").read_text())
+            if not steps:
+                raise ScenarioError(f"{name}: no sequencer states traced")
+            for state, cycles, band, tail, kicks in steps:
+                print(f"{name}: {state:>9} {cycles:4d} clk_ref4 cycles, band {band}, tail code {tail}, kicks {kicks}")
+            print(f"{name}: {sum(step[1] for step in steps)} clk_ref4 cycles before lock")
     figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
     print(f"slowest lock: {slowest}")
 
@@ -230,8 +354,8 @@ def run_all(image, out):
         print(f"{name}: {verdict} ({seconds:.1f} s)", flush=True)
     figures["i_leads_q_pct"] = share_passed(outcomes)
 
-    print(f"run times: lock {elapsed['lock']:.1f} s, lor {elapsed['lor']:.1f} s, startup {elapsed['startup']:.1f} s")
-    return figures, points
+    print("run times: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in elapsed.items()))
+    return figures, points, faults
 
 
 def main():
@@ -244,7 +368,13 @@ def main():
         start = time.monotonic()
         image = compile_bench(args.params, args.logic, args.out)
         print(f"compiled {image}", flush=True)
-        figures, points = run_all(image, args.out)
+        variant, worst_ref_hz = worst_path_params(json.loads(args.params.read_text()))
+        worst_folder = args.out / "worst_path"
+        worst_folder.mkdir(parents=True, exist_ok=True)
+        (worst_folder / "params.json").write_text(json.dumps(variant, indent=1) + "\n")
+        worst_image = compile_bench(worst_folder / "params.json", args.logic, worst_folder)
+        print(f"compiled {worst_image}: {variant['note']}", flush=True)
+        figures, points, faults = run_all(image, worst_image, worst_ref_hz, args.out)
         for target in TARGETS:
             if target not in points:
                 raise ScenarioError(f"no lock point at {target} GHz")
@@ -260,8 +390,10 @@ def main():
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
         print(f"lor_flag_periods = {figures['lor_flag_periods']:.4f}")
         print(f"i_leads_q_pct = {figures['i_leads_q_pct']:.4f}")
-        return 0
-    except (ScenarioError, params_svh.ParamsError) as error:
+        for fault in faults:
+            print(f"scenarios: failed: {fault}", file=sys.stderr)
+        return 1 if faults else 0
+    except (ScenarioError, params_svh.ParamsError, OSError, ValueError) as error:
         print(f"scenarios: {error}", file=sys.stderr)
         return 1
 

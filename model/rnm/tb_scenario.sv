@@ -169,6 +169,23 @@ module tb_scenario;
     if (locked !== 1'b1 && rst_n === 1'b1 && t_first_lock == 0.0) early_edges = early_edges + 1;
   end
 
+`ifdef WITH_LOGIC
+  // clk_ref4 cycles the sequencer spends in each state, on request
+  integer state_cycles = 0;
+  reg [3:0] state_last = 4'd0;
+  reg trace_states = 1'b0;
+  initial trace_states = $test$plusargs("trace_states");
+  always @(posedge logic_top.clk_ref4) if (trace_states && rst_n === 1'b1) begin
+    if (logic_top.state_code !== state_last) begin
+      $display("state code=%0d cycles=%0d band=%0d tail_code=%0d kicks=%0d", state_last, state_cycles, band,
+               tail_code, logic_top.kicks);
+      state_last = logic_top.state_code;
+      state_cycles = 0;
+    end
+    state_cycles = state_cycles + 1;
+  end
+`endif
+
   // measurements
   initial begin : measure
     real v_mean, f_mean, t_fb0, t_fb1, t_stop, error, error_sum;
@@ -216,6 +233,13 @@ module tb_scenario;
       wait (locked === 1'b1);
       t_first_lock = $realtime;
       $display("result lock_time_us=%.6f early_edges=%0d", ($realtime - t_release) * 1e6, early_edges);
+`ifdef WITH_LOGIC
+      $display("result amp_short=%b amp_alarm=%b tail_code=%0d kicks=%0d", logic_top.amp_short,
+               logic_top.amp_alarm, tail_code, logic_top.kicks);
+      if (trace_states)
+        $display("state code=%0d cycles=%0d band=%0d tail_code=%0d kicks=%0d", state_last, state_cycles, band,
+                 tail_code, logic_top.kicks);
+`endif
       if (mode == "lock_point") begin
         #(settle_s);
         @(posedge fb);
