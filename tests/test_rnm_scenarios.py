@@ -363,3 +363,13 @@ def test_a_short_amplitude_fails_the_lock_case(tmp_path):
     assert fields["amp_short"] == 1 and fields["tail_code"] == 7
     faults = scenarios.amplitude_faults(name, fields)
     assert len(faults) == 1 and "amp_short" in faults[0]
+
+
+def test_worst_path_reaches_the_top_code_on_a_flat_table():
+    params = json.loads(PARAMS.read_text())
+    params["vco"]["amplitude_by_code_v"] = [0.36] * 8
+    params["vco"]["tail_by_code_a"] = [5.28e-3] * 8
+    variant, _ = scenarios.worst_path_params(params)
+    amplitudes = variant["vco"]["amplitude_by_code_v"]
+    low = params_svh.check(variant)[("vco", "amp_low_v")]
+    assert max(amplitudes[:7]) < low <= amplitudes[7]

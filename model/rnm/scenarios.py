@@ -52,6 +52,7 @@ WORST_TARGET_HZ = 9.8e9
 WORST_WRONG = ["+rnm_wrong_start=2", "+rnm_wrong_count=2", "+rnm_hold_wrong"]
 WORST_NEAREST = 0.55
 WORST_TOP_CODE = 7
+WORST_BELOW = 0.98
 REACH_COUNT = 1280
 REACH_MARGIN = 3
 
@@ -199,7 +200,8 @@ def startup_cases():
 def worst_path_params(params):
     """Parameters that send the logic down its longest start-up path, and the reference for it.
 
-    The amplitude table is scaled so that amp_low sits between the top two codes. The tuning table
+    The amplitude table is scaled so that code 6 lies 2 % below amp_low, and code 7 lies at least
+    2 % above it. The tuning table
     is cut below mid window by one share for every band, so that band 1 falls short of a target
     between the mid frequencies of bands 0 and 1, and then scaled so that the target is 9.8 GHz.
     """
@@ -207,11 +209,12 @@ def worst_path_params(params):
     variant = json.loads(json.dumps(params))
     vco = variant["vco"]
 
-    # amp_low between codes 6 and 7
+    # amp_low between codes 6 and 7, even where the measured table does not rise
     amplitudes = flat["amplitude_by_code_v"]
     low = flat[("vco", "amp_low_v")]
-    scale = low / math.sqrt(amplitudes[WORST_TOP_CODE - 1] * amplitudes[WORST_TOP_CODE])
+    scale = WORST_BELOW * low / amplitudes[WORST_TOP_CODE - 1]
     vco["amplitude_by_code_v"] = [value * scale for value in amplitudes]
+    vco["amplitude_by_code_v"][WORST_TOP_CODE] = max(vco["amplitude_by_code_v"][WORST_TOP_CODE], low / WORST_BELOW)
     vco["tail_by_code_a"] = flat["tail_by_code_a"]
     if vco["amplitude_by_code_v"][WORST_TOP_CODE] >= flat[("vco", "amp_high_v")]:
         raise ScenarioError("the worst path's top code would set amp_high")
