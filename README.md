@@ -99,14 +99,16 @@ Release reset 1 us or more after the supplies are up, because the preset levels 
 | Step | What happens | clk_ref4 cycles |
 |---|---|---|
 | Start | reset synchronised, tail on, `cp_ready` awaited | 3 + 8 |
-| Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`, with `amp_high` as an alarm | 4 a code |
+| Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`, with `amp_high` as an alarm | 1 + 4 a code |
 | Kick | `tail_en` low for 2 cycles, so the directed start runs at that code | 2 |
-| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared, with up to three kicks before `seq_fault` | 9, and 11 a retry |
-| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled). The band whose count is nearest the target is kept, with one more count for band 0 | 3 × 26 |
-| Reach check | the kept band counted over 40 cycles (1280 at the target), 8 cycles after vctrl is preset at 0.35 V or 0.75 V toward the target. It must pass the target by 3 counts, or one band is stepped and checked again, and `cal_fail` parks the outputs when no band reaches | 52, or 104 |
+| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared, with up to three kicks before `seq_fault` | 7 or 8, and a kick and another check for each retry |
+| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled). The band whose count is nearest the target is kept. Band 0 is counted too when every trial lies above the target | 1 + 3 × 26 + 1, and 27 more when band 0 is counted |
+| Reach check | the kept band counted over 40 cycles (1280 at the target), 8 cycles after vctrl is preset at 0.35 V or 0.75 V toward the target. It must pass the target by 3 counts, or one band is stepped and checked again, and `cal_fail` parks the outputs when no band reaches | 53, 106 with a step up, 139 with a step down |
 | Trim | pump trim from the slope between the two counts: the code nearest 32 counts per 0.2 V over the slope | 1 |
-| Acquire | preset released and pump enabled on the same edge | |
-| Lock | `in_window` on 32 cycles in a row sets `locked`, and the park latch then opens the gates | 32 |
+| Acquire | preset released and pump enabled on the same edge once `cp_ready` is read | 2 |
+| Lock | `in_window` on 32 cycles in a row sets `locked`, and the park latch then opens the gates | 32 or more after the loop settles |
+
+A step up reuses the count of the band above, which the search has already made, so it adds only a reach count. A step down counts the lower band at 0.55 V first, because the search never counted it.
 
 Lock is lost when `in_window` misses on 4 of 32 cycles, or when `vctrl_low` or `vctrl_high` stays set for 8 cycles. A rail held during acquisition steps the band toward it and acquires again, and any other loss of lock restarts the search.
 
@@ -130,7 +132,13 @@ Addresses 0xC to 0xF and unused bits read 0. The lock window is set by the PFD's
 
 ## Model
 
-`model/rnm/` holds a real-number SystemVerilog model of each block (`rnm_pfd`, `rnm_cp`, `rnm_lpf`, `rnm_qvco`, `rnm_divider`, `rnm_vtune_mon`, `rnm_seq_flop`, `rnm_out_gate`) and the closed-loop top `qpll_model`, with the same pins as the logic's analog side. The filter and its varactor load are solved in closed form between updates. The varactors sit between vtune and gates held behind 20 kOhm feeds, so the oscillator follows the varactors' own voltage, which takes the c_high share of a fast vtune step at once and the rest through the feeds. The model's parameters come from `params.json`, which the model bench fits at each corner from short block decks on the transistor blocks (`benches/model_*.sp`, `model/fit.py`): pump currents at each trim code, reset pulse and lock window, the filter from an AC run of `lpf`, the vtune admittance, the divider delay, the window monitor's trip points and the oscillator on seven settled points, which an LC fit spreads over the eight bands. `model/loop_linear.py` gives the bandwidth and phase margin at every lock point, that is every band that reaches each target between 0.35 and 0.75 V, with the trim that the sequencer picks there, and `model/noise_budget.py` estimates the jitter.
+`model/rnm/` holds a real-number SystemVerilog model of each block (`rnm_pfd`, `rnm_cp`, `rnm_lpf`, `rnm_qvco`, `rnm_divider`, `rnm_vtune_mon`, `rnm_seq_flop`, `rnm_out_gate`) and the closed-loop top `qpll_model`, with the same pins as the logic's analog side. The filter and its varactor load are solved in closed form between updates. The varactors sit between vtune and gates held behind 20 kOhm feeds, so the oscillator follows the varactors' own voltage, which takes the c_high share of a fast vtune step at once and the rest through the feeds. The model's parameters come from `params.json`, which the model bench fits at each corner from short block decks on the transistor blocks (`benches/model_*.sp`, `model/fit.py`): pump currents at each trim code, reset pulse and lock window, the filter from an AC run of `lpf`, the vtune admittance, the divider delay, the window monitor's trip points, the oscillator's amplitude at each tail code and its tuning points.
+
+The amplitude deck releases the tail at code 0 on band 4 at 0.55 V and steps the code up every 4 ns. The fit reads the tank's swing and the tail current at the end of each code, the start-up time, and the thresholds of `amp_low` and `amp_high` as the swings of the last code below and the first code above each flag's rise, with the flag's delay after its code step. A flag that never rises lies above the top code's swing. A code that raises the swing by less than 2 % fails the fit, because the sequencer would then calibrate on a code that sets nothing. The bench still runs the model on the measured table and the design thresholds (0.45 V and 0.6 V) so that its figures show the consequence, and it exits with the failure.
+
+The tuning deck runs each point from its own operating point at the code where `amp_low` first sets. It surveys every band at 0.35 V and 0.75 V and band 4 at five levels from 0.3 V to 0.8 V. Every band that reaches 9.8, 10.0 or 10.2 GHz between the two reach levels can lock, and a second run of the deck adds 0.45, 0.55 and 0.65 V in each of them. The gain at 0.35, 0.55 and 0.75 V comes from second-order differences over those points, 0.1 V apart. `model/loop_linear.py` takes its lock points and their gain from these measured points only, and fails on a band that can lock without them. An LC fit fills the rest of the table that `rnm_qvco` reads, where no point was measured. With about four bands that can lock, a corner costs 21 survey runs and 9 to 12 gain runs of 8.5 ns each (about 14 s of one core a run at tt) and one amplitude run of 34 ns (55 s).
+
+The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
 The jitter is an estimate, because ngspice's devices are silent in transient. The oscillator's impulse sensitivity comes from pairs of small charge kicks in one transient of the settled oscillator, extrapolated to zero charge, and the device noise from `.noise` at 16 bias points of the cycle. The tail's low-frequency noise goes through the measured frequency pushing. The pump's output noise is taken at the lock point times its on-time, the dividers' edge jitter from kT/C over the slew, and the reference at -140 dBc/Hz. Each is shaped by the loop and integrated from 100 kHz to 100 MHz. The cyclostationary treatment follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
 
