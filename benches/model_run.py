@@ -226,7 +226,7 @@ def main(argv=None):
             if name == "osc":
                 points = list(fit.OSC_SURVEY)
             elif name == "kvco":
-                points = fit.gain_points(fit.read_points(folder / "osc"))
+                points = fit.gain_points(fit.reduce_oscillator(str(folder / "osc"))["measured"])
                 if not points:
                     print("model_run: deck kvco: no band but band 4 can lock, so no further runs", flush=True)
                     continue
