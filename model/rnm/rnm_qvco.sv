@@ -264,10 +264,10 @@ module rnm_qvco (
     if (!$value$plusargs("rnm_seed=%d", seed)) seed = 1;
     if (!$value$plusargs("rnm_start_band=%d", start_band)) start_band = -1;
 
-    // The bench can force one start, counted from the first, into the wrong order
+    // The bench can force a run of starts, counted from the first, into the wrong order, and hold
+    // them there past the sequence check where the transistors would recover
     if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
     if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
-    // and a run of them, held in the wrong order to the sequence check
     if (!$value$plusargs("rnm_wrong_count=%d", wrong_count)) wrong_count = 1;
     hold_wrong = $test$plusargs("rnm_hold_wrong");
     forced = 1'b0;
