@@ -3,7 +3,7 @@ Oscillator tuning points for the loop model
 * thermal presets (set by model_run.py), run length, point under test (set in each point block)
 * tail code 4, the tuning points' code
 .param tail_code0=0 tail_code1=0 tail_code2=1
-.param t_core=10.1 t_tail=2.12 finj=9g tstop=8.5n
+.param t_core=10.1 t_tail=2.12 finj=9g inject=1 tstop=8.5n
 .param band0=0 band1=0 band2=1 vt=0.30
 
 .include header.spice
@@ -62,11 +62,13 @@ cw_vtune vtune 0 20f
 
 * Wrong-order injection into the tanks, Q a quarter period ahead of I, the current that 40 fF from
 * 1.2 V gives, from 0.3 ns and gone within a few ns. Current sources load nothing once it has gone.
-* Every run starts in the wrong order and must end with I leading Q.
-iinj_ip 0 xosc.ti_p sin(0 2.7m {finj} 0.3n 1g 0)
-iinj_in 0 xosc.ti_n sin(0 2.7m {finj} 0.3n 1g 180)
-iinj_qp 0 xosc.tq_p sin(0 2.7m {finj} 0.3n 1g 90)
-iinj_qn 0 xosc.tq_n sin(0 2.7m {finj} 0.3n 1g 270)
+* A run with inject=1 starts in the wrong order and must end with I leading Q. It rings for 7 ns
+* or more before its frequency settles, so the tuning points run without it (inject=0), from the
+* directed start alone, and settle within 3 ns.
+iinj_ip 0 xosc.ti_p sin(0 {2.7e-3*inject} {finj} 0.3n 1g 0)
+iinj_in 0 xosc.ti_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 180)
+iinj_qp 0 xosc.tq_p sin(0 {2.7e-3*inject} {finj} 0.3n 1g 90)
+iinj_qn 0 xosc.tq_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 270)
 
 * Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
 * point, so without this the core would drift for about 60 ns after it turns on.

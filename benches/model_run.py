@@ -17,11 +17,14 @@ sys.path.insert(0, str(ROOT / "tools"))
 import fit  # noqa: E402
 import tail_cells  # noqa: E402
 
-# Block decks, run in series in this order. osc and kvco are both the tuning deck: osc surveys every
-# band, kvco adds the levels for the gain in each band that can lock.
-DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "osc", "kvco")
-TUNING_DECKS = ("osc", "kvco")
+# Block decks, run in series in this order. order, osc and kvco are all the tuning deck: order starts
+# a few points in the wrong order, osc surveys every band, kvco adds the levels for the gain in each
+# band that can lock.
+DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "order", "osc", "kvco")
+TUNING_DECKS = ("order", "osc", "kvco")
 TUNING_CODE = 4
+FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
+TUNING_RUN = {"inject": 0, "tstop": 5e-9}
 
 # HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
 # fit checks that every point has stopped drifting.
@@ -96,6 +99,7 @@ def deck_values(name, corner, code=TUNING_CODE):
         values.update(THERMAL.get(corner, THERMAL["tt"]))
     if name in TUNING_DECKS:
         values.update({f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)})
+        values.update(FORCED_RUN if name == "order" else TUNING_RUN)
     return values
 
 
@@ -223,7 +227,9 @@ def main(argv=None):
         seconds = 0.0
         for name in decks:
             points = None
-            if name == "osc":
+            if name == "order":
+                points = list(fit.OSC_ORDER)
+            elif name == "osc":
                 points = list(fit.OSC_SURVEY)
             elif name == "kvco":
                 points = fit.gain_points(fit.reduce_oscillator(str(folder / "osc"))["measured"])

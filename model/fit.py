@@ -23,12 +23,14 @@ BANDS = 8
 # Tuning deck: one run a point from its own operating point, read over the last 1.5 ns and checked
 # against the 1.5 ns before. The survey takes every band at the reach levels and band 4 across the
 # window, which decides the bands that can lock; each of those is then run at the gain levels too.
+# The order runs start in the wrong order, forced by an injection, at the ends of the range.
 REACH_LEVELS = (0.35, 0.75)
 GAIN_LEVELS = (0.35, 0.45, 0.55, 0.65, 0.75)
 OSC_SURVEY = tuple((band, vtune) for band in range(8) for vtune in REACH_LEVELS) + tuple(
     (4, vtune) for vtune in (0.30, 0.45, 0.55, 0.65, 0.80))
-OSC_READ = (7.0e-9, 8.5e-9)
-OSC_CHECK = (5.5e-9, 7.0e-9)
+OSC_ORDER = ((0, 0.75), (4, 0.55), (7, 0.35))
+OSC_READ = 1.5e-9
+OSC_SHORTEST = 4.5e-9
 OSC_DRIFT_LIMIT = 5e6
 OSC_SETTLE_BAND = 5e6
 OSC_AMPLITUDE_POINT = (4, 0.55)
@@ -349,10 +351,10 @@ def read_points(folder):
     return [(int(band), round(float(vtune), 6)) for band, vtune in points]
 
 
-def point_frequency(t, data, band, vtune):
+def point_frequency(t, data, band, vtune, read, check):
     try:
-        freq = measure.frequency(t, data["tank_i"], 0.0, *OSC_READ, min_cycles=12)
-        early = measure.frequency(t, data["tank_i"], 0.0, *OSC_CHECK, min_cycles=12)
+        freq = measure.frequency(t, data["tank_i"], 0.0, *read, min_cycles=12)
+        early = measure.frequency(t, data["tank_i"], 0.0, *check, min_cycles=12)
     except measure.MeasureError as error:
         raise FitError(f"band {band} at {vtune} V: {error}") from None
     return float(freq), float(early)
@@ -418,7 +420,17 @@ def calibrated_code(table):
     return CODES - 1
 
 
-def reduce_oscillator(folder):
+def read_windows(t, band, vtune):
+    """Read and check windows at the end of a tuning run."""
+    stop = float(t[-1])
+    if stop < OSC_SHORTEST - 1e-12:
+        raise FitError(f"band {band} at {vtune} V: the run stopped at {stop:.3g} s")
+    return (stop - OSC_READ, stop), (stop - 2 * OSC_READ, stop - OSC_READ)
+
+
+def reduce_oscillator(folder, forced=False):
+    """Tuning points of a deck: settled frequencies, or with forced set, the order after a start
+    forced into the wrong order."""
     names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
              "v(xosc.xcore.xqqp.t)", "tail_t"]
     points = read_points(folder)
@@ -426,39 +438,37 @@ def reduce_oscillator(folder):
     amplitude = tail = None
     for index, (band, vtune) in enumerate(points):
         t, data = read_columns(os.path.join(folder, f"point_{index}.dat"), names)
-        if t[-1] < OSC_READ[1] - 1e-12:
-            raise FitError(f"band {band} at {vtune} V: the run stopped at {t[-1]:.3g} s")
-
-        # Frequency, with the window before as the settling check
-        freq, early = point_frequency(t, data, band, vtune)
-        span = (t >= OSC_READ[0]) & (t <= OSC_READ[1])
+        read, check = read_windows(t, band, vtune)
+        span = (t >= read[0]) & (t <= read[1])
         held = float(np.mean(data["v(vtune)"][span]))
         if abs(held - vtune) > 2e-3:
             raise FitError(f"band {band}: vtune reads {held:.4f} V, expected {vtune} V")
+        freq, early = point_frequency(t, data, band, vtune, read, check)
+        lags.append(quadrature_lag(t, data["tank_i"], data["tank_q"], t[-1] - 0.5e-9))
+
+        if forced:
+            # Q ahead during the injection, and the time the frequency took to settle after it
+            lag_forced = quadrature_lag(t, data["tank_i"], data["tank_q"], FORCED_AT)
+            if not FORCED_LAG[0] < lag_forced < FORCED_LAG[1]:
+                raise FitError(f"band {band} at {vtune} V: the injection did not force the wrong order"
+                               f" (Q lags I by {lag_forced:.2f} of a period)")
+            late = 0.0
+            for end in np.arange(1e-9, read[1] + 0.5e-12, 0.25e-9):
+                try:
+                    window = measure.frequency(t, data["tank_i"], 0.0, end - 1e-9, end, min_cycles=6)
+                except measure.MeasureError:
+                    late = end
+                    continue
+                if abs(window - freq) > OSC_SETTLE_BAND:
+                    late = end
+            settles.append(float(late))
+            continue
+
+        # Frequency, with the window before as the settling check
         if abs(freq - early) > OSC_DRIFT_LIMIT:
             raise FitError(f"band {band} at {vtune} V still drifting ({(freq - early) / 1e6:.1f} MHz)")
         measured.append([band, vtune, float(freq)])
         drifts.append(float(freq - early))
-
-        # Start-up: the end of the last 1 ns window off the read frequency by more than 5 MHz
-        late = 0.0
-        for end in np.arange(1e-9, OSC_READ[1] + 0.5e-12, 0.25e-9):
-            try:
-                window = measure.frequency(t, data["tank_i"], 0.0, end - 1e-9, end, min_cycles=6)
-            except measure.MeasureError:
-                late = end
-                continue
-            if abs(window - freq) > OSC_SETTLE_BAND:
-                late = end
-        settles.append(float(late))
-
-        # Order: Q ahead during the injection, I ahead at the end
-        lag_forced = quadrature_lag(t, data["tank_i"], data["tank_q"], FORCED_AT)
-        if not FORCED_LAG[0] < lag_forced < FORCED_LAG[1]:
-            raise FitError(f"band {band} at {vtune} V: the injection did not force the wrong order"
-                           f" (Q lags I by {lag_forced:.2f} of a period)")
-        lags.append(quadrature_lag(t, data["tank_i"], data["tank_q"], t[-1] - 0.5e-9))
-
         end = t >= t[-1] - 1e-9
         thermal.append((float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
                         float(np.mean(data["tail_t"][end]))))
@@ -468,10 +478,12 @@ def reduce_oscillator(folder):
             tail = float(np.mean(data["tail"][span]))
 
     leads = int(all(LEADING_LAG[0] < lag < LEADING_LAG[1] for lag in lags))
-    return {"measured": measured, "drift_hz": drifts, "settle_s": max(settles), "amplitude_v": amplitude,
-            "tail_a": tail, "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
-                                            "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
-            "lag_end": lags, "i_leads_after_wrong_start": leads}
+    if forced:
+        return {"settle_s": max(settles), "lag_end": lags, "i_leads_after_wrong_start": leads}
+    return {"measured": measured, "drift_hz": drifts, "amplitude_v": amplitude, "tail_a": tail,
+            "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
+                            "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
+            "lag_end": lags, "i_leads_from_rest": leads}
 
 
 class AmplitudeError(FitError):
@@ -604,18 +616,19 @@ def amplitude_fallback(error):
     return result
 
 
-def merge_oscillator(survey, extra):
-    """The survey's results with a further tuning deck's points."""
+def merge_oscillator(order, survey, extra):
+    """The forced starts' order with the survey's points and a further tuning deck's."""
     if survey["amplitude_v"] is None:
         raise FitError(f"no tuning point at band {OSC_AMPLITUDE_POINT[0]} and {OSC_AMPLITUDE_POINT[1]} V")
-    if extra is None:
-        return survey
     merged = dict(survey)
-    merged["measured"] = survey["measured"] + extra["measured"]
-    merged["drift_hz"] = survey["drift_hz"] + extra["drift_hz"]
-    merged["lag_end"] = survey["lag_end"] + extra["lag_end"]
-    merged["settle_s"] = max(survey["settle_s"], extra["settle_s"])
-    merged["i_leads_after_wrong_start"] = min(survey["i_leads_after_wrong_start"], extra["i_leads_after_wrong_start"])
+    if extra is not None:
+        merged["measured"] = survey["measured"] + extra["measured"]
+        merged["drift_hz"] = survey["drift_hz"] + extra["drift_hz"]
+        merged["lag_end"] = survey["lag_end"] + extra["lag_end"]
+        merged["i_leads_from_rest"] = min(survey["i_leads_from_rest"], extra["i_leads_from_rest"])
+    merged["settle_s"] = order["settle_s"]
+    merged["i_leads_after_wrong_start"] = order["i_leads_after_wrong_start"]
+    merged["lag_forced_end"] = order["lag_end"]
     return merged
 
 
@@ -697,6 +710,7 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
             "amplitude_v": oscillator["amplitude_v"],
             "tail_a": oscillator["tail_a"],
             "i_leads_after_wrong_start": oscillator["i_leads_after_wrong_start"],
+            "i_leads_from_rest": oscillator["i_leads_from_rest"],
             "settle_s": oscillator["settle_s"],
             "thermal_end": oscillator["thermal_end"],
             "amplitude_by_code_v": amplitude["amplitude_v"],
@@ -756,10 +770,12 @@ def main(argv=None):
             amplitude = amplitude_fallback(error)
             fault = amplitude["fault"]
             print(f"fit: error: amplitude: {fault}", file=sys.stderr, flush=True)
+        print("fit: oscillator order after a wrong start", flush=True)
+        order = reduce_oscillator(os.path.join(args.runs, "order"), forced=True)
         print("fit: oscillator tuning", flush=True)
-        oscillator = reduce_oscillator(os.path.join(args.runs, "osc"))
+        survey = reduce_oscillator(os.path.join(args.runs, "osc"))
         extra = os.path.join(args.runs, "kvco")
-        oscillator = merge_oscillator(oscillator, reduce_oscillator(extra) if os.path.isdir(extra) else None)
+        oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None)
         params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude)
         check_params(params)
     except FitError as error:

@@ -334,3 +334,11 @@ def test_a_band_that_can_lock_without_a_measured_gain_fails():
     params["vco"]["band_gains"] = [entry for entry in params["vco"]["band_gains"] if entry["band"] != 3]
     with pytest.raises(loop_linear.ParamsError, match="band 3 can lock"):
         loop_linear.lock_points_from_params(params, 30.0)
+
+
+def test_read_windows_sit_at_the_run_end():
+    t = np.arange(0, 5e-9 + 1e-13, 2e-12)
+    read, check = fit.read_windows(t, 4, 0.55)
+    assert read == pytest.approx((3.5e-9, 5e-9)) and check == pytest.approx((2e-9, 3.5e-9))
+    with pytest.raises(fit.FitError, match="stopped"):
+        fit.read_windows(t[t < 4e-9], 4, 0.55)

@@ -133,3 +133,11 @@ def test_the_run_fails_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert model_run.main(["--decks", "ac"]) == 1
+
+
+def test_only_the_order_runs_carry_the_injection():
+    assert model_run.deck_values("order", "tt")["inject"] == 1
+    for name in ("osc", "kvco"):
+        values = model_run.deck_values(name, "ss_hot")
+        assert values["inject"] == 0 and values["tstop"] < model_run.FORCED_RUN["tstop"]
+        assert values["t_core"] == model_run.THERMAL["ss_hot"]["t_core"]
