@@ -306,11 +306,14 @@ def test_worst_path_parameters_take_the_longest_path():
     assert at(0, 0.75) > target * (1 + 3 / 1280)
 
 
-def test_worst_path_fails_where_band_0_cannot_reach():
+def test_worst_path_stretches_a_band_0_that_falls_short():
     params = json.loads(PARAMS.read_text())
     params["vco"]["freq_hz"][0] = [freq * 0.97 for freq in params["vco"]["freq_hz"][0]]
-    with pytest.raises(scenarios.ScenarioError, match="cal_fail"):
-        scenarios.worst_path_params(params)
+    variant, _ = scenarios.worst_path_params(params)
+    volts = variant["vco"]["vtune_v"]
+    band0 = variant["vco"]["freq_hz"][0]
+    assert float(np.interp(0.75, volts, band0)) > 9.8e9 * (1 + 6 / 1280)
+    assert "stretched by 1.0" not in variant["note"]
 
 
 @pytest.mark.parametrize("short, alarm, count", [(0, 0, 0), (1, 0, 1), (0, 1, 1), (1, 1, 2)])

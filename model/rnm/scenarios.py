@@ -50,7 +50,7 @@ LOCKED_EDGES = 128
 # band 1 nearest but short of the target at the low preset, so that the reach check steps to band 0.
 WORST_TARGET_HZ = 9.8e9
 WORST_WRONG = ["+rnm_wrong_start=2", "+rnm_wrong_count=2", "+rnm_hold_wrong"]
-WORST_NEAREST = 0.55
+WORST_NEAREST = 0.6
 WORST_TOP_CODE = 7
 WORST_BELOW = 0.98
 REACH_COUNT = 1280
@@ -203,7 +203,8 @@ def worst_path_params(params):
     The amplitude table is scaled so that code 6 lies 2 % below amp_low, and code 7 lies at least
     2 % above it. The tuning table
     is cut below mid window by one share for every band, so that band 1 falls short of a target
-    between the mid frequencies of bands 0 and 1, and then scaled so that the target is 9.8 GHz.
+    between the mid frequencies of bands 0 and 1, band 0 stretched above mid where it would not reach
+    that target, and the whole scaled so that the target is 9.8 GHz.
     """
     flat = params_svh.check(params)
     variant = json.loads(json.dumps(params))
@@ -233,23 +234,33 @@ def worst_path_params(params):
     target = mid0 + WORST_NEAREST * (mid1 - mid0)
     margin = target * REACH_MARGIN / REACH_COUNT
 
-    # band 1 at the low preset halfway between the target and its mid frequency
+    # Band 1 is cut below mid so that it sits at the low preset halfway between the target and its
+    # mid frequency, and band 0 is stretched above mid where it would not pass the target by three
+    # margins at the high preset.
     swing = mid1 - at(table[1], low_v)
     share = (mid1 - target) / 2 / swing
+    if not at(table[0], high_v) > mid0:
+        raise ScenarioError("band 0 does not tune above mid window")
+    stretch = max(1.0, (target + 3 * margin - mid0) / (at(table[0], high_v) - mid0))
     rows = []
-    for row in table:
+    for band, row in enumerate(table):
         middle = at(row, mid_v)
-        rows.append([middle + share * (freq - middle) if volt < mid_v else freq for volt, freq in zip(volts, row)])
+        rows.append([middle + share * (freq - middle) if volt < mid_v else
+                     middle + stretch * (freq - middle) if band == 0 and volt > mid_v else freq
+                     for volt, freq in zip(volts, row)])
     if not at(rows[1], low_v) > target + margin:
         raise ScenarioError("band 1 reaches the worst path's target at the low preset")
     if not at(rows[0], high_v) > target + 2 * margin:
         raise ScenarioError(f"band 0 does not reach {target / 1e9:.4f} GHz at the high preset, so the worst"
                             " path would end in cal_fail")
+    if any(b <= a for row in rows for a, b in zip(row, row[1:])):
+        raise ScenarioError("the worst path's table does not rise with vtune")
     factor = WORST_TARGET_HZ / target
     vco["freq_hz"] = [[freq * factor for freq in row] for row in rows]
     vco["vtune_v"] = list(volts)
     variant["note"] = (f"Worst path of model/rnm/scenarios.py: amplitude table scaled by {scale:.4f}, tuning below"
-                       f" {mid_v} V cut to {share:.3f} and scaled by {factor:.4f}.")
+                       f" {mid_v} V cut to {share:.3f}, band 0 above it stretched by {stretch:.3f}, all scaled by"
+                       f" {factor:.4f}.")
     return variant, WORST_TARGET_HZ / 32.0
 
 
