@@ -145,7 +145,7 @@ The tuning deck runs each point from its own operating point at the code where `
 | survey | 21 | 5 ns each | 3.0 |
 | gain | 3 for each band that can lock but band 4 (12 at tt) | 5 ns each | 2.1 |
 
-The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
+The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
 The jitter is an estimate, because ngspice's devices are silent in transient. The oscillator's impulse sensitivity comes from pairs of small charge kicks in one transient of the settled oscillator, extrapolated to zero charge, and the device noise from `.noise` at 16 bias points of the cycle. The tail's low-frequency noise goes through the measured frequency pushing. The pump's output noise is taken at the lock point times its on-time, the dividers' edge jitter from kT/C over the slew, and the reference at -140 dBc/Hz. Each is shaped by the loop and integrated from 100 kHz to 100 MHz. The cyclostationary treatment follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
 
