@@ -24,7 +24,11 @@ DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "order", "osc", "kvco")
 TUNING_DECKS = ("order", "osc", "kvco")
 TUNING_CODE = 4
 FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
-TUNING_RUN = {"inject": 0, "tstop": 5e-9}
+TUNING_RUN = {"inject": 0}
+
+# Length of a tuning run from the directed start. At ss_hot the low bands grow twofold every 0.5 ns
+# from about 1 mV at 2 ns (band 0 at 0.35 V), so their swing and frequency settle only near 8 ns.
+TUNING_STOP = {"tt": 5e-9, "ss_hot": 11e-9, "ff_cold": 5e-9}
 
 # HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
 # fit checks that every point has stopped drifting.
@@ -99,7 +103,7 @@ def deck_values(name, corner, code=TUNING_CODE):
         values.update(THERMAL.get(corner, THERMAL["tt"]))
     if name in TUNING_DECKS:
         values.update({f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)})
-        values.update(FORCED_RUN if name == "order" else TUNING_RUN)
+        values.update(FORCED_RUN if name == "order" else dict(TUNING_RUN, tstop=TUNING_STOP.get(corner, 5e-9)))
     return values
 
 
