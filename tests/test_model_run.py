@@ -140,5 +140,5 @@ def test_only_the_order_runs_carry_the_injection():
     for name in ("osc", "kvco"):
         values = model_run.deck_values(name, "ss_hot")
         assert values["inject"] == 0 and values["tstop"] == model_run.TUNING_STOP["ss_hot"]
-    assert model_run.deck_values("osc", "tt")["tstop"] < model_run.FORCED_RUN["tstop"]
         assert values["t_core"] == model_run.THERMAL["ss_hot"]["t_core"]
+    assert model_run.deck_values("osc", "tt")["tstop"] < model_run.FORCED_RUN["tstop"]
