@@ -673,11 +673,14 @@ def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
     table = [[float(1 / math.sqrt(inverse_square(band, vtune))) for vtune in voltages] for band in range(bands)]
     residual = max(abs(1 / math.sqrt(inverse_square(band, vtune)) - freq) for band, vtune, freq in measured)
 
-    # measured points replace the fit where they fall on the table
-    for band, vtune, freq in measured:
-        for index, level in enumerate(voltages):
-            if abs(level - vtune) < 1e-6:
-                table[band][index] = float(freq)
+    # Measured points replace the fit where they fall on the table. Between them the fit's error is
+    # carried linearly, and beyond the last of a band held, so the fit gives only the shape there.
+    for band in range(bands):
+        points = sorted((vtune, freq - table[band][index]) for b, vtune, freq in measured if b == band
+                        for index, level in enumerate(voltages) if abs(level - vtune) < 1e-6)
+        if points:
+            errors = np.interp(voltages, [vtune for vtune, _ in points], [error for _, error in points])
+            table[band] = [float(freq + error) for freq, error in zip(table[band], errors)]
     for band, row in enumerate(table):
         if any(b <= a for a, b in zip(row, row[1:])):
             raise FitError(f"band {band} does not rise with vtune once its measured points replace the LC fit")
