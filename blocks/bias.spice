@@ -57,9 +57,45 @@ xr_ref2 ref_1 vss vss rppd w=2u l=10.115u                ; R1 strip
 xm_ik iref por ik vss sg13_lv_nmos w=4u l=0.13u          ; switch, small beside 2 kohm
 xr_ik ik vss vss rppd w=1u l=7.4u                        ; 2 kohm, about 3 units at the working point
 
+* bandgap for the tail reference
+* A Brokaw cell on vcc gives 1.07 V, flat within 0.3 % over the corners, so the tail follows only
+* the resistors' spread and the units' emitter drop stays flat.
+xq_bga1 bga bg bge vss npn13G2 Nx=1                      ; eight units for 54 mV of delta-Vbe
+xq_bga2 bga bg bge vss npn13G2 Nx=1                      ; second of eight
+xq_bga3 bga bg bge vss npn13G2 Nx=1                      ; third of eight
+xq_bga4 bga bg bge vss npn13G2 Nx=1                      ; fourth of eight
+xq_bga5 bga bg bge vss npn13G2 Nx=1                      ; fifth of eight
+xq_bga6 bga bg bge vss npn13G2 Nx=1                      ; sixth of eight
+xq_bga7 bga bg bge vss npn13G2 Nx=1                      ; seventh of eight
+xq_bga8 bga bg bge vss npn13G2 Nx=1                      ; eighth of eight
+xr_bg1 bge bgc vss rppd w=1u l=9.7u                      ; 2.7 kohm, 20 uA of delta-Vbe current
+xq_bgb bgb bg bgc vss npn13G2 Nx=1                       ; one unit
+xr_bg2 bgc vss vss rppd w=1u l=26.8u                     ; 7.4 kohm, 2.76 times r1 for a flat output at 1.07 V
+xm_bga bga bga vcc vcc sg13_lv_pmos w=4u l=2u            ; diode on the degenerated side
+xm_bgb bgb bga vcc vcc sg13_lv_pmos w=4u l=2u            ; mirror, high gain node
+xc_bg bgb vss cap_cmim w=8u l=8u                         ; 100 fF loop compensation
+xq_bgf vcc bgb bg vss npn13G2 Nx=1                       ; follower onto the bases and the divider
+
+* divide to 0.3 V
+xr_bgd1 bg bg_1 vss rppd w=1u l=20u                      ; 5.5 kohm units, 27 uA through the follower
+xr_bgd2 bg_1 bg_2 vss rppd w=1u l=20u                    ; divider unit
+xr_bgd3 bg_2 bg_3 vss rppd w=1u l=20u                    ; divider unit
+xr_bgd4 bg_3 bg_4 vss rppd w=1u l=20u                    ; divider unit
+xr_bgd5 bg_4 bg_tap vss rppd w=1u l=20u                  ; divider unit
+xr_bgd6 bg_tap bg_6 vss rppd w=1u l=20u                  ; two units of seven below the tap, 0.3 V
+xr_bgd7 bg_6 vss vss rppd w=1u l=20u                     ; divider unit
+
+* bandgap start-up
+* The power-on pulse starts the cell within 20 ns of a common ramp. The leak into the gain node
+* starts it from vcc alone in about 60 ns, whatever the order of the supplies.
+xr_bgl vcc bgb vss rppd w=0.5u l=760u                    ; 400 kohm leak, under 2 uA at the working point
+xr_kick por kick_b vss rppd w=1u l=72u                   ; 20 kohm base feed
+xq_kick bga kick_b kick_e vss npn13G2 Nx=1               ; pulls the diode side down while por is high
+xr_kick_e kick_e vss vss rppd w=1u l=72u                 ; 20 kohm, about 20 uA of kick
+
 * error amplifier for the tail reference
 xm_et_tail et_tail bm_p vdd vdd sg13_lv_pmos w=16u l=2u  ; 60 uA tail from the core
-xm_et_ref et_m vq_f et_tail vdd sg13_lv_pmos w=4u l=1u     ; pmos pair, inputs near 0.3 V
+xm_et_ref et_m bg_tap et_tail vdd sg13_lv_pmos w=4u l=1u   ; pmos pair, inputs near 0.3 V
 xm_et_fb et_out tr_s et_tail vdd sg13_lv_pmos w=4u l=1u  ; pmos pair
 xm_et_md et_m et_m vss vss sg13_lv_nmos w=2u l=4u        ; long mirror load for gain
 xm_et_mo et_out et_m vss vss sg13_lv_nmos w=2u l=4u      ; long mirror load for gain

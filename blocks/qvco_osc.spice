@@ -3,11 +3,13 @@
 .subckt qvco_osc cki_p cki_n ckq_p ckq_n vtune b0 b1 b2 tail_en tcode0 tcode1 tcode2 amp_low amp_high
 + vbt vdd vcc vss
 
-* core
+* core, tail and amplitude detector
 xcore ti_p ti_n tq_p tq_n ei_p ei_n eq_p eq_n tail tail_en vbt vdd vcc vss qvco
+xtail tail tail_en tcode0 tcode1 tcode2 vbt vdd vcc vss qvco_tail
+xdet ti_p ti_n tq_p tq_n amp_low amp_high vbt vdd vcc vss amp_det
 
-* Drive the Q emitters from the I coil in phase and the I emitters from the Q coil crossed. With the base
-* stoppers of the core, this polarity leaves I leading Q as the only stable mode.
+* Drive the Q emitters from the I coil in phase and the I emitters from the Q coil crossed. With the
+* emitter network of the pairs, this polarity leaves I leading Q as the only stable mode.
 xti ti_p ti_n vcc eq_p eq_n tail xfmr
 xtq tq_p tq_n vcc ei_n ei_p tail xfmr
 
@@ -15,9 +17,11 @@ xtq tq_p tq_n vcc ei_n ei_p tail xfmr
 xbi ti_p ti_n vtune b0 b1 b2 vdd vss qvco_bank
 xbq tq_p tq_n vtune b0 b1 b2 vdd vss qvco_bank
 
-* flags held low until the peak detector drives them
-rflag_low amp_low vss 100k
-rflag_high amp_high vss 100k
+* tank wire estimates
+cw_ti_p ti_p vss 10f
+cw_ti_n ti_n vss 10f
+cw_tq_p tq_p vss 10f
+cw_tq_n tq_n vss 10f
 
 * pre-buffers
 xpi ti_p ti_n cki_p cki_n vbt vcc vss prebuf
