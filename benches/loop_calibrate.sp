@@ -58,10 +58,10 @@ rhold vtune_hold vtune 10
 
 * Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
 * point, so without this the core would drift for about 60 ns after it turns on.
-.ic v(xclk.xosc.xcore.xqip.t)={t_core} v(xclk.xosc.xcore.xqin.t)={t_core}
-.ic v(xclk.xosc.xcore.xqqp.t)={t_core} v(xclk.xosc.xcore.xqqn.t)={t_core}
-.ic v(xclk.xosc.xcore.xqt0.t)={t_tail} v(xclk.xosc.xcore.xqt1.t)={t_tail} v(xclk.xosc.xcore.xqt2.t)={t_tail}
-.ic v(xclk.xosc.xcore.xqt3.t)={t_tail} v(xclk.xosc.xcore.xqt4.t)={t_tail} v(xclk.xosc.xcore.xqt5.t)={t_tail}
+.ic v(xclk.xosc.xcore.xpi.xqp.t)={t_core} v(xclk.xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xclk.xosc.xcore.xpq.xqp.t)={t_core} v(xclk.xosc.xcore.xpq.xqn.t)={t_core}
+.ic v(xclk.xosc.xtail.xq0a.t)={t_tail} v(xclk.xosc.xtail.xq0b.t)={t_tail} v(xclk.xosc.xtail.xq0c.t)={t_tail}
+.ic v(xclk.xosc.xtail.xq1.t)={t_tail} v(xclk.xosc.xtail.xq2.t)={t_tail} v(xclk.xosc.xtail.xq3.t)={t_tail} v(xclk.xosc.xtail.xq4.t)={t_tail}
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
@@ -73,12 +73,12 @@ rhold vtune_hold vtune 10
 set num_threads=1
 set wr_vecnames
 save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold)
-+ v(xclk.xosc.xcore.xqip.t) v(xclk.xosc.xcore.xqqp.t) v(xclk.xosc.xcore.xqt0.t)
++ v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 run
 rusage trantime tranpoints
 let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 wrdata calibrate.dat tank v(vtune) i(vhold)
-wrdata thermal.dat v(xclk.xosc.xcore.xqip.t) v(xclk.xosc.xcore.xqqp.t) v(xclk.xosc.xcore.xqt0.t)
+wrdata thermal.dat v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 quit
 .endc
 .end

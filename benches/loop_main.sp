@@ -97,17 +97,19 @@ rhold_c1 vtune_hold xtop.xlpf.zero 10
 * Hold the core and tail HBTs at their oscillating temperature rise until the tail turns on. Each
 * heater feeds the steady-state power into its device's thermal node (rth 3.26 kK/W at Nx=4, times
 * (4/Nx)^0.9). The tail turns on once the bias has settled from the supply ramp.
-.param p_core={t_core/(3.26e3*2**0.9)} p_tail={t_tail/3.26e3}
-iheat_ip 0 xtop.xclk.xosc.xcore.xqip.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
-iheat_in 0 xtop.xclk.xosc.xcore.xqin.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
-iheat_qp 0 xtop.xclk.xosc.xcore.xqqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
-iheat_qn 0 xtop.xclk.xosc.xcore.xqqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
-iheat_t0 0 xtop.xclk.xosc.xcore.xqt0.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
-iheat_t1 0 xtop.xclk.xosc.xcore.xqt1.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
-iheat_t2 0 xtop.xclk.xosc.xcore.xqt2.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
-iheat_t3 0 xtop.xclk.xosc.xcore.xqt3.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
-iheat_t4 0 xtop.xclk.xosc.xcore.xqt4.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
-iheat_t5 0 xtop.xclk.xosc.xcore.xqt5.t pwl(0 {p_tail} {tail_on} {p_tail} {tail_on+100p} 0)
+.param p_core={t_core/(3.26e3*2**0.9)} p_tail4={t_tail/3.26e3} p_tail3={t_tail/(3.26e3*1.333**0.9)}
++ p_tail2={t_tail/(3.26e3*2**0.9)}
+iheat_ip 0 xtop.xclk.xosc.xcore.xpi.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_in 0 xtop.xclk.xosc.xcore.xpi.xqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qp 0 xtop.xclk.xosc.xcore.xpq.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qn 0 xtop.xclk.xosc.xcore.xpq.xqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_0a 0 xtop.xclk.xosc.xtail.xq0a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_0b 0 xtop.xclk.xosc.xtail.xq0b.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_0c 0 xtop.xclk.xosc.xtail.xq0c.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_1 0 xtop.xclk.xosc.xtail.xq1.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
+iheat_2 0 xtop.xclk.xosc.xtail.xq2.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
+iheat_3 0 xtop.xclk.xosc.xtail.xq3.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
+iheat_4 0 xtop.xclk.xosc.xtail.xq4.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run

@@ -157,7 +157,7 @@ def band_bits(band):
 
 def thermal_presets(path, last=2e-9):
     """Mean temperature rise of the core and tail HBTs over the last part of a calibration run."""
-    names = ["v(xclk.xosc.xcore.xqip.t)", "v(xclk.xosc.xcore.xqqp.t)", "v(xclk.xosc.xcore.xqt0.t)"]
+    names = ["v(xclk.xosc.xcore.xpi.xqp.t)", "v(xclk.xosc.xcore.xpq.xqp.t)", "v(xclk.xosc.xtail.xq0a.t)"]
     data = measure.read_wrdata(path, names)
     means = []
     for name in names:

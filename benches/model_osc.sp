@@ -70,18 +70,19 @@ iinj_qn 0 xosc.tq_n sin(0 2.7m {finj} 0.3n 1g 270)
 
 * Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
 * point, so without this the core would drift for about 60 ns after it turns on.
-.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
-.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
-.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
-.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
+.ic v(xosc.xtail.xq0a.t)={t_tail} v(xosc.xtail.xq0b.t)={t_tail} v(xosc.xtail.xq0c.t)={t_tail}
+.ic v(xosc.xtail.xq1.t)={t_tail} v(xosc.xtail.xq2.t)={t_tail} v(xosc.xtail.xq3.t)={t_tail} v(xosc.xtail.xq4.t)={t_tail}
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle
 .options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p
 .save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(vtune)
-+ v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
-+ @q.xosc.xcore.xqt0.qnpn13g2[ic] @q.xosc.xcore.xqt1.qnpn13g2[ic] @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ @q.xosc.xcore.xqt3.qnpn13g2[ic] @q.xosc.xcore.xqt4.qnpn13g2[ic] @q.xosc.xcore.xqt5.qnpn13g2[ic]
++ v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
++ @q.xosc.xtail.xq0a.qnpn13g2[ic] @q.xosc.xtail.xq0b.qnpn13g2[ic] @q.xosc.xtail.xq0c.qnpn13g2[ic] @q.xosc.xtail.xq1.qnpn13g2[ic]
++ @q.xosc.xtail.xq2.qnpn13g2[ic] @q.xosc.xtail.xq3.qnpn13g2[ic] @q.xosc.xtail.xq4.qnpn13g2[ic] @q.xosc.xtail.xq5.qnpn13g2[ic]
++ @q.xosc.xtail.xq6a.qnpn13g2[ic] @q.xosc.xtail.xq6b.qnpn13g2[ic] @q.xosc.xtail.xq7a.qnpn13g2[ic] @q.xosc.xtail.xq7b.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -99,9 +100,10 @@ echo "model_osc: band 4 at 0.30 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_0.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_0.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -115,9 +117,10 @@ echo "model_osc: band 4 at 0.45 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_1.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_1.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -131,9 +134,10 @@ echo "model_osc: band 4 at 0.55 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_2.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_2.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -147,9 +151,10 @@ echo "model_osc: band 4 at 0.65 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_3.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_3.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -163,9 +168,10 @@ echo "model_osc: band 4 at 0.80 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_4.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_4.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -179,9 +185,10 @@ echo "model_osc: band 7 at 0.55 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_5.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_5.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 
@@ -195,9 +202,10 @@ echo "model_osc: band 0 at 0.55 V from its operating point"
 run
 let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
-let tail = @q.xosc.xcore.xqt0.qnpn13g2[ic] + @q.xosc.xcore.xqt1.qnpn13g2[ic] + @q.xosc.xcore.xqt2.qnpn13g2[ic]
-+ + @q.xosc.xcore.xqt3.qnpn13g2[ic] + @q.xosc.xcore.xqt4.qnpn13g2[ic] + @q.xosc.xcore.xqt5.qnpn13g2[ic]
-wrdata point_6.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(xosc.xcore.xqt0.t)
+let tail = @q.xosc.xtail.xq0a.qnpn13g2[ic] + @q.xosc.xtail.xq0b.qnpn13g2[ic] + @q.xosc.xtail.xq0c.qnpn13g2[ic] + @q.xosc.xtail.xq1.qnpn13g2[ic]
++ + @q.xosc.xtail.xq2.qnpn13g2[ic] + @q.xosc.xtail.xq3.qnpn13g2[ic] + @q.xosc.xtail.xq4.qnpn13g2[ic] + @q.xosc.xtail.xq5.qnpn13g2[ic]
++ + @q.xosc.xtail.xq6a.qnpn13g2[ic] + @q.xosc.xtail.xq6b.qnpn13g2[ic] + @q.xosc.xtail.xq7a.qnpn13g2[ic] + @q.xosc.xtail.xq7b.qnpn13g2[ic]
+wrdata point_6.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(xosc.xtail.xq0a.t)
 rusage trantime tranpoints
 destroy all
 

@@ -68,10 +68,10 @@ cw_d2q_n d2q_n 0 8f
 
 * Preset the HBT temperatures to their oscillating steady state, so the frequency does not drift
 * for 60 ns after the tail turns on.
-.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
-.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
-.ic v(xosc.xcore.xqt0.t)={t_tail} v(xosc.xcore.xqt1.t)={t_tail} v(xosc.xcore.xqt2.t)={t_tail}
-.ic v(xosc.xcore.xqt3.t)={t_tail} v(xosc.xcore.xqt4.t)={t_tail} v(xosc.xcore.xqt5.t)={t_tail}
+.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
+.ic v(xosc.xtail.xq0a.t)={t_tail} v(xosc.xtail.xq0b.t)={t_tail} v(xosc.xtail.xq0c.t)={t_tail}
+.ic v(xosc.xtail.xq1.t)={t_tail} v(xosc.xtail.xq2.t)={t_tail} v(xosc.xtail.xq3.t)={t_tail} v(xosc.xtail.xq4.t)={t_tail}
 
 * Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' shifts of 20 to 200 fs in the zero
 * crossings are read well above the integration error.
@@ -81,17 +81,17 @@ cw_d2q_n d2q_n 0 8f
 .control
 set num_threads=1
 set wr_vecnames
-save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p)
+save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p)
 + v(xosc.ei_p) v(xosc.tail) v(d1i_p) v(d1i_n) v(d2i_p) v(d2i_n)
-+ v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
++ v(xosc.xcore.xpi.xqp.t) v(xosc.xtail.xq0a.t)
 run
 rusage trantime tranpoints
 let tank = v(xosc.ti_p) - v(xosc.ti_n)
 let quad = v(xosc.tq_p) - v(xosc.tq_n)
 let div1 = v(d1i_p) - v(d1i_n)
 let div2 = v(d2i_p) - v(d2i_n)
-wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p) v(xosc.ei_p) v(xosc.tail)
-+ div1 div2 v(xosc.xcore.xqip.t) v(xosc.xcore.xqt0.t)
+wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p) v(xosc.ei_p) v(xosc.tail)
++ div1 div2 v(xosc.xcore.xpi.xqp.t) v(xosc.xtail.xq0a.t)
 quit
 .endc
 .end

@@ -14,9 +14,11 @@ vvdd vdd 0 {vdd}
 xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
-* Core with its collectors on vcc and its emitters held at vcc, so only the tail cells and their
-* bias from vbt draw current. The tail current is read at the mean tail voltage.
-xcore vcc vcc vcc vcc vcc vcc vcc vcc tail tail_en vbt vdd vcc 0 qvco
+* Tail block alone at code 4, its current read at the mean tail voltage
+xtail tail tail_en tail_code0 tail_code1 tail_code2 vbt vdd vcc 0 qvco_tail
+vtail_code0 tail_code0 0 0
+vtail_code1 tail_code1 0 0
+vtail_code2 tail_code2 0 {vdd}
 vtail_en tail_en_drive 0 {vdd}
 rtail_en tail_en_drive tail_en 1k
 vhold hold 0 {v_tail} ac 1

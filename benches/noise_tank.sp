@@ -68,8 +68,8 @@ cw_d2q_n d2q_n 0 8f
 itest xosc.ti_p xosc.ti_n dc 0 ac 1
 
 * mean of the eight varactor gate voltages, each gate taken to carry an eighth of the gain
-bgate gate_mean 0 v=(v(xosc.xbi.vap)+v(xosc.xbi.van)+v(xosc.xbi.vbp)+v(xosc.xbi.vbn)
-+ +v(xosc.xbq.vap)+v(xosc.xbq.van)+v(xosc.xbq.vbp)+v(xosc.xbq.vbn))/8
+bgate gate_mean 0 v=(v(xosc.xbi.xva.vap)+v(xosc.xbi.xva.van)+v(xosc.xbi.xva.vbp)+v(xosc.xbi.xva.vbn)
++ +v(xosc.xbq.xva.vap)+v(xosc.xbq.xva.van)+v(xosc.xbq.xva.vbp)+v(xosc.xbq.xva.vbn))/8
 
 .control
 set num_threads=1

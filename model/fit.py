@@ -309,8 +309,8 @@ def quadrature_lag(t, vi, vq, start):
 
 
 def reduce_oscillator(folder):
-    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
-             "v(xosc.xcore.xqqp.t)", "v(xosc.xcore.xqt0.t)"]
+    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
+             "v(xosc.xcore.xpq.xqp.t)", "v(xosc.xtail.xq0a.t)"]
     measured, drifts, settles, lags, thermal = [], [], [], [], []
     for index, (band, vtune) in enumerate(OSC_POINTS):
         t, data = read_columns(os.path.join(folder, f"point_{index}.dat"), names)
@@ -352,8 +352,8 @@ def reduce_oscillator(folder):
         lags.append(quadrature_lag(t, data["tank_i"], data["tank_q"], t[-1] - 0.5e-9))
 
         end = t >= t[-1] - 1e-9
-        thermal.append((float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
-                        float(np.mean(data["v(xosc.xcore.xqt0.t)"][end]))))
+        thermal.append((float(np.mean((data["v(xosc.xcore.xpi.xqp.t)"][end] + data["v(xosc.xcore.xpq.xqp.t)"][end]) / 2)),
+                        float(np.mean(data["v(xosc.xtail.xq0a.t)"][end]))))
         if index == OSC_AMPLITUDE_POINT:
             side = data["v(xosc.ti_p)"][span]
             amplitude = float(side.max() - side.min()) / 2

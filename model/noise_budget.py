@@ -481,8 +481,8 @@ def run_isf(out, point, params):
     progress(f"kick run: band {point['band']} at {ISF_VTUNE} V, {KICK_PAIRS} pairs of {KICK_CHARGE * 1e15:.1f} "
              f"and {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC kicks into the I tank, {stop * 1e9:.1f} ns")
     folder, _, seconds = simulate(out, "isf", deck, {"kicks.spice": kick_source(kicks, push_start)})
-    names = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.bi_p)", "v(xosc.xcore.ci_p)", "v(xosc.ei_p)",
-             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xqip.t)", "v(xosc.xcore.xqt0.t)"]
+    names = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.xpi.b_p)", "v(xosc.xcore.xpi.k_p)", "v(xosc.ei_p)",
+             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xpi.xqp.t)", "v(xosc.xtail.xq0a.t)"]
     try:
         data = measure.read_wrdata(folder / "isf.dat", names)
     except measure.MeasureError as error:
@@ -576,10 +576,10 @@ def bias_cycle(data, kicks):
     cycle = rise[-1] - rise[-2]
     times = start + np.arange(PHASES) / PHASES * cycle
     points = {}
-    for key, name in (("collector", "v(xosc.ti_p)"), ("base", "v(xosc.xcore.bi_p)"), ("emitter", "v(xosc.ei_p)")):
+    for key, name in (("collector", "v(xosc.ti_p)"), ("base", "v(xosc.xcore.xpi.b_p)"), ("emitter", "v(xosc.ei_p)")):
         points[key] = np.interp(times, *data[name])
     window = (t >= start) & (t <= rise[-1])
-    points["t_core"] = float(np.mean(data["v(xosc.xcore.xqip.t)"][1][window]))
+    points["t_core"] = float(np.mean(data["v(xosc.xcore.xpi.xqp.t)"][1][window]))
     points["tail"] = float(np.mean(data["v(xosc.tail)"][1][window]))
     return points
 

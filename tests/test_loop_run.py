@@ -70,7 +70,7 @@ def test_preset_voltage_wrong_way():
 def write_thermal(path, core_i, core_q, tail, rows=200):
     t = np.linspace(0, 40e-9, rows)
     with open(path, "w") as handle:
-        handle.write("time v(xclk.xosc.xcore.xqip.t) time v(xclk.xosc.xcore.xqqp.t) time v(xclk.xosc.xcore.xqt0.t)\n")
+        handle.write("time v(xclk.xosc.xcore.xpi.xqp.t) time v(xclk.xosc.xcore.xpq.xqp.t) time v(xclk.xosc.xtail.xq0a.t)\n")
         for index, time in enumerate(t):
             late = index >= rows - 5
             values = (core_i if late else 3.0, core_q if late else 3.0, tail if late else 0.5)
