@@ -59,8 +59,8 @@ cw_div_qn div_qn 0 15f
 cw_vtune vtune 0 20f
 
 * HBT temperatures preset to the oscillating steady state at the tuning deck's code
-.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
-.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
+.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
 .ic TAIL_TEMPERATURES
 
 .options method=trap klu trtol=25

@@ -72,15 +72,15 @@ iinj_qn 0 xosc.tq_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 270)
 
 * Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
 * point, so without this the core would drift for about 60 ns after it turns on.
-.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
-.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
+.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
 .ic TAIL_TEMPERATURES
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle
 .options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p
 .save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(vtune)
-+ v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) v(TAIL_PROBE) TAIL_COLLECTORS
++ v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) v(TAIL_PROBE) TAIL_COLLECTORS
 
 .control
 set num_threads=1
@@ -102,7 +102,7 @@ let tank_i = v(xosc.ti_p) - v(xosc.ti_n)
 let tank_q = v(xosc.tq_p) - v(xosc.tq_n)
 let tail = TAIL_CURRENT
 let tail_t = v(TAIL_PROBE)
-wrdata point_INDEX.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xqip.t) v(xosc.xcore.xqqp.t) tail_t
+wrdata point_INDEX.dat tank_i tank_q v(vtune) v(xosc.ti_p) tail v(xosc.xcore.xpi.xqp.t) v(xosc.xcore.xpq.xqp.t) tail_t
 rusage trantime tranpoints
 destroy all
 * point end

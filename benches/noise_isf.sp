@@ -68,8 +68,8 @@ cw_d2q_n d2q_n 0 8f
 
 * Preset the HBT temperatures to their oscillating steady state, so the frequency does not drift
 * for 60 ns after the tail turns on.
-.ic v(xosc.xcore.xqip.t)={t_core} v(xosc.xcore.xqin.t)={t_core}
-.ic v(xosc.xcore.xqqp.t)={t_core} v(xosc.xcore.xqqn.t)={t_core}
+.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
+.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
 .ic TAIL_TEMPERATURES
 
 * Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' shifts of 20 to 200 fs in the zero
@@ -80,9 +80,9 @@ cw_d2q_n d2q_n 0 8f
 .control
 set num_threads=1
 set wr_vecnames
-save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p)
+save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p)
 + v(xosc.ei_p) v(xosc.tail) v(d1i_p) v(d1i_n) v(d2i_p) v(d2i_n)
-+ v(xosc.xcore.xqip.t) v(TAIL_PROBE)
++ v(xosc.xcore.xpi.xqp.t) v(TAIL_PROBE)
 run
 rusage trantime tranpoints
 let tank = v(xosc.ti_p) - v(xosc.ti_n)
@@ -90,8 +90,8 @@ let quad = v(xosc.tq_p) - v(xosc.tq_n)
 let div1 = v(d1i_p) - v(d1i_n)
 let div2 = v(d2i_p) - v(d2i_n)
 let tail_t = v(TAIL_PROBE)
-wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.bi_p) v(xosc.xcore.ci_p) v(xosc.ei_p) v(xosc.tail)
-+ div1 div2 v(xosc.xcore.xqip.t) tail_t
+wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p) v(xosc.ei_p) v(xosc.tail)
++ div1 div2 v(xosc.xcore.xpi.xqp.t) tail_t
 quit
 .endc
 .end

@@ -431,8 +431,8 @@ def read_windows(t, band, vtune):
 def reduce_oscillator(folder, forced=False):
     """Tuning points of a deck: settled frequencies, or with forced set, the order after a start
     forced into the wrong order."""
-    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xqip.t)",
-             "v(xosc.xcore.xqqp.t)", "tail_t"]
+    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
+             "v(xosc.xcore.xpq.xqp.t)", "tail_t"]
     points = read_points(folder)
     measured, drifts, settles, lags, thermal = [], [], [], [], []
     amplitude = tail = None
@@ -470,7 +470,7 @@ def reduce_oscillator(folder, forced=False):
         measured.append([band, vtune, float(freq)])
         drifts.append(float(freq - early))
         end = t >= t[-1] - 1e-9
-        thermal.append((float(np.mean((data["v(xosc.xcore.xqip.t)"][end] + data["v(xosc.xcore.xqqp.t)"][end]) / 2)),
+        thermal.append((float(np.mean((data["v(xosc.xcore.xpi.xqp.t)"][end] + data["v(xosc.xcore.xpq.xqp.t)"][end]) / 2)),
                         float(np.mean(data["tail_t"][end]))))
         if (band, vtune) == OSC_AMPLITUDE_POINT:
             side = data["v(xosc.ti_p)"][span]

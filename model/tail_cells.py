@@ -1,7 +1,8 @@
 """Oscillator tail cells in the decks"""
 
 # Every tail cell, the first of them also the tail's temperature probe
-CELLS = tuple(f"xosc.xcore.xqt{index}" for index in range(6))
+CELLS = tuple(f"xosc.xtail.{name}" for name in (
+    "xq0a", "xq0b", "xq0c", "xq1", "xq2", "xq3", "xq4", "xq5", "xq6a", "xq6b", "xq7a", "xq7b"))
 
 
 class TailError(Exception):

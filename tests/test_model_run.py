@@ -119,8 +119,8 @@ def test_tail_cells_fill_every_placeholder():
     for name in ("amp", "osc"):
         deck = model_run.tail_cells.substitute((model_run.ROOT / "benches" / f"model_{name}.sp").read_text())
         assert "TAIL_" not in deck
-        assert "@q.xosc.xcore.xqt5.qnpn13g2[ic]" in deck
-        assert "v(xosc.xcore.xqt0.t)={t_tail}" in deck
+        assert "@q.xosc.xtail.xq7b.qnpn13g2[ic]" in deck
+        assert "v(xosc.xtail.xq0a.t)={t_tail}" in deck
 
 
 def test_tuning_decks_run_at_the_calibrated_code():
