@@ -17,6 +17,7 @@ HARMONICS = 4
 VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)", "v(cp_ready)"]
 SAMPLES_PER_PERIOD = 1600
 FLOOR = 1e-9
+SETTLED_DB = 1.0
 
 
 def ripple_amplitudes(t, v, fref=FREF, periods=PERIODS, harmonics=HARMONICS):
@@ -78,6 +79,40 @@ def spur_figures(t, v, kvco, fref=FREF, periods=PERIODS, harmonics=HARMONICS):
     }
 
 
+def settled_spur(t, v, kvco, fref=FREF, periods=PERIODS, harmonics=HARMONICS):
+    """Spur figures of the last window, refused unless the window before it gives the same level.
+
+    A ripple read on a tail that is still settling moves from one window to the next, so the two
+    windows of periods reference periods each must agree within SETTLED_DB.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise measure.MeasureError("ripple needs matching time and value arrays")
+    span = periods / fref
+    earlier = t <= t[-1] - span
+    if t[-1] - t[0] < 2 * span or np.count_nonzero(earlier) < 2:
+        raise measure.MeasureError(f"{(t[-1] - t[0]) * 1e9:.2f} ns of data, need two windows of {span * 1e9:.2f} ns")
+    last = spur_figures(t, v, kvco, fref, periods, harmonics)
+    before = spur_figures(t[earlier], v[earlier], kvco, fref, periods, harmonics)
+    change = abs(last["ref_spur_dbc"] - before["ref_spur_dbc"])
+    if change > SETTLED_DB:
+        raise measure.MeasureError(f"spur moved {change:.2f} dB between the last two windows, not settled")
+    last["spur_change_db"] = change
+    return last
+
+
+def worst_spur(spurs):
+    """Highest spur of a mapping from lock point to its spur figures, with that lock point."""
+    if not spurs:
+        raise measure.MeasureError("no lock point gave a spur")
+    levels = {point: figures["ref_spur_dbc"] for point, figures in spurs.items()}
+    if not all(math.isfinite(level) for level in levels.values()):
+        raise measure.MeasureError(f"spur levels not finite: {levels}")
+    point = max(levels, key=levels.get)
+    return point, levels[point]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Reference spur from a settled run's vtune")
     parser.add_argument("data", help="settling run data, as loop_settle.py writes it")
@@ -85,7 +120,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         data = measure.read_wrdata(args.data, VECTORS)
-        result = spur_figures(*data["v(vtune)"], args.kvco)
+        result = settled_spur(*data["v(vtune)"], args.kvco)
     except measure.MeasureError as error:
         print(f"spur_post: error: {error}", file=sys.stderr)
         return 1

@@ -111,7 +111,7 @@ def run_post(path):
 
 
 def test_command_line_reads_a_run(tmp_path):
-    t = uneven_time()
+    t = uneven_time(60e-9)
     flat = np.full_like(t, 1.2)
     write_wrdata(tmp_path / "loop.dat", t, [flat, flat, 0.55 + 100e-6 * np.sin(2 * np.pi * FREF * t), flat, flat])
     result = run_post(tmp_path / "loop.dat")
@@ -129,3 +129,41 @@ def test_command_line_fails_on_missing_or_garbled_file(tmp_path):
     short = tmp_path / "short.dat"
     short.write_text("time v(ref_pfd) time v(fb) time v(vtune)\n1e-9 0 1e-9 0 1e-9 0.5\n")
     assert run_post(short).returncode != 0
+
+
+def test_settled_ripple_gives_the_last_window():
+    t = uneven_time(60e-9)
+    v = 0.55 + 100e-6 * np.sin(2 * np.pi * FREF * t)
+    result = spur_post.settled_spur(t, v, KVCO)
+    print("steady 100 uV over two windows:", result)
+    assert result["ref_spur_dbc"] == pytest.approx(expected_dbc(100e-6), abs=0.1)
+    assert result["spur_change_db"] < 0.1
+
+
+def test_growing_ripple_is_not_settled():
+    t = uneven_time(60e-9)
+    v = 0.55 + 100e-6 * (t / 30e-9) * np.sin(2 * np.pi * FREF * t)
+    print("ripple that doubles from one window to the next")
+    with pytest.raises(measure.MeasureError):
+        spur_post.settled_spur(t, v, KVCO)
+
+
+def test_settled_spur_needs_two_windows():
+    t = uneven_time(40e-9)
+    with pytest.raises(measure.MeasureError):
+        spur_post.settled_spur(t, 0.55 + 100e-6 * np.sin(2 * np.pi * FREF * t), KVCO)
+
+
+@pytest.mark.parametrize("levels, worst", [((-70.0, -60.0, -65.0), 0.55), ((-60.0, -70.0, -75.0), 0.35),
+                                           ((-75.0, -70.0, -60.0), 0.75)])
+def test_worst_lock_point_in_every_order(levels, worst):
+    spurs = {point: {"ref_spur_dbc": level} for point, level in zip((0.35, 0.55, 0.75), levels)}
+    print("spurs:", spurs)
+    assert spur_post.worst_spur(spurs) == (worst, -60.0)
+
+
+def test_worst_spur_refuses_nothing_or_nan():
+    with pytest.raises(measure.MeasureError):
+        spur_post.worst_spur({})
+    with pytest.raises(measure.MeasureError):
+        spur_post.worst_spur({0.35: {"ref_spur_dbc": -70.0}, 0.55: {"ref_spur_dbc": float("nan")}})
