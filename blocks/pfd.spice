@@ -33,20 +33,17 @@ xt_dnb_p qb_dn low dnb_0 vdd sg13_lv_pmos w=1.12u l=0.13u    ; matches the flop'
 xb_dnb1 dnb_1 dnb_0 vdd vss sg13g2_inv_1
 xb_dnb dnb dnb_1 vdd vss sg13g2_inv_2
 
-* sampling clocks
-* The delay is the flop's clock to output plus the reset pulse plus the window, built from the same
-* kit cells so that the window tracks over corners.
-xd_ref1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
-xd_ref2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
-xd_ref3 ref_late ref_d2 vdd vss sg13g2_dlygate4sd1_1
-xd_fb1 fb_d1 fb vdd vss sg13g2_dlygate4sd3_1
-xd_fb2 fb_d2 fb_d1 vdd vss sg13g2_dlygate4sd3_1
-xd_fb3 fb_late fb_d2 vdd vss sg13g2_dlygate4sd1_1
-
 * lock sampler
-xff_sup s_up s_up_b ref_late up high vdd vss sg13g2_dfrbp_1
-xff_sdn s_dn s_dn_b fb_late dn high vdd vss sg13g2_dfrbp_1
-xg_window in_window s_up s_dn vdd vss sg13g2_nor2_1
+* Each clock input is sampled a delay cell after the other one rises, so in_window is high when
+* neither lags by more than the cell's delay less the flop's setup time. Sampling up and down
+* instead made the window the difference between the delay and the flops' clock to output plus the
+* reset pulse, and at ss and -40 C, where the delay cells slow by 12 % and the flops and reset by
+* 40 %, every pulse was sampled still high.
+xd_ref ref_late ref vdd vss sg13g2_dlygate4sd2_1       ; window, 120 to 220 ps of delay over the corners
+xd_fb fb_late fb vdd vss sg13g2_dlygate4sd2_1          ; same window for a lagging reference
+xff_sfb s_fb s_fb_b ref_late fb high vdd vss sg13g2_dfrbp_1
+xff_sref s_ref s_ref_b fb_late ref high vdd vss sg13g2_dfrbp_1
+xg_window in_window s_fb s_ref vdd vss sg13g2_and2_1
 
 * wire estimates
 cw_reset reset_b vss 3f        ; wire estimate
