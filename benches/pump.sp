@@ -1,10 +1,7 @@
 PFD, charge pump, filter and bias bench
 
-.include $ROOT/blocks/bias.spice
-.include $ROOT/blocks/pfd.spice
-.include $ROOT/blocks/cp.spice
-.include $ROOT/blocks/lpf.spice
-.include $ROOT/blocks/vtune_mon.spice
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 
 .param tref=3.2n step=30p
 .param twin=48.8n
@@ -49,36 +46,12 @@ xr_dhi vcp_dhi am_dhi 0 rppd w=40u l=0.8u
 vam_dhi held_hi am_dhi 0
 vheld_hi held_hi 0 0.8
 
-* reference and feedback drivers at phase zero
+* reference driver and enable request
+* The pumps are enabled by their own ready flags, after a request at 40 ns, as the sequencer does.
 vref_src ref_src 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
-vfb_src fb_src 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
-xdrv_ref1 ref_b ref_src vdd 0 sg13g2_inv_1
-xdrv_ref2 ref ref_b vdd 0 sg13g2_inv_2
-xdrv_fb1 fb_b fb_src vdd 0 sg13g2_inv_1
-xdrv_fb2 fb fb_b vdd 0 sg13g2_inv_2
-cw_ref ref 0 10f               ; wire estimate
-cw_fb fb 0 10f                 ; wire estimate
-
-* locked chain at phase zero
-* The pump is enabled by its own ready flag, after a request at 40 ns, as the sequencer does.
-xbias_t iref_t vbt_t vdd vcc 0 bias
 vreq req_src 0 pwl(0 0 40n 0 40.05n {vdd})
 xreq req req_src_b vdd 0 sg13g2_inv_1
 xreq_b req_src_b req_src vdd 0 sg13g2_inv_1
-xen en ready_t req vdd 0 sg13g2_and2_1
-xpfd ref fb up upb dn dnb in_window vdd 0 pfd
-xcp up upb dn dnb cp_out en low low low high low level_low level_mid level_high iref_t ready_t vdd 0 cp
-vam_q cp_out vcp 0
-xlpf vcp vtune 0 lpf
-xmon_t vtune vctrl_low vctrl_high level_low level_mid level_high vdd 0 vtune_mon
-cw_up up 0 5f                  ; wire estimate
-cw_dn dn 0 5f                  ; wire estimate
-cw_vcp vcp 0 20f               ; wire estimate
-cw_vtune vtune 0 20f           ; wire estimate
-cw_level_low level_low 0 20f   ; wire estimate
-cw_level_mid level_mid 0 20f   ; wire estimate
-cw_level_high level_high 0 20f ; wire estimate
-.ic v(vcp)=0.55 v(cp_out)=0.55 v(xlpf.zero)=0.55 v(vtune)=0.55
 
 * phase sweeps into the loop filter at vcp 0.37, 0.55 and 0.75 V, each chain on its own bias
 * The feedback period is 30 ps short of the reference, so the phase error falls by 30 ps a cycle as
@@ -105,7 +78,14 @@ cw_up_s037 up_s037 0 5f
 cw_dn_s037 dn_s037 0 5f
 cw_vcp_s037 vcp_s037 0 20f
 cw_vtune_s037 vtune_s037 0 20f
+* filter preset, with every MIM capacitor's inner node
 .ic v(vcp_s037)=0.37 v(out_s037)=0.37 v(xlpf_s037.zero)=0.37 v(vtune_s037)=0.37
+.ic v(xvar_s037.1)=0.37 v(xlpf_s037.xc1_01.1)=0.37 v(xlpf_s037.xc1_02.1)=0.37 v(xlpf_s037.xc1_03.1)=0.37 v(xlpf_s037.xc1_04.1)=0.37
+.ic v(xlpf_s037.xc1_05.1)=0.37 v(xlpf_s037.xc1_06.1)=0.37 v(xlpf_s037.xc1_07.1)=0.37 v(xlpf_s037.xc1_08.1)=0.37 v(xlpf_s037.xc1_09.1)=0.37
+.ic v(xlpf_s037.xc1_10.1)=0.37 v(xlpf_s037.xc1_11.1)=0.37 v(xlpf_s037.xc1_12.1)=0.37 v(xlpf_s037.xc1_13.1)=0.37 v(xlpf_s037.xc1_14.1)=0.37
+.ic v(xlpf_s037.xc1_15.1)=0.37 v(xlpf_s037.xc1_16.1)=0.37 v(xlpf_s037.xc1_17.1)=0.37 v(xlpf_s037.xc1_18.1)=0.37 v(xlpf_s037.xc1_19.1)=0.37
+.ic v(xlpf_s037.xc1_20.1)=0.37 v(xlpf_s037.xc1_21.1)=0.37 v(xlpf_s037.xc1_22.1)=0.37 v(xlpf_s037.xc1_23.1)=0.37 v(xlpf_s037.xc1_24.1)=0.37
+.ic v(xlpf_s037.xc1_25.1)=0.37 v(xlpf_s037.xc2_1.1)=0.37 v(xlpf_s037.xc2_2.1)=0.37 v(xlpf_s037.xc2_3.1)=0.37 v(xlpf_s037.xc2_4.1)=0.37
 
 xbias_s055 iref_s055 vbt_s055 vdd vcc 0 bias
 xdrv_rs055a ref_s055_b ref_src vdd 0 sg13g2_inv_1
@@ -125,7 +105,14 @@ cw_up_s055 up_s055 0 5f
 cw_dn_s055 dn_s055 0 5f
 cw_vcp_s055 vcp_s055 0 20f
 cw_vtune_s055 vtune_s055 0 20f
+* filter preset, with every MIM capacitor's inner node
 .ic v(vcp_s055)=0.55 v(out_s055)=0.55 v(xlpf_s055.zero)=0.55 v(vtune_s055)=0.55
+.ic v(xvar_s055.1)=0.55 v(xlpf_s055.xc1_01.1)=0.55 v(xlpf_s055.xc1_02.1)=0.55 v(xlpf_s055.xc1_03.1)=0.55 v(xlpf_s055.xc1_04.1)=0.55
+.ic v(xlpf_s055.xc1_05.1)=0.55 v(xlpf_s055.xc1_06.1)=0.55 v(xlpf_s055.xc1_07.1)=0.55 v(xlpf_s055.xc1_08.1)=0.55 v(xlpf_s055.xc1_09.1)=0.55
+.ic v(xlpf_s055.xc1_10.1)=0.55 v(xlpf_s055.xc1_11.1)=0.55 v(xlpf_s055.xc1_12.1)=0.55 v(xlpf_s055.xc1_13.1)=0.55 v(xlpf_s055.xc1_14.1)=0.55
+.ic v(xlpf_s055.xc1_15.1)=0.55 v(xlpf_s055.xc1_16.1)=0.55 v(xlpf_s055.xc1_17.1)=0.55 v(xlpf_s055.xc1_18.1)=0.55 v(xlpf_s055.xc1_19.1)=0.55
+.ic v(xlpf_s055.xc1_20.1)=0.55 v(xlpf_s055.xc1_21.1)=0.55 v(xlpf_s055.xc1_22.1)=0.55 v(xlpf_s055.xc1_23.1)=0.55 v(xlpf_s055.xc1_24.1)=0.55
+.ic v(xlpf_s055.xc1_25.1)=0.55 v(xlpf_s055.xc2_1.1)=0.55 v(xlpf_s055.xc2_2.1)=0.55 v(xlpf_s055.xc2_3.1)=0.55 v(xlpf_s055.xc2_4.1)=0.55
 
 xbias_s075 iref_s075 vbt_s075 vdd vcc 0 bias
 xdrv_rs075a ref_s075_b ref_src vdd 0 sg13g2_inv_1
@@ -145,7 +132,14 @@ cw_up_s075 up_s075 0 5f
 cw_dn_s075 dn_s075 0 5f
 cw_vcp_s075 vcp_s075 0 20f
 cw_vtune_s075 vtune_s075 0 20f
+* filter preset, with every MIM capacitor's inner node
 .ic v(vcp_s075)=0.75 v(out_s075)=0.75 v(xlpf_s075.zero)=0.75 v(vtune_s075)=0.75
+.ic v(xvar_s075.1)=0.75 v(xlpf_s075.xc1_01.1)=0.75 v(xlpf_s075.xc1_02.1)=0.75 v(xlpf_s075.xc1_03.1)=0.75 v(xlpf_s075.xc1_04.1)=0.75
+.ic v(xlpf_s075.xc1_05.1)=0.75 v(xlpf_s075.xc1_06.1)=0.75 v(xlpf_s075.xc1_07.1)=0.75 v(xlpf_s075.xc1_08.1)=0.75 v(xlpf_s075.xc1_09.1)=0.75
+.ic v(xlpf_s075.xc1_10.1)=0.75 v(xlpf_s075.xc1_11.1)=0.75 v(xlpf_s075.xc1_12.1)=0.75 v(xlpf_s075.xc1_13.1)=0.75 v(xlpf_s075.xc1_14.1)=0.75
+.ic v(xlpf_s075.xc1_15.1)=0.75 v(xlpf_s075.xc1_16.1)=0.75 v(xlpf_s075.xc1_17.1)=0.75 v(xlpf_s075.xc1_18.1)=0.75 v(xlpf_s075.xc1_19.1)=0.75
+.ic v(xlpf_s075.xc1_20.1)=0.75 v(xlpf_s075.xc1_21.1)=0.75 v(xlpf_s075.xc1_22.1)=0.75 v(xlpf_s075.xc1_23.1)=0.75 v(xlpf_s075.xc1_24.1)=0.75
+.ic v(xlpf_s075.xc1_25.1)=0.75 v(xlpf_s075.xc2_1.1)=0.75 v(xlpf_s075.xc2_2.1)=0.75 v(xlpf_s075.xc2_3.1)=0.75 v(xlpf_s075.xc2_4.1)=0.75
 
 * in_window copies, feedback lagging by a growing phase, two interleaved ramps
 vref_w ref_w_src 0 pulse(0 {vdd} {twin+0.2n} 50p 50p {tref/2-50p} {tref})
@@ -178,8 +172,10 @@ xld_w2d ld_w2d dn_w2 high vdd 0 sg13g2_nand2_1
 set num_threads=1
 set all_ok = 1
 
+* The run starts from zero with the filters preset. An operating point with the presets failed at
+* ss and -40 C, and ngspice's transient fallback dropped them, so the sweeps ran near vcp 0.07 V.
 echo "pump: transient from the supply ramp, 92 ns"
-tran 2p 92n 0 20p
+tran 2p 92n 0 20p uic
 meas tran vdd_end find v(vdd) at=50n
 let half_v = vdd_end/2
 set half = $&half_v
@@ -242,28 +238,6 @@ wrdata sweep.txt i(vam_s037) v(ref_s037) v(fb_s037) v(vcp_s037) i(vam_s055) v(re
 
 * replica settling from the supply ramp, on the pump sinking at 0.55 V, measured by pump_post.py
 wrdata replica.txt v(xcp_dmid.vbn) v(rdy_dmid)
-meas tran t_ready_t when v(ready_t)=$half rise=1
-if t_ready_t > 55n
-  set all_ok = 0
-  echo "pump: the chain's pump was not ready before its charge window"
-end
-
-* net charge over nine cycles at phase zero
-* A positive offset means the pump sinks net charge, so in lock fb trails ref by that time. At the
-* default tolerances the integral carries about 2 ps of numerical error (reltol=1e-4 agrees with a
-* 5 ps step to 0.3 ps), but it takes 1.7 times as long and would exceed the 20 minute limit.
-meas tran qnet integ i(vam_q) from=60.8n to=89.6n
-let icp_avg = (up_mid+dn_mid)/2*1e-6
-let charge_fc = qnet/9*1e15
-let static_offset_ps = -qnet/9/icp_avg*1e12
-echo "pump: net charge $&charge_fc fC a cycle at phase zero"
-meas tran vcp_end find v(vcp) at=89.6n
-
-* reset pulse at phase zero
-meas tran wup trig v(up) val=$half rise=19 targ v(up) val=$half fall=19
-meas tran wdn trig v(dn) val=$half rise=19 targ v(dn) val=$half fall=19
-let reset_pulse_ps = wup*1e12
-let reset_pulse_dn_ps = wdn*1e12
 
 * in_window against the phase error, fb lagging
 * The two ramps interleave, so the samples step by 15 ps. Stale values are cleared before each find.
@@ -325,9 +299,6 @@ if $all_ok = 1
   echo "icp_up_ua = $&up_mid"
   echo "icp_dn_ua = $&dn_mid"
   echo "cp_mismatch_pct = $&worst"
-  echo "static_offset_ps = $&static_offset_ps"
-  echo "reset_pulse_ps = $&reset_pulse_ps"
-  echo "reset_pulse_dn_ps = $&reset_pulse_dn_ps"
   echo "in_window_ps = $&in_window_ps"
 end
 rusage time

@@ -1,4 +1,4 @@
-"""Pump bias settling and charge gain"""
+"""Pump bias settling, charge gain and static offset"""
 
 import os
 import sys
@@ -19,6 +19,12 @@ CYCLE_BEFORE = 0.8e-9
 CYCLE_AFTER = 2.4e-9
 SHORT_PS = 50.0
 LONG_PS = 150.0
+
+OFFSET_HOLDS = (0.35, 0.55, 0.75)
+OFFSET_BOUND_PS = 12.0
+OFFSET_STEPS = 6
+SETTLED_FC = 0.05
+SETTLED_SHARE = 0.05
 
 
 WaveError = measure.MeasureError
@@ -157,10 +163,95 @@ def sweep_figures(time, chains, held, vdd):
     return figures
 
 
+def read_bisection(path):
+    """Bisection steps of the offset deck: step, vcp, phase (ps) and the charge of two cycles (fC)."""
+    if not os.path.isfile(path):
+        raise WaveError(f"no bisection file at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            try:
+                row = [float(field) for field in line.split()]
+            except ValueError:
+                raise WaveError(f"line {number} of {path} is not numeric") from None
+            if len(row) != 5 or not numpy.all(numpy.isfinite(row)):
+                raise WaveError(f"line {number} of {path} must hold 5 finite numbers")
+            rows.append(row)
+    steps = {}
+    for step, vcp, phase, first, second in rows:
+        match = [hold for hold in OFFSET_HOLDS if abs(vcp - hold) < 1e-6]
+        if not match or step != int(step) or step < 0:
+            raise WaveError(f"{path} holds a step {step:g} at vcp {vcp:g} V that no chain ran")
+        steps.setdefault(match[0], []).append((int(step), phase, first, second))
+    if sorted(steps) != sorted(OFFSET_HOLDS):
+        raise WaveError(f"{path} has steps at vcp {sorted(steps)} V only")
+    return steps
+
+
+def static_offset(steps, bound=OFFSET_BOUND_PS, count=OFFSET_STEPS):
+    """Phase of zero net charge from one chain's bisection steps, in ps (fb after ref).
+
+    Each step's two cycles must agree, so that no step was read on a settling pump. The bracket is the
+    highest phase that sank net charge and the lowest that sourced it. It must be as narrow as the
+    steps allow and lie inside the bound, and the offset is interpolated across it.
+    """
+    if len(steps) < count:
+        raise WaveError(f"{len(steps)} bisection steps, expected {count}")
+    if sorted(step for step, *_ in steps) != list(range(len(steps))):
+        raise WaveError("bisection steps missing or repeated")
+    phases = []
+    charges = []
+    for step, phase, first, second in steps:
+        charge = (first + second) / 2
+        if abs(first - second) > SETTLED_FC + SETTLED_SHARE * abs(charge):
+            raise WaveError(f"step {step} at {phase:+.3f} ps read {first:+.3f} and {second:+.3f} fC, not settled")
+        if abs(phase) > bound:
+            raise WaveError(f"step {step} at {phase:+.3f} ps lies outside the bound of {bound} ps")
+        phases.append(phase)
+        charges.append(charge)
+    phases = numpy.array(phases)
+    charges = numpy.array(charges)
+    sinking = charges <= 0
+    if sinking.all() or not sinking.any():
+        side = "sank" if sinking.all() else "sourced"
+        raise WaveError(f"the pump {side} net charge at every phase, so the offset lies beyond {bound} ps")
+    low = numpy.argmax(numpy.where(sinking, phases, -numpy.inf))
+    high = numpy.argmin(numpy.where(sinking, numpy.inf, phases))
+    if phases[low] >= phases[high]:
+        raise WaveError(f"sank at {phases[low]:+.3f} ps above a phase that sourced ({phases[high]:+.3f} ps)")
+    width = 2 * bound / 2 ** count
+    if phases[high] - phases[low] > width * 1.001:
+        raise WaveError(f"bracket {phases[low]:+.3f} to {phases[high]:+.3f} ps is wider than {width:.3f} ps")
+    return phases[low] - charges[low] * (phases[high] - phases[low]) / (charges[high] - charges[low])
+
+
+def worst_offset(offsets):
+    """Largest offset by magnitude, sign kept, with its vcp."""
+    if not offsets:
+        raise WaveError("no static offset to pick from")
+    vcp = max(offsets, key=lambda hold: abs(offsets[hold]))
+    return vcp, offsets[vcp]
+
+
 def analyse(time, vbn, ready, vdd):
     vbn_time = settle_time(time, vbn)
     ready_time = rise_time(time, ready, vdd / 2)
     return vbn_time, ready_time, max(vbn_time, ready_time)
+
+
+def offset_figures(steps):
+    """Static offset at each vcp and the worst of them."""
+    offsets = {}
+    for vcp in OFFSET_HOLDS:
+        for step, phase, first, second in sorted(steps[vcp]):
+            print(f"pump_post: vcp {vcp:.2f} V, step {step}, phase {phase:+8.4f} ps,"
+                  f" charge {first:+7.3f} and {second:+7.3f} fC")
+        offsets[vcp] = static_offset(steps[vcp])
+    vcp, worst = worst_offset(offsets)
+    figures = {f"static_offset_{round(hold * 100):03d}_ps": offsets[hold] for hold in OFFSET_HOLDS}
+    figures["static_offset_ps"] = worst
+    print(f"pump_post: largest static offset {worst:+.3f} ps at vcp {vcp:.2f} V")
+    return figures
 
 
 def main():
@@ -172,6 +263,7 @@ def main():
         held = read_held(os.path.join(folder, "held.txt"))
         sweep_time, chains = read_sweep(os.path.join(folder, "sweep.txt"))
         figures = sweep_figures(sweep_time, chains, held, vdd)
+        figures.update(offset_figures(read_bisection(os.path.join(folder, "bisect.txt"))))
     except (KeyError, ValueError) as error:
         print(f"pump_post: no usable supply voltage ({error})")
         return 1

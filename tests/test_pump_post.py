@@ -166,6 +166,7 @@ def write_sweep(folder, chains, stop=90e-9):
             columns += [time, wave]
     numpy.savetxt(os.path.join(folder, "sweep.txt"), numpy.column_stack(columns))
     numpy.savetxt(os.path.join(folder, "held.txt"), numpy.array(HELD))
+    write_bisection(folder, OFFSETS)
 
 
 def chain_gains(short_gain, offset_ps, long_gain, vcp):
@@ -252,3 +253,111 @@ def test_script_fails_on_bad_sweep(tmp_path):
     write_sweep(tmp_path, chains, stop=60e-9)
     result = run(tmp_path)
     assert result.returncode != 0 and "gain_short_min" not in result.stdout
+
+
+# Static offset by bisection
+
+SLOPE_FC_PS = 0.44
+OFFSETS = {0.35: 0.5, 0.55: -1.0, 0.75: 2.0}
+
+
+def bisection_steps(offset_ps, vcp, slope=SLOPE_FC_PS, unsettled_step=None):
+    """Steps of the deck's bisection on a pump that gives slope * (phase - offset) fC a cycle."""
+    bound, count = pump_post.OFFSET_BOUND_PS, pump_post.OFFSET_STEPS
+    low, high = -bound, bound
+    rows = []
+    for step in range(count):
+        phase = (low + high) / 2
+        charge = slope * (phase - offset_ps)
+        first = charge + (0.5 if step == unsettled_step else 0.0)
+        rows.append((step, vcp, phase, first, charge))
+        if charge > 0:
+            high = phase
+        else:
+            low = phase
+    ends = [end for end in (low, high) if abs(end) == bound]
+    if ends:
+        charge = slope * (ends[0] - offset_ps)
+        rows.append((count, vcp, ends[0], charge, charge))
+    return rows
+
+
+def write_bisection(folder, offsets, **options):
+    rows = [row for vcp, offset in offsets.items() for row in bisection_steps(offset, vcp, **options)]
+    numpy.savetxt(os.path.join(folder, "bisect.txt"), numpy.array(rows))
+
+
+def steps_of(offset_ps, **options):
+    return [(step, phase, first, second) for step, _, phase, first, second in bisection_steps(offset_ps, 0.55, **options)]
+
+
+@pytest.mark.parametrize("offset", [2.3, -4.1, 0.0])
+def test_bisection_reads_known_offset(offset):
+    print(f"pump_post: bisection on a pump whose charge crosses zero at {offset} ps")
+    assert pump_post.static_offset(steps_of(offset)) == pytest.approx(offset, abs=0.01)
+
+
+def test_offset_near_the_bound_uses_the_end_step():
+    print("pump_post: offset at 11.9 ps, the bracket's end read after the last step")
+    steps = steps_of(11.9)
+    assert len(steps) == pump_post.OFFSET_STEPS + 1
+    assert pump_post.static_offset(steps) == pytest.approx(11.9, abs=0.01)
+
+
+def test_offset_beyond_the_bound_fails():
+    print("pump_post: offsets of +20 and -20 ps, outside the bracket")
+    for offset in (20.0, -20.0):
+        with pytest.raises(pump_post.WaveError):
+            pump_post.static_offset(steps_of(offset))
+
+
+def test_unsettled_step_fails():
+    print("pump_post: one step whose two cycles differ by 0.5 fC")
+    with pytest.raises(pump_post.WaveError):
+        pump_post.static_offset(steps_of(1.0, unsettled_step=3))
+
+
+def test_wrong_sign_or_missing_steps_fail():
+    print("pump_post: a pump that corrects the wrong way, and a bisection cut short")
+    with pytest.raises(pump_post.WaveError):
+        pump_post.static_offset(steps_of(1.0, slope=-SLOPE_FC_PS))
+    with pytest.raises(pump_post.WaveError):
+        pump_post.static_offset(steps_of(1.0)[:-2])
+    with pytest.raises(pump_post.WaveError):
+        pump_post.static_offset(steps_of(1.0)[1:])
+
+
+@pytest.mark.parametrize("offsets, worst", [({0.35: 1.0, 0.55: -3.0, 0.75: 2.0}, (0.55, -3.0)),
+                                            ({0.35: -3.0, 0.55: 1.0, 0.75: 2.5}, (0.35, -3.0)),
+                                            ({0.35: 0.2, 0.55: -1.0, 0.75: 4.0}, (0.75, 4.0))])
+def test_worst_offset_keeps_its_sign_in_every_order(offsets, worst):
+    print(f"pump_post: offsets {offsets}")
+    assert pump_post.worst_offset(offsets) == worst
+
+
+def test_script_prints_each_offset_and_the_worst(tmp_path):
+    print("pump_post: whole script with offsets of +0.5, -1.0 and +2.0 ps")
+    write(tmp_path, *waveform(ready_at=32e-9))
+    write_sweep(tmp_path, [chain_gains(1.0, 0.0, 1.0, vcp) for vcp in (0.37, 0.55, 0.75)])
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["static_offset_035_ps"]) == pytest.approx(0.5, abs=0.01)
+    assert float(figures["static_offset_055_ps"]) == pytest.approx(-1.0, abs=0.01)
+    assert float(figures["static_offset_ps"]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_script_fails_on_bad_bisection(tmp_path):
+    print("pump_post: missing, garbled and one-chain bisection files")
+    write(tmp_path, *waveform(ready_at=32e-9))
+    write_sweep(tmp_path, [chain_gains(1.0, 0.0, 1.0, vcp) for vcp in (0.37, 0.55, 0.75)])
+    os.remove(tmp_path / "bisect.txt")
+    result = run(tmp_path)
+    assert result.returncode != 0 and "static_offset_ps" not in result.stdout
+    write_bisection(tmp_path, OFFSETS)
+    with open(tmp_path / "bisect.txt", "a") as handle:
+        handle.write("7 0.55 oops 0.1 0.1\n")
+    assert run(tmp_path).returncode != 0
+    write_bisection(tmp_path, {0.55: 1.0})
+    result = run(tmp_path)
+    assert result.returncode != 0 and "static_offset_ps" not in result.stdout
