@@ -112,9 +112,10 @@ cw_vtune_075 vtune_075 0 20f
 set num_threads=1
 
 * bisection bracket and schedule
-* Step s moves the feedback delays 2.5 ns after reference edge 19+4s, lets two cycles settle and
+* Step s moves the feedback delays 2.5 ns after reference edge 19+5s, lets three cycles settle and
 * integrates the pump charge over the next two. After a phase step the charge a cycle settles with a
-* time constant of about one cycle, so one settling cycle left up to 20 % of the step's change. Phases are fb after ref, in ps. The bracket lives in
+* time constant of one cycle at tt and longer at ss_hot, so one settling cycle left up to 20 % of
+* the step's change. Phases are fb after ref, in ps. The bracket lives in
 * the const plot, because a vector made in the paused transient's plot is overwritten on resume.
 let bound = 12
 let steps = 6
@@ -126,10 +127,10 @@ let delay = vector(3)*0
 let step = 0
 let last = steps
 let level = 0
-let stop_time = 1e-9 + (first_edge + 3)*3.2e-9 + 2.5e-9
-echo "pump_offset: transient from the supply ramp, 6 bisection steps of 4 cycles from 65 ns"
+let stop_time = 1e-9 + (first_edge + 4)*3.2e-9 + 2.5e-9
+echo "pump_offset: transient from the supply ramp, 6 bisection steps of 5 cycles from 65 ns"
 stop when time > $&stop_time
-tran 2p 160n 0 20p uic
+tran 2p 180n 0 20p uic
 
 while step < last
   setplot tran1
@@ -145,14 +146,14 @@ while step < last
     let enables[2] = enable_075*1e9
     let enabled_ns = vecmax(enables)
     echo "pump_enabled_ns = $&enabled_ns"
-    let reset_from = 1e-9 + (const.first_edge + 2)*3.2e-9 - 0.5e-9
+    let reset_from = 1e-9 + (const.first_edge + 3)*3.2e-9 - 0.5e-9
     meas tran reset_up_s trig v(up_055) val=$&half td=$&reset_from rise=1 targ v(up_055) val=$&half td=$&reset_from fall=1
     meas tran reset_dn_s trig v(dn_055) val=$&half td=$&reset_from rise=1 targ v(dn_055) val=$&half td=$&reset_from fall=1
     let reset_pulse_ps = reset_up_s*1e12
     let reset_pulse_dn_ps = reset_dn_s*1e12
     echo "reset_pulse_ps = $&reset_pulse_ps"
     echo "reset_pulse_dn_ps = $&reset_pulse_dn_ps"
-    let window_at = 1e-9 + (const.first_edge + 3)*3.2e-9 + 2.4e-9
+    let window_at = 1e-9 + (const.first_edge + 4)*3.2e-9 + 2.4e-9
     meas tran lock_035 find v(win_035) at=$&window_at
     meas tran lock_055 find v(win_055) at=$&window_at
     meas tran lock_075 find v(win_075) at=$&window_at
@@ -162,7 +163,7 @@ while step < last
   end
 
   * charge of each of the two settled cycles, in fC
-  let cycle_one = 1e-9 + (const.first_edge + 4*const.step + 2)*3.2e-9 - 0.8e-9
+  let cycle_one = 1e-9 + (const.first_edge + 5*const.step + 3)*3.2e-9 - 0.8e-9
   let cycle_two = cycle_one + 3.2e-9
   let cycle_end = cycle_two + 3.2e-9
   meas tran q035_one integ i(vam_035) from=$&cycle_one to=$&cycle_two
@@ -227,7 +228,7 @@ while step < last
   * move the feedback edges and run on
   let step = step + 1
   if step < last
-    let stop_time = 1e-9 + (first_edge + 4*step + 3)*3.2e-9 + 2.5e-9
+    let stop_time = 1e-9 + (first_edge + 5*step + 4)*3.2e-9 + 2.5e-9
     let delay = 1e-9 + phase*1e-12
     let delay_035 = delay[0]
     let delay_055 = delay[1]

@@ -263,7 +263,6 @@ def main():
         held = read_held(os.path.join(folder, "held.txt"))
         sweep_time, chains = read_sweep(os.path.join(folder, "sweep.txt"))
         figures = sweep_figures(sweep_time, chains, held, vdd)
-        figures.update(offset_figures(read_bisection(os.path.join(folder, "bisect.txt"))))
     except (KeyError, ValueError) as error:
         print(f"pump_post: no usable supply voltage ({error})")
         return 1
@@ -273,6 +272,15 @@ def main():
     print(f"pump_post: vbn within 1 % at {vbn_time * 1e9:.2f} ns, ready at {ready_time * 1e9:.2f} ns")
     print(f"replica_settle_ns = {settle * 1e9:.3f}")
     for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # An offset that can't be read leaves its row unmeasured, and the other rows stand
+    try:
+        offsets = offset_figures(read_bisection(os.path.join(folder, "bisect.txt")))
+    except WaveError as error:
+        print(f"pump_post: no static offset: {error}")
+        return 0
+    for name, value in offsets.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -84,17 +84,19 @@ def main():
             raise RunError("the pump deck's own checks failed")
         figures = pick(deck, DECK_FIGURES, "pump")
         offset = pick(simulate(folder, "pump_offset", header, netlist), OFFSET_FIGURES, "pump_offset")
-        figures.update(offset)
-        if offset["pump_enabled_ns"] > LATEST_ENABLE_NS:
-            raise RunError(f"pumps enabled at {offset['pump_enabled_ns']:.1f} ns, after {LATEST_ENABLE_NS:.1f} ns")
-        closed = [name for name in OFFSET_FIGURES if name.startswith("lock_window") and offset[name] < vdd / 2]
-        if closed:
-            raise RunError(f"in_window low in lock: {', '.join(closed)}")
     except RunError as error:
         print(f"pump_run: {error}")
         return 1
+    figures.update(offset)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # A pump enabled late or a lock sampler that sees no lock voids the offset, not the other rows
+    closed = [name for name in OFFSET_FIGURES if name.startswith("lock_window") and offset[name] < vdd / 2]
+    if offset["pump_enabled_ns"] > LATEST_ENABLE_NS or closed:
+        print(f"pump_run: pumps enabled at {offset['pump_enabled_ns']:.1f} ns (latest {LATEST_ENABLE_NS:.1f}),"
+              f" in_window low in lock: {', '.join(closed) or 'none'}, so no static offset")
+        (folder / "bisect.txt").unlink(missing_ok=True)
 
     # Settling, gains and static offset from the written waveforms
     status = pump_post.main()

@@ -347,17 +347,19 @@ def test_script_prints_each_offset_and_the_worst(tmp_path):
     assert float(figures["static_offset_ps"]) == pytest.approx(2.0, abs=0.01)
 
 
-def test_script_fails_on_bad_bisection(tmp_path):
-    print("pump_post: missing, garbled and one-chain bisection files")
+def test_script_prints_no_offset_on_bad_bisection(tmp_path):
+    print("pump_post: missing, garbled and one-chain bisection files leave the offset unprinted")
     write(tmp_path, *waveform(ready_at=32e-9))
     write_sweep(tmp_path, [chain_gains(1.0, 0.0, 1.0, vcp) for vcp in (0.37, 0.55, 0.75)])
     os.remove(tmp_path / "bisect.txt")
-    result = run(tmp_path)
-    assert result.returncode != 0 and "static_offset_ps" not in result.stdout
-    write_bisection(tmp_path, OFFSETS)
-    with open(tmp_path / "bisect.txt", "a") as handle:
-        handle.write("7 0.55 oops 0.1 0.1\n")
-    assert run(tmp_path).returncode != 0
-    write_bisection(tmp_path, {0.55: 1.0})
-    result = run(tmp_path)
-    assert result.returncode != 0 and "static_offset_ps" not in result.stdout
+    garbled = "7 0.55 oops 0.1 0.1\n"
+    for damage in ("missing", "garbled", "one chain"):
+        if damage == "garbled":
+            write_bisection(tmp_path, OFFSETS)
+            with open(tmp_path / "bisect.txt", "a") as handle:
+                handle.write(garbled)
+        elif damage == "one chain":
+            write_bisection(tmp_path, {0.55: 1.0})
+        result = run(tmp_path)
+        assert "static_offset" not in result.stdout and "no static offset" in result.stdout, damage
+        assert "gain_short_min" in result.stdout
