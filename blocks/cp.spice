@@ -72,7 +72,7 @@ xm_up_dummy1_p up_dummy_2 up_dummy_1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ; as t
 xm_up_dummy1_n up_dummy_2 up_dummy_1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; as the main driver
 xi_up_dummy2 sw_up_dummy up_dummy_2 vdd vss sg13g2_inv_4
 xg_dn_main dn_main_1 dnb en_b vdd vss sg13g2_nor2_1
-xm_dn_main1_p dn_main_2 dn_main_1 vdd vdd sg13_lv_pmos w=0.53u l=0.13u ; delays the turn-off, sized for zero static offset
+xm_dn_main1_p dn_main_2 dn_main_1 vdd vdd sg13_lv_pmos w=0.58u l=0.13u ; delays the turn-off, sized to center the static offset over vcp 0.35 to 0.75 V
 xm_dn_main1_n dn_main_2 dn_main_1 vss vss sg13_lv_nmos w=0.74u l=0.13u ; inv_1 pull-down, turns the switch on
 xi_dn_main2 sw_dn_main dn_main_2 vdd vss sg13g2_inv_4
 xg_dn_dummy dn_dummy_1 dn en vdd vss sg13g2_nand2_1
