@@ -112,14 +112,16 @@ cw_vtune_075 vtune_075 0 20f
 set num_threads=1
 
 * bisection bracket and schedule
-* Step s moves the feedback delays 2.5 ns after reference edge 19+5s, lets three cycles settle and
+* Step s moves the feedback delays 2.5 ns after reference edge 27+5s, lets three cycles settle and
 * integrates the pump charge over the next two. After a phase step the charge a cycle settles with a
 * time constant of one cycle at tt and longer at ss_hot, so one settling cycle left up to 20 % of
-* the step's change. Phases are fb after ref, in ps. The bracket lives in
+* the step's change. The first step starts 50 ns after the request, because at ss_hot vbn still
+* creeps by 0.3 % at 55 ns and 0.1 % at 65 ns, and 0.1 % of the sink over the reset pulse is 0.2 fC
+* a cycle. Phases are fb after ref, in ps. The bracket lives in
 * the const plot, because a vector made in the paused transient's plot is overwritten on resume.
 let bound = 12
 let steps = 6
-let first_edge = 20
+let first_edge = 28
 let low = vector(3)*0 - bound
 let high = vector(3)*0 + bound
 let phase = (low + high)/2
@@ -128,9 +130,9 @@ let step = 0
 let last = steps
 let level = 0
 let stop_time = 1e-9 + (first_edge + 4)*3.2e-9 + 2.5e-9
-echo "pump_offset: transient from the supply ramp, 6 bisection steps of 5 cycles from 65 ns"
+echo "pump_offset: transient from the supply ramp, 6 bisection steps of 5 cycles from 90 ns"
 stop when time > $&stop_time
-tran 2p 180n 0 20p uic
+tran 2p 205n 0 20p uic
 
 while step < last
   setplot tran1

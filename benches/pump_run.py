@@ -21,8 +21,8 @@ DECK_FIGURES = ("icp_up_ua", "icp_dn_ua", "cp_mismatch_pct", "in_window_ps")
 OFFSET_FIGURES = ("reset_pulse_ps", "reset_pulse_dn_ps", "pump_enabled_ns",
                   "lock_window_035", "lock_window_055", "lock_window_075")
 
-# The first bisection step settles from reference edge 20, three cycles after the latest enable
-LATEST_ENABLE_NS = 1 + 17 * 3.2
+# The first bisection step settles from reference edge 28, ten cycles after the latest enable
+LATEST_ENABLE_NS = 1 + 18 * 3.2
 
 
 class RunError(Exception):
