@@ -1,8 +1,7 @@
 grove-quadra loop calibration
 
-* band and vtune levels, thermal presets (set by loop_run.py)
-* tail code 4 until the amplitude calibration sets it
-.param tail_code0=0 tail_code1=0 tail_code2=1
+* tail code, band and vtune levels, thermal presets (set by loop_run.py)
+.param tail_code0=1 tail_code1=1 tail_code2=0
 .param band0=0 band1=0 band2=1
 .param level_low=0.45 level_high=0.65 hold=20n
 .param t_core=12.75 t_tail=1.9 t_kick=0
@@ -29,7 +28,8 @@ vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
 rtail_en tail_en_drive tail_en 1k
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
@@ -60,8 +60,9 @@ rhold vtune_hold vtune 10
 * point, so without this the core would drift for about 60 ns after it turns on.
 .ic v(xclk.xosc.xcore.xpi.xqp.t)={t_core} v(xclk.xosc.xcore.xpi.xqn.t)={t_core}
 .ic v(xclk.xosc.xcore.xpq.xqp.t)={t_core} v(xclk.xosc.xcore.xpq.xqn.t)={t_core}
-.ic v(xclk.xosc.xtail.xq0a.t)={t_tail} v(xclk.xosc.xtail.xq0b.t)={t_tail} v(xclk.xosc.xtail.xq0c.t)={t_tail}
-.ic v(xclk.xosc.xtail.xq1.t)={t_tail} v(xclk.xosc.xtail.xq2.t)={t_tail} v(xclk.xosc.xtail.xq3.t)={t_tail} v(xclk.xosc.xtail.xq4.t)={t_tail}
+.ic v(xclk.xosc.xtail.xq0a.t)={t_tail} v(xclk.xosc.xtail.xq0b.t)={t_tail} v(xclk.xosc.xtail.xq0c.t)={t_tail} v(xclk.xosc.xtail.xq1.t)={t_tail}
+.ic v(xclk.xosc.xtail.xq2.t)={t_tail} v(xclk.xosc.xtail.xq3.t)={t_tail} v(xclk.xosc.xtail.xq4.t)={t_tail} v(xclk.xosc.xtail.xq5.t)={t_tail}
+.ic v(xclk.xosc.xtail.xq6a.t)={t_tail} v(xclk.xosc.xtail.xq6b.t)={t_tail} v(xclk.xosc.xtail.xq7a.t)={t_tail} v(xclk.xosc.xtail.xq7b.t)={t_tail}
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
@@ -72,12 +73,12 @@ rhold vtune_hold vtune 10
 .control
 set num_threads=1
 set wr_vecnames
-save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold)
+save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold) v(amp_low)
 + v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 run
 rusage trantime tranpoints
 let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
-wrdata calibrate.dat tank v(vtune) i(vhold)
+wrdata calibrate.dat tank v(vtune) i(vhold) v(amp_low)
 wrdata thermal.dat v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 quit
 .endc

@@ -1,7 +1,7 @@
 grove-quadra transistor loop
 
 * preset, start error, run length and thermal presets (set by loop_run.py)
-* tail code 4 until the amplitude calibration sets it
+* tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 vpre=0.55
 .param tail_on=28n quiet=40n start_error=120p cycles=40
@@ -58,7 +58,8 @@ vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+100p} {vdd})
 rtail_en tail_en_drive tail_en 1k
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
@@ -98,7 +99,7 @@ rhold_c1 vtune_hold xtop.xlpf.zero 10
 * heater feeds the steady-state power into its device's thermal node (rth 3.26 kK/W at Nx=4, times
 * (4/Nx)^0.9). The tail turns on once the bias has settled from the supply ramp.
 .param p_core={t_core/(3.26e3*2**0.9)} p_tail4={t_tail/3.26e3} p_tail3={t_tail/(3.26e3*1.333**0.9)}
-+ p_tail2={t_tail/(3.26e3*2**0.9)}
++ p_tail2={t_tail/(3.26e3*2**0.9)} p_tail1={t_tail/(3.26e3*4**0.9)}
 iheat_ip 0 xtop.xclk.xosc.xcore.xpi.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
 iheat_in 0 xtop.xclk.xosc.xcore.xpi.xqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
 iheat_qp 0 xtop.xclk.xosc.xcore.xpq.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
@@ -110,6 +111,11 @@ iheat_1 0 xtop.xclk.xosc.xtail.xq1.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_o
 iheat_2 0 xtop.xclk.xosc.xtail.xq2.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
 iheat_3 0 xtop.xclk.xosc.xtail.xq3.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
 iheat_4 0 xtop.xclk.xosc.xtail.xq4.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
+iheat_5 0 xtop.xclk.xosc.xtail.xq5.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_6a 0 xtop.xclk.xosc.xtail.xq6a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_6b 0 xtop.xclk.xosc.xtail.xq6b.t pwl(0 {p_tail1} {tail_on} {p_tail1} {tail_on+100p} 0)
+iheat_7a 0 xtop.xclk.xosc.xtail.xq7a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_7b 0 xtop.xclk.xosc.xtail.xq7b.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run

@@ -155,6 +155,23 @@ def band_bits(band):
     return {f"band{index}": (band >> index) & 1 for index in range(3)}
 
 
+def sequencer_bits(band, corner=None):
+    """Band and tail code bits as the sequencer holds them in lock at this corner."""
+    try:
+        code = loop_settle.tail_code(corner)
+    except loop_settle.SettleError as error:
+        raise RunError(str(error)) from None
+    return band_bits(band) | {f"tail_code{index}": (code >> index) & 1 for index in range(3)}
+
+
+def tank_amplitude(t, v, start, stop):
+    """Peak amplitude a side of a differential tank voltage over a window."""
+    span = (t >= start) & (t <= stop)
+    if np.count_nonzero(span) < 20:
+        raise RunError(f"too few samples for the amplitude between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float((np.max(v[span]) - np.min(v[span])) / 4)
+
+
 def thermal_presets(path, last=2e-9):
     """Mean temperature rise of the core and tail HBTs over the last part of a calibration run."""
     names = ["v(xclk.xosc.xcore.xpi.xqp.t)", "v(xclk.xosc.xcore.xpq.xqp.t)", "v(xclk.xosc.xtail.xq0a.t)"]
@@ -174,11 +191,22 @@ def thermal_presets(path, last=2e-9):
 
 def calibrate(folder, band, thermal):
     low, high = CALIBRATION_LEVELS
-    values = dict(band_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD, **thermal)
+    values = dict(sequencer_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
-    data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)"])
+    data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
     ends = (CALIBRATION_HOLD, 2 * CALIBRATION_HOLD)
+
+    # Check that the preset tail code is one at which the amplitude calibration stops
+    amplitude = tank_amplitude(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
+    flag_t, flag_v = data["v(amp_low)"]
+    flag = float(np.interp(ends[0], flag_t, flag_v))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print(f"band {band}: tail code {loop_settle.tail_code()}, {amplitude:.3f} V a side, amp_low at {flag:.2f} V",
+          flush=True)
+    if flag < vdd / 2:
+        raise RunError(f"band {band}: amp_low is low at tail code {loop_settle.tail_code()} ({amplitude:.3f} V a side),"
+                       " so the calibration would not stop there")
     f_low = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
     f_high = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
 
@@ -263,7 +291,7 @@ def main(argv=None):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
         trefine = tail_on + REFINE_AFTER
         quiet = trefine + REFINE_SETTLE if refine else tail_on + OSCILLATOR_START
-        values = dict(band_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
+        values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
                       refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
                       start_error=args.start_error, cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)

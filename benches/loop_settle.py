@@ -38,7 +38,10 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 CALIBRATION_LEVELS = (0.45, 0.65)
 RAMP = 0.3e-9
 RELEASE = 18e-9
-TAIL_CODE = 4
+
+# Tail code that the amplitude calibration reaches on the lock band at each corner (qvco bench).
+# The loop benches hold it as a preset of the sequencer's outputs and check amp_low at it.
+TAIL_CODE = {"tt": 3, "ss_hot": 4, "ff_cold": 2}
 STEP = 2e-12
 FIRST_HOLD = 34e-9
 SECOND_HOLD = 16e-9
@@ -99,6 +102,14 @@ def simulate(folder, name, text, data_name):
         raise SettleError(f"ngspice failed in {folder / name}.sp\n{tail}")
     print(f"loop_settle: run {name} took {elapsed:.0f} s", flush=True)
     return elapsed
+
+
+def tail_code(corner=None):
+    """The preset tail code at this corner."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in TAIL_CODE:
+        raise SettleError(f"no preset tail code for corner '{corner}'")
+    return TAIL_CODE[corner]
 
 
 def head_lines(title):
@@ -354,7 +365,7 @@ def calibrate(folder, band, levels=CALIBRATION_LEVELS):
     levels_on = {"gate_en": 1}
     for index in range(3):
         levels_on[f"band{index}"] = (band >> index) & 1
-        levels_on[f"tail_code{index}"] = (TAIL_CODE >> index) & 1
+        levels_on[f"tail_code{index}"] = (tail_code() >> index) & 1
     for net, level in levels_on.items():
         lines.append(f"v{net} {net}_drive 0 {ramp if level else '0'}")
         lines.append(f"r{net} {net}_drive {net} 1k")

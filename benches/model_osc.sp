@@ -32,7 +32,8 @@ rhold vt_src vtune 10
 * Tail released at t=0 as after reset, so the directed start fires from the operating point
 vtail tail_src 0 pwl(0 0 100p {vdd})
 rtail tail_src tail_en 1k
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}

@@ -1,7 +1,7 @@
 grove-quadra oscillator tank noise
 
 * band, control voltage and oscillation frequency (set by noise_budget.py)
-* tail code 4 until the amplitude calibration sets it
+* tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 vtune_level=0.55
 
@@ -22,7 +22,8 @@ vband2 band2_drive 0 {band2*vdd}
 rband2 band2_drive band2 1k
 vtail_en tail_en_drive 0 0
 rtail_en tail_en_drive tail_en 1k
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}

@@ -7,7 +7,7 @@ QVCO bench: band sweep, start-up order and tank stress
 .include $ROOT/blocks/out_gate.spice
 
 * sweep timing: start-up, then 24 segments of band and vtune
-* tail code 4 until the amplitude calibration sets it
+* tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param tstart=4n tseg=2.8n tedge=50p
 .param tstop={tstart+24*tseg}
@@ -25,7 +25,8 @@ xcref vbt 0 cap_cmim w=30u l=30u
 * tail enable, band code and vtune through real source impedance
 vtail tail_src 0 pulse(0 {vdd} 0.2n {tedge} {tedge} 1 2)
 xrtail tail_src tail_en 0 rppd w=1u l=3.5u
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}

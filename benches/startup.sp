@@ -5,7 +5,7 @@
 
 * The tail turns on once vbt has settled from the ramp (40 ns at ss_hot), and the order is read
 * 10 ns later.
-* tail code 4 until the amplitude calibration sets it
+* tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param tail_on=45n tread=10n tedge=50p
 .param tstop={tail_on+tread+1n}
@@ -30,7 +30,8 @@ vgate_en gate_en_drive 0 pwl(0 0 0.3n {vdd})
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+tedge} {vdd})
 rtail_en tail_en_drive tail_en 1k
-* tail code and the peak detector's flags
+
+* tail code, and the logic's load on the detector's flags
 vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
 rtail_code0 tail_code0_drive tail_code0 1k
 vtail_code1 tail_code1_drive 0 {tail_code1*vdd}

@@ -135,3 +135,21 @@ def test_band_bits():
     assert loop_run.band_bits(3) == {"band0": 1, "band1": 1, "band2": 0}
     with pytest.raises(loop_run.RunError):
         loop_run.band_bits(8)
+
+
+def test_sequencer_bits_carry_the_corner_tail_code():
+    tt = loop_run.sequencer_bits(4, "tt")
+    assert tt == {"band0": 0, "band1": 0, "band2": 1, "tail_code0": 1, "tail_code1": 1, "tail_code2": 0}
+    cold = loop_run.sequencer_bits(4, "ff_cold")
+    assert (cold["tail_code0"], cold["tail_code1"], cold["tail_code2"]) == (0, 1, 0)
+    with pytest.raises(loop_run.RunError):
+        loop_run.sequencer_bits(4, "nocorner")
+
+
+def test_tank_amplitude_reads_a_side_peak():
+    t = np.linspace(0, 4e-9, 4001)
+    differential = 2 * 0.45 * np.sin(2 * np.pi * 10e9 * t)
+    assert loop_run.tank_amplitude(t, differential, 1e-9, 3e-9) == pytest.approx(0.45, rel=2e-3)
+    assert loop_run.tank_amplitude(t, 2 * differential, 1e-9, 3e-9) == pytest.approx(0.9, rel=2e-3)
+    with pytest.raises(loop_run.RunError):
+        loop_run.tank_amplitude(t, differential, 5e-9, 6e-9)
