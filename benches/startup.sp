@@ -4,11 +4,12 @@
 .include $ROOT/blocks/qpll_top.spice
 
 * The tail turns on once vbt has settled from the ramp (40 ns at ss_hot), and the order is read
-* 10 ns later.
-* tail code 4 until the amplitude calibration sets it
-.param tail_code0=0 tail_code1=0 tail_code2=1
+* 10 ns later. Both starts run at the code the amplitude calibration stops at in band 4 at tt: at
+* the lowest and the highest code as well, one sample would take 22 minutes, past the bench's 20.
+.param tail_code0=1 tail_code1=1 tail_code2=0
 .param tail_on=45n tread=10n tedge=50p
 .param tstop={tail_on+tread+1n}
+.param inj=0 finj=9g
 
 * supplies, ramped from zero
 vvcc vcc 0 pwl(0 0 0.3n {vcc})
@@ -30,12 +31,12 @@ vgate_en gate_en_drive 0 pwl(0 0 0.3n {vdd})
 rgate_en gate_en_drive gate_en 1k
 vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+tedge} {vdd})
 rtail_en tail_en_drive tail_en 1k
-* tail code and the peak detector's flags
-vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
+* tail code with the supply, and the peak detector's flags
+vtail_code0 tail_code0_drive 0 pwl(0 0 0.3n {tail_code0*vdd})
 rtail_code0 tail_code0_drive tail_code0 1k
-vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
+vtail_code1 tail_code1_drive 0 pwl(0 0 0.3n {tail_code1*vdd})
 rtail_code1 tail_code1_drive tail_code1 1k
-vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
+vtail_code2 tail_code2_drive 0 pwl(0 0 0.3n {tail_code2*vdd})
 rtail_code2 tail_code2_drive tail_code2 1k
 camp_low amp_low 0 5f
 camp_high amp_high 0 5f
@@ -55,17 +56,12 @@ cw_d1_n d1i_n 0 8f
 cw_d2_p d2i_p 0 8f
 cw_d2_n d2i_n 0 8f
 
-* Wrong-order injection, Q ahead of I by a quarter period and decaying in 1 ns from the tail enable.
-* The capacitors are altered up to 40 fF only for the second run, so the first start is free. The
-* second run's alter lines repeat the 45 ns tail enable, so change them with tail_on.
-vinj_ip inj_ip 0 sin(0 1.2 9g {tail_on} 1g 0)
-vinj_in inj_in 0 sin(0 1.2 9g {tail_on} 1g 180)
-vinj_qp inj_qp 0 sin(0 1.2 9g {tail_on} 1g 90)
-vinj_qn inj_qn 0 sin(0 1.2 9g {tail_on} 1g 270)
-cinj_ip inj_ip xclk.xosc.ti_p 1e-21
-cinj_in inj_in xclk.xosc.ti_n 1e-21
-cinj_qp inj_qp xclk.xosc.tq_p 1e-21
-cinj_qn inj_qn xclk.xosc.tq_n 1e-21
+* Wrong-order injection, Q ahead of I by a quarter period, from the tail enable and decaying in
+* 1 ns. Its amplitude is zero for the free starts; current sources load nothing once it has gone.
+iinj_ip 0 xclk.xosc.ti_p sin(0 {inj} {finj} {tail_on} 1g 0)
+iinj_in 0 xclk.xosc.ti_n sin(0 {inj} {finj} {tail_on} 1g 180)
+iinj_qp 0 xclk.xosc.tq_p sin(0 {inj} {finj} {tail_on} 1g 90)
+iinj_qn 0 xclk.xosc.tq_n sin(0 {inj} {finj} {tail_on} 1g 270)
 
 .options method=trap klu
 
@@ -77,6 +73,7 @@ let tread = 10e-9
 let tstop = tail_on + tread + 1e-9
 let tfrom = tail_on + tread - 0.5e-9
 let tend = tail_on + tread + 0.9e-9
+let tinj = tail_on + 1e-9
 
 * start from rest
 echo startup: free start from the supply ramp
@@ -101,19 +98,12 @@ set lag_free = "$&lag_free"
 
 * start with Q forced ahead
 echo startup: start with a Q-leading injection
+alterparam inj=2.7m
+alterparam finj=$finj
 reset
-alter @vinj_ip[sin] = [ 0 1.2 $finj 45n 1g 0 ]
-alter @vinj_in[sin] = [ 0 1.2 $finj 45n 1g 180 ]
-alter @vinj_qp[sin] = [ 0 1.2 $finj 45n 1g 90 ]
-alter @vinj_qn[sin] = [ 0 1.2 $finj 45n 1g 270 ]
-alter cinj_ip = 40f
-alter cinj_in = 40f
-alter cinj_qp = 40f
-alter cinj_qn = 40f
 tran 4p $&tstop 0 4p
 let vi = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 let vq = v(xclk.xosc.tq_p) - v(xclk.xosc.tq_n)
-let tinj = tail_on + 1e-9
 meas tran tw when vi=0 rise=1 from=$&tinj
 meas tran tww when vi=0 rise=2 from=$&tinj
 meas tran tqw when vq=0 rise=1 from=$&tw
