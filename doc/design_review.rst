@@ -362,7 +362,7 @@ logic.
      - Any output edge before lock, or a locked read without 128 edges,
        fails the run.
      - Model bench lock cases.
-   * - C1
+   * - N1
      - The successive approximation kept the highest band below the target,
        so the loop locked between 0.55 V and 0.75 V (0.65 to 0.71 V at tt),
        with little room for drift toward the 0.8 V trip.
@@ -372,7 +372,7 @@ logic.
      - Logic bench cases ``nearest_upper``, ``nearest_lower``,
        ``nearest_tie`` and ``band0_count``. Lock points at 0.50 to 0.52 V in
        the scenario runs at tt.
-   * - C2
+   * - N2
      - The oscillator gain varies from 0.45 to 1.7 GHz/V over the lock
        points, so one pump current cannot keep the bandwidth within 4 to
        10 MHz (3.52 MHz at ss_hot with a top trim of 1.5).
@@ -381,13 +381,13 @@ logic.
        reach counts, and the pump's trim1 group has three units, so the
        codes give 0.75, 1.0, 1.5 and 1.75 times the nominal current.
      - Model bench ``bandwidth_mhz`` at every lock point and corner.
-   * - C3
+   * - N3
      - A count taken 2 cycles after a preset step reads vtune before the
        preset buffer has settled (up to 76 ns to 2 mV at ss_hot).
      - serious
      - Counts after a preset step wait 8 cycles (102 ns).
      - Logic bench count checks. Preset bench ``preset_settle``.
-   * - C4
+   * - N4
      - The preset levels and the window monitor follow its bandgap, which
        settles 0.70 to 0.85 us after the supply ramp.
      - moderate

@@ -621,3 +621,139 @@ add through the pushing and the gain. The loop suppresses it enough that the
 jitter estimate stays under 1.0 ps at ss_hot. Smaller stoppers, more filtering
 on vbt and more decoupling on the varactor gate bias are the routes, and none
 is taken yet.
+
+Varactor branch Q stuck near 3 with short channels
+--------------------------------------------------
+
+One varactor device a half-side at l = 0.13 um gave a branch Q of 3.6 with
+76 fingers and 2.8 with 152 (tank AC decks, tt, schematic). The kit's rfmode
+model places a fixed gate resistance of about 40 Ohm in each instance, whatever
+its finger count, so more fingers in one device do not help. Each half-side
+is now seven devices of w = 2.9 um, ng = 3 in parallel, with Q 6 to 10.
+
+Tuning span too short at 0.13 to 0.2 um
+---------------------------------------
+
+Channels of 0.13 to 0.2 um have a capacitance ratio of only 1.5 to 2.3 over
+the window, and the stress limit caps their gate bias, so band 4 spanned 2.5 %
+of its frequency, 1.1 band steps (tt, schematic). The varactors now use
+l = 0.3 um (ratio about 3.2) and the coil is 1.1 nH, which gives 5.3 % at tt
+(2.26 steps) and 4.2 % at ss_hot (1.70 steps). This departs from the plan's
+0.13 to 0.2 um. Eight devices of 3 um a half-side then loaded vtune with
+1.03 pF at ff_cold, more than the 0.9 pF that the filter is sized for, so the
+half-side is seven devices of 2.9 um (0.28 to 0.88 pF over the corners).
+
+Emitter phase network loading the tank
+--------------------------------------
+
+The first phase network, 33 Ohm of resistive share with 160 fF across the
+emitters, gave 54 degrees of coupling phase but took 19 to 22 % of the tank's
+conductance through the secondary. 100 fF gives 35 to 48 degrees over the
+bands and corners (tank bench), with the secondary at 16 to 27 %. The first
+tank bench also grounded the loading pair's bases for AC, which overstated
+the secondary's load; the couplings are now left floating.
+
+On-state bank switch stress at ff_cold
+--------------------------------------
+
+At ff_cold the on-state switch reached 1.333 V from gate to drain at 0.62 V a
+side (stress deck, band 0, code 4, vtune 0.3 V, schematic). The tank's common
+mode at twice the oscillation frequency couples through the step capacitors
+and swings the on-state drain and source nodes by 72 to 85 mV around ground,
+while the gate sits at vdd. Letting the gate ride the common mode without its
+hold capacitor brought gate to drain to 1.28 V but gate to substrate to
+1.332 V. A 37 kOhm lift from vdd on each bit's bias node now raises the
+on-state nodes by 80 mV, which gives 1.233 to 1.246 V gate to drain at ff_cold
+and costs bank Q (about 30 to 26 at tt and 19.6 to 16.9 at ss_hot, band 0).
+
+Silent stale figures in the tank bench
+--------------------------------------
+
+The tank bench removed a loader by raising a link to 1e12 Ohm, which left
+floating nodes. The AC operating point then failed, and ngspice kept printing
+the previous result: at ss_hot every loader share read 5.2254 % and the
+shares summed to 126 %, with no error. Each loader now hangs on a 1 fH link
+that a run raises to 1 mH, so the operating point never changes, and every AC
+run is checked. The bench's operating point with the new bandgap failed at tt
+from the default start and at ff_cold from ngspice's own supply ramp. It now
+takes nodesets from a ramp of the bias block, scaled to zero at the typical
+supply, and prints the bandgap's output so that a slip fails loudly.
+
+Peak detector comparators in saturation
+---------------------------------------
+
+The first comparators loaded each side with an hv pmos diode, whose 1.0 to
+1.7 V of source-gate drop held the collectors about 1 V under vcc. The
+detector-side transistor saturated, and neither flag tripped between 0.35 and
+0.7 V a side (detector bench, tt, schematic). The loads are now lv pmos
+diodes at 0.6 V under vcc with hv cascodes on the mirror outputs, and each
+comparator tail is a tail-unit cell on vbt, because a reference current taken
+through an hv pmos mirror left its unit cell at 0.79 V, saturated.
+
+Detector trip points moved by the flat tail reference
+-----------------------------------------------------
+
+With the tail reference at vdd/4, the detector's larger drop when hot was
+offset by the supply's -5 % at ss_hot. With the bandgap reference, ss_hot
+tripped at 0.475 V and 0.633 V against 0.45 V and 0.6 V. The detector side of
+each comparator is now ten emitter units, which takes back ln(10) thermal
+voltages of the peak detector's drop, and the trips are 0.447 to 0.451 V and
+0.598 to 0.604 V at the three corners.
+
+Bandgap start-up stalls
+-----------------------
+
+A start-up device one junction above ground turned off before the Brokaw cell
+conducted and left its output at 0.34 V after 100 ns, and a saturating npn
+sense stopped the tail bench with a time step too small. The bias block's
+power-on pulse now drives an emitter-degenerated npn that pulls the cell's
+diode side down, which starts it within about 15 ns of a common ramp, and a
+400 kOhm leak into the gain node starts it from vcc alone in 53 to 65 ns.
+
+Lock window never open at ss and -40 C
+--------------------------------------
+
+At ss and -40 C the pump bench never raised in_window. The lock sampler's
+clocks passed two sd3 and one sd1 delay cells and had to outlast the flop's
+clock to output plus the reset pulse. From tt to ss and -40 C the delay cells
+slow by 12 % (sd3 352 to 394 ps) while the reset pulse grows from 410 to
+560 ps, so up was still high at every sample. Each clock input is now sampled
+one sd2 delay after the other clock rises, which takes the clock to output
+and the reset pulse out of the window (67.5 to 127.5 ps over the corners).
+With the feedback clock stopped high the sampler can now hold its last value,
+so a loss of lock from a rail relies on the window monitor.
+
+Pump bench lost its filter preset at ss and -40 C
+-------------------------------------------------
+
+At ss and -40 C the pump deck's operating point with its preset voltages
+failed, and ngspice's transient fallback dropped the presets, so every chain
+ran at vcp 0.05 to 0.09 V with the down sink in triode. That gave the charge
+gain of 0.39 to 0.46 and zero crossings near -500 ps seen earlier. The pump
+decks now start from zero with the filter nodes and every MIM capacitor's
+inner node preset.
+
+Static offset rising with vcp
+-----------------------------
+
+The bisection in lock (reltol 1e-4) gave about 0, +3.05 and +7.1 ps at vcp
+0.35, 0.55 and 0.75 V at tt with the landed pump. The steering switches run
+short of gate overdrive, the nmos pair at high vcp and the pmos pair at low
+vcp. Widening the down switch's turn-off delay device from 0.53 to 0.58 um
+centres tt at -3.6 to +3.5 ps; the figure is steep in that width (0.8 um
+moves it by about -17 ps). The spread over vcp plus the corner shift still
+leaves ss at -40 C at -5.8 ps at 0.35 V.
+
+Model tuning runs and the worst path
+------------------------------------
+
+The model bench's tuning points first ran 8.5 ns with the wrong-order
+injection, which rings for 7 ns or more, and band 0 at 0.75 V moved 7.5 MHz
+between its two windows at tt. The points now run from the directed start
+alone, and three separate runs check the order after a forced wrong start. At
+ss_hot 5 ns runs were too short because the swing grows only twofold every
+0.5 ns from 1 mV at 2 ns, so those runs are 11 ns. The worst start-up path
+(three kicks, the top code, the band-0 count and a reach step down) reached
+5.12 to 5.17 us at tt on the model with the landed oscillator, because the
+sequencer recounts the lower band at mid before its reach count (139 cycles
+for a step down).
