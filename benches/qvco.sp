@@ -6,18 +6,10 @@ QVCO tuning point
 .param tstop=9n
 .param inj=0 inj_q=90 finj=10g
 
-<<<<<<< HEAD
-* sweep timing: start-up, then 24 segments of band and vtune
-* tail code (set by the bench's script where it runs one)
-.param tail_code0=0 tail_code1=0 tail_code2=1
-.param tstart=4n tseg=2.8n tedge=50p
-.param tstop={tstart+24*tseg}
-=======
 .include header.spice
 .include netlist.spice
 .include blocks/qvco_osc.spice
 .include blocks/qpll_top.spice
->>>>>>> osc
 
 * supplies at the corner
 vvcc vcc 0 {vcc}
@@ -28,19 +20,6 @@ xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 cw_vbt vbt 0 50f
 
-<<<<<<< HEAD
-* tail enable, band code and vtune through real source impedance
-vtail tail_src 0 pulse(0 {vdd} 0.2n {tedge} {tedge} 1 2)
-xrtail tail_src tail_en 0 rppd w=1u l=3.5u
-
-* tail code, and the logic's load on the detector's flags
-vtail_code0 tail_code0_drive 0 {tail_code0*vdd}
-rtail_code0 tail_code0_drive tail_code0 1k
-vtail_code1 tail_code1_drive 0 {tail_code1*vdd}
-rtail_code1 tail_code1_drive tail_code1 1k
-vtail_code2 tail_code2_drive 0 {tail_code2*vdd}
-rtail_code2 tail_code2_drive tail_code2 1k
-=======
 * Band and vtune sit at their levels in the operating point, so the bank and the varactor gate
 * feeds start settled. A step in either takes 15 ns and more to settle.
 vband0 band0_drive 0 {band0*vdd}
@@ -71,7 +50,6 @@ rtail_en tail_en_drive tail_en 1k
 xclk vtune band0 band1 band2 tail_en tail_code0 tail_code1 tail_code2 amp_low amp_high gate_en d1i_p d1i_n
 + out_i out_ib out_q out_qb i_leads vbt vdd vcc 0 qpll_clocks
 xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
->>>>>>> osc
 camp_low amp_low 0 5f
 camp_high amp_high 0 5f
 cload_i out_i 0 40f
