@@ -39,8 +39,8 @@ CALIBRATION_LEVELS = (0.45, 0.65)
 RAMP = 0.3e-9
 RELEASE = 18e-9
 
-# Tail code that the amplitude calibration reaches on the lock band at each corner (qvco bench).
-# The loop benches hold it as a preset of the sequencer's outputs and check amp_low at it.
+# Tail code held as a preset of the sequencer's outputs, the amplitude calibration's code on the lock
+# band or one above it (qvco bench). The loop bench's calibration checks amp_low at it.
 TAIL_CODE = {"tt": 3, "ss_hot": 4, "ff_cold": 2}
 STEP = 2e-12
 FIRST_HOLD = 34e-9

@@ -393,3 +393,172 @@ logic.
      - moderate
      - Reset must be released at least 1 us after the supplies are up.
      - Preset bench, stated as an operating condition in the README.
+
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop was reviewed by rerunning the whole sign-off on a clean
+clone, reading the loop's waveforms cycle by cycle, reading every oscillator,
+loop, pump and logic source, and running small decks of the tank, the tail
+with the bias block, the oscillator at each corner, the pump's locked chain
+and the logic. A further reading of the revised plan, by hand and with a
+linear third-order step model, added D1 to D5. The logic's cases (C11, C15's
+crossing check, D2, D4) belong with the logic's repairs and its flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The tank measured 344 Ohm against the coil's 629 Ohm: varactor
+       branches with 0.5 um channels took 20 % of its conductance, the
+       secondary 11 %, the base branches 7 % and the bank switches 5 %.
+     - serious
+     - Varactors of seven 0.3 um devices a half-side (Q 6 to 10), bank
+       switches at Q near 30, 16 kOhm base feeds. The tank is 401, 458 and
+       512 Ohm at bands 0, 4 and 7 at tt (369 to 513 Ohm over the corners).
+     - ``qvco_tank`` bench at every corner, with each loader's share.
+   * - C2
+     - At ff_cold the oscillator split into unequal amplitudes and a 22
+       degree error, because the mode was chosen by the lag of 1 kOhm base
+       stoppers against the HBT input capacitance.
+     - fatal at ff_cold
+     - A 33 Ohm resistive share and 100 fF across each pair's emitters give
+       35 to 48 degrees of coupling phase toward I leading, set by passives;
+       stoppers cut to 200 Ohm.
+     - ``qvco_tank`` coupling phase; ``qvco`` order from both initial
+       orders at the lowest and highest code (``startup_order``); ``startup``
+       ten mismatch samples (``startup_order_mismatch``).
+   * - C3
+     - The qvco bench fed the tail from an ideal 250 uA, and the tail followed
+       the supply through its vdd/4 reference (5.28, 4.51 and 6.11 mA).
+     - serious
+     - Benches take bias from the bias block. The tail reference is a Brokaw
+       bandgap divided to 0.3 V across an rppd resistor that tracks the
+       emitter resistors, and the amplitude calibration absorbs the rest.
+     - ``qvco_tail`` bench: tail current at each code and corner.
+   * - C4
+     - The 1 kOhm stoppers are the likely cause of the oscillator's
+       -91 dBc/Hz at 1 MHz.
+     - serious
+     - Stoppers at 200 Ohm, once the mode is set by passives.
+     - Noise budget at tt and ss_hot (model bench). The share of each
+       device is not listed yet (pending ``noise_by_device``).
+   * - C5
+     - The tail enable in the emitter path dropped 28 to 33 mV of the 250 mV
+       degeneration.
+     - moderate
+     - Graded tail cells switched at their bases, which also serve as the
+       enable; no switch in the emitter path.
+     - ``qvco_tail`` bench.
+   * - C6
+     - The tt transistor loop read 2.77 ps while its error still crossed
+       zero, because the oscillator closed 4.5 MHz fast.
+     - serious
+     - Start within 1 MHz of the target, measured and printed, and a run
+       sized past the undershoot's lobe.
+     - Not built yet (pending ``loop_settled_start``).
+   * - C7
+     - The held-oscillator correction and the settling runs' exact 10 GHz
+       start were not stated as bench presets.
+     - moderate
+     - Stated in the README's loop bench description.
+     - README.
+   * - C8
+     - The ten transistor cycles at ss_hot and ff_cold started 15 to 27 MHz
+       low, so lock_sign partly read the start offset.
+     - serious
+     - Start in lock, trimmed to within 1 MHz on the running transistor
+       oscillator.
+     - Not built yet (pending ``loop_corners_in_lock``).
+   * - C9
+     - The static offset row disagreed with the pump's own sweep and moved by
+       about 2 ps with reltol.
+     - serious
+     - Bisection of the feedback phase to zero net pump charge in lock at
+       vcp 0.35, 0.55 and 0.75 V with reltol 1e-4; the row holds the worst.
+     - ``static_offset`` (pump bench).
+   * - C10
+     - The spur was read on an unsettled tail at one vcp, and the gate bench
+       drove the pre-buffer with ideal 0.5 V sines.
+     - moderate
+     - Spur on a settled lock at vcp 0.35, 0.55 and 0.75 V, the worst held.
+       The gate bench is not changed yet.
+     - ``ref_spur``; pending ``gate_from_prebuf``.
+   * - C11
+     - A 0.3 us reference dropout late in a reach count was acted on before
+       the restart request arrived, so cal_fail latched on 2013 counts for
+       1266, or a short reach passed with a spoilt trim.
+     - serious
+     - A count with lor or an unacknowledged request in its window is void,
+       in every state.
+     - Not built yet; the logic's repairs (pending ``logic_repairs``).
+   * - C12
+     - The model's amplitude calibration ran on fixed constants, and no
+       scenario checked amp_short.
+     - serious
+     - The model bench steps the tail code on the transistor oscillator and
+       fits amplitude, tail current, detector thresholds and delay; a lock
+       case fails on amp_short or amp_high.
+     - Model bench ``lock_time_us`` and ``i_leads_q_pct``.
+   * - C13
+     - The lock-time figure left out the worst path.
+     - moderate
+     - Worst-path scenarios: three kicks, amplitude to the top code, the
+       band-0 count, a reach check that steps down. The README's step table
+       follows the RTL's cycles.
+     - Model bench ``lock_time_us``.
+   * - C14
+     - Most lock points used oscillator gain extrapolated by an LC fit.
+     - moderate
+     - Gain measured at 0.35, 0.55 and 0.75 V in every band that can lock.
+     - Model bench ``bandwidth_mhz`` and ``phase_margin_deg``.
+   * - C15
+     - The jitter budget was taken at one lock point.
+     - moderate
+     - Budget at the lock points of lowest and highest bandwidth.
+     - Not built yet (pending ``noise_by_device``). The crossing check of the
+       logic belongs with the logic's repairs.
+   * - D1
+     - A pure phase step undershoots by about 16 % in a lobe that peaks near
+       cycle 40, so a 40-cycle run can read -14 to -28 ps.
+     - serious
+     - Run sized from the model's step response past the lobe's peak, with
+       the model's residue printed for both signs.
+     - Not built yet (pending ``loop_settled_start``).
+   * - D2
+     - The plan's own step budgets give 5.12 us for its worst path.
+     - serious
+     - 20-cycle coarse counts, 40-cycle reach counts, a short reach stepped
+       straight to its neighbour's reach count.
+     - The model's worst path reads 5.1 us at tt with the present sequencer,
+       which recounts the lower band at mid before its reach count
+       (``lock_time``, pending). The step itself is the logic's repair
+       (pending ``logic_repairs``).
+   * - D3
+     - Regulation alone left 1.35 to 1.39 V of stress at ff_cold.
+     - serious
+     - Varactor gates at 0.66 and 0.6 of vdd behind 200 fF, bank nodes
+       lifted 80 mV when on and held at 0.47 of vdd when off, switch gates
+       held by 150 to 600 fF.
+     - ``tank_stress`` at the calibrated code and one code above (qvco
+       bench).
+   * - D4
+     - The tank moves 0.84 to 1.18 times between bands, so an amplitude
+       calibrated before the band search can end at 0.39 V or 0.66 V a side.
+     - serious
+     - The amplitude step repeated on the chosen band after the reach check.
+     - The qvco bench gives the calibrated code in bands 0, 4 and 7
+       (``amplitude_calibrated``); the repeated step is the logic's repair
+       (pending ``logic_repairs``).
+   * - D5
+     - 500 Ohm of tank is out of reach with the coil model.
+     - moderate
+     - Tank budgeted at about 450 Ohm at band 4 and 360 to 400 Ohm at band
+       0; the top code sized for band 0 at ss_hot.
+     - ``qvco_tank``; ``amplitude_calibrated`` (qvco bench).

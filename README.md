@@ -3,7 +3,7 @@
 grove-quadra is a quadrature clock PLL for IHP SG13G2. It multiplies a 312.5 MHz reference by 32 and delivers I, Q, Ib and Qb at 9.8 to 10.2 GHz to the quarter-rate serializer of a 40 Gb/s transmitter. The oscillator is a transformer-coupled quadrature VCO on npn13G2: two tail-biased LC oscillators share one tail, and each primary coil drives the other oscillator's emitters through a 2:1 secondary, so there are no coupling transistors. The oscillator, dividers and output stages run from vcc = 2.5 V, the phase detector, pump, filter, bias, window monitor and Johnson divider from vdd = 1.2 V.
 
 ```
- ref 312.5M ─► pfd (+ lock sampler) ─up/dn─► cp ─► lpf ─vtune─► qvco_osc: qvco + 2 xfmr + 2 qvco_bank + 2 prebuf
+ ref 312.5M ─► pfd (+ lock sampler) ─up/dn─► cp ─► lpf ─vtune─► qvco_osc: qvco + qvco_tail + amp_det + 2 xfmr + 2 qvco_bank + 2 prebuf
                   ▲ fb                        ▲ iref  │ cp_ready  │            │ I (cki)                │ Q (ckq)
                   │                         bias ─vbt─► all HBT tails        │                        │
   fb_j0..3 ◄─ tspc_div8 ◄─ cml2cmos ◄─ cml_div2_5g ◄─ cml_div2 ◄──────────────┤        cml_div2_dummy ◄┤
@@ -60,11 +60,35 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Narrowest output pulse while parking or releasing | 48.95 % | 47.97 % | 49.44 % | at least 40 % | gate |
 | Outputs low while parked | yes | yes | yes | yes | gate |
 
-The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
+The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. The held-oscillator correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
 
-The landed oscillator is the first cut. Its amplitude is not regulated, so the tank stress and the start-up order miss at ff_cold. Its bench in CI still reads each tuning point before the bank has settled; a bench that reads every point after it settles needs 41 to 54 minutes a corner and more at ff_cold, so it is not in CI yet. An oscillator with base-switched graded tail cells and a peak detector was drawn up, but it needs too much tail current and loses quadrature at ff_cold, so it is not in this version (see `doc/failures.rst`). The start-up order holds at tt in ten mismatch samples (startup bench).
+In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 4 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
-In the transistor loop runs the sequencer's outputs (band code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock, and the band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
+## Oscillator
+
+Each core is an npn13G2 pair whose bases are cross-coupled through 100 fF and 200 Ohm stoppers. The pair's emitters reach the other core's transformer secondary through a 33 Ohm resistive share, with 100 fF across the two emitters. This network gives the coupling 35 to 48 degrees of phase lead over the bands and corners, set by passives alone, which makes I leading Q the only stable mode. A small current into the I positive collector, released about 1 ns after the tail turns on, starts the oscillator in that mode, and the sequence flop checks it. The transformer (`blocks/xfmr.spice`) is a pi model: 1.1 nH differential at a Q of 10, oxide capacitance with substrate loss at each port, interwinding capacitance, k = 0.59 and a 2:1 secondary.
+
+Each tank carries a 3-bit bank of cap_cmim steps around sg13_lv switches at a Q near 30 (`qvco_steps`) and AC-coupled varactors (`qvco_varactors`), seven sg13_lv_nmos devices of 0.3 um channel a half-side, whose gates sit at 0.66 and 0.6 of vdd behind 200 fF. The varactors load vtune with 0.28 to 0.88 pF over the window and corners. The DC levels of the varactor gates, the bank nodes and the switch gates are chosen so that no sg13_lv device in the tank sees more than 1.32 V at ff_cold with 0.6 V a side of swing.
+
+The tank's parallel resistance, measured by an AC run of the passive tank (`qvco_tank` bench, schematic, runs of the bank's final version):
+
+| Band | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 401 Ohm | 369 Ohm | 421 Ohm |
+| 4 | 458 Ohm | 432 Ohm | 470 Ohm |
+| 7 | 512 Ohm | 499 Ohm | 513 Ohm |
+
+At band 0 at tt the coil takes 65.9 % of the tank's conductance, the transformer secondary 16.2 %, the bank steps 10.1 %, the varactors 6.0 %, the pre-buffer 0.8 %, the base branches 0.8 % and the peak detector 0.1 %.
+
+The shared tail (`blocks/qvco_tail.spice`) is a set of graded npn13G2 cells with their emitter resistors straight to ground. Each group's base line is switched between vbt and ground, so the cells also serve as the enable and no switch sits in the emitter path. The 3-bit code raises the tail by 1.14 to 1.19 times a step. vbt comes from the bias block, whose tail reference is now a Brokaw bandgap divided to 0.3 V across an rppd resistor that tracks the emitter resistors, so the tail follows only the resistors' spread.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Tail at tt, mA | 3.01 | 3.51 | 4.02 | 4.77 | 5.52 | 6.52 | 7.78 | 9.28 |
+| Tail at ss_hot, mA | 2.71 | 3.17 | 3.62 | 4.30 | 4.98 | 5.88 | 7.01 | 8.36 |
+| Tail at ff_cold, mA | 3.33 | 3.88 | 4.44 | 5.27 | 6.10 | 7.21 | 8.59 | 10.26 |
+
+The peak detector (`blocks/amp_det.spice`) follows the four tank nodes with small npn13G2 devices into a 200 fF hold and compares the result with a replica at the tank's DC level. amp_low rises at 0.45 V a side and amp_high at 0.6 V, set by the product of a tail-unit current and an rppd resistor, so the resistors' spread cancels. It loads each tank node with about 7 fF. The sequencer steps the code up from 0 until amp_low is set (see Logic).
 
 ## Logic
 
@@ -78,7 +102,7 @@ The control logic is synthesisable SystemVerilog in `logic/`, one module a file,
 | `cp_ready` | in | analog | pump bias settled, and the pump is never enabled before it |
 | `in_window` | in | analog | lock sampler of the PFD |
 | `vctrl_low`, `vctrl_high` | in | analog | window monitor, 0.3 V and 0.8 V |
-| `amp_low`, `amp_high` | in | analog | oscillator peak detector (model only in this release) |
+| `amp_low`, `amp_high` | in | analog | oscillator peak detector, 0.45 V and 0.6 V a side |
 | `i_leads` | in | analog | sequence flop, high when I leads Q |
 | `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_write` | in | clk_ref4 | register port |
 | `tail_en`, `tail_code[2:0]` | out | clk_ref4 | oscillator tail and its amplitude code (a kick holds `tail_en` low for 2 cycles) |
@@ -172,10 +196,13 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 | model | `benches/model_run.py` with `benches/model_*.sp` | the block decks at the corner, the fit to `params.json`, the logic around the real-number models in Icarus (lock time over three targets, four reference phases and three oscillator starts, loss-of-reference flag over eight stop cases, 64 seeded start-ups), the linear analysis at every lock point and the jitter budget |
 | logic | `benches/logic_run.py` with `benches/logic_tb.sv` | the self-checking logic bench around the models at tt, 32 cases |
 | logic_reset | `benches/logic_reset_run.py` with `benches/logic_reset_tb.sv` | outputs of the logic that are unknown after reset in Icarus, with and without a reference |
-| spur | `benches/spur_run.py` | the oscillator's gain measured at the corner, the transistor PFD, pump and filter locked on it with the banks' varactor load, and the vtune ripple at the reference and its harmonics as FM sidebands |
-| qvco | `benches/qvco.sp` | QVCO with banks, pre-buffers and their real loads: 8 bands at vtune 0.3, 0.55 and 0.8 V, start-up order from rest and after a forced wrong-order start, device stress |
-| startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
-| pump | `benches/pump.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, static offset in lock, and a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses |
+| spur | `benches/spur_run.py` | at vcp 0.35, 0.55 and 0.75 V: the oscillator's gain measured there, the transistor PFD, pump and filter locked on it with the banks' varactor load and settled (phase drift under 1 ps and spur change under 1 dB between the last two 8-cycle windows), and the vtune ripple at the reference and its harmonics as FM sidebands; the worst vcp is the figure |
+| qvco | `benches/qvco_run.py` with `benches/qvco.sp` | short runs side by side, each the oscillator with its pre-buffers and every real and dummy load from the bias block, with band, vtune and tail code at their levels in the operating point and the HBT thermal nodes preset, read once two windows agree: the calibrated tail code in bands 0, 4 and 7 and the amplitude there, the tuning ends of all 8 bands at the calibrated code, the tank stress and HBT stress at that code and one above, and the order from I-leading and Q-leading starts at codes 0 and 7 |
+| qvco_tank | `benches/qvco_tank.sp` | AC run of the passive tank at bands 0, 4 and 7: its parallel resistance at resonance, the coupling phase, and each loader's share by removing one at a time |
+| qvco_tail | `benches/qvco_tail.sp` | the tail from the bias block after a supply ramp: current at each code, settling after the enable, a code step and a kick, and the dip on vbt |
+| amp_det | `benches/amp_det.sp` | the peak detector on 10 GHz sines through 225 Ohm around vcc: trip and release amplitudes of amp_low and amp_high on slow ramps, and amp_low's settling after a step across its threshold |
+| startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block at tail code 3: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
+| pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4 |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
