@@ -112,10 +112,11 @@ cw_vtune_075 vtune_075 0 20f
 set num_threads=1
 
 * bisection bracket and schedule
-* Step s moves the feedback delays 2.5 ns after reference edge 27+5s, lets three cycles settle and
+* Step s moves the feedback delays 2.5 ns after reference edge 27+7s, lets five cycles settle and
 * integrates the pump charge over the next two. After a phase step the charge a cycle settles with a
-* time constant of one cycle at tt and longer at ss_hot, so one settling cycle left up to 20 % of
-* the step's change. The first step starts 50 ns after the request, because at ss_hot vbn still
+* time constant of about 1.2 cycles at ss_hot and vcp 0.75 V. With three settling cycles the two read
+* cycles still differed by 4.5 % of the step's change, which failed the agreement check on the first
+* 6 ps step. The first step starts 50 ns after the request, because at ss_hot vbn still
 * creeps by 0.3 % at 55 ns and 0.1 % at 65 ns, and 0.1 % of the sink over the reset pulse is 0.2 fC
 * a cycle. Phases are fb after ref, in ps. The bracket lives in
 * the const plot, because a vector made in the paused transient's plot is overwritten on resume.
@@ -129,10 +130,10 @@ let delay = vector(3)*0
 let step = 0
 let last = steps
 let level = 0
-let stop_time = 1e-9 + (first_edge + 4)*3.2e-9 + 2.5e-9
-echo "pump_offset: transient from the supply ramp, 6 bisection steps of 5 cycles from 90 ns"
+let stop_time = 1e-9 + (first_edge + 6)*3.2e-9 + 2.5e-9
+echo "pump_offset: transient from the supply ramp, 6 bisection steps of 7 cycles from 90 ns"
 stop when time > $&stop_time
-tran 2p 205n 0 20p uic
+tran 2p 250n 0 20p uic
 
 while step < last
   setplot tran1
@@ -165,7 +166,7 @@ while step < last
   end
 
   * charge of each of the two settled cycles, in fC
-  let cycle_one = 1e-9 + (const.first_edge + 5*const.step + 3)*3.2e-9 - 0.8e-9
+  let cycle_one = 1e-9 + (const.first_edge + 7*const.step + 5)*3.2e-9 - 0.8e-9
   let cycle_two = cycle_one + 3.2e-9
   let cycle_end = cycle_two + 3.2e-9
   meas tran q035_one integ i(vam_035) from=$&cycle_one to=$&cycle_two
@@ -230,7 +231,7 @@ while step < last
   * move the feedback edges and run on
   let step = step + 1
   if step < last
-    let stop_time = 1e-9 + (first_edge + 5*step + 4)*3.2e-9 + 2.5e-9
+    let stop_time = 1e-9 + (first_edge + 7*step + 6)*3.2e-9 + 2.5e-9
     let delay = 1e-9 + phase*1e-12
     let delay_035 = delay[0]
     let delay_055 = delay[1]
