@@ -32,10 +32,10 @@ xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
 xc2c d2i_p d2i_n ck25 vbt vdd vcc 0 cml2cmos
 xtspc ck25 fb j0 j1 j2 j3 vdd 0 tspc_div8
 
-* PFD inputs on fb: two flop clocks and the lock-sampler delay cell
-xpfd_ref pfd_q1 pfd_qn1 fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xpfd_fb pfd_q2 pfd_qn2 fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xlock_delay fb_delayed fb vdd 0 sg13g2_dlygate4sd3_1
+* PFD inputs on fb: the down flop's clock, the lock sampler's data and its delay cell
+xpfd_fb pfd_q1 pfd_qn1 fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xpfd_sample pfd_q2 pfd_qn2 vdd fb vdd vdd 0 sg13g2_dfrbp_1
+xlock_delay fb_delayed fb vdd 0 sg13g2_dlygate4sd2_1
 
 * band counter inputs on the Johnson state
 * Each is the D input pair of sg13g2_dfrbp_1 alone, because four whole flops would add a third to
