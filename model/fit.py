@@ -39,8 +39,8 @@ TARGETS_HZ = (9.8e9, 10.0e9, 10.2e9)
 # Amplitude deck: code 0 from the tail's release to AMP_FIRST, then one code every AMP_DWELL. Each
 # code is read over the last AMP_READ of its slot and checked against the AMP_READ before.
 CODES = 8
-AMP_FIRST = 6e-9
-AMP_DWELL = 4e-9
+AMP_FIRST = 10e-9
+AMP_DWELL = 10e-9
 AMP_READ = 1e-9
 AMP_DRIFT_LIMIT = 0.02
 AMP_STEP_MIN = 1.02
