@@ -1,7 +1,7 @@
 Oscillator amplitude at each tail code for the loop model
 
 * thermal presets (set by model_run.py), code slots
-.param t_core=10.1 t_tail=2.12 first=10n dwell=10n tstop=90n
+.param t_core=10.1 t_tail=2.12 first=10n dwell=10n tstop=80n
 .param band0=0 band1=0 band2=1 vt=0.55
 
 .include header.spice
