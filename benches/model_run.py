@@ -26,9 +26,10 @@ TUNING_CODE = 4
 FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
 TUNING_RUN = {"inject": 0}
 
-# Length of a tuning run from the directed start. At ss_hot the low bands grow twofold every 0.5 ns
-# from about 1 mV at 2 ns (band 0 at 0.35 V), so their swing and frequency settle only near 8 ns.
-TUNING_STOP = {"tt": 5e-9, "ss_hot": 11e-9, "ff_cold": 5e-9}
+# Length of a tuning run from the directed start. At ss_hot band 0 at 0.35 V settles its swing by
+# 3 ns at code 5 but its frequency still moves 8 MHz between the two read windows of a 5 ns run, and
+# 1 MHz in a 6 ns run.
+TUNING_STOP = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
 
 # HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
 # fit checks that every point has stopped drifting.
