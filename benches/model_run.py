@@ -31,12 +31,13 @@ TUNING_RUN = {"inject": 0}
 # 1 MHz in a 6 ns run.
 TUNING_STOP = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
 
-# HBT temperature rise in K of the core and tail, read at the end of settled oscillator runs. The
-# fit checks that every point has stopped drifting.
+# HBT temperature rise in K of the core and tail, the mean at the end of the survey's runs at each
+# corner's calibrated code (3 at tt, 5 at ss_hot, 2 at ff_cold). The fit checks that every point has
+# stopped drifting.
 THERMAL = {
-    "tt": {"t_core": 10.12, "t_tail": 2.12},
-    "ss_hot": {"t_core": 9.87, "t_tail": 1.38},
-    "ff_cold": {"t_core": 9.92, "t_tail": 3.04},
+    "tt": {"t_core": 8.57, "t_tail": 2.37},
+    "ss_hot": {"t_core": 9.63, "t_tail": 1.65},
+    "ff_cold": {"t_core": 8.27, "t_tail": 3.15},
 }
 
 # Figures of the run and how the worst of several cases is taken
