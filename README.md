@@ -138,14 +138,14 @@ The amplitude deck releases the tail at code 0 on band 4 at 0.55 V, holds it for
 
 The tuning deck runs each point from its own operating point at the code where `amp_low` first sets, for 5 ns from the directed start alone (6 ns at ss_hot, where band 0's frequency still moves by 8 MHz between the read windows of a 5 ns run), and reads the frequency over the last 1.5 ns against the 1.5 ns before. It surveys every band at 0.35 V and 0.75 V and band 4 at five levels from 0.3 V to 0.8 V. Every band that reaches 9.8, 10.0 or 10.2 GHz between the two reach levels can lock, and a second run of the deck adds 0.45, 0.55 and 0.65 V in each of them. The gain at 0.35, 0.55 and 0.75 V comes from second-order differences over those points, 0.1 V apart. `model/loop_linear.py` takes its lock points and their gain from these measured points only, and fails on a band that can lock without them. An LC fit fills the rest of the table that `rnm_qvco` reads, where no point was measured. Three more runs of 8.5 ns, in bands 0, 4 and 7, start in the wrong order under an injection, which rings for 7 ns, and show whether I ends up leading.
 
-| Deck | Runs | Simulated | Minutes of one core, tt | Minutes of one core, ss_hot |
-|---|---|---|---|---|
-| amplitude | 1 | 34 ns | 1.1 | 0.9 |
-| order | 3 | 8.5 ns each | 0.8 | 0.6 |
-| survey | 21 | 5 ns each, 11 ns at ss_hot | 3.3 | 6.0 |
-| gain | 3 for each band that can lock and is not band 4 (12 at tt, 9 at ss_hot) | as the survey | 1.9 | 2.4 |
+| Deck | Runs | Simulated | Minutes of one core, tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| amplitude | 1 | 80 ns | 9.3 | 8.2 | 12.0 |
+| order | 3 | 8.5 ns each | 2.2 | 2.5 | about 2 |
+| survey | 21 | 5 ns each, 6 ns at ss_hot | about 0.56 a run | about 1.2 a run at 11 ns | about 0.7 a run |
+| gain | 3 for each band that can lock and is not band 4 | as the survey | not reached | not reached | not reached |
 
-With the other block decks the bench spent 9.6 minutes on ngspice at tt and 11.8 at ss_hot on a loaded machine, and the whole bench about 12 and 15 minutes.
+The other block decks take about 3 minutes. On a loaded machine the new oscillator's decks cost three to four times as much a simulated nanosecond as the previous oscillator's, so the bench does not finish within its 25 minutes at any corner.
 
 The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
