@@ -13,13 +13,14 @@ from measure import MeasureError  # noqa: E402
 
 WAVES = ("ti_p", "ti_n", "tq_p", "tq_n", "tail", "amp_low", "amp_high")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PROBE = re.compile(rf"^qvco_probe\s+(thermal|vce|vbc|lv)\s+(\S+)\s*=\s*(\S+)\s*$")
+PROBE = re.compile(rf"^qvco_probe\s+(thermal|vce|vbc|vcb|lv)\s+(\S+)\s*=\s*(\S+)\s*$")
 
-# Settling limits between the two read windows. What is left of a drift with a time constant near
-# 9 ns is up to about four times its step between windows 2 to 3 ns apart, so a 2 MHz limit keeps a
-# point within about 8 MHz of its settled value, 3 % of a band step.
-SETTLE_MHZ = 2.0
-SETTLE_AMPLITUDE = 0.01
+# Settling limits between the last two read windows. The frequency limit is the one the loop
+# bench accepts at its calibration, 0.1 % or about 4 % of a band step. An order run reads only
+# the lag, so it is held to a hundredth of a period instead.
+SETTLE_MHZ = 10.0
+SETTLE_AMPLITUDE = 0.02
+SETTLE_LAG = 0.01
 
 
 def read_waves(path):
@@ -98,18 +99,20 @@ def window(waves, start, stop):
     }
 
 
-def settled(first, second, frequency=True, flags=False, supply=1.2):
+def settled(first, second, frequency=True, amplitude=True, flags=False, lag=False, supply=1.2):
     """Reasons the second window moved from the first; empty when both agree."""
     reasons = []
     drift_mhz = 1e3 * abs(second["freq_ghz"] - first["freq_ghz"])
     if frequency and drift_mhz > SETTLE_MHZ:
         reasons.append(f"frequency moved {drift_mhz:.2f} MHz")
     drift = abs(second["amplitude_v"] - first["amplitude_v"])
-    if drift > SETTLE_AMPLITUDE * second["amplitude_v"]:
+    if amplitude and drift > SETTLE_AMPLITUDE * second["amplitude_v"]:
         reasons.append(f"amplitude moved {1e3 * drift:.1f} mV")
     for flag in ("amp_low_v", "amp_high_v") if flags else ():
         if (first[flag] > 0.5 * supply) != (second[flag] > 0.5 * supply):
             reasons.append(f"{flag[:-2]} changed")
+    if lag and abs(second["lag"] - first["lag"]) > SETTLE_LAG:
+        reasons.append(f"lag moved {abs(second['lag'] - first['lag']):.3f} of a period")
     return reasons
 
 

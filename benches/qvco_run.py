@@ -26,6 +26,7 @@ OSCILLATOR = "xclk.xosc"
 HBT_CELLS = ("qvco", "qvco_tail")
 LV_CELLS = ("qvco_bank",)
 TAIL_NET = "tail"
+KICK_PREFIX = "xqk"
 TANK_NODES = ("ti_p", "ti_n", "tq_p", "tq_n")
 DETECTOR_CELL = "amp_det"
 
@@ -34,20 +35,25 @@ BANDS = tuple(range(8))
 CODES = tuple(range(8))
 MID = 0.55
 ENDS = (0.3, 0.8)
-SWEEP_BANDS = (0, 4, 7)
 ORDER_BAND = 4
+CODE_GUESS = 3
 AMP_LOW = 0.45
 JOBS = 3
 
+# Bands 0, 4 and 7 bound the tank's parallel resistance, so only they are calibrated. The other
+# bands run at the code of the nearest of them, the higher one on a tie.
+CALIBRATION_BANDS = (0, 4, 7)
+
 # Run length and read window in ns by kind of run. A tuning run reads frequency and amplitude, a
-# level run (code sweeps and searches at mid-window) amplitude and the detector's flags, which take
-# up to 6 ns to trip near their threshold, and an amplitude run (stress one code up, order) the
-# amplitude only. An unsettled run is repeated once at twice the length from its end temperatures.
-RUN_NS = {"tuning": 9.0, "level": 8.0, "amplitude": 6.0}
-WINDOW_NS = {"tuning": 3.0, "level": 2.0, "amplitude": 2.0}
+# level run (the code search at mid-window) the detector's flags as well, which take up to 6 ns to
+# trip near their threshold, an amplitude run (stress one code up) the amplitude only, and an
+# order run the lag only. An unsettled run is repeated once at twice the length from its end
+# temperatures, and fails the bench when it still has not settled.
+RUN_NS = {"tuning": 8.0, "level": 8.0, "amplitude": 6.0, "order": 6.0}
+WINDOW_NS = 2.0
 EXTEND = 2.0
 
-# Order injection, 2.7 mA peak at the frequency band 4 runs at with the same code
+# Order injection, 2.7 mA peak at the frequency of band 4 at its calibrated code
 INJECTION = 2.7e-3
 
 # HBT temperature rise in K to start from before any run has measured one
@@ -122,7 +128,8 @@ def devices(cells, top_instances):
                 inner = "hbt" if child in HBT_CELLS else "lv" if child in LV_CELLS else group
                 walk(cells[child]["instances"], path + ".", dict(zip(ports, mapped)), inner)
             elif child == "npn13g2" and group == "hbt":
-                found["hbt"].append({"path": path, "c": mapped[0], "b": mapped[1], "e": mapped[2]})
+                found["hbt"].append({"path": path, "c": mapped[0], "b": mapped[1], "e": mapped[2],
+                                     "kick": name.startswith(KICK_PREFIX)})
             elif child.startswith("sg13_lv_") and group == "lv":
                 found["lv"].append({"path": path, "nets": mapped[:4]})
 
@@ -188,6 +195,8 @@ def measure_text(found):
                   f"echo qvco_probe vce {device['path']} = $&stress",
                   f"let stress = vecmax({base} - {collector})",
                   f"echo qvco_probe vbc {device['path']} = $&stress",
+                  f"let stress = vecmax({collector} - {base})",
+                  f"echo qvco_probe vcb {device['path']} = $&stress",
                   f"let probe = v({device['path']}.t)",
                   "let final = probe[length(probe) - 1]",
                   f"echo qvco_probe thermal {device['path']} = $&final"]
@@ -207,7 +216,7 @@ def measure_text(found):
 def expected_probes(found):
     keys = set()
     for device in found["hbt"]:
-        keys.update({("vce", device["path"]), ("vbc", device["path"]), ("thermal", device["path"])})
+        keys.update({(kind, device["path"]) for kind in ("vce", "vbc", "vcb", "thermal")})
     for device in found["lv"]:
         for first in range(4):
             for second in range(first + 1, 4):
@@ -254,7 +263,7 @@ class Point:
     @property
     def name(self):
         order = f"_{self.order}" if self.order else ""
-        kind = {"tuning": "", "level": "_l", "amplitude": "_a"}[self.kind]
+        kind = {"tuning": "", "level": "_l", "amplitude": "_a", "order": "_o"}[self.kind]
         return f"b{self.band}_v{round(self.vtune * 100):03d}_c{self.code}{order}{kind}"
 
     def longer(self):
@@ -286,22 +295,18 @@ class Bench:
         self.lock = threading.Lock()
         self.results = {}
         self.pending = {}
-        self.thermal = {}
         self.steps = []
 
-    def start_thermal(self, code):
-        """Presets for a code: the band-4 run at that code once it has ended, else the start values."""
-        with self.lock:
-            known = self.thermal.get(code)
-        if known:
-            return dict(known)
+    def start_thermal(self):
         return {device["path"]: THERMAL_START[self.role(device)]
                 for device in self.found["hbt"] if self.role(device)}
 
     @staticmethod
     def role(device):
-        """tail or core for the HBTs that carry no current until the tail turns on; the others are
-        left at their operating-point temperature."""
+        """tail or core for the HBTs that carry no current until the tail turns on; the others,
+        the start-up kick devices among them, are left at their operating-point temperature."""
+        if device.get("kick"):
+            return None
         if device["c"] == f"{OSCILLATOR}.{TAIL_NET}":
             return "tail"
         if device["c"] in {f"{OSCILLATOR}.{node}" for node in TANK_NODES}:
@@ -342,23 +347,23 @@ class Bench:
             raise RunError(f"run {label}: {error}") from None
         return waves, probes
 
-    def read(self, point):
-        """Settled figures of a point: simulate, check the two windows agree, else rerun once longer."""
-        thermal = self.start_thermal(point.code)
+    def read(self, point, thermal):
+        """Settled figures of a point: simulate, check the last two windows agree, else rerun once longer."""
         for attempt in (1, 2):
             label = point.name if attempt == 1 else point.name + "_long"
             waves, probes = self.simulate(point, thermal, label)
             stop = waves["time"][-1]
             if stop < 1e-9 * RUN_NS[point.kind] * point.stretch * 0.999:
                 raise RunError(f"run {label} ended at {stop:.4g} s")
-            width = 1e-9 * WINDOW_NS[point.kind] * point.stretch
+            width = 1e-9 * WINDOW_NS
             try:
                 first = qvco_post.window(waves, stop - 2 * width, stop - width)
                 second = qvco_post.window(waves, stop - width, stop)
             except MeasureError as error:
                 raise RunError(f"run {label}: {error}") from None
-            moved = qvco_post.settled(first, second, frequency=point.kind == "tuning",
-                                      flags=point.kind == "level", supply=self.supply)
+            moved = qvco_post.settled(first, second, frequency=point.kind in ("tuning", "level"),
+                                      amplitude=point.kind != "order", flags=point.kind == "level",
+                                      lag=point.kind == "order", supply=self.supply)
             thermal = {path: probes[("thermal", path)] for path in thermal}
             if not moved:
                 break
@@ -369,7 +374,6 @@ class Bench:
 
         result = dict(second)
         result["first"] = first
-        result["settled_frequency"] = not qvco_post.settled(first, second, flags=False)
         result["thermal"] = thermal
         result["probes"] = probes
         result["label"] = label
@@ -377,7 +381,7 @@ class Bench:
             f"{result['tail_ma']:.2f} mA, Q lags I by {result['lag']:.3f} of a period")
         return result
 
-    def get(self, point):
+    def get(self, point, thermal=None):
         """One result a point, shared by everything that asks for it."""
         key = point.name
         with self.lock:
@@ -394,7 +398,7 @@ class Bench:
                     raise RunError(f"run {key} failed")
                 return self.results[key]
         try:
-            result = self.read(point)
+            result = self.read(point, thermal or self.start_thermal())
             with self.lock:
                 self.results[key] = result
             return result
@@ -409,61 +413,53 @@ class Bench:
     def calibrate(self, band):
         """Lowest code that stops the calibration at mid-window, from level runs.
 
-        Bands 0, 4 and 7 run every code. The others start from the code their neighbours stop at
-        and step down while the code below still passes, or up until one passes.
+        The search steps from a guess, down while the code passes and up while it does not, until
+        a passing code has a failing one below it or the search reaches the end of the codes.
         """
-        def level(code):
-            return self.get(Point(band, MID, code, "level"))
-
-        if band in SWEEP_BANDS:
-            levels = {code: level(code) for code in CODES}
-        else:
-            below = max(sweep for sweep in SWEEP_BANDS if sweep < band)
-            above = min(sweep for sweep in SWEEP_BANDS if sweep > band)
-            ends = (self.calibrate(below), self.calibrate(above))
-            code = round(ends[0] + (ends[1] - ends[0]) * (band - below) / (above - below))
-            levels = {code: level(code)}
-            if self.calibrated(levels[code]):
-                while code > CODES[0]:
-                    code -= 1
-                    levels[code] = level(code)
-                    if not self.calibrated(levels[code]):
-                        break
-            else:
-                while code < CODES[-1]:
-                    code += 1
-                    levels[code] = level(code)
-                    if self.calibrated(levels[code]):
-                        break
+        levels = {}
+        code = CODE_GUESS
+        while True:
+            levels[code] = self.get(Point(band, MID, code, "level"))
+            passes = self.calibrated(levels[code])
+            step = -1 if passes else 1
+            if code + step not in CODES or code + step in levels:
+                break
+            code += step
         code = qvco_post.calibrated_code(levels, self.calibrated)
         if code is None:
             log(f"band {band}: no code reaches the calibration level, taking code {CODES[-1]}")
             code = CODES[-1]
         return code
 
-    def band(self, band):
-        """Tuning runs at the calibrated code, and amplitude runs one code up for the stress.
+    @staticmethod
+    def source(band):
+        """The calibrated band whose code a band runs at."""
+        return min(CALIBRATION_BANDS, key=lambda calibrated: (abs(calibrated - band), -calibrated))
 
-        The level run at the calibrated code serves as the mid-window tuning point when its
-        frequency has settled as well; otherwise a tuning run reads it.
-        """
-        code = self.calibrate(band)
-        mid = self.get(Point(band, MID, code, "level"))
-        if not mid["settled_frequency"]:
-            mid = self.get(Point(band, MID, code))
-        runs = {"code": code, "mid": mid}
+    def band(self, band):
+        """Tuning runs at the window ends, and in the calibrated bands the mid-window level run
+        and amplitude runs one code up for the stress."""
+        source = self.source(band)
+        code = self.calibrate(source)
+        mid = self.get(Point(source, MID, code, "level"))
+        if source != band:
+            log(f"band {band} runs at code {code}, the calibrated code of band {source}")
+        runs = {"code": code, "source": source}
+        if source == band:
+            runs["mid"] = mid
         for vtune in ENDS:
-            runs[vtune] = self.get(Point(band, vtune, code))
-            if code + 1 in CODES:
-                runs[(vtune, "above")] = self.get(Point(band, vtune, code + 1, "amplitude"))
+            runs[vtune] = self.get(Point(band, vtune, code), mid["thermal"])
+            if source == band and code + 1 in CODES:
+                above = self.results.get(Point(band, MID, code + 1, "level").name, mid)
+                runs[(vtune, "above")] = self.get(Point(band, vtune, code + 1, "amplitude"), above["thermal"])
         return runs
 
-    def learn_thermal(self):
-        """Run band 4 at every code first; its end temperatures preset every later run at that code."""
-        with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
-            results = list(pool.map(lambda code: self.get(Point(ORDER_BAND, MID, code, "level")), CODES))
-        for code, result in zip(CODES, results):
-            self.thermal[code] = result["thermal"]
+    def order(self, code, order):
+        """Order run in the order band from one injection, at that band's mid-window frequency."""
+        mid = self.get(Point(ORDER_BAND, MID, self.calibrate(ORDER_BAND), "level"))
+        level = self.results.get(Point(ORDER_BAND, MID, code, "level").name)
+        point = Point(ORDER_BAND, MID, code, "order", order, injection_hz=1e9 * mid["freq_ghz"])
+        return self.get(point, level["thermal"] if level else None)
 
 
 def tank_resistance(folder, header, netlist):
@@ -532,15 +528,14 @@ def main(argv=None):
             log(f"no peak detector in the netlist, so the calibration stops at the lowest code "
                 f"with {AMP_LOW} V a side or more")
 
-        # Passive tank first, then thermal presets from band 4, then every band and the order runs
+        # Passive tank first, then every band and the order runs
         tank = tank_resistance(folder, bench.header, bench.netlist)
-        bench.learn_thermal()
-        sweep = {code: bench.results[Point(ORDER_BAND, MID, code, "level").name] for code in CODES}
-        orders = [Point(ORDER_BAND, MID, code, "amplitude", order, injection_hz=1e9 * sweep[code]["freq_ghz"])
-                  for code in (CODES[0], CODES[-1]) for order in "iq"]
+        log(f"calibrating bands {', '.join(map(str, CALIBRATION_BANDS))} at {MID} V from code {CODE_GUESS}; "
+            f"every other band runs at the code of the nearest of them")
+        orders = [(code, order) for code in (CODES[0], CODES[-1]) for order in "iq"]
         with ThreadPoolExecutor(max_workers=len(BANDS) + len(orders)) as pool:
             band_futures = {band: pool.submit(bench.band, band) for band in BANDS}
-            order_futures = {(point.code, point.order): pool.submit(bench.get, point) for point in orders}
+            order_futures = {key: pool.submit(bench.order, *key) for key in orders}
             bands = {band: future.result() for band, future in band_futures.items()}
             order_runs = {key: future.result() for key, future in order_futures.items()}
     except (RunError, MeasureError, OSError) as error:
@@ -573,53 +568,59 @@ def summary(bench, bands, order_runs):
     """The figure lines of the corner."""
     lines = []
 
-    # Tuning from the calibrated codes
+    # Tuning at the window ends, and mid-window in the calibrated bands
     points = {}
-    for band, runs in bands.items():
-        points[(band, MID)] = runs["mid"]["freq_ghz"]
-        for vtune in ENDS:
-            points[(band, vtune)] = runs[vtune]["freq_ghz"]
+    rows = []
+    for band, runs in sorted(bands.items()):
+        for vtune in (ENDS[0], MID, ENDS[1]):
+            run = runs.get("mid" if vtune == MID else vtune)
+            if run is None:
+                continue
+            points[(band, vtune)] = run["freq_ghz"]
+            rows.append(f"{band},{vtune:.3f},{runs['code']},{runs['source']},{run['freq_ghz']:.6f},"
+                        f"{run['amplitude_v']:.4f},{run['tail_ma']:.4f}\n")
     fmin, fmax, overlap, kvco = qvco_post.tuning_figures(points)
     lines += [f"fmin_ghz = {fmin:.4f}", f"fmax_ghz = {fmax:.4f}", f"overlap_pct = {overlap:.2f}"]
     lines += [f"kvco_b{band}_mhz_v = {kvco[band]:.1f}" for band in BANDS]
     with open(bench.folder / "tuning.csv", "w") as handle:
-        handle.write("band,vtune_v,code,freq_ghz,amplitude_v,tail_ma\n")
-        for band, runs in sorted(bands.items()):
-            for vtune, run in ((ENDS[0], runs[ENDS[0]]), (MID, runs["mid"]), (ENDS[1], runs[ENDS[1]])):
-                handle.write(f"{band},{vtune:.3f},{runs['code']},{run['freq_ghz']:.6f},"
-                             f"{run['amplitude_v']:.4f},{run['tail_ma']:.4f}\n")
+        handle.write("band,vtune_v,code,code_band,freq_ghz,amplitude_v,tail_ma\n")
+        handle.writelines(rows)
 
-    # Amplitude and tail by code
-    for band in SWEEP_BANDS:
+    # Amplitude and tail at the codes the search ran
+    for band in CALIBRATION_BANDS:
         for code in CODES:
-            run = bench.results[Point(band, MID, code, "level").name]
-            lines.append(f"amp_b{band}_c{code}_v = {run['amplitude_v']:.4f}")
-            lines.append(f"tail_b{band}_c{code}_ma = {run['tail_ma']:.3f}")
-    for band, runs in sorted(bands.items()):
-        lines.append(f"cal_code_b{band} = {runs['code']}")
-    for band, runs in sorted(bands.items()):
-        lines.append(f"tail_cal_b{band}_ma = {runs['mid']['tail_ma']:.3f}")
-    for band, runs in sorted(bands.items()):
+            run = bench.results.get(Point(band, MID, code, "level").name)
+            if run:
+                lines.append(f"amp_b{band}_c{code}_v = {run['amplitude_v']:.4f}")
+                lines.append(f"tail_b{band}_c{code}_ma = {run['tail_ma']:.3f}")
+    calibrated = [(band, runs) for band, runs in sorted(bands.items()) if band in CALIBRATION_BANDS]
+    lines += [f"cal_code_b{band} = {runs['code']}" for band, runs in calibrated]
+    lines += [f"tail_cal_b{band}_ma = {runs['mid']['tail_ma']:.3f}" for band, runs in calibrated]
+    for band, runs in calibrated:
         log(f"band {band}: code {runs['code']}, I {runs['mid']['amplitude_i_v']:.3f} V and "
             f"Q {runs['mid']['amplitude_q_v']:.3f} V a side")
         lines.append(f"amp_cal_v = {runs['mid']['amplitude_v']:.4f}")
 
-    # Stress at the calibrated code and one above, at the window ends
+    # Stress at the window ends, at the calibrated code and one above
     stress_runs = [runs[key] for runs in bands.values() for key in runs
                    if key in ENDS or (isinstance(key, tuple) and key[1] == "above")]
-    lv = qvco_post.worst((value for run in stress_runs for (kind, _), value in run["probes"].items()
-                          if kind == "lv"), max, "lv_stress_v")
-    vce = qvco_post.worst((value for run in stress_runs for (kind, _), value in run["probes"].items()
-                           if kind == "vce"), max, "hbt_vce_v")
-    vbc = qvco_post.worst((value for run in stress_runs for (kind, _), value in run["probes"].items()
-                           if kind == "vbc"), max, "hbt_vbc_v")
-    for kind, value in (("lv", lv), ("vce", vce), ("vbc", vbc)):
-        where = [(run["label"], path) for run in stress_runs
-                 for (probe, path), number in run["probes"].items()
-                 if probe == kind and number == value]
-        log(f"largest {kind} {value:.3f} V in run {where[0][0]} at {where[0][1]}")
+    kick = {device["path"] for device in bench.found["hbt"] if device.get("kick")}
+    groups = {"lv_stress_v": ("lv", lambda path: True),
+              "hbt_vce_v": ("vce", lambda path: path not in kick),
+              "hbt_vbc_v": ("vbc", lambda path: path not in kick),
+              "kick_vce_v": ("vce", lambda path: path in kick),
+              "kick_vcb_v": ("vcb", lambda path: path in kick)}
+    figures = {}
+    for name, (kind, chosen) in groups.items():
+        cases = [(value, run["label"], path) for run in stress_runs
+                 for (probe, path), value in run["probes"].items() if probe == kind and chosen(path)]
+        figures[name] = qvco_post.worst((case[0] for case in cases), max, name)
+        where = next(case for case in cases if case[0] == figures[name])
+        log(f"largest {name[:-2]} {figures[name]:.3f} V in run {where[1]} at {where[2]}")
+
     # A base-collector junction that never conducts forward reads zero
-    lines += [f"lv_stress_v = {lv:.4f}", f"hbt_vce_v = {vce:.4f}", f"hbt_vbc_v = {max(vbc, 0.0):.4f}"]
+    figures["hbt_vbc_v"] = max(figures["hbt_vbc_v"], 0.0)
+    lines += [f"{name} = {value:.4f}" for name, value in figures.items()]
 
     # Order from both injections at the lowest and highest code
     leads = []

@@ -87,21 +87,28 @@ def test_window_fails_without_oscillation():
 
 
 def test_settled_both_orders():
-    print("settled: a 3 MHz or 2 % move is caught whichever window is larger")
-    steady = {"freq_ghz": 10.0, "amplitude_v": 0.45, "amp_low_v": 1.2, "amp_high_v": 0.0}
-    assert qvco_post.settled(steady, dict(steady, freq_ghz=10.0015)) == []
-    moved = dict(steady, freq_ghz=10.003)
+    print("settled: a 12 MHz, 3 % or 0.02 period move is caught whichever window is larger")
+    steady = {"freq_ghz": 10.0, "amplitude_v": 0.45, "amp_low_v": 1.2, "amp_high_v": 0.0, "lag": 0.25}
+    assert qvco_post.settled(steady, dict(steady, freq_ghz=10.008, amplitude_v=0.455, lag=0.258)) == []
+    moved = dict(steady, freq_ghz=10.012)
     assert len(qvco_post.settled(steady, moved)) == 1
     assert len(qvco_post.settled(moved, steady)) == 1
     assert qvco_post.settled(steady, moved, frequency=False) == []
-    shrunk = dict(steady, amplitude_v=0.44)
+    shrunk = dict(steady, amplitude_v=0.435)
     assert len(qvco_post.settled(steady, shrunk)) == 1
     assert len(qvco_post.settled(shrunk, steady)) == 1
     assert len(qvco_post.settled(shrunk, steady, frequency=False)) == 1
+    assert qvco_post.settled(shrunk, steady, amplitude=False) == []
     flipped = dict(steady, amp_low_v=0.3)
     assert len(qvco_post.settled(steady, flipped, flags=True)) == 1
     assert len(qvco_post.settled(flipped, steady, flags=True)) == 1
     assert qvco_post.settled(flipped, steady) == []
+    turned = dict(steady, lag=0.27)
+    assert qvco_post.settled(steady, turned) == []
+    assert len(qvco_post.settled(steady, turned, lag=True)) == 1
+    assert len(qvco_post.settled(turned, steady, lag=True)) == 1
+    with pytest.raises(KeyError):
+        qvco_post.settled({"freq_ghz": 10.0}, steady)
 
 
 def test_read_waves(tmp_path):

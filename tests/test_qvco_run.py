@@ -20,6 +20,7 @@ xqp c_p b_p e_p vss npn13G2 Nx=2 ; comment
 .subckt qvco ti_p ti_n tail vbt vss
 xpi ti_p ti_n ei_p vss pair
 xqd vbb vbb vss vss npn13G2 nx=1
+xqk ti_p vbt ke vss npn13G2 Nx=1
 .ends qvco
 .subckt qvco_tail tail vbt vss
 xqt0 tail vbt te0 vss npn13G2 Nx=4
@@ -54,8 +55,12 @@ def test_devices_follow_the_hierarchy(monkeypatch):
     monkeypatch.setattr(qvco_run, "OSCILLATOR", "xclk.xosc")
     found = found_devices()
     hbts = {device["path"]: device for device in found["hbt"]}
-    assert sorted(hbts) == ["xclk.xosc.xcore.xpi.xqp", "xclk.xosc.xcore.xqd",
+    assert sorted(hbts) == ["xclk.xosc.xcore.xpi.xqp", "xclk.xosc.xcore.xqd", "xclk.xosc.xcore.xqk",
                             "xclk.xosc.xtail.xqt0", "xclk.xosc.xtail.xqt1"]
+    assert [path for path, device in hbts.items() if device["kick"]] == ["xclk.xosc.xcore.xqk"]
+    roles = {path: qvco_run.Bench.role(device) for path, device in hbts.items()}
+    assert roles["xclk.xosc.xcore.xpi.xqp"] == "core" and roles["xclk.xosc.xtail.xqt0"] == "tail"
+    assert roles["xclk.xosc.xcore.xqk"] is None and roles["xclk.xosc.xcore.xqd"] is None
     assert hbts["xclk.xosc.xcore.xpi.xqp"]["c"] == "xclk.xosc.ti_p"
     assert hbts["xclk.xosc.xcore.xpi.xqp"]["b"] == "xclk.xosc.xcore.xpi.b_p"
     assert hbts["xclk.xosc.xcore.xqd"]["e"] == "0"
@@ -115,8 +120,9 @@ class FakeBench(qvco_run.Bench):
         self.detector = False
         self.results = {}
         self.asked = []
+        self.found = {"hbt": [{"path": "xq", "kick": False}, {"path": "xqk", "kick": True}]}
 
-    def get(self, point):
+    def get(self, point, thermal=None):
         self.asked.append((point.band, point.vtune, point.code, point.order))
         if point.name not in self.results:
             self.results[point.name] = self.result(point)
@@ -128,43 +134,36 @@ class FakeBench(qvco_run.Bench):
         lag = 0.75 if point.order == "q" and point.code == 7 and getattr(self, "wrong", False) else 0.25
         return {"freq_ghz": 9.5 + 0.2 * point.band + 0.6 * (point.vtune - 0.55), "amplitude_v": amplitude,
                 "amplitude_i_v": amplitude, "amplitude_q_v": amplitude,
-                "settled_frequency": point.kind == "tuning" or point.band != 3,
-                "tail_ma": 4 + 0.5 * point.code, "lag": lag, "label": point.name,
+                "tail_ma": 4 + 0.5 * point.code, "lag": lag, "label": point.name, "thermal": {"xq": 10.0},
                 "probes": {("lv", "xs0:dg"): stress, ("vce", "xq"): 1.5 + amplitude,
                            ("vbc", "xq"): amplitude - getattr(self, "vbc_drop", 0.3),
-                           ("thermal", "xq"): 10.0}}
+                           ("vcb", "xq"): 1.0, ("vce", "xqk"): 2.5 + amplitude, ("vbc", "xqk"): 0.5,
+                           ("vcb", "xqk"): 2.0 + amplitude, ("thermal", "xq"): 10.0}}
 
 
 def test_calibration_search(tmp_path):
-    print("calibrate: sweep bands run every code, the others search from their neighbours")
+    print("calibrate: steps from the guess until a passing code has a failing one below it")
     bench = FakeBench(tmp_path, lambda band, code: 0.315 + 0.03 * code - 0.01 * band)
     assert bench.calibrate(0) == 5
+    assert [code for band, vtune, code, order in bench.asked] == [3, 4, 5]
+    bench.asked.clear()
     assert bench.calibrate(7) == 7
-    assert bench.calibrate(4) == 6
-    bench.asked.clear()
-    assert bench.calibrate(2) == 6
-    mid_runs = [code for band, vtune, code, order in bench.asked if band == 2]
-    assert mid_runs[0] == 6 and sorted(mid_runs) == [5, 6]
-    bench.asked.clear()
-    assert bench.calibrate(6) == 7
-    assert [code for band, vtune, code, order in bench.asked if band == 6] == [7, 6]
+    assert [code for band, vtune, code, order in bench.asked] == [3, 4, 5, 6, 7]
+    low = FakeBench(tmp_path, lambda band, code: 0.40 + 0.03 * code)
+    assert low.calibrate(4) == 2
+    assert [code for band, vtune, code, order in low.asked] == [3, 2, 1]
+    loud = FakeBench(tmp_path, lambda band, code: 0.6)
+    assert loud.calibrate(4) == 0
     quiet = FakeBench(tmp_path, lambda band, code: 0.2)
     assert quiet.calibrate(5) == 7
-
-
-def test_calibration_rejects_a_non_monotonic_sweep(tmp_path):
-    print("calibrate: a code that passes below one that fails is an error")
-    bench = FakeBench(tmp_path, lambda band, code: 0.5 if code == 2 else 0.3 + 0.03 * code)
-    with pytest.raises(MeasureError):
-        bench.calibrate(0)
+    assert [qvco_run.Bench.source(band) for band in qvco_run.BANDS] == [0, 0, 4, 4, 4, 4, 7, 7]
 
 
 def test_summary_figures(tmp_path):
     print("summary: tuning, calibrated amplitudes, stress worst and order from known results")
     bench = FakeBench(tmp_path, lambda band, code: 0.315 + 0.03 * code - 0.01 * band)
     bands = {band: bench.band(band) for band in qvco_run.BANDS}
-    orders = {(code, order): bench.get(qvco_run.Point(4, 0.55, code, "amplitude", order))
-              for code in (0, 7) for order in "iq"}
+    orders = {(code, order): bench.order(code, order) for code in (0, 7) for order in "iq"}
     figures = {}
     for line in qvco_run.summary(bench, bands, orders):
         name, _, value = line.partition(" = ")
@@ -173,24 +172,27 @@ def test_summary_figures(tmp_path):
     assert figures["fmax_ghz"] == [pytest.approx(11.05)]
     assert figures["overlap_pct"] == [pytest.approx(50.0)]
     assert figures["kvco_b3_mhz_v"] == [pytest.approx(600.0)]
-    assert len(figures["amp_cal_v"]) == 8
-    assert figures["cal_code_b0"] == [5.0]
-    assert ("b3_v055_c" + str(int(figures["cal_code_b3"][0]))) in bench.results
+    assert figures["amp_cal_v"] == [pytest.approx(0.465), pytest.approx(0.455), pytest.approx(0.455)]
+    assert figures["cal_code_b0"] == [5.0] and figures["cal_code_b4"] == [6.0] and figures["cal_code_b7"] == [7.0]
+    assert "cal_code_b3" not in figures
+    assert bands[3]["code"] == 6 and bands[1]["code"] == 5 and bands[6]["code"] == 7
     assert figures["amp_b7_c7_v"] == [pytest.approx(0.315 + 0.21 - 0.07)]
     assert figures["tail_b4_c3_ma"] == [pytest.approx(5.5)]
+    assert "amp_b4_c1_v" not in figures
 
-    # stress from one code above the calibrated one at 0.8 V; band 2 stops at 6 and runs 7
-    assert figures["lv_stress_v"] == [pytest.approx(0.8 + 0.295 + 0.21 + 0.1)]
-    assert figures["hbt_vce_v"] == [pytest.approx(1.5 + 0.295 + 0.21)]
-    assert figures["hbt_vbc_v"] == [pytest.approx(0.295 + 0.21 - 0.3)]
+    # stress one code above the calibrated one; band 0 stops at 5 and runs 6
+    assert figures["lv_stress_v"] == [pytest.approx(0.8 + 0.495 + 0.1)]
+    assert figures["hbt_vce_v"] == [pytest.approx(1.5 + 0.495)]
+    assert figures["hbt_vbc_v"] == [pytest.approx(0.495 - 0.3)]
+    assert figures["kick_vce_v"] == [pytest.approx(2.5 + 0.495)]
+    assert figures["kick_vcb_v"] == [pytest.approx(2.0 + 0.495)]
     assert figures["i_leads_q"] == [1.0]
-    assert (tmp_path / "tuning.csv").read_text().count("\n") == 25
+    assert (tmp_path / "tuning.csv").read_text().count("\n") == 1 + 16 + 3
 
     wrong = FakeBench(tmp_path, bench.amplitude)
     wrong.wrong = True
     wrong.vbc_drop = 1.0
-    orders = {(code, order): wrong.get(qvco_run.Point(4, 0.55, code, "amplitude", order))
-              for code in (0, 7) for order in "iq"}
+    orders = {(code, order): wrong.order(code, order) for code in (0, 7) for order in "iq"}
     lines = qvco_run.summary(wrong, {band: wrong.band(band) for band in qvco_run.BANDS}, orders)
     assert "i_leads_q = 0" in lines
     assert "iq_error_deg = 180.00" in lines
@@ -207,12 +209,12 @@ def test_main_needs_the_environment(monkeypatch, tmp_path):
 def test_template_takes_every_parameter():
     print("template: each point parameter is on a .param line once, the oscillator is placed")
     deck = qvco_run.TEMPLATE.read_text()
-    point = qvco_run.Point(5, 0.3, 6, "amplitude", "q", stretch=2.0, injection_hz=9.9e9)
+    point = qvco_run.Point(5, 0.3, 6, "order", "q", stretch=2.0, injection_hz=9.9e9)
     text = qvco_run.set_params(deck, point.params())
     assert ".param band0=1 band1=0 band2=1 vt=0.3" in text
     assert ".param code0=0 code1=1 code2=1" in text
-    assert f".param tstop={2 * qvco_run.RUN_NS['amplitude']:g}n" in text
+    assert f".param tstop={2 * qvco_run.RUN_NS['order']:g}n" in text
     assert ".param inj=0.0027 inj_q=90 finj=9.9e+09" in text
     assert any(name == "xclk" and cell == "qpll_clocks" for name, _, cell in qvco_run.top_instances(deck))
-    assert point.name == "b5_v030_c6_q_a"
+    assert point.name == "b5_v030_c6_q_o"
     assert point.longer().name == point.name and point.longer().stretch == 4.0
