@@ -451,3 +451,17 @@ These pump figures come from the pump before its switch drivers were
 changed to turn on fast and off after a middle-stage delay, which restored
 the charge gain on short pulses (see the failures). The pump bench has not
 been run at the crossings since then.
+
+Pump at ss and -40 C after the lock sampler's repair
+----------------------------------------------------
+
+The lock sampler now samples each clock input one delay cell after the
+other clock rises, which raised in_window at ss_cold at every vcp. The pump
+bench with the bisection of the static offset in lock was then run at
+ss_cold (``signoff sim crossings/qpll_crossings.toml pump --corner ss_cold``,
+schematic): mismatch 0.131 %, charge gain on short pulses 0.983, replica
+ready 40.7 ns, and static offset -5.89, -3.37 and +2.89 ps at vcp 0.35, 0.55
+and 0.75 V, so the offset misses 5 ps at 0.35 V there as at ss_hot (pending).
+``ss_cold_high`` (ss, 1.26 V, -40 C) was added to the crossings and has not
+been run yet. None of the other benches has been run at the crossings with
+the new oscillator and the bias block's bandgap.
