@@ -757,3 +757,29 @@ ss_hot 5 ns runs were too short because the swing grows only twofold every
 5.12 to 5.17 us at tt on the model with the landed oscillator, because the
 sequencer recounts the lower band at mid before its reach count (139 cycles
 for a step down).
+
+HBT stress at the top codes
+---------------------------
+
+The qvco bench's runs at the calibrated code and one code above (schematic)
+put the core pair's collector-emitter voltage at 1.93 V at tt at the
+calibrated code and 2.01 V one above (band 0 at 0.3 V), and at 2.13 V and
+2.25 V at ss_hot, where band 0 needs codes 6 and 7. The I pair's device
+runs 0.33 V forward base to collector at tt at band 7 and 0.8 V, and 0.48 V
+one code above, where the varactors load the tank least. Both exceed the
+model card's range (2.0 V and 0.3 V), so the rows stay open. The off
+start-up kick devices see 2.6 to 2.8 V collector to emitter with their
+emitters floating behind off switches and about 2.05 V collector to base,
+and are kept out of the rows.
+
+Model bench past its time on the new oscillator
+-----------------------------------------------
+
+The new oscillator's decks cost three to four times as much a simulated
+nanosecond as the previous one's (11 to 17 ms a 2 ps step against about
+6 ms), because its larger swings and the detector and tail blocks force
+shorter steps. The model bench's amplitude deck (8 codes of 10 ns, since the
+detector settles 2.5 to 6.4 ns after a code step) took 17 to 21 minutes a
+corner in the sign-off run of commit ad6d243, so with the order runs and the
+21-point survey the bench stops at its 45 minutes before the fit. The
+model rows have no figure until the decks are cut.
