@@ -44,10 +44,10 @@ xdiv2 d1i_p d1i_n d2i_p d2i_n d2q_p d2q_n vbt vcc 0 cml_div2_5g
 xc2c d2i_p d2i_n ck25 vbt vdd_c2c vcc 0 cml2cmos
 xtspc ck25 fb j0 j1 j2 j3 vdd 0 tspc_div8
 
-* PFD inputs on fb: two flop clocks and the lock-sampler delay cell
-xpfd_ref pfd_q1 pfd_qn1 fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xpfd_fb pfd_q2 pfd_qn2 fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xlock_delay fb_delayed fb vdd 0 sg13g2_dlygate4sd3_1
+* PFD inputs on fb: the down flop's clock, the lock sampler's data and its delay cell
+xpfd_fb pfd_q1 pfd_qn1 fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xpfd_sample pfd_q2 pfd_qn2 vdd fb vdd vdd 0 sg13g2_dfrbp_1
+xlock_delay fb_delayed fb vdd 0 sg13g2_dlygate4sd2_1
 
 * band counter inputs on the Johnson state
 * Each is the D input pair of sg13g2_dfrbp_1 alone, because four whole flops would add a third to
@@ -83,12 +83,13 @@ cw_vbt vbt 0 50f
 * second counter started from its worst illegal state
 * Power-up leaves the flops in any state, so this one starts from the operating point with its
 * clock held low and the state Q0..Q3 = 0010 preset, one of the two starts that take three clocks
-* to reach the legal cycle. It has a steady supply and a kit buffer for its clock, at 1.25 GHz so
+* to reach the legal cycle. It has a steady supply and two kit inverters for its clock, at 1.25 GHz so
 * that its state has settled well before each edge at every corner.
 vdd_ill vdd_ill 0 {vdd}
 vck_ill ck_ill_src 0 pulse(0 {vdd} 3n 40p 40p 360p 800p)
 rck_ill ck_ill_src ck_ill_in 100
-xck_ill ck_ill ck_ill_in vdd_ill 0 sg13g2_buf_4
+xck_ill_a ck_ill_b ck_ill_in vdd_ill 0 sg13g2_inv_1
+xck_ill ck_ill ck_ill_b vdd_ill 0 sg13g2_inv_4
 xtspc_ill ck_ill fb_ill ij0 ij1 ij2 ij3 vdd_ill 0 tspc_div8
 cw_ck_ill ck_ill 0 5f
 cw_fb_ill fb_ill 0 30f
