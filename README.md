@@ -15,50 +15,42 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated). The table was filled from the sign-off run of commit 23cdaa7 (`make test` on a clean clone, the three corners side by side, 65 minutes). None comes from an extracted layout. Rows marked (model) come from the real-number model, fitted to block decks on the transistor blocks at that corner, and the jitter and phase noise are estimates from the noise budget, never from a noiseless run. The settling runs' oscillator and dividers are behavioural. At ff_cold the model bench's fit refuses the oscillator, which is too unsteady there without amplitude control, so the model rows have no figure at that corner.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). That run gave the divider bench no figure, because its deck named a delay cell that the phase detector no longer places (mended in fbc2648), so the divider rows come from `signoff sim` at tt of commit fbc2648. The model rows have no figure in this release: on the new oscillator the model bench runs past its 45 minutes before the fit (see `signoff/pending`). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | 2.8 ps (transistor run) | 13.9 ps (settling run) | 7.7 ps (settling run) | at most 20 ps | loop |
-| Mean error over the last 8 cycles | 0.3 ps | -13.6 ps | -7.3 ps |  | loop |
-| Start error of the transistor run | 111 ps | 113 ps | 118 ps | at least 100 ps | loop |
-| Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | 32 | 32 | 32 | loop |
-| Correction moves the error toward zero (transistors) | yes | yes | yes | yes | loop |
-| Power, both supplies, locked, outputs loaded | 83.7 mW |  |  | at most 100 mW at tt | loop |
-| Band and preset vtune from the bench's calibration | 4, 0.525 V | 6, 0.460 V | 3, 0.369 V |  | loop |
-| Held oscillator before the close, and the corrected preset | 10.0064 GHz, 0.5202 V |  |  |  | loop |
-| Oscillator gain, 0.45 to 0.6 V, settled | 1243 MHz/V | 1280 MHz/V | 1348 MHz/V |  | loop |
-| Loop bench minutes, loaded | 59 | 45 | 50 |  | loop |
-| Transistor run, ms a time step | 39 | 35 | 48 |  | loop |
-| Model against transistors on the same phase step, largest gap over the run in % of the step | 10.9 % (30 cycles) | 9.3 % (ten cycles) | 11.7 % (ten cycles) | at most 20 % | loop |
-| Lock from reset release, band search included, worst of 36 starts (model) | 3.28 us | 3.90 us | no figure | at most 5 us | model |
-| Closed-loop bandwidth over every lock point (model) | 4.23 to 8.86 MHz | 4.16 to 8.45 MHz | no figure | 4 to 10 MHz | model |
-| Phase margin, least over every lock point (model) | 57.5 deg | 60.5 deg | no figure | at least 55 deg | model |
-| Loss of reference flagged, worst of eight stops (model) | 13.6 periods | 13.8 periods | no figure | at most 16 periods | model |
-| Start-ups that end with I leading Q, 64 seeded (model) | 100 % | 100 % | no figure | 100 % | model |
-| Integrated jitter, 100 kHz to 100 MHz (estimate, model and budget) | 0.62 ps | 0.78 ps | no figure | at most 1.5 ps at ss_hot (1.0 ps stretch) | model |
-| Oscillator phase noise at 1 MHz (estimate) | -91.4 dBc/Hz | -90.0 dBc/Hz | no figure |  | model |
+| Lock phase error, worst of the last 8 reference cycles | 13.9 ps (transistor run) | no figure | 8.85 ps (settling run) | at most 20 ps | loop |
+| Start error of the transistor run | 111 ps | no figure | 129 ps | at least 100 ps | loop |
+| Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | no figure | 32 | 32 | loop |
+| Correction moves the error toward zero (transistors) | yes | no figure | yes | yes | loop |
+| Power, both supplies, locked, outputs loaded | 86.7 mW |  |  | at most 100 mW at tt | loop |
+| Band, tail code and preset vtune from the bench's calibration | 4, 3, 0.520 V | no figure | 3, 2, 0.475 V |  | loop |
+| Held oscillator before the close | 9.9995 GHz |  |  |  | loop |
+| Model against transistors on the same phase step, largest gap in % of the step | 27.6 % (missed) | no figure | 7.8 % | at most 20 % | loop |
+| Transistor run minutes and ms a time step, loaded | 72.4, 38.2 |  | 54.2, 45.6 |  | loop |
+| Lowest frequency, band 0 at 0.3 V | 8.952 GHz | 8.689 GHz | 9.237 GHz | at most 9.8 GHz | qvco |
+| Highest frequency, band 7 at 0.8 V | 11.056 GHz | 10.717 GHz | 11.417 GHz | at least 10.2 GHz | qvco |
+| Least overlap of adjacent bands | 78.1 % | 47.4 % | 130.0 % | at least 20 % | qvco |
+| Calibrated tail code in bands 0, 4 and 7 | 4, 3, 3 | 6, 5, 4 |  |  | qvco |
+| Amplitude a side at the calibrated code, bands 0, 4 and 7 | 0.508, 0.497, 0.539 V | 0.558, 0.549, 0.527 V | 0.538, 0.499, 0.529 V | 0.4 to 0.6 V | qvco |
+| Largest voltage across an sg13_lv tank device, calibrated code and one above | 1.308 V | 1.314 V | 1.326 V (missed) | at most 1.32 V | qvco |
+| Largest HBT collector-emitter voltage, core and tail | 2.007 V (missed) | 2.251 V (missed) | 2.052 V (missed) | at most 2.0 V | qvco |
+| Largest HBT forward base-collector voltage, core and tail | 0.480 V (missed) | 0.389 V (missed) | 0.613 V (missed) | at most 0.3 V | qvco |
+| I leads Q from I-leading and Q-leading starts at codes 0 and 7 | yes | yes | yes | yes | qvco |
+| Tank resistance at bands 0, 4 and 7 (single run) | 401, 458, 512 Ohm | 369, 432, 499 Ohm | 421, 470, 513 Ohm |  | qvco_tank |
+| amp_low and amp_high trip, a side (single run) | 0.451, 0.603 V | 0.447, 0.604 V | 0.449, 0.598 V | within 5 % of 0.45 and 0.6 V | amp_det |
+| amp_low settled after a step (single run) | 4.75 ns | 5.69 ns | 4.27 ns | at most 51.2 ns | amp_det |
+| Tail at codes 0 and 7 | 3.01, 9.28 mA | 2.71, 8.36 mA | 3.33, 10.26 mA |  | qvco_tail |
+| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.17 % | 0.38 % | 0.13 % | at most 1 % | pump |
+| Static offset in lock at vcp 0.35, 0.55 and 0.75 V | -3.61, -1.18, +3.47 ps | -7.48 (missed), -4.45, +3.65 ps | -1.31, +0.75, +3.26 ps | within 5 ps | pump |
+| Pump charge gain on short pulses, worst vcp | 0.959 | 0.942 | 0.981 | at least 0.9 | pump |
+| Pump bias ready after the supply ramp | 32.2 ns | 45.3 ns | 25.7 ns | at most 50 ns | pump |
+| Reference spur, worst of vcp 0.35, 0.55 and 0.75 V | -66.5 dBc (single run) |  |  | at most -45 dBc | spur |
 | Preset level error and settling to 2 mV after a select step | 0.59 mV, 64 ns | 0.91 mV, 76 ns | 1.86 mV, 55 ns | at most 5 mV, at most 100 ns | preset |
-| Logic bench failures over its cases (RTL around the model) | 0 of 32 |  |  | 0, at least 7 cases | logic |
-| Logic outputs unknown after reset (Icarus) | 0 |  |  | 0 | logic_reset |
-| Reference spur | -66.9 dBc | -63.2 dBc | -72.4 dBc | at most -45 dBc | spur |
-| Lowest frequency, band 0 at 0.3 V | 9.02 GHz | 8.60 GHz | 9.44 GHz | at most 9.8 GHz | qvco |
-| Highest frequency, band 7 at 0.8 V | 10.97 GHz | 10.55 GHz | 11.49 GHz | at least 10.2 GHz | qvco |
-| Least overlap of adjacent bands | 74.9 % | 50.3 % | 76.2 % | at least 20 % | qvco |
-| Largest voltage across an sg13_lv tank device | 1.311 V | 1.255 V | 1.430 V (missed) | at most 1.32 V | qvco |
-| I leads Q from rest and after a forced wrong-order start | yes | yes | no (missed) | yes | qvco |
-| The same from a supply ramp, ten mismatch samples | 10 of 10 |  |  | every sample | startup |
-| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.17 % | 0.41 % | 0.13 % | at most 1 % | pump |
-| Static offset of PFD and pump at vcp 0.55 V | +2.27 ps | +0.40 ps | +3.77 ps | within 5 ps | pump |
-| Pump charge gain on short pulses over Icp, worst of vcp 0.37, 0.55 and 0.75 V | 0.975 | 0.999 | 0.969 | at least 0.9 | pump |
-| Pump bias ready after the supply ramp | 32.2 ns | 44.5 ns | 25.7 ns | at most 50 ns | pump |
 | Window monitor trip points | 0.299 / 0.801 V | 0.296 / 0.794 V | 0.301 / 0.807 V | within 10 mV of 0.3 / 0.8 V | vtune_mon |
-| Input cycles a feedback cycle, 10, 9 and 11 GHz | 32 | 32 | 32 | 32 | divider |
-| Johnson state order, and recovery from its worst illegal state | yes, yes | yes, yes | yes, yes | legal, recovered | divider |
-| cml2cmos output with its input stopped, from the nearest rail | 18 mV | 16 mV | 18 mV | at most 50 mV | divider |
+| Input cycles a feedback cycle, Johnson order and recovery, cml2cmos stopped | 32, yes, yes, 18 mV |  |  | 32, legal, recovered, at most 50 mV | divider |
 | Phase orders the sequence flop reads | 2 | 2 | 2 | 2 | seqflop |
-| Narrowest output pulse while parking or releasing | 48.95 % | 47.97 % | 49.44 % | at least 40 % | gate |
-| Outputs low while parked | yes | yes | yes | yes | gate |
+| Logic bench failures over its cases (RTL around the model) | 0 of 32 |  |  | 0, at least 7 cases | logic |
 
 The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. The held-oscillator correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
 
@@ -215,5 +207,5 @@ Rows that are not met yet, and parts of the specification that are not built yet
 - `doc/design_review.rst`: the review's failing cases and what covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the short block benches at the crossings of the specification's ranges.
-- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic), drawn by `tools/plots.py` from the sign-off run of commit 23cdaa7.
-- `doc/phase_noise.png`: phase noise by source at ss_hot, an estimate drawn by `model/noise_budget.py` in the model bench of the sign-off run of commit 23cdaa7 and copied by `make plots`.
+- `doc/tuning.png` and `doc/lock.png`: tuning curves and lock transients (schematic) of the previous oscillator, drawn by `tools/plots.py` from the sign-off run of commit 23cdaa7; they are not redrawn for the new oscillator yet.
+- `doc/phase_noise.png`: phase noise by source at ss_hot of the previous oscillator, an estimate drawn by `model/noise_budget.py` in the model bench of the sign-off run of commit 23cdaa7 and copied by `make plots`; the model bench gives no figure on the new oscillator yet.
