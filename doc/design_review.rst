@@ -482,7 +482,8 @@ crossing check, D2, D4) belong with the logic's repairs and its flow.
      - serious
      - Bisection of the feedback phase to zero net pump charge in lock at
        vcp 0.35, 0.55 and 0.75 V with reltol 1e-4; the row holds the worst.
-     - ``static_offset`` (pump bench).
+     - ``static_offset`` (pump bench): -3.61 ps at tt and +3.26 ps at ff_cold,
+       -7.48 ps at ss_hot at vcp 0.35 V (missed, pending).
    * - C10
      - The spur was read on an unsettled tail at one vcp, and the gate bench
        drove the pre-buffer with ideal 0.5 V sines.
@@ -547,7 +548,8 @@ crossing check, D2, D4) belong with the logic's repairs and its flow.
        lifted 80 mV when on and held at 0.47 of vdd when off, switch gates
        held by 150 to 600 fF.
      - ``tank_stress`` at the calibrated code and one code above (qvco
-       bench).
+       bench): 1.308 V at tt, 1.314 V at ss_hot, 1.326 V at ff_cold (missed,
+       pending).
    * - D4
      - The tank moves 0.84 to 1.18 times between bands, so an amplitude
        calibrated before the band search can end at 0.39 V or 0.66 V a side.
