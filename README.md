@@ -45,7 +45,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Static offset in lock at vcp 0.35, 0.55 and 0.75 V | -3.61, -1.18, +3.47 ps | -7.48 (missed), -4.45, +3.65 ps | -1.31, +0.75, +3.26 ps | within 5 ps | pump |
 | Pump charge gain on short pulses, worst vcp | 0.959 | 0.942 | 0.981 | at least 0.9 | pump |
 | Pump bias ready after the supply ramp | 32.2 ns | 45.3 ns | 25.7 ns | at most 50 ns | pump |
-| Reference spur, worst of vcp 0.35, 0.55 and 0.75 V | -66.5 dBc (single run) |  |  | at most -45 dBc | spur |
+| Reference spur, worst of vcp 0.35, 0.55 and 0.75 V | -65.0 dBc at 0.55 V (0.35 and 0.55 V; 0.75 V unread when this table was written) | -59.9 dBc | -68.0 dBc | at most -45 dBc | spur |
 | Preset level error and settling to 2 mV after a select step | 0.59 mV, 64 ns | 0.91 mV, 76 ns | 1.86 mV, 55 ns | at most 5 mV, at most 100 ns | preset |
 | Window monitor trip points | 0.299 / 0.801 V | 0.296 / 0.794 V | 0.301 / 0.807 V | within 10 mV of 0.3 / 0.8 V | vtune_mon |
 | Input cycles a feedback cycle, Johnson order and recovery, cml2cmos stopped | 32, yes, yes, 18 mV |  |  | 32, legal, recovered, at most 50 mV | divider |
