@@ -39,7 +39,7 @@ xr1a a1 m1 vss rppd w=0.5u l=40u ; 20 kOhm
 xr1k k1 m1 vss rppd w=0.5u l=40u ; 20 kOhm
 xr1h d1 m1 vss rppd w=0.5u l=10u ; near half of vdd for off-state nodes
 xr1l m1 vss vss rppd w=0.5u l=10u ; near half of vdd for off-state nodes
-xr1t vdd m1 vss rppd w=0.5u l=74u ; same
+xr1t vdd m1 vss rppd w=0.5u l=74u ; 37 kOhm lift, as bit 0
 
 * bit 2
 xc2p tp a2 cap_cmim w=9.12u l=9.12u ; four steps
@@ -50,7 +50,7 @@ xr2a a2 m2 vss rppd w=0.5u l=40u ; 20 kOhm
 xr2k k2 m2 vss rppd w=0.5u l=40u ; 20 kOhm
 xr2h d2 m2 vss rppd w=0.5u l=10u ; near half of vdd for off-state nodes
 xr2l m2 vss vss rppd w=0.5u l=10u ; near half of vdd for off-state nodes
-xr2t vdd m2 vss rppd w=0.5u l=74u ; same
+xr2t vdd m2 vss rppd w=0.5u l=74u ; 37 kOhm lift, as bit 0
 .ends qvco_steps
 
 .subckt qvco_varactors tp tn vtune vdd vss
@@ -68,40 +68,40 @@ xcap tp vap cap_cmim w=11.5u l=11.5u ; 200 fF coupling, 0.75 of the swing reache
 xcan tn van cap_cmim w=11.5u l=11.5u ; matches its partner
 xrap vap va vss rppd w=0.5u l=40u ; 20 kOhm gate feed
 xran van va vss rppd w=0.5u l=40u ; 20 kOhm gate feed
-xvap0 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; 0.3 um for a 3:1 C-V ratio, one of 7 because the kit puts 40 Ohm of gate in each device
-xvap1 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvap2 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvap3 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvap4 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvap5 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvap6 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan0 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan1 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan2 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan3 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan4 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan5 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvan6 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
+xvap0 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; 0.3 um for a 3:1 C-V ratio, one of seven in parallel because the kit puts 40 Ohm of gate in each device
+xvap1 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvap2 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvap3 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvap4 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvap5 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvap6 vtune vap vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan0 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; matches its partner, seven of them
+xvan1 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan2 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan3 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan4 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan5 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvan6 vtune van vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
 
 * varactor half b
 xcbp tp vbp cap_cmim w=11.5u l=11.5u ; 200 fF coupling, 0.75 of the swing reaches the gate
 xcbn tn vbn cap_cmim w=11.5u l=11.5u ; matches its partner
 xrbp vbp vb vss rppd w=0.5u l=40u ; 20 kOhm gate feed
 xrbn vbn vb vss rppd w=0.5u l=40u ; 20 kOhm gate feed
-xvbp0 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; 0.3 um for a 3:1 C-V ratio, one of 7 because the kit puts 40 Ohm of gate in each device
-xvbp1 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbp2 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbp3 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbp4 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbp5 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbp6 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn0 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn1 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn2 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn3 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn4 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn5 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
-xvbn6 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; same
+xvbp0 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; 0.3 um for a 3:1 C-V ratio, one of seven in parallel because the kit puts 40 Ohm of gate in each device
+xvbp1 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbp2 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbp3 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbp4 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbp5 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbp6 vtune vbp vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn0 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1 ; matches its partner, seven of them
+xvbn1 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn2 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn3 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn4 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn5 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
+xvbn6 vtune vbn vtune vss sg13_lv_nmos w=2.9u l=0.3u ng=3 rfmode=1
 .ends qvco_varactors
 
 .subckt qvco_bank tp tn vtune b0 b1 b2 vdd vss
