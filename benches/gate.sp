@@ -1,6 +1,6 @@
 * Output gate park and release
 
-.param fclk=10e9 tank_amp=0.5
+.param fclk=10e9 amp_low=0.4
 
 .include $ROOT/blocks/bias.spice
 .include $ROOT/blocks/prebuf.spice
@@ -22,8 +22,10 @@ xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 cw_vbt vbt 0 50f
 
 * tank stand-in through 100 ohm
-vt_p st_p vcc sin(0 {tank_amp} {fclk} 0 0 0)
-vt_n st_n vcc sin(0 {tank_amp} {fclk} 0 0 180)
+* The run is repeated at both ends of the amplitude that the calibration may leave on the tank
+* (0.4 to 0.6 V a side), each end set on the sources by alter.
+vt_p st_p vcc sin(0 {amp_low} {fclk} 0 0 0)
+vt_n st_n vcc sin(0 {amp_low} {fclk} 0 0 180)
 rt_p st_p t_p 100
 rt_n st_n t_n 100
 xpre t_p t_n ck_p ck_n vbt vcc 0 prebuf
@@ -71,10 +73,18 @@ cser_n out_n 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 58.6n 0 2p
-wrdata gate_wave.dat v(out_p)-v(out_n) v(en)
 
-* measure a running stretch before the first park
+* run at the lowest calibrated amplitude
+tran 2p 58.6n 0 2p
+wrdata gate_wave_low.dat v(out_p)-v(out_n) v(en)
+
+* run again at the amp_high alarm
+alter @vt_p[sin] = [ 0 0.6 10e9 0 0 0 ]
+alter @vt_n[sin] = [ 0 0.6 10e9 0 0 180 ]
+tran 2p 58.6n 0 2p
+wrdata gate_wave_high.dat v(out_p)-v(out_n) v(en)
+
+* measure the buffer before the first park at amp_high
 meas tran out_max max v(out_p) from=41.8n to=42.4n
 meas tran out_min min v(out_p) from=41.8n to=42.4n
 meas tran cc_avg avg i(vgate) from=41.8n to=42.4n

@@ -13,6 +13,9 @@ AFTER_PERIODS = 7
 PARK_SETTLE_PERIODS = 4
 PARK_MARGIN_V = 0.1
 
+# Tank amplitude runs of the deck, 0.4 and 0.6 V a side
+RUNS = ("low", "high")
+
 
 WaveError = measure.MeasureError
 
@@ -81,14 +84,29 @@ def analyse(time, output, enable):
     return {"min_pulse_pct": 100.0 * narrowest / period, "park_level_ok": int(park_ok)}
 
 
+def worst(runs):
+    """Narrowest pulse and park level over the runs, each a dict from analyse."""
+    if not runs:
+        raise WaveError("no run to judge")
+    return {
+        "min_pulse_pct": min(run["min_pulse_pct"] for run in runs.values()),
+        "park_level_ok": min(run["park_level_ok"] for run in runs.values()),
+    }
+
+
 def main(argv):
     if len(argv) > 1:
-        path = argv[1]
+        paths = {os.path.basename(path): path for path in argv[1:]}
     else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "gate_wave.dat")
-    print(f"reading {path}")
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        paths = {name: os.path.join(folder, f"gate_wave_{name}.dat") for name in RUNS}
+    runs = {}
     try:
-        figures = analyse(*read_wave(path))
+        for name, path in paths.items():
+            print(f"reading {path}")
+            runs[name] = analyse(*read_wave(path))
+            print(f"{name}: min_pulse_pct {runs[name]['min_pulse_pct']:.2f}, park_level_ok {runs[name]['park_level_ok']}")
+        figures = worst(runs)
     except WaveError as error:
         print(f"gate_post: {error}", file=sys.stderr)
         return 1

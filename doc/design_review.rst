@@ -489,8 +489,11 @@ crossing check, D2, D4) belong with the logic's repairs and its flow.
        drove the pre-buffer with ideal 0.5 V sines.
      - moderate
      - Spur on a settled lock at vcp 0.35, 0.55 and 0.75 V, the worst held.
-       The gate bench is not changed yet.
-     - ``ref_spur``; pending ``gate_from_prebuf``.
+       The gate bench drives the pre-buffer at 0.4 and 0.6 V a side, the
+       ends of the amplitude that the calibration may leave on the tank,
+       and holds the narrower pulse.
+     - ``ref_spur``; ``park_pulse`` (gate bench, schematic, single runs:
+       48.8, 47.95 and 49.3 % at tt, ss_hot and ff_cold).
    * - C11
      - A 0.3 us reference dropout late in a reach count was acted on before
        the restart request arrived, so cal_fail latched on 2013 counts for

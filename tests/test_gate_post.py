@@ -49,7 +49,11 @@ def write(path, time, output, enable):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run_script(folder):
+def run_script(folder, other=True):
+    # give the amp_high run whole pulses unless a test writes its own
+    high = folder / "gate_wave_high.dat"
+    if other and not high.exists():
+        write(high, *park_then_release(PERIOD / 2, PERIOD / 2))
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
     print(result.stdout, result.stderr)
@@ -78,7 +82,7 @@ def park_then_release(park_width, release_width, release_low=False):
 
 def test_known_high_pulse(tmp_path):
     print("known 30 ps high pulse at park")
-    write(tmp_path / "gate_wave.dat", *park_then_release(30e-12, 50e-12))
+    write(tmp_path / "gate_wave_low.dat", *park_then_release(30e-12, 50e-12))
     status, figures = run_script(tmp_path)
     assert status == 0
     assert figures["min_pulse_pct"] == pytest.approx(30.0, abs=0.3)
@@ -87,7 +91,7 @@ def test_known_high_pulse(tmp_path):
 
 def test_known_low_pulse(tmp_path):
     print("known 35 ps low pulse at release")
-    write(tmp_path / "gate_wave.dat", *park_then_release(45e-12, 35e-12, release_low=True))
+    write(tmp_path / "gate_wave_low.dat", *park_then_release(45e-12, 35e-12, release_low=True))
     status, figures = run_script(tmp_path)
     assert status == 0
     assert figures["min_pulse_pct"] == pytest.approx(35.0, abs=0.3)
@@ -110,7 +114,7 @@ def test_parked_high_is_flagged():
 
 def test_parked_output_that_keeps_toggling_fails(tmp_path):
     print("output keeps toggling through the park")
-    write(tmp_path / "gate_wave.dat", *waveform(clock_edges(0.1e-9, 3e-9), [1.0e-9, 2.0e-9]))
+    write(tmp_path / "gate_wave_low.dat", *waveform(clock_edges(0.1e-9, 3e-9), [1.0e-9, 2.0e-9]))
     status, figures = run_script(tmp_path)
     assert status != 0
     assert figures == {}
@@ -150,10 +154,10 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     print("garbled waveform")
     time, output, enable = park_then_release(30e-12, 50e-12)
-    write(tmp_path / "gate_wave.dat", time, output, enable)
-    lines = (tmp_path / "gate_wave.dat").read_text().splitlines()
+    write(tmp_path / "gate_wave_low.dat", time, output, enable)
+    lines = (tmp_path / "gate_wave_low.dat").read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
-    (tmp_path / "gate_wave.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "gate_wave_low.dat").write_text("\n".join(lines) + "\n")
     status, _ = run_script(tmp_path)
     assert status != 0
 
@@ -161,7 +165,7 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     print("waveform without the enable column")
     time, output, _ = park_then_release(30e-12, 50e-12)
-    numpy.savetxt(tmp_path / "gate_wave.dat", numpy.column_stack([time, output]))
+    numpy.savetxt(tmp_path / "gate_wave_low.dat", numpy.column_stack([time, output]))
     status, _ = run_script(tmp_path)
     assert status != 0
 
@@ -177,12 +181,12 @@ def garbled_case(tmp_path, change):
     time, output, enable = park_then_release(30e-12, 50e-12)
     table = numpy.column_stack([time, output, enable])
     table = change(table)
-    with open(tmp_path / "gate_wave.dat", "w") as handle:
+    with open(tmp_path / "gate_wave_low.dat", "w") as handle:
         handle.write(" time v(out_p)-v(out_n) v(en)\n")
         for row in table:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     status, figures = run_script(tmp_path)
-    return status, figures, tmp_path / "gate_wave.dat"
+    return status, figures, tmp_path / "gate_wave_low.dat"
 
 
 def with_nan(column):
@@ -223,10 +227,10 @@ def test_extra_column_fails(tmp_path):
 
 def test_short_row_fails(tmp_path):
     print("one row cut short")
-    write(tmp_path / "gate_wave.dat", *park_then_release(30e-12, 50e-12))
-    lines = (tmp_path / "gate_wave.dat").read_text().splitlines()
+    write(tmp_path / "gate_wave_low.dat", *park_then_release(30e-12, 50e-12))
+    lines = (tmp_path / "gate_wave_low.dat").read_text().splitlines()
     lines[900] = " ".join(lines[900].split()[:2])
-    (tmp_path / "gate_wave.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "gate_wave_low.dat").write_text("\n".join(lines) + "\n")
     status, figures = run_script(tmp_path)
     assert status != 0
     assert figures == {}
@@ -234,7 +238,25 @@ def test_short_row_fails(tmp_path):
 
 def test_header_without_rows_fails(tmp_path):
     print("header only")
-    (tmp_path / "gate_wave.dat").write_text(" time v(out_p)-v(out_n) v(en)\n")
+    (tmp_path / "gate_wave_low.dat").write_text(" time v(out_p)-v(out_n) v(en)\n")
     status, figures = run_script(tmp_path)
+    assert status != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("low_width, high_width", [(30e-12, 42e-12), (42e-12, 30e-12)])
+def test_worst_of_both_amplitudes(tmp_path, low_width, high_width):
+    print(f"low run {low_width * 1e12:.0f} ps, high run {high_width * 1e12:.0f} ps")
+    write(tmp_path / "gate_wave_low.dat", *park_then_release(low_width, 50e-12))
+    write(tmp_path / "gate_wave_high.dat", *park_then_release(high_width, 50e-12))
+    status, figures = run_script(tmp_path)
+    assert status == 0
+    assert figures["min_pulse_pct"] == pytest.approx(30.0, abs=0.3)
+
+
+def test_missing_amplitude_run_fails(tmp_path):
+    print("amp_high run missing")
+    write(tmp_path / "gate_wave_low.dat", *park_then_release(45e-12, 50e-12))
+    status, figures = run_script(tmp_path, other=False)
     assert status != 0
     assert figures == {}

@@ -198,7 +198,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
-| gate | `benches/gate.sp` | output gate and buffer with 40 fF a side, parked and released at 8 clock phases |
+| gate | `benches/gate.sp` | pre-buffer, output gate and buffer with 40 fF a side, parked and released at 8 clock phases, at 0.4 and 0.6 V a side of tank swing |
 
 Rows that are not met yet, and parts of the specification that are not built yet, stand in `signoff/pending` with their reasons. Every run prints them.
 
