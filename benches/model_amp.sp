@@ -1,7 +1,8 @@
 Oscillator amplitude at each tail code for the loop model
 
-* thermal presets (set by model_run.py), code slots
-.param t_core=10.1 t_tail=2.12 first=10n dwell=10n tstop=80n
+* thermal presets and the end of each code's slot (set by model_run.py)
+.param t_core=10.1 t_tail=2.12
+.param end0=10n end1=20n end2=30n end3=40n end4=50n end5=60n end6=70n tstop=80n
 .param band0=0 band1=0 band2=1 vt=0.55
 
 .include header.spice
@@ -26,15 +27,17 @@ rband2 b2_src b2 1k
 vhold vt_src 0 {vt}
 rhold vt_src vtune 10
 
-* Tail released at t=0 at code 0, then one code up every dwell from first on, as the sequencer
-* steps it. Bit k toggles every 2^k slots.
+* Tail released at t=0 at code 0, then one code up at the end of each slot, as the sequencer
+* steps it
 vtail tail_src 0 pwl(0 0 100p {vdd})
 rtail tail_src tail_en 1k
-vtail_code0 tail_code0_drive 0 pulse(0 {vdd} {first} 100p 100p {dwell-100p} {2*dwell})
+vtail_code0 tail_code0_drive 0 pwl(0 0 {end0} 0 {end0+100p} {vdd} {end1} {vdd} {end1+100p} 0
++ {end2} 0 {end2+100p} {vdd} {end3} {vdd} {end3+100p} 0 {end4} 0 {end4+100p} {vdd}
++ {end5} {vdd} {end5+100p} 0 {end6} 0 {end6+100p} {vdd})
 rtail_code0 tail_code0_drive tail_code0 1k
-vtail_code1 tail_code1_drive 0 pulse(0 {vdd} {first+dwell} 100p 100p {2*dwell-100p} {4*dwell})
+vtail_code1 tail_code1_drive 0 pwl(0 0 {end1} 0 {end1+100p} {vdd} {end3} {vdd} {end3+100p} 0 {end5} 0 {end5+100p} {vdd})
 rtail_code1 tail_code1_drive tail_code1 1k
-vtail_code2 tail_code2_drive 0 pulse(0 {vdd} {first+3*dwell} 100p 100p {4*dwell-100p} {8*dwell})
+vtail_code2 tail_code2_drive 0 pwl(0 0 {end3} 0 {end3+100p} {vdd})
 rtail_code2 tail_code2_drive tail_code2 1k
 
 * the detector's flags into the logic's synchroniser input
@@ -58,10 +61,17 @@ cw_div_qp div_qp 0 15f
 cw_div_qn div_qn 0 15f
 cw_vtune vtune 0 20f
 
-* HBT temperatures preset to the oscillating steady state at the tuning deck's code
-.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
-.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
-.ic TAIL_TEMPERATURES
+* Hold the HBTs at their oscillating temperature rise at the tuning deck's code in the operating
+* point. Each heater feeds its
+* device's steady-state power into the thermal node (rth 3.26 kK/W at Nx=4, times (4/Nx)^0.9) and
+* stops as the tail is released. An .ic on the thermal nodes left the operating point unsolved at
+* ss_hot in band 0 at 0.75 V, because gmin and source stepping cannot move a forced node.
+.param rth4=3.26e3 p_core={t_core/(rth4*2**0.9)}
+iheat_ip 0 xosc.xcore.xpi.xqp.t pwl(0 {p_core} 100p 0)
+iheat_in 0 xosc.xcore.xpi.xqn.t pwl(0 {p_core} 100p 0)
+iheat_qp 0 xosc.xcore.xpq.xqp.t pwl(0 {p_core} 100p 0)
+iheat_qn 0 xosc.xcore.xpq.xqn.t pwl(0 {p_core} 100p 0)
+TAIL_HEATERS
 
 .options method=trap klu trtol=25
 .tran 2p {tstop} 0 2p

@@ -71,11 +71,16 @@ iinj_in 0 xosc.ti_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 180)
 iinj_qp 0 xosc.tq_p sin(0 {2.7e-3*inject} {finj} 0.3n 1g 90)
 iinj_qn 0 xosc.tq_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 270)
 
-* Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
-* point, so without this the core would drift for about 60 ns after it turns on.
-.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
-.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
-.ic TAIL_TEMPERATURES
+* Hold the HBTs at their oscillating temperature rise in the operating point. Each heater feeds its
+* device's steady-state power into the thermal node (rth 3.26 kK/W at Nx=4, times (4/Nx)^0.9) and
+* stops as the tail is released. An .ic on the thermal nodes left the operating point unsolved at
+* ss_hot in band 0 at 0.75 V, because gmin and source stepping cannot move a forced node.
+.param rth4=3.26e3 p_core={t_core/(rth4*2**0.9)}
+iheat_ip 0 xosc.xcore.xpi.xqp.t pwl(0 {p_core} 100p 0)
+iheat_in 0 xosc.xcore.xpi.xqn.t pwl(0 {p_core} 100p 0)
+iheat_qp 0 xosc.xcore.xpq.xqp.t pwl(0 {p_core} 100p 0)
+iheat_qn 0 xosc.xcore.xpq.xqn.t pwl(0 {p_core} 100p 0)
+TAIL_HEATERS
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle
 .options method=trap klu trtol=25

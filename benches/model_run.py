@@ -5,9 +5,12 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,28 +20,47 @@ sys.path.insert(0, str(ROOT / "tools"))
 import fit  # noqa: E402
 import tail_cells  # noqa: E402
 
-# Block decks, run in series in this order. order, osc and kvco are all the tuning deck: order starts
-# a few points in the wrong order, osc surveys every band, kvco adds the levels for the gain in each
-# band that can lock.
+# Block decks. order, osc and kvco are all the tuning deck: order starts a few points in the wrong
+# order, osc surveys every band, kvco adds the levels for the gain in each band that can lock.
 DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "order", "osc", "kvco")
 TUNING_DECKS = ("order", "osc", "kvco")
-TUNING_CODE = 4
 FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
 TUNING_RUN = {"inject": 0}
+
+# Two decks run side by side, each ngspice on one thread. The longest start first, so that kvco,
+# which waits for the survey, is not left to run alone at the end. Minutes of one idle core at tt.
+WORKERS = 2
+DECK_MINUTES = {"ac": 0.04, "mon": 0.07, "div": 0.43, "trim": 0.30, "pump": 1.52, "amp": 4.6,
+                "order": 1.90, "osc": 8.40, "kvco": 2.35}
 
 # Length of a tuning run from the directed start. At ss_hot band 0 at 0.35 V settles its swing by
 # 3 ns at code 5 but its frequency still moves 8 MHz between the two read windows of a 5 ns run, and
 # 1 MHz in a 6 ns run.
 TUNING_STOP = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
 
-# HBT temperature rise in K of the core and tail, the mean at the end of the survey's runs at each
-# corner's calibrated code (3 at tt, 5 at ss_hot, 2 at ff_cold). The fit checks that every point has
-# stopped drifting.
+# Tail code at which the calibration stops at each corner (amp_low first high), and the HBT
+# temperature rise in K of the core and tail there, the mean at the end of the survey's runs. The
+# tuning decks start at this code beside the amplitude deck; the amplitude deck must confirm it, or
+# they run again at the code it measured. The fit checks that every point has stopped drifting.
+CALIBRATED_CODE = {"tt": 3, "ss_hot": 5, "ff_cold": 2}
+TUNING_CODE = 4
 THERMAL = {
     "tt": {"t_core": 8.57, "t_tail": 2.37},
     "ss_hot": {"t_core": 9.63, "t_tail": 1.65},
     "ff_cold": {"t_core": 8.27, "t_tail": 3.15},
 }
+
+# Amplitude deck slots in ns. Code 0 holds the start-up. amp_low first reads high at the calibrated
+# code, and amp_high one code above it at ss_hot and two above at tt, up to 6.3 ns after the step
+# (amp_high at ss_hot). Those codes get long slots, and so does the code below the calibrated one, so
+# that every flag rises within its own code's slot after a slot long enough to have shown a flag of
+# its own. Every other code settles its swing to 0.2 % within 2 ns of its step and is read after
+# 3 ns.
+AMP_START = 5
+AMP_BEFORE = 8
+AMP_AROUND = 10
+AMP_HIGH = 8
+AMP_OTHER = 3
 
 # Figures of the run and how the worst of several cases is taken
 FIGURES = {
@@ -99,10 +121,32 @@ def resolve_includes(deck, header, netlist):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", replace, deck)
 
 
-def deck_values(name, corner, code=TUNING_CODE):
+def amplitude_slots(code):
+    """Slot length in ns of each tail code in the amplitude deck, long around the calibrated code."""
+    lengths = []
+    for step in range(fit.CODES):
+        length = AMP_START if step == 0 else AMP_OTHER
+        if step == code - 1:
+            length = max(length, AMP_BEFORE)
+        if step in (code, code + 1):
+            length = max(length, AMP_AROUND)
+        if step == code + 2:
+            length = max(length, AMP_HIGH)
+        lengths.append(length)
+    return lengths
+
+
+def deck_values(name, corner, code=None):
+    if code is None:
+        code = CALIBRATED_CODE.get(corner, TUNING_CODE)
     values = {}
     if name in ("amp",) + TUNING_DECKS:
         values.update(THERMAL.get(corner, THERMAL["tt"]))
+    if name == "amp":
+        end = 0.0
+        for step, length in enumerate(amplitude_slots(code)):
+            end += length * 1e-9
+            values["tstop" if step == fit.CODES - 1 else f"end{step}"] = end
     if name in TUNING_DECKS:
         values.update({f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)})
         values.update(FORCED_RUN if name == "order" else dict(TUNING_RUN, tstop=TUNING_STOP.get(corner, 5e-9)))
@@ -125,6 +169,16 @@ def expand_points(deck, points):
     return head + "\n".join(blocks) + tail
 
 
+# ngspice runs under way, so that a failing deck can stop the other
+RUNNING = {}
+PRINTING = threading.Lock()
+
+
+def say(text, stream=sys.stdout):
+    with PRINTING:
+        print(text, file=stream, flush=True)
+
+
 def simulate(folder, name, values, points=None):
     deck_name = "osc" if name in TUNING_DECKS else name
     deck = (ROOT / "benches" / f"model_{deck_name}.sp").read_text()
@@ -138,14 +192,17 @@ def simulate(folder, name, values, points=None):
     (run_folder / "run.sp").write_text(deck)
     if points is not None:
         (run_folder / "points.json").write_text(json.dumps([list(point) for point in points]) + "\n")
-        print(f"model_run: deck {name}: {len(points)} oscillator runs", flush=True)
-    print(f"model_run: deck {name} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()),
-          flush=True)
+        say(f"model_run: deck {name}: {len(points)} oscillator runs")
+    say(f"model_run: deck {name} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
 
     began = time.time()
     with open(run_folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
+        RUNNING[name] = process
+        try:
+            status = process.wait()
+        finally:
+            RUNNING.pop(name, None)
     seconds = time.time() - began
     text = (run_folder / "run.log").read_text(errors="replace")
     failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|"
@@ -153,20 +210,84 @@ def simulate(folder, name, values, points=None):
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise RunError(f"ngspice failed in deck {name}\n{tail}")
-    print(f"model_run: deck {name} took {seconds / 60:.2f} minutes", flush=True)
+    say(f"model_run: deck {name} took {seconds / 60:.2f} minutes")
     return seconds
 
 
-def tuning_code(folder):
-    """The tail code at which the sequencer stops, for the tuning decks."""
+def stop_running():
+    for process in list(RUNNING.values()):
+        process.terminate()
+    for process in list(RUNNING.values()):
+        process.wait()
+
+
+def measured_code(folder):
+    """The tail code at which the sequencer stops, from the amplitude deck, or None if it cannot tell."""
     try:
         table = fit.reduce_amplitude(str(folder))
-    except fit.AmplitudeError as error:
-        print(f"model_run: amplitude: {error}; the tuning decks run at code {TUNING_CODE}", flush=True)
-        return TUNING_CODE
+    except fit.FitError as error:
+        say(f"model_run: amplitude: {error}")
+        return None
     code = fit.calibrated_code(table)
-    print(f"model_run: amplitude: amp_low first at tail code {code}, where the tuning decks run", flush=True)
+    say(f"model_run: amplitude: amp_low first at tail code {code}")
     return code
+
+
+def deck_points(folder, name):
+    if name == "order":
+        return list(fit.OSC_ORDER)
+    if name == "osc":
+        return list(fit.OSC_SURVEY)
+    if name == "kvco":
+        return fit.gain_points(fit.reduce_oscillator(str(folder / "osc"))["measured"])
+    return None
+
+
+def run_decks(folder, corner, decks, workers=WORKERS):
+    """Run the block decks, workers at a time, and return the seconds each took.
+
+    The tuning decks start at the corner's calibrated code. If the amplitude deck finds another, they
+    run again at its code once the first round is over, in place of the first.
+    """
+    seconds = {}
+    rounds = [CALIBRATED_CODE.get(corner, TUNING_CODE)]
+    first = True
+    while rounds:
+        code = rounds.pop(0)
+        names = [name for name in decks if first or name in TUNING_DECKS]
+        suffix = "" if first else f" at code {code}"
+        first = False
+        waiting = {"kvco"} & set(names) if "osc" in names else set()
+        queue = sorted((name for name in names if name not in waiting), key=lambda name: -DECK_MINUTES[name])
+
+        def job(name):
+            points = deck_points(folder, name)
+            if name == "kvco" and not points:
+                say("model_run: deck kvco: no band but band 4 can lock, so no further runs")
+                return 0.0
+            return simulate(folder, name, deck_values(name, corner, code), points)
+
+        with ThreadPoolExecutor(workers) as pool:
+            running = {pool.submit(job, name): name for name in queue}
+            try:
+                while running:
+                    done, _ = wait(running, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        name = running.pop(future)
+                        seconds[name + suffix] = future.result()
+                        if name == "osc" and waiting:
+                            running[pool.submit(job, "kvco")] = "kvco"
+                        if name == "amp" and any(deck in decks for deck in TUNING_DECKS):
+                            found = measured_code(folder / "amp")
+                            if found is not None and found != code:
+                                say(f"model_run: the tuning decks ran at tail code {code}; they run again at {found}")
+                                rounds.append(found)
+            except BaseException:
+                for future in running:
+                    future.cancel()
+                stop_running()
+                raise
+    return seconds
 
 
 def figures_in(text):
@@ -190,13 +311,17 @@ def step(name, command, passing=(0,)):
     script = ROOT / command[1]
     if not script.is_file():
         raise RunError(f"step {name}: {command[1]} does not exist yet")
-    print(f"model_run: step {name}: {' '.join(command)}", flush=True)
+    say(f"model_run: step {name}: {' '.join(command)}")
+    began = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        print(f"  {name}: {line}")
-    for line in result.stderr.splitlines():
-        print(f"  {name}: {line}", file=sys.stderr)
-    sys.stdout.flush()
+    with PRINTING:
+        for line in result.stdout.splitlines():
+            print(f"  {name}: {line}")
+        for line in result.stderr.splitlines():
+            print(f"  {name}: {line}", file=sys.stderr)
+        print(f"model_run: step {name} took {(time.time() - began) / 60:.2f} minutes")
+        sys.stdout.flush()
+        sys.stderr.flush()
     if result.returncode not in passing:
         raise RunError(f"step {name} exited with {result.returncode}")
     return figures_in(result.stdout), result.returncode
@@ -227,27 +352,14 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     failures = []
     figures = {}
-    code = TUNING_CODE
+    began = time.time()
     try:
         folder = environment()
-        seconds = 0.0
-        for name in decks:
-            points = None
-            if name == "order":
-                points = list(fit.OSC_ORDER)
-            elif name == "osc":
-                points = list(fit.OSC_SURVEY)
-            elif name == "kvco":
-                points = fit.gain_points(fit.reduce_oscillator(str(folder / "osc"))["measured"])
-                if not points:
-                    print("model_run: deck kvco: no band but band 4 can lock, so no further runs", flush=True)
-                    continue
-            seconds += simulate(folder, name, deck_values(name, corner, code), points)
-            if name == "amp":
-                code = tuning_code(folder / "amp")
-        print(f"model_run: block decks took {seconds / 60:.2f} minutes of one core at {corner}", flush=True)
+        seconds = run_decks(folder, corner, decks)
+        say(f"model_run: block decks took {(time.time() - began) / 60:.2f} minutes, {sum(seconds.values()) / 60:.2f}"
+            f" minutes of one core, at {corner}")
     except (RunError, fit.FitError) as error:
-        print(f"model_run: error: {error}", file=sys.stderr)
+        say(f"model_run: error: {error}", sys.stderr)
         return 1
 
     # Fit the block results, which every later step reads
@@ -275,21 +387,25 @@ def main(argv=None):
         "noise": ["python3", "model/noise_budget.py", "--params", str(params), "--out", str(folder / "noise"),
                   "--plot", str(folder / "noise" / "phase_noise.png")],
     }
-    # A scenario run whose only faults are failing cases (status 1 after its figures) keeps them
+    # Run the three steps side by side. A scenario run whose only faults are failing cases (status 1
+    # after its figures) keeps them.
     outputs = {}
-    for name, command in chain.items():
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = {name: pool.submit(step, name, chain[name], (0, 1) if name == "scenarios" else (0,))
+                   for name in ("noise", "scenarios", "linear")}
+    for name in chain:
         try:
-            found, status = step(name, command, passing=(0, 1) if name == "scenarios" else (0,))
+            found, status = results[name].result()
         except RunError as error:
-            print(f"model_run: error: {error}", file=sys.stderr)
+            say(f"model_run: error: {error}", sys.stderr)
             failures.append(name)
             continue
         if status != 0:
             if not all(key in found for key, source in SOURCES.items() if source == name):
-                print(f"model_run: error: step {name} exited with {status}", file=sys.stderr)
+                say(f"model_run: error: step {name} exited with {status}", sys.stderr)
                 failures.append(name)
                 continue
-            print(f"model_run: error: step {name} printed its figures and failed cases", file=sys.stderr)
+            say(f"model_run: error: step {name} printed its figures and failed cases", sys.stderr)
             failures.append(name)
         outputs[name] = found
 
@@ -305,6 +421,9 @@ def main(argv=None):
     for name in FIGURES:
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_run: {(time.time() - began) / 60:.2f} minutes wall, {(used.ru_utime + used.ru_stime) / 60:.2f}"
+          f" minutes of CPU at {corner}")
     sys.stdout.flush()
     if failures:
         print(f"model_run: failed: {', '.join(failures)}", file=sys.stderr)

@@ -67,11 +67,16 @@ cw_d2i_n d2i_n 0 20f
 cw_d2q_p d2q_p 0 8f
 cw_d2q_n d2q_n 0 8f
 
-* Preset the HBT temperatures to their oscillating steady state, so the frequency does not drift
-* for 60 ns after the tail turns on.
-.ic v(xosc.xcore.xpi.xqp.t)={t_core} v(xosc.xcore.xpi.xqn.t)={t_core}
-.ic v(xosc.xcore.xpq.xqp.t)={t_core} v(xosc.xcore.xpq.xqn.t)={t_core}
-.ic TAIL_TEMPERATURES
+* Hold the HBTs at their oscillating temperature rise in the operating point. Each heater feeds its
+* device's steady-state power into the thermal node (rth 3.26 kK/W at Nx=4, times (4/Nx)^0.9) and
+* stops as the tail is released. An .ic on the thermal nodes left the operating point unsolved at
+* ss_hot in band 0 at 0.75 V, because gmin and source stepping cannot move a forced node.
+.param rth4=3.26e3 p_core={t_core/(rth4*2**0.9)}
+iheat_ip 0 xosc.xcore.xpi.xqp.t pwl(0 {p_core} 100p 0)
+iheat_in 0 xosc.xcore.xpi.xqn.t pwl(0 {p_core} 100p 0)
+iheat_qp 0 xosc.xcore.xpq.xqp.t pwl(0 {p_core} 100p 0)
+iheat_qn 0 xosc.xcore.xpq.xqn.t pwl(0 {p_core} 100p 0)
+TAIL_HEATERS
 
 * Keep the step at 0.5 ps, 200 steps a cycle, so the kicks' shifts of 20 to 200 fs in the zero
 * crossings are read well above the integration error.

@@ -36,16 +36,22 @@ OSC_SETTLE_BAND = 5e6
 OSC_AMPLITUDE_POINT = (4, 0.55)
 TARGETS_HZ = (9.8e9, 10.0e9, 10.2e9)
 
-# Amplitude deck: code 0 from the tail's release to AMP_FIRST, then one code every AMP_DWELL. Each
-# code is read over the last AMP_READ of its slot and checked against the AMP_READ before.
+# Amplitude deck: code 0 from the tail's release, then one code up at the end of each slot. The slots
+# come from the code bits the deck drove, and their lengths may differ. Each code is read over the
+# last AMP_READ of its slot and checked against the AMP_READ before.
 CODES = 8
-AMP_FIRST = 10e-9
-AMP_DWELL = 10e-9
 AMP_READ = 1e-9
+AMP_SHORTEST = 2.5e-9
+AMP_GLITCH = 0.3e-9
 AMP_DRIFT_LIMIT = 0.02
 AMP_STEP_MIN = 1.02
 AMP_STARTED = 0.95
 AMP_ENVELOPE = 0.1e-9
+
+# A flag's rise is put on the code of its slot only if the slot before was at least this long, so
+# that a flag set by the code before would have risen within it. The slowest flag seen is amp_high at
+# ss_hot, 6.3 ns after its step.
+AMP_FLAG_WAIT = 7.5e-9
 
 # Detector thresholds used only where the code does not move the amplitude, so that the rest of the
 # model still runs; such a fit fails.
@@ -494,15 +500,30 @@ class AmplitudeError(FitError):
         self.table = table
 
 
-def amplitude_slots(t):
-    """Read window, check window and start of each code's slot."""
+def amplitude_slots(t, bits, half):
+    """Read window, check window, start and end of each code's slot, from the code bits driven."""
+    driven = sum((np.asarray(bit) > half).astype(int) << index for index, bit in enumerate(bits))
+    changes = np.flatnonzero(np.diff(driven)) + 1
+    bounds = np.concatenate(([0], changes, [len(t) - 1]))
+    segments = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        code, start, end = int(driven[first]), float(t[first]), float(t[last])
+        if end - start < AMP_GLITCH and 0 < first:
+            continue
+        if segments and segments[-1][0] == code:
+            segments[-1][2] = end
+        else:
+            segments.append([code, start, end])
+    codes = [segment[0] for segment in segments]
+    if codes != list(range(CODES)):
+        raise FitError(f"the deck drove tail codes {' '.join(str(code) for code in codes)}, not 0 to {CODES - 1}"
+                       " in turn")
     slots = []
-    for code in range(CODES):
-        end = AMP_FIRST + code * AMP_DWELL
-        start = 0.0 if code == 0 else end - AMP_DWELL
-        slots.append(((end - AMP_READ, end), (end - 2 * AMP_READ, end - AMP_READ), start))
-    if t[-1] < slots[-1][0][1] - 1e-12:
-        raise FitError(f"the amplitude run stopped at {t[-1]:.3g} s, before the top code was read")
+    for code, start, end in segments:
+        if end - start < AMP_SHORTEST - 1e-12:
+            raise FitError(f"the slot of tail code {code} lasts {(end - start) * 1e9:.2f} ns, under"
+                           f" {AMP_SHORTEST * 1e9:.1f} ns")
+        slots.append(((end - AMP_READ, end), (end - 2 * AMP_READ, end - AMP_READ), 0.0 if code == 0 else start, end))
     return slots
 
 
@@ -531,27 +552,24 @@ def reduce_amplitude(folder):
     t, data = read_columns(os.path.join(folder, "amp.dat"), names)
     half = value_at(t, data["v(vdd)"], 1e-9) / 2
     sides = [data[name] for name in names[:4]]
-    slots = amplitude_slots(t)
+    slots = amplitude_slots(t, [data[f"v(tail_code{bit})"] for bit in range(3)], half)
 
-    # Each code as the deck drove it, its swing and its current
+    # Each code's swing and current
     rows = []
-    for code, (read, check, start) in enumerate(slots):
-        driven = sum((value_at(t, data[f"v(tail_code{bit})"], sum(read) / 2) > half) << bit for bit in range(3))
-        if driven != code:
-            raise FitError(f"slot {code} drove tail code {driven}")
+    for code, (read, check, start, end) in enumerate(slots):
         amplitude = side_amplitude(t, sides, read)
         before = side_amplitude(t, sides, check)
         if abs(amplitude - before) > AMP_DRIFT_LIMIT * amplitude:
             raise FitError(f"tail code {code}: the amplitude still moves "
                            f"({100 * (amplitude - before) / amplitude:+.1f} % over {AMP_READ * 1e9:.0f} ns)")
         rows.append({"code": code, "amplitude_v": amplitude, "tail_a": span_mean(t, data["tail"], read[0], AMP_READ),
-                     "start_s": start})
+                     "start_s": start, "end_s": end})
 
     # Start-up: the tank's differential envelope at 95 % of code 0's
     tank = np.abs(data["v(xosc.ti_p)"] - data["v(xosc.ti_n)"]) / 2
     settled = float(np.max(tank[(t >= slots[0][0][0]) & (t <= slots[0][0][1])]))
     started = None
-    for end in np.arange(AMP_ENVELOPE, AMP_FIRST + 1e-15, AMP_ENVELOPE / 2):
+    for end in np.arange(AMP_ENVELOPE, slots[0][3] + 1e-15, AMP_ENVELOPE / 2):
         window = (t >= end - AMP_ENVELOPE) & (t <= end)
         if np.any(window) and float(np.max(tank[window])) >= AMP_STARTED * settled:
             started = float(end)
@@ -569,6 +587,11 @@ def threshold_from(rows, rise, name, started):
         top = rows[-1]["amplitude_v"]
         return {f"{name}_v": AMP_UNSEEN * top, f"{name}_seen": 0}
     code = max(row["code"] for row in rows if row["start_s"] <= rise)
+    if code > 0 and "end_s" in rows[code - 1]:
+        wait = rows[code - 1]["end_s"] - rows[code - 1]["start_s"]
+        if wait < AMP_FLAG_WAIT - 1e-12:
+            raise FitError(f"{name} rose in the slot of tail code {code}, after a slot of {wait * 1e9:.1f} ns,"
+                           f" too short to tell it from a late rise at code {code - 1}")
     below = rows[code - 1]["amplitude_v"] if code > 0 else 0.0
     above = rows[code]["amplitude_v"]
     delay = rise - (rows[code]["start_s"] if code > 0 else started)

@@ -25,13 +25,19 @@ def table(name):
         return json.load(handle)[name]
 
 
-def write_run(folder, case, stop=None):
-    """amp.dat as the amplitude deck writes it, from a case's table."""
-    stop = fit.AMP_FIRST + (fit.CODES - 1) * fit.AMP_DWELL if stop is None else stop
+# slot lengths in ns: long around code 4, where amp_low first reads high, and uniform
+AROUND_FOUR = (5, 3, 3, 8, 10, 10, 3, 3)
+UNIFORM = (10,) * 8
+
+
+def write_run(folder, case, lengths=AROUND_FOUR, stop=None):
+    """amp.dat as the amplitude deck writes it, from a case's table and the slot lengths."""
+    ends = np.cumsum(lengths) * 1e-9
+    stop = ends[-1] if stop is None else stop
     t = np.arange(0, stop + STEP / 2, STEP)
-    slot = np.clip(np.floor((t - fit.AMP_FIRST) / fit.AMP_DWELL).astype(int) + 1, 0, fit.CODES - 1)
+    slot = np.minimum(np.searchsorted(ends[:-1], t, side="right"), fit.CODES - 1)
     driven = np.array(case.get("driven", list(range(fit.CODES))))[slot]
-    starts = np.array([0.0] + [fit.AMP_FIRST + (code - 1) * fit.AMP_DWELL for code in range(1, fit.CODES)])
+    starts = np.concatenate(([0.0], ends[:-1]))
 
     # swing settling 0.3 ns after each step, from a start-up of 0.5 ns
     amplitude = np.array(case["amplitude_v"])[slot]
@@ -47,7 +53,7 @@ def write_run(folder, case, stop=None):
     flags = []
     for key in ("amp_low_code", "amp_high_code"):
         code = case[key]
-        rise = np.inf if code is None else starts[code] + DELAY
+        rise = np.inf if code is None else starts[code] + case.get("delay_s", DELAY)
         flags.append(np.where(t >= rise, VDD, 0.0))
     bits = [np.where((driven >> bit) & 1, VDD, 0.0) for bit in range(3)]
     columns = [t, *sides, tail, *flags, np.full(t.shape, VDD), *bits]
@@ -57,9 +63,10 @@ def write_run(folder, case, stop=None):
         np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
 
 
-def test_a_rising_table_is_read_back(tmp_path):
+@pytest.mark.parametrize("lengths", [AROUND_FOUR, UNIFORM])
+def test_a_rising_table_is_read_back(tmp_path, lengths):
     case = table("rising")
-    write_run(tmp_path, case)
+    write_run(tmp_path, case, lengths)
     result = fit.reduce_amplitude(str(tmp_path))
     assert result["amplitude_v"] == pytest.approx(case["amplitude_v"], rel=0.01)
     assert result["tail_a"] == pytest.approx(case["tail_a"], rel=1e-3)
@@ -71,6 +78,36 @@ def test_a_rising_table_is_read_back(tmp_path):
     assert result["detector_delay_s"] == pytest.approx(DELAY, abs=0.05e-9)
     assert 0.5e-9 < result["startup_s"] < 3e-9
     assert fit.calibrated_code(result) == 4
+
+
+def test_a_flag_after_a_short_slot_fails(tmp_path):
+    # amp_low due at code 4 but 3.5 ns late, so it rises in code 5's slot after one of 3 ns
+    case = dict(table("rising"), delay_s=3.5e-9)
+    write_run(tmp_path, case, (5, 3, 3, 8, 3, 10, 10, 3))
+    with pytest.raises(fit.FitError, match="amp_low rose in the slot of tail code 5"):
+        fit.reduce_amplitude(str(tmp_path))
+
+
+def test_a_slot_shorter_than_the_reads_fails(tmp_path):
+    write_run(tmp_path, table("rising"), (5, 3, 3, 8, 10, 10, 2, 3))
+    with pytest.raises(fit.FitError, match="slot of tail code 6 lasts 2.00 ns"):
+        fit.reduce_amplitude(str(tmp_path))
+
+
+def test_a_code_still_moving_at_the_end_of_its_slot_fails(tmp_path):
+    case = table("rising")
+    write_run(tmp_path, case)
+    path = tmp_path / "amp.dat"
+    lines = path.read_text().splitlines()
+    header, rows = lines[0], np.loadtxt(lines[1:])
+    # code 3's last nanosecond 5 % above the one before
+    late = (rows[:, 0] > 18.2e-9) & (rows[:, 0] < 18.9e-9)
+    rows[late, 1:5] = 1.8 + (rows[late, 1:5] - 1.8) * 1.05
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+    with pytest.raises(fit.FitError, match="tail code 3: the amplitude still moves"):
+        fit.reduce_amplitude(str(tmp_path))
 
 
 def test_flags_that_never_set_lie_above_the_top_code(tmp_path):
@@ -93,7 +130,7 @@ def test_a_code_that_does_not_raise_the_amplitude_fails(tmp_path, name):
 
 def test_a_slot_on_the_wrong_code_fails(tmp_path):
     write_run(tmp_path, table("missing_code"))
-    with pytest.raises(fit.FitError, match="slot 5 drove tail code 4"):
+    with pytest.raises(fit.FitError, match="drove tail codes 0 1 2 3 4 6 7"):
         fit.reduce_amplitude(str(tmp_path))
 
 
@@ -107,7 +144,7 @@ def test_a_missing_code_fails():
 
 def test_a_run_cut_short_fails(tmp_path):
     write_run(tmp_path, table("rising"), stop=20e-9)
-    with pytest.raises(fit.FitError, match="before the top code"):
+    with pytest.raises(fit.FitError, match="not 0 to 7 in turn"):
         fit.reduce_amplitude(str(tmp_path))
 
 

@@ -116,11 +116,14 @@ def test_points_fill_the_tuning_deck():
 
 
 def test_tail_cells_fill_every_placeholder():
-    for name in ("amp", "osc"):
-        deck = model_run.tail_cells.substitute((model_run.ROOT / "benches" / f"model_{name}.sp").read_text())
+    for name in ("model_amp", "model_osc", "noise_isf"):
+        deck = model_run.tail_cells.substitute((model_run.ROOT / "benches" / f"{name}.sp").read_text())
         assert "TAIL_" not in deck
-        assert "@q.xosc.xtail.xq7b.qnpn13g2[ic]" in deck
-        assert "v(xosc.xtail.xq0a.t)={t_tail}" in deck
+        assert "iheat_xq0a 0 xosc.xtail.xq0a.t pwl(0 {t_tail/(rth4*1**0.9)} 100p 0)" in deck
+        assert "iheat_xq6b 0 xosc.xtail.xq6b.t pwl(0 {t_tail/(rth4*4**0.9)} 100p 0)" in deck
+        assert "\n.ic" not in deck
+        if name.startswith("model"):
+            assert "@q.xosc.xtail.xq7b.qnpn13g2[ic]" in deck
 
 
 def test_tuning_decks_run_at_the_calibrated_code():
@@ -142,3 +145,71 @@ def test_only_the_order_runs_carry_the_injection():
         assert values["inject"] == 0 and values["tstop"] == model_run.TUNING_STOP["ss_hot"]
         assert values["t_core"] == model_run.THERMAL["ss_hot"]["t_core"]
     assert model_run.deck_values("osc", "tt")["tstop"] < model_run.FORCED_RUN["tstop"]
+
+
+@pytest.mark.parametrize("corner, lengths", [
+    ("tt", [5, 3, 8, 10, 10, 8, 3, 3]),
+    ("ss_hot", [5, 3, 3, 3, 8, 10, 10, 8]),
+    ("ff_cold", [5, 8, 10, 10, 8, 3, 3, 3]),
+])
+def test_amplitude_slots_are_long_around_the_calibrated_code(corner, lengths):
+    assert model_run.amplitude_slots(model_run.CALIBRATED_CODE[corner]) == lengths
+    values = model_run.deck_values("amp", corner)
+    ends = [values[f"end{step}"] for step in range(7)] + [values["tstop"]]
+    assert ends == pytest.approx([sum(lengths[:step + 1]) * 1e-9 for step in range(8)])
+
+
+def test_amplitude_slots_at_the_ends_of_the_codes():
+    assert model_run.amplitude_slots(0) == [10, 10, 8, 3, 3, 3, 3, 3]
+    assert model_run.amplitude_slots(1) == [8, 10, 10, 8, 3, 3, 3, 3]
+    assert model_run.amplitude_slots(7) == [5, 3, 3, 3, 3, 3, 8, 10]
+
+
+def test_the_amplitude_deck_takes_every_slot_end():
+    deck = (model_run.ROOT / "benches" / "model_amp.sp").read_text()
+    text = model_run.set_params(deck, model_run.deck_values("amp", "tt"))
+    assert ".param end0=5e-09 end1=8e-09 end2=1.6e-08 end3=2.6e-08 end4=3.6e-08 end5=4.4e-08" in text
+
+
+def fake_decks(monkeypatch, found):
+    """Record the decks run and the code each ran at; the amplitude deck finds the code found."""
+    runs = []
+
+    def simulate(folder, name, values, points=None):
+        code = sum(values.get(f"tail_code{bit}", 0) << bit for bit in range(3))
+        runs.append((name, code if name in model_run.TUNING_DECKS else None))
+        return 1.0
+
+    monkeypatch.setattr(model_run, "simulate", simulate)
+    monkeypatch.setattr(model_run, "deck_points", lambda folder, name: [(4, 0.55)])
+    monkeypatch.setattr(model_run, "measured_code", lambda folder: found)
+    return runs
+
+
+def test_kvco_runs_after_the_survey(tmp_path, monkeypatch):
+    runs = fake_decks(monkeypatch, 3)
+    seconds = model_run.run_decks(tmp_path, "tt", list(model_run.DECKS), workers=1)
+    names = [name for name, _ in runs]
+    assert sorted(names) == sorted(model_run.DECKS)
+    assert names.index("kvco") > names.index("osc")
+    assert {code for name, code in runs if code is not None} == {3}
+    assert sum(seconds.values()) == len(model_run.DECKS)
+
+
+def test_tuning_decks_run_again_at_a_code_the_table_did_not_expect(tmp_path, monkeypatch):
+    runs = fake_decks(monkeypatch, 6)
+    model_run.run_decks(tmp_path, "ss_hot", list(model_run.DECKS), workers=2)
+    again = runs[len(model_run.DECKS):]
+    assert sorted(again) == [("kvco", 6), ("order", 6), ("osc", 6)]
+    assert [name for name, _ in again].index("kvco") > [name for name, _ in again].index("osc")
+
+
+def test_a_failing_deck_fails_the_run(tmp_path, monkeypatch):
+    fake_decks(monkeypatch, 3)
+
+    def fails(folder, name, values, points=None):
+        raise model_run.RunError(f"ngspice failed in deck {name}")
+
+    monkeypatch.setattr(model_run, "simulate", fails)
+    with pytest.raises(model_run.RunError):
+        model_run.run_decks(tmp_path, "tt", ["ac", "mon"], workers=2)
