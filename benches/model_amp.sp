@@ -73,8 +73,10 @@ iheat_qp 0 xosc.xcore.xpq.xqp.t pwl(0 {p_core} 100p 0)
 iheat_qn 0 xosc.xcore.xpq.xqn.t pwl(0 {p_core} 100p 0)
 TAIL_HEATERS
 
+* End the run 1 ps after the last slot, off the 2 ps grid. A run that ended on the grid was left a
+* last step of 2.5e-24 s at ff_cold, which failed as a time step too small.
 .options method=trap klu trtol=25
-.tran 2p {tstop} 0 2p
+.tran 2p {tstop+1p} 0 2p
 .save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(amp_low) v(amp_high) v(vdd)
 + v(tail_code0) v(tail_code1) v(tail_code2) TAIL_COLLECTORS
 

@@ -27,11 +27,14 @@ TUNING_DECKS = ("order", "osc", "kvco")
 FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
 TUNING_RUN = {"inject": 0}
 
-# Two decks run side by side, each ngspice on one thread. The longest start first, so that kvco,
-# which waits for the survey, is not left to run alone at the end. Minutes of one idle core at tt.
+# Two decks run side by side, each ngspice on one thread, the longest part first. The survey and the
+# gain runs are split into two interleaved parts, which write their points into the same folder, so
+# that neither the survey nor kvco, which waits for it, runs alone at the end. Minutes of one core at
+# tt on a shared machine.
 WORKERS = 2
-DECK_MINUTES = {"ac": 0.04, "mon": 0.07, "div": 0.43, "trim": 0.30, "pump": 1.52, "amp": 4.6,
-                "order": 1.90, "osc": 8.40, "kvco": 2.35}
+SPLIT_DECKS = {"osc": 2, "kvco": 2}
+DECK_MINUTES = {"ac": 0.03, "mon": 0.04, "div": 0.33, "trim": 0.23, "pump": 1.19, "amp": 4.26,
+                "order": 1.98, "osc": 8.21, "kvco": 2.32}
 
 # Length of a tuning run from the directed start. At ss_hot band 0 at 0.35 V settles its swing by
 # 3 ns at code 5 but its frequency still moves 8 MHz between the two read windows of a 5 ns run, and
@@ -51,11 +54,11 @@ THERMAL = {
 }
 
 # Amplitude deck slots in ns. Code 0 holds the start-up. amp_low first reads high at the calibrated
-# code, and amp_high one code above it at ss_hot and two above at tt, up to 6.3 ns after the step
-# (amp_high at ss_hot). Those codes get long slots, and so does the code below the calibrated one, so
-# that every flag rises within its own code's slot after a slot long enough to have shown a flag of
-# its own. Every other code settles its swing to 0.2 % within 2 ns of its step and is read after
-# 3 ns.
+# code, and amp_high one code above it at ss_hot and two above at tt and ff_cold, up to 6.3 ns after
+# the step (amp_high at ss_hot). Those codes get long slots, and so does the code below the
+# calibrated one, so that every flag rises within its own code's slot after a slot long enough to
+# have shown a flag of its own. Every other code settles its swing to 0.2 % within 2 ns of its step
+# and is read after 3 ns.
 AMP_START = 5
 AMP_BEFORE = 8
 AMP_AROUND = 10
@@ -153,15 +156,15 @@ def deck_values(name, corner, code=None):
     return values
 
 
-def expand_points(deck, points):
-    """Repeat the deck's point block once for each (band, vtune)."""
+def expand_points(deck, points, indices=None):
+    """Repeat the deck's point block once for each (band, vtune), numbered by indices."""
     begin, end = "* point begin\n", "* point end\n"
     if deck.count(begin) != 1 or deck.count(end) != 1:
         raise RunError("the tuning deck needs one point block")
     head, rest = deck.split(begin)
     template, tail = rest.split(end)
     blocks = []
-    for index, (band, vtune) in enumerate(points):
+    for index, (band, vtune) in zip(indices or range(len(points)), points):
         block = template.replace("INDEX", str(index)).replace("BAND", str(band)).replace("VT", f"{vtune:.2f}")
         for bit in range(3):
             block = block.replace(f"BIT{bit}", str((band >> bit) & 1))
@@ -179,38 +182,42 @@ def say(text, stream=sys.stdout):
         print(text, file=stream, flush=True)
 
 
-def simulate(folder, name, values, points=None):
+def simulate(folder, name, values, points=None, part=(0, 1)):
+    """Run one block deck, or for a tuning deck one of its parts, and return its seconds."""
     deck_name = "osc" if name in TUNING_DECKS else name
+    label = name if part[1] == 1 else f"{name} part {part[0] + 1} of {part[1]}"
+    stem = "run" if part[1] == 1 else f"run_{part[0] + 1}"
     deck = (ROOT / "benches" / f"model_{deck_name}.sp").read_text()
     deck = set_params(deck, values)
     if points is not None:
-        deck = expand_points(deck, points)
+        indices = list(range(part[0], len(points), part[1]))
+        deck = expand_points(deck, [points[index] for index in indices], indices)
     deck = tail_cells.substitute(deck)
     deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
-    (run_folder / "run.sp").write_text(deck)
+    (run_folder / f"{stem}.sp").write_text(deck)
     if points is not None:
-        (run_folder / "points.json").write_text(json.dumps([list(point) for point in points]) + "\n")
-        say(f"model_run: deck {name}: {len(points)} oscillator runs")
-    say(f"model_run: deck {name} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
+        say(f"model_run: deck {label}: {len(indices)} oscillator runs")
+    say(f"model_run: deck {label} " + " ".join(f"{key}={value:.6g}" for key, value in values.items()))
 
     began = time.time()
-    with open(run_folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
-        RUNNING[name] = process
+    with open(run_folder / f"{stem}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=run_folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        RUNNING[label] = process
         try:
             status = process.wait()
         finally:
-            RUNNING.pop(name, None)
+            RUNNING.pop(label, None)
     seconds = time.time() - began
-    text = (run_folder / "run.log").read_text(errors="replace")
+    text = (run_folder / f"{stem}.log").read_text(errors="replace")
     failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|"
                                       r"doAnalyses: .*(?:error|failed)|^Error:", text, re.MULTILINE)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
-        raise RunError(f"ngspice failed in deck {name}\n{tail}")
-    say(f"model_run: deck {name} took {seconds / 60:.2f} minutes")
+        raise RunError(f"ngspice failed in deck {label}\n{tail}")
+    say(f"model_run: deck {label} took {seconds / 60:.2f} minutes")
     return seconds
 
 
@@ -258,25 +265,35 @@ def run_decks(folder, corner, decks, workers=WORKERS):
         suffix = "" if first else f" at code {code}"
         first = False
         waiting = {"kvco"} & set(names) if "osc" in names else set()
-        queue = sorted((name for name in names if name not in waiting), key=lambda name: -DECK_MINUTES[name])
+        queue = sorted((name for name in names if name not in waiting),
+                       key=lambda name: -DECK_MINUTES[name] / SPLIT_DECKS.get(name, 1))
 
-        def job(name):
+        def submit(pool, name):
+            """Submit a deck, or each part of a split tuning deck after writing its points."""
             points = deck_points(folder, name)
             if name == "kvco" and not points:
                 say("model_run: deck kvco: no band but band 4 can lock, so no further runs")
-                return 0.0
-            return simulate(folder, name, deck_values(name, corner, code), points)
+                return {}
+            if points is not None:
+                (folder / name).mkdir(exist_ok=True)
+                (folder / name / "points.json").write_text(json.dumps([list(point) for point in points]) + "\n")
+            parts = SPLIT_DECKS.get(name, 1) if points is not None else 1
+            values = deck_values(name, corner, code)
+            return {pool.submit(simulate, folder, name, values, points, (part, parts)): (name, part)
+                    for part in range(parts)}
 
         with ThreadPoolExecutor(workers) as pool:
-            running = {pool.submit(job, name): name for name in queue}
+            running = {}
             try:
+                for name in queue:
+                    running.update(submit(pool, name))
                 while running:
                     done, _ = wait(running, return_when=FIRST_COMPLETED)
                     for future in done:
-                        name = running.pop(future)
-                        seconds[name + suffix] = future.result()
-                        if name == "osc" and waiting:
-                            running[pool.submit(job, "kvco")] = "kvco"
+                        name, part = running.pop(future)
+                        seconds[f"{name} {part}{suffix}"] = future.result()
+                        if name == "osc" and waiting and "osc" not in (job for job, _ in running.values()):
+                            running.update(submit(pool, "kvco"))
                         if name == "amp" and any(deck in decks for deck in TUNING_DECKS):
                             found = measured_code(folder / "amp")
                             if found is not None and found != code:

@@ -175,13 +175,14 @@ def fake_decks(monkeypatch, found):
     """Record the decks run and the code each ran at; the amplitude deck finds the code found."""
     runs = []
 
-    def simulate(folder, name, values, points=None):
+    def simulate(folder, name, values, points=None, part=(0, 1)):
         code = sum(values.get(f"tail_code{bit}", 0) << bit for bit in range(3))
         runs.append((name, code if name in model_run.TUNING_DECKS else None))
         return 1.0
 
     monkeypatch.setattr(model_run, "simulate", simulate)
-    monkeypatch.setattr(model_run, "deck_points", lambda folder, name: [(4, 0.55)])
+    monkeypatch.setattr(model_run, "deck_points",
+                        lambda folder, name: [(4, 0.55), (5, 0.35), (6, 0.75)] if name in model_run.TUNING_DECKS else None)
     monkeypatch.setattr(model_run, "measured_code", lambda folder: found)
     return runs
 
@@ -190,24 +191,55 @@ def test_kvco_runs_after_the_survey(tmp_path, monkeypatch):
     runs = fake_decks(monkeypatch, 3)
     seconds = model_run.run_decks(tmp_path, "tt", list(model_run.DECKS), workers=1)
     names = [name for name, _ in runs]
-    assert sorted(names) == sorted(model_run.DECKS)
-    assert names.index("kvco") > names.index("osc")
+    parts = {name: model_run.SPLIT_DECKS.get(name, 1) for name in model_run.DECKS}
+    assert sorted(names) == sorted(name for name in model_run.DECKS for _ in range(parts[name]))
+    assert min(index for index, name in enumerate(names) if name == "kvco") > max(
+        index for index, name in enumerate(names) if name == "osc")
     assert {code for name, code in runs if code is not None} == {3}
-    assert sum(seconds.values()) == len(model_run.DECKS)
+    assert sum(seconds.values()) == sum(parts.values())
+    assert (tmp_path / "osc" / "points.json").is_file()
 
 
 def test_tuning_decks_run_again_at_a_code_the_table_did_not_expect(tmp_path, monkeypatch):
     runs = fake_decks(monkeypatch, 6)
     model_run.run_decks(tmp_path, "ss_hot", list(model_run.DECKS), workers=2)
-    again = runs[len(model_run.DECKS):]
-    assert sorted(again) == [("kvco", 6), ("order", 6), ("osc", 6)]
-    assert [name for name, _ in again].index("kvco") > [name for name, _ in again].index("osc")
+    first = sum(model_run.SPLIT_DECKS.get(name, 1) for name in model_run.DECKS)
+    again = runs[first:]
+    assert sorted(again) == [("kvco", 6), ("kvco", 6), ("order", 6), ("osc", 6), ("osc", 6)]
+    names = [name for name, _ in again]
+    assert names.index("kvco") > len(names) - 1 - names[::-1].index("osc")
+
+
+def test_split_parts_cover_every_point_once(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+
+    class Done:
+        returncode = 0
+
+        def wait(self):
+            return 0
+
+    def popen(command, cwd, stdout, stderr):
+        decks.append((cwd / command[-1]).read_text())
+        return Done()
+
+    monkeypatch.setattr(model_run.subprocess, "Popen", popen)
+    points = [(band, 0.35) for band in range(5)]
+    for part in range(2):
+        model_run.simulate(tmp_path, "osc", model_run.deck_values("osc", "tt"), points, (part, 2))
+    assert [deck.count("\nrun\n") for deck in decks] == [3, 2]
+    written = sorted(int(word[len("point_"):-len(".dat")]) for deck in decks for word in deck.split()
+                     if word.startswith("point_"))
+    assert written == [0, 1, 2, 3, 4]
+    assert "band 3 at 0.35" in decks[1] and "point_3.dat" in decks[1]
 
 
 def test_a_failing_deck_fails_the_run(tmp_path, monkeypatch):
     fake_decks(monkeypatch, 3)
 
-    def fails(folder, name, values, points=None):
+    def fails(folder, name, values, points=None, part=(0, 1)):
         raise model_run.RunError(f"ngspice failed in deck {name}")
 
     monkeypatch.setattr(model_run, "simulate", fails)

@@ -160,7 +160,7 @@ The amplitude deck releases the tail at code 0 on band 4 at 0.55 V and steps the
 | two above the calibrated code | 8 ns |
 | every other code | 3 ns |
 
-`amp_low` first reads high at the calibrated code, and `amp_high` one code above it at ss_hot and two above at tt. The fit finds the slots from the code bits that the deck drove, and it puts a flag's rise on a code only when the slot before lasted at least 7.5 ns, so that a late flag from the code below would have shown there. Otherwise the fit fails. The fit reads the tank's swing and the tail current at the end of each code, the start-up time, and the thresholds of `amp_low` and `amp_high` as the swings of the last code below and the first code above each flag's rise, with the flag's delay after its code step. A flag that never rises lies above the top code's swing. A code that raises the swing by less than 2 % fails the fit, because the sequencer would then calibrate on a code that sets nothing. The bench still runs the model on the measured table and the design thresholds (0.45 V and 0.6 V) so that its figures show the consequence, and it exits with the failure.
+`amp_low` first reads high at the calibrated code, and `amp_high` one code above it at ss_hot and two above at tt and ff_cold. The fit finds the slots from the code bits that the deck drove, and it puts a flag's rise on a code only when the slot before lasted at least 7.5 ns, so that a late flag from the code below would have shown there. Otherwise the fit fails. The fit reads the tank's swing and the tail current at the end of each code, the start-up time, and the thresholds of `amp_low` and `amp_high` as the swings of the last code below and the first code above each flag's rise, with the flag's delay after its code step. A flag that never rises lies above the top code's swing. A code that raises the swing by less than 2 % fails the fit, because the sequencer would then calibrate on a code that sets nothing. The bench still runs the model on the measured table and the design thresholds (0.45 V and 0.6 V) so that its figures show the consequence, and it exits with the failure.
 
 The tuning deck runs each point from its own operating point at the corner's calibrated code, for 5 ns from the directed start alone (6 ns at ss_hot, where band 0's frequency still moves by 8 MHz between the read windows of a 5 ns run), and reads the frequency over the last 1.5 ns against the 1.5 ns before. It surveys every band at 0.35 V and 0.75 V and band 4 at five levels from 0.3 V to 0.8 V. Every band that reaches 9.8, 10.0 or 10.2 GHz between the two reach levels can lock, and a second run of the deck adds 0.45, 0.55 and 0.65 V in each of them. The gain at 0.35, 0.55 and 0.75 V comes from second-order differences over those points, 0.1 V apart. `model/loop_linear.py` takes its lock points and their gain from these measured points only, and fails on a band that can lock without them. An LC fit fills the rest of the table that `rnm_qvco` reads, where no point was measured. Three more runs of 8.5 ns, in bands 0, 4 and 7, start in the wrong order under an injection, which rings for 7 ns, and show whether I ends up leading. The tuning decks start beside the amplitude deck. If it finds `amp_low` first at another code than the table's, they run again at the measured code.
 
