@@ -181,8 +181,9 @@ def fake_decks(monkeypatch, found):
         return 1.0
 
     monkeypatch.setattr(model_run, "simulate", simulate)
+    points = [(4, 0.55), (5, 0.35), (6, 0.75)]
     monkeypatch.setattr(model_run, "deck_points",
-                        lambda folder, name: [(4, 0.55), (5, 0.35), (6, 0.75)] if name in model_run.TUNING_DECKS else None)
+                        lambda folder, name: points if name in model_run.TUNING_DECKS else None)
     monkeypatch.setattr(model_run, "measured_code", lambda folder: found)
     return runs
 

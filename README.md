@@ -15,7 +15,7 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). The run took 94.6 minutes (670 CPU-minutes). The model rows have no figure in this release: on the new oscillator the model bench runs past its 45 minutes before the fit (see `signoff/pending`). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). The run took 94.6 minutes (670 CPU-minutes). In the sign-off run the model bench ran past its 45 minutes before the fit, so the model rows come from single runs of the bench, which now takes 13 to 17 minutes (see Model below). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
@@ -51,6 +51,12 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Input cycles a feedback cycle, Johnson order and recovery | 32, yes, yes | 32, yes, yes | 32, yes, yes | 32, legal, recovered | divider |
 | Phase orders the sequence flop reads | 2 | 2 | 2 | 2 | seqflop |
 | Logic bench failures over its cases (RTL around the model) | 0 of 32 |  |  | 0, at least 7 cases | logic |
+| Lock time from reset release, worst path (single run) | 5.09 us (missed) | 4.87 us | no figure | at most 5 us | model |
+| Closed-loop bandwidth over the lock points, worst (single run) | 3.89 MHz (missed) | 8.33 MHz | no figure | 4 to 10 MHz | model |
+| Phase margin, worst lock point (single run) | 62.2 deg | 65.2 deg | no figure | at least 55 deg | model |
+| Integrated jitter, 100 kHz to 100 MHz, estimate (single run) | 0.71 ps | 0.84 ps | no figure | at most 1.5 ps at ss_hot | model |
+| Loss of reference flagged after the last reference edge (single run) | 13.7 periods | 14.7 periods | no figure | at most 16 periods | model |
+| Start-ups that end with I leading Q (single run) | 100 % | 100 % | no figure | 100 % | model |
 
 The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. The held-oscillator correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
 
@@ -166,14 +172,18 @@ The tuning deck runs each point from its own operating point at the corner's cal
 
 The oscillator decks start with the HBTs at their oscillating temperature rise at the calibrated code. Heaters into the devices' thermal nodes hold that rise in the operating point and stop as the tail is released. An `.ic` on the thermal nodes is not used, because with it neither gmin nor source stepping found the operating point at ss_hot in band 0 at 0.75 V.
 
+The bench runs two decks at a time, each ngspice on one thread, and starts the longest first. The survey and the gain runs are each split into two interleaved parts. The fit waits for every deck, and then the scenarios, the linear analysis and the jitter budget run side by side. The minutes below come from single runs with `signoff sim` on a machine shared with other runs (a load of 6 to 9 on 8 cores):
+
 | Deck | Runs | Simulated | Minutes of one core, tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 1 | 80 ns | 9.3 | 8.2 | 12.0 |
-| order | 3 | 8.5 ns each | 2.2 | 2.5 | about 2 |
-| survey | 21 | 5 ns each, 6 ns at ss_hot | about 0.56 a run | about 1.2 a run at 11 ns | about 0.7 a run |
-| gain | 3 for each band that can lock and is not band 4 | as the survey | not reached | not reached | not reached |
+| amplitude | 1 | 50 ns | 4.4 | 4.3 | 5.6 |
+| order | 3 | 8.5 ns each | 1.9 | 2.0 | fails |
+| survey | 21 | 5 ns each, 6 ns at ss_hot | 8.5 | 10.3 | 11.3 |
+| gain | 3 for each band that can lock and is not band 4 | as the survey | 2.8 | 3.3 | 4.4 |
+| pump, divider, trim, monitor, filter | 5 |  | 1.7 | 1.9 | 1.9 |
+| jitter budget (kick run and `.noise`) | 5 |  | 2.8 | 3.4 | not reached |
 
-The other block decks take about 3 minutes. On a loaded machine the new oscillator's decks cost three to four times as much a simulated nanosecond as the previous oscillator's, so the bench does not finish within its 25 minutes at any corner.
+The bench took 12.8 minutes of wall time (22.7 minutes of CPU) at tt and 16.9 minutes (25.8 minutes of CPU) at ss_hot. At ff_cold the order deck's operating point is not found, so the bench gives no figure there (see `signoff/pending`). The other ff_cold minutes come from a run in which the injection started from zero.
 
 The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
