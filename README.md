@@ -15,7 +15,7 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). The run took 94.6 minutes (670 CPU-minutes). In the sign-off run the model bench ran past its 45 minutes before the fit, so the model rows come from single runs of the bench, which now takes 13 to 17 minutes (see Model below). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). The run took 94.6 minutes (670 CPU-minutes). In the sign-off run the model bench ran past its 45 minutes before the fit, so the model rows come from single runs of the bench, which now takes about 13 minutes (see Model below). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
@@ -176,14 +176,14 @@ The bench runs two decks at a time, each ngspice on one thread, and starts the l
 
 | Deck | Runs | Simulated | Minutes of one core, tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 1 | 50 ns | 4.4 | 4.3 | 5.6 |
-| order | 3 | 8.5 ns each | 1.9 | 2.0 | fails |
-| survey | 21 | 5 ns each, 6 ns at ss_hot | 8.5 | 10.3 | 11.3 |
-| gain | 3 for each band that can lock and is not band 4 | as the survey | 2.8 | 3.3 | 4.4 |
-| pump, divider, trim, monitor, filter | 5 |  | 1.7 | 1.9 | 1.9 |
-| jitter budget (kick run and `.noise`) | 5 |  | 2.8 | 3.4 | not reached |
+| amplitude | 1 | 50 ns | 4.4 | 3.9 | 5.6 |
+| order | 3 | 8.5 ns each | 1.9 | 1.8 | fails |
+| survey | 21 | 5 ns each, 6 ns at ss_hot | 8.5 | 9.5 | 11.3 |
+| gain | 3 for each band that can lock and is not band 4 | as the survey | 2.8 | 2.9 | 4.4 |
+| pump, divider, trim, monitor, filter | 5 |  | 1.7 | 1.8 | 1.9 |
+| jitter budget (kick run and `.noise`) | 5 |  | 2.8 | 2.8 | not reached |
 
-The bench took 12.8 minutes of wall time (22.7 minutes of CPU) at tt and 16.9 minutes (25.8 minutes of CPU) at ss_hot. At ff_cold the order deck's operating point is not found, so the bench gives no figure there (see `signoff/pending`). The other ff_cold minutes come from a run in which the injection started from zero.
+The bench took 12.8 minutes of wall time (22.7 minutes of CPU) at tt and 12.8 minutes (23.1 minutes of CPU) at ss_hot. At ff_cold the order deck's operating point is not found, so the bench gives no figure there (see `signoff/pending`). The other ff_cold minutes come from a run in which the injection started from zero.
 
 The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
