@@ -3,21 +3,22 @@ grove-quadra loop calibration
 * tail code, band and vtune levels, thermal presets (set by loop_run.py)
 .param tail_code0=1 tail_code1=1 tail_code2=0
 .param band0=0 band1=0 band2=1
-.param level_low=0.45 level_high=0.65 hold=20n
-.param t_core=12.75 t_tail=1.9 t_kick=0
-.param tstop={2*hold}
+.param level_low=0.45 level_high=0.65 hold=20n tail_on=60n
+.param t_core=6.68 t_tail=2.77
+.param tstop={tail_on+2*hold}
 
 .include header.spice
 .include netlist.spice
 .include blocks/qvco_osc.spice
 .include blocks/qpll_top.spice
 
-* supplies at the corner
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
+* supplies ramped from zero
+vvcc vcc 0 pwl(0 0 0.3n {vcc})
+vvdd vdd 0 pwl(0 0 0.3n {vdd})
 
-* Sequencer outputs at their locked values, driven through 1 kOhm. The tail is released at t=0 as
-* after reset, so the directed start fires from the operating point.
+* Sequencer outputs at their locked values, driven through 1 kOhm. The tail turns on once the
+* bias block's vbt has settled from the ramp, since a tail started on a moving vbt drifts through
+* the first hold.
 vband0 band0_drive 0 {band0*vdd}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {band1*vdd}
@@ -26,7 +27,7 @@ vband2 band2_drive 0 {band2*vdd}
 rband2 band2_drive band2 1k
 vgate_en gate_en_drive 0 {vdd}
 rgate_en gate_en_drive gate_en 1k
-vtail_en tail_en_drive 0 pwl(0 0 100p {vdd})
+vtail_en tail_en_drive 0 pwl(0 0 {tail_on} 0 {tail_on+100p} {vdd})
 rtail_en tail_en_drive tail_en 1k
 
 * tail code, and the logic's load on the detector's flags
@@ -52,17 +53,31 @@ cload_ib out_ib 0 40f
 cload_q out_q 0 40f
 cload_qb out_qb 0 40f
 
-* vtune held at two levels, each long enough for the gate feeds to settle
-vhold vtune_hold 0 pwl(0 {level_low} {hold} {level_low} {hold+0.5n} {level_high})
+* vtune held at two levels after the tail turns on, each long enough for the gate feeds to settle
+vhold vtune_hold 0 pwl(0 {level_low} {tail_on+hold} {level_low} {tail_on+hold+0.5n} {level_high})
 rhold vtune_hold vtune 10
 
-* Preset the HBT temperatures to their oscillating steady state. The tail is off in the operating
-* point, so without this the core would drift for about 60 ns after it turns on.
-.ic v(xclk.xosc.xcore.xpi.xqp.t)={t_core} v(xclk.xosc.xcore.xpi.xqn.t)={t_core}
-.ic v(xclk.xosc.xcore.xpq.xqp.t)={t_core} v(xclk.xosc.xcore.xpq.xqn.t)={t_core}
-.ic v(xclk.xosc.xtail.xq0a.t)={t_tail} v(xclk.xosc.xtail.xq0b.t)={t_tail} v(xclk.xosc.xtail.xq0c.t)={t_tail} v(xclk.xosc.xtail.xq1.t)={t_tail}
-.ic v(xclk.xosc.xtail.xq2.t)={t_tail} v(xclk.xosc.xtail.xq3.t)={t_tail} v(xclk.xosc.xtail.xq4.t)={t_tail} v(xclk.xosc.xtail.xq5.t)={t_tail}
-.ic v(xclk.xosc.xtail.xq6a.t)={t_tail} v(xclk.xosc.xtail.xq6b.t)={t_tail} v(xclk.xosc.xtail.xq7a.t)={t_tail} v(xclk.xosc.xtail.xq7b.t)={t_tail}
+* Hold the core and tail HBTs at their oscillating temperature rise until the tail turns on, as in
+* the main run. Each heater feeds the steady-state power into its device's thermal node (rth
+* 3.26 kK/W at Nx=4, times (4/Nx)^0.9), so the core does not drift through the first hold.
+.param p_core={t_core/(3.26e3*2**0.9)} p_tail4={t_tail/3.26e3} p_tail3={t_tail/(3.26e3*1.333**0.9)}
++ p_tail2={t_tail/(3.26e3*2**0.9)} p_tail1={t_tail/(3.26e3*4**0.9)}
+iheat_ip 0 xclk.xosc.xcore.xpi.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_in 0 xclk.xosc.xcore.xpi.xqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qp 0 xclk.xosc.xcore.xpq.xqp.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_qn 0 xclk.xosc.xcore.xpq.xqn.t pwl(0 {p_core} {tail_on} {p_core} {tail_on+100p} 0)
+iheat_0a 0 xclk.xosc.xtail.xq0a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_0b 0 xclk.xosc.xtail.xq0b.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_0c 0 xclk.xosc.xtail.xq0c.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_1 0 xclk.xosc.xtail.xq1.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
+iheat_2 0 xclk.xosc.xtail.xq2.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
+iheat_3 0 xclk.xosc.xtail.xq3.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
+iheat_4 0 xclk.xosc.xtail.xq4.t pwl(0 {p_tail3} {tail_on} {p_tail3} {tail_on+100p} 0)
+iheat_5 0 xclk.xosc.xtail.xq5.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_6a 0 xclk.xosc.xtail.xq6a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_6b 0 xclk.xosc.xtail.xq6b.t pwl(0 {p_tail1} {tail_on} {p_tail1} {tail_on+100p} 0)
+iheat_7a 0 xclk.xosc.xtail.xq7a.t pwl(0 {p_tail4} {tail_on} {p_tail4} {tail_on+100p} 0)
+iheat_7b 0 xclk.xosc.xtail.xq7b.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail_on+100p} 0)
 
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
@@ -73,12 +88,13 @@ rhold vtune_hold vtune 10
 .control
 set num_threads=1
 set wr_vecnames
-save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold) v(amp_low)
+save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold) v(amp_low) v(vbt)
 + v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 run
 rusage trantime tranpoints
 let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 wrdata calibrate.dat tank v(vtune) i(vhold) v(amp_low)
+wrdata bias.dat v(vbt)
 wrdata thermal.dat v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
 quit
 .endc

@@ -4,7 +4,7 @@ grove-quadra transistor loop
 * tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 vpre=0.55
-.param tail_on=28n quiet=40n start_error=120p cycles=40
+.param tail_on=60n quiet=72n start_error=120p cycles=40
 .param refine=0 trefine=56n kvco=1.2e9
 .param t_core=12.75 t_tail=1.9
 .param tstop={quiet+(cycles+2.5)*3.2n}
@@ -31,14 +31,16 @@ vtrefine trefine_value 0 {trefine}
 rtrefine trefine_value 0 1k
 vkvco kvco_value 0 {kvco}
 rkvco kvco_value 0 1k
+vtail_on tail_on_value 0 {tail_on}
+rtail_on tail_on_value 0 1k
 
 * reference generator, 50 Ohm source, parked low until the control block places it
 vref ref_source 0 pulse(0 {vdd} 1 40p 40p 1.56n 3.2n)
 rref ref_source ref_pfd 50
 
 * Sequencer outputs at the values it holds in lock (band, trim 01, gate enabled, no preset), driven
-* through 1 kOhm. The tail is released at t=0 as after reset, so the directed start fires from the
-* operating point. The pump stays disabled until the control block closes the loop.
+* through 1 kOhm. The tail turns on once the bias block's vbt has settled from the ramp, and the
+* pump stays disabled until the control block closes the loop.
 vband0 band0_drive 0 {band0*vdd}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {band1*vdd}
@@ -126,7 +128,7 @@ iheat_7b 0 xtop.xclk.xosc.xtail.xq7b.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail
 .control
 set num_threads=1
 set wr_vecnames
-save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
+save v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd) v(xtop.vbt)
 + v(xtop.vcp) v(xtop.up) v(xtop.dn) v(xtop.xclk.cki_p) v(xtop.xclk.cki_n) v(cp_ready)
 let quiet = @vquiet[dc]
 let start_error = @vstart[dc]
@@ -135,6 +137,7 @@ let refine = @vrefine[dc]
 let trefine = @vtrefine[dc]
 let kvco = @vkvco[dc]
 let vpre = @vhold[dc]
+let tail_on = @vtail_on[dc]
 let half = level / 2
 let fb_last = -1
 let fb_prev = -1
@@ -198,6 +201,15 @@ if ready_level < half
   echo "loop_main: error: the pump is not ready"
   quit
 end
+
+* Report when the pump came ready and how far vbt moved before the tail turned on
+let t_ready = -1
+meas tran t_ready when v(cp_ready)=$&half rise=1
+let tail_before = tail_on - 10n
+meas tran vbt_on find v(xtop.vbt) at=$&tail_on
+meas tran vbt_before find v(xtop.vbt) at=$&tail_before
+let vbt_drift = vbt_on - vbt_before
+print t_ready vbt_on vbt_drift
 
 * Place the reference behind the fb edge after next by the start error. The PFD holds dn from the
 * fb edges that came without a reference, so the first reference edge resets it and every later

@@ -28,7 +28,7 @@ STEP = 2e-12
 BANDS = 8
 
 # First band to calibrate at each corner, where 10 GHz falls between 0.35 and 0.75 V
-FIRST_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
+FIRST_BAND = {"tt": 4, "ss_hot": 5, "ff_cold": 3}
 VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
 # Calibration holds vtune at two levels and reads the tank at the end of each hold
@@ -36,25 +36,34 @@ CALIBRATION_LEVELS = (0.45, 0.6)
 CALIBRATION_HOLD = 18e-9
 CALIBRATION_WINDOW = 4e-9
 
-# Thermal presets for the first calibration run, read at the end of a settled typical run
-THERMAL_DEFAULT = {"t_core": 10.0, "t_tail": 2.15}
+# Thermal presets in K for the first calibration run, read at the end of settled runs
+THERMAL_PRESET = {
+    "tt": {"t_core": 6.68, "t_tail": 2.77},
+    "ss_hot": {"t_core": 8.72, "t_tail": 1.78},
+    "ff_cold": {"t_core": 6.25, "t_tail": 3.51},
+}
 
-# Main run
-# The run starts from a supply ramp with the HBTs held at their temperature by heaters, turns the
-# tail on once the bias has settled (25, 35 to 40 and 15 ns after the ramp at tt, ss_hot and
-# ff_cold), and closes the loop 12 ns later, after the pump is ready (32, 41 and 26 ns).
-TAIL_ON = {"tt": 28e-9, "ss_hot": 40e-9, "ff_cold": 20e-9}
-TAIL_ON_OTHER = 40e-9
-OSCILLATOR_START = 12e-9
+# Tail turn-on and loop close
+# Both runs start from a supply ramp with the HBTs held at their temperature by heaters and turn the
+# tail on 60 ns after the ramp. The calibration checks that vbt has stood within 1 mV of its
+# tail-on value for the last 10 ns (from 30, 48 and 43 ns at tt, ss_hot and ff_cold), because a tail
+# turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
+# after the pump's ready flag, and the main run prints when that came.
+TAIL_ON = 60e-9
+BIAS_WINDOW = 10e-9
+BIAS_SETTLED = 1e-3
 
-# The whole transistor run reads the held oscillator 28 ns after the tail turns on, once its drift
-# has settled, moves the preset onto the target and closes 6 ns later. Runs started in lock don't.
+# Every transistor run reads the held oscillator 28 ns after the tail turns on, once its drift has
+# settled, moves the preset onto the target and closes 6 ns later. The ten cycles of the two-run
+# scheme need it too, because 12 ns after the tail turned on the ff_cold oscillator still ran 12 MHz
+# fast at the settled vtune and held the error near the step for two cycles.
 REFINE_AFTER = 28e-9
 REFINE_SETTLE = 6e-9
 
-# Stop after 30 closed cycles. With the preset corrected on the running oscillator the tt run was
-# inside 20 ps from cycle 17, and each further cycle costs 2 to 4 minutes of a loaded run.
-CYCLES = 30
+# Stop after 45 closed cycles, so that the last 8 come after the peak of the undershoot lobe. The
+# tt run from a 110 ps step crossed zero at cycle 19 and was still rising 0.05 ps a cycle at 12.3 ps
+# at cycle 30, so a 30-cycle run read its figure on the lobe's rising flank.
+CYCLES = 45
 START_ERROR = 110e-12
 
 # Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run
@@ -189,13 +198,34 @@ def thermal_presets(path, last=2e-9):
     return {"t_core": round(core, 3), "t_tail": round(means[2], 3)}
 
 
+def bias_drift(t, v, tail_on, window=BIAS_WINDOW):
+    """Change of vbt over the window before the tail turns on, and when it last stood 1 mV off."""
+    if t[0] > tail_on - window or t[-1] < tail_on:
+        raise RunError("vbt does not cover the window before the tail turns on")
+    final = float(np.interp(tail_on, t, v))
+    drift = final - float(np.interp(tail_on - window, t, v))
+    before = t <= tail_on
+    outside = np.nonzero(np.abs(v[before] - final) > BIAS_SETTLED)[0]
+    settled = float(t[before][outside[-1]]) if outside.size else 0.0
+    return drift, settled
+
+
 def calibrate(folder, band, thermal):
     low, high = CALIBRATION_LEVELS
-    values = dict(sequencer_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD, **thermal)
+    values = dict(sequencer_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD,
+                  tail_on=TAIL_ON, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
-    ends = (CALIBRATION_HOLD, 2 * CALIBRATION_HOLD)
+    ends = (TAIL_ON + CALIBRATION_HOLD, TAIL_ON + 2 * CALIBRATION_HOLD)
+
+    # Check that vbt stood still before the tail turned on
+    bias_t, bias_v = measure.read_wrdata(run_folder / "bias.dat", ["v(vbt)"])["v(vbt)"]
+    drift, settled = bias_drift(bias_t, bias_v, TAIL_ON)
+    print(f"band {band}: vbt {float(np.interp(TAIL_ON, bias_t, bias_v)):.4f} V at tail on, within 1 mV from"
+          f" {settled * 1e9:.1f} ns, {drift * 1e3:+.2f} mV over the last {BIAS_WINDOW * 1e9:.0f} ns", flush=True)
+    if settled > TAIL_ON - BIAS_WINDOW:
+        raise RunError(f"band {band}: vbt still moving when the tail turns on (1 mV off at {settled * 1e9:.1f} ns)")
 
     # Check that the preset tail code is one at which the amplitude calibration stops
     amplitude = tank_amplitude(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
@@ -216,14 +246,22 @@ def calibrate(folder, band, thermal):
           f"{f_high / 1e9:.4f} GHz at {high} V", flush=True)
     if abs(f_low - f_early) > 10e6:
         raise RunError(f"band {band}: frequency still drifting at {low} V ({(f_low - f_early) / 1e6:.1f} MHz)")
-    return f_low, f_high, thermal_presets(run_folder / "thermal.dat"), seconds
+    settled_thermal = thermal_presets(run_folder / "thermal.dat")
+    print(f"band {band}: HBTs at {settled_thermal['t_core']:.2f} K core, {settled_thermal['t_tail']:.2f} K tail"
+          f" at the end, preset {thermal['t_core']:.2f} and {thermal['t_tail']:.2f} K", flush=True)
+    return f_low, f_high, settled_thermal, seconds
+
+
+def thermal_preset(corner=None):
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+    return THERMAL_PRESET.get(corner, THERMAL_PRESET["tt"])
 
 
 def find_preset(folder, band):
     """Pick the band and the control voltage that put the settled oscillator on the target."""
     tried = set()
     low, high = CALIBRATION_LEVELS
-    thermal = dict(THERMAL_DEFAULT)
+    thermal = dict(thermal_preset())
     seconds = 0.0
     while True:
         tried.add(band)
@@ -245,10 +283,8 @@ def main(argv=None):
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="start error in s")
     parser.add_argument("--band", type=int, help="band to start the calibration from")
     parser.add_argument("--vtune", type=float, help="skip the calibration and preset this vtune (needs --band)")
-    parser.add_argument("--t-core", type=float, default=THERMAL_DEFAULT["t_core"],
-                        help="core HBT temperature rise in K when the calibration is skipped")
-    parser.add_argument("--t-tail", type=float, default=THERMAL_DEFAULT["t_tail"],
-                        help="tail HBT temperature rise in K when the calibration is skipped")
+    parser.add_argument("--t-core", type=float, help="core HBT temperature rise in K when the calibration is skipped")
+    parser.add_argument("--t-tail", type=float, help="tail HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V when the calibration is skipped")
     parser.add_argument("--short", action="store_true",
                         help="a transistor run started in lock: print only the count, sign and start error")
@@ -267,7 +303,10 @@ def main(argv=None):
             band, vpre, gain, thermal, points = find_preset(folder, band)
             print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
         else:
-            vpre, gain, thermal = args.vtune, float("nan"), {"t_core": args.t_core, "t_tail": args.t_tail}
+            thermal = dict(thermal_preset())
+            thermal.update({key: value for key, value in (("t_core", args.t_core), ("t_tail", args.t_tail))
+                            if value is not None})
+            vpre, gain = args.vtune, float("nan")
             points = None
 
         # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
@@ -284,13 +323,13 @@ def main(argv=None):
         background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
 
-        tail_on = TAIL_ON.get(os.environ.get("SIGNOFF_CORNER"), TAIL_ON_OTHER)
-        refine = not args.short
+        tail_on = TAIL_ON
+        refine = True
         kvco = gain if gain == gain else args.kvco
         if refine and not (kvco and kvco > 0):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
         trefine = tail_on + REFINE_AFTER
-        quiet = trefine + REFINE_SETTLE if refine else tail_on + OSCILLATOR_START
+        quiet = trefine + REFINE_SETTLE
         values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
                       refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
                       start_error=args.start_error, cycles=args.cycles, **thermal)
@@ -302,6 +341,13 @@ def main(argv=None):
 
     print(f"band = {band}")
     print(f"vtune_preset_v = {vpre:.4f}")
+    ready = re.findall(r"(?m)^t_ready\s*=\s*(\S+)", text)
+    drift = re.findall(r"(?m)^vbt_drift\s*=\s*(\S+)", text)
+    if not ready or not drift or float(ready[-1]) <= 0:
+        print("loop_run: error: the run printed no pump ready time or vbt drift", file=sys.stderr)
+        return 1
+    print(f"pump_ready_ns = {float(ready[-1]) * 1e9:.2f}")
+    print(f"vbt_drift_mv = {float(drift[-1]) * 1e3:.3f}")
     if refine:
         held = re.findall(r"(?m)^(?:\w+\.)?f_held\s*=\s*(\S+)", text)
         refined = re.findall(r"(?m)^(?:\w+\.)?vpre_refined\s*=\s*(\S+)", text)
@@ -334,8 +380,11 @@ def main(argv=None):
     # Run the model on the same step, with the oscillator line that this bench measured
     try:
         base = blocks.result()
+        start = None
         if refine:
-            vtune, frequency = float(refined[-1]), float(held[-1])
+            # The held frequency was read at the preset before its correction, and the loop starts
+            # from the corrected one, so the model's line runs through the held point
+            vtune, frequency, start = round(vpre, 5), float(held[-1]), float(refined[-1])
         elif points is not None:
             # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
             vtune = vpre
@@ -343,9 +392,9 @@ def main(argv=None):
         else:
             raise RunError("the model's step run needs the calibration or the preset correction")
         print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"
-              f" {kvco / 1e6:.0f} MHz/V", flush=True)
+              f" {kvco / 1e6:.0f} MHz/V, start {vtune if start is None else start:.4f} V", flush=True)
         percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, vtune, frequency,
-                                    kvco, tail_on, quiet, args.cycles)
+                                    kvco, tail_on, quiet, args.cycles, start)
     except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
             loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)

@@ -70,11 +70,12 @@ def line_frequency(points, vtune):
     return f_low + (vtune - v_low) * (f_high - f_low) / (v_high - v_low)
 
 
-def step_params(base, band, vtune, frequency, kvco):
+def step_params(base, band, vtune, frequency, kvco, start=None):
     """The corner's block parameters with the oscillator line that the loop bench measured.
 
-    Every band gets the measured line, since the run stays in one band. The preset is the loop
-    bench's own, so the model holds the same frequency before the loop closes.
+    The line runs through frequency at vtune with the gain kvco, and every band gets it, since the
+    run stays in one band. The preset is the loop bench's own start (vtune unless given), so the
+    model holds the same frequency before the loop closes.
     """
     if not (kvco > 0 and frequency > 0):
         raise StepError(f"the oscillator line needs a positive gain and frequency, not {kvco} and {frequency}")
@@ -83,10 +84,12 @@ def step_params(base, band, vtune, frequency, kvco):
     params["vco"]["vtune_v"] = list(VCO_VOLTS)
     params["vco"]["freq_hz"] = [line for _ in range(8)]
     params["vco"]["thermal_shift_hz"] = 0.0
-    presets = list(params["pump"].get("preset_v", [vtune, 0.35, 0.75]))
-    presets[0] = vtune
+    start = vtune if start is None else start
+    presets = list(params["pump"].get("preset_v", [start, 0.35, 0.75]))
+    presets[0] = start
     params["pump"]["preset_v"] = presets
-    params["note"] = f"step run: band {band} line {frequency:.6e} Hz at {vtune:.5f} V, {kvco:.4e} Hz/V"
+    params["note"] = (f"step run: band {band} line {frequency:.6e} Hz at {vtune:.5f} V, {kvco:.4e} Hz/V,"
+                      f" start {start:.5f} V")
     return params
 
 
@@ -176,11 +179,11 @@ def model_errors(folder, params, band, tail_on, quiet, first, start_error, cycle
     return errors * 1e12
 
 
-def compare(folder, base, transistor_csv, band, vtune, frequency, kvco, tail_on, quiet, cycles):
+def compare(folder, base, transistor_csv, band, vtune, frequency, kvco, tail_on, quiet, cycles, start=None):
     """step_error_pct of the model on the transistor run's step, printed with its run."""
     _, transistor = step_compare.read_errors(transistor_csv)
     times = np.loadtxt(transistor_csv, delimiter=",", skiprows=1, usecols=1, ndmin=1) * 1e-9
-    params = step_params(base, band, vtune, frequency, kvco)
+    params = step_params(base, band, vtune, frequency, kvco, start)
     model = model_errors(Path(folder), params, band, tail_on, quiet, times[0], transistor[0] * 1e-12, cycles)
     for cycle in range(cycles + 1):
         print(f"loop_step: cycle {cycle:2d} transistors {transistor[cycle]:9.3f} ps, model {model[cycle]:9.3f} ps",
@@ -199,6 +202,7 @@ def main(argv=None):
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vtune", type=float, required=True, help="preset in V")
     parser.add_argument("--frequency", type=float, required=True, help="held frequency at the preset in Hz")
+    parser.add_argument("--start", type=float, help="vtune the loop starts from in V, when the preset was corrected")
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
     parser.add_argument("--tail-on", type=float, required=True, help="s")
     parser.add_argument("--quiet", type=float, required=True, help="loop closes at this time in s")
@@ -208,7 +212,7 @@ def main(argv=None):
         with open(args.params) as handle:
             base = json.load(handle)
         percent = compare(args.out, base, args.transistor, args.band, args.vtune, args.frequency, args.kvco,
-                          args.tail_on, args.quiet, args.cycles)
+                          args.tail_on, args.quiet, args.cycles, args.start)
     except (OSError, ValueError, KeyError, StepError, step_compare.CompareError, measure.MeasureError,
             params_svh.ParamsError) as error:
         print(f"loop_step: error: {error}", file=sys.stderr)

@@ -153,3 +153,53 @@ def test_tank_amplitude_reads_a_side_peak():
     assert loop_run.tank_amplitude(t, 2 * differential, 1e-9, 3e-9) == pytest.approx(0.9, rel=2e-3)
     with pytest.raises(loop_run.RunError):
         loop_run.tank_amplitude(t, differential, 5e-9, 6e-9)
+
+
+# bias_drift
+
+def settling_vbt(tau=20e-9, start=-8e-3, final=0.85):
+    t = np.arange(0, 80e-9, 0.1e-9)
+    return t, final + start * np.exp(-t / tau)
+
+
+def test_bias_drift_known_answer():
+    t, v = settling_vbt()
+    drift, settled = loop_run.bias_drift(t, v, 60e-9)
+    expected = -8e-3 * (np.exp(-3.0) - np.exp(-2.5))
+    assert drift == pytest.approx(expected, rel=1e-3)
+    # within 1 mV of the value at 60 ns: 8 mV (e^(-t/tau) - e^-3) = 1 mV
+    assert settled == pytest.approx(-20e-9 * np.log(1 / 8 + np.exp(-3.0)), abs=0.2e-9)
+
+
+def test_bias_drift_both_directions():
+    t, rising = settling_vbt(start=-8e-3)
+    _, falling = settling_vbt(start=8e-3)
+    rise, rise_settled = loop_run.bias_drift(t, rising, 60e-9)
+    fall, fall_settled = loop_run.bias_drift(t, falling, 60e-9)
+    assert rise > 0 > fall
+    assert rise == pytest.approx(-fall)
+    assert rise_settled == pytest.approx(fall_settled)
+
+
+def test_bias_drift_flat_from_start():
+    t = np.arange(0, 80e-9, 0.1e-9)
+    assert loop_run.bias_drift(t, np.full_like(t, 0.85), 60e-9) == (0.0, 0.0)
+
+
+def test_bias_drift_short_record():
+    t, v = settling_vbt()
+    with pytest.raises(loop_run.RunError, match="does not cover"):
+        loop_run.bias_drift(t[t < 50e-9], v[t < 50e-9], 60e-9)
+
+
+def test_bias_drift_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not found"):
+        measure.read_wrdata(tmp_path / "bias.dat", ["v(vbt)"])
+
+
+# thermal_preset
+
+def test_thermal_preset_per_corner():
+    assert loop_run.thermal_preset("ss_hot") == {"t_core": 8.72, "t_tail": 1.78}
+    assert loop_run.thermal_preset("ff_cold") == {"t_core": 6.25, "t_tail": 3.51}
+    assert loop_run.thermal_preset("ss_cold") == loop_run.thermal_preset("tt")

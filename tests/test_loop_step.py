@@ -61,6 +61,16 @@ def test_line_through_the_preset():
     assert base["pump"]["preset_v"][0] == 0.55
 
 
+def test_line_through_the_held_point_with_a_corrected_start():
+    base = {"vco": {}, "pump": {"preset_v": [0.55, 0.35, 0.75]}}
+    params = loop_step.step_params(base, 4, 0.52061, 10.00838e9, 1.2086e9, start=0.51367)
+    line = params["vco"]["freq_hz"][4]
+    volts = params["vco"]["vtune_v"]
+    assert np.interp(0.52061, volts, line) == pytest.approx(10.00838e9)
+    assert np.interp(0.51367, volts, line) == pytest.approx(10.0e9, abs=0.1e6)
+    assert params["pump"]["preset_v"] == [0.51367, 0.35, 0.75]
+
+
 def test_line_needs_a_positive_gain():
     with pytest.raises(loop_step.StepError):
         loop_step.step_params({"vco": {}, "pump": {}}, 4, 0.52, 10.0e9, -1.2e9)
