@@ -36,6 +36,10 @@ def fb_period(ref_edges, fb_edges):
 
 def divide_count(fb_edges, tank_edges, cycles=COUNT_CYCLES):
     """Oscillator cycles in each of the last fb periods: 32 when all are 32, else the worst count."""
+    # Drop an fb edge that falls after the last tank edge. The ss_hot run ended 4 ps after its last
+    # fb edge, before the tank crossed again, so that period cannot be counted.
+    if len(tank_edges):
+        fb_edges = fb_edges[fb_edges < tank_edges[-1]]
     if len(fb_edges) < cycles + 1:
         raise measure.MeasureError(f"{len(fb_edges)} fb edges, need {cycles + 1} to count")
     edges = fb_edges[-cycles - 1:]

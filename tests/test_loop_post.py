@@ -17,6 +17,10 @@ FREE_EDGES = 3
 SETTLING = [-150, -90, -40, -12] + [3] * 6
 LAST = [4, -6, 3, 2, -5, 1, 0, 2]
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import loop_post  # noqa: E402
+
 
 def square(t, rising, width):
     """A 1.2 V clock with 40 ps edges rising at the given times."""
@@ -227,3 +231,19 @@ def test_short_run_prints_three_figures(tmp_path):
     assert set(figures) == {"start_error_ps", "divide_count", "correction_sign"}
     assert float(figures["start_error_ps"]) == pytest.approx(120.0, abs=1e-3)
     assert figures["divide_count"] == "32" and figures["correction_sign"] == "1"
+
+
+def test_count_drops_an_fb_edge_past_the_record():
+    tank = np.arange(0, 400) * 100e-12 + 10e-12
+    fb = np.arange(0, 13) * 32 * 100e-12 + 20e-12
+    fb = fb[fb < tank[-1] + 50e-12]
+    fb = np.append(fb, tank[-1] + 4e-12)
+    count, counts = loop_post.divide_count(fb, tank)
+    assert count == 32 and len(counts) == 10
+
+
+def test_count_needs_the_record_from_the_first_counted_edge():
+    tank = np.arange(100, 400) * 100e-12 + 10e-12
+    fb = np.arange(0, 13) * 32 * 100e-12 + 20e-12
+    with pytest.raises(loop_post.measure.MeasureError):
+        loop_post.divide_count(fb, tank)
