@@ -13,11 +13,11 @@ xsp k_p b_p vss rppd w=1u l=0.5u ; 200 Ohm stopper damps the base against the em
 xsn k_n b_n vss rppd w=1u l=0.5u ; 200 Ohm stopper
 
 * Pass the coupling through a resistive share of the secondary into a capacitance across the
-* emitters. The pair's own drive and the coupling then differ by atan(w*R*2C), 22 degrees at 10 GHz
+* emitters. The pair's own drive and the coupling then differ by atan(w*R*2C), 31 degrees at 10 GHz
 * from these parts alone, and this phase, not the transistors, picks I leading Q.
 xrep x_p e_p vss rppd w=10u l=1u ; 33 Ohm resistive share of the secondary
 xren x_n e_n vss rppd w=10u l=1u ; matches its partner
-xce x_p x_n cap_cmim w=9.9u l=9.9u ; 100 fF across the emitters, more costs tank loss in the share
+xce x_p x_n cap_cmim w=9.9u l=9.9u ; 150 fF across the emitters at 1.5 fF/um2, more costs tank loss in the share
 .ends qvco_pair
 
 * Base bias tracks two junctions so the tail stays out of saturation at -40 C.

@@ -783,3 +783,161 @@ detector settles 2.5 to 6.4 ns after a code step) took 17 to 21 minutes a
 corner in the sign-off run of commit ad6d243, so with the order runs and the
 21-point survey the bench stops at its 45 minutes before the fit. The
 model rows have no figure until the decks are cut.
+
+Loop calibration from an operating point at ss_hot
+---------------------------------------------------
+
+The loop bench's calibration deck started from an operating point with the
+tail released at t=0. At ss_hot that point is not a solution of the bias
+block's bandgap, so the first time point failed and the loop gave no figure
+there. The deck now ramps both supplies as the main run does, holds the HBT
+thermal nodes at their preset with heaters until the tail turns on, and
+turns the tail on 60 ns after the ramp at every corner. The bias block's
+vbt comes within 1 mV of its tail-on value from 30.4, 48.0 and 43.0 ns at
+tt, ss_hot and ff_cold, and the calibration fails unless vbt has stayed
+within that 1 mV for the last 10 ns. A first form of the check allowed only
+0.5 mV of movement over those 10 ns and stopped ss_hot at 0.70 mV. The main
+run's earlier tail-on times (28, 40 and 20 ns) predated the bandgap, and at
+ff_cold the 20 ns start with a 10 K core preset (6.25 K settled) let band 3
+drift 15.4 MHz at 0.45 V against the 10 MHz check. The thermal presets are
+now per corner (core and tail 6.68 and 2.77 K at tt, 8.72 and 1.78 K at
+ss_hot, 6.25 and 3.51 K at ff_cold). At ss_hot tail code 4 left 0.453 V a
+side, below amp_low, so the bench calibrates there at code 5 from band 5.
+
+Transistor cycles started off frequency
+---------------------------------------
+
+The ten transistor cycles at ss_hot and ff_cold started 12 ns after the
+tail turned on, when the oscillator still ran 5.4 MHz (ss_hot) and 12.0 MHz
+(ff_cold) fast. The transistors then held the error near the step, and the
+model's gap was 29.85 % and 19.26 %. Every transistor run now reads the
+running oscillator 28 ns after tail-on, corrects its preset and closes the
+loop 6 ns later. In the same runs the model's step run paired the held
+frequency with the corrected preset instead of the preset at which it was
+read, which started the model 8.4 MHz fast at tt (26.1 %). With the line
+through the point where it was read, the same tt transistor run gives
+14.9 %. The tt run's 30 cycles also ended while the error still rose (a
+peak of 12.26 ps at cycle 30), so it now runs 45 cycles, past the peak of
+its undershoot lobe, which costs about 12 minutes.
+
+A varactor gate-feed lag in the model's oscillator was checked against the
+calibration step from 0.45 to 0.60 V: 88 to 93 % of the frequency change is
+immediate and the rest settles in about 7 ns, as the model's varactor
+voltage already does, so no lag was added.
+
+Divider count past the tank record
+----------------------------------
+
+At ss_hot the loop bench stopped with "oscillator record does not cover the
+counted fb periods", because the run ended 4 ps after its last fb edge. The
+count now drops an fb edge that falls after the last tank edge.
+
+Thermal preset by initial condition in the model's oscillator decks
+-------------------------------------------------------------------
+
+With an ``.ic`` on the HBT thermal nodes, the model bench's order and
+tuning decks found no operating point at ss_hot in band 0 at 0.75 V, and
+neither gmin nor source stepping helped. A shunt conductance (rshunt 1e12)
+solved that point but broke every tt survey point, so it was dropped.
+Heaters into the thermal nodes, stopped as the tail is released, give the
+same temperatures at t=0 and solve at tt and ss_hot. At ff_cold the order
+deck still fails in band 0 at 0.75 V: the wrong-order injection's sine
+sources hold 2.7 mA in the Q tank before their delay. An injection that
+started each pair from zero solved there, but no longer forced the wrong
+order in band 7 at 0.35 V (Q lagged I by 0.09 of a period at 1 ns), so it
+was reverted and ff_cold has no model figure.
+
+Short amplitude slots and the detector's delay
+----------------------------------------------
+
+The model bench's amplitude deck was cut from 80 to 50 ns with long slots
+only around the calibrated code. At tt the fit's new check caught
+``amp_high`` rising after a 3 ns slot two codes above the calibrated one,
+where its delay is 3.65 ns, so that code now gets 8 ns. At ff_cold the run
+stopped with "timestep too small" at exactly its stop time (last step
+2.5e-24 s), and it now ends 1 ps after its last slot.
+
+Bisection started before the replica settled
+--------------------------------------------
+
+The pump bench's offset bisection begins at reference edge 28, while the
+replica loop still settles with a time constant of about 14 ns. At 0.35 V at
+ss_hot the charge per cycle still crept by about 0.04 fC a cycle there, so
+later steps read up to 0.25 fC high and the net charge was not monotonic in
+phase. A bench that starts the bisection at edge 40 and repeats its first
+step at the end (repeats within 0.03 fC at every corner) gave the same
+offsets within 0.01 ps at tt, ss_hot and ff_cold (-7.49, -4.46 and +3.64 ps
+at ss_hot), so the figures stand. That bench took 17 to 18 minutes a corner
+against 14 and is not in, because the pump bench's 30 minutes in the loaded
+sign-off run would no longer have margin.
+
+Switch handover at ss_hot
+-------------------------
+
+Split by the pump's own decks at ss_hot (schematic), the static offset of
+-7.5, -4.5 and +3.7 ps at vcp 0.35, 0.55 and 0.75 V is mostly the steering
+switches' handover (-3.4, -0.9 and +7.4 ps), then the up pulse 2.1 ps wider
+than the down pulse (-2.1 ps), the held current mismatch (-1.4, 0 and
++1.7 ps) and the ripple on the filter (-0.4 to -3.1 ps). The 32 um pmos pair
+needs pu 0.3 V above vcp at 0.35 V, and pu swings by 60 mV at each handover
+between main and dummy switch. Attempt 1 widened the pmos switches to 96 um
+(ng=24) and the nmos switches to 40 um (ng=10). In the pump bench it gave
+-4.66, +0.12 and +2.18 ps at ss_hot, -0.81, +3.22 and +4.55 ps at tt and
++0.86, +4.72 and +4.25 ps at ff_cold, with the held mismatch at ss_hot up
+from 0.38 to 0.81 % because the replica's switches keep the old density. It
+is not in the design yet, because the loop, model, spur and preset benches
+that include the pump have not been run with it, and the unequal switch
+widths no longer cancel their gate charge at vcp.
+
+Base level and the collector swing
+----------------------------------
+
+The core's base bias follows two junctions and 150 mV, so the base rises
+against vcc at -40 C (forward collector-base) and falls at 105 C (large
+collector-emitter). Attempt 1 hangs it a fixed drop of about 0.7 V under
+vcc (rppd w=1u l=5u from vcc, pulled by an npn13G2 of Nx=2 on vbt over an
+rppd of w=2u l=3.5u, two tail units) and moves the varactor gate taps from
+0.66 and 0.6 to 0.62 and 0.56 of vdd. In single qvco bench runs
+(schematic) it meets tank_stress at every corner (1.270 to 1.291 V) and
+hbt_vce at tt and ff_cold, while hbt_vce stays at 2.193 V at ss_hot (2.251 V
+before) and hbt_vbc at 0.432 to 0.571 V. Band overlap falls to 58, 32 and
+102 % at tt, ss_hot and ff_cold (78, 47 and 130 % before), and quadrature
+order holds at every corner. It is not in the design yet, because the other
+benches that include the oscillator have not been run on it.
+
+No base level meets both HBT rows at the one-above code. When one device's
+collector peaks, its partner conducts with its base at the peak, and the off
+device's emitter sits one junction, the partner's drop across its resistive
+share and the secondary's voltage below that base. The collector-emitter peak
+and the forward collector-base peak therefore add up to about 2A + 1.0 to
+1.15 V (A the amplitude a side) whatever the base level, and the one-above
+code leaves 0.56 to 0.70 V a side at the window ends, 2.3 to 2.5 V against the
+2.3 V that the two limits allow together.
+
+Two further attempts cut that sum and were dropped. Both were run on the
+qvco bench's decks at the sign-off run's worst points (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst figures
+     - Why it was dropped
+   * - Core pairs at Nx=4, resistive share 16.5 Ohm with 200 fF across the
+       emitters
+     - 2.088 V and 0.275 V at ss_hot (band 0, 0.3 V, code 7), 1.938 V and
+       0.427 V at ff_cold (band 0, 0.8 V, code 4)
+     - Band 7 at 0.3 V at ff_cold ran two tones (10.0 and 10.5 GHz) at up to
+       0.86 V a side, 0.716 V forward and 1.340 V on a varactor. The
+       coupling phase from the parts fell from about 31 to 23 degrees, and
+       the frequencies fell by 3 to 4 %.
+   * - The same with 5 kOhm base feeds and a 69 fF fixed bank capacitor
+     - 2.014 V and 0.287 V at ss_hot, 1.953 V and 0.406 V at ff_cold
+     - At ff_cold bands 0 to 5 at 0.3 V did not settle (15 to 131 MHz
+       between windows, I and Q parting after 3 ns).
+
+The sum falls only with a smaller amplitude at the one-above code (finer tail
+steps near the calibrated codes) or a smaller junction and share drop with the
+coupling phase held. The emitter capacitor's comment also gave 100 fF for a
+9.9 um square of cap_cmim, which is about 150 fF at the kit's 1.5 fF/um2, so
+the coupling phase from the parts is about 31 degrees, not 22.

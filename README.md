@@ -19,15 +19,15 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| Lock phase error, worst of the last 8 reference cycles | 13.9 ps (transistor run) | no figure | 8.85 ps (settling run) | at most 20 ps | loop |
-| Start error of the transistor run | 111 ps | no figure | 129 ps | at least 100 ps | loop |
-| Oscillator cycles in each of the last ten fb cycles (transistors) | 32 | no figure | 32 | 32 | loop |
-| Correction moves the error toward zero (transistors) | yes | no figure | yes | yes | loop |
-| Power, both supplies, locked, outputs loaded | 86.7 mW |  |  | at most 100 mW at tt | loop |
-| Band, tail code and preset vtune from the bench's calibration | 4, 3, 0.520 V | no figure | 3, 2, 0.475 V |  | loop |
-| Held oscillator before the close | 9.9995 GHz |  |  |  | loop |
-| Model against transistors on the same phase step, largest gap in % of the step | 27.6 % (missed) | no figure | 7.8 % | at most 20 % | loop |
-| Transistor run minutes and ms a time step, loaded | 72.4, 38.2 |  | 54.2, 45.6 |  | loop |
+| Lock phase error, worst of the last 8 reference cycles (single run) | 10.30 ps (transistor run) | 19.40 ps (settling run) | 8.84 ps (settling run) | at most 20 ps | loop |
+| Start error of the transistor run (single run) | 109.8 ps | 110.2 ps | 110.1 ps | at least 100 ps | loop |
+| Oscillator cycles in each of the last ten fb cycles (transistors, single run) | 32 | 32 | 32 | 32 | loop |
+| Correction moves the error toward zero (transistors, single run) | yes | yes | yes | yes | loop |
+| Power, both supplies, locked, outputs loaded (single run) | 86.7 mW |  |  | at most 100 mW at tt | loop |
+| Band, tail code and preset vtune from the bench's calibration (single run) | 4, 3, 0.521 V | 5, 5, 0.601 V | 3, 2, 0.476 V |  | loop |
+| Oscillator before the close, after the preset correction (single run) | 10.0084 GHz | 10.0035 GHz | 9.9997 GHz |  | loop |
+| Model against transistors on the same phase step, largest gap in % of the step (single run) | 14.88 % | 19.56 % | 15.88 % | at most 20 % | loop |
+| Transistor run minutes and ms a time step, loaded (single run) | 66.7, 24.2 | 43.4, 22.3 | 52.5, 30.8 |  | loop |
 | Lowest frequency, band 0 at 0.3 V | 8.952 GHz | 8.689 GHz | 9.237 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 11.056 GHz | 10.717 GHz | 11.417 GHz | at least 10.2 GHz | qvco |
 | Least overlap of adjacent bands | 78.1 % | 47.4 % | 130.0 % | at least 20 % | qvco |
@@ -58,9 +58,11 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Loss of reference flagged after the last reference edge (single run) | 13.7 periods | 14.7 periods | no figure | at most 16 periods | model |
 | Start-ups that end with I leading Q (single run) | 100 % | 100 % | no figure | 100 % | model |
 
-The transistor loop at tt runs the whole deck: every block as transistors, 30 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset, reads the held oscillator 28 ns after its tail turns on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop once the pump reports ready. The held-oscillator correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over 30 minutes, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started at the settled vtune. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows the tt transistor run beside the corners' settling runs.
+The transistor loop at tt runs the whole deck: every block as transistors, 45 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset and turns the tail on 60 ns after the ramp, once the bias block's vbt has stayed within 1 mV for 10 ns (from 30.4, 48.0 and 43.0 ns at tt, ss_hot and ff_cold). It reads the running oscillator 28 ns after tail-on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop 6 ns later, after the pump has reported ready (32.2, 39.9 and 25.7 ns after the ramp). The 45 cycles run past the peak of the undershoot lobe (12.26 ps at cycle 30 at tt), so the last 8 cycles fall from 10.30 to 8.25 ps. The preset correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started with the same preset correction. The ss_hot settling run still moves by about 0.15 ps a cycle toward zero in its last window, so its 19.40 ps reads high and has little margin. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside the corners' settling runs and has not been redrawn.
 
-In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 4 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
+The loop figures above come from single `signoff sim` runs of the loop bench (folders r4) on a machine shared with other runs. The ss_hot run stopped in its post-processing on the divider count that is now repaired, and its count, sign, start error and model figure come from the repaired post-processing and model step run again on that run's own records.
+
+In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
 ## Oscillator
 
