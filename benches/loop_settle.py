@@ -41,7 +41,7 @@ RELEASE = 18e-9
 
 # Tail code held as a preset of the sequencer's outputs, the amplitude calibration's code on the lock
 # band or one above it (qvco bench). The loop bench's calibration checks amp_low at it. At ss_hot
-# code 4 leaves the lock band at 0.453 V a side with amp_low asserted, so the preset is 5.
+# code 4 leaves the lock band at 0.453 V a side with amp_low still low, so the preset is 5.
 TAIL_CODE = {"tt": 3, "ss_hot": 5, "ff_cold": 2}
 STEP = 2e-12
 FIRST_HOLD = 34e-9

@@ -26,7 +26,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Power, both supplies, locked, outputs loaded (single run) | 86.7 mW |  |  | at most 100 mW at tt | loop |
 | Band, tail code and preset vtune from the bench's calibration (single run) | 4, 3, 0.521 V | 5, 5, 0.601 V | 3, 2, 0.476 V |  | loop |
 | Oscillator before the close, after the preset correction (single run) | 10.0084 GHz | 10.0035 GHz | 9.9997 GHz |  | loop |
-| Model against transistors on the same phase step, largest gap in % of the step (single run) | 14.88 % | 19.56 % | 15.88 % | at most 20 % | loop |
+| Model against transistors on the same phase step, largest gap in % of the step (single run) | 14.88 % | 19.57 % | 15.88 % | at most 20 % | loop |
 | Transistor run minutes and ms a time step, loaded (single run) | 66.7, 24.2 | 43.4, 22.3 | 52.5, 30.8 |  | loop |
 | Lowest frequency, band 0 at 0.3 V | 8.952 GHz | 8.689 GHz | 9.237 GHz | at most 9.8 GHz | qvco |
 | Highest frequency, band 7 at 0.8 V | 11.056 GHz | 10.717 GHz | 11.417 GHz | at least 10.2 GHz | qvco |
@@ -60,7 +60,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 
 The transistor loop at tt runs the whole deck: every block as transistors, 45 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset and turns the tail on 60 ns after the ramp, once the bias block's vbt has stayed within 1 mV for 10 ns (from 30.4, 48.0 and 43.0 ns at tt, ss_hot and ff_cold). It reads the running oscillator 28 ns after tail-on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop 6 ns later, after the pump has reported ready (32.2, 39.9 and 25.7 ns after the ramp). The 45 cycles run past the peak of the undershoot lobe (12.26 ps at cycle 30 at tt), so the last 8 cycles fall from 10.30 to 8.25 ps. The preset correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started with the same preset correction. The ss_hot settling run still moves by about 0.15 ps a cycle toward zero in its last window, so its 19.40 ps reads high and has little margin. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside the corners' settling runs and has not been redrawn.
 
-The loop figures above come from single `signoff sim` runs of the loop bench (folders r4) on a machine shared with other runs. The ss_hot run stopped in its post-processing on the divider count that is now repaired, and its count, sign, start error and model figure come from the repaired post-processing and model step run again on that run's own records.
+The loop figures above come from single `signoff sim` runs of the loop bench (folders r4) on a machine shared with other runs. The sign-off run of commit f0d1a23 (`bash .ci/run` on a clean clone, 89.2 minutes, the tt transistor run 84.0 minutes of it) gave the same figures, with 19.57 % for the model at ss_hot (19.56 % in the post-processing run again by hand). The ss_hot run stopped in its post-processing on the divider count that is now repaired, and its count, sign, start error and model figure come from the repaired post-processing and model step run again on that run's own records.
 
 In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
