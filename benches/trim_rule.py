@@ -4,6 +4,7 @@ import math
 
 # Sequencer constants (qpll_sequencer parameters)
 WINDOW_CYCLES = 40
+SAR_WINDOW_CYCLES = 20
 SLOPE_NOMINAL = 32
 REFERENCE_HZ = 312.5e6
 DIVIDE = 32
@@ -24,6 +25,13 @@ def window_count(frequency_hz):
     if not isinstance(frequency_hz, (int, float)) or not math.isfinite(frequency_hz) or frequency_hz <= 0:
         raise TrimError(f"frequency {frequency_hz!r} is not a positive number")
     return math.floor(frequency_hz * EIGHTHS_PER_HZ)
+
+
+def mid_count(frequency_hz):
+    """Mid count as the sequencer holds it: a 20-cycle count scaled to the 40-cycle window."""
+    window_count(frequency_hz)  # rejects a garbled frequency
+    scale = WINDOW_CYCLES // SAR_WINDOW_CYCLES
+    return scale * math.floor(frequency_hz * EIGHTHS_PER_HZ / scale)
 
 
 def reach_preset(count_mid):
@@ -49,7 +57,7 @@ def trim_from_frequencies(f_mid_hz, f_low_hz, f_high_hz):
 
     Returns (trim, count_mid, count_end, preset of the end count).
     """
-    count_mid = window_count(f_mid_hz)
+    count_mid = mid_count(f_mid_hz)
     preset = reach_preset(count_mid)
     count_end = window_count(f_high_hz if preset == PRESET_HIGH else f_low_hz)
     return trim_code(count_mid, count_end), count_mid, count_end, preset

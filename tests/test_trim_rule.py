@@ -16,6 +16,16 @@ def test_count_at_target():
     assert trim_rule.window_count(5e9) == 640
 
 
+def test_mid_count_is_a_scaled_short_count():
+    # 1279.9 eighths: a 40-cycle count reads 1279, two 20-cycle halves 2 * 639
+    frequency = 1279.9 / trim_rule.EIGHTHS_PER_HZ
+    assert trim_rule.window_count(frequency) == 1279
+    assert trim_rule.mid_count(frequency) == 1278
+    assert trim_rule.mid_count(10e9) == 1280
+    with pytest.raises(trim_rule.TrimError):
+        trim_rule.mid_count(-1.0)
+
+
 def test_reach_preset_toward_target():
     assert trim_rule.reach_preset(1280) == trim_rule.PRESET_HIGH
     assert trim_rule.reach_preset(1279) == trim_rule.PRESET_HIGH
@@ -44,10 +54,14 @@ def test_from_frequencies():
     assert preset == trim_rule.PRESET_HIGH
     assert (mid, end) == (1278, 1310)
     assert trim == 1
-    trim, mid, end, preset = trim_rule.trim_from_frequencies(10.01e9, 10.01e9 - 0.2 * 0.4e9, 10.3e9)
+    trim, mid, end, preset = trim_rule.trim_from_frequencies(10.02e9, 10.02e9 - 0.2 * 0.4e9, 10.3e9)
     assert preset == trim_rule.PRESET_LOW
-    assert end == trim_rule.window_count(10.01e9 - 0.08e9)
+    assert (mid, end) == (1282, 1272)
     assert trim == 3
+
+    # 10.01 GHz counts 1281 over 40 cycles but 1280 as the mid count, so the reach goes up
+    _, mid, _, preset = trim_rule.trim_from_frequencies(10.01e9, 9.9e9, 10.2e9)
+    assert (mid, preset) == (1280, trim_rule.PRESET_HIGH)
 
 
 @pytest.mark.parametrize("bad", [None, "1280", 1280.0, -1, 4096, True])
