@@ -17,8 +17,10 @@ module logic_tb;
   localparam [3:0] S_KICK   = 4'd3;
   localparam [3:0] S_SEARCH = 4'd5;
   localparam [3:0] S_COUNT  = 4'd6;
-  localparam [3:0] S_DECIDE = 4'd7;
+  localparam [3:0] S_TUNE   = 4'd7;
+  localparam [3:0] S_PRESET = 4'd11;
   localparam [3:0] S_ACQ    = 4'd12;
+  localparam [3:0] S_FAIL   = 4'd14;
   localparam [1:0] P_SAR    = 2'd0;
   localparam [1:0] P_MID    = 2'd1;
   localparam [1:0] P_REACH  = 2'd2;
@@ -138,6 +140,29 @@ module logic_tb;
     johnson_position = johnson_steps + fraction;
   endfunction
 
+  // settling before each count and before the pump enable
+  // The preset settles vtune in up to 76 ns and the bank and tail in up to 20 ns. The tail code
+  // must not move while a count runs.
+  localparam real PRESET_SETTLE_S = 76e-9;
+  localparam real CODE_SETTLE_S   = 20e-9;
+  real    t_preset_select = 0.0;
+  real    t_code_step = 0.0;
+  reg     count_open = 1'b0;
+  integer settle_errors = 0;
+
+  always @(preset_sel or posedge preset_en) t_preset_select = $realtime;
+  always @(band or tail_code) begin
+    t_code_step = $realtime;
+    if (rst_n && count_open) begin
+      settle_errors = settle_errors + 1;
+      $display("  band or tail code moved during a count at %.3f us", since_release_us());
+    end
+  end
+  always @(posedge logic_cp_en) if (rst_n && $realtime - t_preset_select < PRESET_SETTLE_S) begin
+    settle_errors = settle_errors + 1;
+    $display("  pump enabled %.1f ns after a preset select", ($realtime - t_preset_select) * 1e9);
+  end
+
   // the logic's counts against the bench's own
   // Mid counts run over the shorter window and are kept here, as in the logic, in reach-check units.
   integer count_start_steps, count_expected, count_window, count_scale, count_settle;
@@ -149,6 +174,7 @@ module logic_tb;
   real    first_reach_true = 0.0;
   integer first_reach_band = -1;
   integer second_reach_preset = -1;
+  integer count_preset;
   integer count_band [0:31];
   integer count_value [0:31];
   real    count_real [0:31];
@@ -160,18 +186,28 @@ module logic_tb;
     if (logic_top.u_sequencer.state == S_COUNT) begin
       count_scale = logic_top.u_sequencer.purpose == P_REACH ? 1 : SAR_SCALE;
       count_window = logic_top.u_sequencer.purpose == P_REACH ? WINDOW_CYCLES : SAR_WINDOW_CYCLES;
-      count_settle = (logic_top.u_sequencer.purpose == P_REACH || logic_top.u_sequencer.purpose == P_MID)
-                     ? PRESET_SETTLE_CYCLES : SETTLE_CYCLES;
+      count_settle = logic_top.u_sequencer.long_wait ? PRESET_SETTLE_CYCLES : SETTLE_CYCLES;
       if (logic_top.u_sequencer.timer == count_settle - 1) begin
         count_start_steps = johnson_steps;
         count_start_position = johnson_position();
+        count_preset = preset_sel;
+        count_open = 1'b1;
+        if ($realtime - t_preset_select < PRESET_SETTLE_S) begin
+          settle_errors = settle_errors + 1;
+          $display("  count opened %.1f ns after a preset select", ($realtime - t_preset_select) * 1e9);
+        end
+        if ($realtime - t_code_step < CODE_SETTLE_S) begin
+          settle_errors = settle_errors + 1;
+          $display("  count opened %.1f ns after a band or tail code step", ($realtime - t_code_step) * 1e9);
+        end
       end
       if (logic_top.u_sequencer.timer == count_settle - 1 + count_window) begin
+        count_open = 1'b0;
         count_expected = count_scale * (johnson_steps - count_start_steps);
         count_true = count_scale * (johnson_position() - count_start_position);
       end
     end
-    if (logic_top.u_sequencer.state == S_DECIDE) begin
+    if (logic_top.u_sequencer.count_done) begin
       if (counts < 32) begin
         count_band[counts] = band;
         count_value[counts] = count_expected;
@@ -191,14 +227,14 @@ module logic_tb;
       if (logic_top.u_sequencer.purpose == P_REACH) begin
         reach_counts = reach_counts + 1;
         $display("  reach check %0d: band %0d preset %0d count %0d (%.2f) at %.3f us", reach_counts, band,
-                 preset_sel, count_expected, count_true, since_release_us());
+                 count_preset, count_expected, count_true, since_release_us());
         if (reach_counts == 1) begin
           first_reach_expected = count_expected;
           first_reach_true = count_true;
           first_reach_band = band;
           -> first_reach_done;
         end
-        if (reach_counts == 2) second_reach_preset = preset_sel;
+        if (reach_counts == 2) second_reach_preset = count_preset;
       end
     end
   end
@@ -310,6 +346,8 @@ module logic_tb;
       rst_n = 1'b0;
       #100e-9;
       count_errors = 0;
+      settle_errors = 0;
+      count_open = 1'b0;
       counts = 0;
       reach_counts = 0;
       searches = 0;
@@ -362,6 +400,8 @@ module logic_tb;
   task automatic check_common(input string label);
     begin
       require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
+      require(settle_errors == 0, $sformatf("%s: %0d counts or pump enables before their settling", label,
+                                            settle_errors));
       require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
       require(parked_edges == 0, $sformatf("%s: %0d output edges while parked", label, parked_edges));
       require(open_unlocked == 0, $sformatf("%s: outputs open while unlocked %0d times", label, open_unlocked));

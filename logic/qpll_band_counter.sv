@@ -8,7 +8,7 @@ module qpll_band_counter #(
   input  logic [3:0]           fb_j,
   input  logic                 clk_ref4,
   input  logic                 ref4_rst_n,
-  // fb position in eighths of a period, three clk_ref4 cycles after its sample
+  // fb position in eighths of a period, two clk_ref4 cycles after its sample
   output logic [EDGE_BITS+2:0] position
 );
 
@@ -80,9 +80,6 @@ module qpll_band_counter #(
     endcase
   end
 
-  always_ff @(posedge clk_ref4 or negedge ref4_rst_n) begin
-    if (!ref4_rst_n) position <= '0;
-    else             position <= {edges, eighth};
-  end
+  assign position = {edges, eighth};
 
 endmodule

@@ -10,6 +10,8 @@ module qpll_sequencer #(
   parameter int MAX_KICKS         = 3,
   parameter int SETTLE_CYCLES     = 2,
   parameter int PRESET_SETTLE_CYCLES = 8,
+  parameter int TUNE_CODES        = 2,
+  parameter int ACQUIRE_GUARD     = 8,
   parameter int WINDOW_CYCLES     = 40,
   parameter int SAR_WINDOW_CYCLES = 20,
   parameter int REACH_MARGIN      = 3,
@@ -70,18 +72,16 @@ module qpll_sequencer #(
   localparam logic [11:0] REACH_HIGH   = 12'(WINDOW_CYCLES * 32 + REACH_MARGIN);
   localparam logic [11:0] REACH_LOW    = 12'(WINDOW_CYCLES * 32 - REACH_MARGIN);
   localparam int          SAR_SCALE    = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
-  localparam int          LATENCY      = 3;
+  localparam int          LATENCY      = 2;
 
   // The park request takes two clk_fb4 flops and the park latch to close the gates, about 40 ns
   localparam int          PARK_WAIT    = 4;
-  localparam int          START_SAMPLE = SETTLE_CYCLES + LATENCY - 1;
-  localparam int          SAR_END      = START_SAMPLE + SAR_WINDOW_CYCLES;
 
-  // A count after a preset step waits for the preset buffer, which settles vtune to 2 mV in up to
-  // 76 ns; a band step alone settles within the short wait.
-  localparam int          PRESET_START = PRESET_SETTLE_CYCLES + LATENCY - 1;
-  localparam int          PRESET_MID_END = PRESET_START + SAR_WINDOW_CYCLES;
-  localparam int          END_SAMPLE   = PRESET_START + WINDOW_CYCLES;
+  // A count starts SETTLE_CYCLES after a band or tail code step, or PRESET_SETTLE_CYCLES after a
+  // preset select, since the preset buffer settles vtune to 2 mV in up to 76 ns.
+  localparam int          SHORT_START  = SETTLE_CYCLES + LATENCY - 1;
+  localparam int          LONG_START   = PRESET_SETTLE_CYCLES + LATENCY - 1;
+  localparam int          TUNE_READY   = PRESET_SETTLE_CYCLES - SETTLE_CYCLES - 1;
 
   localparam logic [1:0] PRESET_MID  = 2'd0;
   localparam logic [1:0] PRESET_LOW  = 2'd1;
@@ -95,15 +95,11 @@ module qpll_sequencer #(
     S_SEQ    = 4'd4,
     S_SEARCH = 4'd5,
     S_COUNT  = 4'd6,
-    S_DECIDE = 4'd7,
-    S_MID    = 4'd8,
-    S_REACH  = 4'd9,
-    S_TRIM   = 4'd10,
+    S_TUNE   = 4'd7,
     S_PRESET = 4'd11,
     S_ACQ    = 4'd12,
     S_LOCK   = 4'd13,
-    S_FAIL   = 4'd14,
-    S_NEAR   = 4'd15
+    S_FAIL   = 4'd14
   } state_t;
 
   typedef enum logic [1:0] {
@@ -116,8 +112,8 @@ module qpll_sequencer #(
   state_t      state;
   purpose_t    purpose;
   logic [8:0]  timer;
+  logic [2:0]  tune_timer;
   logic [11:0] window_start;
-  logic [11:0] count;
   logic [1:0]  sar_bit;
   logic [2:0]  sar_result;
   logic [11:0] mid_below;
@@ -128,7 +124,24 @@ module qpll_sequencer #(
   logic        dropping;
   logic        seq_seen;
   logic        request_event;
-  logic        searching;
+  logic        long_wait;
+  logic        fresh;
+  logic        tune_done;
+  logic        tune_down;
+  logic        tune_up;
+  logic [1:0]  tune_moves;
+
+  // count over the window, scaled by purpose
+  logic        fine_count;
+  logic [8:0]  start_time;
+  logic [8:0]  end_time;
+  logic        count_done;
+  logic [11:0] count;
+  assign fine_count = purpose == P_REACH;
+  assign start_time = 9'(long_wait ? LONG_START : SHORT_START);
+  assign end_time   = start_time + 9'(fine_count ? WINDOW_CYCLES : SAR_WINDOW_CYCLES);
+  assign count_done = state == S_COUNT && timer == end_time;
+  assign count      = fine_count ? position - window_start : 12'(SAR_SCALE) * (position - window_start);
 
   // SAR step
   logic        sar_pass;
@@ -137,26 +150,30 @@ module qpll_sequencer #(
   assign sar_keep = sar_pass ? band : sar_result;
 
   // nearest of the two bands around the target, the lower one on a tie
+  logic [11:0] below_count;
+  logic [11:0] above_count;
+  logic        below_known;
+  logic        above_known;
   logic [11:0] below_distance;
   logic [11:0] above_distance;
   logic        above_nearer;
-  assign below_distance = (mid_below >= TARGET) ? mid_below - TARGET : TARGET - mid_below;
-  assign above_distance = (mid_above >= TARGET) ? mid_above - TARGET : TARGET - mid_above;
-  assign above_nearer   = have_above && above_distance < below_distance;
-
-  // count window and scale by purpose
-  logic        fine_count;
-  logic        preset_moved;
-  logic [11:0] window_count;
-  assign fine_count   = purpose == P_REACH;
-  assign preset_moved = purpose == P_REACH || purpose == P_MID;
-  assign window_count = fine_count ? position - window_start : 12'(SAR_SCALE) * (position - window_start);
+  assign below_count    = (purpose == P_NEAR || (purpose == P_SAR && sar_pass)) ? count : mid_below;
+  assign above_count    = (purpose == P_SAR && !sar_pass) ? count : mid_above;
+  assign below_known    = have_below || purpose == P_NEAR || (purpose == P_SAR && sar_pass);
+  assign above_known    = have_above || (purpose == P_SAR && !sar_pass);
+  assign below_distance = (below_count >= TARGET) ? below_count - TARGET : TARGET - below_count;
+  assign above_distance = (above_count >= TARGET) ? above_count - TARGET : TARGET - above_count;
+  assign above_nearer   = above_known && above_distance < below_distance;
 
   // reach check
   logic        reach_up;
   logic        reach_ok;
-  assign reach_up = preset_sel == PRESET_HIGH;
+  assign reach_up = preset_toward(count_mid) == PRESET_HIGH;
   assign reach_ok = reach_up ? (count >= REACH_HIGH) : (count <= REACH_LOW);
+
+  function automatic logic [1:0] preset_toward(input logic [11:0] mid);
+    return (mid <= TARGET) ? PRESET_HIGH : PRESET_LOW;
+  endfunction
 
   // pump trim nearest to SLOPE_NOMINAL / slope
   // The codes give 0.75, 1.0, 1.5 and 1.75 times the nominal current, so the ratio is compared in
@@ -164,7 +181,7 @@ module qpll_sequencer #(
   logic [11:0] slope;
   logic [16:0] nominal_8;
   logic [1:0]  trim_pick;
-  assign slope     = (count_end >= count_mid) ? count_end - count_mid : count_mid - count_end;
+  assign slope     = (count >= count_mid) ? count - count_mid : count_mid - count;
   assign nominal_8 = 17'(8 * SLOPE_NOMINAL);
   always_comb begin
     if      (nominal_8 >= 17'(slope) * 17'd13) trim_pick = 2'd3;
@@ -177,13 +194,23 @@ module qpll_sequencer #(
   // The pump's first long pulses carry vtune past a trip point for several cycles when the
   // lock point is near the window's end, so a rail counts only after RAIL_BLANK cycles.
   logic        rail_armed;
-  assign rail_armed = timer >= 9'(RAIL_BLANK);
+  logic        rail_any;
+  logic        rail_at_end;
+  assign rail_armed  = timer >= 9'(RAIL_BLANK);
+  assign rail_any    = rail_high || rail_low;
+  assign rail_at_end = (rail_high && band == 3'd7) || (rail_low && band == 3'd0);
 
-  // loss-of-reference requests
+  // voided counts
+  // A loss of reference stretches a count's window, and the request that reports it arrives
+  // only once the reference is back, up to about 10 cycles after the window's end. Every state
+  // that holds or acts on a count, up to ACQUIRE_GUARD cycles into acquisition, and cal_fail,
+  // restarts the search on lor or an unacknowledged request.
+  logic        spoilt;
+  logic        counting;
   assign request_event = lor_request & ~lor_ack;
-
-  assign searching = state == S_SEARCH || state == S_COUNT || state == S_DECIDE || state == S_NEAR ||
-                     state == S_MID || state == S_REACH || state == S_TRIM;
+  assign counting      = state == S_SEARCH || state == S_COUNT || state == S_TUNE || state == S_PRESET ||
+                         (state == S_ACQ && fresh) || (state == S_FAIL && cal_fail);
+  assign spoilt        = (lor || request_event) && counting && !manual_band_en;
 
   assign park_request = state != S_ACQ && state != S_LOCK;
   assign state_code   = state;
@@ -193,6 +220,7 @@ module qpll_sequencer #(
       state        <= S_IDLE;
       purpose      <= P_SAR;
       timer        <= '0;
+      tune_timer   <= '0;
       tail_en      <= 1'b1;
       tail_code    <= 3'(TAIL_START);
       band         <= 3'd4;
@@ -208,7 +236,6 @@ module qpll_sequencer #(
       lor_ack      <= 1'b0;
       monitor_clear <= 1'b1;
       window_start <= '0;
-      count        <= '0;
       last_count   <= '0;
       count_mid    <= '0;
       count_end    <= '0;
@@ -221,11 +248,18 @@ module qpll_sequencer #(
       stepped      <= 1'b0;
       dropping     <= 1'b0;
       seq_seen     <= 1'b0;
+      long_wait    <= 1'b0;
+      fresh        <= 1'b0;
+      tune_done    <= 1'b0;
+      tune_down    <= 1'b0;
+      tune_up      <= 1'b0;
+      tune_moves   <= 2'd0;
       kicks        <= 2'd0;
     end else begin
       lor_ack       <= lor_request;
       monitor_clear <= 1'b0;
       if (timer != '1) timer <= timer + 1'b1;
+      if (tune_timer != '1) tune_timer <= tune_timer + 1'b1;
       if (amp_high && state != S_IDLE) amp_alarm <= 1'b1;
 
       if (!enable) begin
@@ -235,10 +269,16 @@ module qpll_sequencer #(
         preset_sel <= PRESET_MID;
         pump_on   <= 1'b0;
         locked    <= 1'b0;
-      end else if (request_event && searching) begin
-        // restart a search whose counts a loss of reference has spoilt
+      end else if (spoilt) begin
+        // restart the search once the reference is back
         state      <= S_SEARCH;
+        preset_en  <= 1'b1;
         preset_sel <= PRESET_MID;
+        pump_on    <= 1'b0;
+        cal_fail   <= 1'b0;
+        fresh      <= 1'b0;
+        long_wait  <= 1'b1;
+        timer      <= '0;
       end else begin
         case (state)
           S_IDLE: begin
@@ -250,6 +290,7 @@ module qpll_sequencer #(
             amp_alarm <= 1'b0;
             amp_short <= 1'b0;
             kicks     <= 2'd0;
+            long_wait <= 1'b0;
           end
 
           // bias settled and oscillator running
@@ -314,13 +355,16 @@ module qpll_sequencer #(
           end
 
           // band search from the top bit, or straight to the manual band
+          // The first count waits for the preset when the preset has just been selected.
           S_SEARCH: if (!dropping || timer >= 9'(PARK_WAIT - 1)) begin
             dropping   <= 1'b0;
             preset_en  <= 1'b1;
             preset_sel <= PRESET_MID;
             pump_on    <= 1'b0;
             locked     <= 1'b0;
+            fresh      <= 1'b0;
             timer      <= '0;
+            long_wait  <= long_wait || !preset_en || preset_sel != PRESET_MID;
             if (manual_band_en) begin
               state <= S_PRESET;
               trim  <= 2'd1;
@@ -336,135 +380,127 @@ module qpll_sequencer #(
             end
           end
 
-          // settle, then count over the window
+          // settle, count over the window and act on the count as it arrives
           S_COUNT: begin
-            if (timer == 9'(preset_moved ? PRESET_START : START_SAMPLE)) window_start <= position;
-            if (timer == 9'(fine_count ? END_SAMPLE : preset_moved ? PRESET_MID_END : SAR_END)) begin
-              count      <= window_count;
-              last_count <= window_count;
-              state      <= S_DECIDE;
-            end
-          end
+            if (timer == start_time) window_start <= position;
 
-          S_DECIDE: begin
-            timer <= '0;
-            case (purpose)
-              // keep the trial bit when the band is at or below the target
-              P_SAR: begin
-                sar_result <= sar_keep;
-                if (sar_pass) begin
+            // Return the preset to mid as the reach window ends, so that its settling runs while the
+            // count is read.
+            if (purpose == P_REACH && timer == end_time - 9'(LATENCY)) preset_sel <= PRESET_MID;
+
+            if (count_done) begin
+              last_count <= count;
+              timer      <= '0;
+              long_wait  <= 1'b0;
+              case (purpose)
+                // keep the trial bit when the band is at or below the target
+                P_SAR: begin
+                  sar_result <= sar_keep;
+                  if (sar_pass) begin
+                    mid_below  <= count;
+                    have_below <= 1'b1;
+                  end else begin
+                    mid_above  <= count;
+                    have_above <= 1'b1;
+                  end
+                  if (sar_bit != 2'd0) begin
+                    sar_bit <= sar_bit - 1'b1;
+                    band    <= sar_keep | (3'd1 << (sar_bit - 1'b1));
+                  end else if (!below_known) begin
+                    // band 0, which no trial counts, for the nearest-band choice
+                    band    <= 3'd0;
+                    purpose <= P_NEAR;
+                  end else begin
+                    choose_band(sar_keep);
+                  end
+                end
+
+                P_NEAR: begin
                   mid_below  <= count;
                   have_below <= 1'b1;
-                end else begin
-                  mid_above  <= count;
-                  have_above <= 1'b1;
+                  choose_band(3'd0);
                 end
-                if (sar_bit != 2'd0) begin
-                  sar_bit <= sar_bit - 1'b1;
-                  band    <= sar_keep | (3'd1 << (sar_bit - 1'b1));
-                  state   <= S_COUNT;
-                end else begin
-                  band  <= sar_keep;
-                  state <= S_NEAR;
+
+                // mid count after a rail step or a step without a held count
+                P_MID: begin
+                  count_mid  <= count;
+                  preset_sel <= preset_toward(count);
+                  purpose    <= P_REACH;
+                  long_wait  <= 1'b1;
                 end
-              end
 
-              P_MID: begin
-                count_mid <= count;
-                state     <= S_REACH;
-              end
-
-              // band 0, which no trial counts, for the nearest-band choice
-              P_NEAR: begin
-                mid_below  <= count;
-                have_below <= 1'b1;
-                state      <= S_NEAR;
-              end
-
-              // step one band toward the target once, else fail
-              P_REACH: begin
-                count_end <= count;
-                if (reach_ok) begin
-                  state <= S_TRIM;
-                end else if (!stepped && reach_up && band != 3'd7) begin
-                  band    <= band + 1'b1;
-                  stepped <= 1'b1;
-                  if (have_above) begin
-                    count_mid <= mid_above;
-                    state     <= S_REACH;
+                // step one band toward the target once, else fail
+                // The search holds the mid counts of both bands around the target, so a step goes
+                // straight to the neighbour's reach count.
+                P_REACH: begin
+                  count_end <= count;
+                  if (reach_ok) begin
+                    trim  <= trim_pick;
+                    timer <= 9'(LATENCY);
+                    state <= S_PRESET;
+                  end else if (!stepped && reach_up && band != 3'd7) begin
+                    band    <= band + 1'b1;
+                    stepped <= 1'b1;
+                    step_to(have_above, mid_above);
+                  end else if (!stepped && !reach_up && band != 3'd0) begin
+                    band    <= band - 1'b1;
+                    stepped <= 1'b1;
+                    step_to(have_below, mid_below);
                   end else begin
-                    state <= S_MID;
+                    cal_fail   <= 1'b1;
+                    preset_sel <= PRESET_MID;
+                    state      <= S_FAIL;
                   end
-                end else if (!stepped && !reach_up && band != 3'd0) begin
-                  band    <= band - 1'b1;
-                  stepped <= 1'b1;
-                  state   <= S_MID;
-                end else begin
-                  cal_fail <= 1'b1;
-                  state    <= S_FAIL;
                 end
-              end
-
-              default: state <= S_FAIL;
-            endcase
-          end
-
-          // take the band whose mid count is nearest the target
-          // The trial one band above the SAR's result always failed, so its count is at hand and
-          // the reach check always runs down from that band. Band 0 is never a trial, so it is
-          // counted here when every trial failed.
-          S_NEAR: begin
-            timer <= '0;
-            if (!have_below) begin
-              purpose <= P_NEAR;
-              state   <= S_COUNT;
-            end else if (above_nearer) begin
-              band      <= band + 1'b1;
-              count_mid <= mid_above;
-              state     <= S_REACH;
-            end else begin
-              count_mid <= mid_below;
-              state     <= S_REACH;
+              endcase
             end
           end
 
-          S_MID: begin
-            preset_sel <= PRESET_MID;
-            purpose    <= P_MID;
-            timer      <= '0;
-            state      <= S_COUNT;
+          // amplitude step on the band just chosen, from the stored code
+          // The tail code moves at most TUNE_CODES codes, toward the lowest code that holds amp_low,
+          // with AMP_STEP_CYCLES for the detector after each step. The preset settles meanwhile.
+          S_TUNE: begin
+            if (tune_done && timer >= 9'(TUNE_READY)) begin
+              state <= S_COUNT;
+              timer <= '0;
+            end else if (!tune_done && tune_timer == 3'(AMP_STEP_CYCLES - 1)) begin
+              tune_timer <= '0;
+              if (tune_down && !amp_low) begin
+                // one code too low, so step back up and stop
+                tail_code <= tail_code + 1'b1;
+                finish_tune();
+              end else if (amp_low && !tune_up && tail_code != 3'd0 && tune_moves != 2'(TUNE_CODES)) begin
+                tail_code  <= tail_code - 1'b1;
+                tune_down  <= 1'b1;
+                tune_moves <= tune_moves + 1'b1;
+              end else if (!amp_low && !tune_down && tail_code != 3'd7 && tune_moves != 2'(TUNE_CODES)) begin
+                tail_code  <= tail_code + 1'b1;
+                tune_up    <= 1'b1;
+                tune_moves <= tune_moves + 1'b1;
+              end else begin
+                if (!amp_low) amp_short <= 1'b1;
+                finish_tune();
+              end
+            end
           end
 
-          // preset at the window end toward the target
-          S_REACH: begin
-            preset_sel <= (count_mid <= TARGET) ? PRESET_HIGH : PRESET_LOW;
-            purpose    <= P_REACH;
-            timer      <= '0;
-            state      <= S_COUNT;
-          end
-
-          S_TRIM: begin
-            trim       <= trim_pick;
-            preset_sel <= PRESET_MID;
-            timer      <= '0;
-            state      <= S_PRESET;
-          end
-
-          // release the preset and enable the pump on the same edge
+          // hold the preset until it has settled, then release it and enable the pump on the same edge
           S_PRESET: begin
             preset_en  <= 1'b1;
             preset_sel <= PRESET_MID;
             pump_on    <= 1'b0;
-            if (timer >= 9'(SETTLE_CYCLES - 1) && cp_ready) begin
+            if (timer >= 9'(PRESET_SETTLE_CYCLES - 1) && cp_ready) begin
               preset_en     <= 1'b0;
               pump_on       <= 1'b1;
               monitor_clear <= 1'b1;
+              fresh         <= 1'b1;
               timer         <= '0;
               state         <= S_ACQ;
             end
           end
 
           S_ACQ: begin
+            if (timer >= 9'(ACQUIRE_GUARD - 1)) fresh <= 1'b0;
             if (lor || request_event) begin
               // reacquire after a loss of reference from the held control voltage
               monitor_clear <= 1'b1;
@@ -472,17 +508,33 @@ module qpll_sequencer #(
             end else if (lock_seen) begin
               locked <= 1'b1;
               state  <= S_LOCK;
-            end else if (rail_armed && ((rail_high && band != 3'd7 && !manual_band_en) ||
-                                        (rail_low && band != 3'd0 && !manual_band_en))) begin
-              // a rail during acquisition steps the band toward it
-              band      <= rail_high ? band + 1'b1 : band - 1'b1;
+            end else if (rail_armed && rail_any && manual_band_en) begin
               pump_on   <= 1'b0;
               preset_en <= 1'b1;
-              timer     <= '0;
-              state     <= S_PRESET;
-            end else if ((rail_armed && (rail_high || rail_low)) || timer == 9'(ACQUIRE_TIMEOUT - 1)) begin
+              long_wait <= 1'b1;
+              state     <= S_SEARCH;
+            end else if (rail_armed && rail_at_end) begin
+              // no band left toward the rail
+              pump_on    <= 1'b0;
+              preset_en  <= 1'b1;
+              preset_sel <= PRESET_MID;
+              cal_fail   <= 1'b1;
+              state      <= S_FAIL;
+            end else if (rail_armed && rail_any) begin
+              // step the band toward the rail, then take the mid and reach counts and the trim again
+              band       <= rail_high ? band + 1'b1 : band - 1'b1;
+              pump_on    <= 1'b0;
+              preset_en  <= 1'b1;
+              preset_sel <= PRESET_MID;
+              have_below <= 1'b0;
+              have_above <= 1'b0;
+              stepped    <= 1'b0;
+              purpose    <= P_MID;
+              begin_tune();
+            end else if (timer == 9'(ACQUIRE_TIMEOUT - 1)) begin
               pump_on   <= 1'b0;
               preset_en <= 1'b1;
+              long_wait <= 1'b1;
               state     <= S_SEARCH;
             end
           end
@@ -515,5 +567,54 @@ module qpll_sequencer #(
       end
     end
   end
+
+  // start the amplitude step on a new band
+  task automatic begin_tune();
+    state      <= S_TUNE;
+    timer      <= '0;
+    tune_timer <= '0;
+    tune_done  <= 1'b0;
+    tune_down  <= 1'b0;
+    tune_up    <= 1'b0;
+    tune_moves <= 2'd0;
+  endtask
+
+  // end the amplitude step, and count at once when the preset has settled
+  // A code step on this edge still leaves SETTLE_CYCLES before the window opens.
+  task automatic finish_tune();
+    tune_done <= 1'b1;
+    if (timer >= 9'(TUNE_READY)) begin
+      state <= S_COUNT;
+      timer <= '0;
+    end
+  endtask
+
+  // reach check of the band nearest the target, below it on a tie
+  task automatic choose_band(input logic [2:0] below_band);
+    purpose <= P_REACH;
+    if (above_nearer) begin
+      band       <= below_band + 1'b1;
+      count_mid  <= above_count;
+      preset_sel <= preset_toward(above_count);
+    end else begin
+      band       <= below_band;
+      count_mid  <= below_count;
+      preset_sel <= preset_toward(below_count);
+    end
+    begin_tune();
+  endtask
+
+  // reach count of the neighbour from its held mid count, or a mid count first
+  task automatic step_to(input logic held, input logic [11:0] mid);
+    if (held) begin
+      count_mid  <= mid;
+      preset_sel <= preset_toward(mid);
+      purpose    <= P_REACH;
+    end else begin
+      preset_sel <= PRESET_MID;
+      purpose    <= P_MID;
+    end
+    begin_tune();
+  endtask
 
 endmodule
