@@ -50,6 +50,14 @@ CASES = [
     ("lor_kick", "typical", []),
     ("pump_off", "typical", []),
     ("registers", "typical", []),
+    ("lor_coarse", "typical", []),
+    ("lor_reach_first", "short_reach", ["reach"]),
+    ("lor_reach_second", "short_reach", ["reach"]),
+    ("lor_cal_fail", "typical", []),
+    ("rail_band0", "typical", []),
+    ("rail_band7", "typical", []),
+    ("amplitude_band_low", "amplitude_band", ["amp_low"]),
+    ("amplitude_band_high", "amplitude_band", ["amp_low"]),
 ]
 
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
@@ -58,6 +66,9 @@ CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 AMPLITUDE_DEFAULTS = {"tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}
 TAIL_START = 0
 TAIL_TOP = 7
+
+# Calibrated code of the amplitude cases on the chosen band, with two codes of room either way
+BAND_CASE_CODE = 3
 
 # Short-reach bank: tuning above mid window cut to this share, so band 4 at the high end stays
 # below the midpoint to band 5 and its reach check can fall short.
@@ -112,7 +123,10 @@ def summarize(results):
 
 
 def amplitude_variant(params, first_code):
-    """Parameters whose amplitude first reaches amp_low at first_code, 5% above the threshold."""
+    """Parameters whose amplitude table first reaches amp_low at first_code, 5% above the threshold.
+
+    The table rises by tail_step a code, and replaces a measured one, which may not rise evenly.
+    """
     vco = params["vco"]
     step = float(vco.get("tail_step", AMPLITUDE_DEFAULTS["tail_step"]))
     nominal = float(vco.get("tail_code_nominal", AMPLITUDE_DEFAULTS["tail_code_nominal"]))
@@ -120,7 +134,13 @@ def amplitude_variant(params, first_code):
     if step <= 1.05:
         raise LogicRunError(f"vco.tail_step {step} is too small for the amplitude cases")
     variant = json.loads(json.dumps(params))
-    variant["vco"]["amplitude_v"] = 1.05 * low * step ** (nominal - first_code)
+    currents = vco.get("tail_by_code_a")
+    if currents is None:
+        if "tail_a" not in vco:
+            raise LogicRunError("vco has neither tail_by_code_a nor tail_a")
+        currents = [float(vco["tail_a"]) * step ** (code - nominal) for code in range(TAIL_TOP + 1)]
+    variant["vco"]["amplitude_by_code_v"] = [1.05 * low * step ** (code - first_code) for code in range(TAIL_TOP + 1)]
+    variant["vco"]["tail_by_code_a"] = list(currents)
     variant["note"] = f"Amplitude case of benches/logic_run.py: amp_low first at tail code {first_code}."
     return variant
 
@@ -212,8 +232,11 @@ def main():
         builds = {"typical": params,
                   "amplitude_slow": amplitude_variant(params, TAIL_TOP),
                   "amplitude_fast": amplitude_variant(params, TAIL_START),
+                  "amplitude_band": amplitude_variant(params, BAND_CASE_CODE),
                   "short_reach": reach_variant(params)}
-        extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}"}
+        low = float(params["vco"].get("amp_low_v", AMPLITUDE_DEFAULTS["amp_low_v"]))
+        extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}",
+                  "amp_low": f"+amp_low_v={low:.6f}"}
         images = {}
         for name in sorted({variant for _, variant, _ in cases}):
             print(f"logic: compiling the bench with the {name} model", flush=True)

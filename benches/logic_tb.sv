@@ -29,7 +29,7 @@ module logic_tb;
   // pins
   reg        rst_n = 1'b1;
   reg        ref_clk = 1'b0;
-  wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, model_i_leads, cp_ready;
+  wire       fb, in_window, vctrl_low, vctrl_high, model_amp_low, amp_high, model_i_leads, cp_ready;
   wire [3:0] fb_j;
   wire       out_i, out_q;
   real       vtune, freq_hz;
@@ -50,6 +50,18 @@ module logic_tb;
   wire       i_leads = (tail_starts >= 1 && tail_starts <= wrong_starts) ? ~model_i_leads : model_i_leads;
   wire       cp_en = logic_cp_en & pump_allowed;
 
+  // amp_low from the model, or with the amplitude scaled on every band but the calibration's band 4,
+  // as the tank's resistance moves from band 4 toward the ends of the range
+  real       amp_band_scale = 1.0;
+  real       amp_low_v = 0.45;
+  reg        amp_band_on = 1'b0;
+  reg        band_amp_low = 1'b0;
+  wire       amp_low = amp_band_on ? band_amp_low : model_amp_low;
+
+  always @(tail_code or band or tail_en or amp_band_on)
+    band_amp_low <= #5e-9 tail_en && model.vco.code_amplitude[tail_code] * (band == 3'd4 ? 1.0 : amp_band_scale)
+                                     >= amp_low_v;
+
   qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .PRESET_SETTLE_CYCLES(PRESET_SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
                .REACH_MARGIN(REACH_MARGIN))
   logic_top (
@@ -64,7 +76,7 @@ module logic_tb;
   qpll_model model (
     .ref_clk(ref_clk), .tail_en(tail_en), .tail_code(tail_code), .band(band), .preset_en(preset_en),
     .preset_sel(preset_sel), .cp_en(cp_en), .trim(trim), .gate_en(gate_en), .fb(fb), .fb_j(fb_j),
-    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low),
+    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(model_amp_low),
     .amp_high(amp_high), .i_leads(model_i_leads), .cp_ready(cp_ready), .out_i(out_i), .out_q(out_q),
     .vtune(vtune), .freq_hz(freq_hz)
   );
@@ -148,6 +160,10 @@ module logic_tb;
   real    t_preset_select = 0.0;
   real    t_code_step = 0.0;
   reg     count_open = 1'b0;
+  reg     count_spoilt = 1'b0;
+  integer spoilt_decisions = 0;
+
+  always @(ref_run) if (!ref_run && count_open) count_spoilt = 1'b1;
   integer settle_errors = 0;
 
   always @(preset_sel or posedge preset_en) t_preset_select = $realtime;
@@ -175,6 +191,7 @@ module logic_tb;
   integer first_reach_band = -1;
   integer second_reach_preset = -1;
   integer count_preset;
+  integer reach_code = -1;
   integer count_band [0:31];
   integer count_value [0:31];
   real    count_real [0:31];
@@ -183,6 +200,7 @@ module logic_tb;
   event   count_done;
 
   always @(posedge logic_top.clk_ref4) begin
+    if (logic_top.u_sequencer.state != S_COUNT) count_open = 1'b0;
     if (logic_top.u_sequencer.state == S_COUNT) begin
       count_scale = logic_top.u_sequencer.purpose == P_REACH ? 1 : SAR_SCALE;
       count_window = logic_top.u_sequencer.purpose == P_REACH ? WINDOW_CYCLES : SAR_WINDOW_CYCLES;
@@ -192,6 +210,8 @@ module logic_tb;
         count_start_position = johnson_position();
         count_preset = preset_sel;
         count_open = 1'b1;
+        count_spoilt = !ref_run;
+        if (logic_top.u_sequencer.purpose == P_REACH) reach_code = tail_code;
         if ($realtime - t_preset_select < PRESET_SETTLE_S) begin
           settle_errors = settle_errors + 1;
           $display("  count opened %.1f ns after a preset select", ($realtime - t_preset_select) * 1e9);
@@ -216,6 +236,10 @@ module logic_tb;
       end
       counts = counts + 1;
       -> count_done;
+      if (count_spoilt) begin
+        spoilt_decisions = spoilt_decisions + 1;
+        $display("  count %0d acted on, although the reference stopped in its window", counts);
+      end
       if (logic_top.u_sequencer.count != count_expected[11:0]) begin
         count_errors = count_errors + 1;
         $display("  count %0d read %0d, Johnson state gives %0d", counts,
@@ -242,6 +266,7 @@ module logic_tb;
   // sequence history
   integer searches = 0;
   integer kicks_seen = 0;
+  integer calibrated_code = -1;
   integer lock_count = 0;
   integer unlocks = 0;
   real    t_first_lock = -1.0;
@@ -261,7 +286,10 @@ module logic_tb;
     if (logic_top.u_sequencer.state == S_SEARCH && rst_n) searches = searches + 1;
   end
 
-  always @(negedge tail_en) if (rst_n) kicks_seen = kicks_seen + 1;
+  always @(negedge tail_en) if (rst_n) begin
+    if (kicks_seen == 0) calibrated_code = tail_code;
+    kicks_seen = kicks_seen + 1;
+  end
   always @(posedge tail_en) if (rst_n) tail_starts = tail_starts + 1;
 
   always @(posedge locked) begin
@@ -347,11 +375,14 @@ module logic_tb;
       #100e-9;
       count_errors = 0;
       settle_errors = 0;
+      spoilt_decisions = 0;
       count_open = 1'b0;
       counts = 0;
       reach_counts = 0;
       searches = 0;
       kicks_seen = 0;
+      calibrated_code = -1;
+      reach_code = -1;
       tail_starts = 0;
       lock_count = 0;
       unlocks = 0;
@@ -400,6 +431,8 @@ module logic_tb;
   task automatic check_common(input string label);
     begin
       require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
+      require(spoilt_decisions == 0, $sformatf("%s: %0d counts acted on with a loss of reference in their window",
+                                               label, spoilt_decisions));
       require(settle_errors == 0, $sformatf("%s: %0d counts or pump enables before their settling", label,
                                             settle_errors));
       require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
@@ -485,10 +518,9 @@ module logic_tb;
   // reach check at an exact count, by trimming the reference between tries
   // The runner gives a bank whose reach above mid window is short of half a band step, and a
   // reference near the count, because the nearest band of the typical bank always reaches.
-  task automatic case_reach(input integer want);
-    real hz, aim;
+  task automatic find_reach(input integer want, output real hz, output reg hit);
+    real aim;
     integer attempt;
-    reg hit;
     begin
       if (!$value$plusargs("reach_start_hz=%f", hz)) hz = 312.5e6;
       hit = 1'b0;
@@ -507,6 +539,14 @@ module logic_tb;
         end
       end
       require(hit, $sformatf("reference trim did not reach count %0d", want));
+    end
+  endtask
+
+  task automatic case_reach(input integer want);
+    real hz;
+    reg hit;
+    begin
+      find_reach(want, hz, hit);
       if (hit) begin
         wait_lock(LOCK_LIMIT_S);
         wait_time(0.5e-6);
@@ -544,7 +584,184 @@ module logic_tb;
       require(band > first_band, $sformatf("band %0d did not step up from %0d", band, first_band));
       require(searches == 1, $sformatf("%0d searches, expected 1", searches));
       check_locked(312.5e6 * (1.0 + step), "after the rail");
+      check_retrim(first_band);
       check_common("rail");
+    end
+  endtask
+
+  // mid and reach counts taken again in the locked band after a rail step, and the trim from them
+  task automatic check_retrim(input integer first_band);
+    integer k, mid_at, reach_at;
+    begin
+      mid_at = -1;
+      reach_at = -1;
+      for (k = 0; k < counts && k < 32; k = k + 1) begin
+        if (count_purpose[k] == P_MID && count_band[k] == band) mid_at = k;
+        if (count_purpose[k] == P_REACH && count_band[k] == band) reach_at = k;
+      end
+      require(mid_at >= 0 && reach_at > mid_at,
+              $sformatf("no mid and reach counts in band %0d after the step from band %0d", band, first_band));
+      if (mid_at >= 0 && reach_at > mid_at) begin
+        require(logic_top.u_sequencer.count_mid == count_value[mid_at] &&
+                logic_top.u_sequencer.count_end == count_value[reach_at],
+                $sformatf("trim counts %0d and %0d are not band %0d's %0d and %0d", logic_top.u_sequencer.count_mid,
+                          logic_top.u_sequencer.count_end, band, count_value[mid_at], count_value[reach_at]));
+        require(trim == expected_trim(count_value[mid_at], count_value[reach_at]),
+                $sformatf("trim %0d after the rail step, expected %0d from counts %0d and %0d", trim,
+                          expected_trim(count_value[mid_at], count_value[reach_at]), count_value[mid_at],
+                          count_value[reach_at]));
+      end
+    end
+  endtask
+
+  // reference step at the preset release in a band with no band beyond it toward the rail
+  task automatic case_rail_end(input real hz, input real step, input integer expect_band);
+    begin
+      reset_and_release(hz);
+      fork : pump_enable
+        @(posedge logic_cp_en);
+        #6e-6;
+      join_any
+      disable pump_enable;
+      require(logic_cp_en === 1'b1, "pump never enabled");
+      require(band == expect_band, $sformatf("acquiring in band %0d, expected %0d", band, expect_band));
+      ref_hz = hz * (1.0 + step);
+      $display("  reference stepped %.1f%% at %.3f us in band %0d", 100.0 * step, since_release_us(), band);
+      wait_time(4e-6);
+      require(cal_fail === 1'b1, "cal_fail not set on a rail with no band left");
+      require(lock_count == 0, "locked");
+      require(!gate_seen, "outputs opened");
+      require(cp_en === 1'b0, "pump still enabled");
+      require(searches == 1, $sformatf("%0d searches, expected 1", searches));
+      check_common("rail at the end band");
+    end
+  endtask
+
+  // reference dropped for gap_s three cycles before the real end of a count: the second coarse
+  // count (which 0), the first reach count (1) or the second (2)
+  task automatic drop_in_count(input integer which, input real gap_s, output reg found);
+    integer end_at;
+    begin
+      found = 1'b0;
+      fork : look
+        while (!found) begin
+          @(posedge logic_top.clk_ref4);
+          end_at = logic_top.u_sequencer.end_time - 2;
+          if (logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.timer == end_at - 3 &&
+              ((which == 0 && logic_top.u_sequencer.purpose == P_SAR && counts == 1) ||
+               (which == 1 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 0) ||
+               (which == 2 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 1)))
+            found = 1'b1;
+        end
+        #8e-6;
+      join_any
+      disable look;
+      require(found, $sformatf("count %0d to drop the reference in never ran", which));
+      if (found) begin
+        stop_reference(1'b0);
+        $display("  reference stopped for %.2f us at %.3f us, in band %0d", gap_s * 1e6, since_release_us(), band);
+        wait_time(gap_s);
+        start_reference(0.0);
+      end
+    end
+  endtask
+
+  // lock after a count voided by a loss of reference, with the trim from unspoilt counts
+  task automatic check_after_void(input real hz);
+    integer slope;
+    begin
+      wait_lock(8e-6);
+      wait_time(0.5e-6);
+      require(searches >= 2, $sformatf("%0d searches, the spoilt count was not voided", searches));
+      require(cal_fail === 1'b0, "cal_fail set");
+      check_locked(hz, "after the loss");
+      slope = logic_top.u_sequencer.count_end - logic_top.u_sequencer.count_mid;
+      require(slope < 160 && slope > -160, $sformatf("trim taken from counts %0d and %0d",
+                                                     logic_top.u_sequencer.count_mid,
+                                                     logic_top.u_sequencer.count_end));
+      require(trim == expected_trim(logic_top.u_sequencer.count_mid, logic_top.u_sequencer.count_end),
+              $sformatf("trim %0d, expected %0d", trim, expected_trim(logic_top.u_sequencer.count_mid,
+                                                                     logic_top.u_sequencer.count_end)));
+    end
+  endtask
+
+  task automatic case_lor_coarse();
+    reg found;
+    begin
+      reset_and_release(312.5e6);
+      drop_in_count(0, 0.3e-6, found);
+      if (found) check_after_void(312.5e6);
+      check_common("loss in a coarse count");
+    end
+  endtask
+
+  // The reach cases' bank and reference, short by three counts at the first reach check, so that the
+  // search steps up a band and counts again at the low end. The count read on the rerun may differ
+  // by one from the trimmed one, since the reference starts on another phase of the bench's grid.
+  task automatic case_lor_reach(input integer which);
+    real hz;
+    reg hit, found;
+    integer expect_band;
+    begin
+      find_reach(TARGET + REACH_MARGIN - 3, hz, hit);
+      if (hit) begin
+        expect_band = first_reach_band + 1;
+        reset_and_release(hz);
+        drop_in_count(which, 0.3e-6, found);
+        if (found) begin
+          check_after_void(hz);
+          require(band == expect_band, $sformatf("locked in band %0d, expected %0d", band, expect_band));
+        end
+      end
+      check_common("loss in a reach count");
+    end
+  endtask
+
+  task automatic case_lor_cal_fail();
+    real t_fail;
+    begin
+      reset_and_release(350e6);
+      fork : fail
+        @(posedge cal_fail);
+        #8e-6;
+      join_any
+      disable fail;
+      require(cal_fail === 1'b1, "cal_fail not set");
+      if (cal_fail === 1'b1) begin
+        wait_time(0.2e-6);
+        stop_reference(1'b0);
+        wait_time(1e-6);
+        start_reference(0.0);
+        wait_time(0.2e-6);
+        require(searches >= 2, "search not restarted after the loss");
+        wait_time(6e-6);
+        require(cal_fail === 1'b1, "cal_fail not set again");
+      end
+      require(lock_count == 0, "locked");
+      require(!gate_seen, "outputs opened");
+      require(!cp_en_seen, "pump enabled");
+      check_common("loss in cal_fail");
+    end
+  endtask
+
+  // amplitude step on the chosen band, whose amplitude is scale times band 4's
+  task automatic case_amplitude_band(input real hz, input real scale, input integer shift);
+    begin
+      amp_band_on = 1'b1;
+      amp_band_scale = scale;
+      if (!$value$plusargs("amp_low_v=%f", amp_low_v)) failure = "no amp_low_v";
+      reset_and_release(hz);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(band != 4, "band 4 chosen, where the amplitude is not scaled");
+      require(tail_code == calibrated_code + shift,
+              $sformatf("tail code %0d in band %0d, expected %0d from the calibrated %0d", tail_code, band,
+                        calibrated_code + shift, calibrated_code));
+      require(reach_code == tail_code, $sformatf("reach count at tail code %0d, locked at %0d", reach_code,
+                                                 tail_code));
+      require(!logic_top.amp_short && !logic_top.amp_alarm, "amplitude flag set");
+      check_locked(hz, "after the amplitude step");
+      check_common("amplitude on the chosen band");
     end
   endtask
 
@@ -989,6 +1206,14 @@ module logic_tb;
     else if (case_name == "lor_kick") case_lor_kick();
     else if (case_name == "pump_off") case_pump_off();
     else if (case_name == "registers") case_registers();
+    else if (case_name == "lor_coarse") case_lor_coarse();
+    else if (case_name == "lor_reach_first") case_lor_reach(1);
+    else if (case_name == "lor_reach_second") case_lor_reach(2);
+    else if (case_name == "lor_cal_fail") case_lor_cal_fail();
+    else if (case_name == "rail_band0") case_rail_end(292.35e6, -0.05, 0);
+    else if (case_name == "rail_band7") case_rail_end(335.86e6, 0.05, 7);
+    else if (case_name == "amplitude_band_low") case_amplitude_band(306.25e6, 0.84, 1);
+    else if (case_name == "amplitude_band_high") case_amplitude_band(318.75e6, 1.18, -1);
     else failure = "unknown case";
     if (failure == "") $display("CASE %s PASS", case_name);
     else $display("CASE %s FAIL %s", case_name, failure);

@@ -85,30 +85,44 @@ def test_summary_with_a_repeated_case_fails():
 
 # amplitude_variant
 
-def model_amplitude(params, code):
-    vco = params["vco"]
-    return vco["amplitude_v"] * vco["tail_step"] ** (code - vco["tail_code_nominal"])
+AMPLITUDE_PARAMS = {"vco": {"amplitude_v": 0.5, "tail_a": 6e-3, "tail_step": 1.2, "tail_code_nominal": 4,
+                            "amp_low_v": 0.45}}
 
 
-@pytest.mark.parametrize("first", [0, 7])
+@pytest.mark.parametrize("first", [0, 3, 7])
 def test_amplitude_variant_reaches_amp_low_first_at_its_code(first):
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
-    variant = logic_run.amplitude_variant(params, first)
-    assert model_amplitude(variant, first) == pytest.approx(0.4725)
-    if first > 0:
-        assert model_amplitude(variant, first - 1) < 0.45
-    assert params["vco"]["amplitude_v"] == 0.5
+    variant = logic_run.amplitude_variant(AMPLITUDE_PARAMS, first)
+    table = variant["vco"]["amplitude_by_code_v"]
+    assert len(table) == 8
+    assert table[first] == pytest.approx(0.4725)
+    assert [code for code in range(8) if table[code] >= 0.45][0] == first
+    assert "amplitude_by_code_v" not in AMPLITUDE_PARAMS["vco"]
 
 
 def test_amplitude_variant_known_answer():
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
-    assert logic_run.amplitude_variant(params, 7)["vco"]["amplitude_v"] == pytest.approx(0.2734375)
+    variant = logic_run.amplitude_variant(AMPLITUDE_PARAMS, 7)
+    assert variant["vco"]["amplitude_by_code_v"][6] == pytest.approx(0.39375)
+    assert variant["vco"]["tail_by_code_a"][5] == pytest.approx(7.2e-3)
+
+
+def test_amplitude_variant_keeps_a_measured_current_table():
+    params = {"vco": {"tail_by_code_a": [1e-3 * (code + 1) for code in range(8)],
+                      "amplitude_by_code_v": [0.1] * 8, "amp_low_v": 0.4}}
+    variant = logic_run.amplitude_variant(params, 2)
+    assert variant["vco"]["tail_by_code_a"][7] == pytest.approx(8e-3)
+    assert variant["vco"]["amplitude_by_code_v"][2] == pytest.approx(0.42)
+    assert variant["vco"]["amplitude_by_code_v"][1] == pytest.approx(0.35)
 
 
 def test_amplitude_variant_needs_a_step():
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.0}}
+    params = {"vco": {"amplitude_v": 0.5, "tail_a": 6e-3, "tail_step": 1.0}}
     with pytest.raises(logic_run.LogicRunError):
         logic_run.amplitude_variant(params, 7)
+
+
+def test_amplitude_variant_needs_a_current():
+    with pytest.raises(logic_run.LogicRunError, match="tail"):
+        logic_run.amplitude_variant({"vco": {"amplitude_v": 0.5}}, 3)
 
 
 # reach_variant and reach_start_hz
