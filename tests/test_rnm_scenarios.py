@@ -92,9 +92,27 @@ def test_case_lists_cover_the_brief():
 def test_every_case_ends_on_simulated_time():
     runs = [case[2] for case in scenarios.lock_cases()] + [case[1] for case in scenarios.lor_cases()]
     runs += [case[1] for case in scenarios.startup_cases()]
+    runs += [case[1] for case in scenarios.worst_path_cases(306.25e6)]
     for plusargs in runs:
         limits = [float(arg.split("=")[1]) for arg in plusargs if arg.startswith("+max_us=")]
         assert limits == [scenarios.MAX_US]
+    for name, plusargs in scenarios.path_cases():
+        limits = [float(arg.split("=")[1]) for arg in plusargs if arg.startswith("+max_us=")]
+        assert len(limits) == 1 and limits[0] >= scenarios.MAX_US
+
+
+def test_worst_path_runs_over_at_least_16_reference_phases():
+    phases = [float(arg.split("=")[1]) for _, plusargs in scenarios.worst_path_cases(306.25e6)
+              for arg in plusargs if arg.startswith("+ref_phase=")]
+    assert len(set(phases)) >= 16
+    assert min(phases) == 0.0 and max(phases) < 1.0
+
+
+def test_path_cases_step_the_reference_and_hold_the_pump():
+    paths = dict(scenarios.path_cases())
+    assert set(paths) == {"rail_step", "acquire_timeout"}
+    assert f"+ref_step={scenarios.RAIL_STEP}" in paths["rail_step"]
+    assert "+hold_first_pump" in paths["acquire_timeout"]
 
 
 def test_params_missing_key_fails(tmp_path):
@@ -329,10 +347,11 @@ def test_amplitude_flags_must_be_printed():
 
 def test_state_steps_read_the_trace():
     text = ("tb: reset released\nstate code=2 cycles=29 band=4 tail_code=7 kicks=1\n"
-            "state code=9 cycles=1 band=1 tail_code=7 kicks=3\nresult lock_time_us=4.9\n")
-    assert scenarios.state_steps(text) == [("amplitude", 29, 4, 7, 1), ("reach", 1, 1, 7, 3)]
-    with pytest.raises(scenarios.ScenarioError):
-        scenarios.state_steps("state code=17 cycles=1 band=1 tail_code=7 kicks=3\n")
+            "state code=7 cycles=8 band=1 tail_code=7 kicks=3\nresult lock_time_us=4.9\n")
+    assert scenarios.state_steps(text) == [("amplitude", 29, 4, 7, 1), ("tune", 8, 1, 7, 3)]
+    for code in (9, 17):
+        with pytest.raises(scenarios.ScenarioError):
+            scenarios.state_steps(f"state code={code} cycles=1 band=1 tail_code=7 kicks=3\n")
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
@@ -347,9 +366,10 @@ def test_worst_path_runs_through_every_step(tmp_path):
     assert fields["amp_short"] == 0 and fields["amp_alarm"] == 0
     steps = scenarios.state_steps((tmp_path / "cases" / f"{name}.log").read_text())
     states = [step[0] for step in steps]
-    assert states.count("kick") == 3 and states.count("reach") == 2 and "near" in states and "mid" in states
+    assert states.count("kick") == 3 and states.count("tune") == 2 and states.count("search") == 1
+    assert [step[1] for step in steps if step[0] == "count"] == [96, 44, 44]
     assert steps[-1][0] == "acquire" and steps[-1][2] == 0
-    assert 4.0 < fields["lock_time_us"] < 6.0
+    assert 3.5 < fields["lock_time_us"] < 4.5
 
 
 @pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
@@ -376,3 +396,16 @@ def test_worst_path_reaches_the_top_code_on_a_flat_table():
     amplitudes = variant["vco"]["amplitude_by_code_v"]
     low = params_svh.check(variant)[("vco", "amp_low_v")]
     assert max(amplitudes[:7]) < low <= amplitudes[7]
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_rail_step_and_timeout_paths_lock(tmp_path):
+    image = scenarios.compile_bench(PARAMS, ROOT / "logic", tmp_path)
+    paths = dict(scenarios.path_cases())
+    fields, _ = scenarios.run_case(image, "rail_step", paths["rail_step"], tmp_path)
+    states = [step[0] for step in scenarios.state_steps((tmp_path / "cases" / "rail_step.log").read_text())]
+    assert states.count("acquire") == 2 and states.count("search") == 1
+    assert fields["lock_band"] == 5 and 0.5 < fields["step_to_lock_us"] < fields["lock_time_us"]
+    fields, _ = scenarios.run_case(image, "acquire_timeout", paths["acquire_timeout"], tmp_path)
+    assert fields["timeout_us"] == pytest.approx(400 * 12.8e-3, abs=0.02)
+    assert fields["lock_time_us"] > fields["timeout_us"] + 2.0

@@ -24,6 +24,10 @@ MODELS = ["rnm_pfd.sv", "rnm_cp.sv", "rnm_lpf.sv", "rnm_vtune_mon.sv", "rnm_qvco
 TARGETS = {9.8: 306.25e6, 10.0: 312.5e6, 10.2: 318.75e6}
 REF_PHASES = (0.0, 0.25, 0.5, 0.75)
 
+# The worst path's time moves by up to 0.4 us with the reference phase, through the loop's
+# acquisition, so it runs at 32 phases.
+WORST_PHASES = tuple(k / 32 for k in range(32))
+
 # Oscillator before the search: the bank at the logic's reset band with the filter discharged, as a
 # supply ramp leaves it, and the bank settled at either end with the filter at either rail.
 STARTS = {
@@ -56,9 +60,14 @@ WORST_BELOW = 0.98
 REACH_COUNT = 1280
 REACH_MARGIN = 3
 
+# Rail step: the reference stepped at the first pump enable, far enough to carry the target past the top
+# of the chosen band. Time-out: the pump held off through the first acquisition.
+RAIL_STEP = 0.035
+TIMEOUT_MAX_US = 20.0
+
 # Sequencer states by code, for the step trace
-STATES = ("idle", "start", "amplitude", "kick", "sequence", "search", "count", "decide", "mid", "reach", "trim",
-          "preset", "acquire", "lock", "fail", "near")
+STATES = {0: "idle", 1: "start", 2: "amplitude", 3: "kick", 4: "sequence", 5: "search", 6: "count", 7: "tune",
+          11: "preset", 12: "acquire", 13: "lock", 14: "fail"}
 
 
 class ScenarioError(Exception):
@@ -266,12 +275,21 @@ def worst_path_params(params):
 
 def worst_path_cases(ref_hz):
     cases = []
-    for phase in REF_PHASES:
-        name = f"worst_path_phase{phase:.2f}"
-        trace = ["+trace_states"] if phase == REF_PHASES[0] else []
+    for phase in WORST_PHASES:
+        name = f"worst_path_phase{phase:.4f}"
+        trace = ["+trace_states"] if phase == WORST_PHASES[0] else []
         cases.append((name, [f"+ref_hz={ref_hz}", f"+ref_phase={phase}", f"+max_us={MAX_US}", "+mode=lock",
                              *WORST_WRONG, *trace]))
     return cases
+
+
+def path_cases():
+    """The rail step and the acquisition time-out at 10 GHz, each traced."""
+    ref_hz = TARGETS[10.0]
+    return [("rail_step", ["+mode=lock", f"+ref_hz={ref_hz}", f"+max_us={MAX_US}", f"+ref_step={RAIL_STEP}",
+                           "+trace_states"]),
+            ("acquire_timeout", ["+mode=lock", f"+ref_hz={ref_hz}", f"+max_us={TIMEOUT_MAX_US}", "+hold_first_pump",
+                                 "+trace_states"])]
 
 
 def state_steps(text):
@@ -281,7 +299,7 @@ def state_steps(text):
         match = re.match(r"^state code=(\d+) cycles=(\d+) band=(\d+) tail_code=(\d+) kicks=(\d+)\s*$", line.strip())
         if match:
             code, cycles, band, tail, kicks = (int(value) for value in match.groups())
-            if code >= len(STATES):
+            if code not in STATES:
                 raise ScenarioError(f"unknown sequencer state {code}")
             steps.append((STATES[code], cycles, band, tail, kicks))
     return steps
@@ -301,7 +319,7 @@ def amplitude_faults(name, fields):
 def run_all(image, worst_image, worst_ref_hz, out):
     figures = {}
     faults = []
-    elapsed = {"lock": 0.0, "worst path": 0.0, "lor": 0.0, "startup": 0.0}
+    elapsed = {"lock": 0.0, "worst path": 0.0, "paths": 0.0, "lor": 0.0, "startup": 0.0}
 
     # lock time over targets, reference phases and oscillator starts
     locks = {}
@@ -347,6 +365,31 @@ def run_all(image, worst_image, worst_ref_hz, out):
             print(f"{name}: {sum(step[1] for step in steps)} clk_ref4 cycles before lock")
     figures["lock_time_us"], slowest = worst(locks, "lock_time_us")
     print(f"slowest lock: {slowest}")
+
+    # the rail step and the acquisition time-out, paths of their own
+    paths = {}
+    for name, plusargs in path_cases():
+        fields, seconds = run_case(image, name, plusargs, out)
+        elapsed["paths"] += seconds
+        keys = ["lock_time_us", "early_edges", "lock_band", "lock_trim"]
+        keys += ["step_to_lock_us"] if name == "rail_step" else ["timeout_us"]
+        paths[name] = require(fields, keys, name)
+        if fields["early_edges"] != 0:
+            raise ScenarioError(f"{name}: {fields['early_edges']:.0f} output edges before lock")
+        faults += amplitude_faults(name, fields)
+        steps = state_steps((out / "cases" / f"{name}.log").read_text())
+        for state, cycles, band, tail, kicks in steps:
+            print(f"{name}: {state:>9} {cycles:4d} clk_ref4 cycles, band {band}, tail code {tail}, kicks {kicks}")
+        print(f"{name}: locked after {fields['lock_time_us']:.3f} us in band {fields['lock_band']:.0f} at trim"
+              f" {fields['lock_trim']:.0f} ({seconds:.1f} s)", flush=True)
+    rail = paths["rail_step"]
+    states = [step[0] for step in state_steps((out / "cases" / "rail_step.log").read_text())]
+    if states.count("acquire") < 2 or states.count("search") != 1:
+        faults.append("rail_step: the band was not stepped from acquisition, or the search ran again")
+    figures["rail_step_us"] = rail["lock_time_us"]
+    figures["rail_step_to_lock_us"] = rail["step_to_lock_us"]
+    figures["acquire_timeout_us"] = paths["acquire_timeout"]["lock_time_us"]
+    figures["timeout_after_us"] = paths["acquire_timeout"]["timeout_us"]
 
     # loss of reference at four phases of clk_fb4, stuck high and stuck low
     flags = {}
@@ -402,6 +445,10 @@ def main():
         (args.out / "scenarios.json").write_text(json.dumps(summary, indent=1) + "\n")
         print(f"scenarios took {time.monotonic() - start:.0f} s, figures in {args.out / 'scenarios.json'}")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
+        print(f"rail_step_us = {figures['rail_step_us']:.4f}")
+        print(f"rail_step_to_lock_us = {figures['rail_step_to_lock_us']:.4f}")
+        print(f"acquire_timeout_us = {figures['acquire_timeout_us']:.4f}")
+        print(f"timeout_after_us = {figures['timeout_after_us']:.4f}")
         print(f"lor_flag_periods = {figures['lor_flag_periods']:.4f}")
         print(f"i_leads_q_pct = {figures['i_leads_q_pct']:.4f}")
         for fault in faults:

@@ -10,13 +10,17 @@ module tb_scenario;
   wire       out_i, out_q;
   real       vtune, freq_hz;
 
-  wire       tail_en, preset_en, cp_en, gate_en;
+  wire       tail_en, preset_en, cp_en, logic_cp_en, gate_en;
   wire [2:0] tail_code, band;
   wire [1:0] preset_sel, trim;
   wire       locked, lor, cal_fail, seq_fault;
 
   real  ref_hz, ref_phase, release_s, max_s, settle_s, t_release, t_last_rise;
   real  t_first_lock = 0.0;
+  real  t_pump_on = 0.0;
+  real  t_pump_off = 0.0;
+  real  ref_step = 0.0;
+  real  t_ref_step = 0.0;
   reg   [255:0] mode;
   integer stop_after_fb, stuck_level;
   integer tail_starts = 0;
@@ -33,11 +37,28 @@ module tb_scenario;
   );
 
 `ifdef WITH_LOGIC
+  // The pump may be held off through the first acquisition, so that it times out.
+  reg pump_held = 1'b0;
+  reg pump_ran = 1'b0;
+  initial pump_held = $test$plusargs("hold_first_pump");
+  assign cp_en = logic_cp_en & ~pump_held;
+
+  always @(logic_cp_en) begin
+    if (logic_cp_en === 1'b1) begin
+      if (!pump_ran) t_pump_on = $realtime;
+      pump_ran = 1'b1;
+    end else if (logic_cp_en === 1'b0 && pump_ran && pump_held) begin
+      pump_held = 1'b0;
+      t_pump_off = $realtime;
+      $display("result timeout_us=%.6f", (t_pump_off - t_pump_on) * 1e6);
+    end
+  end
+
   qpll_logic logic_top (
     .rst_n(rst_n), .ref_clk(ref_clk), .fb(fb), .fb_j(fb_j), .cp_ready(cp_ready), .in_window(in_window),
     .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low), .amp_high(amp_high),
     .i_leads(i_leads), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_write(1'b0), .tail_en(tail_en),
-    .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(cp_en),
+    .tail_code(tail_code), .band(band), .preset_en(preset_en), .preset_sel(preset_sel), .cp_en(logic_cp_en),
     .trim(trim), .gate_en(gate_en), .locked(locked), .lor(lor), .cal_fail(cal_fail),
     .seq_fault(seq_fault), .reg_rdata()
   );
@@ -96,6 +117,7 @@ module tb_scenario;
     half = 0.5 / ref_hz;
     #(ref_phase / ref_hz);
     forever begin
+      half = 0.5 / ref_hz;
       ref_clk = 1'b1;
       t_last_rise = $realtime;
       if (stop_request && stuck_level == 1) begin
@@ -137,6 +159,16 @@ module tb_scenario;
   end
 
   always @(posedge tail_en) tail_starts = tail_starts + 1;
+
+  // reference stepped by ref_step at the first pump enable, so that the loop rails in acquisition
+  initial begin : reference_step
+    if ($value$plusargs("ref_step=%f", ref_step) && ref_step != 0.0) begin
+      wait (cp_en === 1'b1);
+      t_ref_step = $realtime;
+      ref_hz = ref_hz * (1.0 + ref_step);
+      $display("tb: reference stepped by %.4f at %.3f us", ref_step, (t_ref_step - t_release) * 1e6);
+    end
+  end
 
   // Johnson state: one bit a step, on the legal walk
   integer johnson_steps = 0;
@@ -236,6 +268,8 @@ module tb_scenario;
 `ifdef WITH_LOGIC
       $display("result amp_short=%b amp_alarm=%b tail_code=%0d kicks=%0d", logic_top.amp_short,
                logic_top.amp_alarm, tail_code, logic_top.kicks);
+      $display("result lock_band=%0d lock_trim=%0d", band, trim);
+      if (ref_step != 0.0) $display("result step_to_lock_us=%.6f", ($realtime - t_ref_step) * 1e6);
       if (trace_states)
         $display("state code=%0d cycles=%0d band=%0d tail_code=%0d kicks=%0d", state_last, state_cycles, band,
                  tail_code, logic_top.kicks);
