@@ -11,6 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_cdc  # noqa: E402
+
 MODEL = ROOT / "model" / "rnm"
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 TOP = "logic_tb"
@@ -59,6 +63,9 @@ CASES = [
     ("amplitude_band_low", "amplitude_band", ["amp_low"]),
     ("amplitude_band_high", "amplitude_band", ["amp_low"]),
 ]
+
+# The structural check of the clock-domain crossings runs as one more case.
+CROSSINGS = "crossings"
 
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 
@@ -222,11 +229,27 @@ def main():
             raise LogicRunError(f"cannot read {args.params}: {error}") from None
 
         cases = CASES
+        run_crossings = True
         if args.case:
-            unknown = set(args.case) - {name for name, _, _ in CASES}
+            unknown = set(args.case) - {name for name, _, _ in CASES} - {CROSSINGS}
             if unknown:
                 raise LogicRunError(f"unknown case {sorted(unknown)}")
             cases = [entry for entry in CASES if entry[0] in args.case]
+            run_crossings = CROSSINGS in args.case
+
+        # clock-domain crossings of the elaborated logic
+        results = []
+        if run_crossings:
+            print("logic: checking the clock-domain crossings", flush=True)
+            try:
+                crossing_count, misses = logic_cdc.check(ROOT / "logic")
+            except logic_cdc.CdcError as error:
+                raise LogicRunError(f"crossing check: {error}") from None
+            results.append((CROSSINGS, misses == 0, f"{misses} crossings without a synchroniser or Gray code"))
+            print(f"logic: {CROSSINGS:20s} {'PASS' if misses == 0 else 'FAIL'} ({crossing_count} crossings,"
+                  f" {misses} without a synchroniser or Gray code)", flush=True)
+            print(f"cdc_crossings = {crossing_count}")
+            print(f"cdc_unsynchronised = {misses}", flush=True)
 
         # compile each model build the cases need
         builds = {"typical": params,
@@ -243,7 +266,6 @@ def main():
             images[name] = build(name, builds[name], out, sources)
 
         # run the cases one simulation each
-        results = []
         for name, variant, plusargs in cases:
             plusargs = [extras.get(arg, arg) for arg in plusargs]
             stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs,

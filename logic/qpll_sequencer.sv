@@ -74,8 +74,9 @@ module qpll_sequencer #(
   localparam int          SAR_SCALE    = WINDOW_CYCLES / SAR_WINDOW_CYCLES;
   localparam int          LATENCY      = 2;
 
-  // The park request takes two clk_fb4 flops and the park latch to close the gates, about 40 ns
-  localparam int          PARK_WAIT    = 4;
+  // The park request takes its own flop, two clk_fb4 flops and the park latch to close the gates,
+  // about 55 ns
+  localparam int          PARK_WAIT    = 5;
 
   // A count starts SETTLE_CYCLES after a band or tail code step, or PRESET_SETTLE_CYCLES after a
   // preset select, since the preset buffer settles vtune to 2 mV in up to 76 ns.
@@ -212,8 +213,13 @@ module qpll_sequencer #(
                          (state == S_ACQ && fresh) || (state == S_FAIL && cal_fail);
   assign spoilt        = (lor || request_event) && counting && !manual_band_en;
 
-  assign park_request = state != S_ACQ && state != S_LOCK;
-  assign state_code   = state;
+  assign state_code = state;
+
+  // park request from a flop, since a decode of the state may glitch on its way into clk_fb4
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) park_request <= 1'b1;
+    else        park_request <= state != S_ACQ && state != S_LOCK;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
