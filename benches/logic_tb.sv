@@ -164,6 +164,22 @@ module logic_tb;
   integer spoilt_decisions = 0;
 
   always @(ref_run) if (!ref_run && count_open) count_spoilt = 1'b1;
+
+  // A count read with the reference stopped in its window may be read before the loss is reported,
+  // but the search must restart before another count is read, the pump is enabled or cal_fail set.
+  reg     spoilt_pending = 1'b0;
+
+  task automatic spoilt_stood(input string what);
+    begin
+      spoilt_decisions = spoilt_decisions + 1;
+      spoilt_pending = 1'b0;
+      $display("  %s followed a spoilt count at %.3f us", what, since_release_us());
+    end
+  endtask
+
+  always @(logic_top.u_sequencer.state) if (logic_top.u_sequencer.state == S_SEARCH) spoilt_pending = 1'b0;
+  always @(posedge logic_cp_en) if (spoilt_pending) spoilt_stood("the pump enable");
+  always @(posedge cal_fail) if (spoilt_pending) spoilt_stood("cal_fail");
   integer settle_errors = 0;
 
   always @(preset_sel or posedge preset_en) t_preset_select = $realtime;
@@ -236,10 +252,9 @@ module logic_tb;
       end
       counts = counts + 1;
       -> count_done;
-      if (count_spoilt) begin
-        spoilt_decisions = spoilt_decisions + 1;
-        $display("  count %0d acted on, although the reference stopped in its window", counts);
-      end
+      if (spoilt_pending) spoilt_stood("a count");
+      spoilt_pending = count_spoilt;
+      if (count_spoilt) $display("  count %0d read with the reference stopped in its window", counts);
       if (logic_top.u_sequencer.count != count_expected[11:0]) begin
         count_errors = count_errors + 1;
         $display("  count %0d read %0d, Johnson state gives %0d", counts,
@@ -376,6 +391,7 @@ module logic_tb;
       count_errors = 0;
       settle_errors = 0;
       spoilt_decisions = 0;
+      spoilt_pending = 1'b0;
       count_open = 1'b0;
       counts = 0;
       reach_counts = 0;
@@ -431,7 +447,7 @@ module logic_tb;
   task automatic check_common(input string label);
     begin
       require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
-      require(spoilt_decisions == 0, $sformatf("%s: %0d counts acted on with a loss of reference in their window",
+      require(spoilt_decisions == 0, $sformatf("%s: %0d steps taken on a count spoilt by a loss of reference",
                                                label, spoilt_decisions));
       require(settle_errors == 0, $sformatf("%s: %0d counts or pump enables before their settling", label,
                                             settle_errors));
@@ -637,17 +653,20 @@ module logic_tb;
     end
   endtask
 
-  // reference dropped for gap_s three cycles before the real end of a count: the second coarse
-  // count (which 0), the first reach count (1) or the second (2)
+  // reference dropped for gap_s three cycles (or +drop_lead) before the real end of a count: the
+  // second coarse count (which 0), the first reach count (1) or the second (2)
   task automatic drop_in_count(input integer which, input real gap_s, output reg found);
-    integer end_at;
+    integer end_at, lead;
+    real    gap_ns;
     begin
+      if (!$value$plusargs("drop_lead=%d", lead)) lead = 3;
+      if ($value$plusargs("drop_gap_ns=%f", gap_ns)) gap_s = gap_ns * 1e-9;
       found = 1'b0;
       fork : look
         while (!found) begin
           @(posedge logic_top.clk_ref4);
           end_at = logic_top.u_sequencer.end_time - 2;
-          if (logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.timer == end_at - 3 &&
+          if (logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.timer == end_at - lead &&
               ((which == 0 && logic_top.u_sequencer.purpose == P_SAR && counts == 1) ||
                (which == 1 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 0) ||
                (which == 2 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 1)))

@@ -84,6 +84,10 @@ module qpll_sequencer #(
   localparam int          LONG_START   = PRESET_SETTLE_CYCLES + LATENCY - 1;
   localparam int          TUNE_READY   = PRESET_SETTLE_CYCLES - SETTLE_CYCLES - 1;
 
+  // cal_fail from a count is held back as long as the pump enable would be, so that a loss
+  // reported late voids it before it shows
+  localparam int          FAIL_GUARD   = PRESET_SETTLE_CYCLES - LATENCY + ACQUIRE_GUARD;
+
   localparam logic [1:0] PRESET_MID  = 2'd0;
   localparam logic [1:0] PRESET_LOW  = 2'd1;
   localparam logic [1:0] PRESET_HIGH = 2'd2;
@@ -204,13 +208,13 @@ module qpll_sequencer #(
   // voided counts
   // A loss of reference stretches a count's window, and the request that reports it arrives
   // only once the reference is back, up to about 10 cycles after the window's end. Every state
-  // that holds or acts on a count, up to ACQUIRE_GUARD cycles into acquisition, and cal_fail,
-  // restarts the search on lor or an unacknowledged request.
+  // that holds or acts on a count, up to ACQUIRE_GUARD cycles into acquisition, and a calibration
+  // failure restart the search on lor or an unacknowledged request.
   logic        spoilt;
   logic        counting;
   assign request_event = lor_request & ~lor_ack;
   assign counting      = state == S_SEARCH || state == S_COUNT || state == S_TUNE || state == S_PRESET ||
-                         (state == S_ACQ && fresh) || (state == S_FAIL && cal_fail);
+                         (state == S_ACQ && fresh) || (state == S_FAIL && !seq_fault);
   assign spoilt        = (lor || request_event) && counting && !manual_band_en;
 
   assign state_code = state;
@@ -453,7 +457,6 @@ module qpll_sequencer #(
                     stepped <= 1'b1;
                     step_to(have_below, mid_below);
                   end else begin
-                    cal_fail   <= 1'b1;
                     preset_sel <= PRESET_MID;
                     state      <= S_FAIL;
                   end
@@ -524,7 +527,7 @@ module qpll_sequencer #(
               pump_on    <= 1'b0;
               preset_en  <= 1'b1;
               preset_sel <= PRESET_MID;
-              cal_fail   <= 1'b1;
+              timer      <= '0;
               state      <= S_FAIL;
             end else if (rail_armed && rail_any) begin
               // step the band toward the rail, then take the mid and reach counts and the trim again
@@ -562,6 +565,7 @@ module qpll_sequencer #(
 
           // calibration failed or sequence fault, held until enable is cleared
           S_FAIL: begin
+            if (!seq_fault && timer >= 9'(FAIL_GUARD - 1)) cal_fail <= 1'b1;
             preset_en  <= 1'b1;
             preset_sel <= PRESET_MID;
             pump_on    <= 1'b0;
