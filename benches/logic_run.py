@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_cdc  # noqa: E402
 
 MODEL = ROOT / "model" / "rnm"
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt_fitted.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
 
@@ -73,6 +73,9 @@ CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 AMPLITUDE_DEFAULTS = {"tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}
 TAIL_START = 0
 TAIL_TOP = 7
+
+# Place of the band-0 case's reference between the mid frequencies of bands 0 and 1
+BAND0_SHARE = 0.68
 
 # Calibrated code of the amplitude cases on the chosen band, with two codes of room either way
 BAND_CASE_CODE = 3
@@ -180,6 +183,23 @@ def reach_start_hz(params):
     return band_hz / 32.0 * TARGET_COUNT / REACH_COUNT
 
 
+def band_references(params):
+    """References that the band cases need, from the table's frequencies at the 0.55 V preset.
+
+    nearest: halfway between bands 3 and 4; band0: between bands 0 and 1, nearer band 1, so that every
+    trial fails and band 0 is counted; rail0 and rail7: bands 0 and 7 themselves; manual: band 3.
+    """
+    vco = params["vco"]
+    mids = [interpolate(vco["vtune_v"], freqs, REACH_MID_V) / 32.0 for freqs in vco["freq_hz"]]
+    if len(mids) != 8 or any(upper <= lower for lower, upper in zip(mids, mids[1:])):
+        raise LogicRunError("the band table must hold 8 bands rising at mid window")
+    return {"nearest_hz": (mids[3] + mids[4]) / 2.0,
+            "band0_hz": mids[0] + BAND0_SHARE * (mids[1] - mids[0]),
+            "rail0_hz": mids[0],
+            "rail7_hz": mids[7],
+            "manual_hz": mids[3]}
+
+
 def run(command, log, cwd):
     """One program run, bounded by its own end in simulated time rather than by the clock."""
     started = time.monotonic()
@@ -260,6 +280,7 @@ def main():
         low = float(params["vco"].get("amp_low_v", AMPLITUDE_DEFAULTS["amp_low_v"]))
         extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}",
                   "amp_low": f"+amp_low_v={low:.6f}"}
+        common = [f"+{name}={hz:.1f}" for name, hz in band_references(params).items()]
         images = {}
         for name in sorted({variant for _, variant, _ in cases}):
             print(f"logic: compiling the bench with the {name} model", flush=True)
@@ -268,7 +289,7 @@ def main():
         # run the cases one simulation each
         for name, variant, plusargs in cases:
             plusargs = [extras.get(arg, arg) for arg in plusargs]
-            stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs,
+            stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs + common,
                                   out / f"{name}.log", out)
             passed, reason = parse_case(stdout, name)
             results.append((name, passed, reason))

@@ -117,6 +117,9 @@ module logic_tb;
     end
   endtask
 
+  // references of the band cases, from the runner's band table
+  real    nearest_hz, band0_hz, rail0_hz, rail7_hz, manual_hz;
+
   // case bookkeeping
   string  case_name;
   string  failure;
@@ -1164,13 +1167,14 @@ module logic_tb;
       require(locked === 1'b0 && cp_en === 1'b0, "still running with enable cleared");
       read_register(4'hB, value);
       require(value[3:0] == 4'd0, $sformatf("sequencer state %0d with enable cleared", value[3:0]));
+      ref_hz = manual_hz;
       write_register(4'h1, 8'h03);
       write_register(4'h0, 8'h03);
       t_release = $realtime;
       wait_lock(LOCK_LIMIT_S);
       wait_time(0.5e-6);
       require(band == 3'd3, $sformatf("band %0d on manual band 3", band));
-      check_locked(312.5e6, "manual band");
+      check_locked(manual_hz, "manual band");
       read_register(4'h3, value);
       require(value[0] == 1'b1, $sformatf("status reads %h in manual lock", value));
       check_common("registers");
@@ -1191,6 +1195,11 @@ module logic_tb;
   initial begin : run
     checks = 0;
     failure = "";
+    if (!$value$plusargs("nearest_hz=%f", nearest_hz)) nearest_hz = 311.14e6;
+    if (!$value$plusargs("band0_hz=%f", band0_hz)) band0_hz = 295.9375e6;
+    if (!$value$plusargs("rail0_hz=%f", rail0_hz)) rail0_hz = 292.35e6;
+    if (!$value$plusargs("rail7_hz=%f", rail7_hz)) rail7_hz = 335.86e6;
+    if (!$value$plusargs("manual_hz=%f", manual_hz)) manual_hz = 312.5e6;
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock_10g0";
     $display("logic_tb: case %s", case_name);
     if (case_name == "lock_9g8") case_lock(306.25e6);
@@ -1206,10 +1215,10 @@ module logic_tb;
     else if (case_name == "reach_past") case_reach(TARGET + REACH_MARGIN + 1);
     else if (case_name == "rail_acquire") case_rail_acquire(0.035);
     else if (case_name == "rail_lock") case_rail_lock(0.035);
-    else if (case_name == "nearest_upper") case_nearest(311.14e6, 3, 2 * TARGET - SAR_SCALE);
-    else if (case_name == "nearest_lower") case_nearest(311.14e6, 3, 2 * TARGET + SAR_SCALE);
-    else if (case_name == "nearest_tie") case_nearest(311.14e6, 3, 2 * TARGET);
-    else if (case_name == "band0_count") case_band0_count(295.9375e6, 1);
+    else if (case_name == "nearest_upper") case_nearest(nearest_hz, 3, 2 * TARGET - SAR_SCALE);
+    else if (case_name == "nearest_lower") case_nearest(nearest_hz, 3, 2 * TARGET + SAR_SCALE);
+    else if (case_name == "nearest_tie") case_nearest(nearest_hz, 3, 2 * TARGET);
+    else if (case_name == "band0_count") case_band0_count(band0_hz, 1);
     else if (case_name == "amplitude_slow") case_amplitude(7);
     else if (case_name == "amplitude_fast") case_amplitude(0);
     else if (case_name == "lor_short_0") case_lor(1e-6, 0.0, 1'b0, 0);
@@ -1229,8 +1238,8 @@ module logic_tb;
     else if (case_name == "lor_reach_first") case_lor_reach(1);
     else if (case_name == "lor_reach_second") case_lor_reach(2);
     else if (case_name == "lor_cal_fail") case_lor_cal_fail();
-    else if (case_name == "rail_band0") case_rail_end(292.35e6, -0.05, 0);
-    else if (case_name == "rail_band7") case_rail_end(335.86e6, 0.05, 7);
+    else if (case_name == "rail_band0") case_rail_end(rail0_hz, -0.05, 0);
+    else if (case_name == "rail_band7") case_rail_end(rail7_hz, 0.05, 7);
     else if (case_name == "amplitude_band_low") case_amplitude_band(306.25e6, 0.84, 1);
     else if (case_name == "amplitude_band_high") case_amplitude_band(318.75e6, 1.18, -1);
     else failure = "unknown case";

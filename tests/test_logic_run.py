@@ -1,6 +1,7 @@
 """Logic bench and reset test reductions"""
 
 import os
+from pathlib import Path
 import sys
 
 import pytest
@@ -217,3 +218,35 @@ def test_unknown_outputs_without_total_fail():
     text = RESET_TEXT.replace("logic_reset_tb: unknown outputs 3 over 4 samples\n", "")
     with pytest.raises(logic_reset_run.ResetRunError, match="total"):
         logic_reset_run.unknown_outputs(text)
+
+
+# band_references
+
+def test_band_references_known_answer():
+    refs = logic_run.band_references(reach_params())
+    assert refs["rail0_hz"] == pytest.approx(10.0e9 / 32)
+    assert refs["rail7_hz"] == pytest.approx(12.1e9 / 32)
+    assert refs["manual_hz"] == pytest.approx(10.9e9 / 32)
+    assert refs["nearest_hz"] == pytest.approx(11.05e9 / 32)
+    assert refs["band0_hz"] == pytest.approx((10.0e9 + 0.68 * 0.3e9) / 32)
+
+
+def test_band_references_need_rising_bands():
+    params = reach_params()
+    params["vco"]["freq_hz"][5], params["vco"]["freq_hz"][6] = params["vco"]["freq_hz"][6], params["vco"]["freq_hz"][5]
+    with pytest.raises(logic_run.LogicRunError, match="rising"):
+        logic_run.band_references(params)
+
+
+def test_band_references_need_eight_bands():
+    params = reach_params()
+    params["vco"]["freq_hz"] = params["vco"]["freq_hz"][:7]
+    with pytest.raises(logic_run.LogicRunError, match="8 bands"):
+        logic_run.band_references(params)
+
+
+def test_fitted_parameters_name_their_generator():
+    import json
+    params = json.loads((Path(ROOT) / "tests" / "cases" / "model_params_tt_fitted.json").read_text())
+    assert "benches/model_run.py" in params["note"] and params["corner"] == "tt"
+    assert logic_run.DEFAULT_PARAMS.name == "model_params_tt_fitted.json"
