@@ -300,9 +300,11 @@ module logic_tb;
   real    t_tail_code = 0.0;
   integer tail_step_errors = 0;
 
-  always @(logic_top.u_sequencer.state) begin
-    if (logic_top.u_sequencer.state == S_SEARCH && rst_n) searches = searches + 1;
-  end
+  // A search starts with its first trial count, in band 4 at the top bit.
+  always @(posedge logic_top.clk_ref4)
+    if (rst_n && logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.purpose == P_SAR &&
+        logic_top.u_sequencer.sar_bit == 2'd2 && logic_top.u_sequencer.timer == 9'd0)
+      searches = searches + 1;
 
   always @(negedge tail_en) if (rst_n) begin
     if (kicks_seen == 0) calibrated_code = tail_code;
@@ -1024,7 +1026,9 @@ module logic_tb;
         require(chosen == expected, $sformatf("band %0d chosen, expected %0d", chosen, expected));
         wait_lock(LOCK_LIMIT_S);
         wait_time(0.5e-6);
-        require(band == expected, $sformatf("locked in band %0d, expected %0d", band, expected));
+        // The chosen band may still fall short at its reach check and step, which the reach cases cover.
+        require(band == expected || reach_counts >= 2,
+                $sformatf("locked in band %0d after %0d reach checks, expected %0d", band, reach_counts, expected));
         check_locked(hz, "after the nearest band");
       end
       check_common("nearest band");

@@ -351,7 +351,7 @@ module qpll_sequencer #(
             if ((seq_seen && !lor && timer >= 9'(SEQ_CYCLES - 1)) ||
                 timer == 9'(SEQ_TIMEOUT - 1)) begin
               if (seq_seen && !lor && i_leads) begin
-                state <= S_SEARCH;
+                start_search();
               end else if (kicks == 2'(MAX_KICKS)) begin
                 state     <= S_FAIL;
                 seq_fault <= 1'b1;
@@ -364,31 +364,8 @@ module qpll_sequencer #(
             end
           end
 
-          // band search from the top bit, or straight to the manual band
-          // The first count waits for the preset when the preset has just been selected.
-          S_SEARCH: if (!dropping || timer >= 9'(PARK_WAIT - 1)) begin
-            dropping   <= 1'b0;
-            preset_en  <= 1'b1;
-            preset_sel <= PRESET_MID;
-            pump_on    <= 1'b0;
-            locked     <= 1'b0;
-            fresh      <= 1'b0;
-            timer      <= '0;
-            long_wait  <= long_wait || !preset_en || preset_sel != PRESET_MID;
-            if (manual_band_en) begin
-              state <= S_PRESET;
-              trim  <= 2'd1;
-            end else begin
-              state      <= S_COUNT;
-              purpose    <= P_SAR;
-              band       <= 3'd4;
-              sar_bit    <= 2'd2;
-              sar_result <= 3'd0;
-              have_below <= 1'b0;
-              have_above <= 1'b0;
-              stepped    <= 1'b0;
-            end
-          end
+          // search again once the park request has closed the gates
+          S_SEARCH: if (!dropping || timer >= 9'(PARK_WAIT - 1)) start_search();
 
           // settle, count over the window and act on the count as it arrives
           S_COUNT: begin
@@ -577,6 +554,32 @@ module qpll_sequencer #(
       end
     end
   end
+
+  // band search from the top bit, or straight to the manual band
+  // The first count waits for the preset when the preset has just been selected.
+  task automatic start_search();
+    dropping   <= 1'b0;
+    preset_en  <= 1'b1;
+    preset_sel <= PRESET_MID;
+    pump_on    <= 1'b0;
+    locked     <= 1'b0;
+    fresh      <= 1'b0;
+    timer      <= '0;
+    long_wait  <= long_wait || !preset_en || preset_sel != PRESET_MID;
+    if (manual_band_en) begin
+      state <= S_PRESET;
+      trim  <= 2'd1;
+    end else begin
+      state      <= S_COUNT;
+      purpose    <= P_SAR;
+      band       <= 3'd4;
+      sar_bit    <= 2'd2;
+      sar_result <= 3'd0;
+      have_below <= 1'b0;
+      have_above <= 1'b0;
+      stepped    <= 1'b0;
+    end
+  endtask
 
   // start the amplitude step on a new band
   task automatic begin_tune();

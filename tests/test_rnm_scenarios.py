@@ -366,7 +366,7 @@ def test_worst_path_runs_through_every_step(tmp_path):
     assert fields["amp_short"] == 0 and fields["amp_alarm"] == 0
     steps = scenarios.state_steps((tmp_path / "cases" / f"{name}.log").read_text())
     states = [step[0] for step in steps]
-    assert states.count("kick") == 3 and states.count("tune") == 2 and states.count("search") == 1
+    assert states.count("kick") == 3 and states.count("tune") == 2 and "search" not in states
     assert [step[1] for step in steps if step[0] == "count"] == [96, 44, 44]
     assert steps[-1][0] == "acquire" and steps[-1][2] == 0
     assert 3.5 < fields["lock_time_us"] < 4.5
@@ -404,7 +404,7 @@ def test_rail_step_and_timeout_paths_lock(tmp_path):
     paths = dict(scenarios.path_cases())
     fields, _ = scenarios.run_case(image, "rail_step", paths["rail_step"], tmp_path)
     states = [step[0] for step in scenarios.state_steps((tmp_path / "cases" / "rail_step.log").read_text())]
-    assert states.count("acquire") == 2 and states.count("search") == 1
+    assert states.count("acquire") == 2 and "search" not in states
     assert fields["lock_band"] == 5 and 0.5 < fields["step_to_lock_us"] < fields["lock_time_us"]
     fields, _ = scenarios.run_case(image, "acquire_timeout", paths["acquire_timeout"], tmp_path)
     assert fields["timeout_us"] == pytest.approx(400 * 12.8e-3, abs=0.02)

@@ -384,7 +384,7 @@ def run_all(image, worst_image, worst_ref_hz, out):
               f" {fields['lock_trim']:.0f} ({seconds:.1f} s)", flush=True)
     rail = paths["rail_step"]
     states = [step[0] for step in state_steps((out / "cases" / "rail_step.log").read_text())]
-    if states.count("acquire") < 2 or states.count("search") != 1:
+    if states.count("acquire") < 2 or "search" in states:
         faults.append("rail_step: the band was not stepped from acquisition, or the search ran again")
     figures["rail_step_us"] = rail["lock_time_us"]
     figures["rail_step_to_lock_us"] = rail["step_to_lock_us"]
