@@ -17,10 +17,7 @@ module logic_tb;
   localparam [3:0] S_KICK   = 4'd3;
   localparam [3:0] S_SEARCH = 4'd5;
   localparam [3:0] S_COUNT  = 4'd6;
-  localparam [3:0] S_TUNE   = 4'd7;
-  localparam [3:0] S_PRESET = 4'd11;
   localparam [3:0] S_ACQ    = 4'd12;
-  localparam [3:0] S_FAIL   = 4'd14;
   localparam [1:0] P_SAR    = 2'd0;
   localparam [1:0] P_MID    = 2'd1;
   localparam [1:0] P_REACH  = 2'd2;
@@ -164,13 +161,14 @@ module logic_tb;
   real    t_code_step = 0.0;
   reg     count_open = 1'b0;
   reg     count_spoilt = 1'b0;
+  integer settle_errors = 0;
   integer spoilt_decisions = 0;
-
-  always @(ref_run) if (!ref_run && count_open) count_spoilt = 1'b1;
 
   // A count read with the reference stopped in its window may be read before the loss is reported,
   // but the search must restart before another count is read, the pump is enabled or cal_fail set.
   reg     spoilt_pending = 1'b0;
+
+  always @(ref_run) if (!ref_run && count_open) count_spoilt = 1'b1;
 
   task automatic spoilt_stood(input string what);
     begin
@@ -183,7 +181,6 @@ module logic_tb;
   always @(logic_top.u_sequencer.state) if (logic_top.u_sequencer.state == S_SEARCH) spoilt_pending = 1'b0;
   always @(posedge logic_cp_en) if (spoilt_pending) spoilt_stood("the pump enable");
   always @(posedge cal_fail) if (spoilt_pending) spoilt_stood("cal_fail");
-  integer settle_errors = 0;
 
   always @(preset_sel or posedge preset_en) t_preset_select = $realtime;
   always @(band or tail_code) begin
