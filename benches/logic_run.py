@@ -57,6 +57,7 @@ CASES = [
     ("lor_coarse", "typical", []),
     ("lor_reach_first", "short_reach", ["reach"]),
     ("lor_reach_second", "short_reach", ["reach"]),
+    ("lor_reach_late", "short_reach", ["reach", "+drop_lead=1", "+drop_gap_ns=12"]),
     ("lor_cal_fail", "typical", []),
     ("rail_band0", "typical", []),
     ("rail_band7", "typical", []),

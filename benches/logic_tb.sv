@@ -1238,6 +1238,7 @@ module logic_tb;
     else if (case_name == "lor_coarse") case_lor_coarse();
     else if (case_name == "lor_reach_first") case_lor_reach(1);
     else if (case_name == "lor_reach_second") case_lor_reach(2);
+    else if (case_name == "lor_reach_late") case_lor_reach(2);
     else if (case_name == "lor_cal_fail") case_lor_cal_fail();
     else if (case_name == "rail_band0") case_rail_end(rail0_hz, -0.05, 0);
     else if (case_name == "rail_band7") case_rail_end(rail7_hz, 0.05, 7);
