@@ -11,8 +11,12 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_cdc  # noqa: E402
+
 MODEL = ROOT / "model" / "rnm"
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt_fitted.json"
 TOP = "logic_tb"
 END_MARKER = "logic_tb: end after"
 
@@ -50,7 +54,19 @@ CASES = [
     ("lor_kick", "typical", []),
     ("pump_off", "typical", []),
     ("registers", "typical", []),
+    ("lor_coarse", "typical", []),
+    ("lor_reach_first", "short_reach", ["reach"]),
+    ("lor_reach_second", "short_reach", ["reach"]),
+    ("lor_reach_late", "short_reach", ["reach", "+drop_lead=1", "+drop_gap_ns=12"]),
+    ("lor_cal_fail", "typical", []),
+    ("rail_band0", "typical", []),
+    ("rail_band7", "typical", []),
+    ("amplitude_band_low", "amplitude_band", ["amp_low"]),
+    ("amplitude_band_high", "amplitude_band", ["amp_low"]),
 ]
+
+# The structural check of the clock-domain crossings runs as one more case.
+CROSSINGS = "crossings"
 
 CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 
@@ -58,6 +74,12 @@ CASE_LINE = re.compile(r"^CASE (\S+) (PASS|FAIL)(?: (.*))?$")
 AMPLITUDE_DEFAULTS = {"tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}
 TAIL_START = 0
 TAIL_TOP = 7
+
+# Place of the band-0 case's reference between the mid frequencies of bands 0 and 1
+BAND0_SHARE = 0.68
+
+# Calibrated code of the amplitude cases on the chosen band, with two codes of room either way
+BAND_CASE_CODE = 3
 
 # Short-reach bank: tuning above mid window cut to this share, so band 4 at the high end stays
 # below the midpoint to band 5 and its reach check can fall short.
@@ -112,7 +134,10 @@ def summarize(results):
 
 
 def amplitude_variant(params, first_code):
-    """Parameters whose amplitude first reaches amp_low at first_code, 5% above the threshold."""
+    """Parameters whose amplitude table first reaches amp_low at first_code, 5% above the threshold.
+
+    The table rises by tail_step a code, and replaces a measured one, which may not rise evenly.
+    """
     vco = params["vco"]
     step = float(vco.get("tail_step", AMPLITUDE_DEFAULTS["tail_step"]))
     nominal = float(vco.get("tail_code_nominal", AMPLITUDE_DEFAULTS["tail_code_nominal"]))
@@ -120,7 +145,13 @@ def amplitude_variant(params, first_code):
     if step <= 1.05:
         raise LogicRunError(f"vco.tail_step {step} is too small for the amplitude cases")
     variant = json.loads(json.dumps(params))
-    variant["vco"]["amplitude_v"] = 1.05 * low * step ** (nominal - first_code)
+    currents = vco.get("tail_by_code_a")
+    if currents is None:
+        if "tail_a" not in vco:
+            raise LogicRunError("vco has neither tail_by_code_a nor tail_a")
+        currents = [float(vco["tail_a"]) * step ** (code - nominal) for code in range(TAIL_TOP + 1)]
+    variant["vco"]["amplitude_by_code_v"] = [1.05 * low * step ** (code - first_code) for code in range(TAIL_TOP + 1)]
+    variant["vco"]["tail_by_code_a"] = list(currents)
     variant["note"] = f"Amplitude case of benches/logic_run.py: amp_low first at tail code {first_code}."
     return variant
 
@@ -151,6 +182,23 @@ def reach_start_hz(params):
     vco = params["vco"]
     band_hz = interpolate(vco["vtune_v"], vco["freq_hz"][REACH_BAND], REACH_HIGH_V)
     return band_hz / 32.0 * TARGET_COUNT / REACH_COUNT
+
+
+def band_references(params):
+    """References that the band cases need, from the table's frequencies at the 0.55 V preset.
+
+    nearest: halfway between bands 3 and 4; band0: between bands 0 and 1, nearer band 1, so that every
+    trial fails and band 0 is counted; rail0 and rail7: bands 0 and 7 themselves; manual: band 3.
+    """
+    vco = params["vco"]
+    mids = [interpolate(vco["vtune_v"], freqs, REACH_MID_V) / 32.0 for freqs in vco["freq_hz"]]
+    if len(mids) != 8 or any(upper <= lower for lower, upper in zip(mids, mids[1:])):
+        raise LogicRunError("the band table must hold 8 bands rising at mid window")
+    return {"nearest_hz": (mids[3] + mids[4]) / 2.0,
+            "band0_hz": mids[0] + BAND0_SHARE * (mids[1] - mids[0]),
+            "rail0_hz": mids[0],
+            "rail7_hz": mids[7],
+            "manual_hz": mids[3]}
 
 
 def run(command, log, cwd):
@@ -202,28 +250,47 @@ def main():
             raise LogicRunError(f"cannot read {args.params}: {error}") from None
 
         cases = CASES
+        run_crossings = True
         if args.case:
-            unknown = set(args.case) - {name for name, _, _ in CASES}
+            unknown = set(args.case) - {name for name, _, _ in CASES} - {CROSSINGS}
             if unknown:
                 raise LogicRunError(f"unknown case {sorted(unknown)}")
             cases = [entry for entry in CASES if entry[0] in args.case]
+            run_crossings = CROSSINGS in args.case
+
+        # clock-domain crossings of the elaborated logic
+        results = []
+        if run_crossings:
+            print("logic: checking the clock-domain crossings", flush=True)
+            try:
+                crossing_count, misses = logic_cdc.check(ROOT / "logic")
+            except logic_cdc.CdcError as error:
+                raise LogicRunError(f"crossing check: {error}") from None
+            results.append((CROSSINGS, misses == 0, f"{misses} crossings without a synchroniser or Gray code"))
+            print(f"logic: {CROSSINGS:20s} {'PASS' if misses == 0 else 'FAIL'} ({crossing_count} crossings,"
+                  f" {misses} without a synchroniser or Gray code)", flush=True)
+            print(f"cdc_crossings = {crossing_count}")
+            print(f"cdc_unsynchronised = {misses}", flush=True)
 
         # compile each model build the cases need
         builds = {"typical": params,
                   "amplitude_slow": amplitude_variant(params, TAIL_TOP),
                   "amplitude_fast": amplitude_variant(params, TAIL_START),
+                  "amplitude_band": amplitude_variant(params, BAND_CASE_CODE),
                   "short_reach": reach_variant(params)}
-        extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}"}
+        low = float(params["vco"].get("amp_low_v", AMPLITUDE_DEFAULTS["amp_low_v"]))
+        extras = {"reach": f"+reach_start_hz={reach_start_hz(builds['short_reach']):.1f}",
+                  "amp_low": f"+amp_low_v={low:.6f}"}
+        common = [f"+{name}={hz:.1f}" for name, hz in band_references(params).items()]
         images = {}
         for name in sorted({variant for _, variant, _ in cases}):
             print(f"logic: compiling the bench with the {name} model", flush=True)
             images[name] = build(name, builds[name], out, sources)
 
         # run the cases one simulation each
-        results = []
         for name, variant, plusargs in cases:
             plusargs = [extras.get(arg, arg) for arg in plusargs]
-            stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs,
+            stdout, seconds = run(["vvp", "-n", str(images[variant]), f"+case={name}"] + plusargs + common,
                                   out / f"{name}.log", out)
             passed, reason = parse_case(stdout, name)
             results.append((name, passed, reason))

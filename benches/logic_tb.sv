@@ -17,7 +17,6 @@ module logic_tb;
   localparam [3:0] S_KICK   = 4'd3;
   localparam [3:0] S_SEARCH = 4'd5;
   localparam [3:0] S_COUNT  = 4'd6;
-  localparam [3:0] S_DECIDE = 4'd7;
   localparam [3:0] S_ACQ    = 4'd12;
   localparam [1:0] P_SAR    = 2'd0;
   localparam [1:0] P_MID    = 2'd1;
@@ -27,7 +26,7 @@ module logic_tb;
   // pins
   reg        rst_n = 1'b1;
   reg        ref_clk = 1'b0;
-  wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, model_i_leads, cp_ready;
+  wire       fb, in_window, vctrl_low, vctrl_high, model_amp_low, amp_high, model_i_leads, cp_ready;
   wire [3:0] fb_j;
   wire       out_i, out_q;
   real       vtune, freq_hz;
@@ -48,6 +47,18 @@ module logic_tb;
   wire       i_leads = (tail_starts >= 1 && tail_starts <= wrong_starts) ? ~model_i_leads : model_i_leads;
   wire       cp_en = logic_cp_en & pump_allowed;
 
+  // amp_low from the model, or with the amplitude scaled on every band but the calibration's band 4,
+  // as the tank's resistance moves from band 4 toward the ends of the range
+  real       amp_band_scale = 1.0;
+  real       amp_low_v = 0.45;
+  reg        amp_band_on = 1'b0;
+  reg        band_amp_low = 1'b0;
+  wire       amp_low = amp_band_on ? band_amp_low : model_amp_low;
+
+  always @(tail_code or band or tail_en or amp_band_on)
+    band_amp_low <= #5e-9 tail_en && model.vco.code_amplitude[tail_code] * (band == 3'd4 ? 1.0 : amp_band_scale)
+                                     >= amp_low_v;
+
   qpll_logic #(.SETTLE_CYCLES(SETTLE_CYCLES), .PRESET_SETTLE_CYCLES(PRESET_SETTLE_CYCLES), .WINDOW_CYCLES(WINDOW_CYCLES), .SAR_WINDOW_CYCLES(SAR_WINDOW_CYCLES),
                .REACH_MARGIN(REACH_MARGIN))
   logic_top (
@@ -62,7 +73,7 @@ module logic_tb;
   qpll_model model (
     .ref_clk(ref_clk), .tail_en(tail_en), .tail_code(tail_code), .band(band), .preset_en(preset_en),
     .preset_sel(preset_sel), .cp_en(cp_en), .trim(trim), .gate_en(gate_en), .fb(fb), .fb_j(fb_j),
-    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low),
+    .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(model_amp_low),
     .amp_high(amp_high), .i_leads(model_i_leads), .cp_ready(cp_ready), .out_i(out_i), .out_q(out_q),
     .vtune(vtune), .freq_hz(freq_hz)
   );
@@ -103,6 +114,9 @@ module logic_tb;
     end
   endtask
 
+  // references of the band cases, from the runner's band table
+  real    nearest_hz, band0_hz, rail0_hz, rail7_hz, manual_hz;
+
   // case bookkeeping
   string  case_name;
   string  failure;
@@ -138,6 +152,49 @@ module logic_tb;
     johnson_position = johnson_steps + fraction;
   endfunction
 
+  // settling before each count and before the pump enable
+  // The preset settles vtune in up to 76 ns and the bank and tail in up to 20 ns. The tail code
+  // must not move while a count runs.
+  localparam real PRESET_SETTLE_S = 76e-9;
+  localparam real CODE_SETTLE_S   = 20e-9;
+  real    t_preset_select = 0.0;
+  real    t_code_step = 0.0;
+  reg     count_open = 1'b0;
+  reg     count_spoilt = 1'b0;
+  integer settle_errors = 0;
+  integer spoilt_decisions = 0;
+
+  // A count read with the reference stopped in its window may be read before the loss is reported,
+  // but the search must restart before another count is read, the pump is enabled or cal_fail set.
+  reg     spoilt_pending = 1'b0;
+
+  always @(ref_run) if (!ref_run && count_open) count_spoilt = 1'b1;
+
+  task automatic spoilt_stood(input string what);
+    begin
+      spoilt_decisions = spoilt_decisions + 1;
+      spoilt_pending = 1'b0;
+      $display("  %s followed a spoilt count at %.3f us", what, since_release_us());
+    end
+  endtask
+
+  always @(logic_top.u_sequencer.state) if (logic_top.u_sequencer.state == S_SEARCH) spoilt_pending = 1'b0;
+  always @(posedge logic_cp_en) if (spoilt_pending) spoilt_stood("the pump enable");
+  always @(posedge cal_fail) if (spoilt_pending) spoilt_stood("cal_fail");
+
+  always @(preset_sel or posedge preset_en) t_preset_select = $realtime;
+  always @(band or tail_code) begin
+    t_code_step = $realtime;
+    if (rst_n && count_open) begin
+      settle_errors = settle_errors + 1;
+      $display("  band or tail code moved during a count at %.3f us", since_release_us());
+    end
+  end
+  always @(posedge logic_cp_en) if (rst_n && $realtime - t_preset_select < PRESET_SETTLE_S) begin
+    settle_errors = settle_errors + 1;
+    $display("  pump enabled %.1f ns after a preset select", ($realtime - t_preset_select) * 1e9);
+  end
+
   // the logic's counts against the bench's own
   // Mid counts run over the shorter window and are kept here, as in the logic, in reach-check units.
   integer count_start_steps, count_expected, count_window, count_scale, count_settle;
@@ -149,6 +206,8 @@ module logic_tb;
   real    first_reach_true = 0.0;
   integer first_reach_band = -1;
   integer second_reach_preset = -1;
+  integer count_preset;
+  integer reach_code = -1;
   integer count_band [0:31];
   integer count_value [0:31];
   real    count_real [0:31];
@@ -157,21 +216,34 @@ module logic_tb;
   event   count_done;
 
   always @(posedge logic_top.clk_ref4) begin
+    if (logic_top.u_sequencer.state != S_COUNT) count_open = 1'b0;
     if (logic_top.u_sequencer.state == S_COUNT) begin
       count_scale = logic_top.u_sequencer.purpose == P_REACH ? 1 : SAR_SCALE;
       count_window = logic_top.u_sequencer.purpose == P_REACH ? WINDOW_CYCLES : SAR_WINDOW_CYCLES;
-      count_settle = (logic_top.u_sequencer.purpose == P_REACH || logic_top.u_sequencer.purpose == P_MID)
-                     ? PRESET_SETTLE_CYCLES : SETTLE_CYCLES;
+      count_settle = logic_top.u_sequencer.long_wait ? PRESET_SETTLE_CYCLES : SETTLE_CYCLES;
       if (logic_top.u_sequencer.timer == count_settle - 1) begin
         count_start_steps = johnson_steps;
         count_start_position = johnson_position();
+        count_preset = preset_sel;
+        count_open = 1'b1;
+        count_spoilt = !ref_run;
+        if (logic_top.u_sequencer.purpose == P_REACH) reach_code = tail_code;
+        if ($realtime - t_preset_select < PRESET_SETTLE_S) begin
+          settle_errors = settle_errors + 1;
+          $display("  count opened %.1f ns after a preset select", ($realtime - t_preset_select) * 1e9);
+        end
+        if ($realtime - t_code_step < CODE_SETTLE_S) begin
+          settle_errors = settle_errors + 1;
+          $display("  count opened %.1f ns after a band or tail code step", ($realtime - t_code_step) * 1e9);
+        end
       end
       if (logic_top.u_sequencer.timer == count_settle - 1 + count_window) begin
+        count_open = 1'b0;
         count_expected = count_scale * (johnson_steps - count_start_steps);
         count_true = count_scale * (johnson_position() - count_start_position);
       end
     end
-    if (logic_top.u_sequencer.state == S_DECIDE) begin
+    if (logic_top.u_sequencer.count_done) begin
       if (counts < 32) begin
         count_band[counts] = band;
         count_value[counts] = count_expected;
@@ -180,6 +252,9 @@ module logic_tb;
       end
       counts = counts + 1;
       -> count_done;
+      if (spoilt_pending) spoilt_stood("a count");
+      spoilt_pending = count_spoilt;
+      if (count_spoilt) $display("  count %0d read with the reference stopped in its window", counts);
       if (logic_top.u_sequencer.count != count_expected[11:0]) begin
         count_errors = count_errors + 1;
         $display("  count %0d read %0d, Johnson state gives %0d", counts,
@@ -191,14 +266,14 @@ module logic_tb;
       if (logic_top.u_sequencer.purpose == P_REACH) begin
         reach_counts = reach_counts + 1;
         $display("  reach check %0d: band %0d preset %0d count %0d (%.2f) at %.3f us", reach_counts, band,
-                 preset_sel, count_expected, count_true, since_release_us());
+                 count_preset, count_expected, count_true, since_release_us());
         if (reach_counts == 1) begin
           first_reach_expected = count_expected;
           first_reach_true = count_true;
           first_reach_band = band;
           -> first_reach_done;
         end
-        if (reach_counts == 2) second_reach_preset = preset_sel;
+        if (reach_counts == 2) second_reach_preset = count_preset;
       end
     end
   end
@@ -206,6 +281,7 @@ module logic_tb;
   // sequence history
   integer searches = 0;
   integer kicks_seen = 0;
+  integer calibrated_code = -1;
   integer lock_count = 0;
   integer unlocks = 0;
   real    t_first_lock = -1.0;
@@ -221,11 +297,16 @@ module logic_tb;
   real    t_tail_code = 0.0;
   integer tail_step_errors = 0;
 
-  always @(logic_top.u_sequencer.state) begin
-    if (logic_top.u_sequencer.state == S_SEARCH && rst_n) searches = searches + 1;
-  end
+  // A search starts with its first trial count, in band 4 at the top bit.
+  always @(posedge logic_top.clk_ref4)
+    if (rst_n && logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.purpose == P_SAR &&
+        logic_top.u_sequencer.sar_bit == 2'd2 && logic_top.u_sequencer.timer == 9'd0)
+      searches = searches + 1;
 
-  always @(negedge tail_en) if (rst_n) kicks_seen = kicks_seen + 1;
+  always @(negedge tail_en) if (rst_n) begin
+    if (kicks_seen == 0) calibrated_code = tail_code;
+    kicks_seen = kicks_seen + 1;
+  end
   always @(posedge tail_en) if (rst_n) tail_starts = tail_starts + 1;
 
   always @(posedge locked) begin
@@ -310,10 +391,16 @@ module logic_tb;
       rst_n = 1'b0;
       #100e-9;
       count_errors = 0;
+      settle_errors = 0;
+      spoilt_decisions = 0;
+      spoilt_pending = 1'b0;
+      count_open = 1'b0;
       counts = 0;
       reach_counts = 0;
       searches = 0;
       kicks_seen = 0;
+      calibrated_code = -1;
+      reach_code = -1;
       tail_starts = 0;
       lock_count = 0;
       unlocks = 0;
@@ -362,6 +449,10 @@ module logic_tb;
   task automatic check_common(input string label);
     begin
       require(count_errors == 0, $sformatf("%s: %0d counts differ from the Johnson state", label, count_errors));
+      require(spoilt_decisions == 0, $sformatf("%s: %0d steps taken on a count spoilt by a loss of reference",
+                                               label, spoilt_decisions));
+      require(settle_errors == 0, $sformatf("%s: %0d counts or pump enables before their settling", label,
+                                            settle_errors));
       require(gate_opened_unlocked == 0, $sformatf("%s: gate opened while unlocked", label));
       require(parked_edges == 0, $sformatf("%s: %0d output edges while parked", label, parked_edges));
       require(open_unlocked == 0, $sformatf("%s: outputs open while unlocked %0d times", label, open_unlocked));
@@ -445,10 +536,9 @@ module logic_tb;
   // reach check at an exact count, by trimming the reference between tries
   // The runner gives a bank whose reach above mid window is short of half a band step, and a
   // reference near the count, because the nearest band of the typical bank always reaches.
-  task automatic case_reach(input integer want);
-    real hz, aim;
+  task automatic find_reach(input integer want, output real hz, output reg hit);
+    real aim;
     integer attempt;
-    reg hit;
     begin
       if (!$value$plusargs("reach_start_hz=%f", hz)) hz = 312.5e6;
       hit = 1'b0;
@@ -467,6 +557,14 @@ module logic_tb;
         end
       end
       require(hit, $sformatf("reference trim did not reach count %0d", want));
+    end
+  endtask
+
+  task automatic case_reach(input integer want);
+    real hz;
+    reg hit;
+    begin
+      find_reach(want, hz, hit);
       if (hit) begin
         wait_lock(LOCK_LIMIT_S);
         wait_time(0.5e-6);
@@ -504,7 +602,187 @@ module logic_tb;
       require(band > first_band, $sformatf("band %0d did not step up from %0d", band, first_band));
       require(searches == 1, $sformatf("%0d searches, expected 1", searches));
       check_locked(312.5e6 * (1.0 + step), "after the rail");
+      check_retrim(first_band);
       check_common("rail");
+    end
+  endtask
+
+  // mid and reach counts taken again in the locked band after a rail step, and the trim from them
+  task automatic check_retrim(input integer first_band);
+    integer k, mid_at, reach_at;
+    begin
+      mid_at = -1;
+      reach_at = -1;
+      for (k = 0; k < counts && k < 32; k = k + 1) begin
+        if (count_purpose[k] == P_MID && count_band[k] == band) mid_at = k;
+        if (count_purpose[k] == P_REACH && count_band[k] == band) reach_at = k;
+      end
+      require(mid_at >= 0 && reach_at > mid_at,
+              $sformatf("no mid and reach counts in band %0d after the step from band %0d", band, first_band));
+      if (mid_at >= 0 && reach_at > mid_at) begin
+        require(logic_top.u_sequencer.count_mid == count_value[mid_at] &&
+                logic_top.u_sequencer.count_end == count_value[reach_at],
+                $sformatf("trim counts %0d and %0d are not band %0d's %0d and %0d", logic_top.u_sequencer.count_mid,
+                          logic_top.u_sequencer.count_end, band, count_value[mid_at], count_value[reach_at]));
+        require(trim == expected_trim(count_value[mid_at], count_value[reach_at]),
+                $sformatf("trim %0d after the rail step, expected %0d from counts %0d and %0d", trim,
+                          expected_trim(count_value[mid_at], count_value[reach_at]), count_value[mid_at],
+                          count_value[reach_at]));
+      end
+    end
+  endtask
+
+  // reference step at the preset release in a band with no band beyond it toward the rail
+  task automatic case_rail_end(input real hz, input real step, input integer expect_band);
+    begin
+      reset_and_release(hz);
+      fork : pump_enable
+        @(posedge logic_cp_en);
+        #6e-6;
+      join_any
+      disable pump_enable;
+      require(logic_cp_en === 1'b1, "pump never enabled");
+      require(band == expect_band, $sformatf("acquiring in band %0d, expected %0d", band, expect_band));
+      ref_hz = hz * (1.0 + step);
+      $display("  reference stepped %.1f%% at %.3f us in band %0d", 100.0 * step, since_release_us(), band);
+      wait_time(4e-6);
+      require(cal_fail === 1'b1, "cal_fail not set on a rail with no band left");
+      require(lock_count == 0, "locked");
+      require(!gate_seen, "outputs opened");
+      require(cp_en === 1'b0, "pump still enabled");
+      require(searches == 1, $sformatf("%0d searches, expected 1", searches));
+      check_common("rail at the end band");
+    end
+  endtask
+
+  // reference dropped for gap_s three cycles (or +drop_lead) before the real end of a count: the
+  // second coarse count (which 0), the first reach count (1) or the second (2)
+  task automatic drop_in_count(input integer which, input real gap_s, output reg found);
+    integer end_at, lead;
+    real    gap_ns;
+    begin
+      if (!$value$plusargs("drop_lead=%d", lead)) lead = 3;
+      if ($value$plusargs("drop_gap_ns=%f", gap_ns)) gap_s = gap_ns * 1e-9;
+      found = 1'b0;
+      fork : look
+        while (!found) begin
+          @(posedge logic_top.clk_ref4);
+          end_at = logic_top.u_sequencer.end_time - 2;
+          if (logic_top.u_sequencer.state == S_COUNT && logic_top.u_sequencer.timer == end_at - lead &&
+              ((which == 0 && logic_top.u_sequencer.purpose == P_SAR && counts == 1) ||
+               (which == 1 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 0) ||
+               (which == 2 && logic_top.u_sequencer.purpose == P_REACH && reach_counts == 1)))
+            found = 1'b1;
+        end
+        #8e-6;
+      join_any
+      disable look;
+      require(found, $sformatf("count %0d to drop the reference in never ran", which));
+      if (found) begin
+        stop_reference(1'b0);
+        $display("  reference stopped for %.2f us at %.3f us, in band %0d", gap_s * 1e6, since_release_us(), band);
+        wait_time(gap_s);
+        start_reference(0.0);
+      end
+    end
+  endtask
+
+  // lock after a count voided by a loss of reference, with the trim from unspoilt counts
+  task automatic check_after_void(input real hz);
+    integer slope;
+    begin
+      wait_lock(8e-6);
+      wait_time(0.5e-6);
+      require(searches >= 2, $sformatf("%0d searches, the spoilt count was not voided", searches));
+      require(cal_fail === 1'b0, "cal_fail set");
+      check_locked(hz, "after the loss");
+      slope = logic_top.u_sequencer.count_end - logic_top.u_sequencer.count_mid;
+      require(slope < 160 && slope > -160, $sformatf("trim taken from counts %0d and %0d",
+                                                     logic_top.u_sequencer.count_mid,
+                                                     logic_top.u_sequencer.count_end));
+      require(trim == expected_trim(logic_top.u_sequencer.count_mid, logic_top.u_sequencer.count_end),
+              $sformatf("trim %0d, expected %0d", trim, expected_trim(logic_top.u_sequencer.count_mid,
+                                                                     logic_top.u_sequencer.count_end)));
+    end
+  endtask
+
+  task automatic case_lor_coarse();
+    reg found;
+    begin
+      reset_and_release(312.5e6);
+      drop_in_count(0, 0.3e-6, found);
+      if (found) check_after_void(312.5e6);
+      check_common("loss in a coarse count");
+    end
+  endtask
+
+  // The reach cases' bank and reference, short by three counts at the first reach check, so that the
+  // search steps up a band and counts again at the low end. The count read on the rerun may differ
+  // by one from the trimmed one, since the reference starts on another phase of the bench's grid.
+  task automatic case_lor_reach(input integer which);
+    real hz;
+    reg hit, found;
+    integer expect_band;
+    begin
+      find_reach(TARGET + REACH_MARGIN - 3, hz, hit);
+      if (hit) begin
+        expect_band = first_reach_band + 1;
+        reset_and_release(hz);
+        drop_in_count(which, 0.3e-6, found);
+        if (found) begin
+          check_after_void(hz);
+          require(band == expect_band, $sformatf("locked in band %0d, expected %0d", band, expect_band));
+        end
+      end
+      check_common("loss in a reach count");
+    end
+  endtask
+
+  task automatic case_lor_cal_fail();
+    real t_fail;
+    begin
+      reset_and_release(350e6);
+      fork : fail
+        @(posedge cal_fail);
+        #8e-6;
+      join_any
+      disable fail;
+      require(cal_fail === 1'b1, "cal_fail not set");
+      if (cal_fail === 1'b1) begin
+        wait_time(0.2e-6);
+        stop_reference(1'b0);
+        wait_time(1e-6);
+        start_reference(0.0);
+        wait_time(0.2e-6);
+        require(searches >= 2, "search not restarted after the loss");
+        wait_time(6e-6);
+        require(cal_fail === 1'b1, "cal_fail not set again");
+      end
+      require(lock_count == 0, "locked");
+      require(!gate_seen, "outputs opened");
+      require(!cp_en_seen, "pump enabled");
+      check_common("loss in cal_fail");
+    end
+  endtask
+
+  // amplitude step on the chosen band, whose amplitude is scale times band 4's
+  task automatic case_amplitude_band(input real hz, input real scale, input integer shift);
+    begin
+      amp_band_on = 1'b1;
+      amp_band_scale = scale;
+      if (!$value$plusargs("amp_low_v=%f", amp_low_v)) failure = "no amp_low_v";
+      reset_and_release(hz);
+      wait_lock(LOCK_LIMIT_S);
+      wait_time(0.5e-6);
+      require(band != 4, "band 4 chosen, where the amplitude is not scaled");
+      require(tail_code == calibrated_code + shift,
+              $sformatf("tail code %0d in band %0d, expected %0d from the calibrated %0d", tail_code, band,
+                        calibrated_code + shift, calibrated_code));
+      require(reach_code == tail_code, $sformatf("reach count at tail code %0d, locked at %0d", reach_code,
+                                                 tail_code));
+      require(!logic_top.amp_short && !logic_top.amp_alarm, "amplitude flag set");
+      check_locked(hz, "after the amplitude step");
+      check_common("amplitude on the chosen band");
     end
   endtask
 
@@ -745,7 +1023,9 @@ module logic_tb;
         require(chosen == expected, $sformatf("band %0d chosen, expected %0d", chosen, expected));
         wait_lock(LOCK_LIMIT_S);
         wait_time(0.5e-6);
-        require(band == expected, $sformatf("locked in band %0d, expected %0d", band, expected));
+        // The chosen band may still fall short at its reach check and step, which the reach cases cover.
+        require(band == expected || reach_counts >= 2,
+                $sformatf("locked in band %0d after %0d reach checks, expected %0d", band, reach_counts, expected));
         check_locked(hz, "after the nearest band");
       end
       check_common("nearest band");
@@ -888,13 +1168,14 @@ module logic_tb;
       require(locked === 1'b0 && cp_en === 1'b0, "still running with enable cleared");
       read_register(4'hB, value);
       require(value[3:0] == 4'd0, $sformatf("sequencer state %0d with enable cleared", value[3:0]));
+      ref_hz = manual_hz;
       write_register(4'h1, 8'h03);
       write_register(4'h0, 8'h03);
       t_release = $realtime;
       wait_lock(LOCK_LIMIT_S);
       wait_time(0.5e-6);
       require(band == 3'd3, $sformatf("band %0d on manual band 3", band));
-      check_locked(312.5e6, "manual band");
+      check_locked(manual_hz, "manual band");
       read_register(4'h3, value);
       require(value[0] == 1'b1, $sformatf("status reads %h in manual lock", value));
       check_common("registers");
@@ -915,6 +1196,11 @@ module logic_tb;
   initial begin : run
     checks = 0;
     failure = "";
+    if (!$value$plusargs("nearest_hz=%f", nearest_hz)) nearest_hz = 311.14e6;
+    if (!$value$plusargs("band0_hz=%f", band0_hz)) band0_hz = 295.9375e6;
+    if (!$value$plusargs("rail0_hz=%f", rail0_hz)) rail0_hz = 292.35e6;
+    if (!$value$plusargs("rail7_hz=%f", rail7_hz)) rail7_hz = 335.86e6;
+    if (!$value$plusargs("manual_hz=%f", manual_hz)) manual_hz = 312.5e6;
     if (!$value$plusargs("case=%s", case_name)) case_name = "lock_10g0";
     $display("logic_tb: case %s", case_name);
     if (case_name == "lock_9g8") case_lock(306.25e6);
@@ -930,10 +1216,10 @@ module logic_tb;
     else if (case_name == "reach_past") case_reach(TARGET + REACH_MARGIN + 1);
     else if (case_name == "rail_acquire") case_rail_acquire(0.035);
     else if (case_name == "rail_lock") case_rail_lock(0.035);
-    else if (case_name == "nearest_upper") case_nearest(311.14e6, 3, 2 * TARGET - SAR_SCALE);
-    else if (case_name == "nearest_lower") case_nearest(311.14e6, 3, 2 * TARGET + SAR_SCALE);
-    else if (case_name == "nearest_tie") case_nearest(311.14e6, 3, 2 * TARGET);
-    else if (case_name == "band0_count") case_band0_count(295.9375e6, 1);
+    else if (case_name == "nearest_upper") case_nearest(nearest_hz, 3, 2 * TARGET - SAR_SCALE);
+    else if (case_name == "nearest_lower") case_nearest(nearest_hz, 3, 2 * TARGET + SAR_SCALE);
+    else if (case_name == "nearest_tie") case_nearest(nearest_hz, 3, 2 * TARGET);
+    else if (case_name == "band0_count") case_band0_count(band0_hz, 1);
     else if (case_name == "amplitude_slow") case_amplitude(7);
     else if (case_name == "amplitude_fast") case_amplitude(0);
     else if (case_name == "lor_short_0") case_lor(1e-6, 0.0, 1'b0, 0);
@@ -949,6 +1235,15 @@ module logic_tb;
     else if (case_name == "lor_kick") case_lor_kick();
     else if (case_name == "pump_off") case_pump_off();
     else if (case_name == "registers") case_registers();
+    else if (case_name == "lor_coarse") case_lor_coarse();
+    else if (case_name == "lor_reach_first") case_lor_reach(1);
+    else if (case_name == "lor_reach_second") case_lor_reach(2);
+    else if (case_name == "lor_reach_late") case_lor_reach(2);
+    else if (case_name == "lor_cal_fail") case_lor_cal_fail();
+    else if (case_name == "rail_band0") case_rail_end(rail0_hz, -0.05, 0);
+    else if (case_name == "rail_band7") case_rail_end(rail7_hz, 0.05, 7);
+    else if (case_name == "amplitude_band_low") case_amplitude_band(306.25e6, 0.84, 1);
+    else if (case_name == "amplitude_band_high") case_amplitude_band(318.75e6, 1.18, -1);
     else failure = "unknown case";
     if (failure == "") $display("CASE %s PASS", case_name);
     else $display("CASE %s FAIL %s", case_name, failure);

@@ -1,6 +1,7 @@
 """Logic bench and reset test reductions"""
 
 import os
+from pathlib import Path
 import sys
 
 import pytest
@@ -85,30 +86,44 @@ def test_summary_with_a_repeated_case_fails():
 
 # amplitude_variant
 
-def model_amplitude(params, code):
-    vco = params["vco"]
-    return vco["amplitude_v"] * vco["tail_step"] ** (code - vco["tail_code_nominal"])
+AMPLITUDE_PARAMS = {"vco": {"amplitude_v": 0.5, "tail_a": 6e-3, "tail_step": 1.2, "tail_code_nominal": 4,
+                            "amp_low_v": 0.45}}
 
 
-@pytest.mark.parametrize("first", [0, 7])
+@pytest.mark.parametrize("first", [0, 3, 7])
 def test_amplitude_variant_reaches_amp_low_first_at_its_code(first):
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
-    variant = logic_run.amplitude_variant(params, first)
-    assert model_amplitude(variant, first) == pytest.approx(0.4725)
-    if first > 0:
-        assert model_amplitude(variant, first - 1) < 0.45
-    assert params["vco"]["amplitude_v"] == 0.5
+    variant = logic_run.amplitude_variant(AMPLITUDE_PARAMS, first)
+    table = variant["vco"]["amplitude_by_code_v"]
+    assert len(table) == 8
+    assert table[first] == pytest.approx(0.4725)
+    assert [code for code in range(8) if table[code] >= 0.45][0] == first
+    assert "amplitude_by_code_v" not in AMPLITUDE_PARAMS["vco"]
 
 
 def test_amplitude_variant_known_answer():
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45}}
-    assert logic_run.amplitude_variant(params, 7)["vco"]["amplitude_v"] == pytest.approx(0.2734375)
+    variant = logic_run.amplitude_variant(AMPLITUDE_PARAMS, 7)
+    assert variant["vco"]["amplitude_by_code_v"][6] == pytest.approx(0.39375)
+    assert variant["vco"]["tail_by_code_a"][5] == pytest.approx(7.2e-3)
+
+
+def test_amplitude_variant_keeps_a_measured_current_table():
+    params = {"vco": {"tail_by_code_a": [1e-3 * (code + 1) for code in range(8)],
+                      "amplitude_by_code_v": [0.1] * 8, "amp_low_v": 0.4}}
+    variant = logic_run.amplitude_variant(params, 2)
+    assert variant["vco"]["tail_by_code_a"][7] == pytest.approx(8e-3)
+    assert variant["vco"]["amplitude_by_code_v"][2] == pytest.approx(0.42)
+    assert variant["vco"]["amplitude_by_code_v"][1] == pytest.approx(0.35)
 
 
 def test_amplitude_variant_needs_a_step():
-    params = {"vco": {"amplitude_v": 0.5, "tail_step": 1.0}}
+    params = {"vco": {"amplitude_v": 0.5, "tail_a": 6e-3, "tail_step": 1.0}}
     with pytest.raises(logic_run.LogicRunError):
         logic_run.amplitude_variant(params, 7)
+
+
+def test_amplitude_variant_needs_a_current():
+    with pytest.raises(logic_run.LogicRunError, match="tail"):
+        logic_run.amplitude_variant({"vco": {"amplitude_v": 0.5}}, 3)
 
 
 # reach_variant and reach_start_hz
@@ -203,3 +218,35 @@ def test_unknown_outputs_without_total_fail():
     text = RESET_TEXT.replace("logic_reset_tb: unknown outputs 3 over 4 samples\n", "")
     with pytest.raises(logic_reset_run.ResetRunError, match="total"):
         logic_reset_run.unknown_outputs(text)
+
+
+# band_references
+
+def test_band_references_known_answer():
+    refs = logic_run.band_references(reach_params())
+    assert refs["rail0_hz"] == pytest.approx(10.0e9 / 32)
+    assert refs["rail7_hz"] == pytest.approx(12.1e9 / 32)
+    assert refs["manual_hz"] == pytest.approx(10.9e9 / 32)
+    assert refs["nearest_hz"] == pytest.approx(11.05e9 / 32)
+    assert refs["band0_hz"] == pytest.approx((10.0e9 + 0.68 * 0.3e9) / 32)
+
+
+def test_band_references_need_rising_bands():
+    params = reach_params()
+    params["vco"]["freq_hz"][5], params["vco"]["freq_hz"][6] = params["vco"]["freq_hz"][6], params["vco"]["freq_hz"][5]
+    with pytest.raises(logic_run.LogicRunError, match="rising"):
+        logic_run.band_references(params)
+
+
+def test_band_references_need_eight_bands():
+    params = reach_params()
+    params["vco"]["freq_hz"] = params["vco"]["freq_hz"][:7]
+    with pytest.raises(logic_run.LogicRunError, match="8 bands"):
+        logic_run.band_references(params)
+
+
+def test_fitted_parameters_name_their_generator():
+    import json
+    params = json.loads((Path(ROOT) / "tests" / "cases" / "model_params_tt_fitted.json").read_text())
+    assert "benches/model_run.py" in params["note"] and params["corner"] == "tt"
+    assert logic_run.DEFAULT_PARAMS.name == "model_params_tt_fitted.json"
