@@ -92,7 +92,7 @@ The peak detector (`blocks/amp_det.spice`) follows the four tank nodes with smal
 
 ## Logic
 
-The control logic is synthesisable SystemVerilog in `logic/`, one module a file, with `qpll_logic` as its top. It runs on clk_ref4, the reference divided by 4 (78.125 MHz), except the band counter, which counts fb, and the loss-of-reference detector, the park latch and the pump's holdover, which run on clk_fb4, fb divided by 4, so that they keep running when the reference stops. Every crossing between the domains passes a two-flop synchroniser (`qpll_sync`, `qpll_reset_sync`), and the band count crosses into clk_ref4 as Gray code.
+The control logic is synthesisable SystemVerilog in `logic/`, one module a file, with `qpll_logic` as its top. It runs on clk_ref4, the reference divided by 4 (78.125 MHz), except the band counter, which counts fb, and the loss-of-reference detector, the park latch and the pump's holdover, which run on clk_fb4, fb divided by 4, so that they keep running when the reference stops. Every crossing between the domains passes a two-flop synchroniser (`qpll_sync`, `qpll_reset_sync`), and the band count crosses into clk_ref4 as Gray code. The logic bench checks this on the elaborated netlist (`benches/logic_cdc.py`, Yosys with read_slang): every flop takes its domain from its clock, each input of a flop is traced back through the gates, and a crossing passes only straight into a synchroniser's first stage, as Gray code or the Johnson state, or as an asynchronous control into `qpll_reset_sync`. It finds 18 crossings and none without a synchroniser.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
@@ -125,16 +125,20 @@ Release reset 1 us or more after the supplies are up, because the preset levels 
 | Start | reset synchronised, tail on, `cp_ready` awaited | 3 + 8 |
 | Amplitude | tail code stepped up from 0, one code every 4 cycles, until `amp_low`, with `amp_high` as an alarm | 1 + 4 a code |
 | Kick | `tail_en` low for 2 cycles, so the directed start runs at that code | 2 |
-| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared, with up to three kicks before `seq_fault` | 7 or 8, and a kick and another check for each retry |
-| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled). The band whose count is nearest the target is kept. Band 0 is counted too when every trial lies above the target | 1 + 3 × 26 + 1, and 27 more when band 0 is counted |
-| Reach check | the kept band counted over 40 cycles (1280 at the target), 8 cycles after vctrl is preset at 0.35 V or 0.75 V toward the target. It must pass the target by 3 counts, or one band is stepped and checked again, and `cal_fail` parks the outputs when no band reaches | 53, 106 with a step up, 139 with a step down |
-| Trim | pump trim from the slope between the two counts: the code nearest 32 counts per 0.2 V over the slope | 1 |
-| Acquire | preset released and pump enabled on the same edge once `cp_ready` is read | 2 |
+| Sequence check | `i_leads` read through a synchroniser once the kick's `lor` has cleared, with up to three kicks before `seq_fault`. The search starts on the edge that reads `i_leads` | 7 or 8, and a kick and another check for each retry |
+| Band search | 3-bit successive approximation at the 0.55 V preset, each count 2 cycles of settling and 20 of counting in eighths of an fb period (640 at the target, doubled). The band whose count is nearest the target is kept. Band 0 is counted too when every trial lies above the target | 24 a count, 6 more on the first count after a preset select |
+| Amplitude on the chosen band | the code stepped again from the stored one, at most 2 codes, one read of `amp_low` every 4 cycles, while the reach preset settles | 6 to 12 (8 typical) |
+| Reach check | the kept band counted over 40 cycles (1280 at the target) at the final code, with vctrl preset at 0.35 V or 0.75 V toward the target. It must pass the target by 3 counts. A short reach steps straight to the neighbour's held count in either direction and repeats the amplitude step there, and `cal_fail` parks the outputs when no band reaches | 44, and 8 + 44 with a step |
+| Trim | pump trim from the slope between the mid and reach counts: the code nearest 32 counts per 0.2 V over the slope | 0 |
+| Preset | vctrl back at mid, selected on the reach window's end edge and held 8 cycles (102 ns, against the preset's 76 ns) before the pump is enabled | 6 after the reach count is read |
+| Acquire | preset released and pump enabled on the same edge once `cp_ready` is read | 1 |
 | Lock | `in_window` on 32 cycles in a row sets `locked`, and the park latch then opens the gates | 32 or more after the loop settles |
 
-A step up reuses the count of the band above, which the search has already made, so it adds only a reach count. A step down counts the lower band at 0.55 V first, because the search never counted it.
+Every preset select waits 8 cycles before a count window opens or the pump is enabled, and every band or tail code step waits 2 cycles before a window opens. The worst path (three kicks, tail code 7, coarse counts in bands 4, 2, 1 and 0, and a reach check that steps from band 1 to band 0) takes 337 cycles at reference phase 0.
 
-Lock is lost when `in_window` misses on 4 of 32 cycles, or when `vctrl_low` or `vctrl_high` stays set for 8 cycles. A rail held during acquisition steps the band toward it and acquires again, and any other loss of lock restarts the search.
+A count is valid only if the reference ran through its whole window. A loss of reference, or a loss request that the sequencer has not yet acknowledged, restarts the search from its first count in every state that holds or acts on a count: the counts, the amplitude step, the preset, the first 8 cycles of acquisition and `cal_fail`. The whole search restarts rather than one count, because a loss reaches clk_ref4 up to about 10 cycles after the window in which it fell. For the same reason `cal_fail` shows only 14 cycles after the failed count, so a loss reported late still voids it. A gap of one or two reference periods sets no `lor` (the detector's threshold), and a count that such a gap stretches is acted on.
+
+Lock is lost when `in_window` misses on 4 of 32 cycles, or when `vctrl_low` or `vctrl_high` stays set for 8 cycles. A rail held during acquisition steps the band toward it, repeats the amplitude step, takes a mid and a reach count in the new band and the trim from them, and acquires again. A rail at band 0 or band 7, where no band remains toward it, sets `cal_fail`. Any other loss of lock restarts the search.
 
 The loss-of-reference detector samples a 3-bit Gray counter on the reference in clk_fb4. Locked, the counter moves 3 to 5 between samples, so a sample that moves by 2 or less sets `lor`, at most 14 reference periods after the last edge. Reset and every kick set it too. `lor` turns the pump off (holdover) and sets the park latch, both in clk_fb4. It is synchronised into clk_ref4, where it clears `locked` and restarts acquisition from the held control voltage, and it is held there until the sequencer acknowledges it. The park latch clears only after the synchronised `locked` has fallen and risen again, so after a loss of any length the outputs reopen only on a locked clock.
 
