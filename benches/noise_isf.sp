@@ -10,6 +10,10 @@ grove-quadra oscillator impulse sensitivity
 .include header.spice
 .include netlist.spice
 .include blocks/qvco_osc.spice
+
+* Charge kicks and the tail step, or for a sensitivity run one DC current into one node. The DC
+* current is in the operating point, so the node's slow network (up to 4 ns behind the varactor
+* gate feeds) has settled before the tail turns on.
 .include kicks.spice
 
 * supplies at the corner
@@ -88,7 +92,8 @@ set num_threads=1
 set wr_vecnames
 save v(xosc.ti_p) v(xosc.ti_n) v(xosc.tq_p) v(xosc.tq_n) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p)
 + v(xosc.ei_p) v(xosc.tail) v(d1i_p) v(d1i_n) v(d2i_p) v(d2i_n)
-+ v(xosc.xcore.xpi.xqp.t) v(TAIL_PROBE)
++ v(xosc.xcore.xpi.xqp.t) v(TAIL_PROBE) v(xosc.xcore.vbb) v(xosc.xbi.xva.vap) v(xosc.xbi.xva.van)
++ v(xosc.xbi.xva.vbp) v(xosc.xbi.xva.vbn)
 run
 rusage trantime tranpoints
 let tank = v(xosc.ti_p) - v(xosc.ti_n)
@@ -96,8 +101,10 @@ let quad = v(xosc.tq_p) - v(xosc.tq_n)
 let div1 = v(d1i_p) - v(d1i_n)
 let div2 = v(d2i_p) - v(d2i_n)
 let tail_t = v(TAIL_PROBE)
+let gate_a = (v(xosc.xbi.xva.vap) + v(xosc.xbi.xva.van)) / 2
+let gate_b = (v(xosc.xbi.xva.vbp) + v(xosc.xbi.xva.vbn)) / 2
 wrdata isf.dat tank quad v(xosc.ti_p) v(xosc.xcore.xpi.b_p) v(xosc.xcore.xpi.k_p) v(xosc.ei_p) v(xosc.tail)
-+ div1 div2 v(xosc.xcore.xpi.xqp.t) tail_t
++ div1 div2 v(xosc.xcore.xpi.xqp.t) tail_t v(xosc.xcore.vbb) gate_a gate_b
 quit
 .endc
 .end

@@ -1,7 +1,8 @@
 grove-quadra tail current noise
 
-* tail node voltage, mean over the cycle (set by noise_budget.py)
+* tail node voltage, mean over the cycle, and tail code (set by noise_budget.py)
 .param v_tail=1.0
+.param tail_code0=0 tail_code1=0 tail_code2=1
 
 .include header.spice
 .include netlist.spice
@@ -14,11 +15,11 @@ vvdd vdd 0 {vdd}
 xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
-* Tail block alone at code 4, its current read at the mean tail voltage
+* Tail block alone, its current read at the mean tail voltage
 xtail tail tail_en tail_code0 tail_code1 tail_code2 vbt vdd vcc 0 qvco_tail
-vtail_code0 tail_code0 0 0
-vtail_code1 tail_code1 0 0
-vtail_code2 tail_code2 0 {vdd}
+vtail_code0 tail_code0 0 {tail_code0*vdd}
+vtail_code1 tail_code1 0 {tail_code1*vdd}
+vtail_code2 tail_code2 0 {tail_code2*vdd}
 vtail_en tail_en_drive 0 {vdd}
 rtail_en tail_en_drive tail_en 1k
 vhold hold 0 {v_tail} ac 1

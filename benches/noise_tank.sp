@@ -68,10 +68,6 @@ cw_d2q_n d2q_n 0 8f
 * Norton current of everything on the tank but the switching core, which is off here.
 itest xosc.ti_p xosc.ti_n dc 0 ac 1
 
-* mean of the eight varactor gate voltages, each gate taken to carry an eighth of the gain
-bgate gate_mean 0 v=(v(xosc.xbi.xva.vap)+v(xosc.xbi.xva.van)+v(xosc.xbi.xva.vbp)+v(xosc.xbi.xva.vbn)
-+ +v(xosc.xbq.xva.vap)+v(xosc.xbq.xva.van)+v(xosc.xbq.xva.vbp)+v(xosc.xbq.xva.vbn))/8
-
 .control
 set num_threads=1
 let f_osc = 10e9
@@ -85,18 +81,6 @@ while harmonic < 6
   echo tank_noise harmonic=$&harmonic f=$&f s=$&s
   setplot const
   let harmonic = harmonic + 2
-end
-
-* Read the varactor gates' low-frequency noise, which moves the frequency directly.
-noise v(gate_mean) itest dec 2 1e5 1e8
-setplot previous
-let points = length(frequency)
-let k = 0
-while k < points
-  let f = frequency[k]
-  let s = onoise_spectrum[k]
-  echo gate_noise f=$&f s=$&s
-  let k = k + 1
 end
 quit
 .endc

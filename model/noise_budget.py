@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,6 @@ BOLTZMANN = 1.380649e-23
 DIVIDE = 32
 BAND = (100e3, 100e6)
 REFERENCE_DBC = -140.0
-ISF_VTUNE = 0.55
 LOCK_WINDOW = (0.35, 0.75)
 OFFSET_REPORT = 1e6
 
@@ -54,6 +54,26 @@ PUSH_DELAY = 0.2e-9
 PUSH_SETTLE = 0.8e-9
 PUSH_WINDOW = 0.8e-9
 
+# DC currents into each node for its sensitivity, each moving the node by 10 to 40 mV, and the
+# cycles before the first kick over which the frequency and the node voltages are read
+INJECTIONS = {
+    "vbb": ("xosc.xcore.vbb", 20e-6),
+    "base": ("xosc.xcore.xpi.b_p", 5e-6),
+    "gate_a": ("xosc.xbi.xva.vap", 1e-6),
+    "gate_b": ("xosc.xbi.xva.vbp", 1e-6),
+}
+SENSE_CYCLES = 14
+
+# Devices whose low-frequency noise is counted, by the node through which it moves the frequency.
+# The base group holds one side of one pair; the other three sides count alike by symmetry.
+DEVICE_GROUPS = {
+    "tail": ("xosc.xtail.", "xbias.", "xiref"),
+    "vbb": ("xosc.xcore.xbb.",),
+    "base": ("xosc.xcore.xpi.xqp", "xosc.xcore.xpi.xsp", "xosc.xcore.xpi.xrp", "xosc.xcore.xpi.xrep"),
+    "gates": ("xosc.xbi.xva.", "xosc.xbq.xva."),
+}
+GROUP_OUTPUTS = {"tail": ("tail", 1), "vbb": ("vbb", 1), "base": ("base", 4), "gates": ("gates", 1)}
+
 # Largest rms wander of the kick-free periods about their trend, as a share of the period, for the
 # oscillator to count as settled
 WANDER_LIMIT = 1e-3
@@ -81,6 +101,8 @@ DIVIDER_STAGES = (
 )
 
 SOURCES = ("oscillator", "pump", "filter", "divider", "reference")
+GROUP_NAMES = {"tail": "tail low-frequency", "vbb": "vbb low-frequency", "base": "core sides low-frequency",
+               "gates": "varactor gates"}
 
 
 class BudgetError(Exception):
@@ -149,6 +171,7 @@ def load_params(path):
     except (TypeError, KeyError, ValueError):
         raise BudgetError(f"{path}: vtune_load rows need vtune_v, c_high_f, c_series_f and r_series_ohm") from None
     checked["load"] = np.array(rows)
+    checked["raw"] = params
     checked["corner"] = str(params.get("corner", ""))
     checked["thermal"] = dict(THERMAL_DEFAULT)
     for key in THERMAL_DEFAULT:
@@ -157,33 +180,42 @@ def load_params(path):
     return checked
 
 
-def lock_point(params):
-    """Band and control voltage where the target sits nearest mid-window, and the gain there."""
-    target = DIVIDE * params["reference"]
-    volts, freqs = params["vco_volts"], params["vco_freqs"]
-    best = None
-    for band, curve in enumerate(freqs):
-        if np.any(np.diff(curve) <= 0):
-            continue
-        if not curve[0] <= target <= curve[-1]:
-            continue
-        vtune = float(np.interp(target, curve, volts))
-        if not LOCK_WINDOW[0] <= vtune <= LOCK_WINDOW[1]:
-            continue
-        if best is None or abs(vtune - ISF_VTUNE) < abs(best[1] - ISF_VTUNE):
-            best = (band, vtune)
-    if best is None:
-        raise BudgetError(f"no band reaches {target / 1e9:.3f} GHz within {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
-    band, vtune = best
-    kvco = loop_linear.kvco_at(volts, freqs[band], vtune)
-    f_isf = float(np.interp(ISF_VTUNE, volts, freqs[band]))
-    return {"band": band, "vtune": vtune, "kvco": kvco, "target": target, "f_isf": f_isf}
+def tail_code(params):
+    """The tail code at which the sequencer stops: the first whose amplitude reaches amp_low."""
+    vco = params["raw"].get("vco", {})
+    amplitudes, low = vco.get("amplitude_by_code_v"), vco.get("amp_low_v")
+    if not isinstance(amplitudes, list) or not amplitudes or not isinstance(low, (int, float)):
+        raise BudgetError("params need vco.amplitude_by_code_v and vco.amp_low_v for the tail code")
+    for code, amplitude in enumerate(amplitudes):
+        if isinstance(amplitude, (int, float)) and amplitude >= low:
+            return code
+    return len(amplitudes) - 1
+
+
+def lock_points(params):
+    """The lock points of the lowest and the highest loop bandwidth, as the linear loop finds them
+    over every target, band and trim the sequencer can pick."""
+    try:
+        points = loop_linear.lock_points_from_params(params["raw"], loop_linear.SLOPE_NOMINAL)
+    except (loop_linear.ParamsError, KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"no lock points: {error}") from None
+    points = [point for point in points if LOCK_WINDOW[0] <= point["vtune"] <= LOCK_WINDOW[1]]
+    if not points:
+        raise BudgetError(f"no band locks within {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
+    chosen = {"lowest bandwidth": min(points, key=lambda point: point["bandwidth_mhz"]),
+              "highest bandwidth": max(points, key=lambda point: point["bandwidth_mhz"])}
+    result = {}
+    for name, point in chosen.items():
+        result[name] = {"band": int(point["band"]), "vtune": float(point["vtune"]), "kvco": float(point["kvco"]),
+                        "target": float(point["target"]), "icp": float(point["icp"]), "trim": int(point["code"]),
+                        "bandwidth_mhz": float(point["bandwidth_mhz"]), "name": name}
+    return result
 
 
 def make_loop(params, point):
     load = params["load"]
     values = tuple(float(np.interp(point["vtune"], load[:, 0], load[:, column])) for column in (1, 2, 3))
-    loop = loop_linear.Loop(params["icp"], point["kvco"], load=values, **params["filter"])
+    loop = loop_linear.Loop(point.get("icp", params["icp"]), point["kvco"], load=values, **params["filter"])
     return loop, values
 
 
@@ -472,23 +504,93 @@ def kick_source(kicks, push_start=None):
     return "\n".join(lines) + "\n"
 
 
-def run_isf(out, point, params):
-    period = 1 / point["f_isf"]
+ISF_NAMES = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.xpi.b_p)", "v(xosc.xcore.xpi.k_p)", "v(xosc.ei_p)",
+             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xpi.xqp.t)", "tail_t", "v(xosc.xcore.vbb)", "gate_a",
+             "gate_b"]
+
+
+def code_params(code):
+    return {f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)}
+
+
+def oscillator_run(out, name, point, params, code, stop, source):
+    values = dict(band_params(point["band"]), **code_params(code), vtune_level=point["vtune"], tstop=stop,
+                  **params["thermal"])
+    deck = set_params(deck_text("isf"), values)
+    folder, _, seconds = simulate(out, name, deck, {"kicks.spice": source})
+    try:
+        data = measure.read_wrdata(folder / "isf.dat", ISF_NAMES)
+    except measure.MeasureError as error:
+        raise BudgetError(str(error)) from None
+    return data, seconds
+
+
+def run_isf(out, point, params, code, tag):
+    period = 1 / point["target"]
     kicks = kick_schedule(period)
     push_start = kicks[-1][0] + PAIR_GAP * period + PUSH_DELAY
     stop = push_start + PUSH_SETTLE + PUSH_WINDOW
-    values = dict(band_params(point["band"]), vtune_level=ISF_VTUNE, tstop=stop, **params["thermal"])
-    deck = set_params(deck_text("isf"), values)
-    progress(f"kick run: band {point['band']} at {ISF_VTUNE} V, {KICK_PAIRS} pairs of {KICK_CHARGE * 1e15:.1f} "
-             f"and {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC kicks into the I tank, {stop * 1e9:.1f} ns")
-    folder, _, seconds = simulate(out, "isf", deck, {"kicks.spice": kick_source(kicks, push_start)})
-    names = ["tank", "quad", "v(xosc.ti_p)", "v(xosc.xcore.xpi.b_p)", "v(xosc.xcore.xpi.k_p)", "v(xosc.ei_p)",
-             "v(xosc.tail)", "div1", "div2", "v(xosc.xcore.xpi.xqp.t)", "tail_t"]
-    try:
-        data = measure.read_wrdata(folder / "isf.dat", names)
-    except measure.MeasureError as error:
-        raise BudgetError(str(error)) from None
+    progress(f"kick run: band {point['band']} at {point['vtune']:.3f} V, tail code {code}, {KICK_PAIRS} pairs of "
+             f"{KICK_CHARGE * 1e15:.1f} and {KICK_CHARGE * KICK_RATIO * 1e15:.1f} fC kicks into the I tank, "
+             f"{stop * 1e9:.1f} ns")
+    data, seconds = oscillator_run(out, f"{tag}_isf", point, params, code, stop, kick_source(kicks, push_start))
     return kicks, push_start, data, seconds
+
+
+def run_injections(out, point, params, code, tag):
+    """One short run of the oscillator for each node of INJECTIONS, its DC current in from the start."""
+    runs, seconds = {}, 0.0
+    stop = ISF_SETTLE + 0.1e-9
+    for name, (node, current) in INJECTIONS.items():
+        source = f"* sensitivity injection\niinject 0 {node} dc {current:.6e}\n"
+        data, spent = oscillator_run(out, f"{tag}_inject_{name}", point, params, code, stop, source)
+        runs[name] = data
+        seconds += spent
+    return runs, seconds
+
+
+def window_reading(data, period):
+    """Frequency and the mean of every column over the whole cycles of the window before the first kick."""
+    t, tank = data["tank"]
+    start = ISF_SETTLE - (SENSE_CYCLES + 0.25) * period
+    stop = ISF_SETTLE - 0.25 * period
+    rise = crossings(t, tank, True)
+    rise = rise[(rise >= start) & (rise <= stop)]
+    if rise.size < SENSE_CYCLES // 2:
+        raise BudgetError(f"only {rise.size} cycles in the sensitivity window")
+    reading = {"frequency": 1 / np.polyfit(np.arange(rise.size), rise, 1)[0]}
+    for name, (times, values) in data.items():
+        chosen = (times >= rise[0]) & (times <= rise[-1])
+        if np.count_nonzero(chosen) < 10:
+            raise BudgetError(f"{name}: too few samples in the sensitivity window")
+        times, values = times[chosen], values[chosen]
+        area = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+        reading[name] = float(area / (times[-1] - times[0]))
+    return reading
+
+
+def sensitivities(reference, runs, period):
+    """Frequency per ampere at vbb and at one base, and per volt of each varactor half's gates.
+
+    Each run reads against the kick run over the same window before its first kick, so that both
+    share the start-up and the thermal drift. A gate injection moves its own gate most, its partner
+    and the other half's gates through the shared divider, so the two halves' sensitivities are
+    solved from the two runs together.
+    """
+    base = window_reading(reference, period)
+    readings = {name: window_reading(data, period) for name, data in runs.items()}
+    moved = {name: {key: reading[key] - base[key] for key in ("frequency", "gate_a", "gate_b",
+                                                                "v(xosc.xcore.vbb)", "v(xosc.xcore.xpi.b_p)")}
+             for name, reading in readings.items()}
+    result = {"moved": moved, "reference_hz": base["frequency"]}
+    for name in ("vbb", "base"):
+        result[name] = moved[name]["frequency"] / INJECTIONS[name][1]
+    shifts = np.array([[moved[name]["gate_a"], moved[name]["gate_b"]] for name in ("gate_a", "gate_b")])
+    if abs(np.linalg.det(shifts)) < 1e-3 * np.max(np.abs(shifts)) ** 2:
+        raise BudgetError("the two gate injections moved the halves alike, so their sensitivities cannot be told apart")
+    half = np.linalg.solve(shifts, [moved["gate_a"]["frequency"], moved["gate_b"]["frequency"]])
+    result["gate_a"], result["gate_b"] = (float(value) for value in half)
+    return result
 
 
 def pushing(table, kicks, data, push_start):
@@ -582,74 +684,164 @@ def bias_cycle(data, kicks):
     window = (t >= start) & (t <= rise[-1])
     points["t_core"] = float(np.mean(data["v(xosc.xcore.xpi.xqp.t)"][1][window]))
     points["tail"] = float(np.mean(data["v(xosc.tail)"][1][window]))
+    points["vbb"] = float(np.mean(data["v(xosc.xcore.vbb)"][1][window]))
     return points
 
 
-def run_core(out, bias):
-    deck = set_params(deck_text("core"), {"t_core": bias["t_core"]})
+def run_core(out, bias, tag=""):
+    """White collector current density of one core device at each bias point of the cycle."""
+    deck = set_params(deck_text("core"), {"t_core": bias["t_core"], "v_vbb": bias["vbb"]})
+    half = PHASES // 2
     for name, key in (("vc_phase", "collector"), ("vb_phase", "base"), ("ve_phase", "emitter")):
-        words = " ".join(f"{value:.6f}" for value in bias[key])
-        deck = set_control(deck, rf"^compose {name} values .*$", f"compose {name} values {words}")
+        for suffix, shift in (("", 0), ("n", half)):
+            words = " ".join(f"{value:.6f}" for value in np.roll(bias[key], -shift))
+            label = name.replace("_phase", f"{suffix}_phase")
+            deck = set_control(deck, rf"^compose {label} values .*$", f"compose {label} values {words}")
     deck = set_control(deck, r"^set phases = .*$", "set phases = ( " + " ".join(str(k) for k in range(PHASES)) + " )")
-    _, text, seconds = simulate(out, "core", deck)
+    _, text, seconds = simulate(out, f"{tag}_core" if tag else "core", deck)
     biases = echo_records(text, "core_bias")
     noises = echo_records(text, "core_noise")
-    if len(biases) != PHASES:
-        raise BudgetError(f"core run gave {len(biases)} of {PHASES} phases")
-    current = np.array([row["ic"] for row in biases])
-
-    # Split each phase's spectrum into its white level at the carrier and its low-frequency excess
-    f = np.array([row["f"] for row in noises if row["phase"] == 0])
-    if f.size < 5 or np.any(np.diff(f) <= 0) or f[0] > BAND[0] or f[-1] < 1e10:
-        raise BudgetError("core run must cover the offsets and 10 GHz")
-    spectra = np.zeros((PHASES, f.size))
+    if len(biases) != PHASES or len(noises) != PHASES:
+        raise BudgetError(f"core run gave {len(biases)} bias points and {len(noises)} noise points of {PHASES}")
+    white = np.zeros(PHASES)
     for row in noises:
         phase = int(round(row["phase"]))
-        matches = np.nonzero(np.isclose(f, row["f"], rtol=1e-6))[0]
-        if not 0 <= phase < PHASES or matches.size != 1:
-            raise BudgetError(f"core run gave an unexpected point at phase {row['phase']}, {row['f']} Hz")
-        spectra[phase, matches[0]] = row["s"] ** 2
-    if np.count_nonzero(spectra) != spectra.size:
-        raise BudgetError("core run left points out")
-    white = spectra[:, -1]
-    low = np.clip(spectra - white[:, None], 0, None)
-    return {"current": current, "white": white, "f": f, "low": low}, seconds
+        if not 0 <= phase < PHASES or white[phase] != 0:
+            raise BudgetError(f"core run gave an unexpected point at phase {row['phase']}")
+        white[phase] = row["s"] ** 2
+    if not np.all(white > 0):
+        raise BudgetError("core run left phases out")
+    current = np.array([row["ic"] for row in sorted(biases, key=lambda row: row["phase"])])
+    return {"current": current, "white": white}, seconds
 
 
-def run_tail(out, v_tail):
-    """Tail current density: white near the carrier's harmonics, and its excess at the offsets,
-    which holds the bias block's noise on vbt as well as flicker."""
-    deck = set_params(deck_text("tail"), {"v_tail": v_tail})
-    _, text, seconds = simulate(out, "tail", deck)
+def run_tail(out, v_tail, code, tag=""):
+    """White current density of the tail block near the carrier's harmonics."""
+    deck = set_params(deck_text("tail"), dict(v_tail=v_tail, **code_params(code)))
+    _, text, seconds = simulate(out, f"{tag}_tail" if tag else "tail", deck)
     bias = echo_records(text, "tail_bias")[0]
     rows = echo_records(text, "tail_noise")
     f = np.array([row["f"] for row in rows])
     density = np.array([row["s"] for row in rows]) ** 2
-    if f.size < 5 or np.any(np.diff(f) <= 0) or f[0] > BAND[0] or f[-1] < 1e10:
-        raise BudgetError("tail run must cover the offsets and 10 GHz")
-    white = float(density[-1])
-    return {"current": bias["itail"], "white": white, "f": f, "low": np.clip(density - white, 0, None)}, seconds
+    if f.size < 5 or np.any(np.diff(f) <= 0) or f[-1] < 1e10:
+        raise BudgetError("tail run must reach 10 GHz")
+    return {"current": bias["itail"], "white": float(density[-1])}, seconds
 
 
-def run_tank(out, point, f_osc):
-    deck = set_params(deck_text("tank"), dict(band_params(point["band"]), vtune_level=ISF_VTUNE))
+def run_tank(out, point, f_osc, code, tag=""):
+    deck = set_params(deck_text("tank"), dict(band_params(point["band"]), **code_params(code),
+                                              vtune_level=point["vtune"]))
     deck = set_control(deck, r"^let f_osc = .*$", f"let f_osc = {f_osc:.6e}")
-    _, text, seconds = simulate(out, "tank", deck)
+    _, text, seconds = simulate(out, f"{tag}_tank" if tag else "tank", deck)
     harmonics = {int(round(row["harmonic"])): row["s"] for row in echo_records(text, "tank_noise")}
     if sorted(harmonics) != [1, 3, 5]:
         raise BudgetError(f"tank run gave harmonics {sorted(harmonics)}, expected 1, 3 and 5")
     densities = [0.0] * 6
     for n, value in harmonics.items():
         densities[n] = value ** 2
-    gate = echo_records(text, "gate_noise")
-    gate_f = np.array([row["f"] for row in gate])
-    gate_v = np.array([row["s"] for row in gate]) ** 2
-    return {"densities": densities, "gate_f": gate_f, "gate_v2": gate_v}, seconds
+    return {"densities": densities}, seconds
 
 
-def run_pump(out, vtune):
-    deck = set_params(deck_text("pump"), {"v_lock": vtune})
-    _, text, seconds = simulate(out, "pump", deck)
+# Low-frequency noise by device
+
+def read_noise_raw(path):
+    """Frequency, input and output noise and each device's output noise (densities, not squared)
+    from an ASCII raw file of a noise analysis run with one point per summary."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path}: not written")
+    lines = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        head = lines.index("Variables:")
+        names = [lines[head + 1 + k].split()[1] for k in range(count)]
+        values = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise BudgetError(f"{path}: not a noise raw file") from None
+    words = " ".join(lines[values + 1:]).split()
+    if len(words) != points * (count + 1) or points < 2:
+        raise BudgetError(f"{path}: {len(words)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BudgetError(f"{path}: unreadable values") from None
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index])
+    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if name not in columns:
+            raise BudgetError(f"{path}: no {name}")
+    devices = {}
+    for name, column in columns.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        # A generator of a device is the device's own vector with a suffix
+        if "_" in name[7:] and name.rsplit("_", 1)[0] in columns:
+            continue
+        devices[device_label(name[7:])] = column
+    return columns["frequency"], columns["inoise_spectrum"], columns["onoise_spectrum"], devices
+
+
+def device_label(name):
+    """Instance path of a device from its noise vector name: q.xosc.xtail.xq0a.qnpn13g2 gives
+    xosc.xtail.xq0a."""
+    parts = name.split(".")
+    if len(parts) > 2 and len(parts[0]) == 1:
+        parts = parts[1:-1]
+    return ".".join(parts)
+
+
+def group_of(label):
+    for group, prefixes in DEVICE_GROUPS.items():
+        if any(label.startswith(prefix) for prefix in prefixes):
+            return group
+    return None
+
+
+def frequency_noise(outputs, sense):
+    """Frequency noise density (Hz^2/Hz) of each counted device on the offsets of the DC run.
+
+    For the tail, vbb and the base, a device's output noise over the test current's transfer is the
+    current that would do the same at the injection node, and the injection's sensitivity turns it
+    into frequency. The gates' output is already in Hz. The base's devices stand for the four sides
+    of the two pairs, which are alike by symmetry.
+    """
+    f = None
+    noise = {}
+    for group, (output, weight) in GROUP_OUTPUTS.items():
+        grid, inoise, onoise, devices = outputs[output]
+        if f is None:
+            f = grid
+        elif grid.shape != f.shape or not np.allclose(grid, f, rtol=1e-6):
+            raise BudgetError("the DC run's analyses do not share their offsets")
+        if group == "gates":
+            scale = np.ones_like(grid)
+        else:
+            if np.any(inoise <= 0) or np.any(onoise <= 0):
+                raise BudgetError(f"{group}: the DC run gave no transfer from the test current")
+            scale = sense[group] * inoise / onoise
+        counted = [label for label in devices if group_of(label) == group]
+        if not counted:
+            raise BudgetError(f"{group}: the DC run lists none of its devices")
+        for label in counted:
+            noise[label] = (weight * (scale * devices[label]) ** 2, group)
+    return f, noise
+
+
+def run_dc(out, point, code, sense, tag=""):
+    values = dict(band_params(point["band"]), **code_params(code), vtune_level=point["vtune"],
+                  s_gate_a=sense["gate_a"] / 2, s_gate_b=sense["gate_b"] / 2)
+    deck = set_params(deck_text("dc"), values)
+    folder, text, seconds = simulate(out, f"{tag}_dc" if tag else "dc", deck)
+    bias = echo_records(text, "dc_bias")[0]
+    outputs = {name: read_noise_raw(folder / f"dc_{name}.raw") for name in ("tail", "vbb", "base", "gates")}
+    f, noise = frequency_noise(outputs, sense)
+    return {"f": f, "devices": noise, "bias": bias}, seconds
+
+
+def run_pump(out, vtune, trim, tag=""):
+    deck = set_params(deck_text("pump"), {"v_lock": vtune, "trim0_level": trim & 1, "trim1_level": trim >> 1})
+    _, text, seconds = simulate(out, f"{tag}_pump" if tag else "pump", deck)
     rows = echo_records(text, "pump_noise")
     f = np.array([row["f"] for row in rows])
     density = np.array([row["s"] for row in rows]) ** 2
@@ -687,11 +879,13 @@ def divider_jitter(data, temperature):
 
 # Budget
 
-def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, push, f=None):
-    """One-sided output phase noise of each source in rad^2/Hz over f, and the oscillator's L."""
+def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, low, f=None):
+    """One-sided output phase noise of each source in rad^2/Hz over f, the oscillator's L, its parts
+    and each counted device's L."""
     f = band_grid() if f is None else np.asarray(f, dtype=float)
     carrier = point["target"]
     f_ref = params["reference"]
+    icp = point.get("icp", params["icp"])
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
     loop, load = make_loop(params, point)
     gain = loop.open_loop(f)
@@ -710,45 +904,33 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
     current = np.interp(grid, np.arange(PHASES) / PHASES, core["current"], period=1)
     share = current / (4 * np.mean(current))
 
-    # Four core devices, equal by the symmetry of the two tanks. Their white noise goes through the
-    # ISF of the collector node. At low frequency the coil and the secondary short a device's noise
-    # current from vcc to the tail node, where it acts as tail current, so it goes through the pushing.
+    # Four core devices, equal by the symmetry of the two tanks, their white noise through the ISF
     core_white_l = 4 * cyclostationary_phase_noise(h, white_core, f) * scale
-    core_low = np.mean(core["low"], axis=0)
-    core_low = np.exp(np.interp(np.log(f), np.log(core["f"]), np.log(np.maximum(core_low, 1e-40))))
-    core_low_l = push ** 2 * 4 * core_low / f ** 2 / 2
 
-    # Tail noise splits into the four devices by their currents
+    # The tail's white noise near the carrier's harmonics splits into the four devices by their currents
     h_tail = sum(np.roll(share, -k * grid.size // 4) * shifted(k / 4) for k in range(4))
-
-    # The tail's white noise near the carrier's harmonics goes through the ISF. Its low-frequency
-    # noise goes through the measured pushing, because the current split at the DC bias points
-    # leaves out how the amplitude settles and gets the pushing wrong in sign and size.
-    tail_low = np.interp(np.log(f), np.log(tail["f"]), tail["low"])
     tail_white_l = np.mean(h_tail ** 2) * tail["white"] / (2 * (2 * np.pi * f) ** 2) * scale
-    tail_low_l = push ** 2 * tail_low / f ** 2 / 2
-    split = float(np.mean(h_tail)) / (2 * np.pi) * math.sqrt(scale)
 
     # Tank, bank, pre-buffers and loads, a differential Norton current on each tank
     h_diff = h - shifted(0.5)
-    tank_l = 2 * stationary_phase_noise(h_diff, tank["densities"], f)
+    tank_l = 2 * stationary_phase_noise(h_diff, tank["densities"], f) * scale
 
-    # Varactor gate feeds move the frequency directly; their mean noise with equal weight
-    gate_v2 = np.exp(np.interp(np.log(f), np.log(tank["gate_f"]), np.log(tank["gate_v2"])))
-    gate_l = point["kvco"] ** 2 * gate_v2 / f ** 2 / 2
-
-    # Scale each to the carrier: the kick run's period may differ from the target's
-    oscillator_l = core_white_l + core_low_l + tail_white_l + tail_low_l + tank_l * scale + gate_l
-    parts = {"core white": core_white_l, "core low-frequency": core_low_l, "tail white": tail_white_l,
-             "tail low-frequency": tail_low_l, "tank": tank_l * scale, "varactor gates": gate_l}
-    progress(f"tail current pushes the frequency by {push / 1e9:.1f} MHz/mA at the step "
-             f"({split / 1e9:.1f} MHz/mA from the current split at the bias points)")
+    # Low-frequency noise of each counted device through its node's measured sensitivity
+    devices = {}
+    log_f = np.log(low["f"])
+    for label, (density, group) in low["devices"].items():
+        fm = np.exp(np.interp(np.log(f), log_f, np.log(np.maximum(density, 1e-60))))
+        devices[label] = (fm / f ** 2 / 2, group)
+    parts = {"core white": core_white_l, "tail white": tail_white_l, "tank": tank_l}
+    for group, name in GROUP_NAMES.items():
+        parts[name] = sum((value for value, owner in devices.values() if owner == group), np.zeros_like(f))
+    oscillator_l = sum(parts.values())
     oscillator = 2 * oscillator_l * error
 
     # Pump, on for the reset pulse of each reference cycle
     on_fraction = params["reset_pulse"] * f_ref
     pump_density = np.exp(np.interp(np.log(f), np.log(pump["f"]), np.log(pump["density"])))
-    to_output = (2 * np.pi * DIVIDE / params["icp"]) ** 2 * closed
+    to_output = (2 * np.pi * DIVIDE / icp) ** 2 * closed
     pump_phase = on_fraction * pump_density * to_output
 
     # Filter resistors
@@ -767,7 +949,8 @@ def budget(params, point, isf, core, tail, tank, pump, dividers, temperature, pu
 
     spectra = {"oscillator": oscillator, "pump": pump_phase, "filter": filter_phase,
                "divider": divider_phase, "reference": reference_phase}
-    return f, spectra, oscillator_l, parts, loop
+    shares = {"error": error, "devices": devices}
+    return f, spectra, oscillator_l, parts, loop, shares
 
 
 def report(f, spectra, carrier):
@@ -776,7 +959,23 @@ def report(f, spectra, carrier):
     return jitters, total
 
 
-def plot(path, f, spectra, oscillator_l, corner):
+def device_shares(f, oscillator_l, parts, shares, total_jitter, carrier):
+    """Each counted device's and each white part's L at 1 MHz, its share of the oscillator's L there
+    and its share of the output jitter's variance, largest first."""
+    at = int(np.argmin(np.abs(f - OFFSET_REPORT)))
+    rows = []
+    entries = [(f"{label} x4" if group == "base" else label, value)
+               for label, (value, group) in shares["devices"].items()]
+    entries += [(f"{name} (ISF)", parts[name]) for name in ("core white", "tail white", "tank")]
+    for label, density in entries:
+        variance = jitter_seconds(f, 2 * density * shares["error"], carrier) ** 2
+        rows.append({"device": label, "l_1mhz_dbc_hz": 10 * math.log10(max(density[at], 1e-30)),
+                     "share_l_pct": 100 * density[at] / oscillator_l[at],
+                     "share_jitter_pct": 100 * variance / total_jitter ** 2})
+    return sorted(rows, key=lambda row: -row["share_l_pct"])
+
+
+def plot(path, f, spectra, oscillator_l, parts, title):
     try:
         import matplotlib
     except ImportError:
@@ -784,28 +983,119 @@ def plot(path, f, spectra, oscillator_l, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
     total = sum(spectra.values())
     for name in SOURCES:
         axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name)
     axes.semilogx(f, 10 * np.log10(total / 2), "k", linewidth=2, label="total")
     axes.semilogx(f, 10 * np.log10(oscillator_l), "k:", label="oscillator, free running")
+    for name in ("tail low-frequency", "varactor gates", "core sides low-frequency", "core white"):
+        axes.semilogx(f, 10 * np.log10(np.maximum(parts[name], 1e-30)), "--", linewidth=0.8,
+                      label=f"free running: {name}")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source, {corner} (estimate)")
+    axes.set_title(title, fontsize=9)
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=6.5, ncol=2)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
+
+
+def run_point(out, params, point, code, corner, temperature, tag):
+    """Every deck and the budget at one lock point; returns its summary and what the plot needs."""
+    seconds = {}
+    kicks, push_start, data, seconds["isf"] = run_isf(out, point, params, code, tag)
+    isf = analyse_isf(kicks, data)
+    push = pushing(isf["table"], kicks, data, push_start)
+    f_osc = 1 / isf["period"]
+    gamma_rms = isf["q_max"] * float(np.sqrt(np.mean(fourier_eval(isf["coefficients"], np.arange(256) / 256) ** 2)))
+    progress(f"{tag}: oscillator at {f_osc / 1e9:.4f} GHz, {isf['amplitude']:.3f} V a side, ISF rms {gamma_rms:.3f} "
+             f"(q_max {isf['q_max'] * 1e15:.1f} fC), fit residual {isf['residual_rms'] * isf['q_max']:.3f}, "
+             f"large over small kicks {isf['linearity']:.3f}")
+
+    runs, seconds["injections"] = run_injections(out, point, params, code, tag)
+    sense = sensitivities(data, runs, isf["period"])
+    sense["tail"] = push
+    progress(f"{tag}: sensitivities by injection at each node, read against the kick run over "
+             f"{SENSE_CYCLES} cycles before its first kick (reference {sense['reference_hz'] / 1e9:.4f} GHz):")
+    progress(f"{tag}:   tail {push / 1e9:.2f} MHz/mA (a {PUSH_CURRENT * 1e3:.2f} mA step after the kicks)")
+    for name in ("vbb", "base", "gate_a", "gate_b"):
+        moved = sense["moved"][name]
+        node, current = INJECTIONS[name]
+        unit = f"{sense[name] / 1e9:.2f} MHz/mA" if name in ("vbb", "base") else \
+            f"{sense[name] / 1e6:.1f} MHz/V of the I bank's half {name[-1]} gates"
+        progress(f"{tag}:   {name} ({current * 1e6:.0f} uA into {node}): {moved['frequency'] / 1e6:+.3f} MHz, "
+                 f"vbb {moved['v(xosc.xcore.vbb)'] * 1e3:+.2f} mV, "
+                 f"base {moved['v(xosc.xcore.xpi.b_p)'] * 1e3:+.2f} mV, "
+                 f"gates a {moved['gate_a'] * 1e3:+.2f} mV, b {moved['gate_b'] * 1e3:+.2f} mV; {unit}")
+
+    bias = bias_cycle(data, kicks)
+    core, seconds["core"] = run_core(out, bias, tag)
+    tail, seconds["tail"] = run_tail(out, bias["tail"], code, tag)
+    tank, seconds["tank"] = run_tank(out, point, f_osc, code, tag)
+    pump, seconds["pump"] = run_pump(out, point["vtune"], point["trim"], tag)
+    low, seconds["dc"] = run_dc(out, point, code, sense, tag)
+    dividers = divider_jitter(data, temperature)
+    minutes = sum(seconds.values()) / 60
+    progress(f"{tag}: decks took {minutes:.2f} minutes of one core")
+    progress(f"{tag}: core current {np.min(core['current']) * 1e3:.2f} to {np.max(core['current']) * 1e3:.2f} mA "
+             f"through the cycle, tail block {tail['current'] * 1e3:.2f} mA at {bias['tail']:.3f} V")
+
+    f, spectra, oscillator_l, parts, loop, shares = budget(params, point, isf, core, tail, tank, pump, dividers,
+                                                           temperature, low)
+    figures = loop.figures()
+    at = int(np.argmin(np.abs(f - OFFSET_REPORT)))
+    jitters, total = report(f, spectra, point["target"])
+    l_1mhz = 10 * math.log10(oscillator_l[at])
+    progress(f"{tag}: loop bandwidth {figures['bandwidth_mhz']:.2f} MHz, phase margin "
+             f"{figures['phase_margin_deg']:.1f} degrees at trim {point['trim']}")
+    for name, values in parts.items():
+        progress(f"{tag}: oscillator {name}: {10 * math.log10(max(values[at], 1e-30)):.1f} dBc/Hz at 1 MHz")
+    rows = device_shares(f, oscillator_l, parts, shares, total, point["target"])
+    heading = (f"{corner}, {point['name']} (band {point['band']}, vtune {point['vtune']:.3f} V, "
+               f"{point['target'] / 1e9:.2f} GHz, trim {point['trim']}, bandwidth {figures['bandwidth_mhz']:.2f} MHz): "
+               f"oscillator {l_1mhz:.1f} dBc/Hz at 1 MHz, jitter {total * 1e12:.4f} ps")
+    lines = [f"noise_by_device: {heading}"]
+    lines.append(f"noise_by_device: {'device':44s} {'dBc/Hz':>8s} {'% of L':>7s} {'% of jitter':>11s}")
+    shown = [row for row in rows if row["share_l_pct"] >= 0.5 or row["share_jitter_pct"] >= 0.5]
+    for row in shown:
+        lines.append(f"noise_by_device: {row['device']:44s} {row['l_1mhz_dbc_hz']:8.1f} {row['share_l_pct']:7.1f} "
+                     f"{row['share_jitter_pct']:11.2f}")
+    rest = [row for row in rows if row not in shown]
+    lines.append(f"noise_by_device: {f'{len(rest)} further devices':44s} {'':8s} "
+                 f"{sum(row['share_l_pct'] for row in rest):7.1f} {sum(row['share_jitter_pct'] for row in rest):11.2f}")
+    for name in SOURCES:
+        lines.append(f"noise_by_device: {'loop source: ' + name:44s} {'':8s} {'':7s} "
+                     f"{100 * jitters[name] ** 2 / total ** 2:11.2f}")
+    lines.append(f"vco_phase_noise_1mhz_dbc_hz = {l_1mhz:.2f}")
+    for name in SOURCES:
+        lines.append(f"jitter_{name}_ps = {jitters[name] * 1e12:.4f}")
+    lines.append(f"jitter_ps = {total * 1e12:.4f}")
+
+    summary = {
+        "lock": point, "tail_code": code, "bandwidth_mhz": figures["bandwidth_mhz"],
+        "vco_phase_noise_1mhz_dbc_hz": l_1mhz, "jitter_ps": total * 1e12,
+        "jitter_by_source_ps": {name: value * 1e12 for name, value in jitters.items()},
+        "oscillator_parts_1mhz_dbc_hz": {name: 10 * math.log10(max(values[at], 1e-30))
+                                         for name, values in parts.items()},
+        "by_device": rows, "isf_linearity": isf["linearity"], "isf_gamma_rms": gamma_rms, "minutes": minutes,
+        "sensitivity": {"tail_hz_per_a": push, "vbb_hz_per_a": sense["vbb"], "base_hz_per_a": sense["base"],
+                        "gate_a_hz_per_v": sense["gate_a"], "gate_b_hz_per_v": sense["gate_b"],
+                        "moved": sense["moved"]},
+        "divider_edge_jitter_fs": {stage["name"]: stage["jitter_s"] * 1e15 for stage in dividers},
+    }
+    title = (f"Output phase noise by source, {corner}, {point['name']} ({figures['bandwidth_mhz']:.2f} MHz), "
+             f"estimate")
+    return summary, lines, (f, spectra, oscillator_l, parts, title)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", required=True, help="params.json of the corner")
     parser.add_argument("--out", required=True, help="folder for the decks and results")
-    parser.add_argument("--plot", help="PNG of the phase noise by source")
+    parser.add_argument("--plot", help="PNG of the phase noise by source at the lock point of the larger jitter")
     args = parser.parse_args()
 
     try:
@@ -816,71 +1106,43 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER") or params["corner"] or "unknown"
         if params["corner"] and params["corner"] != corner:
             raise BudgetError(f"{args.params} holds corner {params['corner']}, the run is at {corner}")
-        point = lock_point(params)
-        progress(f"jitter_ps is an estimate: ngspice devices are silent in transient, so the oscillator's "
-                 f"phase noise comes from its impulse sensitivity and the devices' .noise, and the other "
-                 f"sources from .noise or stated small-signal estimates, each shaped by the linear loop")
-        progress(f"corner {corner}, lock at band {point['band']}, vtune {point['vtune']:.3f} V, "
-                 f"Kvco {point['kvco'] / 1e9:.3f} GHz/V")
+        points = lock_points(params)
+        code = tail_code(params)
+        progress("jitter_ps is an estimate: ngspice devices are silent in transient, so the oscillator's phase "
+                 "noise comes from its impulse sensitivity and the devices' .noise, the low-frequency noise "
+                 "through each node's sensitivity measured by injection there, and the other sources from .noise "
+                 "or stated small-signal estimates, each shaped by the linear loop")
+        for point in points.values():
+            progress(f"corner {corner}, {point['name']}: band {point['band']}, vtune {point['vtune']:.3f} V at "
+                     f"{point['target'] / 1e9:.2f} GHz, Kvco {point['kvco'] / 1e9:.3f} GHz/V, trim {point['trim']}, "
+                     f"{point['bandwidth_mhz']:.2f} MHz; tail code {code}")
 
-        kicks, push_start, data, seconds_isf = run_isf(out, point, params)
-        isf = analyse_isf(kicks, data)
-        push = pushing(isf["table"], kicks, data, push_start)
-        f_osc = 1 / isf["period"]
-        gamma_rms = isf["q_max"] * float(np.sqrt(np.mean(fourier_eval(isf["coefficients"], np.arange(256) / 256) ** 2)))
-        progress(f"oscillator at {f_osc / 1e9:.4f} GHz, {isf['amplitude']:.3f} V a side, ISF rms {gamma_rms:.3f} "
-                 f"(q_max {isf['q_max'] * 1e15:.1f} fC), fit residual {isf['residual_rms'] * isf['q_max']:.3f}, "
-                 f"large over small kicks {isf['linearity']:.3f}")
+        # Run the two lock points side by side, one ngspice each, as the bench's own decks run
+        summaries, drawings = {}, {}
+        with ThreadPoolExecutor(len(points)) as pool:
+            futures = {name: pool.submit(run_point, out, params, point, code, corner, temperature, name.split()[0])
+                       for name, point in points.items()}
+        for name, future in futures.items():
+            summaries[name], lines, drawings[name] = future.result()
+            print("\n".join(lines), flush=True)
 
-        bias = bias_cycle(data, kicks)
-        core, seconds_core = run_core(out, bias)
-        tail, seconds_tail = run_tail(out, bias["tail"])
-        tank, seconds_tank = run_tank(out, point, f_osc)
-        pump, seconds_pump = run_pump(out, point["vtune"])
-        dividers = divider_jitter(data, temperature)
-        minutes = (seconds_isf + seconds_core + seconds_tail + seconds_tank + seconds_pump) / 60
-        progress(f"decks took {minutes:.2f} minutes of one core")
-        progress(f"core current {np.min(core['current']) * 1e3:.2f} to {np.max(core['current']) * 1e3:.2f} mA "
-                 f"through the cycle, tail {tail['current'] * 1e3:.2f} mA")
-        for stage in dividers:
-            progress(f"{stage['name']}: slew {stage['slew_v_s'] / 1e9:.1f} V/ns, edge jitter "
-                     f"{stage['jitter_s'] * 1e15:.1f} fs")
-
-        f, spectra, oscillator_l, parts, loop = budget(params, point, isf, core, tail, tank, pump, dividers,
-                                                       temperature, push)
-        figures = loop.figures()
-        progress(f"loop at the lock point: bandwidth {figures['bandwidth_mhz']:.2f} MHz, "
-                 f"phase margin {figures['phase_margin_deg']:.1f} degrees")
-        at = int(np.argmin(np.abs(f - OFFSET_REPORT)))
-        for name, values in parts.items():
-            progress(f"oscillator {name}: {10 * math.log10(values[at]):.1f} dBc/Hz at 1 MHz")
-        progress("white densities near the carrier's harmonics give the 1/f^2 region through the ISF; "
-                 "the low-frequency noise of the core and tail devices and their bias (flicker and the base "
-                 "and bias networks' thermal noise, from .noise at the offsets) goes through the measured "
-                 "pushing, and its flicker gives the 1/f^3 region")
-        jitters, total = report(f, spectra, point["target"])
-
-        l_1mhz = 10 * math.log10(oscillator_l[at])
-        print(f"vco_phase_noise_1mhz_dbc_hz = {l_1mhz:.2f}")
-        for name in SOURCES:
-            print(f"jitter_{name}_ps = {jitters[name] * 1e12:.4f}")
-        print(f"jitter_ps = {total * 1e12:.4f}")
-
-        summary = {
-            "corner": corner, "estimate": True, "band_hz": list(BAND), "lock": point,
-            "vco_phase_noise_1mhz_dbc_hz": l_1mhz, "jitter_ps": total * 1e12,
-            "jitter_by_source_ps": {name: value * 1e12 for name, value in jitters.items()},
-            "isf_linearity": isf["linearity"], "isf_gamma_rms": gamma_rms, "minutes": minutes,
-            "tail_pushing_hz_per_a": push,
-            "divider_edge_jitter_fs": {stage["name"]: stage["jitter_s"] * 1e15 for stage in dividers},
-        }
+        worst = max(summaries, key=lambda name: summaries[name]["jitter_ps"])
+        summary = {"corner": corner, "estimate": True, "band_hz": list(BAND), "points": summaries,
+                   "jitter_ps": summaries[worst]["jitter_ps"], "worst_point": worst,
+                   "minutes": sum(item["minutes"] for item in summaries.values())}
         (out / "noise_budget.json").write_text(json.dumps(summary, indent=1) + "\n")
-        header = "offset_hz," + ",".join(SOURCES) + ",oscillator_free_running_l"
-        rows = np.column_stack([f] + [spectra[name] for name in SOURCES] + [oscillator_l])
-        np.savetxt(out / "phase_noise.csv", rows[::40], delimiter=",", header=header, comments="", fmt="%.6e")
+        for name, (f, spectra, oscillator_l, parts, _) in drawings.items():
+            header = "offset_hz," + ",".join(SOURCES) + ",oscillator_free_running_l," + ",".join(
+                part.replace(" ", "_") for part in parts)
+            rows = np.column_stack([f] + [spectra[source] for source in SOURCES] + [oscillator_l]
+                                   + list(parts.values()))
+            np.savetxt(out / f"phase_noise_{name.split()[0]}.csv", rows[::40], delimiter=",", header=header,
+                       comments="", fmt="%.6e")
+        progress(f"decks took {summary['minutes']:.2f} minutes of one core at both lock points")
         if args.plot:
-            plot(args.plot, f, spectra, oscillator_l, corner)
-            progress(f"plot written to {args.plot}")
+            f, spectra, oscillator_l, parts, title = drawings[worst]
+            plot(args.plot, f, spectra, oscillator_l, parts, title)
+            progress(f"plot of the {worst} point written to {args.plot}")
     except BudgetError as error:
         print(f"noise_budget: error: {error}", file=sys.stderr, flush=True)
         return 1

@@ -6,6 +6,8 @@ import os
 import shutil
 import sys
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -192,47 +194,55 @@ def test_crossings_directions():
 def test_params_case_reads():
     params = noise_budget.load_params(PARAMS)
     assert params["icp"] == pytest.approx(440e-6)
-    point = noise_budget.lock_point(params)
-    assert point["band"] == 4
-    assert point["kvco"] > 0
+    points = noise_budget.lock_points(params)
+    assert set(points) == {"lowest bandwidth", "highest bandwidth"}
+    for point in points.values():
+        assert 0.35 <= point["vtune"] <= 0.75
+        assert point["kvco"] > 0
 
 
 def test_model_params_case_reads():
     # The typical params file that the real-number models read serves the budget too
     params = noise_budget.load_params(os.path.join(CASES, "model_params_tt.json"))
-    point = noise_budget.lock_point(params)
-    assert 0.35 <= point["vtune"] <= 0.75
-    assert 0.3e9 < point["kvco"] < 3e9
+    points = noise_budget.lock_points(params)
+    low, high = points["lowest bandwidth"], points["highest bandwidth"]
+    print(f"lowest {low['bandwidth_mhz']:.2f} MHz in band {low['band']} at {low['vtune']:.3f} V, "
+          f"highest {high['bandwidth_mhz']:.2f} MHz in band {high['band']} at {high['vtune']:.3f} V")
+    assert low["bandwidth_mhz"] < high["bandwidth_mhz"]
+    assert 0.3e9 < low["kvco"] < 3e9 and 0.3e9 < high["kvco"] < 3e9
 
 
-def lock_params(first, second):
+def test_lock_points_are_the_ends_of_the_bandwidth_in_either_order():
+    # The bandwidth follows the gain, so the flat part of a band gives the lowest and the steep
+    # part the highest, whichever band holds them
     params = noise_budget.load_params(PARAMS)
-    freqs = np.full((8, params["vco_volts"].size), 20e9)
-    freqs[first] = np.interp(params["vco_volts"], [0.3, 0.8], [9.8e9, 10.3e9])
-    freqs[second] = np.interp(params["vco_volts"], [0.3, 0.8], [9.7e9, 10.2e9])
-    for band in range(8):
-        if band not in (first, second):
-            freqs[band] = np.linspace(1e9, 2e9, params["vco_volts"].size)
-    params["vco_freqs"] = freqs
-    return params
+    volts = params["raw"]["vco"]["vtune_v"]
+    for steep, flat in ((2, 5), (5, 2)):
+        table = [list(np.linspace(1e9 + band * 1e8, 1.5e9 + band * 1e8, len(volts))) for band in range(8)]
+        table[steep] = list(np.interp(volts, [0.3, 0.55, 0.8], [9.4e9, 10.2e9, 10.45e9]))
+        table[flat] = list(np.interp(volts, [0.3, 0.55, 0.8], [9.75e9, 9.95e9, 10.15e9]))
+        params["raw"]["vco"]["freq_hz"] = table
+        points = noise_budget.lock_points(params)
+        print(f"steep band {steep}: lowest in band {points['lowest bandwidth']['band']}, "
+              f"highest in band {points['highest bandwidth']['band']}")
+        assert points["lowest bandwidth"]["band"] == flat
+        assert points["highest bandwidth"]["band"] == steep
 
 
-def test_lock_point_picks_the_band_nearest_mid_window_in_either_order():
-    # 10 GHz sits at 0.5 V in one band and 0.6 V in the other; 0.55 V is equally far, so the
-    # bands are moved to 0.5 V and 0.65 V to make the choice unique
-    params = lock_params(2, 5)
-    params["vco_freqs"][5] = np.interp(params["vco_volts"], [0.3, 0.8], [9.65e9, 10.15e9])
-    assert noise_budget.lock_point(params)["band"] == 2
-    params = lock_params(5, 2)
-    params["vco_freqs"][2] = np.interp(params["vco_volts"], [0.3, 0.8], [9.65e9, 10.15e9])
-    assert noise_budget.lock_point(params)["band"] == 5
-
-
-def test_lock_point_fails_out_of_reach():
+def test_lock_points_fail_out_of_reach():
     params = noise_budget.load_params(PARAMS)
-    params["vco_freqs"] = np.tile(np.linspace(8e9, 8.5e9, params["vco_volts"].size), (8, 1))
+    params["raw"]["vco"]["freq_hz"] = [list(np.linspace(8e9, 8.5e9, 7)) for _ in range(8)]
     with pytest.raises(noise_budget.BudgetError):
-        noise_budget.lock_point(params)
+        noise_budget.lock_points(params)
+
+
+def test_tail_code_is_the_first_at_amp_low():
+    params = {"raw": {"vco": {"amplitude_by_code_v": [0.2, 0.3, 0.46, 0.5, 0.7], "amp_low_v": 0.45}}}
+    assert noise_budget.tail_code(params) == 2
+    params["raw"]["vco"]["amplitude_by_code_v"] = [0.2, 0.3, 0.4]
+    assert noise_budget.tail_code(params) == 2
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.tail_code({"raw": {"vco": {"amp_low_v": 0.45}}})
 
 
 @pytest.mark.parametrize("case", ["noise_params_no_pump.json", "noise_params_garbled.json", "missing.json"])
@@ -330,31 +340,190 @@ def test_wandering_oscillator_is_refused():
 
 def canned_core_run(monkeypatch, drop=None):
     lines = []
-    frequencies = [1e4 * 10 ** (k / 2) for k in range(13)]
     for phase in range(noise_budget.PHASES):
         lines.append(f"core_bias phase={phase} ic={1e-3 * (phase + 1)}")
-        for f in frequencies:
-            if (phase, f) == drop:
-                continue
-            # white 1e-11 A/rtHz with an excess of 1e-10 A/rtHz below 1 MHz
-            level = 1e-11 if f > 1e6 else math.sqrt(1e-22 + 1e-20)
-            lines.append(f"core_noise phase={phase} f={f:.6g} s={level:.6g}")
+        if phase != drop:
+            lines.append(f"core_noise phase={phase} f=1e10 s={1e-11 * (1 + phase % 2):.6g}")
     text = "\n".join(lines) + "\n"
-    monkeypatch.setattr(noise_budget, "simulate", lambda out, name, deck, extra=None: (None, text, 1.0))
+    seen = {}
+
+    def fake(out, name, deck, extra=None):
+        seen["deck"] = deck
+        return None, text, 1.0
+    monkeypatch.setattr(noise_budget, "simulate", fake)
+    return seen
 
 
-def test_core_spectra_are_split_into_white_and_low(monkeypatch):
-    canned_core_run(monkeypatch)
-    bias = {"t_core": 10.0, "collector": np.full(16, 2.5), "base": np.full(16, 1.8), "emitter": np.full(16, 1.0)}
-    core, _ = noise_budget.run_core(None, bias)
-    assert np.allclose(core["white"], 1e-22)
-    assert core["low"][3, 0] == pytest.approx(1e-20)
-    assert core["low"][3, -1] == 0
+CORE_BIAS = {"t_core": 10.0, "vbb": 1.77, "collector": np.linspace(2.0, 3.0, 16), "base": np.full(16, 1.8),
+             "emitter": np.full(16, 1.0)}
+
+
+def test_core_run_reads_white_density_and_drives_the_partner_half_a_cycle_on(monkeypatch):
+    seen = canned_core_run(monkeypatch)
+    core, _ = noise_budget.run_core(None, CORE_BIAS)
+    assert core["white"][0] == pytest.approx(1e-22)
+    assert core["white"][1] == pytest.approx(4e-22)
     assert core["current"][15] == pytest.approx(16e-3)
+    own = [line for line in seen["deck"].splitlines() if line.startswith("compose vc_phase")][0].split()[3:]
+    partner = [line for line in seen["deck"].splitlines() if line.startswith("compose vcn_phase")][0].split()[3:]
+    assert float(own[0]) == pytest.approx(2.0) and float(partner[0]) == pytest.approx(CORE_BIAS["collector"][8])
+    assert ".param t_core=10 v_vbb=1.77" in seen["deck"]
 
 
 def test_core_run_missing_a_point_fails(monkeypatch):
-    canned_core_run(monkeypatch, drop=(5, 1e6))
-    bias = {"t_core": 10.0, "collector": np.full(16, 2.5), "base": np.full(16, 1.8), "emitter": np.full(16, 1.0)}
+    canned_core_run(monkeypatch, drop=5)
     with pytest.raises(noise_budget.BudgetError):
-        noise_budget.run_core(None, bias)
+        noise_budget.run_core(None, CORE_BIAS)
+
+
+# Sensitivities by injection
+
+def oscillator_record(frequency, nodes, stop=noise_budget.ISF_SETTLE + 0.1e-9, step=0.5e-12):
+    t = np.arange(0, stop, step)
+    data = {name: (t, np.full(t.size, 0.0)) for name in noise_budget.ISF_NAMES}
+    data["tank"] = (t, np.sin(2 * np.pi * frequency * t))
+    for name, level in nodes.items():
+        data[name] = (t, np.full(t.size, level) + 0.1 * np.sin(2 * np.pi * frequency * t))
+    return data
+
+
+def test_sensitivities_read_size_and_sign():
+    # vbb up 20 mV lowers the frequency by 2 MHz; one base up 10 mV raises it by 0.15 MHz; the gate
+    # runs move both halves, with 100 MHz/V on half a and 40 MHz/V on half b
+    nodes = {"v(xosc.xcore.vbb)": 1.77, "v(xosc.xcore.xpi.b_p)": 1.70, "gate_a": 0.79, "gate_b": 0.71}
+    f0 = 10e9
+    reference = oscillator_record(f0, nodes)
+    runs = {
+        "vbb": oscillator_record(f0 - 2e6, dict(nodes, **{"v(xosc.xcore.vbb)": 1.79})),
+        "base": oscillator_record(f0 + 0.15e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.71})),
+        "gate_a": oscillator_record(f0 + 100e6 * 0.0145 + 40e6 * 0.004,
+                                    dict(nodes, gate_a=0.79 + 0.0145, gate_b=0.71 + 0.004)),
+        "gate_b": oscillator_record(f0 + 100e6 * 0.004 + 40e6 * 0.0148,
+                                    dict(nodes, gate_a=0.79 + 0.004, gate_b=0.71 + 0.0148)),
+    }
+    sense = noise_budget.sensitivities(reference, runs, 1 / f0)
+    print({key: value for key, value in sense.items() if key != "moved"})
+    assert sense["vbb"] == pytest.approx(-2e6 / noise_budget.INJECTIONS["vbb"][1], rel=0.02)
+    assert sense["base"] == pytest.approx(0.15e6 / noise_budget.INJECTIONS["base"][1], rel=0.05)
+    assert sense["gate_a"] == pytest.approx(100e6, rel=0.02)
+    assert sense["gate_b"] == pytest.approx(40e6, rel=0.05)
+    assert sense["moved"]["vbb"]["v(xosc.xcore.vbb)"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_gate_runs_that_move_the_halves_alike_fail():
+    nodes = {"gate_a": 0.79, "gate_b": 0.71}
+    reference = oscillator_record(10e9, nodes)
+    moved = oscillator_record(10e9 + 1e6, dict(nodes, gate_a=0.80, gate_b=0.72))
+    runs = {"vbb": reference, "base": reference, "gate_a": moved, "gate_b": moved}
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.sensitivities(reference, runs, 1e-10)
+
+
+def test_a_run_without_cycles_in_the_window_fails():
+    reference = oscillator_record(10e9, {})
+    flat = oscillator_record(10e9, {})
+    flat["tank"] = (flat["tank"][0], np.ones(flat["tank"][0].size))
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.sensitivities(reference, {"vbb": flat, "base": reference, "gate_a": reference,
+                                               "gate_b": reference}, 1e-10)
+
+
+# Low-frequency noise by device
+
+def write_raw(path, names, rows):
+    lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+RAW_NAMES = ["frequency", "inoise_spectrum", "onoise_q.xosc.xtail.xq0a.qnpn13g2",
+             "onoise_q.xosc.xtail.xq0a.qnpn13g2_ic", "onoise_n.xbias.xm_et_ref.nsg13_lv_pmos",
+             "onoise_n.xbias.xm_et_ref.nsg13_lv_pmos_flicker", "onoise_rband0", "onoise_spectrum"]
+
+
+def test_noise_raw_gives_each_device_once(tmp_path):
+    rows = [[1e5, 2e-9, 3e-8, 3e-8, 4e-8, 4e-8, 1e-12, 5e-8], [1e6, 1e-9, 3e-9, 3e-9, 4e-9, 4e-9, 1e-12, 5e-9]]
+    write_raw(tmp_path / "case.raw", RAW_NAMES, rows)
+    f, inoise, onoise, devices = noise_budget.read_noise_raw(tmp_path / "case.raw")
+    assert list(f) == [1e5, 1e6]
+    assert sorted(devices) == ["rband0", "xbias.xm_et_ref", "xosc.xtail.xq0a"]
+    assert devices["xbias.xm_et_ref"][0] == pytest.approx(4e-8)
+    assert onoise[1] == pytest.approx(5e-9) and inoise[0] == pytest.approx(2e-9)
+
+
+def test_garbled_noise_raw_fails(tmp_path):
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.read_noise_raw(tmp_path / "missing.raw")
+    path = tmp_path / "short.raw"
+    write_raw(path, RAW_NAMES, [[1e5, 2e-9, 3e-8, 3e-8, 4e-8, 4e-8, 1e-12, 5e-8]] * 2)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.read_noise_raw(path)
+
+
+def test_frequency_noise_refers_each_device_to_its_node():
+    # A tail device giving 2 mV/rtHz at the tail node where the test current's transfer is 1 kOhm
+    # acts as 2 uA/rtHz, and at -50 MHz/mA it moves the frequency by 100 kHz/rtHz. A base device
+    # counts four times, and the gates' output is already in Hz.
+    f = np.array([1e5, 1e6])
+    transfer = 1e3
+    outputs = {
+        "tail": (f, np.full(2, 1e-3 / transfer), np.full(2, 1e-3),
+                 {"xosc.xtail.xq0a": np.full(2, 2e-3), "xosc.xcore.xpi.xqp": np.full(2, 5e-3)}),
+        "vbb": (f, np.full(2, 1e-6), np.full(2, 1e-3), {"xosc.xcore.xbb.xqd1": np.full(2, 1e-4)}),
+        "base": (f, np.full(2, 1e-9), np.full(2, 1e-6), {"xosc.xcore.xpi.xqp": np.full(2, 1e-6)}),
+        "gates": (f, np.full(2, 1.0), np.full(2, 1.0), {"xosc.xbi.xva.xrap": np.full(2, 30.0)}),
+    }
+    sense = {"tail": -50e9, "vbb": -100e9, "base": 30e9}
+    grid, noise = noise_budget.frequency_noise(outputs, sense)
+    assert noise["xosc.xtail.xq0a"][0][0] == pytest.approx((100e3) ** 2, rel=1e-9)
+    assert noise["xosc.xcore.xbb.xqd1"][0][0] == pytest.approx((1e-4 * 1e-3 * 100e9) ** 2, rel=1e-9)
+    assert noise["xosc.xcore.xpi.xqp"] == (pytest.approx(np.full(2, 4 * (1e-9 * 30e9) ** 2)), "base")
+    assert noise["xosc.xbi.xva.xrap"][0][1] == pytest.approx(900.0)
+
+    # A group whose devices are missing fails
+    outputs["vbb"] = (f, np.full(2, 1e-6), np.full(2, 1e-3), {"xosc.xdet.xq_r1": np.full(2, 1e-4)})
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.frequency_noise(outputs, sense)
+
+
+def test_device_labels():
+    assert noise_budget.device_label("q.xosc.xtail.xq0a.qnpn13g2") == "xosc.xtail.xq0a"
+    assert noise_budget.device_label("n.xosc.xbi.xva.xrap.nr1") == "xosc.xbi.xva.xrap"
+    assert noise_budget.device_label("rband0") == "rband0"
+    assert noise_budget.group_of("xosc.xcore.xpi.xqp") == "base"
+    assert noise_budget.group_of("xosc.xcore.xpi.xqn") is None
+    assert noise_budget.group_of("xbias.xm_et_ref") == "tail"
+
+
+def test_device_shares_of_a_known_budget():
+    # Frequency noise of 100 Hz/rtHz on a tail device gives L = 1e4 / (2 f^2), -83.0 dBc/Hz at
+    # 1 MHz; a base device already holding its four sides at twice that density takes two thirds
+    params = noise_budget.load_params(PARAMS)
+    point = noise_budget.lock_points(params)["lowest bandwidth"]
+    isf = {"coefficients": np.array([0.0, 1e12, 0.0]), "period": 1 / point["target"]}
+    core = {"white": np.full(noise_budget.PHASES, 1e-40), "current": np.ones(noise_budget.PHASES)}
+    tail = {"white": 1e-40}
+    tank = {"densities": [0.0] * 6}
+    pump = {"f": np.array([1e4, 1e9]), "density": np.full(2, 1e-40)}
+    low = {"f": np.array([1e5, 1e8]),
+           "devices": {"xosc.xtail.xq0a": (np.full(2, 1e4), "tail"), "xosc.xcore.xpi.xqp": (np.full(2, 2e4), "base")}}
+    f, spectra, oscillator_l, parts, _, shares = noise_budget.budget(params, point, isf, core, tail, tank, pump, [],
+                                                                     27.0, low)
+    at = int(np.argmin(np.abs(f - 1e6)))
+    assert 10 * math.log10(parts["tail low-frequency"][at]) == pytest.approx(-83.0, abs=0.05)
+    assert oscillator_l[at] == pytest.approx(3 * parts["tail low-frequency"][at], rel=1e-3)
+    _, total = noise_budget.report(f, spectra, point["target"])
+    rows = noise_budget.device_shares(f, oscillator_l, parts, shares, total, point["target"])
+    print([(row["device"], round(row["share_l_pct"], 2), round(row["share_jitter_pct"], 2)) for row in rows[:3]])
+    assert rows[0]["device"] == "xosc.xcore.xpi.xqp x4"
+    assert rows[0]["share_l_pct"] == pytest.approx(100 * 2 / 3, rel=1e-3)
+    assert rows[1]["share_l_pct"] == pytest.approx(100 / 3, rel=1e-3)
+    assert rows[0]["share_jitter_pct"] == pytest.approx(2 * rows[1]["share_jitter_pct"], rel=1e-3)
+    assert rows[0]["share_jitter_pct"] + rows[1]["share_jitter_pct"] < 100
