@@ -54,11 +54,14 @@ PUSH_DELAY = 0.2e-9
 PUSH_SETTLE = 0.8e-9
 PUSH_WINDOW = 0.8e-9
 
-# DC currents into each node for its sensitivity, each moving the node by 10 to 40 mV, and the
-# cycles before the first kick over which the frequency and the node voltages are read
+# DC currents into each node for its sensitivity, each moving the node by 15 to 80 mV, and the
+# cycles before the first kick over which the frequency and the node voltages are read. One base
+# takes a current of each sign, because moving one base alone unbalances the pairs and the frequency
+# follows the square of that (+2.4 MHz for +77 mV at tt, where the linear part is about -0.3 MHz).
 INJECTIONS = {
     "vbb": ("xosc.xcore.vbb", 20e-6),
     "base": ("xosc.xcore.xpi.b_p", 5e-6),
+    "base_minus": ("xosc.xcore.xpi.b_p", -5e-6),
     "gate_a": ("xosc.xbi.xva.vap", 1e-6),
     "gate_b": ("xosc.xbi.xva.vbp", 1e-6),
 }
@@ -583,8 +586,10 @@ def sensitivities(reference, runs, period):
                                                                 "v(xosc.xcore.vbb)", "v(xosc.xcore.xpi.b_p)")}
              for name, reading in readings.items()}
     result = {"moved": moved, "reference_hz": base["frequency"]}
-    for name in ("vbb", "base"):
-        result[name] = moved[name]["frequency"] / INJECTIONS[name][1]
+    result["vbb"] = moved["vbb"]["frequency"] / INJECTIONS["vbb"][1]
+    result["base"] = (moved["base"]["frequency"] - moved["base_minus"]["frequency"]) / \
+        (INJECTIONS["base"][1] - INJECTIONS["base_minus"][1])
+    result["base_even_hz"] = (moved["base"]["frequency"] + moved["base_minus"]["frequency"]) / 2
     shifts = np.array([[moved[name]["gate_a"], moved[name]["gate_b"]] for name in ("gate_a", "gate_b")])
     if abs(np.linalg.det(shifts)) < 1e-3 * np.max(np.abs(shifts)) ** 2:
         raise BudgetError("the two gate injections moved the halves alike, so their sensitivities cannot be told apart")
@@ -1021,11 +1026,15 @@ def run_point(out, params, point, code, corner, temperature, tag):
     progress(f"{tag}: sensitivities by injection at each node, read against the kick run over "
              f"{SENSE_CYCLES} cycles before its first kick (reference {sense['reference_hz'] / 1e9:.4f} GHz):")
     progress(f"{tag}:   tail {push / 1e9:.2f} MHz/mA (a {PUSH_CURRENT * 1e3:.2f} mA step after the kicks)")
-    for name in ("vbb", "base", "gate_a", "gate_b"):
+    for name in INJECTIONS:
         moved = sense["moved"][name]
         node, current = INJECTIONS[name]
-        unit = f"{sense[name] / 1e9:.2f} MHz/mA" if name in ("vbb", "base") else \
-            f"{sense[name] / 1e6:.1f} MHz/V of the I bank's half {name[-1]} gates"
+        unit = {"vbb": f"{sense['vbb'] / 1e9:.2f} MHz/mA",
+                "base": f"{sense['base'] / 1e9:.2f} MHz/mA from both signs, "
+                        f"{sense['base_even_hz'] / 1e6:+.3f} MHz even in the current",
+                "base_minus": "read with the run above",
+                "gate_a": f"{sense['gate_a'] / 1e6:.1f} MHz/V of the I bank's half a gates",
+                "gate_b": f"{sense['gate_b'] / 1e6:.1f} MHz/V of the I bank's half b gates"}[name]
         progress(f"{tag}:   {name} ({current * 1e6:.0f} uA into {node}): {moved['frequency'] / 1e6:+.3f} MHz, "
                  f"vbb {moved['v(xosc.xcore.vbb)'] * 1e3:+.2f} mV, "
                  f"base {moved['v(xosc.xcore.xpi.b_p)'] * 1e3:+.2f} mV, "

@@ -388,14 +388,16 @@ def oscillator_record(frequency, nodes, stop=noise_budget.ISF_SETTLE + 0.1e-9, s
 
 
 def test_sensitivities_read_size_and_sign():
-    # vbb up 20 mV lowers the frequency by 2 MHz; one base up 10 mV raises it by 0.15 MHz; the gate
-    # runs move both halves, with 100 MHz/V on half a and 40 MHz/V on half b
+    # vbb up 20 mV lowers the frequency by 2 MHz; one base moved 10 mV either way raises it by 0.15
+    # MHz beside a linear -0.05 MHz; the gate runs move both halves, with 100 MHz/V on half a and
+    # 40 MHz/V on half b
     nodes = {"v(xosc.xcore.vbb)": 1.77, "v(xosc.xcore.xpi.b_p)": 1.70, "gate_a": 0.79, "gate_b": 0.71}
     f0 = 10e9
     reference = oscillator_record(f0, nodes)
     runs = {
         "vbb": oscillator_record(f0 - 2e6, dict(nodes, **{"v(xosc.xcore.vbb)": 1.79})),
-        "base": oscillator_record(f0 + 0.15e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.71})),
+        "base": oscillator_record(f0 + 0.15e6 - 0.05e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.71})),
+        "base_minus": oscillator_record(f0 + 0.15e6 + 0.05e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.69})),
         "gate_a": oscillator_record(f0 + 100e6 * 0.0145 + 40e6 * 0.004,
                                     dict(nodes, gate_a=0.79 + 0.0145, gate_b=0.71 + 0.004)),
         "gate_b": oscillator_record(f0 + 100e6 * 0.004 + 40e6 * 0.0148,
@@ -404,7 +406,8 @@ def test_sensitivities_read_size_and_sign():
     sense = noise_budget.sensitivities(reference, runs, 1 / f0)
     print({key: value for key, value in sense.items() if key != "moved"})
     assert sense["vbb"] == pytest.approx(-2e6 / noise_budget.INJECTIONS["vbb"][1], rel=0.02)
-    assert sense["base"] == pytest.approx(0.15e6 / noise_budget.INJECTIONS["base"][1], rel=0.05)
+    assert sense["base"] == pytest.approx(-0.05e6 / noise_budget.INJECTIONS["base"][1], rel=0.05)
+    assert sense["base_even_hz"] == pytest.approx(0.15e6, rel=0.05)
     assert sense["gate_a"] == pytest.approx(100e6, rel=0.02)
     assert sense["gate_b"] == pytest.approx(40e6, rel=0.05)
     assert sense["moved"]["vbb"]["v(xosc.xcore.vbb)"] == pytest.approx(0.02, rel=1e-3)
@@ -414,7 +417,7 @@ def test_gate_runs_that_move_the_halves_alike_fail():
     nodes = {"gate_a": 0.79, "gate_b": 0.71}
     reference = oscillator_record(10e9, nodes)
     moved = oscillator_record(10e9 + 1e6, dict(nodes, gate_a=0.80, gate_b=0.72))
-    runs = {"vbb": reference, "base": reference, "gate_a": moved, "gate_b": moved}
+    runs = {"vbb": reference, "base": reference, "base_minus": reference, "gate_a": moved, "gate_b": moved}
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.sensitivities(reference, runs, 1e-10)
 
@@ -424,8 +427,8 @@ def test_a_run_without_cycles_in_the_window_fails():
     flat = oscillator_record(10e9, {})
     flat["tank"] = (flat["tank"][0], np.ones(flat["tank"][0].size))
     with pytest.raises(noise_budget.BudgetError):
-        noise_budget.sensitivities(reference, {"vbb": flat, "base": reference, "gate_a": reference,
-                                               "gate_b": reference}, 1e-10)
+        noise_budget.sensitivities(reference, {"vbb": flat, "base": reference, "base_minus": reference,
+                                               "gate_a": reference, "gate_b": reference}, 1e-10)
 
 
 # Low-frequency noise by device
