@@ -431,13 +431,15 @@ def simulate(out, name, deck, extra=None):
     for file_name, text in (extra or {}).items():
         (folder / file_name).write_text(text)
     (folder / "run.sp").write_text(resolve_includes(deck, folder))
-    # Count the CPU time of the run, not the wall time, which follows the machine's load. Keep the
-    # messages apart from the echoed results, since a note on stderr can land inside an echoed line.
-    began = os.times()
+    # Count the CPU time of this run alone, not the wall time, which follows the machine's load, nor
+    # the other lock point's runs beside it. Keep the messages apart from the echoed results, since a
+    # note on stderr can land inside an echoed line.
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as messages:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=messages).returncode
-    ended = os.times()
-    seconds = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=messages)
+        _, code, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(code)
+    status = process.returncode
+    seconds = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
     errors = (folder / "run.err").read_text(errors="replace")
     failed = re.search(r"simulation\(s\) aborted|Transient solution failed|^Error", text + "\n" + errors, re.M)
@@ -587,9 +589,16 @@ def sensitivities(reference, runs, period):
              for name, reading in readings.items()}
     result = {"moved": moved, "reference_hz": base["frequency"]}
     result["vbb"] = moved["vbb"]["frequency"] / INJECTIONS["vbb"][1]
-    result["base"] = (moved["base"]["frequency"] - moved["base_minus"]["frequency"]) / \
-        (INJECTIONS["base"][1] - INJECTIONS["base_minus"][1])
-    result["base_even_hz"] = (moved["base"]["frequency"] + moved["base_minus"]["frequency"]) / 2
+    # One base: a line and a square in its own voltage through both runs, the line per ampere of the
+    # pair of currents
+    volts = np.array([moved[name]["v(xosc.xcore.xpi.b_p)"] for name in ("base", "base_minus")])
+    if not volts[0] > 0 > volts[1]:
+        raise BudgetError(f"the base injections moved the base by {volts[0] * 1e3:.2f} and {volts[1] * 1e3:.2f} mV")
+    line, square = np.linalg.solve(np.column_stack([volts, volts ** 2]),
+                                   [moved["base"]["frequency"], moved["base_minus"]["frequency"]])
+    ohms = (volts[0] - volts[1]) / (INJECTIONS["base"][1] - INJECTIONS["base_minus"][1])
+    result["base"] = float(line * ohms)
+    result["base_hz_per_v"], result["base_square_hz_per_v2"] = float(line), float(square)
     shifts = np.array([[moved[name]["gate_a"], moved[name]["gate_b"]] for name in ("gate_a", "gate_b")])
     if abs(np.linalg.det(shifts)) < 1e-3 * np.max(np.abs(shifts)) ** 2:
         raise BudgetError("the two gate injections moved the halves alike, so their sensitivities cannot be told apart")
@@ -1030,8 +1039,8 @@ def run_point(out, params, point, code, corner, temperature, tag):
         moved = sense["moved"][name]
         node, current = INJECTIONS[name]
         unit = {"vbb": f"{sense['vbb'] / 1e9:.2f} MHz/mA",
-                "base": f"{sense['base'] / 1e9:.2f} MHz/mA from both signs, "
-                        f"{sense['base_even_hz'] / 1e6:+.3f} MHz even in the current",
+                "base": f"{sense['base_hz_per_v'] / 1e6:.2f} MHz/V and {sense['base_square_hz_per_v2'] / 1e6:.0f} "
+                        f"MHz/V^2 in the base voltage from both signs, {sense['base'] / 1e9:.2f} MHz/mA",
                 "base_minus": "read with the run above",
                 "gate_a": f"{sense['gate_a'] / 1e6:.1f} MHz/V of the I bank's half a gates",
                 "gate_b": f"{sense['gate_b'] / 1e6:.1f} MHz/V of the I bank's half b gates"}[name]
@@ -1091,6 +1100,7 @@ def run_point(out, params, point, code, corner, temperature, tag):
                                          for name, values in parts.items()},
         "by_device": rows, "isf_linearity": isf["linearity"], "isf_gamma_rms": gamma_rms, "minutes": minutes,
         "sensitivity": {"tail_hz_per_a": push, "vbb_hz_per_a": sense["vbb"], "base_hz_per_a": sense["base"],
+                        "base_hz_per_v": sense["base_hz_per_v"], "base_square_hz_per_v2": sense["base_square_hz_per_v2"],
                         "gate_a_hz_per_v": sense["gate_a"], "gate_b_hz_per_v": sense["gate_b"],
                         "moved": sense["moved"]},
         "divider_edge_jitter_fs": {stage["name"]: stage["jitter_s"] * 1e15 for stage in dividers},

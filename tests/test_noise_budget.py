@@ -388,16 +388,17 @@ def oscillator_record(frequency, nodes, stop=noise_budget.ISF_SETTLE + 0.1e-9, s
 
 
 def test_sensitivities_read_size_and_sign():
-    # vbb up 20 mV lowers the frequency by 2 MHz; one base moved 10 mV either way raises it by 0.15
-    # MHz beside a linear -0.05 MHz; the gate runs move both halves, with 100 MHz/V on half a and
-    # 40 MHz/V on half b
+    # vbb up 20 mV lowers the frequency by 2 MHz; one base moved +10 and -12 mV follows -5 MHz/V and
+    # 1500 MHz/V^2; the gate runs move both halves, with 100 MHz/V on half a and 40 MHz/V on half b
     nodes = {"v(xosc.xcore.vbb)": 1.77, "v(xosc.xcore.xpi.b_p)": 1.70, "gate_a": 0.79, "gate_b": 0.71}
     f0 = 10e9
     reference = oscillator_record(f0, nodes)
     runs = {
         "vbb": oscillator_record(f0 - 2e6, dict(nodes, **{"v(xosc.xcore.vbb)": 1.79})),
-        "base": oscillator_record(f0 + 0.15e6 - 0.05e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.71})),
-        "base_minus": oscillator_record(f0 + 0.15e6 + 0.05e6, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.69})),
+        "base": oscillator_record(f0 - 5e6 * 0.010 + 1.5e9 * 0.010 ** 2,
+                                  dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.71})),
+        "base_minus": oscillator_record(f0 + 5e6 * 0.012 + 1.5e9 * 0.012 ** 2,
+                                        dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 1.688})),
         "gate_a": oscillator_record(f0 + 100e6 * 0.0145 + 40e6 * 0.004,
                                     dict(nodes, gate_a=0.79 + 0.0145, gate_b=0.71 + 0.004)),
         "gate_b": oscillator_record(f0 + 100e6 * 0.004 + 40e6 * 0.0148,
@@ -406,8 +407,10 @@ def test_sensitivities_read_size_and_sign():
     sense = noise_budget.sensitivities(reference, runs, 1 / f0)
     print({key: value for key, value in sense.items() if key != "moved"})
     assert sense["vbb"] == pytest.approx(-2e6 / noise_budget.INJECTIONS["vbb"][1], rel=0.02)
-    assert sense["base"] == pytest.approx(-0.05e6 / noise_budget.INJECTIONS["base"][1], rel=0.05)
-    assert sense["base_even_hz"] == pytest.approx(0.15e6, rel=0.05)
+    assert sense["base_hz_per_v"] == pytest.approx(-5e6, rel=0.05)
+    assert sense["base_square_hz_per_v2"] == pytest.approx(1.5e9, rel=0.02)
+    ohms = 0.022 / (noise_budget.INJECTIONS["base"][1] - noise_budget.INJECTIONS["base_minus"][1])
+    assert sense["base"] == pytest.approx(-5e6 * ohms, rel=0.05)
     assert sense["gate_a"] == pytest.approx(100e6, rel=0.02)
     assert sense["gate_b"] == pytest.approx(40e6, rel=0.05)
     assert sense["moved"]["vbb"]["v(xosc.xcore.vbb)"] == pytest.approx(0.02, rel=1e-3)
@@ -417,7 +420,9 @@ def test_gate_runs_that_move_the_halves_alike_fail():
     nodes = {"gate_a": 0.79, "gate_b": 0.71}
     reference = oscillator_record(10e9, nodes)
     moved = oscillator_record(10e9 + 1e6, dict(nodes, gate_a=0.80, gate_b=0.72))
-    runs = {"vbb": reference, "base": reference, "base_minus": reference, "gate_a": moved, "gate_b": moved}
+    base = {"base": oscillator_record(10e9, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": 0.01})),
+            "base_minus": oscillator_record(10e9, dict(nodes, **{"v(xosc.xcore.xpi.b_p)": -0.01}))}
+    runs = dict(base, vbb=reference, gate_a=moved, gate_b=moved)
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.sensitivities(reference, runs, 1e-10)
 
@@ -429,6 +434,11 @@ def test_a_run_without_cycles_in_the_window_fails():
     with pytest.raises(noise_budget.BudgetError):
         noise_budget.sensitivities(reference, {"vbb": flat, "base": reference, "base_minus": reference,
                                                "gate_a": reference, "gate_b": reference}, 1e-10)
+
+    # Base runs that do not move the base either way fail
+    runs = {name: reference for name in noise_budget.INJECTIONS}
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.sensitivities(reference, runs, 1e-10)
 
 
 # Low-frequency noise by device
