@@ -193,7 +193,18 @@ The bench took 12.8 minutes of wall time (22.7 minutes of CPU) at tt and 12.8 mi
 
 The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
-The jitter is an estimate, because ngspice's devices are silent in transient. The oscillator's impulse sensitivity comes from pairs of small charge kicks in one transient of the settled oscillator, extrapolated to zero charge, and the device noise from `.noise` at 16 bias points of the cycle. The tail's low-frequency noise goes through the measured frequency pushing. The pump's output noise is taken at the lock point times its on-time, the dividers' edge jitter from kT/C over the slew, and the reference at -140 dBc/Hz. Each is shaped by the loop and integrated from 100 kHz to 100 MHz. The cyclostationary treatment follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
+The jitter is an estimate, because ngspice's devices are silent in transient. It is taken at the lock points of the lowest and the highest loop bandwidth, each with the trim that the sequencer picks there, and the larger is the figure. The oscillator's impulse sensitivity comes from pairs of small charge kicks in one transient of the settled oscillator, extrapolated to zero charge, and the core devices' white noise from `.noise` of the core pair (`qvco_pair` as it stands) at 16 bias points of the cycle. The low-frequency noise of every device comes from `.noise` of the oscillator at its DC point (`benches/noise_dc.sp`). It reaches the frequency through the sensitivity of its own node, measured by a current injected there in a short run of the running oscillator: the tail, vbb, one base with both signs (the frequency follows the square of the pair's imbalance, so a line and a square are fitted) and one varactor gate of each half. A source inside a pair is never sent through the tail's pushing, because it only moves current between the pair's devices. The pump's output noise is taken at the lock point times its on-time, the dividers' edge jitter from kT/C over the slew, and the reference at -140 dBc/Hz. Each is shaped by the loop and integrated from 100 kHz to 100 MHz, and the budget prints each device's share of the oscillator's phase noise at 1 MHz and of the jitter (`noise_by_device` lines). The cyclostationary treatment follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee).
+
+The budget's figures, free running at 1 MHz, from the budget run on its own at tt and the model bench at ss_hot (`signoff sim`, schematic decks, estimates):
+
+| Corner, lock point | Oscillator at 1 MHz | Tail's part | Tail pushing | Varactor gates' part | Jitter |
+|---|---|---|---|---|---|
+| ss_hot, lowest bandwidth (5.85 MHz) | -90.4 dBc/Hz | -91.0 dBc/Hz | -47.2 MHz/mA | -102.1 dBc/Hz | 0.675 ps |
+| ss_hot, highest bandwidth (8.33 MHz) | -91.1 dBc/Hz | -91.7 dBc/Hz | -43.8 MHz/mA | -103.9 dBc/Hz | 0.690 ps |
+| tt, lowest bandwidth (3.89 MHz) | -95.4 dBc/Hz | -96.2 dBc/Hz | -36.9 MHz/mA | -110.0 dBc/Hz | 0.463 ps |
+| tt, highest bandwidth (8.75 MHz) | -98.4 dBc/Hz | -102.6 dBc/Hz | -17.6 MHz/mA | -102.1 dBc/Hz | 0.555 ps |
+
+At ss_hot 48 % of the oscillator's noise at 1 MHz comes from the tail reference amplifier's input pair in the bias block (`xbias.xm_et_fb`, `xbias.xm_et_ref`), and the pump gives 55 to 67 % of the jitter's variance. The four core sides stay below -130 dBc/Hz. `doc/phase_noise.png` shows the ss_hot point of the larger jitter, drawn by the budget in that model bench run.
 
 ## Using it
 
