@@ -941,3 +941,59 @@ steps near the calibrated codes) or a smaller junction and share drop with the
 coupling phase held. The emitter capacitor's comment also gave 100 fF for a
 9.9 um square of cap_cmim, which is about 150 fF at the kit's 1.5 fF/um2, so
 the coupling phase from the parts is about 31 degrees, not 22.
+
+Park request decoded into the slow clock domain
+-----------------------------------------------
+
+The park request was ``state != S_ACQ && state != S_LOCK``, a decode of
+the sequencer's four state flops that fed the clk_fb4 synchroniser, so it
+could glitch while the state changed. The structural crossing check
+(``benches/logic_cdc.py``) found it on the elaborated netlist. The request
+now comes from a flop.
+
+Calibration failure acted on before the loss of reference arrived
+-----------------------------------------------------------------
+
+A loss of reference late in a reach count reaches clk_ref4 some cycles
+after the count has been read, through the clk_fb4 detector's Gray
+synchroniser and then the clk_ref4 synchroniser. The sequencer had already
+latched ``cal_fail`` or enabled the pump on the spoilt count. The void now
+covers every state that acts on a count (the next count, the amplitude
+step, the preset, the first 8 cycles of acquisition and ``cal_fail``), and
+``cal_fail`` shows only 14 cycles after the failed count, so a late report
+still voids it (logic bench cases lor_coarse, lor_reach_first,
+lor_reach_second, lor_reach_late, lor_cal_fail).
+
+Preset released two cycles after its select
+-------------------------------------------
+
+The preset buffer settles in up to 76 ns (preset bench, ss_hot), and the
+sequencer released it and enabled the pump 2 clk_ref4 cycles (26 ns) after
+selecting mid, so acquisition started from an unsettled vtune. Every preset
+select now waits 8 cycles (102 ns) before a count window or the pump
+enable. On the model's worst path the acquisition fell from 62 to 37
+cycles at reference phase 0.
+
+Core noise sent through the tail's pushing
+------------------------------------------
+
+The first budget sent each core device's low-frequency noise through the
+tail's frequency pushing and put the oscillator at -86.2 dBc/Hz at 1 MHz at
+tt, set by that term. A source inside a pair only moves current between its
+devices. The budget now injects a current at each source's own node in a
+short run of the running oscillator. The core sides fall below -130 dBc/Hz
+and the oscillator reads -95.4 dBc/Hz at tt and -90.4 at ss_hot at the
+lowest-bandwidth lock points, half of it at ss_hot from the tail reference
+amplifier's input pair through -47 MHz/mA of pushing. The circuit fix (an
+RC filter on the tail mirror's gate and on the varactor taps, and a spread
+varactor bias that lowers the pushing) belongs to the oscillator's next
+revision.
+
+One base's injection reads the square of the imbalance
+------------------------------------------------------
+
+Moving one core base by 17 to 80 mV moves the frequency mostly by the
+square of the pair's imbalance (about 300 to 800 MHz/V²), which hides a
+linear part of 1 to 12 MHz/V, so a sensitivity taken from one sign
+overstates the core's low-frequency noise by up to 15 dB. The budget now
+injects both signs and fits a line and a square in the node's voltage.
