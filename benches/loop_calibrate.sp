@@ -3,7 +3,7 @@ grove-quadra loop calibration
 * tail code, band and vtune levels, thermal presets (set by loop_run.py)
 .param tail_code0=1 tail_code1=1 tail_code2=0
 .param band0=0 band1=0 band2=1
-.param level_low=0.45 level_high=0.65 hold=20n tail_on=60n
+.param level_mid=0.55 level_low=0.35 level_high=0.75 f_turn=10.0078125e9 hold=20n tail_on=60n
 .param t_core=6.68 t_tail=2.77
 .param tstop={tail_on+2*hold}
 
@@ -53,9 +53,18 @@ cload_ib out_ib 0 40f
 cload_q out_q 0 40f
 cload_qb out_qb 0 40f
 
-* vtune held at two levels after the tail turns on, each long enough for the gate feeds to settle
-vhold vtune_hold 0 pwl(0 {level_low} {tail_on+hold} {level_low} {tail_on+hold+0.5n} {level_high})
+* vtune held at the sequencer's mid preset, then at the window end toward the target, each hold
+* long enough for the gate feeds to settle
+vhold vtune_hold 0 {level_mid}
 rhold vtune_hold vtune 10
+vturn turn_value 0 {f_turn}
+rturn turn_value 0 1k
+vlow low_value 0 {level_low}
+rlow low_value 0 1k
+vhigh high_value 0 {level_high}
+rhigh high_value 0 1k
+vhold_end hold_end_value 0 {tail_on+hold}
+rhold_end hold_end_value 0 1k
 
 * Hold the core and tail HBTs at their oscillating temperature rise until the tail turns on, as in
 * the main run. Each heater feeds the steady-state power into its device's thermal node (rth
@@ -90,7 +99,34 @@ set num_threads=1
 set wr_vecnames
 save v(xclk.xosc.ti_p) v(xclk.xosc.ti_n) v(vtune) i(vhold) v(amp_low) v(vbt)
 + v(xclk.xosc.xcore.xpi.xqp.t) v(xclk.xosc.xcore.xpq.xqp.t) v(xclk.xosc.xtail.xq0a.t)
+let f_turn = @vturn[dc]
+let level_low = @vlow[dc]
+let level_high = @vhigh[dc]
+let hold_end = @vhold_end[dc]
+
+* Pick the window end as the reach check does: toward 0.75 V while the mid count is at or below the
+* target, which is while the mid frequency is below f_turn
+stop when time > $&hold_end
 run
+let tank_mid = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
+let tfrom = hold_end - 3.5n
+let tk_first = -1
+let tk_last = -1
+meas tran tk_first when tank_mid=0 rise=1 from=$&tfrom
+meas tran tk_last when tank_mid=0 rise=33 from=$&tfrom
+if tk_first < 0
+  echo "loop_calibrate: error: oscillator not running at the mid preset"
+  quit
+end
+let f_mid = 32 / (tk_last - tk_first)
+let level_end = level_low
+if f_mid < f_turn
+  let level_end = level_high
+end
+print f_mid level_end
+alter @vhold[dc] = $&level_end
+delete all
+resume
 rusage trantime tranpoints
 let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 wrdata calibrate.dat tank v(vtune) i(vhold) v(amp_low)

@@ -3,7 +3,7 @@ grove-quadra transistor loop
 * preset, start error, run length and thermal presets (set by loop_run.py)
 * tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
-.param band0=0 band1=0 band2=1 vpre=0.55
+.param band0=0 band1=0 band2=1 trim0=1 trim1=0 vpre=0.55
 .param tail_on=60n quiet=72n start_error=120p cycles=40
 .param refine=0 trefine=56n kvco=1.2e9
 .param t_core=12.75 t_tail=1.9
@@ -38,7 +38,7 @@ rtail_on tail_on_value 0 1k
 vref ref_source 0 pulse(0 {vdd} 1 40p 40p 1.56n 3.2n)
 rref ref_source ref_pfd 50
 
-* Sequencer outputs at the values it holds in lock (band, trim 01, gate enabled, no preset), driven
+* Sequencer outputs at the values it holds in lock (band, trim, gate enabled, no preset), driven
 * through 1 kOhm. The tail turns on once the bias block's vbt has settled from the ramp, and the
 * pump stays disabled until the control block closes the loop.
 vband0 band0_drive 0 {band0*vdd}
@@ -47,9 +47,9 @@ vband1 band1_drive 0 {band1*vdd}
 rband1 band1_drive band1 1k
 vband2 band2_drive 0 {band2*vdd}
 rband2 band2_drive band2 1k
-vtrim0 trim0_drive 0 {vdd}
+vtrim0 trim0_drive 0 {trim0*vdd}
 rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 0
+vtrim1 trim1_drive 0 {trim1*vdd}
 rtrim1 trim1_drive trim1 1k
 vpreset preset_drive 0 0
 rpreset preset_drive preset 1k

@@ -20,6 +20,7 @@ import measure  # noqa: E402
 import loop_post  # noqa: E402
 import loop_settle  # noqa: E402
 import loop_step  # noqa: E402
+import trim_rule  # noqa: E402
 
 REF_PERIOD = 3.2e-9
 DIVIDE = 32
@@ -31,8 +32,10 @@ BANDS = 8
 FIRST_BAND = {"tt": 4, "ss_hot": 5, "ff_cold": 3}
 VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
-# Calibration holds vtune at two levels and reads the tank at the end of each hold
-CALIBRATION_LEVELS = (0.45, 0.6)
+# Calibration holds vtune at the sequencer's mid preset, then at the window end toward the target,
+# and reads the tank at the end of each hold. The levels are the preset string's design values; the
+# preset bench holds them within 0.59, 0.91 and 1.86 mV at tt, ss_hot and ff_cold.
+PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 CALIBRATION_HOLD = 18e-9
 CALIBRATION_WINDOW = 4e-9
 
@@ -210,10 +213,41 @@ def bias_drift(t, v, tail_on, window=BIAS_WINDOW):
     return drift, settled
 
 
+def end_turn_frequency():
+    """Mid frequency below which the reach check presets the high window end.
+
+    The deck picks the end on its own reading of the mid hold, and the bench checks that pick against
+    the count of its own reading.
+    """
+    return (trim_rule.TARGET + 1) / trim_rule.EIGHTHS_PER_HZ
+
+
+def pump_trim(f_mid, f_end, level_end):
+    """Trim by the sequencer's rule from the mid and end readings, with the counts that chose it.
+
+    Only the end toward the target is read, so its frequency stands for both ends.
+    """
+    try:
+        trim, count_mid, count_end, preset = trim_rule.trim_from_frequencies(f_mid, f_end, f_end)
+    except trim_rule.TrimError as error:
+        raise RunError(f"no trim: {error}") from None
+    if abs(level_end - PRESET_LEVELS[preset]) > 0.02:
+        raise RunError(f"the calibration read the end at {level_end:.3f} V, the reach check presets"
+                       f" {PRESET_LEVELS[preset]} V for a mid count of {count_mid}")
+    return {"trim": trim, "count_mid": count_mid, "count_end": count_end, "preset": preset}
+
+
+def trim_bits(trim):
+    if not 0 <= trim <= 3:
+        raise RunError(f"trim {trim} outside 0 to 3")
+    return {"trim0": trim & 1, "trim1": (trim >> 1) & 1}
+
+
 def calibrate(folder, band, thermal):
-    low, high = CALIBRATION_LEVELS
-    values = dict(sequencer_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD,
-                  tail_on=TAIL_ON, **thermal)
+    mid = PRESET_LEVELS[trim_rule.PRESET_MID]
+    values = dict(sequencer_bits(band), level_mid=mid, level_low=PRESET_LEVELS[trim_rule.PRESET_LOW],
+                  level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=end_turn_frequency(),
+                  hold=CALIBRATION_HOLD, tail_on=TAIL_ON, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
@@ -237,19 +271,25 @@ def calibrate(folder, band, thermal):
     if flag < vdd / 2:
         raise RunError(f"band {band}: amp_low is low at tail code {loop_settle.tail_code()} ({amplitude:.3f} V a side),"
                        " so the calibration would not stop there")
-    f_low = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
-    f_high = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
+    f_mid = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
+    f_end = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
+    tune_t, tune_v = data["v(vtune)"]
+    level_end = float(np.mean(tune_v[(tune_t >= ends[1] - CALIBRATION_WINDOW) & (tune_t <= ends[1])]))
 
     # Check that the first hold has settled: the window before the last must agree within 10 MHz
     f_early = tank_frequency(t, v, ends[0] - 2 * CALIBRATION_WINDOW, ends[0] - CALIBRATION_WINDOW)
-    print(f"band {band}: {f_early / 1e9:.4f} then {f_low / 1e9:.4f} GHz at {low} V, "
-          f"{f_high / 1e9:.4f} GHz at {high} V", flush=True)
-    if abs(f_low - f_early) > 10e6:
-        raise RunError(f"band {band}: frequency still drifting at {low} V ({(f_low - f_early) / 1e6:.1f} MHz)")
+    print(f"band {band}: {f_early / 1e9:.4f} then {f_mid / 1e9:.4f} GHz at {mid} V, "
+          f"{f_end / 1e9:.4f} GHz at {level_end:.3f} V", flush=True)
+    if abs(f_mid - f_early) > 10e6:
+        raise RunError(f"band {band}: frequency still drifting at {mid} V ({(f_mid - f_early) / 1e6:.1f} MHz)")
+    trim = pump_trim(f_mid, f_end, level_end)
+    print(f"band {band}: counts {trim['count_mid']} at mid and {trim['count_end']} at the"
+          f" {'high' if trim['preset'] == trim_rule.PRESET_HIGH else 'low'} end, trim {trim['trim']}", flush=True)
     settled_thermal = thermal_presets(run_folder / "thermal.dat")
     print(f"band {band}: HBTs at {settled_thermal['t_core']:.2f} K core, {settled_thermal['t_tail']:.2f} K tail"
           f" at the end, preset {thermal['t_core']:.2f} and {thermal['t_tail']:.2f} K", flush=True)
-    return f_low, f_high, settled_thermal, seconds
+    points = [(mid, f_mid), (PRESET_LEVELS[trim["preset"]], f_end)]
+    return points, trim, settled_thermal, seconds
 
 
 def thermal_preset(corner=None):
@@ -258,19 +298,25 @@ def thermal_preset(corner=None):
 
 
 def find_preset(folder, band):
-    """Pick the band and the control voltage that put the settled oscillator on the target."""
+    """Pick the band, the control voltage that puts the settled oscillator on the target, and the trim.
+
+    Returns band, vtune, gain, thermal presets, the two calibration points and the pump trim code.
+    """
     tried = set()
-    low, high = CALIBRATION_LEVELS
     thermal = dict(thermal_preset())
     seconds = 0.0
     while True:
         tried.add(band)
-        f_low, f_high, thermal, spent = calibrate(folder, band, thermal)
+        points, trim, thermal, spent = calibrate(folder, band, thermal)
         seconds += spent
+        (low, f_low), (high, f_high) = sorted(points)
         vpre, gain = preset_voltage(f_low, f_high, low, high)
         step = -1 if vpre < VTUNE_LOW else 1 if vpre > VTUNE_HIGH else 0
         if step == 0:
-            return band, vpre, gain, thermal, [(low, f_low), (high, f_high)]
+            print(f"trim_count_mid = {trim['count_mid']}", flush=True)
+            print(f"trim_count_end = {trim['count_end']}", flush=True)
+            print(f"trim_end_preset_v = {PRESET_LEVELS[trim['preset']]}", flush=True)
+            return band, vpre, gain, thermal, sorted(points), trim["trim"]
         if band + step in tried or not 0 <= band + step < BANDS:
             raise RunError(f"no band reaches the target inside {VTUNE_LOW} to {VTUNE_HIGH} V "
                            f"(band {band} needs {vpre:.3f} V)")
@@ -286,11 +332,12 @@ def main(argv=None):
     parser.add_argument("--t-core", type=float, help="core HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--t-tail", type=float, help="tail HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V when the calibration is skipped")
+    parser.add_argument("--trim", type=int, choices=range(4), help="pump trim code when the calibration is skipped")
     parser.add_argument("--short", action="store_true",
                         help="a transistor run started in lock: print only the count, sign and start error")
     args = parser.parse_args(argv)
-    if args.vtune is not None and args.band is None:
-        parser.error("--vtune needs --band")
+    if args.vtune is not None and (args.band is None or args.trim is None):
+        parser.error("--vtune needs --band and --trim")
     two_run = os.environ.get("SIGNOFF_CORNER") in TWO_RUN_CORNERS
     if two_run:
         args.cycles, args.short = SHORT_CYCLES, True
@@ -300,7 +347,7 @@ def main(argv=None):
         folder = environment()
         band = FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER"), 4) if args.band is None else args.band
         if args.vtune is None:
-            band, vpre, gain, thermal, points = find_preset(folder, band)
+            band, vpre, gain, thermal, points, trim = find_preset(folder, band)
             print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
         else:
             thermal = dict(thermal_preset())
@@ -308,6 +355,7 @@ def main(argv=None):
                             if value is not None})
             vpre, gain = args.vtune, float("nan")
             points = None
+            trim = args.trim
 
         # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
         settled = None
@@ -330,7 +378,7 @@ def main(argv=None):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
         trefine = tail_on + REFINE_AFTER
         quiet = trefine + REFINE_SETTLE
-        values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
+        values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
                       refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
                       start_error=args.start_error, cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
@@ -340,6 +388,7 @@ def main(argv=None):
         return 1
 
     print(f"band = {band}")
+    print(f"trim = {trim}")
     print(f"vtune_preset_v = {vpre:.4f}")
     ready = re.findall(r"(?m)^t_ready\s*=\s*(\S+)", text)
     drift = re.findall(r"(?m)^vbt_drift\s*=\s*(\S+)", text)
@@ -393,7 +442,7 @@ def main(argv=None):
             raise RunError("the model's step run needs the calibration or the preset correction")
         print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"
               f" {kvco / 1e6:.0f} MHz/V, start {vtune if start is None else start:.4f} V", flush=True)
-        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, vtune, frequency,
+        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, trim, vtune, frequency,
                                     kvco, tail_on, quiet, args.cycles, start)
     except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
             loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:

@@ -149,13 +149,13 @@ def run_model(folder, image, name, plusargs):
     return result.stdout
 
 
-def model_errors(folder, params, band, tail_on, quiet, first, start_error, cycles):
+def model_errors(folder, params, band, trim, tail_on, quiet, first, start_error, cycles):
     """Phase errors of the model from the step at `first`, one a reference cycle."""
     image = compile_model(folder, params)
     period = 1.0 / params["reference"]["freq_hz"]
     stop = first + (cycles + 2.5) * period
     # Start every filter node at the preset, as the transistor bench holds them
-    common = [f"+rnm_start_vtune={params['pump']['preset_v'][0]:.6f}", f"+band={band}", f"+tail_on_ns={tail_on * 1e9:.6f}", f"+quiet_ns={quiet * 1e9:.6f}",
+    common = [f"+rnm_start_vtune={params['pump']['preset_v'][0]:.6f}", f"+band={band}", f"+trim={trim}", f"+tail_on_ns={tail_on * 1e9:.6f}", f"+quiet_ns={quiet * 1e9:.6f}",
               f"+stop_ns={stop * 1e9:.6f}"]
 
     # Find the offset from the open loop, whose fb edges the closed run shares until it closes
@@ -179,12 +179,12 @@ def model_errors(folder, params, band, tail_on, quiet, first, start_error, cycle
     return errors * 1e12
 
 
-def compare(folder, base, transistor_csv, band, vtune, frequency, kvco, tail_on, quiet, cycles, start=None):
+def compare(folder, base, transistor_csv, band, trim, vtune, frequency, kvco, tail_on, quiet, cycles, start=None):
     """step_error_pct of the model on the transistor run's step, printed with its run."""
     _, transistor = step_compare.read_errors(transistor_csv)
     times = np.loadtxt(transistor_csv, delimiter=",", skiprows=1, usecols=1, ndmin=1) * 1e-9
     params = step_params(base, band, vtune, frequency, kvco, start)
-    model = model_errors(Path(folder), params, band, tail_on, quiet, times[0], transistor[0] * 1e-12, cycles)
+    model = model_errors(Path(folder), params, band, trim, tail_on, quiet, times[0], transistor[0] * 1e-12, cycles)
     for cycle in range(cycles + 1):
         print(f"loop_step: cycle {cycle:2d} transistors {transistor[cycle]:9.3f} ps, model {model[cycle]:9.3f} ps",
               flush=True)
@@ -200,6 +200,7 @@ def main(argv=None):
     parser.add_argument("--transistor", required=True, help="phase_errors.csv of the transistor run")
     parser.add_argument("--out", required=True)
     parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--trim", type=int, required=True, choices=range(4))
     parser.add_argument("--vtune", type=float, required=True, help="preset in V")
     parser.add_argument("--frequency", type=float, required=True, help="held frequency at the preset in Hz")
     parser.add_argument("--start", type=float, help="vtune the loop starts from in V, when the preset was corrected")
@@ -211,7 +212,7 @@ def main(argv=None):
     try:
         with open(args.params) as handle:
             base = json.load(handle)
-        percent = compare(args.out, base, args.transistor, args.band, args.vtune, args.frequency, args.kvco,
+        percent = compare(args.out, base, args.transistor, args.band, args.trim, args.vtune, args.frequency, args.kvco,
                           args.tail_on, args.quiet, args.cycles, args.start)
     except (OSError, ValueError, KeyError, StepError, step_compare.CompareError, measure.MeasureError,
             params_svh.ParamsError) as error:

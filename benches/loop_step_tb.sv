@@ -8,6 +8,7 @@ module loop_step_tb;
   reg        preset_en = 1'b1;
   reg        cp_en = 1'b0;
   reg  [2:0] band = 3'd4;
+  reg  [1:0] trim = 2'd0;
   wire       fb, in_window, vctrl_low, vctrl_high, amp_low, amp_high, i_leads, cp_ready, out_i, out_q;
   wire [3:0] fb_j;
   real       vtune, freq_hz;
@@ -17,7 +18,7 @@ module loop_step_tb;
 
   qpll_model dut (
     .ref_clk(ref_clk), .tail_en(tail_en), .tail_code(3'd4), .band(band), .preset_en(preset_en),
-    .preset_sel(2'd0), .cp_en(cp_en), .trim(2'd1), .gate_en(1'b1), .fb(fb), .fb_j(fb_j),
+    .preset_sel(2'd0), .cp_en(cp_en), .trim(trim), .gate_en(1'b1), .fb(fb), .fb_j(fb_j),
     .in_window(in_window), .vctrl_low(vctrl_low), .vctrl_high(vctrl_high), .amp_low(amp_low),
     .amp_high(amp_high), .i_leads(i_leads), .cp_ready(cp_ready), .out_i(out_i), .out_q(out_q),
     .vtune(vtune), .freq_hz(freq_hz)
@@ -42,6 +43,8 @@ module loop_step_tb;
   // Start the oscillator on the preset, then close the loop, or leave it open with closed=0
   initial begin
     if ($value$plusargs("band=%d", value)) band = value;
+    if (!$value$plusargs("trim=%d", value)) $fatal(1, "trim is not given");
+    trim = value;
     if (!$value$plusargs("tail_on_ns=%f", tail_on_s)) $fatal(1, "tail_on_ns is not given");
     if (!$value$plusargs("quiet_ns=%f", quiet_s)) $fatal(1, "quiet_ns is not given");
     if (!$value$plusargs("stop_ns=%f", stop_s)) $fatal(1, "stop_ns is not given");

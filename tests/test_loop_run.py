@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import loop_run  # noqa: E402
 import measure  # noqa: E402
+import trim_rule  # noqa: E402
 
 DECK = """title
 .param band0=0 band1=0 band2=1 vpre=0.55
@@ -203,3 +204,52 @@ def test_thermal_preset_per_corner():
     assert loop_run.thermal_preset("ss_hot") == {"t_core": 8.72, "t_tail": 1.78}
     assert loop_run.thermal_preset("ff_cold") == {"t_core": 6.25, "t_tail": 3.51}
     assert loop_run.thermal_preset("ss_cold") == loop_run.thermal_preset("tt")
+
+
+# pump trim from the calibration's preset levels
+
+def test_end_turn_frequency_splits_the_reach_presets():
+    turn = loop_run.end_turn_frequency()
+    assert turn == pytest.approx(10.0078125e9)
+    below = trim_rule.window_count(turn * (1 - 1e-9))
+    above = trim_rule.window_count(turn * (1 + 1e-9))
+    assert trim_rule.reach_preset(below) == trim_rule.PRESET_HIGH
+    assert trim_rule.reach_preset(above) == trim_rule.PRESET_LOW
+
+
+def test_pump_trim_slow_mid_reads_the_high_end():
+    # 1.25 GHz/V over 0.2 V is 32 counts, trim 1
+    trim = loop_run.pump_trim(9.99e9, 9.99e9 + 0.2 * 1.25e9, 0.7497)
+    assert (trim["trim"], trim["count_mid"], trim["count_end"]) == (1, 1278, 1310)
+    assert trim["preset"] == trim_rule.PRESET_HIGH
+
+
+def test_pump_trim_fast_mid_reads_the_low_end():
+    # 1.52 GHz/V over 0.2 V is 38.9 counts, trim 0 as at tt; 0.41 GHz/V is 10.5 counts, trim 3
+    trim = loop_run.pump_trim(10.03e9, 10.03e9 - 0.2 * 1.52e9, 0.3502)
+    assert (trim["trim"], trim["preset"]) == (0, trim_rule.PRESET_LOW)
+    assert trim["count_mid"] - trim["count_end"] == 39
+    assert loop_run.pump_trim(10.03e9, 10.03e9 - 0.2 * 0.41e9, 0.35)["trim"] == 3
+
+
+def test_pump_trim_end_on_the_wrong_side_fails():
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim(9.99e9, 9.99e9 - 0.2 * 1.25e9, 0.35)
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim(10.03e9, 10.3e9, 0.75)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -1e9, None])
+def test_pump_trim_garbled_frequency_fails(bad):
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim(bad, 10.2e9, 0.75)
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim(9.9e9, bad, 0.75)
+
+
+def test_trim_bits():
+    assert loop_run.trim_bits(0) == {"trim0": 0, "trim1": 0}
+    assert loop_run.trim_bits(1) == {"trim0": 1, "trim1": 0}
+    assert loop_run.trim_bits(2) == {"trim0": 0, "trim1": 1}
+    with pytest.raises(loop_run.RunError):
+        loop_run.trim_bits(4)
