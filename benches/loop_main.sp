@@ -5,7 +5,7 @@ grove-quadra transistor loop
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 trim0=1 trim1=0 vpre=0.55
 .param tail_on=60n quiet=72n start_error=120p cycles=40
-.param refine=0 trefine=56n kvco=1.2e9
+.param refine=0 trefine=56n tsecond=66n kvco=1.2e9
 .param t_core=12.75 t_tail=1.9
 .param tstop={quiet+(cycles+2.5)*3.2n}
 
@@ -29,6 +29,8 @@ vrefine refine_value 0 {refine}
 rrefine refine_value 0 1k
 vtrefine trefine_value 0 {trefine}
 rtrefine trefine_value 0 1k
+vtsecond tsecond_value 0 {tsecond}
+rtsecond tsecond_value 0 1k
 vkvco kvco_value 0 {kvco}
 rkvco kvco_value 0 1k
 vtail_on tail_on_value 0 {tail_on}
@@ -135,6 +137,7 @@ let start_error = @vstart[dc]
 let level = @vlevel[dc]
 let refine = @vrefine[dc]
 let trefine = @vtrefine[dc]
+let tsecond = @vtsecond[dc]
 let kvco = @vkvco[dc]
 let vpre = @vhold[dc]
 let tail_on = @vtail_on[dc]
@@ -142,10 +145,11 @@ let half = level / 2
 let fb_last = -1
 let fb_prev = -1
 
-* Correct the preset on the running oscillator
+* Correct the preset on the running oscillator, twice
 * The oscillator keeps drifting by some MHz for about 30 ns after the tail turns on, and the
-* calibration reads it on a line between two points, so the held frequency can be 10 MHz off. Each
-* MHz left at the close holds the error about 3 ps off zero until the integrator has moved.
+* calibration's gain is a secant over 0.2 V, so one correction can leave about 1 MHz. The second
+* reading gives the local gain over the first move and corrects again; a first move under 2 mV keeps
+* the calibration's gain, because the reading's own error would swamp the slope.
 if refine > 0
   stop when time > $&trefine
   run
@@ -160,8 +164,42 @@ if refine > 0
     quit
   end
   let f_held = 32 / (tk_last - tk_first)
-  let vpre_refined = vpre + (10e9 - f_held) / kvco
-  print f_held vpre vpre_refined
+  let vpre_first = vpre + (10e9 - f_held) / kvco
+  print f_held vpre vpre_first
+  if abs(vpre_first - vpre) > 0.05
+    echo "loop_main: error: preset correction over 50 mV"
+    quit
+  end
+  alter @vhold[dc] = $&vpre_first
+  delete all
+  stop when time > $&tsecond
+  resume
+
+  let tank_second = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+  let tfrom = tsecond - 3.5n
+  let tk_first = -1
+  let tk_last = -1
+  meas tran tk_first when tank_second=0 rise=1 from=$&tfrom
+  meas tran tk_last when tank_second=0 rise=33 from=$&tfrom
+  if tk_first < 0
+    echo "loop_main: error: oscillator not running at the second preset check"
+    quit
+  end
+  let f_second = 32 / (tk_last - tk_first)
+  let kvco_local = kvco
+  if abs(vpre_first - vpre) > 2m
+    let kvco_local = (f_second - f_held) / (vpre_first - vpre)
+  end
+  if kvco_local < kvco / 3
+    echo "loop_main: error: local gain below a third of the calibration's"
+    quit
+  end
+  if kvco_local > kvco * 3
+    echo "loop_main: error: local gain over three times the calibration's"
+    quit
+  end
+  let vpre_refined = vpre_first + (10e9 - f_second) / kvco_local
+  print f_second kvco_local vpre_refined
   if abs(vpre_refined - vpre) > 0.05
     echo "loop_main: error: preset correction over 50 mV"
     quit
@@ -223,6 +261,20 @@ alter @vcp_en[pulse] = [ 0 $&level $&enable_delay 100p 100p 1 2 ]
 delete all
 stop when time > $&enable_delay
 resume
+
+* Read the oscillator that the loop starts from, over the 32 cycles before the close
+let tank_start = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+let tfrom = enable_delay - 3.5n
+let tk_first = -1
+let tk_last = -1
+meas tran tk_first when tank_start=0 rise=1 from=$&tfrom
+meas tran tk_last when tank_start=0 rise=33 from=$&tfrom
+if tk_first < 0
+  echo "loop_main: error: oscillator not running at the close"
+  quit
+end
+let f_start = 32 / (tk_last - tk_first)
+print f_start
 alter @rhold[resistance] = 1e15
 alter @rhold_c1[resistance] = 1e15
 delete all

@@ -57,11 +57,16 @@ BIAS_WINDOW = 10e-9
 BIAS_SETTLED = 1e-3
 
 # Every transistor run reads the held oscillator 28 ns after the tail turns on, once its drift has
-# settled, moves the preset onto the target and closes 6 ns later. The ten cycles of the two-run
-# scheme need it too, because 12 ns after the tail turned on the ff_cold oscillator still ran 12 MHz
-# fast at the settled vtune and held the error near the step for two cycles.
+# settled, and moves the preset onto the target. It reads again 16 ns later, corrects with the local
+# gain over that first move and closes 1 ns after that, and the deck reads the oscillator once more
+# over the 32 cycles before the close. The 16 ns let the varactor gates settle behind their feeds
+# (about 10 ns at tt) before the second reading. The ten cycles of the two-run scheme need it too,
+# because 12 ns after the tail turned on the ff_cold oscillator still ran 12 MHz fast at the
+# settled vtune and held the error near the step for two cycles.
 REFINE_AFTER = 28e-9
-REFINE_SETTLE = 6e-9
+SECOND_AFTER = 16e-9
+REFINE_SETTLE = 1e-9
+START_LIMIT = 1e6
 
 # Stop after 45 closed cycles, so that the last 8 come after the peak of the undershoot lobe. The
 # tt run from a 110 ps step crossed zero at cycle 19 and was still rising 0.05 ps a cycle at 12.3 ps
@@ -377,9 +382,10 @@ def main(argv=None):
         if refine and not (kvco and kvco > 0):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
         trefine = tail_on + REFINE_AFTER
-        quiet = trefine + REFINE_SETTLE
+        tsecond = trefine + SECOND_AFTER
+        quiet = tsecond + REFINE_SETTLE
         values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
-                      refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
+                      refine=int(refine), trefine=trefine, tsecond=tsecond, kvco=kvco if refine else 1e9,
                       start_error=args.start_error, cycles=args.cycles, **thermal)
         run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
@@ -397,14 +403,23 @@ def main(argv=None):
         return 1
     print(f"pump_ready_ns = {float(ready[-1]) * 1e9:.2f}")
     print(f"vbt_drift_mv = {float(drift[-1]) * 1e3:.3f}")
-    if refine:
-        held = re.findall(r"(?m)^(?:\w+\.)?f_held\s*=\s*(\S+)", text)
-        refined = re.findall(r"(?m)^(?:\w+\.)?vpre_refined\s*=\s*(\S+)", text)
-        if not held or not refined:
-            print("loop_run: error: the run printed no preset correction", file=sys.stderr)
+    readings = {}
+    for name in ("f_held", "f_second", "kvco_local", "vpre_refined", "f_start", "enable_delay") if refine else ():
+        found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", text)
+        if not found:
+            print(f"loop_run: error: the run printed no {name}", file=sys.stderr)
             return 1
-        print(f"held_frequency_ghz = {float(held[-1]) / 1e9:.5f}")
-        print(f"vtune_refined_v = {float(refined[-1]):.5f}")
+        readings[name] = float(found[-1])
+    if refine:
+        print(f"held_frequency_ghz = {readings['f_held'] / 1e9:.5f}")
+        print(f"second_frequency_ghz = {readings['f_second'] / 1e9:.5f}")
+        print(f"kvco_local_mhz_v = {readings['kvco_local'] / 1e6:.1f}")
+        print(f"vtune_refined_v = {readings['vpre_refined']:.5f}")
+        start_offset = readings["f_start"] - TARGET_HZ
+        print(f"start_frequency_ghz = {readings['f_start'] / 1e9:.5f}")
+        print(f"start_offset_mhz = {start_offset / 1e6:+.3f}")
+        close = readings["enable_delay"]
+        print(f"close_ns = {close * 1e9:.3f}")
     if gain == gain:
         print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
@@ -426,29 +441,42 @@ def main(argv=None):
     if status != 0:
         return status
 
-    # Run the model on the same step, with the oscillator line that this bench measured
+    # Run the model on the same step, closed at the deck's enable time, from the frequency measured at
+    # the close with the local gain at the lock point
     try:
         base = blocks.result()
-        start = None
         if refine:
-            # The held frequency was read at the preset before its correction, and the loop starts
-            # from the corrected one, so the model's line runs through the held point
-            vtune, frequency, start = round(vpre, 5), float(held[-1]), float(refined[-1])
+            vtune, frequency, gain_local = readings["vpre_refined"], readings["f_start"], readings["kvco_local"]
         elif points is not None:
             # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
-            vtune = vpre
+            vtune, gain_local = vpre, kvco
             frequency = loop_step.line_frequency(points, vpre)
         else:
             raise RunError("the model's step run needs the calibration or the preset correction")
-        print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"
-              f" {kvco / 1e6:.0f} MHz/V, start {vtune if start is None else start:.4f} V", flush=True)
-        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, trim, vtune, frequency,
-                                    kvco, tail_on, quiet, args.cycles, start)
+        print(f"loop_run: model step run on band {band}, trim {trim}, {frequency / 1e9:.5f} GHz at {vtune:.5f} V,"
+              f" {gain_local / 1e6:.0f} MHz/V, closed at {close * 1e9:.3f} ns", flush=True)
+        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, trim, vtune,
+                                    frequency, gain_local, tail_on, close, args.cycles)
+
+        # Print the linear loop's residue beyond the run's end at this lock point, trim and start
+        loop = loop_step.linear_loop(base, trim, vtune, gain_local)
+        step = abs(args.start_error)
+        for signed, last, later, _ in loop_step.residue_beyond(loop, step, start_offset, args.cycles):
+            print(f"loop_run: linear loop, {signed * 1e12:+.0f} ps from {start_offset / 1e6:+.2f} MHz:"
+                  f" {last * 1e12:.2f} ps over the last {loop_post.WINDOW} of {args.cycles} cycles,"
+                  f" {later * 1e12:.2f} ps at worst after them", flush=True)
+            tag = "plus" if signed > 0 else "minus"
+            print(f"linear_window_{tag}_ps = {last * 1e12:.2f}")
+            print(f"linear_beyond_{tag}_ps = {later * 1e12:.2f}")
     except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
             loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
         return 1
     print(f"step_error_pct = {percent:.2f}")
+    if refine and abs(start_offset) > START_LIMIT:
+        print(f"loop_run: error: the loop starts {start_offset / 1e6:+.3f} MHz off 10 GHz, beyond"
+              f" {START_LIMIT / 1e6:.0f} MHz", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model" / "rnm"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
+import loop_linear  # noqa: E402
 import measure  # noqa: E402
 import model_run  # noqa: E402
 import params_svh  # noqa: E402
@@ -93,6 +94,52 @@ def step_params(base, band, vtune, frequency, kvco, start=None):
     return params
 
 
+def linear_errors(loop, times, step, start_offset_hz, frequency=fit.REFERENCE_HZ * 32):
+    """Phase error of the linear loop after a phase step from an oscillator start_offset_hz off.
+
+    A fast start moves fb ahead by start_offset_hz / frequency every second until the loop acts, so
+    it enters as a ramp beside the step: E(s) = (step / s - ramp / s^2) / (1 + G).
+    """
+    numerator = loop.forward_den
+    denominator = loop_linear.polynomial_add(loop.forward_den, loop.gain * loop.forward_num)
+    poles = np.roots(denominator)
+    if np.any(poles.real >= 0):
+        raise StepError("the linear loop is unstable at this lock point")
+    by_s, rest = np.polydiv(numerator, [1.0, 0.0])
+    by_s2, rest2 = np.polydiv(numerator, [1.0, 0.0, 0.0])
+    if abs(rest2[-1]) + abs(rest2[-2] if len(rest2) > 1 else 0.0) > 1e-9 * np.max(np.abs(numerator)):
+        raise StepError("the linear loop is not of type II")
+    derivative = np.polyder(denominator)
+    ramp = start_offset_hz / frequency
+    residues = (step * np.polyval(by_s, poles) - ramp * np.polyval(by_s2, poles)) / np.polyval(derivative, poles)
+    return np.real(np.exp(np.outer(np.asarray(times, dtype=float), poles)) @ residues)
+
+
+def linear_loop(base, trim, vtune, kvco):
+    """The linear loop at a lock point from the measured blocks, the trim and the local gain."""
+    pump = base["pump"]
+    icp = 0.5 * (pump["icp_up_a"] + pump["icp_dn_a"]) * pump["trim_ratio"][trim]
+    try:
+        load = loop_linear.load_from_params(base["vtune_load"], vtune)
+    except loop_linear.ParamsError as error:
+        raise StepError(str(error)) from None
+    values = base["filter"]
+    return loop_linear.Loop(icp, kvco, values["r1"], values["c1"], values["c2"], values["r3"], values["c3"], load)
+
+
+def residue_beyond(loop, step, start_offset_hz, cycles, window=8, extra=60):
+    """Worst error over the run's last window and over every later cycle, for a step of each sign."""
+    period = 1.0 / fit.REFERENCE_HZ
+    times = np.arange(cycles + extra + 1) * period
+    rows = []
+    for sign in (1, -1):
+        errors = linear_errors(loop, times, sign * step, start_offset_hz)
+        last = float(np.max(np.abs(errors[cycles - window + 1: cycles + 1])))
+        later = float(np.max(np.abs(errors[cycles + 1:])))
+        rows.append((sign * step, last, later, errors))
+    return rows
+
+
 def read_edges(text):
     """Rising ref and fb edges in s from the testbench's EDGE lines."""
     edges = {"ref": [], "fb": []}
@@ -149,19 +196,22 @@ def run_model(folder, image, name, plusargs):
     return result.stdout
 
 
-def model_errors(folder, params, band, trim, tail_on, quiet, first, start_error, cycles):
-    """Phase errors of the model from the step at `first`, one a reference cycle."""
+def model_errors(folder, params, band, trim, tail_on, close, first, start_error, cycles):
+    """Phase errors of the model from the step at `first`, one a reference cycle.
+
+    The model releases its preset and enables the pump at `close`.
+    """
     image = compile_model(folder, params)
     period = 1.0 / params["reference"]["freq_hz"]
     stop = first + (cycles + 2.5) * period
     # Start every filter node at the preset, as the transistor bench holds them
-    common = [f"+rnm_start_vtune={params['pump']['preset_v'][0]:.6f}", f"+band={band}", f"+trim={trim}", f"+tail_on_ns={tail_on * 1e9:.6f}", f"+quiet_ns={quiet * 1e9:.6f}",
-              f"+stop_ns={stop * 1e9:.6f}"]
+    common = [f"+rnm_start_vtune={params['pump']['preset_v'][0]:.6f}", f"+band={band}", f"+trim={trim}",
+              f"+tail_on_ns={tail_on * 1e9:.6f}", f"+quiet_ns={close * 1e9:.6f}", f"+stop_ns={stop * 1e9:.6f}"]
 
     # Find the offset from the open loop, whose fb edges the closed run shares until it closes
     text = run_model(folder, image, "open", common + ["+closed=0", f"+ref_offset_ns={period * 1e9 / 2:.6f}"])
     _, fb_edges = read_edges(text)
-    fb_edges = fb_edges[fb_edges > quiet]
+    fb_edges = fb_edges[fb_edges > first - period / 2]
     start, offset = reference_offset(fb_edges, first, start_error, period)
 
     text = run_model(folder, image, "closed", common + ["+closed=1", f"+ref_offset_ns={offset * 1e9:.6f}"])
@@ -179,12 +229,24 @@ def model_errors(folder, params, band, trim, tail_on, quiet, first, start_error,
     return errors * 1e12
 
 
-def compare(folder, base, transistor_csv, band, trim, vtune, frequency, kvco, tail_on, quiet, cycles, start=None):
-    """step_error_pct of the model on the transistor run's step, printed with its run."""
+def check_close(first, close, period):
+    """The close must fall after the step's first reference edge and before the next one."""
+    if not first < close < first + period:
+        raise StepError(f"the model would close at {close * 1e9:.3f} ns, outside the cycle after the step's"
+                        f" first reference edge at {first * 1e9:.3f} ns")
+
+
+def compare(folder, base, transistor_csv, band, trim, vtune, frequency, kvco, tail_on, close, cycles, start=None):
+    """step_error_pct of the model on the transistor run's step, printed with its run.
+
+    The model closes at the transistor deck's own enable time `close`, which comes after the step's
+    first reference edge and before the next one.
+    """
     _, transistor = step_compare.read_errors(transistor_csv)
     times = np.loadtxt(transistor_csv, delimiter=",", skiprows=1, usecols=1, ndmin=1) * 1e-9
+    check_close(times[0], close, 1.0 / base["reference"]["freq_hz"])
     params = step_params(base, band, vtune, frequency, kvco, start)
-    model = model_errors(Path(folder), params, band, trim, tail_on, quiet, times[0], transistor[0] * 1e-12, cycles)
+    model = model_errors(Path(folder), params, band, trim, tail_on, close, times[0], transistor[0] * 1e-12, cycles)
     for cycle in range(cycles + 1):
         print(f"loop_step: cycle {cycle:2d} transistors {transistor[cycle]:9.3f} ps, model {model[cycle]:9.3f} ps",
               flush=True)
@@ -206,14 +268,14 @@ def main(argv=None):
     parser.add_argument("--start", type=float, help="vtune the loop starts from in V, when the preset was corrected")
     parser.add_argument("--kvco", type=float, required=True, help="Hz/V")
     parser.add_argument("--tail-on", type=float, required=True, help="s")
-    parser.add_argument("--quiet", type=float, required=True, help="loop closes at this time in s")
+    parser.add_argument("--close", type=float, required=True, help="the transistor deck's enable time in s")
     parser.add_argument("--cycles", type=int, required=True)
     args = parser.parse_args(argv)
     try:
         with open(args.params) as handle:
             base = json.load(handle)
         percent = compare(args.out, base, args.transistor, args.band, args.trim, args.vtune, args.frequency, args.kvco,
-                          args.tail_on, args.quiet, args.cycles, args.start)
+                          args.tail_on, args.close, args.cycles, args.start)
     except (OSError, ValueError, KeyError, StepError, step_compare.CompareError, measure.MeasureError,
             params_svh.ParamsError) as error:
         print(f"loop_step: error: {error}", file=sys.stderr)
