@@ -140,7 +140,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles the run must hold")
     parser.add_argument("--stop", type=float, required=True, help="end time of the run in s")
     parser.add_argument("--short", action="store_true",
-                        help="a run started in lock, too short to settle: print only the count, sign and start error")
+                        help="a run started in lock, too short to settle: print only its step, the count and the sign")
     args = parser.parse_args(argv)
     try:
         result, times, errors_ps = figures(args.run_dir, args.cycles, args.stop)
@@ -150,8 +150,11 @@ def main(argv=None):
 
     write_csv(os.path.join(args.run_dir, "phase_errors.csv"), times, errors_ps)
     if args.short:
-        print("loop_post: short run, so only the count, correction sign and start error are printed", flush=True)
-        result = {name: result[name] for name in ("start_error_ps", "divide_count", "correction_sign")}
+        # The step of a run started in lock is not lock_start's figure, so it goes under a name of its own
+        print("loop_post: run started in lock, so only its step, the count and the correction sign are printed",
+              flush=True)
+        result = {"step_start_ps": result["start_error_ps"],
+                  "divide_count": result["divide_count"], "correction_sign": result["correction_sign"]}
     measure.print_figures(result)
     return 0
 

@@ -20,6 +20,7 @@ import measure  # noqa: E402
 import loop_post  # noqa: E402
 import loop_settle  # noqa: E402
 import loop_step  # noqa: E402
+import trim_rule  # noqa: E402
 
 REF_PERIOD = 3.2e-9
 DIVIDE = 32
@@ -66,12 +67,18 @@ REFINE_SETTLE = 6e-9
 CYCLES = 45
 START_ERROR = 110e-12
 
-# Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run
-# with the oscillator and dividers behavioural, fitted to this corner's calibration, and ten
-# transistor cycles started at the settled vtune.
+# Where the whole transistor run takes over 30 minutes, two runs stand in for it: ten transistor
+# cycles started in lock with a small step, whose vtune is trimmed on the running oscillator, and a
+# settling run with the oscillator and dividers behavioural, fitted on the trim's points around the
+# lock point.
 TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = loop_settle.CYCLES
 SHORT_CYCLES = 10
+SHORT_STEP = 25e-12
+TRIM_TOLERANCE_HZ = 1e6
+
+# Preset levels of the window monitor's string, low, mid and high
+PRESET_LEVELS = (0.35, 0.55, 0.75)
 
 
 class RunError(Exception):
@@ -134,7 +141,7 @@ def simulate(folder, template, name, values):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     seconds = time.time() - began
     text = (run_folder / "run.log").read_text(errors="replace")
-    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_main: error", text)
+    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_\w+: error", text)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise RunError(f"ngspice failed in run {name}\n{tail}")
@@ -171,6 +178,54 @@ def sequencer_bits(band, corner=None):
     except loop_settle.SettleError as error:
         raise RunError(str(error)) from None
     return band_bits(band) | {f"tail_code{index}": (code >> index) & 1 for index in range(3)}
+
+
+def pump_trim(points):
+    """Pump trim by the sequencer's rule, and its counts, from the calibration's points.
+
+    The calibration holds vtune at two levels that are not the preset levels, so the oscillator at
+    the preset levels is taken on the line through its points.
+    """
+    try:
+        at = {level: loop_settle.fit_points(points, level)[0] for level in PRESET_LEVELS}
+        trim, count_mid, count_end, preset = trim_rule.trim_from_frequencies(*(at[level] for level in (0.55, 0.35, 0.75)))
+    except (loop_settle.SettleError, trim_rule.TrimError) as error:
+        raise RunError(f"no pump trim: {error}") from None
+    end = PRESET_LEVELS[2] if preset == trim_rule.PRESET_HIGH else PRESET_LEVELS[0]
+    print(f"trim: {count_mid} eighths at {PRESET_LEVELS[1]} V, {count_end} at {end} V on the calibration's line,"
+          f" trim {trim}", flush=True)
+    return trim
+
+
+def printed_value(text, name):
+    """Last value that ngspice printed under name."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise RunError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RunError(f"the run printed {name} = {found[-1]}") from None
+
+
+def trim_points(text):
+    """Settled oscillator points that the run in lock printed while trimming vtune, in (V, Hz)."""
+    points = []
+    for line in re.findall(r"(?m)^trim_point\s+(.*)$", text):
+        words = line.split()
+        try:
+            vtune, offset_khz = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise RunError(f"garbled trim point '{line.strip()}'") from None
+        if not (np.isfinite(vtune) and np.isfinite(offset_khz)):
+            raise RunError(f"trim point not finite: '{line.strip()}'")
+        points.append((vtune, loop_settle.TARGET_HZ + offset_khz * 1e3))
+    if len(points) < 2:
+        raise RunError(f"the run in lock printed {len(points)} trim points, need 2")
+    offset = points[-1][1] - loop_settle.TARGET_HZ
+    if abs(offset) > TRIM_TOLERANCE_HZ:
+        raise RunError(f"vtune trimmed to {offset / 1e6:+.3f} MHz off 10 GHz, beyond {TRIM_TOLERANCE_HZ / 1e6:.0f} MHz")
+    return points
 
 
 def tank_amplitude(t, v, start, stop):
@@ -286,6 +341,7 @@ def main(argv=None):
     parser.add_argument("--t-core", type=float, help="core HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--t-tail", type=float, help="tail HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V when the calibration is skipped")
+    parser.add_argument("--trim", type=int, help="pump trim code at the two-run corners when the calibration is skipped")
     parser.add_argument("--short", action="store_true",
                         help="a transistor run started in lock: print only the count, sign and start error")
     args = parser.parse_args(argv)
@@ -309,31 +365,46 @@ def main(argv=None):
             vpre, gain = args.vtune, float("nan")
             points = None
 
-        # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
-        settled = None
+        # Trim the pump by the sequencer's rule at the two-run corners
+        trim = None
         if two_run:
-            if points is None:
-                raise RunError("the settling run needs the calibration points")
-            settled = loop_settle.settling_run(folder / "settle", band, points, vpre, SETTLE_CYCLES)
-            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
-                  f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
-            vpre = settled["vtune_final_v"]
+            if points is not None:
+                trim = pump_trim(points)
+            elif args.trim is not None:
+                trim = args.trim
+            else:
+                raise RunError("the two-run scheme needs the calibration points or --trim")
 
         # Measure the blocks for the model's step run beside the transistor run, on a core of its own
         background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
 
         tail_on = TAIL_ON
-        refine = True
+        refine = not two_run
         kvco = gain if gain == gain else args.kvco
-        if refine and not (kvco and kvco > 0):
+        if not (kvco and kvco > 0):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
-        trefine = tail_on + REFINE_AFTER
-        quiet = trefine + REFINE_SETTLE
-        values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
-                      refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
-                      start_error=args.start_error, cycles=args.cycles, **thermal)
-        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
+        settled = None
+        if two_run:
+            # Trim vtune on the running oscillator and step, then settle on the behavioural oscillator
+            # fitted on the trim's points
+            values = dict(sequencer_bits(band), trim0=trim & 1, trim1=trim >> 1, vpre=round(vpre, 5),
+                          tail_on=tail_on, kvco=kvco, start_error=SHORT_STEP, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_short.sp", "loop", values)
+            local = trim_points(text)
+            quiet = printed_value(text, "quiet")
+            print("loop_run: trim points " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.5f} V" for v, f in local), flush=True)
+            settled = loop_settle.settling_run(folder / "settle", band, local, trim, SETTLE_CYCLES)
+            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
+                  f" {loop_post.WINDOW} of {settled['settle_cycles']} cycles, vtune {settled['vtune_final_v']:.4f} V",
+                  flush=True)
+        else:
+            trefine = tail_on + REFINE_AFTER
+            quiet = trefine + REFINE_SETTLE
+            values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
+                          refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
+                          start_error=args.start_error, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     except (RunError, measure.MeasureError, loop_settle.SettleError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
@@ -365,12 +436,20 @@ def main(argv=None):
         print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
     sys.stdout.flush()
     if settled is not None:
-        print("loop_run: phase_error_ps, static_offset_ps and lock_cycles come from the settling run, the"
-              " rest from the transistor run", flush=True)
-        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles"):
+        trimmed_v, trimmed_hz = local[-1]
+        print(f"trim = {trim}")
+        print(f"vtune_trimmed_v = {trimmed_v:.5f}")
+        print(f"start_frequency_ghz = {trimmed_hz / 1e9:.5f}")
+        print(f"start_offset_mhz = {(trimmed_hz - TARGET_HZ) / 1e6:.3f}")
+        print(f"step_ps = {SHORT_STEP * 1e12:.1f}")
+        print("loop_run: phase_error_ps, static_offset_ps, start_error_ps and lock_cycles come from the settling"
+              " run, the rest from the transistor run", flush=True)
+        print(f"start_error_ps = {abs(settled['start_error_ps']):.4f}")
+        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles", "settle_cycles"):
             value = settled[name]
-            print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
-        print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        for name in ("window_change_ps", "vtune_lock_v", "kvco_mhz_v", "varactor_share", "vtune_final_v"):
+            print(f"settle_{name} = {settled[name]:.4f}")
     sys.stdout.flush()
     post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{quiet + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
     status = loop_post.main(post + (["--short"] if args.short else []))
@@ -385,6 +464,10 @@ def main(argv=None):
             # The held frequency was read at the preset before its correction, and the loop starts
             # from the corrected one, so the model's line runs through the held point
             vtune, frequency, start = round(vpre, 5), float(held[-1]), float(refined[-1])
+        elif settled is not None:
+            # The run in lock starts from its last trim point, with the gain around the lock point
+            vtune, frequency = local[-1]
+            start, kvco = vtune, settled["kvco_mhz_v"] * 1e6
         elif points is not None:
             # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
             vtune = vpre

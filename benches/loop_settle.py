@@ -25,9 +25,18 @@ WINDOW = 8
 LOCK_LIMIT_PS = 20.0
 VECTORS = ["v(ref_pfd)", "v(fb)", "v(vtune)", "v(vdd)", "v(cp_ready)"]
 
-# The run length comes from the step response in model/loop_linear.py with the 440 uA pump and its
-# filter. From 120 ps the worst of the last 8 cycles is 12 ps by cycle 60 at 1.24 GHz/V.
-CYCLES = 60
+# The run goes on a reference cycle at a time until every error of the last two windows lies
+# within 1 ps of the one a window earlier. It fails at the cycle limit. The ss_hot run on the 0.45
+# to 0.6 V secant and trim 1 still moved 0.15 ps a cycle after 100 cycles, with a slow pole near
+# 113 cycles.
+CYCLES = 320
+LEAST_CYCLES = 32
+AGREE_PS = 1.0
+AGREE_PAIRS = 2
+
+# Points that the oscillator is fitted on lie within this of the lock point
+LOCAL_SPAN = 0.05
+LOCAL_MIN_SPREAD = 0.008
 
 # Varactor load is fitted from below the loop's crossover to past the reference frequency
 LOAD_SPAN = (1e6, 1e9)
@@ -55,24 +64,63 @@ class SettleError(Exception):
 
 def fit_points(points, vtune):
     """Straight line through (vtune, Hz) points: frequency at vtune and gain in Hz/V."""
+    table = _point_table(points)
+    if not math.isfinite(vtune):
+        raise SettleError("vtune not finite")
+    gain, offset = _line(table)
+    return offset + gain * vtune, gain
+
+
+def local_fit(points, target=TARGET_HZ, span=LOCAL_SPAN):
+    """Lock point and gain of the line through the points near the lock point.
+
+    The line through every point gives a first lock point, and the points within span of it give
+    the fit. At least two must remain, at least LOCAL_MIN_SPREAD apart.
+    """
+    table = _point_table(points)
+    gain, offset = _line(table)
+    lock = (target - offset) / gain
+    near = table[np.abs(table[:, 0] - lock) <= span]
+    if len(near) < 2 or np.ptp(near[:, 0]) < LOCAL_MIN_SPREAD:
+        raise SettleError(f"{len(near)} points within {span * 1e3:.0f} mV of the lock point {lock:.4f} V,"
+                          f" need two at least {LOCAL_MIN_SPREAD * 1e3:.0f} mV apart")
+    gain, offset = _line(near)
+    return (target - offset) / gain, gain, [(float(v), float(f)) for v, f in near]
+
+
+def _point_table(points):
     try:
         table = np.array([(float(v), float(f)) for v, f in points], dtype=float)
     except (TypeError, ValueError) as error:
         raise SettleError(f"points must be (vtune, Hz) pairs: {error}") from None
     if table.ndim != 2 or len(table) < 2:
-        raise SettleError(f"need at least 2 calibration points, got {len(table)}")
-    if not np.all(np.isfinite(table)) or not math.isfinite(vtune):
-        raise SettleError("calibration points or vtune not finite")
+        raise SettleError(f"need at least 2 points, got {len(table)}")
+    if not np.all(np.isfinite(table)):
+        raise SettleError("points not finite")
     if np.any(table[:, 1] <= 0):
-        raise SettleError("calibration frequency not positive")
+        raise SettleError("frequency not positive")
     if len(np.unique(table[:, 0])) < 2:
-        raise SettleError("calibration points share one vtune")
+        raise SettleError("points share one vtune")
+    return table
 
-    # Fit a line in Hz against V
+
+def _line(table):
     gain, offset = np.polyfit(table[:, 0], table[:, 1], 1)
     if gain <= 0:
         raise SettleError(f"oscillator tunes the wrong way ({gain / 1e6:.0f} MHz/V)")
-    return float(offset + gain * vtune), float(gain)
+    return float(gain), float(offset)
+
+
+def window_change(errors_ps, window=WINDOW, pairs=AGREE_PAIRS):
+    """Largest change of an error from the one a window earlier, over the last pairs windows."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    span = (pairs + 1) * window
+    if errors_ps.ndim != 1 or errors_ps.size < span:
+        raise SettleError(f"{errors_ps.size} cycles, need {span} to compare {pairs + 1} windows")
+    if not np.all(np.isfinite(errors_ps)):
+        raise SettleError("phase errors not finite")
+    last = errors_ps[-span:]
+    return float(np.max(np.abs(last[window:] - last[:-window])))
 
 
 def environment():
@@ -255,23 +303,16 @@ def settle_deck(values, options=""):
 
 
 def run_timing(f0, cycles, quiet=60e-9, lead=120e-12, edge=40e-12, phase0=0.75):
-    """Loop closing time and end of the settling run, as the deck computes them."""
+    """Loop closing time and end of a fixed-length settling run, as the deck computes them."""
     period = DIVIDE / f0
     first = (math.floor(quiet / period + phase0) + 2 - phase0) * period - lead - edge / 2
     close = first + REF_PERIOD / 2
     return close, close + cycles * REF_PERIOD
 
 
-def settle_figures(path, close, stop, cycles):
-    """Phase error figures of the closed cycles of a settling run, in ps, and the final vtune.
-
-    Every reference edge after the loop closes must pair with an fb edge, except the last, whose
-    fb edge may fall after the end of the run.
-    """
+def closed_errors(path, close):
+    """Phase errors in ps of the closed cycles of a settling run, with their times and the data."""
     data = measure.read_wrdata(path, VECTORS)
-    end = data["v(vtune)"][0][-1]
-    if end < stop - 1e-12:
-        raise measure.MeasureError(f"run ended at {end * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     level = float(np.mean(data["v(vdd)"][1]))
     if not 0.5 < level < 2.0:
         raise measure.MeasureError(f"mean v(vdd) is {level} V, not a 1.2 V supply")
@@ -283,49 +324,115 @@ def settle_figures(path, close, stop, cycles):
     ref_edges = measure.crossings(*data["v(ref_pfd)"], level / 2, "rise")
     fb_edges = measure.crossings(*data["v(fb)"], level / 2, "rise")
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-
-    # Keep the closed cycles
     closed = times > close
-    if np.count_nonzero(closed) < cycles - 1:
-        raise measure.MeasureError(f"{np.count_nonzero(closed)} closed ref/fb pairs, expected {cycles - 1}")
-    times = times[closed]
-    errors_ps = errors[closed] * 1e12
+    return times[closed], errors[closed] * 1e12, data
+
+
+def lock_figures(errors_ps, v_tune):
     last = errors_ps[-WINDOW:]
-    v_tune = data["v(vtune)"][1]
     return {
         "start_error_ps": float(errors_ps[0]),
         "phase_error_ps": measure.worst_abs(last)[0],
         "static_offset_ps": float(np.mean(last)),
         "lock_cycles": measure.settle_cycles(errors_ps, LOCK_LIMIT_PS, WINDOW),
         "vtune_final_v": float(v_tune[-1]),
-    }, times, errors_ps
+    }
 
 
-def settling_run(folder, band, points, vpre, cycles=CYCLES, options=""):
-    """Close the transistor PFD, pump and filter on the fitted oscillator and return the figures."""
+def settle_figures(path, close, stop, cycles):
+    """Phase error figures of a fixed-length settling run, in ps, and the final vtune.
+
+    Every reference edge after the loop closes must pair with an fb edge, except the last, whose
+    fb edge may fall after the end of the run.
+    """
+    times, errors_ps, data = closed_errors(path, close)
+    end = data["v(vtune)"][0][-1]
+    if end < stop - 1e-12:
+        raise measure.MeasureError(f"run ended at {end * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    if len(errors_ps) < cycles - 1:
+        raise measure.MeasureError(f"{len(errors_ps)} closed ref/fb pairs, expected {cycles - 1}")
+    return lock_figures(errors_ps, data["v(vtune)"][1]), times, errors_ps
+
+
+def settled_figures(path, close, cycles):
+    """Phase error figures of a settling run that ran until its last two windows agreed.
+
+    The deck stops half a reference period after the last closed edge, once every error of the last
+    AGREE_PAIRS windows lies within AGREE_PS of the one a window earlier. Both the count and the
+    agreement are read again here.
+    """
+    times, errors_ps, data = closed_errors(path, close)
+    if len(errors_ps) != cycles:
+        raise measure.MeasureError(f"{len(errors_ps)} closed ref/fb pairs, the run reported {cycles}")
+    try:
+        change = window_change(errors_ps)
+    except SettleError as error:
+        raise measure.MeasureError(str(error)) from None
+    if change > AGREE_PS:
+        raise measure.MeasureError(f"the last two windows differ by up to {change:.2f} ps after {cycles} cycles")
+    result = lock_figures(errors_ps, data["v(vtune)"][1])
+    result.update(settle_cycles=int(cycles), window_change_ps=change)
+    return result, times, errors_ps
+
+
+def run_report(log):
+    """Closed cycles and the settled flag that the deck printed."""
+    values = {}
+    for name in ("cycle", "settled"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not found:
+            raise SettleError(f"the settling run printed no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise SettleError(f"the settling run printed {name} = {found[-1]}") from None
+    if values["settled"] != 1:
+        raise SettleError(f"the last two windows did not agree within {AGREE_PS} ps in {values['cycle']:.0f} cycles")
+    return int(values["cycle"])
+
+
+def settling_run(folder, band, points, trim, cycles=CYCLES, options=""):
+    """Close the transistor PFD, pump and filter on the fitted oscillator and return the figures.
+
+    The oscillator is the line through the points near the lock point, and the run starts at
+    exactly the lock point.
+    """
+    if trim not in range(4):
+        raise SettleError(f"pump trim {trim!r} is not 0 to 3")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    f0, gain = fit_points(points, vpre)
+    vpre, gain, near = local_fit(points)
     freq, real, imag = varactor_load(folder, band, vpre)
     load = fit_load(freq, real, imag)
     capacitance, conductance = admittance_at(freq, real, imag, 10e6)
-    print(f"loop_settle: band {band}, {f0 / 1e9:.4f} GHz at {vpre:.4f} V, {gain / 1e6:.0f} MHz/V,"
-          f" vtune load {capacitance * 1e15:.1f} fF and {conductance * 1e6:.3f} uS at 10 MHz,"
+    share = load["cvar"] / (load["cvar"] + load["cslow"])
+    print(f"loop_settle: band {band}, trim {trim}, lock point {vpre:.4f} V, {gain / 1e6:.0f} MHz/V from "
+          + ", ".join(f"{f / 1e9:.5f} GHz at {v:.4f} V" for v, f in near), flush=True)
+    print(f"loop_settle: vtune load {capacitance * 1e15:.1f} fF and {conductance * 1e6:.3f} uS at 10 MHz,"
           f" fitted as {load['cvar'] * 1e15:.1f} fF beside {load['cslow'] * 1e15:.1f} fF"
-          f" through {load['rslow'] / 1e3:.1f} kOhm ({100 * load['error']:.1f} % rms)", flush=True)
+          f" through {load['rslow'] / 1e3:.1f} kOhm ({100 * load['error']:.1f} % rms); the varactors see"
+          f" {share:.3f} of a fast vtune step and the rest in {load['rslow'] * load['cslow'] * 1e9:.2f} ns",
+          flush=True)
 
     values = {
         "vpre": f"{vpre:.6f}",
-        "f0": f"{f0:.6e}",
+        "f0": f"{TARGET_HZ:.6e}",
         "kvco": f"{gain:.6e}",
         "cvar": f"{load['cvar']:.6e}",
         "cslow": f"{load['cslow']:.6e}",
         "rslow": f"{load['rslow']:.6e}",
+        "trim0": str(trim & 1),
+        "trim1": str(trim >> 1),
+        "follow": "1",
         "cycles": str(int(cycles)),
+        "least": str(LEAST_CYCLES),
+        "window": str(WINDOW),
+        "agree": f"{AGREE_PS * 1e-12:.3e}",
     }
     simulate(folder, "loop_settle", settle_deck(values, options), "loop.dat")
     try:
-        result, times, errors_ps = settle_figures(folder / "loop.dat", *run_timing(f0, cycles), int(cycles))
+        ran = run_report((folder / "loop_settle.log").read_text(errors="replace"))
+        result, times, errors_ps = settled_figures(folder / "loop.dat", run_timing(TARGET_HZ, ran)[0], ran)
     except measure.MeasureError as error:
         raise SettleError(str(error)) from None
 
@@ -334,11 +441,13 @@ def settling_run(folder, band, points, vpre, cycles=CYCLES, options=""):
         for cycle, (when, error) in enumerate(zip(times, errors_ps)):
             handle.write(f"{cycle},{when * 1e9:.6f},{error:.4f}\n")
     result.update({
-        "f0_ghz": f0 / 1e9,
+        "trim": trim,
+        "vtune_lock_v": vpre,
         "kvco_mhz_v": gain / 1e6,
         "vtune_load_ff": capacitance * 1e15,
         "vtune_load_us": conductance * 1e6,
         "vtune_load_fit_pct": 100 * load["error"],
+        "varactor_share": share,
     })
     return result
 
@@ -443,9 +552,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run with the oscillator and dividers behavioural")
     parser.add_argument("folder", help="run folder")
     parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vpre", type=float, help="preset vtune in V")
+    parser.add_argument("--trim", type=int, required=True, help="pump trim code, 0 to 3")
     parser.add_argument("--point", nargs=2, type=float, action="append", metavar=("VTUNE", "HZ"),
-                        help="calibration point, at least two")
+                        help="oscillator point near the lock point, at least two")
     parser.add_argument("--calibrate", action="store_true",
                         help="measure the points on the transistor oscillator and pick the band")
     parser.add_argument("--cycles", type=int, default=CYCLES)
@@ -454,20 +563,19 @@ def main(argv=None):
     began = time.time()
     try:
         if args.calibrate:
-            band, vpre, points = find_preset(args.folder, args.band)
+            band, _, points = find_preset(args.folder, args.band)
         else:
-            if args.vpre is None or not args.point:
-                parser.error("give --vpre and --point twice, or --calibrate")
-            band, vpre, points = args.band, args.vpre, args.point
-        result = settling_run(args.folder, band, points, vpre, args.cycles)
+            if not args.point:
+                parser.error("give --point twice, or --calibrate")
+            band, points = args.band, args.point
+        result = settling_run(args.folder, band, points, args.trim, args.cycles)
     except (SettleError, measure.MeasureError) as error:
         print(f"loop_settle: error: {error}", file=sys.stderr)
         return 1
 
     print(f"band = {band}")
-    print(f"vtune_preset_v = {vpre:.4f}")
     for name, value in result.items():
-        print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"settle_minutes = {(time.time() - began) / 60:.2f}")
     return 0
 

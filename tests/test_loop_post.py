@@ -221,15 +221,15 @@ def test_no_free_running_divider(tmp_path):
     assert figures == {}
 
 
-def test_short_run_prints_three_figures(tmp_path):
-    errors = [-120, -100, -80, -60, -45, -35, -25, -20, -15, -12]
+def test_short_run_prints_its_step_apart_from_the_start_error(tmp_path):
+    errors = [-25, -21, -17, -14, -11, -9, -7, -5, -4, -3]
     stop = build(tmp_path, errors)
     command = [sys.executable, SCRIPT, str(tmp_path), "--cycles", "10", "--stop", f"{stop:.9e}", "--short"]
     result = subprocess.run(command, capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert result.returncode == 0
-    assert set(figures) == {"start_error_ps", "divide_count", "correction_sign"}
-    assert float(figures["start_error_ps"]) == pytest.approx(120.0, abs=1e-3)
+    assert set(figures) == {"step_start_ps", "divide_count", "correction_sign"}
+    assert float(figures["step_start_ps"]) == pytest.approx(25.0, abs=1e-3)
     assert figures["divide_count"] == "32" and figures["correction_sign"] == "1"
 
 

@@ -203,3 +203,58 @@ def test_thermal_preset_per_corner():
     assert loop_run.thermal_preset("ss_hot") == {"t_core": 8.72, "t_tail": 1.78}
     assert loop_run.thermal_preset("ff_cold") == {"t_core": 6.25, "t_tail": 3.51}
     assert loop_run.thermal_preset("ss_cold") == loop_run.thermal_preset("tt")
+
+
+# Pump trim and the trim of a run started in lock
+
+def test_pump_trim_from_the_calibration_line():
+    # 0.41 GHz/V over the reach half-window is 10.5 eighths, which the rule trims to 3
+    points = [(0.45, 10.0e9 - 0.41e9 * 0.15), (0.6, 10.0e9)]
+    assert loop_run.pump_trim(points) == 3
+    # 1.5 GHz/V is 38.4 eighths, trim 0
+    points = [(0.45, 9.85e9), (0.6, 10.075e9)]
+    assert loop_run.pump_trim(points) == 0
+
+
+def test_pump_trim_refuses_a_band_that_tunes_the_wrong_way():
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim([(0.45, 10.1e9), (0.6, 9.9e9)])
+    with pytest.raises(loop_run.RunError):
+        loop_run.pump_trim([(0.45, 10.1e9)])
+
+
+TRIM_LOG = """trim_reading 0 0.601 3094.71 -31.2694
+trim_point 0.601 3094.71
+trim_reading 1 0.583421 -3592.46 -718.285
+trim_point 0.583421 -3748.59
+trim_point 0.59305 -624.961
+quiet = 1.195e-07
+"""
+
+
+def test_trim_points_known_answer():
+    points = loop_run.trim_points(TRIM_LOG)
+    assert [v for v, _ in points] == [0.601, 0.583421, 0.59305]
+    assert points[0][1] == pytest.approx(10.00309471e9, abs=1)
+    assert points[-1][1] == pytest.approx(9.999375039e9, abs=1)
+    assert loop_run.printed_value(TRIM_LOG, "quiet") == pytest.approx(119.5e-9)
+
+
+@pytest.mark.parametrize("text", [
+    TRIM_LOG.replace("-624.961", "1624.961"),
+    TRIM_LOG.replace("-624.961", "-1100"),
+    "trim_point 0.601 3094.71\n",
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421 fast"),
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421"),
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421 nan"),
+])
+def test_trim_points_refuse_an_untrimmed_or_garbled_run(text):
+    with pytest.raises(loop_run.RunError):
+        loop_run.trim_points(text)
+
+
+def test_printed_value_missing_or_garbled():
+    with pytest.raises(loop_run.RunError):
+        loop_run.printed_value("t_end = 1e-7\n", "quiet")
+    with pytest.raises(loop_run.RunError):
+        loop_run.printed_value("quiet = soon\n", "quiet")

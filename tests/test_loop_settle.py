@@ -158,8 +158,116 @@ def test_settle_figures_fail_on_short_or_missing_run(tmp_path):
 
 def test_command_line_needs_points(tmp_path):
     script = os.path.join(ROOT, "benches", "loop_settle.py")
-    result = subprocess.run([sys.executable, script, str(tmp_path), "--band", "4", "--vpre", "0.55",
+    result = subprocess.run([sys.executable, script, str(tmp_path), "--band", "4", "--trim", "1",
                              "--point", "0.45", "9.8e9"], capture_output=True, text=True,
                             env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")})
     print(result.stdout, result.stderr)
     assert result.returncode != 0
+
+
+# Oscillator fit around the lock point
+
+def test_local_fit_takes_the_points_near_the_lock_point():
+    # Gain 0.4 GHz/V near 0.60 V, with far points on a steeper part of the curve
+    points = [(0.45, 9.80e9), (0.55, 9.95e9), (0.59, 9.996e9), (0.605, 10.002e9), (0.62, 10.008e9)]
+    lock, gain, near = loop_settle.local_fit(points)
+    print(f"lock {lock:.4f} V, {gain / 1e6:.0f} MHz/V on {near}")
+    assert gain == pytest.approx(0.4e9, rel=1e-6)
+    assert lock == pytest.approx(0.6, abs=1e-6)
+    assert len(near) == 3
+
+
+def test_local_fit_in_either_order_and_fb_slow_or_fast():
+    low = [(0.48, 9.99e9), (0.5, 10.01e9)]
+    for points in (low, low[::-1]):
+        lock, gain, _ = loop_settle.local_fit(points)
+        assert gain == pytest.approx(1.0e9, rel=1e-6)
+        assert lock == pytest.approx(0.49, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.60, 10.0e9), (0.603, 10.001e9)],
+    [(0.40, 9.9e9), (0.70, 10.1e9)],
+    [(0.60, 10.0e9)],
+    [(0.60, 10.0e9), (0.62, 9.99e9)],
+    [(0.60, 10.0e9), (0.62, float("nan"))],
+    [(0.60, 10.0e9), ("x", 10.0e9)],
+])
+def test_local_fit_refuses_points_that_do_not_pin_the_gain(points):
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.local_fit(points)
+
+
+# Run until two windows agree
+
+def test_window_change_known_answer_both_signs():
+    errors = ([9.0] * 8 + [0.0] * 8 + [1.0, -2.0, 0.5, 0.0, 0.0, 0.0, 0.0, 0.0]
+              + [1.2, -0.5, 0.5, 0.1, 0.0, 0.0, 0.0, -0.9])
+    assert loop_settle.window_change(errors) == pytest.approx(2.0)
+    assert loop_settle.window_change([-value for value in errors]) == pytest.approx(2.0)
+    assert loop_settle.window_change(errors, pairs=1) == pytest.approx(1.5)
+
+
+def test_window_change_sees_the_peak_of_a_broad_lobe():
+    # Across a lobe's peak two windows agree within 1 ps, three do not
+    cycles = np.arange(50, 84)
+    errors = -33.2 + 0.0093 * (cycles - 68.0) ** 2
+    assert loop_settle.window_change(errors[:24], pairs=1) < 1.0
+    assert loop_settle.window_change(errors[:24]) > 1.0
+    assert loop_settle.window_change(errors) > 1.0
+
+
+def test_window_change_needs_three_windows_and_finite_errors():
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.window_change([1.0] * 23)
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.window_change([1.0] * 23 + [float("nan")])
+
+
+def settled_case(last_three):
+    errors = [120.0, 90.0, 60.0, 40.0, 25.0, 15.0, 8.0, 4.0, 0.0] + list(last_three)
+    close = 20e-9
+    return errors, close, close + (len(errors) - 1) * loop_settle.REF_PERIOD, len(errors) - 1
+
+
+def test_settled_figures_known_run(tmp_path):
+    errors, close, stop, cycles = settled_case([-5.4, -4.9, -4.6, -4.2, -3.8, -3.6, -3.3, -3.0]
+                                               + [-6, -5, -5, -4.5, -4, -4, -3.5, -3]
+                                               + [-5.5, -4.5, -4.5, -4, -3.5, -3.5, -3, -2.5])
+    write_run(tmp_path / "loop.dat", errors, close, stop + loop_settle.REF_PERIOD / 2)
+    result, _, errors_ps = loop_settle.settled_figures(tmp_path / "loop.dat", close, cycles)
+    print(result)
+    assert result["settle_cycles"] == cycles == 32
+    assert result["window_change_ps"] == pytest.approx(0.6, abs=0.05)
+    assert result["phase_error_ps"] == pytest.approx(5.5, abs=0.05)
+    assert result["start_error_ps"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_settled_figures_refuse_a_moving_window_or_a_wrong_count(tmp_path):
+    errors, close, stop, cycles = settled_case([-12.5, -11.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5]
+                                               + [-12, -11, -10, -9, -8, -7, -6, -5]
+                                               + [-10, -9, -8, -7, -6, -5, -4, -3])
+    write_run(tmp_path / "loop.dat", errors, close, stop + loop_settle.REF_PERIOD / 2)
+    with pytest.raises(measure.MeasureError):
+        loop_settle.settled_figures(tmp_path / "loop.dat", close, cycles)
+    errors, close, stop, cycles = settled_case([-3.5] * 24)
+    write_run(tmp_path / "flat.dat", errors, close, stop + loop_settle.REF_PERIOD / 2)
+    loop_settle.settled_figures(tmp_path / "flat.dat", close, cycles)
+    with pytest.raises(measure.MeasureError):
+        loop_settle.settled_figures(tmp_path / "flat.dat", close, cycles + 1)
+
+
+def test_run_report_reads_the_cycles_and_refuses_an_unsettled_run():
+    log = "cycle = 1.4400000e+02\nsettled = 1.000000e+00\nmoved = 8.2e-13\n"
+    assert loop_settle.run_report(log) == 144
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.run_report(log.replace("settled = 1.000000e+00", "settled = 0.000000e+00"))
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.run_report("cycle = 144\n")
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.run_report("cycle = many\nsettled = 1\n")
+
+
+def test_settling_run_refuses_a_trim_outside_the_code():
+    with pytest.raises(loop_settle.SettleError):
+        loop_settle.settling_run("unused", 4, [(0.59, 9.996e9), (0.61, 10.004e9)], 4)
