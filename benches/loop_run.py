@@ -60,9 +60,7 @@ BIAS_SETTLED = 1e-3
 # settled, and moves the preset onto the target. It reads again 16 ns later, corrects with the local
 # gain over that first move and closes 1 ns after that, and the deck reads the oscillator once more
 # over the 32 cycles before the close. The 16 ns let the varactor gates settle behind their feeds
-# (about 10 ns at tt) before the second reading. The ten cycles of the two-run scheme need it too,
-# because 12 ns after the tail turned on the ff_cold oscillator still ran 12 MHz fast at the
-# settled vtune and held the error near the step for two cycles.
+# (about 10 ns at tt) before the second reading.
 REFINE_AFTER = 28e-9
 SECOND_AFTER = 16e-9
 REFINE_SETTLE = 1e-9
@@ -74,12 +72,15 @@ START_LIMIT = 1e6
 CYCLES = 45
 START_ERROR = 110e-12
 
-# Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run
-# with the oscillator and dividers behavioural, fitted to this corner's calibration, and ten
-# transistor cycles started at the settled vtune.
+# Where the whole transistor run takes over 30 minutes, two runs stand in for it: ten transistor
+# cycles started in lock with a small step, whose vtune is trimmed on the running oscillator, and a
+# settling run with the oscillator and dividers behavioural, fitted on the trim's points around the
+# lock point.
 TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = loop_settle.CYCLES
 SHORT_CYCLES = 10
+SHORT_STEP = 25e-12
+TRIM_TOLERANCE_HZ = 1e6
 
 
 class RunError(Exception):
@@ -142,7 +143,7 @@ def simulate(folder, template, name, values):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     seconds = time.time() - began
     text = (run_folder / "run.log").read_text(errors="replace")
-    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_main: error", text)
+    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_\w+: error", text)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise RunError(f"ngspice failed in run {name}\n{tail}")
@@ -179,6 +180,37 @@ def sequencer_bits(band, corner=None):
     except loop_settle.SettleError as error:
         raise RunError(str(error)) from None
     return band_bits(band) | {f"tail_code{index}": (code >> index) & 1 for index in range(3)}
+
+
+def printed_value(text, name):
+    """Last value that ngspice printed under name."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise RunError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RunError(f"the run printed {name} = {found[-1]}") from None
+
+
+def trim_points(text):
+    """Settled oscillator points that the run in lock printed while trimming vtune, in (V, Hz)."""
+    points = []
+    for line in re.findall(r"(?m)^trim_point\s+(.*)$", text):
+        words = line.split()
+        try:
+            vtune, offset_khz = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise RunError(f"garbled trim point '{line.strip()}'") from None
+        if not (np.isfinite(vtune) and np.isfinite(offset_khz)):
+            raise RunError(f"trim point not finite: '{line.strip()}'")
+        points.append((vtune, loop_settle.TARGET_HZ + offset_khz * 1e3))
+    if len(points) < 2:
+        raise RunError(f"the run in lock printed {len(points)} trim points, need 2")
+    offset = points[-1][1] - loop_settle.TARGET_HZ
+    if abs(offset) > TRIM_TOLERANCE_HZ:
+        raise RunError(f"vtune trimmed to {offset / 1e6:+.3f} MHz off 10 GHz, beyond {TRIM_TOLERANCE_HZ / 1e6:.0f} MHz")
+    return points
 
 
 def tank_amplitude(t, v, start, stop):
@@ -362,32 +394,37 @@ def main(argv=None):
             points = None
             trim = args.trim
 
-        # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
-        settled = None
-        if two_run:
-            if points is None:
-                raise RunError("the settling run needs the calibration points")
-            settled = loop_settle.settling_run(folder / "settle", band, points, vpre, SETTLE_CYCLES)
-            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
-                  f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
-            vpre = settled["vtune_final_v"]
-
         # Measure the blocks for the model's step run beside the transistor run, on a core of its own
         background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
 
         tail_on = TAIL_ON
-        refine = True
+        refine = not two_run
         kvco = gain if gain == gain else args.kvco
-        if refine and not (kvco and kvco > 0):
+        if not (kvco and kvco > 0):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
-        trefine = tail_on + REFINE_AFTER
-        tsecond = trefine + SECOND_AFTER
-        quiet = tsecond + REFINE_SETTLE
-        values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
-                      refine=int(refine), trefine=trefine, tsecond=tsecond, kvco=kvco if refine else 1e9,
-                      start_error=args.start_error, cycles=args.cycles, **thermal)
-        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
+        settled = None
+        if two_run:
+            # Trim vtune on the running oscillator and step, then settle on the behavioural oscillator
+            # fitted on the trim's points
+            values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5),
+                          tail_on=tail_on, kvco=kvco, start_error=SHORT_STEP, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_short.sp", "loop", values)
+            local = trim_points(text)
+            quiet = printed_value(text, "quiet")
+            print("loop_run: trim points " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.5f} V" for v, f in local), flush=True)
+            settled = loop_settle.settling_run(folder / "settle", band, local, trim, SETTLE_CYCLES)
+            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
+                  f" {loop_post.WINDOW} of {settled['settle_cycles']} cycles, vtune {settled['vtune_final_v']:.4f} V",
+                  flush=True)
+        else:
+            trefine = tail_on + REFINE_AFTER
+            tsecond = trefine + SECOND_AFTER
+            quiet = tsecond + REFINE_SETTLE
+            values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5), tail_on=tail_on,
+                          quiet=quiet, refine=int(refine), trefine=trefine, tsecond=tsecond,
+                          kvco=kvco if refine else 1e9, start_error=args.start_error, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     except (RunError, measure.MeasureError, loop_settle.SettleError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
@@ -429,12 +466,19 @@ def main(argv=None):
         print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
     sys.stdout.flush()
     if settled is not None:
-        print("loop_run: phase_error_ps, static_offset_ps and lock_cycles come from the settling run, the"
-              " rest from the transistor run", flush=True)
-        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles"):
+        trimmed_v, trimmed_hz = local[-1]
+        print(f"vtune_trimmed_v = {trimmed_v:.5f}")
+        print(f"start_frequency_ghz = {trimmed_hz / 1e9:.5f}")
+        print(f"start_offset_mhz = {(trimmed_hz - TARGET_HZ) / 1e6:.3f}")
+        print(f"step_ps = {SHORT_STEP * 1e12:.1f}")
+        print("loop_run: phase_error_ps, static_offset_ps, start_error_ps and lock_cycles come from the settling"
+              " run, the rest from the transistor run", flush=True)
+        print(f"start_error_ps = {abs(settled['start_error_ps']):.4f}")
+        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles", "settle_cycles"):
             value = settled[name]
-            print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
-        print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        for name in ("window_change_ps", "vtune_lock_v", "kvco_mhz_v", "varactor_share", "vtune_final_v"):
+            print(f"settle_{name} = {settled[name]:.4f}")
     sys.stdout.flush()
     post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{quiet + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
     status = loop_post.main(post + (["--short"] if args.short else []))
@@ -447,27 +491,29 @@ def main(argv=None):
         base = blocks.result()
         if refine:
             vtune, frequency, gain_local = readings["vpre_refined"], readings["f_start"], readings["kvco_local"]
-        elif points is not None:
-            # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
-            vtune, gain_local = vpre, kvco
-            frequency = loop_step.line_frequency(points, vpre)
+        elif settled is not None:
+            # The run in lock starts from its last trim point, with the gain around the lock point
+            vtune, frequency = local[-1]
+            gain_local = settled["kvco_mhz_v"] * 1e6
+            close = printed_value(text, "enable_delay")
         else:
-            raise RunError("the model's step run needs the calibration or the preset correction")
+            raise RunError("the model's step run needs the preset correction or the trim points")
         print(f"loop_run: model step run on band {band}, trim {trim}, {frequency / 1e9:.5f} GHz at {vtune:.5f} V,"
               f" {gain_local / 1e6:.0f} MHz/V, closed at {close * 1e9:.3f} ns", flush=True)
         percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, trim, vtune,
                                     frequency, gain_local, tail_on, close, args.cycles)
 
         # Print the linear loop's residue beyond the run's end at this lock point, trim and start
-        loop = loop_step.linear_loop(base, trim, vtune, gain_local)
-        step = abs(args.start_error)
-        for signed, last, later, _ in loop_step.residue_beyond(loop, step, start_offset, args.cycles):
-            print(f"loop_run: linear loop, {signed * 1e12:+.0f} ps from {start_offset / 1e6:+.2f} MHz:"
-                  f" {last * 1e12:.2f} ps over the last {loop_post.WINDOW} of {args.cycles} cycles,"
-                  f" {later * 1e12:.2f} ps at worst after them", flush=True)
-            tag = "plus" if signed > 0 else "minus"
-            print(f"linear_window_{tag}_ps = {last * 1e12:.2f}")
-            print(f"linear_beyond_{tag}_ps = {later * 1e12:.2f}")
+        if refine:
+            loop = loop_step.linear_loop(base, trim, vtune, gain_local)
+            step = abs(args.start_error)
+            for signed, last, later, _ in loop_step.residue_beyond(loop, step, start_offset, args.cycles):
+                print(f"loop_run: linear loop, {signed * 1e12:+.0f} ps from {start_offset / 1e6:+.2f} MHz:"
+                      f" {last * 1e12:.2f} ps over the last {loop_post.WINDOW} of {args.cycles} cycles,"
+                      f" {later * 1e12:.2f} ps at worst after them", flush=True)
+                tag = "plus" if signed > 0 else "minus"
+                print(f"linear_window_{tag}_ps = {last * 1e12:.2f}")
+                print(f"linear_beyond_{tag}_ps = {later * 1e12:.2f}")
     except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
             loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)

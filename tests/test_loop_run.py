@@ -253,3 +253,42 @@ def test_trim_bits():
     assert loop_run.trim_bits(2) == {"trim0": 0, "trim1": 1}
     with pytest.raises(loop_run.RunError):
         loop_run.trim_bits(4)
+
+
+# Trim of a run started in lock
+
+TRIM_LOG = """trim_reading 0 0.601 3094.71 -31.2694
+trim_point 0.601 3094.71
+trim_reading 1 0.583421 -3592.46 -718.285
+trim_point 0.583421 -3748.59
+trim_point 0.59305 -624.961
+quiet = 1.195e-07
+"""
+
+
+def test_trim_points_known_answer():
+    points = loop_run.trim_points(TRIM_LOG)
+    assert [v for v, _ in points] == [0.601, 0.583421, 0.59305]
+    assert points[0][1] == pytest.approx(10.00309471e9, abs=1)
+    assert points[-1][1] == pytest.approx(9.999375039e9, abs=1)
+    assert loop_run.printed_value(TRIM_LOG, "quiet") == pytest.approx(119.5e-9)
+
+
+@pytest.mark.parametrize("text", [
+    TRIM_LOG.replace("-624.961", "1624.961"),
+    TRIM_LOG.replace("-624.961", "-1100"),
+    "trim_point 0.601 3094.71\n",
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421 fast"),
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421"),
+    TRIM_LOG.replace("0.583421 -3748.59", "0.583421 nan"),
+])
+def test_trim_points_refuse_an_untrimmed_or_garbled_run(text):
+    with pytest.raises(loop_run.RunError):
+        loop_run.trim_points(text)
+
+
+def test_printed_value_missing_or_garbled():
+    with pytest.raises(loop_run.RunError):
+        loop_run.printed_value("t_end = 1e-7\n", "quiet")
+    with pytest.raises(loop_run.RunError):
+        loop_run.printed_value("quiet = soon\n", "quiet")
