@@ -127,7 +127,7 @@ print f_mid level_end
 alter @vhold[dc] = $&level_end
 delete all
 resume
-rusage trantime tranpoints
+rusage trantime tranpoints traniter
 let tank = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 wrdata calibrate.dat tank v(vtune) i(vhold) v(amp_low)
 wrdata bias.dat v(vbt)

@@ -148,8 +148,10 @@ let fb_prev = -1
 * Correct the preset on the running oscillator, twice
 * The oscillator keeps drifting by some MHz for about 30 ns after the tail turns on, and the
 * calibration's gain is a secant over 0.2 V, so one correction can leave about 1 MHz. The second
-* reading gives the local gain over the first move and corrects again; a first move under 2 mV keeps
-* the calibration's gain, because the reading's own error would swamp the slope.
+* reading also reads the drift over the 32 cycles before it, takes the local gain over the first
+* move net of that drift, and aims at the frequency that the drift reaches by the middle of the
+* start reading, about 6.5 ns later. A first move under 2 mV keeps the calibration's gain, because
+* the readings' own error would swamp the slope.
 if refine > 0
   stop when time > $&trefine
   run
@@ -176,19 +178,22 @@ if refine > 0
   resume
 
   let tank_second = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
-  let tfrom = tsecond - 3.5n
+  let tfrom = tsecond - 6.7n
   let tk_first = -1
+  let tk_mid = -1
   let tk_last = -1
   meas tran tk_first when tank_second=0 rise=1 from=$&tfrom
-  meas tran tk_last when tank_second=0 rise=33 from=$&tfrom
+  meas tran tk_mid when tank_second=0 rise=33 from=$&tfrom
+  meas tran tk_last when tank_second=0 rise=65 from=$&tfrom
   if tk_first < 0
     echo "loop_main: error: oscillator not running at the second preset check"
     quit
   end
-  let f_second = 32 / (tk_last - tk_first)
+  let f_second = 32 / (tk_last - tk_mid)
+  let f_drift = (f_second - 32 / (tk_mid - tk_first)) / ((tk_last - tk_first) / 2)
   let kvco_local = kvco
   if abs(vpre_first - vpre) > 2m
-    let kvco_local = (f_second - f_held) / (vpre_first - vpre)
+    let kvco_local = (f_second - f_held - f_drift * (tsecond - trefine)) / (vpre_first - vpre)
   end
   if kvco_local < kvco / 3
     echo "loop_main: error: local gain below a third of the calibration's"
@@ -198,8 +203,9 @@ if refine > 0
     echo "loop_main: error: local gain over three times the calibration's"
     quit
   end
-  let vpre_refined = vpre_first + (10e9 - f_second) / kvco_local
-  print f_second kvco_local vpre_refined
+  let f_aim = f_second + f_drift * 6.5n
+  let vpre_refined = vpre_first + (10e9 - f_aim) / kvco_local
+  print f_second f_drift kvco_local f_aim vpre_refined
   if abs(vpre_refined - vpre) > 0.05
     echo "loop_main: error: preset correction over 50 mV"
     quit
@@ -279,7 +285,7 @@ alter @rhold[resistance] = 1e15
 alter @rhold_c1[resistance] = 1e15
 delete all
 resume
-rusage trantime tranpoints
+rusage trantime tranpoints traniter
 wrdata loop.dat v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
 let tank = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
 wrdata probe.dat tank v(xtop.vcp) v(xtop.up) v(xtop.dn)

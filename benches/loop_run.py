@@ -48,11 +48,13 @@ THERMAL_PRESET = {
 
 # Tail turn-on and loop close
 # Both runs start from a supply ramp with the HBTs held at their temperature by heaters and turn the
-# tail on 60 ns after the ramp. The calibration checks that vbt has stood within 1 mV of its
-# tail-on value for the last 10 ns (from 30, 48 and 43 ns at tt, ss_hot and ff_cold), because a tail
-# turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
-# after the pump's ready flag, and the main run prints when that came.
+# tail on 60 ns after the ramp, 45 ns at tt. The calibration checks that vbt has stood within 1 mV of
+# its tail-on value for the last 10 ns (from 30, 48 and 43 ns at tt, ss_hot and ff_cold), because a
+# tail turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
+# after the pump's ready flag, and the main run prints when that came. Every step before the tail
+# turns on is a 2 ps step of the whole deck, so the earlier tt tail-on saves 15 ns in both runs.
 TAIL_ON = 60e-9
+TAIL_ON_AT = {"tt": 45e-9}
 BIAS_WINDOW = 10e-9
 BIAS_SETTLED = 1e-3
 
@@ -280,22 +282,28 @@ def trim_bits(trim):
     return {"trim0": trim & 1, "trim1": (trim >> 1) & 1}
 
 
+def tail_on_time(corner=None):
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+    return TAIL_ON_AT.get(corner, TAIL_ON)
+
+
 def calibrate(folder, band, thermal):
+    tail_on = tail_on_time()
     mid = PRESET_LEVELS[trim_rule.PRESET_MID]
     values = dict(sequencer_bits(band), level_mid=mid, level_low=PRESET_LEVELS[trim_rule.PRESET_LOW],
                   level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=end_turn_frequency(),
-                  hold=CALIBRATION_HOLD, tail_on=TAIL_ON, **thermal)
+                  hold=CALIBRATION_HOLD, tail_on=tail_on, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
-    ends = (TAIL_ON + CALIBRATION_HOLD, TAIL_ON + 2 * CALIBRATION_HOLD)
+    ends = (tail_on + CALIBRATION_HOLD, tail_on + 2 * CALIBRATION_HOLD)
 
     # Check that vbt stood still before the tail turned on
     bias_t, bias_v = measure.read_wrdata(run_folder / "bias.dat", ["v(vbt)"])["v(vbt)"]
-    drift, settled = bias_drift(bias_t, bias_v, TAIL_ON)
-    print(f"band {band}: vbt {float(np.interp(TAIL_ON, bias_t, bias_v)):.4f} V at tail on, within 1 mV from"
+    drift, settled = bias_drift(bias_t, bias_v, tail_on)
+    print(f"band {band}: vbt {float(np.interp(tail_on, bias_t, bias_v)):.4f} V at tail on, within 1 mV from"
           f" {settled * 1e9:.1f} ns, {drift * 1e3:+.2f} mV over the last {BIAS_WINDOW * 1e9:.0f} ns", flush=True)
-    if settled > TAIL_ON - BIAS_WINDOW:
+    if settled > tail_on - BIAS_WINDOW:
         raise RunError(f"band {band}: vbt still moving when the tail turns on (1 mV off at {settled * 1e9:.1f} ns)")
 
     # Check that the preset tail code is one at which the amplitude calibration stops
@@ -398,7 +406,7 @@ def main(argv=None):
         background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
 
-        tail_on = TAIL_ON
+        tail_on = tail_on_time()
         refine = not two_run
         kvco = gain if gain == gain else args.kvco
         if not (kvco and kvco > 0):
@@ -441,7 +449,8 @@ def main(argv=None):
     print(f"pump_ready_ns = {float(ready[-1]) * 1e9:.2f}")
     print(f"vbt_drift_mv = {float(drift[-1]) * 1e3:.3f}")
     readings = {}
-    for name in ("f_held", "f_second", "kvco_local", "vpre_refined", "f_start", "enable_delay") if refine else ():
+    names = ("f_held", "f_second", "f_drift", "kvco_local", "f_aim", "vpre_refined", "f_start", "enable_delay")
+    for name in names if refine else ():
         found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", text)
         if not found:
             print(f"loop_run: error: the run printed no {name}", file=sys.stderr)
@@ -450,6 +459,8 @@ def main(argv=None):
     if refine:
         print(f"held_frequency_ghz = {readings['f_held'] / 1e9:.5f}")
         print(f"second_frequency_ghz = {readings['f_second'] / 1e9:.5f}")
+        print(f"drift_mhz_ns = {readings['f_drift'] / 1e15:.4f}")
+        print(f"aimed_frequency_ghz = {readings['f_aim'] / 1e9:.5f}")
         print(f"kvco_local_mhz_v = {readings['kvco_local'] / 1e6:.1f}")
         print(f"vtune_refined_v = {readings['vpre_refined']:.5f}")
         start_offset = readings["f_start"] - TARGET_HZ
@@ -462,6 +473,9 @@ def main(argv=None):
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
     if steps:
         print(f"ms_per_step = {1e3 * seconds / int(steps[-1]):.2f}")
+        iterations = re.findall(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", text)
+        if iterations:
+            print(f"iterations_per_step = {int(iterations[-1]) / int(steps[-1]):.2f}")
     else:
         print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
     sys.stdout.flush()

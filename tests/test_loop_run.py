@@ -292,3 +292,11 @@ def test_printed_value_missing_or_garbled():
         loop_run.printed_value("t_end = 1e-7\n", "quiet")
     with pytest.raises(loop_run.RunError):
         loop_run.printed_value("quiet = soon\n", "quiet")
+
+
+def test_tail_on_time_per_corner():
+    assert loop_run.tail_on_time("tt") == pytest.approx(45e-9)
+    assert loop_run.tail_on_time("ss_hot") == pytest.approx(60e-9)
+    assert loop_run.tail_on_time("ff_cold") == pytest.approx(60e-9)
+    # the bias must have stood 10 ns before the tail turns on, and it settles by 30.4 ns at tt
+    assert loop_run.tail_on_time("tt") - loop_run.BIAS_WINDOW > 30.4e-9
