@@ -291,7 +291,7 @@ def calibrate(folder, band, thermal):
     tail_on = tail_on_time()
     mid = PRESET_LEVELS[trim_rule.PRESET_MID]
     values = dict(sequencer_bits(band), level_mid=mid, level_low=PRESET_LEVELS[trim_rule.PRESET_LOW],
-                  level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=end_turn_frequency(),
+                  level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=f"{end_turn_frequency():.10e}",
                   hold=CALIBRATION_HOLD, tail_on=tail_on, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])

@@ -300,3 +300,8 @@ def test_tail_on_time_per_corner():
     assert loop_run.tail_on_time("ff_cold") == pytest.approx(60e-9)
     # the bias must have stood 10 ns before the tail turns on, and it settles by 30.4 ns at tt
     assert loop_run.tail_on_time("tt") - loop_run.BIAS_WINDOW > 30.4e-9
+
+
+def test_end_turn_frequency_keeps_its_digits_on_the_deck():
+    deck = loop_run.set_params(".param f_turn=1e10 hold=20n\n", {"f_turn": f"{loop_run.end_turn_frequency():.10e}"})
+    assert float(deck.split("f_turn=")[1].split()[0]) == loop_run.end_turn_frequency()
