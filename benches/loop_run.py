@@ -35,8 +35,13 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 # Calibration holds vtune at the sequencer's mid preset, then at the window end toward the target,
 # and reads the tank at the end of each hold. The levels are the preset string's design values; the
 # preset bench holds them within 0.59, 0.91 and 1.86 mV at tt, ss_hot and ff_cold.
+# The end hold lasts 48 ns, because the varactor gates follow a 0.2 V step through feeds of about
+# 12 ns with up to 0.38 of the tuning, and the sequencer counts from 25.6 to 153.6 ns after its
+# preset. An 18 ns end hold read the tt slope as 34 counts for about 38, so trim 1 where the
+# sequencer takes trim 0.
 PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 CALIBRATION_HOLD = 18e-9
+END_HOLD = 48e-9
 CALIBRATION_WINDOW = 4e-9
 
 # Thermal presets in K for the first calibration run, read at the end of settled runs
@@ -292,11 +297,11 @@ def calibrate(folder, band, thermal):
     mid = PRESET_LEVELS[trim_rule.PRESET_MID]
     values = dict(sequencer_bits(band), level_mid=mid, level_low=PRESET_LEVELS[trim_rule.PRESET_LOW],
                   level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=f"{end_turn_frequency():.10e}",
-                  hold=CALIBRATION_HOLD, tail_on=tail_on, **thermal)
+                  hold=CALIBRATION_HOLD, end_hold=END_HOLD, tail_on=tail_on, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
-    ends = (tail_on + CALIBRATION_HOLD, tail_on + 2 * CALIBRATION_HOLD)
+    ends = (tail_on + CALIBRATION_HOLD, tail_on + CALIBRATION_HOLD + END_HOLD)
 
     # Check that vbt stood still before the tail turned on
     bias_t, bias_v = measure.read_wrdata(run_folder / "bias.dat", ["v(vbt)"])["v(vbt)"]
