@@ -148,10 +148,12 @@ let fb_prev = -1
 * Correct the preset on the running oscillator, twice
 * The oscillator keeps drifting by some MHz for about 30 ns after the tail turns on, and the
 * calibration's gain is a secant over 0.2 V, so one correction can leave about 1 MHz. The second
-* reading also reads the drift over the 32 cycles before it, takes the local gain over the first
-* move net of that drift, and aims at the frequency that the drift reaches by the middle of the
-* start reading, about 6.5 ns later. A first move under 2 mV keeps the calibration's gain, because
-* the readings' own error would swamp the slope.
+* reading takes the local gain over the first move and also reads the drift over the 32 cycles
+* before it, and aims at the frequency that the drift reaches by the middle of the start reading,
+* about 6.5 ns later. The drift is not taken out of the gain, because at tt most of it was the
+* first move's own share still settling behind the gate feeds, which took the gain down to
+* 1.05 GHz/V for 1.30. A first move under 2 mV keeps the calibration's gain, because the readings'
+* own error would swamp the slope.
 if refine > 0
   stop when time > $&trefine
   run
@@ -193,7 +195,7 @@ if refine > 0
   let f_drift = (f_second - 32 / (tk_mid - tk_first)) / ((tk_last - tk_first) / 2)
   let kvco_local = kvco
   if abs(vpre_first - vpre) > 2m
-    let kvco_local = (f_second - f_held - f_drift * (tsecond - trefine)) / (vpre_first - vpre)
+    let kvco_local = (f_second - f_held) / (vpre_first - vpre)
   end
   if kvco_local < kvco / 3
     echo "loop_main: error: local gain below a third of the calibration's"
