@@ -35,10 +35,10 @@ VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 # Calibration holds vtune at the sequencer's mid preset, then at the window end toward the target,
 # and reads the tank at the end of each hold. The levels are the preset string's design values; the
 # preset bench holds them within 0.59, 0.91 and 1.86 mV at tt, ss_hot and ff_cold.
-# The end hold lasts 48 ns, because the varactor gates follow a 0.2 V step through feeds of about
-# 12 ns with up to 0.38 of the tuning, and the sequencer counts from 25.6 to 153.6 ns after its
-# preset. An 18 ns end hold read the tt slope as 34 counts for about 38, so trim 1 where the
-# sequencer takes trim 0.
+# The end hold lasts 48 ns, because the varactor gates follow a 0.2 V step through their feeds with
+# a time constant of about 10.8 ns, and the sequencer counts from 25.6 to 153.6 ns after its preset.
+# At tt the end reading 14 to 18 ns after the step was 10 MHz (1.3 counts) above its 48 ns value,
+# which is within 0.7 MHz of settled.
 PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 CALIBRATION_HOLD = 18e-9
 END_HOLD = 48e-9
