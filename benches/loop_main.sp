@@ -3,9 +3,9 @@ grove-quadra transistor loop
 * preset, start error, run length and thermal presets (set by loop_run.py)
 * tail code (set by the bench's script where it runs one)
 .param tail_code0=0 tail_code1=0 tail_code2=1
-.param band0=0 band1=0 band2=1 vpre=0.55
+.param band0=0 band1=0 band2=1 trim0=1 trim1=0 vpre=0.55
 .param tail_on=60n quiet=72n start_error=120p cycles=40
-.param refine=0 trefine=56n kvco=1.2e9
+.param refine=0 trefine=56n tsecond=66n kvco=1.2e9
 .param t_core=12.75 t_tail=1.9
 .param tstop={quiet+(cycles+2.5)*3.2n}
 
@@ -29,6 +29,8 @@ vrefine refine_value 0 {refine}
 rrefine refine_value 0 1k
 vtrefine trefine_value 0 {trefine}
 rtrefine trefine_value 0 1k
+vtsecond tsecond_value 0 {tsecond}
+rtsecond tsecond_value 0 1k
 vkvco kvco_value 0 {kvco}
 rkvco kvco_value 0 1k
 vtail_on tail_on_value 0 {tail_on}
@@ -38,7 +40,7 @@ rtail_on tail_on_value 0 1k
 vref ref_source 0 pulse(0 {vdd} 1 40p 40p 1.56n 3.2n)
 rref ref_source ref_pfd 50
 
-* Sequencer outputs at the values it holds in lock (band, trim 01, gate enabled, no preset), driven
+* Sequencer outputs at the values it holds in lock (band, trim, gate enabled, no preset), driven
 * through 1 kOhm. The tail turns on once the bias block's vbt has settled from the ramp, and the
 * pump stays disabled until the control block closes the loop.
 vband0 band0_drive 0 {band0*vdd}
@@ -47,9 +49,9 @@ vband1 band1_drive 0 {band1*vdd}
 rband1 band1_drive band1 1k
 vband2 band2_drive 0 {band2*vdd}
 rband2 band2_drive band2 1k
-vtrim0 trim0_drive 0 {vdd}
+vtrim0 trim0_drive 0 {trim0*vdd}
 rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 0
+vtrim1 trim1_drive 0 {trim1*vdd}
 rtrim1 trim1_drive trim1 1k
 vpreset preset_drive 0 0
 rpreset preset_drive preset 1k
@@ -135,6 +137,7 @@ let start_error = @vstart[dc]
 let level = @vlevel[dc]
 let refine = @vrefine[dc]
 let trefine = @vtrefine[dc]
+let tsecond = @vtsecond[dc]
 let kvco = @vkvco[dc]
 let vpre = @vhold[dc]
 let tail_on = @vtail_on[dc]
@@ -142,10 +145,15 @@ let half = level / 2
 let fb_last = -1
 let fb_prev = -1
 
-* Correct the preset on the running oscillator
+* Correct the preset on the running oscillator, twice
 * The oscillator keeps drifting by some MHz for about 30 ns after the tail turns on, and the
-* calibration reads it on a line between two points, so the held frequency can be 10 MHz off. Each
-* MHz left at the close holds the error about 3 ps off zero until the integrator has moved.
+* calibration's gain is a secant over 0.2 V, so one correction can leave about 1 MHz. The second
+* reading takes the local gain over the first move and also reads the drift over the 32 cycles
+* before it, and aims at the frequency that the drift reaches by the middle of the start reading,
+* about 6.5 ns later. The drift is not taken out of the gain, because at tt most of it was the
+* first move's own share still settling behind the gate feeds, which took the gain down to
+* 1.05 GHz/V for 1.30. A first move under 2 mV keeps the calibration's gain, because the readings'
+* own error would swamp the slope.
 if refine > 0
   stop when time > $&trefine
   run
@@ -160,8 +168,46 @@ if refine > 0
     quit
   end
   let f_held = 32 / (tk_last - tk_first)
-  let vpre_refined = vpre + (10e9 - f_held) / kvco
-  print f_held vpre vpre_refined
+  let vpre_first = vpre + (10e9 - f_held) / kvco
+  print f_held vpre vpre_first
+  if abs(vpre_first - vpre) > 0.05
+    echo "loop_main: error: preset correction over 50 mV"
+    quit
+  end
+  alter @vhold[dc] = $&vpre_first
+  delete all
+  stop when time > $&tsecond
+  resume
+
+  let tank_second = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+  let tfrom = tsecond - 6.7n
+  let tk_first = -1
+  let tk_mid = -1
+  let tk_last = -1
+  meas tran tk_first when tank_second=0 rise=1 from=$&tfrom
+  meas tran tk_mid when tank_second=0 rise=33 from=$&tfrom
+  meas tran tk_last when tank_second=0 rise=65 from=$&tfrom
+  if tk_first < 0
+    echo "loop_main: error: oscillator not running at the second preset check"
+    quit
+  end
+  let f_second = 32 / (tk_last - tk_mid)
+  let f_drift = (f_second - 32 / (tk_mid - tk_first)) / ((tk_last - tk_first) / 2)
+  let kvco_local = kvco
+  if abs(vpre_first - vpre) > 2m
+    let kvco_local = (f_second - f_held) / (vpre_first - vpre)
+  end
+  if kvco_local < kvco / 3
+    echo "loop_main: error: local gain below a third of the calibration's"
+    quit
+  end
+  if kvco_local > kvco * 3
+    echo "loop_main: error: local gain over three times the calibration's"
+    quit
+  end
+  let f_aim = f_second + f_drift * 6.5n
+  let vpre_refined = vpre_first + (10e9 - f_aim) / kvco_local
+  print f_second f_drift kvco_local f_aim vpre_refined
   if abs(vpre_refined - vpre) > 0.05
     echo "loop_main: error: preset correction over 50 mV"
     quit
@@ -223,11 +269,25 @@ alter @vcp_en[pulse] = [ 0 $&level $&enable_delay 100p 100p 1 2 ]
 delete all
 stop when time > $&enable_delay
 resume
+
+* Read the oscillator that the loop starts from, over the 32 cycles before the close
+let tank_start = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
+let tfrom = enable_delay - 3.5n
+let tk_first = -1
+let tk_last = -1
+meas tran tk_first when tank_start=0 rise=1 from=$&tfrom
+meas tran tk_last when tank_start=0 rise=33 from=$&tfrom
+if tk_first < 0
+  echo "loop_main: error: oscillator not running at the close"
+  quit
+end
+let f_start = 32 / (tk_last - tk_first)
+print f_start
 alter @rhold[resistance] = 1e15
 alter @rhold_c1[resistance] = 1e15
 delete all
 resume
-rusage trantime tranpoints
+rusage trantime tranpoints traniter
 wrdata loop.dat v(ref_pfd) v(fb) v(vtune) v(vcc) i(vvcc) v(vdd) i(vvdd)
 let tank = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
 wrdata probe.dat tank v(xtop.vcp) v(xtop.up) v(xtop.dn)

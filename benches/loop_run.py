@@ -20,6 +20,7 @@ import measure  # noqa: E402
 import loop_post  # noqa: E402
 import loop_settle  # noqa: E402
 import loop_step  # noqa: E402
+import trim_rule  # noqa: E402
 
 REF_PERIOD = 3.2e-9
 DIVIDE = 32
@@ -31,9 +32,16 @@ BANDS = 8
 FIRST_BAND = {"tt": 4, "ss_hot": 5, "ff_cold": 3}
 VTUNE_LOW, VTUNE_HIGH = 0.35, 0.75
 
-# Calibration holds vtune at two levels and reads the tank at the end of each hold
-CALIBRATION_LEVELS = (0.45, 0.6)
+# Calibration holds vtune at the sequencer's mid preset, then at the window end toward the target,
+# and reads the tank at the end of each hold. The levels are the preset string's design values; the
+# preset bench holds them within 0.59, 0.91 and 1.86 mV at tt, ss_hot and ff_cold.
+# The end hold lasts 48 ns, because the varactor gates follow a 0.2 V step through their feeds with
+# a time constant of about 10.8 ns, and the sequencer counts from 25.6 to 153.6 ns after its preset.
+# At tt the end reading 14 to 18 ns after the step was 10 MHz (1.3 counts) above its 48 ns value,
+# which is within 0.7 MHz of settled.
+PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 CALIBRATION_HOLD = 18e-9
+END_HOLD = 48e-9
 CALIBRATION_WINDOW = 4e-9
 
 # Thermal presets in K for the first calibration run, read at the end of settled runs
@@ -45,20 +53,25 @@ THERMAL_PRESET = {
 
 # Tail turn-on and loop close
 # Both runs start from a supply ramp with the HBTs held at their temperature by heaters and turn the
-# tail on 60 ns after the ramp. The calibration checks that vbt has stood within 1 mV of its
-# tail-on value for the last 10 ns (from 30, 48 and 43 ns at tt, ss_hot and ff_cold), because a tail
-# turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
-# after the pump's ready flag, and the main run prints when that came.
+# tail on 60 ns after the ramp, 45 ns at tt. The calibration checks that vbt has stood within 1 mV of
+# its tail-on value for the last 10 ns (from 30, 48 and 43 ns at tt, ss_hot and ff_cold), because a
+# tail turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
+# after the pump's ready flag, and the main run prints when that came. Every step before the tail
+# turns on is a 2 ps step of the whole deck, so the earlier tt tail-on saves 15 ns in both runs.
 TAIL_ON = 60e-9
+TAIL_ON_AT = {"tt": 45e-9}
 BIAS_WINDOW = 10e-9
 BIAS_SETTLED = 1e-3
 
 # Every transistor run reads the held oscillator 28 ns after the tail turns on, once its drift has
-# settled, moves the preset onto the target and closes 6 ns later. The ten cycles of the two-run
-# scheme need it too, because 12 ns after the tail turned on the ff_cold oscillator still ran 12 MHz
-# fast at the settled vtune and held the error near the step for two cycles.
+# settled, and moves the preset onto the target. It reads again 16 ns later, corrects with the local
+# gain over that first move and closes 1 ns after that, and the deck reads the oscillator once more
+# over the 32 cycles before the close. The 16 ns let the varactor gates settle behind their feeds
+# (about 10 ns at tt) before the second reading.
 REFINE_AFTER = 28e-9
-REFINE_SETTLE = 6e-9
+SECOND_AFTER = 16e-9
+REFINE_SETTLE = 1e-9
+START_LIMIT = 1e6
 
 # Stop after 45 closed cycles, so that the last 8 come after the peak of the undershoot lobe. The
 # tt run from a 110 ps step crossed zero at cycle 19 and was still rising 0.05 ps a cycle at 12.3 ps
@@ -66,12 +79,15 @@ REFINE_SETTLE = 6e-9
 CYCLES = 45
 START_ERROR = 110e-12
 
-# Where the whole transistor run takes over 30 minutes, two runs stand in for it: a settling run
-# with the oscillator and dividers behavioural, fitted to this corner's calibration, and ten
-# transistor cycles started at the settled vtune.
+# Where the whole transistor run takes over 30 minutes, two runs stand in for it: ten transistor
+# cycles started in lock with a small step, whose vtune is trimmed on the running oscillator, and a
+# settling run with the oscillator and dividers behavioural, fitted on the trim's points around the
+# lock point.
 TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = loop_settle.CYCLES
 SHORT_CYCLES = 10
+SHORT_STEP = 25e-12
+TRIM_TOLERANCE_HZ = 1e6
 
 
 class RunError(Exception):
@@ -134,7 +150,7 @@ def simulate(folder, template, name, values):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     seconds = time.time() - began
     text = (run_folder / "run.log").read_text(errors="replace")
-    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_main: error", text)
+    failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|loop_\w+: error", text)
     if failed:
         tail = "\n".join(text.splitlines()[-15:])
         raise RunError(f"ngspice failed in run {name}\n{tail}")
@@ -171,6 +187,37 @@ def sequencer_bits(band, corner=None):
     except loop_settle.SettleError as error:
         raise RunError(str(error)) from None
     return band_bits(band) | {f"tail_code{index}": (code >> index) & 1 for index in range(3)}
+
+
+def printed_value(text, name):
+    """Last value that ngspice printed under name."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise RunError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise RunError(f"the run printed {name} = {found[-1]}") from None
+
+
+def trim_points(text):
+    """Settled oscillator points that the run in lock printed while trimming vtune, in (V, Hz)."""
+    points = []
+    for line in re.findall(r"(?m)^trim_point\s+(.*)$", text):
+        words = line.split()
+        try:
+            vtune, offset_khz = float(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise RunError(f"garbled trim point '{line.strip()}'") from None
+        if not (np.isfinite(vtune) and np.isfinite(offset_khz)):
+            raise RunError(f"trim point not finite: '{line.strip()}'")
+        points.append((vtune, loop_settle.TARGET_HZ + offset_khz * 1e3))
+    if len(points) < 2:
+        raise RunError(f"the run in lock printed {len(points)} trim points, need 2")
+    offset = points[-1][1] - loop_settle.TARGET_HZ
+    if abs(offset) > TRIM_TOLERANCE_HZ:
+        raise RunError(f"vtune trimmed to {offset / 1e6:+.3f} MHz off 10 GHz, beyond {TRIM_TOLERANCE_HZ / 1e6:.0f} MHz")
+    return points
 
 
 def tank_amplitude(t, v, start, stop):
@@ -210,21 +257,58 @@ def bias_drift(t, v, tail_on, window=BIAS_WINDOW):
     return drift, settled
 
 
+def end_turn_frequency():
+    """Mid frequency below which the reach check presets the high window end.
+
+    The deck picks the end on its own reading of the mid hold, and the bench checks that pick against
+    the count of its own reading.
+    """
+    return (trim_rule.TARGET + 1) / trim_rule.EIGHTHS_PER_HZ
+
+
+def pump_trim(f_mid, f_end, level_end):
+    """Trim by the sequencer's rule from the mid and end readings, with the counts that chose it.
+
+    Only the end toward the target is read, so its frequency stands for both ends.
+    """
+    try:
+        trim, count_mid, count_end, preset = trim_rule.trim_from_frequencies(f_mid, f_end, f_end)
+    except trim_rule.TrimError as error:
+        raise RunError(f"no trim: {error}") from None
+    if abs(level_end - PRESET_LEVELS[preset]) > 0.02:
+        raise RunError(f"the calibration read the end at {level_end:.3f} V, the reach check presets"
+                       f" {PRESET_LEVELS[preset]} V for a mid count of {count_mid}")
+    return {"trim": trim, "count_mid": count_mid, "count_end": count_end, "preset": preset}
+
+
+def trim_bits(trim):
+    if not 0 <= trim <= 3:
+        raise RunError(f"trim {trim} outside 0 to 3")
+    return {"trim0": trim & 1, "trim1": (trim >> 1) & 1}
+
+
+def tail_on_time(corner=None):
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "")
+    return TAIL_ON_AT.get(corner, TAIL_ON)
+
+
 def calibrate(folder, band, thermal):
-    low, high = CALIBRATION_LEVELS
-    values = dict(sequencer_bits(band), level_low=low, level_high=high, hold=CALIBRATION_HOLD,
-                  tail_on=TAIL_ON, **thermal)
+    tail_on = tail_on_time()
+    mid = PRESET_LEVELS[trim_rule.PRESET_MID]
+    values = dict(sequencer_bits(band), level_mid=mid, level_low=PRESET_LEVELS[trim_rule.PRESET_LOW],
+                  level_high=PRESET_LEVELS[trim_rule.PRESET_HIGH], f_turn=f"{end_turn_frequency():.10e}",
+                  hold=CALIBRATION_HOLD, end_hold=END_HOLD, tail_on=tail_on, **thermal)
     run_folder, _, seconds = simulate(folder, "loop_calibrate.sp", f"calibrate_b{band}", values)
     data = measure.read_wrdata(run_folder / "calibrate.dat", ["tank", "v(vtune)", "i(vhold)", "v(amp_low)"])
     t, v = data["tank"]
-    ends = (TAIL_ON + CALIBRATION_HOLD, TAIL_ON + 2 * CALIBRATION_HOLD)
+    ends = (tail_on + CALIBRATION_HOLD, tail_on + CALIBRATION_HOLD + END_HOLD)
 
     # Check that vbt stood still before the tail turned on
     bias_t, bias_v = measure.read_wrdata(run_folder / "bias.dat", ["v(vbt)"])["v(vbt)"]
-    drift, settled = bias_drift(bias_t, bias_v, TAIL_ON)
-    print(f"band {band}: vbt {float(np.interp(TAIL_ON, bias_t, bias_v)):.4f} V at tail on, within 1 mV from"
+    drift, settled = bias_drift(bias_t, bias_v, tail_on)
+    print(f"band {band}: vbt {float(np.interp(tail_on, bias_t, bias_v)):.4f} V at tail on, within 1 mV from"
           f" {settled * 1e9:.1f} ns, {drift * 1e3:+.2f} mV over the last {BIAS_WINDOW * 1e9:.0f} ns", flush=True)
-    if settled > TAIL_ON - BIAS_WINDOW:
+    if settled > tail_on - BIAS_WINDOW:
         raise RunError(f"band {band}: vbt still moving when the tail turns on (1 mV off at {settled * 1e9:.1f} ns)")
 
     # Check that the preset tail code is one at which the amplitude calibration stops
@@ -237,19 +321,25 @@ def calibrate(folder, band, thermal):
     if flag < vdd / 2:
         raise RunError(f"band {band}: amp_low is low at tail code {loop_settle.tail_code()} ({amplitude:.3f} V a side),"
                        " so the calibration would not stop there")
-    f_low = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
-    f_high = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
+    f_mid = tank_frequency(t, v, ends[0] - CALIBRATION_WINDOW, ends[0])
+    f_end = tank_frequency(t, v, ends[1] - CALIBRATION_WINDOW, ends[1])
+    tune_t, tune_v = data["v(vtune)"]
+    level_end = float(np.mean(tune_v[(tune_t >= ends[1] - CALIBRATION_WINDOW) & (tune_t <= ends[1])]))
 
     # Check that the first hold has settled: the window before the last must agree within 10 MHz
     f_early = tank_frequency(t, v, ends[0] - 2 * CALIBRATION_WINDOW, ends[0] - CALIBRATION_WINDOW)
-    print(f"band {band}: {f_early / 1e9:.4f} then {f_low / 1e9:.4f} GHz at {low} V, "
-          f"{f_high / 1e9:.4f} GHz at {high} V", flush=True)
-    if abs(f_low - f_early) > 10e6:
-        raise RunError(f"band {band}: frequency still drifting at {low} V ({(f_low - f_early) / 1e6:.1f} MHz)")
+    print(f"band {band}: {f_early / 1e9:.4f} then {f_mid / 1e9:.4f} GHz at {mid} V, "
+          f"{f_end / 1e9:.4f} GHz at {level_end:.3f} V", flush=True)
+    if abs(f_mid - f_early) > 10e6:
+        raise RunError(f"band {band}: frequency still drifting at {mid} V ({(f_mid - f_early) / 1e6:.1f} MHz)")
+    trim = pump_trim(f_mid, f_end, level_end)
+    print(f"band {band}: counts {trim['count_mid']} at mid and {trim['count_end']} at the"
+          f" {'high' if trim['preset'] == trim_rule.PRESET_HIGH else 'low'} end, trim {trim['trim']}", flush=True)
     settled_thermal = thermal_presets(run_folder / "thermal.dat")
     print(f"band {band}: HBTs at {settled_thermal['t_core']:.2f} K core, {settled_thermal['t_tail']:.2f} K tail"
           f" at the end, preset {thermal['t_core']:.2f} and {thermal['t_tail']:.2f} K", flush=True)
-    return f_low, f_high, settled_thermal, seconds
+    points = [(mid, f_mid), (PRESET_LEVELS[trim["preset"]], f_end)]
+    return points, trim, settled_thermal, seconds
 
 
 def thermal_preset(corner=None):
@@ -258,19 +348,25 @@ def thermal_preset(corner=None):
 
 
 def find_preset(folder, band):
-    """Pick the band and the control voltage that put the settled oscillator on the target."""
+    """Pick the band, the control voltage that puts the settled oscillator on the target, and the trim.
+
+    Returns band, vtune, gain, thermal presets, the two calibration points and the pump trim code.
+    """
     tried = set()
-    low, high = CALIBRATION_LEVELS
     thermal = dict(thermal_preset())
     seconds = 0.0
     while True:
         tried.add(band)
-        f_low, f_high, thermal, spent = calibrate(folder, band, thermal)
+        points, trim, thermal, spent = calibrate(folder, band, thermal)
         seconds += spent
+        (low, f_low), (high, f_high) = sorted(points)
         vpre, gain = preset_voltage(f_low, f_high, low, high)
         step = -1 if vpre < VTUNE_LOW else 1 if vpre > VTUNE_HIGH else 0
         if step == 0:
-            return band, vpre, gain, thermal, [(low, f_low), (high, f_high)]
+            print(f"trim_count_mid = {trim['count_mid']}", flush=True)
+            print(f"trim_count_end = {trim['count_end']}", flush=True)
+            print(f"trim_end_preset_v = {PRESET_LEVELS[trim['preset']]}", flush=True)
+            return band, vpre, gain, thermal, sorted(points), trim["trim"]
         if band + step in tried or not 0 <= band + step < BANDS:
             raise RunError(f"no band reaches the target inside {VTUNE_LOW} to {VTUNE_HIGH} V "
                            f"(band {band} needs {vpre:.3f} V)")
@@ -286,11 +382,12 @@ def main(argv=None):
     parser.add_argument("--t-core", type=float, help="core HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--t-tail", type=float, help="tail HBT temperature rise in K when the calibration is skipped")
     parser.add_argument("--kvco", type=float, help="oscillator gain in Hz/V when the calibration is skipped")
+    parser.add_argument("--trim", type=int, choices=range(4), help="pump trim code when the calibration is skipped")
     parser.add_argument("--short", action="store_true",
                         help="a transistor run started in lock: print only the count, sign and start error")
     args = parser.parse_args(argv)
-    if args.vtune is not None and args.band is None:
-        parser.error("--vtune needs --band")
+    if args.vtune is not None and (args.band is None or args.trim is None):
+        parser.error("--vtune needs --band and --trim")
     two_run = os.environ.get("SIGNOFF_CORNER") in TWO_RUN_CORNERS
     if two_run:
         args.cycles, args.short = SHORT_CYCLES, True
@@ -300,7 +397,7 @@ def main(argv=None):
         folder = environment()
         band = FIRST_BAND.get(os.environ.get("SIGNOFF_CORNER"), 4) if args.band is None else args.band
         if args.vtune is None:
-            band, vpre, gain, thermal, points = find_preset(folder, band)
+            band, vpre, gain, thermal, points, trim = find_preset(folder, band)
             print(f"preset: band {band}, vtune {vpre:.4f} V, gain {gain / 1e6:.0f} MHz/V", flush=True)
         else:
             thermal = dict(thermal_preset())
@@ -308,38 +405,46 @@ def main(argv=None):
                             if value is not None})
             vpre, gain = args.vtune, float("nan")
             points = None
-
-        # Settle on the behavioural oscillator, then start the transistor run at the settled vtune
-        settled = None
-        if two_run:
-            if points is None:
-                raise RunError("the settling run needs the calibration points")
-            settled = loop_settle.settling_run(folder / "settle", band, points, vpre, SETTLE_CYCLES)
-            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
-                  f" {loop_post.WINDOW} of {SETTLE_CYCLES} cycles, vtune {settled['vtune_final_v']:.4f} V", flush=True)
-            vpre = settled["vtune_final_v"]
+            trim = args.trim
 
         # Measure the blocks for the model's step run beside the transistor run, on a core of its own
         background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         blocks = background.submit(loop_step.measure_blocks, folder / "blocks")
 
-        tail_on = TAIL_ON
-        refine = True
+        tail_on = tail_on_time()
+        refine = not two_run
         kvco = gain if gain == gain else args.kvco
-        if refine and not (kvco and kvco > 0):
+        if not (kvco and kvco > 0):
             raise RunError("the preset correction needs the oscillator gain (--kvco)")
-        trefine = tail_on + REFINE_AFTER
-        quiet = trefine + REFINE_SETTLE
-        values = dict(sequencer_bits(band), vpre=round(vpre, 5), tail_on=tail_on, quiet=quiet,
-                      refine=int(refine), trefine=trefine, kvco=kvco if refine else 1e9,
-                      start_error=args.start_error, cycles=args.cycles, **thermal)
-        run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
+        settled = None
+        if two_run:
+            # Trim vtune on the running oscillator and step, then settle on the behavioural oscillator
+            # fitted on the trim's points
+            values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5),
+                          tail_on=tail_on, kvco=kvco, start_error=SHORT_STEP, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_short.sp", "loop", values)
+            local = trim_points(text)
+            quiet = printed_value(text, "quiet")
+            print("loop_run: trim points " + ", ".join(f"{f / 1e9:.5f} GHz at {v:.5f} V" for v, f in local), flush=True)
+            settled = loop_settle.settling_run(folder / "settle", band, local, trim, SETTLE_CYCLES)
+            print(f"loop_run: settling run, worst {settled['phase_error_ps']:.2f} ps over the last"
+                  f" {loop_post.WINDOW} of {settled['settle_cycles']} cycles, vtune {settled['vtune_final_v']:.4f} V",
+                  flush=True)
+        else:
+            trefine = tail_on + REFINE_AFTER
+            tsecond = trefine + SECOND_AFTER
+            quiet = tsecond + REFINE_SETTLE
+            values = dict(sequencer_bits(band), **trim_bits(trim), vpre=round(vpre, 5), tail_on=tail_on,
+                          quiet=quiet, refine=int(refine), trefine=trefine, tsecond=tsecond,
+                          kvco=kvco if refine else 1e9, start_error=args.start_error, cycles=args.cycles, **thermal)
+            run_folder, text, seconds = simulate(folder, "loop_main.sp", "loop", values)
         steps = re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", text)
     except (RunError, measure.MeasureError, loop_settle.SettleError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
         return 1
 
     print(f"band = {band}")
+    print(f"trim = {trim}")
     print(f"vtune_preset_v = {vpre:.4f}")
     ready = re.findall(r"(?m)^t_ready\s*=\s*(\S+)", text)
     drift = re.findall(r"(?m)^vbt_drift\s*=\s*(\S+)", text)
@@ -348,58 +453,95 @@ def main(argv=None):
         return 1
     print(f"pump_ready_ns = {float(ready[-1]) * 1e9:.2f}")
     print(f"vbt_drift_mv = {float(drift[-1]) * 1e3:.3f}")
-    if refine:
-        held = re.findall(r"(?m)^(?:\w+\.)?f_held\s*=\s*(\S+)", text)
-        refined = re.findall(r"(?m)^(?:\w+\.)?vpre_refined\s*=\s*(\S+)", text)
-        if not held or not refined:
-            print("loop_run: error: the run printed no preset correction", file=sys.stderr)
+    readings = {}
+    names = ("f_held", "f_second", "f_drift", "kvco_local", "f_aim", "vpre_refined", "f_start", "enable_delay")
+    for name in names if refine else ():
+        found = re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)", text)
+        if not found:
+            print(f"loop_run: error: the run printed no {name}", file=sys.stderr)
             return 1
-        print(f"held_frequency_ghz = {float(held[-1]) / 1e9:.5f}")
-        print(f"vtune_refined_v = {float(refined[-1]):.5f}")
+        readings[name] = float(found[-1])
+    if refine:
+        print(f"held_frequency_ghz = {readings['f_held'] / 1e9:.5f}")
+        print(f"second_frequency_ghz = {readings['f_second'] / 1e9:.5f}")
+        print(f"drift_mhz_ns = {readings['f_drift'] / 1e15:.4f}")
+        print(f"aimed_frequency_ghz = {readings['f_aim'] / 1e9:.5f}")
+        print(f"kvco_local_mhz_v = {readings['kvco_local'] / 1e6:.1f}")
+        print(f"vtune_refined_v = {readings['vpre_refined']:.5f}")
+        start_offset = readings["f_start"] - TARGET_HZ
+        print(f"start_frequency_ghz = {readings['f_start'] / 1e9:.5f}")
+        print(f"start_offset_mhz = {start_offset / 1e6:+.3f}")
+        close = readings["enable_delay"]
+        print(f"close_ns = {close * 1e9:.3f}")
     if gain == gain:
         print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"run_minutes = {(time.time() - began) / 60:.2f}")
     if steps:
         print(f"ms_per_step = {1e3 * seconds / int(steps[-1]):.2f}")
+        iterations = re.findall(r"(?m)^\s*Transient iterations\s*=\s*(\d+)", text)
+        if iterations:
+            print(f"iterations_per_step = {int(iterations[-1]) / int(steps[-1]):.2f}")
     else:
         print("loop_run: the run printed no timepoint count, so no ms_per_step", flush=True)
     sys.stdout.flush()
     if settled is not None:
-        print("loop_run: phase_error_ps, static_offset_ps and lock_cycles come from the settling run, the"
-              " rest from the transistor run", flush=True)
-        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles"):
+        trimmed_v, trimmed_hz = local[-1]
+        print(f"vtune_trimmed_v = {trimmed_v:.5f}")
+        print(f"start_frequency_ghz = {trimmed_hz / 1e9:.5f}")
+        print(f"start_offset_mhz = {(trimmed_hz - TARGET_HZ) / 1e6:.3f}")
+        print(f"step_ps = {SHORT_STEP * 1e12:.1f}")
+        print("loop_run: phase_error_ps, static_offset_ps, start_error_ps and lock_cycles come from the settling"
+              " run, the rest from the transistor run", flush=True)
+        print(f"start_error_ps = {abs(settled['start_error_ps']):.4f}")
+        for name in ("phase_error_ps", "static_offset_ps", "lock_cycles", "settle_cycles"):
             value = settled[name]
-            print(f"{name} = {value}" if name == "lock_cycles" else f"{name} = {value:.4f}")
-        print(f"settle_vtune_final_v = {settled['vtune_final_v']:.4f}")
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+        for name in ("window_change_ps", "vtune_lock_v", "kvco_mhz_v", "varactor_share", "vtune_final_v"):
+            print(f"settle_{name} = {settled[name]:.4f}")
     sys.stdout.flush()
     post = [str(run_folder), "--cycles", str(args.cycles), "--stop", f"{quiet + (args.cycles + 2.5) * REF_PERIOD:.6e}"]
     status = loop_post.main(post + (["--short"] if args.short else []))
     if status != 0:
         return status
 
-    # Run the model on the same step, with the oscillator line that this bench measured
+    # Run the model on the same step, closed at the deck's enable time, from the frequency measured at
+    # the close with the local gain at the lock point
     try:
         base = blocks.result()
-        start = None
         if refine:
-            # The held frequency was read at the preset before its correction, and the loop starts
-            # from the corrected one, so the model's line runs through the held point
-            vtune, frequency, start = round(vpre, 5), float(held[-1]), float(refined[-1])
-        elif points is not None:
-            # The settled vtune can lie outside the two calibration levels (0.369 V at ff_cold)
-            vtune = vpre
-            frequency = loop_step.line_frequency(points, vpre)
+            vtune, frequency, gain_local = readings["vpre_refined"], readings["f_start"], readings["kvco_local"]
+        elif settled is not None:
+            # The run in lock starts from its last trim point, with the gain around the lock point
+            vtune, frequency = local[-1]
+            gain_local = settled["kvco_mhz_v"] * 1e6
+            close = printed_value(text, "enable_delay")
         else:
-            raise RunError("the model's step run needs the calibration or the preset correction")
-        print(f"loop_run: model step run on band {band}, {frequency / 1e9:.5f} GHz at {vtune:.4f} V,"
-              f" {kvco / 1e6:.0f} MHz/V, start {vtune if start is None else start:.4f} V", flush=True)
-        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, vtune, frequency,
-                                    kvco, tail_on, quiet, args.cycles, start)
+            raise RunError("the model's step run needs the preset correction or the trim points")
+        print(f"loop_run: model step run on band {band}, trim {trim}, {frequency / 1e9:.5f} GHz at {vtune:.5f} V,"
+              f" {gain_local / 1e6:.0f} MHz/V, closed at {close * 1e9:.3f} ns", flush=True)
+        percent = loop_step.compare(folder / "step", base, run_folder / "phase_errors.csv", band, trim, vtune,
+                                    frequency, gain_local, tail_on, close, args.cycles)
+
+        # Print the linear loop's residue beyond the run's end at this lock point, trim and start
+        if refine:
+            loop = loop_step.linear_loop(base, trim, vtune, gain_local)
+            step = abs(args.start_error)
+            for signed, last, later, _ in loop_step.residue_beyond(loop, step, start_offset, args.cycles):
+                print(f"loop_run: linear loop, {signed * 1e12:+.0f} ps from {start_offset / 1e6:+.2f} MHz:"
+                      f" {last * 1e12:.2f} ps over the last {loop_post.WINDOW} of {args.cycles} cycles,"
+                      f" {later * 1e12:.2f} ps at worst after them", flush=True)
+                tag = "plus" if signed > 0 else "minus"
+                print(f"linear_window_{tag}_ps = {last * 1e12:.2f}")
+                print(f"linear_beyond_{tag}_ps = {later * 1e12:.2f}")
     except (RunError, loop_step.StepError, loop_step.step_compare.CompareError, loop_step.fit.FitError,
             loop_step.model_run.RunError, loop_step.params_svh.ParamsError, measure.MeasureError) as error:
         print(f"loop_run: error: {error}", file=sys.stderr)
         return 1
     print(f"step_error_pct = {percent:.2f}")
+    if refine and abs(start_offset) > START_LIMIT:
+        print(f"loop_run: error: the loop starts {start_offset / 1e6:+.3f} MHz off 10 GHz, beyond"
+              f" {START_LIMIT / 1e6:.0f} MHz", file=sys.stderr)
+        return 1
     return 0
 
 
