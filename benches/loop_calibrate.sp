@@ -3,7 +3,7 @@ grove-quadra loop calibration
 * tail code, band and vtune levels, thermal presets (set by loop_run.py)
 .param tail_code0=1 tail_code1=1 tail_code2=0
 .param band0=0 band1=0 band2=1
-.param level_mid=0.55 level_low=0.35 level_high=0.75 f_turn=10.0078125e9 hold=20n end_hold=48n tail_on=60n
+.param level_mid=0.55 level_low=0.35 level_high=0.75 f_turn=10.015625e9 hold=20n end_hold=48n tail_on=60n
 .param t_core=6.68 t_tail=2.77
 .param tstop={tail_on+hold+end_hold}
 

@@ -263,7 +263,7 @@ def end_turn_frequency():
     The deck picks the end on its own reading of the mid hold, and the bench checks that pick against
     the count of its own reading.
     """
-    return (trim_rule.TARGET + 1) / trim_rule.EIGHTHS_PER_HZ
+    return trim_rule.reach_turn_frequency()
 
 
 def pump_trim(f_mid, f_end, level_end):

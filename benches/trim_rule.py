@@ -34,6 +34,11 @@ def mid_count(frequency_hz):
     return scale * math.floor(frequency_hz * EIGHTHS_PER_HZ / scale)
 
 
+def reach_turn_frequency():
+    """Lowest mid frequency whose mid count sends the reach check to the low window end."""
+    return (TARGET + WINDOW_CYCLES // SAR_WINDOW_CYCLES) / EIGHTHS_PER_HZ
+
+
 def reach_preset(count_mid):
     """Preset that the reach count uses: the window end toward the target."""
     return PRESET_HIGH if _count(count_mid, "mid") <= TARGET else PRESET_LOW

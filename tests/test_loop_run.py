@@ -210,9 +210,9 @@ def test_thermal_preset_per_corner():
 
 def test_end_turn_frequency_splits_the_reach_presets():
     turn = loop_run.end_turn_frequency()
-    assert turn == pytest.approx(10.0078125e9)
-    below = trim_rule.window_count(turn * (1 - 1e-9))
-    above = trim_rule.window_count(turn * (1 + 1e-9))
+    assert turn == pytest.approx(10.015625e9)
+    below = trim_rule.mid_count(turn * (1 - 1e-9))
+    above = trim_rule.mid_count(turn * (1 + 1e-9))
     assert trim_rule.reach_preset(below) == trim_rule.PRESET_HIGH
     assert trim_rule.reach_preset(above) == trim_rule.PRESET_LOW
 
@@ -226,9 +226,10 @@ def test_pump_trim_slow_mid_reads_the_high_end():
 
 def test_pump_trim_fast_mid_reads_the_low_end():
     # 1.52 GHz/V over 0.2 V is 38.9 counts, trim 0 as at tt; 0.41 GHz/V is 10.5 counts, trim 3
+    # The mid count is twice a 20-cycle count, so 1283.8 eighths read 1282
     trim = loop_run.pump_trim(10.03e9, 10.03e9 - 0.2 * 1.52e9, 0.3502)
     assert (trim["trim"], trim["preset"]) == (0, trim_rule.PRESET_LOW)
-    assert trim["count_mid"] - trim["count_end"] == 39
+    assert (trim["count_mid"], trim["count_end"]) == (1282, 1244)
     assert loop_run.pump_trim(10.03e9, 10.03e9 - 0.2 * 0.41e9, 0.35)["trim"] == 3
 
 

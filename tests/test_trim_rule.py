@@ -76,3 +76,10 @@ def test_garbled_counts_fail(bad):
 def test_garbled_frequency_fails(bad):
     with pytest.raises(trim_rule.TrimError):
         trim_rule.window_count(bad)
+
+
+def test_reach_turn_frequency_splits_the_mid_counts():
+    turn = trim_rule.reach_turn_frequency()
+    assert turn == pytest.approx(1282 / trim_rule.EIGHTHS_PER_HZ)
+    assert trim_rule.reach_preset(trim_rule.mid_count(turn * (1 - 1e-9))) == trim_rule.PRESET_HIGH
+    assert trim_rule.reach_preset(trim_rule.mid_count(turn * (1 + 1e-9))) == trim_rule.PRESET_LOW
