@@ -143,9 +143,9 @@ let errors = vector(limit + 1) * 0
 * Run a reference cycle at a time until the last three windows agree
 * Each closed cycle's fb edge is paired with its reference edge, the nearest within half a period.
 * The run stops once every error of the last two windows lies within agree of the one a window
-* earlier, or fails at the cycle limit. Two windows alone also agree across the peak of a broad
-* undershoot lobe (0.88 ps at ss_hot, 33 ps from zero, 80 cycles before the tail has decayed). The
-* figures are read again from the written data.
+* earlier, or fails at the cycle limit. Two windows alone agree across the top of a rounded peak.
+* A lobe that decays by less than agree a window still stops the run on its peak, which is then
+* the figure. The figures are read again from the written data.
 let cycle = 0
 let settled = 0
 let moved = 1
