@@ -158,11 +158,11 @@ let fb_prev = -1
 * Trim vtune on the running oscillator
 * Each reading takes the mean frequency of two consecutive windows at the end of a hold and must
 * find them within drift of each other, or it waits another window. The windows are read as spans
-* between two crossings, because a crossing's own time keeps only 7 digits (0.1 ps, 0.3 MHz). The first hold is the
-* calibration's preset. The second steps past the calibration's estimate by probe, so that the two
-* points straddle the lock point, and every later one follows the secant of the last two points.
-* The run closes once a reading after the probe lies within tolerance of 10 GHz. The held points
-* are printed, because the settling run fits its oscillator on them.
+* between two crossings, because a crossing's own time keeps only 7 digits (0.1 ps, 0.3 MHz). The
+* first hold is the calibration's preset. The second steps past the calibration's estimate by
+* probe, so that the two points straddle the lock point, and every later one follows the secant of
+* the last two points. The run closes once a reading after the probe lies within tolerance of
+* 10 GHz. The held points are printed, because the settling run fits its oscillator on them.
 let v_now = @vhold[dc]
 let t_read = tail_on + @vread_after[dc]
 let v_last = -1
