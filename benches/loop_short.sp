@@ -3,11 +3,11 @@ grove-quadra transistor loop started in lock
 * codes, preset, trim readings, step, run length and thermal presets (set by loop_run.py)
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param band0=0 band1=0 band2=1 trim0=1 trim1=0 vpre=0.55
-.param tail_on=60n read_after=24n read_wait=14n read_window=3.5n reads=5
+.param tail_on=60n read_after=24n read_wait=14n read_window=3.5n reads=5 waits=8
 .param kvco=1.2e9 probe=15m tolerance=1meg drift=0.3meg
 .param start_error=25p cycles=10
 .param t_core=12.75 t_tail=1.9
-.param tstop={tail_on+read_after+(reads+2)*read_wait+(cycles+6)*3.2n}
+.param tstop={tail_on+read_after+reads*(read_wait+waits*read_window)+(cycles+6)*3.2n}
 
 .include header.spice
 .include netlist.spice
@@ -37,6 +37,8 @@ vread_window read_window_value 0 {read_window}
 rread_window read_window_value 0 1k
 vreads reads_value 0 {reads}
 rreads reads_value 0 1k
+vwaits waits_value 0 {waits}
+rwaits waits_value 0 1k
 vprobe probe_value 0 {probe}
 rprobe probe_value 0 1k
 vtolerance tolerance_value 0 {tolerance}
@@ -148,6 +150,7 @@ let tail_on = @vtail_on[dc]
 let read_wait = @vread_wait[dc]
 let read_window = @vread_window[dc]
 let reads = @vreads[dc]
+let waits_allowed = @vwaits[dc]
 let probe = @vprobe[dc]
 let tolerance = @vtolerance[dc]
 let drift = @vdrift[dc]
@@ -157,12 +160,14 @@ let fb_prev = -1
 
 * Trim vtune on the running oscillator
 * Each reading takes the mean frequency of two consecutive windows at the end of a hold and must
-* find them within drift of each other, or it waits another window. The windows are read as spans
-* between two crossings, because a crossing's own time keeps only 7 digits (0.1 ps, 0.3 MHz). The
-* first hold is the calibration's preset. The second steps past the calibration's estimate by
-* probe, so that the two points straddle the lock point, and every later one follows the secant of
-* the last two points. The run closes once a reading after the probe lies within tolerance of
-* 10 GHz. The held points are printed, because the settling run fits its oscillator on them.
+* find them within drift of each other, or it waits another window, up to waits windows a reading.
+* At ff_cold the first reading waited four windows and the probe two, so a budget shared by the
+* readings ran out. The windows are read as spans between two crossings, because a crossing's own
+* time keeps only 7 digits (0.1 ps, 0.3 MHz). The first hold is the calibration's preset. The
+* second steps past the calibration's estimate by probe, so that the two points straddle the lock
+* point, and every later one follows the secant of the last two points. The run closes once a
+* reading after the probe lies within tolerance of 10 GHz. The held points are printed, because the
+* settling run fits its oscillator on them.
 let v_now = @vhold[dc]
 let t_read = tail_on + @vread_after[dc]
 let v_last = -1
@@ -204,13 +209,14 @@ while reading < reads
   echo "trim_reading $&reading $&v_now $&offset_khz $&drift_khz"
   if abs(f_now - f_early) > drift
     let waits = waits + 1
-    if waits > reads
+    if waits > waits_allowed
       echo "loop_short: error: the oscillator has not settled at the trim readings"
       quit
     end
     let t_read = t_read + read_window
   else
     echo "trim_point $&v_now $&offset_khz"
+    let waits = 0
     if reading > 0
       if abs(f_now - 10e9) <= tolerance
         let trimmed = 1
