@@ -18,7 +18,6 @@ from qvco_post import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "qvco.sp"
-TANK_DECK = ROOT / "benches" / "qvco_tank.sp"
 
 # Probe places: the oscillator's instance, the cells whose HBTs and sg13_lv devices are checked, and
 # the tail's collector net. The device lists are read from the netlist, so they follow the blocks.
@@ -462,46 +461,6 @@ class Bench:
         return self.get(point, level["thermal"] if level else None)
 
 
-def tank_resistance(folder, header, netlist):
-    """The passive tank's AC deck, when it exists, as its own figures."""
-    if not TANK_DECK.is_file():
-        log(f"{TANK_DECK.relative_to(ROOT)} does not exist yet, so no tank resistance is measured")
-        return []
-
-    # Take the cells from the corner's netlist and the levels above them from the blocks
-    cells = read_subcircuits([Path(netlist).read_text(errors="replace")])
-
-    def block(match):
-        name = match[1]
-        if name in cells:
-            return ""
-        path = ROOT / "blocks" / f"{name}.spice"
-        if not path.is_file():
-            raise RunError(f"the tank deck includes {name}, which is neither a cell nor a block")
-        return f".include {path}"
-
-    title, _, body = TANK_DECK.read_text().partition("\n")
-    body = re.sub(r"(?im)^\.include\s+\$ROOT/blocks/(\w+)\.spice\s*$", block, body)
-    deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-    run_folder = folder / "tank"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "run.sp").write_text(deck)
-
-    with open(run_folder / "run.log", "w") as output:
-        log("run tank started")
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    text = (run_folder / "run.log").read_text(errors="replace")
-    if status != 0 or FAILURE.search(text) or "qvco_tank_failed" in text:
-        tail = "\n".join(text.splitlines()[-12:])
-        raise RunError(f"ngspice failed in the tank deck\n{tail}")
-    figures = re.findall(rf"^\s*((?:tank|coupling)_\w+)\s*=\s*({qvco_post.NUMBER})\s*$", text, re.MULTILINE)
-    if not any(name.startswith("tank_r_b") for name, _ in figures):
-        raise RunError("the tank deck printed no tank resistance")
-    log(f"run tank ended, {len(figures)} figures")
-    return figures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("QVCO_JOBS", JOBS)),
@@ -528,8 +487,7 @@ def main(argv=None):
             log(f"no peak detector in the netlist, so the calibration stops at the lowest code "
                 f"with {AMP_LOW} V a side or more")
 
-        # Passive tank first, then every band and the order runs
-        tank = tank_resistance(folder, bench.header, bench.netlist)
+        # Every band and the order runs
         log(f"calibrating bands {', '.join(map(str, CALIBRATION_BANDS))} at {MID} V from code {CODE_GUESS}; "
             f"every other band runs at the code of the nearest of them")
         orders = [(code, order) for code in (CODES[0], CODES[-1]) for order in "iq"]
@@ -547,9 +505,6 @@ def main(argv=None):
     except MeasureError as error:
         print(f"qvco_run: error: {error}", file=sys.stderr)
         return 1
-    for name, value in tank:
-        lines.append(f"{name} = {value}")
-
     # Cost
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
