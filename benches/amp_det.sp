@@ -12,10 +12,11 @@ xm_iref iref iref vdd vdd sg13_lv_pmos w=4u l=1u      ; the pump reference unit'
 cw_vbt vbt 0 50f
 
 * amplitude a side
-* 0.5 V while the bias settles and the load is read, a ramp of 1 mV/ns from 0.35 to 0.7 V and
-* back for the trip points, then steps between 0.4 and 0.5 V for the settling.
-vamp amp 0 pwl(0 0 50n 0.5 100n 0.5 110n 0.35 120n 0.35 470n 0.7 820n 0.35
-+ 830n 0.4 880n 0.4 880.1n 0.5 960n 0.5 960.1n 0.4 1040n 0.4)
+* 0.5 V while the bias settles and the load is read, steps between 0.4 and 0.5 V for the settling,
+* then a rising ramp of 1 mV/ns from 0.4 to 0.7 V for the trip points. The first step starts from
+* 0.4 V reached from below. No row reads the release levels, so the ramp does not come back down.
+vamp amp 0 pwl(0 0 50n 0.5 100n 0.5 110n 0.35 130n 0.35 140n 0.4 170n 0.4 170.1n 0.5 250n 0.5
++ 250.1n 0.4 330n 0.4 630n 0.7)
 
 * tanks at 10 GHz, I leading Q, each side behind half the tank's 450 Ohm
 bdrive_ip src_ip 0 v = v(vcc) + v(amp) * sin(6.283185307e10 * time)
@@ -42,7 +43,7 @@ xsync_high sync_high amp_high vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(amp) v(ti_p) v(vcc) v(vdd) v(src_ip) v(amp_low) v(amp_high) v(xdet.peak) v(xdet.replica)
-tran 2p 1040n 0 2p
+tran 2p 630n 0 2p
 
 * load on one tank node at 0.5 V a side, from the current's parts in phase with the voltage and
 * with its slope
@@ -72,32 +73,20 @@ echo amp_det_tank_share_pct = $&share_pct
 * trip amplitudes, read on the node over the last cycle before the flag crosses
 meas tran vdd_now find v(vdd) at=100n
 let half = vdd_now / 2
-meas tran t_low_rise when v(amp_low)=$&half rise=1 from=120n to=470n
-meas tran t_low_fall when v(amp_low)=$&half fall=1 from=470n to=820n
-meas tran t_high_rise when v(amp_high)=$&half rise=1 from=120n to=470n
-meas tran t_high_fall when v(amp_high)=$&half fall=1 from=470n to=820n
+meas tran t_low_rise when v(amp_low)=$&half rise=1 from=330n to=630n
+meas tran t_high_rise when v(amp_high)=$&half rise=1 from=330n to=630n
 let t1 = t_low_rise - 100p
 meas tran low_rise_v max vn from=$&t1 to=$&t_low_rise
-let t1 = t_low_fall - 100p
-meas tran low_fall_v max vn from=$&t1 to=$&t_low_fall
 let t1 = t_high_rise - 100p
 meas tran high_rise_v max vn from=$&t1 to=$&t_high_rise
-let t1 = t_high_fall - 100p
-meas tran high_fall_v max vn from=$&t1 to=$&t_high_fall
-let low_hyst = (low_rise_v - low_fall_v) * 1000
-let high_hyst = (high_rise_v - high_fall_v) * 1000
 echo amp_low_trip_v = $&low_rise_v
-echo amp_low_release_v = $&low_fall_v
-echo amp_low_hysteresis_mv = $&low_hyst
 echo amp_high_trip_v = $&high_rise_v
-echo amp_high_release_v = $&high_fall_v
-echo amp_high_hysteresis_mv = $&high_hyst
 
 * settling of amp_low after steps of 0.4 to 0.5 V and back
-meas tran t_step_up when v(amp_low)=$&half rise=1 from=880n to=960n
-meas tran t_step_down when v(amp_low)=$&half fall=1 from=960n to=1040n
-let settle_up = (t_step_up - 880e-9) * 1e9
-let settle_down = (t_step_down - 960e-9) * 1e9
+meas tran t_step_up when v(amp_low)=$&half rise=1 from=170n to=250n
+meas tran t_step_down when v(amp_low)=$&half fall=1 from=250n to=330n
+let settle_up = (t_step_up - 170e-9) * 1e9
+let settle_down = (t_step_down - 250e-9) * 1e9
 let settle = settle_up
 if settle_down > settle
   let settle = settle_down
