@@ -2,6 +2,7 @@
 """Reference spur bench at one corner"""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -14,7 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 import loop_settle  # noqa: E402
+import qvco_post  # noqa: E402
+import qvco_run  # noqa: E402
 import spur_post  # noqa: E402
+import trim_rule  # noqa: E402
 
 # Band at each corner where 10 GHz falls between 0.35 and 0.75 V
 START_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
@@ -22,6 +26,17 @@ START_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 3}
 # Lock points at the window's ends and middle, gain read 50 mV either side
 LOCK_POINTS = (0.35, 0.55, 0.75)
 GAIN_STEP = 0.05
+
+# Preset levels of the sequencer's reach counts
+PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
+
+# Each level is a tuning point of the oscillator bench, vtune and band in the operating point. Its
+# frequency is read once two 2 ns windows agree within SETTLED_HZ. The first point, at mid, starts
+# from the bench's guessed HBT temperatures and reruns from its own end temperatures until they
+# settle; the later points start from mid's.
+SETTLED_HZ = 1e6
+THERMAL_TRIES = 5
+LEVEL_TRIES = 2
 
 # The loop starts in lock, so 40 cycles leave two settled windows of 8
 CYCLES = 40
@@ -39,10 +54,106 @@ def point_name(point):
     return f"{round(point * 100):03d}"
 
 
-def local_gain(folder, band, point):
-    """Oscillator gain at point from the transistor oscillator held GAIN_STEP either side."""
-    points = loop_settle.calibrate(folder, band, (point - GAIN_STEP, point + GAIN_STEP))
-    return loop_settle.fit_points(points, point)[1]
+def settled_frequency(bench, point, thermal, tries=THERMAL_TRIES):
+    """Frequency of one tuning point once its last two windows agree, and its end temperatures.
+
+    Each try starts from the previous one's end temperatures, so the HBTs' slow self-heating
+    converges over the tries.
+    """
+    width = 1e-9 * qvco_run.WINDOW_NS
+    for attempt in range(1, tries + 1):
+        label = f"{point.name}_{attempt}"
+        try:
+            waves, probes = bench.simulate(point, thermal, label)
+            stop = waves["time"][-1]
+            first = qvco_post.window(waves, stop - 2 * width, stop - width)
+            second = qvco_post.window(waves, stop - width, stop)
+            thermal = {path: probes[("thermal", path)] for path in thermal}
+        except (qvco_run.RunError, qvco_post.MeasureError, KeyError) as error:
+            raise SpurError(f"oscillator run {label}: {error}") from None
+        drift = 1e9 * abs(second["freq_ghz"] - first["freq_ghz"])
+        moved = qvco_post.settled(first, second, frequency=False, amplitude=True)
+        print(f"spur_run: run {label}, {second['freq_ghz']:.5f} GHz, {second['amplitude_v']:.3f} V a side,"
+              f" {drift / 1e6:.2f} MHz between the last two windows", flush=True)
+        if drift <= SETTLED_HZ and not moved:
+            return 1e9 * second["freq_ghz"], thermal
+    raise SpurError(f"oscillator at {point.vtune} V not settled after {tries} runs")
+
+
+def read_oscillator(folder, band):
+    """Settled frequencies of the transistor oscillator at mid, at the reach level and around each lock point.
+
+    The mid point settles the HBT temperatures, and every other level starts from them.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = loop_settle.environment()
+    try:
+        bench = qvco_run.Bench(folder, header, netlist, 1)
+    except (qvco_run.RunError, KeyError, OSError) as error:
+        raise SpurError(f"oscillator bench: {error}") from None
+    code = loop_settle.tail_code()
+
+    def read(level, thermal, tries):
+        return settled_frequency(bench, qvco_run.Point(band, level, code), thermal, tries)
+
+    mid = PRESET_LEVELS[trim_rule.PRESET_MID]
+    frequencies = {}
+    frequencies[mid], thermal = read(mid, bench.start_thermal(), THERMAL_TRIES)
+    levels = [reach_level(frequencies[mid])] + [round(point + side, 2) for point in LOCK_POINTS for side in (-GAIN_STEP, GAIN_STEP)]
+    for level in levels:
+        frequencies[level] = read(level, thermal, LEVEL_TRIES)[0]
+    for level in sorted(frequencies):
+        print(f"spur_run: band {band}, code {code}, {frequencies[level] / 1e9:.5f} GHz at {level} V", flush=True)
+    return frequencies
+
+
+def local_gain(frequencies, point):
+    """Oscillator gain at point from the levels GAIN_STEP either side."""
+    try:
+        sides = [(level, frequencies[round(level, 2)]) for level in (point - GAIN_STEP, point + GAIN_STEP)]
+    except KeyError as error:
+        raise SpurError(f"no oscillator reading at {error} V") from None
+    return loop_settle.fit_points(sides, point)[1]
+
+
+def reach_level(f_mid_hz):
+    """vtune of the reach count that the sequencer takes after the count at mid."""
+    try:
+        return PRESET_LEVELS[trim_rule.reach_preset(trim_rule.window_count(f_mid_hz))]
+    except trim_rule.TrimError as error:
+        raise SpurError(str(error)) from None
+
+
+def pump_trim(frequencies):
+    """Trim by the sequencer's rule from the oscillator at mid and at the reach level."""
+    mid = frequencies.get(PRESET_LEVELS[trim_rule.PRESET_MID])
+    if mid is None:
+        raise SpurError("no oscillator reading at mid")
+    level = reach_level(mid)
+    if level not in frequencies:
+        raise SpurError(f"no oscillator reading at the reach level {level} V")
+
+    # Only the reach level's end enters the rule, so its frequency stands for both ends
+    end = frequencies[level]
+    try:
+        trim, count_mid, count_end, preset = trim_rule.trim_from_frequencies(mid, end, end)
+    except trim_rule.TrimError as error:
+        raise SpurError(str(error)) from None
+    return {"trim": trim, "count_mid": count_mid, "count_end": count_end, "reach_vtune_v": PRESET_LEVELS[preset]}
+
+
+def drive_trim(deck, trim):
+    """The settling deck with its trim sources at the trim's bits, ramped with the supply."""
+    if not 0 <= trim <= 3:
+        raise SpurError(f"trim {trim} is not a 2-bit code")
+    for bit in range(2):
+        level = "pwl(0 0 {ramp} {vdd})" if (trim >> bit) & 1 else "0"
+        deck, count = re.subn(rf"(?im)^vtrim{bit}\s+trim{bit}_drive\s+0\s.*$",
+                              f"vtrim{bit} trim{bit}_drive 0 {level}", deck)
+        if count != 1:
+            raise SpurError(f"the settling deck has {count} sources on trim{bit}_drive")
+    return deck
 
 
 def check_settled(errors_ps, vtune_final, point):
@@ -63,8 +174,8 @@ def check_settled(errors_ps, vtune_final, point):
     return worst, drift
 
 
-def lock_run(folder, band, point, gain, cycles=CYCLES):
-    """Transistor PFD, pump and filter started in lock on a behavioural oscillator at 10 GHz at point."""
+def lock_run(folder, band, point, gain, trim, cycles=CYCLES):
+    """Transistor PFD, pump and filter at trim, started in lock on a behavioural oscillator at 10 GHz at point."""
     freq, real, imag = loop_settle.varactor_load(folder, band, point)
     load = loop_settle.fit_load(freq, real, imag)
     values = {
@@ -77,7 +188,7 @@ def lock_run(folder, band, point, gain, cycles=CYCLES):
         "cycles": str(int(cycles)),
         "lead": "0",
     }
-    loop_settle.simulate(folder, "loop_settle", loop_settle.settle_deck(values), "loop.dat")
+    loop_settle.simulate(folder, "loop_settle", drive_trim(loop_settle.settle_deck(values), trim), "loop.dat")
     close, stop = loop_settle.run_timing(loop_settle.TARGET_HZ, cycles, lead=0.0)
     try:
         figures, _, errors_ps = loop_settle.settle_figures(folder / "loop.dat", close, stop, int(cycles))
@@ -101,14 +212,18 @@ def main():
     began = time.time()
     band = START_BAND[corner]
 
-    # Measure the gain and lock at each point
+    # Read the oscillator, take the trim, and lock at each point
     spurs = {}
     try:
+        frequencies = read_oscillator(folder / "reading", band)
+        trim = pump_trim(frequencies)
+        print(f"spur_run: trim {trim['trim']} from counts {trim['count_mid']} at mid and {trim['count_end']}"
+              f" at {trim['reach_vtune_v']} V", flush=True)
         for point in LOCK_POINTS:
             name = point_name(point)
-            gain = local_gain(folder / f"gain_{name}", band, point)
+            gain = local_gain(frequencies, point)
             print(f"spur_run: band {band}, {gain / 1e6:.0f} MHz/V at {point} V", flush=True)
-            spur = lock_run(folder / f"lock_{name}", band, point, gain)
+            spur = lock_run(folder / f"lock_{name}", band, point, gain, trim["trim"])
             print(f"spur_run: vcp {point} V, {spur['ref_spur_dbc']:.2f} dBc at harmonic {spur['spur_harmonic']},"
                   f" ripple {spur['ripple_uv']:.2f} uV, worst error {spur['phase_error_ps']:.2f} ps,"
                   f" drift {spur['drift_ps']:+.2f} ps, spur change {spur['spur_change_db']:.2f} dB", flush=True)
@@ -119,6 +234,10 @@ def main():
         return 1
 
     print(f"band = {band}")
+    print(f"trim = {trim['trim']}")
+    print(f"count_mid = {trim['count_mid']}")
+    print(f"count_end = {trim['count_end']}")
+    print(f"reach_vtune_v = {trim['reach_vtune_v']}")
     for point, spur in spurs.items():
         name = point_name(point)
         print(f"spur_{name}_dbc = {spur['ref_spur_dbc']:.2f}")
