@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur bench at one corner"""
 
+import math
 import os
 import re
 import sys
@@ -30,12 +31,14 @@ GAIN_STEP = 0.05
 # Preset levels of the sequencer's reach counts
 PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 
-# Each level is a tuning point of the oscillator bench, vtune and band in the operating point. Its
-# frequency is read once two 2 ns windows agree within SETTLED_HZ. The first point, at mid, starts
-# from the bench's guessed HBT temperatures and reruns from its own end temperatures until they
-# settle; the later points start from mid's.
-SETTLED_HZ = 1e6
-THERMAL_TRIES = 5
+# Each level is a tuning point of the oscillator bench, vtune and band in the operating point, read
+# on the last of two 2 ns windows that agree within SETTLED_HZ. Every run starts the oscillator
+# afresh, so the same start-up tail of about 2 MHz between the windows comes back in every run and
+# cancels from the gains and counts. The HBTs' self-heating is settled at mid: it reruns from its
+# own end temperatures until two runs agree within THERMAL_HZ, and the other levels start from them.
+SETTLED_HZ = 5e6
+THERMAL_HZ = 1e6
+THERMAL_TRIES = 4
 LEVEL_TRIES = 2
 
 # The loop starts in lock, so 40 cycles leave two settled windows of 8
@@ -54,13 +57,14 @@ def point_name(point):
     return f"{round(point * 100):03d}"
 
 
-def settled_frequency(bench, point, thermal, tries=THERMAL_TRIES):
+def settled_frequency(bench, point, thermal, tries=LEVEL_TRIES, repeat=False):
     """Frequency of one tuning point once its last two windows agree, and its end temperatures.
 
-    Each try starts from the previous one's end temperatures, so the HBTs' slow self-heating
-    converges over the tries.
+    Each try starts from the previous one's end temperatures. With repeat, the point is also read
+    until two tries in a row agree, which settles the HBTs' slow self-heating.
     """
     width = 1e-9 * qvco_run.WINDOW_NS
+    previous = None
     for attempt in range(1, tries + 1):
         label = f"{point.name}_{attempt}"
         try:
@@ -71,12 +75,16 @@ def settled_frequency(bench, point, thermal, tries=THERMAL_TRIES):
             thermal = {path: probes[("thermal", path)] for path in thermal}
         except (qvco_run.RunError, qvco_post.MeasureError, KeyError) as error:
             raise SpurError(f"oscillator run {label}: {error}") from None
+        frequency = 1e9 * second["freq_ghz"]
         drift = 1e9 * abs(second["freq_ghz"] - first["freq_ghz"])
         moved = qvco_post.settled(first, second, frequency=False, amplitude=True)
-        print(f"spur_run: run {label}, {second['freq_ghz']:.5f} GHz, {second['amplitude_v']:.3f} V a side,"
-              f" {drift / 1e6:.2f} MHz between the last two windows", flush=True)
-        if drift <= SETTLED_HZ and not moved:
-            return 1e9 * second["freq_ghz"], thermal
+        change = abs(frequency - previous) if previous is not None else math.inf
+        print(f"spur_run: run {label}, {frequency / 1e9:.5f} GHz, {second['amplitude_v']:.3f} V a side,"
+              f" {drift / 1e6:.2f} MHz between the last two windows"
+              + (f", {change / 1e6:.2f} MHz from the run before" if previous is not None else ""), flush=True)
+        if drift <= SETTLED_HZ and not moved and (not repeat or change <= THERMAL_HZ):
+            return frequency, thermal
+        previous = frequency if drift <= SETTLED_HZ and not moved else None
     raise SpurError(f"oscillator at {point.vtune} V not settled after {tries} runs")
 
 
@@ -94,15 +102,14 @@ def read_oscillator(folder, band):
         raise SpurError(f"oscillator bench: {error}") from None
     code = loop_settle.tail_code()
 
-    def read(level, thermal, tries):
-        return settled_frequency(bench, qvco_run.Point(band, level, code), thermal, tries)
-
+    # Settle the temperatures at mid, then read the reach level and both sides of each lock point
     mid = PRESET_LEVELS[trim_rule.PRESET_MID]
     frequencies = {}
-    frequencies[mid], thermal = read(mid, bench.start_thermal(), THERMAL_TRIES)
-    levels = [reach_level(frequencies[mid])] + [round(point + side, 2) for point in LOCK_POINTS for side in (-GAIN_STEP, GAIN_STEP)]
-    for level in levels:
-        frequencies[level] = read(level, thermal, LEVEL_TRIES)[0]
+    frequencies[mid], thermal = settled_frequency(bench, qvco_run.Point(band, mid, code), bench.start_thermal(),
+                                                  THERMAL_TRIES, repeat=True)
+    sides = [round(point + side, 2) for point in LOCK_POINTS for side in (-GAIN_STEP, GAIN_STEP)]
+    for level in [reach_level(frequencies[mid])] + sides:
+        frequencies[level] = settled_frequency(bench, qvco_run.Point(band, level, code), thermal)[0]
     for level in sorted(frequencies):
         print(f"spur_run: band {band}, code {code}, {frequencies[level] / 1e9:.5f} GHz at {level} V", flush=True)
     return frequencies

@@ -127,47 +127,62 @@ def test_unknown_corner_fails(monkeypatch, tmp_path):
 
 
 class FakeBench:
-    """Oscillator bench whose frequency drifts by drifts_hz[try] over the last two 2 ns windows."""
+    """Oscillator bench whose runs end at frequencies_hz[try] and drift by drifts_hz[try] over the
+    last two 2 ns windows."""
 
-    def __init__(self, drifts_hz, frequency_hz=10e9):
+    def __init__(self, drifts_hz, frequencies_hz=(10e9,)):
         self.drifts_hz = list(drifts_hz)
-        self.frequency_hz = frequency_hz
+        self.frequencies_hz = list(frequencies_hz)
         self.started = []
 
     def simulate(self, point, thermal, label):
         self.started.append(dict(thermal))
-        drift = self.drifts_hz[min(len(self.started), len(self.drifts_hz)) - 1]
+        tries = len(self.started)
+        drift = self.drifts_hz[min(tries, len(self.drifts_hz)) - 1]
+        final = self.frequencies_hz[min(tries, len(self.frequencies_hz)) - 1]
         t = np.arange(0, 8e-9 + 1e-13, 2e-12)
-        f = self.frequency_hz + drift * np.clip((t - 5e-9) / 2e-9, 0, 1)
+        f = final - drift * np.clip((7e-9 - t) / 2e-9, 0, 1)
         phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
         side = 0.25 * np.sin(phase)
         quadrature = 0.25 * np.sin(phase - np.pi / 2)
         waves = {"time": t, "ti_p": side, "ti_n": -side, "tq_p": quadrature, "tq_n": -quadrature,
                  "tail": np.full_like(t, 6e-3), "amp_low": np.full_like(t, 1.2), "amp_high": np.zeros_like(t)}
-        return waves, {("thermal", "xq"): 7.0 + len(self.started)}
+        return waves, {("thermal", "xq"): 7.0 + tries}
 
 
-def test_settled_frequency_reruns_from_the_end_temperatures():
-    bench = FakeBench([8e6, 3e6, 0.2e6])
-    point = spur_run.qvco_run.Point(4, 0.55, 3)
-    frequency, thermal = spur_run.settled_frequency(bench, point, {"xq": 7.0}, tries=5)
+POINT = spur_run.qvco_run.Point(4, 0.55, 3)
+
+
+def test_level_reruns_from_its_end_temperatures():
+    bench = FakeBench([12e6, 2e6])
+    frequency, thermal = spur_run.settled_frequency(bench, POINT, {"xq": 7.0})
     print(f"spur_run: settled on try {len(bench.started)} at {frequency / 1e9:.5f} GHz")
+    assert [start["xq"] for start in bench.started] == [7.0, 8.0]
+    assert thermal == {"xq": 9.0}
+    assert frequency == pytest.approx(10e9, abs=0.5e6)
+
+
+def test_mid_repeats_until_two_runs_agree():
+    print("spur_run: self-heating moves the end frequency by 20, 6 and 0.4 MHz")
+    bench = FakeBench([2e6], [10.02e9, 10.026e9, 10.0264e9])
+    frequency, _ = spur_run.settled_frequency(bench, POINT, {"xq": 7.0}, tries=4, repeat=True)
     assert len(bench.started) == 3
-    assert [start["xq"] for start in bench.started] == [7.0, 8.0, 9.0]
-    assert thermal == {"xq": 10.0}
-    assert frequency == pytest.approx(10e9 + 0.2e6, abs=0.3e6)
+    assert frequency == pytest.approx(10.0264e9, abs=0.5e6)
+    moving = FakeBench([2e6], [10.00e9, 10.01e9, 10.02e9, 10.03e9])
+    with pytest.raises(spur_run.SpurError, match="not settled after 4 runs"):
+        spur_run.settled_frequency(moving, POINT, {"xq": 7.0}, tries=4, repeat=True)
 
 
-def test_settled_frequency_fails_when_it_keeps_moving():
-    bench = FakeBench([5e6])
+def test_level_fails_when_it_keeps_moving():
+    bench = FakeBench([16e6])
     with pytest.raises(spur_run.SpurError, match="not settled after 2 runs"):
-        spur_run.settled_frequency(bench, spur_run.qvco_run.Point(4, 0.55, 3), {"xq": 7.0}, tries=2)
+        spur_run.settled_frequency(bench, POINT, {"xq": 7.0})
 
 
-def test_settled_frequency_fails_on_a_missing_probe():
+def test_level_fails_on_a_missing_probe():
     bench = FakeBench([0.0])
     with pytest.raises(spur_run.SpurError, match="oscillator run"):
-        spur_run.settled_frequency(bench, spur_run.qvco_run.Point(4, 0.55, 3), {"xt": 2.0})
+        spur_run.settled_frequency(bench, POINT, {"xt": 2.0})
 
 
 def test_local_gain_and_its_sign():
