@@ -32,11 +32,11 @@ GAIN_STEP = 0.05
 PRESET_LEVELS = {trim_rule.PRESET_MID: 0.55, trim_rule.PRESET_LOW: 0.35, trim_rule.PRESET_HIGH: 0.75}
 
 # Each level is a tuning point of the oscillator bench, vtune and band in the operating point, read
-# on the last of two 2 ns windows that agree within SETTLED_HZ. Every run starts the oscillator
-# afresh, so the same start-up tail of about 2 MHz between the windows comes back in every run and
-# cancels from the gains and counts. The HBTs' self-heating is settled at mid: it reruns from its
-# own end temperatures until two runs agree within THERMAL_HZ, and the other levels start from them.
-SETTLED_HZ = 5e6
+# on its last 2 ns window once the qvco bench's own settle check passes. Every run starts the
+# oscillator afresh, so the same start-up tail (2 MHz between the windows at 0.55 V, 5.6 MHz at
+# 0.35 V at tt) comes back in every run. The HBTs' self-heating is settled at mid: it reruns from
+# its own end temperatures until two runs agree within THERMAL_HZ, and the other levels start
+# from them.
 THERMAL_HZ = 1e6
 THERMAL_TRIES = 4
 LEVEL_TRIES = 2
@@ -77,14 +77,14 @@ def settled_frequency(bench, point, thermal, tries=LEVEL_TRIES, repeat=False):
             raise SpurError(f"oscillator run {label}: {error}") from None
         frequency = 1e9 * second["freq_ghz"]
         drift = 1e9 * abs(second["freq_ghz"] - first["freq_ghz"])
-        moved = qvco_post.settled(first, second, frequency=False, amplitude=True)
+        moved = qvco_post.settled(first, second)
         change = abs(frequency - previous) if previous is not None else math.inf
         print(f"spur_run: run {label}, {frequency / 1e9:.5f} GHz, {second['amplitude_v']:.3f} V a side,"
               f" {drift / 1e6:.2f} MHz between the last two windows"
               + (f", {change / 1e6:.2f} MHz from the run before" if previous is not None else ""), flush=True)
-        if drift <= SETTLED_HZ and not moved and (not repeat or change <= THERMAL_HZ):
+        if not moved and (not repeat or change <= THERMAL_HZ):
             return frequency, thermal
-        previous = frequency if drift <= SETTLED_HZ and not moved else None
+        previous = None if moved else frequency
     raise SpurError(f"oscillator at {point.vtune} V not settled after {tries} runs")
 
 

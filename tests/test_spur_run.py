@@ -154,7 +154,7 @@ POINT = spur_run.qvco_run.Point(4, 0.55, 3)
 
 
 def test_level_reruns_from_its_end_temperatures():
-    bench = FakeBench([12e6, 2e6])
+    bench = FakeBench([30e6, 2e6])
     frequency, thermal = spur_run.settled_frequency(bench, POINT, {"xq": 7.0})
     print(f"spur_run: settled on try {len(bench.started)} at {frequency / 1e9:.5f} GHz")
     assert [start["xq"] for start in bench.started] == [7.0, 8.0]
@@ -174,7 +174,7 @@ def test_mid_repeats_until_two_runs_agree():
 
 
 def test_level_fails_when_it_keeps_moving():
-    bench = FakeBench([16e6])
+    bench = FakeBench([30e6])
     with pytest.raises(spur_run.SpurError, match="not settled after 2 runs"):
         spur_run.settled_frequency(bench, POINT, {"xq": 7.0})
 
