@@ -44,11 +44,13 @@ JOBS = 3
 CALIBRATION_BANDS = (0, 4, 7)
 
 # Run length and read window in ns by kind of run. A tuning run reads frequency and amplitude, a
-# level run (the code search at mid-window) the detector's flags as well, which take up to 6 ns to
-# trip near their threshold, an amplitude run (stress one code up) the amplitude only, and an
-# order run the lag only. An unsettled run is repeated once at twice the length from its end
-# temperatures, and fails the bench when it still has not settled.
-RUN_NS = {"tuning": 8.0, "level": 8.0, "amplitude": 6.0, "order": 6.0}
+# level run (the code search at mid-window) the detector's flags as well, an amplitude run (stress
+# one code up) the amplitude only, and an order run the lag only. An unsettled run is repeated
+# once at twice the length from its end temperatures, and fails the bench when it still has not
+# settled. A level run puts both windows past 6 ns, because a flag near its threshold trips 4.8 to
+# 6.3 ns after the start, and an order run past the 4 to 5 ns that a Q-leading start takes to turn
+# to I leading. Shorter, either run was repeated at twice its length.
+RUN_NS = {"tuning": 8.0, "level": 10.0, "amplitude": 6.0, "order": 8.0}
 WINDOW_NS = 2.0
 EXTEND = 2.0
 
