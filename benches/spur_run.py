@@ -127,7 +127,7 @@ def local_gain(frequencies, point):
 def reach_level(f_mid_hz):
     """vtune of the reach count that the sequencer takes after the count at mid."""
     try:
-        return PRESET_LEVELS[trim_rule.reach_preset(trim_rule.window_count(f_mid_hz))]
+        return PRESET_LEVELS[trim_rule.reach_preset(trim_rule.mid_count(f_mid_hz))]
     except trim_rule.TrimError as error:
         raise SpurError(str(error)) from None
 
@@ -148,19 +148,6 @@ def pump_trim(frequencies):
     except trim_rule.TrimError as error:
         raise SpurError(str(error)) from None
     return {"trim": trim, "count_mid": count_mid, "count_end": count_end, "reach_vtune_v": PRESET_LEVELS[preset]}
-
-
-def drive_trim(deck, trim):
-    """The settling deck with its trim sources at the trim's bits, ramped with the supply."""
-    if not 0 <= trim <= 3:
-        raise SpurError(f"trim {trim} is not a 2-bit code")
-    for bit in range(2):
-        level = "pwl(0 0 {ramp} {vdd})" if (trim >> bit) & 1 else "0"
-        deck, count = re.subn(rf"(?im)^vtrim{bit}\s+trim{bit}_drive\s+0\s.*$",
-                              f"vtrim{bit} trim{bit}_drive 0 {level}", deck)
-        if count != 1:
-            raise SpurError(f"the settling deck has {count} sources on trim{bit}_drive")
-    return deck
 
 
 def check_settled(errors_ps, vtune_final, point):
@@ -194,8 +181,12 @@ def lock_run(folder, band, point, gain, trim, cycles=CYCLES):
         "rslow": f"{load['rslow']:.6e}",
         "cycles": str(int(cycles)),
         "lead": "0",
+        "trim0": str(trim & 1),
+        "trim1": str(trim >> 1),
     }
-    loop_settle.simulate(folder, "loop_settle", drive_trim(loop_settle.settle_deck(values), trim), "loop.dat")
+    if not 0 <= trim <= 3:
+        raise SpurError(f"trim {trim} is not a 2-bit code")
+    loop_settle.simulate(folder, "loop_settle", loop_settle.settle_deck(values), "loop.dat")
     close, stop = loop_settle.run_timing(loop_settle.TARGET_HZ, cycles, lead=0.0)
     try:
         figures, _, errors_ps = loop_settle.settle_figures(folder / "loop.dat", close, stop, int(cycles))

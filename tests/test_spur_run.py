@@ -1,6 +1,7 @@
 """Spur bench driver tests, with the simulations stubbed"""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -45,7 +46,7 @@ def stub(monkeypatch, tmp_path, ripples, error_ps=2.0, drift_ps=0.0, frequencies
 
     def settle_deck(values, options=""):
         return (f"* vpre={values['vpre']} cycles={values['cycles']}\n"
-                "vtrim0 trim0_drive 0 pwl(0 0 {ramp} {vdd})\nvtrim1 trim1_drive 0 0\n")
+                f".param trim0={values['trim0']} trim1={values['trim1']}\n")
 
     def simulate(folder, name, deck, data_name):
         folder.mkdir(parents=True, exist_ok=True)
@@ -210,7 +211,8 @@ def test_pump_trim_by_the_rule(mid_hz, slope_hz, trim, reach):
     result = spur_run.pump_trim(frequencies)
     assert result["trim"] == trim
     assert result["reach_vtune_v"] == reach
-    assert result["count_mid"] == int(mid_hz * 1.28e-7)
+    # the mid count is twice a 20-cycle count
+    assert result["count_mid"] == 2 * int(mid_hz * 0.64e-7)
     assert result["count_end"] == int(frequencies[reach] * 1.28e-7)
     del frequencies[reach]
     with pytest.raises(spur_run.SpurError, match="reach level"):
@@ -228,12 +230,4 @@ def test_trim_is_driven_and_printed(monkeypatch, tmp_path, capsys, slope_hz, tri
     assert sorted(decks) == [0.35, 0.55, 0.75]
     for point, deck in decks.items():
         for bit in range(2):
-            line = next(line for line in deck.splitlines() if line.startswith(f"vtrim{bit}"))
-            assert ("pwl" in line) == bool((trim >> bit) & 1), (point, line)
-
-
-def test_drive_trim_needs_both_sources():
-    with pytest.raises(spur_run.SpurError):
-        spur_run.drive_trim("vtrim0 trim0_drive 0 0\n", 2)
-    with pytest.raises(spur_run.SpurError):
-        spur_run.drive_trim("vtrim0 trim0_drive 0 0\nvtrim1 trim1_drive 0 0\n", 4)
+            assert re.search(rf"(?m)^\.param\b.*\btrim{bit}={(trim >> bit) & 1}\b", deck), point
