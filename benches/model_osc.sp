@@ -5,6 +5,7 @@ Oscillator tuning points for the loop model
 .param tail_code0=0 tail_code1=0 tail_code2=1
 .param t_core=10.1 t_tail=2.12 finj=9g inject=1 tstop=8.5n
 .param band0=0 band1=0 band2=1 vt=0.30
+.param step0=0 step1=0 step2=1 tstep=1
 
 .include header.spice
 .include netlist.spice
@@ -19,10 +20,11 @@ xbias iref vbt vdd vcc 0 bias
 xiref iref iref vdd vdd sg13_lv_pmos w=4u l=1u
 
 * Band code and vtune at the point's levels in the operating point, so the bank and the varactor
-* gate feeds start settled. A step in either takes 15 ns and more to settle, with a slow tail.
-vband0 b0_src 0 {band0*vdd}
-vband1 b1_src 0 {band1*vdd}
-vband2 b2_src 0 {band2*vdd}
+* gate feeds start settled. A step in either takes 15 ns and more to settle, with a slow tail. The
+* band step deck moves the code to step0 to step2 at tstep, which lies past the run elsewhere.
+vband0 b0_src 0 pwl(0 {band0*vdd} {tstep} {band0*vdd} {tstep+100p} {step0*vdd})
+vband1 b1_src 0 pwl(0 {band1*vdd} {tstep} {band1*vdd} {tstep+100p} {step1*vdd})
+vband2 b2_src 0 pwl(0 {band2*vdd} {tstep} {band2*vdd} {tstep+100p} {step2*vdd})
 rband0 b0_src b0 1k
 rband1 b1_src b1 1k
 rband2 b2_src b2 1k
@@ -62,14 +64,21 @@ cw_div_qn div_qn 0 15f
 cw_vtune vtune 0 20f
 
 * Wrong-order injection into the tanks, Q a quarter period ahead of I, the current that 40 fF from
-* 1.2 V gives, from 0.3 ns and gone within a few ns. Current sources load nothing once it has gone.
-* A run with inject=1 starts in the wrong order and must end with I leading Q. It rings for 7 ns
-* or more before its frequency settles, so the tuning points run without it (inject=0), from the
-* directed start alone, and settle within 3 ns.
-iinj_ip 0 xosc.ti_p sin(0 {2.7e-3*inject} {finj} 0.3n 1g 0)
-iinj_in 0 xosc.ti_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 180)
-iinj_qp 0 xosc.tq_p sin(0 {2.7e-3*inject} {finj} 0.3n 1g 90)
-iinj_qn 0 xosc.tq_n sin(0 {2.7e-3*inject} {finj} 0.3n 1g 270)
+* 1.2 V gives, at the point's own frequency from the survey. Each source is exactly zero up to
+* 0.3 ns, rises over 50 ps and decays in 1 ns, so the operating point is the survey point's. A sine
+* source would hold VA*sin(phase) before its delay, 2.7 mA in the Q tank, and at ff_cold band 0 at
+* 0.75 V the operating point was not found with it. A run with inject=1 starts in the wrong order
+* and must end with I leading Q. It rings for 7 ns or more before its frequency settles, so the
+* tuning points run without it (inject=0), from the directed start alone, and settle within 3 ns.
+.param tinj=0.3n
+binj_ip 0 xosc.ti_p i={2.7e-3*inject}*min(max((time-{tinj})/50e-12,0),1)*exp(-1e9*max(time-{tinj},0))
++ *sin({6.283185307*finj}*(time-{tinj}))
+binj_in 0 xosc.ti_n i={2.7e-3*inject}*min(max((time-{tinj})/50e-12,0),1)*exp(-1e9*max(time-{tinj},0))
++ *sin({6.283185307*finj}*(time-{tinj})+3.141592654)
+binj_qp 0 xosc.tq_p i={2.7e-3*inject}*min(max((time-{tinj})/50e-12,0),1)*exp(-1e9*max(time-{tinj},0))
++ *sin({6.283185307*finj}*(time-{tinj})+1.570796327)
+binj_qn 0 xosc.tq_n i={2.7e-3*inject}*min(max((time-{tinj})/50e-12,0),1)*exp(-1e9*max(time-{tinj},0))
++ *sin({6.283185307*finj}*(time-{tinj})+4.712388980)
 
 * Hold the HBTs at their oscillating temperature rise in the operating point. Each heater feeds its
 * device's steady-state power into the thermal node (rth 3.26 kK/W at Nx=4, times (4/Nx)^0.9) and
@@ -95,12 +104,16 @@ set wr_vecnames
 option numdgt=7
 
 * The block between the point markers is one tuning point: model_run.py repeats it for each
-* point of the corner's list, with INDEX, BAND, BIT0 to BIT2 and VT filled in.
+* point of the corner's list, with INDEX, BAND, BIT0 to BIT2, STEP0 to STEP2, VT and FINJ filled in.
 * point begin
 alterparam band0=BIT0
 alterparam band1=BIT1
 alterparam band2=BIT2
+alterparam step0=STEP0
+alterparam step1=STEP1
+alterparam step2=STEP2
 alterparam vt=VT
+alterparam finj=FINJ
 reset
 echo "model_osc: point INDEX, band BAND at VT V from its operating point"
 run

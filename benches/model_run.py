@@ -20,12 +20,25 @@ sys.path.insert(0, str(ROOT / "tools"))
 import fit  # noqa: E402
 import tail_cells  # noqa: E402
 
-# Block decks. order, osc and kvco are all the tuning deck: order starts a few points in the wrong
-# order, osc surveys every band, kvco adds the levels for the gain in each band that can lock.
-DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "order", "osc", "kvco")
-TUNING_DECKS = ("order", "osc", "kvco")
+# Block decks. order, osc, kvco and band are all the tuning deck: order starts a few survey points
+# in the wrong order at their measured frequency, osc surveys every band, kvco adds the levels for
+# the gain in each band that can lock, and band steps the bank code on a running oscillator.
+DECKS = ("ac", "mon", "div", "trim", "pump", "amp", "order", "osc", "kvco", "band")
+TUNING_DECKS = ("order", "osc", "kvco", "band")
+AFTER_SURVEY = ("order", "kvco")
 FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
 TUNING_RUN = {"inject": 0}
+NOMINAL_HZ = 10e9
+
+# Band step: band 4 to band 3 at mid window, which turns every bank bit over, once the directed
+# start has settled, then read until the frequency has settled on band 3.
+BAND_STEP = (4, 0.55, 3)
+BAND_STEP_AT = 3e-9
+BAND_STEP_RUN = 20e-9
+
+# A deck whose failure fails only the figures that it feeds; the rest of the model still runs. The
+# order deck gives the recovery after a wrong start, which only the start-up order reads.
+FEEDS = {"order": ("i_leads_q_pct",)}
 
 # Two decks run side by side, each ngspice on one thread, the longest part first. The survey and the
 # gain runs are split into two interleaved parts, which write their points into the same folder, so
@@ -34,7 +47,7 @@ TUNING_RUN = {"inject": 0}
 WORKERS = 2
 SPLIT_DECKS = {"osc": 2, "kvco": 2}
 DECK_MINUTES = {"ac": 0.03, "mon": 0.04, "div": 0.33, "trim": 0.23, "pump": 1.19, "amp": 4.26,
-                "order": 1.98, "osc": 8.21, "kvco": 2.32}
+                "order": 1.98, "osc": 8.21, "kvco": 2.32, "band": 2.5}
 
 # Length of a tuning run from the directed start. At ss_hot band 0 at 0.35 V settles its swing by
 # 3 ns at code 5 but its frequency still moves 8 MHz between the two read windows of a 5 ns run, and
@@ -152,23 +165,38 @@ def deck_values(name, corner, code=None):
             values["tstop" if step == fit.CODES - 1 else f"end{step}"] = end
     if name in TUNING_DECKS:
         values.update({f"tail_code{bit}": (code >> bit) & 1 for bit in range(3)})
-        values.update(FORCED_RUN if name == "order" else dict(TUNING_RUN, tstop=TUNING_STOP.get(corner, 5e-9)))
+        if name == "order":
+            values.update(FORCED_RUN)
+        elif name == "band":
+            values.update(TUNING_RUN, tstep=BAND_STEP_AT, tstop=BAND_STEP_AT + BAND_STEP_RUN)
+        else:
+            values.update(TUNING_RUN, tstop=TUNING_STOP.get(corner, 5e-9))
     return values
 
 
-def expand_points(deck, points, indices=None):
-    """Repeat the deck's point block once for each (band, vtune), numbered by indices."""
+def expand_points(deck, points, indices=None, frequencies=None):
+    """Repeat the deck's point block once for each (band, vtune), numbered by indices.
+
+    A point (band, vtune, new_band) steps the bank code to new_band at the deck's tstep. frequencies
+    gives the injection's frequency of each point by (band, vtune); a point without one runs at the
+    deck's nominal, where nothing is injected.
+    """
     begin, end = "* point begin\n", "* point end\n"
     if deck.count(begin) != 1 or deck.count(end) != 1:
         raise RunError("the tuning deck needs one point block")
     head, rest = deck.split(begin)
     template, tail = rest.split(end)
     blocks = []
-    for index, (band, vtune) in zip(indices or range(len(points)), points):
+    for index, point in zip(indices or range(len(points)), points):
+        band, vtune = point[:2]
+        after = point[2] if len(point) > 2 else band
+        freq = (frequencies or {}).get((band, round(vtune, 6)), NOMINAL_HZ)
         block = template.replace("INDEX", str(index)).replace("BAND", str(band)).replace("VT", f"{vtune:.2f}")
+        block = block.replace("FINJ", f"{freq:.6g}")
         for bit in range(3):
-            block = block.replace(f"BIT{bit}", str((band >> bit) & 1))
-        blocks.append(f"* point {index}: band {band} at {vtune:.2f} V\n" + block)
+            block = block.replace(f"STEP{bit}", str((after >> bit) & 1)).replace(f"BIT{bit}", str((band >> bit) & 1))
+        step = f", stepped to band {after}" if after != band else ""
+        blocks.append(f"* point {index}: band {band} at {vtune:.2f} V{step}\n" + block)
     return head + "\n".join(blocks) + tail
 
 
@@ -182,7 +210,7 @@ def say(text, stream=sys.stdout):
         print(text, file=stream, flush=True)
 
 
-def simulate(folder, name, values, points=None, part=(0, 1)):
+def simulate(folder, name, values, points=None, part=(0, 1), frequencies=None):
     """Run one block deck, or for a tuning deck one of its parts, and return its seconds."""
     deck_name = "osc" if name in TUNING_DECKS else name
     label = name if part[1] == 1 else f"{name} part {part[0] + 1} of {part[1]}"
@@ -191,7 +219,7 @@ def simulate(folder, name, values, points=None, part=(0, 1)):
     deck = set_params(deck, values)
     if points is not None:
         indices = list(range(part[0], len(points), part[1]))
-        deck = expand_points(deck, [points[index] for index in indices], indices)
+        deck = expand_points(deck, [points[index] for index in indices], indices, frequencies)
     deck = tail_cells.substitute(deck)
     deck = resolve_includes(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     run_folder = folder / name
@@ -215,10 +243,19 @@ def simulate(folder, name, values, points=None, part=(0, 1)):
     failed = status != 0 or re.search(r"simulation\(s\) aborted|Transient solution failed|"
                                       r"doAnalyses: .*(?:error|failed)|^Error:", text, re.MULTILINE)
     if failed:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise RunError(f"ngspice failed in deck {label}\n{tail}")
+        raise RunError(f"ngspice failed in deck {label} ({failure_cause(text)}), see {run_folder / stem}.log")
     say(f"model_run: deck {label} took {seconds / 60:.2f} minutes")
     return seconds
+
+
+def failure_cause(text):
+    """A short cause of an ngspice failure, in words that do not repeat ngspice's own error lines."""
+    if re.search(r"(?i)timestep too small", text):
+        return "its time step fell below the minimum"
+    if re.search(r"(?i)gmin stepping failed|source stepping failed|no convergence in the operating point|"
+                 r"op point.*not converge|dc solution failed", text):
+        return "no operating point"
+    return "see its log"
 
 
 def stop_running():
@@ -247,16 +284,30 @@ def deck_points(folder, name):
         return list(fit.OSC_SURVEY)
     if name == "kvco":
         return fit.gain_points(fit.reduce_oscillator(str(folder / "osc"))["measured"])
+    if name == "band":
+        return [BAND_STEP]
     return None
 
 
+def survey_frequencies(folder, points):
+    """Measured survey frequency of each point by (band, vtune); a point the survey lacks fails."""
+    found = {(band, round(vtune, 6)): freq for band, vtune, freq in fit.reduce_oscillator(str(folder / "osc"))["measured"]}
+    missing = [(band, vtune) for band, vtune in points if (band, round(vtune, 6)) not in found]
+    if missing:
+        raise RunError("the survey has no " + ", ".join(f"band {band} at {vtune} V" for band, vtune in missing))
+    return {(band, round(vtune, 6)): found[(band, round(vtune, 6))] for band, vtune in points}
+
+
 def run_decks(folder, corner, decks, workers=WORKERS):
-    """Run the block decks, workers at a time, and return the seconds each took.
+    """Run the block decks, workers at a time, and return the seconds each took and the decks of
+    FEEDS that failed, with the reason.
 
     The tuning decks start at the corner's calibrated code. If the amplitude deck finds another, they
-    run again at its code once the first round is over, in place of the first.
+    run again at its code once the first round is over, in place of the first. The order and gain
+    decks wait for the survey, whose frequencies and bands they take.
     """
     seconds = {}
+    failed = {}
     rounds = [CALIBRATED_CODE.get(corner, TUNING_CODE)]
     first = True
     while rounds:
@@ -264,7 +315,7 @@ def run_decks(folder, corner, decks, workers=WORKERS):
         names = [name for name in decks if first or name in TUNING_DECKS]
         suffix = "" if first else f" at code {code}"
         first = False
-        waiting = {"kvco"} & set(names) if "osc" in names else set()
+        waiting = set(AFTER_SURVEY) & set(names) if "osc" in names else set()
         queue = sorted((name for name in names if name not in waiting),
                        key=lambda name: -DECK_MINUTES[name] / SPLIT_DECKS.get(name, 1))
 
@@ -274,13 +325,21 @@ def run_decks(folder, corner, decks, workers=WORKERS):
             if name == "kvco" and not points:
                 say("model_run: deck kvco: no band but band 4 can lock, so no further runs")
                 return {}
+            frequencies = survey_frequencies(folder, points) if name == "order" else None
             if points is not None:
                 (folder / name).mkdir(exist_ok=True)
                 (folder / name / "points.json").write_text(json.dumps([list(point) for point in points]) + "\n")
             parts = SPLIT_DECKS.get(name, 1) if points is not None else 1
             values = deck_values(name, corner, code)
-            return {pool.submit(simulate, folder, name, values, points, (part, parts)): (name, part)
+            return {pool.submit(simulate, folder, name, values, points, (part, parts), frequencies): (name, part)
                     for part in range(parts)}
+
+        def fail_alone(name, error):
+            """Keep a failure of a deck of FEEDS to the figures it feeds, or raise it."""
+            if name not in FEEDS:
+                raise error
+            failed[name] = str(error)
+            say(f"model_run: deck {name} failed, so {', '.join(FEEDS[name])} will have no figure: {error}")
 
         with ThreadPoolExecutor(workers) as pool:
             running = {}
@@ -291,9 +350,17 @@ def run_decks(folder, corner, decks, workers=WORKERS):
                     done, _ = wait(running, return_when=FIRST_COMPLETED)
                     for future in done:
                         name, part = running.pop(future)
-                        seconds[f"{name} {part}{suffix}"] = future.result()
+                        try:
+                            seconds[f"{name} {part}{suffix}"] = future.result()
+                            failed.pop(name, None)
+                        except (RunError, fit.FitError) as error:
+                            fail_alone(name, error)
                         if name == "osc" and waiting and "osc" not in (job for job, _ in running.values()):
-                            running.update(submit(pool, "kvco"))
+                            for later in sorted(waiting, key=lambda deck: -DECK_MINUTES[deck]):
+                                try:
+                                    running.update(submit(pool, later))
+                                except (RunError, fit.FitError) as error:
+                                    fail_alone(later, error)
                         if name == "amp" and any(deck in decks for deck in TUNING_DECKS):
                             found = measured_code(folder / "amp")
                             if found is not None and found != code:
@@ -304,7 +371,7 @@ def run_decks(folder, corner, decks, workers=WORKERS):
                     future.cancel()
                 stop_running()
                 raise
-    return seconds
+    return seconds, failed
 
 
 def figures_in(text):
@@ -357,6 +424,17 @@ def worst(name, values):
     return pick(values)
 
 
+def withheld_figures(faults):
+    """The figures that a failed deck of FEEDS leaves without a measured input, with the reason."""
+    withheld = {}
+    for deck, reason in faults.items():
+        if deck not in FEEDS:
+            raise RunError(f"the fit lists a fault of deck {deck}, which feeds no figure alone")
+        for name in FEEDS[deck]:
+            withheld[name] = f"deck {deck} failed: {reason}"
+    return withheld
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--decks", default=",".join(DECKS), help="comma-separated decks to run")
@@ -372,7 +450,7 @@ def main(argv=None):
     began = time.time()
     try:
         folder = environment()
-        seconds = run_decks(folder, corner, decks)
+        seconds, failed = run_decks(folder, corner, decks)
         say(f"model_run: block decks took {(time.time() - began) / 60:.2f} minutes, {sum(seconds.values()) / 60:.2f}"
             f" minutes of one core, at {corner}")
     except (RunError, fit.FitError) as error:
@@ -382,16 +460,20 @@ def main(argv=None):
     # Fit the block results, which every later step reads
     params = folder / "params.json"
     try:
-        _, status = step("fit", ["python3", "model/fit.py", "--runs", str(folder), "--corner", corner,
-                                 "--out", str(params)], passing=(0, fit.AMPLITUDE_FAILED))
+        command = ["python3", "model/fit.py", "--runs", str(folder), "--corner", corner, "--out", str(params)]
+        if failed:
+            command += ["--failed", ",".join(sorted(failed))]
+        _, status = step("fit", command, passing=(0, fit.AMPLITUDE_FAILED))
         if status == fit.AMPLITUDE_FAILED:
             print("model_run: error: the amplitude fit failed; the model runs on the measured table to show"
                   " its figures", file=sys.stderr, flush=True)
             failures.append("amplitude")
         if not params.is_file():
             raise RunError("the fit wrote no params.json")
-        residual = json.loads(params.read_text())["vco"]["lc_fit"]["residual_hz"]
+        fitted = json.loads(params.read_text())
+        residual = fitted["vco"]["lc_fit"]["residual_hz"]
         print(f"lc_fit_residual_mhz = {residual / 1e6:.3f}", flush=True)
+        withheld = withheld_figures(fitted.get("faults", {}))
     except (RunError, OSError, ValueError, KeyError) as error:
         print(f"model_run: error: {error}", file=sys.stderr)
         return 1
@@ -436,7 +518,9 @@ def main(argv=None):
             print(f"model_run: error: {error}", file=sys.stderr)
             failures.append(name)
     for name in FIGURES:
-        if name in figures:
+        if name in withheld and name in figures:
+            print(f"model_run: {name} is not given, since {withheld[name]} (the model read {figures[name]:.6g})")
+        elif name in figures:
             print(f"{name} = {figures[name]:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_run: {(time.time() - began) / 60:.2f} minutes wall, {(used.ru_utime + used.ru_stime) / 60:.2f}"

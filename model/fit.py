@@ -64,6 +64,12 @@ AMP_UNSEEN = 1.05
 # Exit status of a fit whose only fault is the amplitude table
 AMPLITUDE_FAILED = 3
 
+# Decks whose failure the fit records in params.json and the model runs without
+FAILS_ALONE = ("order",)
+
+# Band step deck: the step's time in the run, as model_run.py sets it
+BAND_STEP_AT = 3e-9
+
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
 FORCED_LAG = (0.6, 0.9)
@@ -483,13 +489,70 @@ def reduce_oscillator(folder, forced=False):
             amplitude = float(side.max() - side.min()) / 2
             tail = float(np.mean(data["tail"][span]))
 
-    leads = int(all(LEADING_LAG[0] < lag < LEADING_LAG[1] for lag in lags))
+    leading = sum(1 for lag in lags if LEADING_LAG[0] < lag < LEADING_LAG[1])
+    leads = int(leading == len(lags))
     if forced:
-        return {"settle_s": max(settles), "lag_end": lags, "i_leads_after_wrong_start": leads}
+        return {"ring_s": max(settles), "lag_end": lags, "i_leads_after_wrong_start": leads,
+                "recovered_starts": [leading, len(lags)]}
     return {"measured": measured, "drift_hz": drifts, "amplitude_v": amplitude, "tail_a": tail,
             "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
                             "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
-            "lag_end": lags, "i_leads_from_rest": leads}
+            "lag_end": lags, "i_leads_from_rest": leads, "directed_starts": [leading, len(lags)]}
+
+
+def directed_share(leading, starts):
+    """Share of starts that the directed start decides, from the starts that ended with I leading.
+
+    The model takes a start that the directed start does not decide as either order with equal odds,
+    so a share s leaves (1 - s) / 2 of the starts wrong.
+    """
+    if starts < 1 or not 0 <= leading <= starts:
+        raise FitError(f"{leading} of {starts} starts cannot give a directed share")
+    return max(0.0, 2.0 * leading / starts - 1.0)
+
+
+def reduce_band_step(folder):
+    """Settling of the frequency after the band step: the time from the step after which every 1 ns
+    window lies within OSC_SETTLE_BAND of the run's final frequency, itself checked against the
+    window before it."""
+    path = os.path.join(folder, "points.json")
+    try:
+        with open(path) as handle:
+            points = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if not (isinstance(points, list) and len(points) == 1 and isinstance(points[0], list) and len(points[0]) == 3):
+        raise FitError(f"{path}: expected one [band, vtune, new band] step")
+    band, vtune, after = int(points[0][0]), float(points[0][1]), int(points[0][2])
+    t, data = read_columns(os.path.join(folder, "point_0.dat"), ["tank_i", "v(vtune)"])
+    return band_settling(t, data["tank_i"], BAND_STEP_AT, band, vtune, after)
+
+
+def band_settling(t, tank, step_at, band=4, vtune=0.55, after=3):
+    label = f"band {band} to {after} at {vtune} V"
+    read, check = read_windows(t, band, vtune)
+    try:
+        final = measure.frequency(t, tank, 0.0, *read, min_cycles=12)
+        early = measure.frequency(t, tank, 0.0, *check, min_cycles=12)
+        before = measure.frequency(t, tank, 0.0, step_at - 1e-9, step_at, min_cycles=6)
+    except measure.MeasureError as error:
+        raise FitError(f"{label}: {error}") from None
+    if abs(final - early) > OSC_SETTLE_BAND:
+        raise FitError(f"{label}: the frequency still moves {(final - early) / 1e6:.1f} MHz at the end of the run")
+    if (final - before) * (after - band) <= 0:
+        raise FitError(f"{label}: the frequency moved from {before / 1e9:.4f} to {final / 1e9:.4f} GHz, the wrong way")
+    late = step_at
+    for end in np.arange(step_at + 1e-9, read[1] + 0.5e-12, 0.25e-9):
+        try:
+            window = measure.frequency(t, tank, 0.0, end - 1e-9, end, min_cycles=6)
+        except measure.MeasureError:
+            late = end
+            continue
+        if abs(window - final) > OSC_SETTLE_BAND:
+            late = end
+    if late > read[0]:
+        raise FitError(f"{label}: the frequency settled only in the read window")
+    return {"settle_s": float(late - step_at), "before_hz": float(before), "after_hz": float(final)}
 
 
 class AmplitudeError(FitError):
@@ -639,8 +702,12 @@ def amplitude_fallback(error):
     return result
 
 
-def merge_oscillator(order, survey, extra):
-    """The forced starts' order with the survey's points and a further tuning deck's."""
+def merge_oscillator(order, survey, extra, band_step):
+    """The forced starts' order with the survey's points, a further tuning deck's and the band step.
+
+    Without the forced starts (order is None) the recovery after a wrong start is not known, and the
+    model takes none.
+    """
     if survey["amplitude_v"] is None:
         raise FitError(f"no tuning point at band {OSC_AMPLITUDE_POINT[0]} and {OSC_AMPLITUDE_POINT[1]} V")
     merged = dict(survey)
@@ -649,9 +716,18 @@ def merge_oscillator(order, survey, extra):
         merged["drift_hz"] = survey["drift_hz"] + extra["drift_hz"]
         merged["lag_end"] = survey["lag_end"] + extra["lag_end"]
         merged["i_leads_from_rest"] = min(survey["i_leads_from_rest"], extra["i_leads_from_rest"])
-    merged["settle_s"] = order["settle_s"]
+        merged["directed_starts"] = [a + b for a, b in zip(survey["directed_starts"], extra["directed_starts"])]
+    merged["directed_share"] = directed_share(*merged["directed_starts"])
+    merged["settle_s"] = band_step["settle_s"]
+    merged["band_step_hz"] = [band_step["before_hz"], band_step["after_hz"]]
+    if order is None:
+        merged.update({"i_leads_after_wrong_start": 0, "recovered_starts": [0, 0], "lag_forced_end": [],
+                       "ring_s": 0.0})
+        return merged
     merged["i_leads_after_wrong_start"] = order["i_leads_after_wrong_start"]
+    merged["recovered_starts"] = order["recovered_starts"]
     merged["lag_forced_end"] = order["lag_end"]
+    merged["ring_s"] = order["ring_s"]
     return merged
 
 
@@ -713,7 +789,7 @@ def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
                    "vtune_s2": [float(value) for value in varactor], "residual_hz": float(residual)}
 
 
-def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude):
+def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude, faults=None):
     """params.json of the shared interface; every value comes from a measurement."""
     table, lc = fit_tuning(oscillator["measured"])
     gains = band_gains(oscillator["measured"])
@@ -738,6 +814,10 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
             "i_leads_after_wrong_start": oscillator["i_leads_after_wrong_start"],
             "i_leads_from_rest": oscillator["i_leads_from_rest"],
             "settle_s": oscillator["settle_s"],
+            "directed_share": oscillator["directed_share"],
+            "directed_starts": oscillator["directed_starts"],
+            "recovered_starts": oscillator["recovered_starts"],
+            "band_step_hz": oscillator["band_step_hz"],
             "thermal_end": oscillator["thermal_end"],
             "amplitude_by_code_v": amplitude["amplitude_v"],
             "tail_by_code_a": amplitude["tail_a"],
@@ -751,6 +831,7 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
         "divider": {"delay_s": divider["delay_s"], "stage_delays_s": divider["stage_delays_s"]},
         "monitor": {"trip_low_v": monitor["trip_low_v"], "trip_high_v": monitor["trip_high_v"]},
         "reference": {"freq_hz": REFERENCE_HZ},
+        "faults": dict(faults or {}),
     }
 
 
@@ -778,7 +859,9 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder holding the block decks' run folders")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--failed", default="", help="comma-separated decks that failed to run")
     args = parser.parse_args(argv)
+    failed = [name for name in args.failed.split(",") if name]
     try:
         print("fit: pump and phase detector", flush=True)
         pump = reduce_pump(os.path.join(args.runs, "pump"), os.path.join(args.runs, "trim"))
@@ -796,13 +879,31 @@ def main(argv=None):
             amplitude = amplitude_fallback(error)
             fault = amplitude["fault"]
             print(f"fit: error: amplitude: {fault}", file=sys.stderr, flush=True)
+        unknown = [name for name in failed if name not in FAILS_ALONE]
+        if unknown:
+            raise FitError(f"deck {', '.join(unknown)} failed, and the fit needs it")
         print("fit: oscillator order after a wrong start", flush=True)
-        order = reduce_oscillator(os.path.join(args.runs, "order"), forced=True)
+        faults = {}
+        order = None
+        if "order" in failed:
+            faults["order"] = "ngspice failed in it"
+        else:
+            try:
+                order = reduce_oscillator(os.path.join(args.runs, "order"), forced=True)
+            except FitError as error:
+                faults["order"] = str(error)
+        if order is None:
+            print(f"fit: error: order: {faults['order']}; the model takes no recovery after a wrong start",
+                  file=sys.stderr, flush=True)
         print("fit: oscillator tuning", flush=True)
         survey = reduce_oscillator(os.path.join(args.runs, "osc"))
         extra = os.path.join(args.runs, "kvco")
-        oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None)
-        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude)
+        print("fit: band step", flush=True)
+        band_step = reduce_band_step(os.path.join(args.runs, "band"))
+        oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None,
+                                      band_step)
+        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude,
+                              faults)
         check_params(params)
     except FitError as error:
         print(f"fit: error: {error}", file=sys.stderr)
@@ -816,8 +917,13 @@ def main(argv=None):
         print(f"fit: band {band} at {vtune:.2f} V: {freq / 1e9:.5f} GHz measured")
     for band, row in enumerate(params["vco"]["freq_hz"]):
         print(f"fit: band {band} table " + " ".join(f"{freq / 1e9:.4f}" for freq in row))
-    print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, settling {params['vco']['settle_s'] * 1e9:.1f} ns,"
-          f" I leads Q after the forced start: {params['vco']['i_leads_after_wrong_start']}")
+    vco = params["vco"]
+    print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, band step settling {vco['settle_s'] * 1e9:.2f} ns"
+          f" ({vco['band_step_hz'][0] / 1e9:.4f} to {vco['band_step_hz'][1] / 1e9:.4f} GHz)")
+    print(f"fit: I leads Q in {vco['directed_starts'][0]} of {vco['directed_starts'][1]} starts from rest, directed"
+          f" share {vco['directed_share']:.3f}; I leads after {vco['recovered_starts'][0]} of"
+          f" {vco['recovered_starts'][1]} forced wrong starts, so the model takes"
+          f" {'a recovery' if vco['i_leads_after_wrong_start'] else 'no recovery'}")
     for entry in params["vco"]["band_gains"]:
         print(f"fit: band {entry['band']} can lock, gain " + ", ".join(
             f"{kvco / 1e6:.0f} MHz/V at {vtune:.2f} V" for vtune, kvco in zip(entry["kvco_vtune_v"], entry["kvco_hz_v"])))

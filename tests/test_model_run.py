@@ -108,8 +108,10 @@ def test_points_fill_the_tuning_deck():
     deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
     text = model_run.expand_points(deck, [(5, 0.35), (2, 0.75)])
     assert text.count("\nrun\n") == 2
-    assert "alterparam band0=1\nalterparam band1=0\nalterparam band2=1\nalterparam vt=0.35" in text
-    assert "alterparam band0=0\nalterparam band1=1\nalterparam band2=0\nalterparam vt=0.75" in text
+    assert "alterparam band0=1\nalterparam band1=0\nalterparam band2=1\nalterparam step0=1\nalterparam step1=0\n" \
+           "alterparam step2=1\nalterparam vt=0.35\nalterparam finj=1e+10" in text
+    assert "alterparam band0=0\nalterparam band1=1\nalterparam band2=0\nalterparam step0=0\nalterparam step1=1\n" \
+           "alterparam step2=0\nalterparam vt=0.75" in text
     assert "wrdata point_1.dat" in text and "point_2" not in text
     with pytest.raises(model_run.RunError):
         model_run.expand_points("no block\n", [(4, 0.55)])
@@ -175,7 +177,7 @@ def fake_decks(monkeypatch, found):
     """Record the decks run and the code each ran at; the amplitude deck finds the code found."""
     runs = []
 
-    def simulate(folder, name, values, points=None, part=(0, 1)):
+    def simulate(folder, name, values, points=None, part=(0, 1), frequencies=None):
         code = sum(values.get(f"tail_code{bit}", 0) << bit for bit in range(3))
         runs.append((name, code if name in model_run.TUNING_DECKS else None))
         return 1.0
@@ -185,17 +187,21 @@ def fake_decks(monkeypatch, found):
     monkeypatch.setattr(model_run, "deck_points",
                         lambda folder, name: points if name in model_run.TUNING_DECKS else None)
     monkeypatch.setattr(model_run, "measured_code", lambda folder: found)
+    monkeypatch.setattr(model_run, "survey_frequencies",
+                        lambda folder, points: {(band, vtune): 9.9e9 for band, vtune in points})
     return runs
 
 
 def test_kvco_runs_after_the_survey(tmp_path, monkeypatch):
     runs = fake_decks(monkeypatch, 3)
-    seconds = model_run.run_decks(tmp_path, "tt", list(model_run.DECKS), workers=1)
+    seconds, failed = model_run.run_decks(tmp_path, "tt", list(model_run.DECKS), workers=1)
+    assert failed == {}
     names = [name for name, _ in runs]
     parts = {name: model_run.SPLIT_DECKS.get(name, 1) for name in model_run.DECKS}
     assert sorted(names) == sorted(name for name in model_run.DECKS for _ in range(parts[name]))
-    assert min(index for index, name in enumerate(names) if name == "kvco") > max(
-        index for index, name in enumerate(names) if name == "osc")
+    for later in ("kvco", "order"):
+        assert min(index for index, name in enumerate(names) if name == later) > max(
+            index for index, name in enumerate(names) if name == "osc")
     assert {code for name, code in runs if code is not None} == {3}
     assert sum(seconds.values()) == sum(parts.values())
     assert (tmp_path / "osc" / "points.json").is_file()
@@ -206,7 +212,7 @@ def test_tuning_decks_run_again_at_a_code_the_table_did_not_expect(tmp_path, mon
     model_run.run_decks(tmp_path, "ss_hot", list(model_run.DECKS), workers=2)
     first = sum(model_run.SPLIT_DECKS.get(name, 1) for name in model_run.DECKS)
     again = runs[first:]
-    assert sorted(again) == [("kvco", 6), ("kvco", 6), ("order", 6), ("osc", 6), ("osc", 6)]
+    assert sorted(again) == [("band", 6), ("kvco", 6), ("kvco", 6), ("order", 6), ("osc", 6), ("osc", 6)]
     names = [name for name, _ in again]
     assert names.index("kvco") > len(names) - 1 - names[::-1].index("osc")
 
@@ -240,9 +246,57 @@ def test_split_parts_cover_every_point_once(tmp_path, monkeypatch):
 def test_a_failing_deck_fails_the_run(tmp_path, monkeypatch):
     fake_decks(monkeypatch, 3)
 
-    def fails(folder, name, values, points=None, part=(0, 1)):
+    def fails(folder, name, values, points=None, part=(0, 1), frequencies=None):
         raise model_run.RunError(f"ngspice failed in deck {name}")
 
     monkeypatch.setattr(model_run, "simulate", fails)
     with pytest.raises(model_run.RunError):
         model_run.run_decks(tmp_path, "tt", ["ac", "mon"], workers=2)
+
+
+def test_a_failing_order_deck_fails_only_its_figure(tmp_path, monkeypatch):
+    runs = fake_decks(monkeypatch, 3)
+    passing = model_run.simulate
+
+    def order_fails(folder, name, values, points=None, part=(0, 1), frequencies=None):
+        if name == "order":
+            raise model_run.RunError("ngspice failed in deck order (no operating point)")
+        return passing(folder, name, values, points, part, frequencies)
+
+    monkeypatch.setattr(model_run, "simulate", order_fails)
+    seconds, failed = model_run.run_decks(tmp_path, "ff_cold", list(model_run.DECKS), workers=2)
+    assert list(failed) == ["order"] and "no operating point" in failed["order"]
+    assert {name for name, _ in runs} == set(model_run.DECKS) - {"order"}
+    withheld = model_run.withheld_figures({"order": failed["order"]})
+    assert list(withheld) == ["i_leads_q_pct"]
+    with pytest.raises(model_run.RunError):
+        model_run.withheld_figures({"osc": "failed"})
+
+
+def test_the_order_deck_takes_the_survey_frequency(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_run.fit, "reduce_oscillator",
+                        lambda folder: {"measured": [[0, 0.75, 9.71e9], [4, 0.55, 9.95e9], [7, 0.35, 10.4e9]]})
+    found = model_run.survey_frequencies(tmp_path, [(0, 0.75), (7, 0.35)])
+    assert found == {(0, 0.75): 9.71e9, (7, 0.35): 10.4e9}
+    deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
+    text = model_run.expand_points(deck, [(0, 0.75), (7, 0.35)], frequencies=found)
+    assert "alterparam finj=9.71e+09" in text and "alterparam finj=1.04e+10" in text
+    with pytest.raises(model_run.RunError):
+        model_run.survey_frequencies(tmp_path, [(1, 0.75)])
+
+
+def test_the_injection_is_zero_before_it_starts():
+    deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
+    sources = [line for line in deck.splitlines() if line.lower().startswith("iinj")]
+    assert sources == []
+    assert deck.count("min(max((time-{tinj})") == 4
+
+
+def test_the_band_step_deck_steps_the_code():
+    values = model_run.deck_values("band", "tt")
+    assert values["inject"] == 0 and values["tstep"] == model_run.BAND_STEP_AT
+    assert values["tstop"] == pytest.approx(model_run.BAND_STEP_AT + model_run.BAND_STEP_RUN)
+    assert model_run.deck_values("osc", "tt").get("tstep") is None
+    deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
+    text = model_run.expand_points(deck, [model_run.BAND_STEP])
+    assert "alterparam band2=1\nalterparam step0=1\nalterparam step1=1\nalterparam step2=0\n" in text

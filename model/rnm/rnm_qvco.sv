@@ -41,7 +41,7 @@ module rnm_qvco (
   integer band_now, start_band, seed, starts, wrong_start;
   integer ck_serial, q_serial, wake_serial;
   integer ck_fired, q_fired, wake_fired;
-  reg running, i_first, ready, low_next, high_next, forced, hold_wrong;
+  reg running, i_first, ready, low_next, high_next, forced, hold_wrong, count_given;
   integer wrong_count;
 
   function integer segment(input real v);
@@ -147,7 +147,8 @@ module rnm_qvco (
   task begin_oscillation;
     begin
       starts = starts + 1;
-      forced = wrong_start > 0 && starts >= wrong_start && starts < wrong_start + wrong_count;
+      forced = wrong_start > 0 && starts >= wrong_start
+               && (starts < wrong_start + wrong_count || (!count_given && `RNM_VCO_I_LEADS_AFTER_WRONG_START < 0.5));
       if (forced)
         i_first = 1'b0;
       else if (uniform(0) < `RNM_VCO_DIRECTED_SHARE)
@@ -265,10 +266,13 @@ module rnm_qvco (
     if (!$value$plusargs("rnm_start_band=%d", start_band)) start_band = -1;
 
     // The bench can force a run of starts, counted from the first, into the wrong order, and hold
-    // them there past the sequence check where the transistors would recover
+    // them there past the sequence check where the transistors would recover. A single forced start
+    // stands for a start that the directed start lost, and where the transistors show no recovery
+    // from a wrong start it is held through every retry, since a kick only repeats the same start.
     if (!$value$plusargs("rnm_wrong_start=%d", wrong_start)) wrong_start = 0;
     if ($test$plusargs("rnm_wrong_first_start")) wrong_start = 1;
-    if (!$value$plusargs("rnm_wrong_count=%d", wrong_count)) wrong_count = 1;
+    count_given = $value$plusargs("rnm_wrong_count=%d", wrong_count);
+    if (!count_given) wrong_count = 1;
     hold_wrong = $test$plusargs("rnm_hold_wrong");
     forced = 1'b0;
     band_now = start_band;
