@@ -37,8 +37,9 @@ BAND_STEP_AT = 3e-9
 BAND_STEP_RUN = 20e-9
 
 # A deck whose failure fails only the figures that it feeds; the rest of the model still runs. The
-# order deck gives the recovery after a wrong start, which only the start-up order reads.
-FEEDS = {"order": ("i_leads_q_pct",)}
+# order deck gives the recovery after a wrong start, which only the start-up order reads, and the
+# band step the bank's settling, which the band search reads.
+FEEDS = {"order": ("i_leads_q_pct",), "band": ("lock_time_us",)}
 
 # Two decks run side by side, each ngspice on one thread, the longest part first. The survey and the
 # gain runs are split into two interleaved parts, which write their points into the same folder, so

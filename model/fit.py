@@ -65,10 +65,14 @@ AMP_UNSEEN = 1.05
 AMPLITUDE_FAILED = 3
 
 # Decks whose failure the fit records in params.json and the model runs without
-FAILS_ALONE = ("order",)
+FAILS_ALONE = ("order", "band")
 
-# Band step deck: the step's time in the run, as model_run.py sets it
+# Band step deck: the step's time in the run, as model_run.py sets it, and the largest move between
+# the last two read windows. A step that cannot be read leaves the model the run's length after the
+# step as its settling, and the lock time, which it feeds, has no figure.
 BAND_STEP_AT = 3e-9
+BAND_DRIFT_LIMIT = 1e6
+BAND_UNREAD_S = 20e-9
 
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
@@ -537,7 +541,7 @@ def band_settling(t, tank, step_at, band=4, vtune=0.55, after=3):
         before = measure.frequency(t, tank, 0.0, step_at - 1e-9, step_at, min_cycles=6)
     except measure.MeasureError as error:
         raise FitError(f"{label}: {error}") from None
-    if abs(final - early) > OSC_SETTLE_BAND:
+    if abs(final - early) > BAND_DRIFT_LIMIT:
         raise FitError(f"{label}: the frequency still moves {(final - early) / 1e6:.1f} MHz at the end of the run")
     if (final - before) * (after - band) <= 0:
         raise FitError(f"{label}: the frequency moved from {before / 1e9:.4f} to {final / 1e9:.4f} GHz, the wrong way")
@@ -899,7 +903,17 @@ def main(argv=None):
         survey = reduce_oscillator(os.path.join(args.runs, "osc"))
         extra = os.path.join(args.runs, "kvco")
         print("fit: band step", flush=True)
-        band_step = reduce_band_step(os.path.join(args.runs, "band"))
+        if "band" in failed:
+            faults["band"] = "ngspice failed in it"
+        else:
+            try:
+                band_step = reduce_band_step(os.path.join(args.runs, "band"))
+            except FitError as error:
+                faults["band"] = str(error)
+        if "band" in faults:
+            band_step = {"settle_s": BAND_UNREAD_S, "before_hz": 0.0, "after_hz": 0.0}
+            print(f"fit: error: band step: {faults['band']}; the model takes {BAND_UNREAD_S * 1e9:.0f} ns",
+                  file=sys.stderr, flush=True)
         oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None,
                                       band_step)
         params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude,

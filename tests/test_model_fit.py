@@ -342,3 +342,70 @@ def test_read_windows_sit_at_the_run_end():
     assert read == pytest.approx((3.5e-9, 5e-9)) and check == pytest.approx((2e-9, 3.5e-9))
     with pytest.raises(fit.FitError, match="stopped"):
         fit.read_windows(t[t < 4e-9], 4, 0.55)
+
+
+def stepped_tank(before=10.0e9, after=9.85e9, tau=2e-9, step_at=3e-9, stop=23e-9):
+    """A tank voltage whose frequency moves from before to after exponentially from step_at."""
+    t = np.arange(0.0, stop, 1e-12)
+    late = np.clip(t - step_at, 0.0, None)
+    freq = np.where(t < step_at, before, after + (before - after) * np.exp(-late / tau))
+    phase = np.concatenate(([0.0], np.cumsum((freq[1:] + freq[:-1]) / 2 * np.diff(t))))
+    return t, np.sin(2 * np.pi * phase)
+
+
+def test_band_step_settling_known_answer():
+    # 150 MHz into 5 MHz takes ln(30) time constants, plus up to the 1 ns window
+    for tau in (1e-9, 2e-9):
+        t, tank = stepped_tank(tau=tau)
+        found = fit.band_settling(t, tank, 3e-9, band=4, after=3)
+        assert math.log(30) * tau < found["settle_s"] < math.log(30) * tau + 1.0e-9
+        assert found["before_hz"] == pytest.approx(10.0e9, rel=1e-4)
+        assert found["after_hz"] == pytest.approx(9.85e9, rel=1e-4)
+
+
+def test_band_step_settling_fails_the_wrong_way_and_unsettled():
+    t, tank = stepped_tank()
+    with pytest.raises(fit.FitError, match="wrong way"):
+        fit.band_settling(t, tank, 3e-9, band=4, after=5)
+    t, tank = stepped_tank(tau=8e-9)
+    with pytest.raises(fit.FitError, match="still moves"):
+        fit.band_settling(t, tank, 3e-9, band=4, after=3)
+    with pytest.raises(fit.FitError):
+        fit.band_settling(t[:2000], tank[:2000], 3e-9)
+
+
+@pytest.mark.parametrize("leading, starts, share", [(29, 29, 1.0), (28, 29, 27 / 29), (20, 40, 0.0),
+                                                     (10, 40, 0.0), (3, 4, 0.5)])
+def test_directed_share_from_the_starts(leading, starts, share):
+    assert fit.directed_share(leading, starts) == pytest.approx(share)
+
+
+def test_directed_share_needs_starts():
+    with pytest.raises(fit.FitError):
+        fit.directed_share(0, 0)
+    with pytest.raises(fit.FitError):
+        fit.directed_share(5, 4)
+
+
+def survey_result(leading, starts):
+    return {"measured": [[4, 0.55, 10e9]], "drift_hz": [0.0], "amplitude_v": 0.5, "tail_a": 5e-3,
+            "thermal_end": {"t_core_k": 8.0, "t_tail_k": 2.0}, "lag_end": [0.25], "i_leads_from_rest": 1,
+            "directed_starts": [leading, starts]}
+
+
+def test_merge_takes_the_shares_and_the_band_step():
+    band_step = {"settle_s": 6e-9, "before_hz": 10.0e9, "after_hz": 9.85e9}
+    order = {"ring_s": 7.5e-9, "lag_end": [0.25, 0.8, 0.26], "i_leads_after_wrong_start": 0,
+             "recovered_starts": [2, 3]}
+    merged = fit.merge_oscillator(order, survey_result(20, 21), survey_result(9, 9), band_step)
+    assert merged["directed_starts"] == [29, 30]
+    assert merged["directed_share"] == pytest.approx(28 / 30)
+    assert merged["settle_s"] == 6e-9 and merged["ring_s"] == 7.5e-9
+    assert merged["i_leads_after_wrong_start"] == 0 and merged["recovered_starts"] == [2, 3]
+
+
+def test_merge_without_the_order_deck_takes_no_recovery():
+    band_step = {"settle_s": 6e-9, "before_hz": 10.0e9, "after_hz": 9.85e9}
+    merged = fit.merge_oscillator(None, survey_result(21, 21), None, band_step)
+    assert merged["i_leads_after_wrong_start"] == 0 and merged["recovered_starts"] == [0, 0]
+    assert merged["directed_share"] == 1.0

@@ -376,3 +376,32 @@ def test_worst_path_reaches_the_top_code_on_a_flat_table():
     amplitudes = variant["vco"]["amplitude_by_code_v"]
     low = params_svh.check(variant)[("vco", "amp_low_v")]
     assert max(amplitudes[:7]) < low <= amplitudes[7]
+
+
+def startup_share(tmp_path, recovers, seeds):
+    """Share of the given start-up cases that end with I leading, on the typical parameters with the
+    recovery after a wrong start set."""
+    params = json.loads(PARAMS.read_text())
+    params["vco"]["i_leads_after_wrong_start"] = recovers
+    tmp_path.mkdir()
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    image = scenarios.compile_bench(path, ROOT / "logic", tmp_path)
+    cases = dict(scenarios.startup_cases())
+    outcomes = {}
+    for seed in seeds:
+        name = f"startup_seed{seed:02d}"
+        print(f"running {name} with recovery {recovers}", flush=True)
+        outcomes[name], _ = scenarios.run_case(image, name, cases[name], tmp_path)
+    return scenarios.share_passed(outcomes), outcomes
+
+
+@pytest.mark.skipif(not HAVE_ICARUS, reason="Icarus Verilog is not installed")
+def test_an_oscillator_that_never_recovers_fails_the_start_up(tmp_path):
+    # seeds 1 and 2 force the start that the sequence check reads, and the one before it, wrong
+    share, outcomes = startup_share(tmp_path / "held", 0, (1, 2, 3))
+    assert share < 100.0
+    assert outcomes["startup_seed01"]["i_leads"] == 0 or outcomes["startup_seed01"]["seq_fault"] == 1
+    assert outcomes["startup_seed03"]["i_leads"] == 1 and outcomes["startup_seed03"]["seq_fault"] == 0
+    share, _ = startup_share(tmp_path / "recovers", 1, (1, 2, 3))
+    assert share == 100.0
