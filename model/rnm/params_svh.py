@@ -219,7 +219,8 @@ def default_params():
     volts, freqs = loop_linear.read_kvco(os.path.join(MODEL, "kvco_tt.csv"))
     curve = [float(np.interp(vtune, volts, freqs)) for vtune in VCO_VOLTS]
 
-    # The typical curve is band 4 (10.006 GHz at 0.52 V in the loop bench's calibration). The other
+    # A wrong start recovers, as the qvco bench's Q-leading starts do at every corner. The typical
+    # curve is band 4 (10.006 GHz at 0.52 V in the loop bench's calibration). The other
     # bands are scaled from it by the steps that put band 0 at 9.02 GHz at 0.3 V and band 7 at
     # 10.97 GHz at 0.8 V, the qvco bench's typical range.
     step_down = (curve[0] / 9.02e9) ** (1 / 4)
@@ -252,7 +253,7 @@ def default_params():
         "vtune_load": load,
         "vco": {"vtune_v": VCO_VOLTS, "freq_hz": table,
                 "measured": [[4, float(v), float(f)] for v, f in zip(volts, freqs)],
-                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 0, "settle_s": 15e-9,
+                "amplitude_v": 0.5, "tail_a": 6e-3, "i_leads_after_wrong_start": 1, "settle_s": 15e-9,
                 "tail_step": 1.2, "tail_code_nominal": 4, "amp_low_v": 0.45, "amp_high_v": 0.60,
                 "start_min_a": 0.0, "startup_s": 3e-9, "directed_share": 1.0,
                 "thermal_shift_hz": 0.0, "thermal_tau_s": 12e-9},
