@@ -28,10 +28,13 @@ xbias_d iref_d vbt_d vdd vcc 0 bias
 xcp_d low high high low vcp_d high low low low trim0 trim1 low low low iref_d rdy_d vdd 0 cp
 xr_d vcp_d am_d 0 rppd w=40u l=0.8u
 vam_d held am_d 0
-vheld held 0 0.55
+
+* Output range: after the last code the held level rises to vdd and falls to 0 V, slow against the
+* replica loop's 8 ns ring, and each pump's current is read against it
+vheld held 0 pwl(0 0.55 200n 0.55 280n {vdd} 440n 0)
 
 .options klu
-.save v(vdd) i(vam_u) i(vam_d) v(rdy_d) v(xcp_d.vbn)
+.save v(vdd) i(vam_u) i(vam_d) v(rdy_d) v(xcp_d.vbn) v(held)
 
 .control
 set num_threads=1
@@ -40,9 +43,10 @@ set wr_vecnames
 option numdgt=7
 
 * Nothing switches between the trim steps, so the step may grow to 100 ps
-echo "model_trim: transient from the supply ramp, 200 ns"
-tran 2p 200n 0 100p
+echo "model_trim: transient from the supply ramp, 200 ns of trim codes and 240 ns of output range"
+tran 2p 440n 0 100p
 wrdata trim.dat v(vdd) i(vam_u) i(vam_d) v(rdy_d) v(xcp_d.vbn)
+wrdata range.dat v(held) i(vam_u) i(vam_d)
 rusage trantime tranpoints
 quit
 .endc

@@ -90,6 +90,14 @@ OFFSET_WINDOW = (60.8e-9, 89.6e-9)
 OFFSET_CYCLES = 9
 PULSE_WINDOW = (60e-9, 90e-9)
 
+# Output range in the trim deck: the held level rises from 0.55 V to vdd over RANGE_UP and falls to
+# 0 V over RANGE_DOWN. A pump's limit is the level at which its current falls to RANGE_SHARE of its
+# value at 0.55 V; one that holds past the ramp's end takes the end.
+RANGE_UP = (200e-9, 280e-9)
+RANGE_DOWN = (280e-9, 440e-9)
+RANGE_SHARE = 0.5
+RANGE_MID = 0.55
+
 # Window copy: first sample 2.5 ns after the reference edge at 35 ns, one a reference period, the
 # feedback 15 ps later each cycle
 WINDOW_FIRST = 35e-9 + 2.5e-9
@@ -183,6 +191,9 @@ def reduce_pump(folder, trim_folder):
     vbn_settled = float(t[window][outside[-1] + 1]) if outside.size else float(t[0])
     ready = max(float(rises[0]), vbn_settled)
 
+    vcp_min, vcp_max = pump_range(*read_columns(os.path.join(trim_folder, "range.dat"),
+                                                ["v(held)", "i(vam_u)", "i(vam_d)"]))
+
     names = ["v(vdd)", "i(vam_q)", "v(ready_t)", "v(up)", "v(dn)", "v(win_w)", "v(vcp)"]
     t, data = read_columns(os.path.join(folder, "pump.dat"), names)
     half = value_at(t, data["v(vdd)"], 50e-9) / 2
@@ -210,8 +221,38 @@ def reduce_pump(folder, trim_folder):
     return {
         "icp_up_a": up, "icp_dn_a": down, "trim_ratio": ratios, "mismatch_pct": mismatch,
         "static_offset_s": offset, "ready_s": ready, "reset_pulse_s": min(widths),
+        "vcp_min_v": vcp_min, "vcp_max_v": vcp_max,
         "window_s": window_from_samples(samples),
     }
+
+
+def pump_range(t, data):
+    """The vcp levels at which the sinking pump's and the sourcing pump's currents fall to RANGE_SHARE of
+    their value at RANGE_MID, on the falling and the rising ramp."""
+    held = data["v(held)"]
+
+    def limit(current, span, falling):
+        inside = (t >= span[0]) & (t <= span[1])
+        if np.count_nonzero(inside) < 20:
+            raise FitError(f"too few samples on the output range ramp from {span[0]:.3g} s")
+        level, flow = held[inside], current[inside]
+        if (np.diff(level) > 0).any() if falling else (np.diff(level) < 0).any():
+            raise FitError("the output range ramp does not move one way")
+        reference = float(np.interp(RANGE_MID, level[::-1], flow[::-1]) if falling else np.interp(RANGE_MID, level, flow))
+        if not reference > 0:
+            raise FitError(f"the pump does not conduct at {RANGE_MID} V on the output range ramp")
+        past = (level <= RANGE_MID) if falling else (level >= RANGE_MID)
+        low = np.flatnonzero(past & (flow < RANGE_SHARE * reference))
+        if low.size == 0:
+            return float(level[-1])
+        index = max(int(low[0]), 1)
+        return float(np.interp(RANGE_SHARE * reference, [flow[index], flow[index - 1]], [level[index], level[index - 1]]))
+
+    vcp_max = limit(data["i(vam_u)"], RANGE_UP, False)
+    vcp_min = limit(data["i(vam_d)"], RANGE_DOWN, True)
+    if not vcp_min < RANGE_MID < vcp_max:
+        raise FitError(f"the pump's output range {vcp_min:.3f} to {vcp_max:.3f} V does not hold {RANGE_MID} V")
+    return vcp_min, vcp_max
 
 
 def window_from_samples(samples):
@@ -801,7 +842,7 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
         "corner": corner,
         "source": "schematic",
         "pump": {key: pump[key] for key in ("icp_up_a", "icp_dn_a", "trim_ratio", "static_offset_s", "ready_s",
-                                            "mismatch_pct")},
+                                            "mismatch_pct", "vcp_min_v", "vcp_max_v")},
         "pfd": {"reset_pulse_s": pump["reset_pulse_s"], "window_s": pump["window_s"]},
         "filter": {key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
         "filter_source": "AC run of the lpf block at the corner, fitted; fit residual "
@@ -926,6 +967,8 @@ def main(argv=None):
     lc = params["vco"]["lc_fit"]
     print(f"fit: icp up {pump['icp_up_a'] * 1e6:.2f} uA, down {pump['icp_dn_a'] * 1e6:.2f} uA, trim ratios "
           + " ".join(f"{ratio:.4f}" for ratio in pump["trim_ratio"]))
+    print(f"fit: pump output range {pump['vcp_min_v']:.3f} to {pump['vcp_max_v']:.3f} V (current at"
+          f" {100 * RANGE_SHARE:.0f} % of its value at {RANGE_MID} V)")
     print(f"fit: filter " + " ".join(f"{key}={params['filter'][key]:.4g}" for key in params["filter"]))
     for band, vtune, freq in params["vco"]["measured"]:
         print(f"fit: band {band} at {vtune:.2f} V: {freq / 1e9:.5f} GHz measured")

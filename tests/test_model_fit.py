@@ -409,3 +409,36 @@ def test_merge_without_the_order_deck_takes_no_recovery():
     merged = fit.merge_oscillator(None, survey_result(21, 21), None, band_step)
     assert merged["i_leads_after_wrong_start"] == 0 and merged["recovered_starts"] == [0, 0]
     assert merged["directed_share"] == 1.0
+
+
+def range_ramps(vdd=1.2, high=1.0, low=0.2, width=0.02, current=40e-6):
+    """The trim deck's output range ramps, with the sourcing pump falling to half at high and the
+    sinking pump at low."""
+    t = np.arange(0.0, 440e-9, 0.1e-9)
+    held = np.interp(t, [0.0, 200e-9, 280e-9, 440e-9], [0.55, 0.55, vdd, 0.0])
+    up = current / (1 + np.exp((held - high) / width))
+    down = current / (1 + np.exp((low - held) / width))
+    return t, {"v(held)": held, "i(vam_u)": up, "i(vam_d)": down}
+
+
+def test_pump_range_known_answer():
+    low, high = fit.pump_range(*range_ramps())
+    assert low == pytest.approx(0.2, abs=2e-3)
+    assert high == pytest.approx(1.0, abs=2e-3)
+    low, high = fit.pump_range(*range_ramps(high=0.9, low=0.35))
+    assert (low, high) == pytest.approx((0.35, 0.9), abs=2e-3)
+
+
+def test_pump_range_takes_the_ramp_end_for_a_pump_that_holds():
+    low, high = fit.pump_range(*range_ramps(high=2.0, low=-1.0))
+    assert (low, high) == pytest.approx((0.0, 1.2), abs=1e-3)
+
+
+def test_pump_range_fails_without_current_or_ramp():
+    t, data = range_ramps()
+    with pytest.raises(fit.FitError):
+        fit.pump_range(t, dict(data, **{"i(vam_u)": -data["i(vam_u)"]}))
+    with pytest.raises(fit.FitError):
+        fit.pump_range(t[:1000], {key: value[:1000] for key, value in data.items()})
+    with pytest.raises(fit.FitError):
+        fit.pump_range(t, dict(data, **{"i(vam_d)": 0 * data["i(vam_d)"]}))
