@@ -34,6 +34,8 @@ OSC_SHORTEST = 4.5e-9
 OSC_DRIFT_LIMIT = 5e6
 OSC_SETTLE_BAND = 5e6
 OSC_AMPLITUDE_POINT = (4, 0.55)
+OSC_COLUMNS = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
+               "v(xosc.xcore.xpq.xqp.t)", "tail_t"]
 TARGETS_HZ = (9.8e9, 10.0e9, 10.2e9)
 
 # Amplitude deck: code 0 from the tail's release, then one code up at the end of each slot. The slots
@@ -72,7 +74,7 @@ FAILS_ALONE = ("order", "band")
 # step as its settling, and the lock time, which it feeds, has no figure.
 BAND_STEP_AT = 3e-9
 BAND_DRIFT_LIMIT = 1e6
-BAND_UNREAD_S = 20e-9
+BAND_UNREAD_S = 25e-9
 
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
@@ -488,8 +490,7 @@ def read_windows(t, band, vtune):
 def reduce_oscillator(folder, forced=False):
     """Tuning points of a deck: settled frequencies, or with forced set, the order after a start
     forced into the wrong order."""
-    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
-             "v(xosc.xcore.xpq.xqp.t)", "tail_t"]
+    names = OSC_COLUMNS
     points = read_points(folder)
     measured, drifts, settles, lags, thermal = [], [], [], [], []
     amplitude = tail = None
@@ -569,7 +570,7 @@ def reduce_band_step(folder):
     if not (isinstance(points, list) and len(points) == 1 and isinstance(points[0], list) and len(points[0]) == 3):
         raise FitError(f"{path}: expected one [band, vtune, new band] step")
     band, vtune, after = int(points[0][0]), float(points[0][1]), int(points[0][2])
-    t, data = read_columns(os.path.join(folder, "point_0.dat"), ["tank_i", "v(vtune)"])
+    t, data = read_columns(os.path.join(folder, "point_0.dat"), OSC_COLUMNS)
     return band_settling(t, data["tank_i"], BAND_STEP_AT, band, vtune, after)
 
 
