@@ -300,3 +300,29 @@ def test_the_band_step_deck_steps_the_code():
     deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
     text = model_run.expand_points(deck, [model_run.BAND_STEP])
     assert "alterparam band2=1\nalterparam step0=1\nalterparam step1=1\nalterparam step2=0\n" in text
+
+
+def test_a_failed_order_deck_leaves_its_figure_out_and_the_rest_in(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model_run, "run_decks", lambda folder, corner, decks: ({"ac 0": 1.0}, {"order": "no op"}))
+    printed = {"scenarios": {"lock_time_us": [4.2], "lor_flag_periods": [13.0], "i_leads_q_pct": [100.0]},
+               "linear": {"bandwidth_mhz": [6.0], "phase_margin_deg": [62.0]}, "noise": {"jitter_ps": [0.7]}}
+    commands = []
+
+    def step(name, command, passing=(0,)):
+        commands.append(command)
+        if name == "fit":
+            (tmp_path / "params.json").write_text(
+                '{"vco": {"lc_fit": {"residual_hz": 1e6}}, "faults": {"order": "ngspice failed in it"}}')
+            return {}, 0
+        return printed[name], 0
+
+    monkeypatch.setattr(model_run, "step", step)
+    assert model_run.main([]) == 0
+    out = capsys.readouterr().out
+    assert "--failed" in commands[0] and "order" in commands[0]
+    assert "i_leads_q_pct =" not in out and "i_leads_q_pct is not given" in out
+    for name in ("lock_time_us = 4.2", "bandwidth_mhz = 6", "phase_margin_deg = 62", "jitter_ps = 0.7"):
+        assert name in out
