@@ -49,8 +49,8 @@ FEEDS = {"order": ("i_leads_q_pct",), "band": ("lock_time_us",)}
 # tt on a shared machine.
 WORKERS = 2
 SPLIT_DECKS = {"osc": 2, "kvco": 2}
-DECK_MINUTES = {"ac": 0.03, "mon": 0.04, "div": 0.33, "trim": 0.45, "pump": 1.19, "amp": 4.26,
-                "order": 1.98, "osc": 8.21, "kvco": 2.32, "band": 2.5}
+DECK_MINUTES = {"ac": 0.04, "mon": 0.05, "div": 0.46, "trim": 0.54, "pump": 1.16, "amp": 5.85,
+                "order": 2.06, "osc": 10.9, "kvco": 2.67, "band": 2.74}
 
 # Length of a tuning run from the directed start. At ss_hot band 0 at 0.35 V settles its swing by
 # 3 ns at code 5 but its frequency still moves 8 MHz between the two read windows of a 5 ns run, and
