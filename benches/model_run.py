@@ -30,13 +30,9 @@ FORCED_RUN = {"inject": 1, "tstop": 8.5e-9}
 TUNING_RUN = {"inject": 0}
 NOMINAL_HZ = 10e9
 
-# Band step: band 4 to band 3 at mid window, which turns every bank bit over, once the directed
-# start has settled, then read until the frequency has settled on band 3. At ff_cold the step kicks
-# the frequency up by 0.7 GHz for 2 ns, and 19 ns after it the frequency still falls by 0.5 MHz a
-# nanosecond.
+# Band step: band 4 to band 3 at mid window, which turns every bank bit over, at the fit's time and
+# run length for the corner
 BAND_STEP = (4, 0.55, 3)
-BAND_STEP_AT = 3e-9
-BAND_STEP_RUN = 25e-9
 
 # A deck whose failure fails only the figures that it feeds; the rest of the model still runs. The
 # order deck gives the recovery after a wrong start, which only the start-up order reads, and the
@@ -171,7 +167,8 @@ def deck_values(name, corner, code=None):
         if name == "order":
             values.update(FORCED_RUN)
         elif name == "band":
-            values.update(TUNING_RUN, tstep=BAND_STEP_AT, tstop=BAND_STEP_AT + BAND_STEP_RUN)
+            step_at = fit.band_step_at(corner)
+            values.update(TUNING_RUN, tstep=step_at, tstop=step_at + fit.BAND_STEP_RUN)
         else:
             values.update(TUNING_RUN, tstop=TUNING_STOP.get(corner, 5e-9))
     return values

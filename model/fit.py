@@ -69,12 +69,15 @@ AMPLITUDE_FAILED = 3
 # Decks whose failure the fit records in params.json and the model runs without
 FAILS_ALONE = ("order", "band")
 
-# Band step deck: the step's time in the run, as model_run.py sets it, and the largest move between
-# the last two read windows. A step that cannot be read leaves the model the run's length after the
-# step as its settling, and the lock time, which it feeds, has no figure.
-BAND_STEP_AT = 3e-9
+# Band step deck: the step once the directed start has settled (at ss_hot band 4's frequency still
+# moves by 50 MHz at 3 ns), the run after it, and the largest move between the last two read
+# windows. At ss_hot the step first kicks the frequency up by 0.7 GHz for 4 ns, and 24 ns after it
+# the frequency still falls by 0.7 MHz a nanosecond. A step that cannot be read leaves the model the
+# run's length after the step as its settling, and the lock time, which it feeds, has no figure.
+BAND_STEP_AT = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
+BAND_STEP_RUN = 32e-9
 BAND_DRIFT_LIMIT = 1e6
-BAND_UNREAD_S = 25e-9
+BAND_UNREAD_S = BAND_STEP_RUN
 
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
@@ -557,7 +560,11 @@ def directed_share(leading, starts):
     return max(0.0, 2.0 * leading / starts - 1.0)
 
 
-def reduce_band_step(folder):
+def band_step_at(corner):
+    return BAND_STEP_AT.get(corner, max(BAND_STEP_AT.values()))
+
+
+def reduce_band_step(folder, step_at):
     """Settling of the frequency after the band step: the time from the step after which every 1 ns
     window lies within OSC_SETTLE_BAND of the run's final frequency, itself checked against the
     window before it."""
@@ -571,7 +578,7 @@ def reduce_band_step(folder):
         raise FitError(f"{path}: expected one [band, vtune, new band] step")
     band, vtune, after = int(points[0][0]), float(points[0][1]), int(points[0][2])
     t, data = read_columns(os.path.join(folder, "point_0.dat"), OSC_COLUMNS)
-    return band_settling(t, data["tank_i"], BAND_STEP_AT, band, vtune, after)
+    return band_settling(t, data["tank_i"], step_at, band, vtune, after)
 
 
 def band_settling(t, tank, step_at, band=4, vtune=0.55, after=3):
@@ -949,7 +956,7 @@ def main(argv=None):
             faults["band"] = "ngspice failed in it"
         else:
             try:
-                band_step = reduce_band_step(os.path.join(args.runs, "band"))
+                band_step = reduce_band_step(os.path.join(args.runs, "band"), band_step_at(args.corner))
             except FitError as error:
                 faults["band"] = str(error)
         if "band" in faults:

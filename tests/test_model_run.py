@@ -294,8 +294,9 @@ def test_the_injection_is_zero_before_it_starts():
 
 def test_the_band_step_deck_steps_the_code():
     values = model_run.deck_values("band", "tt")
-    assert values["inject"] == 0 and values["tstep"] == model_run.BAND_STEP_AT
-    assert values["tstop"] == pytest.approx(model_run.BAND_STEP_AT + model_run.BAND_STEP_RUN)
+    assert values["inject"] == 0 and values["tstep"] == model_run.fit.BAND_STEP_AT["tt"]
+    assert values["tstop"] == pytest.approx(model_run.fit.BAND_STEP_AT["tt"] + model_run.fit.BAND_STEP_RUN)
+    assert model_run.deck_values("band", "ss_hot")["tstep"] == 6e-9
     assert model_run.deck_values("osc", "tt").get("tstep") is None
     deck = (model_run.ROOT / "benches" / "model_osc.sp").read_text()
     text = model_run.expand_points(deck, [model_run.BAND_STEP])
