@@ -69,9 +69,9 @@ AMPLITUDE_FAILED = 3
 # Decks whose failure the fit records in params.json and the model runs without
 FAILS_ALONE = ("order", "band")
 
-# Band step deck: the step once the directed start has settled (at ss_hot band 4's frequency still
-# moves by 50 MHz at 3 ns), the run after it, and the largest move between the last two read
-# windows. At ss_hot the step first kicks the frequency up by 0.7 GHz for 4 ns, and 24 ns after it
+# Band step deck: the step once the directed start has settled (at ss_hot band 4 read 9.99 and then
+# 9.74 GHz in the two nanoseconds before a step at 3 ns), the run after it, and the largest move
+# between the last two read windows. At ss_hot the step first kicks the frequency up by 0.7 GHz for 4 ns, and 24 ns after it
 # the frequency still falls by 0.7 MHz a nanosecond. A step that cannot be read leaves the model the
 # run's length after the step as its settling, and the lock time, which it feeds, has no figure.
 BAND_STEP_AT = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
