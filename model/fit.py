@@ -34,6 +34,8 @@ OSC_SHORTEST = 4.5e-9
 OSC_DRIFT_LIMIT = 5e6
 OSC_SETTLE_BAND = 5e6
 OSC_AMPLITUDE_POINT = (4, 0.55)
+OSC_COLUMNS = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
+               "v(xosc.xcore.xpq.xqp.t)", "tail_t"]
 TARGETS_HZ = (9.8e9, 10.0e9, 10.2e9)
 
 # Amplitude deck: code 0 from the tail's release, then one code up at the end of each slot. The slots
@@ -64,6 +66,19 @@ AMP_UNSEEN = 1.05
 # Exit status of a fit whose only fault is the amplitude table
 AMPLITUDE_FAILED = 3
 
+# Decks whose failure the fit records in params.json and the model runs without
+FAILS_ALONE = ("order", "band")
+
+# Band step deck: the step once the directed start has settled (at ss_hot band 4 read 9.99 and then
+# 9.74 GHz in the two nanoseconds before a step at 3 ns), the run after it, and the largest move
+# between the last two read windows. At ss_hot the step first kicks the frequency up by 0.7 GHz for 4 ns, and 24 ns after it
+# the frequency still falls by 0.7 MHz a nanosecond. A step that cannot be read leaves the model the
+# run's length after the step as its settling, and the lock time, which it feeds, has no figure.
+BAND_STEP_AT = {"tt": 5e-9, "ss_hot": 6e-9, "ff_cold": 5e-9}
+BAND_STEP_RUN = 32e-9
+BAND_DRIFT_LIMIT = 1e6
+BAND_UNREAD_S = BAND_STEP_RUN
+
 # Order during the wrong-order injection and at the end of each run
 FORCED_AT = 1.0e-9
 FORCED_LAG = (0.6, 0.9)
@@ -79,6 +94,14 @@ PUMP_READY_SEARCH = (1e-9, 80e-9)
 OFFSET_WINDOW = (60.8e-9, 89.6e-9)
 OFFSET_CYCLES = 9
 PULSE_WINDOW = (60e-9, 90e-9)
+
+# Output range in the trim deck: the held level rises from 0.55 V to vdd over RANGE_UP and falls to
+# 0 V over RANGE_DOWN. A pump's limit is the level at which its current falls to RANGE_SHARE of its
+# value at 0.55 V; one that holds past the ramp's end takes the end.
+RANGE_UP = (200e-9, 280e-9)
+RANGE_DOWN = (280e-9, 440e-9)
+RANGE_SHARE = 0.5
+RANGE_MID = 0.55
 
 # Window copy: first sample 2.5 ns after the reference edge at 35 ns, one a reference period, the
 # feedback 15 ps later each cycle
@@ -173,6 +196,9 @@ def reduce_pump(folder, trim_folder):
     vbn_settled = float(t[window][outside[-1] + 1]) if outside.size else float(t[0])
     ready = max(float(rises[0]), vbn_settled)
 
+    vcp_min, vcp_max = pump_range(*read_columns(os.path.join(trim_folder, "range.dat"),
+                                                ["v(held)", "i(vam_u)", "i(vam_d)"]))
+
     names = ["v(vdd)", "i(vam_q)", "v(ready_t)", "v(up)", "v(dn)", "v(win_w)", "v(vcp)"]
     t, data = read_columns(os.path.join(folder, "pump.dat"), names)
     half = value_at(t, data["v(vdd)"], 50e-9) / 2
@@ -200,8 +226,38 @@ def reduce_pump(folder, trim_folder):
     return {
         "icp_up_a": up, "icp_dn_a": down, "trim_ratio": ratios, "mismatch_pct": mismatch,
         "static_offset_s": offset, "ready_s": ready, "reset_pulse_s": min(widths),
+        "vcp_min_v": vcp_min, "vcp_max_v": vcp_max,
         "window_s": window_from_samples(samples),
     }
+
+
+def pump_range(t, data):
+    """The vcp levels at which the sinking pump's and the sourcing pump's currents fall to RANGE_SHARE of
+    their value at RANGE_MID, on the falling and the rising ramp."""
+    held = data["v(held)"]
+
+    def limit(current, span, falling):
+        inside = (t >= span[0]) & (t <= span[1])
+        if np.count_nonzero(inside) < 20:
+            raise FitError(f"too few samples on the output range ramp from {span[0]:.3g} s")
+        level, flow = held[inside], current[inside]
+        if (np.diff(level) > 0).any() if falling else (np.diff(level) < 0).any():
+            raise FitError("the output range ramp does not move one way")
+        reference = float(np.interp(RANGE_MID, level[::-1], flow[::-1]) if falling else np.interp(RANGE_MID, level, flow))
+        if not reference > 0:
+            raise FitError(f"the pump does not conduct at {RANGE_MID} V on the output range ramp")
+        past = (level <= RANGE_MID) if falling else (level >= RANGE_MID)
+        low = np.flatnonzero(past & (flow < RANGE_SHARE * reference))
+        if low.size == 0:
+            return float(level[-1])
+        index = max(int(low[0]), 1)
+        return float(np.interp(RANGE_SHARE * reference, [flow[index], flow[index - 1]], [level[index], level[index - 1]]))
+
+    vcp_max = limit(data["i(vam_u)"], RANGE_UP, False)
+    vcp_min = limit(data["i(vam_d)"], RANGE_DOWN, True)
+    if not vcp_min < RANGE_MID < vcp_max:
+        raise FitError(f"the pump's output range {vcp_min:.3f} to {vcp_max:.3f} V does not hold {RANGE_MID} V")
+    return vcp_min, vcp_max
 
 
 def window_from_samples(samples):
@@ -437,8 +493,7 @@ def read_windows(t, band, vtune):
 def reduce_oscillator(folder, forced=False):
     """Tuning points of a deck: settled frequencies, or with forced set, the order after a start
     forced into the wrong order."""
-    names = ["tank_i", "tank_q", "v(vtune)", "v(xosc.ti_p)", "tail", "v(xosc.xcore.xpi.xqp.t)",
-             "v(xosc.xcore.xpq.xqp.t)", "tail_t"]
+    names = OSC_COLUMNS
     points = read_points(folder)
     measured, drifts, settles, lags, thermal = [], [], [], [], []
     amplitude = tail = None
@@ -483,13 +538,74 @@ def reduce_oscillator(folder, forced=False):
             amplitude = float(side.max() - side.min()) / 2
             tail = float(np.mean(data["tail"][span]))
 
-    leads = int(all(LEADING_LAG[0] < lag < LEADING_LAG[1] for lag in lags))
+    leading = sum(1 for lag in lags if LEADING_LAG[0] < lag < LEADING_LAG[1])
+    leads = int(leading == len(lags))
     if forced:
-        return {"settle_s": max(settles), "lag_end": lags, "i_leads_after_wrong_start": leads}
+        return {"ring_s": max(settles), "lag_end": lags, "i_leads_after_wrong_start": leads,
+                "recovered_starts": [leading, len(lags)]}
     return {"measured": measured, "drift_hz": drifts, "amplitude_v": amplitude, "tail_a": tail,
             "thermal_end": {"t_core_k": float(np.mean([pair[0] for pair in thermal])),
                             "t_tail_k": float(np.mean([pair[1] for pair in thermal]))},
-            "lag_end": lags, "i_leads_from_rest": leads}
+            "lag_end": lags, "i_leads_from_rest": leads, "directed_starts": [leading, len(lags)]}
+
+
+def directed_share(leading, starts):
+    """Share of starts that the directed start decides, from the starts that ended with I leading.
+
+    The model takes a start that the directed start does not decide as either order with equal odds,
+    so a share s leaves (1 - s) / 2 of the starts wrong.
+    """
+    if starts < 1 or not 0 <= leading <= starts:
+        raise FitError(f"{leading} of {starts} starts cannot give a directed share")
+    return max(0.0, 2.0 * leading / starts - 1.0)
+
+
+def band_step_at(corner):
+    return BAND_STEP_AT.get(corner, max(BAND_STEP_AT.values()))
+
+
+def reduce_band_step(folder, step_at):
+    """Settling of the frequency after the band step: the time from the step after which every 1 ns
+    window lies within OSC_SETTLE_BAND of the run's final frequency, itself checked against the
+    window before it."""
+    path = os.path.join(folder, "points.json")
+    try:
+        with open(path) as handle:
+            points = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    if not (isinstance(points, list) and len(points) == 1 and isinstance(points[0], list) and len(points[0]) == 3):
+        raise FitError(f"{path}: expected one [band, vtune, new band] step")
+    band, vtune, after = int(points[0][0]), float(points[0][1]), int(points[0][2])
+    t, data = read_columns(os.path.join(folder, "point_0.dat"), OSC_COLUMNS)
+    return band_settling(t, data["tank_i"], step_at, band, vtune, after)
+
+
+def band_settling(t, tank, step_at, band=4, vtune=0.55, after=3):
+    label = f"band {band} to {after} at {vtune} V"
+    read, check = read_windows(t, band, vtune)
+    try:
+        final = measure.frequency(t, tank, 0.0, *read, min_cycles=12)
+        early = measure.frequency(t, tank, 0.0, *check, min_cycles=12)
+        before = measure.frequency(t, tank, 0.0, step_at - 1e-9, step_at, min_cycles=6)
+    except measure.MeasureError as error:
+        raise FitError(f"{label}: {error}") from None
+    if abs(final - early) > BAND_DRIFT_LIMIT:
+        raise FitError(f"{label}: the frequency still moves {(final - early) / 1e6:.1f} MHz at the end of the run")
+    if (final - before) * (after - band) <= 0:
+        raise FitError(f"{label}: the frequency moved from {before / 1e9:.4f} to {final / 1e9:.4f} GHz, the wrong way")
+    late = step_at
+    for end in np.arange(step_at + 1e-9, read[1] + 0.5e-12, 0.25e-9):
+        try:
+            window = measure.frequency(t, tank, 0.0, end - 1e-9, end, min_cycles=6)
+        except measure.MeasureError:
+            late = end
+            continue
+        if abs(window - final) > OSC_SETTLE_BAND:
+            late = end
+    if late > read[0]:
+        raise FitError(f"{label}: the frequency settled only in the read window")
+    return {"settle_s": float(late - step_at), "before_hz": float(before), "after_hz": float(final)}
 
 
 class AmplitudeError(FitError):
@@ -639,8 +755,12 @@ def amplitude_fallback(error):
     return result
 
 
-def merge_oscillator(order, survey, extra):
-    """The forced starts' order with the survey's points and a further tuning deck's."""
+def merge_oscillator(order, survey, extra, band_step):
+    """The forced starts' order with the survey's points, a further tuning deck's and the band step.
+
+    Without the forced starts (order is None) the recovery after a wrong start is not known, and the
+    model takes none.
+    """
     if survey["amplitude_v"] is None:
         raise FitError(f"no tuning point at band {OSC_AMPLITUDE_POINT[0]} and {OSC_AMPLITUDE_POINT[1]} V")
     merged = dict(survey)
@@ -649,9 +769,18 @@ def merge_oscillator(order, survey, extra):
         merged["drift_hz"] = survey["drift_hz"] + extra["drift_hz"]
         merged["lag_end"] = survey["lag_end"] + extra["lag_end"]
         merged["i_leads_from_rest"] = min(survey["i_leads_from_rest"], extra["i_leads_from_rest"])
-    merged["settle_s"] = order["settle_s"]
+        merged["directed_starts"] = [a + b for a, b in zip(survey["directed_starts"], extra["directed_starts"])]
+    merged["directed_share"] = directed_share(*merged["directed_starts"])
+    merged["settle_s"] = band_step["settle_s"]
+    merged["band_step_hz"] = [band_step["before_hz"], band_step["after_hz"]]
+    if order is None:
+        merged.update({"i_leads_after_wrong_start": 0, "recovered_starts": [0, 0], "lag_forced_end": [],
+                       "ring_s": 0.0})
+        return merged
     merged["i_leads_after_wrong_start"] = order["i_leads_after_wrong_start"]
+    merged["recovered_starts"] = order["recovered_starts"]
     merged["lag_forced_end"] = order["lag_end"]
+    merged["ring_s"] = order["ring_s"]
     return merged
 
 
@@ -713,7 +842,7 @@ def fit_tuning(measured, voltages=VOLTAGES, bands=BANDS):
                    "vtune_s2": [float(value) for value in varactor], "residual_hz": float(residual)}
 
 
-def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude):
+def build_params(corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude, faults=None):
     """params.json of the shared interface; every value comes from a measurement."""
     table, lc = fit_tuning(oscillator["measured"])
     gains = band_gains(oscillator["measured"])
@@ -721,7 +850,7 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
         "corner": corner,
         "source": "schematic",
         "pump": {key: pump[key] for key in ("icp_up_a", "icp_dn_a", "trim_ratio", "static_offset_s", "ready_s",
-                                            "mismatch_pct")},
+                                            "mismatch_pct", "vcp_min_v", "vcp_max_v")},
         "pfd": {"reset_pulse_s": pump["reset_pulse_s"], "window_s": pump["window_s"]},
         "filter": {key: filter_values[key] for key in ("r1", "c1", "c2", "r3", "c3")},
         "filter_source": "AC run of the lpf block at the corner, fitted; fit residual "
@@ -738,6 +867,10 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
             "i_leads_after_wrong_start": oscillator["i_leads_after_wrong_start"],
             "i_leads_from_rest": oscillator["i_leads_from_rest"],
             "settle_s": oscillator["settle_s"],
+            "directed_share": oscillator["directed_share"],
+            "directed_starts": oscillator["directed_starts"],
+            "recovered_starts": oscillator["recovered_starts"],
+            "band_step_hz": oscillator["band_step_hz"],
             "thermal_end": oscillator["thermal_end"],
             "amplitude_by_code_v": amplitude["amplitude_v"],
             "tail_by_code_a": amplitude["tail_a"],
@@ -751,6 +884,7 @@ def build_params(corner, pump, loads, filter_values, monitor, divider, oscillato
         "divider": {"delay_s": divider["delay_s"], "stage_delays_s": divider["stage_delays_s"]},
         "monitor": {"trip_low_v": monitor["trip_low_v"], "trip_high_v": monitor["trip_high_v"]},
         "reference": {"freq_hz": REFERENCE_HZ},
+        "faults": dict(faults or {}),
     }
 
 
@@ -778,7 +912,9 @@ def main(argv=None):
     parser.add_argument("--runs", required=True, help="folder holding the block decks' run folders")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--failed", default="", help="comma-separated decks that failed to run")
     args = parser.parse_args(argv)
+    failed = [name for name in args.failed.split(",") if name]
     try:
         print("fit: pump and phase detector", flush=True)
         pump = reduce_pump(os.path.join(args.runs, "pump"), os.path.join(args.runs, "trim"))
@@ -796,13 +932,41 @@ def main(argv=None):
             amplitude = amplitude_fallback(error)
             fault = amplitude["fault"]
             print(f"fit: error: amplitude: {fault}", file=sys.stderr, flush=True)
+        unknown = [name for name in failed if name not in FAILS_ALONE]
+        if unknown:
+            raise FitError(f"deck {', '.join(unknown)} failed, and the fit needs it")
         print("fit: oscillator order after a wrong start", flush=True)
-        order = reduce_oscillator(os.path.join(args.runs, "order"), forced=True)
+        faults = {}
+        order = None
+        if "order" in failed:
+            faults["order"] = "ngspice failed in it"
+        else:
+            try:
+                order = reduce_oscillator(os.path.join(args.runs, "order"), forced=True)
+            except FitError as error:
+                faults["order"] = str(error)
+        if order is None:
+            print(f"fit: error: order: {faults['order']}; the model takes no recovery after a wrong start",
+                  file=sys.stderr, flush=True)
         print("fit: oscillator tuning", flush=True)
         survey = reduce_oscillator(os.path.join(args.runs, "osc"))
         extra = os.path.join(args.runs, "kvco")
-        oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None)
-        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude)
+        print("fit: band step", flush=True)
+        if "band" in failed:
+            faults["band"] = "ngspice failed in it"
+        else:
+            try:
+                band_step = reduce_band_step(os.path.join(args.runs, "band"), band_step_at(args.corner))
+            except FitError as error:
+                faults["band"] = str(error)
+        if "band" in faults:
+            band_step = {"settle_s": BAND_UNREAD_S, "before_hz": 0.0, "after_hz": 0.0}
+            print(f"fit: error: band step: {faults['band']}; the model takes {BAND_UNREAD_S * 1e9:.0f} ns",
+                  file=sys.stderr, flush=True)
+        oscillator = merge_oscillator(order, survey, reduce_oscillator(extra) if os.path.isdir(extra) else None,
+                                      band_step)
+        params = build_params(args.corner, pump, loads, filter_values, monitor, divider, oscillator, amplitude,
+                              faults)
         check_params(params)
     except FitError as error:
         print(f"fit: error: {error}", file=sys.stderr)
@@ -811,13 +975,20 @@ def main(argv=None):
     lc = params["vco"]["lc_fit"]
     print(f"fit: icp up {pump['icp_up_a'] * 1e6:.2f} uA, down {pump['icp_dn_a'] * 1e6:.2f} uA, trim ratios "
           + " ".join(f"{ratio:.4f}" for ratio in pump["trim_ratio"]))
+    print(f"fit: pump output range {pump['vcp_min_v']:.3f} to {pump['vcp_max_v']:.3f} V (current at"
+          f" {100 * RANGE_SHARE:.0f} % of its value at {RANGE_MID} V)")
     print(f"fit: filter " + " ".join(f"{key}={params['filter'][key]:.4g}" for key in params["filter"]))
     for band, vtune, freq in params["vco"]["measured"]:
         print(f"fit: band {band} at {vtune:.2f} V: {freq / 1e9:.5f} GHz measured")
     for band, row in enumerate(params["vco"]["freq_hz"]):
         print(f"fit: band {band} table " + " ".join(f"{freq / 1e9:.4f}" for freq in row))
-    print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, settling {params['vco']['settle_s'] * 1e9:.1f} ns,"
-          f" I leads Q after the forced start: {params['vco']['i_leads_after_wrong_start']}")
+    vco = params["vco"]
+    print(f"fit: LC fit residual {lc['residual_hz'] / 1e6:.3f} MHz, band step settling {vco['settle_s'] * 1e9:.2f} ns"
+          f" ({vco['band_step_hz'][0] / 1e9:.4f} to {vco['band_step_hz'][1] / 1e9:.4f} GHz)")
+    print(f"fit: I leads Q in {vco['directed_starts'][0]} of {vco['directed_starts'][1]} starts from rest, directed"
+          f" share {vco['directed_share']:.3f}; I leads after {vco['recovered_starts'][0]} of"
+          f" {vco['recovered_starts'][1]} forced wrong starts, so the model takes"
+          f" {'a recovery' if vco['i_leads_after_wrong_start'] else 'no recovery'}")
     for entry in params["vco"]["band_gains"]:
         print(f"fit: band {entry['band']} can lock, gain " + ", ".join(
             f"{kvco / 1e6:.0f} MHz/V at {vtune:.2f} V" for vtune, kvco in zip(entry["kvco_vtune_v"], entry["kvco_hz_v"])))
