@@ -997,3 +997,83 @@ square of the pair's imbalance (about 300 to 800 MHz/V²), which hides a
 linear part of 1 to 12 MHz/V, so a sensitivity taken from one sign
 overstates the core's low-frequency noise by up to 15 dB. The budget now
 injects both signs and fits a line and a square in the node's voltage.
+
+Calibration's end read before the varactors settled
+---------------------------------------------------
+
+A 0.2 V step of vtune moves the oscillator through the varactor gate feeds
+with a time constant of about 10.8 ns. The loop bench's calibration read the
+window end 14 to 18 ns after the step, 10 MHz (1.3 counts) from its settled
+value at tt, which can move the pump trim across a threshold of the
+sequencer's rule. The end is now held 48 ns, within 0.7 MHz of settled, as
+the sequencer's reach count is (it counts from 25.6 ns after its preset).
+
+Drift taken out of a two-point gain
+-----------------------------------
+
+The tt run's second preset correction first took the local gain over its
+first move less the drift read just after it. That drift was mostly the move
+still settling, so the gain fell from 1.30 to 1.05 GHz/V and the model's
+step comparison read 9.8 % where the move's own slope gives 4.4 % (the model
+run again on the same transistor records). The gain is now the move's slope
+as read, and the drift only aims the second correction.
+
+Settling run at ss_hot stops on a slow tail above the lock window
+-----------------------------------------------------------------
+
+At the ss_hot lock point (band 5, 0.596 V, 858 MHz/V on the running
+transistor oscillator, trim 3 from the calibration's counts) the settling
+run with the transistor pump, filter and bias falls from 122.5 ps through
+zero near cycle 14 to -29.6 ps at cycle 28, and then decays only about
+0.1 ps a cycle. Three 8-cycle windows agree within 1 ps at cycle 78, where
+the worst error is 22.43 ps against 20. Held for 240 cycles, the same run
+passes -20 ps near cycle 97 and reads -14.7 ps at cycle 239, still moving.
+The standing error near -14 ps is far beyond the pump bench's -4.45 ps at
+0.55 V at trim 1, and the ten transistor cycles fall from -25.6 to -19.0 ps
+where the model falls to -7.9 ps, so at trim 3 the loop has a larger offset
+and a lower gain than the model gives it. The pump's offset and charge gain
+at trim 3 are not measured yet (the pump bench reads trim 1), and the fix
+belongs with the pump's handover repair and the spread varactor bias.
+
+Ten cycles at ff_cold stopped in their trim readings
+----------------------------------------------------
+
+After the tail turned on, the ff_cold oscillator at its preset kept falling
+by 1.23 to 0.19 MHz a 3.5 ns window for 38 ns, and after the probe step it
+rose by 0.58 and 0.42 MHz a window through the gate feeds, so the readings
+needed six extra windows against a budget of five shared by every reading.
+Each reading now has its own budget of eight windows.
+
+Order deck without an operating point at ff_cold
+------------------------------------------------
+
+The model's wrong-order injections were sine sources with a delay, and a
+sine source holds VA·sin(phase) before its delay, so the 90 and 270 degree
+sources put 2.7 mA into the Q tank in the operating point. At ff_cold in
+band 0 at 0.75 V no operating point was found, and the bench stopped with no
+figure for five rows. The injections are now B sources that are exactly
+zero until they start, at the survey's measured frequency of each order
+point, so the deck's operating point is the survey point's. A failure of
+this deck now fails only startup_sequence, which it feeds.
+
+Start-up share that could not fail
+----------------------------------
+
+The directed-start share was a constant (1.0), and a forced wrong start was
+forced only once, so the next kick always came up right even with no
+recovery, and startup_sequence read 100 % for any oscillator. The share is
+now fitted from every start from rest of the survey and gain decks (27 of 27
+at tt and ss_hot, 30 of 30 at ff_cold), the recovery from the three forced
+wrong starts, and a forced wrong start is held through every retry when the
+transistors show no recovery (a unit test reads 33 % on three cases).
+
+Spur gains from an unsettled calibration
+----------------------------------------
+
+The spur bench took its oscillator gains from the loop bench's calibration
+from a supply ramp, which still drifted about 1 MHz/ns from self-heating at
+the end of both holds, so its secants at 0.55 and 0.75 V read 11 and 16 %
+high (1269 and 406 MHz/V against 1143 and 350 MHz/V on settled tuning
+points at tt). The bench now reads tuning points with band and vtune in the
+operating point and the HBT temperatures settled by repeated runs at mid,
+and ref_spur moved from -65.03 to -65.92 dBc at tt.
