@@ -567,3 +567,157 @@ crossing check, D2, D4) belong with the logic's repairs and its flow.
      - Tank budgeted at about 450 Ohm at band 4 and 360 to 400 Ohm at band
        0; the top code sized for band 0 at ss_hot.
      - ``qvco_tank``; ``amplitude_calibrated`` (qvco bench).
+
+Review of the corners
+---------------------
+
+The corners were reviewed by rerunning the whole sign-off on a clean clone,
+by reading every oscillator, loop-bench, model and sequencer source, and by
+small runs of the oscillator, the model closed at two times and the
+sequencer's worst path. This table keeps the cases taken with the loop
+benches, the model and the logic. The oscillator's and the pump's circuit
+cases (E5, E7, E11, E12, E14, E15 and the circuit half of E8) belong with
+the oscillator's next revision and stand on the pending list. Figures are
+from single ``signoff sim`` runs of the schematic unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model's step comparison closed the model at ``quiet`` and the
+       transistors at ``enable_delay``, so the model pumped two cycles
+       that the transistors never got. Two identical models closed these
+       two ways differ by 14.5 % of the step.
+     - serious
+     - The model closes at the deck's own enable time, from the measured
+       start frequency with the local gain at the lock point, and drives
+       the bench's trim.
+     - ``model_agreement``: 9.83 % at tt (transistor run), 43.66 % at
+       ss_hot on the ten cycles' 25.6 ps step (missed, pending). A unit
+       test reads 15.7 % between a model closed at the enable time and one
+       closed two cycles early.
+   * - E2
+     - Every loop bench drove trim 01, which the sequencer need not hold.
+     - serious
+     - Each loop bench reads the oscillator at the preset levels, takes
+       the trim from its counts by the sequencer's rule
+       (``benches/trim_rule.py``), drives it and prints it.
+     - Loop bench: trim 1 at tt (counts 1285 and 1250), 3 at ss_hot
+       (1274 and 1292), 0 at ff_cold. Spur bench: trim 1 at tt (1286 and
+       1252). Neither reads the review's 38.9 counts at tt, because each
+       counts its own settled oscillator (34 to 35 counts).
+   * - E3
+     - The tt run's start frequency was the held reading before the
+       correction, which used the 0.45 to 0.6 V secant and left about
+       1 MHz.
+     - moderate
+     - A second correction with the local gain, the start read over the 32
+       cycles before the close and printed, and the bench fails beyond
+       1 MHz. The linear model's residue beyond the run's end is printed
+       for both signs.
+     - Loop bench at tt: start +0.375 MHz, residue 12.33 and 14.37 ps.
+   * - E4
+     - The ss_hot settling run was read on the slow tail of its undershoot,
+       with the oscillator fitted by a secant and following vtune, from a
+       120 ps start and trim 1.
+     - serious
+     - The settling oscillator is fitted on settled trim points around the
+       lock point, follows the varactors' voltage through their gate feeds,
+       drives the sequencer's trim, and runs until three 8-cycle windows
+       agree within 1 ps. The ten transistor cycles start in lock, vtune
+       trimmed on the running oscillator within 1 MHz, with a 25 ps step.
+     - ``lock_corners`` at ss_hot: 22.43 ps after 78 cycles (missed,
+       pending); -14.7 ps at cycle 239 in a longer run. ``lock_start``
+       122.5 ps, ``lock_sign`` 1 with vtune and the error read together.
+   * - E6
+     - The worst lock path read 4.96 us at one phase and 5.08 us over 32.
+       The step down recounted the band below at mid, and the preset was
+       released 2 cycles after its select.
+     - serious
+     - A short reach steps straight to the neighbour's held count, the
+       amplitude step is repeated on the chosen band before the reach
+       count, every preset select waits 8 cycles, and the worst path runs
+       over 32 reference phases. The rail step and the acquisition time-out
+       have scenarios of their own.
+     - Scenarios on the fitted tt parameters: worst path 4.41 us over 32
+       phases (337 cycles at phase 0), rail step 3.97 us, time-out 5.12 us
+       after the pump enable.
+   * - E8
+     - The noise budget sent each core device's low-frequency noise through
+       the tail's pushing, and its core deck did not match the netlist.
+     - serious
+     - Each source's sensitivity is taken by an injection at its own node
+       in a run of the running oscillator, the core deck is built from
+       ``qvco_pair``, and the budget lists each device's share at the lock
+       points of the lowest and highest bandwidth.
+     - Budget at ss_hot: -90.4 and -91.1 dBc/Hz at 1 MHz, 48 % from the
+       tail reference amplifier's input pair, jitter 0.69 ps. The circuit
+       fixes are pending (``vco_phase_noise``).
+   * - E9
+     - The order deck's sine injections held their value before their
+       delay, so the deck had no operating point at ff_cold and five model
+       rows had no figure there.
+     - serious
+     - Injections exactly zero until they start, at the survey's measured
+       frequency; a failure of this deck fails only the figure it feeds.
+     - Model bench at ff_cold: lock_time, bandwidth, phase_margin, lor_flag
+       and startup_sequence given. A unit test covers the failing deck.
+   * - E10
+     - ``startup_sequence`` could not fail, because the directed share was
+       never fitted and a forced wrong start recovered by construction.
+     - serious
+     - The share and the recovery are fitted from transistor runs, and a
+       forced wrong start is held through every retry when they show no
+       recovery.
+     - Share 1.000 from 27, 27 and 30 starts at tt, ss_hot and ff_cold,
+       recovery 3 of 3. A unit test of an oscillator that never recovers
+       reads 33 %.
+   * - E13
+     - Model constants were not listed, the band-step settling came from
+       the injection's ring-down, the README's tt spur came from two vcp
+       levels, and the logic bench ran on default parameters.
+     - moderate
+     - The band-step settling from a band step (17.25, 21.5 and 14.75 ns),
+       the pump's output range from a ramp, the rest listed
+       (``model_constants``), the spur read at all three vcp, the logic
+       bench on the committed fitted tt set.
+     - Model bench; spur bench (-77.05, -65.92 and -73.86 dBc at tt);
+       logic bench.
+   * - C11
+     - A reference dropout late in a count was acted on before its restart
+       request arrived.
+     - serious
+     - A loss, or an unacknowledged request, restarts the search in every
+       state that holds or acts on a count, and ``cal_fail`` shows 14
+       cycles after its count.
+     - Logic bench cases lor_coarse, lor_reach_first, lor_reach_second,
+       lor_reach_late and lor_cal_fail (42 cases, none failing).
+   * - C15
+     - The budget was taken at one lock point, and lor wired into clk_ref4
+       without its synchroniser passed the logic bench.
+     - moderate
+     - The budget at the lowest and highest bandwidth; a structural check
+       of every crossing on the elaborated netlist.
+     - ``benches/logic_cdc.py`` in the logic bench: 18 crossings, none
+       unsynchronised, and a unit test catches lor wired straight in. It
+       also found the park request decoded from the state.
+   * - D2
+     - The worst path's own step budgets gave 5.12 us.
+     - serious
+     - 20-cycle coarse and 40-cycle reach counts, a short reach stepped
+       straight to the neighbour's held count.
+     - As E6.
+   * - D4
+     - An amplitude calibrated on band 4 can end at 0.39 or 0.66 V a side
+       on another band.
+     - serious
+     - The amplitude step is repeated on the chosen band and on any band a
+       reach step moves to, before its reach count.
+     - Logic bench cases amplitude_band_low and amplitude_band_high.
