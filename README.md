@@ -174,7 +174,7 @@ The amplitude deck releases the tail at code 0 on band 4 at 0.55 V and steps the
 
 `amp_low` first reads high at the calibrated code, and `amp_high` one code above it at ss_hot and two above at tt and ff_cold. The fit finds the slots from the code bits that the deck drove, and it puts a flag's rise on a code only when the slot before lasted at least 7.5 ns, so that a late flag from the code below would have shown there. Otherwise the fit fails. The fit reads the tank's swing and the tail current at the end of each code, the start-up time, and the thresholds of `amp_low` and `amp_high` as the swings of the last code below and the first code above each flag's rise, with the flag's delay after its code step. A flag that never rises lies above the top code's swing. A code that raises the swing by less than 2 % fails the fit, because the sequencer would then calibrate on a code that sets nothing. The bench still runs the model on the measured table and the design thresholds (0.45 V and 0.6 V) so that its figures show the consequence, and it exits with the failure.
 
-The tuning deck runs each point from its own operating point at the corner's calibrated code, for 5 ns from the directed start alone (6 ns at ss_hot, where band 0's frequency still moves by 8 MHz between the read windows of a 5 ns run), and reads the frequency over the last 1.5 ns against the 1.5 ns before. It surveys every band at 0.35 V and 0.75 V and band 4 at five levels from 0.3 V to 0.8 V. Every band that reaches 9.8, 10.0 or 10.2 GHz between the two reach levels can lock, and a second run of the deck adds 0.45, 0.55 and 0.65 V in each of them. The gain at 0.35, 0.55 and 0.75 V comes from second-order differences over those points, 0.1 V apart. `model/loop_linear.py` takes its lock points and their gain from these measured points only, and fails on a band that can lock without them. An LC fit fills the rest of the table that `rnm_qvco` reads, where no point was measured. Three more runs of 8.5 ns, in bands 0, 4 and 7, start in the wrong order under an injection, which rings for 7 ns, and show whether I ends up leading. The tuning decks start beside the amplitude deck. If it finds `amp_low` first at another code than the table's, they run again at the measured code.
+The tuning deck runs each point from its own operating point at the corner's calibrated code, for 5 ns from the directed start alone (6 ns at ss_hot, where band 0's frequency still moves by 8 MHz between the read windows of a 5 ns run), and reads the frequency over the last 1.5 ns against the 1.5 ns before. It surveys every band at 0.35 V and 0.75 V and band 4 at five levels from 0.3 V to 0.8 V. Every band that reaches 9.8, 10.0 or 10.2 GHz between the two reach levels can lock, and a second run of the deck adds 0.45, 0.55 and 0.65 V in each of them. The gain at 0.35, 0.55 and 0.75 V comes from second-order differences over those points, 0.1 V apart. `model/loop_linear.py` takes its lock points and their gain from these measured points only, and fails on a band that can lock without them. An LC fit fills the rest of the table that `rnm_qvco` reads, where no point was measured. Three more runs of 8.5 ns, in band 0 at 0.75 V, band 4 at 0.55 V and band 7 at 0.35 V, start in the wrong order under an injection at the survey's measured frequency of the point. The injection is exactly zero until it starts, so each run starts from the survey point's operating point, and the fit counts the runs that end with I leading. Every run from rest of the survey and the gain deck is a start of its own, and the share of them that ends with I leading gives the directed-start share (27 of 27 at tt and ss_hot, 30 of 30 at ff_cold). Where no forced start recovers, the model holds a forced wrong start through every retry, so startup_sequence reads below 100 %. A further run steps the bank from band 4 to band 3 at 0.55 V on the running oscillator, and its settling to within 5 MHz is the bank's settling in the model (17.25, 21.5 and 14.75 ns at tt, ss_hot and ff_cold). The trim deck ends with the held vcp ramped to vdd and to 0 V, and the level at which each pump's current halves is the pump's output limit in the model. If the order deck fails, the rest of the model still runs and gives its figures, and startup_sequence has none. A band step that cannot be read leaves lock_time without a figure in the same way. The model still takes preset_ohm (165 Ohm), the 20 fF wire loads on vcp and vtune, start_min_a and the thermal shift as constants, which `signoff/pending` lists. The tuning decks start beside the amplitude deck. If it finds `amp_low` first at another code than the table's, they run again at the measured code.
 
 The oscillator decks start with the HBTs at their oscillating temperature rise at the calibrated code. Heaters into the devices' thermal nodes hold that rise in the operating point and stop as the tail is released. An `.ic` on the thermal nodes is not used, because with it neither gmin nor source stepping found the operating point at ss_hot in band 0 at 0.75 V.
 
@@ -189,7 +189,7 @@ The bench runs two decks at a time, each ngspice on one thread, and starts the l
 | pump, divider, trim, monitor, filter | 5 |  | 1.7 | 1.8 | 1.9 |
 | jitter budget (kick run and `.noise`) | 5 |  | 2.8 | 2.8 | not reached |
 
-The bench took 12.8 minutes of wall time (22.7 minutes of CPU) at tt and 12.8 minutes (23.1 minutes of CPU) at ss_hot. At ff_cold the order deck's operating point is not found, so the bench gives no figure there (see `signoff/pending`). The other ff_cold minutes come from a run in which the injection started from zero.
+With the band step deck and the order deck waiting for the survey, the bench took 15.0, 14.9 and 23.8 minutes of wall time (25.7, 25.6 and 41.4 minutes of CPU) at tt, ss_hot and ff_cold in single runs on a machine loaded to 11 to 13 on 8 cores, before the noise budget ran two lock points. The budget now takes about 15 CPU-minutes a corner, two lock points side by side.
 
 The scenarios run the logic around the models at every target, reference phase and starting band, and a lock case fails when it ends with `amp_short` or the `amp_high` alarm set. The lock time is the worst of these and of the worst path the logic can take: the first two directed starts held in the wrong order, `amp_low` first at the top code, every trial band above a 9.8 GHz target so that band 0 is counted, and band 1 kept but short of the target, so that the reach check steps down to band 0 and counts it again. The corner's table is cut below mid window for this, and band 0 is stretched above it where it would not reach the target, so the path is one that the logic can take on some oscillator rather than on the corner's own. The worst path's cases print the clk_ref4 cycles of each sequencer state. `model/noise_budget.py` estimates the jitter.
 
