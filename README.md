@@ -178,16 +178,16 @@ The tuning deck runs each point from its own operating point at the corner's cal
 
 The oscillator decks start with the HBTs at their oscillating temperature rise at the calibrated code. Heaters into the devices' thermal nodes hold that rise in the operating point and stop as the tail is released. An `.ic` on the thermal nodes is not used, because with it neither gmin nor source stepping found the operating point at ss_hot in band 0 at 0.75 V.
 
-The bench runs two decks at a time, each ngspice on one thread, and starts the longest first. The survey and the gain runs are each split into two interleaved parts. The fit waits for every deck, and then the scenarios, the linear analysis and the jitter budget run side by side. The minutes below come from single runs with `signoff sim` on a machine shared with other runs (a load of 6 to 9 on 8 cores):
+The bench runs two decks at a time, each ngspice on one thread, and starts the longest first. The survey and the gain runs are each split into two interleaved parts. The fit waits for every deck, and then the scenarios, the linear analysis and the jitter budget run side by side. The minutes below come from single runs with `signoff sim` (tt_3, ss_hot_3 and ff_cold_2 of the bench as it now stands, before the budget's two lock points) on a machine shared with other runs (a load of 11 to 13 on 8 cores):
 
 | Deck | Runs | Simulated | Minutes of one core, tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| amplitude | 1 | 50 ns | 4.4 | 3.9 | 5.6 |
-| order | 3 | 8.5 ns each | 1.9 | 1.8 | fails |
-| survey | 21 | 5 ns each, 6 ns at ss_hot | 8.5 | 9.5 | 11.3 |
-| gain | 3 for each band that can lock and is not band 4 | as the survey | 2.8 | 2.9 | 4.4 |
-| pump, divider, trim, monitor, filter | 5 |  | 1.7 | 1.8 | 1.9 |
-| jitter budget (kick run and `.noise`) | 5 |  | 2.8 | 2.8 | not reached |
+| amplitude | 1 | 50 ns | 4.5 | 4.0 | 5.7 |
+| order | 3 | 8.5 ns each | 2.0 | 1.8 | 2.6 |
+| band step | 1 | 37 ns (38 ns at ss_hot) | 2.7 | 2.5 | 3.0 |
+| survey | 21 | 5 ns each, 6 ns at ss_hot | 8.3 | 9.5 | 12.2 |
+| gain | 3 for each band that can lock and is not band 4 | as the survey | 2.3 | 3.0 | 4.8 |
+| scenarios |  |  | 0.8 | 0.6 | 0.6 |
 
 With the band step deck and the order deck waiting for the survey, the bench took 15.0, 14.9 and 23.8 minutes of wall time (25.7, 25.6 and 41.4 minutes of CPU) at tt, ss_hot and ff_cold in single runs on a machine loaded to 11 to 13 on 8 cores, before the noise budget ran two lock points. The budget now takes about 15 CPU-minutes a corner, two lock points side by side.
 
