@@ -399,14 +399,18 @@ def quadrature_lag(t, vi, vq, start):
     return float((later[0] - edges_i[0]) / (edges_i[1] - edges_i[0]))
 
 
+def read_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+
+
 def read_points(folder):
     """The (band, vtune) list that a tuning deck ran, in its order."""
     path = os.path.join(folder, "points.json")
-    try:
-        with open(path) as handle:
-            points = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise FitError(f"{path}: {error}") from None
+    points = read_json(path)
     if not isinstance(points, list) or not points or not all(
             isinstance(point, list) and len(point) == 2 for point in points):
         raise FitError(f"{path}: expected a list of [band, vtune] pairs")
@@ -569,11 +573,7 @@ def reduce_band_step(folder, step_at):
     window lies within OSC_SETTLE_BAND of the run's final frequency, itself checked against the
     window before it."""
     path = os.path.join(folder, "points.json")
-    try:
-        with open(path) as handle:
-            points = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise FitError(f"{path}: {error}") from None
+    points = read_json(path)
     if not (isinstance(points, list) and len(points) == 1 and isinstance(points[0], list) and len(points[0]) == 3):
         raise FitError(f"{path}: expected one [band, vtune, new band] step")
     band, vtune, after = int(points[0][0]), float(points[0][1]), int(points[0][2])
