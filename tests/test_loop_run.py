@@ -306,3 +306,24 @@ def test_tail_on_time_per_corner():
 def test_end_turn_frequency_keeps_its_digits_on_the_deck():
     deck = loop_run.set_params(".param f_turn=1e10 hold=20n\n", {"f_turn": f"{loop_run.end_turn_frequency():.10e}"})
     assert float(deck.split("f_turn=")[1].split()[0]) == loop_run.end_turn_frequency()
+
+
+def test_whole_run_priority_is_raised_or_kept(monkeypatch, capsys):
+    levels = {"now": 0}
+    monkeypatch.setattr(loop_run.os, "getpriority", lambda which, who: levels["now"])
+
+    def set_priority(which, who, value):
+        levels["now"] = value
+
+    monkeypatch.setattr(loop_run.os, "setpriority", set_priority)
+    assert loop_run.favour_whole_run(5) is True
+    assert levels["now"] == -5
+    assert "raised by 5" in capsys.readouterr().out
+
+    def refuse(which, who, value):
+        raise PermissionError(1, "Operation not permitted")
+
+    monkeypatch.setattr(loop_run.os, "setpriority", refuse)
+    assert loop_run.favour_whole_run(5) is False
+    assert levels["now"] == -5
+    assert "kept at the default" in capsys.readouterr().out
