@@ -58,11 +58,13 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Loss of reference flagged after the last reference edge (single run) | 13.7 periods | 14.7 periods | no figure | at most 16 periods | model |
 | Start-ups that end with I leading Q (single run) | 100 % | 100 % | no figure | 100 % | model |
 
-The transistor loop at tt runs the whole deck: every block as transistors, 45 closed reference cycles after a 110 ps start error, with the band and preset that its own calibration found on the oscillator at that corner. The run starts from a supply ramp with the filter held at the preset and turns the tail on 60 ns after the ramp, once the bias block's vbt has stayed within 1 mV for 10 ns (from 30.4, 48.0 and 43.0 ns at tt, ss_hot and ff_cold). It reads the running oscillator 28 ns after tail-on, moves the preset onto 10 GHz with the calibration's gain, and closes the loop 6 ns later, after the pump has reported ready (32.2, 39.9 and 25.7 ns after the ramp). The 45 cycles run past the peak of the undershoot lobe (12.26 ps at cycle 30 at tt), so the last 8 cycles fall from 10.30 to 8.25 ps. The preset correction and the preset are presets of the bench, not of the IP. At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it: the lock figure comes from a 100-cycle settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider fitted to that corner's calibration and the banks' measured vtune load, which starts at exactly 10 GHz as a preset of the bench, and the count, the correction's sign and the start error come from ten transistor reference cycles started with the same preset correction. The ss_hot settling run still moves by about 0.15 ps a cycle toward zero in its last window, so its 19.40 ps reads high and has little margin. Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside the corners' settling runs and has not been redrawn.
+The transistor loop at tt runs the whole deck: every block as transistors, 45 closed reference cycles after a 110 ps start error, with the band, preset and pump trim that its own calibration found on the oscillator at that corner. The calibration holds vtune at the sequencer's mid preset (0.55 V) and then at the window end that the reach check would choose (0.35 V when the mid count is above 1280, else 0.75 V), each for long enough that the varactor gate feeds have settled (48 ns at the end), counts the oscillator as the sequencer does, and takes the trim from the two counts by the sequencer's rule (`benches/trim_rule.py`). The run starts from a supply ramp with the filter held at the preset and turns the tail on 45 ns after the ramp at tt and 60 ns at ss_hot and ff_cold, once the bias block's vbt has stayed within 1 mV for 10 ns (from 30.4, 48.0 and 43.0 ns). It reads the running oscillator 28 ns after tail-on, moves the preset with the calibration's gain, reads it again 16 ns later, moves it once more with the local gain of the first move, and closes the loop after the pump has reported ready. The start frequency is read over the 32 cycles before the close, printed, and the run fails when it lies more than 1 MHz from 10 GHz. The bench prints the linear model's residue beyond the run's end for both signs of the step at that lock point, trim and start. The preset corrections and the preset are presets of the bench, not of the IP.
 
-The loop figures above come from single `signoff sim` runs of the loop bench (folders r4) on a machine shared with other runs. The sign-off run of commit f0d1a23 (`bash .ci/run` on a clean clone, 89.2 minutes, the tt transistor run 84.0 minutes of it) gave the same figures, with 19.57 % for the model at ss_hot (19.56 % in the post-processing run again by hand). The ss_hot run stopped in its post-processing on the divider count that is now repaired, and its count, sign, start error and model figure come from the repaired post-processing and model step run again on that run's own records.
+At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it. Ten transistor reference cycles start in lock: the oscillator thermally settled, vtune trimmed on the running transistor oscillator until a reading lies within 1 MHz of 10 GHz (each reading two 32-cycle windows that agree within 0.3 MHz), and the loop closed with the reference 25 ps behind fb. They give the count and the correction's sign, read from the directions of vtune and of the error together. The lock figure comes from a settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider. Its oscillator is fitted on the ten-cycle run's settled trim readings around the lock point, follows the varactors' own voltage through their gate feeds, and drives the calibration's trim. It starts 120 ps from lock, which is lock_start's figure at those corners, and runs until three consecutive 8-cycle windows agree within 1 ps (at most 320 cycles). The model's step comparison runs the real-number model on the same step as the transistor run it is compared with: closed at the transistor deck's own enable time, from the start frequency measured on the running oscillator, with the local gain at the lock point and the bench's trim. Closing the model two cycles earlier, as the comparison once did, moves it by 15.7 % of the step on the typical parameters (a unit test holds this). Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside earlier settling runs and has not been redrawn.
 
-In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band and preset voltage come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
+LOOP_RUNS_PLACEHOLDER
+
+In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band, preset voltage and trim come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
 ## Oscillator
 
