@@ -34,6 +34,11 @@ LEAST_CYCLES = 32
 AGREE_PS = 1.0
 AGREE_PAIRS = 2
 
+# The deck stops on its own edge times, and the bench checks the agreement again on the written
+# record, whose interpolation moved an edge by 0.001 ps at ff_cold (1.0009 ps read where the deck
+# stopped on 1.0000 ps). The deck therefore stops this far inside the limit.
+READ_MARGIN_PS = 0.02
+
 # Points that the oscillator is fitted on lie within this of the lock point
 LOCAL_SPAN = 0.05
 LOCAL_MIN_SPREAD = 0.008
@@ -427,7 +432,7 @@ def settling_run(folder, band, points, trim, cycles=CYCLES, options=""):
         "cycles": str(int(cycles)),
         "least": str(LEAST_CYCLES),
         "window": str(WINDOW),
-        "agree": f"{AGREE_PS * 1e-12:.3e}",
+        "agree": f"{(AGREE_PS - READ_MARGIN_PS) * 1e-12:.3e}",
     }
     simulate(folder, "loop_settle", settle_deck(values, options), "loop.dat")
     try:

@@ -1077,3 +1077,13 @@ high (1269 and 406 MHz/V against 1143 and 350 MHz/V on settled tuning
 points at tt). The bench now reads tuning points with band and vtune in the
 operating point and the HBT temperatures settled by repeated runs at mid,
 and ref_spur moved from -65.03 to -65.92 dBc at tt.
+
+Settling run's agreement read again past its limit
+--------------------------------------------------
+
+At ff_cold the settling deck stopped at cycle 128 on 1.0000 ps of window
+agreement from its own edge times, and the bench, reading the agreement
+again from the written record, found 1.0009 ps and failed the run, so the
+sign-off run of e6589d5 had no loop figure at ff_cold. The deck now stops
+0.02 ps inside the 1 ps limit. A settling run alone on that run's trim
+points then stopped at cycle 130, read 0.963 ps again and 3.57 ps worst.
