@@ -15,7 +15,7 @@ Every leaf block is one hand-written SPICE subcircuit in `blocks/`, on the kit's
 
 ## Results
 
-Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. Unless a row says otherwise, it comes from the sign-off run of commit ad6d243 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side). The run took 94.6 minutes (670 CPU-minutes). In the sign-off run the model bench ran past its 45 minutes before the fit, so the model rows come from single runs of the bench, which now takes about 13 minutes (see Model below). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic. The pump's tt and ff_cold figures come from `signoff sim` runs of the pump bench as merged.
+Every figure below comes from schematic simulation (junction areas from the kit's defaults, wire loads estimated), and none from an extracted layout. The loop, model, spur and logic rows come from the sign-off run of commit e6589d5 (`bash .ci/run` on a clean clone with an empty HOME, the three corners side by side, 91.1 minutes and 666 CPU-minutes), unless a row says otherwise. The other rows come from the sign-off run of commit ad6d243 (94.6 minutes, 670 CPU-minutes). The run of e6589d5 reproduced them, except the oscillator's stress figures, which moved in the fourth digit with the qvco bench's shorter level runs (tank_stress 1.3257 V at ff_cold, hbt_vce 2.2498 V, hbt_vbc 0.6127 V, worst corners). The settling run's oscillator and dividers are behavioural. Figures marked (single run) come from one run of that bench with `signoff sim`, or of the designers' own decks of the same blocks, outside the sign-off run, on the same schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
