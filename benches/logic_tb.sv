@@ -582,18 +582,25 @@ module logic_tb;
     end
   endtask
 
-  // reference step at the preset release, so the loop rails during acquisition
-  // The step must carry the target past the top of the chosen band from its mid-window lock point.
-  task automatic case_rail_acquire(input real step);
-    integer first_band;
+  // wait up to 6 us for the pump enable
+  task automatic wait_pump_enable;
     begin
-      reset_and_release(312.5e6);
       fork : pump_enable
         @(posedge logic_cp_en);
         #6e-6;
       join_any
       disable pump_enable;
       require(logic_cp_en === 1'b1, "pump never enabled");
+    end
+  endtask
+
+  // reference step at the preset release, so the loop rails during acquisition
+  // The step must carry the target past the top of the chosen band from its mid-window lock point.
+  task automatic case_rail_acquire(input real step);
+    integer first_band;
+    begin
+      reset_and_release(312.5e6);
+      wait_pump_enable();
       first_band = band;
       ref_hz = 312.5e6 * (1.0 + step);
       $display("  reference stepped %.1f%% at %.3f us in band %0d", 100.0 * step, since_release_us(), first_band);
@@ -636,12 +643,7 @@ module logic_tb;
   task automatic case_rail_end(input real hz, input real step, input integer expect_band);
     begin
       reset_and_release(hz);
-      fork : pump_enable
-        @(posedge logic_cp_en);
-        #6e-6;
-      join_any
-      disable pump_enable;
-      require(logic_cp_en === 1'b1, "pump never enabled");
+      wait_pump_enable();
       require(band == expect_band, $sformatf("acquiring in band %0d, expected %0d", band, expect_band));
       ref_hz = hz * (1.0 + step);
       $display("  reference stepped %.1f%% at %.3f us in band %0d", 100.0 * step, since_release_us(), band);
