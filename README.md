@@ -228,15 +228,15 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp` | calibration of band and preset vtune on the thermally preset transistor oscillator, then the whole transistor loop from a supply ramp, with heaters holding the HBT temperatures until the tail turns on after the bias has settled; at tt the held oscillator is read 28 ns after the tail turns on and the preset is moved onto 10 GHz with the calibration's gain, and the loop closes on a ready pump with the reference 110 ps behind fb for 30 reference cycles; at ss_hot and ff_cold the two-run scheme: a 100-cycle settling run with the oscillator and dividers behavioural (`benches/loop_settle.py`, `loop_settle.sp`), fitted to the calibration and the measured varactor load, then ten transistor cycles from the settled vtune. Beside the transistor run it measures the blocks for the model, and then it runs the real-number model on the same phase step from the same preset and compares the two, cycle by cycle |
-| model | `benches/model_run.py` with `benches/model_*.sp` | the block decks at the corner, the fit to `params.json`, the logic around the real-number models in Icarus (lock time over three targets, four reference phases and three oscillator starts, loss-of-reference flag over eight stop cases, 64 seeded start-ups), the linear analysis at every lock point and the jitter budget |
-| logic | `benches/logic_run.py` with `benches/logic_tb.sv` | the self-checking logic bench around the models at tt, 32 cases |
+| loop | `benches/loop_run.py` with `loop_calibrate.sp`, `loop_main.sp`, `loop_short.sp`, `loop_settle.sp` | calibration of band, preset vtune and pump trim on the thermally preset transistor oscillator at the sequencer's preset levels, then from a supply ramp: at tt the whole transistor loop, 45 cycles from a 110 ps step with the start measured within 1 MHz; at ss_hot and ff_cold ten transistor cycles started in lock on a 25 ps step and a settling run on the oscillator fitted at the lock point; count, correction sign, power at tt, and the model's comparison on the same step |
+| model | `benches/model_run.py` with `benches/model_*.sp` | the block decks at the corner (amplitude, survey and gain, order starts, band step, pump, trim, divider, monitor, filter), the fit to `params.json`, the logic around the real-number models in Icarus (lock time over three targets, 32 reference phases on the worst path and three oscillator starts, the rail step and the acquisition time-out, loss-of-reference flag over eight stop cases, 64 seeded start-ups), the linear analysis at every lock point and the jitter budget at the lock points of the lowest and highest bandwidth |
+| logic | `benches/logic_run.py` with `benches/logic_tb.sv`, `benches/logic_cdc.py` | the self-checking logic bench around the models on the fitted tt parameters, 42 cases, one of them the structural check of every clock-domain crossing |
 | logic_reset | `benches/logic_reset_run.py` with `benches/logic_reset_tb.sv` | outputs of the logic that are unknown after reset in Icarus, with and without a reference |
-| spur | `benches/spur_run.py` | at vcp 0.35, 0.55 and 0.75 V: the oscillator's gain measured there, the transistor PFD, pump and filter locked on it with the banks' varactor load and settled (phase drift under 1 ps and spur change under 1 dB between the last two 8-cycle windows), and the vtune ripple at the reference and its harmonics as FM sidebands; the worst vcp is the figure |
+| spur | `benches/spur_run.py` | the oscillator read on settled tuning points at mid, at the reach end that the sequencer's rule picks and around each lock point, the pump trim from those counts by the sequencer's rule; then at vcp 0.35, 0.55 and 0.75 V the transistor PFD, pump and filter locked on the local gain with the banks' varactor load and settled (phase drift under 1 ps and spur change under 1 dB between the last two 8-cycle windows), and the vtune ripple at the reference and its harmonics as FM sidebands; the worst vcp is the figure |
 | qvco | `benches/qvco_run.py` with `benches/qvco.sp` | short runs side by side, each the oscillator with its pre-buffers and every real and dummy load from the bias block, with band, vtune and tail code at their levels in the operating point and the HBT thermal nodes preset, read once two windows agree: the calibrated tail code in bands 0, 4 and 7 and the amplitude there, the tuning ends of all 8 bands at the calibrated code, the tank stress and HBT stress at that code and one above, and the order from I-leading and Q-leading starts at codes 0 and 7 |
 | qvco_tank | `benches/qvco_tank.sp` | AC run of the passive tank at bands 0, 4 and 7: its parallel resistance at resonance, the coupling phase, and each loader's share by removing one at a time |
 | qvco_tail | `benches/qvco_tail.sp` | the tail from the bias block after a supply ramp: current at each code, settling after the enable, a code step and a kick, and the dip on vbt |
-| amp_det | `benches/amp_det.sp` | the peak detector on 10 GHz sines through 225 Ohm around vcc: trip and release amplitudes of amp_low and amp_high on slow ramps, and amp_low's settling after a step across its threshold |
+| amp_det | `benches/amp_det.sp` | the peak detector on 10 GHz sines through 225 Ohm around vcc: amp_low's settling after steps across its threshold, then the trip amplitudes of amp_low and amp_high on a slow rising ramp |
 | startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block at tail code 3: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
 | pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4 |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
