@@ -578,8 +578,8 @@ sequencer's worst path. This table keeps the cases taken with the loop
 benches, the model and the logic. The oscillator's and the pump's circuit
 cases (E5, E7, E11, E12, E14, E15 and the circuit half of E8) belong with
 the oscillator's next revision and stand on the pending list. Figures are
-from single ``signoff sim`` runs of the schematic unless the row names
-another run.
+from the sign-off run of commit e6589d5 (schematic, clean clone) unless
+the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -599,19 +599,20 @@ another run.
      - The model closes at the deck's own enable time, from the measured
        start frequency with the local gain at the lock point, and drives
        the bench's trim.
-     - ``model_agreement``: 9.83 % at tt (transistor run), 43.66 % at
-       ss_hot on the ten cycles' 25.6 ps step (missed, pending). A unit
-       test reads 15.7 % between a model closed at the enable time and one
-       closed two cycles early.
+     - ``model_agreement``: 4.64 % at tt (transistor run), 32.74 % at
+       ss_hot on the ten cycles' 24.7 ps step (missed, pending), 19.88 % at
+       ff_cold on that run's records read afterwards. A unit test reads
+       15.7 % between a model closed at the enable time and one closed two
+       cycles early.
    * - E2
      - Every loop bench drove trim 01, which the sequencer need not hold.
      - serious
      - Each loop bench reads the oscillator at the preset levels, takes
        the trim from its counts by the sequencer's rule
        (``benches/trim_rule.py``), drives it and prints it.
-     - Loop bench: trim 1 at tt (counts 1285 and 1250), 3 at ss_hot
-       (1274 and 1292), 0 at ff_cold. Spur bench: trim 1 at tt (1286 and
-       1252). Neither reads the review's 38.9 counts at tt, because each
+     - Loop bench: trim 1 at tt (counts 1284 and 1250), 3 at ss_hot
+       (1274 and 1292), 0 at ff_cold (1294 and 1255). Spur bench: trim 1
+       at tt (1286 and 1252). Neither reads the review's 38.9 counts at tt, because each
        counts its own settled oscillator (34 to 35 counts).
    * - E3
      - The tt run's start frequency was the held reading before the
@@ -622,7 +623,8 @@ another run.
        cycles before the close and printed, and the bench fails beyond
        1 MHz. The linear model's residue beyond the run's end is printed
        for both signs.
-     - Loop bench at tt: start +0.375 MHz, residue 12.33 and 14.37 ps.
+     - Loop bench at tt: start +0.281 MHz, residue 11.31 and 12.61 ps for
+       the two signs, lock 6.10 ps.
    * - E4
      - The ss_hot settling run was read on the slow tail of its undershoot,
        with the oscillator fitted by a secant and following vtune, from a
@@ -633,9 +635,11 @@ another run.
        drives the sequencer's trim, and runs until three 8-cycle windows
        agree within 1 ps. The ten transistor cycles start in lock, vtune
        trimmed on the running oscillator within 1 MHz, with a 25 ps step.
-     - ``lock_corners`` at ss_hot: 22.43 ps after 78 cycles (missed,
-       pending); -14.7 ps at cycle 239 in a longer run. ``lock_start``
-       122.5 ps, ``lock_sign`` 1 with vtune and the error read together.
+     - ``lock_corners`` at ss_hot: 22.53 ps after 76 cycles (missed,
+       pending); -14.7 ps at cycle 239 in a longer single run. At ff_cold
+       the run gave no figure (see the failures document); the repaired
+       settling run alone read 3.57 ps. ``lock_start`` 122.5 ps at
+       ss_hot, ``lock_sign`` 1 with vtune and the error read together.
    * - E6
      - The worst lock path read 4.96 us at one phase and 5.08 us over 32.
        The step down recounted the band below at mid, and the preset was
@@ -646,9 +650,9 @@ another run.
        count, every preset select waits 8 cycles, and the worst path runs
        over 32 reference phases. The rail step and the acquisition time-out
        have scenarios of their own.
-     - Scenarios on the fitted tt parameters: worst path 4.41 us over 32
-       phases (337 cycles at phase 0), rail step 3.97 us, time-out 5.12 us
-       after the pump enable.
+     - ``lock_time`` 4.39, 4.39 and 4.53 us at tt, ss_hot and ff_cold over
+       32 phases; rail step 4.15, 4.12 and 5.03 us; time-out 5.12 us after
+       the pump enable.
    * - E8
      - The noise budget sent each core device's low-frequency noise through
        the tail's pushing, and its core deck did not match the netlist.
@@ -657,8 +661,9 @@ another run.
        in a run of the running oscillator, the core deck is built from
        ``qvco_pair``, and the budget lists each device's share at the lock
        points of the lowest and highest bandwidth.
-     - Budget at ss_hot: -90.4 and -91.1 dBc/Hz at 1 MHz, 48 % from the
-       tail reference amplifier's input pair, jitter 0.69 ps. The circuit
+     - Budget at ss_hot (model bench, single run): -90.4 and -91.1 dBc/Hz
+       at 1 MHz, 48 % from the tail reference amplifier's input pair;
+       jitter 0.69 ps in the sign-off run. The circuit
        fixes are pending (``vco_phase_noise``).
    * - E9
      - The order deck's sine injections held their value before their
@@ -677,7 +682,8 @@ another run.
        forced wrong start is held through every retry when they show no
        recovery.
      - Share 1.000 from 27, 27 and 30 starts at tt, ss_hot and ff_cold,
-       recovery 3 of 3. A unit test of an oscillator that never recovers
+       recovery 3 of 3 (model bench, single runs); startup_sequence 100 %
+       at every corner. A unit test of an oscillator that never recovers
        reads 33 %.
    * - E13
      - Model constants were not listed, the band-step settling came from
@@ -688,7 +694,7 @@ another run.
        the pump's output range from a ramp, the rest listed
        (``model_constants``), the spur read at all three vcp, the logic
        bench on the committed fitted tt set.
-     - Model bench; spur bench (-77.05, -65.92 and -73.86 dBc at tt);
+     - Model bench; spur bench (-77.05, -65.91 and -73.86 dBc at tt);
        logic bench.
    * - C11
      - A reference dropout late in a count was acted on before its restart
