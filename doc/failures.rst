@@ -1087,3 +1087,14 @@ again from the written record, found 1.0009 ps and failed the run, so the
 sign-off run of e6589d5 had no loop figure at ff_cold. The deck now stops
 0.02 ps inside the 1 ps limit. A settling run alone on that run's trim
 points then stopped at cycle 130, read 0.963 ps again and 3.57 ps worst.
+
+Band step read before the directed start settled
+------------------------------------------------
+
+The model's first band-step deck stepped the bank 3 ns after the start and
+read it 25 ns later. At ss_hot band 4 was still moving at the step (9.99,
+9.74 and 9.79 GHz in the 1 ns windows before it) and still fell by 0.66 to
+0.9 MHz a nanosecond at the end, so the settling could not be read and the
+bench withheld lock_time (model bench, single run). The step now comes 5 ns
+after the start (6 ns at ss_hot) and is read for 32 ns, and gives 17.25,
+21.5 and 14.75 ns at tt, ss_hot and ff_cold.

@@ -139,7 +139,7 @@ Release reset 1 us or more after the supplies are up, because the preset levels 
 | Acquire | preset released and pump enabled on the same edge once `cp_ready` is read | 1 |
 | Lock | `in_window` on 32 cycles in a row sets `locked`, and the park latch then opens the gates | 32 or more after the loop settles |
 
-Every preset select waits 8 cycles before a count window opens or the pump is enabled, and every band or tail code step waits 2 cycles before a window opens. The worst path (three kicks, tail code 7, coarse counts in bands 4, 2, 1 and 0, and a reach check that steps from band 1 to band 0) takes 337 cycles at reference phase 0.
+Every preset select waits 8 cycles before a count window opens or the pump is enabled, and every band or tail code step waits 2 cycles before a window opens. The worst path (three kicks, tail code 7, coarse counts in bands 4, 2, 1 and 0, and a reach check that steps from band 1 to band 0) takes 337 cycles at reference phase 0 in the model's scenarios on the fitted tt parameters.
 
 A count is valid only if the reference ran through its whole window. A loss of reference, or a loss request that the sequencer has not yet acknowledged, restarts the search from its first count in every state that holds or acts on a count: the counts, the amplitude step, the preset, the first 8 cycles of acquisition and `cal_fail`. The whole search restarts rather than one count, because a loss reaches clk_ref4 up to about 10 cycles after the window in which it fell. For the same reason `cal_fail` shows only 14 cycles after the failed count, so a loss reported late still voids it. A gap of one or two reference periods sets no `lor` (the detector's threshold), and a count that such a gap stretches is acted on.
 
