@@ -727,3 +727,9 @@ the row names another run.
      - The amplitude step is repeated on the chosen band and on any band a
        reach step moves to, before its reach count.
      - Logic bench cases amplitude_band_low and amplitude_band_high.
+   * - T1
+     - The pump's mismatch and static offset rows named no trim; the pump
+       bench drives trim 1 only.
+     - moderate
+     - The rows say trim 1 and what trims 2 and 3 exceed.
+     - README results table; ``lock_corners`` pending row.

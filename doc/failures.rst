@@ -1031,9 +1031,11 @@ passes -20 ps near cycle 97 and reads -14.7 ps at cycle 239, still moving.
 The standing error near -14 ps is far beyond the pump bench's -4.45 ps at
 0.55 V at trim 1, and the ten transistor cycles fall from -25.6 to -19.0 ps
 where the model falls to -7.9 ps, so at trim 3 the loop has a larger offset
-and a lower gain than the model gives it. The pump's offset and charge gain
-at trim 3 are not measured yet (the pump bench reads trim 1), and the fix
-belongs with the pump's handover repair and the spread varactor bias.
+and a lower gain than the model gives it. At trim 3 the pump's static
+offset exceeds 5 ps and its held mismatch exceeds 1 % near vcp 0.8 V at
+ss_hot; its charge gain at trim 3 is not measured (the pump bench runs
+trim 1 only). The fix belongs with the pump's handover repair and the
+spread varactor bias.
 
 Ten cycles at ff_cold stopped in their trim readings
 ----------------------------------------------------

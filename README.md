@@ -43,8 +43,8 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | amp_low and amp_high trip, a side (single run) | 0.451, 0.603 V | 0.447, 0.604 V | 0.449, 0.598 V | within 5 % of 0.45 and 0.6 V | amp_det |
 | amp_low settled after a step (single run) | 4.75 ns | 5.69 ns | 4.27 ns | at most 51.2 ns | amp_det |
 | Tail at codes 0 and 7 | 3.01, 9.28 mA | 2.71, 8.36 mA | 3.33, 10.26 mA |  | qvco_tail |
-| Pump up/down mismatch, vcp 0.3 to 0.8 V | 0.17 % | 0.38 % | 0.13 % | at most 1 % | pump |
-| Static offset in lock at vcp 0.35, 0.55 and 0.75 V | -3.61, -1.18, +3.47 ps | -7.48 (missed), -4.45, +3.65 ps | -1.31, +0.75, +3.26 ps | within 5 ps | pump |
+| Pump up/down mismatch, vcp 0.3 to 0.8 V, at trim 1 (at ss_hot it exceeds 1 % near vcp 0.8 V at trims 2 and 3) | 0.17 % | 0.38 % | 0.13 % | at most 1 % | pump |
+| Static offset in lock at vcp 0.35, 0.55 and 0.75 V, at trim 1 (at trim 3 it exceeds 5 ps at every corner) | -3.61, -1.18, +3.47 ps | -7.48 (missed), -4.45, +3.65 ps | -1.31, +0.75, +3.26 ps | within 5 ps | pump |
 | Pump charge gain on short pulses, worst vcp | 0.959 | 0.942 | 0.981 | at least 0.9 | pump |
 | Pump bias ready after the supply ramp | 32.2 ns | 45.3 ns | 25.7 ns | at most 50 ns | pump |
 | Reference spur, worst of vcp 0.35, 0.55 and 0.75 V, at the trim of the sequencer's rule | -65.91 dBc at 0.55 V (trim 1) | -61.49 dBc (trim 1) | -71.50 dBc (trim 0) | at most -45 dBc | spur |
@@ -238,7 +238,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 | qvco_tail | `benches/qvco_tail.sp` | the tail from the bias block after a supply ramp: current at each code, settling after the enable, a code step and a kick, and the dip on vbt |
 | amp_det | `benches/amp_det.sp` | the peak detector on 10 GHz sines through 225 Ohm around vcc: amp_low's settling after steps across its threshold, then the trip amplitudes of amp_low and amp_high on a slow rising ramp |
 | startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block at tail code 3: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
-| pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4 |
+| pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4, every pump at trim 1 |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
