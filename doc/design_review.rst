@@ -732,4 +732,4 @@ the row names another run.
        bench drives trim 1 only.
      - moderate
      - The rows say trim 1 and what trims 2 and 3 exceed.
-     - README results table; ``lock_corners`` pending row.
+     - No bench; the pump bench runs trim 1 only.

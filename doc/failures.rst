@@ -1100,3 +1100,17 @@ read it 25 ns later. At ss_hot band 4 was still moving at the step (9.99,
 bench withheld lock_time (model bench, single run). The step now comes 5 ns
 after the start (6 ns at ss_hot) and is read for 32 ns, and gives 17.25,
 21.5 and 14.75 ns at tt, ss_hot and ff_cold.
+
+Loop bench at ff_cold stopped by its time-out
+---------------------------------------------
+
+In two sign-off runs of commit 7e2b4db (clean clones, 112 minutes wall,
+795 and 802 CPU-minutes on 8 cores) the loop bench at ff_cold was stopped
+by its 110-minute time-out, so lock_count, lock_sign, lock_start,
+lock_corners and model_agreement had no value there. Its calibration took
+43 minutes and its ten transistor cycles had not ended, because under a
+load of 13 to 16 the ff_cold and ss_hot runs got 55 to 65 % of a core
+while the tt run, raised in priority, had a whole core, and the model bench
+needed 56 to 58 of its 60 minutes. The sign-off's CPU is about 800
+CPU-minutes, near 100 minutes on 8 cores at best. Not fixed yet: the fix is
+the cut in the sign-off's CPU.

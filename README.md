@@ -65,7 +65,7 @@ The transistor loop at tt runs the whole deck: every block as transistors, 45 cl
 
 At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it. Ten transistor reference cycles start in lock: the oscillator thermally settled, vtune trimmed on the running transistor oscillator until a reading lies within 1 MHz of 10 GHz (each reading two 32-cycle windows that agree within 0.3 MHz), and the loop closed with the reference 25 ps behind fb. They give the count and the correction's sign, read from the directions of vtune and of the error together. The lock figure comes from a settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider. Its oscillator is fitted on the ten-cycle run's settled trim readings around the lock point, follows the varactors' own voltage through their gate feeds, and drives the calibration's trim. It starts 120 ps from lock, which is lock_start's figure at those corners, and runs until three consecutive 8-cycle windows agree within 1 ps (at most 320 cycles). The model's step comparison runs the real-number model on the same step as the transistor run it is compared with: closed at the transistor deck's own enable time, from the start frequency measured on the running oscillator, with the local gain at the lock point and the bench's trim. Closing the model two cycles earlier, as the comparison once did, moves it by 15.7 % of the step on the typical parameters (a unit test holds this). Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside earlier settling runs and has not been redrawn.
 
-The loop figures above come from the sign-off run of commit e6589d5 (`bash .ci/run` on a clean clone with an empty HOME, 91.1 minutes wall, 666 CPU-minutes, the three corners side by side). At tt the transistor run starts 0.281 MHz fast and reads 6.10 ps over its last 8 cycles, where the linear model at the same lock point, trim and start reads 11.31 and 12.61 ps for the two signs of the step. The transistor lobe peaks at 7.10 ps at cycle 31 and the model's at 10.40 ps at cycle 36, so the model's step comparison (4.64 %) is set by the lobe. Why the transistor lobe is lower than both models is not yet split. At ss_hot the settling run stops at cycle 76 with 22.53 ps, on a slow tail toward a standing error near -14 ps at trim 3, and the model's comparison on the ten cycles reads 32.74 %: both are on `signoff/pending` with their cause. At ff_cold the ten transistor cycles ran (count 32 and the right sign when their records are read again), but the settling run's deck stopped on exactly 1.0000 ps of window agreement while the bench read 1.0009 ps again from the written record, so the bench exited with no loop figure at ff_cold. The deck now stops 0.02 ps inside the limit. Run alone on that run's trim points (printed to 10 kHz), the repaired settling run stopped at cycle 130 and read 3.57 ps, and the model's step comparison, run afterwards on that run's ten-cycle records and block decks, read 19.88 %. The whole bench has not run at ff_cold since the repair. The tt run took 79.7 minutes in the sign-off run, 24.7 of them in its calibration. It now raises its own scheduling priority, since its time sets the sign-off's total (the sign-off run above got this by hand from its 34th minute).
+The loop figures above come from the sign-off run of commit e6589d5 (`bash .ci/run` on a clean clone with an empty HOME, 91.1 minutes wall, 666 CPU-minutes, the three corners side by side). At tt the transistor run starts 0.281 MHz fast and reads 6.10 ps over its last 8 cycles, where the linear model at the same lock point, trim and start reads 11.31 and 12.61 ps for the two signs of the step. The transistor lobe peaks at 7.10 ps at cycle 31 and the model's at 10.40 ps at cycle 36, so the model's step comparison (4.64 %) is set by the lobe. Why the transistor lobe is lower than both models is not yet split. At ss_hot the settling run stops at cycle 76 with 22.53 ps, on a slow tail toward a standing error near -14 ps at trim 3, and the model's comparison on the ten cycles reads 32.74 %: both are on `signoff/pending` with their cause. At ff_cold the ten transistor cycles ran (count 32 and the right sign when their records are read again), but the settling run's deck stopped on exactly 1.0000 ps of window agreement while the bench read 1.0009 ps again from the written record, so the bench exited with no loop figure at ff_cold. The deck now stops 0.02 ps inside the limit. Run alone on that run's trim points (printed to 10 kHz), the repaired settling run stopped at cycle 130 and read 3.57 ps, and the model's step comparison, run afterwards on that run's ten-cycle records and block decks, read 19.88 %. Since the repair the whole bench has not finished at ff_cold: in two sign-off runs of commit 7e2b4db (`bash .ci/run` on clean clones, 112 minutes and about 800 CPU-minutes each) its 110-minute time-out stopped it in the ten transistor cycles, after a 43-minute calibration, with the ff_cold and ss_hot runs at 55 to 65 % of a core in the loaded run. The tt run took 79.7 minutes in the sign-off run, 24.7 of them in its calibration. It now raises its own scheduling priority, since its time sets the sign-off's total (the sign-off run above got this by hand from its 34th minute).
 
 In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band, preset voltage and trim come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
@@ -238,7 +238,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 | qvco_tail | `benches/qvco_tail.sp` | the tail from the bias block after a supply ramp: current at each code, settling after the enable, a code step and a kick, and the dip on vbt |
 | amp_det | `benches/amp_det.sp` | the peak detector on 10 GHz sines through 225 Ohm around vcc: amp_low's settling after steps across its threshold, then the trip amplitudes of amp_low and amp_high on a slow rising ramp |
 | startup | `benches/startup.sp` | oscillator with its 10 GHz loads from a supply ramp and the bias block at tail code 3: order of I and Q (tanks and sequence flop) from rest and after a Q-leading injection, in ten mismatch samples at tt |
-| pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4, every pump at trim 1 |
+| pump | `benches/pump_run.py` with `benches/pump.sp`, `benches/pump_offset.sp` | PFD, pump and filter from a supply ramp: replica settling and ready, held up and down currents at vcp 0.3, 0.55 and 0.8 V, a phase sweep through zero into the loop filter at vcp 0.37, 0.55 and 0.75 V for the charge gain on short pulses, and the static offset in lock at vcp 0.35, 0.55 and 0.75 V by a six-step bisection of the feedback phase to zero net pump charge with reltol 1e-4, every pump at trim 1 (the bench has no run at trims 2 and 3) |
 | vtune_mon | `benches/vtune_mon.sp` | window monitor trip points |
 | divider | `benches/divider.sp` | the divider chain from the bias block: ratio, Johnson state order and recovery from an illegal state, cml2cmos with its input stopped |
 | seqflop | `benches/seqflop.sp` | sequence flop in both phase orders at nominal and minimum swing |
