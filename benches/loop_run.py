@@ -58,8 +58,10 @@ THERMAL_PRESET = {
 # tail turned on while vbt still creeps drifts the oscillator past the 10 MHz check. The loop closes
 # after the pump's ready flag, and the main run prints when that came. Every step before the tail
 # turns on is a 2 ps step of the whole deck, so the earlier tt tail-on saves 15 ns in both runs.
-# The whole transistor run gets a core of its own in a loaded sign-off run, as its time sets the total
-WHOLE_RUN_PRIORITY = 5
+# The loop bench gets a core of its own at every corner in a loaded sign-off run, as it is the
+# sign-off's longest run at every corner: at ff_cold, sharing a core with the other benches' runs, its
+# ten transistor cycles did not end within the bench's time-out
+LOOP_RUN_PRIORITY = 5
 
 TAIL_ON = 60e-9
 TAIL_ON_AT = {"tt": 45e-9}
@@ -290,11 +292,11 @@ def trim_bits(trim):
     return {"trim0": trim & 1, "trim1": (trim >> 1) & 1}
 
 
-def favour_whole_run(step=WHOLE_RUN_PRIORITY):
+def favour_loop_run(step=LOOP_RUN_PRIORITY):
     """Raise this run's scheduling priority, which its ngspice runs inherit.
 
-    The whole transistor run is the sign-off's longest pole, and the other benches' runs share the
-    cores with it. A user without the right to raise a priority keeps the default.
+    The loop bench is the sign-off's longest pole at every corner, and the other benches' runs share
+    the cores with it. A user without the right to raise a priority keeps the default.
     """
     try:
         os.setpriority(os.PRIO_PROCESS, 0, os.getpriority(os.PRIO_PROCESS, 0) - step)
@@ -409,8 +411,7 @@ def main(argv=None):
     two_run = os.environ.get("SIGNOFF_CORNER") in TWO_RUN_CORNERS
     if two_run:
         args.cycles, args.short = SHORT_CYCLES, True
-    else:
-        favour_whole_run()
+    favour_loop_run()
 
     began = time.time()
     try:

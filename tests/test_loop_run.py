@@ -308,7 +308,7 @@ def test_end_turn_frequency_keeps_its_digits_on_the_deck():
     assert float(deck.split("f_turn=")[1].split()[0]) == loop_run.end_turn_frequency()
 
 
-def test_whole_run_priority_is_raised_or_kept(monkeypatch, capsys):
+def test_loop_run_priority_is_raised_or_kept(monkeypatch, capsys):
     levels = {"now": 0}
     monkeypatch.setattr(loop_run.os, "getpriority", lambda which, who: levels["now"])
 
@@ -316,7 +316,7 @@ def test_whole_run_priority_is_raised_or_kept(monkeypatch, capsys):
         levels["now"] = value
 
     monkeypatch.setattr(loop_run.os, "setpriority", set_priority)
-    assert loop_run.favour_whole_run(5) is True
+    assert loop_run.favour_loop_run(5) is True
     assert levels["now"] == -5
     assert "raised by 5" in capsys.readouterr().out
 
@@ -324,6 +324,6 @@ def test_whole_run_priority_is_raised_or_kept(monkeypatch, capsys):
         raise PermissionError(1, "Operation not permitted")
 
     monkeypatch.setattr(loop_run.os, "setpriority", refuse)
-    assert loop_run.favour_whole_run(5) is False
+    assert loop_run.favour_loop_run(5) is False
     assert levels["now"] == -5
     assert "kept at the default" in capsys.readouterr().out
