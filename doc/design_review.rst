@@ -600,8 +600,8 @@ the row names another run.
        start frequency with the local gain at the lock point, and drives
        the bench's trim.
      - ``model_agreement``: 4.64 % at tt (transistor run), 32.74 % at
-       ss_hot on the ten cycles' 24.7 ps step (missed, pending), 19.88 % at
-       ff_cold on that run's records read afterwards. A unit test reads
+       ss_hot on the ten cycles' 24.7 ps step (missed, pending), 19.92 % at
+       ff_cold in the sign-off run of 6b1e2d2. A unit test reads
        15.7 % between a model closed at the enable time and one closed two
        cycles early.
    * - E2

@@ -1111,6 +1111,10 @@ lock_corners and model_agreement had no value there. Its calibration took
 43 minutes and its ten transistor cycles had not ended, because under a
 load of 13 to 16 the ff_cold and ss_hot runs got 55 to 65 % of a core
 while the tt run, raised in priority, had a whole core, and the model bench
-needed 56 to 58 of its 60 minutes. The sign-off's CPU is about 800
-CPU-minutes, near 100 minutes on 8 cores at best. Not fixed yet: the fix is
-the cut in the sign-off's CPU.
+needed 56 to 58 of its 60 minutes. Fix: the loop bench raises its
+scheduling priority at every corner, and the model bench has 80 minutes. In
+the sign-off run of commit 6b1e2d2 (clean clone) the loop bench took 88.2,
+74.3 and 94.5 minutes at tt, ss_hot and ff_cold and gave every loop row a
+figure, and the model bench took 62.7 and 64.4 minutes at tt and ss_hot. The
+whole run took 118.4 minutes and 910 CPU-minutes, near CI's 120-minute stop.
+Still open: the cut in the sign-off's CPU that brings it under 90 minutes.
