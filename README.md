@@ -226,7 +226,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 
 `signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side. Every deck except the divider's selects ngspice's KLU solver, and the loop decks let the time step grow to its 2 ps limit, because the default sparse solver and truncation control took the sign-off run past CI's time limit (see `doc/failures.rst`). The divider deck keeps the sparse solver, because its operating point failed with KLU at tt and ff_cold.
 
-The sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores) took 118.4 minutes wall and 910 CPU-minutes, 71 s of them the unit tests, which is past the 90 minutes that CI should take and near its 120-minute stop. The CPU-minutes below were sampled from `/proc` every 3 s during that run and summed by run folder (a process shorter than 3 s is missed); the wall minutes are those that the bench commands print, and the deck benches print none.
+The sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores) took 118.4 minutes wall and 910 CPU-minutes, with 73 s of unit tests before the sign-off, which is past the 90 minutes that CI should take and near its 120-minute stop. The CPU-minutes below were sampled from `/proc` every 3 s during that run and summed by run folder (a process shorter than 3 s is missed); the wall minutes are those that the bench commands print, and the deck benches print none.
 
 | Bench | Wall minutes, tt / ss_hot / ff_cold | CPU-minutes, tt / ss_hot / ff_cold | Time-out, minutes |
 |---|---|---|---|
