@@ -26,7 +26,7 @@ Every figure below comes from schematic simulation (junction areas from the kit'
 | Power, both supplies, locked, outputs loaded | 86.65 mW |  |  | at most 100 mW at tt | loop |
 | Band, tail code, preset vtune and pump trim from the bench's calibration | 4, 3, 0.518 V, trim 1 | 5, 5, 0.611 V, trim 3 | 3, 2, 0.474 V, trim 0 |  | loop |
 | Counts at mid and at the reach end that chose the trim | 1284, 1250 | 1274, 1292 | 1294, 1255 |  | loop |
-| Oscillator at the close, measured on the running transistor oscillator | 10.00028 GHz (+0.281 MHz) | 9.99955 GHz (-0.447 MHz) | 10.00053 GHz (+0.534 MHz, 6b1e2d2) |  | loop |
+| Oscillator at the close, measured on the running transistor oscillator | 10.00028 GHz (+0.281 MHz) | 9.99955 GHz (-0.447 MHz) | 10.00053 GHz (+0.534 MHz, last trim reading before the close, 6b1e2d2) |  | loop |
 | Settling run's closed cycles until three 8-cycle windows agree within 1 ps |  | 76 | 130 (6b1e2d2) | | loop |
 | Model against transistors on the same step, largest gap in % of the step | 4.64 % | 32.74 % (missed) | 19.92 % (6b1e2d2) | at most 20 % | loop |
 | Loop bench minutes and ms a time step of its transistor run (6b1e2d2) | 88.2, 31.4 | 74.3, 29.3 | 94.5, 41.1 |  | loop |
@@ -226,7 +226,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Icar
 
 `signoff/qpll.toml` includes the locked limits in `signoff/qpll.limits.toml`, lists every leaf block, and defines the benches. The three corners run side by side. Every deck except the divider's selects ngspice's KLU solver, and the loop decks let the time step grow to its 2 ps limit, because the default sparse solver and truncation control took the sign-off run past CI's time limit (see `doc/failures.rst`). The divider deck keeps the sparse solver, because its operating point failed with KLU at tt and ff_cold.
 
-The sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, nothing else running on the 8 cores) took 118.4 minutes wall and 910 CPU-minutes, with 73 s of unit tests before the sign-off, which is past the 90 minutes that CI should take and near its 120-minute stop. The CPU-minutes below were sampled from `/proc` every 3 s during that run and summed by run folder (a process shorter than 3 s is missed); the wall minutes are those that the bench commands print, and the deck benches print none.
+The sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, with nothing else on the 8 cores but a sampler reading `/proc` every 3 s) took 118.4 minutes wall and 910 CPU-minutes, with 73 s of unit tests before the sign-off, which is past the specification's aim of 30 minutes and the project's 90, and near CI's 120-minute stop (`signoff/pending`, ci_time). The CPU-minutes below were sampled from `/proc` every 3 s during that run and summed by run folder (a process shorter than 3 s is missed); the wall minutes are those that the bench commands print, and the deck benches print none.
 
 | Bench | Wall minutes, tt / ss_hot / ff_cold | CPU-minutes, tt / ss_hot / ff_cold | Time-out, minutes |
 |---|---|---|---|
