@@ -4,6 +4,7 @@ VENV ?= build/venv
 TESTS ?= tests
 PYTHON := $(abspath $(VENV))/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OSDI := build/osdi/step_bound.osdi
 
 # Put the venv first so that the benches' python3 commands run in it
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -11,7 +12,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup loop qvco logic unit test plots crossings clean
 
-setup: $(VENV)/installed
+setup: $(VENV)/installed $(OSDI)
 
 # Create the venv and install the pinned packages
 # Debian's python3 has no ensurepip until python3-venv is installed, and a
@@ -30,6 +31,11 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	$(PYTHON) -c "import numpy, matplotlib, pytest; print('numpy', numpy.__version__, 'matplotlib', matplotlib.__version__, 'pytest', pytest.__version__)"
 	@touch $@
+
+# Compile the benches' step bound, which the sign-off loads in every ngspice run
+build/osdi/%.osdi: benches/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Run the transistor loop at the typical corner
 loop: setup

@@ -124,8 +124,17 @@ iheat_7b 0 xtop.xclk.xosc.xtail.xq7b.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
 * time at ff_cold and moves the calibration frequencies by 2 to 5 MHz.
-.options method=trap klu trtol=25
-.tran 2p {tstop} 0 2p
+* Nothing oscillates before the tail turns on, so the supply ramp and the bias settling run on
+* Gear's rule in steps of up to 40 ps, and the trapezoidal rule with the 2 ps bound (step_bound)
+* takes over 1 ns before the tail turns on. In the startup deck at tt the trapezoidal rule alone in
+* steps of 10 to 40 ps failed to converge on the bias block's start.
+.param tfine={tail_on-1n}
+vtfine tfine_value 0 {tfine}
+rtfine tfine_value 0 1k
+nstep 0 step_fine
+.model step_fine step_bound tfrom={tfine} step=2p
+.options method=gear klu trtol=25
+.tran 2p {tstop} 0 40p
 
 .control
 set num_threads=1
@@ -154,9 +163,15 @@ let fb_prev = -1
 * first move's own share still settling behind the gate feeds, which took the gain down to
 * 1.05 GHz/V for 1.30. A first move under 2 mV keeps the calibration's gain, because the readings'
 * own error would swamp the slope.
+* The ramp and the bias settling on Gear's rule, then the trapezoidal rule for the oscillator
+let tfine = @vtfine[dc]
+stop when time > $&tfine
+run
+option method=trap
+delete all
 if refine > 0
   stop when time > $&trefine
-  run
+  resume
   let tank_check = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
   let tfrom = trefine - 3.5n
   let tk_first = -1
@@ -218,7 +233,7 @@ if refine > 0
   resume
 else
   stop when time > $&quiet
-  run
+  resume
 end
 
 * Measure the fb period on the running divider

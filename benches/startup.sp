@@ -64,21 +64,33 @@ iinj_in 0 xclk.xosc.ti_n sin(0 {inj} {finj} {tail_on} 1g 180)
 iinj_qp 0 xclk.xosc.tq_p sin(0 {inj} {finj} {tail_on} 1g 90)
 iinj_qn 0 xclk.xosc.tq_n sin(0 {inj} {finj} {tail_on} 1g 270)
 
-.options method=trap klu
+* Steps of 4 ps give 25 points a cycle, enough to read the order. Nothing oscillates before the
+* tail turns on, so the supply ramp and the bias settling run on Gear's rule in steps of up to 40 ps,
+* and the trapezoidal rule with the 4 ps bound takes over 1 ns before the tail turns on. At tt the
+* settled vbt 1 ns before tail-on agreed with a run in 4 ps trapezoidal steps within 0.15 mV; the
+* trapezoidal rule alone in steps of 10 to 40 ps failed to converge on the bias block's start.
+.param tfine={tail_on-1n}
+nstep 0 step_fine
+.model step_fine step_bound tfrom={tfine} step=4p
+.options method=gear klu
+.tran 4p {tstop} 0 40p
 
-* Steps of 4 ps give 25 points a cycle, enough to read the order.
 .control
 set num_threads=1
 let tail_on = 45e-9
+let tfine = tail_on - 1e-9
 let tread = 10e-9
-let tstop = tail_on + tread + 1e-9
 let tfrom = tail_on + tread - 0.5e-9
 let tend = tail_on + tread + 0.9e-9
 let tinj = tail_on + 1e-9
 
 * start from rest
 echo startup: free start from the supply ramp
-tran 4p $&tstop 0 4p
+stop when time > $&tfine
+run
+option method=trap
+delete all
+resume
 let vi = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 let vq = v(xclk.xosc.tq_p) - v(xclk.xosc.tq_n)
 meas tran ta when vi=0 rise=1 from=$&tfrom
@@ -102,7 +114,12 @@ echo startup: start with a Q-leading injection
 alterparam inj=2.7m
 alterparam finj=$finj
 reset
-tran 4p $&tstop 0 4p
+option method=gear
+stop when time > $&tfine
+run
+option method=trap
+delete all
+resume
 let vi = v(xclk.xosc.ti_p) - v(xclk.xosc.ti_n)
 let vq = v(xclk.xosc.tq_p) - v(xclk.xosc.tq_n)
 meas tran tw when vi=0 rise=1 from=$&tinj
