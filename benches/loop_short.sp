@@ -134,17 +134,8 @@ iheat_7b 0 xtop.xclk.xosc.xtail.xq7b.t pwl(0 {p_tail2} {tail_on} {p_tail2} {tail
 * Let the step reach its 2 ps limit, 50 steps a 10 GHz cycle. At the default trtol the
 * truncation estimate holds the step near 1.4 ps at tt and 1 ps at ff_cold, which doubles the run
 * time at ff_cold and moves the calibration frequencies by 2 to 5 MHz.
-* Nothing oscillates before the tail turns on, so the supply ramp and the bias settling run on
-* Gear's rule in steps of up to 40 ps, and the trapezoidal rule with the 2 ps bound (step_bound)
-* takes over 1 ns before the tail turns on. In the startup deck at tt the trapezoidal rule alone in
-* steps of 10 to 40 ps failed to converge on the bias block's start.
-.param tfine={tail_on-1n}
-vtfine tfine_value 0 {tfine}
-rtfine tfine_value 0 1k
-nstep 0 step_fine
-.model step_fine step_bound tfrom={tfine} step=2p
-.options method=gear klu trtol=25
-.tran 2p {tstop} 0 40p
+.options method=trap klu trtol=25
+.tran 2p {tstop} 0 2p
 
 .control
 set num_threads=1
@@ -183,17 +174,17 @@ let v_last = -1
 let f_last = -1
 let reading = 0
 let waits = 0
-* The ramp and the bias settling on Gear's rule, then the trapezoidal rule for the oscillator
-let tfine = @vtfine[dc]
-stop when time > $&tfine
-run
-option method=trap
-delete all
 let trimmed = 0
+let started = 0
 while reading < reads
   delete all
   stop when time > $&t_read
-  resume
+  if started = 0
+    run
+    let started = 1
+  else
+    resume
+  end
   let tank_check = v(xtop.xclk.cki_p) - v(xtop.xclk.cki_n)
   let t_early = t_read - 2 * read_window
   let t_late = t_read - read_window
