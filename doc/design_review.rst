@@ -599,7 +599,8 @@ the row names another run.
      - The model closes at the deck's own enable time, from the measured
        start frequency with the local gain at the lock point, and drives
        the bench's trim.
-     - ``model_agreement``: 4.64 % at tt (transistor run), 32.74 % at
+     - ``model_agreement``: 4.59 % at tt (transistor run, sign-off run
+       of f6cadf5; 4.64 % in that of e6589d5), 32.74 % at
        ss_hot on the ten cycles' 24.7 ps step (missed, pending), 19.92 % at
        ff_cold in the sign-off run of 6b1e2d2. A unit test reads
        15.7 % between a model closed at the enable time and one closed two
@@ -623,8 +624,9 @@ the row names another run.
        cycles before the close and printed, and the bench fails beyond
        1 MHz. The linear model's residue beyond the run's end is printed
        for both signs.
-     - Loop bench at tt: start +0.281 MHz, residue 11.31 and 12.61 ps for
-       the two signs, lock 6.10 ps.
+     - Loop bench at tt in the sign-off run of f6cadf5: start +0.656 MHz,
+       residue 13.69 and 10.56 ps for the two signs, lock 5.54 ps (+0.281
+       MHz, 11.31 and 12.61 ps, 6.10 ps in that of e6589d5).
    * - E4
      - The ss_hot settling run was read on the slow tail of its undershoot,
        with the oscillator fitted by a secant and following vtune, from a

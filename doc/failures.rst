@@ -1117,4 +1117,49 @@ the sign-off run of commit 6b1e2d2 (clean clone) the loop bench took 88.2,
 74.3 and 94.5 minutes at tt, ss_hot and ff_cold and gave every loop row a
 figure, and the model bench took 62.7 and 64.4 minutes at tt and ss_hot. The
 whole run took 118.4 minutes and 910 CPU-minutes, near CI's 120-minute stop.
-Still open: the cut in the sign-off's CPU that brings it under 90 minutes.
+The cut in the sign-off's CPU is in the next note.
+
+Sign-off run past CI's stop
+---------------------------
+
+The sign-off run of commit 7286033 (the code of 6b1e2d2) was stopped by CI
+at 120 minutes. The loop and startup decks stepped the whole circuit at the
+oscillator's fixed step (2 and 4 ps) through the 45 to 60 ns between the
+supply ramp and the tail turning on, in which nothing oscillates; at tt the
+startup deck spent 11059 steps and 163 s there (single run). A larger
+maximum step on the trapezoidal rule (10, 20 and 40 ps) failed in that deck
+at 21 to 22.5 ns with a time step too small in the bias block's and the
+5 GHz divider's HBTs, whose thermal limiting received NaN. Fix: the ramp
+and the bias settling run on Gear's rule with steps of up to 40 ps (2671
+steps, 37 s), and the deck switches to the trapezoidal rule 1 ns before the
+tail turns on, from where an OSDI device (``benches/step_bound.va``) bounds
+every step to the old fixed step. In single runs at tt the settled vbt
+1 ns before tail-on agreed within 0.15 mV, the startup deck read the same
+lags (0.2501 and 0.2502 of a period, against 0.25013 and 0.2502) in 10562
+output rows against 19546, and the calibrations gave the same counts, bands
+and trims at the three corners. In the sign-off run of commit f6cadf5 (clean clone) the
+calibrations took 9.6, 11.9 and 11.8 minutes against 13.6, 17.1 and 20.5,
+the tt loop bench 64.6 minutes against 88.2, the startup samples 5.5 to
+6.6 CPU-minutes against 10.3 to 11.1, and the whole run 91.9 minutes and
+684 CPU-minutes, with the ss_hot loop bench ended by the crash below after
+about 22 minutes.
+
+In that run ngspice crashed (SIGSEGV in strcmp) in the ten-cycle deck at
+ss_hot, at the first trim reading after the pause for the switch, so the
+loop rows had no ss_hot figure. At ff_cold the ten-cycle deck with the
+switch started 0.428 MHz fast (0.534 MHz before) and the model's step
+comparison read 20.54 % (19.92 % before), past its 20 %. Two reruns of that deck crashed at the same
+point, and five variants that kept a pause before the first reading
+crashed too, one of them at that pause (without the ``option`` command, without the step bound device,
+with the pause 0.1 ns later, without the ``delete all``). The same deck
+from another folder, and variants without the early pause (Gear's rule
+throughout, or the trapezoidal rule in 2 ps steps from the ramp with the
+step bound device), passed that reading. The cause inside ngspice is not
+found. The ten-cycle deck runs in 2 ps trapezoidal steps from the ramp
+again, as before. The calibration, main and startup decks keep the switch
+and the same pause before their first reading. They passed it in every run
+so far (the calibrations at the three corners and the main deck at tt, each
+in two folders, and eleven startup runs), but with the cause not found a
+crash there is not ruled out.
+No whole sign-off run of that state (commit 5474b27) had ended when this
+note was written.
