@@ -65,7 +65,7 @@ The transistor loop at tt runs the whole deck: every block as transistors, 45 cl
 
 At ss_hot and ff_cold the whole run would take well over an hour, so the specification's two-run scheme stands in for it. Ten transistor reference cycles start in lock: the oscillator thermally settled, vtune trimmed on the running transistor oscillator until a reading lies within 1 MHz of 10 GHz (each reading two 32-cycle windows that agree within 0.3 MHz), and the loop closed with the reference 25 ps behind fb. They give the count and the correction's sign, read from the directions of vtune and of the error together. The lock figure comes from a settling run with the transistor PFD, pump, filter and bias and a behavioural oscillator and divider. Its oscillator is fitted on the ten-cycle run's settled trim readings around the lock point, follows the varactors' own voltage through their gate feeds, and drives the calibration's trim. It starts 120 ps from lock, which is lock_start's figure at those corners, and runs until three consecutive 8-cycle windows agree within 1 ps (at most 320 cycles). The model's step comparison runs the real-number model on the same step as the transistor run it is compared with: closed at the transistor deck's own enable time, from the start frequency measured on the running oscillator, with the local gain at the lock point and the bench's trim. Closing the model two cycles earlier, as the comparison once did, moves it by 15.7 % of the step on the typical parameters (a unit test holds this). Power is printed only by a locked transistor run, and only at tt. `doc/lock.png` shows an earlier tt transistor run beside earlier settling runs and has not been redrawn.
 
-The tt cells of the loop rows come from the sign-off run of commit f6cadf5 (`bash .ci/run` on a clean clone with an empty HOME, 91.9 minutes wall, 684 CPU-minutes), in which the calibration and main decks ran the supply ramp and the bias settling on Gear's rule in steps of up to 40 ps, as they do now (`doc/failures.rst`, Sign-off run past CI's stop). There the transistor run starts 0.656 MHz fast and reads 5.54 ps over its last 8 cycles, where the linear model at the same lock point, trim and start reads 13.69 and 10.56 ps for the two signs of the step. The transistor lobe peaks at 6.47 ps at cycle 31 and the model's at 9.63 ps at cycle 38, and the model's step comparison (4.59 %) reads its largest gap at cycle 45, on the model's later lobe. Why the transistor lobe is lower than both models is not yet split. The sign-off run of e6589d5, with the ramp in 2 ps trapezoidal steps, read 6.10 ps from +0.281 MHz and 4.64 % at tt. The ss_hot and ff_cold cells come from runs before that change (e6589d5 and 6b1e2d2 below). In single runs of the changed calibration deck the band, counts and trim at both corners are the same, with the preset at 0.6104 V at ss_hot (0.611 V before) and 0.4744 V at ff_cold (the same), In the run of f6cadf5 ngspice crashed in the ten-cycle deck at ss_hot, and that deck has since gone back to its 2 ps trapezoidal steps from the ramp. With it, the loop bench of the sign-off run of commit 5474b27 (clean clone, schematic) ended at ss_hot, and its lock, close frequency, settling cycles and model comparison fill the ss_hot cells marked 5474b27; that whole run had not ended when this was written, and ff_cold has no run of the benches as they now stand. At ss_hot the settling run stops at cycle 76 with 22.53 ps, on a slow tail toward a standing error near -14 ps at trim 3, and the model's comparison on the ten cycles reads 32.74 %: both are on `signoff/pending` with their cause. At ff_cold that run gave no loop figure, because the settling run's deck stopped on exactly 1.0000 ps of window agreement while the bench read 1.0009 ps again from the written record; the deck now stops 0.02 ps inside the limit. The ff_cold cells of the loop rows come from the sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, 118.4 minutes wall, 910 CPU-minutes), which gave the same tt and ss_hot loop figures as the run of e6589d5. There the ten transistor cycles trimmed vtune to 0.47676 V (+0.534 MHz), counted 32 and corrected the right way, the settling run stopped at cycle 130 with 3.57 ps, and the model's step comparison read 19.92 %, inside its 20 % by 0.08 %. In two sign-off runs of commit 7e2b4db the loop bench at ff_cold had been stopped by its 110-minute time-out, with the ff_cold and ss_hot runs at 55 to 65 % of a core under a load of 13 to 16. The loop bench now raises its own scheduling priority at every corner, so each of its runs has a core of its own; in the run of 6b1e2d2 it took 88.2, 74.3 and 94.5 minutes at tt, ss_hot and ff_cold, with calibrations of 13.6, 17.1 and 20.5 minutes.
+The tt cells of the loop rows come from the sign-off run of commit f6cadf5 (`bash .ci/run` on a clean clone with an empty HOME, 91.9 minutes wall, 684 CPU-minutes), in which the calibration and main decks ran the supply ramp and the bias settling on Gear's rule in steps of up to 40 ps, as they do now (`doc/failures.rst`, Sign-off run past CI's stop). There the transistor run starts 0.656 MHz fast and reads 5.54 ps over its last 8 cycles, where the linear model at the same lock point, trim and start reads 13.69 and 10.56 ps for the two signs of the step. The transistor lobe peaks at 6.47 ps at cycle 31 and the model's at 9.63 ps at cycle 38, and the model's step comparison (4.59 %) reads its largest gap at cycle 45, on the model's later lobe. Why the transistor lobe is lower than both models is not yet split. The sign-off run of e6589d5, with the ramp in 2 ps trapezoidal steps, read 6.10 ps from +0.281 MHz and 4.64 % at tt. The ss_hot and ff_cold cells come from runs before that change (e6589d5 and 6b1e2d2 below). In single runs of the changed calibration deck the band, counts and trim at both corners are the same, with the preset at 0.6104 V at ss_hot (0.611 V before) and 0.4744 V at ff_cold (the same), In the run of f6cadf5 ngspice crashed in the ten-cycle deck at ss_hot, and that deck has since gone back to its 2 ps trapezoidal steps from the ramp. With it, the loop bench of the sign-off run of commit 5474b27 (clean clone, schematic) ended at ss_hot, and its lock, close frequency, settling cycles and model comparison fill the ss_hot cells marked 5474b27; that whole run had not ended when this was written, and ff_cold has no run of the benches as they now stand. At ss_hot the settling run of e6589d5 stopped at cycle 76 with 22.53 ps (cycle 75 and 22.69 ps in the loop bench of 5474b27), on a slow tail toward a standing error near -14 ps at trim 3, and the model's comparison on the ten cycles reads 32.74 %: both are on `signoff/pending` with their cause. At ff_cold that run gave no loop figure, because the settling run's deck stopped on exactly 1.0000 ps of window agreement while the bench read 1.0009 ps again from the written record; the deck now stops 0.02 ps inside the limit. The ff_cold cells of the loop rows come from the sign-off run of commit 6b1e2d2 (`bash .ci/run` on a clean clone with an empty HOME, 118.4 minutes wall, 910 CPU-minutes), which gave the same tt and ss_hot loop figures as the run of e6589d5. There the ten transistor cycles trimmed vtune to 0.47676 V (+0.534 MHz), counted 32 and corrected the right way, the settling run stopped at cycle 130 with 3.57 ps, and the model's step comparison read 19.92 %, inside its 20 % by 0.08 %. In two sign-off runs of commit 7e2b4db the loop bench at ff_cold had been stopped by its 110-minute time-out, with the ff_cold and ss_hot runs at 55 to 65 % of a core under a load of 13 to 16. The loop bench now raises its own scheduling priority at every corner, so each of its runs has a core of its own; in the run of 6b1e2d2 it took 88.2, 74.3 and 94.5 minutes at tt, ss_hot and ff_cold, with calibrations of 13.6, 17.1 and 20.5 minutes.
 
 In the transistor loop runs the sequencer's outputs (band code, tail code, pump enable, preset, trim, tail enable, gate enable) are driven by the testbench through 1 kOhm at the values that the sequencer holds in lock. The band, preset voltage and trim come from the bench's own calibration on the transistor oscillator at the corner. The tail code is a preset of the bench for each corner (3 at tt, 5 at ss_hot, 2 at ff_cold), chosen from the qvco bench's calibrated codes so that the amplitude calibration stops there or one code below on the lock band. The calibration run prints the amplitude and fails when the peak detector's amp_low is low at that code. The sequencer itself closes its loops around the real-number models (see Logic and Model below).
 
